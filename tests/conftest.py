@@ -6,7 +6,7 @@ import pytest
 
 _T0 = time.perf_counter()
 
-from ribboncap import paths
+from ribboncap.inputs import paths
 
 
 @pytest.fixture(scope="session", autouse=True)

@@ -17,7 +17,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from ribboncap import paths
+from ribboncap.inputs import paths
 
 
 class FaultCopyError(RuntimeError):

@@ -12,7 +12,9 @@ import re
 import numpy as np
 import pytest
 
-from ribboncap import bench, config, extract, kit, ladder, liberty_io, ngspice
+from ribboncap.decks import bench, ladder, ngspice
+from ribboncap.extraction import extract
+from ribboncap.inputs import config, kit, liberty_io
 
 SWAP_MODE = {"same_edge": "opposite_edge", "opposite_edge": "same_edge"}
 OTHER_EDGE = {"rise": "fall", "fall": "rise"}
@@ -216,7 +218,7 @@ def test_non_positive_delay_fails():
 
 
 def test_truncated_ngspice_output_fails(runs, spine_caps):
-    from ribboncap import paths
+    from ribboncap.inputs import paths
     tag = bench._tag(spine_caps[1])
     d = paths.build_dir() / "bench" / "typ" / tag / "rise_opposite_edge"
     out = (d / "deck.log").read_text()
@@ -237,7 +239,7 @@ def test_garbled_deck_fails(tmp_path):
 
 
 def test_missing_or_truncated_raw_fails(tmp_path, independent, spine_caps):
-    from ribboncap import paths
+    from ribboncap.inputs import paths
     with pytest.raises(bench.BenchError):
         bench.read_raw(tmp_path / "absent.raw", ["v(vin)"])
     raw = paths.build_dir() / "bench_independent" / "typ" / bench._tag(spine_caps[1]) / "rise_quiet" / "deck.raw"

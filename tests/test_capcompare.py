@@ -1,8 +1,11 @@
 """Formula methods against Magic: the recorded figures, victim caps per method and corner."""
 import pytest
 
-from ribboncap import capcompare, config, extract, figures, geometry, itf
-from ribboncap.gates import GateError
+from ribboncap.acceptance import figures
+from ribboncap.extraction import extract
+from ribboncap.inputs import config, geometry, itf
+from ribboncap.methods import capcompare
+from ribboncap.acceptance.gates import GateError
 from ribboncap.methods import single_wire, two_wire
 
 

@@ -6,8 +6,9 @@ import re
 
 import pytest
 
-from ribboncap import characterise as ch
-from ribboncap import config, kit, liberty_io, ngspice, paths
+from ribboncap.liberty import characterise as ch
+from ribboncap.decks import ngspice
+from ribboncap.inputs import config, kit, liberty_io, paths
 
 PVTS = ch.corners()
 

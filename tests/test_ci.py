@@ -2,7 +2,7 @@
 specification's time limit ([ci] max_minutes of limits.toml)."""
 import re
 
-from ribboncap import config, paths
+from ribboncap.inputs import config, paths
 
 CI = paths.ROOT / ".ci" / "run"
 README = paths.ROOT / "README.md"

@@ -1,7 +1,7 @@
 """The project's study configuration against the specification's limits.toml."""
 import pytest
 
-from ribboncap import config, paths
+from ribboncap.inputs import config, paths
 
 SAME_TABLES = ["kit", "pvt", "analysis", "geometry_corner", "sdc", "accuracy", "ci"]
 LAYER_KEYS = ["min_width_um", "min_space_um", "thickness_nm", "dw_nm", "rs_mohm_sq", "area_cap_below_af_um2"]

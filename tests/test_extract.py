@@ -4,7 +4,9 @@ import re
 
 import pytest
 
-from ribboncap import config, extract, kit, layout
+from ribboncap.extraction import extract
+from ribboncap.inputs import config, kit
+from ribboncap.layouts import layout
 
 NETLIST = """* SPICE3 file created from X.ext - technology: ihp-sg13g2
 

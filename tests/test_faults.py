@@ -10,14 +10,17 @@ import json
 import pytest
 
 import faultcopy
-from ribboncap import bench, config, extract, gates, paths
+from ribboncap.acceptance import gates
+from ribboncap.decks import bench
+from ribboncap.extraction import extract
+from ribboncap.inputs import config, paths
 
 PATCH = paths.ROOT / "tests" / "faults" / "cm_to_ground.patch"
 PS = 1e-12
 
 SNIPPET = """
 import json
-from ribboncap import bench
+from ribboncap.decks import bench
 caps = json.loads({caps!r})
 r = bench.run_spacing(caps)
 print(json.dumps(r))
@@ -86,7 +89,7 @@ def test_snippet_without_json_fails():
 
 
 def test_snippet_runs_the_copy():
-    out = faultcopy.run_patched(PATCH, "import json, ribboncap, inspect, ribboncap.ladder as L\n"
+    out = faultcopy.run_patched(PATCH, "import json, ribboncap, inspect, ribboncap.decks.ladder as L\n"
                                        "print(json.dumps({'file': ribboncap.__file__, "
                                        "'patched': 'other = \"0\"' in inspect.getsource(L)}))")
     assert out["patched"] is True

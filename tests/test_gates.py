@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from ribboncap.gates import GateError, abs_gate, median_gate, worst_gate
+from ribboncap.acceptance.gates import GateError, abs_gate, median_gate, worst_gate
 
 REL, ABS = 0.05, 2.0   # as the crosstalk and Liberty gates: max(5 %, 2 ps)
 

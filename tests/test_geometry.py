@@ -3,7 +3,7 @@ import itertools
 
 import pytest
 
-from ribboncap import config, geometry
+from ribboncap.inputs import config, geometry
 
 M2 = {"min_width_um": 0.20, "min_space_um": 0.21, "thickness_nm": 490.0,
       "dw_nm": [-56.0, -16.0, 24.0], "rs_mohm_sq": [73.0, 88.0, 103.0], "area_cap_below_af_um2": [54.0, 68.0, 82.0]}

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from ribboncap import interp
+from ribboncap.liberty import interp
 
 I1 = [1.0, 2.0, 4.0]
 I2 = [10.0, 20.0, 50.0]

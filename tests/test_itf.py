@@ -1,9 +1,9 @@
-"""The kit ITF as read by ribboncap.itf: heights against sums of the listed thicknesses written out in the test, the interpretation against the kit's 2.5D view."""
+"""The kit ITF as read by ribboncap.inputs.itf: heights against sums of the listed thicknesses written out in the test, the interpretation against the kit's 2.5D view."""
 import re
 
 import pytest
 
-from ribboncap import config, itf, kit
+from ribboncap.inputs import config, itf, kit
 
 ITF_SNIPPET = """\
 $ comment
@@ -52,7 +52,7 @@ def test_thickness_sums():
 
 def test_interpretation_against_kit_d25_view():
     """The kit's KLayout 2.5D view gives the same conductor bottoms for GatPoly and Metal2..TopMetal2;
-    for Metal1 it gives 1.04 um, 0.04 um below this reading (stated in ribboncap.itf)."""
+    for Metal1 it gives 1.04 um, 0.04 um below this reading (stated in ribboncap.inputs.itf)."""
     d25 = (kit.root() / config.study()["layout"]["klayout_d25"]).read_text()
     z = {m.group(1): float(m.group(2)) for m in re.finditer(r'name:"([^"]+)",\s*zstart:\s*([\d.]+)', d25)}
     b = itf.conductor_bottoms()

@@ -1,7 +1,7 @@
 """Locating the kit, checking cell names, and the ngspice environment."""
 import pytest
 
-from ribboncap import config, kit
+from ribboncap.inputs import config, kit
 
 
 def test_kit_found():

@@ -3,7 +3,8 @@ import re
 
 import pytest
 
-from ribboncap import config, kit, layout, paths
+from ribboncap.inputs import config, kit, paths
+from ribboncap.layouts import layout
 
 
 def test_redraw_matches_committed_bytes(tmp_path):

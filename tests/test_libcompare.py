@@ -5,8 +5,10 @@ import re
 
 import pytest
 
-from ribboncap import characterise as ch
-from ribboncap import config, figures, gates, libcompare as lc, liberty_io
+from ribboncap.liberty import characterise as ch
+from ribboncap.acceptance import figures, gates
+from ribboncap.inputs import config, liberty_io
+from ribboncap.liberty import libcompare as lc
 
 PS = 1e-12
 CMD = "pytest tests/test_libcompare.py"

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from ribboncap import liberty_io
+from ribboncap.inputs import liberty_io
 
 WLFA = 'library(x){ wire_load_selection(a){ wire_load_from_area (0, 635, 0_1k); wire_load_from_area (635, 3175, 5k); } }'
 

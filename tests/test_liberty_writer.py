@@ -3,7 +3,8 @@ import math
 
 import pytest
 
-from ribboncap import characterise, config, liberty_io, liberty_writer as lw
+from ribboncap.inputs import config, liberty_io
+from ribboncap.liberty import characterise, liberty_writer as lw
 
 
 def _unq(s):

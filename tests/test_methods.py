@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from ribboncap import config, paths
+from ribboncap.inputs import config, paths
 from ribboncap.methods import single_wire, two_wire
 
 REL = config.accuracy("hand_eval_rel")

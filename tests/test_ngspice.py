@@ -1,7 +1,8 @@
 """The ngspice runner: values read, and every way a value can go missing raises."""
 import pytest
 
-from ribboncap import kit, liberty_io, ngspice
+from ribboncap.decks import ngspice
+from ribboncap.inputs import kit, liberty_io
 
 DECK = """* inverter, typ
 ${lib}

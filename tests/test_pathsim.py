@@ -6,7 +6,9 @@ import re
 
 import pytest
 
-from ribboncap import config, kit, liberty_io, ngspice, pathsim, spef, verilog
+from ribboncap.decks import ngspice
+from ribboncap.inputs import config, kit, liberty_io
+from ribboncap.timing import pathsim, spef, verilog
 
 N = 10
 

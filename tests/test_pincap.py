@@ -4,8 +4,11 @@ import math
 
 import pytest
 
-from ribboncap import characterise as ch
-from ribboncap import config, figures, kit, ngspice, paths, pincap
+from ribboncap.liberty import characterise as ch
+from ribboncap.acceptance import figures
+from ribboncap.decks import ngspice
+from ribboncap.inputs import config, kit, paths
+from ribboncap.liberty import pincap
 
 FF = 1e-15
 

@@ -4,7 +4,8 @@ import re
 
 import pytest
 
-from ribboncap import flow, report
+from ribboncap import flow
+from ribboncap.reporting import report
 
 
 @pytest.fixture(scope="module")

@@ -4,7 +4,8 @@ import math
 
 import pytest
 
-from ribboncap import config, liberty_io, sdc, verilog
+from ribboncap.inputs import config, liberty_io
+from ribboncap.timing import sdc, verilog
 
 TIME_KEYS = ["clock_period_ns", "clock_uncertainty_ns", "input_delay_ns", "output_delay_ns",
              "input_transition_ns", "max_transition_ns"]

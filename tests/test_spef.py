@@ -4,7 +4,8 @@ import math
 
 import pytest
 
-from ribboncap import liberty_io, spef, verilog
+from ribboncap.inputs import liberty_io
+from ribboncap.timing import spef, verilog
 
 N = 10
 

@@ -6,7 +6,10 @@ import math
 
 import pytest
 
-from ribboncap import config, figures, kit, liberty_io, paths, spef, sta, tools, verilog
+from ribboncap.acceptance import figures
+from ribboncap.decks import tools
+from ribboncap.inputs import config, kit, liberty_io, paths
+from ribboncap.timing import spef, sta, verilog
 
 NS = 1e-9
 
@@ -219,7 +222,7 @@ def test_a_made_up_cell_fails_the_design_check():
 def test_spef_without_cap_fails_in_the_opensta_run(tmp_path):
     d, v = verilog.build()
     sdc_path = tmp_path / "a.sdc"
-    from ribboncap import sdc
+    from ribboncap.timing import sdc
     sdc_path.write_text(sdc.write(d, liberty_io.kit_header("slow")))
     pair = sta.Pair("garbled", {}, {})
     vals = {"r_ohm_um": 0.44, "cg_v_af_um": 40.0, "cg_a_af_um": 45.0, "cm_af_um": 80.0}
@@ -323,7 +326,7 @@ def test_sta_path_delay_against_coupled_ngspice(stage):
 def test_written_verilog_and_sdc_equal_the_committed_cases():
     """tests/cases/sta holds the Verilog and SDC as this code writes them (for review); a change in
     the writers or the configuration shows up here."""
-    from ribboncap import sdc
+    from ribboncap.timing import sdc
     d = verilog.design()
     assert verilog.write(d) == (paths.CASES / "sta" / f"{d.top}.v").read_text()
     assert sdc.write(d, liberty_io.kit_header("slow")) == (paths.CASES / "sta" / f"{d.top}.sdc").read_text()

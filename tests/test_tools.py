@@ -1,7 +1,8 @@
 """OpenSTA and Yosys runners: a warning or an error raises."""
 import pytest
 
-from ribboncap import kit, tools
+from ribboncap.decks import tools
+from ribboncap.inputs import kit
 
 
 def test_sta_reads_kit_liberty_quietly(tmp_path):

@@ -2,7 +2,9 @@
 import ast
 from pathlib import Path
 
-from ribboncap import config, figures, paths, unmet
+from ribboncap.acceptance import figures
+from ribboncap.inputs import config, paths
+from ribboncap.reporting import unmet
 
 TESTS = paths.ROOT / "tests"
 
@@ -35,7 +37,7 @@ def test_claims_name_real_tests_and_real_ids():
 
 
 def test_unmet_figure_is_listed_and_met_figure_is_not(tmp_path, monkeypatch):
-    from ribboncap.gates import median_gate
+    from ribboncap.acceptance.gates import median_gate
     monkeypatch.setenv("RIBBONCAP_BUILD", str(tmp_path))
     figures.record("cap.demo.missed", median_gate("d", {"a": (120.0, 100.0)}, 0.10), "demo", gate=False)
     figures.record("cap.demo.met", median_gate("d", {"a": (101.0, 100.0)}, 0.10), "demo", gate=False)

@@ -9,7 +9,8 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from ribboncap import bench, config, xtmodel
+from ribboncap.decks import bench, xtmodel
+from ribboncap.inputs import config
 
 PS = 1e-12
 MV = 1e-3
@@ -217,7 +218,7 @@ def test_nan_in_fit_fails():
 
 
 def test_nan_at_judged_spacing_fails():
-    from ribboncap import gates
+    from ribboncap.acceptance import gates
     t = _set(synthetic_table(), 2, "edge", "rise", "quiet", "delay_s", float("nan"))
     with pytest.raises(gates.GateError):
         _judge(t)
@@ -227,7 +228,7 @@ def test_nan_at_judged_spacing_fails():
 
 def test_accuracy_gates_on_magic_caps():
     r = xtmodel.run_gates()
-    from ribboncap import figures
+    from ribboncap.acceptance import figures
     recorded = figures.load()
     for fid in ("accuracy.xt_unseen", "accuracy.glitch", "accuracy.xt_unseen_slew"):
         assert fid in recorded

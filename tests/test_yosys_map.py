@@ -1,8 +1,9 @@
 """The written Liberty read by OpenSTA (no warning) and used by Yosys to map a small register design."""
 import pytest
 
-from ribboncap import characterise as ch
-from ribboncap import tools, yosys_map as ym
+from ribboncap.liberty import characterise as ch
+from ribboncap.decks import tools
+from ribboncap.liberty import yosys_map as ym
 
 
 @pytest.mark.parametrize("pvt", ch.corners())

@@ -15,7 +15,7 @@ TOOLS = ["ngspice", "magic", "sta", "yosys", "klayout", "patch"]
 
 
 def check_tools() -> int:
-    from . import kit
+    from ribboncap.inputs import kit
     missing = []
     for t in TOOLS:
         try:
@@ -48,20 +48,21 @@ def main(argv: list[str] | None = None) -> int:
     if args.cmd == "check-tools":
         return check_tools()
     if args.cmd == "unmet":
-        from . import unmet
+        from ribboncap.reporting import unmet
         print(unmet.text())
         return 0
     if args.cmd == "run":
         if check_tools():
             return 1
-        from . import flow, report, runlog
+        from ribboncap import flow, runlog
+        from ribboncap.reporting import report
         t0 = time.perf_counter()
         results = flow.run_all()
         wall = time.perf_counter() - t0
         path = report.write(results, wall_s=wall, runs=runlog.summary(), command="ribboncap run")
         print(f"ribboncap run: report written to {path}")
         print(f"ribboncap run: {runlog.summary()}; wall time {wall:.0f} s")
-        from . import unmet
+        from ribboncap.reporting import unmet
         print(unmet.text())
         return 0 if results.get("gates_passed", False) else 1
     return 2

@@ -6,12 +6,12 @@ so a test session and this flow compute each once per process.
 """
 from __future__ import annotations
 
-from . import paths
+from ribboncap.inputs import paths
 
 
 def layouts() -> dict:
     """Redraw the test structures into the build folder and check them against tests/cases/."""
-    from . import layout
+    from ribboncap.layouts import layout
     drawn = layout.redraw(paths.build_dir() / "layout")
     committed = layout.committed_all()
     differ = [k for k, p in drawn.items() if p.read_bytes() != committed[k].read_bytes()]
@@ -21,7 +21,11 @@ def layouts() -> dict:
 
 
 def run_all() -> dict:
-    from . import capcompare, extract, liberty_stage, sta, xtmodel
+    from ribboncap.decks import xtmodel
+    from ribboncap.extraction import extract
+    from ribboncap.liberty import liberty_stage
+    from ribboncap.methods import capcompare
+    from ribboncap.timing import sta
     res: dict = {}
     res["layouts"] = layouts()
     res["caps"] = extract.spine_caps()

@@ -6,7 +6,7 @@ Interconnects – capacitance of a single wire", eq. (5-2), coefficients as prin
 with eps0 = 8.85e-12 F/m as printed; w conductor width, t conductor thickness, e dielectric
 thickness between the conductor and the plane. C is the wire's total capacitance per length.
 Output here is in aF/um (1 F/m = 1e12 aF/um). eps_r is passed in: the flow takes it from the kit
-ITF (ribboncap.itf.below_plane: series ER of the dielectrics between plane and conductor); the
+ITF (ribboncap.inputs.itf.below_plane: series ER of the dielectrics between plane and conductor); the
 lecture prints 3.9 for SiO2.
 
 Range of validity: the lecture states none. This module claims 0.3 <= w/e <= 30 and

@@ -9,8 +9,8 @@ C is one conductor's capacitance to ground per length, C12 the coupling between 
 t thickness, d spacing between the conductors, e dielectric thickness to the plane.
 eps0 = 8.85e-12 F/m as printed. Output in aF/um (1 F/m = 1e12 aF/um). eps_r (ground term) and
 eps_r_lowK (coupling term) are passed in: the flow takes the first from the kit ITF as the series ER
-of the dielectrics between plane and conductor (ribboncap.itf.below_plane) and the second as the
-ER of the dielectric the conductors lie in (ribboncap.itf.er_beside).
+of the dielectrics between plane and conductor (ribboncap.inputs.itf.below_plane) and the second as the
+ER of the dielectric the conductors lie in (ribboncap.inputs.itf.er_beside).
 
 Range of validity: the lecture states none. This module claims 0.3 <= w/e <= 10, 0.3 <= t/e <= 10 and
 0.5 <= d/e <= 10. That range is this project's claim, not one read in any reference held by the

@@ -1,0 +1,38 @@
+"""Measured figures of a build, kept in build/figures.json for the report and the unmet list.
+
+record() is called by the flow for every judged figure (gates and figures to reach alike);
+the unmet list reads back those that were not met.
+"""
+from __future__ import annotations
+
+import fcntl
+import json
+import threading
+
+from ribboncap.inputs import paths
+from ribboncap.acceptance.gates import Verdict
+
+_lock = threading.Lock()
+
+
+def _file():
+    return paths.build_dir() / "figures.json"
+
+
+def load() -> dict:
+    f = _file()
+    return json.loads(f.read_text()) if f.is_file() else {}
+
+
+def record(fig_id: str, verdict: Verdict, command: str, gate: bool) -> None:
+    """gate=True: an accuracy gate (fails CI when missed, never on the unmet list)."""
+    entry = {"text": verdict.text(), "passed": bool(verdict.passed), "value": verdict.value,
+             "limit": verdict.limit, "worst_item": verdict.worst_item, "command": command, "gate": gate}
+    lock_path = _file().with_suffix(".lock")
+    with _lock, open(lock_path, "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)   # tests and a flow run in two processes may record at once
+        data = load()
+        data[fig_id] = entry
+        tmp = _file().with_suffix(".tmp")
+        tmp.write_text(json.dumps(data, indent=1, sort_keys=True))
+        tmp.replace(_file())

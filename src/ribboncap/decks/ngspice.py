@@ -1,0 +1,106 @@
+"""Running ngspice decks: one run folder per deck, one thread per ngspice process, a pool across runs.
+
+A deck is plain SPICE text with `.meas` lines. run_deck() writes it beside a copy of the kit's
+.spiceinit, runs `ngspice -b`, keeps stdout in deck.log and returns every `.meas` value by name.
+Anything that keeps a value from being read raises NgspiceError: a non-zero exit, an error line,
+a `.meas` that failed or is missing from the output, an unparsed number.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ribboncap import runlog
+from ribboncap.inputs import kit
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+_MEAS_DECL = re.compile(r"^\s*\.meas(?:ure)?\s+\w+\s+(\w+)", re.IGNORECASE | re.MULTILINE)
+_MEAS_OUT = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.MULTILINE)
+_FATAL = re.compile(r"^(Error.*|.*\bfatal\b.*|.*simulation\(s\) aborted.*|.*doAnalyses: .*|.*Timestep too small.*)$",
+                    re.IGNORECASE | re.MULTILINE)
+
+
+def meas_names(deck: str) -> list[str]:
+    return [n.lower() for n in _MEAS_DECL.findall(deck)]
+
+
+def parse_measures(output: str, expected: list[str]) -> dict[str, float]:
+    """Values of the expected .meas names from ngspice's output; a missing or failed one raises."""
+    section = output.split("Measurements for", 1)
+    if len(section) < 2 and expected:
+        raise NgspiceError("no measurement section in ngspice output")
+    found: dict[str, str] = {}
+    for name, value in _MEAS_OUT.findall(section[1] if len(section) > 1 else ""):
+        found.setdefault(name.lower(), value)
+    values: dict[str, float] = {}
+    for name in expected:
+        if name not in found:
+            raise NgspiceError(f".meas {name}: missing from output")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise NgspiceError(f".meas {name}: not a number ({found[name]})") from None
+    return values
+
+
+def _invoke(deck: str, run_dir: Path, name: str, extra_args: list[str]) -> str:
+    """Write the deck beside a copy of the kit's .spiceinit, run ngspice -b, keep its output in
+    <name>.log; a non-zero exit or an error line raises."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    kit.write_spiceinit(run_dir)
+    sp = run_dir / f"{name}.sp"
+    sp.write_text(deck)
+    exe = kit.tool("ngspice")
+    with runlog.timed("ngspice"):
+        proc = subprocess.run([exe, "-b", *extra_args, sp.name], cwd=run_dir, env=kit.ngspice_env(),
+                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    out = proc.stdout + "\n" + proc.stderr
+    (run_dir / f"{name}.log").write_text(out)
+    if proc.returncode != 0:
+        raise NgspiceError(f"{sp}: ngspice exit {proc.returncode}: {_tail(out)}")
+    fatal = [m for m in _FATAL.findall(out) if "warning" not in m.lower()]
+    if fatal:
+        raise NgspiceError(f"{sp}: {fatal[0].strip()}")
+    return out
+
+
+def run_deck(deck: str, run_dir: Path, name: str = "deck") -> dict[str, float]:
+    """Run a deck and return every `.meas` value by name."""
+    out = _invoke(deck, run_dir, name, [])
+    return parse_measures(out, meas_names(deck))
+
+
+def run_raw(deck: str, run_dir: Path, name: str = "deck") -> Path:
+    """Run a deck writing its waveforms to <name>.raw (ngspice -r); a missing or empty raw raises."""
+    raw = Path(run_dir) / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    _invoke(deck, run_dir, name, ["-r", raw.name])
+    if not raw.is_file() or raw.stat().st_size == 0:
+        raise NgspiceError(f"{raw}: no raw file written")
+    return raw
+
+
+def _tail(text: str, n: int = 6) -> str:
+    return " | ".join(text.strip().splitlines()[-n:])
+
+
+def workers() -> int:
+    """One ngspice run per core this process may use (its CPU affinity, as taskset sets it)."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def run_many(decks: dict[str, str], base_dir: Path) -> dict[str, dict[str, float]]:
+    """Run each deck in its own folder base_dir/<key>; returns measures by key. Any failure raises."""
+    base_dir = Path(base_dir)
+    keys = sorted(decks)
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        futures = {k: pool.submit(run_deck, decks[k], base_dir / k) for k in keys}
+        return {k: futures[k].result() for k in keys}

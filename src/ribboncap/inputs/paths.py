@@ -1,0 +1,20 @@
+"""Where the project, its configuration, the shared specification and the build folder lie."""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[3]
+CONFIG = ROOT / "config" / "study.toml"
+SPEC_DIR = ROOT.parent / "shared" / "spec"
+REFERENCES_DIR = ROOT.parent / "shared" / "references"
+CASES = ROOT / "tests" / "cases"
+FIXTURES = ROOT / "tests" / "fixtures"
+REPORTS = ROOT / "reports"
+
+
+def build_dir() -> Path:
+    """Bulk results (decks, waveforms, logs, SPEF): never committed. RIBBONCAP_BUILD moves it."""
+    d = Path(os.environ.get("RIBBONCAP_BUILD", ROOT / "build"))
+    d.mkdir(parents=True, exist_ok=True)
+    return d

@@ -1,8 +1,0 @@
-"""The Liberty stage as the main job calls it (flow.run_all): libcompare.liberty_stage(), which
-characterises, writes and checks the project's Liberty at every PVT corner of config [pvt]."""
-from __future__ import annotations
-
-
-def run() -> dict:
-    from . import libcompare
-    return libcompare.liberty_stage("ribboncap run")

@@ -1,0 +1,159 @@
+"""Coupled ngspice transistor run of the spine's timed path, beside OpenSTA's data-path delay.
+
+The deck (templates/path_spine.sp) holds the same circuit as the Verilog (verilog.Design): both flops,
+the victim driver and the aggressor driver and the tie cell, each from the kit's plain (unextracted)
+cell netlist, with the victim and aggressor ladders built from the very Wire and Coupling objects the
+SPEF was written from (so R, Cg and Cm are the SPEF's), at one PVT corner (kit.mos_lib_line, vdd and
+temperature from the configuration). The aggressor is quiet: its driver's input is held low.
+
+Clock: edges at first_edge, first_edge + P and first_edge + 2P (P = the SDC clock period). The
+first edge stores 0 in ff1; d_in rises half a period later, so the second edge launches rising data
+and the third (after d_in falls) falling data. Clock and data ramps have the SDC input transition
+between the kit header's slew thresholds (times slew_derate_from_library). Each delay is measured
+from CLK crossing the kit header's input threshold to ff2/D crossing the input threshold for that
+edge; the .meas windows start a quarter period before each launching edge.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+from string import Template
+
+from ribboncap.decks import ngspice
+from ribboncap.inputs import config, kit
+from ribboncap.inputs.liberty_io import Header
+from ribboncap.timing.spef import Coupling, Wire, ladder_nodes, ladder_weights
+from ribboncap.timing.verilog import Design
+
+TEMPLATE = Path(__file__).parent / "templates" / "path_spine.sp"
+_NS = 1e-9   # unit of the configuration's *_ns keys
+_PS = 1e-12  # unit of [spine] tran_step_ps
+
+
+class PathError(RuntimeError):
+    pass
+
+
+def _inst(name: str, cell: str, conns: dict[str, str]) -> str:
+    pins = kit.subckt_pins(cell)
+    missing = [p for p in pins if p not in conns]
+    if missing:
+        raise PathError(f"{name} ({cell}): pins {missing} not connected")
+    return f"X{name} " + " ".join(conns[p] for p in pins) + f" {cell}"
+
+
+def _spice_node(node: str) -> str:
+    return node.replace(":", "_").replace("/", "_")
+
+
+def ladder_lines(wires: list[Wire], couplings: list[Coupling], segments: int) -> tuple[list[str], dict]:
+    """SPICE lines of the ladders, and the SPICE node of each SPEF node (driver pin, load pin...)."""
+    wts = ladder_weights(segments)
+    lines: list[str] = []
+    nodemap: dict[str, list[str]] = {}
+    for w in wires:
+        sp = [f"{w.net}_{k}" for k in range(segments + 1)]
+        nodemap[w.net] = sp
+        for k in range(segments):
+            lines.append(f"R{w.net}{k + 1} {sp[k]} {sp[k + 1]} {w.r_ohm / segments:.9g}")
+        for k, f in enumerate(wts):
+            lines.append(f"Cg{w.net}{k} {sp[k]} 0 {w.cg_f * f:.9g}")
+    for c in couplings:
+        a, b = nodemap[c.net_a], nodemap[c.net_b]
+        for k, f in enumerate(wts):
+            lines.append(f"Cm{c.net_a}{c.net_b}{k} {a[k]} {b[k]} {c.cm_f * f:.9g}")
+    return lines, nodemap
+
+
+def deck(d: Design, wires: list[Wire], couplings: list[Coupling], segments: int, pvt_name: str,
+         header: Header, title: str, sdc_cfg: dict | None = None, first_edge_ns: float | None = None,
+         tran_step_ps: float | None = None, aggressor: str = "held") -> str:
+    """The filled path deck for one PVT corner and one set of ladders.
+
+    aggressor="held": the aggressor ladder is driven by its driver cell with the input held low (the
+    quiet aggressor of the comparison with STA). aggressor="grounded": the driver is replaced by a
+    0 V source at the ladder's driver end, so Cm ends on a node held by the ladder's R only (a
+    diagnostic that brings the circuit near OpenSTA's 1x grounding of Cm)."""
+    if aggressor not in ("held", "grounded"):
+        raise PathError(f"unknown aggressor mode {aggressor!r}")
+    s = config.study()["sdc"] if sdc_cfg is None else sdc_cfg
+    first = (config.study()["sta"]["path_first_edge_ns"] if first_edge_ns is None else first_edge_ns) * _NS
+    step = (config.spine()["tran_step_ps"] if tran_step_ps is None else tran_step_ps) * _PS
+    p = config.pvt(pvt_name)
+    vdd = float(p["vdd_v"])
+    period = float(s["clock_period_ns"]) * _NS
+    slew = float(s["input_transition_ns"]) * _NS
+    # full 0-100 % ramp of a linear edge whose slew between the header thresholds is `slew`
+    ramp_r = slew * header.slew_derate / (header.slew_upper_rise - header.slew_lower_rise)
+    ramp_f = slew * header.slew_derate / (header.slew_upper_fall - header.slew_lower_fall)
+    if ramp_r <= 0 or ramp_f <= 0 or period <= 4 * max(ramp_r, ramp_f):
+        raise PathError("clock period too short for the input ramps")
+    edges = [first + k * period for k in range(3)]
+    # the clock ramp starts so that its input-threshold crossing is at each edge time
+    clk_pts = [(0.0, 0.0)]
+    for t in edges:
+        r0 = t - header.input_rise * ramp_r
+        f0 = t + period / 2 - (1 - header.input_fall) * ramp_f
+        clk_pts += [(r0, 0.0), (r0 + ramp_r, vdd), (f0, vdd), (f0 + ramp_f, 0.0)]
+    d_rise = edges[0] + period / 2
+    d_fall = edges[1] + period / 2
+    d_pts = [(0.0, 0.0), (d_rise, 0.0), (d_rise + ramp_r, vdd), (d_fall, vdd), (d_fall + ramp_f, 0.0)]
+    tstop = edges[2] + period / 2
+
+    by_net = {w.net: w for w in wires}
+    if d.victim not in by_net or d.agg_out not in by_net:
+        raise PathError("the ladders must include the victim and the aggressor nets")
+    lad, nodemap = ladder_lines(wires, couplings, segments)
+    v_nodes, a_nodes = nodemap[d.victim], nodemap[d.agg_out]
+    vw, aw = by_net[d.victim], by_net[d.agg_out]
+    # the ladder ends must be the design's pins
+    if ladder_nodes(vw, segments)[0] != f"{d.drv_v}:{d.drv_out}" or ladder_nodes(vw, segments)[-1] != f"{d.ff2}:{d.flop_d}":
+        raise PathError("victim ladder does not run from the victim driver to ff2/D")
+    if ladder_nodes(aw, segments)[0] != f"{d.drv_a}:{d.agg_out_pin}":
+        raise PathError("aggressor ladder does not start at the aggressor driver")
+    sup = {"VDD": "vdd", "VSS": "vss"}
+    insts = [
+        _inst(d.tie_rst, d.tie, {d.tie_out: d.rst_hi, **sup}),
+        _inst(d.ff1, d.flop, {d.flop_d: d.d_in, d.flop_clk: d.clock_port, d.flop_reset: d.rst_hi,
+                              d.flop_q: d.q1, d.flop_qn: "ff1_qn", **sup}),
+        _inst(d.drv_v, d.driver, {d.drv_in: d.q1, d.drv_out: v_nodes[0], **sup}),
+        _inst(d.ff2, d.flop, {d.flop_d: v_nodes[-1], d.flop_clk: d.clock_port, d.flop_reset: d.rst_hi,
+                              d.flop_q: d.q_out, d.flop_qn: "ff2_qn", **sup}),
+        _inst(d.drv_a, d.agg_driver, {d.agg_in_pin: d.agg_in, d.agg_out_pin: a_nodes[0], **sup})
+        if aggressor == "held" else f"Vagnd {a_nodes[0]} 0 0",
+    ]
+    pwl = lambda pts: " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
+    values = {
+        "title": title, "driver": d.driver, "agg_driver": d.agg_driver, "segments": segments,
+        "pvt": pvt_name, "mos_lib": p["mos"], "vdd": f"{vdd:g}", "temp": f"{float(p['temp_c']):g}",
+        "mos_lib_line": kit.mos_lib_line(pvt_name), "cell_netlist": str(kit.kit_file("cell_netlist")),
+        "ramp_s": f"{ramp_r:.6g}", "clk": d.clock_port, "clk_pwl": pwl(clk_pts), "d_in": d.d_in,
+        "d_pwl": pwl(d_pts), "agg_in": d.agg_in, "agg_level": "0",
+        "instances": "\n".join(insts), "ladders": "\n".join(lad),
+        "tstep": f"{step:.6g}", "tstop": f"{tstop:.6g}",
+        "clk_th": f"{header.input_rise * vdd:.6g}",
+        "d2": v_nodes[-1], "q1": d.q1,
+        "d_th_rise": f"{header.input_rise * vdd:.6g}", "d_th_fall": f"{header.input_fall * vdd:.6g}",
+        "q_th_rise": f"{header.output_rise * vdd:.6g}", "q_th_fall": f"{header.output_fall * vdd:.6g}",
+        "td_rise": f"{edges[1] - period / 4:.6g}", "td_fall": f"{edges[2] - period / 4:.6g}",
+    }
+    return Template(TEMPLATE.read_text()).substitute(values)
+
+
+def delays_from_measures(meas: dict[str, float], header: Header) -> dict[str, float]:
+    """rise/fall data-path delay (and clk->q) in the kit Liberty time unit; a non-positive one raises."""
+    out = {}
+    for key in ("path_rise", "path_fall", "clkq_rise", "clkq_fall"):
+        if key not in meas:
+            raise PathError(f"measure {key} missing")
+        v = meas[key]
+        if not v > 0:
+            raise PathError(f"measure {key} = {v}: not a positive delay")
+        out[key] = v / header.time_s
+    return out
+
+
+def run(decks: dict[str, str], base_dir: Path, headers: dict[str, Header]) -> dict[str, dict[str, float]]:
+    """Run path decks in the pool (one folder each, about 1.5 s each); delays in the time unit of each
+    deck's header (headers[key], the kit Liberty header of the deck's PVT corner)."""
+    res = ngspice.run_many(decks, base_dir)
+    return {k: delays_from_measures(v, headers[k]) for k, v in res.items()}

@@ -29,9 +29,14 @@ makes `.venv` with the pinned packages of `requirements.txt`, and fails naming a
 - `config/study.toml`: the study configuration (kit paths, PVT corners, corner-RC pairs, geometry
   corners, per-layer process values, SDC, limits, the spine's choices). `tests/test_config_vs_spec.py`
   compares it with `../shared/spec/limits.toml`.
-- `src/ribboncap/`: one module per job; data flows kit and spec -> layouts -> extraction -> methods
-  -> SPEF and decks -> runs -> measures -> Liberty and reports. Deck and Tcl templates are in
-  `src/ribboncap/templates/`.
+- `src/ribboncap/`: folders by stage, in the order data flows: `inputs/` (study configuration, kit,
+  ITF, geometry corners, the kit Liberty's header) -> `layouts/` (KLayout drawing of the test
+  structures) -> `extraction/` (Magic) -> `methods/` (capacitance methods and their comparison with
+  Magic) -> `decks/` (ngspice and tool runners, RC ladders, the crosstalk bench and its model) ->
+  `liberty/` (characterisation, the Liberty writer and its comparisons) -> `timing/` (Verilog, SPEF,
+  SDC, OpenSTA, the coupled ngspice path) -> `reporting/` (report, unmet list). `acceptance/` holds the
+  verdict functions and the figure record every stage uses; `cli.py`, `flow.py` and `runlog.py` are the
+  job control. Deck and Tcl templates lie in the `templates/` folder of the stage that fills them.
 - `tests/cases/`: inputs the project writes itself (GDS of the test structures, ...);
   `tests/fixtures/`: files from elsewhere; `tests/faults/`: planted faults, each a patch a test
   applies to a copy of the code.
