@@ -5,7 +5,8 @@ linked beside it, as paths.SPEC_DIR expects), applies the patch there with `patc
 not apply, or applies with fuzz or offset, raises), and runs the snippet in a subprocess with PYTHONPATH
 set to the copy's src/ and RIBBONCAP_BUILD set to a build folder inside the copy. The snippet prints one
 JSON document as its last line of output; that document is returned. The snippet's ribboncap must be the
-copy's: a guard prepended to the snippet checks it.
+copy's: a guard prepended to the snippet checks it. The snippet runs under the watchdog on a hung run,
+config [watchdog] fault_copy_s: a snippet that outlives it is killed and raises FaultCopyError.
 """
 from __future__ import annotations
 
@@ -17,7 +18,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-from ribboncap.inputs import paths
+from ribboncap.acceptance import trace
+from ribboncap.runlog import run_watched
+from ribboncap.inputs import config, paths
 
 
 class FaultCopyError(RuntimeError):
@@ -50,8 +53,10 @@ def apply_patch(proj: Path, patch: Path | None) -> str:
     return out
 
 
-def run_patched(patch: Path | None, snippet: str, timeout: float = 900) -> dict:
-    """Run `snippet` against a copy of the code with `patch` applied (None: the copy unpatched)."""
+def run_patched(patch: Path | None, snippet: str) -> dict:
+    """Run `snippet` against a copy of the code with `patch` applied (None: the copy unpatched), under the
+    watchdog config [watchdog] fault_copy_s."""
+    watchdog = float(config.study()["watchdog"]["fault_copy_s"])
     with tempfile.TemporaryDirectory(prefix="ribboncap_fault_") as tmp:
         tmp = Path(tmp)
         proj = make_copy(tmp)
@@ -65,13 +70,17 @@ def run_patched(patch: Path | None, snippet: str, timeout: float = 900) -> dict:
         env = dict(os.environ)
         env["PYTHONPATH"] = str(proj / "src")
         env["RIBBONCAP_BUILD"] = str(tmp / "build")
-        proc = subprocess.run([sys.executable, "-c", guard + snippet], cwd=proj, env=env,
-                              capture_output=True, text=True, timeout=timeout)
+        try:
+            proc = run_watched([sys.executable, "-c", guard + snippet], watchdog, cwd=proj, env=env)
+        except subprocess.TimeoutExpired as exc:
+            raise FaultCopyError(f"watchdog: the snippet hung for more than {watchdog:g} s: run failed") from exc
         if proc.returncode != 0:
             raise FaultCopyError(f"snippet failed (exit {proc.returncode}): {proc.stderr.strip()[-1500:]}")
         lines = [ln for ln in proc.stdout.strip().splitlines() if ln.strip()]
         if not lines:
             raise FaultCopyError("snippet printed nothing")
+        if patch is not None:
+            trace.touch(f"fault.{Path(patch).stem}")     # the copy with this fault ran to its output
         try:
             return json.loads(lines[-1])
         except json.JSONDecodeError as exc:

@@ -1,9 +1,12 @@
 """Crosstalk bench: ladders, decks, measures, and an independent simulation of every reported figure type.
 
-Bench runs use Magic's capacitances (extract.spine_caps()). The independent check is a second deck variant
+Bench runs use Magic's capacitances (bench.spine_caps()). The independent check is a second deck variant
 (twice the ladder segments, a 1 ps step, no .meas lines) whose waveforms are read with spicelib's RawRead
-and measured in numpy; it must agree with the .meas values within min(independent_check_max_rel * value,
-half the difference to every value a swap would exchange: the other edge, and the other aggressor sense).
+and measured in numpy; the .meas values must agree with it within min(independent_check_max_rel * reference,
+half the difference from the reference to every value a swap would put there: the other edge, and the other
+aggressor sense). The same rule must reject a doubled value and every such swap partner; where half that
+difference is no more than the two simulations' own difference, a swap is not detectable at that entry and
+the entry is listed (limits.toml [accuracy] independent_check_max_rel).
 """
 from __future__ import annotations
 
@@ -13,7 +16,6 @@ import numpy as np
 import pytest
 
 from ribboncap.decks import bench, ladder, ngspice
-from ribboncap.extraction import extract
 from ribboncap.inputs import config, kit, liberty_io
 
 SWAP_MODE = {"same_edge": "opposite_edge", "opposite_edge": "same_edge"}
@@ -22,7 +24,7 @@ OTHER_EDGE = {"rise": "fall", "fall": "rise"}
 
 @pytest.fixture(scope="module")
 def spine_caps():
-    return extract.spine_caps()
+    return bench.spine_caps()
 
 
 @pytest.fixture(scope="module")
@@ -90,6 +92,7 @@ def _pwl(deck: str, source: str) -> list[tuple[float, float]]:
     return list(zip(nums[0::2], nums[1::2]))
 
 
+@pytest.mark.builds("bench.sg13g2_dfrbp_1.D.sg13g2_buf_4", "accuracy.header")
 def test_deck_takes_config_header_and_kit():
     caps = synthetic_caps()
     h = liberty_io.kit_header("typ")
@@ -122,6 +125,7 @@ def test_drivers_sense_from_liberty():
     ("rise_same_edge", True, False), ("rise_opposite_edge", True, True),
     ("fall_same_edge", False, True), ("fall_opposite_edge", False, False),
 ])
+@pytest.mark.builds("bench.sg13g2_dfrbp_1.D.sg13g2_buf_4")
 def test_edge_senses_in_deck(case, vin_rises, ain_rises):
     # victim driver is a buffer, aggressor driver an inverter (Liberty functions, tested above):
     # same edge at the wires means opposite edges at the two driver inputs
@@ -217,6 +221,7 @@ def test_non_positive_delay_fails():
         bench.results(meas)
 
 
+@pytest.mark.builds("bench.sg13g2_dfrbp_1.D.sg13g2_buf_4")
 def test_truncated_ngspice_output_fails(runs, spine_caps):
     from ribboncap.inputs import paths
     tag = bench._tag(spine_caps[1])
@@ -273,13 +278,23 @@ def test_coupling_effect_shrinks_with_spacing(runs):
     assert g == sorted(g, reverse=True)
 
 
-def _tolerance(value, ref, partners):
-    sep = min(abs(value - p) for p in partners)
-    return min(config.accuracy("independent_check_max_rel") * abs(ref), 0.5 * sep)
+def agree(value, ref, partners) -> bool:
+    """The agreement rule of the independent check: |value - ref| at most min(independent_check_max_rel *
+    |ref|, half the difference from ref to every value a swap would put there)."""
+    tol = min([config.accuracy("independent_check_max_rel") * abs(ref)] + [0.5 * abs(p - ref) for p in partners])
+    return abs(value - ref) <= tol
+
+
+# Entries (of 3 spacings x 22) where a swap partner lies within independent_check_max_rel * |ref| of the
+# reference, so that the relative bound alone would accept a swap and only the half-difference bound
+# rejects it: all 18 delay entries, 9 slew entries and 3 same-edge push-out entries (counted on this bench
+# at independent_check_max_rel = 0.25; 0.30 gives 33, 0.50 gives 41, 0.20 gives 27).
+EXPECTED_REL_BLIND = 30
 
 
 def test_independent_simulation_agrees(runs, independent):
-    checked = 0
+    rel = config.accuracy("independent_check_max_rel")
+    entries = []            # (name, .meas value, independent value, values a swap would put there)
     for s in runs:
         a, b = runs[s], independent[s]
         for q in ("delay_s", "slew_s", "delay_pushout_s", "slew_pushout_s"):
@@ -290,17 +305,29 @@ def test_independent_simulation_agrees(runs, independent):
                     partners = [a[q][OTHER_EDGE[e]][m]]
                     if m in SWAP_MODE:
                         partners.append(a[q][e][SWAP_MODE[m]])
-                    tol = _tolerance(a[q][e][m], b[q][e][m], partners)
-                    assert abs(a[q][e][m] - b[q][e][m]) <= tol, (s, q, e, m, a[q][e][m], b[q][e][m], tol)
-                    # a factor of 2 falls outside the tolerance
-                    assert abs(2 * a[q][e][m] - b[q][e][m]) > tol
-                    checked += 1
+                    entries.append(((s, q, e, m), a[q][e][m], b[q][e][m], partners))
         for lv, other in (("low", "high"), ("high", "low")):
-            tol = _tolerance(a["glitch_v"][lv], b["glitch_v"][lv], [a["glitch_v"][other]])
-            assert abs(a["glitch_v"][lv] - b["glitch_v"][lv]) <= tol, (s, lv)
-            assert abs(2 * a["glitch_v"][lv] - b["glitch_v"][lv]) > tol
-            checked += 1
-    assert checked == len(runs) * (12 + 8 + 2)
+            entries.append(((s, "glitch_v", lv), a["glitch_v"][lv], b["glitch_v"][lv], [a["glitch_v"][other]]))
+    assert len(entries) == len(runs) * (12 + 8 + 2)
+    rel_blind, undetectable = [], []
+    for name, value, ref, partners in entries:
+        # a swap is not detectable where half the difference to a partner is no more than the two
+        # simulations' own difference: judged on the relative bound alone and listed
+        if any(0.5 * abs(p - ref) <= abs(value - ref) for p in partners):
+            undetectable.append(name)
+            assert abs(value - ref) <= rel * abs(ref), (name, value, ref)
+            continue
+        assert agree(value, ref, partners), (name, value, ref, partners)
+        assert not agree(2 * value, ref, partners), (name, "doubled value accepted", value, ref)
+        for p in partners:
+            assert not agree(p, ref, partners), (name, "swap accepted", p, ref)
+            if abs(p - ref) <= rel * abs(ref):
+                rel_blind.append(name)
+    rel_blind = sorted(set(rel_blind), key=str)
+    print(f"swap not detectable at {len(undetectable)} entries: {undetectable}")
+    print(f"relative bound alone blind to a swap at {len(rel_blind)} entries: {rel_blind}")
+    assert undetectable == [], undetectable
+    assert len(rel_blind) == EXPECTED_REL_BLIND, rel_blind
 
 
 def test_run_spine_frame(spine_caps, runs):

@@ -171,7 +171,7 @@ def test_sample_cells_fixed_seed_and_not_the_gate():
         ch.sample_cells_from(s, c, 0, 7)
 
 
-@pytest.mark.parametrize("pvt", PVTS)
+@pytest.mark.parametrize("pvt", [pytest.param(p, marks=pytest.mark.builds(f"pvt.{p}")) for p in PVTS])
 def test_decks_are_filled_and_use_the_corner(pvt):
     h = ch.header(pvt)
     vdd = ch._vdd(pvt)
@@ -298,6 +298,7 @@ def test_truncated_deck_and_output_raise():
 
 
 @pytest.mark.parametrize("pvt", PVTS)
+@pytest.mark.builds("liberty.sg13g2_inv_1", "liberty.sg13g2_buf_4", "ci.sample")
 def test_tables_grow_with_load_and_are_positive(pvt):
     """Every delay and transition grows with the load at every input transition."""
     tabs = ch.tables(pvt)
@@ -331,6 +332,7 @@ def test_corners_are_ordered_slow_typ_fast():
 
 
 @pytest.mark.parametrize("pvt", PVTS)
+@pytest.mark.builds("liberty.sg13g2_inv_1", "liberty.sg13g2_buf_4")
 def test_pin_caps_all_pins_positive(pvt):
     caps = ch.pin_caps(pvt)
     want = {(c, p) for c in ch.cells(pvt) for p in ch.input_pins(c)}

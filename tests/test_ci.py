@@ -1,7 +1,8 @@
 """`.ci/run`: runs the README's test command, prints the unmet list, and fails past the
 specification's time limit ([ci] max_minutes of limits.toml)."""
-import re
+import pytest
 
+from ribboncap import cli
 from ribboncap.inputs import config, paths
 
 CI = paths.ROOT / ".ci" / "run"
@@ -17,6 +18,13 @@ def test_ci_runs_the_readme_test_command():
 
 
 def test_ci_time_limit_is_the_specifications():
-    m = re.search(r"-gt \$\(\((\d+) \* 60\)\)", CI.read_text())
-    assert m, "no wall-time check in .ci/run"
-    assert int(m.group(1)) == int(config.limits()["ci"]["max_minutes"])
+    assert "ribboncap check-time --since" in CI.read_text(), "no wall-time check in .ci/run"
+    assert config.study()["ci"]["max_minutes"] == config.limits()["ci"]["max_minutes"]
+
+
+@pytest.mark.builds("ci.time")
+def test_check_time_just_inside_and_past_the_limit(capsys):
+    limit_s = 60 * config.limits()["ci"]["max_minutes"]
+    assert cli.check_time(1000.0, 1000.0 + limit_s - 1) == 0
+    assert cli.check_time(1000.0, 1000.0 + limit_s + 1) == 1
+    assert "over" in capsys.readouterr().out

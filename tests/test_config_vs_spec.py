@@ -1,9 +1,18 @@
 """The project's study configuration against the specification's limits.toml."""
+import tomllib
+
 import pytest
 
 from ribboncap.inputs import config, paths
 
-SAME_TABLES = ["kit", "pvt", "analysis", "geometry_corner", "sdc", "accuracy", "ci"]
+SAME_TABLES = ["kit", "pvt", "analysis", "geometry_corner", "sdc", "accuracy", "ci", "structures", "cells",
+               "fill_paper"]
+# Keys of a compared table that the project has and the specification lacks, each with its reason. Any
+# other such key fails test_no_key_beyond_the_spec.
+PROJECT_ONLY = {
+    "kit": {"spiceinit": "the kit's .spiceinit copied beside each deck (specification section 1)",
+            "magicrc": "Magic's extraction style is the kit's (specification section 1)"},
+}
 LAYER_KEYS = ["min_width_um", "min_space_um", "thickness_nm", "dw_nm", "rs_mohm_sq", "area_cap_below_af_um2"]
 
 
@@ -26,17 +35,48 @@ def test_table_equals_spec(table):
         assert ours[key] == value, f"[{table}] {key}: config {ours[key]!r} != spec {value!r}"
 
 
+@pytest.mark.parametrize("table", SAME_TABLES + ["layer"])
+def test_no_key_beyond_the_spec(table):
+    """A key the project has in a compared table that the specification lacks is flagged (fails) unless
+    PROJECT_ONLY gives its reason."""
+    spec = _flatten(config.limits()[table])
+    ours = _flatten(config.study()[table])
+    extra = sorted(k for k in ours if k not in spec and k.split(".")[-1] not in PROJECT_ONLY.get(table, {}))
+    assert not extra, f"[{table}] keys not in the specification: {extra}"
+
+
+def test_extra_key_is_flagged(monkeypatch):
+    """The check above, on a configuration with one planted key, fails naming it."""
+    data = dict(config.study())
+    data["cells"] = dict(data["cells"], extra_driver="sg13g2_buf_8")
+    monkeypatch.setattr(config, "study", lambda: data)
+    with pytest.raises(AssertionError, match="extra_driver"):
+        test_no_key_beyond_the_spec("cells")
+
+
+def test_cells_and_fill_paper_equal_spec():
+    assert config.study()["cells"] == config.limits()["cells"]
+    assert config.study()["fill_paper"] == config.limits()["fill_paper"]
+    assert (paths.SPEC_DIR / config.study()["fill_paper"]["reference"]).is_file()
+
+
 def test_sdc_and_derates_equal_spec():
     s, l = config.study()["sdc"], config.limits()["sdc"]
     assert s == {k: s[k] for k in l} and all(s[k] == l[k] for k in l)
     assert s["derate_early"] == l["derate_early"] and s["derate_late"] == l["derate_late"]
 
 
+@pytest.mark.builds("analysis.setup", "analysis.hold")
 def test_corner_rc_pairs_equal_spec():
     for name in ("setup", "hold", "typical"):
         assert config.study()["analysis"][name] == config.limits()["analysis"][name]
     assert config.study()["analysis"]["setup"] == {"pvt": "slow", "geometry": "delay"}
     assert config.study()["analysis"]["hold"] == {"pvt": "fast", "geometry": "race"}
+    # the pairs the STA stage resolves are the specification's
+    from ribboncap.timing import sta
+    assert sta.ANALYSES == ("setup", "hold")
+    for name in sta.ANALYSES:
+        assert sta._analysis(name) == config.limits()["analysis"][name]
 
 
 @pytest.mark.parametrize("layer", ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"])
@@ -87,7 +127,7 @@ def test_garbled_spec_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(paths, "SPEC_DIR", tmp_path)
     config.limits.cache_clear()
     try:
-        with pytest.raises(Exception):
+        with pytest.raises(tomllib.TOMLDecodeError):
             config.limits()
     finally:
         config.limits.cache_clear()

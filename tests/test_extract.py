@@ -5,9 +5,13 @@ import re
 import pytest
 
 from ribboncap.extraction import extract
+from ribboncap.extraction.magic import tech as magic_tech
 from ribboncap.inputs import config, kit
+from ribboncap.extraction import structure_caps
 from ribboncap.layouts import layout
+from ribboncap.layouts import structures as st
 
+NETS = ("A", "V", "B")
 NETLIST = """* SPICE3 file created from X.ext - technology: ihp-sg13g2
 
 C0 B V 45.5344f
@@ -18,56 +22,94 @@ C4 B sub 8.03836f
 """
 
 
-def _tech_rule(name="metal2", allname="allm2"):
-    """defaultsidewall / defaultareacap / defaultperimeter of the typical variant "()" of the kit's extract style."""
-    text = (kit.kit_file("magicrc").parent / "ihp-sg13g2-extract.tech").read_text()
-    lines = text.splitlines()
-    start = [i for i, ln in enumerate(lines) if ln.strip() == "variants ()"]
-    assert len(start) == 1, "typical-variant block not found in the kit extract tech"
-    out = {}
-    for ln in lines[start[0] + 1:]:
-        if ln.strip().startswith("variants"):
-            break
-        p = ln.split()
-        if len(p) >= 4 and p[1] == allname and p[2] == name and p[0] in ("defaultsidewall", "defaultareacap",
-                                                                         "defaultperimeter") and p[0] not in out:
-            out[p[0]] = [float(v) for v in p[3:]]
-    assert set(out) == {"defaultsidewall", "defaultareacap", "defaultperimeter"}, out
-    return out
+SPINE = st.Family("Metal2", "substrate")
 
 
-def test_spine_caps_shape_and_symmetry():
-    caps = extract.spine_caps()
-    assert sorted(caps) == sorted(config.spine()["spacing_multiples"])
+@pytest.fixture(scope="module")
+def ci_extraction():
+    """Magic on the CI sample (every family; memoised in the process, shared with the capacitance study)."""
+    return structure_caps.extract_all(st.sample("ci"))
+
+
+def test_line_caps_shape_and_symmetry():
+    caps = structure_caps.line_caps(SPINE, 200.0)
+    assert sorted(caps) == [1, 2, 4]
     for k, c in caps.items():
         assert set(c["cg_af_um"]) == {"A", "V", "B"}
         assert set(c["cm_af_um"]) == {"A-V", "V-B", "A-B"}
-        for v in list(c["cg_af_um"].values()) + list(c["cm_af_um"].values()):
-            assert math.isfinite(v) and v >= 0
+        for v in list(c["cg_af_um"].values()) + [c["cm_af_um"]["A-V"], c["cm_af_um"]["V-B"]]:
+            assert math.isfinite(v) and v > 0
         assert c["cg_af_um"]["A"] == pytest.approx(c["cg_af_um"]["B"], rel=1e-9)
         assert c["cm_af_um"]["A-V"] == pytest.approx(c["cm_af_um"]["V-B"], rel=1e-9)
-        assert c["cm_af_um"]["A-B"] == 0.0     # Magic couples facing edges only; V lies between A and B
-        assert c["length_um"] == config.spine()["length_um"]
+        # Magic couples facing edges only: it reports no A-B line with V between them; that is recorded as
+        # not reported (None), never as 0
+        assert c["cm_af_um"]["A-B"] is None
+        assert c["length_um"] == 200.0
 
 
-def test_all_lengths_extracted():
-    """Every structure (3 spacings x 3 lengths) extracts. Magic's coupling is per facing length, so Cm/L is
-    the same at every length; C to substrate per length falls with length (the line ends' fringe)."""
-    caps = extract.structure_caps()
-    assert len(caps) == 9
-    for k in (1, 2, 4):
-        cm = [caps[(k, length)]["cm_af_um"]["A-V"] for length in (10.0, 50.0, 200.0)]
-        assert cm[0] == pytest.approx(cm[2], rel=1e-3) and cm[1] == pytest.approx(cm[2], rel=1e-3)
-        cg = [caps[(k, length)]["cg_af_um"]["V"] for length in (10.0, 50.0, 200.0)]
-        assert cg[0] > cg[1] > cg[2]
-        assert caps[(k, 200.0)] is extract.spine_caps()[k]
+@pytest.mark.builds("structure.Metal1.substrate", "structure.Metal1.one_plane", "structure.Metal1.two_planes",
+                     "structure.Metal2.substrate", "structure.Metal2.one_plane", "structure.Metal2.two_planes",
+                     "structure.Metal3.substrate", "structure.Metal3.one_plane", "structure.Metal3.two_planes",
+                     "structure.Metal4.substrate", "structure.Metal4.one_plane", "structure.Metal4.two_planes",
+                     "structure.Metal5.substrate", "structure.Metal5.one_plane", "structure.Metal5.two_planes")
+def test_every_family_extracts_with_every_label():
+    """Every structure of the CI sample extracts, every label (lines and planes, the GatPoly plane's too)
+    names its net in Magic's netlist, and every plane couples to the victim."""
+    ci_extraction = structure_caps.extract_all(st.sample("ci"))
+    fams = {(s.layer, s.surrounding) for s in ci_extraction}
+    assert fams == {(f.layer, f.surrounding) for f in st.families()}
+    for s, parsed in ci_extraction.items():
+        for role, _ in s.planes:
+            net = st.PLANE_NET[role]
+            assert parsed["coupling"][f"V-{net}"] is not None and parsed["coupling"][f"V-{net}"] > 0, (s.name, net)
+        assert parsed["coupling"]["A-V"] > 0 and parsed["coupling"]["A-B"] is None
+
+
+def test_per_unit_length_is_the_difference_of_two_lengths(ci_extraction):
+    """rows() against (C(200) - C(50)) / 150 um taken here from the parsed netlists, for every family;
+    the line-end term against C(10) - 10 um x that value."""
+    for fam in st.families():
+        rows = structure_caps.rows(fam, ci_extraction)
+        assert [r["spacing_multiple"] for r in rows] == [1, 2, 4]
+        for r in rows:
+            k = r["spacing_multiple"]
+            p50, p200 = ci_extraction[st.make(fam, k, 50.0)], ci_extraction[st.make(fam, k, 200.0)]
+            want_v = (p200["ground"]["V"] - p50["ground"]["V"]) / 1e-18 / 150.0
+            assert r["cg"]["V"]["substrate"] == pytest.approx(want_v, rel=1e-9, abs=1e-9)
+            want_cm = (p200["coupling"]["A-V"] - p50["coupling"]["A-V"]) / 1e-18 / 150.0
+            assert r["cm"]["A-V"] == pytest.approx(want_cm, rel=1e-12)
+            for role, _ in st.plane_layers(fam.layer, fam.surrounding):
+                net = st.PLANE_NET[role]
+                want = (p200["coupling"][f"V-{net}"] - p50["coupling"][f"V-{net}"]) / 1e-18 / 150.0
+                assert r["cg"]["V"][role] == pytest.approx(want, rel=1e-12)
+            assert r["cm"]["A-B"] is None
+        ends = structure_caps.line_ends(fam, ci_extraction, rows)
+        assert [e["spacing_multiple"] for e in ends] == config.study()["capacitance"]["samples"]["ci"]["line_end_spacing_multiples"]
+        for e in ends:
+            r = [x for x in rows if x["spacing_multiple"] == e["spacing_multiple"]][0]
+            p10 = ci_extraction[st.make(fam, e["spacing_multiple"], 10.0)]
+            assert e["cm"]["A-V"] == pytest.approx(p10["coupling"]["A-V"] / 1e-18 - 10.0 * r["cm"]["A-V"], abs=1e-9)
+
+
+def test_not_reported_stays_not_reported():
+    """A value Magic did not write at either length gives None per unit length, and a line with no ground
+    value at all cannot be judged (raises), rather than counting as 0."""
+    s50, s200 = st.make(SPINE, 1, 50.0), st.make(SPINE, 1, 200.0)
+    base = {"ground": {"A": 2e-15, "V": 3e-16, "B": 2e-15}, "coupling": {"A-V": 1e-14, "A-B": None, "V-B": 1e-14}}
+    longer = {"ground": {"A": 8e-15, "V": None, "B": 8e-15}, "coupling": {"A-V": 4e-14, "A-B": None, "V-B": 4e-14}}
+    rows = structure_caps.rows(SPINE, {s50: base, s200: longer})
+    assert len(rows) == 1
+    assert rows[0]["cg"]["V"]["substrate"] is None
+    assert rows[0]["cg"]["A"]["substrate"] == pytest.approx(6e-15 / 1e-18 / 150)
+    with pytest.raises(extract.ExtractError, match="no ground"):
+        structure_caps.victim_ground(rows[0], "V")
 
 
 def test_substrate_name_is_magicrc_sub():
     rc = kit.kit_file("magicrc").read_text()
     m = re.search(r"^\s*set\s+SUB\s+(\S+)", rc, re.MULTILINE)
     assert m, "the kit magicrc does not set SUB"
-    for c in extract.spine_caps().values():
+    for c in structure_caps.line_caps(SPINE, 200.0).values():
         assert c["sub"] == m.group(1)
 
 
@@ -77,13 +119,12 @@ def test_against_magic_tech_rule():
     The values fit the rule with the tech's offset (-0.033 um) truncated to Magic's 5 nm internal
     unit (-0.030 um): that is what the runs show, checked here to 1e-4; against the rule as written
     (offset -0.033) they lie within 2.5 %. Either check fails on a factor 2 or swapped pair."""
-    rule = _tech_rule()
-    x, off = rule["defaultsidewall"]
-    area = rule["defaultareacap"][0]
-    perim = rule["defaultperimeter"][0]
-    grid = config.spine()["grid_nm"] * 1e-3
+    x, off = magic_tech.sidewall("Metal2")        # the typical variant of the kit's extract tech
+    area = magic_tech.areacap("Metal2")
+    perim = magic_tech.perimeter("Metal2")
+    grid = config.study()["layout"]["grid_nm"] * 1e-3
     off_eff = math.trunc(off / grid) * grid
-    caps = extract.spine_caps()
+    caps = structure_caps.line_caps(SPINE, 200.0)
     for k, c in caps.items():
         s, w = c["space_um"], c["width_um"]
         cm = c["cm_af_um"]["A-V"]
@@ -101,15 +142,15 @@ def test_against_magic_tech_rule():
 
 
 def test_parse_sorted_whatever_the_order():
-    a = extract.parse_netlist(NETLIST, "sub!")
+    a = extract.parse_netlist(NETLIST, "sub!", NETS)
     lines = NETLIST.splitlines()
-    b = extract.parse_netlist("\n".join(lines[:2] + lines[2:][::-1]), "sub!")
+    b = extract.parse_netlist("\n".join(lines[:2] + lines[2:][::-1]), "sub!", NETS)
     assert a == b
     assert a["ground"]["V"] == pytest.approx(1.4164e-15, rel=1e-12)
     assert a["ground"]["A"] == pytest.approx(8.03836e-15, rel=1e-12)
-    assert a["coupling"] == {"A-B": 0.0, "A-V": pytest.approx(45.5344e-15), "V-B": pytest.approx(45.5344e-15)}
+    assert a["coupling"] == {"A-B": None, "A-V": pytest.approx(45.5344e-15), "V-B": pytest.approx(45.5344e-15)}
     # a second line for the same pair adds (in either node order)
-    c = extract.parse_netlist(NETLIST + "C9 V A 1f\n", "sub!")
+    c = extract.parse_netlist(NETLIST + "C9 V A 1f\n", "sub!", NETS)
     assert c["coupling"]["A-V"] == pytest.approx(46.5344e-15)
 
 
@@ -127,7 +168,7 @@ def test_parse_sorted_whatever_the_order():
 ])
 def test_parse_garbled_netlist_fails(text, msg):
     with pytest.raises(extract.ExtractError, match=msg):
-        extract.parse_netlist(text, "sub!")
+        extract.parse_netlist(text, "sub!", NETS)
 
 
 LOG_OK = "RIBBONCAP tech: ihp-sg13g2\nRIBBONCAP sub: sub!\nexttospice finished.\nRIBBONCAP done\n"
@@ -149,38 +190,48 @@ def test_bad_log_fails(log, msg):
 
 
 def _spine_structure(k=1):
-    return [s for s in layout.spine_structures() if s.spacing_multiple == k][0]
+    return st.make(SPINE, k, 200.0)
 
 
 def test_garbled_gds_fails(tmp_path):
     s = _spine_structure()
-    good = layout.committed_gds()[1].read_bytes()
+    good = layout.committed_path(_spine_structure()).read_bytes()
     bad = tmp_path / s.gds_name
     bad.write_bytes(good[:200] + b"garbled bytes" + good[260:])
     with pytest.raises(extract.ExtractError, match="reported errors"):
-        extract.extract_gds(bad, s.name.upper(), tmp_path / "run")
+        extract.extract_gds(bad, s.cell, tmp_path / "run", s.nets)
 
 
 def test_truncated_gds_fails(tmp_path):
     s = _spine_structure()
     bad = tmp_path / s.gds_name
-    bad.write_bytes(layout.committed_gds()[1].read_bytes()[:100])
+    bad.write_bytes(layout.committed_path(_spine_structure()).read_bytes()[:100])
     with pytest.raises(extract.ExtractError):
-        extract.extract_gds(bad, s.name.upper(), tmp_path / "run")
+        extract.extract_gds(bad, s.cell, tmp_path / "run", s.nets)
 
 
 def test_missing_label_fails(tmp_path):
     s = _spine_structure()
     gds = layout.draw(s, tmp_path / s.gds_name, omit_labels=("V",))
     with pytest.raises(extract.ExtractError, match="net 'V' missing"):
-        extract.extract_gds(gds, s.name.upper(), tmp_path / "run")
+        extract.extract_gds(gds, s.cell, tmp_path / "run", s.nets)
+
+
+@pytest.mark.parametrize("net", ["BELOW", "ABOVE", "V"])
+def test_missing_plane_or_line_label_fails(tmp_path, net):
+    """Metal1 between GatPoly and Metal2: leaving out either plane's label (or the victim's) fails,
+    because Magic then names the shape by an internal node, not the labelled net."""
+    s = st.make(st.Family("Metal1", "two_planes"), 2, 50.0)
+    gds = layout.draw(s, tmp_path / s.gds_name, omit_labels=(net,))
+    with pytest.raises(extract.ExtractError, match="missing|neither labelled"):
+        extract.extract_gds(gds, s.cell, tmp_path / "run", s.nets)
 
 
 def test_missing_magic_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     s = _spine_structure()
     with pytest.raises(extract.ExtractError, match="magic is not on PATH"):
-        extract.extract_gds(layout.committed_gds()[1], s.name.upper(), tmp_path / "run")
+        extract.extract_gds(layout.committed_path(_spine_structure()), s.cell, tmp_path / "run", s.nets)
 
 
 def test_missing_tech_fails(tmp_path, monkeypatch):
@@ -194,9 +245,28 @@ def test_missing_tech_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(kit, "kit_file", fake)
     s = _spine_structure()
     with pytest.raises(extract.ExtractError, match="tech"):
-        extract.extract_gds(layout.committed_gds()[1], s.name.upper(), tmp_path / "run")
+        extract.extract_gds(layout.committed_path(_spine_structure()), s.cell, tmp_path / "run", s.nets)
 
 
 def test_missing_gds_file_fails(tmp_path):
     with pytest.raises(extract.ExtractError, match="GDS missing"):
         extract.run_magic(tmp_path / "none.gds", "X", tmp_path / "run")
+
+
+def test_watchdog_fails_a_hung_magic(tmp_path, monkeypatch):
+    # a magicrc whose Tcl loops forever: Magic hangs before reading the GDS; a 1 s watchdog fails the run
+    import copy
+    data = copy.deepcopy(config.study())
+    data["watchdog"]["magic_s"] = 1
+    monkeypatch.setattr(config, "study", lambda: data)
+    loop_rc = tmp_path / "loop.magicrc"
+    loop_rc.write_text("while {1} {}\n")
+    real = kit.kit_file
+
+    def fake(key, kit_name=None):
+        return loop_rc if key == "magicrc" else real(key, kit_name)
+    monkeypatch.setattr(kit, "kit_file", fake)
+    gds = tmp_path / "any.gds"
+    gds.write_bytes(b"\0" * 16)
+    with pytest.raises(extract.ExtractError, match=r"watchdog: magic hung for more than 1 s on any\.gds: run failed"):
+        extract.run_magic(gds, "X", tmp_path / "run")

@@ -12,7 +12,6 @@ import pytest
 import faultcopy
 from ribboncap.acceptance import gates
 from ribboncap.decks import bench
-from ribboncap.extraction import extract
 from ribboncap.inputs import config, paths
 
 PATCH = paths.ROOT / "tests" / "faults" / "cm_to_ground.patch"
@@ -29,7 +28,7 @@ print(json.dumps(r))
 
 @pytest.fixture(scope="module")
 def caps1x():
-    return extract.spine_caps()[1]
+    return bench.spine_caps()[1]
 
 
 def _pushout_items(test: dict, ref: dict) -> dict:
@@ -54,6 +53,7 @@ def test_patch_header_states_deliberate_bug():
     assert first.startswith("deliberate test bug")
 
 
+@pytest.mark.builds("fault.cm_to_ground")
 def test_cm_to_ground_caught_by_pushout(caps1x):
     ref = bench.run_spacing(caps1x)
     for e in bench.EDGES:

@@ -37,6 +37,7 @@ def test_min_max_not_exchanged():
     assert geometry.dielectric_max_factor(lay) > 1.0
 
 
+@pytest.mark.builds("corner.delay", "corner.race")
 def test_corners_from_config():
     d = geometry.corner("Metal2", "delay", 1)
     r = geometry.corner("Metal2", "race", 1)
@@ -53,7 +54,8 @@ def test_corners_from_config():
     assert r.r_ohm_per_um == pytest.approx(0.088 / 0.144)
 
 
-@pytest.mark.parametrize("corner", ["delay", "race", "nominal"])
+@pytest.mark.parametrize("corner", [pytest.param(c, marks=pytest.mark.builds(f"corner.{c}")) for c in ("delay", "race")]
+                         + ["nominal"])
 @pytest.mark.parametrize("k", [1, 2, 4])
 def test_pitch_kept(corner, k):
     lay = config.layer("Metal2")

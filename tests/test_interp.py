@@ -18,16 +18,19 @@ def test_on_grid_points_return_the_table():
             assert interp.bilinear(I1, I2, V, x, y) == pytest.approx(V[i][j], abs=1e-12)
 
 
+@pytest.mark.builds("accuracy.interpolation")
 def test_first_cell_off_grid_in_both_axes():
     # x = 1.5 (tx 0.5), y = 12 (ty 0.2): 0.4*1 + 0.1*2 + 0.4*3 + 0.1*7
     assert interp.bilinear(I1, I2, V, 1.5, 12.0) == pytest.approx(2.5, abs=1e-12)
 
 
+@pytest.mark.builds("accuracy.interpolation")
 def test_last_interval_of_both_axes():
     # x = 3.5 (tx 0.75), y = 26 (ty 0.2): 0.2*7 + 0.05*8 + 0.6*6 + 0.15*12
     assert interp.bilinear(I1, I2, V, 3.5, 26.0) == pytest.approx(7.2, abs=1e-12)
 
 
+@pytest.mark.builds("accuracy.interpolation")
 def test_axes_are_not_swapped():
     # the table is not symmetric: index_1 runs down the rows, index_2 along them
     assert interp.bilinear(I1, I2, V, 2.0, 10.0) == pytest.approx(3.0)

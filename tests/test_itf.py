@@ -94,3 +94,17 @@ def test_unknown_conductor_fails():
         itf.below_plane("Metal9")
     with pytest.raises(itf.ItfError):
         itf.below_plane("Metal2", "Metal9")
+
+
+def test_above_plane_heights_and_errors():
+    """Dielectric over a line up to the plane above: plane bottom - line top, from the listed thicknesses
+    (Metal1 top 1.08 + 0.42 = 1.50, Metal2 bottom 2.00; Metal5 top 5.09 + 0.49 = 5.58, TopMetal1 bottom 6.43)."""
+    m1 = itf.above_plane("Metal1", "Metal2")
+    assert m1["e_um"] == pytest.approx(0.50) and m1["top_um"] == pytest.approx(1.50)
+    m5 = itf.above_plane("Metal5", "TopMetal1")
+    assert m5["e_um"] == pytest.approx(0.85)
+    assert 3.9 < m5["er"] < 7.5
+    with pytest.raises(itf.ItfError, match="does not lie above"):
+        itf.above_plane("Metal2", "Metal1")
+    with pytest.raises(itf.ItfError):
+        itf.above_plane("Metal2", "nokit_metal")

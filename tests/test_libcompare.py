@@ -1,9 +1,10 @@
 """The Liberty's comparisons at every PVT corner: with the kit's tables at the kit's own grid points
 (median gate), with direct ngspice at the gate's off-grid points (worst gate) and at a sample of grid
-cells (a figure), with the response decks (edges, senses, types, functions, ff group)."""
+cells (a gate too), with the response decks (edges, senses, types, functions, ff group)."""
 import re
 
 import pytest
+from liberty.parser import LibertyParserError
 
 from ribboncap.liberty import characterise as ch
 from ribboncap.acceptance import figures, gates
@@ -17,6 +18,7 @@ PVTS = ch.corners()
 
 # ----------------------------------------------------------------------------- gates on the real data
 @pytest.mark.parametrize("pvt", PVTS)
+@pytest.mark.builds("liberty.sg13g2_inv_1", "liberty.sg13g2_buf_4")
 def test_kit_median_gate_passes(pvt):
     v = lc.kit_verdict(pvt)
     figures.record(f"accuracy.lib_kit_median.{pvt}", v, CMD, gate=True)
@@ -30,7 +32,8 @@ def test_kit_median_gate_passes(pvt):
         assert len(its) == len(s) * len(c), key
 
 
-@pytest.mark.parametrize("pvt", PVTS)
+@pytest.mark.parametrize("pvt", [pytest.param(p, marks=pytest.mark.builds(f"pvt.{p}")) for p in PVTS])
+@pytest.mark.builds("liberty.sg13g2_inv_1", "liberty.sg13g2_buf_4", "accuracy.lib_direct_worst")
 def test_direct_gate_passes(pvt):
     v = lc.direct_verdict(pvt)
     figures.record(f"accuracy.lib_direct_worst.{pvt}", v, CMD, gate=True)
@@ -45,17 +48,20 @@ def test_direct_gate_passes(pvt):
 
 
 @pytest.mark.parametrize("pvt", PVTS)
-def test_direct_cell_sample_figure_recorded(pvt):
+def test_direct_cell_sample_gate_passes(pvt):
+    # points the fit never saw: an accuracy gate, recorded as one
     v = lc.sample_verdict(pvt)
-    figures.record(f"liberty.direct_cell_sample.{pvt}", v, CMD, gate=False)
+    figures.record(f"liberty.direct_cell_sample.{pvt}", v, CMD, gate=True)
     n = int(ch.settings()["sample_cells"])
     assert len(v.detail) == n * len(lc.expected_tables(pvt))
     assert v.value > 0
     for cell in ch.cells(pvt):
         assert not set(ch.sample_points(pvt, cell)) & set(ch.direct_points(pvt, cell))
+    assert v.passed, v.text()
 
 
 @pytest.mark.parametrize("pvt", PVTS)
+@pytest.mark.builds("liberty.sg13g2_inv_1", "liberty.sg13g2_buf_4")
 def test_edges_and_responses_agree(pvt):
     v = lc.edge_verdict(pvt)
     figures.record(f"check.lib_edges.{pvt}", v, CMD, gate=True)
@@ -144,6 +150,7 @@ def test_worst_verdict_both_orders():
 
 # ----------------------------------------------------------------------------- synthetic direct gate
 @pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.builds("accuracy.lib_direct_worst")
 def test_direct_gate_relative_term(sign):
     rel = config.accuracy("lib_direct_worst_rel")
     ref = 200 * PS          # rel * ref = 10 ps > 2 ps
@@ -154,6 +161,7 @@ def test_direct_gate_relative_term(sign):
 
 
 @pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.builds("accuracy.lib_direct_worst")
 def test_direct_gate_absolute_term(sign):
     ab = config.accuracy("lib_direct_worst_abs_ps") * PS
     ref = 20 * PS           # rel * ref = 1 ps < 2 ps
@@ -176,6 +184,7 @@ def test_direct_items_interpolate_the_written_table():
         lc.direct_items_from(tabs, runs, 1e-9, 1e-12)
 
 
+@pytest.mark.builds("accuracy.lib_direct_worst")
 def test_direct_points_rules():
     s, c = [1.0, 2.0, 4.0], [10.0, 20.0, 50.0]
     lc.check_points([(1.5, 15.0), (3.0, 30.0)], s, c)
@@ -236,7 +245,7 @@ def test_truncated_liberty_fails(tmp_path, pvt):
     text = ch.liberty_file(pvt).read_text()
     bad = tmp_path / "trunc.lib"
     bad.write_text(text[: len(text) // 2])
-    with pytest.raises(Exception):
+    with pytest.raises(LibertyParserError):
         lc.kit_items(pvt, bad)
 
 

@@ -13,6 +13,7 @@ LECTURE = paths.REFERENCES_DIR / "lecture-8-local-and-global-interconnects.txt"
 K = 34.515
 
 
+@pytest.mark.builds("method.single_wire", "method.two_wire")
 def test_hand_eval_unit_ratios():
     # w/e = t/e = d/e = 1 (w = t = d = e = 1 um)
     # single wire: 1.13*1 + 1.44*1^0.11 + 1.46*1^0.42 = 4.03; 4.03 * 34.515 = 139.09545
@@ -29,6 +30,7 @@ def test_hand_eval_unit_ratios():
     assert two_wire.c12_af_um(1.0, 1.0, 1.0, 1.0, 3.9) == pytest.approx(55.99973209258643623126, rel=REL)
 
 
+@pytest.mark.builds("method.single_wire", "method.two_wire")
 def test_hand_eval_off_unit_ratios():
     """w/e = 2, t/e = 0.5, d/e = 0.25 (e = 1 um): exercises every exponent, which unit ratios cannot."""
     # single: 2^0.11 = 1.07922823650442719226; 0.5^0.42 = 0.74742462431746920824

@@ -64,3 +64,16 @@ def test_run_many_one_folder_each(tmp_path):
     res = ngspice.run_many({"a": _deck(), "b": _deck()}, tmp_path)
     assert res["a"] == res["b"]
     assert (tmp_path / "a" / "deck.sp").is_file() and (tmp_path / "b" / "deck.sp").is_file()
+
+
+def test_watchdog_fails_a_hung_ngspice(tmp_path, monkeypatch):
+    # a transient of 1e15 steps of 1 fs: ngspice runs far past a 1 s watchdog, which kills it
+    import copy
+    from ribboncap.inputs import config
+    data = copy.deepcopy(config.study())
+    data["watchdog"]["ngspice_s"] = 1
+    monkeypatch.setattr(config, "study", lambda: data)
+    deck = ("* endless\nR1 a 0 1k\nC1 a 0 1p\nI1 0 a PULSE(0 1m 0 1p 1p 1n 2n)\n.tran 1f 1\n"
+            ".meas tran vmax max v(a)\n.end\n")
+    with pytest.raises(ngspice.NgspiceError, match=r"watchdog: ngspice hung for more than 1 s .*run failed"):
+        ngspice.run_deck(deck, tmp_path)

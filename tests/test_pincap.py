@@ -14,6 +14,7 @@ FF = 1e-15
 
 
 @pytest.mark.parametrize("pvt", ch.corners())
+@pytest.mark.builds("liberty.sg13g2_inv_1", "liberty.sg13g2_buf_4")
 def test_charge_and_ac_agree(pvt):
     v = pincap.compare(pvt)
     figures.record(f"check.pincap_independent.{pvt}", v, "pytest tests/test_pincap.py", gate=True)

@@ -5,18 +5,22 @@ import re
 import pytest
 
 from ribboncap import flow
-from ribboncap.reporting import report
+from ribboncap.reporting import cap_section, report
 
 
 @pytest.fixture(scope="module")
-def written(tmp_path_factory):
-    res = flow.run_all()
-    out = tmp_path_factory.mktemp("report")
-    path = report.write(res, wall_s=1.0, runs="test", command="pytest tests/test_report.py", out_dir=out)
-    return res, path.read_text(), out
+def run_results():
+    return flow.run_all("ci", "pytest tests/test_report.py")
 
 
-SECTIONS = ["## Capacitance", "## Crosstalk bench and model", "## OpenSTA against coupled ngspice", "## Liberty",
+@pytest.fixture
+def written(run_results, tmp_path):
+    """The report written from the run, by each test that reads it (the writing is what it checks)."""
+    path = report.write(run_results, wall_s=1.0, runs="test", command="pytest tests/test_report.py", out_dir=tmp_path)
+    return run_results, path.read_text(), tmp_path
+
+
+SECTIONS = ["## Capacitance study", "## Crosstalk bench and model", "## OpenSTA against coupled ngspice", "## Liberty",
             "## Methods and corners run and not run", "## Unmet list at the time of this run"]
 
 
@@ -36,18 +40,41 @@ def test_every_section_names_its_command(written):
         assert re.search(r"[Mm]ade by `[^`]+`", part), f"section '{title}' names no command"
 
 
+@pytest.mark.builds("report.run_and_not_run")
 def test_report_says_what_was_not_run(written):
     _, text, _ = written
     assert "not run" in text
     assert "grounds coupling capacitance at 1x" in text
-    for method in ("magic", "single_wire", "two_wire", "area_perimeter", "three_conductor"):
-        assert f"- {method}:" in text
+    assert "Structures extracted by Magic in this run: 105 of 135 (sample 'ci')" in text
+    assert "Not extracted in this run: 1x spacing at 10 um (every family)." in text
+    assert "Methods compared with Magic in this run: area_perimeter, single_wire, three_conductor, two_wire; not run: none." in text
+    assert "not run: delay, race" in text
 
 
-def test_histogram_written(written):
-    _, _, out = written
-    png = out / "spine_cap_errors.png"
-    assert png.is_file() and png.read_bytes()[:4] == b"\x89PNG"
+def test_run_lines_follow_the_record(written):
+    """Change what ran (fewer structures, one method fewer, another corner) and the lines change with it."""
+    res, _, _ = written
+    study = res["capstudy"]
+    before = cap_section.run_lines(study)
+    fewer = dict(study, structures=[s for s in study["structures"] if s.layer != "Metal3"],
+                 frame=study["frame"][study["frame"]["method"] != "three_conductor"],
+                 geometry_corners=["nominal", "race"])
+    after = cap_section.run_lines(fewer)
+    assert before != after
+    assert any("105 of 135" in x for x in before) and any("84 of 135" in x for x in after)
+    assert any("Metal3 one_plane" in x and "Not extracted" in x for x in after)
+    assert any(x.endswith("not run: three_conductor.") for x in after)
+    assert any("corners of the capacitance study in this run: nominal, race; not run: delay" in x for x in after)
+
+
+@pytest.mark.builds("report.histograms")
+def test_histograms_written(written):
+    res, text, out = written
+    for m in res["capstudy"]["methods"]:
+        png = out / f"cap_errors_{m}.png"
+        assert png.is_file() and png.read_bytes()[:4] == b"\x89PNG"
+        assert png.stat().st_size < 200_000
+        assert f"![{m}](cap_errors_{m}.png)" in text
 
 
 def test_flow_gates_pass(written):

@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from ribboncap.acceptance import figures
+from ribboncap.acceptance import figures, gates
 from ribboncap.decks import tools
 from ribboncap.inputs import config, kit, liberty_io, paths
 from ribboncap.timing import spef, sta, verilog
@@ -157,6 +157,7 @@ def test_path_gate_limit_is_the_specifications():
 
 
 @pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.builds("accuracy.paths")
 def test_path_gate_just_inside_and_just_past(sign):
     ref = 0.45
     inside = {"a.setup.rise": (ref * (1 + sign * REL * 0.999), ref), "b.hold.fall": (0.2, 0.2)}
@@ -173,13 +174,14 @@ def test_path_gate_has_no_absolute_term():
     assert not sta.path_gate({"x": (1.2e-3, 1.0e-3)}).passed
 
 
+@pytest.mark.builds("accuracy.paths")
 def test_path_gate_names_the_single_failing_item_both_orders():
     items = {"two_wire.setup.rise": (0.46, 0.45), "two_wire.setup.fall": (0.50, 0.40),
              "two_wire.hold.rise": (0.20, 0.199)}
     for it in (items, dict(reversed(list(items.items())))):
         v = sta.path_gate(it)
         assert not v.passed and v.worst_item == "two_wire.setup.fall"
-    with pytest.raises(Exception):
+    with pytest.raises(gates.GateError):
         sta.path_gate({})
 
 
@@ -190,6 +192,7 @@ def test_opensta_warning_raises(tmp_path):
         tools.run_sta("help no_such_command_here\nexit\n", tmp_path, "warn")
 
 
+@pytest.mark.builds("format.spef_read")
 def test_opensta_reading_an_empty_spef_raises(tmp_path):
     d, v = verilog.build()
     (tmp_path / "empty.spef").write_text("")
@@ -219,6 +222,7 @@ def test_a_made_up_cell_fails_the_design_check():
         verilog.check(dataclasses.replace(d, flop_d="DX"))
 
 
+@pytest.mark.builds("format.spef_read")
 def test_spef_without_cap_fails_in_the_opensta_run(tmp_path):
     d, v = verilog.build()
     sdc_path = tmp_path / "a.sdc"
@@ -291,6 +295,7 @@ def test_opensta_holds_the_spef_caps_grounded_at_1x(stage):
     assert coup > 0 and math.isclose(v.total, sum(v.ground.values()) + coup, rel_tol=1e-9)
 
 
+@pytest.mark.builds("format.sdf_read")
 def test_sdf_written_and_read_back_gives_the_same_paths(stage):
     for method, res in list(stage["sta"].items()) + list(stage["sta_kit"].items()):
         for key, rep in res["reports"].items():
@@ -306,6 +311,7 @@ def test_held_aggressor_lets_the_victim_run_faster_than_grounded(stage):
         assert spice_grounded > held, k
 
 
+@pytest.mark.builds("accuracy.paths")
 def test_a_swapped_edge_would_fail_the_gate(stage):
     items = stage["items"]
     swapped = {}

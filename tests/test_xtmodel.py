@@ -74,6 +74,7 @@ def _judge(df):
     ("linear", lambda c: 2e-11 + 4e2 * c),
     ("log", lambda c: 0.5 + 0.03 * np.log(c)),
 ])
+@pytest.mark.builds("accuracy.interpolation")
 def test_curve_off_grid_inside_and_beyond(form, f):
     c_fit = np.array([2.0e-14, 9.0e-14])
     cv = xtmodel.fit_curve(form, c_fit, f(c_fit))
@@ -103,11 +104,13 @@ def test_synthetic_prediction_exact_at_judged_spacing():
 
 # --- the fit never reads the judged spacing --------------------------------------------------------------
 
+@pytest.mark.builds("accuracy.xt_unseen")
 def test_fit_given_judged_rows_raises():
     with pytest.raises(xtmodel.ModelError):
         xtmodel.fit(synthetic_table())
 
 
+@pytest.mark.builds("accuracy.xt_unseen")
 def test_fit_ignores_judged_rows():
     t = synthetic_table()
     garbled = t.copy()
@@ -129,6 +132,7 @@ def test_fit_needs_every_fit_spacing():
 
 @pytest.mark.parametrize("sign", [+1, -1])
 @pytest.mark.parametrize("factor,passes", [(0.99, True), (1.01, False)])
+@pytest.mark.builds("accuracy.xt_unseen")
 def test_delay_gate_relative_term(sign, factor, passes):
     t = synthetic_table()
     pred = _truth("edge", "rise", "opposite_edge", 2)["delay_s"]            # about 100 ps: 5 % > 2 ps
@@ -142,6 +146,7 @@ def test_delay_gate_relative_term(sign, factor, passes):
 
 @pytest.mark.parametrize("sign", [+1, -1])
 @pytest.mark.parametrize("factor,passes", [(0.99, True), (1.01, False)])
+@pytest.mark.builds("accuracy.xt_unseen")
 def test_delay_gate_absolute_term(sign, factor, passes):
     t = synthetic_table()
     pred = _truth("edge", "fall", "same_edge", 2)["delay_s"]                 # about 20 ps: 5 % < 2 ps
@@ -167,6 +172,7 @@ def test_slew_figure_relative_term(sign, factor, passes):
 @pytest.mark.parametrize("level", ["low", "high"])
 @pytest.mark.parametrize("sign", [+1, -1])
 @pytest.mark.parametrize("factor,passes", [(0.99, True), (1.01, False)])
+@pytest.mark.builds("accuracy.glitch")
 def test_glitch_gate_absolute(level, sign, factor, passes):
     t = synthetic_table()
     pred = _truth("glitch", level, "glitch", 2)["glitch_v"]
@@ -226,14 +232,15 @@ def test_nan_at_judged_spacing_fails():
 
 # --- the accuracy gates on the bench with Magic's capacitances ---------------------------------------------
 
+@pytest.mark.builds("accuracy.xt_unseen", "accuracy.glitch")
 def test_accuracy_gates_on_magic_caps():
     r = xtmodel.run_gates()
     from ribboncap.acceptance import figures
     recorded = figures.load()
-    for fid in ("accuracy.xt_unseen", "accuracy.glitch", "accuracy.xt_unseen_slew"):
+    for fid in ("accuracy.xt_unseen", "accuracy.glitch", "xt.unseen_slew"):
         assert fid in recorded
     assert recorded["accuracy.xt_unseen"]["gate"] and recorded["accuracy.glitch"]["gate"]
-    assert not recorded["accuracy.xt_unseen_slew"]["gate"]
+    assert not recorded["xt.unseen_slew"]["gate"]
     # judged at the judged spacings only, every edge and mode, both glitch levels
     assert len(r["xt_unseen"].detail) == 6 * len(config.spine()["judge_spacing_multiples"])
     assert len(r["glitch"].detail) == 2 * len(config.spine()["judge_spacing_multiples"])

@@ -7,6 +7,7 @@ from ribboncap.liberty import yosys_map as ym
 
 
 @pytest.mark.parametrize("pvt", ch.corners())
+@pytest.mark.builds("format.liberty_read")
 def test_opensta_reads_the_liberty(pvt):
     out = ym.sta_read(pvt)
     assert "sg13g2_dfrbp_1" in out and "slack" in out
@@ -16,6 +17,7 @@ def test_opensta_reads_the_liberty(pvt):
 
 
 @pytest.mark.parametrize("pvt", ch.corners())
+@pytest.mark.builds("format.liberty_read")
 def test_yosys_maps_with_the_liberty(pvt):
     counts = ym.yosys_map(pvt)
     assert counts["sg13g2_dfrbp_1"] == 3
@@ -40,6 +42,7 @@ def test_check_mapped_rejects_leftovers():
         ym.check_mapped("module m(a);\nendmodule\n", cells, 0)
 
 
+@pytest.mark.builds("format.liberty_read")
 def test_liberty_without_ff_group_fails_mapping(tmp_path):
     text = ch.liberty_file("typ").read_text()
     start = text.index('ff ("IQ", "IQN")')
@@ -51,6 +54,7 @@ def test_liberty_without_ff_group_fails_mapping(tmp_path):
 
 
 @pytest.mark.parametrize("pvt", ch.corners())
+@pytest.mark.builds("format.liberty_read")
 def test_truncated_liberty_fails_both_tools(tmp_path, pvt):
     text = ch.liberty_file(pvt).read_text()
     bad = tmp_path / "trunc.lib"

@@ -1,9 +1,13 @@
 """ribboncap command line.
 
-  ribboncap run          the main job on its embedded default (the spine sample): runs every stage
-                         and writes reports/spine.md
+  ribboncap run          the main job on its embedded default: the capacitance study on all 135
+                         structures and the spine's crosstalk, Liberty and STA stages; writes
+                         reports/study.md and the histograms beside it, and shows its progress
+  ribboncap run --sample ci   the same with the structure sample CI runs (config [capacitance.samples.ci])
   ribboncap unmet        prints the list of unmet figures and items not yet built
   ribboncap check-tools  fails naming any missing tool or kit
+  ribboncap check-time --since EPOCH
+                         fails when more than [ci] max_minutes have passed since EPOCH (CI's time limit)
 """
 from __future__ import annotations
 
@@ -38,28 +42,51 @@ def check_tools() -> int:
     return 0
 
 
+def check_time(since_epoch: float, now_epoch: float | None = None) -> int:
+    """CI's time limit: 1 (and a line saying so) when more than [ci] max_minutes passed since since_epoch."""
+    from ribboncap.acceptance import trace
+    from ribboncap.inputs import config
+    trace.touch("ci.time")
+    limit_s = 60.0 * float(config.study()["ci"]["max_minutes"])
+    wall = (time.time() if now_epoch is None else now_epoch) - since_epoch
+    print(f"ci: wall time {wall:.0f} s (limit {limit_s:.0f} s)")
+    if wall > limit_s:
+        print(f"ci: over {limit_s / 60:g} minutes")
+        return 1
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="ribboncap")
     sub = ap.add_subparsers(dest="cmd", required=True)
-    sub.add_parser("run", help="run the spine sample and write reports/spine.md")
+    run = sub.add_parser("run", help="run the study and write reports/study.md")
+    run.add_argument("--sample", default="all", help="structure sample: all (default) or a name of [capacitance.samples]")
     sub.add_parser("unmet", help="print the list of unmet figures and items not yet built")
     sub.add_parser("check-tools", help="check that the tools and the kit are there")
+    ct = sub.add_parser("check-time", help="fail past CI's time limit ([ci] max_minutes)")
+    ct.add_argument("--since", type=float, required=True, help="start time, seconds since the epoch")
     args = ap.parse_args(argv)
     if args.cmd == "check-tools":
         return check_tools()
+    if args.cmd == "check-time":
+        return check_time(args.since)
     if args.cmd == "unmet":
         from ribboncap.reporting import unmet
         print(unmet.text())
         return 0
     if args.cmd == "run":
+        from ribboncap.acceptance import figures
+        figures.reset()     # the unmet list reads the figures of this run only
         if check_tools():
             return 1
         from ribboncap import flow, runlog
         from ribboncap.reporting import report
         t0 = time.perf_counter()
-        results = flow.run_all()
+        runlog.show_progress = True
+        command = "ribboncap run" + ("" if args.sample == "all" else f" --sample {args.sample}")
+        results = flow.run_all(args.sample, command)
         wall = time.perf_counter() - t0
-        path = report.write(results, wall_s=wall, runs=runlog.summary(), command="ribboncap run")
+        path = report.write(results, wall_s=wall, runs=runlog.summary(), command=command)
         print(f"ribboncap run: report written to {path}")
         print(f"ribboncap run: {runlog.summary()}; wall time {wall:.0f} s")
         from ribboncap.reporting import unmet

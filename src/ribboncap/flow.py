@@ -9,27 +9,31 @@ from __future__ import annotations
 from ribboncap.inputs import paths
 
 
-def layouts() -> dict:
-    """Redraw the test structures into the build folder and check them against tests/cases/."""
-    from ribboncap.layouts import layout
-    drawn = layout.redraw(paths.build_dir() / "layout")
-    committed = layout.committed_all()
+def layouts(sample: str) -> dict:
+    """Redraw the sample's test structures into the build folder and check them against tests/cases/."""
+    from ribboncap.layouts import layout, structures
+    which = structures.sample(sample)
+    drawn = layout.redraw(paths.build_dir() / "layout", which)
+    committed = layout.committed_all(which)
     differ = [k for k, p in drawn.items() if p.read_bytes() != committed[k].read_bytes()]
     if differ:
         raise RuntimeError(f"redrawn GDS differ from tests/cases/: {sorted(differ)}")
     return drawn
 
 
-def run_all() -> dict:
-    from ribboncap.decks import xtmodel
-    from ribboncap.extraction import extract
+def run_all(sample: str = "ci", command: str | None = None) -> dict:
+    """Every stage once. sample: the structures of the capacitance study ("all" for the main job's 135,
+    "ci" for the sample config [capacitance.samples.ci] names); command: what the recorded figures of the
+    capacitance study name as their maker."""
+    command = command or ("ribboncap run" + ("" if sample == "all" else f" --sample {sample}"))
+    from ribboncap.decks import bench, xtmodel
     from ribboncap.liberty import liberty_stage
     from ribboncap.methods import capcompare
     from ribboncap.timing import sta
-    res: dict = {}
-    res["layouts"] = layouts()
-    res["caps"] = extract.spine_caps()
-    res["capcompare"] = capcompare.compare_spine(record=True)
+    res: dict = {"sample": sample}
+    res["layouts"] = layouts(sample)
+    res["capstudy"] = capcompare.run_study(sample, command=command)
+    res["caps"] = bench.spine_caps()
     res["xtalk"] = xtmodel.run_gates()
     res["liberty"] = liberty_stage.run()
     res["sta"] = sta.spine_sta()

@@ -1,6 +1,10 @@
-"""Counts of tool runs (ngspice, magic, sta, yosys, klayout) and their wall time, for the benchmark figure."""
+"""Job control: counts of tool runs (ngspice, magic, sta, yosys, klayout) and their wall time for the
+benchmark figure, the pool size, progress lines, and the watchdog every tool run goes through."""
 from __future__ import annotations
 
+import os
+import signal
+import subprocess
 import threading
 import time
 from collections import Counter
@@ -25,3 +29,33 @@ def timed(tool: str):
 def summary() -> str:
     with _lock:
         return ", ".join(f"{t}: {counts[t]} runs, {seconds[t]:.1f} s summed" for t in sorted(counts)) or "no tool runs"
+
+
+def workers() -> int:
+    """One tool run per core this process may use (its CPU affinity, as taskset sets it)."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+show_progress = False      # the main job sets this: each pool then prints runs done of runs planned
+
+
+def progress(stage: str, done: int, planned: int) -> None:
+    if show_progress:
+        import sys
+        print(f"ribboncap: {stage}: {done} of {planned} runs done", file=sys.stderr, flush=True)
+
+
+def run_watched(cmd: list[str], watchdog_s: float, cwd: Path | None = None,
+                env: dict | None = None) -> subprocess.CompletedProcess:
+    """Run cmd (stdin closed, stdout and stderr kept as text) in a session of its own, with a watchdog on
+    a hung tool: when it expires the whole process group (the tool and anything it started) is killed
+    and subprocess.TimeoutExpired is raised for the caller to turn into its own error."""
+    with subprocess.Popen(cmd, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                          stderr=subprocess.PIPE, text=True, start_new_session=True) as proc:
+        try:
+            out, err = proc.communicate(timeout=watchdog_s)
+        except subprocess.TimeoutExpired:
+            os.killpg(proc.pid, signal.SIGKILL)
+            proc.communicate()
+            raise
+    return subprocess.CompletedProcess(proc.args, proc.returncode, out, err)

@@ -1,7 +1,8 @@
 """Measured figures of a build, kept in build/figures.json for the report and the unmet list.
 
 record() is called by the flow for every judged figure (gates and figures to reach alike);
-the unmet list reads back those that were not met.
+the unmet list reads back those that were not met. An id that starts with one of GATE_PREFIXES names an
+accuracy gate: record() refuses it as a figure to reach (gate=False) with FigureError.
 """
 from __future__ import annotations
 
@@ -14,6 +15,13 @@ from ribboncap.acceptance.gates import Verdict
 
 _lock = threading.Lock()
 
+# Figure ids under these prefixes are accuracy gates (fail CI when missed), never figures to reach.
+GATE_PREFIXES = ("accuracy.", "liberty.direct_cell_sample.")
+
+
+class FigureError(ValueError):
+    pass
+
 
 def _file():
     return paths.build_dir() / "figures.json"
@@ -24,8 +32,19 @@ def load() -> dict:
     return json.loads(f.read_text()) if f.is_file() else {}
 
 
+def reset() -> None:
+    """Forget the figures of earlier runs: a test session and `ribboncap run` start from none."""
+    with _lock, open(_file().with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        _file().unlink(missing_ok=True)
+
+
 def record(fig_id: str, verdict: Verdict, command: str, gate: bool) -> None:
-    """gate=True: an accuracy gate (fails CI when missed, never on the unmet list)."""
+    """gate=True: an accuracy gate (fails CI when missed, never on the unmet list). gate=False (a figure
+    to reach) for an id under GATE_PREFIXES raises FigureError and records nothing."""
+    if not gate and fig_id.startswith(GATE_PREFIXES):
+        raise FigureError(f"{fig_id}: an accuracy gate ({'/'.join(GATE_PREFIXES)}) cannot be recorded as a "
+                          "figure to reach (gate=False)")
     entry = {"text": verdict.text(), "passed": bool(verdict.passed), "value": verdict.value,
              "limit": verdict.limit, "worst_item": verdict.worst_item, "command": command, "gate": gate}
     lock_path = _file().with_suffix(".lock")

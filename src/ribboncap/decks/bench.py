@@ -2,7 +2,9 @@
 
 One ngspice deck per case (templates/xtalk_bench.sp), filled from the configuration ([spine], [bench],
 pvt.<name>, layer.<spine layer>), the kit Liberty header (thresholds) and the capacitances of one
-spacing (C to ground and Cm per unit length, in aF/um, as ribboncap.extraction.extract.spine_caps() gives them).
+spacing (C to ground and Cm per unit length, in aF/um, as spine_caps() gives them: Magic's whole-line values
+of the spine's structures, ribboncap.extraction.structure_caps.line_caps). A coupling Magic did not report
+(A-B, the second neighbours) is None there: the deck places no capacitor for it and its header says so.
 
 Cases per spacing:
 - edge cases: the victim rises or falls; aggressor A quiet (held by its driver), switching with the same
@@ -39,6 +41,7 @@ import pandas as pd
 from spicelib import RawRead
 
 from ribboncap import runlog
+from ribboncap.acceptance import trace
 from ribboncap.decks import ladder, ngspice
 from ribboncap.inputs import config, kit, liberty_io, paths
 
@@ -182,6 +185,15 @@ def timing(pvt: str = "typ") -> dict[str, float]:
 
 # --- decks -------------------------------------------------------------------------------------------
 
+def spine_caps() -> dict[int, dict]:
+    """Magic's whole-line capacitances of the spine's structures (its layer, surrounding and length), by
+    spacing multiple: the bench's default input."""
+    from ribboncap.extraction import structure_caps
+    from ribboncap.layouts.structures import Family
+    sp = config.spine()
+    return structure_caps.line_caps(Family(sp["layer"], sp["surrounding"]), float(sp["length_um"]))
+
+
 def _caps_check(caps: dict) -> None:
     for k in ("cg_af_um", "cm_af_um", "length_um", "width_um", "space_um"):
         if k not in caps:
@@ -204,6 +216,7 @@ def deck(caps: dict, case: str, pvt: str = "typ", segments: int | None = None,
     sp = config.spine()
     b = settings()
     p = config.pvt(pvt)
+    trace.touch(f"pvt.{pvt}")
     h = liberty_io.kit_header(pvt)
     vdd = float(p["vdd_v"])
     n = int(segments if segments is not None else sp["ladder_segments"])
@@ -213,6 +226,7 @@ def deck(caps: dict, case: str, pvt: str = "typ", segments: int | None = None,
     seg = ladder.segment(caps["length_um"], caps["width_um"], lay["rs_mohm_sq"][1], n)
 
     vdrv, adrv, rcv, rpin = sp["victim_driver"], sp["aggressor_driver"], sp["victim_cell"], sp["victim_pin"]
+    trace.touch(f"bench.{rcv}.{rpin}.{vdrv}")
     load, load_pin = b["aggressor_load"], b["aggressor_load_pin"]
     v_inv, a_inv = inverting(vdrv, pvt), inverting(adrv, pvt)
     quiet_in = {"low": 0.0, "high": vdd}[b["quiet_aggressor_input"]]
@@ -275,7 +289,7 @@ def deck(caps: dict, case: str, pvt: str = "typ", segments: int | None = None,
     cg, cm = caps["cg_af_um"], caps["cm_af_um"]
     ladders = (ladder.ladder("a", seg, cg["A"]) + ladder.ladder("v", seg, cg["V"]) + ladder.ladder("b", seg, cg["B"]))
     couplings = (ladder.coupling("v", "a", seg, cm["A-V"]) + ladder.coupling("v", "b", seg, cm["V-B"])
-                 + ladder.coupling("b", "a", seg, cm["A-B"]))
+                 + (ladder.coupling("b", "a", seg, cm["A-B"]) if cm["A-B"] is not None else []))
     fill = {
         "title": title, "victim_driver": vdrv, "segments": n, "layer": sp["layer"], "victim_cell": rcv,
         "victim_pin": rpin, "aggressor_driver": adrv, "agg_load": load, "agg_load_pin": load_pin,
@@ -283,7 +297,7 @@ def deck(caps: dict, case: str, pvt: str = "typ", segments: int | None = None,
         "length_um": f"{caps['length_um']:g}", "width_um": f"{caps['width_um']:g}",
         "space_um": f"{caps['space_um']:g}", "r_seg": f"{seg.r_ohm:.6g}",
         "cg_a": f"{cg['A']:.6g}", "cg_v": f"{cg['V']:.6g}", "cg_b": f"{cg['B']:.6g}",
-        "cm_av": f"{cm['A-V']:.6g}", "cm_vb": f"{cm['V-B']:.6g}", "cm_ab": f"{cm['A-B']:.6g}",
+        "cm_av": f"{cm['A-V']:.6g}", "cm_vb": f"{cm['V-B']:.6g}", "cm_ab": "not reported by Magic (no capacitor)" if cm["A-B"] is None else f"{cm['A-B']:.6g}",
         "pvt": pvt, "vdd_v": f"{vdd:g}", "temp_c": f"{float(p['temp_c']):g}", "mos": p["mos"],
         "kit_name": config.study()["kit"]["name"], "mos_lib": kit.mos_lib_line(pvt),
         "cell_netlist": str(kit.kit_file("cell_netlist")),

@@ -3,18 +3,19 @@
 A deck is plain SPICE text with `.meas` lines. run_deck() writes it beside a copy of the kit's
 .spiceinit, runs `ngspice -b`, keeps stdout in deck.log and returns every `.meas` value by name.
 Anything that keeps a value from being read raises NgspiceError: a non-zero exit, an error line,
-a `.meas` that failed or is missing from the output, an unparsed number.
+a `.meas` that failed or is missing from the output, an unparsed number, a run that hits the watchdog
+on a hung ngspice (config [watchdog] ngspice_s).
 """
 from __future__ import annotations
 
-import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ribboncap import runlog
-from ribboncap.inputs import kit
+from ribboncap.runlog import run_watched
+from ribboncap.inputs import config, kit
 
 
 class NgspiceError(RuntimeError):
@@ -52,16 +53,20 @@ def parse_measures(output: str, expected: list[str]) -> dict[str, float]:
 
 def _invoke(deck: str, run_dir: Path, name: str, extra_args: list[str]) -> str:
     """Write the deck beside a copy of the kit's .spiceinit, run ngspice -b, keep its output in
-    <name>.log; a non-zero exit or an error line raises."""
+    <name>.log; a non-zero exit, an error line or a run that outlives the watchdog on a hung ngspice
+    (config [watchdog] ngspice_s; the run is killed) raises."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     kit.write_spiceinit(run_dir)
     sp = run_dir / f"{name}.sp"
     sp.write_text(deck)
     exe = kit.tool("ngspice")
+    watchdog = float(config.study()["watchdog"]["ngspice_s"])
     with runlog.timed("ngspice"):
-        proc = subprocess.run([exe, "-b", *extra_args, sp.name], cwd=run_dir, env=kit.ngspice_env(),
-                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        try:
+            proc = run_watched([exe, "-b", *extra_args, sp.name], watchdog, cwd=run_dir, env=kit.ngspice_env())
+        except subprocess.TimeoutExpired as exc:
+            raise NgspiceError(f"watchdog: ngspice hung for more than {watchdog:g} s on {sp}: run failed") from exc
     out = proc.stdout + "\n" + proc.stderr
     (run_dir / f"{name}.log").write_text(out)
     if proc.returncode != 0:
@@ -94,7 +99,7 @@ def _tail(text: str, n: int = 6) -> str:
 
 def workers() -> int:
     """One ngspice run per core this process may use (its CPU affinity, as taskset sets it)."""
-    return max(1, len(os.sched_getaffinity(0)))
+    return runlog.workers()
 
 
 def run_many(decks: dict[str, str], base_dir: Path) -> dict[str, dict[str, float]]:
@@ -103,4 +108,8 @@ def run_many(decks: dict[str, str], base_dir: Path) -> dict[str, dict[str, float
     keys = sorted(decks)
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         futures = {k: pool.submit(run_deck, decks[k], base_dir / k) for k in keys}
-        return {k: futures[k].result() for k in keys}
+        out = {}
+        for i, k in enumerate(keys, 1):
+            out[k] = futures[k].result()
+            runlog.progress(f"ngspice ({base_dir.name})", i, len(keys))
+        return out

@@ -164,12 +164,12 @@ def judge(model: Model, df: pd.DataFrame) -> tuple[gates.Verdict, gates.Verdict,
 
     Delay ("accuracy.xt_unseen", the specification's victim delay) and glitch ("accuracy.glitch") are the
     accuracy gates. Transition is judged with the same limit and recorded as a figure to reach
-    ("accuracy.xt_unseen_slew"): the specification's item names victim delay only."""
+    ("xt.unseen_slew"): the specification's item names victim delay only."""
     pred = model.predict(judge_rows(df))
     delay, slew, glitch = items(pred)
     rel, abs_ = config.accuracy("xt_delay_worst_rel"), config.accuracy("xt_delay_worst_abs_ps") * PS
     vd = gates.worst_gate("accuracy.xt_unseen", delay, rel, abs_)
-    vs = gates.worst_gate("accuracy.xt_unseen_slew", slew, rel, abs_)
+    vs = gates.worst_gate("xt.unseen_slew", slew, rel, abs_)
     vg = gates.abs_gate("accuracy.glitch", glitch, config.accuracy("glitch_peak_abs_mv") * MV)
     return vd, vs, vg
 
@@ -178,21 +178,20 @@ COMMAND = "python -c 'from ribboncap.decks import xtmodel; xtmodel.run_gates()'"
 
 
 def run_gates(spine_caps: dict | None = None, record: bool = True, pvt: str = "typ") -> dict:
-    """The flow's entry: bench runs at every spacing (Magic's caps from extract.spine_caps() unless
+    """The flow's entry: bench runs at every spacing (Magic's caps from bench.spine_caps() unless
     given), fit on the fit spacings, judge at the judged spacings, record the figures.
     Returns {"table", "model", "xt_unseen", "xt_unseen_slew", "glitch"}."""
     from ribboncap.acceptance import figures
     from ribboncap.decks import bench
     if spine_caps is None:
-        from ribboncap.extraction import extract
-        spine_caps = extract.spine_caps()
+        spine_caps = bench.spine_caps()
     table = bench.run_spine(spine_caps, pvt)
     model = fit(fit_rows(table))
     vd, vs, vg = judge(model, table)
     if record:
         figures.record("accuracy.xt_unseen", vd, COMMAND, gate=True)
         figures.record("accuracy.glitch", vg, COMMAND, gate=True)
-        figures.record("accuracy.xt_unseen_slew", vs, COMMAND, gate=False)
+        figures.record("xt.unseen_slew", vs, COMMAND, gate=False)
     return {"table": table, "model": model, "xt_unseen": vd, "xt_unseen_slew": vs, "glitch": vg}
 
 

@@ -22,6 +22,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from ribboncap.acceptance import trace
 from ribboncap.inputs import config
 
 
@@ -103,6 +104,7 @@ def corner(layer_name: str, corner_name: str, spacing_multiple: float = 1, lay: 
     lay / spec default to the configuration's [layer.<name>] and [geometry_corner.<name>]."""
     lay = lay if lay is not None else config.layer(layer_name)
     spec = spec if spec is not None else config.study()["geometry_corner"][corner_name]
+    trace.touch(f"corner.{corner_name}")
     w = width_um(lay, spec["width"])
     drawn_w = float(lay["min_width_um"])
     s = spacing_multiple * float(lay["min_space_um"]) - (w - drawn_w)

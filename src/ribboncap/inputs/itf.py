@@ -141,6 +141,20 @@ def below_plane(name: str, plane: str = "substrate", layers=None) -> dict:
     return {"e_um": zb - zp, "er": _series_er(zp, zb, layers), "bottom_um": zb, "plane_um": zp}
 
 
+def above_plane(name: str, plane: str, layers=None) -> dict:
+    """Dielectric over a conductor up to a plane conductor above it: {"e_um": plane bottom - conductor top,
+    "er": series ER over that span, "top_um", "plane_um"}."""
+    bottoms = conductor_bottoms(layers)
+    for n in (name, plane):
+        if n not in bottoms:
+            raise ItfError(f"conductor {n} not in the ITF")
+    zt = bottoms[name] + conductor(name, layers).thickness_um
+    zp = bottoms[plane]
+    if zp <= zt:
+        raise ItfError(f"{plane} does not lie above {name}")
+    return {"e_um": zp - zt, "er": _series_er(zt, zp, layers), "top_um": zt, "plane_um": zp}
+
+
 def er_beside(name: str, layers=None) -> float:
     """ER of the dielectric the conductor's thickness lies in (the one listed directly above it)."""
     layers = list(layers or stack())

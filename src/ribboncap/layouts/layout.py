@@ -1,27 +1,20 @@
-"""Test-structure layout: three parallel lines (aggressor A, victim V, aggressor B) drawn with klayout.db.
+"""KLayout drawing of the test structures (ribboncap.layouts.structures) into GDS, and reading a GDS back.
 
-The spine's structures are Metal2 lines over substrate (nothing else drawn), at the layer's minimum
-width, spacings of 1x, 2x and 4x its minimum spacing, lengths [layout].lengths_um (10, 50, 200 um;
-the spine's own length spine.length_um is one of them). One GDS per spacing and length,
-written without timestamps so that a redraw gives the same bytes.
-
-Layer numbers come from the study configuration: layer.<name>.gds_layer with datatype 0 for the
-drawing and [layout].label_datatype (25) for the net labels. The kit's KLayout layer map
-(libs.tech/klayout/tech/sg13g2.map) names 10/25 "NAME Metal2/PIN", and Magic's GDS input rules
-(libs.tech/magic/ihp-sg13g2-cifin.tech) read 10/25 as MET2TXT with "labels MET2TXT text" into layer m2;
-tests/test_layout.py reads both kit files and checks this for the layer drawn.
-Each label's origin lies on the centre line of its metal, at mid-length.
+One GDS per structure, written without timestamps so that a redraw gives the same bytes. Layer and
+datatype pairs come from the kit (ribboncap.layouts.kit_layers): each layer's drawing pair for its shapes,
+and for its labels the pair Magic's GDS input reads as labels of that layer. Every coordinate must lie on
+the [layout].grid_nm grid: an off-grid value raises rather than being rounded.
 """
 from __future__ import annotations
 
 import functools
-from dataclasses import dataclass
 from pathlib import Path
 
 from ribboncap import runlog
+from ribboncap.acceptance import trace
 from ribboncap.inputs import config, paths
-
-NETS = ("A", "V", "B")          # bottom to top: aggressor A, victim V, aggressor B
+from ribboncap.layouts import kit_layers
+from ribboncap.layouts.structures import PLANE_NET, Structure, label_points, line_boxes, plane_box, structures
 
 
 class LayoutError(RuntimeError):
@@ -33,48 +26,7 @@ def layout_cfg() -> dict:
 
 
 def grid_nm() -> int:
-    return int(config.spine()["grid_nm"])
-
-
-@dataclass(frozen=True)
-class Structure:
-    layer: str
-    surrounding: str
-    spacing_multiple: int
-    length_um: float
-    width_um: float
-    space_um: float
-
-    @property
-    def name(self) -> str:
-        return f"{self.layer.lower()}_{self.surrounding}_s{self.spacing_multiple}x_l{self.length_um:g}"
-
-    @property
-    def gds_name(self) -> str:
-        return f"{self.name}.gds"
-
-
-def structures(layer_name: str | None = None, surrounding: str | None = None) -> list[Structure]:
-    """All structures of a layer and surrounding: spacing multiples x lengths ([layout].lengths_um),
-    at the layer's minimum width. Defaults: the spine's layer and surrounding."""
-    sp = config.spine()
-    layer_name = layer_name or sp["layer"]
-    surrounding = surrounding or sp["surrounding"]
-    if surrounding != "substrate":
-        raise NotImplementedError(f"surrounding {surrounding!r}: only 'substrate' is drawn")
-    lay = config.layer(layer_name)
-    return [Structure(layer_name, surrounding, int(k), float(length),
-                      float(lay["min_width_um"]), k * float(lay["min_space_um"]))
-            for k in sp["spacing_multiples"] for length in layout_cfg()["lengths_um"]]
-
-
-def spine_structures() -> list[Structure]:
-    """The spine's structures: each spacing multiple at spine.length_um."""
-    length = float(config.spine()["length_um"])
-    out = [s for s in structures() if s.length_um == length]
-    if len(out) != len(config.spine()["spacing_multiples"]):
-        raise LayoutError(f"spine length {length} um is not among [layout].lengths_um")
-    return out
+    return int(layout_cfg()["grid_nm"])
 
 
 def _to_dbu(value_um: float, dbu_um: float) -> int:
@@ -88,43 +40,31 @@ def _to_dbu(value_um: float, dbu_um: float) -> int:
     return n
 
 
-def line_boxes(s: Structure) -> dict[str, tuple[float, float, float, float]]:
-    """Each net's line as (x0, y0, x1, y1) in um: lines run along x, stacked in y (A, V, B)."""
-    boxes = {}
-    y = 0.0
-    for net in NETS:
-        boxes[net] = (0.0, round(y, 6), s.length_um, round(y + s.width_um, 6))
-        y += s.width_um + s.space_um
-    return boxes
-
-
-def label_points(s: Structure, omit: tuple[str, ...] = ()) -> dict[str, tuple[float, float]]:
-    """Label origin per net: mid-length, on the centre line of the net's metal."""
-    pts = {}
-    for net, (x0, y0, x1, y1) in line_boxes(s).items():
-        if net not in omit:
-            pts[net] = (round((x0 + x1) / 2, 6), round((y0 + y1) / 2, 6))
-    return pts
-
-
 def draw(s: Structure, path: Path, omit_labels: tuple[str, ...] = ()) -> Path:
     """Write one structure's GDS to path (no timestamps). omit_labels leaves labels out (for tests)."""
     import klayout.db as kdb
 
-    lay_cfg = config.layer(s.layer)
-    lc = layout_cfg()
+    trace.touch(s.family.item_id)
     with runlog.timed("klayout"):
         ly = kdb.Layout()
-        ly.dbu = float(lc["dbu_um"])
-        top = ly.create_cell(s.name.upper())
-        metal = ly.layer(int(lay_cfg["gds_layer"]), int(lc["drawing_datatype"]))
-        text = ly.layer(int(lay_cfg["gds_layer"]), int(lc["label_datatype"]))
-        boxes = line_boxes(s)
-        for net in NETS:
-            x0, y0, x1, y1 = (_to_dbu(v, ly.dbu) for v in boxes[net])
-            top.shapes(metal).insert(kdb.Box(x0, y0, x1, y1))
-        for net, (x, y) in label_points(s, omit_labels).items():
-            top.shapes(text).insert(kdb.Text(net, kdb.Trans(_to_dbu(x, ly.dbu), _to_dbu(y, ly.dbu))))
+        ly.dbu = float(layout_cfg()["dbu_um"])
+        top = ly.create_cell(s.cell)
+        metal = ly.layer(*kit_layers.drawing_pair(s.layer))
+        text = ly.layer(*kit_layers.label_pair(s.layer))
+        for x0, y0, x1, y1 in line_boxes(s).values():
+            top.shapes(metal).insert(kdb.Box(*(_to_dbu(v, ly.dbu) for v in (x0, y0, x1, y1))))
+        points = label_points(s, omit_labels)
+        for net, (x, y) in points.items():
+            if net in line_boxes(s):
+                top.shapes(text).insert(kdb.Text(net, kdb.Trans(_to_dbu(x, ly.dbu), _to_dbu(y, ly.dbu))))
+        for role, plane in s.planes:
+            pbox = tuple(_to_dbu(v, ly.dbu) for v in plane_box(s))
+            top.shapes(ly.layer(*kit_layers.drawing_pair(plane))).insert(kdb.Box(*pbox))
+            net = PLANE_NET[role]
+            if net in points:
+                x, y = points[net]
+                top.shapes(ly.layer(*kit_layers.label_pair(plane))).insert(
+                    kdb.Text(net, kdb.Trans(_to_dbu(x, ly.dbu), _to_dbu(y, ly.dbu))))
         opt = kdb.SaveLayoutOptions()
         opt.format = "GDS2"
         opt.gds2_write_timestamps = False
@@ -135,9 +75,9 @@ def draw(s: Structure, path: Path, omit_labels: tuple[str, ...] = ()) -> Path:
     return path
 
 
-def redraw(folder: Path) -> dict[tuple[int, float], Path]:
-    """Draw every structure (spacings x lengths) into folder; returns {(spacing multiple, length): GDS path}."""
-    return {(s.spacing_multiple, s.length_um): draw(s, Path(folder) / s.gds_name) for s in structures()}
+def redraw(folder: Path, which: list[Structure] | None = None) -> dict[str, Path]:
+    """Draw structures (default: all 135) into folder; returns {structure name: GDS path}."""
+    return {s.name: draw(s, Path(folder) / s.gds_name) for s in (which if which is not None else structures())}
 
 
 def committed_path(s: Structure) -> Path:
@@ -147,20 +87,15 @@ def committed_path(s: Structure) -> Path:
     return p
 
 
-def committed_all() -> dict[tuple[int, float], Path]:
-    """All committed GDS files, {(spacing multiple, length): path}; a missing file raises LayoutError."""
-    return {(s.spacing_multiple, s.length_um): committed_path(s) for s in structures()}
-
-
-def committed_gds() -> dict[int, Path]:
-    """The committed spine GDS files (spine length), {spacing multiple: path}."""
-    return {s.spacing_multiple: committed_path(s) for s in spine_structures()}
+def committed_all(which: list[Structure] | None = None) -> dict[str, Path]:
+    """Committed GDS files by structure name; a missing file raises LayoutError."""
+    return {s.name: committed_path(s) for s in (which if which is not None else structures())}
 
 
 @functools.cache
 def read_shapes(path: Path) -> dict:
-    """Read a GDS back: {"boxes": {(layer, datatype): [(x0,y0,x1,y1) um]}, "texts": [(layer, dt, string, x, y)],
-    "dbu": dbu, "top": name}. Used by the tests to check grid, labels and geometry."""
+    """Read a GDS back: {"boxes": {(layer, datatype): [(x0,y0,x1,y1) dbu]}, "texts": [(layer, dt, string,
+    x um, y um, x dbu, y dbu)], "dbu": dbu, "top": name}. Used by the tests to check grid, labels and geometry."""
     import klayout.db as kdb
 
     ly = kdb.Layout()

@@ -53,6 +53,7 @@ from string import Template
 
 import numpy as np
 
+from ribboncap.acceptance import trace
 from ribboncap.decks import ngspice
 from ribboncap.inputs import config, kit, liberty_io, paths
 from ribboncap.liberty.liberty_writer import FF, Cell, Library, Pin, Table, Timing, greatest
@@ -301,7 +302,7 @@ def tie_cells(pvt: str = "typ") -> list[str]:
     return names
 
 
-# ----------------------------------------------------------------------------- deck helpers
+# ----------------------------------------------------------------------------- deck building functions
 def _vdd(pvt: str) -> float:
     return float(config.pvt(pvt)["vdd_v"])
 
@@ -322,6 +323,8 @@ def _instance(cell: str, nodes: dict[str, str]) -> str:
 
 def _common(cell: str, pvt: str) -> dict:
     p = config.pvt(pvt)
+    trace.touch(f"pvt.{pvt}")
+    trace.touch(f"liberty.{cell}")
     h = header(pvt)
     return {"cell": cell, "mos_lib": kit.mos_lib_line(pvt), "cell_netlist": str(kit.kit_file("cell_netlist")),
             "temp_c": f"{float(p['temp_c']):g}", "vdd": f"{_vdd(pvt):g}",

@@ -12,7 +12,7 @@
   of both axes, computed from the index), against the written Liberty interpolated there
   (interp.bilinear); gates.worst_gate at max(lib_direct_worst_rel, lib_direct_worst_abs_ps).
   sample_verdict: the same judgement at a fixed-seed random sample of the other grid-cell midpoints
-  (characterise.sample_points), a figure to reach.
+  (characterise.sample_points): points the fit never saw, an accuracy gate (fails CI when missed).
 - check_responses: the written timing_sense / timing_type / function / ff group against simulated
   responses (templates char_sense_comb.sp and char_sense_ff.sp): each arc's sense from the output
   levels around the input's edges, each function against the simulated truth table, the flip-flop's
@@ -239,7 +239,7 @@ def direct_gate(name: str, items: dict[str, tuple[float, float]]) -> gates.Verdi
 
 
 def sample_verdict(pvt: str, lib_path: Path | None = None) -> gates.Verdict:
-    """The same judgement at the sampled grid-cell midpoints (a figure to reach)."""
+    """The same judgement at the sampled grid-cell midpoints (an accuracy gate: points the fit never saw)."""
     return direct_verdict(pvt, lib_path, "sample", f"liberty.direct_cell_sample.{pvt}")
 
 
@@ -650,7 +650,7 @@ def record_all(pvt: str, command: str = "ribboncap.liberty.libcompare.record_all
     from ribboncap.liberty import pincap
     out = {f"accuracy.lib_kit_median.{pvt}": (kit_verdict(pvt), True),
            f"accuracy.lib_direct_worst.{pvt}": (direct_verdict(pvt), True),
-           f"liberty.direct_cell_sample.{pvt}": (sample_verdict(pvt), False),
+           f"liberty.direct_cell_sample.{pvt}": (sample_verdict(pvt), True),
            f"check.pincap_independent.{pvt}": (pincap.compare(pvt), True),
            f"check.lib_edges.{pvt}": (edge_verdict(pvt), True)}
     for fid, (v, gate) in out.items():
@@ -661,7 +661,9 @@ def record_all(pvt: str, command: str = "ribboncap.liberty.libcompare.record_all
     return {fid: v for fid, (v, _) in out.items()}
 
 
-GATE_IDS = ("accuracy.lib_kit_median", "accuracy.lib_direct_worst", "check.pincap_independent", "check.lib_edges")
+# The gates of each corner (<id>.<pvt>) that liberty_stage returns for the flow's gate list.
+GATE_IDS = ("accuracy.lib_kit_median", "accuracy.lib_direct_worst", "liberty.direct_cell_sample",
+            "check.pincap_independent", "check.lib_edges")
 
 
 def _ps(x: float) -> str:

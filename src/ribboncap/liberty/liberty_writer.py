@@ -13,6 +13,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ribboncap.acceptance import trace
 from ribboncap.inputs import paths
 from ribboncap.inputs.liberty_io import Header
 
@@ -184,6 +185,7 @@ def text(lib: Library) -> str:
 def _cell(o: _Out, lib: Library, cell: Cell, templates: dict) -> None:
     h = lib.header
     o.open(f"cell ({cell.name})")
+    trace.touch(f"liberty.{cell.name}")
     if cell.area is not None:
         o.line(f"area : {_num(cell.area)};")
     if cell.ff is not None:

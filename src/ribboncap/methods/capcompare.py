@@ -1,171 +1,232 @@
-"""Formula methods against Magic for the spine's structures, and per-method victim caps for SPEF.
+"""The capacitance methods against Magic on every extracted structure (specification sections 2 to 4, 9).
 
-The plane of the formulas is the substrate ("over substrate"): e is Metal2's bottom height above the
-z = 0 surface of the kit ITF as read by ribboncap.inputs.itf (2.00 um), eps_r under the line is the series ER
-of the ITF dielectrics over that span, eps_r beside it the ER of the dielectric the line lies in
-(ribboncap.inputs.itf docstring). Thickness is the configured (process specification) value for the
-geometry corner; the test checks that the nominal value equals the ITF's.
+For each family (layer x surrounding) and spacing, Magic's per-unit-length values
+(ribboncap.extraction.structure_caps.rows) are the reference. Each method sees the victim line as a
+WireCase (ribboncap.methods.wire): nominal drawn geometry, the metal thickness of the configuration
+(SG13G2 Process Specification Rev. 1.2, section 2.16), and one Reference per grounded conductor: the
+substrate when no plane lies below, the plane below and the plane above where drawn, each with e (the
+dielectric thickness to it) and eps_r (the series permittivity over that span) read from the kit ITF
+(ribboncap.inputs.itf), and eps_r beside the line for coupling.
 
-Comparisons (nominal geometry, each spacing of the spine):
-- single_wire: the single-wire total C (eq. 5-2) against Magic's total on the victim
-  (C to substrate + coupling to A + coupling to B).
-- two_wire: the ground term (eq. 5-3) against Magic's C to substrate of the victim, and C12 (eq. 5-4)
-  against Magic's coupling A-V.
-Each method's median |relative error| is a figure to reach (accuracy.cap_median_rel), recorded with
-figures.record(..., gate=False): a miss stands on the unmet list, never a CI failure. Whether each
-structure lies inside the method's stated range of validity is reported with it.
+Terms compared (victim V):
+- ground: the method's C to ground (sum over its references) against Magic's V to substrate plus V to
+  each plane (two_wire, area_perimeter, three_conductor);
+- c12: the method's coupling to one neighbour against Magic's A-V (two_wire, area_perimeter,
+  three_conductor);
+- total: single_wire's whole-wire C against Magic's V ground plus its couplings A-V and V-B.
+Which terms count: a term is judged when the structure lies inside the method's stated range of validity
+and, for the two fitted methods (area_perimeter fitted, three_conductor tabulated on
+[capacitance].fit_spacing_multiples), when its spacing is one of [capacitance].judge_spacing_multiples:
+the fit never sees the judged structures. Other terms are reported and never enter the median.
+The median |error| of each method over its judged terms is a figure to reach (accuracy.cap_median_rel,
+specification section 9): cap.median.<method>; each judged term beyond the limit stands on the unmet list
+by structure (cap.error.<method>.<layer>.<surrounding>.s<k>x.<term>).
 
-Geometry corners Magic can give: "nominal" only. Magic extracts the drawn geometry (snapped to its
-grid) with the tech's own thickness and dielectrics; corner widths such as drawn + 24 nm are off the
-5 nm drawing grid, and the metal thickness and dielectric thickness are not inputs of a Magic run.
-(The kit's Magic tech has its own max/min capacitance variants of the extraction style; they are the
-kit's corners, not this project's geometry corners, and are not used.)
+Geometry corners Magic can give: "nominal" only. Magic extracts the drawn geometry with the tech's own
+thickness and dielectrics; corner widths such as drawn + 24 nm are off the 5 nm drawing grid.
 """
 from __future__ import annotations
 
-from ribboncap.acceptance import figures
-from ribboncap.extraction import extract
-from ribboncap.inputs import config, geometry, itf
-from ribboncap.acceptance.gates import median_gate
-from ribboncap.methods import single_wire, two_wire
+from dataclasses import dataclass
 
-METHODS = ("single_wire", "two_wire", "magic")
+import pandas as pd
+
+from ribboncap import runlog
+from ribboncap.acceptance import figures
+from ribboncap.acceptance.gates import median_gate
+from ribboncap.extraction import structure_caps
+from ribboncap.inputs import config, geometry, itf
+from ribboncap.layouts import structures as st
+from ribboncap.methods import area_perimeter, single_wire, three_conductor, two_wire
+from ribboncap.methods.wire import MethodCaps, Reference, WireCase
+
+METHODS = ("single_wire", "two_wire", "area_perimeter", "three_conductor")
+FITTED = ("area_perimeter", "three_conductor")
 MAGIC_CORNERS = ("nominal",)
-COMMAND = "python -c 'from ribboncap.methods import capcompare; capcompare.compare_spine()'"
+COMMAND = "ribboncap run"
 
 
 class CornerUnavailable(ValueError):
     pass
 
 
-def stack_terms(layer_name: str, surrounding: str, dielectric_factor: float = 1.0) -> dict:
-    """e (um), eps_r under the layer, eps_r beside it, for a surrounding ("substrate" only in the spine)."""
-    if surrounding != "substrate":
-        raise NotImplementedError(f"surrounding {surrounding!r}: only 'substrate' is built")
-    under = itf.below_plane(layer_name, "substrate")
-    return {"e_um": under["e_um"] * dielectric_factor, "er_under": under["er"], "er_beside": itf.er_beside(layer_name)}
+def wire_case(layer: str, surrounding: str, spacing_multiple: float, geometry_corner: str = "nominal") -> WireCase:
+    """The victim of a structure as the methods see it, at a geometry corner (ribboncap.inputs.geometry).
+    The corner's dielectric factor multiplies e of every reference."""
+    g = geometry.corner(layer, geometry_corner, spacing_multiple)
+    refs = []
+    planes = dict(st.plane_layers(layer, surrounding))
+    if "below" not in planes:
+        u = itf.below_plane(layer, "substrate")
+        refs.append(Reference("substrate", "substrate", u["e_um"] * g.dielectric_factor, u["er"]))
+    if "below" in planes:
+        u = itf.below_plane(layer, planes["below"])
+        refs.append(Reference("below", planes["below"], u["e_um"] * g.dielectric_factor, u["er"]))
+    if "above" in planes:
+        u = itf.above_plane(layer, planes["above"])
+        refs.append(Reference("above", planes["above"], u["e_um"] * g.dielectric_factor, u["er"]))
+    return WireCase(layer, surrounding, spacing_multiple, g.width_um, g.space_um, g.thickness_um, tuple(refs),
+                    itf.er_beside(layer))
 
 
-def formula_caps(method: str, g: geometry.Geometry, surrounding: str) -> dict:
-    st = stack_terms(g.layer, surrounding, g.dielectric_factor)
-    w, t, d, e = g.width_um, g.thickness_um, g.space_um, st["e_um"]
+@dataclass
+class Models:
+    """What the fitted methods were fitted / tabulated on: area_perimeter's coefficients and
+    three_conductor's missing-neighbour tables, from the fit-spacing rows only."""
+    area_perimeter: object
+    three_conductor: dict
+
+
+def fit_models(all_rows: list[dict]) -> Models:
+    cap = config.study()["capacitance"]
+    fit_k = [int(k) for k in cap["fit_spacing_multiples"]]
+    seen = [r for r in all_rows if int(r["spacing_multiple"]) in fit_k]
+    return Models(area_perimeter.fit(seen, fit_k), three_conductor.build_table(seen, fit_k))
+
+
+def method_result(method: str, case: WireCase, models: Models | None) -> MethodCaps:
     if method == "single_wire":
-        return {"cg_af_um": single_wire.c_total_af_um(w, t, e, st["er_under"]), "cm_af_um": 0.0,
-                "in_range": single_wire.in_range(w, t, e), "ratios": single_wire.ratios(w, t, e)}
+        return single_wire.caps(case)
     if method == "two_wire":
-        return {"cg_af_um": two_wire.c_ground_af_um(w, t, d, e, st["er_under"]),
-                "cm_af_um": two_wire.c12_af_um(w, t, d, e, st["er_beside"]),
-                "in_range": two_wire.in_range(w, t, d, e), "ratios": two_wire.ratios(w, t, d, e)}
-    raise ValueError(f"unknown formula method {method!r}")
+        return two_wire.caps(case)
+    if models is None:
+        raise ValueError(f"{method} needs fitted models")
+    if method == "area_perimeter":
+        return area_perimeter.caps(case, models.area_perimeter)
+    if method == "three_conductor":
+        return three_conductor.caps(case, models.three_conductor)
+    raise ValueError(f"unknown method {method!r}")
+
+
+def magic_terms(row: dict) -> dict[str, float | None]:
+    ground = structure_caps.victim_ground(row, "V")
+    av, vb = row["cm"]["A-V"], row["cm"]["V-B"]
+    return {"ground": ground, "c12": av,
+            "total": None if av is None or vb is None else ground + av + vb}
+
+
+def compare_rows(all_rows: list[dict], models: Models, methods=METHODS) -> pd.DataFrame:
+    """One line per method, structure and term: method and Magic values (aF/um), relative error,
+    in_range, fit_point (a spacing the fitted methods were fitted on), judged."""
+    cap = config.study()["capacitance"]
+    judge_k = {int(k) for k in cap["judge_spacing_multiples"]}
+    out = []
+    for r in sorted(all_rows, key=lambda r: (r["layer"], r["surrounding"], r["spacing_multiple"])):
+        case = wire_case(r["layer"], r["surrounding"], r["spacing_multiple"])
+        if abs(case.width_um - r["width_um"]) > 1e-9 or abs(case.space_um - r["space_um"]) > 1e-9:
+            raise ValueError(f"{r['layer']} {r['surrounding']} s{r['spacing_multiple']}x: nominal geometry "
+                             f"{case.width_um}/{case.space_um} differs from the drawn {r['width_um']}/{r['space_um']}")
+        mg = magic_terms(r)
+        for method in methods:
+            res = method_result(method, case, models)
+            terms = {"total": res.cg_af_um} if method == "single_wire" else {"ground": res.cg_af_um, "c12": res.cm_af_um}
+            for term, value in terms.items():
+                ref = mg[term]
+                fit_point = method in FITTED and int(r["spacing_multiple"]) not in judge_k
+                row = {"method": method, "layer": r["layer"], "surrounding": r["surrounding"],
+                       "spacing_multiple": int(r["spacing_multiple"]), "term": term,
+                       "method_af_um": value, "magic_af_um": ref,
+                       "rel_error": None if value is None or ref is None else (value - ref) / ref,
+                       "in_range": bool(res.in_range), "fit_point": fit_point}
+                row["judged"] = bool(row["in_range"] and not fit_point and row["rel_error"] is not None)
+                out.append(row)
+    return pd.DataFrame(out)
+
+
+def item_name(r) -> str:
+    return f"{r['layer']}.{r['surrounding']}.s{r['spacing_multiple']}x.{r['term']}"
+
+
+def fig_id(method: str) -> str:
+    return f"cap.median.{method}"
+
+
+def item_fig_id(method: str, item: str) -> str:
+    return f"cap.error.{method}.{item}"
+
+
+def judge(frame: pd.DataFrame, rel: float | None = None) -> dict:
+    """{method: Verdict} of the median |error| over each method's judged terms; a method with no judged
+    term has no verdict (its figure is not measured)."""
+    rel = config.accuracy("cap_median_rel") if rel is None else rel
+    out = {}
+    for method, g in frame[frame["judged"]].groupby("method"):
+        items = {item_name(r): (r["method_af_um"], r["magic_af_um"]) for _, r in g.iterrows()}
+        out[method] = median_gate(f"{fig_id(method)} (median over {len(items)} judged terms)", items, rel)
+    return out
+
+
+def judge_items(frame: pd.DataFrame, rel: float | None = None) -> dict:
+    """One verdict per judged term against the same limit, {(method, item): Verdict}."""
+    rel = config.accuracy("cap_median_rel") if rel is None else rel
+    out = {}
+    for _, r in frame[frame["judged"]].iterrows():
+        item = item_name(r)
+        out[(r["method"], item)] = median_gate(item_fig_id(r["method"], item), {item: (r["method_af_um"], r["magic_af_um"])}, rel)
+    return out
+
+
+def family_medians(frame: pd.DataFrame) -> pd.DataFrame:
+    """Median |error| per method and family over the judged terms, with the count of judged terms."""
+    j = frame[frame["judged"]].copy()
+    j["abs_error"] = j["rel_error"].abs()
+    return (j.groupby(["method", "layer", "surrounding"])["abs_error"].agg(["median", "count"]).reset_index())
+
+
+def record(frame: pd.DataFrame, command: str = COMMAND) -> dict:
+    verdicts = judge(frame)
+    per_item = judge_items(frame)
+    for method, v in verdicts.items():
+        figures.record(fig_id(method), v, command, gate=False)
+    for (method, item), v in per_item.items():
+        figures.record(item_fig_id(method, item), v, command, gate=False)
+    return {"verdicts": verdicts, "per_item": per_item}
+
+
+def run_study(sample: str = "ci", record_figures: bool = True, command: str = COMMAND) -> dict:
+    """Extract the sample's structures (Magic, through the pool), build the per-unit-length rows and the
+    line-end terms, fit the fitted methods on the fit spacings, compare every method on every row and
+    record the figures. Returns every intermediate the report needs, and what ran."""
+    import time
+
+    structs = st.sample(sample)
+    t0 = time.perf_counter()
+    extracted = structure_caps.extract_all(structs)
+    wall = time.perf_counter() - t0
+    rows, ends = [], []
+    for fam in st.families():
+        fr = structure_caps.rows(fam, extracted)
+        rows += fr
+        ends += structure_caps.line_ends(fam, extracted, fr)
+    models = fit_models(rows)
+    frame = compare_rows(rows, models)
+    out = {"sample": sample, "structures": structs, "extracted": extracted, "rows": rows, "line_ends": ends,
+           "models": models, "frame": frame, "extract_wall_s": wall, "workers": runlog.workers(),
+           "methods": list(METHODS), "geometry_corners": ["nominal"],
+           "families_with_rows": sorted({(r["layer"], r["surrounding"]) for r in rows})}
+    if record_figures:
+        out.update(record(frame, command))
+    else:
+        out.update({"verdicts": judge(frame), "per_item": judge_items(frame)})
+    return out
 
 
 def method_caps(method: str, geometry_corner: str, spacing_multiple: int) -> dict:
-    """The victim's C to ground and its coupling to each aggressor, aF/um, for the spine's layer.
-
-    single_wire: cg is the wire's whole C (eq. 5-2), cm is 0.0 (the method has no neighbour).
-    two_wire: cg from eq. 5-3, cm from eq. 5-4 (per aggressor).
-    magic: Magic's victim C to substrate and its coupling A-V; "nominal" corner only, other corners
-    raise CornerUnavailable."""
+    """The spine victim's C to ground and its coupling to one aggressor, aF/um, for the formula methods
+    at a geometry corner (the SPEF of the STA stage). Magic gives the drawn geometry only: it is read from
+    the bench's Magic caps; other corners raise CornerUnavailable."""
     sp = config.spine()
     if method == "magic":
         if geometry_corner not in MAGIC_CORNERS:
             raise CornerUnavailable(f"Magic gives only {MAGIC_CORNERS} (drawn geometry), not {geometry_corner!r}")
-        caps = extract.spine_caps()[spacing_multiple]
+        from ribboncap.decks import bench
+        caps = bench.spine_caps()[spacing_multiple]
         return {"cg_af_um": caps["cg_af_um"]["V"], "cm_af_um": caps["cm_af_um"]["A-V"]}
-    g = geometry.corner(sp["layer"], geometry_corner, spacing_multiple)
-    fc = formula_caps(method, g, sp["surrounding"])
-    return {"cg_af_um": fc["cg_af_um"], "cm_af_um": fc["cm_af_um"]}
+    if method not in ("single_wire", "two_wire"):
+        raise ValueError(f"method {method!r} is not available per geometry corner")
+    res = method_result(method, wire_case(sp["layer"], sp["surrounding"], spacing_multiple, geometry_corner), None)
+    return {"cg_af_um": res.cg_af_um, "cm_af_um": 0.0 if res.cm_af_um is None else res.cm_af_um}
 
 
 def available(method: str, geometry_corner: str) -> bool:
     return method != "magic" or geometry_corner in MAGIC_CORNERS
-
-
-def compare(magic: dict[int, dict], layer_name: str, surrounding: str) -> dict:
-    """Per-structure errors of each formula method against Magic's numbers (magic as spine_caps()).
-    Returns {method: {"items": {item: (formula, magic)}, "in_range": {spacing: bool}, "ratios": {...}}}."""
-    out = {}
-    for method in ("single_wire", "two_wire"):
-        items, rng, ratios = {}, {}, {}
-        for k in sorted(magic):
-            m = magic[k]
-            g = geometry.corner(layer_name, "nominal", k)
-            if abs(g.width_um - m["width_um"]) > 1e-9 or abs(g.space_um - m["space_um"]) > 1e-9:
-                raise ValueError(f"s{k}x: nominal geometry {g.width_um}/{g.space_um} differs from the drawn "
-                                 f"{m['width_um']}/{m['space_um']}")
-            fc = formula_caps(method, g, surrounding)
-            rng[k], ratios[k] = fc["in_range"], fc["ratios"]
-            if method == "single_wire":
-                total = m["cg_af_um"]["V"] + m["cm_af_um"]["A-V"] + m["cm_af_um"]["V-B"]
-                items[f"s{k}x.total"] = (fc["cg_af_um"], total)
-            else:
-                items[f"s{k}x.ground"] = (fc["cg_af_um"], m["cg_af_um"]["V"])
-                items[f"s{k}x.c12"] = (fc["cm_af_um"], m["cm_af_um"]["A-V"])
-        out[method] = {"items": items, "in_range": rng, "ratios": ratios}
-    return out
-
-
-def errors_frame(result: dict):
-    """Per-structure errors as a pandas DataFrame (method, item, formula, magic, rel_error, in_range), for
-    the report's per-method histograms."""
-    import pandas as pd
-
-    rows = []
-    for method, r in result.items():
-        for item, (f, m) in r["items"].items():
-            k = int(item[1:item.index("x")])
-            rows.append({"method": method, "item": item, "formula_af_um": f, "magic_af_um": m,
-                         "rel_error": (f - m) / m, "in_range": bool(r["in_range"][k])})
-    return pd.DataFrame(rows)
-
-
-def judge(result: dict, layer_name: str, surrounding: str, rel: float | None = None) -> dict:
-    """A median_gate verdict per method; the name says how many structures lie in the stated range."""
-    rel = config.accuracy("cap_median_rel") if rel is None else rel
-    verdicts = {}
-    for method, r in result.items():
-        n_in = sum(bool(v) for v in r["in_range"].values())
-        name = (f"cap.median.{method}.{layer_name}.{surrounding} "
-                f"({n_in} of {len(r['in_range'])} structures inside the module's stated range)")
-        verdicts[method] = median_gate(name, r["items"], rel)
-    return verdicts
-
-
-def fig_id(method: str, layer_name: str, surrounding: str) -> str:
-    return f"cap.median.{method}.{layer_name}.{surrounding}"
-
-
-def item_fig_id(method: str, layer_name: str, surrounding: str, item: str) -> str:
-    return f"cap.error.{method}.{layer_name}.{surrounding}.{item}"
-
-
-def judge_items(result: dict, layer_name: str, surrounding: str, rel: float | None = None) -> dict:
-    """One verdict per structure and term (|relative error| against the same limit), so that misses
-    stand on the unmet list by structure. {(method, item): Verdict}."""
-    rel = config.accuracy("cap_median_rel") if rel is None else rel
-    out = {}
-    for method, r in result.items():
-        for item, pair in r["items"].items():
-            k = int(item[1:item.index("x")])
-            state = "inside" if r["in_range"][k] else "outside"
-            name = f"{item_fig_id(method, layer_name, surrounding, item)} ({state} the module's stated range)"
-            out[(method, item)] = median_gate(name, {item: pair}, rel)
-    return out
-
-
-def compare_spine(record: bool = True) -> dict:
-    """Compare both formula methods with Magic on the spine's structures and record the figures.
-    Records each method's median (cap.median.<method>.<layer>.<surrounding>) and each structure's
-    term (cap.error.<method>.<layer>.<surrounding>.<item>), all gate=False.
-    Returns {"result": compare(...), "verdicts": {method: Verdict}, "per_item": {(method, item): Verdict}}. Runs Magic through
-    extract.spine_caps() (three runs, about 1 s in all, memoised)."""
-    sp = config.spine()
-    result = compare(extract.spine_caps(), sp["layer"], sp["surrounding"])
-    verdicts = judge(result, sp["layer"], sp["surrounding"])
-    per_item = judge_items(result, sp["layer"], sp["surrounding"])
-    if record:
-        for method, v in verdicts.items():
-            figures.record(fig_id(method, sp["layer"], sp["surrounding"]), v, COMMAND, gate=False)
-        for (method, item), v in per_item.items():
-            figures.record(item_fig_id(method, sp["layer"], sp["surrounding"], item), v, COMMAND, gate=False)
-    return {"result": result, "verdicts": verdicts, "per_item": per_item}

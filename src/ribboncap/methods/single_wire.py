@@ -40,3 +40,19 @@ def ratios(w_um: float, t_um: float, e_um: float) -> dict[str, float]:
 def in_range(w_um: float, t_um: float, e_um: float) -> bool:
     r = ratios(w_um, t_um, e_um)
     return all(RANGE[k][0] <= r[k] <= RANGE[k][1] for k in RANGE)
+
+
+def caps(case) -> "MethodCaps":
+    """The method applied to a test structure's victim (ribboncap.methods.wire.WireCase): the formula is
+    evaluated once per grounded reference (the substrate, the plane below, the plane above), each with
+    its own e and eps_r, and the terms are summed; this superposition is this project's application of
+    a one-plane formula to a line between two planes. cg is the wire's total C (the formula gives the
+    whole C of a lone wire), cm is None: the method has no neighbour. In range only if every reference is."""
+    from ribboncap.methods.wire import MethodCaps
+    terms, ratios_, ok = {}, {}, True
+    for ref in case.references:
+        terms[ref.role] = c_total_af_um(case.width_um, case.thickness_um, ref.e_um, ref.er)
+        for k, v in ratios(case.width_um, case.thickness_um, ref.e_um).items():
+            ratios_[f"{k} ({ref.role})"] = v
+        ok = ok and in_range(case.width_um, case.thickness_um, ref.e_um)
+    return MethodCaps("single_wire", float(sum(terms.values())), None, ok, ratios_, terms)

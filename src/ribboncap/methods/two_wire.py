@@ -60,3 +60,21 @@ def ratios(w_um: float, t_um: float, d_um: float, e_um: float) -> dict[str, floa
 def in_range(w_um: float, t_um: float, d_um: float, e_um: float) -> bool:
     r = ratios(w_um, t_um, d_um, e_um)
     return all(RANGE[k][0] <= r[k] <= RANGE[k][1] for k in RANGE)
+
+
+def caps(case) -> "MethodCaps":
+    """The method applied to a test structure's victim (ribboncap.methods.wire.WireCase): the ground term
+    (5-3) once per grounded reference (substrate, plane below, plane above), each with its own e and eps_r,
+    summed (this project's application to a line between two planes); the coupling term (5-4) to one
+    neighbour at the victim's spacing, with e of the nearest reference and eps_r of the dielectric the
+    lines lie in. In range only if every reference is."""
+    from ribboncap.methods.wire import MethodCaps
+    w, t, d = case.width_um, case.thickness_um, case.space_um
+    terms, ratios_, ok = {}, {}, True
+    for ref in case.references:
+        terms[ref.role] = c_ground_af_um(w, t, d, ref.e_um, ref.er)
+        for k, v in ratios(w, t, d, ref.e_um).items():
+            ratios_[f"{k} ({ref.role})"] = v
+        ok = ok and in_range(w, t, d, ref.e_um)
+    cm = c12_af_um(w, t, d, case.nearest.e_um, case.er_beside)
+    return MethodCaps("two_wire", float(sum(terms.values())), cm, ok, ratios_, terms)

@@ -32,7 +32,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from ribboncap.acceptance import figures, gates
+from ribboncap.acceptance import figures, gates, trace
 from ribboncap.decks import tools
 from ribboncap.inputs import config, kit, liberty_io, paths
 from ribboncap.timing import pathsim, sdc, spef, verilog
@@ -179,6 +179,7 @@ class Pair:
 
 
 def _analysis(name: str) -> dict:
+    trace.touch(f"analysis.{name}")
     return config.study()["analysis"][name]
 
 
@@ -318,19 +319,22 @@ def run_pair(d: verilog.Design, v: Path, sdc_path: Path, pair: Pair, out: Path,
 
 def wire_values(method: str, geometry: str) -> dict:
     """Per-unit-length R (ohm/um), victim Cg, aggressor Cg and Cm (aF/um) of one method at one geometry
-    corner, from the layout helper's modules. Raises when the method can't give that geometry."""
+    corner: the capacitances from Magic's extraction of the spine or from the two-wire formula method, R from
+    the geometry corner (ribboncap.inputs.geometry). Raises when the method can't give that geometry."""
     st = config.study()["sta"]
     s = int(st["spacing_multiple"])
-    from ribboncap.inputs import geometry as geo   # written by the layout helper
+    from ribboncap.inputs import geometry as geo   # width, spacing and R per um of each geometry corner
     if method == "magic":
         if geometry != "nominal":
             raise StaError("Magic extracts the drawn layout only: no delay or race geometry")
-        from ribboncap.extraction import extract
-        caps = extract.spine_caps()[s]
+        from ribboncap.decks import bench
+        caps = bench.spine_caps()[s]
         # A is the aggressor beside V; B (V's other neighbour) is not in the design: a quiet line held
-        # by its driver, its coupling to V is written as V's ground capacitance.
+        # by its driver, its coupling to V is written as V's ground capacitance (and A's coupling to B,
+        # where Magic reports one, as A's).
+        ab = caps["cm_af_um"]["A-B"]
         cg_v = caps["cg_af_um"]["V"] + caps["cm_af_um"]["V-B"]
-        cg_a = caps["cg_af_um"]["A"] + caps["cm_af_um"]["A-B"]
+        cg_a = caps["cg_af_um"]["A"] + (ab if ab is not None else 0.0)
         cm = caps["cm_af_um"]["A-V"]
     elif method == "two_wire":
         from ribboncap.methods import capcompare
@@ -415,6 +419,7 @@ def spine_sta() -> dict:
             h = liberty_io.kit_header(pvt)
             f = mdir / f"{d.top}_{an}_{geom}.spef"
             pair.wires[an] = write_spef_file(d, wire_values(method, geom), h, f)
+            trace.touch(f"spef.{method}")
             pair.spef[an] = f
             pair.geometry[an] = geom
             for mode in ("held", "grounded"):

@@ -6,12 +6,17 @@ the tables. Every number comes from the project's own ngspice, Magic, KLayout an
 the ihp-sg13g2 kit under `$PDK_ROOT`, and each is set beside an independent reference with its
 measured error. The specification is `../shared/spec/` (text, `limits.toml`, `items.toml`).
 
-This release is the spine: one Metal2 victim between two aggressors into `sg13g2_dfrbp_1/D`,
-from drawn layout to signed-off timing and a written Liberty. `reports/spine.md` gives its figures.
+This release holds the capacitance study of specification sections 2 to 4 on all 135 test structures
+(Metal1 to Metal5, each over substrate, under one plane and between two planes; three spacings, three
+lengths), with all four methods against Magic, and the spine: one Metal2 victim between two aggressors into
+`sg13g2_dfrbp_1/D`, from drawn layout to signed-off timing and a written Liberty. `reports/study.md` gives
+the figures, each with the command that made it.
 
 ## Two commands for a fresh machine
 
-Run the main job on its embedded default (the spine sample) and write `reports/spine.md`:
+Run the main job on its embedded default (all 135 structures, and the spine's crosstalk, Liberty and
+STA stages) and write `reports/study.md` with the per-method histograms beside it; it prints its
+progress (runs done of runs planned) on standard error:
 
     bash scripts/install && .venv/bin/ribboncap run
 
@@ -22,13 +27,20 @@ Run the tests (this is what `.ci/run` calls, followed by the unmet list):
 `scripts/install` installs the Debian packages it needs (patch; python3.11 with venv if absent),
 makes `.venv` with the pinned packages of `requirements.txt`, and fails naming any missing tool
 (ngspice, magic, sta, yosys, klayout) or kit. `ribboncap unmet` prints every item of
-`items.toml` not yet built and every figure not yet met.
+`items.toml` not yet built and every figure not yet met. An item counts as built only when the last
+test session's `build/built.json` lists it: a test claims an item with
+`@pytest.mark.builds("item.id")`, and the session counts the claim only if the test passed and ran
+that item's code or touched its data (`src/ribboncap/reporting/anchors.py`); a claim whose code and
+data the test did not touch fails the session. The figures are those of the current run only: the
+test session and `ribboncap run` each start by deleting `build/figures.json`.
 
 ## Where things are
 
 - `config/study.toml`: the study configuration (kit paths, PVT corners, corner-RC pairs, geometry
-  corners, per-layer process values, SDC, limits, the spine's choices). `tests/test_config_vs_spec.py`
-  compares it with `../shared/spec/limits.toml`.
+  corners, per-layer process values, structures, cells, SDC, limits, the capacitance study's fit and
+  judge spacings and the CI sample, the spine's choices, the watchdogs on hung tools).
+  `tests/test_config_vs_spec.py` compares it with `../shared/spec/limits.toml` and fails on a key the
+  specification lacks unless the test names its reason.
 - `src/ribboncap/`: folders by stage, in the order data flows: `inputs/` (study configuration, kit,
   ITF, geometry corners, the kit Liberty's header) -> `layouts/` (KLayout drawing of the test
   structures) -> `extraction/` (Magic) -> `methods/` (capacitance methods and their comparison with
@@ -42,11 +54,39 @@ makes `.venv` with the pinned packages of `requirements.txt`, and fails naming a
   applies to a copy of the code.
 - `build/` (not committed): decks, logs, waveforms, SPEF, SDF, Liberty of the last run.
 
-## What the spine builds, and where it departs from its issue
+## The capacitance study
+
+- Structures: `ribboncap.layouts.structures` says which exist (the rule for the planes is config
+  [layout] `plane_stack`: one plane is the adjacent metal below, or Metal2 above Metal1; two planes are
+  the layers below and above, GatPoly under Metal1 and TopMetal1 over Metal5). Each plane overhangs the
+  bundle by 10 um (more than the side halo of the kit's extraction tech) and is its own labelled net
+  (BELOW, ABOVE). `ribboncap.layouts.layout` draws them with KLayout into `tests/cases/`; layer and
+  datatype pairs are read from the kit's KLayout layer properties, and each label goes on the pair that
+  Magic's GDS input reads as a label of that layer (GatPoly has no text purpose: its labels go on its
+  drawing pair, which Magic reads as `labels POLY`). The tests redraw all 135 and compare bytes.
+- Extraction: Magic on each GDS through a thread pool, one run folder per structure
+  (`ribboncap.extraction.magic`: script, runner with its watchdog, parser). Per-unit-length values are
+  (C(200 um) - C(50 um)) / 150 um; the 10 um structure gives the line-end term. A pair Magic does not
+  report (the second neighbours A-B) is recorded as not reported (None), never as 0.
+- Methods (`ribboncap.methods`, one module each behind `wire.WireCase` / `wire.MethodCaps`):
+  single_wire and two_wire (Lecture 8, Local and Global Interconnects, as printed, applied once per
+  grounded reference and summed), area_perimeter (parallel plate plus a fringe shielded by the
+  neighbour as (2/pi) atan(s/h), and a sidewall coupling cs/(s + s0), fitted per layer pair on the 1x
+  and 4x spacings, judged on 2x, and compared coefficient by coefficient with the kit's Magic
+  extraction tech), three_conductor (Chapter 7 Layout of Capacitor, C2 = C21 + C23 + C22 with a
+  missing-neighbour table built from the 1x and 4x structures, judged on 2x).
+- Judged: a term counts toward a method's median |error| only inside its stated range of validity
+  (and, for the two fitted methods, at the judged spacing); the others are reported, never in the
+  median. The median (10 %) is a figure to reach: a method that misses it, and every judged term
+  beyond 10 %, stand on the unmet list by structure.
+- CI extracts the sample config [capacitance.samples.ci] names: every family at every spacing at 50
+  and 200 um, and the 10 um structures at 2x (105 of 135); the main job extracts all 135.
+
+## What the spine builds, and where it departs from its issue (issue 2)
 
 - Layout (KLayout), extraction (Magic), the single-wire and two-wire formulas against Magic, a
   crosstalk bench and delay model (ngspice), SPEF, SDC and OpenSTA runs against a coupled ngspice
-  path, and the project's own Liberty with its comparisons. `reports/spine.md` gives every figure
+  path, and the project's own Liberty with its comparisons. `reports/study.md` gives every figure
   with the command that made it.
 - Liberty: the issue asked for a 3x3 grid at typ. Two 3x3 grids missed the direct-ngspice gate
   (worst |error| at most max(5 %, 2 ps) at off-grid points), and so did the kit's own 7x7 index
