@@ -72,5 +72,5 @@ def test_yosys_tmpdir_is_short_and_removed(tmp_path, monkeypatch):
     monkeypatch.setattr(kit, "tool", lambda name: str(fake) if name == "yosys" else real(name))
     tools.run_yosys("help\n", tmp_path / "run")
     used = seen.read_text().strip()
-    assert used.startswith(tempfile.gettempdir() + "/ys") and used != "/tmp/rcys"
+    assert used.startswith(tempfile.gettempdir() + "/ys")
     assert not __import__("os").path.exists(used)

@@ -43,15 +43,16 @@ def check_tools() -> int:
 
 
 def check_time(since_epoch: float, now_epoch: float | None = None) -> int:
-    """CI's time limit: 1 (and a line saying so) when more than [ci] max_minutes passed since since_epoch."""
+    """The specification's CI duration (item ci.time, [ci] max_minutes): judged once the run has ended, it
+    stops no work. 1 (and a line saying so) when more than that passed since since_epoch."""
     from ribboncap.acceptance import trace
     from ribboncap.inputs import config
     trace.touch("ci.time")
-    limit_s = 60.0 * float(config.study()["ci"]["max_minutes"])
+    ci_max_wall = 60.0 * float(config.study()["ci"]["max_minutes"])
     wall = (time.time() if now_epoch is None else now_epoch) - since_epoch
-    print(f"ci: wall time {wall:.0f} s (limit {limit_s:.0f} s)")
-    if wall > limit_s:
-        print(f"ci: over {limit_s / 60:g} minutes")
+    print(f"ci: wall time {wall:.0f} s (the specification allows {ci_max_wall:.0f} s)")
+    if wall > ci_max_wall:
+        print(f"ci: over {ci_max_wall / 60:g} minutes")
         return 1
     return 0
 

@@ -1,6 +1,6 @@
 """OpenSTA and Yosys runs. Any warning or error line in their output raises ToolError.
 
-Each run writes its script and its full output into its own folder, so it can be rerun by hand.
+Each run writes its script and its full output into its own folder, so it can be rerun from that folder.
 Each run has a watchdog on a hung tool (config [watchdog] sta_s, yosys_s): a run that hits it fails.
 """
 from __future__ import annotations

@@ -191,7 +191,11 @@ def lines(study: dict, command: str, hist: dict[str, Path]) -> list[str]:
         out.append(f"- {v.text()}" if v else f"- {capcompare.fig_id(m)}: not measured (no judged term in this run)")
     out += [""] + counts_lines(study) + ["", "Median per family (judged terms only):", ""] + medians_table(study)
     out += ["", "Histograms:", ""] + [f"![{m}]({p.name})" for m, p in hist.items()]
-    out += ["", "### area_perimeter coefficients against the kit's Magic extraction tech", ""] + tech_lines(study)
+    out += ["", "### area_perimeter coefficients against the kit's Magic extraction tech", "",
+            "The method's form (area plus a fringe shielded by the neighbour as (2/pi) atan(s/h), sidewall "
+            "cs/(s + s0)) is close to the rule the kit's tech gives Magic, so its agreement with Magic measures "
+            "how well the fit recovers Magic's own rule from the 1x and 4x structures, not the field: Magic is the "
+            "reference the specification names. h has no declared value in the tech.", ""] + tech_lines(study)
     out += ["", "### The lecture's layout example beside the project's values (a paper's figures, never a pass mark)", "",
             "Lecture 8, Local and Global Interconnects, \"Modeling Interconnects – layout capacitance example\" "
             "(fF/mm, equal to aF/um). The project's columns are Magic's: for one conductor, an isolated line "

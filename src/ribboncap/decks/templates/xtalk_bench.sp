@@ -5,7 +5,7 @@
 * Wire: length ${length_um} um, width ${width_um} um, space ${space_um} um; R ${r_seg} ohm per segment.
 * Per unit length (aF/um): Cg A ${cg_a} V ${cg_v} B ${cg_b}; Cm A-V ${cm_av} V-B ${cm_vb} A-B ${cm_ab}.
 * PVT ${pvt}: ${vdd_v} V, ${temp_c} C, MOS section ${mos}. Thresholds from the kit Liberty header.
-* Run by hand: ngspice -b <this file> (with PDK=${kit_name} and the kit .spiceinit beside it).
+* To rerun it: ngspice -b <this file> (with PDK=${kit_name} and the kit .spiceinit beside it).
 
 ${mos_lib}
 .include ${cell_netlist}

@@ -82,6 +82,23 @@ test session and `ribboncap run` each start by deleting `build/figures.json`.
 - CI extracts the sample config [capacitance.samples.ci] names: every family at every spacing at 50
   and 200 um, and the 10 um structures at 2x (105 of 135); the main job extracts all 135.
 
+## Choices of the capacitance study (issue 5) a reader should know
+
+- single_wire and two_wire are one-plane formulas. Between two planes (and for Metal1 under a plane,
+  over the substrate) they are evaluated once per grounded reference and summed; the coupling term
+  takes e of the nearest reference. This is the project's application, stated in the modules.
+- area_perimeter's fringe is shielded by the neighbour as (2/pi) atan(s/h), with h fitted per layer
+  pair; the kit's tech declares no h. Over the substrate the fit recovers the tech's area and perimeter
+  coefficients to 1e-5 and its sidewall coefficient to 1e-5, with the sidewall offset truncated to
+  Magic's 5 nm unit (for example -0.033 um read as -0.030 um). Under a plane the fitted area and fringe
+  terms lie 4 to 10 % below the tech's overlap and side-overlap values, because Magic keeps part of the
+  outer lines' C to the substrate, which the method does not model (`reports/study.md`, made by
+  `ribboncap run`).
+- three_conductor interpolates its table's ground shares linearly in s and its coupling linearly in
+  1/s; it does not extrapolate beyond the table's spacings.
+- Per-unit-length values come from two lengths; the bench and the SPEF, which model a 200 um line, use
+  the whole line's C over its length (line ends included).
+
 ## What the spine builds, and where it departs from its issue (issue 2)
 
 - Layout (KLayout), extraction (Magic), the single-wire and two-wire formulas against Magic, a

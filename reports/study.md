@@ -1,41 +1,265 @@
-# ribboncap spine report
+# ribboncap study report
 
-Made by `ribboncap run` (the main job on its embedded default). Tool runs of that command: klayout: 9 runs, 0.0 s summed, magic: 3 runs, 1.1 s summed, ngspice: 1628 runs, 1929.0 s summed, sta: 11 runs, 1.7 s summed, yosys: 4 runs, 0.7 s summed; wall time 415 s on 6 cores (a benchmark figure, not a test).
+Made by `ribboncap run` (the main job on its embedded default). Tool runs of that command: klayout: 135 runs, 0.3 s summed, magic: 135 runs, 57.9 s summed, ngspice: 1628 runs, 1767.2 s summed, sta: 11 runs, 2.0 s summed, yosys: 4 runs, 0.7 s summed; wall time 391 s on 6 cores (a benchmark figure, not a test).
 
-Structure: three parallel Metal2 lines (aggressor A, victim V, aggressor B), minimum width, 200 um, over substrate, spacing [1, 2, 4] x minimum; victim into sg13g2_dfrbp_1/D driven by sg13g2_buf_4, aggressors by sg13g2_inv_1.
+Crosstalk, STA and Liberty stages (the spine): three parallel Metal2 lines (aggressor A, victim V, aggressor B), minimum width, 200 um, over substrate, spacing [1, 2, 4] x minimum; victim into sg13g2_dfrbp_1/D driven by sg13g2_buf_4, aggressors by sg13g2_inv_1.
 
-## Capacitance (Magic, nominal drawn geometry)
+## Capacitance study (Magic and four methods)
 
-Made by `python -c 'from ribboncap import extract; extract.spine_caps()'`. Magic's numbers are the reference the specification names; with this tech Magic models Metal2 coupling by its own rule and sends part of each line's fringe to the substrate, so they are Magic's, not a field solution.
+Made by `ribboncap run`: KLayout draws each structure (the committed GDS in tests/cases/ are checked against the redraw), Magic extracts it, the four methods are compared with Magic's per-unit-length values.
 
-| spacing | Cg V (aF/um) | Cg A (aF/um) | Cm A-V (aF/um) | Cm A-B (aF/um) |
+- Structures extracted by Magic in this run: 135 of 135 (sample 'all').
+- Not extracted in this run: none.
+- Methods compared with Magic in this run: area_perimeter, single_wire, three_conductor, two_wire; not run: none.
+- Geometry corners of the capacitance study in this run: nominal; not run: delay, race (Magic extracts the drawn geometry only).
+
+Benchmark figure (not a test): 135 Magic runs, 58.2 s summed, 9.9 s wall time on 6 workers.
+
+### Magic per unit length (aF/um, (C(200 um) - C(50 um)) / 150 um)
+
+| family | spacing | V to substrate | V to plane below | V to plane above | A to ground | Cm A-V | Cm A-B |
+|---|---|---|---|---|---|---|---|
+| Metal1 substrate | 1x | 11.92 | - | - | 48.35 | 221 | not reported |
+| Metal1 substrate | 2x | 18.05 | - | - | 51.41 | 92.69 | not reported |
+| Metal1 substrate | 4x | 29.14 | - | - | 56.96 | 42.89 | not reported |
+| Metal1 one_plane | 1x | 11.92 | - | 20.15 | 93.04 | 221 | not reported |
+| Metal1 one_plane | 2x | 18.05 | - | 28.59 | 100.3 | 92.69 | not reported |
+| Metal1 one_plane | 4x | 29.14 | - | 41.19 | 112.2 | 42.89 | not reported |
+| Metal1 two_planes | 1x | 0 | 29.93 | 20.15 | 117.3 | 221 | not reported |
+| Metal1 two_planes | 2x | 0 | 44.98 | 28.59 | 129 | 92.69 | not reported |
+| Metal1 two_planes | 4x | 0 | 65.87 | 41.19 | 145.8 | 42.89 | not reported |
+| Metal2 substrate | 1x | 7.012 | - | - | 40.12 | 227.7 | not reported |
+| Metal2 substrate | 2x | 10.35 | - | - | 41.79 | 105.1 | not reported |
+| Metal2 substrate | 4x | 16.77 | - | - | 45 | 50.59 | not reported |
+| Metal2 one_plane | 1x | 0 | 30.8 | - | 76.08 | 227.7 | not reported |
+| Metal2 one_plane | 2x | 0 | 45.87 | - | 83.61 | 105.1 | not reported |
+| Metal2 one_plane | 4x | 0 | 66.81 | - | 94.08 | 50.59 | not reported |
+| Metal2 two_planes | 1x | 0 | 30.8 | 26.38 | 130.7 | 227.7 | not reported |
+| Metal2 two_planes | 2x | 0 | 45.87 | 37.6 | 143.9 | 105.1 | not reported |
+| Metal2 two_planes | 4x | 0 | 66.81 | 53.2 | 162.1 | 50.59 | not reported |
+| Metal3 substrate | 1x | 4.408 | - | - | 34.76 | 221.6 | not reported |
+| Metal3 substrate | 2x | 6.407 | - | - | 35.75 | 99.16 | not reported |
+| Metal3 substrate | 4x | 10.34 | - | - | 37.72 | 47.1 | not reported |
+| Metal3 one_plane | 1x | 0 | 30.8 | - | 78.32 | 221.6 | not reported |
+| Metal3 one_plane | 2x | 0 | 45.87 | - | 85.86 | 99.16 | not reported |
+| Metal3 one_plane | 4x | 0 | 66.81 | - | 96.33 | 47.1 | not reported |
+| Metal3 two_planes | 1x | 0 | 30.8 | 27.47 | 136.4 | 221.6 | not reported |
+| Metal3 two_planes | 2x | 0 | 45.87 | 39.64 | 150.1 | 99.16 | not reported |
+| Metal3 two_planes | 4x | 0 | 66.81 | 56.55 | 169 | 47.1 | not reported |
+| Metal4 substrate | 1x | 3.181 | - | - | 31.57 | 235.8 | not reported |
+| Metal4 substrate | 2x | 4.568 | - | - | 32.26 | 117.9 | not reported |
+| Metal4 substrate | 4x | 7.315 | - | - | 33.64 | 58.96 | not reported |
+| Metal4 one_plane | 1x | 0 | 30.8 | - | 80.02 | 235.8 | not reported |
+| Metal4 one_plane | 2x | 0 | 45.87 | - | 87.56 | 117.9 | not reported |
+| Metal4 one_plane | 4x | 0 | 66.81 | - | 98.03 | 58.96 | not reported |
+| Metal4 two_planes | 1x | 0 | 30.8 | 28.14 | 140.3 | 235.8 | not reported |
+| Metal4 two_planes | 2x | 0 | 45.87 | 40.9 | 154.2 | 117.9 | not reported |
+| Metal4 two_planes | 4x | 0 | 66.81 | 58.64 | 173.5 | 58.96 | not reported |
+| Metal5 substrate | 1x | 2.477 | - | - | 29.48 | 231 | not reported |
+| Metal5 substrate | 2x | 3.525 | - | - | 30 | 120.7 | not reported |
+| Metal5 substrate | 4x | 5.609 | - | - | 31.05 | 61.78 | not reported |
+| Metal5 one_plane | 1x | 0 | 30.79 | - | 81.32 | 231 | not reported |
+| Metal5 one_plane | 2x | 0 | 45.85 | - | 88.85 | 120.7 | not reported |
+| Metal5 one_plane | 4x | 0 | 66.79 | - | 99.31 | 61.78 | not reported |
+| Metal5 two_planes | 1x | 0 | 30.79 | 16.76 | 127 | 231 | not reported |
+| Metal5 two_planes | 2x | 0 | 45.85 | 24.49 | 138.4 | 120.7 | not reported |
+| Metal5 two_planes | 4x | 0 | 66.79 | 37.37 | 155.3 | 61.78 | not reported |
+
+### Line-end term (C(10 um) - 10 um x per-unit-length)
+
+| family | spacing | V ground end term (aF) | Cm A-V end term (aF) |
+|---|---|---|---|
+| Metal1 substrate | 1x | 12.67 | -0.006667 |
+| Metal1 substrate | 2x | 12.67 | 0.005333 |
+| Metal1 substrate | 4x | 12.66 | -0.0006667 |
+| Metal1 one_plane | 1x | 22.02 | -0.006667 |
+| Metal1 one_plane | 2x | 22.03 | 0.005333 |
+| Metal1 one_plane | 4x | 22.02 | -0.0006667 |
+| Metal1 two_planes | 1x | 25.78 | -0.006667 |
+| Metal1 two_planes | 2x | 25.78 | 0.005333 |
+| Metal1 two_planes | 4x | 25.77 | -0.0006667 |
+| Metal2 substrate | 1x | 13.92 | 4.547e-13 |
+| Metal2 substrate | 2x | 13.92 | -0.005333 |
+| Metal2 substrate | 4x | 13.92 | -0.0006667 |
+| Metal2 one_plane | 1x | 21.58 | 4.547e-13 |
+| Metal2 one_plane | 2x | 21.58 | -0.005333 |
+| Metal2 one_plane | 4x | 21.58 | -0.0006667 |
+| Metal2 two_planes | 1x | 35.47 | 4.547e-13 |
+| Metal2 two_planes | 2x | 35.46 | -0.005333 |
+| Metal2 two_planes | 4x | 35.46 | -0.0006667 |
+| Metal3 substrate | 1x | 12.54 | 0.003333 |
+| Metal3 substrate | 2x | 12.54 | -0.006 |
+| Metal3 substrate | 4x | 12.54 | 0.002667 |
+| Metal3 one_plane | 1x | 22.48 | 0.003333 |
+| Metal3 one_plane | 2x | 22.49 | -0.006 |
+| Metal3 one_plane | 4x | 22.48 | 0.002667 |
+| Metal3 two_planes | 1x | 37.54 | 0.003333 |
+| Metal3 two_planes | 2x | 37.54 | -0.006 |
+| Metal3 two_planes | 4x | 37.55 | 0.002667 |
+| Metal4 substrate | 1x | 11.63 | 0 |
+| Metal4 substrate | 2x | 11.63 | 0 |
+| Metal4 substrate | 4x | 11.63 | -0.004667 |
+| Metal4 one_plane | 1x | 23.16 | 0 |
+| Metal4 one_plane | 2x | 23.17 | 0 |
+| Metal4 one_plane | 4x | 23.16 | -0.004667 |
+| Metal4 two_planes | 1x | 38.95 | 0 |
+| Metal4 two_planes | 2x | 38.96 | 0 |
+| Metal4 two_planes | 4x | 38.96 | -0.004667 |
+| Metal5 substrate | 1x | 11.01 | 0.006667 |
+| Metal5 substrate | 2x | 11.02 | 0.006 |
+| Metal5 substrate | 4x | 11.01 | -1.137e-13 |
+| Metal5 one_plane | 1x | 23.68 | 0.006667 |
+| Metal5 one_plane | 2x | 23.68 | 0.006 |
+| Metal5 one_plane | 4x | 23.68 | -1.137e-13 |
+| Metal5 two_planes | 1x | 36.88 | 0.006667 |
+| Metal5 two_planes | 2x | 36.88 | 0.006 |
+| Metal5 two_planes | 4x | 36.88 | -1.137e-13 |
+
+### Methods against Magic (limit: median |error| at most 10% over the terms inside each method's stated range; a figure to reach)
+
+- cap.median.single_wire (median over 24 judged terms): median |rel error| 0.4723 against 0.1 (MISSED; worst item Metal4.one_plane.s1x.total)
+- cap.median.two_wire (median over 32 judged terms): median |rel error| 0.2662 against 0.1 (MISSED; worst item Metal5.one_plane.s4x.c12)
+- cap.median.area_perimeter (median over 30 judged terms): median |rel error| 3.771e-06 against 0.1 (met; worst item Metal3.one_plane.s2x.ground)
+- cap.median.three_conductor (median over 30 judged terms): median |rel error| 0.04951 against 0.1 (met; worst item Metal1.one_plane.s2x.c12)
+
+- single_wire: 45 terms; judged 24; outside the stated range 21; fit points (not judged) 0; misses (judged, beyond 10%) 21.
+- two_wire: 90 terms; judged 32; outside the stated range 58; fit points (not judged) 0; misses (judged, beyond 10%) 30.
+- area_perimeter: 90 terms; judged 30; outside the stated range 0; fit points (not judged) 60; misses (judged, beyond 10%) 0.
+- three_conductor: 90 terms; judged 30; outside the stated range 0; fit points (not judged) 60; misses (judged, beyond 10%) 3.
+
+Median per family (judged terms only):
+
+| method | family | judged terms | median abs error |
+|---|---|---|---|
+| area_perimeter | Metal1 one_plane | 2 | 0.3 % |
+| area_perimeter | Metal1 substrate | 2 | 0.0 % |
+| area_perimeter | Metal1 two_planes | 2 | 0.5 % |
+| area_perimeter | Metal2 one_plane | 2 | 0.6 % |
+| area_perimeter | Metal2 substrate | 2 | 0.0 % |
+| area_perimeter | Metal2 two_planes | 2 | 0.6 % |
+| area_perimeter | Metal3 one_plane | 2 | 0.6 % |
+| area_perimeter | Metal3 substrate | 2 | 0.0 % |
+| area_perimeter | Metal3 two_planes | 2 | 0.6 % |
+| area_perimeter | Metal4 one_plane | 2 | 0.6 % |
+| area_perimeter | Metal4 substrate | 2 | 0.0 % |
+| area_perimeter | Metal4 two_planes | 2 | 0.6 % |
+| area_perimeter | Metal5 one_plane | 2 | 0.6 % |
+| area_perimeter | Metal5 substrate | 2 | 0.0 % |
+| area_perimeter | Metal5 two_planes | 2 | 0.6 % |
+| single_wire | Metal1 two_planes | 3 | 16.8 % |
+| single_wire | Metal2 one_plane | 3 | 54.6 % |
+| single_wire | Metal2 two_planes | 3 | 22.0 % |
+| single_wire | Metal3 one_plane | 3 | 53.8 % |
+| single_wire | Metal3 two_planes | 3 | 20.5 % |
+| single_wire | Metal4 one_plane | 3 | 59.9 % |
+| single_wire | Metal4 two_planes | 3 | 30.0 % |
+| single_wire | Metal5 one_plane | 3 | 60.7 % |
+| three_conductor | Metal1 one_plane | 2 | 7.1 % |
+| three_conductor | Metal1 substrate | 2 | 6.2 % |
+| three_conductor | Metal1 two_planes | 2 | 8.2 % |
+| three_conductor | Metal2 one_plane | 2 | 5.5 % |
+| three_conductor | Metal2 substrate | 2 | 2.6 % |
+| three_conductor | Metal2 two_planes | 2 | 5.4 % |
+| three_conductor | Metal3 one_plane | 2 | 6.4 % |
+| three_conductor | Metal3 substrate | 2 | 3.3 % |
+| three_conductor | Metal3 two_planes | 2 | 6.3 % |
+| three_conductor | Metal4 one_plane | 2 | 3.3 % |
+| three_conductor | Metal4 substrate | 2 | 0.1 % |
+| three_conductor | Metal4 two_planes | 2 | 3.3 % |
+| three_conductor | Metal5 one_plane | 2 | 4.4 % |
+| three_conductor | Metal5 substrate | 2 | 1.1 % |
+| three_conductor | Metal5 two_planes | 2 | 3.9 % |
+| two_wire | Metal1 two_planes | 4 | 26.6 % |
+| two_wire | Metal2 one_plane | 4 | 27.2 % |
+| two_wire | Metal2 two_planes | 4 | 30.9 % |
+| two_wire | Metal3 one_plane | 4 | 25.7 % |
+| two_wire | Metal3 two_planes | 4 | 25.4 % |
+| two_wire | Metal4 one_plane | 4 | 32.5 % |
+| two_wire | Metal4 two_planes | 4 | 31.3 % |
+| two_wire | Metal5 one_plane | 4 | 33.1 % |
+
+Histograms:
+
+![single_wire](cap_errors_single_wire.png)
+![two_wire](cap_errors_two_wire.png)
+![area_perimeter](cap_errors_area_perimeter.png)
+![three_conductor](cap_errors_three_conductor.png)
+
+### area_perimeter coefficients against the kit's Magic extraction tech
+
+| layer | reference | coefficient | fitted | tech | rel_diff | statement |
+|---|---|---|---|---|---|---|
+| Metal1 | GatPoly | ca | 71.78 | 78.65 | -0.08741 | defaultoverlap |
+| Metal1 | GatPoly | cf | 47.43 | 49.38 | -0.03937 | defaultsideoverlap |
+| Metal1 | GatPoly | h | 0.5709 | None | None | None |
+| Metal1 | Metal2 | ca | 64.03 | 67.22 | -0.04751 | defaultoverlap |
+| Metal1 | Metal2 | cf | 29.49 | 31.07 | -0.05082 | defaultsideoverlap |
+| Metal1 | Metal2 | h | 0.6666 | None | None | None |
+| Metal1 | substrate | ca | 35.02 | 35.02 | 6.556e-06 | defaultareacap |
+| Metal1 | substrate | cf | 39.59 | 39.59 | 7.992e-07 | defaultperimeter |
+| Metal1 | substrate | h | 1.428 | None | None | None |
+| Metal2 | Metal1 | ca | 60.64 | 67.22 | -0.09794 | defaultoverlap |
+| Metal2 | Metal1 | cf | 47.28 | 49.54 | -0.04575 | defaultsideoverlap |
+| Metal2 | Metal1 | h | 0.655 | None | None | None |
+| Metal2 | Metal3 | ca | 62.32 | 67.22 | -0.07301 | defaultoverlap |
+| Metal2 | Metal3 | cf | 35.22 | 36.91 | -0.04575 | defaultsideoverlap |
+| Metal2 | Metal3 | h | 0.655 | None | None | None |
+| Metal2 | substrate | ca | 18.18 | 18.18 | 8.142e-06 | defaultareacap |
+| Metal2 | substrate | cf | 34.8 | 34.8 | -4.254e-07 | defaultperimeter |
+| Metal2 | substrate | h | 2.75 | None | None | None |
+| Metal3 | Metal2 | ca | 60.64 | 67.22 | -0.09795 | defaultoverlap |
+| Metal3 | Metal2 | cf | 47.27 | 49.54 | -0.04576 | defaultsideoverlap |
+| Metal3 | Metal2 | h | 0.655 | None | None | None |
+| Metal3 | Metal4 | ca | 61.91 | 67.22 | -0.07909 | defaultoverlap |
+| Metal3 | Metal4 | cf | 38.19 | 40.02 | -0.04576 | defaultsideoverlap |
+| Metal3 | Metal4 | h | 0.655 | None | None | None |
+| Metal3 | substrate | ca | 11.99 | 11.99 | 5.627e-06 | defaultareacap |
+| Metal3 | substrate | cf | 31.35 | 31.35 | -1.81e-06 | defaultperimeter |
+| Metal3 | substrate | h | 4.169 | None | None | None |
+| Metal4 | Metal3 | ca | 60.64 | 67.22 | -0.09795 | defaultoverlap |
+| Metal4 | Metal3 | cf | 47.27 | 49.54 | -0.04576 | defaultsideoverlap |
+| Metal4 | Metal3 | h | 0.655 | None | None | None |
+| Metal4 | Metal5 | ca | 61.65 | 67.22 | -0.08299 | defaultoverlap |
+| Metal4 | Metal5 | cf | 40.04 | 41.96 | -0.04575 | defaultsideoverlap |
+| Metal4 | Metal5 | h | 0.655 | None | None | None |
+| Metal4 | substrate | ca | 8.948 | 8.948 | 7.416e-06 | defaultareacap |
+| Metal4 | substrate | cf | 29.08 | 29.08 | -8.012e-07 | defaultperimeter |
+| Metal4 | substrate | h | 5.588 | None | None | None |
+| Metal5 | Metal4 | ca | 60.64 | 67.22 | -0.09789 | defaultoverlap |
+| Metal5 | Metal4 | cf | 47.25 | 49.52 | -0.04576 | defaultsideoverlap |
+| Metal5 | Metal4 | h | 0.655 | None | None | None |
+| Metal5 | TopMetal1 | ca | 40.68 | 42.71 | -0.04743 | defaultoverlap |
+| Metal5 | TopMetal1 | cf | 33.21 | 36.38 | -0.08697 | defaultsideoverlap |
+| Metal5 | TopMetal1 | h | 1.015 | None | None | None |
+| Metal5 | substrate | ca | 7.136 | 7.136 | -2.588e-05 | defaultareacap |
+| Metal5 | substrate | cf | 27.53 | 27.53 | 1.276e-06 | defaultperimeter |
+| Metal5 | substrate | h | 7.007 | None | None | None |
+| Metal1 | Metal1 | cs | 28.73 | 28.73 | -2.191e-08 | defaultsidewall |
+| Metal1 | Metal1 | s0 | -0.05 | -0.057 | 0.1228 | defaultsidewall |
+| Metal2 | Metal2 | cs | 40.98 | 40.98 | 6.365e-06 | defaultsidewall |
+| Metal2 | Metal2 | s0 | -0.03 | -0.033 | 0.09095 | defaultsidewall |
+| Metal3 | Metal3 | cs | 37.68 | 37.68 | 1.713e-07 | defaultsidewall |
+| Metal3 | Metal3 | s0 | -0.04 | -0.045 | 0.1111 | defaultsidewall |
+| Metal4 | Metal4 | cs | 49.53 | 49.53 | -1.158e-06 | defaultsidewall |
+| Metal4 | Metal4 | s0 | -1.583e-07 | 0.004 | -1 | defaultsidewall |
+| Metal5 | Metal5 | cs | 53.13 | 53.13 | 2.559e-06 | defaultsidewall |
+| Metal5 | Metal5 | s0 | 0.02 | 0.021 | -0.04758 | defaultsidewall |
+
+### The lecture's layout example beside the project's values (a paper's figures, never a pass mark)
+
+Lecture 8, Local and Global Interconnects, "Modeling Interconnects – layout capacitance example" (fF/mm, equal to aF/um). The project's columns are Magic's: for one conductor, an isolated line (2 x outer line - victim at 4x spacing); for two conductors, outer line A at 1x.
+
+| lecture case | lecture (aF/um) | Metal1 | Metal2 | Metal3 |
 |---|---|---|---|---|
-| 1x | 7.082 | 40.192 | 227.67 | 0 |
-| 2x | 10.42 | 41.861 | 105.08 | 0 |
-| 4x | 16.839 | 45.07 | 50.594 | 0 |
-
-Formula methods against Magic (made by `python -c 'from ribboncap import capcompare; capcompare.compare_spine()'`; limit: median |error| at most 10%, a figure to reach):
-
-- cap.median.single_wire.Metal2.substrate (0 of 3 structures inside the module's stated range): median |rel error| 0.6646 against 0.1 (MISSED; worst item s1x.total)
-- cap.median.two_wire.Metal2.substrate (0 of 3 structures inside the module's stated range): median |rel error| 0.6746 against 0.1 (MISSED; worst item s1x.ground)
-
-| method | term | formula (aF/um) | Magic (aF/um) | error | inside stated range |
-|---|---|---|---|---|---|
-| single_wire | s1x.total | 73.989 | 462.43 | -84.0 % | no |
-| single_wire | s2x.total | 73.989 | 220.58 | -66.5 % | no |
-| single_wire | s4x.total | 73.989 | 118.03 | -37.3 % | no |
-| two_wire | s1x.ground | 29.603 | 7.082 | +318.0 % | no |
-| two_wire | s1x.c12 | 130.67 | 227.67 | -42.6 % | no |
-| two_wire | s2x.ground | 30.628 | 10.42 | +194.0 % | no |
-| two_wire | s2x.c12 | 77.541 | 105.08 | -26.2 % | no |
-| two_wire | s4x.ground | 32.383 | 16.839 | +92.3 % | no |
-| two_wire | s4x.c12 | 45.217 | 50.594 | -10.6 % | no |
-
-![per-method error histogram](spine_cap_errors.png)
+| one conductor above substrate, C1 | 70 | 84.77 | 73.23 | 65.1 |
+| one conductor, one plane, C1 | 120 | 154 | 121.4 | 125.8 |
+| one conductor, two planes, C1 + C1b | 150 | 184.5 | 204.3 | 214.6 |
+| two conductors, one plane, C1 | 90 | 93.04 | 76.08 | 78.32 |
+| two conductors, one plane, C12 | 50 | 221 | 227.7 | 221.6 |
 
 ## Crosstalk bench and model
 
-Made by `python -c 'from ribboncap import xtmodel; xtmodel.run_gates()'`. Model fitted on spacings [1, 4] only, judged at [2] against direct ngspice (delay: accuracy gate; glitch: accuracy gate; transition: a figure to reach).
+Made by `python -c 'from ribboncap.decks import xtmodel; xtmodel.run_gates()'`. Model fitted on spacings [1, 4] only, judged at [2] against direct ngspice (delay: accuracy gate; glitch: accuracy gate; transition: a figure to reach).
 
 Crosstalk bench at typ (times in 1ns, voltages in 1V; push-out = value - value with A quiet):
 
@@ -70,7 +294,7 @@ Crosstalk bench at typ (times in 1ns, voltages in 1V; push-out = value - value w
 | 4x | high | -0.05307 |
 
 - accuracy.xt_unseen: worst |error|/max(rel*ref, abs) 0.1322 against 1 (met; worst item 2x fall opposite_edge delay)
-- accuracy.xt_unseen_slew: worst |error|/max(rel*ref, abs) 1.023 against 1 (MISSED; worst item 2x fall opposite_edge slew)
+- xt.unseen_slew: worst |error|/max(rel*ref, abs) 1.023 against 1 (MISSED; worst item 2x fall opposite_edge slew)
 - accuracy.glitch: worst |error| 0.003938 against 0.025 (met; worst item 2x glitch high)
 
 Fitted curves:
@@ -92,7 +316,7 @@ Fitted curves:
 
 ## OpenSTA against coupled ngspice
 
-Made by `python -c 'from ribboncap import sta; sta.spine_sta()'`.
+Made by `python -c 'from ribboncap.timing import sta; sta.spine_sta()'`.
 
 - OpenSTA grounds coupling capacitance at 1x in these runs (no crosstalk analysis): its wire capacitance of each net is the SPEF's ground plus coupling capacitance.
 - The accuracy gate accuracy.paths times the path with the project's own Liberty of each PVT corner (characterised from the kit's plain cell netlists); the same paths timed with the kit's shipped Liberty give the figure sta.paths_kit_liberty.
@@ -122,7 +346,7 @@ Times in ns (the kit Liberty's time unit).
 
 ## Liberty
 
-Made by `python -c 'from ribboncap import liberty_stage; liberty_stage.run()'`.
+Made by `python -c 'from ribboncap.liberty import liberty_stage; liberty_stage.run()'`.
 
 ### PVT typ
 
@@ -316,40 +540,56 @@ Yosys mapping with this Liberty: sg13g2_dfrbp_1 x3, sg13g2_inv_1 x2, sg13g2_nand
 
 - accuracy.lib_kit_median.typ: largest per-table median |rel error| against the kit 0.06803 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
 - accuracy.lib_direct_worst.typ: worst |error|/max(rel*ref, abs) 0.6325 against 1 (met; worst item sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994)
+- liberty.direct_cell_sample.typ: worst |error|/max(rel*ref, abs) 0.629 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
 - check.pincap_independent.typ: worst |error|/max(rel*ref, abs) 0.09855 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B/fall_capacitance)
 - check.lib_edges.typ: worst |error|/max(rel*ref, abs) 0.0917 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B->Q/fall_transition)
 - accuracy.lib_kit_median.slow: largest per-table median |rel error| against the kit 0.06316 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
 - accuracy.lib_direct_worst.slow: worst |error|/max(rel*ref, abs) 0.3506 against 1 (met; worst item sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994)
+- liberty.direct_cell_sample.slow: worst |error|/max(rel*ref, abs) 0.6321 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
 - check.pincap_independent.slow: worst |error|/max(rel*ref, abs) 0.3816 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B/fall_capacitance)
 - check.lib_edges.slow: worst |error|/max(rel*ref, abs) 0.1009 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B->Q/fall_transition)
 - accuracy.lib_kit_median.fast: largest per-table median |rel error| against the kit 0.0664 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
 - accuracy.lib_direct_worst.fast: worst |error|/max(rel*ref, abs) 0.4373 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.0280788,0.0021994)
+- liberty.direct_cell_sample.fast: worst |error|/max(rel*ref, abs) 0.6278 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
 - check.pincap_independent.fast: worst |error|/max(rel*ref, abs) 0.3227 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B/fall_capacitance)
 - check.lib_edges.fast: worst |error|/max(rel*ref, abs) 0.08964 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B->Q/fall_transition)
 
 ## Methods and corners run and not run
 
-- magic: run: extraction of the drawn GDS (nominal geometry only)
-- single_wire: run: Lecture 8 eq. 5-2, compared with Magic's total victim capacitance
-- two_wire: run: Lecture 8 eqs. 5-3 and 5-4, compared with Magic's ground and coupling capacitance; SPEF at delay and race geometry
-- area_perimeter: not run: a later issue (needs the one- and two-plane structures to fit on)
-- three_conductor: not run: a later issue
+- Structures extracted by Magic in this run: 135 of 135 (sample 'all').
+- Not extracted in this run: none.
+- Methods compared with Magic in this run: area_perimeter, single_wire, three_conductor, two_wire; not run: none.
+- Geometry corners of the capacitance study in this run: nominal; not run: delay, race (Magic extracts the drawn geometry only).
+- SPEF method magic: SPEF from Magic's extraction of the drawn GDS (nominal geometry only)
+- SPEF method two_wire: SPEF from the two-wire formulas at delay and race geometry
 - PVT typ, slow and fast: Liberty characterisation, kit and direct comparisons, OpenSTA read and Yosys mapping run at each.
 - PVT typ: crosstalk bench and model run; slow and fast: not run for the bench.
 - Corner-RC pair setup (slow PVT, delay geometry): OpenSTA and coupled ngspice run for two_wire; for Magic with nominal geometry in place of delay geometry.
 - Corner-RC pair hold (fast PVT, race geometry): OpenSTA and coupled ngspice run for two_wire; for Magic with nominal geometry in place of race geometry.
-- Not run: other layers and surroundings, other lengths in the bench, the other victim cells and pins, the inv_1 victim driver, setup and hold arcs, CharLib, cells extracted with parasitics.
+- Not run: other layers, surroundings and lengths in the bench and the STA design, the other victim cells and pins, the inv_1 victim driver, setup and hold arcs, CharLib, cells extracted with parasitics.
 
 ## Unmet list at the time of this run
 
 ```
-ribboncap unmet list: 101 row(s)
+ribboncap unmet list: 175 row(s)
+  not built  every ID: no test-session record found (/work/main/build/built.json); run the tests
   not built  method.area_perimeter: Area plus perimeter, coefficients fitted per layer pair from the project's Magic extractions
+  not built  method.single_wire: Single-wire formula 1.13/1.44/1.46, coefficients as printed
+  not built  method.two_wire: Two-wire ground (1.10/0.79/0.46) and coupling C12 formulas, coefficients as printed
   not built  method.three_conductor: C2 = C21 + C23 + C22 with a missing-neighbour look-up table
-  not built  method.hand_eval: built for single_wire and two_wire only; the three-conductor module does not exist yet
-  not built  structure.Metal1.substrate: only Metal2 over substrate is drawn and extracted in the spine
+  not built  method.hand_eval: Formula modules match hand evaluation at unit w/e, t/e, d/e
+  not built  corner.delay: Geometry corner 'delay' from the process specification, chosen by max/min tested on unequal inputs in both orders
+  not built  corner.race: Geometry corner 'race' from the process specification, chosen by max/min tested on unequal inputs in both orders
+  not built  analysis.setup: Corner-RC pair for setup as in limits.toml
+  not built  analysis.hold: Corner-RC pair for hold as in limits.toml
+  not built  analysis.typical: the typical pair (typ PVT, nominal geometry) is configured and compared with the specification, but no stage resolves it yet: the bench runs typ with Magic's drawn geometry directly
+  not built  pvt.typ: PVT corner typ: ngspice decks and Liberty
+  not built  pvt.slow: PVT corner slow: ngspice decks and Liberty
+  not built  pvt.fast: PVT corner fast: ngspice decks and Liberty
+  not built  structure.Metal1.substrate: Metal1 parallel lines, substrate: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
   not built  structure.Metal1.one_plane: Metal1 parallel lines, one_plane: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
   not built  structure.Metal1.two_planes: Metal1 parallel lines, two_planes: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
+  not built  structure.Metal2.substrate: Metal2 parallel lines, substrate: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
   not built  structure.Metal2.one_plane: Metal2 parallel lines, one_plane: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
   not built  structure.Metal2.two_planes: Metal2 parallel lines, two_planes: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
   not built  structure.Metal3.substrate: Metal3 parallel lines, substrate: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
@@ -361,6 +601,7 @@ ribboncap unmet list: 101 row(s)
   not built  structure.Metal5.substrate: Metal5 parallel lines, substrate: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
   not built  structure.Metal5.one_plane: Metal5 parallel lines, one_plane: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
   not built  structure.Metal5.two_planes: Metal5 parallel lines, two_planes: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
+  not built  bench.sg13g2_dfrbp_1.D.sg13g2_buf_4: Victim net into sg13g2_dfrbp_1/D driven by sg13g2_buf_4: quiet, same-edge, opposite-edge aggressor; delay and slew push-out; glitch peak
   not built  bench.sg13g2_dfrbp_1.D.sg13g2_inv_1: the spine drives the victim with sg13g2_buf_4 only
   not built  bench.sg13g2_dfrbp_1.CLK.sg13g2_buf_4: Victim net into sg13g2_dfrbp_1/CLK driven by sg13g2_buf_4: quiet, same-edge, opposite-edge aggressor; delay and slew push-out; glitch peak
   not built  bench.sg13g2_dfrbp_1.CLK.sg13g2_inv_1: Victim net into sg13g2_dfrbp_1/CLK driven by sg13g2_inv_1: quiet, same-edge, opposite-edge aggressor; delay and slew push-out; glitch peak
@@ -402,6 +643,8 @@ ribboncap unmet list: 101 row(s)
   not built  liberty.sg13g2_dlhq_1: Project's own Liberty for sg13g2_dlhq_1 (clk-to-q or D-to-Q, setup, hold, pin capacitance) at each PVT corner
   not built  liberty.sg13g2_dllrq_1: Project's own Liberty for sg13g2_dllrq_1 (clk-to-q or D-to-Q, setup, hold, pin capacitance) at each PVT corner
   not built  liberty.sg13g2_slgcp_1: Project's own Liberty for sg13g2_slgcp_1 (clk-to-q or D-to-Q, setup, hold, pin capacitance) at each PVT corner
+  not built  liberty.sg13g2_buf_4: Project's own Liberty for sg13g2_buf_4 (delay, transition, pin capacitance) at each PVT corner
+  not built  liberty.sg13g2_inv_1: Project's own Liberty for sg13g2_inv_1 (delay, transition, pin capacitance) at each PVT corner
   not built  charlib.sg13g2_dfrbp_1: CharLib characterises sg13g2_dfrbp_1; deltas against the kit's Liberty and the project's runs
   not built  charlib.sg13g2_dfrbp_2: CharLib characterises sg13g2_dfrbp_2; deltas against the kit's Liberty and the project's runs
   not built  charlib.sg13g2_dfrbpq_1: CharLib characterises sg13g2_dfrbpq_1; deltas against the kit's Liberty and the project's runs
@@ -411,14 +654,25 @@ ribboncap unmet list: 101 row(s)
   not built  charlib.sg13g2_slgcp_1: CharLib characterises sg13g2_slgcp_1; deltas against the kit's Liberty and the project's runs
   not built  sta.shift_register: two flops of sg13g2_dfrbp_1 only; the other victim cells are not in the design
   not built  spef.magic: written at nominal drawn geometry only: Magic extracts the drawn layout, so it can't give the delay or race geometry (corner widths are off the 5 nm grid; thickness is the tech's)
-  not built  spef.area_perimeter: SPEF written from area_perimeter for the shift register, at both geometry corners
-  not built  spef.single_wire: SPEF written from single_wire for the shift register, at both geometry corners
-  not built  spef.three_conductor: SPEF written from three_conductor for the shift register, at both geometry corners
+  not built  spef.area_perimeter: the SPEF of the STA stage is written from Magic and two_wire only
+  not built  spef.single_wire: the SPEF of the STA stage is written from Magic and two_wire only
+  not built  spef.two_wire: SPEF written from two_wire for the shift register, at both geometry corners
+  not built  spef.three_conductor: the SPEF of the STA stage is written from Magic and two_wire only
   not built  sta.slack: slacks from the Magic and two-wire SPEFs timed with the kit's Liberty only (the project's Liberty has no setup or hold arc yet, so its runs give data-path delays and no slack); area_perimeter, single_wire and three_conductor SPEFs are not written
   not built  sta.vs_ngspice: path delays compared with coupled ngspice; slacks are not (setup and hold are not measured in ngspice yet)
+  not built  format.liberty_read: OpenSTA reads every Liberty written with no error or warning; Yosys maps a small design with it
+  not built  format.spef_read: OpenSTA reads every SPEF written with no error or warning
+  not built  format.sdf_read: OpenSTA reads every SDF written with no error or warning
   not built  format.playback: A model that neither tool reads is played back in ngspice against the transistor netlist
-  not built  accuracy.cap_histograms: two of four methods (single_wire, two_wire), Metal2 over substrate only
+  not built  accuracy.header: Thresholds and units read from the kit Liberty header and matched
+  not built  accuracy.cap_histograms: Per-method capacitance error histogram against Magic; median within limit inside each formula's range; misses by structure
+  not built  accuracy.xt_unseen: Victim delay vs direct ngspice on unseen spacings: worst within max(5 %, 2 ps)
+  not built  accuracy.glitch: Glitch peak within 25 mV of direct ngspice
   not built  accuracy.lib_kit_median: plain netlists only; no extracted cell views are characterised
+  not built  accuracy.lib_direct_worst: Liberty vs direct transistor runs: worst within max(5 %, 2 ps) on unseen points
+  not built  accuracy.paths: Whole timed paths within 10 % of coupled ngspice
+  not built  accuracy.interpolation: Every interpolation tested off the grid in both axes and in the last interval
+  not built  fault.cm_to_ground: Cm tied to ground instead of the aggressor: opposite-edge push-out collapses (a patch on a copy, caught by the value it moves)
   not built  fault.fringe_dropped: Fringe term dropped: narrow-line C off by more than 2x (a patch on a copy, caught by the value it moves)
   not built  fault.corners_swapped: Race and delay geometry corners swapped: hold slack moves (sign flips) (a patch on a copy, caught by the value it moves)
   not built  fault.aggressor_inverted: Aggressor edge inverted (a patch on a copy, caught by the value it moves)
@@ -426,23 +680,71 @@ ribboncap unmet list: 101 row(s)
   not built  fault.unit_x1000: A unit off by 1000 (a patch on a copy, caught by the value it moves)
   not built  fault.timing_sense: A wrong timing sense (a patch on a copy, caught by the value it moves)
   not built  fault.length_doubled: One transistor's length doubled (a patch on a copy, caught by the value it moves)
-  not built  report.histograms: histogram of two of four methods only
+  not built  report.histograms: Per-method histograms
   not built  report.slack_deltas: Slack deltas per method and corner
   not built  report.charlib_deltas: CharLib deltas
   not built  report.fill_paper: The fill paper's figures reported beside the project's
+  not built  report.run_and_not_run: The report says which corners and methods were run and which were not
   not built  option.fill_effective_permittivity: Metal fill as an effective-permittivity layer vs explicitly drawn fill
   not built  option.oxide_silicon_cs_rs: Oxide-over-silicon series C_S, R_S model checked against its low- and high-frequency limits
-  unmet figure  accuracy.xt_unseen_slew: accuracy.xt_unseen_slew: worst |error|/max(rel*ref, abs) 1.023 against 1 (MISSED; worst item 2x fall opposite_edge slew) [made by: python -c 'from ribboncap import xtmodel; xtmodel.run_gates()']
-  unmet figure  cap.error.single_wire.Metal2.substrate.s1x.total: cap.error.single_wire.Metal2.substrate.s1x.total (outside the module's stated range): median |rel error| 0.84 against 0.1 (MISSED; worst item s1x.total) [made by: python -c 'from ribboncap import capcompare; capcompare.compare_spine()']
-  unmet figure  cap.error.single_wire.Metal2.substrate.s2x.total: cap.error.single_wire.Metal2.substrate.s2x.total (outside the module's stated range): median |rel error| 0.6646 against 0.1 (MISSED; worst item s2x.total) [made by: python -c 'from ribboncap import capcompare; capcompare.compare_spine()']
-  unmet figure  cap.error.single_wire.Metal2.substrate.s4x.total: cap.error.single_wire.Metal2.substrate.s4x.total (outside the module's stated range): median |rel error| 0.3731 against 0.1 (MISSED; worst item s4x.total) [made by: python -c 'from ribboncap import capcompare; capcompare.compare_spine()']
-  unmet figure  cap.error.two_wire.Metal2.substrate.s1x.c12: cap.error.two_wire.Metal2.substrate.s1x.c12 (outside the module's stated range): median |rel error| 0.4261 against 0.1 (MISSED; worst item s1x.c12) [made by: python -c 'from ribboncap import capcompare; capcompare.compare_spine()']
-  unmet figure  cap.error.two_wire.Metal2.substrate.s1x.ground: cap.error.two_wire.Metal2.substrate.s1x.ground (outside the module's stated range): median |rel error| 3.18 against 0.1 (MISSED; worst item s1x.ground) [made by: python -c 'from ribboncap import capcompare; capcompare.compare_spine()']
-  unmet figure  cap.error.two_wire.Metal2.substrate.s2x.c12: cap.error.two_wire.Metal2.substrate.s2x.c12 (outside the module's stated range): median |rel error| 0.2621 against 0.1 (MISSED; worst item s2x.c12) [made by: python -c 'from ribboncap import capcompare; capcompare.compare_spine()']
-  unmet figure  cap.error.two_wire.Metal2.substrate.s2x.ground: cap.error.two_wire.Metal2.substrate.s2x.ground (outside the module's stated range): median |rel error| 1.94 against 0.1 (MISSED; worst item s2x.ground) [made by: python -c 'from ribboncap import capcompare; capcompare.compare_spine()']
-  unmet figure  cap.error.two_wire.Metal2.substrate.s4x.c12: cap.error.two_wire.Metal2.substrate.s4x.c12 (outside the module's stated range): median |rel error| 0.1063 against 0.1 (MISSED; worst item s4x.c12) [made by: python -c 'from ribboncap import capcompare; capcompare.compare_spine()']
-  unmet figure  cap.error.two_wire.Metal2.substrate.s4x.ground: cap.error.two_wire.Metal2.substrate.s4x.ground (outside the module's stated range): median |rel error| 0.9232 against 0.1 (MISSED; worst item s4x.ground) [made by: python -c 'from ribboncap import capcompare; capcompare.compare_spine()']
-  unmet figure  cap.median.single_wire.Metal2.substrate: cap.median.single_wire.Metal2.substrate (0 of 3 structures inside the module's stated range): median |rel error| 0.6646 against 0.1 (MISSED; worst item s1x.total) [made by: python -c 'from ribboncap import capcompare; capcompare.compare_spine()']
-  unmet figure  cap.median.two_wire.Metal2.substrate: cap.median.two_wire.Metal2.substrate (0 of 3 structures inside the module's stated range): median |rel error| 0.6746 against 0.1 (MISSED; worst item s1x.ground) [made by: python -c 'from ribboncap import capcompare; capcompare.compare_spine()']
-  unmet figure  sta.paths_kit_liberty: sta.paths_kit_liberty: worst |error|/max(rel*ref, abs) 1.512 against 1 (MISSED; worst item magic.setup.fall) [made by: python -c 'from ribboncap import sta; sta.spine_sta()']
+  not built  ci.sample: CI runs ngspice on a fixed sample of cells and nets and writes the models afresh
+  not built  ci.time: CI ends within 60 minutes
+  unmet figure  cap.error.single_wire.Metal1.two_planes.s1x.total: cap.error.single_wire.Metal1.two_planes.s1x.total: median |rel error| 0.5623 against 0.1 (MISSED; worst item Metal1.two_planes.s1x.total) [made by: ribboncap run]
+  unmet figure  cap.error.single_wire.Metal1.two_planes.s2x.total: cap.error.single_wire.Metal1.two_planes.s2x.total: median |rel error| 0.1682 against 0.1 (MISSED; worst item Metal1.two_planes.s2x.total) [made by: ribboncap run]
+  unmet figure  cap.error.single_wire.Metal1.two_planes.s4x.total: cap.error.single_wire.Metal1.two_planes.s4x.total: median |rel error| 0.117 against 0.1 (MISSED; worst item Metal1.two_planes.s4x.total) [made by: ribboncap run]
+  unmet figure  cap.error.single_wire.Metal2.one_plane.s1x.total: cap.error.single_wire.Metal2.one_plane.s1x.total: median |rel error| 0.761 against 0.1 (MISSED; worst item Metal2.one_plane.s1x.total) [made by: ribboncap run]
+  unmet figure  cap.error.single_wire.Metal2.one_plane.s2x.total: cap.error.single_wire.Metal2.one_plane.s2x.total: median |rel error| 0.5463 against 0.1 (MISSED; worst item Metal2.one_plane.s2x.total) [made by: ribboncap run]
+  unmet figure  cap.error.single_wire.Metal2.one_plane.s4x.total: cap.error.single_wire.Metal2.one_plane.s4x.total: median |rel error| 0.3085 against 0.1 (MISSED; worst item Metal2.one_plane.s4x.total) [made by: ribboncap run]
+  unmet figure  cap.error.single_wire.Metal2.two_planes.s1x.total: cap.error.single_wire.Metal2.two_planes.s1x.total: median |rel error| 0.5531 against 0.1 (MISSED; worst item Metal2.two_planes.s1x.total) [made by: ribboncap run]
+  unmet figure  cap.error.single_wire.Metal2.two_planes.s2x.total: cap.error.single_wire.Metal2.two_planes.s2x.total: median |rel error| 0.2199 against 0.1 (MISSED; worst item Metal2.two_planes.s2x.total) [made by: ribboncap run]
+  unmet figure  cap.error.single_wire.Metal3.one_plane.s1x.total: cap.error.single_wire.Metal3.one_plane.s1x.total: median |rel error| 0.7619 against 0.1 (MISSED; worst item Metal3.one_plane.s1x.total) [made by: ribboncap run]
+  unmet figure  cap.error.single_wire.Metal3.one_plane.s2x.total: cap.error.single_wire.Metal3.one_plane.s2x.total: median |rel error| 0.5377 against 0.1 (MISSED; worst item Metal3.one_plane.s2x.total) [made by: ribboncap run]
+  unmet figure  cap.error.single_wire.Metal3.one_plane.s4x.total: cap.error.single_wire.Metal3.one_plane.s4x.total: median |rel error| 0.2989 against 0.1 (MISSED; worst item Metal3.one_plane.s4x.total) [made by: ribboncap run]
+  unmet figure  cap.error.single_wire.Metal3.two_planes.s1x.total: cap.error.single_wire.Metal3.two_planes.s1x.total: median |rel error| 0.5498 against 0.1 (MISSED; worst item Metal3.two_planes.s1x.total) [made by: ribboncap run]
+  unmet figure  cap.error.single_wire.Metal3.two_planes.s2x.total: cap.error.single_wire.Metal3.two_planes.s2x.total: median |rel error| 0.2045 against 0.1 (MISSED; worst item Metal3.two_planes.s2x.total) [made by: ribboncap run]
+  unmet figure  cap.error.single_wire.Metal4.one_plane.s1x.total: cap.error.single_wire.Metal4.one_plane.s1x.total: median |rel error| 0.7753 against 0.1 (MISSED; worst item Metal4.one_plane.s1x.total) [made by: ribboncap run]
+  unmet figure  cap.error.single_wire.Metal4.one_plane.s2x.total: cap.error.single_wire.Metal4.one_plane.s2x.total: median |rel error| 0.5993 against 0.1 (MISSED; worst item Metal4.one_plane.s2x.total) [made by: ribboncap run]
+  unmet figure  cap.error.single_wire.Metal4.one_plane.s4x.total: cap.error.single_wire.Metal4.one_plane.s4x.total: median |rel error| 0.3889 against 0.1 (MISSED; worst item Metal4.one_plane.s4x.total) [made by: ribboncap run]
+  unmet figure  cap.error.single_wire.Metal4.two_planes.s1x.total: cap.error.single_wire.Metal4.two_planes.s1x.total: median |rel error| 0.5745 against 0.1 (MISSED; worst item Metal4.two_planes.s1x.total) [made by: ribboncap run]
+  unmet figure  cap.error.single_wire.Metal4.two_planes.s2x.total: cap.error.single_wire.Metal4.two_planes.s2x.total: median |rel error| 0.3002 against 0.1 (MISSED; worst item Metal4.two_planes.s2x.total) [made by: ribboncap run]
+  unmet figure  cap.error.single_wire.Metal5.one_plane.s1x.total: cap.error.single_wire.Metal5.one_plane.s1x.total: median |rel error| 0.7709 against 0.1 (MISSED; worst item Metal5.one_plane.s1x.total) [made by: ribboncap run]
+  unmet figure  cap.error.single_wire.Metal5.one_plane.s2x.total: cap.error.single_wire.Metal5.one_plane.s2x.total: median |rel error| 0.6071 against 0.1 (MISSED; worst item Metal5.one_plane.s2x.total) [made by: ribboncap run]
+  unmet figure  cap.error.single_wire.Metal5.one_plane.s4x.total: cap.error.single_wire.Metal5.one_plane.s4x.total: median |rel error| 0.4069 against 0.1 (MISSED; worst item Metal5.one_plane.s4x.total) [made by: ribboncap run]
+  unmet figure  cap.error.three_conductor.Metal1.one_plane.s2x.c12: cap.error.three_conductor.Metal1.one_plane.s2x.c12: median |rel error| 0.1033 against 0.1 (MISSED; worst item Metal1.one_plane.s2x.c12) [made by: ribboncap run]
+  unmet figure  cap.error.three_conductor.Metal1.substrate.s2x.c12: cap.error.three_conductor.Metal1.substrate.s2x.c12: median |rel error| 0.1033 against 0.1 (MISSED; worst item Metal1.substrate.s2x.c12) [made by: ribboncap run]
+  unmet figure  cap.error.three_conductor.Metal1.two_planes.s2x.c12: cap.error.three_conductor.Metal1.two_planes.s2x.c12: median |rel error| 0.1033 against 0.1 (MISSED; worst item Metal1.two_planes.s2x.c12) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal1.two_planes.s2x.c12: cap.error.two_wire.Metal1.two_planes.s2x.c12: median |rel error| 0.3077 against 0.1 (MISSED; worst item Metal1.two_planes.s2x.c12) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal1.two_planes.s2x.ground: cap.error.two_wire.Metal1.two_planes.s2x.ground: median |rel error| 0.2851 against 0.1 (MISSED; worst item Metal1.two_planes.s2x.ground) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal1.two_planes.s4x.c12: cap.error.two_wire.Metal1.two_planes.s4x.c12: median |rel error| 0.2474 against 0.1 (MISSED; worst item Metal1.two_planes.s4x.c12) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal2.one_plane.s2x.c12: cap.error.two_wire.Metal2.one_plane.s2x.c12: median |rel error| 0.4032 against 0.1 (MISSED; worst item Metal2.one_plane.s2x.c12) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal2.one_plane.s2x.ground: cap.error.two_wire.Metal2.one_plane.s2x.ground: median |rel error| 0.1447 against 0.1 (MISSED; worst item Metal2.one_plane.s2x.ground) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal2.one_plane.s4x.c12: cap.error.two_wire.Metal2.one_plane.s4x.c12: median |rel error| 0.3832 against 0.1 (MISSED; worst item Metal2.one_plane.s4x.c12) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal2.one_plane.s4x.ground: cap.error.two_wire.Metal2.one_plane.s4x.ground: median |rel error| 0.161 against 0.1 (MISSED; worst item Metal2.one_plane.s4x.ground) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal2.two_planes.s2x.c12: cap.error.two_wire.Metal2.two_planes.s2x.c12: median |rel error| 0.4032 against 0.1 (MISSED; worst item Metal2.two_planes.s2x.c12) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal2.two_planes.s2x.ground: cap.error.two_wire.Metal2.two_planes.s2x.ground: median |rel error| 0.2352 against 0.1 (MISSED; worst item Metal2.two_planes.s2x.ground) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal2.two_planes.s4x.c12: cap.error.two_wire.Metal2.two_planes.s4x.c12: median |rel error| 0.3832 against 0.1 (MISSED; worst item Metal2.two_planes.s4x.c12) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal3.one_plane.s2x.c12: cap.error.two_wire.Metal3.one_plane.s2x.c12: median |rel error| 0.3581 against 0.1 (MISSED; worst item Metal3.one_plane.s2x.c12) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal3.one_plane.s2x.ground: cap.error.two_wire.Metal3.one_plane.s2x.ground: median |rel error| 0.1031 against 0.1 (MISSED; worst item Metal3.one_plane.s2x.ground) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal3.one_plane.s4x.c12: cap.error.two_wire.Metal3.one_plane.s4x.c12: median |rel error| 0.3237 against 0.1 (MISSED; worst item Metal3.one_plane.s4x.c12) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal3.one_plane.s4x.ground: cap.error.two_wire.Metal3.one_plane.s4x.ground: median |rel error| 0.1896 against 0.1 (MISSED; worst item Metal3.one_plane.s4x.ground) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal3.two_planes.s2x.c12: cap.error.two_wire.Metal3.two_planes.s2x.c12: median |rel error| 0.3581 against 0.1 (MISSED; worst item Metal3.two_planes.s2x.c12) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal3.two_planes.s2x.ground: cap.error.two_wire.Metal3.two_planes.s2x.ground: median |rel error| 0.1834 against 0.1 (MISSED; worst item Metal3.two_planes.s2x.ground) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal3.two_planes.s4x.c12: cap.error.two_wire.Metal3.two_planes.s4x.c12: median |rel error| 0.3237 against 0.1 (MISSED; worst item Metal3.two_planes.s4x.c12) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal3.two_planes.s4x.ground: cap.error.two_wire.Metal3.two_planes.s4x.ground: median |rel error| 0.1223 against 0.1 (MISSED; worst item Metal3.two_planes.s4x.ground) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal4.one_plane.s2x.c12: cap.error.two_wire.Metal4.one_plane.s2x.c12: median |rel error| 0.4603 against 0.1 (MISSED; worst item Metal4.one_plane.s2x.c12) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal4.one_plane.s2x.ground: cap.error.two_wire.Metal4.one_plane.s2x.ground: median |rel error| 0.1031 against 0.1 (MISSED; worst item Metal4.one_plane.s2x.ground) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal4.one_plane.s4x.c12: cap.error.two_wire.Metal4.one_plane.s4x.c12: median |rel error| 0.4597 against 0.1 (MISSED; worst item Metal4.one_plane.s4x.c12) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal4.one_plane.s4x.ground: cap.error.two_wire.Metal4.one_plane.s4x.ground: median |rel error| 0.1896 against 0.1 (MISSED; worst item Metal4.one_plane.s4x.ground) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal4.two_planes.s2x.c12: cap.error.two_wire.Metal4.two_planes.s2x.c12: median |rel error| 0.4603 against 0.1 (MISSED; worst item Metal4.two_planes.s2x.c12) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal4.two_planes.s2x.ground: cap.error.two_wire.Metal4.two_planes.s2x.ground: median |rel error| 0.1661 against 0.1 (MISSED; worst item Metal4.two_planes.s2x.ground) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal4.two_planes.s4x.c12: cap.error.two_wire.Metal4.two_planes.s4x.c12: median |rel error| 0.4597 against 0.1 (MISSED; worst item Metal4.two_planes.s4x.c12) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal4.two_planes.s4x.ground: cap.error.two_wire.Metal4.two_planes.s4x.ground: median |rel error| 0.1369 against 0.1 (MISSED; worst item Metal4.two_planes.s4x.ground) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal5.one_plane.s2x.c12: cap.error.two_wire.Metal5.one_plane.s2x.c12: median |rel error| 0.4729 against 0.1 (MISSED; worst item Metal5.one_plane.s2x.c12) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal5.one_plane.s2x.ground: cap.error.two_wire.Metal5.one_plane.s2x.ground: median |rel error| 0.1034 against 0.1 (MISSED; worst item Metal5.one_plane.s2x.ground) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal5.one_plane.s4x.c12: cap.error.two_wire.Metal5.one_plane.s4x.c12: median |rel error| 0.4844 against 0.1 (MISSED; worst item Metal5.one_plane.s4x.c12) [made by: ribboncap run]
+  unmet figure  cap.error.two_wire.Metal5.one_plane.s4x.ground: cap.error.two_wire.Metal5.one_plane.s4x.ground: median |rel error| 0.1893 against 0.1 (MISSED; worst item Metal5.one_plane.s4x.ground) [made by: ribboncap run]
+  unmet figure  cap.median.single_wire: cap.median.single_wire (median over 24 judged terms): median |rel error| 0.4723 against 0.1 (MISSED; worst item Metal4.one_plane.s1x.total) [made by: ribboncap run]
+  unmet figure  cap.median.two_wire: cap.median.two_wire (median over 32 judged terms): median |rel error| 0.2662 against 0.1 (MISSED; worst item Metal5.one_plane.s4x.c12) [made by: ribboncap run]
+  unmet figure  sta.paths_kit_liberty: sta.paths_kit_liberty: worst |error|/max(rel*ref, abs) 1.512 against 1 (MISSED; worst item magic.setup.fall) [made by: python -c 'from ribboncap.timing import sta; sta.spine_sta()']
+  unmet figure  xt.unseen_slew: xt.unseen_slew: worst |error|/max(rel*ref, abs) 1.023 against 1 (MISSED; worst item 2x fall opposite_edge slew) [made by: python -c 'from ribboncap.decks import xtmodel; xtmodel.run_gates()']
 ```
