@@ -1,6 +1,6 @@
 # ribboncap study report
 
-Made by `ribboncap run` (the main job on its embedded default). Tool runs of that command: klayout: 135 runs, 0.3 s summed, magic: 135 runs, 57.9 s summed, ngspice: 1628 runs, 1767.2 s summed, sta: 11 runs, 2.0 s summed, yosys: 4 runs, 0.7 s summed; wall time 391 s on 6 cores (a benchmark figure, not a test).
+Made by `ribboncap run` (the main job on its embedded default). Tool runs of that command: klayout: 135 runs, 0.5 s summed, magic: 135 runs, 98.5 s summed, ngspice: 1628 runs, 2199.0 s summed, sta: 11 runs, 1.4 s summed, yosys: 4 runs, 0.6 s summed; wall time 389 s on 8 cores (a benchmark figure, not a test).
 
 Crosstalk, STA and Liberty stages (the spine): three parallel Metal2 lines (aggressor A, victim V, aggressor B), minimum width, 200 um, over substrate, spacing [1, 2, 4] x minimum; victim into sg13g2_dfrbp_1/D driven by sg13g2_buf_4, aggressors by sg13g2_inv_1.
 
@@ -13,7 +13,7 @@ Made by `ribboncap run`: KLayout draws each structure (the committed GDS in test
 - Methods compared with Magic in this run: area_perimeter, single_wire, three_conductor, two_wire; not run: none.
 - Geometry corners of the capacitance study in this run: nominal; not run: delay, race (Magic extracts the drawn geometry only).
 
-Benchmark figure (not a test): 135 Magic runs, 58.2 s summed, 9.9 s wall time on 6 workers.
+Benchmark figure (not a test): 135 Magic runs, 101.5 s summed, 13.0 s wall time on 8 workers.
 
 ### Magic per unit length (aF/um, (C(200 um) - C(50 um)) / 150 um)
 
@@ -186,6 +186,8 @@ Histograms:
 ![three_conductor](cap_errors_three_conductor.png)
 
 ### area_perimeter coefficients against the kit's Magic extraction tech
+
+The method's form (area plus a fringe shielded by the neighbour as (2/pi) atan(s/h), sidewall cs/(s + s0)) is close to the rule the kit's tech gives Magic, so its agreement with Magic measures how well the fit recovers Magic's own rule from the 1x and 4x structures, not the field: Magic is the reference the specification names. h has no declared value in the tech.
 
 | layer | reference | coefficient | fitted | tech | rel_diff | statement |
 |---|---|---|---|---|---|---|
@@ -571,37 +573,8 @@ Yosys mapping with this Liberty: sg13g2_dfrbp_1 x3, sg13g2_inv_1 x2, sg13g2_nand
 ## Unmet list at the time of this run
 
 ```
-ribboncap unmet list: 175 row(s)
-  not built  every ID: no test-session record found (/work/main/build/built.json); run the tests
-  not built  method.area_perimeter: Area plus perimeter, coefficients fitted per layer pair from the project's Magic extractions
-  not built  method.single_wire: Single-wire formula 1.13/1.44/1.46, coefficients as printed
-  not built  method.two_wire: Two-wire ground (1.10/0.79/0.46) and coupling C12 formulas, coefficients as printed
-  not built  method.three_conductor: C2 = C21 + C23 + C22 with a missing-neighbour look-up table
-  not built  method.hand_eval: Formula modules match hand evaluation at unit w/e, t/e, d/e
-  not built  corner.delay: Geometry corner 'delay' from the process specification, chosen by max/min tested on unequal inputs in both orders
-  not built  corner.race: Geometry corner 'race' from the process specification, chosen by max/min tested on unequal inputs in both orders
-  not built  analysis.setup: Corner-RC pair for setup as in limits.toml
-  not built  analysis.hold: Corner-RC pair for hold as in limits.toml
+ribboncap unmet list: 127 row(s)
   not built  analysis.typical: the typical pair (typ PVT, nominal geometry) is configured and compared with the specification, but no stage resolves it yet: the bench runs typ with Magic's drawn geometry directly
-  not built  pvt.typ: PVT corner typ: ngspice decks and Liberty
-  not built  pvt.slow: PVT corner slow: ngspice decks and Liberty
-  not built  pvt.fast: PVT corner fast: ngspice decks and Liberty
-  not built  structure.Metal1.substrate: Metal1 parallel lines, substrate: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
-  not built  structure.Metal1.one_plane: Metal1 parallel lines, one_plane: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
-  not built  structure.Metal1.two_planes: Metal1 parallel lines, two_planes: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
-  not built  structure.Metal2.substrate: Metal2 parallel lines, substrate: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
-  not built  structure.Metal2.one_plane: Metal2 parallel lines, one_plane: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
-  not built  structure.Metal2.two_planes: Metal2 parallel lines, two_planes: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
-  not built  structure.Metal3.substrate: Metal3 parallel lines, substrate: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
-  not built  structure.Metal3.one_plane: Metal3 parallel lines, one_plane: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
-  not built  structure.Metal3.two_planes: Metal3 parallel lines, two_planes: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
-  not built  structure.Metal4.substrate: Metal4 parallel lines, substrate: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
-  not built  structure.Metal4.one_plane: Metal4 parallel lines, one_plane: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
-  not built  structure.Metal4.two_planes: Metal4 parallel lines, two_planes: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
-  not built  structure.Metal5.substrate: Metal5 parallel lines, substrate: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
-  not built  structure.Metal5.one_plane: Metal5 parallel lines, one_plane: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
-  not built  structure.Metal5.two_planes: Metal5 parallel lines, two_planes: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
-  not built  bench.sg13g2_dfrbp_1.D.sg13g2_buf_4: Victim net into sg13g2_dfrbp_1/D driven by sg13g2_buf_4: quiet, same-edge, opposite-edge aggressor; delay and slew push-out; glitch peak
   not built  bench.sg13g2_dfrbp_1.D.sg13g2_inv_1: the spine drives the victim with sg13g2_buf_4 only
   not built  bench.sg13g2_dfrbp_1.CLK.sg13g2_buf_4: Victim net into sg13g2_dfrbp_1/CLK driven by sg13g2_buf_4: quiet, same-edge, opposite-edge aggressor; delay and slew push-out; glitch peak
   not built  bench.sg13g2_dfrbp_1.CLK.sg13g2_inv_1: Victim net into sg13g2_dfrbp_1/CLK driven by sg13g2_inv_1: quiet, same-edge, opposite-edge aggressor; delay and slew push-out; glitch peak
@@ -643,8 +616,6 @@ ribboncap unmet list: 175 row(s)
   not built  liberty.sg13g2_dlhq_1: Project's own Liberty for sg13g2_dlhq_1 (clk-to-q or D-to-Q, setup, hold, pin capacitance) at each PVT corner
   not built  liberty.sg13g2_dllrq_1: Project's own Liberty for sg13g2_dllrq_1 (clk-to-q or D-to-Q, setup, hold, pin capacitance) at each PVT corner
   not built  liberty.sg13g2_slgcp_1: Project's own Liberty for sg13g2_slgcp_1 (clk-to-q or D-to-Q, setup, hold, pin capacitance) at each PVT corner
-  not built  liberty.sg13g2_buf_4: Project's own Liberty for sg13g2_buf_4 (delay, transition, pin capacitance) at each PVT corner
-  not built  liberty.sg13g2_inv_1: Project's own Liberty for sg13g2_inv_1 (delay, transition, pin capacitance) at each PVT corner
   not built  charlib.sg13g2_dfrbp_1: CharLib characterises sg13g2_dfrbp_1; deltas against the kit's Liberty and the project's runs
   not built  charlib.sg13g2_dfrbp_2: CharLib characterises sg13g2_dfrbp_2; deltas against the kit's Liberty and the project's runs
   not built  charlib.sg13g2_dfrbpq_1: CharLib characterises sg13g2_dfrbpq_1; deltas against the kit's Liberty and the project's runs
@@ -656,39 +627,22 @@ ribboncap unmet list: 175 row(s)
   not built  spef.magic: written at nominal drawn geometry only: Magic extracts the drawn layout, so it can't give the delay or race geometry (corner widths are off the 5 nm grid; thickness is the tech's)
   not built  spef.area_perimeter: the SPEF of the STA stage is written from Magic and two_wire only
   not built  spef.single_wire: the SPEF of the STA stage is written from Magic and two_wire only
-  not built  spef.two_wire: SPEF written from two_wire for the shift register, at both geometry corners
   not built  spef.three_conductor: the SPEF of the STA stage is written from Magic and two_wire only
   not built  sta.slack: slacks from the Magic and two-wire SPEFs timed with the kit's Liberty only (the project's Liberty has no setup or hold arc yet, so its runs give data-path delays and no slack); area_perimeter, single_wire and three_conductor SPEFs are not written
   not built  sta.vs_ngspice: path delays compared with coupled ngspice; slacks are not (setup and hold are not measured in ngspice yet)
-  not built  format.liberty_read: OpenSTA reads every Liberty written with no error or warning; Yosys maps a small design with it
-  not built  format.spef_read: OpenSTA reads every SPEF written with no error or warning
-  not built  format.sdf_read: OpenSTA reads every SDF written with no error or warning
   not built  format.playback: A model that neither tool reads is played back in ngspice against the transistor netlist
-  not built  accuracy.header: Thresholds and units read from the kit Liberty header and matched
-  not built  accuracy.cap_histograms: Per-method capacitance error histogram against Magic; median within limit inside each formula's range; misses by structure
-  not built  accuracy.xt_unseen: Victim delay vs direct ngspice on unseen spacings: worst within max(5 %, 2 ps)
-  not built  accuracy.glitch: Glitch peak within 25 mV of direct ngspice
   not built  accuracy.lib_kit_median: plain netlists only; no extracted cell views are characterised
-  not built  accuracy.lib_direct_worst: Liberty vs direct transistor runs: worst within max(5 %, 2 ps) on unseen points
-  not built  accuracy.paths: Whole timed paths within 10 % of coupled ngspice
-  not built  accuracy.interpolation: Every interpolation tested off the grid in both axes and in the last interval
-  not built  fault.cm_to_ground: Cm tied to ground instead of the aggressor: opposite-edge push-out collapses (a patch on a copy, caught by the value it moves)
-  not built  fault.fringe_dropped: Fringe term dropped: narrow-line C off by more than 2x (a patch on a copy, caught by the value it moves)
   not built  fault.corners_swapped: Race and delay geometry corners swapped: hold slack moves (sign flips) (a patch on a copy, caught by the value it moves)
   not built  fault.aggressor_inverted: Aggressor edge inverted (a patch on a copy, caught by the value it moves)
   not built  fault.rise_fall_swapped: Rise and fall swapped on an arc where they differ by more than the tolerance (a patch on a copy, caught by the value it moves)
   not built  fault.unit_x1000: A unit off by 1000 (a patch on a copy, caught by the value it moves)
   not built  fault.timing_sense: A wrong timing sense (a patch on a copy, caught by the value it moves)
   not built  fault.length_doubled: One transistor's length doubled (a patch on a copy, caught by the value it moves)
-  not built  report.histograms: Per-method histograms
   not built  report.slack_deltas: Slack deltas per method and corner
   not built  report.charlib_deltas: CharLib deltas
   not built  report.fill_paper: The fill paper's figures reported beside the project's
-  not built  report.run_and_not_run: The report says which corners and methods were run and which were not
   not built  option.fill_effective_permittivity: Metal fill as an effective-permittivity layer vs explicitly drawn fill
   not built  option.oxide_silicon_cs_rs: Oxide-over-silicon series C_S, R_S model checked against its low- and high-frequency limits
-  not built  ci.sample: CI runs ngspice on a fixed sample of cells and nets and writes the models afresh
-  not built  ci.time: CI ends within 60 minutes
   unmet figure  cap.error.single_wire.Metal1.two_planes.s1x.total: cap.error.single_wire.Metal1.two_planes.s1x.total: median |rel error| 0.5623 against 0.1 (MISSED; worst item Metal1.two_planes.s1x.total) [made by: ribboncap run]
   unmet figure  cap.error.single_wire.Metal1.two_planes.s2x.total: cap.error.single_wire.Metal1.two_planes.s2x.total: median |rel error| 0.1682 against 0.1 (MISSED; worst item Metal1.two_planes.s2x.total) [made by: ribboncap run]
   unmet figure  cap.error.single_wire.Metal1.two_planes.s4x.total: cap.error.single_wire.Metal1.two_planes.s4x.total: median |rel error| 0.117 against 0.1 (MISSED; worst item Metal1.two_planes.s4x.total) [made by: ribboncap run]
