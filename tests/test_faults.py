@@ -94,3 +94,12 @@ def test_snippet_runs_the_copy():
                                        "'patched': 'other = \"0\"' in inspect.getsource(L)}))")
     assert out["patched"] is True
     assert str(paths.ROOT / "src") not in out["file"]
+
+
+def test_watchdog_fails_a_hung_fault_copy(monkeypatch):
+    """A snippet that outlives the fault-copy watchdog ([watchdog] fault_copy_s) is killed and fails."""
+    data = dict(config.study())
+    data["watchdog"] = dict(data["watchdog"], fault_copy_s=1)
+    monkeypatch.setattr(config, "study", lambda: data)
+    with pytest.raises(faultcopy.FaultCopyError, match="watchdog"):
+        faultcopy.run_patched(None, "import time\ntime.sleep(60)\nprint('{}')")
