@@ -194,6 +194,9 @@ def test_method_caps_for_the_sta_stage():
         assert d["cm_af_um"] > r["cm_af_um"] and d["cg_af_um"] > r["cg_af_um"]
     with pytest.raises(ValueError):
         capcompare.method_caps("three_conductor", "nominal", 1)
+    # single_wire has no coupling term: no SPEF value is made up for it (never 0)
+    with pytest.raises(ValueError):
+        capcompare.method_caps("single_wire", "nominal", 1)
 
 
 def test_nearest_reference_is_the_least_e_in_both_orders():

@@ -491,7 +491,7 @@ def _independent_cached(caps_json: str, pvt: str) -> str:
         raw = run_raw(decks[c], base / c)
         return waveform_measures(read_raw(raw, ["v(vin)", f"v({far})"]), c, far, pvt)
 
-    with ThreadPoolExecutor(max_workers=ngspice.workers()) as pool:
+    with ThreadPoolExecutor(max_workers=runlog.workers()) as pool:
         futs = {c: pool.submit(one, c) for c in decks}
         meas = {c: futs[c].result() for c in decks}
     return json.dumps(results(meas, pvt))

@@ -97,16 +97,11 @@ def _tail(text: str, n: int = 6) -> str:
     return " | ".join(text.strip().splitlines()[-n:])
 
 
-def workers() -> int:
-    """One ngspice run per core this process may use (its CPU affinity, as taskset sets it)."""
-    return runlog.workers()
-
-
 def run_many(decks: dict[str, str], base_dir: Path) -> dict[str, dict[str, float]]:
     """Run each deck in its own folder base_dir/<key>; returns measures by key. Any failure raises."""
     base_dir = Path(base_dir)
     keys = sorted(decks)
-    with ThreadPoolExecutor(max_workers=workers()) as pool:
+    with ThreadPoolExecutor(max_workers=runlog.workers()) as pool:
         futures = {k: pool.submit(run_deck, decks[k], base_dir / k) for k in keys}
         out = {}
         for i, k in enumerate(keys, 1):

@@ -222,10 +222,12 @@ def method_caps(method: str, geometry_corner: str, spacing_multiple: int) -> dic
         from ribboncap.decks import bench
         caps = bench.spine_caps()[spacing_multiple]
         return {"cg_af_um": caps["cg_af_um"]["V"], "cm_af_um": caps["cm_af_um"]["A-V"]}
-    if method not in ("single_wire", "two_wire"):
+    if method != "two_wire":
         raise ValueError(f"method {method!r} is not available per geometry corner")
     res = method_result(method, wire_case(sp["layer"], sp["surrounding"], spacing_multiple, geometry_corner), None)
-    return {"cg_af_um": res.cg_af_um, "cm_af_um": 0.0 if res.cm_af_um is None else res.cm_af_um}
+    if res.cm_af_um is None:
+        raise ValueError(f"method {method!r} gives no coupling term: no SPEF value for it")
+    return {"cg_af_um": res.cg_af_um, "cm_af_um": res.cm_af_um}
 
 
 def available(method: str, geometry_corner: str) -> bool:

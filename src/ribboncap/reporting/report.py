@@ -6,7 +6,7 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from ribboncap.decks import ngspice
+from ribboncap import runlog
 from ribboncap.inputs import config, paths
 from ribboncap.reporting import cap_section, unmet
 
@@ -27,7 +27,7 @@ def lines(res: dict, wall_s: float, runs: str, command: str, hists: dict) -> lis
     sp = config.spine()
     out = ["# ribboncap study report", "",
            f"Made by `{command}` (the main job on its embedded default). Tool runs of that command: {runs}; "
-           f"wall time {wall_s:.0f} s on {ngspice.workers()} cores (a benchmark figure, not a test).", "",
+           f"wall time {wall_s:.0f} s on {runlog.workers()} cores (a benchmark figure, not a test).", "",
            f"Crosstalk, STA and Liberty stages (the spine): three parallel {sp['layer']} lines (aggressor A, victim V, aggressor B), minimum width, "
            f"{sp['length_um']:g} um, over substrate, spacing {sp['spacing_multiples']} x minimum; victim into "
            f"{sp['victim_cell']}/{sp['victim_pin']} driven by {sp['victim_driver']}, aggressors by {sp['aggressor_driver']}.", ""]
