@@ -10,6 +10,7 @@ from ribboncap.acceptance import figures
 from ribboncap.acceptance.gates import GateError
 from ribboncap.extraction.magic.parser import ExtractError
 from ribboncap.inputs import config, geometry, itf
+from ribboncap.layouts import structures as st
 from ribboncap.methods import area_perimeter, capcompare, single_wire, three_conductor, two_wire
 
 
@@ -173,30 +174,43 @@ def test_garbled_inputs_fail(study):
         capcompare.judge(nan)
 
 
-def test_method_caps_for_the_sta_stage():
-    magic = capcompare.method_caps("magic", "nominal", 1)
-    assert magic["cg_af_um"] > 0 and magic["cm_af_um"] > 0
+def test_line_caps_for_the_sta_stage():
+    fam = st.Family("Metal2", "substrate")
+    magic = capcompare.line_caps("magic", fam, "nominal", 1, 200.0)
+    assert magic["cg_af_um"]["V"] > 0 and magic["cm_af_um"]["A-V"] > 0
+    assert magic["cm_af_um"]["A-B"] is None          # Magic reports none: not reported, never 0
     for corner in ("delay", "race"):
         assert not capcompare.available("magic", corner)
         with pytest.raises(capcompare.CornerUnavailable):
-            capcompare.method_caps("magic", corner, 1)
+            capcompare.line_caps("magic", fam, corner, 1, 200.0)
+    with pytest.raises(ValueError, match="length"):
+        capcompare.line_caps("magic", fam, "nominal", 1)
     for k in (1, 2, 4):
-        tw = capcompare.method_caps("two_wire", "nominal", k)
+        tw = capcompare.line_caps("two_wire", fam, "nominal", k)
         g = geometry.corner("Metal2", "nominal", k)
         e, er = itf.below_plane("Metal2")["e_um"], itf.below_plane("Metal2")["er"]
-        assert tw["cg_af_um"] == pytest.approx(two_wire.c_ground_af_um(g.width_um, g.thickness_um, g.space_um, e, er))
-        assert tw["cm_af_um"] == pytest.approx(two_wire.c12_af_um(g.width_um, g.thickness_um, g.space_um, e,
-                                                                   itf.er_beside("Metal2")))
+        cg = two_wire.c_ground_af_um(g.width_um, g.thickness_um, g.space_um, e, er)
+        c12 = two_wire.c12_af_um(g.width_um, g.thickness_um, g.space_um, e, itf.er_beside("Metal2"))
+        assert tw["cg_af_um"] == {"A": pytest.approx(cg), "V": pytest.approx(cg), "B": pytest.approx(cg)}
+        assert tw["cm_af_um"]["A-V"] == pytest.approx(c12) and tw["cm_af_um"]["V-B"] == pytest.approx(c12)
+        assert tw["cm_af_um"]["A-B"] is None
         # delay (wider line, closer neighbours, thinner metal) couples more and grounds more than race
         # (narrower line, farther neighbours, thicker dielectric); a swap of the corners inverts both
-        d = capcompare.method_caps("two_wire", "delay", k)
-        r = capcompare.method_caps("two_wire", "race", k)
-        assert d["cm_af_um"] > r["cm_af_um"] and d["cg_af_um"] > r["cg_af_um"]
-    with pytest.raises(ValueError):
-        capcompare.method_caps("three_conductor", "nominal", 1)
-    # single_wire has no coupling term: no SPEF value is made up for it (never 0)
-    with pytest.raises(ValueError):
-        capcompare.method_caps("single_wire", "nominal", 1)
+        d = capcompare.line_caps("two_wire", fam, "delay", k)
+        r = capcompare.line_caps("two_wire", fam, "race", k)
+        assert d["cm_af_um"]["A-V"] > r["cm_af_um"]["A-V"] and d["cg_af_um"]["V"] > r["cg_af_um"]["V"]
+        assert d["geometry"].corner == "delay" and r["geometry"].corner == "race"
+    # single_wire has no coupling term: no coupling value is made up for it (None, never 0)
+    sw = capcompare.line_caps("single_wire", fam, "nominal", 1)
+    assert sw["cm_af_um"] == {"A-V": None, "V-B": None, "A-B": None}
+    assert sw["cg_af_um"]["V"] == pytest.approx(single_wire.caps(capcompare.wire_case("Metal2", "substrate", 1)).cg_af_um)
+    # three_conductor does not extrapolate beyond its table: the delay corner's 0.186 um at 1x raises
+    from ribboncap.methods.three_conductor import OutsideTableError
+    with pytest.raises(OutsideTableError):
+        capcompare.line_caps("three_conductor", fam, "delay", 1)
+    tc = capcompare.line_caps("three_conductor", fam, "nominal", 2)
+    ap = capcompare.line_caps("area_perimeter", fam, "nominal", 2)
+    assert tc["cm_af_um"]["A-V"] > 0 and ap["cm_af_um"]["A-V"] > 0
 
 
 def test_nearest_reference_is_the_least_e_in_both_orders():

@@ -15,19 +15,56 @@ def _permuted(lay, key, order):
     return d
 
 
+LAYERS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+
+@pytest.mark.parametrize("name", LAYERS)
 @pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
-def test_each_pick_independent_of_order(order):
-    """Every permutation of each triple (including both reversed orders) gives the same corner values;
-    a min/max exchanged in the code moves these exact numbers."""
+def test_each_pick_independent_of_order(order, name):
+    """On every layer, every permutation of each triple (including both reversed orders) gives the same
+    corner values: the expected ones are read by position from limits.toml ([min, target, max] columns of
+    the process specification), so a min/max exchanged in the code moves these exact numbers."""
+    lim = config.limits()["layer"][name]
+    lay = {k: config.layer(name)[k] for k in M2}
+    dw_min, _, dw_max = lim["dw_nm"]
+    rs_min, rs_t, rs_max = lim["rs_mohm_sq"]
+    ca_min, ca_t, _ = lim["area_cap_below_af_um2"]
+    assert dw_min < dw_max and rs_min < rs_t < rs_max and ca_min < ca_t      # unequal inputs
     for key in ("dw_nm", "rs_mohm_sq", "area_cap_below_af_um2"):
-        lay = _permuted(M2, key, order)
-        assert geometry.width_um(lay, "max") == pytest.approx(0.224, abs=1e-12)
-        assert geometry.width_um(lay, "min") == pytest.approx(0.144, abs=1e-12)
-        assert geometry.width_um(lay, "drawn") == 0.20
-        assert geometry.t_min_nm(lay) == pytest.approx(490.0 * 88.0 / 103.0, rel=1e-12)
-        assert geometry.dielectric_max_factor(lay) == pytest.approx(68.0 / 54.0, rel=1e-12)
-        assert geometry.rs_mohm_sq(lay, "min") == 103.0
-        assert geometry.rs_mohm_sq(lay, "nominal") == 88.0
+        p = _permuted(lay, key, order)
+        assert geometry.width_um(p, "max") == pytest.approx(lim["min_width_um"] + dw_max * 1e-3, abs=1e-12)
+        assert geometry.width_um(p, "min") == pytest.approx(lim["min_width_um"] + dw_min * 1e-3, abs=1e-12)
+        assert geometry.width_um(p, "drawn") == lim["min_width_um"]
+        assert geometry.t_min_nm(p) == pytest.approx(lim["thickness_nm"] * rs_t / rs_max, rel=1e-12)
+        assert geometry.dielectric_max_factor(p) == pytest.approx(ca_t / ca_min, rel=1e-12)
+        assert geometry.rs_mohm_sq(p, "min") == rs_max
+        assert geometry.rs_mohm_sq(p, "nominal") == rs_t
+
+
+def test_metal2_example_values():
+    """Metal2's corner numbers written out (a check of the reading above on one layer)."""
+    assert geometry.width_um(M2, "max") == pytest.approx(0.224, abs=1e-12)
+    assert geometry.width_um(M2, "min") == pytest.approx(0.144, abs=1e-12)
+    assert geometry.t_min_nm(M2) == pytest.approx(490.0 * 88.0 / 103.0, rel=1e-12)
+    assert geometry.dielectric_max_factor(M2) == pytest.approx(68.0 / 54.0, rel=1e-12)
+
+
+@pytest.mark.builds("corner.delay", "corner.race")
+@pytest.mark.parametrize("name", LAYERS)
+def test_corners_of_every_layer(name):
+    """delay: max width, min thickness, nominal dielectric; race: min width, nominal thickness, max
+    dielectric; on every layer, at every spacing, with the pitch kept."""
+    lim = config.limits()["layer"][name]
+    for k in (1, 2, 4):
+        d, r, n = (geometry.corner(name, c, k) for c in ("delay", "race", "nominal"))
+        assert d.width_um > n.width_um > r.width_um
+        assert d.space_um < n.space_um < r.space_um
+        assert d.thickness_um < n.thickness_um == r.thickness_um
+        assert r.dielectric_factor > d.dielectric_factor == n.dielectric_factor == 1.0
+        assert d.thickness_um * 1e3 == pytest.approx(lim["t_min_nm"], abs=0.05)
+        assert r.dielectric_factor == pytest.approx(lim["dielectric_max_factor"], abs=0.5e-4)
+        for g in (d, r, n):
+            assert g.width_um + g.space_um == pytest.approx(lim["min_width_um"] + k * lim["min_space_um"], abs=1e-12)
 
 
 def test_min_max_not_exchanged():

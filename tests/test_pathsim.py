@@ -18,8 +18,15 @@ def design():
     return verilog.design()
 
 
+class _Geom:
+    r_ohm_per_um = 0.44
+
+
 def _wires(design):
-    return spef.spine_wires(design, 0.44, 40.0, 80.0, 200.0, cg_agg_af_um=55.0)
+    """Victim ground 40, coupling 80, aggressor ground 55, clock-wire ground 120 aF/um."""
+    lc = {"cg_af_um": {"A": 50.0, "V": 30.0, "B": 30.0}, "cm_af_um": {"A-V": 80.0, "V-B": 10.0, "A-B": 5.0},
+          "geometry": _Geom()}
+    return spef.spine_wires(design, spef.compose(lc), 200.0)
 
 
 def _pwl(deck: str, source: str) -> list[tuple[float, float]]:
@@ -46,10 +53,20 @@ def test_deck_pvt_and_cells(design, pvt):
     assert re.search(rf"^Vvdd vdd 0 {float(p['vdd_v']):g}$", deck, re.MULTILINE)
     for cell in design.cells():
         assert re.search(rf"^X\S+ .* {cell}$", deck, re.MULTILINE), cell
-    # instance pin order is the kit's: ff2's D pin is the victim ladder's far end
+    # instance pin order is the kit's: ff2's D pin is the victim ladder's far end, its CLK pin the clock
+    # wire's; ff1's CLK is the clock source; the clock driver's input the clock source, its output the
+    # clock wire's near end
     ff2 = next(l for l in deck.splitlines() if l.startswith(f"X{design.ff2} "))
     pins = kit.subckt_pins(design.flop)
     assert ff2.split()[1 + pins.index(design.flop_d)] == f"{design.victim}_{N}"
+    assert ff2.split()[1 + pins.index(design.flop_clk)] == f"{design.clk_w}_{N}"
+    ff1 = next(l for l in deck.splitlines() if l.startswith(f"X{design.ff1} "))
+    assert ff1.split()[1 + pins.index(design.flop_clk)] == design.clock_port
+    drv = next(l for l in deck.splitlines() if l.startswith(f"X{design.drv_clk} "))
+    dp = kit.subckt_pins(design.clk_driver)
+    assert drv.split()[1 + dp.index(design.clk_drv_in)] == design.clock_port
+    assert drv.split()[1 + dp.index(design.clk_drv_out)] == f"{design.clk_w}_0"
+    assert drv.split()[-1] == design.clk_driver
 
 
 def test_deck_ladders_equal_the_spef(design):
@@ -58,19 +75,21 @@ def test_deck_ladders_equal_the_spef(design):
     tot = {"R": {}, "Cg": {}, "Cm": 0.0}
     for line in deck.splitlines():
         tok = line.split()
-        if re.match(r"^R(victim|agg_out)\d", line):
+        if re.match(r"^R(victim|agg_out|clk_w)\d", line):
             tot["R"][tok[0].rstrip("0123456789")] = tot["R"].get(tok[0].rstrip("0123456789"), 0) + float(tok[3])
         elif line.startswith("Cg"):
             tot["Cg"][tok[0].rstrip("0123456789")] = tot["Cg"].get(tok[0].rstrip("0123456789"), 0) + float(tok[3])
         elif line.startswith("Cm"):
             tot["Cm"] += float(tok[3])
     w = {x.net: x for x in wires}
-    for net in (design.victim, design.agg_out):
+    for net in (design.victim, design.agg_out, design.clk_w):
         assert math.isclose(tot["R"][f"R{net}"], w[net].r_ohm, rel_tol=1e-6)
         assert math.isclose(tot["Cg"][f"Cg{net}"], w[net].cg_f, rel_tol=1e-6)
     assert math.isclose(tot["Cm"], coups[0].cm_f, rel_tol=1e-6)
-    # unequal Cg of victim and aggressor stay where they belong
-    assert not math.isclose(tot["Cg"][f"Cg{design.victim}"], tot["Cg"][f"Cg{design.agg_out}"])
+    # unequal Cg of victim, aggressor and clock wire stay where they belong
+    cg = [tot["Cg"][f"Cg{n}"] for n in (design.victim, design.agg_out, design.clk_w)]
+    assert len({round(x, 24) for x in cg}) == 3
+    assert math.isclose(tot["Cg"][f"Cg{design.clk_w}"], 120.0 * 200e-18, rel_tol=1e-6)
 
 
 def test_thresholds_and_ramps_from_the_header(design):
@@ -81,6 +100,10 @@ def test_thresholds_and_ramps_from_the_header(design):
                                  slew_lower_fall=lo, slew_upper_fall=hi)
         deck = pathsim.deck(design, *_wires(design), N, "slow", hh, "t")
         assert f"TRIG v({design.clock_port}) VAL={frac * vdd:.6g} RISE=1" in deck
+        # the capture clock latency: from the clock source to ff2/CLK (the clock wire's far end), rising
+        for m in ("clk_edge2", "clk_edge3"):
+            assert re.search(rf"^\.meas tran {m} TRIG v\({design.clock_port}\) VAL={frac * vdd:.6g} RISE=1 .* "
+                             rf"TARG v\({design.clk_w}_{N}\) VAL={frac * vdd:.6g} RISE=1 ", deck, re.MULTILINE), m
         clk = _pwl(deck, "Vclk")
         slew = float(config.study()["sdc"]["input_transition_ns"]) * 1e-9
         # each rising clock edge: slew between the header's thresholds equals the SDC input transition
@@ -115,11 +138,19 @@ def test_deck_refuses_ladders_not_of_the_design(design):
         pathsim.deck(design, wrong, coups, N, "slow", liberty_io.kit_header("slow"), "t")
     with pytest.raises(pathsim.PathError):
         pathsim.deck(design, wires[:1], [], N, "slow", liberty_io.kit_header("slow"), "t")
+    by = {w.net: w for w in wires}
+    no_clock = [by[design.victim], by[design.agg_out]]
+    with pytest.raises(pathsim.PathError):
+        pathsim.deck(design, no_clock, coups, N, "slow", liberty_io.kit_header("slow"), "t")
+    clk_to_ff1 = no_clock + [dataclasses.replace(by[design.clk_w], load=f"{design.ff1}:{design.flop_clk}")]
+    with pytest.raises(pathsim.PathError):
+        pathsim.deck(design, clk_to_ff1, coups, N, "slow", liberty_io.kit_header("slow"), "t")
 
 
 def test_broken_measurements_fail():
     h = liberty_io.kit_header("slow")
-    good = {"path_rise": 4e-10, "path_fall": 3.9e-10, "clkq_rise": 3e-10, "clkq_fall": 2.8e-10}
+    good = {"path_rise": 4e-10, "path_fall": 3.9e-10, "clkq_rise": 3e-10, "clkq_fall": 2.8e-10,
+            "clk_edge2": 1.8e-10, "clk_edge3": 1.81e-10}
     out = pathsim.delays_from_measures(good, h)
     assert math.isclose(out["path_rise"], 4e-10 / h.time_s)
     for k in good:
@@ -133,9 +164,10 @@ def test_broken_measurements_fail():
 def test_truncated_ngspice_output_fails(design):
     deck = pathsim.deck(design, *_wires(design), N, "slow", liberty_io.kit_header("slow"), "t")
     names = ngspice.meas_names(deck)
-    assert sorted(names) == ["clkq_fall", "clkq_rise", "path_fall", "path_rise"]
+    assert sorted(names) == sorted(pathsim.MEASURES)
     full = ("Measurements for Transient Analysis\n\npath_rise = 4.4e-10 targ= 3.4e-09 trig= 3e-09\n"
-            "path_fall = 3.9e-10 targ=1 trig=1\nclkq_rise = 3.0e-10 targ=1 trig=1\nclkq_fall = 2.7e-10 targ=1 trig=1\n")
+            "path_fall = 3.9e-10 targ=1 trig=1\nclkq_rise = 3.0e-10 targ=1 trig=1\nclkq_fall = 2.7e-10 targ=1 trig=1\n"
+            "clk_edge2 = 1.8e-10 targ=1 trig=1\nclk_edge3 = 1.8e-10 targ=1 trig=1\n")
     assert set(ngspice.parse_measures(full, names)) == set(names)
     with pytest.raises(ngspice.NgspiceError):
         ngspice.parse_measures(full[: full.index("clkq_rise")], names)

@@ -20,7 +20,7 @@ def written(run_results, tmp_path):
     return run_results, path.read_text(), tmp_path
 
 
-SECTIONS = ["## Capacitance study", "## Crosstalk bench and model", "## OpenSTA against coupled ngspice", "## Liberty",
+SECTIONS = ["## Capacitance study", "## Independent check: the 2-D field solution", "## Crosstalk bench and model", "## OpenSTA against coupled ngspice", "## Liberty",
             "## Methods and corners run and not run", "## Unmet list at the time of this run"]
 
 
@@ -49,6 +49,9 @@ def test_report_says_what_was_not_run(written):
     assert "Not extracted in this run: 1x spacing at 10 um (every family)." in text
     assert "Methods compared with Magic in this run: area_perimeter, single_wire, three_conductor, two_wire; not run: none." in text
     assert "not run: delay, race" in text
+    assert "Field solves in this run: 75 of 135 (sample 'ci'); geometry corners solved: delay, nominal, race." in text
+    assert "Magic at the delay and race geometry: not run" in text
+    assert "2-D means infinite length" in text
 
 
 def test_run_lines_follow_the_record(written):
@@ -75,6 +78,9 @@ def test_histograms_written(written):
         assert png.is_file() and png.read_bytes()[:4] == b"\x89PNG"
         assert png.stat().st_size < 200_000
         assert f"![{m}](cap_errors_{m}.png)" in text
+        field_png = out / f"cap_errors_{m}_vs_field.png"     # the second histogram, against the field solution
+        assert field_png.is_file() and field_png.read_bytes()[:4] == b"\x89PNG"
+        assert f"![{m} against the field](cap_errors_{m}_vs_field.png)" in text
 
 
 def test_flow_gates_pass(written):
@@ -88,5 +94,34 @@ def test_report_figures_are_the_runs(written):
     res, text, _ = written
     assert res["xtalk"]["xt_unseen"].text() in text
     assert res["sta"]["verdict"].text() in text
+    for v in res["field"]["verdicts"].values():
+        assert ("beyond the tolerance" in text) or v.passed
     for v in res["liberty"]["gates"]:
         assert v.text() in text
+
+
+@pytest.mark.builds("report.slack_deltas")
+def test_slack_deltas_per_method_and_corner(written):
+    """The STA table gives, per method and analysis pair, the slack with the kit's Liberty followed by its
+    difference from Magic's at the same analysis, from the run's own values; a corner a method can't
+    give is written as not run with its reason."""
+    res, text, _ = written
+    from ribboncap.reporting import sta_section
+    from ribboncap.methods import capcompare
+    rows = res["sta"]["table"]
+    kit = [r for r in rows if r["liberty"] == "kit" and r["status"] == "run"]
+    ref = {r["analysis"]: r["slack"] for r in kit if r["method"] == "magic"}
+    assert set(ref) == {"setup", "hold"}
+    seen = set()
+    for r in kit:
+        if r["method"] == "magic" or r["pair"] != "analysis":
+            continue
+        cell = f"{r['slack']:.4f} ({r['slack'] - ref[r['analysis']]:+.4f})"
+        assert cell in text, (r["method"], r["analysis"], cell)
+        seen.add((r["method"], r["analysis"]))
+    methods = [m for m in capcompare.SPEF_METHODS if m != "magic"]
+    for m in methods:
+        assert (m, "hold") in seen
+    assert ("three_conductor", "setup") not in seen
+    assert "not run: " in "\n".join(sta_section.table_lines(res["sta"]))
+    assert "outside the table span" in text

@@ -1,10 +1,11 @@
-"""The SPEF writer and reader: totals, units from the header, coupling caps in both nets, garbled input."""
+"""The SPEF writer and reader: totals, units from the header, coupling caps in both nets, garbled input;
+the composition rule from a method's line caps (unequal inputs, absent terms left out)."""
 import dataclasses
 import math
 
 import pytest
 
-from ribboncap.inputs import liberty_io
+from ribboncap.inputs import geometry, liberty_io
 from ribboncap.timing import spef, verilog
 
 N = 10
@@ -20,8 +21,21 @@ def header():
     return liberty_io.kit_header("slow")
 
 
+@dataclasses.dataclass(frozen=True)
+class _Geom:
+    r_ohm_per_um: float
+
+
+def _line_caps(cg_v=30.0, cg_a=45.0, cg_b=47.0, av=80.0, vb=10.0, ab=5.0, r=0.44):
+    """A line_caps result with unequal values on every term (so a term in the wrong place shows)."""
+    return {"cg_af_um": {"A": cg_a, "V": cg_v, "B": cg_b}, "cm_af_um": {"A-V": av, "V-B": vb, "A-B": ab},
+            "geometry": _Geom(r), "note": "synthetic"}
+
+
 def _wires(design, cg=40.0, cm=80.0, cga=55.0, r=0.44, length=200.0):
-    return spef.spine_wires(design, r, cg, cm, length, cg_agg_af_um=cga)
+    """Ladders whose victim ground is cg, coupling cm, aggressor ground cga (aF/um): Cg V = cg - 10
+    with Cm V-B = 10, Cg A = cga - 5 with Cm A-B = 5."""
+    return spef.spine_wires(design, spef.compose(_line_caps(cg - 10.0, cga - 5.0, 47.0, cm, 10.0, 5.0, r)), length)
 
 
 def test_ladder_weights_sum_to_one_and_pi_ends():
@@ -159,3 +173,80 @@ def test_writer_refuses_bad_input(design, header):
         spef.write(design.top, [dataclasses.replace(wires[0], cg_f=math.nan), wires[1]], coups, N, header)
     with pytest.raises(spef.SpefError):
         spef.write(design.top, [dataclasses.replace(wires[0], r_ohm=-1.0), wires[1]], coups, N, header)
+
+
+# ------------------------------------------------------------------ the composition rule
+
+def test_compose_puts_each_term_where_the_rule_says():
+    v = spef.compose(_line_caps())
+    assert v.cg_victim == 30.0 + 10.0             # Cg V + Cm V-B
+    assert v.cm == 80.0                           # Cm A-V
+    assert v.cg_agg == 45.0 + 5.0                 # Cg A + Cm A-B
+    assert v.cg_clock == 30.0 + 80.0 + 10.0       # Cg V + Cm A-V + Cm V-B
+    assert v.r_ohm_um == 0.44
+    assert not v.absent
+    # line B's own C to ground enters no net of the design
+    assert spef.compose(_line_caps(cg_b=1000.0)) == dataclasses.replace(v)
+    # OpenSTA's wire C (coupling grounded at 1x)
+    assert v.wire_c_af_um("victim") == 120.0 and v.wire_c_af_um("aggressor") == 130.0
+    assert v.wire_c_af_um("clock") == 120.0
+    with pytest.raises(spef.SpefError):
+        v.wire_c_af_um("q1")
+
+
+@pytest.mark.parametrize("a,b", [("A", "V"), ("V", "A")])
+def test_compose_swapped_lines_differ(a, b):
+    """Unequal Cg of A and V, in both orders: the victim takes V's, the aggressor A's."""
+    lc = _line_caps()
+    lc["cg_af_um"][a], lc["cg_af_um"][b] = 30.0, 45.0
+    v = spef.compose(lc)
+    assert v.cg_victim == lc["cg_af_um"]["V"] + 10.0 and v.cg_agg == lc["cg_af_um"]["A"] + 5.0
+
+
+def test_absent_terms_are_left_out_and_named():
+    lc = _line_caps(ab=None, vb=None)
+    v = spef.compose(lc)
+    assert v.cg_victim == 30.0 and v.cg_agg == 45.0 and v.cg_clock == 110.0
+    assert set(v.absent) == {"Cm A-B", "Cm V-B"}
+    assert any("left out" in n and "Cm A-B" in n and "Cm V-B" in n for n in v.notes())
+    # no coupling at all (single_wire): no coupling cap is written, not a zero one
+    v0 = spef.compose(_line_caps(av=None, vb=None, ab=None))
+    assert v0.cm is None and v0.cg_clock == 30.0
+    d = verilog.design()
+    wires, coups = spef.spine_wires(d, v0, 200.0)
+    assert coups == []
+    text = spef.write(d.top, wires, coups, N, liberty_io.kit_header("slow"), notes=v0.notes())
+    sp = spef.read(text)
+    assert all(not n.coupling for n in sp.nets.values())
+    assert "// victim-aggressor coupling = none" in text
+    spef.check_ladders(sp, wires, coups, N)
+
+
+def test_compose_refuses_garbled_line_caps():
+    for bad in ({"cg_af_um": {"A": 1.0, "V": 1.0, "B": 1.0}},                    # no cm, no geometry
+                dict(_line_caps(), cg_af_um={"A": 1.0, "V": None, "B": 1.0}),   # Cg V not given
+                dict(_line_caps(), cg_af_um={"A": None, "V": 1.0, "B": 1.0}),   # Cg A not given
+                dict(_line_caps(), cm_af_um={"A-V": 1.0, "V-B": 1.0}),           # A-B key missing
+                _line_caps(av=-1.0), _line_caps(cg_v=math.nan), _line_caps(vb="12"),
+                _line_caps(r=math.inf), None):
+        with pytest.raises(spef.SpefError):
+            spef.compose(bad)
+
+
+def test_clock_wire_ladder_runs_from_the_clock_driver_to_ff2_clk(design, header):
+    g = geometry.corner("Metal2", "nominal", 1)
+    v = spef.compose(dict(_line_caps(), geometry=g))
+    wires, coups = spef.spine_wires(design, v, 200.0)
+    clk = {w.net: w for w in wires}[design.clk_w]
+    assert clk.driver == f"{design.drv_clk}:{design.clk_drv_out}" and clk.load == f"{design.ff2}:{design.flop_clk}"
+    assert math.isclose(clk.cg_f, 120.0 * 200 * 1e-18, rel_tol=1e-12)
+    assert math.isclose(clk.r_ohm, g.r_ohm_per_um * 200, rel_tol=1e-12)
+    assert all(design.clk_w not in (c.net_a, c.net_b) for c in coups)
+    sp = spef.read(spef.write(design.top, wires, coups, N, header, notes=v.notes()))
+    spef.check_ladders(sp, wires, coups, N)
+    assert not sp.nets[design.clk_w].coupling
+
+
+def test_spine_wires_refuses_a_bad_length(design):
+    with pytest.raises(spef.SpefError):
+        spef.spine_wires(design, spef.compose(_line_caps()), -1.0)

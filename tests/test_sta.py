@@ -1,6 +1,9 @@
-"""OpenSTA on the spine's shift register: report parsing, least slack, the path gate on synthetic
-cases, OpenSTA/Yosys warnings, and the stage itself (SPEF read with no warning, Cm grounded at 1x,
-SDF written and read back, STA data-path delay against the coupled ngspice run)."""
+"""OpenSTA on the spine's shift register: report parsing (paths, capture clock latency), least slack,
+the path gate and the hold-pair check on synthetic cases, OpenSTA/Yosys warnings, and the stage itself
+per capacitance method (SPEF at each geometry corner a method gives and read with no warning, Cm
+grounded at 1x, SDF written and read back, STA data-path delay and capture clock latency against the
+coupled ngspice run, the hold-pair check, the report section)."""
+import copy
 import json
 import math
 
@@ -9,7 +12,7 @@ import pytest
 from ribboncap.acceptance import figures, gates
 from ribboncap.decks import tools
 from ribboncap.inputs import config, kit, liberty_io, paths
-from ribboncap.timing import spef, sta, verilog
+from ribboncap.timing import corner_check, spef, sta, verilog
 
 NS = 1e-9
 
@@ -222,19 +225,234 @@ def test_a_made_up_cell_fails_the_design_check():
         verilog.check(dataclasses.replace(d, flop_d="DX"))
 
 
+# ------------------------------------------------------------------ clock reports, synthetic
+
+def _clock_plain(latency, path_type="min", corner="slow", edge_time=0.0, pin="ff2/CLK", mark="^"):
+    return "\n".join([
+        "Startpoint: ff2 (rising edge-triggered flip-flop clocked by clk)",
+        "Endpoint: q_out (output port clocked by clk)",
+        f"Path Type: {path_type}",
+        f"Corner: {corner}",
+        "        Cap        Slew       Delay        Time   Description",
+        "-" * 60,
+        f"                           0.000000    {edge_time:.6f}   clock clk (rise edge)",
+        f"                           0.000000    {edge_time:.6f}   clock source latency",
+        f"   0.006753    0.050000    0.000000    {edge_time:.6f} ^ clk (in)",
+        f"   0.061278    0.116889    0.202322    {edge_time + latency - 0.003:.6f} ^ drv_clk/X (sg13g2_buf_4)",
+        f"               0.117046    0.002946    {edge_time + latency:.6f} {mark} {pin} (sg13g2_dfrbp_1)",
+        f"   0.000000    0.025090    0.342360    {edge_time + latency + 0.34:.6f} ^ ff2/Q (sg13g2_dfrbp_1)",
+        f"                                       {edge_time + latency + 0.34:.6f}   data arrival time",
+        "",
+        "                           2.000000    2.000000   clock clk (rise edge)",
+        "                                       1.800000   data required time",
+        "                                       1.252372   slack (MET)",
+        ""])
+
+
+def _clock_json(latency, edge_time=0.0, pin="ff2/CLK", port="clk", edge="rise"):
+    return json.dumps({"checks": [{
+        "source_clock_edge": edge,
+        "source_clock_path": [{"pin": port, "arrival": float(f"{edge_time * NS:.3e}")},
+                              {"pin": "drv_clk/A", "arrival": float(f"{edge_time * NS:.3e}")},
+                              {"pin": pin, "arrival": float(f"{(edge_time + latency) * NS:.3e}")}],
+        "source_path": [{"pin": "ff2/Q", "arrival": 5e-10}]}]})
+
+
+def _clk(j, p, path_type="min", corner="slow"):
+    return sta.parse_clock_report(j, p, "ff2/CLK", "clk", NS, path_type, corner)
+
+
+def test_parse_clock_report_reads_the_latency():
+    assert math.isclose(_clk(_clock_json(0.205268), _clock_plain(0.205268)), 0.205268, abs_tol=1e-9)
+    # an edge that is not at 0: the latency is measured from the edge
+    assert math.isclose(_clk(_clock_json(0.1, 2.0), _clock_plain(0.1, edge_time=2.0)), 0.1, abs_tol=1e-9)
+
+
+def test_parse_clock_report_fails_on_disagreement_or_garbling():
+    j, p = _clock_json(0.205268), _clock_plain(0.205268)
+    for bad_j, bad_p in ((_clock_json(0.215), p),                          # latency differs
+                         (j, _clock_plain(0.205268, path_type="max")),      # max for min
+                         (j, _clock_plain(0.205268, corner="fast")),        # the other corner
+                         (j, _clock_plain(0.205268, mark="v")),             # a falling clock at the pin
+                         (j, _clock_plain(0.205268, pin="ff1/CLK")),        # the pin is not in the path
+                         (_clock_json(0.205268, pin="ff1/CLK"), p),
+                         (_clock_json(0.205268, port="d_in"), p),           # not from the clock port
+                         (_clock_json(0.205268, edge="fall"), p),
+                         (j, p.replace("clock clk (rise edge)", "clock clk (fall edge)")),
+                         (j, p.replace("data arrival time", "")),
+                         (j[: len(j) // 2], p), (json.dumps({"checks": []}), p), ("", "")):
+        with pytest.raises(sta.StaError):
+            _clk(bad_j, bad_p)
+
+
+def _with_target(plain: str, capture: float, period: float = 2.0) -> str:
+    """A constrained plain report with a target clock path ending at ff2/CLK."""
+    lines = plain.split("\n")
+    k = next(i for i, ln in enumerate(lines) if "data arrival time" in ln) + 1
+    target = ["",
+              f"                           0.000000    {period:.6f}   clock clk (rise edge)",
+              f"   0.005990    0.050000    0.000000    {period:.6f} ^ clk (in)",
+              f"   0.060893    0.116304    0.201851    {period + capture - 0.003:.6f} ^ drv_clk/X (sg13g2_buf_4)",
+              f"               0.116459    0.002910    {period + capture:.6f} ^ ff2/CLK (sg13g2_dfrbp_1)",
+              "                          -0.208732    1.996030   library setup time"]
+    return "\n".join(lines[:k] + target + lines[k:])
+
+
+def _json_target(j: str, capture: float, period: float = 2.0) -> str:
+    d = json.loads(j)
+    d["checks"][0]["target_clock_path"] = [{"pin": "clk", "arrival": float(f"{period * NS:.3e}")},
+                                           {"pin": "ff2/CLK", "arrival": float(f"{(period + capture) * NS:.3e}")}]
+    return json.dumps(d)
+
+
+def test_parse_report_reads_the_capture_clock_latency():
+    p = _with_target(_plain(0.524073, 1.471957), 0.204762)
+    j = _json_target(_json(0.524073, 1.471957), 0.204762)
+    r = sta.parse_report(j, p, "ff2/D", "ff1/CLK", "rise", NS, "ff1/Q", "max", "slow", True, "ff2/CLK")
+    assert math.isclose(r.capture, 0.204762, abs_tol=1e-9)
+    # the launching ff1/CLK is still read from the launch path
+    assert r.launch == 0.0 and math.isclose(r.data_path, 0.524073)
+    # JSON and plain disagree on the capture latency beyond the JSON's 4 digits; no target path
+    for bad_j, bad_p in ((_json_target(_json(0.524073, 1.471957), 0.2100), p),
+                         (_json(0.524073, 1.471957), p),
+                         (j, _plain(0.524073, 1.471957))):
+        with pytest.raises(sta.StaError):
+            sta.parse_report(bad_j, bad_p, "ff2/D", "ff1/CLK", "rise", NS, "ff1/Q", "max", "slow", True, "ff2/CLK")
+    # unconstrained paths have no capture clock path: nan
+    ju, pu = _unconstrained(0.479698)
+    r2 = sta.parse_report(ju, pu, "ff2/D", "ff1/CLK", "rise", NS, "ff1/Q", "max", "slow", False, "ff2/CLK")
+    assert math.isnan(r2.capture)
+
+
+# ------------------------------------------------------------------ the hold-pair check, synthetic
+
+def _corners(race=4.8, nominal=5.8, delay=5.83):
+    return {"victim": {"nominal": nominal, "delay": delay, "race": race},
+            "clock": {"nominal": nominal, "delay": delay, "race": race}}
+
+
+def _wire(setup, hold):
+    return {("setup", "victim"): setup, ("setup", "clock"): setup, ("hold", "victim"): hold, ("hold", "clock"): hold}
+
+
+def test_corner_check_passes_on_the_least_and_the_delay_corner():
+    got = corner_check.judge_corners(_wire(5.83, 4.8), _corners(), "delay")
+    assert got[("hold", "victim")].startswith("the least") and got[("setup", "clock")] == "the delay corner's"
+    # the corners in either order give the same verdict
+    rev = {n: dict(reversed(list(c.items()))) for n, c in _corners().items()}
+    assert corner_check.judge_corners(_wire(5.83, 4.8), rev, "delay") == got
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_corner_check_a_least_that_is_a_greatest_fails(order):
+    """Unequal corners in both orders: a hold pair that got the greatest C (race and delay swapped) and a
+    setup pair that got the least fail, whichever order the corners come in."""
+    c = _corners()
+    c = {n: dict(list(v.items())[::order]) for n, v in c.items()}
+    with pytest.raises(sta.StaError, match="hold"):
+        corner_check.judge_corners({("hold", "victim"): 5.83}, c, "delay")
+    with pytest.raises(sta.StaError, match="setup"):
+        corner_check.judge_corners({("setup", "victim"): 4.8}, c, "delay")
+    with pytest.raises(sta.StaError):
+        corner_check.judge_corners(_wire(4.8, 5.83), c, "delay")
+    # only the clock wire wrong: fails too
+    w = _wire(5.83, 4.8)
+    w[("hold", "clock")] = 5.8
+    with pytest.raises(sta.StaError, match="clock"):
+        corner_check.judge_corners(w, c, "delay")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_corner_check_limit_just_inside_and_just_past(sign):
+    rel = corner_check.CORNER_REL
+    for an, ref in (("hold", 4.8), ("setup", 5.83)):
+        corner_check.judge_corners({(an, "victim"): ref * (1 + sign * rel * 0.99)}, _corners(), "delay")
+        with pytest.raises(sta.StaError):
+            corner_check.judge_corners({(an, "victim"): ref * (1 + sign * rel * 1.01)}, _corners(), "delay")
+
+
+def test_corner_check_fails_on_garbled_input():
+    for w, c in (({}, _corners()), ({("hold", "victim"): math.nan}, _corners()),
+                 ({("hold", "victim"): 4.8}, {"victim": {}}), ({("hold", "victim"): 4.8}, {"clock": _corners()["clock"]}),
+                 ({("hold", "victim"): 4.8}, {"victim": {"race": 4.8, "delay": math.nan}}),
+                 ({("setup", "victim"): 5.83}, {"victim": {"race": 4.8, "nominal": 5.8}}),
+                 ({("typical", "victim"): 5.8}, _corners())):
+        with pytest.raises(sta.StaError):
+            corner_check.judge_corners(w, c, "delay")
+
+
+def test_corner_check_alone_and_with_race_and_delay_swapped(monkeypatch):
+    """corner_check runs alone (SPEF, one OpenSTA run with the kit's Liberty); with the race and delay
+    geometry swapped, in the pairs or in the corners' definitions, it raises."""
+    got = corner_check.corner_check("two_wire")
+    assert got["hold"]["status"] == got["setup"]["status"] == "run"
+    assert got["hold"]["geometry"] == "race" and got["setup"]["geometry"] == "delay"
+    for an in sta.ANALYSES:
+        assert set(got[an]["wire_c_f"]) == {"victim", "clock"} and math.isfinite(got[an]["slack"])
+        assert got[an]["slack"] == min(got[an]["slack_rise"], got[an]["slack_fall"])
+    orig = config.study()
+    swaps = []
+    a = copy.deepcopy(orig)
+    a["analysis"]["setup"]["geometry"], a["analysis"]["hold"]["geometry"] = "race", "delay"
+    swaps.append(a)
+    b = copy.deepcopy(orig)
+    b["geometry_corner"]["delay"], b["geometry_corner"]["race"] = orig["geometry_corner"]["race"], orig["geometry_corner"]["delay"]
+    swaps.append(b)
+    for data in swaps:
+        monkeypatch.setattr(config, "study", lambda data=data: data)
+        with pytest.raises(sta.StaError, match="corner check"):
+            corner_check.corner_check("two_wire")
+    monkeypatch.setattr(config, "study", lambda: orig)
+    with pytest.raises(sta.StaError, match="no analysis pair"):
+        corner_check.corner_check("magic")
+
+
+# ------------------------------------------------------------------ SPEF of every method, OpenSTA read
+
+@pytest.mark.parametrize("method", [pytest.param(m, marks=pytest.mark.builds(f"spef.{m}"))
+                                    for m in ("two_wire", "single_wire", "area_perimeter")])
+def test_spef_written_at_both_geometry_corners(method, tmp_path):
+    d = verilog.design()
+    got = sta.corner_spefs(d, method, tmp_path)
+    assert set(got) == set(sta.geometry_corners())
+    for g, c in got.items():
+        assert c.given and not c.reason, g
+        sp = spef.read(c.path.read_text())
+        assert {d.victim, d.agg_out, d.clk_w} <= set(sp.nets)
+        # the victim's total: the composed wire C from line_caps
+        want = corner_check.net_c_f(spef.compose(sta.method_line_caps(method, g)), "victim")
+        assert math.isclose(sp.nets[d.victim].total * sp.units["C"], want, rel_tol=1e-6)
+    # unequal corners in the right order: race the least of the three for the victim
+    c = {g: corner_check.net_c_f(x.values, "victim") for g, x in got.items()}
+    assert min(c, key=c.get) == "race"
+
+
+def test_corners_a_method_cannot_give_write_no_spef(tmp_path):
+    d = verilog.design()
+    mg = sta.corner_spefs(d, "magic", tmp_path / "m")
+    assert mg["nominal"].given
+    for g in ("delay", "race"):
+        assert not mg[g].given and mg[g].reason.startswith("CornerUnavailable")
+        assert not (tmp_path / "m" / f"{d.top}_{g}.spef").exists()
+    tc = sta.corner_spefs(d, "three_conductor", tmp_path / "t")
+    assert not tc["delay"].given and tc["delay"].reason.startswith("OutsideTableError")
+    assert tc["race"].given and tc["nominal"].given
+    # Magic reports no second-neighbour coupling: the SPEF leaves it out and says so
+    text = mg["nominal"].path.read_text()
+    assert "// not given by the method, so left out (not written as 0): Cm A-B" in text
+
+
 @pytest.mark.builds("format.spef_read")
 def test_spef_without_cap_fails_in_the_opensta_run(tmp_path):
     d, v = verilog.build()
     sdc_path = tmp_path / "a.sdc"
     from ribboncap.timing import sdc
     sdc_path.write_text(sdc.write(d, liberty_io.kit_header("slow")))
-    pair = sta.Pair("garbled", {}, {})
-    vals = {"r_ohm_um": 0.44, "cg_v_af_um": 40.0, "cg_a_af_um": 45.0, "cm_af_um": 80.0}
-    for an, pvt in (("setup", "slow"), ("hold", "fast")):
-        f = tmp_path / f"{an}.spef"
-        pair.wires[an] = sta.write_spef_file(d, vals, liberty_io.kit_header(pvt), f)
-        pair.spef[an] = f
-        pair.geometry[an] = "test"
+    corners = sta.corner_spefs(d, "two_wire", tmp_path)
+    pair = sta.make_pair("two_wire", "analysis", corners)
+    # the good pair runs with no warning (the SPEF's note lines are read as comments)
+    res = sta.run_pair(d, v, sdc_path, pair, tmp_path / "good", sta.liberty_paths("kit"), sdf_readback=False)
+    assert res["constrained"] and set(res["clock"]) == set(sta.ANALYSES)
     text = pair.spef["setup"].read_text()
     a = text.index(f"*D_NET {d.victim} ")
     pair.spef["setup"].write_text(text[: text.index("*CAP", a)] + text[text.index("*RES", a):])
@@ -249,84 +467,192 @@ def stage():
     return sta.spine_sta()
 
 
+def _run_rows(stage, lib=None):
+    return [r for r in stage["table"] if r["status"] == "run" and (lib is None or r["liberty"] == lib)]
+
+
 def test_table_says_what_was_run_and_what_was_not(stage):
+    from ribboncap.methods import capcompare
     rows = stage["table"]
-    run = {(r["liberty"], r["method"], r["analysis"]): r for r in rows if r["status"] == "run"}
-    assert set(run) == {(lib, m, an) for lib in sta.LIBERTY_SOURCES for m in ("two_wire", "magic")
-                        for an in ("setup", "hold")}
-    for lib in sta.LIBERTY_SOURCES:
-        assert run[(lib, "two_wire", "setup")]["geometry"] == config.study()["analysis"]["setup"]["geometry"]
-        assert run[(lib, "two_wire", "hold")]["geometry"] == config.study()["analysis"]["hold"]["geometry"]
-        assert run[(lib, "magic", "setup")]["geometry"].startswith("nominal (in place of")
-    for (lib, _, _), r in run.items():
+    assert stage["methods"] == tuple(capcompare.SPEF_METHODS)
+    keys = {(r["liberty"], r["method"], r["pair"], r["analysis"]) for r in rows}
+    assert keys == {(lib, m, k, an) for lib in sta.LIBERTY_SOURCES for m in capcompare.SPEF_METHODS
+                    for k in sta.PAIR_KINDS for an in sta.ANALYSES}
+    not_run = {(r["method"], r["pair"], r["analysis"]): r for r in rows if r["status"] == "not run"}
+    # Magic: no analysis pair; three_conductor: no delay geometry at 1x; the reason is the exception's
+    assert set(not_run) == {("magic", "analysis", "setup"), ("magic", "analysis", "hold"),
+                            ("three_conductor", "analysis", "setup")}
+    assert not_run[("magic", "analysis", "setup")]["reason"].startswith("CornerUnavailable")
+    assert not_run[("three_conductor", "analysis", "setup")]["reason"].startswith("OutsideTableError")
+    for r in not_run.values():
+        assert all(math.isnan(r[k]) for k in ("slack", "data_path_rise", "spice_rise", "clk_sta", "clk_edge2"))
+    setup_g, hold_g = (config.study()["analysis"][a]["geometry"] for a in ("setup", "hold"))
+    for r in _run_rows(stage):
         assert r["pvt"] == config.study()["analysis"][r["analysis"]]["pvt"]
-        for k in ("data_path_rise", "data_path_fall", "spice_rise", "spice_fall"):
-            assert math.isfinite(r[k]), k
+        own = setup_g if r["analysis"] == "setup" else hold_g
+        if r["pair"] == "analysis":
+            assert r["geometry"] == r["geometry_corner"] == own
+        else:
+            assert r["geometry_corner"] == "nominal"
+            stands_in = (r["method"], "analysis", r["analysis"]) in not_run
+            assert r["geometry"] == (f"nominal (in place of {own})" if stands_in else "nominal"), r
+        for k in ("data_path_rise", "data_path_fall", "spice_rise", "spice_fall", "clk_sta", "clk_edge2", "clk_edge3"):
+            assert math.isfinite(r[k]) and r[k] > 0, k
         # the kit's Liberty has setup and hold arcs; the project's has none yet: no slack, and why
-        if lib == "kit":
+        if r["liberty"] == "kit":
             assert math.isfinite(r["slack"]) and not r["reason"]
         else:
             assert math.isnan(r["slack"]) and r["reason"] == sta.NO_SLACK
-    not_run = [r for r in rows if r["status"] == "not run"]
-    assert {(r["liberty"], r["method"], r["geometry"]) for r in not_run} == \
-        {(lib, "magic", g) for lib in sta.LIBERTY_SOURCES for g in ("delay", "race")}
-    assert all(r["reason"] for r in not_run)
     assert any("grounds coupling capacitance at 1x" in n for n in stage["notes"])
 
 
 def test_slack_is_the_least_of_rise_and_fall(stage):
-    for r in (r for r in stage["table"] if r["status"] == "run" and r["liberty"] == "kit"):
-        rep = stage["sta_kit"][r["method"]]["reports"]
+    for r in _run_rows(stage, "kit"):
+        rep = stage["sta_kit"][(r["method"], r["pair"])]["reports"]
         slacks = [rep[(r["analysis"], e)].slack for e in sta.EDGES]
         assert r["slack"] == min(slacks) and len(set(slacks)) == 2
+        assert {r["slack_rise"], r["slack_fall"]} == set(slacks)
 
 
 def test_opensta_holds_the_spef_caps_grounded_at_1x(stage):
     # OpenSTA's wire C of each net equals the SPEF's ground + coupling total (checked in run_pair);
     # here: that total includes the coupling caps, i.e. Cm counted once, at 1x, as ground
-    for method, res in stage["sta"].items():
+    for key, res in list(stage["sta"].items()) + list(stage["sta_kit"].items()):
+        assert res["net_caps"], key
         for (an, net), (sta_c, spef_c) in res["net_caps"].items():
             assert math.isclose(sta_c, spef_c, rel_tol=1e-4)
     d = verilog.design()
-    pair_dir = paths.build_dir() / "sta" / "two_wire"
-    sp = spef.read(next(pair_dir.glob(f"{d.top}_setup_*.spef")).read_text())
+    sp = spef.read(stage["spefs"]["two_wire"]["delay"].path.read_text())
     v = sp.nets[d.victim]
     coup = sum(x for _, _, x in v.coupling)
-    assert coup > 0 and math.isclose(v.total, sum(v.ground.values()) + coup, rel_tol=1e-9)
+    ground = sum(v.ground.values())
+    # the SPEF prints 9 significant digits: the sum of its printed values may differ from the printed
+    # total by up to half a unit in the 9th digit of each
+    printed = 5e-9 * (v.total + ground + coup)
+    assert coup > 0 and abs(v.total - (ground + coup)) <= printed and abs(v.total - ground) > 1000 * printed
+    # single_wire gives no coupling: none written
+    sw = spef.read(stage["spefs"]["single_wire"]["delay"].path.read_text())
+    assert all(not n.coupling for n in sw.nets.values())
 
 
 @pytest.mark.builds("format.sdf_read")
 def test_sdf_written_and_read_back_gives_the_same_paths(stage):
-    for method, res in list(stage["sta"].items()) + list(stage["sta_kit"].items()):
-        for key, rep in res["reports"].items():
-            back = res["sdf_reports"][key]
-            assert math.isclose(back.data_path, rep.data_path, rel_tol=0, abs_tol=2e-6), (method, key)
+    for key, res in list(stage["sta"].items()) + list(stage["sta_kit"].items()):
+        for k, rep in res["reports"].items():
+            back = res["sdf_reports"][k]
+            assert math.isclose(back.data_path, rep.data_path, rel_tol=0, abs_tol=2e-6), (key, k)
+        for an, lat in res["clock"].items():
+            assert math.isclose(res["sdf_clock"][an], lat, rel_tol=0, abs_tol=2e-6), (key, an)
+
+
+def test_capture_clock_of_the_checks_is_the_clock_reports(stage):
+    """With the kit's Liberty each check has a capture clock path: its ff2/CLK latency is the clock
+    report's (run_pair raises otherwise); the capture clock is later than the launch (ff1/CLK at 0)."""
+    for key, res in stage["sta_kit"].items():
+        for (an, e), rep in res["reports"].items():
+            assert math.isclose(rep.capture, res["clock"][an], abs_tol=2e-6) and rep.capture > rep.launch
+    for key, res in stage["sta"].items():
+        assert all(math.isnan(rep.capture) for rep in res["reports"].values())
 
 
 def test_held_aggressor_lets_the_victim_run_faster_than_grounded(stage):
     # the quiet aggressor is held by its driver only: it follows the victim a little, so the victim
     # sees less than 1x Cm; with Cm's far side grounded the path is slower (Cm reaches the aggressor)
+    assert stage["aggressor_grounded"] and all(k.startswith("magic.") for k in stage["aggressor_grounded"])
     for k, (sta_d, spice_grounded) in stage["aggressor_grounded"].items():
-        held = stage["items"][k][1]
+        held = stage["items"]["magic"][k][1]
         assert spice_grounded > held, k
 
 
 @pytest.mark.builds("accuracy.paths")
 def test_a_swapped_edge_would_fail_the_gate(stage):
-    items = stage["items"]
+    items = stage["items"]["magic"]
     swapped = {}
     for k, (s, _) in items.items():
-        other = k.rsplit(".", 1)[0] + (".fall" if k.endswith(".rise") else ".rise")
-        swapped[k] = (s, items[other][1])
+        if k.endswith((".rise", ".fall")):
+            other = k.rsplit(".", 1)[0] + (".fall" if k.endswith(".rise") else ".rise")
+            swapped[k] = (s, items[other][1])
     assert not sta.path_gate(swapped).passed
 
 
+@pytest.mark.builds("accuracy.paths")
 def test_sta_path_delay_against_coupled_ngspice(stage):
-    """Accuracy gate accuracy.paths: worst |STA - ngspice| / ngspice at most path_worst_rel."""
+    """Accuracy gate accuracy.paths: Magic's paths (data path rise/fall and capture clock latency of each
+    analysis), worst |STA - ngspice| / ngspice at most path_worst_rel."""
     v = stage["verdict"]
     rec = figures.load()["accuracy.paths"]
     assert rec["gate"] is True and rec["value"] == v.value
+    assert sta.path_gate(stage["items"]["magic"]).value == v.value      # the same items judged again
+    assert set(v.detail) == set(stage["items"]["magic"])
+    assert {k.split(".")[-1] for k in v.detail} == {"rise", "fall", *sta.CLOCK_ITEMS}
+    assert all(k.startswith("magic.nominal.") for k in v.detail)
     assert v.passed, v.text() + " " + repr(v.detail)
+
+
+def test_every_other_method_is_judged_as_a_figure(stage):
+    rec = figures.load()
+    for m in stage["methods"]:
+        if m == "magic":
+            continue
+        v = stage["verdicts"][m]
+        assert rec[sta.method_figure(m)]["gate"] is False and rec[sta.method_figure(m)]["value"] == v.value
+        assert set(v.detail) == set(stage["items"][m]) and v.detail
+        for r in stage["table"]:
+            if r["method"] == m:
+                assert r["sign_off"] is v.passed
+    assert rec[sta.KIT_FIGURE]["gate"] is False
+    assert set(stage["kit_verdict"].detail) == {k for m in stage["methods"] for k in stage["kit_items"][m]}
+
+
+def test_a_method_that_misses_is_not_offered_as_a_sign_off_model(stage):
+    """The per-method verdict on planted items past the limit: recorded as a missed figure, and the
+    report marks the method's SPEF as not offered."""
+    from ribboncap.reporting import sta_section
+    fake = dict(stage)
+    items = dict(stage["items"]["two_wire"])
+    k = next(iter(items))
+    items[k] = (items[k][1] * (1 + 1.01 * REL), items[k][1])
+    v = sta.path_gate(items, sta.method_figure("two_wire"))
+    assert not v.passed and v.worst_item == k
+    fake["verdicts"] = dict(stage["verdicts"], two_wire=v)
+    fake["table"] = [dict(r, sign_off=v.passed) if r["method"] == "two_wire" else r for r in stage["table"]]
+    out = sta_section.lines(fake)
+    def table(m):
+        return [ln for ln in out if ln.startswith(f"| {m} |") and ln.split(" | ")[1] in sta.PAIR_KINDS]
+    tw = table("two_wire")
+    assert len(tw) == 4 and all(sta.NOT_SIGN_OFF in ln and "MISSED" in ln for ln in tw)
+    # the others keep their verdict
+    assert table("field") and all(sta.NOT_SIGN_OFF not in ln for ln in table("field"))
+
+
+def test_corner_checks_in_the_stage(stage):
+    checks = stage["checks"]
+    assert set(checks) == {m for m in stage["methods"] if m != "magic"}
+    assert checks["three_conductor"]["setup"]["status"] == "not run"
+    for m, c in checks.items():
+        h = c["hold"]
+        for net, wc in h["wire_c_f"].items():
+            assert math.isclose(wc, min(h["corner_c_f"][net].values()), rel_tol=corner_check.CORNER_REL)
+        if c["setup"]["status"] == "run":
+            for net, wc in c["setup"]["wire_c_f"].items():
+                assert math.isclose(wc, c["setup"]["corner_c_f"][net]["delay"], rel_tol=corner_check.CORNER_REL)
+
+
+def test_report_section_lists_every_method_and_check(stage):
+    from ribboncap.reporting import sta_section
+    out = sta_section.lines(stage)
+    text = "\n".join(out)
+    for m in stage["methods"]:
+        assert f"| {m} |" in text
+    assert "not run: CornerUnavailable" in text and "not run: OutsideTableError" in text
+    assert "nominal (in place of delay)" in text
+    assert stage["verdict"].text() in text and stage["kit_verdict"].text() in text
+    assert out[0] == "## OpenSTA against coupled ngspice" and "Made by `" in out[2]
+    runs = sta_section.run_lines(stage)
+    assert len(runs) == len(stage["methods"])
+    mg = next(r for r in runs if r.startswith("- SPEF method magic:"))
+    assert "written at nominal; not written at delay (CornerUnavailable" in mg
+    assert "analysis pair" not in mg and "nominal pair hold" in mg
 
 
 def test_written_verilog_and_sdc_equal_the_committed_cases():
@@ -355,12 +681,3 @@ def test_a_warning_inside_a_redirected_report_raises(tmp_path):
     (tmp_path / "clean").mkdir()
     (tmp_path / "clean" / "hold_fall.txt").write_text("Startpoint: ff1\n 0.1 slack (MET)\n")
     sta.check_redirected(tmp_path / "clean")
-
-
-def test_magic_gives_no_corner_geometry():
-    for geom in ("delay", "race"):
-        with pytest.raises(sta.StaError):
-            sta.wire_values("magic", geom)
-    with pytest.raises(sta.StaError):
-        sta.wire_values("three_conductor", "delay")
-    assert {(m, an) for m, an, _, _ in sta.NOT_RUN} == {("magic", "setup"), ("magic", "hold")}

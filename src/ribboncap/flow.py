@@ -28,11 +28,12 @@ def run_all(sample: str = "ci", command: str | None = None) -> dict:
     command = command or ("ribboncap run" + ("" if sample == "all" else f" --sample {sample}"))
     from ribboncap.decks import bench, xtmodel
     from ribboncap.liberty import liberty_stage
-    from ribboncap.methods import capcompare
+    from ribboncap.methods import capcompare, fieldcompare
     from ribboncap.timing import sta
     res: dict = {"sample": sample}
     res["layouts"] = layouts(sample)
     res["capstudy"] = capcompare.run_study(sample, command=command)
+    res["field"] = fieldcompare.run(res["capstudy"], sample=sample, command=command)
     res["caps"] = bench.spine_caps()
     res["xtalk"] = xtmodel.run_gates()
     res["liberty"] = liberty_stage.run()

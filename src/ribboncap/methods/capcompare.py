@@ -27,6 +27,7 @@ thickness and dielectrics; corner widths such as drawn + 24 nm are off the 5 nm 
 """
 from __future__ import annotations
 
+import functools
 from dataclasses import dataclass
 
 import pandas as pd
@@ -211,23 +212,61 @@ def run_study(sample: str = "ci", record_figures: bool = True, command: str = CO
     return out
 
 
-def method_caps(method: str, geometry_corner: str, spacing_multiple: int) -> dict:
-    """The spine victim's C to ground and its coupling to one aggressor, aF/um, for the formula methods
-    at a geometry corner (the SPEF of the STA stage). Magic gives the drawn geometry only: it is read from
-    the bench's Magic caps; other corners raise CornerUnavailable."""
-    sp = config.spine()
+# --- per-line values of one family at a geometry corner (the SPEF of the STA stage) ---------------------
+
+SPEF_METHODS = ("magic",) + METHODS + ("field",)
+
+
+@functools.cache
+def family_models(layer: str, surrounding: str) -> Models:
+    """The fitted methods' models of one family, fitted on its own Magic rows at the fit spacings (the
+    family's per-length structures, extracted through the pool and memoised)."""
+    fam = st.Family(layer, surrounding)
+    cap = config.study()["capacitance"]
+    structs = [st.make(fam, int(k), float(l)) for k in cap["fit_spacing_multiples"]
+               for l in cap["per_length_lengths_um"]]
+    return fit_models(structure_caps.rows(fam, structure_caps.extract_all(structs)))
+
+
+def line_caps(method: str, family: st.Family, geometry_corner: str, spacing_multiple: int,
+              length_um: float | None = None) -> dict:
+    """The three lines A, V, B of a family's structure as one method gives them, per unit length (aF/um):
+    {"cg_af_um": {"A", "V", "B": C to every ground}, "cm_af_um": {"A-V", "V-B", "A-B": coupling, None
+    where the method gives none}, "geometry": the Geometry of the corner, "note": what the values are}.
+
+    - magic: the drawn structure of length_um (whole-line values, line ends included; the nominal
+      corner only, else CornerUnavailable);
+    - field: the 2-D field solution (infinite length) of the corner's cross-section;
+    - single_wire: its whole-wire C as each line's C to ground, no coupling (the formula has no
+      coupling term; nothing is made up for it);
+    - two_wire, area_perimeter, three_conductor: the victim's C to ground for every line and its coupling
+      to one neighbour for A-V and V-B; A-B (second neighbours) None: none of them gives one. The outer
+      lines take the victim's C to ground (the formulas describe the victim only).
+    Raises where a method can't give the corner (three_conductor outside its table's spacings)."""
+    g = geometry.corner(family.layer, geometry_corner, spacing_multiple)
     if method == "magic":
         if geometry_corner not in MAGIC_CORNERS:
             raise CornerUnavailable(f"Magic gives only {MAGIC_CORNERS} (drawn geometry), not {geometry_corner!r}")
-        from ribboncap.decks import bench
-        caps = bench.spine_caps()[spacing_multiple]
-        return {"cg_af_um": caps["cg_af_um"]["V"], "cm_af_um": caps["cm_af_um"]["A-V"]}
-    if method != "two_wire":
-        raise ValueError(f"method {method!r} is not available per geometry corner")
-    res = method_result(method, wire_case(sp["layer"], sp["surrounding"], spacing_multiple, geometry_corner), None)
+        if length_um is None:
+            raise ValueError("Magic's line caps need the drawn length")
+        c = structure_caps.line_caps(family, float(length_um))[spacing_multiple]
+        return {"cg_af_um": dict(c["cg_af_um"]), "cm_af_um": dict(c["cm_af_um"]), "geometry": g,
+                "note": f"Magic, drawn {length_um:g} um structure (line ends included)"}
+    if method == "field":
+        from ribboncap.extraction import field_caps
+        return field_caps.line_caps(family, geometry_corner, spacing_multiple)
+    models = family_models(family.layer, family.surrounding) if method in FITTED else None
+    res = method_result(method, wire_case(family.layer, family.surrounding, spacing_multiple, geometry_corner),
+                        models)
+    cg = {ln: res.cg_af_um for ln in st.LINES}
+    if method == "single_wire":
+        return {"cg_af_um": cg, "cm_af_um": {"A-V": None, "V-B": None, "A-B": None}, "geometry": g,
+                "note": "single_wire: whole-wire C as C to ground; the formula gives no coupling"}
     if res.cm_af_um is None:
-        raise ValueError(f"method {method!r} gives no coupling term: no SPEF value for it")
-    return {"cg_af_um": res.cg_af_um, "cm_af_um": res.cm_af_um}
+        raise ValueError(f"method {method!r} gives no coupling term")
+    return {"cg_af_um": cg, "cm_af_um": {"A-V": res.cm_af_um, "V-B": res.cm_af_um, "A-B": None}, "geometry": g,
+            "note": f"{method}: the victim's C to ground on every line, its coupling to one neighbour on A-V "
+                    f"and V-B, none between second neighbours"}
 
 
 def available(method: str, geometry_corner: str) -> bool:

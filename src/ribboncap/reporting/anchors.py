@@ -63,8 +63,9 @@ ANCHORS: list[tuple[str, tuple[str, ...], tuple[str, ...]]] = [
     # a written file read by OpenSTA (and Yosys): the stage that reads it, or decks/tools.py, which runs
     # the tools and fails on any error or warning in their output
     ("format.liberty_read", ("ribboncap.liberty.yosys_map", "ribboncap.decks.tools"), ()),
-    ("format.spef_read", ("ribboncap.timing.sta", "ribboncap.decks.tools"), ()),
-    ("format.sdf_read", ("ribboncap.timing.sta", "ribboncap.decks.tools"), ()),
+    # (timing/sta_reports.py reads back the reports of the runs that read the SPEF / SDF)
+    ("format.spef_read", ("ribboncap.timing.sta", "ribboncap.timing.sta_reports", "ribboncap.decks.tools"), ()),
+    ("format.sdf_read", ("ribboncap.timing.sta", "ribboncap.timing.sta_reports", "ribboncap.decks.tools"), ()),
     # the code that plays a model back in ngspice touches format.playback
     ("format.playback", (), ("format.playback",)),
     ("accuracy.header", ("ribboncap.inputs.liberty_io",), ()),
@@ -78,8 +79,11 @@ ANCHORS: list[tuple[str, tuple[str, ...], tuple[str, ...]]] = [
     ("accuracy.interpolation", ("ribboncap.liberty.interp", "ribboncap.decks.xtmodel"), ()),
     # tests/faultcopy.py run_patched(), after the copy with tests/faults/<name>.patch applied ran
     ("fault.{name}", (), ("fault.{name}",)),
-    # reporting/report.py and its capacitance section
-    ("report.{name}", ("ribboncap.reporting.report", "ribboncap.reporting.cap_section"), ()),
+    # the slack-delta table: reporting/sta_section.py
+    ("report.slack_deltas", ("ribboncap.reporting.sta_section",), ()),
+    # reporting/report.py and its sections
+    ("report.{name}", ("ribboncap.reporting.report", "ribboncap.reporting.cap_section",
+                       "ribboncap.reporting.field_section", "ribboncap.reporting.sta_section"), ()),
     ("option.{name}", (), ("option.{name}",)),
     # CI's fixed sample: ngspice runs
     ("ci.sample", ("ribboncap.decks.ngspice",), ()),

@@ -25,9 +25,12 @@ def _fmt(x, digits: int = 4) -> str:
     return f"{x:.{digits}g}"
 
 
-def histogram(frame: pd.DataFrame, method: str, out: Path, dpi: int | None = None) -> Path:
-    """One figure per method: a panel per layer (rows) and surrounding (columns); judged terms in colour,
-    the others (fit points, outside the stated range) in grey."""
+def histogram(frame: pd.DataFrame, method: str, out: Path, dpi: int | None = None, column: str = "rel_error",
+              against: str = "Magic", band: float | None = None) -> Path:
+    """One figure per method: a panel per layer (rows) and surrounding (columns); terms judged against
+    Magic in colour, the others (fit points, outside the stated range) in grey. column: the error drawn
+    (rel_error against Magic, rel_error_field against the field solution); band: a +-limit drawn green
+    (default: the median limit against Magic; none for the field solution, which has no limit here)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -35,24 +38,26 @@ def histogram(frame: pd.DataFrame, method: str, out: Path, dpi: int | None = Non
     dpi = dpi or int(config.study()["capacitance"]["histogram_dpi"])
     layers, surs = config.study()["structures"]["layers"], config.study()["structures"]["surroundings"]
     fig, axes = plt.subplots(len(layers), len(surs), figsize=(9, 10), dpi=dpi, sharex=True, squeeze=False)
-    g = frame[(frame["method"] == method) & frame["rel_error"].notna()]
+    band = config.accuracy("cap_median_rel") if band is None and against == "Magic" else band
+    g = frame[(frame["method"] == method) & frame[column].notna()]
     for i, layer in enumerate(layers):
         for j, sur in enumerate(surs):
             ax = axes[i][j]
             f = g[(g["layer"] == layer) & (g["surrounding"] == sur)]
-            judged = 100 * f[f["judged"]]["rel_error"].astype(float)
-            other = 100 * f[~f["judged"]]["rel_error"].astype(float)
+            judged = 100 * f[f["judged"]][column].astype(float)
+            other = 100 * f[~f["judged"]][column].astype(float)
             if len(other):
                 ax.hist(other, bins=8, color="0.75", label="not judged")
             if len(judged):
                 ax.hist(judged, bins=8, color="tab:blue", alpha=0.8, label="judged")
-            ax.axvspan(-100 * config.accuracy("cap_median_rel"), 100 * config.accuracy("cap_median_rel"),
-                       color="tab:green", alpha=0.12)
+            if band is not None:
+                ax.axvspan(-100 * band, 100 * band, color="tab:green", alpha=0.12)
             ax.set_title(f"{layer} {sur}", fontsize=8)
             ax.tick_params(labelsize=7)
     for ax in axes[-1]:
-        ax.set_xlabel("error against Magic (%)", fontsize=8)
-    fig.suptitle(f"{method}: error against Magic per structure term (green band: the median limit)", fontsize=9)
+        ax.set_xlabel(f"error against {against} (%)", fontsize=8)
+    fig.suptitle(f"{method}: error against {against} per structure term"
+                 + (" (green band: the median limit)" if band is not None else ""), fontsize=9)
     fig.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out, metadata={"Software": None})

@@ -3,26 +3,13 @@ not run. Written by `ribboncap run` from that run's results only; the capacitanc
 histograms by ribboncap.reporting.cap_section."""
 from __future__ import annotations
 
-import math
 from pathlib import Path
 
 from ribboncap import runlog
 from ribboncap.inputs import config, paths
-from ribboncap.reporting import cap_section, unmet
+from ribboncap.reporting import cap_section, field_section, sta_section, unmet
 
-# Methods of the STA stage (SPEF for the spine's shift register); the capacitance study's methods are
-# listed from its own run record (ribboncap.reporting.cap_section).
-SPEF_METHODS = {
-    "magic": "SPEF from Magic's extraction of the drawn GDS (nominal geometry only)",
-    "two_wire": "SPEF from the two-wire formulas at delay and race geometry",
-}
-
-
-def _fmt(x: float, digits: int = 5) -> str:
-    return "-" if x is None or (isinstance(x, float) and math.isnan(x)) else f"{x:.{digits}g}"
-
-
-def lines(res: dict, wall_s: float, runs: str, command: str, hists: dict) -> list[str]:
+def lines(res: dict, wall_s: float, runs: str, command: str, hists: dict, hists_field: dict) -> list[str]:
     from ribboncap.decks import xtmodel
     sp = config.spine()
     out = ["# ribboncap study report", "",
@@ -33,6 +20,7 @@ def lines(res: dict, wall_s: float, runs: str, command: str, hists: dict) -> lis
            f"{sp['victim_cell']}/{sp['victim_pin']} driven by {sp['victim_driver']}, aggressors by {sp['aggressor_driver']}.", ""]
 
     out += cap_section.lines(res["capstudy"], command, hists)
+    out += [""] + field_section.lines(res["field"], command, hists_field)
     out += ["", "## Crosstalk bench and model", "",
             f"Made by `{xtmodel.COMMAND}`. Model fitted on spacings {sp['fit_spacing_multiples']} only, judged at "
             f"{sp['judge_spacing_multiples']} against direct ngspice (delay: accuracy gate; glitch: accuracy gate; "
@@ -40,18 +28,7 @@ def lines(res: dict, wall_s: float, runs: str, command: str, hists: dict) -> lis
     out += xtmodel.report_lines(res["xtalk"])
     out += ["", "Fitted curves:", ""] + [f"- {x}" for x in xtmodel.describe(res["xtalk"]["model"])]
 
-    st = res["sta"]
-    from ribboncap.timing import sta
-    out += ["", "## OpenSTA against coupled ngspice", "", f"Made by `{sta.COMMAND}`.", ""]
-    out += [f"- {n}" for n in st["notes"]]
-    out += ["", "Times in ns (the kit Liberty's time unit).", "",
-            "| Liberty | method | analysis | PVT | geometry | slack | STA path rise | STA path fall | ngspice rise | ngspice fall | status |",
-            "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for r in st["table"]:
-        out.append(f"| {r['liberty']} | {r['method']} | {r['analysis']} | {r['pvt']} | {r['geometry']} | {_fmt(r['slack'])} | "
-                   f"{_fmt(r['data_path_rise'])} | {_fmt(r['data_path_fall'])} | {_fmt(r['spice_rise'])} | "
-                   f"{_fmt(r['spice_fall'])} | {r['status']}{(': ' + r['reason']) if r['reason'] else ''} |")
-    out += ["", f"- {st['verdict'].text()}", f"- {st['kit_verdict'].text()}"]
+    out += [""] + sta_section.lines(res["sta"])
 
     lib = res["liberty"]
     out += ["", "## Liberty", "", "Made by `python -c 'from ribboncap.liberty import liberty_stage; liberty_stage.run()'`.", ""]
@@ -59,14 +36,11 @@ def lines(res: dict, wall_s: float, runs: str, command: str, hists: dict) -> lis
 
     out += ["", "## Methods and corners run and not run", ""]
     out += cap_section.run_lines(res["capstudy"])
-    out += [f"- SPEF method {m}: {t}" for m, t in SPEF_METHODS.items()]
+    out += field_section.run_lines(res["field"])
+    out += sta_section.run_lines(res["sta"])
     out += ["- PVT typ, slow and fast: Liberty characterisation, kit and direct comparisons, OpenSTA read and "
             "Yosys mapping run at each.",
             "- PVT typ: crosstalk bench and model run; slow and fast: not run for the bench.",
-            "- Corner-RC pair setup (slow PVT, delay geometry): OpenSTA and coupled ngspice run for two_wire; "
-            "for Magic with nominal geometry in place of delay geometry.",
-            "- Corner-RC pair hold (fast PVT, race geometry): OpenSTA and coupled ngspice run for two_wire; "
-            "for Magic with nominal geometry in place of race geometry.",
             "- Not run: other layers, surroundings and lengths in the bench and the STA design, the other victim cells and pins, "
             "the inv_1 victim driver, setup and hold arcs, CharLib, cells extracted with parasitics."]
     out += ["", "## Unmet list at the time of this run", "", "```", unmet.text(), "```", ""]
@@ -77,6 +51,7 @@ def write(res: dict, wall_s: float, runs: str, command: str, out_dir: Path | Non
     out_dir = Path(out_dir or paths.REPORTS)
     out_dir.mkdir(parents=True, exist_ok=True)
     hists = cap_section.write_histograms(res["capstudy"], out_dir)
+    hists_field = field_section.write_histograms(res["field"], out_dir)
     path = out_dir / "study.md"
-    path.write_text("\n".join(lines(res, wall_s, runs, command, hists)))
+    path.write_text("\n".join(lines(res, wall_s, runs, command, hists, hists_field)))
     return path

@@ -18,17 +18,19 @@ NOT_BUILT: dict[str, str] = {
     "analysis.typical": "the typical pair (typ PVT, nominal geometry) is configured and compared with the "
                         "specification, but no stage resolves it yet: the bench runs typ with Magic's drawn "
                         "geometry directly",
-    "spef.magic": "written at nominal drawn geometry only: Magic extracts the drawn layout, so it can't give "
-                  "the delay or race geometry (corner widths are off the 5 nm grid; thickness is the tech's)",
-    "spef.area_perimeter": "the SPEF of the STA stage is written from Magic and two_wire only",
-    "spef.single_wire": "the SPEF of the STA stage is written from Magic and two_wire only",
-    "spef.three_conductor": "the SPEF of the STA stage is written from Magic and two_wire only",
+    "spef.magic": ("written at nominal drawn geometry only: Magic extracts the drawn layout, so it can't give "
+                  "the delay or race geometry (corner widths are off the 5 nm grid; thickness is the tech's); its "
+                  "nominal SPEF stands in place of both in the STA table"),
+    "spef.three_conductor": ("written at nominal and race geometry; not at delay geometry: at 1x spacing the delay "
+                            "corner's spacing (0.186 um) lies below its table's span (0.21-0.84 um), which it does "
+                            "not extrapolate (OutsideTableError), so its setup analysis pair is not run"),
     "sta.shift_register": "two flops of sg13g2_dfrbp_1 only; the other victim cells are not in the design",
-    "sta.slack": "slacks from the Magic and two-wire SPEFs timed with the kit's Liberty only (the project's "
-                 "Liberty has no setup or hold arc yet, so its runs give data-path delays and no slack); "
-                 "area_perimeter, single_wire and three_conductor SPEFs are not written",
-    "sta.vs_ngspice": "path delays compared with coupled ngspice; slacks are not (setup and hold are not "
-                      "measured in ngspice yet)",
+    "sta.slack": ("setup and hold slacks per SPEF with the kit's Liberty only (the project's Liberty has no "
+                 "setup or hold arc yet: its runs give data-path delays and capture clock latencies, no slack); "
+                 "Magic's slacks are at nominal geometry in place of delay and race; three_conductor has no "
+                 "setup slack at delay geometry"),
+    "sta.vs_ngspice": ("data-path delays and capture clock latencies of every method compared with coupled "
+                      "ngspice; slacks are not (setup and hold are not measured in ngspice yet)"),
     "accuracy.lib_kit_median": "plain netlists only; no extracted cell views are characterised",
     "liberty.sg13g2_dfrbp_1": "clk-to-q, clear arcs and pin capacitances built; setup and hold arcs are not",
     "bench.sg13g2_dfrbp_1.D.sg13g2_inv_1": "the spine drives the victim with sg13g2_buf_4 only",
@@ -43,7 +45,21 @@ EXPECTED_FIGURES: list[str] = [
     "cap.median.three_conductor",
     "xt.unseen_slew",
     "sta.paths_kit_liberty",
+    "sta.paths.single_wire",
+    "sta.paths.two_wire",
+    "sta.paths.area_perimeter",
+    "sta.paths.three_conductor",
+    "sta.paths.field",
 ]
+
+
+def expected_figures() -> list[str]:
+    """EXPECTED_FIGURES and the independent check's figure of every family and quantity (Magic against
+    the 2-D field solution, ribboncap.methods.fieldcompare)."""
+    from ribboncap.layouts import structures as st
+    from ribboncap.methods import fieldcompare
+    return EXPECTED_FIGURES + [fieldcompare.fig_id(f.layer, f.surrounding, q)
+                               for f in st.families() for q in fieldcompare.QUANTITIES]
 
 
 def rows() -> list[str]:
@@ -58,7 +74,7 @@ def rows() -> list[str]:
         if not built.get(iid):
             out.append(f"not built  {iid}: {NOT_BUILT.get(iid, item['text'])}")
     measured = figures.load()
-    for fid in EXPECTED_FIGURES:
+    for fid in expected_figures():
         if fid not in measured:
             out.append(f"not measured  {fid}: no value in build/figures.json (run the tests or `ribboncap run`)")
     for fid, f in sorted(measured.items()):

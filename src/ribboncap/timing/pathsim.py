@@ -1,17 +1,22 @@
 """Coupled ngspice transistor run of the spine's timed path, beside OpenSTA's data-path delay.
 
 The deck (templates/path_spine.sp) holds the same circuit as the Verilog (verilog.Design): both flops,
-the victim driver and the aggressor driver and the tie cell, each from the kit's plain (unextracted)
-cell netlist, with the victim and aggressor ladders built from the very Wire and Coupling objects the
-SPEF was written from (so R, Cg and Cm are the SPEF's), at one PVT corner (kit.mos_lib_line, vdd and
-temperature from the configuration). The aggressor is quiet: its driver's input is held low.
+the victim driver, the aggressor driver, the clock driver and the tie cell, each from the kit's plain
+(unextracted) cell netlist, with the victim, aggressor and clock-wire ladders built from the very Wire
+and Coupling objects the SPEF was written from (so R, Cg and Cm are the SPEF's), at one PVT corner
+(kit.mos_lib_line, vdd and temperature from the configuration). The aggressor is quiet: its driver's
+input is held low. ff1/CLK sits on the clock source directly; ff2/CLK at the far end of the clock wire,
+driven by the clock driver from the clock source.
 
 Clock: edges at first_edge, first_edge + P and first_edge + 2P (P = the SDC clock period). The
 first edge stores 0 in ff1; d_in rises half a period later, so the second edge launches rising data
 and the third (after d_in falls) falling data. Clock and data ramps have the SDC input transition
 between the kit header's slew thresholds (times slew_derate_from_library). Each delay is measured
 from CLK crossing the kit header's input threshold to ff2/D crossing the input threshold for that
-edge; the .meas windows start a quarter period before each launching edge.
+edge; the .meas windows start a quarter period before each launching edge. The capture clock latency
+is measured from CLK crossing the input threshold to ff2/CLK crossing it, rising, at the second edge
+(clk_edge2: it launches the rising data) and at the third (clk_edge3: it launches the falling data and
+captures the rising data).
 """
 from __future__ import annotations
 
@@ -100,23 +105,26 @@ def deck(d: Design, wires: list[Wire], couplings: list[Coupling], segments: int,
     tstop = edges[2] + period / 2
 
     by_net = {w.net: w for w in wires}
-    if d.victim not in by_net or d.agg_out not in by_net:
-        raise PathError("the ladders must include the victim and the aggressor nets")
+    if d.victim not in by_net or d.agg_out not in by_net or d.clk_w not in by_net:
+        raise PathError("the ladders must include the victim, the aggressor and the clock-wire nets")
     lad, nodemap = ladder_lines(wires, couplings, segments)
-    v_nodes, a_nodes = nodemap[d.victim], nodemap[d.agg_out]
-    vw, aw = by_net[d.victim], by_net[d.agg_out]
+    v_nodes, a_nodes, c_nodes = nodemap[d.victim], nodemap[d.agg_out], nodemap[d.clk_w]
+    vw, aw, cw = by_net[d.victim], by_net[d.agg_out], by_net[d.clk_w]
     # the ladder ends must be the design's pins
     if ladder_nodes(vw, segments)[0] != f"{d.drv_v}:{d.drv_out}" or ladder_nodes(vw, segments)[-1] != f"{d.ff2}:{d.flop_d}":
         raise PathError("victim ladder does not run from the victim driver to ff2/D")
     if ladder_nodes(aw, segments)[0] != f"{d.drv_a}:{d.agg_out_pin}":
         raise PathError("aggressor ladder does not start at the aggressor driver")
+    if ladder_nodes(cw, segments)[0] != f"{d.drv_clk}:{d.clk_drv_out}" or ladder_nodes(cw, segments)[-1] != f"{d.ff2}:{d.flop_clk}":
+        raise PathError("clock-wire ladder does not run from the clock driver to ff2/CLK")
     sup = {"VDD": "vdd", "VSS": "vss"}
     insts = [
         _inst(d.tie_rst, d.tie, {d.tie_out: d.rst_hi, **sup}),
         _inst(d.ff1, d.flop, {d.flop_d: d.d_in, d.flop_clk: d.clock_port, d.flop_reset: d.rst_hi,
                               d.flop_q: d.q1, d.flop_qn: "ff1_qn", **sup}),
         _inst(d.drv_v, d.driver, {d.drv_in: d.q1, d.drv_out: v_nodes[0], **sup}),
-        _inst(d.ff2, d.flop, {d.flop_d: v_nodes[-1], d.flop_clk: d.clock_port, d.flop_reset: d.rst_hi,
+        _inst(d.drv_clk, d.clk_driver, {d.clk_drv_in: d.clock_port, d.clk_drv_out: c_nodes[0], **sup}),
+        _inst(d.ff2, d.flop, {d.flop_d: v_nodes[-1], d.flop_clk: c_nodes[-1], d.flop_reset: d.rst_hi,
                               d.flop_q: d.q_out, d.flop_qn: "ff2_qn", **sup}),
         _inst(d.drv_a, d.agg_driver, {d.agg_in_pin: d.agg_in, d.agg_out_pin: a_nodes[0], **sup})
         if aggressor == "held" else f"Vagnd {a_nodes[0]} 0 0",
@@ -131,7 +139,7 @@ def deck(d: Design, wires: list[Wire], couplings: list[Coupling], segments: int,
         "instances": "\n".join(insts), "ladders": "\n".join(lad),
         "tstep": f"{step:.6g}", "tstop": f"{tstop:.6g}",
         "clk_th": f"{header.input_rise * vdd:.6g}",
-        "d2": v_nodes[-1], "q1": d.q1,
+        "d2": v_nodes[-1], "q1": d.q1, "clk2": c_nodes[-1], "clk_driver": d.clk_driver,
         "d_th_rise": f"{header.input_rise * vdd:.6g}", "d_th_fall": f"{header.input_fall * vdd:.6g}",
         "q_th_rise": f"{header.output_rise * vdd:.6g}", "q_th_fall": f"{header.output_fall * vdd:.6g}",
         "td_rise": f"{edges[1] - period / 4:.6g}", "td_fall": f"{edges[2] - period / 4:.6g}",
@@ -139,10 +147,14 @@ def deck(d: Design, wires: list[Wire], couplings: list[Coupling], segments: int,
     return Template(TEMPLATE.read_text()).substitute(values)
 
 
+MEASURES = ("path_rise", "path_fall", "clkq_rise", "clkq_fall", "clk_edge2", "clk_edge3")
+
+
 def delays_from_measures(meas: dict[str, float], header: Header) -> dict[str, float]:
-    """rise/fall data-path delay (and clk->q) in the kit Liberty time unit; a non-positive one raises."""
+    """rise/fall data-path delay, clk->q and the capture clock latency at the second and third clock
+    edge, in the kit Liberty time unit; a missing or non-positive one raises."""
     out = {}
-    for key in ("path_rise", "path_fall", "clkq_rise", "clkq_fall"):
+    for key in MEASURES:
         if key not in meas:
             raise PathError(f"measure {key} missing")
         v = meas[key]

@@ -39,8 +39,11 @@ def write(d: Design, header: Header, sdc_cfg: dict | None = None) -> str:
         f"set_input_delay {_t(s['input_delay_ns'], header)} -clock {clk} [get_ports {{{ins}}}]",
         f"set_output_delay {_t(s['output_delay_ns'], header)} -clock {clk} [get_ports {{{outs}}}]",
         f"set_input_transition {_t(s['input_transition_ns'], header)} [get_ports {{{all_in}}}]",
-        # the clock net has no buffers and no wire: propagated, the flops' CLK pins see the clock
-        # port's input transition (an ideal clock would give them a zero slew)
+        # propagated clock: the capture flop's clock runs through the clock driver and the clock wire
+        # clk_w (verilog.py), and the specification's clock victim is that wire. With an ideal clock
+        # OpenSTA would put both flops' CLK at the edge with zero latency and the slew of the clock's
+        # ideal transition, so neither the driver's delay nor the clock wire's R and C (the SPEF
+        # being compared) would enter a slack; propagated, they set ff2/CLK's arrival and slew.
         f"set_propagated_clock [get_clocks {{{clk}}}]",
         f"set_max_transition {_t(s['max_transition_ns'], header)} [current_design]",
         f"set_timing_derate -early {float(s['derate_early']):.6g}",

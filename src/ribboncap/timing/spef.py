@@ -1,6 +1,6 @@
 """The one SPEF writer (IEEE 1481 names) and a small reader for checking what was written.
 
-The spine's victim and aggressor nets are written as N-segment RC ladders (N = [spine]
+The spine's victim, aggressor and clock-wire nets are written as N-segment RC ladders (N = [spine]
 ladder_segments). Each ladder has N+1 nodes: node 0 is the driver pin, node N the load pin (or port),
 nodes 1..N-1 are internal (`net:k`). Each segment carries R/N; the ground capacitance is spread as
 in a chain of N pi sections: C/(2N) on nodes 0 and N, C/N on the others (ladder_weights). Coupling
@@ -9,8 +9,21 @@ coupling cap is listed in BOTH nets' *CAP sections (OpenSTA sees a coupling cap 
 *CAP only from that net).
 
 Units (*T_UNIT, *C_UNIT, *R_UNIT) follow the kit Liberty header passed in (liberty_io.Header).
-The writer takes per-unit-length values as plain arguments; spine_wires() is the place where a
-capacitance method's numbers enter.
+Notes (what the values are, which terms are absent) are written as `//` comment lines after the header.
+
+Where a capacitance method's numbers enter: compose() turns one method's line caps at one geometry
+corner (capcompare.line_caps: lines A, V, B of a structure, per unit length) into the spine's nets,
+by one rule (the only place it is written):
+
+- data victim (line V): ground = Cg V + Cm V-B (line B is a quiet line held by its driver and not in
+  the design), coupling to the aggressor = Cm A-V;
+- aggressor (line A): ground = Cg A + Cm A-B;
+- clock wire clk_w (line V of a second structure of the same layer, surrounding, length and spacing,
+  whose neighbours are quiet lines not in the design): ground = Cg V + Cm A-V + Cm V-B.
+
+A term the method gives none for (None) adds nothing: it is left out, never written as 0, and the
+SPEF's notes name it. R per length is the corner's (Geometry.r_ohm_per_um). spine_wires() makes the
+whole-line ladders (per-unit-length value x length) for write().
 """
 from __future__ import annotations
 
@@ -87,8 +100,9 @@ def _is_port(node: str) -> bool:
 
 
 def write(design: str, wires: list[Wire], couplings: list[Coupling], segments: int, header: Header,
-          lumped: list[Lumped] = (), program: str = "ribboncap") -> str:
-    """SPEF text. Values are written in the units of `header` (its time, capacitance, resistance)."""
+          lumped: list[Lumped] = (), program: str = "ribboncap", notes: tuple[str, ...] | list[str] = ()) -> str:
+    """SPEF text. Values are written in the units of `header` (its time, capacitance, resistance);
+    each note is written as a `//` comment line after the header."""
     if not wires:
         raise SpefError("no nets to write")
     by_net = {w.net: w for w in wires}
@@ -137,8 +151,11 @@ def write(design: str, wires: list[Wire], couplings: list[Coupling], segments: i
         f"*R_UNIT {rmul:g} {rn}",
         "*L_UNIT 1 HENRY",
         "",
-        "*PORTS",
     ]
+    for note in notes:
+        for ln in str(note).splitlines():
+            out.append(f"// {ln}")
+    out += ["", "*PORTS"]
     for p in sorted(ports):
         out.append(f"{p} {ports[p]}")
     out.append("")
@@ -183,19 +200,109 @@ def write(design: str, wires: list[Wire], couplings: list[Coupling], segments: i
     return "\n".join(out)
 
 
-def spine_wires(design, r_ohm_um: float, cg_af_um: float, cm_af_um: float, length_um: float,
-                cg_agg_af_um: float | None = None) -> tuple[list[Wire], list[Coupling]]:
-    """Victim (driver X -> ff2 D) and aggressor (inverter Y -> output port) ladders of equal length,
-    with the same per-unit-length R, coupled by Cm per unit length. The aggressor's Cg is cg_agg_af_um
-    when given, else the victim's."""
-    cg_a = cg_af_um if cg_agg_af_um is None else cg_agg_af_um
+# the composition rule: net -> terms of capcompare.line_caps summed into its ground capacitance
+GROUND_TERMS = {
+    "victim": (("cg", "V"), ("cm", "V-B")),
+    "aggressor": (("cg", "A"), ("cm", "A-B")),
+    "clock": (("cg", "V"), ("cm", "A-V"), ("cm", "V-B")),
+}
+COUPLING_TERM = ("cm", "A-V")      # victim to aggressor
+_NO_NONE = {("cg", "A"), ("cg", "V")}   # a method must give these
+
+
+def _term_name(term: tuple[str, str]) -> str:
+    return f"{'Cg' if term[0] == 'cg' else 'Cm'} {term[1]}"
+
+
+@dataclass(frozen=True)
+class SpineValues:
+    """Per-unit-length values (aF/um; R in ohm/um) of the spine's nets from one method's line caps at one
+    geometry corner, by the composition rule (compose)."""
+    r_ohm_um: float
+    cg_victim: float
+    cg_agg: float
+    cm: float | None              # victim-aggressor coupling; None: the method gives none (none written)
+    cg_clock: float
+    terms: dict                   # net -> names of the terms summed into its ground C
+    absent: tuple                 # names of the terms the method gives none for (left out)
+    note: str = ""
+
+    def wire_c_af_um(self, net: str) -> float:
+        """The wire C OpenSTA holds for a net (coupling grounded at 1x): ground plus coupling, aF/um."""
+        cm = 0.0 if self.cm is None else self.cm     # no coupling cap: nothing to add
+        if net == "victim":
+            return self.cg_victim + cm
+        if net == "aggressor":
+            return self.cg_agg + cm
+        if net == "clock":
+            return self.cg_clock
+        raise SpefError(f"unknown net role {net!r}")
+
+    def notes(self) -> list[str]:
+        out = [f"{net} ground C = " + " + ".join(names) for net, names in self.terms.items()]
+        out.append("victim-aggressor coupling = " + ("Cm A-V" if self.cm is not None else
+                                                     "none (the method gives no Cm A-V): no coupling cap written"))
+        if self.absent:
+            out.append("not given by the method, so left out (not written as 0): " + ", ".join(self.absent))
+        if self.note:
+            out.append(f"source: {self.note}")
+        return out
+
+
+def _value(x, what: str) -> float:
+    if isinstance(x, bool) or not isinstance(x, (int, float)):
+        raise SpefError(f"{what}: not a number ({x!r})")
+    v = float(x)
+    if not (math.isfinite(v) and v >= 0):
+        raise SpefError(f"{what}: {v} is not a finite non-negative number")
+    return v
+
+
+def compose(line_caps: dict) -> SpineValues:
+    """The composition rule (module docstring) applied to one result of capcompare.line_caps. A missing
+    key, a missing Cg of line A or V, or a value that is not a finite non-negative number raises."""
+    try:
+        cg, cm, geom = line_caps["cg_af_um"], line_caps["cm_af_um"], line_caps["geometry"]
+    except (KeyError, TypeError) as e:
+        raise SpefError(f"line caps: missing {e}") from None
+    vals: dict = {}
+    for kind, table, keys in (("cg", cg, ("A", "V", "B")), ("cm", cm, ("A-V", "V-B", "A-B"))):
+        for k in keys:
+            if k not in table:
+                raise SpefError(f"line caps: no {_term_name((kind, k))} entry")
+            x = table[k]
+            if x is None:
+                if (kind, k) in _NO_NONE:
+                    raise SpefError(f"line caps: {_term_name((kind, k))} not given")
+                vals[(kind, k)] = None
+            else:
+                vals[(kind, k)] = _value(x, _term_name((kind, k)))
+    r = _value(geom.r_ohm_per_um, "R per um")
+    used = {net: tuple(tm for tm in terms if vals[tm] is not None) for net, terms in GROUND_TERMS.items()}
+    ground = {net: sum(vals[tm] for tm in tms) for net, tms in used.items()}
+    absent = tuple(_term_name(tm) for tm in sorted({tm for terms in GROUND_TERMS.values() for tm in terms}
+                                                   | {COUPLING_TERM}) if vals[tm] is None)
+    return SpineValues(r, ground["victim"], ground["aggressor"], vals[COUPLING_TERM], ground["clock"],
+                       {net: tuple(_term_name(tm) for tm in tms) for net, tms in used.items()}, absent,
+                       str(line_caps.get("note", "")))
+
+
+def spine_wires(design, vals: SpineValues, length_um: float) -> tuple[list[Wire], list[Coupling]]:
+    """Victim (driver X -> ff2 D), aggressor (inverter Y -> output port) and clock wire (clock driver X ->
+    ff2 CLK) ladders of equal length and R per length, from composed per-unit-length values; the victim
+    and aggressor are coupled by Cm per unit length where the method gives one (else no coupling)."""
+    length = _value(length_um, "length")
     af = 1e-18
     d = design
+    r = vals.r_ohm_um * length
     victim = Wire(d.victim, f"{d.drv_v}:{d.drv_out}", "O", f"{d.ff2}:{d.flop_d}", "I",
-                  r_ohm_um * length_um, cg_af_um * af * length_um, d.driver, d.flop)
+                  r, vals.cg_victim * af * length, d.driver, d.flop)
     agg = Wire(d.agg_out, f"{d.drv_a}:{d.agg_out_pin}", "O", d.agg_out, "I",
-               r_ohm_um * length_um, cg_a * af * length_um, d.agg_driver, "")
-    return [victim, agg], [Coupling(d.victim, d.agg_out, cm_af_um * af * length_um)]
+               r, vals.cg_agg * af * length, d.agg_driver, "")
+    clock = Wire(d.clk_w, f"{d.drv_clk}:{d.clk_drv_out}", "O", f"{d.ff2}:{d.flop_clk}", "I",
+                 r, vals.cg_clock * af * length, d.clk_driver, d.flop)
+    coups = [] if vals.cm is None else [Coupling(d.victim, d.agg_out, vals.cm * af * length)]
+    return [victim, agg, clock], coups
 
 
 # ---------------------------------------------------------------- reader (for checks of written files)

@@ -1,26 +1,55 @@
-"""OpenSTA on the spine's shift register: setup at the setup pair, hold at the hold pair, per SPEF.
+"""OpenSTA on the spine's shift register, per capacitance method: setup at the setup pair, hold at the
+hold pair (specification sections 3 and 6), each against a coupled ngspice run of the same circuit.
 
-One OpenSTA run per method and Liberty source (templates/sta_run.tcl): `define_corners <setup pvt>
-<hold pvt>`, the Liberty of each PVT (the project's own, and separately the kit's) read with -corner, the Verilog linked, one SPEF per corner (read_spef -corner),
-the SDC; report_checks -unconstrained to ff2/D for rising and falling data (-path_delay max at the setup corner,
-min at the hold corner), each in JSON (parsed) and in plain text (parsed too, and the two must
-agree; the plain report must name the path type and corner); report_net of the victim, the aggressor,
-q1 and the clock net (the wire capacitance OpenSTA holds); write_sdf for each corner. A second run
-per method (templates/sta_sdf.tcl) reads the SDF back with no SPEF and reports the same paths.
+The design (verilog.py): ff1 -> victim driver -> data victim wire -> ff2/D, a quiet aggressor wire
+beside the victim, and the clock: clk -> ff1/CLK directly and clk -> clock driver -> clock wire clk_w
+-> ff2/CLK (the clock victim of specification section 5). The SDC propagates the clock (sdc.py).
+
+SPEF (spef.compose, spef.spine_wires, spef.write: one rule, one writer): for every method of
+capcompare.SPEF_METHODS, capcompare.line_caps of the spine's family ([spine] layer and surrounding,
+[sta] spacing_multiple, [spine] length_um) at each geometry corner (nominal, delay, race). A corner
+the method can't give (capcompare.CornerUnavailable: Magic gives the drawn geometry only;
+three_conductor.OutsideTableError: a spacing outside its table) writes no SPEF and stands in the table
+as "not run" with the exception's text. Any other exception raises.
+
+OpenSTA runs (templates/sta_run.tcl, filled per pair): per method, two pairs, each with the project's
+Liberty and, separately, the kit's:
+- the analysis pair: setup with the SPEF of the setup pair's geometry at the setup PVT, hold with the
+  SPEF of the hold pair's geometry at the hold PVT (config [analysis.*]); an analysis whose geometry
+  the method can't give is left out of the run (not run);
+- the nominal pair: both analyses with the nominal-geometry SPEF. For Magic, which has no analysis
+  pair, its rows are labelled "nominal (in place of delay/race)".
+Each run: `define_corners` with the PVTs of its analyses, the Liberty of each read with -corner, the
+Verilog linked, one SPEF per corner, the SDC; report_checks -unconstrained to ff2/D for rising and
+falling data (-path_delay max at the setup PVT, min at the hold PVT), each in JSON and in plain
+text (-format full_clock_expanded; both parsed and compared); the capture clock latency at ff2/CLK
+(report_checks -rise_from ff2/CLK: its launch clock path is the clock path to ff2/CLK; -path_delay min
+at the setup PVT and max at the hold PVT, the delays OpenSTA gives the capture clock path of a setup
+and a hold check); report_net of every net (wire C); write_sdf per corner. A second run
+(templates/sta_sdf.tcl) reads the SDF back with no SPEF and reports the same paths.
 ribboncap.decks.tools.run_sta raises on any OpenSTA Warning or Error line in the log, and
-check_redirected() on any in the files reports were redirected to (OpenSTA writes some warnings there).
+check_redirected() on any in the files reports were redirected to.
 
-The STA data-path delay ff1/CLK -> ff2/D of each pair, timed with the project's Liberty, is compared
-with a coupled ngspice run of the same path (pathsim.py) in the accuracy gate accuracy.paths
-(path_gate); timed with the kit's Liberty, in the figure sta.paths_kit_liberty.
+Where a Liberty has setup/hold arcs at ff2/D (the kit's), the check's own capture clock path is
+parsed too and must give the same ff2/CLK latency as the -rise_from report (run_pair checks it).
+
+Coupled ngspice (pathsim.py): one deck per method, pair and analysis that ran, the aggressor held by
+its driver; for Magic also a diagnostic deck with the aggressor's driver end grounded. Items compared
+(STA with the project's Liberty against ngspice): the data-path delay ff1/CLK -> ff2/D, rise and fall,
+and the capture clock latency clk -> ff2/CLK against ngspice's at the second and the third clock edge.
+- accuracy gate accuracy.paths (gate=True): Magic's paths (the specification's reference extraction),
+  worst |error| at most path_worst_rel;
+- figure sta.paths.<method> (gate=False) for every other method, same limit: a method that misses it
+  stands on the unmet list and its SPEF is marked "not offered as a sign-off model";
+- figure sta.paths_kit_liberty (gate=False): every method's paths timed with the kit's Liberty.
+
+Hold-pair check (corner_check): the analysis pair's OpenSTA wire C of the data victim and the clock
+wire must be, for hold, the least over the geometry corners the method gives, and for setup, that of
+the specification's setup geometry (limits.toml [analysis.setup], the delay corner), each computed from
+line_caps by the composition rule (not read from a SPEF), within 1e-4 relative; else StaError.
 
 OpenSTA grounds coupling capacitance at 1x in these runs (no crosstalk analysis): report_net's wire
-capacitance of the victim equals its ground plus coupling capacitance in the SPEF (check_net_caps).
-
-Which method can give which geometry: the two-wire formula at the delay and race geometry corners
-(geometry.py gives width, space and sheet resistance per corner); Magic only at the nominal drawn
-geometry, so its setup and hold pairs are run with the nominal-geometry SPEF and labelled so, and the
-(Magic, delay geometry) and (Magic, race geometry) pairs are listed as not run.
+capacitance of each net equals its ground plus coupling capacitance in the SPEF (check_net_caps).
 """
 from __future__ import annotations
 
@@ -28,14 +57,18 @@ import functools
 import json
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
+from ribboncap import runlog
 from ribboncap.acceptance import figures, gates, trace
 from ribboncap.decks import tools
 from ribboncap.inputs import config, kit, liberty_io, paths
 from ribboncap.timing import pathsim, sdc, spef, verilog
+from ribboncap.timing.sta_reports import (PathReport, StaError, least, parse_clock_report, parse_report,  # noqa: F401
+                                         parse_wire_cap)
 
 TEMPLATES = Path(__file__).parent / "templates"
 COMMAND = "python -c 'from ribboncap.timing import sta; sta.spine_sta()'"
@@ -43,144 +76,136 @@ NOTE_COUPLING = ("OpenSTA grounds coupling capacitance at 1x in these runs (no c
                  "its wire capacitance of each net is the SPEF's ground plus coupling capacitance.")
 
 
-class StaError(RuntimeError):
-    pass
-
-
-# ------------------------------------------------------------------------------ report parsing
-
-@dataclass(frozen=True)
-class PathReport:
-    slack: float            # Liberty time unit; nan on an unconstrained path (no setup/hold arc)
-    arrival: float          # data arrival time at the endpoint
-    launch: float           # arrival at the launching flop's clock pin
-    endpoint: str
-    edge: str               # "rise" or "fall" at the endpoint
-    q_arrival: float = math.nan   # arrival at the launching flop's output (diagnostic)
-
-    @property
-    def data_path(self) -> float:
-        return self.arrival - self.launch
-
-
-_PLAIN_ARRIVAL = re.compile(r"^\s*(-?[\d.]+)\s+data arrival time\s*$", re.MULTILINE)
-_PLAIN_SLACK = re.compile(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)\s*$", re.MULTILINE)
-_PLAIN_UNCONSTRAINED = re.compile(r"^\(Path is unconstrained\)\s*$", re.MULTILINE)
-
-
-def _plain_time(plain_text: str, pin: str) -> float:
-    """The Time column of the first line of a pin in a plain report (the data path comes first)."""
-    m = re.search(rf"^.*?(-?[\d.]+)\s+[\^v] {re.escape(pin)} \(", plain_text, re.MULTILINE)
-    if not m:
-        raise StaError(f"plain report: pin {pin} not in the path")
-    return float(m.group(1))
-
-
-def parse_report(json_text: str, plain_text: str, endpoint: str, launch_pin: str, edge: str,
-                 time_s: float, q_pin: str | None = None, path_type: str | None = None,
-                 corner: str | None = None, constrained: bool = True) -> PathReport:
-    """One path from report_checks. The values are read from the plain report (Liberty time unit,
-    -digits 6); the JSON report (seconds, 4 digits) must name the same endpoint and launching pin and
-    agree on arrival, launch and slack to its precision.
-
-    constrained: the endpoint has a setup/hold check in the Liberty read, so the report must give a
-    slack; when False (no such arc), both reports must say the path is unconstrained and the slack is
-    nan. A report of the other kind raises."""
-    pa = _PLAIN_ARRIVAL.findall(plain_text)
-    ps = _PLAIN_SLACK.findall(plain_text)
-    pu = _PLAIN_UNCONSTRAINED.findall(plain_text)
-    if constrained and (not pa or len(ps) != 1 or pu):
-        raise StaError("plain report: no data arrival time or slack line")
-    if not constrained and (not pa or ps or len(pu) != 1):
-        raise StaError("plain report: expected an unconstrained path with a data arrival time and no slack")
-    mark = {"rise": "^", "fall": "v"}[edge]
-    if not re.search(rf"^\s.*\s{re.escape(mark)} {re.escape(endpoint)} \(", plain_text, re.MULTILINE):
-        raise StaError(f"plain report: endpoint {endpoint} not reached on a {edge} edge")
-    arrival, slack = float(pa[0]), (float(ps[0][0]) if constrained else math.nan)
-    if path_type and not re.search(rf"^Path Type: {path_type}\s*$", plain_text, re.MULTILINE):
-        raise StaError(f"plain report: not a {path_type} path")
-    if corner and not re.search(rf"^Corner: {re.escape(corner)}\s*$", plain_text, re.MULTILINE):
-        raise StaError(f"plain report: not at corner {corner}")
-    launch = _plain_time(plain_text, launch_pin)
-    try:
-        data = json.loads(json_text)
-    except json.JSONDecodeError as e:
-        raise StaError(f"report_checks JSON unparsed: {e}") from None
-    checks = data.get("checks") if isinstance(data, dict) else None
-    if not checks or len(checks) != 1:
-        raise StaError(f"report_checks JSON: expected one path, got {0 if not checks else len(checks)}")
-    c = checks[0]
-    try:
-        if c["endpoint"] != endpoint or c["source_path"][-1]["pin"] != endpoint:
-            raise StaError(f"JSON path ends at {c['endpoint']}, not {endpoint}")
-        launch_pts = [p for p in c["source_clock_path"] if p.get("pin") == launch_pin]
-        if len(launch_pts) != 1:
-            raise StaError(f"JSON: launching clock pin {launch_pin} not in the path")
-        if (c.get("type") == "unconstrained") == constrained or (not constrained and "slack" in c):
-            raise StaError(f"report_checks JSON: path type {c.get('type')} where "
-                           f"{'a constrained' if constrained else 'an unconstrained'} path was expected")
-        arr_j = float(c["data_arrival_time"]) if constrained else float(c["source_path"][-1]["arrival"])
-        j = {"arrival": arr_j / time_s, "launch": float(launch_pts[0]["arrival"]) / time_s}
-        if constrained:
-            j["slack"] = float(c["slack"]) / time_s
-    except (KeyError, IndexError, TypeError, ValueError) as e:
-        raise StaError(f"report_checks JSON: missing field {e}") from None
-    pairs = (("arrival", arrival), ("slack", slack), ("launch", launch)) if constrained else \
-        (("arrival", arrival), ("launch", launch))
-    for what, a in pairs:
-        if not (math.isfinite(a) and math.isfinite(j[what])):
-            raise StaError(f"{what}: value not finite")
-        if not math.isclose(a, j[what], rel_tol=1e-3, abs_tol=1e-6):
-            raise StaError(f"JSON and plain reports differ on {what}: {j[what]} against {a}")
-    q = _plain_time(plain_text, q_pin) if q_pin else math.nan
-    return PathReport(slack, arrival, launch, endpoint, edge, q)
-
-
-_WIRE_CAP = re.compile(r"^\s*Wire capacitance:\s*(\S+)\s*$", re.MULTILINE)
-
-
-def parse_wire_cap(text: str) -> tuple[float, float]:
-    """report_net's wire capacitance: one value, or a min-max pair `a-b`."""
-    m = _WIRE_CAP.findall(text)
-    if len(m) != 1:
-        raise StaError("report_net: no single 'Wire capacitance' line")
-    mm = re.fullmatch(r"([\d.eE+]+)(?:-([\d.eE+]+))?", m[0])
-    if not mm:
-        raise StaError(f"report_net: unparsed wire capacitance {m[0]}")
-    lo = float(mm.group(1))
-    return lo, float(mm.group(2)) if mm.group(2) else lo
-
-
-def least(values: dict[str, float]) -> tuple[str, float]:
-    """The item with the least value (the worst slack); an empty set raises."""
-    if not values:
-        raise StaError("no values")
-    for k, v in values.items():
-        if not math.isfinite(v):
-            raise StaError(f"{k}: value not finite")
-    k = min(values, key=values.get)
-    return k, values[k]
-
-
 # ------------------------------------------------------------------------------ runs
 
 ANALYSES = ("setup", "hold")
 PATH_TYPE = {"setup": "max", "hold": "min"}
+# the delays OpenSTA gives the capture clock path of a check: early (min) for setup, late (max) for hold
+CLOCK_PATH_TYPE = {"setup": "min", "hold": "max"}
 EDGES = ("rise", "fall")
-
-
-@dataclass
-class Pair:
-    """One SPEF per analysis; label says which geometry the SPEF stands for."""
-    method: str
-    spef: dict                       # analysis -> Path
-    geometry: dict                   # analysis -> geometry label written in the table
-    wires: dict = field(default_factory=dict)      # analysis -> (wires, couplings) for checks and ngspice
+NOMINAL = "nominal"                       # the drawn geometry ([geometry_corner.nominal])
+PAIR_KINDS = ("analysis", "nominal")
+# nets of the design: SPEF nets (role in spef.compose) and nets left bare (no wire parasitics)
+SPEF_NETS = (("victim", "victim"), ("agg_out", "aggressor"), ("clk_w", "clock"))
+CHECKED_NETS = ("victim", "clock")        # corner_check: the data victim and the clock wire
 
 
 def _analysis(name: str) -> dict:
     trace.touch(f"analysis.{name}")
     return config.study()["analysis"][name]
+
+
+def unavailable_errors() -> tuple[type, ...]:
+    """The exceptions by which a method says it can't give a geometry corner: no SPEF, a "not run" row."""
+    from ribboncap.methods import capcompare, three_conductor
+    return (capcompare.CornerUnavailable, three_conductor.OutsideTableError)
+
+
+def spef_methods() -> tuple[str, ...]:
+    from ribboncap.methods import capcompare
+    return tuple(capcompare.SPEF_METHODS)
+
+
+def geometry_corners() -> tuple[str, ...]:
+    """Every geometry corner of the configuration, nominal first."""
+    names = list(config.study()["geometry_corner"])
+    if NOMINAL not in names:
+        raise StaError(f"no {NOMINAL} geometry corner in the configuration")
+    return (NOMINAL,) + tuple(n for n in names if n != NOMINAL)
+
+
+def method_line_caps(method: str, geometry_corner: str) -> dict:
+    """capcompare.line_caps of the spine's family at the STA spacing and length."""
+    from ribboncap.layouts.structures import Family
+    from ribboncap.methods import capcompare
+    sp = config.spine()
+    return capcompare.line_caps(method, Family(sp["layer"], sp["surrounding"]), geometry_corner,
+                                int(config.study()["sta"]["spacing_multiple"]), length_um=float(sp["length_um"]))
+
+
+def spef_header() -> liberty_io.Header:
+    """The header whose units every SPEF is written in: the setup PVT's kit Liberty; the hold PVT's must
+    have the same time, capacitance and resistance units (one SPEF serves both in the nominal pair)."""
+    hs = [liberty_io.kit_header(_analysis(an)["pvt"]) for an in ANALYSES]
+    for h in hs[1:]:
+        if (h.time_s, h.cap_f, h.resistance_ohm) != (hs[0].time_s, hs[0].cap_f, hs[0].resistance_ohm):
+            raise StaError("the kit Liberty units differ between the setup and hold PVT corners")
+    return hs[0]
+
+
+@dataclass
+class CornerSpef:
+    """A method's SPEF at one geometry corner, or why there is none."""
+    method: str
+    geometry: str
+    path: Path | None = None
+    values: spef.SpineValues | None = None
+    wires: tuple = ()                     # (wires, couplings) written, for the ngspice deck
+    reason: str = ""                      # the method can't give the corner: the exception's text
+
+    @property
+    def given(self) -> bool:
+        return self.path is not None
+
+
+def write_spef_file(d: verilog.Design, vals: spef.SpineValues, header, path: Path) -> tuple[list, list]:
+    """Write the spine's SPEF from composed values through spef.write; read it back and check it."""
+    length = float(config.spine()["length_um"])
+    wires, coups = spef.spine_wires(d, vals, length)
+    n = int(config.spine()["ladder_segments"])
+    text = spef.write(d.top, wires, coups, n, header, notes=vals.notes())
+    spef.check_ladders(spef.read(text), wires, coups, n)
+    path.write_text(text)
+    return wires, coups
+
+
+def corner_spefs(d: verilog.Design, method: str, out_dir: Path, header=None) -> dict[str, CornerSpef]:
+    """A method's SPEF at every geometry corner it gives (out_dir/<top>_<corner>.spef); the others carry
+    the reason. Exceptions other than a corner the method can't give raise."""
+    out_dir.mkdir(parents=True, exist_ok=True)
+    header = header or spef_header()
+    out = {}
+    for g in geometry_corners():
+        try:
+            lc = method_line_caps(method, g)
+        except unavailable_errors() as e:
+            out[g] = CornerSpef(method, g, reason=f"{type(e).__name__}: {e}")
+            continue
+        vals = spef.compose(lc)
+        f = out_dir / f"{d.top}_{g}.spef"
+        wires = write_spef_file(d, vals, header, f)
+        trace.touch(f"spef.{method}")
+        out[g] = CornerSpef(method, g, f, vals, wires)
+    return out
+
+
+@dataclass
+class Pair:
+    """One OpenSTA run's SPEFs: analysis -> the geometry corner's SPEF; an analysis whose geometry the
+    method can't give is in not_run with the reason, and left out of the run."""
+    method: str
+    kind: str                                      # "analysis" or "nominal"
+    spef: dict = field(default_factory=dict)       # analysis -> Path
+    geometry: dict = field(default_factory=dict)   # analysis -> geometry corner of its SPEF
+    wires: dict = field(default_factory=dict)      # analysis -> (wires, couplings)
+    values: dict = field(default_factory=dict)     # analysis -> spef.SpineValues
+    not_run: dict = field(default_factory=dict)    # analysis -> (geometry, reason)
+
+    @property
+    def analyses(self) -> tuple[str, ...]:
+        return tuple(an for an in ANALYSES if an in self.spef)
+
+
+def make_pair(method: str, kind: str, corners: dict[str, CornerSpef]) -> Pair:
+    p = Pair(method, kind)
+    for an in ANALYSES:
+        g = _analysis(an)["geometry"] if kind == "analysis" else NOMINAL
+        c = corners[g]
+        if c.given:
+            p.spef[an], p.geometry[an], p.wires[an], p.values[an] = c.path, g, c.wires, c.values
+        else:
+            p.not_run[an] = (g, c.reason)
+    return p
 
 
 def liberty_paths(source: str) -> dict[str, Path]:
@@ -195,27 +220,55 @@ def liberty_paths(source: str) -> dict[str, Path]:
     raise StaError(f"unknown Liberty source {source}")
 
 
+def _nets(d: verilog.Design) -> list[str]:
+    return [d.victim, d.agg_out, d.clk_w, d.q1, d.clock_port]
+
+
 def script(d: verilog.Design, v: Path, sdc_path: Path, pair: Pair, out: Path, sdf: bool,
            libs: dict[str, Path]) -> str:
-    setup_pvt, hold_pvt = _analysis("setup")["pvt"], _analysis("hold")["pvt"]
-    if setup_pvt == hold_pvt:
+    """The Tcl of one run (templates/sta_run.tcl, or sta_sdf.tcl for the SDF read-back) over the pair's
+    analyses that ran."""
+    ans = pair.analyses
+    if not ans:
+        raise StaError(f"{pair.method} {pair.kind} pair: no analysis to run")
+    # both PVT corners are defined and read even when one analysis is not run (no SPEF, no report
+    # there): with a single corner OpenSTA leaves the "Corner:" line out of its reports
+    all_pvts = [_analysis(an)["pvt"] for an in ANALYSES]
+    if len(set(all_pvts)) != len(all_pvts):
         raise StaError("setup and hold pairs need two PVT corners")
-    nets = []
-    for an, pvt in (("setup", setup_pvt), ("hold", hold_pvt)):
-        for net in (d.victim, d.agg_out, d.q1, d.clock_port):
-            nets.append(f"report_net -scene {pvt} -digits 6 {net} > net_{an}_{net}.txt")
+    pvts = [_analysis(an)["pvt"] for an in ans]
+    endpoint, clk_pin = f"{d.ff2}/{d.flop_d}", f"{d.ff2}/{d.flop_clk}"
+    nets, reports, sdfs, comments, parasitics = [], [], [], [], []
+    for an, pvt in zip(ans, pvts):
+        comments.append(f"# {an}: {pvt} PVT, SPEF of {pair.method} at {pair.geometry[an]} geometry")
+        sdf_file = out / f"{d.top}_{pvt}.sdf"
+        if sdf:
+            parasitics.append(f"read_sdf -scene {pvt} {sdf_file}")
+        else:
+            parasitics.append(f"read_spef -corner {pvt} {pair.spef[an]}")
+            sdfs.append(f"write_sdf -scene {pvt} -digits 6 -no_timestamp -no_version {sdf_file}")
+            for net in _nets(d):
+                nets.append(f"report_net -scene {pvt} -digits 6 {net} > net_{an}_{net}.txt")
+        pt = PATH_TYPE[an]
+        for e in EDGES:
+            sel = f"-unconstrained -path_delay {pt} -scenes {pvt} -{e}_to [get_pins {endpoint}]"
+            reports.append(f"report_checks {sel} -format json > {an}_{e}.json")
+            reports.append(f"report_checks {sel} -format full_clock_expanded -fields {{slew cap}} -digits 6 > {an}_{e}.txt")
+        sel = f"-path_delay {CLOCK_PATH_TYPE[an]} -scenes {pvt} -rise_from [get_pins {clk_pin}]"
+        reports.append(f"report_checks {sel} -format json > {an}_clk.json")
+        reports.append(f"report_checks {sel} -format full_clock_expanded -fields {{slew cap}} -digits 6 > {an}_clk.txt")
     values = {
-        "title": f"{pair.method}", "setup_pvt": setup_pvt, "hold_pvt": hold_pvt,
-        "setup_spef_label": pair.geometry["setup"], "hold_spef_label": pair.geometry["hold"],
-        "setup_lib": libs[setup_pvt], "hold_lib": libs[hold_pvt],
-        "verilog": v, "top": d.top, "setup_spef": pair.spef["setup"], "hold_spef": pair.spef["hold"],
-        "sdc": sdc_path, "net_reports": "\n".join(nets), "endpoint": f"{d.ff2}/{d.flop_d}",
-        "setup_sdf": out / f"{d.top}_{setup_pvt}.sdf", "hold_sdf": out / f"{d.top}_{hold_pvt}.sdf",
+        "title": f"{pair.method}, {pair.kind} pair", "pair_comments": "\n".join(comments),
+        "corners": " ".join(all_pvts),
+        "read_liberty": "\n".join(f"read_liberty -corner {p} {libs[p]}" for p in all_pvts),
+        "verilog": v, "top": d.top, "read_parasitics": "\n".join(parasitics), "sdc": sdc_path,
+        "net_reports": "\n".join(nets), "path_reports": "\n".join(reports), "write_sdf": "\n".join(sdfs),
     }
     name = "sta_sdf.tcl" if sdf else "sta_run.tcl"
     return Template((TEMPLATES / name).read_text()).substitute(values)
 
 
+@functools.cache
 def has_check_arcs(lib_path: Path, cell: str, pin: str) -> bool:
     """Whether a Liberty gives `cell`/`pin` a setup or hold arc (timing_type setup_* / hold_*)."""
     lib = liberty_io.parse_file(lib_path)
@@ -237,9 +290,10 @@ def constrained(libs: dict[str, Path], d: verilog.Design) -> bool:
     return got.pop()
 
 
-def read_reports(run_dir: Path, d: verilog.Design, constrained: bool = True) -> dict[tuple[str, str], PathReport]:
+def read_reports(run_dir: Path, d: verilog.Design, constrained: bool = True,
+                 analyses=ANALYSES) -> dict[tuple[str, str], PathReport]:
     out = {}
-    for an in ANALYSES:
+    for an in analyses:
         pvt = _analysis(an)["pvt"]
         h = liberty_io.kit_header(pvt)
         for e in EDGES:
@@ -248,22 +302,38 @@ def read_reports(run_dir: Path, d: verilog.Design, constrained: bool = True) -> 
                 raise StaError(f"report missing: {j if not j.is_file() else p}")
             out[(an, e)] = parse_report(j.read_text(), p.read_text(), f"{d.ff2}/{d.flop_d}",
                                         f"{d.ff1}/{d.flop_clk}", e, h.time_s, f"{d.ff1}/{d.flop_q}",
-                                        PATH_TYPE[an], pvt, constrained)
+                                        PATH_TYPE[an], pvt, constrained, f"{d.ff2}/{d.flop_clk}")
+    return out
+
+
+def read_clock_reports(run_dir: Path, d: verilog.Design, analyses=ANALYSES) -> dict[str, float]:
+    """Capture clock latency at ff2/CLK per analysis (Liberty time unit)."""
+    out = {}
+    for an in analyses:
+        pvt = _analysis(an)["pvt"]
+        j, p = run_dir / f"{an}_clk.json", run_dir / f"{an}_clk.txt"
+        if not j.is_file() or not p.is_file():
+            raise StaError(f"report missing: {j if not j.is_file() else p}")
+        out[an] = parse_clock_report(j.read_text(), p.read_text(), f"{d.ff2}/{d.flop_clk}", d.clock_port,
+                                     liberty_io.kit_header(pvt).time_s, CLOCK_PATH_TYPE[an], pvt)
     return out
 
 
 def check_net_caps(run_dir: Path, d: verilog.Design, pair: Pair) -> dict:
-    """OpenSTA's wire capacitance of victim and aggressor equals the SPEF's ground + coupling total;
-    nets without parasitics in the SPEF (q1, the clock) carry none (no wire-load model applied), as
-    in the ngspice path deck."""
+    """OpenSTA's wire capacitance of the victim, the aggressor and the clock wire equals the SPEF's
+    ground + coupling total; nets without parasitics in the SPEF (q1, the clock port's net) carry none
+    (no wire-load model applied), as in the ngspice path deck. Returns {(analysis, net): (OpenSTA C,
+    SPEF C)} in F."""
     got = {}
-    for an in ANALYSES:
+    for an in pair.analyses:
         sp = spef.read(Path(pair.spef[an]).read_text())
         h = liberty_io.kit_header(_analysis(an)["pvt"])
-        for net in (d.victim, d.agg_out):
+        for net in (getattr(d, attr) for attr, _ in SPEF_NETS):
             f = run_dir / f"net_{an}_{net}.txt"
             if not f.is_file():
                 raise StaError(f"report missing: {f}")
+            if net not in sp.nets:
+                raise StaError(f"{an}: net {net} not in the SPEF {pair.spef[an]}")
             spef_c = sp.nets[net].total * sp.units["C"]
             for sta_c in (x * h.cap_f for x in parse_wire_cap(f.read_text())):
                 if not math.isclose(sta_c, spef_c, rel_tol=1e-4, abs_tol=2e-21):
@@ -291,19 +361,31 @@ def check_redirected(run_dir: Path) -> None:
 
 
 def run_pair(d: verilog.Design, v: Path, sdc_path: Path, pair: Pair, out: Path,
-             libs: dict[str, Path]) -> dict:
-    """The SPEF run and the SDF read-back run of one method (two OpenSTA runs, well under 1 s each)."""
+             libs: dict[str, Path], sdf_readback: bool = True) -> dict:
+    """The SPEF run of one pair and (sdf_readback) its SDF read-back run: two OpenSTA runs, each well
+    under 1 s. Where the Liberty has check arcs, each check's capture clock latency must equal the
+    clock report's (both plain, 6 digits: within 2e-6)."""
     out.mkdir(parents=True, exist_ok=True)
+    ans = pair.analyses
     log = tools.run_sta(script(d, v, sdc_path, pair, out, sdf=False, libs=libs), out, "sta")
     if "RIBBONCAP sta done" not in log:
         raise StaError(f"{out}: OpenSTA script did not finish")
     check_redirected(out)
-    con = constrained(libs, d)
-    reports = read_reports(out, d, con)
+    con = constrained({_analysis(an)["pvt"]: libs[_analysis(an)["pvt"]] for an in ans}, d)
+    reports = read_reports(out, d, con, ans)
+    clock = read_clock_reports(out, d, ans)
+    if con:
+        for (an, e), r in reports.items():
+            if not math.isclose(r.capture, clock[an], rel_tol=0, abs_tol=2e-6):
+                raise StaError(f"{out}: {an} {e}: the check's capture clock latency {r.capture} differs "
+                               f"from the clock report's {clock[an]}")
     caps = check_net_caps(out, d, pair)
+    res = {"reports": reports, "clock": clock, "net_caps": caps, "constrained": con, "analyses": ans}
+    if not sdf_readback:
+        return res
     sdf_dir = out / "sdf_read"
     sdf_dir.mkdir(exist_ok=True)
-    for an in ANALYSES:
+    for an in ans:
         f = out / f"{d.top}_{_analysis(an)['pvt']}.sdf"
         if not f.is_file() or "(DELAYFILE" not in f.read_text():
             raise StaError(f"SDF not written: {f}")
@@ -311,96 +393,69 @@ def run_pair(d: verilog.Design, v: Path, sdc_path: Path, pair: Pair, out: Path,
     if "RIBBONCAP sta done" not in log2:
         raise StaError(f"{sdf_dir}: OpenSTA SDF script did not finish")
     check_redirected(sdf_dir)
-    sdf_reports = read_reports(sdf_dir, d, con)
-    return {"reports": reports, "net_caps": caps, "sdf_reports": sdf_reports, "constrained": con}
+    res["sdf_reports"] = read_reports(sdf_dir, d, con, ans)
+    res["sdf_clock"] = read_clock_reports(sdf_dir, d, ans)
+    return res
 
 
-# ------------------------------------------------------------------------------ parasitics per method
-
-def wire_values(method: str, geometry: str) -> dict:
-    """Per-unit-length R (ohm/um), victim Cg, aggressor Cg and Cm (aF/um) of one method at one geometry
-    corner: the capacitances from Magic's extraction of the spine or from the two-wire formula method, R from
-    the geometry corner (ribboncap.inputs.geometry). Raises when the method can't give that geometry."""
-    st = config.study()["sta"]
-    s = int(st["spacing_multiple"])
-    from ribboncap.inputs import geometry as geo   # width, spacing and R per um of each geometry corner
-    if method == "magic":
-        if geometry != "nominal":
-            raise StaError("Magic extracts the drawn layout only: no delay or race geometry")
-        from ribboncap.decks import bench
-        caps = bench.spine_caps()[s]
-        # A is the aggressor beside V; B (V's other neighbour) is not in the design: a quiet line held
-        # by its driver, its coupling to V is written as V's ground capacitance (and A's coupling to B,
-        # where Magic reports one, as A's).
-        ab = caps["cm_af_um"]["A-B"]
-        cg_v = caps["cg_af_um"]["V"] + caps["cm_af_um"]["V-B"]
-        cg_a = caps["cg_af_um"]["A"] + (ab if ab is not None else 0.0)
-        cm = caps["cm_af_um"]["A-V"]
-    elif method == "two_wire":
-        from ribboncap.methods import capcompare
-        c = capcompare.method_caps("two_wire", geometry, s)
-        cg_v = cg_a = c["cg_af_um"]
-        cm = c["cm_af_um"]
-    else:
-        raise StaError(f"method {method} not run in the spine")
-    g = geo.corner(config.spine()["layer"], geometry, s)
-    if method == "magic" and (abs(g.width_um - caps["width_um"]) > 1e-9 or abs(g.space_um - caps["space_um"]) > 1e-9):
-        raise StaError(f"nominal geometry {g.width_um}/{g.space_um} um differs from the drawn "
-                       f"{caps['width_um']}/{caps['space_um']} um")
-    r = g.r_ohm_per_um
-    return {"r_ohm_um": r, "cg_v_af_um": cg_v, "cg_a_af_um": cg_a, "cm_af_um": cm}
-
-
-def write_spef_file(d: verilog.Design, vals: dict, header, path: Path) -> tuple[list, list]:
-    sp = config.spine()
-    wires, coups = spef.spine_wires(d, vals["r_ohm_um"], vals["cg_v_af_um"], vals["cm_af_um"],
-                                    float(sp["length_um"]), cg_agg_af_um=vals["cg_a_af_um"])
-    n = int(sp["ladder_segments"])
-    text = spef.write(d.top, wires, coups, n, header)
-    spef.check_ladders(spef.read(text), wires, coups, n)
-    path.write_text(text)
-    return wires, coups
-
-
-# method -> analysis -> geometry corner its SPEF stands for (None: the method can't give it)
-PLAN = {
-    "two_wire": {"setup": "delay", "hold": "race"},
-    "magic": {"setup": "nominal", "hold": "nominal"},
-}
-NOT_RUN = [
-    ("magic", "setup", "delay", "Magic extracts the drawn layout only; the setup pair was run with the "
-     "nominal-geometry SPEF instead"),
-    ("magic", "hold", "race", "Magic extracts the drawn layout only; the hold pair was run with the "
-     "nominal-geometry SPEF instead"),
-]
-
+# ------------------------------------------------------------------------------ the stage
 
 GATE_LIBERTY = "project"     # the accuracy gate reads the project's own Liberty (specification section 9)
 LIBERTY_SOURCES = ("project", "kit")
+GATE_METHOD = "magic"        # the specification's reference extraction
 KIT_FIGURE = "sta.paths_kit_liberty"
 NO_SLACK = ("no slack: the Liberty has no setup or hold arc at the flop's D (not characterised yet), so "
             "OpenSTA reports ff2/D as an unconstrained endpoint; its data path is timed")
+NOT_SIGN_OFF = "not offered as a sign-off model"
+CLOCK_ITEMS = ("clk_edge2", "clk_edge3")     # ngspice's capture clock latency at the 2nd and 3rd edge
+
+
+def method_figure(method: str) -> str:
+    return f"sta.paths.{method}"
+
+
+def path_gate(items: dict[str, tuple[float, float]], name: str = "accuracy.paths"):
+    """STA delay (measured) against the coupled ngspice run (reference): worst |error| at most
+    path_worst_rel of the reference (no absolute term)."""
+    return gates.worst_gate(name, items, rel=config.accuracy("path_worst_rel"), abs_=0.0)
+
+
+def geometry_label(method_pair: Pair, an: str, analysis_pair: Pair) -> str:
+    """The geometry a row stands for: the corner's name; a nominal-pair row of an analysis the method's
+    analysis pair could not run says it stands in place of that analysis's geometry."""
+    g = method_pair.geometry[an]
+    own = _analysis(an)["geometry"]
+    if method_pair.kind == "nominal" and an not in analysis_pair.analyses and g != own:
+        return f"{g} (in place of {own})"
+    return g
+
+
+def _pool_map(fn, jobs: dict) -> dict:
+    with ThreadPoolExecutor(max_workers=runlog.workers()) as pool:
+        futures = {k: pool.submit(fn, *args) for k, args in jobs.items()}
+        return {k: f.result() for k, f in futures.items()}
 
 
 @functools.cache
 def spine_sta() -> dict:
-    """The whole STA stage: one Yosys run (the Verilog), SPEF per method and analysis, OpenSTA runs
-    (per method and Liberty source: SPEF run with SDF written, SDF read-back), coupled ngspice path runs
-    (4 per method: setup and hold pair, aggressor held by its driver and, as a diagnostic, grounded; in
-    the pool, about 1.5 s each).
+    """The whole STA stage (module docstring) for every method of capcompare.SPEF_METHODS. One Yosys run
+    (the Verilog); SPEF per method and geometry corner;
+    OpenSTA per method, pair and Liberty source (SPEF run with SDF written, SDF read-back; in the pool);
+    the hold-pair check per method with an analysis pair (sharing the kit-Liberty run); coupled ngspice
+    path decks in the pool.
 
-    Two Liberty sources are timed: the project's own Liberty of each PVT corner
-    (characterise.liberty_file), which the accuracy gate accuracy.paths judges (recorded gate=True), and
-    the kit's shipped Liberty, whose error against the same ngspice runs is the figure
-    sta.paths_kit_liberty (recorded gate=False: on the unmet list while it misses the same limit).
-
-    Returns {"table": [rows], "notes": [...], "items": {item: (sta, ngspice)} (the gate's items),
-    "kit_items": {...}, "clk_to_q": {item: (sta, ngspice)}, "aggressor_grounded": {item: (sta, ngspice
-    with Cm's far side grounded)}, "verdict": Verdict, "kit_verdict": Verdict, "sta": per-method OpenSTA
-    results with the project's Liberty, "sta_kit": the same with the kit's}. Each row: liberty, method,
-    analysis, pvt, geometry, slack (least of rise and fall; nan where the Liberty has no setup/hold
-    arc, with the reason), data_path_rise, data_path_fall, spice_rise,
-    spice_fall, status ("run" or "not run"), reason. Times in the kit Liberty time unit."""
+    Returns {"table": rows, "checks": {method: corner_check result}, "verdicts": {method: Verdict of its
+    paths}, "verdict": the accuracy gate's Verdict, "kit_verdict", "items": {method: {item: (STA,
+    ngspice)}} (project Liberty), "kit_items": {...} (kit Liberty), "clk_to_q", "aggressor_grounded",
+    "sta": {(method, kind): OpenSTA results, project Liberty}, "sta_kit": the same with the kit's,
+    "spefs": {method: {corner: CornerSpef}}, "pairs": {(method, kind): Pair}, "notes", "methods",
+    "liberty_time_unit", "liberty_cap_f", "liberty_cap_unit"}. Each row: liberty, method, pair, analysis,
+    pvt, geometry (label), geometry_corner, slack (least of rise and fall; nan where the Liberty has no
+    check arc, with the reason), slack_rise, slack_fall, data_path_rise, data_path_fall, spice_rise,
+    spice_fall, clk_sta (capture clock latency), clk_edge2, clk_edge3 (ngspice's), status ("run" or "not
+    run"), reason, sign_off (the method's path verdict met). Times in the kit Liberty time unit."""
+    from ribboncap.timing import corner_check      # it runs through this module's functions
+    methods = spef_methods()
     d, v = verilog.build()
     base = paths.build_dir() / "sta"
     seg = int(config.spine()["ladder_segments"])
@@ -408,81 +463,118 @@ def spine_sta() -> dict:
     sdc_path.parent.mkdir(parents=True, exist_ok=True)
     sdc_path.write_text(sdc.write(d, liberty_io.kit_header(_analysis("setup")["pvt"])))
     libs = {src: liberty_paths(src) for src in LIBERTY_SOURCES}
-    rows, decks, headers, wires = [], {}, {}, {}
-    results = {src: {} for src in LIBERTY_SOURCES}
-    for method, plan in PLAN.items():
-        mdir = base / method
-        mdir.mkdir(parents=True, exist_ok=True)
-        pair = Pair(method, {}, {})
-        for an, geom in plan.items():
+    header = spef_header()
+    corners, pairs = {}, {}
+    for method in methods:
+        corners[method] = corner_spefs(d, method, base / method, header)
+        for kind in PAIR_KINDS:
+            pairs[(method, kind)] = make_pair(method, kind, corners[method])
+    jobs = {(m, k, src): (d, v, sdc_path, p, base / m / f"{k}_lib_{src}", libs[src])
+            for (m, k), p in pairs.items() if p.analyses for src in LIBERTY_SOURCES}
+    results = _pool_map(run_pair, jobs)
+    checks = {}
+    for method in methods:
+        p = pairs[(method, "analysis")]
+        if p.analyses:
+            checks[method] = corner_check.corner_check(method, (corners[method], p, results[(method, "analysis", "kit")]))
+    decks, headers = {}, {}
+    for (method, kind), p in pairs.items():
+        for an in p.analyses:
             pvt = _analysis(an)["pvt"]
-            h = liberty_io.kit_header(pvt)
-            f = mdir / f"{d.top}_{an}_{geom}.spef"
-            pair.wires[an] = write_spef_file(d, wire_values(method, geom), h, f)
-            trace.touch(f"spef.{method}")
-            pair.spef[an] = f
-            pair.geometry[an] = geom
-            for mode in ("held", "grounded"):
-                key = f"{method}_{an}" + ("" if mode == "held" else "_grounded")
-                headers[key] = h
-                decks[key] = pathsim.deck(d, *pair.wires[an], seg, pvt, h,
-                                          f"{method}, {an} pair, {pvt} PVT, {geom} geometry, aggressor {mode}",
-                                          aggressor=mode)
-        for src in LIBERTY_SOURCES:
-            results[src][method] = run_pair(d, v, sdc_path, pair, mdir / f"lib_{src}", libs[src])
-        wires[method] = pair
+            modes = ("held", "grounded") if method == GATE_METHOD else ("held",)
+            for mode in modes:
+                key = f"{method}.{kind}.{an}" + ("" if mode == "held" else ".grounded")
+                headers[key] = liberty_io.kit_header(pvt)
+                decks[key] = pathsim.deck(d, *p.wires[an], seg, pvt, headers[key],
+                                          f"{method}, {kind} pair, {an}: {pvt} PVT, {p.geometry[an]} geometry, "
+                                          f"aggressor {mode}", aggressor=mode)
     spice = pathsim.run(decks, base / "pathsim", headers)
-    items = {src: {} for src in LIBERTY_SOURCES}
+
+    rows = []
+    items = {src: {m: {} for m in methods} for src in LIBERTY_SOURCES}
     clkq, grounded = {}, {}
     for src in LIBERTY_SOURCES:
-        for method, plan in PLAN.items():
-            rep = results[src][method]["reports"]
-            for an, geom in plan.items():
+        for (method, kind), p in pairs.items():
+            for an in ANALYSES:
                 pvt = _analysis(an)["pvt"]
-                sp = spice[f"{method}_{an}"]
-                if results[src][method]["constrained"]:
+                if an not in p.analyses:
+                    g, why = p.not_run[an]
+                    rows.append({"liberty": src, "method": method, "pair": kind, "analysis": an, "pvt": pvt,
+                                 "geometry": g, "geometry_corner": g, "slack": math.nan, "slack_rise": math.nan,
+                                 "slack_fall": math.nan, "data_path_rise": math.nan, "data_path_fall": math.nan,
+                                 "spice_rise": math.nan, "spice_fall": math.nan, "clk_sta": math.nan,
+                                 "clk_edge2": math.nan, "clk_edge3": math.nan, "status": "not run", "reason": why})
+                    continue
+                r = results[(method, kind, src)]
+                rep = r["reports"]
+                sp = spice[f"{method}.{kind}.{an}"]
+                if r["constrained"]:
                     _, slack = least({e: rep[(an, e)].slack for e in EDGES})
                     reason = ""
                 else:
                     slack, reason = math.nan, NO_SLACK
-                label = geom if _analysis(an)["geometry"] == geom else f"{geom} (in place of {_analysis(an)['geometry']})"
-                rows.append({"liberty": src, "method": method, "analysis": an, "pvt": pvt, "geometry": label,
-                             "slack": slack, "data_path_rise": rep[(an, "rise")].data_path,
+                rows.append({"liberty": src, "method": method, "pair": kind, "analysis": an, "pvt": pvt,
+                             "geometry": geometry_label(p, an, pairs[(method, "analysis")]),
+                             "geometry_corner": p.geometry[an], "slack": slack,
+                             "slack_rise": rep[(an, "rise")].slack, "slack_fall": rep[(an, "fall")].slack,
+                             "data_path_rise": rep[(an, "rise")].data_path,
                              "data_path_fall": rep[(an, "fall")].data_path,
                              "spice_rise": sp["path_rise"], "spice_fall": sp["path_fall"],
+                             "clk_sta": r["clock"][an], "clk_edge2": sp["clk_edge2"], "clk_edge3": sp["clk_edge3"],
                              "status": "run", "reason": reason})
+                key = f"{method}.{kind}.{an}"
                 for e in EDGES:
-                    items[src][f"{method}.{an}.{e}"] = (rep[(an, e)].data_path, sp[f"path_{e}"])
+                    items[src][method][f"{key}.{e}"] = (rep[(an, e)].data_path, sp[f"path_{e}"])
                     if src == GATE_LIBERTY:
-                        clkq[f"{method}.{an}.{e}"] = (rep[(an, e)].q_arrival - rep[(an, e)].launch, sp[f"clkq_{e}"])
-                        grounded[f"{method}.{an}.{e}"] = (rep[(an, e)].data_path,
-                                                          spice[f"{method}_{an}_grounded"][f"path_{e}"])
-    for src in LIBERTY_SOURCES:
-        for method, an, geom, why in NOT_RUN:
-            rows.append({"liberty": src, "method": method, "analysis": an, "pvt": _analysis(an)["pvt"],
-                         "geometry": geom, "slack": math.nan, "data_path_rise": math.nan,
-                         "data_path_fall": math.nan, "spice_rise": math.nan, "spice_fall": math.nan,
-                         "status": "not run", "reason": why})
-    verdict = path_gate(items[GATE_LIBERTY])
+                        clkq[f"{key}.{e}"] = (rep[(an, e)].q_arrival - rep[(an, e)].launch, sp[f"clkq_{e}"])
+                        if method == GATE_METHOD:
+                            grounded[f"{key}.{e}"] = (rep[(an, e)].data_path, spice[f"{key}.grounded"][f"path_{e}"])
+                for c in CLOCK_ITEMS:
+                    items[src][method][f"{key}.{c}"] = (r["clock"][an], sp[c])
+
+    gate_items = items[GATE_LIBERTY][GATE_METHOD]
+    verdict = path_gate(gate_items)
     figures.record("accuracy.paths", verdict, COMMAND, gate=True)
-    kit_verdict = gates.worst_gate(KIT_FIGURE, items["kit"], rel=config.accuracy("path_worst_rel"), abs_=0.0)
+    verdicts = {GATE_METHOD: verdict}
+    for method in methods:
+        if method == GATE_METHOD:
+            continue
+        if items[GATE_LIBERTY][method]:
+            verdicts[method] = path_gate(items[GATE_LIBERTY][method], method_figure(method))
+            figures.record(method_figure(method), verdicts[method], COMMAND, gate=False)
+    kit_items = {k: x for m in methods for k, x in items["kit"][m].items()}
+    kit_verdict = path_gate(kit_items, KIT_FIGURE)
     figures.record(KIT_FIGURE, kit_verdict, COMMAND, gate=False)
+    for row in rows:
+        v_ = verdicts.get(row["method"])
+        row["sign_off"] = bool(v_ is not None and v_.passed)
+    sp_ = config.spine()
     notes = [NOTE_COUPLING,
-             "The accuracy gate accuracy.paths times the path with the project's own Liberty of each PVT corner "
-             "(characterised from the kit's plain cell netlists); the same paths timed with the kit's shipped "
-             "Liberty give the figure sta.paths_kit_liberty.",
-             "The ngspice path runs use the kit's plain (unextracted) cell netlist with the SPEF's R, Cg and Cm "
-             "and a quiet aggressor held by its driver (input low).",
-             "Magic's SPEF: the victim's coupling to its other neighbour (line B, not in the design) is "
-             "written as ground capacitance of the victim; the aggressor is line A. The two-wire formula has "
-             "one neighbour only, so its SPEF has no line B.",
-             f"Spacing of the SPEF: {config.study()['sta']['spacing_multiple']}x the minimum spacing."]
-    return {"table": rows, "notes": notes, "items": items[GATE_LIBERTY], "kit_items": items["kit"],
-            "clk_to_q": clkq, "aggressor_grounded": grounded, "verdict": verdict, "kit_verdict": kit_verdict,
-            "sta": results[GATE_LIBERTY], "sta_kit": results["kit"]}
-
-
-def path_gate(items: dict[str, tuple[float, float]]):
-    """STA data-path delay (measured) against the coupled ngspice run (reference): worst |error| at
-    most path_worst_rel of the reference (no absolute term)."""
-    return gates.worst_gate("accuracy.paths", items, rel=config.accuracy("path_worst_rel"), abs_=0.0)
+             "The accuracy gate accuracy.paths judges Magic's paths (the specification's reference extraction) "
+             "timed with the project's own Liberty of each PVT corner (characterised from the kit's plain cell "
+             "netlists); every other method's paths, timed with the same Liberty, give the figure "
+             "sta.paths.<method> against the same limit; all paths timed with the kit's shipped Liberty give the "
+             "figure sta.paths_kit_liberty. A method whose paths miss the limit is not offered as a sign-off model.",
+             "Items of the path check: the data-path delay ff1/CLK -> ff2/D (rise, fall) and the capture clock "
+             "latency clk -> ff2/CLK (OpenSTA's capture clock path: early delays at the setup PVT, late at the hold "
+             "PVT) against ngspice's at the 2nd and 3rd rising clock edge.",
+             "The ngspice path runs use the kit's plain (unextracted) cell netlist with the SPEF's R, Cg and Cm, "
+             "the clock driver and the clock wire, and a quiet aggressor held by its driver (input low); for "
+             "Magic a diagnostic run grounds the aggressor's driver end instead.",
+             "SPEF composition (spef.compose): data victim ground = Cg V + Cm V-B (line B quiet, not in the "
+             "design), victim-aggressor coupling = Cm A-V, aggressor ground = Cg A + Cm A-B, clock wire ground = "
+             "Cg V + Cm A-V + Cm V-B (its neighbours quiet, not in the design); a term the method gives none "
+             "for is left out (each SPEF's notes name it).",
+             f"Spine: {sp_['layer']}, {sp_['surrounding']}, {float(sp_['length_um']):g} um, spacing "
+             f"{config.study()['sta']['spacing_multiple']}x the minimum; clock driver {d.clk_driver}.",
+             "Magic gives the drawn (nominal) geometry only: its analysis pair is not run and its nominal pair "
+             "stands in place of the delay and race geometry."]
+    return {"table": rows, "checks": checks, "verdicts": verdicts, "verdict": verdict, "kit_verdict": kit_verdict,
+            "items": items[GATE_LIBERTY], "kit_items": items["kit"], "clk_to_q": clkq,
+            "aggressor_grounded": grounded,
+            "sta": {(m, k): results[(m, k, GATE_LIBERTY)] for (m, k), p in pairs.items() if p.analyses},
+            "sta_kit": {(m, k): results[(m, k, "kit")] for (m, k), p in pairs.items() if p.analyses},
+            "spefs": corners, "pairs": pairs, "notes": notes, "methods": methods,
+            "liberty_time_unit": header.time_unit, "liberty_cap_f": header.cap_f,
+            "liberty_cap_unit": f"{header.cap_unit[0]:g} " + {"pf": "pF", "ff": "fF"}.get(header.cap_unit[1],
+                                                                                      header.cap_unit[1])}

@@ -1,0 +1,162 @@
+"""The report's independent-check section: Magic and every method against the 2-D field solution, the
+geometry corners of every layer, and the second histogram per method. Written from one run of
+ribboncap.methods.fieldcompare.run; what ran and what did not is read from that run's record."""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+from ribboncap.extraction import field_caps
+from ribboncap.extraction.field2d import solver
+from ribboncap.inputs import config
+from ribboncap.layouts import structures as st
+from ribboncap.methods import capcompare, fieldcompare
+from ribboncap.reporting import cap_section
+
+QUANTITY_TEXT = {"ground": "V to ground", "c12": "Cm A-V (first neighbours)", "c13": "Cm A-B (second neighbours)"}
+
+
+def _f(x, digits: int = 4) -> str:
+    if x is None or (isinstance(x, float) and math.isnan(x)):
+        return "not reported"
+    return f"{x:.{digits}g}"
+
+
+def _pct(x) -> str:
+    if x is None or (isinstance(x, float) and math.isnan(x)):
+        return "-"
+    return f"{100 * x:+.1f} %"
+
+
+def write_histograms(field: dict, out_dir: Path) -> dict[str, Path]:
+    f2 = field["methods_vs_field"]
+    return {m: cap_section.histogram(f2, m, Path(out_dir) / f"cap_errors_{m}_vs_field.png", column="rel_error_field",
+                                     against="the 2-D field solution")
+            for m in sorted(set(f2["method"]))}
+
+
+def run_lines(field: dict) -> list[str]:
+    cases = field["cases"]
+    every = {c.name for c in field_caps.cases("all")}
+    ran = {c.name for c in cases}
+    corners = sorted({c.corner for c in cases})
+    out = [f"- Field solves in this run: {len(ran)} of {len(every)} (sample '{field['sample']}'); geometry corners "
+           f"solved: {', '.join(corners)}."]
+    missing = sorted(every - ran)
+    if missing:
+        by: dict = {}
+        for n in missing:
+            layer, sur, k, corner = n.split(".")
+            by.setdefault((corner, k), []).append((layer, sur))
+        for (corner, k), fams in sorted(by.items()):
+            what = "every family" if len(fams) == len(st.families()) else ", ".join(f"{a} {b}" for a, b in fams)
+            out.append(f"- Not solved in this run: {corner} geometry at {k} ({what}).")
+    out.append("- Magic at the delay and race geometry: not run (Magic extracts the drawn layout only; the corner "
+               "widths are off the 5 nm drawing grid and the metal thickness is the tech's).")
+    return out
+
+
+def magic_table(field: dict) -> list[str]:
+    mf = field["magic_vs_field"]
+    ks = sorted(set(int(k) for k in mf["spacing_multiple"]))
+    head = "| family | quantity | " + " | ".join(f"{k}x Magic / field / error" for k in ks) + " | verdict |"
+    out = [head, "|" + "---|" * (3 + len(ks))]
+    for (layer, sur, q), g in mf.groupby(["layer", "surrounding", "quantity"], sort=True):
+        by = {int(r.spacing_multiple): r for r in g.itertuples()}
+        cells = []
+        for k in ks:
+            r = by.get(k)
+            cells.append("not solved" if r is None else
+                         f"{_f(r.magic_af_um)} / {_f(r.field_af_um)} / {_pct(r.rel_error)}")
+        v = field["verdicts"][(layer, sur, q)]
+        out.append(f"| {layer} {sur} | {QUANTITY_TEXT[q]} | " + " | ".join(cells) +
+                   f" | {'within' if v.passed else 'beyond the tolerance (on the unmet list)'} |")
+    return out
+
+
+def per_layer_pair_lines(field: dict) -> list[str]:
+    t = fieldcompare.magic_errors_by_family(field["magic_vs_field"])
+    out = ["| family | quantity | median error | least | greatest |", "|---|---|---|---|---|"]
+    for r in t.itertuples():
+        out.append(f"| {r.layer} {r.surrounding} | {QUANTITY_TEXT[r.quantity]} | {_pct(r.median)} | {_pct(r.least)} | "
+                   f"{_pct(r.greatest)} |")
+    return out
+
+
+def corner_table(field: dict) -> list[str]:
+    c = field["corners"]
+    methods = ["field"] + list(capcompare.METHODS)
+    out = ["| family | spacing | corner | " + " | ".join(f"{m} ground / Cm A-V (change from nominal)" for m in methods) + " |",
+           "|" + "---|" * (3 + len(methods))]
+    for (layer, sur, k, corner), g in c.groupby(["layer", "surrounding", "spacing_multiple", "corner"], sort=True):
+        by = {r.method: r for r in g.itertuples()}
+        cells = []
+        for m in methods:
+            r = by.get(m)
+            if r is None:
+                cells.append("not run")
+            elif r.note.startswith("not given"):
+                cells.append(r.note)
+            else:
+                gchg = None if r.ground_nominal is None else r.ground / r.ground_nominal - 1
+                cm = "no coupling term" if r.c12 is None or (isinstance(r.c12, float) and math.isnan(r.c12)) else \
+                    f"{_f(r.c12)} ({_pct(r.c12 / r.c12_nominal - 1)})"
+                cells.append(f"{_f(r.ground)} ({_pct(gchg)}) / {cm}")
+        out.append(f"| {layer} {sur} | {k}x | {corner} | " + " | ".join(cells) + " |")
+    return out
+
+
+def lines(field: dict, command: str, hists: dict[str, Path]) -> list[str]:
+    rel = config.accuracy("independent_check_max_rel")
+    missed = [k for k, v in field["verdicts"].items() if not v.passed]
+    changes = [max(t.values()) for t in field.get("changes", {}).values()] or [math.nan]
+    nodes = list(field["nodes"].values())
+    out = ["## Independent check: the 2-D field solution", "",
+           f"Made by `{command}`. A two-dimensional electrostatic solver of each structure's cross-section "
+           "(ribboncap.extraction.field2d: finite volumes on a graded tensor grid, scipy.sparse, one sparse LU "
+           "per cross-section): the three lines, the planes as drawn, the substrate as ground at the top of the "
+           "ITF's trench slab, the kit ITF's dielectric slabs on every layer (the process specification's "
+           "thicknesses differ below Metal2: ILD1 0.54 um against the ITF's 0.50 um, ILD0's nitride 50 nm "
+           "against 40 nm; the solver uses the ITF, as the specification names it as the interconnect stack).",
+           "", f"- {fieldcompare.line_ends_note()}",
+           f"- Grid: {config.study()['field']['h_edge_um']} um cells at every conductor edge growing by "
+           f"{config.study()['field']['growth']}, domain +-{config.study()['field']['domain_half_width_um']:g} um wide "
+           f"and {config.study()['field']['domain_top_um']:g} um high, zero-flux outer walls. Each value is "
+           f"reported from one more refinement (every grid interval bisected) when it moved by at most "
+           f"{solver.CONVERGENCE_REL:.0%}, else not reported; the largest change in this run: "
+           f"{100 * max(changes):.2f} %.",
+           f"- Benchmark figure (not a test): {len(field['cases'])} cross-sections, {min(n[0] for n in nodes)} to "
+           f"{max(n[0] for n in nodes)} unknowns at the base grid and {min(n[1] for n in nodes)} to "
+           f"{max(n[1] for n in nodes)} refined; {field['wall_s']:.1f} s wall.", ""]
+    out += run_lines(field)
+    out += ["", f"### Magic against the field solution (tolerance {rel:.0%}: the specification's "
+            "independent-check limit; the specification's reference is what is judged)", "",
+            f"Per family and quantity the worst |Magic - field| / field over the spacings; {len(missed)} of "
+            f"{len(field['verdicts'])} family quantities lie beyond the tolerance or are not reported by Magic and "
+            "stand on the unmet list by name (they do not fail CI). Values in aF/um, per unit length.", ""]
+    out += magic_table(field)
+    out += ["", "Magic's error against the field solution per layer pair (over the spacings solved):", ""]
+    out += per_layer_pair_lines(field)
+    out += ["", "### Every method against the field solution (reported, not judged)", "",
+            "The same terms as against Magic (capacitance study above); median |error| against the field:", ""]
+    for m, d in sorted(field["field_medians"].items()):
+        out.append(f"- {m}: {('%.1f %%' % (100 * d['judged_median'])) if d['judged_median'] is not None else 'none'} "
+                   f"over the {d['judged_count']} terms judged against Magic; "
+                   f"{('%.1f %%' % (100 * d['all_median'])) if d['all_median'] is not None else 'none'} over all "
+                   f"{d['all_count']} terms with a field value.")
+    out += ["", "Per method and family, over the terms judged against Magic (inside the stated range, not a fit "
+            "point): median |error| against Magic and against the field solution.", "",
+            "| method | family | terms | against Magic | against the field |", "|---|---|---|---|---|"]
+    for r in fieldcompare.family_medians_both(field["methods_vs_field"]).itertuples():
+        out.append(f"| {r.method} | {r.layer} {r.surrounding} | {r.count} | {100 * r.magic:.1f} % | {100 * r.field:.1f} % |")
+    out += ["", "Histograms against the field solution (beside those against Magic):", ""]
+    out += [f"![{m} against the field]({p.name})" for m, p in hists.items()]
+    out += ["", "### Geometry corners of every layer (ground and Cm A-V of the victim, aF/um)", "",
+            "Delay: maximum width, minimum metal thickness, nominal dielectric; race: minimum width, nominal "
+            "thickness, maximum dielectric (SG13G2 Process Specification Rev. 1.2, sections 2.13 and 2.17); the "
+            "pitch is kept. The field solver draws the corner's cross-section; Magic gives none (drawn layout only). "
+            "area_perimeter's sidewall term and three_conductor's table have no metal-thickness term, so their "
+            "corner values move with width, spacing and dielectric only; three_conductor gives no value outside its "
+            "table's spacings.", ""]
+    out += corner_table(field)
+    return out

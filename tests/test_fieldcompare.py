@@ -1,0 +1,162 @@
+"""Magic and the methods against the 2-D field solution, on synthetic values (the solver's own checks are
+in tests/test_field2d_solver.py, the runs on the kit's structures in tests/test_field_caps.py)."""
+import math
+
+import pandas as pd
+import pytest
+
+from ribboncap.acceptance import figures
+from ribboncap.extraction.field2d.cross_section import Case
+from ribboncap.methods import fieldcompare
+from ribboncap.reporting import unmet
+
+
+class FakeMatrix:
+    def __init__(self, mutual: dict):
+        self.m = {frozenset(k.split("-")): v for k, v in mutual.items()}
+
+    def mutual(self, a, b):
+        return self.m[frozenset((a, b))]
+
+    def ground(self, a, to):
+        return sum(self.mutual(a, t) for t in to)
+
+
+class FakeConverged:
+    """What field_caps.terms reads: the base and refined matrices and the stated fraction; the base grid
+    differs by 0.1 % except on the names in `unconverged` (5 %)."""
+
+    def __init__(self, mutual: dict, unconverged=()):
+        self.rel = 0.01
+        self.refined = FakeMatrix(mutual)
+        self.base = FakeMatrix({k: v * (1.05 if k in unconverged else 1.001) for k, v in mutual.items()})
+
+
+def solved_entry(layer, sur, k, ground_v, av, ab, corner="nominal", unconverged=()):
+    """A substrate-only case: each line's C to the substrate, the three couplings."""
+    m = {"A-substrate": ground_v, "V-substrate": ground_v, "B-substrate": ground_v,
+         "A-V": av, "V-B": av, "A-B": ab}
+    c = Case(layer, sur, k, corner)
+    return c, {"case": c, "converged": FakeConverged(m, unconverged=unconverged), "grounds": ("substrate",)}
+
+
+def magic_row(layer, sur, k, ground_v, av, ab):
+    return {"layer": layer, "surrounding": sur, "spacing_multiple": k,
+            "cg": {ln: {"substrate": ground_v} for ln in "AVB"}, "cm": {"A-V": av, "V-B": av, "A-B": ab}}
+
+
+def _frame(magic: dict, field: dict):
+    """magic/field: {(layer, k): (ground, c12, c13)}."""
+    rows, solved = [], {}
+    for (layer, k), (g, av, ab) in magic.items():
+        rows.append(magic_row(layer, "substrate", k, g, av, ab))
+    for (layer, k), (g, av, ab) in field.items():
+        c, e = solved_entry(layer, "substrate", k, g, av, ab)
+        solved[c] = e
+    return fieldcompare.magic_vs_field(rows, solved)
+
+
+def test_magic_vs_field_values_and_sign():
+    f = _frame({("Metal2", 1): (80.0, 227.7, 2.0)}, {("Metal2", 1): (73.0, 123.0, 14.0)})
+    by = {r.quantity: r for r in f.itertuples()}
+    assert by["c12"].rel_error == pytest.approx((227.7 - 123.0) / 123.0)
+    assert by["ground"].rel_error == pytest.approx((80.0 - 73.0) / 73.0)
+    assert by["c13"].rel_error == pytest.approx((2.0 - 14.0) / 14.0)
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+def test_independent_check_limit_each_side(side):
+    """Just past the tolerance fails, just inside passes, for Magic above and below the field."""
+    lim = 0.25
+    for rel, passed in ((lim * 1.001, False), (lim * 0.999, True)):
+        f = _frame({("Metal2", 1): (100.0 * (1 + side * rel), 100.0, 10.0)}, {("Metal2", 1): (100.0, 100.0, 10.0)})
+        v = fieldcompare.judge_magic(f, lim)[("Metal2", "substrate", "ground")]
+        assert v.passed is passed
+        assert v.value == pytest.approx(rel) and v.limit == lim
+        assert f"{100 * rel:.1f} %" in v.text() and ("MISSED" in v.text()) is (not passed)
+
+
+def test_one_spacing_fails_the_family_worst_in_both_orders():
+    """The family's verdict is the worst over its spacings: one spacing beyond the limit fails it whichever
+    spacing it is (a least in place of the worst would pass)."""
+    for bad in (1, 4):
+        magic = {("Metal2", k): (100.0, 100.0 * (1.4 if k == bad else 1.05), 10.0) for k in (1, 2, 4)}
+        field = {("Metal2", k): (100.0, 100.0, 10.0) for k in (1, 2, 4)}
+        v = fieldcompare.judge_magic(_frame(magic, field), 0.25)[("Metal2", "substrate", "c12")]
+        assert not v.passed and v.worst_item == f"s{bad}x"
+        assert v.value == pytest.approx(0.4)
+        assert f"40.0 % at s{bad}x (Magic 140, field 100 aF/um" in v.text()
+
+
+def test_one_family_fails_the_rest_pass():
+    magic = {("Metal1", 1): (100.0, 130.0, 10.0), ("Metal2", 1): (100.0, 100.0, 10.0), ("Metal3", 1): (100.0, 101.0, 10.0)}
+    field = {(l, 1): (100.0, 100.0, 10.0) for l in ("Metal1", "Metal2", "Metal3")}
+    vs = fieldcompare.judge_magic(_frame(magic, field), 0.25)
+    assert [k for k, v in vs.items() if not v.passed] == [("Metal1", "substrate", "c12")]
+
+
+def test_not_reported_by_magic_is_listed_never_zero(tmp_path, monkeypatch):
+    monkeypatch.setenv("RIBBONCAP_BUILD", str(tmp_path))
+    f = _frame({("Metal2", 1): (100.0, 100.0, None)}, {("Metal2", 1): (100.0, 100.0, 14.2)})
+    row = f[f["quantity"] == "c13"].iloc[0]
+    assert row["magic_af_um"] is None or math.isnan(row["magic_af_um"])
+    assert row["rel_error"] is None or math.isnan(row["rel_error"])
+    vs = fieldcompare.judge_magic(f, 0.25)
+    v = vs[("Metal2", "substrate", "c13")]
+    assert not v.passed and "not reported by Magic" in v.text() and "14.2" in v.text()
+    fieldcompare.record_magic(vs, "test")
+    rows = [r for r in unmet.rows() if "field.magic.Metal2.substrate.c13" in r]
+    assert len(rows) == 1 and "not reported by Magic" in rows[0]
+    assert not any("field.magic.Metal2.substrate.ground" in r for r in unmet.rows())
+    assert figures.load()["field.magic.Metal2.substrate.ground"]["passed"]
+
+
+def test_field_not_converged_is_not_reported():
+    rows = [magic_row("Metal2", "substrate", 1, 100.0, 100.0, None)]
+    c, e = solved_entry("Metal2", "substrate", 1, 100.0, 100.0, 14.0, unconverged=("A-V",))
+    f = fieldcompare.magic_vs_field(rows, {c: e})
+    r = f[f["quantity"] == "c12"].iloc[0]
+    assert r["field_af_um"] is None or math.isnan(r["field_af_um"])
+    v = fieldcompare.judge_magic(f, 0.25)[("Metal2", "substrate", "c12")]
+    assert not v.passed and "not converged" in v.text()
+
+
+def test_errors_by_family_least_and_greatest_in_both_orders():
+    for errs in ((0.1, -0.3, 0.2), (0.2, -0.3, 0.1), (-0.3, 0.2, 0.1)):
+        magic = {("Metal2", k): (100.0, 100.0 * (1 + e), 10.0) for k, e in zip((1, 2, 4), errs)}
+        field = {("Metal2", k): (100.0, 100.0, 10.0) for k in (1, 2, 4)}
+        t = fieldcompare.magic_errors_by_family(_frame(magic, field))
+        r = t[t["quantity"] == "c12"].iloc[0]
+        assert r["least"] == pytest.approx(-0.3) and r["greatest"] == pytest.approx(0.2)
+        assert r["median"] == pytest.approx(0.1)
+
+
+def test_methods_against_field():
+    frame = pd.DataFrame([
+        {"method": "two_wire", "layer": "Metal2", "surrounding": "substrate", "spacing_multiple": 1, "term": "c12",
+         "method_af_um": 130.0, "magic_af_um": 227.7, "rel_error": 0.0, "in_range": True, "fit_point": False, "judged": True},
+        {"method": "single_wire", "layer": "Metal2", "surrounding": "substrate", "spacing_multiple": 1, "term": "total",
+         "method_af_um": 74.0, "magic_af_um": 500.0, "rel_error": 0.0, "in_range": False, "fit_point": False, "judged": False},
+    ])
+    c, e = solved_entry("Metal2", "substrate", 1, 70.0, 120.0, 14.0)
+    f2 = fieldcompare.methods_vs_field(frame, {c: e})
+    tw = f2[f2["method"] == "two_wire"].iloc[0]
+    assert tw["field_af_um"] == pytest.approx(120.0)
+    assert tw["rel_error_field"] == pytest.approx(10.0 / 120.0)
+    sw = f2[f2["method"] == "single_wire"].iloc[0]
+    assert sw["field_af_um"] == pytest.approx(70.0 + 2 * 120.0)      # V's ground plus both couplings
+    med = fieldcompare.field_medians(f2)
+    assert med["two_wire"]["judged_median"] == pytest.approx(10.0 / 120.0)
+    assert med["single_wire"]["judged_count"] == 0
+
+
+def test_family_medians_against_both():
+    rows = []
+    for k, (m, mag, fld) in enumerate([(110.0, 100.0, 120.0), (90.0, 100.0, 60.0), (100.0, 100.0, 100.0)]):
+        rows.append({"method": "two_wire", "layer": "Metal2", "surrounding": "substrate", "spacing_multiple": k + 1,
+                     "term": "c12", "method_af_um": m, "magic_af_um": mag, "rel_error": (m - mag) / mag,
+                     "in_range": True, "fit_point": False, "judged": True, "field_af_um": fld,
+                     "rel_error_field": (m - fld) / fld})
+    t = fieldcompare.family_medians_both(pd.DataFrame(rows))
+    r = t.iloc[0]
+    assert r["magic"] == pytest.approx(0.1) and r["field"] == pytest.approx(1 / 12) and r["count"] == 3

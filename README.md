@@ -8,7 +8,8 @@ measured error. The specification is `../shared/spec/` (text, `limits.toml`, `it
 
 This release holds the capacitance study of specification sections 2 to 4 on all 135 test structures
 (Metal1 to Metal5, each over substrate, under one plane and between two planes; three spacings, three
-lengths), with all four methods against Magic, and the spine: one Metal2 victim between two aggressors into
+lengths), with all four methods against Magic and Magic and all four methods against a 2-D field
+solution of each cross-section (the independent check), the geometry corners of every layer, and the spine: one Metal2 victim between two aggressors into
 `sg13g2_dfrbp_1/D`, from drawn layout to signed-off timing and a written Liberty. `reports/study.md` gives
 the figures, each with the command that made it.
 
@@ -43,10 +44,10 @@ test session and `ribboncap run` each start by deleting `build/figures.json`.
   specification lacks unless the test names its reason.
 - `src/ribboncap/`: folders by stage, in the order data flows: `inputs/` (study configuration, kit,
   ITF, geometry corners, the kit Liberty's header) -> `layouts/` (KLayout drawing of the test
-  structures) -> `extraction/` (Magic) -> `methods/` (capacitance methods and their comparison with
-  Magic) -> `decks/` (ngspice and tool runners, RC ladders, the crosstalk bench and its model) ->
+  structures) -> `extraction/` (Magic, and the 2-D field solver `field2d/`) -> `methods/` (capacitance
+  methods and their comparison with Magic and with the field solution) -> `decks/` (ngspice and tool runners, RC ladders, the crosstalk bench and its model) ->
   `liberty/` (characterisation, the Liberty writer and its comparisons) -> `timing/` (Verilog, SPEF,
-  SDC, OpenSTA, the coupled ngspice path) -> `reporting/` (report, unmet list). `acceptance/` holds the
+  SDC, OpenSTA runs and the reading of their reports, the hold-pair check, the coupled ngspice path) -> `reporting/` (report, unmet list). `acceptance/` holds the
   verdict functions and the figure record every stage uses; `cli.py`, `flow.py` and `runlog.py` are the
   job control. Deck and Tcl templates lie in the `templates/` folder of the stage that fills them.
 - `tests/cases/`: inputs the project writes itself (GDS of the test structures, ...);
@@ -98,6 +99,56 @@ test session and `ribboncap run` each start by deleting `build/figures.json`.
   1/s; it does not extrapolate beyond the table's spacings.
 - Per-unit-length values come from two lengths; the bench and the SPEF, which model a 200 um line, use
   the whole line's C over its length (line ends included).
+
+## The independent check: a 2-D field solver (issue 6)
+
+- `ribboncap.extraction.field2d` solves the cross-section of a structure: `cross_section.py` builds it
+  (the lines at the geometry corner's width, spacing and thickness, the planes as drawn, the substrate
+  as ground at z = 0, the kit ITF's dielectric slabs), `grid.py` lays a graded tensor grid (5 nm cells
+  at conductor corners growing by 1.15, a domain 400 um wide and 200 um high with zero-flux walls),
+  `solver.py` assembles node-based finite volumes and solves them with one sparse LU factorisation
+  (scipy.sparse.linalg.splu) for one right-hand side per conductor, giving the Maxwell capacitance
+  matrix per unit length. Built on scipy.sparse because the problem is a 2-D Laplace equation on a
+  rectangular grid with horizontal dielectric slabs: a finite-volume operator on a tensor grid is a
+  few dozen lines over a kept library, the slabs' interfaces fall on grid lines, and the charge on each
+  conductor comes out exactly by the discrete Gauss law. No finite-element package was asked for.
+- The solver is tested against closed forms (`tests/test_field2d_solver.py`): a thin strip over ground
+  (Hammerstad and Jensen), a wide plate with its edge fringe (Palmer), coplanar strips (the elliptic-
+  integral solution) and two dielectrics in series, each with its tolerance stated beside it.
+- Grid convergence: every value is reported from one more refinement (each grid interval bisected)
+  only when it moved by at most 1 % between the two grids; otherwise it is not reported.
+- Stack: the ITF on every layer, like the formula methods. The ITF and SG13G2 Process Specification
+  Rev. 1.2 (section 2.16, Fig. 1.1.2) differ below Metal2 (ILD1 0.50 um in the ITF against 0.54 um;
+  ILD0 0.64 um oxide and 0.04 um nitride against 0.59 um and 0.05 um); `tests/test_field_section.py`
+  holds both.
+- 2-D means infinite length: field values are per unit length with no line-end term; the line-end
+  term comes from Magic's 10 um structures only.
+- `ribboncap.methods.fieldcompare` sets Magic and every method beside the field solution. Magic stays
+  the specification's reference; where Magic and the field differ by more than the specification's
+  independent-check tolerance (25 %), the family's quantity stands on the unmet list by name with its
+  error (`field.magic.<layer>.<surrounding>.<quantity>`), a figure that does not fail CI. Magic reports
+  no coupling between second neighbours: that quantity stands there as not reported.
+- Geometry corners: the field solver draws the delay and race cross-sections of every layer; the
+  methods evaluate them; Magic gives the drawn layout only. CI solves every family at every spacing at
+  nominal geometry and every family at 1x at delay and race (config [field.samples.ci], 75 of 135);
+  the main job solves all 135.
+
+## SPEF per method and the clock wire (issue 6)
+
+- The shift register has a clock wire to the capturing flop: clk -> sg13g2_buf_4 -> a 200 um Metal2
+  line drawn like the data victim -> ff2/CLK; the SDC propagates the clock, so the buffer and the wire
+  count in both checks.
+- One composition rule (`ribboncap.timing.spef.compose`) turns a method's line values into the SPEF's
+  nets; SPEFs are written for magic (nominal), single_wire, two_wire, area_perimeter, three_conductor and
+  field (nominal, delay and race), and OpenSTA reads each with no warning. three_conductor gives no
+  delay-geometry SPEF at 1x: the corner's 0.186 um spacing lies below its table, which it does not
+  extrapolate.
+- Path checks: the accuracy gate accuracy.paths judges Magic's SPEF (the reference extraction); each
+  other method's paths are the figure `sta.paths.<method>` against the same 10 % limit, on the unmet list
+  when missed, and its SPEF is then not offered as a sign-off model.
+- The hold-pair check (`ribboncap.timing.corner_check`) compares the wire C OpenSTA holds at each analysis pair with
+  the method's C at every geometry corner it gives: the hold pair must hold the least. The planted
+  fault corners_swapped is caught by it, and by the race C computed from limits.toml's process values.
 
 ## What the spine builds, and where it departs from its issue (issue 2)
 
