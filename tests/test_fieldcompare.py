@@ -160,3 +160,17 @@ def test_family_medians_against_both():
     t = fieldcompare.family_medians_both(pd.DataFrame(rows))
     r = t.iloc[0]
     assert r["magic"] == pytest.approx(0.1) and r["field"] == pytest.approx(1 / 12) and r["count"] == 3
+
+
+def test_largest_change_and_node_span_in_both_orders():
+    """The reported greatest grid change and the least/greatest node counts, on unequal inputs given in
+    both orders: a min in place of a max (or the reverse) changes the answer."""
+    from ribboncap.reporting import field_section
+    a = ("Metal1.substrate.s1x.nominal", {"V": 0.001, "A-V": 0.0023}, (100, 400))
+    b = ("Metal2.two_planes.s4x.race", {"V": 0.0005, "A-B": 0.0011}, (250, 1000))
+    for order in ((a, b), (b, a)):
+        field = {"changes": {c: t for c, t, _ in order}, "nodes": {c: n for c, _, n in order}}
+        assert field_section.largest_change(field) == ("Metal1.substrate.s1x.nominal", "A-V", 0.0023)
+        assert field_section.node_span(field) == ((100, 250), (400, 1000))
+    with pytest.raises(ValueError):
+        field_section.largest_change({"changes": {}, "nodes": {}})

@@ -67,7 +67,7 @@ def test_run_lines_follow_the_record(written):
     assert any("105 of 135" in x for x in before) and any("84 of 135" in x for x in after)
     assert any("Metal3 one_plane" in x and "Not extracted" in x for x in after)
     assert any(x.endswith("not run: three_conductor.") for x in after)
-    assert any("corners of the capacitance study in this run: nominal, race; not run: delay" in x for x in after)
+    assert any("corners compared with Magic in this run: nominal, race; not run: delay" in x for x in after)
 
 
 @pytest.mark.builds("report.histograms")

@@ -95,8 +95,9 @@ def run_lines(study: dict) -> list[str]:
     out.append(f"- Methods compared with Magic in this run: {', '.join(run_m)}; not run: {', '.join(not_m) or 'none'}.")
     corners = sorted(set(study.get("geometry_corners", ["nominal"])))
     others = [c for c in config.study()["geometry_corner"] if c not in corners]
-    out.append(f"- Geometry corners of the capacitance study in this run: {', '.join(corners)}; not run: "
-               f"{', '.join(others) or 'none'} (Magic extracts the drawn geometry only).")
+    out.append(f"- Geometry corners compared with Magic in this run: {', '.join(corners)}; not run: "
+               f"{', '.join(others) or 'none'} (Magic extracts the drawn geometry only; the methods' corner values "
+               "stand beside the field solution's in the independent check).")
     return out
 
 

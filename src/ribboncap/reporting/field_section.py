@@ -106,11 +106,28 @@ def corner_table(field: dict) -> list[str]:
     return out
 
 
+def largest_change(field: dict) -> tuple[str, str, float]:
+    """(case, value name, relative change) of the value that moved most under one more refinement."""
+    found = [(c, k, v) for c, t in field["changes"].items() for k, v in t.items()]
+    if not found:
+        raise ValueError("no field value solved: no grid change to report")
+    return max(found, key=lambda x: x[2])
+
+
+def node_span(field: dict) -> tuple[tuple[int, int], tuple[int, int]]:
+    """((least, greatest) unknowns at the base grid, (least, greatest) refined) over the cases solved."""
+    nodes = list(field["nodes"].values())
+    if not nodes:
+        raise ValueError("no field value solved: no grid size to report")
+    base, refined = [n[0] for n in nodes], [n[1] for n in nodes]
+    return (min(base), max(base)), (min(refined), max(refined))
+
+
 def lines(field: dict, command: str, hists: dict[str, Path]) -> list[str]:
     rel = config.accuracy("independent_check_max_rel")
     missed = [k for k, v in field["verdicts"].items() if not v.passed]
-    changes = [max(t.values()) for t in field.get("changes", {}).values()] or [math.nan]
-    nodes = list(field["nodes"].values())
+    case, what, change = largest_change(field)
+    (b0, b1), (r0, r1) = node_span(field)
     out = ["## Independent check: the 2-D field solution", "",
            f"Made by `{command}`. A two-dimensional electrostatic solver of each structure's cross-section "
            "(ribboncap.extraction.field2d: finite volumes on a graded tensor grid, scipy.sparse, one sparse LU "
@@ -119,15 +136,14 @@ def lines(field: dict, command: str, hists: dict[str, Path]) -> list[str]:
            "thicknesses differ below Metal2: ILD1 0.54 um against the ITF's 0.50 um, ILD0's nitride 50 nm "
            "against 40 nm; the solver uses the ITF, as the specification names it as the interconnect stack).",
            "", f"- {fieldcompare.line_ends_note()}",
-           f"- Grid: {config.study()['field']['h_edge_um']} um cells at every conductor edge growing by "
+           f"- Grid: {config.study()['field']['h_edge_um']} um cells at every conductor corner inside the domain, growing by "
            f"{config.study()['field']['growth']}, domain +-{config.study()['field']['domain_half_width_um']:g} um wide "
            f"and {config.study()['field']['domain_top_um']:g} um high, zero-flux outer walls. Each value is "
            f"reported from one more refinement (every grid interval bisected) when it moved by at most "
            f"{solver.CONVERGENCE_REL:.0%}, else not reported; the largest change in this run: "
-           f"{100 * max(changes):.2f} %.",
-           f"- Benchmark figure (not a test): {len(field['cases'])} cross-sections, {min(n[0] for n in nodes)} to "
-           f"{max(n[0] for n in nodes)} unknowns at the base grid and {min(n[1] for n in nodes)} to "
-           f"{max(n[1] for n in nodes)} refined; {field['wall_s']:.1f} s wall.", ""]
+           f"{100 * change:.2f} % ({what} of {case}).",
+           f"- Benchmark figure (not a test): {len(field['cases'])} cross-sections, {b0} to {b1} unknowns at the "
+           f"base grid and {r0} to {r1} refined; {field['wall_s']:.1f} s wall.", ""]
     out += run_lines(field)
     out += ["", f"### Magic against the field solution (tolerance {rel:.0%}: the specification's "
             "independent-check limit; the specification's reference is what is judged)", "",

@@ -97,14 +97,7 @@ def parse_report(json_text: str, plain_text: str, endpoint: str, launch_pin: str
     if corner and not re.search(rf"^Corner: {re.escape(corner)}\s*$", plain_text, re.MULTILINE):
         raise StaError(f"plain report: not at corner {corner}")
     launch = _plain_time(plain_text, launch_pin)
-    try:
-        data = json.loads(json_text)
-    except json.JSONDecodeError as e:
-        raise StaError(f"report_checks JSON unparsed: {e}") from None
-    checks = data.get("checks") if isinstance(data, dict) else None
-    if not checks or len(checks) != 1:
-        raise StaError(f"report_checks JSON: expected one path, got {0 if not checks else len(checks)}")
-    c = checks[0]
+    c = _one_check(json_text, "report_checks JSON")
     try:
         if c["endpoint"] != endpoint or c["source_path"][-1]["pin"] != endpoint:
             raise StaError(f"JSON path ends at {c['endpoint']}, not {endpoint}")
@@ -157,15 +150,8 @@ def parse_clock_report(json_text: str, plain_text: str, pin: str, clock_port: st
     if not m:
         raise StaError("clock report: no data arrival time line")
     lat = _plain_time(head[: m.start()], pin, "^") - float(e.group(2))
+    c = _one_check(json_text, "clock report JSON")
     try:
-        data = json.loads(json_text)
-    except json.JSONDecodeError as x:
-        raise StaError(f"clock report JSON unparsed: {x}") from None
-    checks = data.get("checks") if isinstance(data, dict) else None
-    if not checks or len(checks) != 1:
-        raise StaError(f"clock report JSON: expected one path, got {0 if not checks else len(checks)}")
-    try:
-        c = checks[0]
         if c["source_clock_edge"] != "rise":
             raise StaError("clock report JSON: not a rising source clock edge")
         sp = c["source_clock_path"]
@@ -176,6 +162,20 @@ def parse_clock_report(json_text: str, plain_text: str, pin: str, clock_port: st
         raise StaError(f"clock report JSON: missing field {x}") from None
     _agree_latency(a0, a1, lat, time_s, "the clock latency")
     return lat
+
+
+def _one_check(json_text: str, what: str) -> dict:
+    """The one path of a report_checks JSON report; unparsed JSON or another number of paths raises."""
+    try:
+        data = json.loads(json_text)
+    except json.JSONDecodeError as e:
+        raise StaError(f"{what} unparsed: {e}") from None
+    checks = data.get("checks") if isinstance(data, dict) else None
+    if not checks or len(checks) != 1:
+        raise StaError(f"{what}: expected one path, got {0 if not checks else len(checks)}")
+    if not isinstance(checks[0], dict):
+        raise StaError(f"{what}: the path is not an object")
+    return checks[0]
 
 
 def _json_span(points: list, pin: str, where: str) -> tuple[float, float]:

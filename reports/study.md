@@ -1,6 +1,6 @@
 # ribboncap study report
 
-Made by `ribboncap run` (the main job on its embedded default). Tool runs of that command: klayout: 135 runs, 0.5 s summed, magic: 135 runs, 98.5 s summed, ngspice: 1628 runs, 2199.0 s summed, sta: 11 runs, 1.4 s summed, yosys: 4 runs, 0.6 s summed; wall time 389 s on 8 cores (a benchmark figure, not a test).
+Made by `ribboncap run` (the main job on its embedded default). Tool runs of that command: klayout: 135 runs, 0.1 s summed, magic: 135 runs, 29.6 s summed, ngspice: 1643 runs, 829.9 s summed, sta: 47 runs, 3.3 s summed, yosys: 4 runs, 0.3 s summed; wall time 191 s on 8 cores (a benchmark figure, not a test).
 
 Crosstalk, STA and Liberty stages (the spine): three parallel Metal2 lines (aggressor A, victim V, aggressor B), minimum width, 200 um, over substrate, spacing [1, 2, 4] x minimum; victim into sg13g2_dfrbp_1/D driven by sg13g2_buf_4, aggressors by sg13g2_inv_1.
 
@@ -11,9 +11,9 @@ Made by `ribboncap run`: KLayout draws each structure (the committed GDS in test
 - Structures extracted by Magic in this run: 135 of 135 (sample 'all').
 - Not extracted in this run: none.
 - Methods compared with Magic in this run: area_perimeter, single_wire, three_conductor, two_wire; not run: none.
-- Geometry corners of the capacitance study in this run: nominal; not run: delay, race (Magic extracts the drawn geometry only).
+- Geometry corners compared with Magic in this run: nominal; not run: delay, race (Magic extracts the drawn geometry only; the methods' corner values stand beside the field solution's in the independent check).
 
-Benchmark figure (not a test): 135 Magic runs, 101.5 s summed, 13.0 s wall time on 8 workers.
+Benchmark figure (not a test): 135 Magic runs, 29.9 s summed, 3.9 s wall time on 8 workers.
 
 ### Magic per unit length (aF/um, (C(200 um) - C(50 um)) / 150 um)
 
@@ -259,6 +259,268 @@ Lecture 8, Local and Global Interconnects, "Modeling Interconnects – layout ca
 | two conductors, one plane, C1 | 90 | 93.04 | 76.08 | 78.32 |
 | two conductors, one plane, C12 | 50 | 221 | 227.7 | 221.6 |
 
+## Independent check: the 2-D field solution
+
+Made by `ribboncap run`. A two-dimensional electrostatic solver of each structure's cross-section (ribboncap.extraction.field2d: finite volumes on a graded tensor grid, scipy.sparse, one sparse LU per cross-section): the three lines, the planes as drawn, the substrate as ground at the top of the ITF's trench slab, the kit ITF's dielectric slabs on every layer (the process specification's thicknesses differ below Metal2: ILD1 0.54 um against the ITF's 0.50 um, ILD0's nitride 50 nm against 40 nm; the solver uses the ITF, as the specification names it as the interconnect stack).
+
+- 2-D means infinite length: the field values are per unit length with no line-end term; the line-end term comes from Magic's 10 um structures only.
+- Grid: 0.005 um cells at every conductor corner inside the domain, growing by 1.15, domain +-200 um wide and 200 um high, zero-flux outer walls. Each value is reported from one more refinement (every grid interval bisected) when it moved by at most 1%, else not reported; the largest change in this run: 0.23 % (V-B of Metal1.two_planes.s4x.delay).
+- Benchmark figure (not a test): 135 cross-sections, 34780 to 110254 unknowns at the base grid and 139119 to 441955 refined; 38.1 s wall.
+
+- Field solves in this run: 135 of 135 (sample 'all'); geometry corners solved: delay, nominal, race.
+- Magic at the delay and race geometry: not run (Magic extracts the drawn layout only; the corner widths are off the 5 nm drawing grid and the metal thickness is the tech's).
+
+### Magic against the field solution (tolerance 25%: the specification's independent-check limit; the specification's reference is what is judged)
+
+Per family and quantity the worst |Magic - field| / field over the spacings; 35 of 45 family quantities lie beyond the tolerance or are not reported by Magic and stand on the unmet list by name (they do not fail CI). Values in aF/um, per unit length.
+
+| family | quantity | 1x Magic / field / error | 2x Magic / field / error | 4x Magic / field / error | verdict |
+|---|---|---|---|---|---|
+| Metal1 one_plane | Cm A-V (first neighbours) | 221 / 114.2 / +93.6 % | 92.69 / 59.72 / +55.2 % | 42.89 / 26.97 / +59.0 % | beyond the tolerance (on the unmet list) |
+| Metal1 one_plane | Cm A-B (second neighbours) | not reported / 5.15 / - | not reported / 2.877 / - | not reported / 1.051 / - | beyond the tolerance (on the unmet list) |
+| Metal1 one_plane | V to ground | 32.07 / 40.04 / -19.9 % | 46.64 / 55.03 / -15.2 % | 70.33 / 79.07 / -11.1 % | within |
+| Metal1 substrate | Cm A-V (first neighbours) | 221 / 120.7 / +83.1 % | 92.69 / 68.46 / +35.4 % | 42.89 / 38.3 / +12.0 % | beyond the tolerance (on the unmet list) |
+| Metal1 substrate | Cm A-B (second neighbours) | not reported / 11.77 / - | not reported / 8.905 / - | not reported / 6.037 / - | beyond the tolerance (on the unmet list) |
+| Metal1 substrate | V to ground | 11.92 / 22.1 / -46.1 % | 18.05 / 28.62 / -36.9 % | 29.14 / 39.16 / -25.6 % | beyond the tolerance (on the unmet list) |
+| Metal1 two_planes | Cm A-V (first neighbours) | 221 / 110.8 / +99.5 % | 92.69 / 55.28 / +67.7 % | 42.89 / 21.8 / +96.8 % | beyond the tolerance (on the unmet list) |
+| Metal1 two_planes | Cm A-B (second neighbours) | not reported / 2.856 / - | not reported / 1.152 / - | not reported / 0.2222 / - | beyond the tolerance (on the unmet list) |
+| Metal1 two_planes | V to ground | 50.08 / 49.74 / +0.7 % | 73.57 / 69.54 / +5.8 % | 107.1 / 100 / +7.0 % | within |
+| Metal2 one_plane | Cm A-V (first neighbours) | 227.7 / 115.8 / +96.7 % | 105.1 / 61.9 / +69.7 % | 50.59 / 30.6 / +65.4 % | beyond the tolerance (on the unmet list) |
+| Metal2 one_plane | Cm A-B (second neighbours) | not reported / 7.673 / - | not reported / 5.852 / - | not reported / 4.179 / - | beyond the tolerance (on the unmet list) |
+| Metal2 one_plane | V to ground | 30.8 / 38.97 / -21.0 % | 45.87 / 52.37 / -12.4 % | 66.81 / 72.36 / -7.7 % | within |
+| Metal2 substrate | Cm A-V (first neighbours) | 227.7 / 123.1 / +85.0 % | 105.1 / 71.16 / +47.7 % | 50.59 / 41.59 / +21.6 % | beyond the tolerance (on the unmet list) |
+| Metal2 substrate | Cm A-B (second neighbours) | not reported / 13.79 / - | not reported / 10.84 / - | not reported / 7.666 / - | beyond the tolerance (on the unmet list) |
+| Metal2 substrate | V to ground | 7.012 / 18.17 / -61.4 % | 10.35 / 22.89 / -54.8 % | 16.77 / 30.31 / -44.7 % | beyond the tolerance (on the unmet list) |
+| Metal2 two_planes | Cm A-V (first neighbours) | 227.7 / 109.3 / +108.4 % | 105.1 / 53.21 / +97.5 % | 50.59 / 19.73 / +156.4 % | beyond the tolerance (on the unmet list) |
+| Metal2 two_planes | Cm A-B (second neighbours) | not reported / 2.017 / - | not reported / 0.7306 / - | not reported / 0.1189 / - | beyond the tolerance (on the unmet list) |
+| Metal2 two_planes | V to ground | 57.18 / 57.44 / -0.5 % | 83.47 / 79.9 / +4.5 % | 120 / 113 / +6.3 % | within |
+| Metal3 one_plane | Cm A-V (first neighbours) | 221.6 / 116.4 / +90.4 % | 99.16 / 62.63 / +58.3 % | 47.1 / 31.31 / +50.4 % | beyond the tolerance (on the unmet list) |
+| Metal3 one_plane | Cm A-B (second neighbours) | not reported / 7.93 / - | not reported / 6.014 / - | not reported / 4.278 / - | beyond the tolerance (on the unmet list) |
+| Metal3 one_plane | V to ground | 30.8 / 36.94 / -16.6 % | 45.87 / 49.56 / -7.5 % | 66.81 / 68.7 / -2.8 % | within |
+| Metal3 substrate | Cm A-V (first neighbours) | 221.6 / 124.2 / +78.5 % | 99.16 / 72.59 / +36.6 % | 47.1 / 43.59 / +8.1 % | beyond the tolerance (on the unmet list) |
+| Metal3 substrate | Cm A-B (second neighbours) | not reported / 15.6 / - | not reported / 12.64 / - | not reported / 9.356 / - | beyond the tolerance (on the unmet list) |
+| Metal3 substrate | V to ground | 4.408 / 15.43 / -71.4 % | 6.407 / 19.12 / -66.5 % | 10.34 / 24.68 / -58.1 % | beyond the tolerance (on the unmet list) |
+| Metal3 two_planes | Cm A-V (first neighbours) | 221.6 / 109.8 / +101.8 % | 99.16 / 53.87 / +84.1 % | 47.1 / 20.34 / +131.6 % | beyond the tolerance (on the unmet list) |
+| Metal3 two_planes | Cm A-B (second neighbours) | not reported / 2.19 / - | not reported / 0.8166 / - | not reported / 0.1389 / - | beyond the tolerance (on the unmet list) |
+| Metal3 two_planes | V to ground | 58.27 / 55.53 / +4.9 % | 85.5 / 77.23 / +10.7 % | 123.4 / 109.6 / +12.6 % | within |
+| Metal4 one_plane | Cm A-V (first neighbours) | 235.8 / 116.4 / +102.6 % | 117.9 / 62.63 / +88.3 % | 58.96 / 31.32 / +88.2 % | beyond the tolerance (on the unmet list) |
+| Metal4 one_plane | Cm A-B (second neighbours) | not reported / 7.938 / - | not reported / 6.024 / - | not reported / 4.289 / - | beyond the tolerance (on the unmet list) |
+| Metal4 one_plane | V to ground | 30.8 / 36.93 / -16.6 % | 45.87 / 49.54 / -7.4 % | 66.81 / 68.67 / -2.7 % | within |
+| Metal4 substrate | Cm A-V (first neighbours) | 235.8 / 124.8 / +89.0 % | 117.9 / 73.4 / +60.7 % | 58.96 / 44.69 / +31.9 % | beyond the tolerance (on the unmet list) |
+| Metal4 substrate | Cm A-B (second neighbours) | not reported / 16.76 / - | not reported / 13.82 / - | not reported / 10.55 / - | beyond the tolerance (on the unmet list) |
+| Metal4 substrate | V to ground | 3.181 / 13.89 / -77.1 % | 4.568 / 17.05 / -73.2 % | 7.315 / 21.67 / -66.2 % | beyond the tolerance (on the unmet list) |
+| Metal4 two_planes | Cm A-V (first neighbours) | 235.8 / 109.8 / +114.7 % | 117.9 / 53.87 / +118.9 % | 58.96 / 20.34 / +189.9 % | beyond the tolerance (on the unmet list) |
+| Metal4 two_planes | Cm A-B (second neighbours) | not reported / 2.19 / - | not reported / 0.8166 / - | not reported / 0.1389 / - | beyond the tolerance (on the unmet list) |
+| Metal4 two_planes | V to ground | 58.95 / 55.53 / +6.1 % | 86.77 / 77.23 / +12.3 % | 125.4 / 109.6 / +14.5 % | within |
+| Metal5 one_plane | Cm A-V (first neighbours) | 231 / 116.4 / +98.5 % | 120.7 / 62.64 / +92.8 % | 61.78 / 31.33 / +97.2 % | beyond the tolerance (on the unmet list) |
+| Metal5 one_plane | Cm A-B (second neighbours) | not reported / 7.948 / - | not reported / 6.035 / - | not reported / 4.303 / - | beyond the tolerance (on the unmet list) |
+| Metal5 one_plane | V to ground | 30.79 / 36.92 / -16.6 % | 45.85 / 49.52 / -7.4 % | 66.79 / 68.64 / -2.7 % | within |
+| Metal5 substrate | Cm A-V (first neighbours) | 231 / 125.2 / +84.4 % | 120.7 / 73.94 / +63.3 % | 61.78 / 45.43 / +36.0 % | beyond the tolerance (on the unmet list) |
+| Metal5 substrate | Cm A-B (second neighbours) | not reported / 17.59 / - | not reported / 14.68 / - | not reported / 11.43 / - | beyond the tolerance (on the unmet list) |
+| Metal5 substrate | V to ground | 2.477 / 12.84 / -80.7 % | 3.525 / 15.66 / -77.5 % | 5.609 / 19.71 / -71.5 % | beyond the tolerance (on the unmet list) |
+| Metal5 two_planes | Cm A-V (first neighbours) | 231 / 112.6 / +105.2 % | 120.7 / 57.26 / +110.9 % | 61.78 / 23.84 / +159.1 % | beyond the tolerance (on the unmet list) |
+| Metal5 two_planes | Cm A-B (second neighbours) | not reported / 3.474 / - | not reported / 1.623 / - | not reported / 0.4123 / - | beyond the tolerance (on the unmet list) |
+| Metal5 two_planes | V to ground | 47.56 / 47.16 / +0.8 % | 70.35 / 65.12 / +8.0 % | 104.2 / 93.29 / +11.6 % | within |
+
+Magic's error against the field solution per layer pair (over the spacings solved):
+
+| family | quantity | median error | least | greatest |
+|---|---|---|---|---|
+| Metal1 one_plane | Cm A-V (first neighbours) | +59.0 % | +55.2 % | +93.6 % |
+| Metal1 one_plane | V to ground | -15.2 % | -19.9 % | -11.1 % |
+| Metal1 substrate | Cm A-V (first neighbours) | +35.4 % | +12.0 % | +83.1 % |
+| Metal1 substrate | V to ground | -36.9 % | -46.1 % | -25.6 % |
+| Metal1 two_planes | Cm A-V (first neighbours) | +96.8 % | +67.7 % | +99.5 % |
+| Metal1 two_planes | V to ground | +5.8 % | +0.7 % | +7.0 % |
+| Metal2 one_plane | Cm A-V (first neighbours) | +69.7 % | +65.4 % | +96.7 % |
+| Metal2 one_plane | V to ground | -12.4 % | -21.0 % | -7.7 % |
+| Metal2 substrate | Cm A-V (first neighbours) | +47.7 % | +21.6 % | +85.0 % |
+| Metal2 substrate | V to ground | -54.8 % | -61.4 % | -44.7 % |
+| Metal2 two_planes | Cm A-V (first neighbours) | +108.4 % | +97.5 % | +156.4 % |
+| Metal2 two_planes | V to ground | +4.5 % | -0.5 % | +6.3 % |
+| Metal3 one_plane | Cm A-V (first neighbours) | +58.3 % | +50.4 % | +90.4 % |
+| Metal3 one_plane | V to ground | -7.5 % | -16.6 % | -2.8 % |
+| Metal3 substrate | Cm A-V (first neighbours) | +36.6 % | +8.1 % | +78.5 % |
+| Metal3 substrate | V to ground | -66.5 % | -71.4 % | -58.1 % |
+| Metal3 two_planes | Cm A-V (first neighbours) | +101.8 % | +84.1 % | +131.6 % |
+| Metal3 two_planes | V to ground | +10.7 % | +4.9 % | +12.6 % |
+| Metal4 one_plane | Cm A-V (first neighbours) | +88.3 % | +88.2 % | +102.6 % |
+| Metal4 one_plane | V to ground | -7.4 % | -16.6 % | -2.7 % |
+| Metal4 substrate | Cm A-V (first neighbours) | +60.7 % | +31.9 % | +89.0 % |
+| Metal4 substrate | V to ground | -73.2 % | -77.1 % | -66.2 % |
+| Metal4 two_planes | Cm A-V (first neighbours) | +118.9 % | +114.7 % | +189.9 % |
+| Metal4 two_planes | V to ground | +12.3 % | +6.1 % | +14.5 % |
+| Metal5 one_plane | Cm A-V (first neighbours) | +97.2 % | +92.8 % | +98.5 % |
+| Metal5 one_plane | V to ground | -7.4 % | -16.6 % | -2.7 % |
+| Metal5 substrate | Cm A-V (first neighbours) | +63.3 % | +36.0 % | +84.4 % |
+| Metal5 substrate | V to ground | -77.5 % | -80.7 % | -71.5 % |
+| Metal5 two_planes | Cm A-V (first neighbours) | +110.9 % | +105.2 % | +159.1 % |
+| Metal5 two_planes | V to ground | +8.0 % | +0.8 % | +11.6 % |
+
+### Every method against the field solution (reported, not judged)
+
+The same terms as against Magic (capacitance study above); median |error| against the field:
+
+- area_perimeter: 55.0 % over the 30 terms judged against Magic; 56.7 % over all 90 terms with a field value.
+- single_wire: 28.5 % over the 24 terms judged against Magic; 40.9 % over all 45 terms with a field value.
+- three_conductor: 57.5 % over the 30 terms judged against Magic; 58.6 % over all 90 terms with a field value.
+- two_wire: 9.3 % over the 32 terms judged against Magic; 13.3 % over all 90 terms with a field value.
+
+Per method and family, over the terms judged against Magic (inside the stated range, not a fit point): median |error| against Magic and against the field solution.
+
+| method | family | terms | against Magic | against the field |
+|---|---|---|---|---|
+| area_perimeter | Metal1 one_plane | 2 | 0.3 % | 35.0 % |
+| area_perimeter | Metal1 substrate | 2 | 0.0 % | 36.2 % |
+| area_perimeter | Metal1 two_planes | 2 | 0.5 % | 37.3 % |
+| area_perimeter | Metal2 one_plane | 2 | 0.6 % | 40.5 % |
+| area_perimeter | Metal2 substrate | 2 | 0.0 % | 51.2 % |
+| area_perimeter | Metal2 two_planes | 2 | 0.6 % | 51.6 % |
+| area_perimeter | Metal3 one_plane | 2 | 0.6 % | 32.3 % |
+| area_perimeter | Metal3 substrate | 2 | 0.0 % | 51.5 % |
+| area_perimeter | Metal3 two_planes | 2 | 0.6 % | 48.1 % |
+| area_perimeter | Metal4 one_plane | 2 | 0.6 % | 47.3 % |
+| area_perimeter | Metal4 substrate | 2 | 0.0 % | 66.9 % |
+| area_perimeter | Metal4 two_planes | 2 | 0.6 % | 66.3 % |
+| area_perimeter | Metal5 one_plane | 2 | 0.6 % | 49.5 % |
+| area_perimeter | Metal5 substrate | 2 | 0.0 % | 70.4 % |
+| area_perimeter | Metal5 two_planes | 2 | 0.6 % | 60.1 % |
+| single_wire | Metal1 two_planes | 3 | 16.8 % | 20.6 % |
+| single_wire | Metal2 one_plane | 3 | 54.6 % | 34.1 % |
+| single_wire | Metal2 two_planes | 3 | 22.0 % | 22.9 % |
+| single_wire | Metal3 one_plane | 3 | 53.8 % | 35.4 % |
+| single_wire | Metal3 two_planes | 3 | 20.5 % | 22.1 % |
+| single_wire | Metal4 one_plane | 3 | 59.9 % | 35.4 % |
+| single_wire | Metal4 two_planes | 3 | 30.0 % | 22.1 % |
+| single_wire | Metal5 one_plane | 3 | 60.7 % | 35.4 % |
+| three_conductor | Metal1 one_plane | 2 | 7.1 % | 44.9 % |
+| three_conductor | Metal1 substrate | 2 | 6.2 % | 43.8 % |
+| three_conductor | Metal1 two_planes | 2 | 8.2 % | 42.8 % |
+| three_conductor | Metal2 one_plane | 2 | 5.5 % | 47.7 % |
+| three_conductor | Metal2 substrate | 2 | 2.6 % | 54.6 % |
+| three_conductor | Metal2 two_planes | 2 | 5.4 % | 54.1 % |
+| three_conductor | Metal3 one_plane | 2 | 6.4 % | 40.9 % |
+| three_conductor | Metal3 substrate | 2 | 3.3 % | 55.8 % |
+| three_conductor | Metal3 two_planes | 2 | 6.3 % | 49.5 % |
+| three_conductor | Metal4 one_plane | 2 | 3.3 % | 50.9 % |
+| three_conductor | Metal4 substrate | 2 | 0.1 % | 67.0 % |
+| three_conductor | Metal4 two_planes | 2 | 3.3 % | 62.0 % |
+| three_conductor | Metal5 one_plane | 2 | 4.4 % | 51.1 % |
+| three_conductor | Metal5 substrate | 2 | 1.1 % | 68.7 % |
+| three_conductor | Metal5 two_planes | 2 | 3.9 % | 54.2 % |
+| two_wire | Metal1 two_planes | 4 | 26.6 % | 26.0 % |
+| two_wire | Metal2 one_plane | 4 | 27.2 % | 1.7 % |
+| two_wire | Metal2 two_planes | 4 | 30.9 % | 23.4 % |
+| two_wire | Metal3 one_plane | 4 | 25.7 % | 1.9 % |
+| two_wire | Metal3 two_planes | 4 | 25.4 % | 24.6 % |
+| two_wire | Metal4 one_plane | 4 | 32.5 % | 1.9 % |
+| two_wire | Metal4 two_planes | 4 | 31.3 % | 24.6 % |
+| two_wire | Metal5 one_plane | 4 | 33.1 % | 1.9 % |
+
+Histograms against the field solution (beside those against Magic):
+
+![area_perimeter against the field](cap_errors_area_perimeter_vs_field.png)
+![single_wire against the field](cap_errors_single_wire_vs_field.png)
+![three_conductor against the field](cap_errors_three_conductor_vs_field.png)
+![two_wire against the field](cap_errors_two_wire_vs_field.png)
+
+### Geometry corners of every layer (ground and Cm A-V of the victim, aF/um)
+
+Delay: maximum width, minimum metal thickness, nominal dielectric; race: minimum width, nominal thickness, maximum dielectric (SG13G2 Process Specification Rev. 1.2, sections 2.13 and 2.17); the pitch is kept. The field solver draws the corner's cross-section; Magic gives none (drawn layout only). area_perimeter's sidewall term and three_conductor's table have no metal-thickness term, so their corner values move with width, spacing and dielectric only; three_conductor gives no value outside its table's spacings.
+
+| family | spacing | corner | field ground / Cm A-V (change from nominal) | single_wire ground / Cm A-V (change from nominal) | two_wire ground / Cm A-V (change from nominal) | area_perimeter ground / Cm A-V (change from nominal) | three_conductor ground / Cm A-V (change from nominal) |
+|---|---|---|---|---|---|---|---|
+| Metal1 one_plane | 1x | delay | 40.25 (+0.5 %) / 107.5 (-5.8 %) | 188.3 (-2.2 %) / no coupling term | 79.58 (+2.0 %) / 113.8 (-5.2 %) | 32.25 (+0.6 %) / 252.1 (+14.0 %) | not given: s = 0.164 um outside the table span [0.18, 0.72] um |
+| Metal1 one_plane | 1x | race | 35.24 (-12.0 %) / 85.23 (-25.3 %) | 170.4 (-11.5 %) / no coupling term | 65.87 (-15.6 %) / 90.04 (-25.0 %) | 31.22 (-2.7 %) / 148.1 (-33.0 %) | 36.61 (+14.1 %) / 158.7 (-28.2 %) |
+| Metal1 one_plane | 2x | delay | 55.36 (+0.6 %) / 54.64 (-8.5 %) | 188.3 (-2.2 %) / no coupling term | 84.12 (+1.8 %) / 59.36 (-7.5 %) | 47.24 (+0.7 %) / 97.74 (+5.4 %) | 43.69 (-2.5 %) / 107.8 (+5.4 %) |
+| Metal1 one_plane | 2x | race | 47.19 (-14.2 %) / 50.65 (-15.2 %) | 170.4 (-11.5 %) / no coupling term | 69.53 (-15.9 %) / 54.22 (-15.5 %) | 45.33 (-3.3 %) / 76.83 (-17.1 %) | 49.36 (+10.1 %) / 84.34 (-17.5 %) |
+| Metal1 one_plane | 4x | delay | 79.05 (-0.0 %) / 24.13 (-10.5 %) | 188.3 (-2.2 %) / no coupling term | 90.1 (+1.6 %) / 29.39 (-8.9 %) | 71.04 (+1.0 %) / 43.94 (+2.4 %) | 69.19 (-1.6 %) / 44.24 (+3.1 %) |
+| Metal1 one_plane | 4x | race | 66.5 (-15.9 %) / 25.28 (-6.3 %) | 170.4 (-11.5 %) / no coupling term | 74.68 (-15.8 %) / 29.38 (-9.0 %) | 67.34 (-4.2 %) / 39.15 (-8.7 %) | not given: s = 0.784 um outside the table span [0.18, 0.72] um |
+| Metal1 substrate | 1x | delay | 22.32 (+1.0 %) / 114 (-5.5 %) | 82.14 (-2.2 %) / no coupling term | 33.87 (+1.6 %) / 120.9 (-5.0 %) | 11.93 (+0.0 %) / 252.1 (+14.0 %) | not given: s = 0.164 um outside the table span [0.18, 0.72] um |
+| Metal1 substrate | 1x | race | 20.79 (-5.9 %) / 90.62 (-24.9 %) | 75.37 (-10.3 %) / no coupling term | 28.93 (-13.2 %) / 96.79 (-24.0 %) | 11.89 (-0.3 %) / 148.1 (-33.0 %) | 13.96 (+17.1 %) / 158.7 (-28.2 %) |
+| Metal1 substrate | 2x | delay | 28.88 (+0.9 %) / 63.36 (-7.5 %) | 82.14 (-2.2 %) / no coupling term | 35.44 (+1.5 %) / 68.24 (-6.4 %) | 18.08 (+0.2 %) / 97.74 (+5.4 %) | 17.15 (-2.9 %) / 107.8 (+5.4 %) |
+| Metal1 substrate | 2x | race | 26.27 (-8.2 %) / 57.84 (-15.5 %) | 75.37 (-10.3 %) / no coupling term | 30.23 (-13.5 %) / 61.97 (-15.0 %) | 17.91 (-0.8 %) / 76.83 (-17.1 %) | 19.7 (+11.6 %) / 84.34 (-17.5 %) |
+| Metal1 substrate | 4x | delay | 39.31 (+0.4 %) / 35.34 (-7.7 %) | 82.14 (-2.2 %) / no coupling term | 37.9 (+1.2 %) / 37.35 (-6.7 %) | 29.25 (+0.4 %) / 43.94 (+2.4 %) | 28.63 (-1.8 %) / 44.24 (+3.1 %) |
+| Metal1 substrate | 4x | race | 34.93 (-10.8 %) / 34.8 (-9.1 %) | 75.37 (-10.3 %) / no coupling term | 32.33 (-13.7 %) / 36.57 (-8.6 %) | 28.67 (-1.6 %) / 39.15 (-8.7 %) | not given: s = 0.784 um outside the table span [0.18, 0.72] um |
+| Metal1 two_planes | 1x | delay | 49.98 (+0.5 %) / 104.1 (-6.0 %) | 210.9 (-2.1 %) / no coupling term | 90.62 (+2.2 %) / 113.8 (-5.2 %) | 49.86 (-0.4 %) / 252.1 (+14.0 %) | not given: s = 0.164 um outside the table span [0.18, 0.72] um |
+| Metal1 two_planes | 1x | race | 42.74 (-14.1 %) / 82.54 (-25.5 %) | 188.9 (-12.3 %) / no coupling term | 73.34 (-17.3 %) / 90.04 (-25.0 %) | 50.61 (+1.1 %) / 148.1 (-33.0 %) | 56.83 (+13.5 %) / 158.7 (-28.2 %) |
+| Metal1 two_planes | 2x | delay | 69.95 (+0.6 %) / 50.2 (-9.2 %) | 210.9 (-2.1 %) / no coupling term | 96.48 (+2.0 %) / 59.36 (-7.5 %) | 74.55 (+0.3 %) / 97.74 (+5.4 %) | 67.38 (-2.4 %) / 107.8 (+5.4 %) |
+| Metal1 two_planes | 2x | race | 58.35 (-16.1 %) / 47.04 (-14.9 %) | 188.9 (-12.3 %) / no coupling term | 78.02 (-17.5 %) / 54.22 (-15.5 %) | 72.9 (-1.9 %) / 76.83 (-17.1 %) | 75.82 (+9.8 %) / 84.34 (-17.5 %) |
+| Metal1 two_planes | 4x | delay | 99.81 (-0.2 %) / 19.04 (-12.7 %) | 210.9 (-2.1 %) / no coupling term | 103.5 (+1.9 %) / 29.39 (-8.9 %) | 108.1 (+1.0 %) / 43.94 (+2.4 %) | 105.4 (-1.6 %) / 44.24 (+3.1 %) |
+| Metal1 two_planes | 4x | race | 82.88 (-17.1 %) / 20.84 (-4.4 %) | 188.9 (-12.3 %) / no coupling term | 84.08 (-17.2 %) / 29.38 (-9.0 %) | 102.4 (-4.3 %) / 39.15 (-8.7 %) | not given: s = 0.784 um outside the table span [0.18, 0.72] um |
+| Metal2 one_plane | 1x | delay | 39.32 (+0.9 %) / 115.7 (-0.0 %) | 115.4 (-0.7 %) / no coupling term | 50.82 (+3.2 %) / 119.3 (+0.4 %) | 30.24 (-1.8 %) / 262.7 (+15.4 %) | not given: s = 0.186 um outside the table span [0.21, 0.84] um |
+| Metal2 one_plane | 1x | race | 33.35 (-14.4 %) / 93.36 (-19.4 %) | 101.5 (-12.6 %) / no coupling term | 40.74 (-17.3 %) / 96.38 (-18.8 %) | 31.95 (+3.7 %) / 173.6 (-23.7 %) | 34 (+10.4 %) / 178 (-21.8 %) |
+| Metal2 one_plane | 2x | delay | 52.97 (+1.2 %) / 59.37 (-4.1 %) | 115.4 (-0.7 %) / no coupling term | 54.15 (+3.1 %) / 60.49 (-3.5 %) | 46.31 (-0.3 %) / 112 (+6.6 %) | 41.43 (-3.2 %) / 116.8 (+6.5 %) |
+| Metal2 one_plane | 2x | race | 44.01 (-16.0 %) / 55.41 (-10.5 %) | 101.5 (-12.6 %) / no coupling term | 43.32 (-17.5 %) / 56.44 (-10.0 %) | 46.56 (+0.2 %) / 91.89 (-12.6 %) | 46.01 (+7.5 %) / 95.73 (-12.7 %) |
+| Metal2 one_plane | 4x | delay | 73.1 (+1.0 %) / 28.75 (-6.0 %) | 115.4 (-0.7 %) / no coupling term | 57.77 (+3.1 %) / 29.41 (-5.8 %) | 67.42 (+0.9 %) / 52.14 (+3.1 %) | 65.44 (-2.1 %) / 52.33 (+3.4 %) |
+| Metal2 one_plane | 4x | race | 60.44 (-16.5 %) / 29.48 (-3.7 %) | 101.5 (-12.6 %) / no coupling term | 46.5 (-17.0 %) / 29.95 (-4.0 %) | 65.29 (-2.3 %) / 47.32 (-6.5 %) | not given: s = 0.896 um outside the table span [0.21, 0.84] um |
+| Metal2 substrate | 1x | delay | 18.26 (+0.4 %) / 123.1 (+0.0 %) | 73.11 (-1.2 %) / no coupling term | 30.14 (+1.8 %) / 130.7 (+0.0 %) | 7.064 (+0.7 %) / 262.7 (+15.4 %) | not given: s = 0.186 um outside the table span [0.21, 0.84] um |
+| Metal2 substrate | 1x | race | 16.92 (-6.9 %) / 99.4 (-19.3 %) | 67.11 (-9.3 %) / no coupling term | 26.55 (-10.3 %) / 107.1 (-18.1 %) | 6.89 (-1.7 %) / 173.6 (-23.7 %) | 7.88 (+12.4 %) / 178 (-21.8 %) |
+| Metal2 substrate | 2x | delay | 23.02 (+0.6 %) / 68.74 (-3.4 %) | 73.11 (-1.2 %) / no coupling term | 31.16 (+1.7 %) / 75.51 (-2.6 %) | 10.41 (+0.6 %) / 112 (+6.6 %) | 9.893 (-3.6 %) / 116.8 (+6.5 %) |
+| Metal2 substrate | 2x | race | 20.9 (-8.7 %) / 63.17 (-11.2 %) | 67.11 (-9.3 %) / no coupling term | 27.34 (-10.7 %) / 69.59 (-10.2 %) | 10.21 (-1.3 %) / 91.89 (-12.6 %) | 11.13 (+8.4 %) / 95.73 (-12.7 %) |
+| Metal2 substrate | 4x | delay | 30.43 (+0.4 %) / 39.85 (-4.2 %) | 73.11 (-1.2 %) / no coupling term | 32.88 (+1.5 %) / 43.83 (-3.1 %) | 16.85 (+0.5 %) / 52.14 (+3.1 %) | 16.4 (-2.2 %) / 52.33 (+3.4 %) |
+| Metal2 substrate | 4x | race | 26.97 (-11.0 %) / 39.17 (-5.8 %) | 67.11 (-9.3 %) / no coupling term | 28.74 (-11.2 %) / 43.22 (-4.4 %) | 16.57 (-1.2 %) / 47.32 (-6.5 %) | not given: s = 0.896 um outside the table span [0.21, 0.84] um |
+| Metal2 two_planes | 1x | delay | 57.8 (+0.6 %) / 109.2 (-0.0 %) | 227.4 (-0.7 %) / no coupling term | 99.75 (+3.1 %) / 119.3 (+0.4 %) | 56.6 (-1.0 %) / 262.7 (+15.4 %) | not given: s = 0.186 um outside the table span [0.21, 0.84] um |
+| Metal2 two_planes | 1x | race | 46.93 (-18.3 %) / 88.41 (-19.1 %) | 200.4 (-12.5 %) / no coupling term | 80.23 (-17.0 %) / 96.38 (-18.8 %) | 58.22 (+1.8 %) / 173.6 (-23.7 %) | 62.76 (+9.8 %) / 178 (-21.8 %) |
+| Metal2 two_planes | 2x | delay | 80.66 (+1.0 %) / 50.68 (-4.8 %) | 227.4 (-0.7 %) / no coupling term | 106.3 (+3.1 %) / 60.49 (-3.5 %) | 84.66 (+0.2 %) / 112 (+6.6 %) | 75.73 (-3.1 %) / 116.8 (+6.5 %) |
+| Metal2 two_planes | 2x | race | 64.19 (-19.7 %) / 48.69 (-8.5 %) | 200.4 (-12.5 %) / no coupling term | 85.28 (-17.3 %) / 56.44 (-10.0 %) | 83.71 (-0.9 %) / 91.89 (-12.6 %) | 83.71 (+7.1 %) / 95.73 (-12.7 %) |
+| Metal2 two_planes | 4x | delay | 113.6 (+0.6 %) / 18 (-8.8 %) | 227.4 (-0.7 %) / no coupling term | 113.5 (+3.0 %) / 29.41 (-5.8 %) | 121.5 (+1.2 %) / 52.14 (+3.1 %) | 117.6 (-2.0 %) / 52.33 (+3.4 %) |
+| Metal2 two_planes | 4x | race | 90.91 (-19.5 %) / 20.66 (+4.7 %) | 200.4 (-12.5 %) / no coupling term | 91.61 (-16.9 %) / 29.95 (-4.0 %) | 116.4 (-3.0 %) / 47.32 (-6.5 %) | not given: s = 0.896 um outside the table span [0.21, 0.84] um |
+| Metal3 one_plane | 1x | delay | 37.25 (+0.8 %) / 116.3 (-0.0 %) | 112 (-0.7 %) / no coupling term | 48.94 (+3.1 %) / 120.2 (+0.4 %) | 30.24 (-1.8 %) / 258.1 (+16.4 %) | not given: s = 0.186 um outside the table span [0.21, 0.84] um |
+| Metal3 one_plane | 1x | race | 31.79 (-13.9 %) / 93.88 (-19.3 %) | 98.9 (-12.4 %) / no coupling term | 39.49 (-16.8 %) / 97.25 (-18.7 %) | 31.95 (+3.7 %) / 166.7 (-24.8 %) | 34 (+10.4 %) / 172.6 (-22.1 %) |
+| Metal3 one_plane | 2x | delay | 50.1 (+1.1 %) / 60.11 (-4.0 %) | 112 (-0.7 %) / no coupling term | 52.11 (+3.0 %) / 61.46 (-3.4 %) | 46.31 (-0.3 %) / 105.8 (+6.7 %) | 41.43 (-3.2 %) / 112.3 (+6.7 %) |
+| Metal3 one_plane | 2x | race | 41.83 (-15.6 %) / 56.05 (-10.5 %) | 98.9 (-12.4 %) / no coupling term | 41.96 (-17.1 %) / 57.3 (-10.0 %) | 46.55 (+0.2 %) / 86.42 (-12.8 %) | 46 (+7.5 %) / 91.59 (-13.0 %) |
+| Metal3 one_plane | 4x | delay | 69.36 (+1.0 %) / 29.48 (-5.9 %) | 112 (-0.7 %) / no coupling term | 55.72 (+2.9 %) / 30.09 (-5.5 %) | 67.41 (+0.9 %) / 48.56 (+3.1 %) | 65.44 (-2.1 %) / 48.81 (+3.6 %) |
+| Metal3 one_plane | 4x | race | 57.48 (-16.3 %) / 30.16 (-3.7 %) | 98.9 (-12.4 %) / no coupling term | 45.11 (-16.7 %) / 30.6 (-3.9 %) | 65.28 (-2.3 %) / 44.02 (-6.5 %) | not given: s = 0.896 um outside the table span [0.21, 0.84] um |
+| Metal3 substrate | 1x | delay | 15.5 (+0.5 %) / 124.2 (+0.0 %) | 65.33 (-1.2 %) / no coupling term | 27.21 (+1.6 %) / 132 (-0.1 %) | 4.467 (+1.3 %) / 258.1 (+16.4 %) | not given: s = 0.186 um outside the table span [0.21, 0.84] um |
+| Metal3 substrate | 1x | race | 14.56 (-5.6 %) / 100.3 (-19.2 %) | 60.35 (-8.7 %) / no coupling term | 24.38 (-9.0 %) / 108.3 (-18.0 %) | 4.271 (-3.1 %) / 166.7 (-24.8 %) | 4.935 (+12.0 %) / 172.6 (-22.1 %) |
+| Metal3 substrate | 2x | delay | 19.23 (+0.6 %) / 70.18 (-3.3 %) | 65.33 (-1.2 %) / no coupling term | 27.86 (+1.5 %) / 78.08 (-2.6 %) | 6.467 (+0.9 %) / 105.8 (+6.7 %) | 6.158 (-3.5 %) / 112.3 (+6.7 %) |
+| Metal3 substrate | 2x | race | 17.74 (-7.2 %) / 64.38 (-11.3 %) | 60.35 (-8.7 %) / no coupling term | 24.89 (-9.3 %) / 71.73 (-10.5 %) | 6.265 (-2.2 %) / 86.42 (-12.8 %) | 6.911 (+8.3 %) / 91.59 (-13.0 %) |
+| Metal3 substrate | 4x | delay | 24.77 (+0.4 %) / 41.85 (-4.0 %) | 65.33 (-1.2 %) / no coupling term | 29.04 (+1.4 %) / 47.6 (-2.8 %) | 10.4 (+0.6 %) / 48.56 (+3.1 %) | 10.11 (-2.2 %) / 48.81 (+3.6 %) |
+| Metal3 substrate | 4x | race | 22.38 (-9.3 %) / 40.83 (-6.3 %) | 60.35 (-8.7 %) / no coupling term | 25.83 (-9.8 %) / 46.41 (-5.2 %) | 10.18 (-1.5 %) / 44.02 (-6.5 %) | not given: s = 0.896 um outside the table span [0.21, 0.84] um |
+| Metal3 two_planes | 1x | delay | 55.86 (+0.6 %) / 109.8 (-0.0 %) | 224.1 (-0.7 %) / no coupling term | 97.87 (+3.1 %) / 120.2 (+0.4 %) | 57.56 (-1.2 %) / 258.1 (+16.4 %) | not given: s = 0.186 um outside the table span [0.21, 0.84] um |
+| Metal3 two_planes | 1x | race | 45.51 (-18.0 %) / 88.87 (-19.1 %) | 197.8 (-12.4 %) / no coupling term | 78.99 (-16.8 %) / 97.25 (-18.7 %) | 59.62 (+2.3 %) / 166.7 (-24.8 %) | 64.05 (+9.9 %) / 172.6 (-22.1 %) |
+| Metal3 two_planes | 2x | delay | 77.94 (+0.9 %) / 51.35 (-4.7 %) | 224.1 (-0.7 %) / no coupling term | 104.2 (+3.0 %) / 61.46 (-3.4 %) | 86.62 (+0.1 %) / 105.8 (+6.7 %) | 77.49 (-3.1 %) / 112.3 (+6.7 %) |
+| Metal3 two_planes | 2x | race | 62.18 (-19.5 %) / 49.25 (-8.6 %) | 197.8 (-12.4 %) / no coupling term | 83.92 (-17.1 %) / 57.3 (-10.0 %) | 86.02 (-0.6 %) / 86.42 (-12.8 %) | 85.75 (+7.2 %) / 91.59 (-13.0 %) |
+| Metal3 two_planes | 4x | delay | 110.2 (+0.6 %) / 18.6 (-8.5 %) | 224.1 (-0.7 %) / no coupling term | 111.4 (+2.9 %) / 30.09 (-5.5 %) | 124.8 (+1.1 %) / 48.56 (+3.1 %) | 120.9 (-2.0 %) / 48.81 (+3.6 %) |
+| Metal3 two_planes | 4x | race | 88.25 (-19.5 %) / 21.23 (+4.4 %) | 197.8 (-12.4 %) / no coupling term | 90.21 (-16.7 %) / 30.6 (-3.9 %) | 119.9 (-2.8 %) / 44.02 (-6.5 %) | not given: s = 0.896 um outside the table span [0.21, 0.84] um |
+| Metal4 one_plane | 1x | delay | 37.24 (+0.8 %) / 116.4 (-0.0 %) | 112 (-0.7 %) / no coupling term | 48.94 (+3.1 %) / 120.2 (+0.4 %) | 30.24 (-1.8 %) / 266.3 (+12.9 %) | not given: s = 0.186 um outside the table span [0.21, 0.84] um |
+| Metal4 one_plane | 1x | race | 31.78 (-13.9 %) / 93.88 (-19.3 %) | 98.9 (-12.4 %) / no coupling term | 39.49 (-16.8 %) / 97.25 (-18.7 %) | 31.95 (+3.7 %) / 186.2 (-21.1 %) | 34 (+10.4 %) / 186.2 (-21.1 %) |
+| Metal4 one_plane | 2x | delay | 50.09 (+1.1 %) / 60.12 (-4.0 %) | 112 (-0.7 %) / no coupling term | 52.11 (+3.0 %) / 61.46 (-3.4 %) | 46.31 (-0.3 %) / 125.1 (+6.1 %) | 41.43 (-3.2 %) / 125.1 (+6.1 %) |
+| Metal4 one_plane | 2x | race | 41.81 (-15.6 %) / 56.05 (-10.5 %) | 98.9 (-12.4 %) / no coupling term | 41.96 (-17.1 %) / 57.3 (-10.0 %) | 46.55 (+0.2 %) / 104 (-11.8 %) | 46 (+7.5 %) / 104 (-11.8 %) |
+| Metal4 one_plane | 4x | delay | 69.33 (+1.0 %) / 29.49 (-5.9 %) | 112 (-0.7 %) / no coupling term | 55.72 (+2.9 %) / 30.09 (-5.5 %) | 67.41 (+0.9 %) / 60.69 (+2.9 %) | 65.44 (-2.1 %) / 60.69 (+2.9 %) |
+| Metal4 one_plane | 4x | race | 57.46 (-16.3 %) / 30.17 (-3.7 %) | 98.9 (-12.4 %) / no coupling term | 45.11 (-16.7 %) / 30.6 (-3.9 %) | 65.28 (-2.3 %) / 55.27 (-6.3 %) | not given: s = 0.896 um outside the table span [0.21, 0.84] um |
+| Metal4 substrate | 1x | delay | 13.96 (+0.5 %) / 124.8 (+0.0 %) | 60.65 (-1.1 %) / no coupling term | 25.57 (+1.5 %) / 132.5 (-0.1 %) | 3.236 (+1.8 %) / 266.3 (+12.9 %) | not given: s = 0.186 um outside the table span [0.21, 0.84] um |
+| Metal4 substrate | 1x | race | 13.2 (-5.0 %) / 100.9 (-19.2 %) | 56.22 (-8.3 %) / no coupling term | 23.13 (-8.2 %) / 108.7 (-18.0 %) | 3.05 (-4.1 %) / 186.2 (-21.1 %) | 3.548 (+11.6 %) / 186.2 (-21.1 %) |
+| Metal4 substrate | 2x | delay | 17.15 (+0.6 %) / 70.99 (-3.3 %) | 60.65 (-1.1 %) / no coupling term | 26.05 (+1.4 %) / 79.32 (-2.6 %) | 4.624 (+1.2 %) / 125.1 (+6.1 %) | 4.401 (-3.5 %) / 125.1 (+6.1 %) |
+| Metal4 substrate | 2x | race | 15.95 (-6.5 %) / 65.07 (-11.3 %) | 56.22 (-8.3 %) / no coupling term | 23.5 (-8.5 %) / 72.72 (-10.7 %) | 4.435 (-2.9 %) / 104 (-11.8 %) | 4.926 (+8.1 %) / 104 (-11.8 %) |
+| Metal4 substrate | 4x | delay | 21.75 (+0.4 %) / 42.96 (-3.9 %) | 60.65 (-1.1 %) / no coupling term | 26.93 (+1.3 %) / 49.73 (-2.6 %) | 7.374 (+0.8 %) / 60.69 (+2.9 %) | 7.157 (-2.2 %) / 60.69 (+2.9 %) |
+| Metal4 substrate | 4x | race | 19.86 (-8.4 %) / 41.76 (-6.6 %) | 56.22 (-8.3 %) / no coupling term | 24.2 (-9.0 %) / 48.14 (-5.7 %) | 7.176 (-1.9 %) / 55.27 (-6.3 %) | not given: s = 0.896 um outside the table span [0.21, 0.84] um |
+| Metal4 two_planes | 1x | delay | 55.86 (+0.6 %) / 109.8 (-0.0 %) | 224.1 (-0.7 %) / no coupling term | 97.87 (+3.1 %) / 120.2 (+0.4 %) | 58.15 (-1.4 %) / 266.3 (+12.9 %) | not given: s = 0.186 um outside the table span [0.21, 0.84] um |
+| Metal4 two_planes | 1x | race | 45.51 (-18.0 %) / 88.87 (-19.1 %) | 197.8 (-12.4 %) / no coupling term | 78.99 (-16.8 %) / 97.25 (-18.7 %) | 60.49 (+2.6 %) / 186.2 (-21.1 %) | 64.86 (+10.0 %) / 186.2 (-21.1 %) |
+| Metal4 two_planes | 2x | delay | 77.94 (+0.9 %) / 51.35 (-4.7 %) | 224.1 (-0.7 %) / no coupling term | 104.2 (+3.0 %) / 61.46 (-3.4 %) | 87.84 (+0.0 %) / 125.1 (+6.1 %) | 78.58 (-3.1 %) / 125.1 (+6.1 %) |
+| Metal4 two_planes | 2x | race | 62.18 (-19.5 %) / 49.25 (-8.6 %) | 197.8 (-12.4 %) / no coupling term | 83.92 (-17.1 %) / 57.3 (-10.0 %) | 87.47 (-0.4 %) / 104 (-11.8 %) | 87.02 (+7.3 %) / 104 (-11.8 %) |
+| Metal4 two_planes | 4x | delay | 110.2 (+0.6 %) / 18.6 (-8.5 %) | 224.1 (-0.7 %) / no coupling term | 111.4 (+2.9 %) / 30.09 (-5.5 %) | 126.8 (+1.1 %) / 60.69 (+2.9 %) | 122.9 (-2.0 %) / 60.69 (+2.9 %) |
+| Metal4 two_planes | 4x | race | 88.25 (-19.5 %) / 21.23 (+4.4 %) | 197.8 (-12.4 %) / no coupling term | 90.21 (-16.7 %) / 30.6 (-3.9 %) | 122.1 (-2.7 %) / 55.27 (-6.3 %) | not given: s = 0.896 um outside the table span [0.21, 0.84] um |
+| Metal5 one_plane | 1x | delay | 37.22 (+0.8 %) / 122.4 (+5.2 %) | 113 (+0.1 %) / no coupling term | 49.61 (+4.5 %) / 126.4 (+5.6 %) | 29.98 (-2.6 %) / 271.1 (+17.3 %) | not given: s = 0.176 um outside the table span [0.21, 0.84] um |
+| Metal5 one_plane | 1x | race | 31.76 (-14.0 %) / 96.07 (-17.5 %) | 99.46 (-11.9 %) / no coupling term | 39.86 (-16.0 %) / 99.54 (-16.8 %) | 31.83 (+3.4 %) / 189.7 (-17.9 %) | 33.65 (+9.3 %) / 187.6 (-18.8 %) |
+| Metal5 one_plane | 2x | delay | 50.18 (+1.3 %) / 61.8 (-1.3 %) | 113 (+0.1 %) / no coupling term | 52.84 (+4.4 %) / 63.22 (-0.7 %) | 46.23 (-0.4 %) / 130.9 (+8.4 %) | 40.85 (-4.5 %) / 128.1 (+8.4 %) |
+| Metal5 one_plane | 2x | race | 41.84 (-15.5 %) / 56.92 (-9.1 %) | 99.46 (-11.9 %) / no coupling term | 42.35 (-16.3 %) / 58.22 (-8.5 %) | 46.54 (+0.2 %) / 108.4 (-10.2 %) | 45.65 (+6.7 %) / 106.2 (-10.2 %) |
+| Metal5 one_plane | 4x | delay | 69.63 (+1.4 %) / 30.06 (-4.1 %) | 113 (+0.1 %) / no coupling term | 56.52 (+4.4 %) / 30.65 (-3.8 %) | 67.64 (+1.3 %) / 64.32 (+4.1 %) | 64.84 (-2.9 %) / 64.16 (+3.9 %) |
+| Metal5 one_plane | 4x | race | 57.58 (-16.1 %) / 30.53 (-2.6 %) | 99.46 (-11.9 %) / no coupling term | 45.53 (-15.9 %) / 30.96 (-2.8 %) | 65.43 (-2.0 %) / 58.38 (-5.5 %) | not given: s = 0.89 um outside the table span [0.21, 0.84] um |
+| Metal5 substrate | 1x | delay | 12.85 (+0.1 %) / 131.3 (+4.9 %) | 57.67 (-0.6 %) / no coupling term | 24.64 (+2.0 %) / 138.5 (+4.2 %) | 2.55 (+2.9 %) / 271.1 (+17.3 %) | not given: s = 0.176 um outside the table span [0.21, 0.84] um |
+| Metal5 substrate | 1x | race | 12.22 (-4.9 %) / 103.5 (-17.4 %) | 53.52 (-7.8 %) / no coupling term | 22.4 (-7.3 %) / 111.1 (-16.4 %) | 2.37 (-4.3 %) / 189.7 (-17.9 %) | 2.726 (+10.0 %) / 187.6 (-18.8 %) |
+| Metal5 substrate | 2x | delay | 15.72 (+0.3 %) / 73.25 (-0.9 %) | 57.67 (-0.6 %) / no coupling term | 25.01 (+1.9 %) / 81.75 (-0.5 %) | 3.599 (+2.1 %) / 130.9 (+8.4 %) | 3.352 (-4.8 %) / 128.1 (+8.4 %) |
+| Metal5 substrate | 2x | race | 14.7 (-6.2 %) / 66.44 (-10.1 %) | 53.52 (-7.8 %) / no coupling term | 22.69 (-7.5 %) / 74.2 (-9.6 %) | 3.418 (-3.1 %) / 108.4 (-10.2 %) | 3.77 (+7.1 %) / 106.2 (-10.2 %) |
+| Metal5 substrate | 4x | delay | 19.77 (+0.3 %) / 44.33 (-2.4 %) | 57.67 (-0.6 %) / no coupling term | 25.71 (+1.8 %) / 51.79 (-1.2 %) | 5.684 (+1.3 %) / 64.32 (+4.1 %) | 5.44 (-3.0 %) / 64.16 (+3.9 %) |
+| Metal5 substrate | 4x | race | 18.16 (-7.9 %) / 42.78 (-5.8 %) | 53.52 (-7.8 %) / no coupling term | 23.24 (-7.9 %) / 49.64 (-5.3 %) | 5.498 (-2.0 %) / 58.38 (-5.5 %) | not given: s = 0.89 um outside the table span [0.21, 0.84] um |
+| Metal5 two_planes | 1x | delay | 47.44 (+0.6 %) / 118.6 (+5.3 %) | 209 (-0.1 %) / no coupling term | 90.12 (+4.1 %) / 126.4 (+5.6 %) | 46.76 (-1.7 %) / 271.1 (+17.3 %) | not given: s = 0.176 um outside the table span [0.21, 0.84] um |
+| Metal5 two_planes | 1x | race | 39.36 (-16.6 %) / 93.18 (-17.2 %) | 185.5 (-11.3 %) / no coupling term | 73.65 (-14.9 %) / 99.54 (-16.8 %) | 48.53 (+2.1 %) / 189.7 (-17.9 %) | 52.05 (+9.4 %) / 187.6 (-18.8 %) |
+| Metal5 two_planes | 2x | delay | 65.84 (+1.1 %) / 56.42 (-1.5 %) | 209 (-0.1 %) / no coupling term | 95.65 (+4.1 %) / 63.22 (-0.7 %) | 71.11 (-0.1 %) / 130.9 (+8.4 %) | 63.37 (-4.6 %) / 128.1 (+8.4 %) |
+| Metal5 two_planes | 2x | race | 53.24 (-18.2 %) / 52.86 (-7.7 %) | 185.5 (-11.3 %) / no coupling term | 77.92 (-15.2 %) / 58.22 (-8.5 %) | 70.98 (-0.2 %) / 108.4 (-10.2 %) | 70.91 (+6.8 %) / 106.2 (-10.2 %) |
+| Metal5 two_planes | 4x | delay | 94.35 (+1.1 %) / 22.6 (-5.2 %) | 209 (-0.1 %) / no coupling term | 102.5 (+4.0 %) / 30.65 (-3.8 %) | 105.5 (+1.3 %) / 64.32 (+4.1 %) | 101.1 (-2.9 %) / 64.16 (+3.9 %) |
+| Metal5 two_planes | 4x | race | 75.76 (-18.8 %) / 24.7 (+3.6 %) | 185.5 (-11.3 %) / no coupling term | 83.75 (-15.1 %) / 30.96 (-2.8 %) | 102 (-2.1 %) / 58.38 (-5.5 %) | not given: s = 0.89 um outside the table span [0.21, 0.84] um |
+
 ## Crosstalk bench and model
 
 Made by `python -c 'from ribboncap.decks import xtmodel; xtmodel.run_gates()'`. Model fitted on spacings [1, 4] only, judged at [2] against direct ngspice (delay: accuracy gate; glitch: accuracy gate; transition: a figure to reach).
@@ -318,33 +580,77 @@ Fitted curves:
 
 ## OpenSTA against coupled ngspice
 
-Made by `python -c 'from ribboncap.timing import sta; sta.spine_sta()'`.
+Made by `python -c 'from ribboncap.timing import sta; sta.spine_sta()'`. Slacks, path delays and capture clock latencies per capacitance method. Times in 1ns (the kit Liberty's time unit). Each value of a method is followed by its difference from Magic's at the same analysis and Liberty (Magic's nominal pair, which stands in place of the delay and race geometry).
 
 - OpenSTA grounds coupling capacitance at 1x in these runs (no crosstalk analysis): its wire capacitance of each net is the SPEF's ground plus coupling capacitance.
-- The accuracy gate accuracy.paths times the path with the project's own Liberty of each PVT corner (characterised from the kit's plain cell netlists); the same paths timed with the kit's shipped Liberty give the figure sta.paths_kit_liberty.
-- The ngspice path runs use the kit's plain (unextracted) cell netlist with the SPEF's R, Cg and Cm and a quiet aggressor held by its driver (input low).
-- Magic's SPEF: the victim's coupling to its other neighbour (line B, not in the design) is written as ground capacitance of the victim; the aggressor is line A. The two-wire formula has one neighbour only, so its SPEF has no line B.
-- Spacing of the SPEF: 1x the minimum spacing.
+- The accuracy gate accuracy.paths judges Magic's paths (the specification's reference extraction) timed with the project's own Liberty of each PVT corner (characterised from the kit's plain cell netlists); every other method's paths, timed with the same Liberty, give the figure sta.paths.<method> against the same limit; all paths timed with the kit's shipped Liberty give the figure sta.paths_kit_liberty. A method whose paths miss the limit is not offered as a sign-off model.
+- Items of the path check: the data-path delay ff1/CLK -> ff2/D (rise, fall) and the capture clock latency clk -> ff2/CLK (OpenSTA's capture clock path: early delays at the setup PVT, late at the hold PVT) against ngspice's at the 2nd and 3rd rising clock edge.
+- The ngspice path runs use the kit's plain (unextracted) cell netlist with the SPEF's R, Cg and Cm, the clock driver and the clock wire, and a quiet aggressor held by its driver (input low); for Magic a diagnostic run grounds the aggressor's driver end instead.
+- SPEF composition (spef.compose): data victim ground = Cg V + Cm V-B (line B quiet, not in the design), victim-aggressor coupling = Cm A-V, aggressor ground = Cg A + Cm A-B, clock wire ground = Cg V + Cm A-V + Cm V-B (its neighbours quiet, not in the design); a term the method gives none for is left out (each SPEF's notes name it).
+- Spine: Metal2, substrate, 200 um, spacing 1x the minimum; clock driver sg13g2_buf_4.
+- Magic gives the drawn (nominal) geometry only: its analysis pair is not run and its nominal pair stands in place of the delay and race geometry.
 
-Times in ns (the kit Liberty's time unit).
+| method | pair | analysis | PVT | geometry | slack, kit Liberty | slack, project Liberty | STA path rise | STA path fall | ngspice path rise | ngspice path fall | STA clk latency | ngspice clk latency (2nd / 3rd edge) | status | sign-off model |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| magic | analysis | setup | slow | delay | not run | not run | not run | not run | not run | not run | not run | not run | not run: CornerUnavailable: Magic gives only ('nominal',) (drawn geometry), not 'delay' | yes; paths met (0.599 of the allowance; worst magic.nominal.setup.fall) |
+| magic | analysis | hold | fast | race | not run | not run | not run | not run | not run | not run | not run | not run | not run: CornerUnavailable: Magic gives only ('nominal',) (drawn geometry), not 'race' | yes; paths met (0.599 of the allowance; worst magic.nominal.setup.fall) |
+| magic | nominal | setup | slow | nominal (in place of delay) | 1.4621 | no check arc | 0.5227 | 0.4659 | 0.5050 | 0.4396 | 0.2226 | 0.2212 / 0.2212 | run | yes; paths met (0.599 of the allowance; worst magic.nominal.setup.fall) |
+| magic | nominal | hold | fast | nominal (in place of race) | 0.1265 | no check arc | 0.2302 | 0.2070 | 0.2227 | 0.1968 | 0.1065 | 0.1060 / 0.1060 | run | yes; paths met (0.599 of the allowance; worst magic.nominal.setup.fall) |
+| single_wire | analysis | setup | slow | delay | 1.4855 (+0.0234) | no check arc | 0.4305 (-0.0922) | 0.3856 (-0.0804) | 0.4424 (-0.0626) | 0.3898 (-0.0498) | 0.1305 (-0.0921) | 0.1310 (-0.0903) / 0.1310 (-0.0902) | run | yes; paths met (0.274 of the allowance; worst single_wire.nominal.hold.rise) |
+| single_wire | analysis | hold | fast | race | 0.1314 (+0.0049) | no check arc | 0.1903 (-0.0399) | 0.1729 (-0.0341) | 0.1955 (-0.0272) | 0.1752 (-0.0215) | 0.0668 (-0.0397) | 0.0671 (-0.0390) / 0.0671 (-0.0390) | run | yes; paths met (0.274 of the allowance; worst single_wire.nominal.hold.rise) |
+| single_wire | nominal | setup | slow | nominal | 1.4854 (+0.0233) | no check arc | 0.4307 (-0.0920) | 0.3857 (-0.0802) | 0.4426 (-0.0624) | 0.3900 (-0.0496) | 0.1306 (-0.0919) | 0.1312 (-0.0900) / 0.1312 (-0.0900) | run | yes; paths met (0.274 of the allowance; worst single_wire.nominal.hold.rise) |
+| single_wire | nominal | hold | fast | nominal | 0.1313 (+0.0048) | no check arc | 0.1908 (-0.0394) | 0.1733 (-0.0337) | 0.1962 (-0.0265) | 0.1758 (-0.0210) | 0.0672 (-0.0393) | 0.0677 (-0.0384) / 0.0677 (-0.0384) | run | yes; paths met (0.274 of the allowance; worst single_wire.nominal.hold.rise) |
+| two_wire | analysis | setup | slow | delay | 1.4720 (+0.0099) | no check arc | 0.4823 (-0.0404) | 0.4308 (-0.0352) | 0.4807 (-0.0243) | 0.4207 (-0.0189) | 0.1823 (-0.0403) | 0.1830 (-0.0382) / 0.1830 (-0.0382) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
+| two_wire | analysis | hold | fast | race | 0.1293 (+0.0028) | no check arc | 0.2083 (-0.0219) | 0.1883 (-0.0187) | 0.2093 (-0.0134) | 0.1863 (-0.0105) | 0.0846 (-0.0218) | 0.0856 (-0.0205) / 0.0856 (-0.0205) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
+| two_wire | nominal | setup | slow | nominal | 1.4719 (+0.0099) | no check arc | 0.4821 (-0.0406) | 0.4306 (-0.0354) | 0.4805 (-0.0246) | 0.4205 (-0.0191) | 0.1820 (-0.0405) | 0.1828 (-0.0384) / 0.1828 (-0.0384) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
+| two_wire | nominal | hold | fast | nominal | 0.1287 (+0.0022) | no check arc | 0.2128 (-0.0174) | 0.1921 (-0.0148) | 0.2125 (-0.0102) | 0.1887 (-0.0080) | 0.0891 (-0.0173) | 0.0899 (-0.0162) / 0.0899 (-0.0162) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
+| area_perimeter | analysis | setup | slow | delay | 1.4575 (-0.0045) | no check arc | 0.5385 (+0.0158) | 0.4794 (+0.0135) | 0.5132 (+0.0082) | 0.4437 (+0.0041) | 0.2383 (+0.0157) | 0.2369 (+0.0157) / 0.2369 (+0.0157) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
+| area_perimeter | analysis | hold | fast | race | 0.1280 (+0.0014) | no check arc | 0.2199 (-0.0103) | 0.1982 (-0.0088) | 0.2155 (-0.0072) | 0.1905 (-0.0062) | 0.0962 (-0.0103) | 0.0966 (-0.0094) / 0.0966 (-0.0094) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
+| area_perimeter | nominal | setup | slow | nominal | 1.4621 (+0.0000) | no check arc | 0.5227 (-0.0000) | 0.4659 (-0.0000) | 0.5028 (-0.0022) | 0.4358 (-0.0038) | 0.2226 (-0.0000) | 0.2212 (-0.0000) / 0.2212 (-0.0000) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
+| area_perimeter | nominal | hold | fast | nominal | 0.1265 (+0.0000) | no check arc | 0.2302 (-0.0000) | 0.2070 (-0.0000) | 0.2216 (-0.0011) | 0.1952 (-0.0016) | 0.1065 (-0.0000) | 0.1060 (-0.0000) / 0.1060 (-0.0000) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
+| three_conductor | analysis | setup | slow | delay | not run | not run | not run | not run | not run | not run | not run | not run | not run: OutsideTableError: s = 0.186 um outside the table span [0.21, 0.84] um | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
+| three_conductor | analysis | hold | fast | race | 0.1278 (+0.0013) | no check arc | 0.2209 (-0.0093) | 0.1990 (-0.0080) | 0.2162 (-0.0065) | 0.1911 (-0.0057) | 0.0972 (-0.0093) | 0.0975 (-0.0085) / 0.0975 (-0.0085) | run | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
+| three_conductor | nominal | setup | slow | nominal (in place of delay) | 1.4621 (+0.0000) | no check arc | 0.5227 (-0.0000) | 0.4659 (-0.0000) | 0.5028 (-0.0022) | 0.4358 (-0.0038) | 0.2226 (-0.0000) | 0.2212 (-0.0000) / 0.2212 (-0.0000) | run | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
+| three_conductor | nominal | hold | fast | nominal | 0.1265 (+0.0000) | no check arc | 0.2302 (-0.0000) | 0.2070 (-0.0000) | 0.2216 (-0.0011) | 0.1952 (-0.0016) | 0.1065 (-0.0000) | 0.1060 (-0.0000) / 0.1060 (-0.0000) | run | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
+| field | analysis | setup | slow | delay | 1.4737 (+0.0116) | no check arc | 0.4759 (-0.0468) | 0.4252 (-0.0408) | 0.4763 (-0.0287) | 0.4178 (-0.0218) | 0.1759 (-0.0467) | 0.1769 (-0.0443) / 0.1769 (-0.0443) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
+| field | analysis | hold | fast | race | 0.1296 (+0.0031) | no check arc | 0.2057 (-0.0245) | 0.1861 (-0.0209) | 0.2076 (-0.0151) | 0.1851 (-0.0116) | 0.0821 (-0.0244) | 0.0831 (-0.0229) / 0.0831 (-0.0229) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
+| field | nominal | setup | slow | nominal | 1.4737 (+0.0116) | no check arc | 0.4758 (-0.0469) | 0.4251 (-0.0409) | 0.4763 (-0.0288) | 0.4178 (-0.0218) | 0.1758 (-0.0468) | 0.1768 (-0.0444) / 0.1768 (-0.0444) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
+| field | nominal | hold | fast | nominal | 0.1290 (+0.0025) | no check arc | 0.2101 (-0.0200) | 0.1898 (-0.0171) | 0.2107 (-0.0119) | 0.1876 (-0.0091) | 0.0865 (-0.0200) | 0.0873 (-0.0187) / 0.0873 (-0.0187) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
 
-| Liberty | method | analysis | PVT | geometry | slack | STA path rise | STA path fall | ngspice rise | ngspice fall | status |
-|---|---|---|---|---|---|---|---|---|---|---|
-| project | two_wire | setup | slow | delay | - | 0.45135 | 0.40375 | 0.4462 | 0.39015 | run: no slack: the Liberty has no setup or hold arc at the flop's D (not characterised yet), so OpenSTA reports ff2/D as an unconstrained endpoint; its data path is timed |
-| project | two_wire | hold | fast | race | - | 0.19725 | 0.17885 | 0.19664 | 0.17517 | run: no slack: the Liberty has no setup or hold arc at the flop's D (not characterised yet), so OpenSTA reports ff2/D as an unconstrained endpoint; its data path is timed |
-| project | magic | setup | slow | nominal (in place of delay) | - | 0.52272 | 0.46593 | 0.50503 | 0.43956 | run: no slack: the Liberty has no setup or hold arc at the flop's D (not characterised yet), so OpenSTA reports ff2/D as an unconstrained endpoint; its data path is timed |
-| project | magic | hold | fast | nominal (in place of race) | - | 0.23019 | 0.20698 | 0.22268 | 0.19675 | run: no slack: the Liberty has no setup or hold arc at the flop's D (not characterised yet), so OpenSTA reports ff2/D as an unconstrained endpoint; its data path is timed |
-| kit | two_wire | setup | slow | delay | 1.3039 | 0.49031 | 0.43766 | 0.4462 | 0.39015 | run |
-| kit | two_wire | hold | fast | race | 0.20945 | 0.21149 | 0.19116 | 0.19664 | 0.17517 | run |
-| kit | magic | setup | slow | nominal (in place of delay) | 1.1906 | 0.56808 | 0.50604 | 0.50503 | 0.43956 | run |
-| kit | magic | hold | fast | nominal (in place of race) | 0.24835 | 0.24796 | 0.22261 | 0.22268 | 0.19675 | run |
-| project | magic | setup | slow | delay | - | - | - | - | - | not run: Magic extracts the drawn layout only; the setup pair was run with the nominal-geometry SPEF instead |
-| project | magic | hold | fast | race | - | - | - | - | - | not run: Magic extracts the drawn layout only; the hold pair was run with the nominal-geometry SPEF instead |
-| kit | magic | setup | slow | delay | - | - | - | - | - | not run: Magic extracts the drawn layout only; the setup pair was run with the nominal-geometry SPEF instead |
-| kit | magic | hold | fast | race | - | - | - | - | - | not run: Magic extracts the drawn layout only; the hold pair was run with the nominal-geometry SPEF instead |
+Path check per method (STA with the project's Liberty against coupled ngspice, worst |error| against path_worst_rel of the reference):
 
-- accuracy.paths: worst |error|/max(rel*ref, abs) 0.5998 against 1 (met; worst item magic.setup.fall)
-- sta.paths_kit_liberty: worst |error|/max(rel*ref, abs) 1.512 against 1 (MISSED; worst item magic.setup.fall)
+- accuracy.paths: worst |error|/max(rel*ref, abs) 0.5993 against 1 (met; worst item magic.nominal.setup.fall) (accuracy gate: Magic's paths)
+- sta.paths.single_wire: worst |error|/max(rel*ref, abs) 0.2737 against 1 (met; worst item single_wire.nominal.hold.rise)
+- sta.paths.two_wire: worst |error|/max(rel*ref, abs) 0.2393 against 1 (met; worst item two_wire.nominal.setup.fall)
+- sta.paths.area_perimeter: worst |error|/max(rel*ref, abs) 0.8054 against 1 (met; worst item area_perimeter.analysis.setup.fall)
+- sta.paths.three_conductor: worst |error|/max(rel*ref, abs) 0.6906 against 1 (met; worst item three_conductor.nominal.setup.fall)
+- sta.paths.field: worst |error|/max(rel*ref, abs) 0.1762 against 1 (met; worst item field.analysis.setup.fall)
+- sta.paths_kit_liberty: worst |error|/max(rel*ref, abs) 1.712 against 1 (MISSED; worst item area_perimeter.analysis.setup.fall) (every method's paths timed with the kit's Liberty)
+
+Hold-pair check (corner_check.corner_check): the hold pair's wire C of each net must be the least over the geometry corners the method gives, the setup pair's that of the delay corner, within 0.0001 relative.
+
+| method | analysis | PVT | geometry | net | OpenSTA wire C (1 pF) | C at the method's corners (1 pF) | checked to equal | slack, kit Liberty | status |
+|---|---|---|---|---|---|---|---|---|---|
+| magic | - | - | - | - | not run | - | - | - | no analysis pair: setup: CornerUnavailable: Magic gives only ('nominal',) (drawn geometry), not 'delay'; hold: CornerUnavailable: Magic gives only ('nominal',) (drawn geometry), not 'race' |
+| single_wire | setup | slow | delay | victim | 0.014622 | nominal 0.014798, delay 0.014622, race 0.013421 | the delay corner's | 1.4855 | passed |
+| single_wire | setup | slow | delay | clock | 0.014622 | nominal 0.014798, delay 0.014622, race 0.013421 | the delay corner's | 1.4855 | passed |
+| single_wire | hold | fast | race | victim | 0.013421 | nominal 0.014798, delay 0.014622, race 0.013421 | the least over ['delay', 'nominal', 'race'] (race) | 0.1314 | passed |
+| single_wire | hold | fast | race | clock | 0.013421 | nominal 0.014798, delay 0.014622, race 0.013421 | the least over ['delay', 'nominal', 'race'] (race) | 0.1314 | passed |
+| two_wire | setup | slow | delay | victim | 0.058317 | nominal 0.058187, delay 0.058317, race 0.048142 | the delay corner's | 1.4720 | passed |
+| two_wire | setup | slow | delay | clock | 0.058317 | nominal 0.058187, delay 0.058317, race 0.048142 | the delay corner's | 1.4720 | passed |
+| two_wire | hold | fast | race | victim | 0.048142 | nominal 0.058187, delay 0.058317, race 0.048142 | the least over ['delay', 'nominal', 'race'] (race) | 0.1293 | passed |
+| two_wire | hold | fast | race | clock | 0.048142 | nominal 0.058187, delay 0.058317, race 0.048142 | the least over ['delay', 'nominal', 'race'] (race) | 0.1293 | passed |
+| area_perimeter | setup | slow | delay | victim | 0.106492 | nominal 0.092471, delay 0.106492, race 0.070837 | the delay corner's | 1.4575 | passed |
+| area_perimeter | setup | slow | delay | clock | 0.106492 | nominal 0.092471, delay 0.106492, race 0.070837 | the delay corner's | 1.4575 | passed |
+| area_perimeter | hold | fast | race | victim | 0.070837 | nominal 0.092471, delay 0.106492, race 0.070837 | the least over ['delay', 'nominal', 'race'] (race) | 0.1280 | passed |
+| area_perimeter | hold | fast | race | clock | 0.070837 | nominal 0.092471, delay 0.106492, race 0.070837 | the least over ['delay', 'nominal', 'race'] (race) | 0.1280 | passed |
+| three_conductor | setup | slow | delay | - | not run | - | - | - | not run: OutsideTableError: s = 0.186 um outside the table span [0.21, 0.84] um |
+| three_conductor | hold | fast | race | victim | 0.072762 | nominal 0.092471, race 0.072762 | the least over ['nominal', 'race'] (race) | 0.1278 | passed |
+| three_conductor | hold | fast | race | clock | 0.072762 | nominal 0.092471, race 0.072762 | the least over ['nominal', 'race'] (race) | 0.1278 | passed |
+| field | setup | slow | delay | victim | 0.052900 | nominal 0.052872, delay 0.052900, race 0.043143 | the delay corner's | 1.4737 | passed |
+| field | setup | slow | delay | clock | 0.052900 | nominal 0.052872, delay 0.052900, race 0.043143 | the delay corner's | 1.4737 | passed |
+| field | hold | fast | race | victim | 0.043143 | nominal 0.052872, delay 0.052900, race 0.043143 | the least over ['delay', 'nominal', 'race'] (race) | 0.1296 | passed |
+| field | hold | fast | race | clock | 0.043143 | nominal 0.052872, delay 0.052900, race 0.043143 | the least over ['delay', 'nominal', 'race'] (race) | 0.1296 | passed |
 
 ## Liberty
 
@@ -561,19 +867,23 @@ Yosys mapping with this Liberty: sg13g2_dfrbp_1 x3, sg13g2_inv_1 x2, sg13g2_nand
 - Structures extracted by Magic in this run: 135 of 135 (sample 'all').
 - Not extracted in this run: none.
 - Methods compared with Magic in this run: area_perimeter, single_wire, three_conductor, two_wire; not run: none.
-- Geometry corners of the capacitance study in this run: nominal; not run: delay, race (Magic extracts the drawn geometry only).
-- SPEF method magic: SPEF from Magic's extraction of the drawn GDS (nominal geometry only)
-- SPEF method two_wire: SPEF from the two-wire formulas at delay and race geometry
+- Geometry corners compared with Magic in this run: nominal; not run: delay, race (Magic extracts the drawn geometry only; the methods' corner values stand beside the field solution's in the independent check).
+- Field solves in this run: 135 of 135 (sample 'all'); geometry corners solved: delay, nominal, race.
+- Magic at the delay and race geometry: not run (Magic extracts the drawn layout only; the corner widths are off the 5 nm drawing grid and the metal thickness is the tech's).
+- SPEF method magic: written at nominal; not written at delay (CornerUnavailable: Magic gives only ('nominal',) (drawn geometry), not 'delay'); race (CornerUnavailable: Magic gives only ('nominal',) (drawn geometry), not 'race'). OpenSTA (project and kit Liberty) and coupled ngspice run: nominal pair hold, nominal pair setup.
+- SPEF method single_wire: written at nominal, delay, race. OpenSTA (project and kit Liberty) and coupled ngspice run: analysis pair hold, analysis pair setup, nominal pair hold, nominal pair setup.
+- SPEF method two_wire: written at nominal, delay, race. OpenSTA (project and kit Liberty) and coupled ngspice run: analysis pair hold, analysis pair setup, nominal pair hold, nominal pair setup.
+- SPEF method area_perimeter: written at nominal, delay, race. OpenSTA (project and kit Liberty) and coupled ngspice run: analysis pair hold, analysis pair setup, nominal pair hold, nominal pair setup.
+- SPEF method three_conductor: written at nominal, race; not written at delay (OutsideTableError: s = 0.186 um outside the table span [0.21, 0.84] um). OpenSTA (project and kit Liberty) and coupled ngspice run: analysis pair hold, nominal pair hold, nominal pair setup.
+- SPEF method field: written at nominal, delay, race. OpenSTA (project and kit Liberty) and coupled ngspice run: analysis pair hold, analysis pair setup, nominal pair hold, nominal pair setup.
 - PVT typ, slow and fast: Liberty characterisation, kit and direct comparisons, OpenSTA read and Yosys mapping run at each.
 - PVT typ: crosstalk bench and model run; slow and fast: not run for the bench.
-- Corner-RC pair setup (slow PVT, delay geometry): OpenSTA and coupled ngspice run for two_wire; for Magic with nominal geometry in place of delay geometry.
-- Corner-RC pair hold (fast PVT, race geometry): OpenSTA and coupled ngspice run for two_wire; for Magic with nominal geometry in place of race geometry.
 - Not run: other layers, surroundings and lengths in the bench and the STA design, the other victim cells and pins, the inv_1 victim driver, setup and hold arcs, CharLib, cells extracted with parasitics.
 
 ## Unmet list at the time of this run
 
 ```
-ribboncap unmet list: 127 row(s)
+ribboncap unmet list: 158 row(s)
   not built  analysis.typical: the typical pair (typ PVT, nominal geometry) is configured and compared with the specification, but no stage resolves it yet: the bench runs typ with Magic's drawn geometry directly
   not built  bench.sg13g2_dfrbp_1.D.sg13g2_inv_1: the spine drives the victim with sg13g2_buf_4 only
   not built  bench.sg13g2_dfrbp_1.CLK.sg13g2_buf_4: Victim net into sg13g2_dfrbp_1/CLK driven by sg13g2_buf_4: quiet, same-edge, opposite-edge aggressor; delay and slew push-out; glitch peak
@@ -624,21 +934,17 @@ ribboncap unmet list: 127 row(s)
   not built  charlib.sg13g2_dllrq_1: CharLib characterises sg13g2_dllrq_1; deltas against the kit's Liberty and the project's runs
   not built  charlib.sg13g2_slgcp_1: CharLib characterises sg13g2_slgcp_1; deltas against the kit's Liberty and the project's runs
   not built  sta.shift_register: two flops of sg13g2_dfrbp_1 only; the other victim cells are not in the design
-  not built  spef.magic: written at nominal drawn geometry only: Magic extracts the drawn layout, so it can't give the delay or race geometry (corner widths are off the 5 nm grid; thickness is the tech's)
-  not built  spef.area_perimeter: the SPEF of the STA stage is written from Magic and two_wire only
-  not built  spef.single_wire: the SPEF of the STA stage is written from Magic and two_wire only
-  not built  spef.three_conductor: the SPEF of the STA stage is written from Magic and two_wire only
-  not built  sta.slack: slacks from the Magic and two-wire SPEFs timed with the kit's Liberty only (the project's Liberty has no setup or hold arc yet, so its runs give data-path delays and no slack); area_perimeter, single_wire and three_conductor SPEFs are not written
-  not built  sta.vs_ngspice: path delays compared with coupled ngspice; slacks are not (setup and hold are not measured in ngspice yet)
+  not built  spef.magic: written at nominal drawn geometry only: Magic extracts the drawn layout, so it can't give the delay or race geometry (corner widths are off the 5 nm grid; thickness is the tech's); its nominal SPEF stands in place of both in the STA table
+  not built  spef.three_conductor: written at nominal and race geometry; not at delay geometry: at 1x spacing the delay corner's spacing (0.186 um) lies below its table's span (0.21-0.84 um), which it does not extrapolate (OutsideTableError), so its setup analysis pair is not run
+  not built  sta.slack: setup and hold slacks per SPEF with the kit's Liberty only (the project's Liberty has no setup or hold arc yet: its runs give data-path delays and capture clock latencies, no slack); Magic's slacks are at nominal geometry in place of delay and race; three_conductor has no setup slack at delay geometry
+  not built  sta.vs_ngspice: data-path delays and capture clock latencies of every method compared with coupled ngspice; slacks are not (setup and hold are not measured in ngspice yet)
   not built  format.playback: A model that neither tool reads is played back in ngspice against the transistor netlist
   not built  accuracy.lib_kit_median: plain netlists only; no extracted cell views are characterised
-  not built  fault.corners_swapped: Race and delay geometry corners swapped: hold slack moves (sign flips) (a patch on a copy, caught by the value it moves)
   not built  fault.aggressor_inverted: Aggressor edge inverted (a patch on a copy, caught by the value it moves)
   not built  fault.rise_fall_swapped: Rise and fall swapped on an arc where they differ by more than the tolerance (a patch on a copy, caught by the value it moves)
   not built  fault.unit_x1000: A unit off by 1000 (a patch on a copy, caught by the value it moves)
   not built  fault.timing_sense: A wrong timing sense (a patch on a copy, caught by the value it moves)
   not built  fault.length_doubled: One transistor's length doubled (a patch on a copy, caught by the value it moves)
-  not built  report.slack_deltas: Slack deltas per method and corner
   not built  report.charlib_deltas: CharLib deltas
   not built  report.fill_paper: The fill paper's figures reported beside the project's
   not built  option.fill_effective_permittivity: Metal fill as an effective-permittivity layer vs explicitly drawn fill
@@ -699,6 +1005,41 @@ ribboncap unmet list: 127 row(s)
   unmet figure  cap.error.two_wire.Metal5.one_plane.s4x.ground: cap.error.two_wire.Metal5.one_plane.s4x.ground: median |rel error| 0.1893 against 0.1 (MISSED; worst item Metal5.one_plane.s4x.ground) [made by: ribboncap run]
   unmet figure  cap.median.single_wire: cap.median.single_wire (median over 24 judged terms): median |rel error| 0.4723 against 0.1 (MISSED; worst item Metal4.one_plane.s1x.total) [made by: ribboncap run]
   unmet figure  cap.median.two_wire: cap.median.two_wire (median over 32 judged terms): median |rel error| 0.2662 against 0.1 (MISSED; worst item Metal5.one_plane.s4x.c12) [made by: ribboncap run]
-  unmet figure  sta.paths_kit_liberty: sta.paths_kit_liberty: worst |error|/max(rel*ref, abs) 1.512 against 1 (MISSED; worst item magic.setup.fall) [made by: python -c 'from ribboncap.timing import sta; sta.spine_sta()']
+  unmet figure  field.magic.Metal1.one_plane.c12: field.magic.Metal1.one_plane.c12: worst |Magic - field| / field 93.6 % at s1x (Magic 221, field 114.2 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal1.one_plane.c13: field.magic.Metal1.one_plane.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 5.15, 2x 2.877, 4x 1.051) (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal1.substrate.c12: field.magic.Metal1.substrate.c12: worst |Magic - field| / field 83.1 % at s1x (Magic 221, field 120.7 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal1.substrate.c13: field.magic.Metal1.substrate.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 11.77, 2x 8.905, 4x 6.037) (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal1.substrate.ground: field.magic.Metal1.substrate.ground: worst |Magic - field| / field 46.1 % at s1x (Magic 11.92, field 22.1 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal1.two_planes.c12: field.magic.Metal1.two_planes.c12: worst |Magic - field| / field 99.5 % at s1x (Magic 221, field 110.8 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal1.two_planes.c13: field.magic.Metal1.two_planes.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 2.856, 2x 1.152, 4x 0.2222) (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal2.one_plane.c12: field.magic.Metal2.one_plane.c12: worst |Magic - field| / field 96.7 % at s1x (Magic 227.7, field 115.8 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal2.one_plane.c13: field.magic.Metal2.one_plane.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 7.673, 2x 5.852, 4x 4.179) (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal2.substrate.c12: field.magic.Metal2.substrate.c12: worst |Magic - field| / field 85.0 % at s1x (Magic 227.7, field 123.1 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal2.substrate.c13: field.magic.Metal2.substrate.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 13.79, 2x 10.84, 4x 7.666) (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal2.substrate.ground: field.magic.Metal2.substrate.ground: worst |Magic - field| / field 61.4 % at s1x (Magic 7.012, field 18.17 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal2.two_planes.c12: field.magic.Metal2.two_planes.c12: worst |Magic - field| / field 156.4 % at s4x (Magic 50.59, field 19.73 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal2.two_planes.c13: field.magic.Metal2.two_planes.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 2.017, 2x 0.7306, 4x 0.1189) (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal3.one_plane.c12: field.magic.Metal3.one_plane.c12: worst |Magic - field| / field 90.4 % at s1x (Magic 221.6, field 116.4 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal3.one_plane.c13: field.magic.Metal3.one_plane.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 7.93, 2x 6.014, 4x 4.278) (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal3.substrate.c12: field.magic.Metal3.substrate.c12: worst |Magic - field| / field 78.5 % at s1x (Magic 221.6, field 124.2 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal3.substrate.c13: field.magic.Metal3.substrate.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 15.6, 2x 12.64, 4x 9.356) (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal3.substrate.ground: field.magic.Metal3.substrate.ground: worst |Magic - field| / field 71.4 % at s1x (Magic 4.408, field 15.43 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal3.two_planes.c12: field.magic.Metal3.two_planes.c12: worst |Magic - field| / field 131.6 % at s4x (Magic 47.1, field 20.34 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal3.two_planes.c13: field.magic.Metal3.two_planes.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 2.19, 2x 0.8166, 4x 0.1389) (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal4.one_plane.c12: field.magic.Metal4.one_plane.c12: worst |Magic - field| / field 102.6 % at s1x (Magic 235.8, field 116.4 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal4.one_plane.c13: field.magic.Metal4.one_plane.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 7.938, 2x 6.024, 4x 4.289) (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal4.substrate.c12: field.magic.Metal4.substrate.c12: worst |Magic - field| / field 89.0 % at s1x (Magic 235.8, field 124.8 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal4.substrate.c13: field.magic.Metal4.substrate.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 16.76, 2x 13.82, 4x 10.55) (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal4.substrate.ground: field.magic.Metal4.substrate.ground: worst |Magic - field| / field 77.1 % at s1x (Magic 3.181, field 13.89 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal4.two_planes.c12: field.magic.Metal4.two_planes.c12: worst |Magic - field| / field 189.9 % at s4x (Magic 58.96, field 20.34 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal4.two_planes.c13: field.magic.Metal4.two_planes.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 2.19, 2x 0.8166, 4x 0.1389) (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal5.one_plane.c12: field.magic.Metal5.one_plane.c12: worst |Magic - field| / field 98.5 % at s1x (Magic 231, field 116.4 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal5.one_plane.c13: field.magic.Metal5.one_plane.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 7.948, 2x 6.035, 4x 4.303) (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal5.substrate.c12: field.magic.Metal5.substrate.c12: worst |Magic - field| / field 84.4 % at s1x (Magic 231, field 125.2 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal5.substrate.c13: field.magic.Metal5.substrate.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 17.59, 2x 14.68, 4x 11.43) (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal5.substrate.ground: field.magic.Metal5.substrate.ground: worst |Magic - field| / field 80.7 % at s1x (Magic 2.477, field 12.84 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal5.two_planes.c12: field.magic.Metal5.two_planes.c12: worst |Magic - field| / field 159.1 % at s4x (Magic 61.78, field 23.84 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
+  unmet figure  field.magic.Metal5.two_planes.c13: field.magic.Metal5.two_planes.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 3.474, 2x 1.623, 4x 0.4123) (MISSED) [made by: ribboncap run]
+  unmet figure  sta.paths_kit_liberty: sta.paths_kit_liberty: worst |error|/max(rel*ref, abs) 1.712 against 1 (MISSED; worst item area_perimeter.analysis.setup.fall) [made by: python -c 'from ribboncap.timing import sta; sta.spine_sta()']
   unmet figure  xt.unseen_slew: xt.unseen_slew: worst |error|/max(rel*ref, abs) 1.023 against 1 (MISSED; worst item 2x fall opposite_edge slew) [made by: python -c 'from ribboncap.decks import xtmodel; xtmodel.run_gates()']
 ```
