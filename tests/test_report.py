@@ -5,7 +5,7 @@ import re
 import pytest
 
 from ribboncap import flow
-from ribboncap.reporting import cap_section, report
+from ribboncap.reporting import cap_section, field_section, report
 
 
 @pytest.fixture(scope="module")
@@ -52,6 +52,7 @@ def test_report_says_what_was_not_run(written):
     assert "Field solves in this run: 75 of 135 (sample 'ci'); geometry corners solved: delay, nominal, race." in text
     assert "Magic at the delay and race geometry: not run" in text
     assert "2-D means infinite length" in text
+    assert text.count(field_section.INFINITE) == 3          # beside each of the three comparisons
 
 
 def test_run_lines_follow_the_record(written):

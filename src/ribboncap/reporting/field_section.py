@@ -13,6 +13,8 @@ from ribboncap.layouts import structures as st
 from ribboncap.methods import capcompare, fieldcompare
 from ribboncap.reporting import cap_section
 
+INFINITE = ("The field solution is 2-D: infinitely long lines, per unit length with no line-end term (Magic's "
+            "per-unit-length values cancel the line ends too; the line-end term is Magic's 10 um structures' only).")
 QUANTITY_TEXT = {"ground": "V to ground", "c12": "Cm A-V (first neighbours)", "c13": "Cm A-B (second neighbours)"}
 
 
@@ -149,12 +151,14 @@ def lines(field: dict, command: str, hists: dict[str, Path]) -> list[str]:
             "independent-check limit; the specification's reference is what is judged)", "",
             f"Per family and quantity the worst |Magic - field| / field over the spacings; {len(missed)} of "
             f"{len(field['verdicts'])} family quantities lie beyond the tolerance or are not reported by Magic and "
-            "stand on the unmet list by name (they do not fail CI). Values in aF/um, per unit length.", ""]
+            "stand on the unmet list by name (they do not fail CI). Values in aF/um, per unit length. "
+            f"{INFINITE}", ""]
     out += magic_table(field)
     out += ["", "Magic's error against the field solution per layer pair (over the spacings solved):", ""]
     out += per_layer_pair_lines(field)
     out += ["", "### Every method against the field solution (reported, not judged)", "",
-            "The same terms as against Magic (capacitance study above); median |error| against the field:", ""]
+            f"The same terms as against Magic (capacitance study above); median |error| against the field. {INFINITE}",
+            ""]
     for m, d in sorted(field["field_medians"].items()):
         out.append(f"- {m}: {('%.1f %%' % (100 * d['judged_median'])) if d['judged_median'] is not None else 'none'} "
                    f"over the {d['judged_count']} terms judged against Magic; "
@@ -173,6 +177,6 @@ def lines(field: dict, command: str, hists: dict[str, Path]) -> list[str]:
             "pitch is kept. The field solver draws the corner's cross-section; Magic gives none (drawn layout only). "
             "area_perimeter's sidewall term and three_conductor's table have no metal-thickness term, so their "
             "corner values move with width, spacing and dielectric only; three_conductor gives no value outside its "
-            "table's spacings.", ""]
+            f"table's spacings. {INFINITE}", ""]
     out += corner_table(field)
     return out

@@ -1,6 +1,6 @@
 # ribboncap study report
 
-Made by `ribboncap run` (the main job on its embedded default). Tool runs of that command: klayout: 135 runs, 0.1 s summed, magic: 135 runs, 29.6 s summed, ngspice: 1643 runs, 829.9 s summed, sta: 47 runs, 3.3 s summed, yosys: 4 runs, 0.3 s summed; wall time 191 s on 8 cores (a benchmark figure, not a test).
+Made by `ribboncap run` (the main job on its embedded default). Tool runs of that command: klayout: 135 runs, 0.1 s summed, magic: 135 runs, 17.4 s summed, ngspice: 1643 runs, 603.5 s summed, sta: 47 runs, 2.8 s summed, yosys: 4 runs, 0.2 s summed; wall time 137 s on 8 cores (a benchmark figure, not a test).
 
 Crosstalk, STA and Liberty stages (the spine): three parallel Metal2 lines (aggressor A, victim V, aggressor B), minimum width, 200 um, over substrate, spacing [1, 2, 4] x minimum; victim into sg13g2_dfrbp_1/D driven by sg13g2_buf_4, aggressors by sg13g2_inv_1.
 
@@ -13,7 +13,7 @@ Made by `ribboncap run`: KLayout draws each structure (the committed GDS in test
 - Methods compared with Magic in this run: area_perimeter, single_wire, three_conductor, two_wire; not run: none.
 - Geometry corners compared with Magic in this run: nominal; not run: delay, race (Magic extracts the drawn geometry only; the methods' corner values stand beside the field solution's in the independent check).
 
-Benchmark figure (not a test): 135 Magic runs, 29.9 s summed, 3.9 s wall time on 8 workers.
+Benchmark figure (not a test): 135 Magic runs, 17.8 s summed, 2.3 s wall time on 8 workers.
 
 ### Magic per unit length (aF/um, (C(200 um) - C(50 um)) / 150 um)
 
@@ -265,14 +265,14 @@ Made by `ribboncap run`. A two-dimensional electrostatic solver of each structur
 
 - 2-D means infinite length: the field values are per unit length with no line-end term; the line-end term comes from Magic's 10 um structures only.
 - Grid: 0.005 um cells at every conductor corner inside the domain, growing by 1.15, domain +-200 um wide and 200 um high, zero-flux outer walls. Each value is reported from one more refinement (every grid interval bisected) when it moved by at most 1%, else not reported; the largest change in this run: 0.23 % (V-B of Metal1.two_planes.s4x.delay).
-- Benchmark figure (not a test): 135 cross-sections, 34780 to 110254 unknowns at the base grid and 139119 to 441955 refined; 38.1 s wall.
+- Benchmark figure (not a test): 135 cross-sections, 34780 to 110254 unknowns at the base grid and 139119 to 441955 refined; 26.7 s wall.
 
 - Field solves in this run: 135 of 135 (sample 'all'); geometry corners solved: delay, nominal, race.
 - Magic at the delay and race geometry: not run (Magic extracts the drawn layout only; the corner widths are off the 5 nm drawing grid and the metal thickness is the tech's).
 
 ### Magic against the field solution (tolerance 25%: the specification's independent-check limit; the specification's reference is what is judged)
 
-Per family and quantity the worst |Magic - field| / field over the spacings; 35 of 45 family quantities lie beyond the tolerance or are not reported by Magic and stand on the unmet list by name (they do not fail CI). Values in aF/um, per unit length.
+Per family and quantity the worst |Magic - field| / field over the spacings; 35 of 45 family quantities lie beyond the tolerance or are not reported by Magic and stand on the unmet list by name (they do not fail CI). Values in aF/um, per unit length. The field solution is 2-D: infinitely long lines, per unit length with no line-end term (Magic's per-unit-length values cancel the line ends too; the line-end term is Magic's 10 um structures' only).
 
 | family | quantity | 1x Magic / field / error | 2x Magic / field / error | 4x Magic / field / error | verdict |
 |---|---|---|---|---|---|
@@ -359,7 +359,7 @@ Magic's error against the field solution per layer pair (over the spacings solve
 
 ### Every method against the field solution (reported, not judged)
 
-The same terms as against Magic (capacitance study above); median |error| against the field:
+The same terms as against Magic (capacitance study above); median |error| against the field. The field solution is 2-D: infinitely long lines, per unit length with no line-end term (Magic's per-unit-length values cancel the line ends too; the line-end term is Magic's 10 um structures' only).
 
 - area_perimeter: 55.0 % over the 30 terms judged against Magic; 56.7 % over all 90 terms with a field value.
 - single_wire: 28.5 % over the 24 terms judged against Magic; 40.9 % over all 45 terms with a field value.
@@ -426,7 +426,7 @@ Histograms against the field solution (beside those against Magic):
 
 ### Geometry corners of every layer (ground and Cm A-V of the victim, aF/um)
 
-Delay: maximum width, minimum metal thickness, nominal dielectric; race: minimum width, nominal thickness, maximum dielectric (SG13G2 Process Specification Rev. 1.2, sections 2.13 and 2.17); the pitch is kept. The field solver draws the corner's cross-section; Magic gives none (drawn layout only). area_perimeter's sidewall term and three_conductor's table have no metal-thickness term, so their corner values move with width, spacing and dielectric only; three_conductor gives no value outside its table's spacings.
+Delay: maximum width, minimum metal thickness, nominal dielectric; race: minimum width, nominal thickness, maximum dielectric (SG13G2 Process Specification Rev. 1.2, sections 2.13 and 2.17); the pitch is kept. The field solver draws the corner's cross-section; Magic gives none (drawn layout only). area_perimeter's sidewall term and three_conductor's table have no metal-thickness term, so their corner values move with width, spacing and dielectric only; three_conductor gives no value outside its table's spacings. The field solution is 2-D: infinitely long lines, per unit length with no line-end term (Magic's per-unit-length values cancel the line ends too; the line-end term is Magic's 10 um structures' only).
 
 | family | spacing | corner | field ground / Cm A-V (change from nominal) | single_wire ground / Cm A-V (change from nominal) | two_wire ground / Cm A-V (change from nominal) | area_perimeter ground / Cm A-V (change from nominal) | three_conductor ground / Cm A-V (change from nominal) |
 |---|---|---|---|---|---|---|---|
