@@ -174,3 +174,32 @@ def test_largest_change_and_node_span_in_both_orders():
         assert field_section.node_span(field) == ((100, 250), (400, 1000))
     with pytest.raises(ValueError):
         field_section.largest_change({"changes": {}, "nodes": {}})
+
+
+def test_corner_rows_not_given_only_for_a_case_a_method_cannot_give(monkeypatch):
+    """A method's own refusal (three_conductor outside its table) becomes a "not given" row with the
+    reason; any other error raises rather than turning into a row."""
+    from ribboncap.methods import capcompare, three_conductor
+    from ribboncap.methods.wire import MethodCaps
+    c, e = solved_entry("Metal2", "substrate", 1, 70.0, 120.0, 14.0, corner="race")
+    cn, en = solved_entry("Metal2", "substrate", 1, 72.0, 123.0, 14.0)
+
+    def real(method, case, models):          # the fitted methods need no fit here: fixed values
+        return MethodCaps(method, 10.0, 100.0, True)
+
+    def refuse(method, case, models):
+        if method == "three_conductor":
+            raise three_conductor.OutsideTableError("s outside the table span")
+        return real(method, case, models)
+    monkeypatch.setattr(capcompare, "method_result", refuse)
+    rows = fieldcompare.corner_rows(None, {c: e, cn: en})
+    tc = rows[rows["method"] == "three_conductor"].iloc[0]
+    assert tc["note"].startswith("not given:") and "outside the table span" in tc["note"]
+
+    def broken(method, case, models):
+        if method == "three_conductor":
+            raise ValueError("a bug, not a refusal")
+        return real(method, case, models)
+    monkeypatch.setattr(capcompare, "method_result", broken)
+    with pytest.raises(ValueError, match="a bug"):
+        fieldcompare.corner_rows(None, {c: e, cn: en})

@@ -118,3 +118,15 @@ def test_unknown_choice_and_bad_spacing_fail():
         geometry.target([1.0, 2.0])
     with pytest.raises(geometry.GeometryError, match="not positive"):
         geometry.corner("Metal2", "delay", 0.1)
+
+
+def test_corner_names_nominal_first_and_required(monkeypatch):
+    """Every stage takes the geometry corners from [geometry_corner], nominal first; without a nominal
+    corner the list can't be made."""
+    names = geometry.corner_names()
+    assert names[0] == "nominal" and sorted(names) == sorted(config.study()["geometry_corner"])
+    study = dict(config.study())
+    study["geometry_corner"] = {k: v for k, v in study["geometry_corner"].items() if k != "nominal"}
+    monkeypatch.setattr(config, "study", lambda: study)
+    with pytest.raises(geometry.GeometryError, match="no nominal"):
+        geometry.corner_names()

@@ -23,7 +23,7 @@ from ribboncap import runlog
 from ribboncap.acceptance import trace
 from ribboncap.extraction.field2d import cross_section, solver
 from ribboncap.extraction.field2d.cross_section import Case
-from ribboncap.inputs import config
+from ribboncap.inputs import config, geometry
 from ribboncap.layouts import structures as st
 
 PAIRS = ("A-V", "V-B", "A-B")
@@ -43,7 +43,7 @@ def grid_spec() -> solver.GridSpec:
 
 def cases(sample: str = "ci") -> list[Case]:
     fs = config.study()["field"]
-    corners = [c for c in fs["corners"] if c != "nominal"]
+    corners = [c for c in geometry.corner_names() if c != geometry.NOMINAL]
     if sample == "all":
         ks_nom = ks_corner = config.study()["structures"]["spacing_multiples"]
     else:
@@ -51,7 +51,7 @@ def cases(sample: str = "ci") -> list[Case]:
         ks_nom, ks_corner = smp["nominal_spacing_multiples"], smp["corner_spacing_multiples"]
     out = []
     for fam in st.families():
-        out += [Case(fam.layer, fam.surrounding, int(k), "nominal") for k in ks_nom]
+        out += [Case(fam.layer, fam.surrounding, int(k), geometry.NOMINAL) for k in ks_nom]
         out += [Case(fam.layer, fam.surrounding, int(k), c) for c in corners for k in ks_corner]
     return sorted(set(out), key=lambda c: (c.layer, c.surrounding, c.corner, c.spacing_multiple))
 
@@ -115,7 +115,6 @@ def line_ground(t: dict, line: str) -> float | None:
 def line_caps(family: st.Family, corner: str, spacing_multiple: int) -> dict:
     """capcompare.line_caps's format from the field solution; raises FieldError where a term did not
     converge (it is not reported, and no SPEF value is made up for it)."""
-    from ribboncap.inputs import geometry
     case = Case(family.layer, family.surrounding, int(spacing_multiple), corner)
     t = terms(solve_all([case])[case])
     cg = {ln: line_ground(t, ln) for ln in st.LINES}

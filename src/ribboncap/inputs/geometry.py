@@ -116,5 +116,12 @@ def corner(layer_name: str, corner_name: str, spacing_multiple: float = 1, lay: 
                     rs_mohm_sq(lay, spec["metal_thickness"]))
 
 
+NOMINAL = "nominal"     # the drawn geometry ([geometry_corner.nominal])
+
+
 def corner_names() -> list[str]:
-    return list(config.study()["geometry_corner"])
+    """Every geometry corner of the configuration, nominal first (a configuration without it raises)."""
+    names = list(config.study()["geometry_corner"])
+    if NOMINAL not in names:
+        raise GeometryError(f"no {NOMINAL} geometry corner in the configuration")
+    return [NOMINAL] + [n for n in names if n != NOMINAL]

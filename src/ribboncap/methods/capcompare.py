@@ -269,5 +269,12 @@ def line_caps(method: str, family: st.Family, geometry_corner: str, spacing_mult
                     f"and V-B, none between second neighbours"}
 
 
+def unavailable_errors() -> tuple[type, ...]:
+    """The exceptions by which a method says it can't give a case (a geometry corner Magic does not draw,
+    a spacing outside three_conductor's table): the caller writes "not given" with the reason; any other
+    exception is an error and raises."""
+    return (CornerUnavailable, three_conductor.OutsideTableError)
+
+
 def available(method: str, geometry_corner: str) -> bool:
     return method != "magic" or geometry_corner in MAGIC_CORNERS

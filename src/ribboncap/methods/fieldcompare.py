@@ -198,7 +198,7 @@ def corner_rows(models: capcompare.Models, solved: dict[Case, dict]) -> pd.DataF
                                                                        case.spacing_multiple, case.corner), models)
                 nom = capcompare.method_result(m, capcompare.wire_case(case.layer, case.surrounding,
                                                                        case.spacing_multiple, "nominal"), models)
-            except ValueError as e:      # three_conductor's OutsideTableError, and any method refusing a case
+            except capcompare.unavailable_errors() as e:      # any other exception raises
                 out.append({**row, "ground": None, "c12": None, "ground_nominal": None, "c12_nominal": None,
                             "note": f"not given: {e}"})
                 continue

@@ -65,7 +65,7 @@ from string import Template
 from ribboncap import runlog
 from ribboncap.acceptance import figures, gates, trace
 from ribboncap.decks import tools
-from ribboncap.inputs import config, kit, liberty_io, paths
+from ribboncap.inputs import config, geometry, kit, liberty_io, paths
 from ribboncap.timing import pathsim, sdc, spef, verilog
 from ribboncap.timing.sta_reports import (PathReport, StaError, least, parse_clock_report, parse_report,  # noqa: F401
                                          parse_wire_cap)
@@ -83,7 +83,7 @@ PATH_TYPE = {"setup": "max", "hold": "min"}
 # the delays OpenSTA gives the capture clock path of a check: early (min) for setup, late (max) for hold
 CLOCK_PATH_TYPE = {"setup": "min", "hold": "max"}
 EDGES = ("rise", "fall")
-NOMINAL = "nominal"                       # the drawn geometry ([geometry_corner.nominal])
+NOMINAL = geometry.NOMINAL                # the drawn geometry ([geometry_corner.nominal])
 PAIR_KINDS = ("analysis", "nominal")
 # nets of the design: SPEF nets (role in spef.compose) and nets left bare (no wire parasitics)
 SPEF_NETS = (("victim", "victim"), ("agg_out", "aggressor"), ("clk_w", "clock"))
@@ -95,12 +95,6 @@ def _analysis(name: str) -> dict:
     return config.study()["analysis"][name]
 
 
-def unavailable_errors() -> tuple[type, ...]:
-    """The exceptions by which a method says it can't give a geometry corner: no SPEF, a "not run" row."""
-    from ribboncap.methods import capcompare, three_conductor
-    return (capcompare.CornerUnavailable, three_conductor.OutsideTableError)
-
-
 def spef_methods() -> tuple[str, ...]:
     from ribboncap.methods import capcompare
     return tuple(capcompare.SPEF_METHODS)
@@ -108,10 +102,7 @@ def spef_methods() -> tuple[str, ...]:
 
 def geometry_corners() -> tuple[str, ...]:
     """Every geometry corner of the configuration, nominal first."""
-    names = list(config.study()["geometry_corner"])
-    if NOMINAL not in names:
-        raise StaError(f"no {NOMINAL} geometry corner in the configuration")
-    return (NOMINAL,) + tuple(n for n in names if n != NOMINAL)
+    return tuple(geometry.corner_names())
 
 
 def method_line_caps(method: str, geometry_corner: str) -> dict:
@@ -165,10 +156,11 @@ def corner_spefs(d: verilog.Design, method: str, out_dir: Path, header=None) -> 
     out_dir.mkdir(parents=True, exist_ok=True)
     header = header or spef_header()
     out = {}
+    from ribboncap.methods import capcompare
     for g in geometry_corners():
         try:
             lc = method_line_caps(method, g)
-        except unavailable_errors() as e:
+        except capcompare.unavailable_errors() as e:
             out[g] = CornerSpef(method, g, reason=f"{type(e).__name__}: {e}")
             continue
         vals = spef.compose(lc)
