@@ -70,10 +70,15 @@ def test_liberty_stage_gate_list_holds_the_cell_sample(build, monkeypatch, tmp_p
     monkeypatch.setattr(yosys_map, "sta_read", lambda pvt: None)
     monkeypatch.setattr(yosys_map, "yosys_map", lambda pvt: {})
     monkeypatch.setattr(lc, "report_lines", lambda pvt, v, y: [])
+    from ribboncap.liberty import constraint_check as cc
+    monkeypatch.setattr(cc, "record_all", lambda pvt, command: {f"{g}.{pvt}": _verdict(f"{g}.{pvt}") for g in cc.GATE_IDS})
+    monkeypatch.setattr(cc, "report_lines", lambda pvt: [])
     stage = getattr(lc.liberty_stage, "__wrapped__", lc.liberty_stage)   # past an in-process memo, if any
     res = stage("pytest")
     names = [v.name for v in res["gates"]]
     assert "liberty.direct_cell_sample.typ" in names and "liberty.direct_cell_sample.slow" in names
-    assert len(names) == 2 * len(lc.GATE_IDS)
+    # the constraint arcs' gates of each corner whose sample has constraint arcs (CI's: every corner)
+    assert "accuracy.lib_direct_worst.constraints.slow" in names
+    assert len(names) == 2 * (len(lc.GATE_IDS) + len(cc.GATE_IDS))
     # a missed sample fails the stage's gates, as the flow judges them (flow.run_all: all passed)
     assert all(v.passed for v in res["gates"]) is sample_passed

@@ -6,6 +6,8 @@ import re
 
 import pytest
 
+import spinewires
+
 from ribboncap.decks import ngspice
 from ribboncap.inputs import config, kit, liberty_io
 from ribboncap.timing import pathsim, spef, verilog
@@ -18,15 +20,8 @@ def design():
     return verilog.design()
 
 
-class _Geom:
-    r_ohm_per_um = 0.44
-
-
 def _wires(design):
-    """Victim ground 40, coupling 80, aggressor ground 55, clock-wire ground 120 aF/um."""
-    lc = {"cg_af_um": {"A": 50.0, "V": 30.0, "B": 30.0}, "cm_af_um": {"A-V": 80.0, "V-B": 10.0, "A-B": 5.0},
-          "geometry": _Geom()}
-    return spef.spine_wires(design, spef.compose(lc), 200.0)
+    return spinewires.wires(design)
 
 
 def _pwl(deck: str, source: str) -> list[tuple[float, float]]:

@@ -82,15 +82,19 @@ def test_parse_unconstrained_report():
         _parse(_unconstrained(0.49, launch=0.01)[0], p, constrained=False)    # arrival differs
 
 
-def test_check_arcs_found_in_the_kit_liberty_and_not_in_the_project():
+def test_check_arcs_found_in_the_kit_and_the_project_liberty(tmp_path):
+    from ribboncap.liberty import characterise as ch, liberty_writer
     d = verilog.design()
     for pvt in ("slow", "fast"):
         assert sta.has_check_arcs(kit.liberty_path(pvt), d.flop, d.flop_d)
     assert sta.constrained(sta.liberty_paths("kit"), d) is True
-    assert sta.constrained(sta.liberty_paths("project"), d) is False
-    mixed = {"slow": kit.liberty_path("slow"), "fast": sta.liberty_paths("project")["fast"]}
+    assert sta.constrained(sta.liberty_paths("project"), d) is True
+    # the same corner's Liberty written without its constraint arcs has none; read beside one that has: raises
+    bare = liberty_writer.write(ch.build_library("fast", ch.tables("fast"), ch.pin_caps("fast")), tmp_path / "bare.lib")
+    assert not sta.has_check_arcs(bare, d.flop, d.flop_d)
+    assert sta.constrained({"fast": bare}, d) is False
     with pytest.raises(sta.StaError):
-        sta.constrained(mixed, d)
+        sta.constrained({"slow": kit.liberty_path("slow"), "fast": bare}, d)
 
 
 def test_parse_report_reads_the_plain_values():
@@ -498,17 +502,15 @@ def test_table_says_what_was_run_and_what_was_not(stage):
             assert r["geometry"] == (f"nominal (in place of {own})" if stands_in else "nominal"), r
         for k in ("data_path_rise", "data_path_fall", "spice_rise", "spice_fall", "clk_sta", "clk_edge2", "clk_edge3"):
             assert math.isfinite(r[k]) and r[k] > 0, k
-        # the kit's Liberty has setup and hold arcs; the project's has none yet: no slack, and why
-        if r["liberty"] == "kit":
-            assert math.isfinite(r["slack"]) and not r["reason"]
-        else:
-            assert math.isnan(r["slack"]) and r["reason"] == sta.NO_SLACK
+        # the kit's Liberty and the project's both have setup and hold arcs at the flop's D: a slack each
+        assert math.isfinite(r["slack"]) and not r["reason"], r
     assert any("grounds coupling capacitance at 1x" in n for n in stage["notes"])
 
 
-def test_slack_is_the_least_of_rise_and_fall(stage):
-    for r in _run_rows(stage, "kit"):
-        rep = stage["sta_kit"][(r["method"], r["pair"])]["reports"]
+@pytest.mark.parametrize("lib", sta.LIBERTY_SOURCES)
+def test_slack_is_the_least_of_rise_and_fall(stage, lib):
+    for r in _run_rows(stage, lib):
+        rep = stage["sta_kit" if lib == "kit" else "sta"][(r["method"], r["pair"])]["reports"]
         slacks = [rep[(r["analysis"], e)].slack for e in sta.EDGES]
         assert r["slack"] == min(slacks) and len(set(slacks)) == 2
         assert {r["slack_rise"], r["slack_fall"]} == set(slacks)

@@ -20,10 +20,10 @@ def test_opensta_reads_the_liberty(pvt):
 @pytest.mark.builds("format.liberty_read")
 def test_yosys_maps_with_the_liberty(pvt):
     counts = ym.yosys_map(pvt)
-    assert counts["sg13g2_dfrbp_1"] == 3
+    assert sum(n for t, n in counts.items() if t in ch.FFS) == 3
     assert all(not t.startswith("$") for t in counts)
     # the combinational logic went through abc onto the Liberty's cells
-    assert sum(n for t, n in counts.items() if t != "sg13g2_dfrbp_1") > 0
+    assert sum(n for t, n in counts.items() if t not in ch.FFS) > 0
 
 
 def test_check_mapped_rejects_leftovers():
@@ -38,6 +38,9 @@ def test_check_mapped_rejects_leftovers():
         ym.check_mapped(good.replace("sg13g2_inv_1 _2_", "sg13g2_inv_2 _2_"), cells, 1)
     with pytest.raises(ym.MapError):
         ym.check_mapped(good, cells, 2)
+    # any of the characterised flip-flops counts
+    q = good.replace("sg13g2_dfrbp_1 _1_", "sg13g2_dfrbpq_1 _1_")
+    assert ym.check_mapped(q, cells | {"sg13g2_dfrbpq_1"}, 1) == {"sg13g2_dfrbpq_1": 1, "sg13g2_inv_1": 1}
     with pytest.raises(ym.MapError):
         ym.check_mapped("module m(a);\nendmodule\n", cells, 0)
 
@@ -45,10 +48,14 @@ def test_check_mapped_rejects_leftovers():
 @pytest.mark.builds("format.liberty_read")
 def test_liberty_without_ff_group_fails_mapping(tmp_path):
     text = ch.liberty_file("typ").read_text()
-    start = text.index('ff ("IQ", "IQN")')
-    end = text.index("}", start)
+    n = text.count('ff ("IQ", "IQN")')
+    assert n >= 1
+    for _ in range(n):                 # every flip-flop's ff group removed
+        start = text.index('ff ("IQ", "IQN")')
+        end = text.index("}", start)
+        text = text[:start] + text[end + 1:]
     bad = tmp_path / "noff.lib"
-    bad.write_text(text[:start] + text[end + 1:])
+    bad.write_text(text)
     with pytest.raises((ym.MapError, tools.ToolError)):
         ym.yosys_map("typ", bad, tmp_path / "run")
 

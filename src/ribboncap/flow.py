@@ -27,10 +27,11 @@ def run_all(sample: str = "ci", command: str | None = None) -> dict:
     capacitance study name as their maker."""
     command = command or ("ribboncap run" + ("" if sample == "all" else f" --sample {sample}"))
     from ribboncap.decks import bench, xtmodel
-    from ribboncap.liberty import liberty_stage
+    from ribboncap.liberty import characterise, liberty_stage
     from ribboncap.methods import capcompare, fieldcompare
     from ribboncap.timing import sta
     res: dict = {"sample": sample}
+    characterise.use_sample(sample)       # "all": every cell and constraint arc at every corner
     res["layouts"] = layouts(sample)
     res["capstudy"] = capcompare.run_study(sample, command=command)
     res["field"] = fieldcompare.run(res["capstudy"], sample=sample, command=command)

@@ -4,7 +4,10 @@ A deck is plain SPICE text with `.meas` lines. run_deck() writes it beside a cop
 .spiceinit, runs `ngspice -b`, keeps stdout in deck.log and returns every `.meas` value by name.
 Anything that keeps a value from being read raises NgspiceError: a non-zero exit, an error line,
 a `.meas` that failed or is missing from the output, an unparsed number, a run that hits the watchdog
-on a hung ngspice (config [watchdog] ngspice_s).
+on a hung ngspice (config [watchdog] ngspice_s). The one exception: a deck may name `optional`
+measures (an output crossing that a run may rightly not have, e.g. a flop that does not capture): such
+a measure that ngspice reports as failed is returned as None (not reported), never as a number;
+ngspice's own "Error: measure <name> ..." line for it is then not an error of the run.
 """
 from __future__ import annotations
 
@@ -32,16 +35,30 @@ def meas_names(deck: str) -> list[str]:
     return [n.lower() for n in _MEAS_DECL.findall(deck)]
 
 
-def parse_measures(output: str, expected: list[str]) -> dict[str, float]:
-    """Values of the expected .meas names from ngspice's output; a missing or failed one raises."""
+_MEAS_FAILED = re.compile(r"^\s*Error: measure\s+(\w+)\s", re.IGNORECASE | re.MULTILINE)
+
+
+def failed_measures(output: str) -> set[str]:
+    """Names of the .meas lines ngspice reports as failed ("Error: measure <name> ...")."""
+    return {n.lower() for n in _MEAS_FAILED.findall(output)}
+
+
+def parse_measures(output: str, expected: list[str], optional: frozenset[str] = frozenset()
+                   ) -> dict[str, float | None]:
+    """Values of the expected .meas names from ngspice's output; a missing or failed one raises, except
+    an optional one that ngspice reports as failed: None (not reported)."""
     section = output.split("Measurements for", 1)
     if len(section) < 2 and expected:
         raise NgspiceError("no measurement section in ngspice output")
     found: dict[str, str] = {}
     for name, value in _MEAS_OUT.findall(section[1] if len(section) > 1 else ""):
         found.setdefault(name.lower(), value)
-    values: dict[str, float] = {}
+    values: dict[str, float | None] = {}
+    failed = failed_measures(output)
     for name in expected:
+        if name not in found and name in optional and name in failed:
+            values[name] = None
+            continue
         if name not in found:
             raise NgspiceError(f".meas {name}: missing from output")
         try:
@@ -51,7 +68,8 @@ def parse_measures(output: str, expected: list[str]) -> dict[str, float]:
     return values
 
 
-def _invoke(deck: str, run_dir: Path, name: str, extra_args: list[str]) -> str:
+def _invoke(deck: str, run_dir: Path, name: str, extra_args: list[str],
+            optional: frozenset[str] = frozenset()) -> str:
     """Write the deck beside a copy of the kit's .spiceinit, run ngspice -b, keep its output in
     <name>.log; a non-zero exit, an error line or a run that outlives the watchdog on a hung ngspice
     (config [watchdog] ngspice_s; the run is killed) raises."""
@@ -71,16 +89,22 @@ def _invoke(deck: str, run_dir: Path, name: str, extra_args: list[str]) -> str:
     (run_dir / f"{name}.log").write_text(out)
     if proc.returncode != 0:
         raise NgspiceError(f"{sp}: ngspice exit {proc.returncode}: {_tail(out)}")
-    fatal = [m for m in _FATAL.findall(out) if "warning" not in m.lower()]
+    fatal = [m for m in _FATAL.findall(out) if "warning" not in m.lower()
+             and not (_MEAS_FAILED.match(m) and _MEAS_FAILED.match(m).group(1).lower() in optional)]
     if fatal:
         raise NgspiceError(f"{sp}: {fatal[0].strip()}")
     return out
 
 
-def run_deck(deck: str, run_dir: Path, name: str = "deck") -> dict[str, float]:
-    """Run a deck and return every `.meas` value by name."""
-    out = _invoke(deck, run_dir, name, [])
-    return parse_measures(out, meas_names(deck))
+def run_deck(deck: str, run_dir: Path, name: str = "deck", optional: frozenset[str] = frozenset()
+             ) -> dict[str, float | None]:
+    """Run a deck and return every `.meas` value by name (an optional one that failed: None)."""
+    optional = frozenset(n.lower() for n in optional)
+    unknown = optional - set(meas_names(deck))
+    if unknown:
+        raise NgspiceError(f"optional measures not in the deck: {sorted(unknown)}")
+    out = _invoke(deck, run_dir, name, [], optional)
+    return parse_measures(out, meas_names(deck), optional)
 
 
 def run_raw(deck: str, run_dir: Path, name: str = "deck") -> Path:

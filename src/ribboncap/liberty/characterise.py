@@ -17,10 +17,20 @@ ours (the kit comparison is made at the kit's points).
   all driven by the same input source; the arc's input rises then falls, the other inputs are held at
   the non-controlling level; cell_rise, cell_fall, rise_transition and fall_transition come from the
   two output edges.
-- sg13g2_dfrbp_1: one deck per (CLK transition, load) from templates/char_ff.sp: CLK->Q and CLK->Q_N
-  rising_edge arcs, Q and Q_N carrying the same load; and one per (RESET_B transition, load) from
-  templates/char_clear.sp: the RESET_B->Q clear arc (cell_fall, fall_transition) and RESET_B->Q_N
-  preset arc (cell_rise, rise_transition), RESET_B falling while Q is high.
+- The D flip-flops (FFS: sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, the last without Q_N): one deck
+  per CLK transition from templates/char_ff.sp, one instance per load (char_ff_load.sp, or
+  char_ff_load_qn.sp where the cell has Q_N, Q and Q_N carrying the same load): CLK->Q (and CLK->Q_N)
+  rising_edge arcs; and one per RESET_B transition from templates/char_clear.sp (char_clear_load*.sp):
+  the RESET_B->Q clear arc (cell_fall, fall_transition) and the RESET_B->Q_N preset arc (cell_rise,
+  rise_transition), RESET_B falling while Q is high. Their constraint arcs (setup_rising, hold_rising,
+  recovery_rising, removal_rising, min_pulse_width) come from ribboncap.liberty.constraints.
+- Netlist: the grid, pin-capacitance and constraint decks include the corner's netlist copy
+  (ribboncap.liberty.netlist.copy_for); the direct and response decks include the kit's file where it lies.
+- Samples: use_sample("all") (the main job) characterises every cell of [characterisation].cells at every
+  corner; "ci" (the default, the tests) the cells and constraint arcs config [characterisation.samples.ci]
+  names per corner.
+- Misses: liberty_file(pvt) leaves out the constraint arcs config [characterisation.constraint_misses] names;
+  candidate_file(pvt) holds them too, for the gates (ribboncap.liberty.constraint_check) to measure.
 - Constant cells ([characterisation].tie_cells, sg13g2_tiehi): one output pin with its function ("1")
   and no arc; libcompare.check_responses() compares the function with the simulated output level.
 - Pin capacitances from charge integration (templates/char_qcap.sp): charge delivered by the pin's
@@ -56,6 +66,7 @@ import numpy as np
 from ribboncap.acceptance import trace
 from ribboncap.decks import ngspice
 from ribboncap.inputs import config, kit, liberty_io, paths
+from ribboncap.liberty import netlist as netlist_copy
 from ribboncap.liberty.liberty_writer import FF, Cell, Library, Pin, Table, Timing, greatest
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -95,7 +106,7 @@ class FFSpec:
     d: str
     rst: str
     q: str
-    qn: str
+    qn: str | None           # None: the cell has no Q_N (sg13g2_dfrbpq_1)
     ff: FF
     # held input levels (fraction of the supply: before, after the hold time) while a pin's
     # capacitance is measured: D and CLK in the cleared state, CLK low while D moves.
@@ -108,12 +119,21 @@ COMB = {
     # Yosys' abc needs a library of three or more cell classes: a two-input cell besides inv_1 and buf_4
     "sg13g2_nand2_1": CombSpec("sg13g2_nand2_1", ("A", "B"), "Y", "negative_unate", "!(A&B)", side_level=1),
 }
+_FF_CAP_STATES = {"D": {"CLK": (0, 0), "RESET_B": (0, 1)},
+                  "CLK": {"D": (0, 0), "RESET_B": (0, 1)},
+                  "RESET_B": {"D": (0, 0), "CLK": (0, 0)}}
+
+
+def _dff(cell: str, qn: str | None) -> FFSpec:
+    """A rising-edge D flip-flop with an active-low clear (the kit's dfrbp family)."""
+    return FFSpec(cell, "CLK", "D", "RESET_B", "Q", qn,
+                  FF("IQ", "IQN", next_state="D", clocked_on="CLK", clear="!RESET_B"), cap_states=_FF_CAP_STATES)
+
+
 FFS = {
-    "sg13g2_dfrbp_1": FFSpec("sg13g2_dfrbp_1", "CLK", "D", "RESET_B", "Q", "Q_N",
-                             FF("IQ", "IQN", next_state="D", clocked_on="CLK", clear="!RESET_B"),
-                             cap_states={"D": {"CLK": (0, 0), "RESET_B": (0, 1)},
-                                         "CLK": {"D": (0, 0), "RESET_B": (0, 1)},
-                                         "RESET_B": {"D": (0, 0), "CLK": (0, 0)}}),
+    "sg13g2_dfrbp_1": _dff("sg13g2_dfrbp_1", "Q_N"),
+    "sg13g2_dfrbp_2": _dff("sg13g2_dfrbp_2", "Q_N"),
+    "sg13g2_dfrbpq_1": _dff("sg13g2_dfrbpq_1", None),
 }
 FF_FUNCTIONS = {"Q": "IQ", "Q_N": "IQN"}
 
@@ -283,8 +303,38 @@ def sample_points(pvt: str, cell: str) -> list[tuple[float, float]]:
     return [mids[c] for c in cells_]
 
 
+# The sample being characterised: "ci" (config [characterisation.samples.ci]: the cells of each corner
+# named there) or "all" (every cell of [characterisation].cells at every corner). The main job sets
+# "all" (use_sample) before anything is characterised; tests keep "ci".
+_SAMPLE = ["ci"]
+
+
+def use_sample(name: str) -> None:
+    if name != "all" and name not in settings().get("samples", {}):
+        raise CharError(f"no characterisation sample {name!r} (config [characterisation.samples])")
+    _SAMPLE[0] = name
+
+
+def sample_name() -> str:
+    return _SAMPLE[0]
+
+
+def sample_cells(pvt: str) -> list[str]:
+    """The cells of [characterisation].cells that the active sample characterises at this corner."""
+    names = list(settings()["cells"])
+    if sample_name() == "all":
+        return names
+    per = settings()["samples"][sample_name()]["cells"]
+    if pvt not in per:
+        raise CharError(f"[characterisation.samples.{sample_name()}.cells] names no cell list for {pvt}")
+    bad = [c for c in per[pvt] if c not in names]
+    if bad:
+        raise CharError(f"sample cells {bad} are not in [characterisation].cells")
+    return [c for c in names if c in per[pvt]]
+
+
 def cells(pvt: str = "typ") -> list[str]:
-    names = list(settings()["cells"]) + list(settings().get("extra_cells", []))
+    names = sample_cells(pvt) + list(settings().get("extra_cells", []))
     for c in names:
         kit.check_cell(c, pvt)
         if c not in COMB and c not in FFS:
@@ -321,12 +371,15 @@ def _instance(cell: str, nodes: dict[str, str]) -> str:
     return " ".join(nodes[p] for p in pins)
 
 
-def _common(cell: str, pvt: str) -> dict:
+def _common(cell: str, pvt: str, netlist: Path | None = None) -> dict:
+    """Values every deck template shares. netlist: the cell netlist the deck includes; the kit's file
+    where it lies unless given (the characterisation passes its copy, netlist.copy_for)."""
     p = config.pvt(pvt)
     trace.touch(f"pvt.{pvt}")
     trace.touch(f"liberty.{cell}")
     h = header(pvt)
-    return {"cell": cell, "mos_lib": kit.mos_lib_line(pvt), "cell_netlist": str(kit.kit_file("cell_netlist")),
+    nl = netlist if netlist is not None else kit.kit_file("cell_netlist")
+    return {"cell": cell, "mos_lib": kit.mos_lib_line(pvt), "cell_netlist": str(nl),
             "temp_c": f"{float(p['temp_c']):g}", "vdd": f"{_vdd(pvt):g}",
             "tstep": f"{float(settings()['tran_step_ps']) * 1e-12:g}",
             "slew_lo_pct": f"{h.slew_lower_rise * 100:g}", "slew_hi_pct": f"{h.slew_upper_rise * 100:g}"}
@@ -390,7 +443,7 @@ def _wait(slew_s: float, edge: str, h: liberty_io.Header, settle_s: float) -> fl
 
 
 def comb_deck(spec: CombSpec, pvt: str, slew_s: float, loads: list[float], settle_s: float,
-              inpin: str | None = None) -> str:
+              inpin: str | None = None, netlist: Path | None = None) -> str:
     h = header(pvt)
     v = _vdd(pvt)
     tr, tf = ramp_full(slew_s, "rise", h), ramp_full(slew_s, "fall", h)
@@ -414,7 +467,7 @@ def comb_deck(spec: CombSpec, pvt: str, slew_s: float, loads: list[float], settl
     b_trig, b_targ = tr_vals(edge_b)
     inpin = inpin or spec.inpins[0]
     _, side = comb_nodes(spec, inpin, pvt)
-    vals = dict(_common(spec.cell, pvt), **th)
+    vals = dict(_common(spec.cell, pvt, netlist), **th)
     vals.update({
         "inpin": inpin, "outpin": spec.outpin, "timing_sense": spec.timing_sense, "side_sources": side,
         "label": _label(slew_s, loads, pvt), "wait": _f(_wait(slew_s, "rise", h, settle_s)),
@@ -435,12 +488,31 @@ def comb_deck(spec: CombSpec, pvt: str, slew_s: float, loads: list[float], settl
     return fill("char_comb.sp", vals)
 
 
+def outputs(spec: FFSpec) -> list[str]:
+    """The flop's output pins: Q, and Q_N where the cell has it."""
+    return [spec.q] + ([spec.qn] if spec.qn else [])
+
+
 def _ff_instance(spec: FFSpec, k: int) -> str:
-    return _instance(spec.cell, {spec.q: f"q{k}", spec.qn: f"qn{k}", spec.clk: "clk", spec.d: "d",
-                                 spec.rst: "rst", "VDD": "vdd", "VSS": "vss"})
+    nodes = {spec.q: f"q{k}", spec.clk: "clk", spec.d: "d", spec.rst: "rst", "VDD": "vdd", "VSS": "vss"}
+    if spec.qn:
+        nodes[spec.qn] = f"qn{k}"
+    return _instance(spec.cell, nodes)
 
 
-def ff_deck(spec: FFSpec, pvt: str, slew_s: float, loads: list[float], settle_s: float) -> str:
+def _ff_loads(spec: FFSpec, template_name: str, vals: dict, loads: list[float]) -> str:
+    """The per-load blocks of a flop deck: Q's (template_name), then Q_N's (<template>_qn.sp) where the
+    cell has Q_N."""
+    qn_name = template_name.replace(".sp", "_qn.sp")
+    blocks = []
+    for k, c in enumerate(loads):
+        v = dict(vals, k=k, load=_f(c), instance=_ff_instance(spec, k))
+        blocks.append(fill(template_name, v) + (fill(qn_name, v) if spec.qn else ""))
+    return "".join(blocks).rstrip("\n")
+
+
+def ff_deck(spec: FFSpec, pvt: str, slew_s: float, loads: list[float], settle_s: float,
+            netlist: Path | None = None) -> str:
     """CLK->Q/Q_N on two CLK rises of the index's transition."""
     h = header(pvt)
     tr = ramp_full(slew_s, "rise", h)
@@ -458,21 +530,21 @@ def ff_deck(spec: FFSpec, pvt: str, slew_s: float, loads: list[float], settle_s:
     t_c2r0 = t_d3 + 0.5e-9
     t_c2r1 = t_c2r0 + tr
     tstop = t_c2r1 + wait
-    vals = dict(_common(spec.cell, pvt), **_thresholds(pvt))
+    vals = dict(_common(spec.cell, pvt, netlist), **_thresholds(pvt))
     vals.update({
-        "clkpin": spec.clk, "qpin": spec.q, "qnpin": spec.qn, "label": _label(slew_s, loads, pvt),
+        "clkpin": spec.clk, "outpins": "/".join(outputs(spec)), "label": _label(slew_s, loads, pvt),
         "ramp_rise": _f(tr), "ramp_fast": _f(fast), "wait": _f(wait),
         "t_rst0": _f(t_rst0), "t_rst1": _f(t_rst1), "t_d0": _f(t_d0), "t_d1": _f(t_d1),
         "t_d2": _f(t_d2), "t_d3": _f(t_d3), "t_c1r0": _f(t_c1r0), "t_c1r1": _f(t_c1r1),
         "t_c1f0": _f(t_c1f0), "t_c1f1": _f(t_c1f1), "t_c2r0": _f(t_c2r0), "t_c2r1": _f(t_c2r1),
         "tstop": _f(tstop), "t_end": _f(tstop - _tstep()),
     })
-    vals["loads"] = "".join(fill("char_ff_load.sp", dict(vals, k=k, load=_f(c), instance=_ff_instance(spec, k)))
-                            for k, c in enumerate(loads)).rstrip("\n")
+    vals["loads"] = _ff_loads(spec, "char_ff_load.sp", vals, loads)
     return fill("char_ff.sp", vals)
 
 
-def clear_deck(spec: FFSpec, pvt: str, slew_s: float, loads: list[float], settle_s: float) -> str:
+def clear_deck(spec: FFSpec, pvt: str, slew_s: float, loads: list[float], settle_s: float,
+               netlist: Path | None = None) -> str:
     """RESET_B->Q (clear) and RESET_B->Q_N (preset) on a RESET_B fall of the index's transition."""
     h = header(pvt)
     tf = ramp_full(slew_s, "fall", h)
@@ -486,16 +558,15 @@ def clear_deck(spec: FFSpec, pvt: str, slew_s: float, loads: list[float], settle
     t_rf0 = t_c1 + wait
     t_rf1 = t_rf0 + tf
     tstop = t_rf1 + wait
-    vals = dict(_common(spec.cell, pvt), **_thresholds(pvt))
+    vals = dict(_common(spec.cell, pvt, netlist), **_thresholds(pvt))
     vals.update({
-        "rstpin": spec.rst, "qpin": spec.q, "qnpin": spec.qn, "ramp_fall": _f(tf), "ramp_fast": _f(fast),
+        "rstpin": spec.rst, "qpin": spec.q, "qnpin": spec.qn or "(none)", "ramp_fall": _f(tf), "ramp_fast": _f(fast),
         "wait": _f(wait), "label": _label(slew_s, loads, pvt),
         "t_rst0": _f(t_rst0), "t_rst1": _f(t_rst1), "t_d0": _f(t_d0), "t_d1": _f(t_d1),
         "t_c0": _f(t_c0), "t_c1": _f(t_c1), "t_rf0": _f(t_rf0), "t_rf1": _f(t_rf1), "tstop": _f(tstop),
         "t_end": _f(tstop - _tstep()),
     })
-    vals["loads"] = "".join(fill("char_clear_load.sp", dict(vals, k=k, load=_f(c), instance=_ff_instance(spec, k)))
-                            for k, c in enumerate(loads)).rstrip("\n")
+    vals["loads"] = _ff_loads(spec, "char_clear_load.sp", vals, loads)
     return fill("char_clear.sp", vals)
 
 
@@ -527,7 +598,7 @@ def deck_key(cell: str, related: str) -> str:
 
 
 def deck(cell: str, pvt: str, slew_s: float, loads: list[float], related: str | None = None,
-         settle_s: float | None = None) -> str:
+         settle_s: float | None = None, netlist: Path | None = None) -> str:
     """The deck of one arc at one input transition with one instance per load. settle_s defaults to
     settle_time(cell, pvt, related, largest load) (the probe runs once per cell, corner and arc)."""
     if cell not in COMB and cell not in FFS:
@@ -536,10 +607,10 @@ def deck(cell: str, pvt: str, slew_s: float, loads: list[float], related: str | 
     if settle_s is None:
         settle_s = settle_time(cell, pvt, related, greatest(loads))
     if cell in COMB:
-        return comb_deck(COMB[cell], pvt, slew_s, loads, settle_s, related)
+        return comb_deck(COMB[cell], pvt, slew_s, loads, settle_s, related, netlist)
     if related == FFS[cell].rst:
-        return clear_deck(FFS[cell], pvt, slew_s, loads, settle_s)
-    return ff_deck(FFS[cell], pvt, slew_s, loads, settle_s)
+        return clear_deck(FFS[cell], pvt, slew_s, loads, settle_s, netlist)
+    return ff_deck(FFS[cell], pvt, slew_s, loads, settle_s, netlist)
 
 
 def _check_slew(cell: str, measured: float, slew_s: float, what: str, h: liberty_io.Header) -> None:
@@ -568,13 +639,14 @@ def _levels(cell: str, related: str, pvt: str) -> list[tuple[str, bool]]:
     if cell in COMB:
         neg = COMB[cell].timing_sense == "negative_unate"
         return [("level_a", not neg), ("level_b", neg)]
-    return [("q_level_1", True), ("qn_level_1", False), ("q_level_2", False), ("qn_level_2", True)]
+    out = [("q_level_1", True), ("q_level_2", False)]
+    return out + ([("qn_level_1", False), ("qn_level_2", True)] if FFS[cell].qn else [])
 
 
 def _settles(cell: str, related: str) -> list[str]:
     if cell in COMB:
         return ["settle_a", "settle_b"]
-    return ["q_settle_rise", "qn_settle_fall", "q_settle_fall", "qn_settle_rise"]
+    return ["q_settle_rise", "q_settle_fall"] + (["qn_settle_fall", "qn_settle_rise"] if FFS[cell].qn else [])
 
 
 def parse(cell: str, pvt: str, meas: dict[str, float], slew_s: float, related: str | None = None, k: int = 0
@@ -594,15 +666,16 @@ def parse(cell: str, pvt: str, meas: dict[str, float], slew_s: float, related: s
         spec = FFS[cell]
         _check_slew(cell, meas["slew_rst_fall"], slew_s, "RESET_B fall transition", h)
         out = {(spec.q, "cell_fall"): meas[f"q_cell_fall_{k}"],
-               (spec.q, "fall_transition"): meas[f"q_fall_transition_{k}"] / d,
-               (spec.qn, "cell_rise"): meas[f"qn_cell_rise_{k}"],
-               (spec.qn, "rise_transition"): meas[f"qn_rise_transition_{k}"] / d}
+               (spec.q, "fall_transition"): meas[f"q_fall_transition_{k}"] / d}
+        if spec.qn:
+            out[(spec.qn, "cell_rise")] = meas[f"qn_cell_rise_{k}"]
+            out[(spec.qn, "rise_transition")] = meas[f"qn_rise_transition_{k}"] / d
     elif cell in FFS:
         spec = FFS[cell]
         _check_slew(cell, meas["slew_clk_rise"], slew_s, "CLK rise transition", h)
         _check_slew(cell, meas["slew_clk_rise2"], slew_s, "second CLK rise transition", h)
         out = {}
-        for pin, pre in ((spec.q, "q"), (spec.qn, "qn")):
+        for pin, pre in zip(outputs(spec), ("q", "qn")):
             out[(pin, "cell_rise")] = meas[f"{pre}_cell_rise_{k}"]
             out[(pin, "cell_fall")] = meas[f"{pre}_cell_fall_{k}"]
             out[(pin, "rise_transition")] = meas[f"{pre}_rise_transition_{k}"] / d
@@ -653,15 +726,16 @@ def _groups(cell: str, points: list[tuple[float, float]]) -> list[tuple[float, l
     return [(s, [c]) for s, c in points]
 
 
-def run_points(cell: str, pvt: str, points: list[tuple[float, float]], folder: str
-               ) -> dict[tuple[float, float], dict]:
+def run_points(cell: str, pvt: str, points: list[tuple[float, float]], folder: str,
+               netlist: Path | None = None) -> dict[tuple[float, float], dict]:
     """Run every arc at every (input transition s, load F) point under build/char/<pvt>/<folder>/.
+    netlist: the cell netlist the decks include (default the kit's file where it lies).
 
     Returns {point: {(output pin, related pin, table name): s}}."""
     if len(set(points)) != len(points):
         raise CharError(f"{cell}: repeated points")
     groups = _groups(cell, points)
-    decks = {f"{cell}_{key}_{g:02d}": deck(cell, pvt, s, cs, related=key)
+    decks = {f"{cell}_{key}_{g:02d}": deck(cell, pvt, s, cs, related=key, netlist=netlist)
              for key in deck_arcs(cell) for g, (s, cs) in enumerate(groups)}
     res = ngspice.run_many(decks, paths.build_dir() / "char" / pvt / folder)
     out: dict = {pt: {} for pt in points}
@@ -679,11 +753,11 @@ def _cap_nodes(cell: str, pin: str) -> tuple[dict[str, str], dict[str, tuple[flo
     """Node names for a pin-capacitance deck: the pin, held inputs, open outputs."""
     if cell in COMB:
         spec = COMB[cell]
-        inputs, outputs = list(spec.inpins), [spec.outpin]
+        inputs, outs = list(spec.inpins), [spec.outpin]
         held = {p: (spec.side_level, spec.side_level) for p in spec.inpins if p != pin}
     elif cell in FFS:
         spec = FFS[cell]
-        inputs, outputs = [spec.d, spec.clk, spec.rst], [spec.q, spec.qn]
+        inputs, outs = [spec.d, spec.clk, spec.rst], outputs(spec)
         if pin not in spec.cap_states:
             raise CharError(f"{cell}: no held state for pin {pin}")
         held = spec.cap_states[pin]
@@ -695,9 +769,9 @@ def _cap_nodes(cell: str, pin: str) -> tuple[dict[str, str], dict[str, tuple[flo
     for p in inputs:
         if p != pin:
             nodes[p] = f"h_{p.lower()}"
-    for p in outputs:
+    for p in outs:
         nodes[p] = f"o_{p.lower()}"
-    return nodes, held, outputs
+    return nodes, held, outs
 
 
 def input_pins(cell: str) -> list[str]:
@@ -728,7 +802,7 @@ def held_sources(held: dict[str, tuple[float, float]], pvt: str, final_only: boo
     return "\n".join(lines)
 
 
-def qcap_deck(cell: str, pin: str, pvt: str) -> str:
+def qcap_deck(cell: str, pin: str, pvt: str, netlist: Path | None = None) -> str:
     nodes, held, _ = _cap_nodes(cell, pin)
     ramp = ramp_full(si("pincap_transition_ns"), "rise", header(pvt))
     t_r0 = 1e-9
@@ -737,7 +811,7 @@ def qcap_deck(cell: str, pin: str, pvt: str) -> str:
     t_f1 = t_f0 + ramp
     tstop = t_f1 + SETTLE_S
     margin = 0.5e-9
-    vals = dict(_common(cell, pvt))
+    vals = dict(_common(cell, pvt, netlist))
     vals.update({"pin": pin, "ramp": _f(ramp), "t_hold": _f(2 * T_HOLD), "held_sources": held_sources(held, pvt),
                  "instance": _instance(cell, nodes),
                  "t_r0": _f(t_r0), "t_r1": _f(t_r1), "t_f0": _f(t_f0), "t_f1": _f(t_f1), "tstop": _f(tstop), "t_end": _f(tstop - _tstep()),
@@ -759,7 +833,8 @@ def parse_qcap(meas: dict[str, float], vdd: float) -> tuple[float, float]:
 def pin_caps(pvt: str) -> dict[tuple[str, str], tuple[float, float]]:
     """{(cell, pin): (rise_capacitance F, fall_capacitance F)} by charge integration."""
     keys = [(c, p) for c in cells(pvt) for p in input_pins(c)]
-    decks = {f"{c}_{p}": qcap_deck(c, p, pvt) for c, p in keys}
+    nl = netlist_copy.copy_for(pvt)
+    decks = {f"{c}_{p}": qcap_deck(c, p, pvt, nl) for c, p in keys}
     res = ngspice.run_many(decks, paths.build_dir() / "char" / pvt / "qcap")
     return {(c, p): parse_qcap(res[f"{c}_{p}"], _vdd(pvt)) for c, p in keys}
 
@@ -772,16 +847,29 @@ def tables(pvt: str) -> dict[str, dict[tuple[str, str, str], Table]]:
     for cell in cells(pvt):
         slews, loads = grid(pvt, cell)
         points = [(s, c) for s in slews for c in loads]
-        res = run_points(cell, pvt, points, "grid")
+        res = run_points(cell, pvt, points, "grid", netlist_copy.copy_for(pvt))
         keys = sorted(next(iter(res.values())))
         out[cell] = {k: Table(list(slews), list(loads), [[res[(s, c)][k] for c in loads] for s in slews])
                      for k in keys}
     return out
 
 
-def build_library(pvt: str, tabs: dict, caps: dict) -> Library:
-    """The Library of a corner from measured tables and pin capacitances (no tool run)."""
+def constraint_timings(ctabs: dict, pin: str) -> list[Timing]:
+    """Timing groups of one input pin from {(pin, timing_type, related, table name): Table}: one group
+    per (timing_type, related pin), no timing_sense, in the order the arcs come."""
+    groups: dict[tuple[str, str], dict[str, Table]] = {}
+    for (p, ttype, rel, name), tab in ctabs.items():
+        if p == pin:
+            groups.setdefault((ttype, rel), {})[name] = tab
+    return [Timing(rel, None, ttype, tabs_) for (ttype, rel), tabs_ in groups.items()]
+
+
+def build_library(pvt: str, tabs: dict, caps: dict, ctabs: dict | None = None,
+                  comments: tuple[str, ...] = ()) -> Library:
+    """The Library of a corner from measured tables, pin capacitances and constraint tables
+    ({cell: {(pin, timing_type, related, table name): Table}}) (no tool run)."""
     p = config.pvt(pvt)
+    ctabs = ctabs or {}
     out_cells = []
     for cell in cells(pvt):
         slews, loads = grid(pvt, cell)
@@ -790,7 +878,7 @@ def build_library(pvt: str, tabs: dict, caps: dict) -> Library:
             cr, cf = caps[(cell, ip)]
             pins.append(Pin(ip, "input", clock=(cell in FFS and ip == FFS[cell].clk),
                             capacitance=(cr + cf) / 2, rise_capacitance=cr, fall_capacitance=cf,
-                            max_transition=greatest(slews)))
+                            max_transition=greatest(slews), timings=constraint_timings(ctabs.get(cell, {}), ip)))
         t = tabs[cell]
         if cell in COMB:
             spec = COMB[cell]
@@ -801,7 +889,7 @@ def build_library(pvt: str, tabs: dict, caps: dict) -> Library:
         else:
             spec = FFS[cell]
             outs = {}
-            for op in (spec.q, spec.qn):
+            for op in outputs(spec):
                 timings = [Timing(spec.clk, "non_unate", "rising_edge",
                                   {n: t[(o, r, n)] for (o, r, n) in t if o == op and r == spec.clk})]
                 # RESET_B low clears: Q falls as RESET_B falls (clear, positive_unate), Q_N rises (preset)
@@ -816,19 +904,82 @@ def build_library(pvt: str, tabs: dict, caps: dict) -> Library:
     for cell in tie_cells(pvt):
         spec = TIES[cell]
         out_cells.append(Cell(cell, [Pin(spec.outpin, "output", function=str(spec.level))]))
-    return Library(lib_name(pvt), header(pvt), float(p["vdd_v"]), float(p["temp_c"]), out_cells)
+    return Library(lib_name(pvt), header(pvt), float(p["vdd_v"]), float(p["temp_c"]), out_cells,
+                   comments=list(comments))
+
+
+def constraint_key(cell: str, arc, pvt: str) -> str:
+    """The name of a constraint arc at a corner, as config [characterisation.constraint_misses] names it."""
+    return f"{cell}/{arc.name}@{pvt}"
+
+
+def named_misses() -> dict[str, str]:
+    """{arc key: reason} of config [characterisation.constraint_misses]."""
+    return dict(settings().get("constraint_misses", {}))
+
+
+def constraint_tables(pvt: str, omit_named: bool) -> dict:
+    """{cell: {(pin, timing_type, related, table name): Table}} of the sample's constraint arcs; with
+    omit_named, without the arcs config [characterisation.constraint_misses] names."""
+    from ribboncap.liberty import constraints
+    named = named_misses() if omit_named else {}
+    out: dict = {}
+    for cell, per in constraints.tables(pvt).items():
+        for arc, tab in per.items():
+            if constraint_key(cell, arc, pvt) not in named:
+                out.setdefault(cell, {})[(arc.pin, arc.timing_type, arc.related, arc.table)] = tab
+    return out
+
+
+def comments(pvt: str) -> tuple[str, ...]:
+    from ribboncap.liberty import constraints
+    named = [k for k in named_misses() if k.endswith(f"@{pvt}")]
+    return (f"ribboncap: characterised with the project's own ngspice runs at PVT {pvt} (sample "
+            f"{sample_name()}).", constraints.criterion_text(),
+            "Constraint arcs left out (they miss a gate; the unmet list gives their error): "
+            + (", ".join(named) if named else "none") + ".")
 
 
 @functools.cache
-def library(pvt: str) -> Library:
-    """Characterise every configured cell at a corner (grid decks and pin-capacitance decks)."""
-    return build_library(pvt, tables(pvt), pin_caps(pvt))
+def library(pvt: str, omit_named: bool = True) -> Library:
+    """Characterise every configured cell at a corner (grid decks, pin-capacitance decks and the
+    sample's constraint arcs); with omit_named, the arcs config names as misses are left out."""
+    return build_library(pvt, tables(pvt), pin_caps(pvt), constraint_tables(pvt, omit_named), comments(pvt))
 
 
 @functools.cache
 def liberty_file(pvt: str) -> Path:
-    """Characterise and write build/liberty/ribboncap_spine_<pvt>.lib; returns its path."""
+    """Characterise and write build/liberty/ribboncap_spine_<pvt>.lib (the named misses left out);
+    returns its path."""
     if pvt not in corners():
         raise CharError(f"PVT corner {pvt} not in config [pvt]")
     from ribboncap.liberty import liberty_writer
     return liberty_writer.write(library(pvt), paths.build_dir() / "liberty" / f"{lib_name(pvt)}.lib")
+
+
+@functools.cache
+def candidate_file(pvt: str) -> Path:
+    """Every arc measured, the named misses included: build/liberty/candidates/<lib>.lib. The gates judge
+    each constraint arc on it, so that a named miss's error is measured too; nothing else reads it."""
+    if pvt not in corners():
+        raise CharError(f"PVT corner {pvt} not in config [pvt]")
+    from ribboncap.liberty import liberty_writer
+    return liberty_writer.write(library(pvt, omit_named=False),
+                                paths.build_dir() / "liberty" / "candidates" / f"{lib_name(pvt)}.lib")
+
+
+def write_sample(pvt: str, cells_: list[str], dest: Path) -> Path:
+    """A small sample of a corner's written Liberty (library(pvt), the named misses left out) holding only
+    the given cells, e.g. tests/cases/ribboncap_sample_typ_dfrbp_1.lib:
+    python -c 'from pathlib import Path; from ribboncap.liberty import characterise as ch;
+    ch.write_sample("typ", ["sg13g2_dfrbp_1", "sg13g2_buf_4", "sg13g2_inv_1"],
+    Path("tests/cases/ribboncap_sample_typ_dfrbp_1.lib"))'"""
+    import dataclasses
+    from ribboncap.liberty import liberty_writer
+    lib = library(pvt)
+    missing = [c for c in cells_ if c not in [x.name for x in lib.cells]]
+    if missing:
+        raise CharError(f"cells {missing} are not characterised at {pvt} in the sample {sample_name()}")
+    sub = dataclasses.replace(lib, cells=[c for c in lib.cells if c.name in cells_],
+                              comments=list(lib.comments) + [f"A sample of {lib.name}: cells {', '.join(cells_)} only."])
+    return liberty_writer.write(sub, Path(dest))

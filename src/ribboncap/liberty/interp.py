@@ -1,4 +1,4 @@
-"""Bilinear interpolation in a two-index table (Liberty index_1 x index_2).
+"""Bilinear interpolation in a two-index table (Liberty index_1 x index_2), and linear in a one-index table.
 
 values[i][j] belongs to (index_1[i], index_2[j]). Inside the grid the value is the bilinear
 interpolation of the four corners of the cell holding (x, y). Outside the grid it is extrapolated
@@ -57,3 +57,19 @@ def bilinear(index_1: Sequence[float], index_2: Sequence[float], values, x: floa
     v10, v11 = rows[i + 1][j], rows[i + 1][j + 1]
     return ((1 - tx) * (1 - ty) * v00 + (1 - tx) * ty * v01
             + tx * (1 - ty) * v10 + tx * ty * v11)
+
+
+def linear(index_1: Sequence[float], values: Sequence[float], x: float) -> float:
+    """One-axis table (a min_pulse_width table): linear between the two index points around x, and
+    extrapolated from the end interval outside; the same checks as bilinear."""
+    i1 = _check_index(index_1, "index_1")
+    vals = [float(v) for v in values]
+    if len(vals) != len(i1):
+        raise InterpError(f"table of {len(vals)} values does not match index of {len(i1)}")
+    if not all(math.isfinite(v) for v in vals):
+        raise InterpError("table value not finite")
+    if not math.isfinite(x):
+        raise InterpError(f"point not finite ({x})")
+    i = interval(i1, x)
+    t = (x - i1[i]) / (i1[i + 1] - i1[i])
+    return (1 - t) * vals[i] + t * vals[i + 1]

@@ -86,9 +86,10 @@ def expected_tables(pvt: str = "typ") -> list[tuple[str, str, str, str]]:
             keys += [(cell, s.outpin, ip, n) for ip in s.inpins for n in TABLES]
         else:
             s = ch.FFS[cell]
-            keys += [(cell, o, s.clk, n) for o in (s.q, s.qn) for n in TABLES]
+            keys += [(cell, o, s.clk, n) for o in ch.outputs(s) for n in TABLES]
             keys += [(cell, s.q, s.rst, n) for n in ("cell_fall", "fall_transition")]
-            keys += [(cell, s.qn, s.rst, n) for n in ("cell_rise", "rise_transition")]
+            if s.qn:
+                keys += [(cell, s.qn, s.rst, n) for n in ("cell_rise", "rise_transition")]
     return keys
 
 
@@ -311,14 +312,18 @@ def sense_ff_deck(cell: str, pvt: str) -> tuple[str, int]:
     reads = [t0 - 0.1e-9] + [t0 + k * step + step - 0.1e-9 for k in range(len(FF_STEPS))]
     lines = []
     for k, tr in enumerate(reads):
-        for node in ("d", "clk", "rst", "q", "qn"):
+        for node in ff_nodes(s):
             lines.append(f".meas tran {node}_{k} find v({node}) at={f(tr)}")
     txt = lambda pts: " ".join(f"{f(a)} {f(b)}" for a, b in pts)
     vals = dict(ch._common(cell, pvt), **ch._thresholds(pvt))
-    vals.update({"clkpin": s.clk, "dpin": s.d, "rstpin": s.rst, "qpin": s.q, "qnpin": s.qn,
+    nodes = {s.q: "q", s.clk: "clk", s.d: "d", s.rst: "rst", "VDD": "vdd", "VSS": "vss"}
+    if s.qn:
+        nodes[s.qn] = "qn"
+    vals.update({"clkpin": s.clk, "dpin": s.d, "rstpin": s.rst, "outpins": "/".join(ch.outputs(s)),
                  "steps": "\n".join(comments), "load": f(ch.grid(pvt, cell)[1][j]),
-                 "instance": ch._instance(cell, {s.q: "q", s.qn: "qn", s.clk: "clk", s.d: "d", s.rst: "rst",
-                                                 "VDD": "vdd", "VSS": "vss"}),
+                 "instance": ch._instance(cell, nodes),
+                 "qn_block": ch.fill("char_sense_ff_qn.sp", {"load": f(ch.grid(pvt, cell)[1][j]),
+                                                              **ch._thresholds(pvt)}) if s.qn else "",
                  "rst_pwl": txt(pwl["rst"]), "d_pwl": txt(pwl["d"]), "clk_pwl": txt(pwl["clk"]),
                  "tstop": f(reads[-1] + 0.2e-9), "reads": "\n".join(lines)})
     return ch.fill("char_sense_ff.sp", vals), len(reads)
@@ -344,12 +349,17 @@ def comb_sense(meas: dict[str, float], vdd: float) -> str:
     return "non_unate"
 
 
-def ff_behaviour(meas: dict[str, float], vdd: float, n: int) -> dict:
-    """Logic levels of d, clk, rst, q, qn at each read (a level between rails raises)."""
+def ff_nodes(spec) -> tuple[str, ...]:
+    """The nodes a flop's response deck reads: d, clk, rst, q, and qn where the cell has Q_N."""
+    return ("d", "clk", "rst", "q") + (("qn",) if spec.qn else ())
+
+
+def ff_behaviour(meas: dict[str, float], vdd: float, n: int, nodes=("d", "clk", "rst", "q", "qn")) -> dict:
+    """Logic levels of the read nodes at each read (a level between rails raises)."""
     out = []
     for k in range(n):
         row = {}
-        for tag in ("d", "clk", "rst", "q", "qn"):
+        for tag in nodes:
             x = meas[f"{tag}_{k}"] / vdd
             if RAIL_BAND <= x <= 1 - RAIL_BAND:
                 raise CompareError(f"{tag} at read {k} is between rails ({x:.2f} of the supply)")
@@ -376,7 +386,7 @@ def ff_arc_type(levels: list[dict]) -> dict:
         any("rst" in ch_ and cur["rst"] == 0 and prev["q"] == 1 for ch_, prev, cur in moves)
     return {"timing_type": ttype, "next_state": "D" if rising_moves_q else "?",
             "clear": "!RESET_B" if clear else None,
-            "q_n_is_not_q": all(r["qn"] == 1 - r["q"] for r in levels)}
+            "q_n_is_not_q": all(r["qn"] == 1 - r["q"] for r in levels) if all("qn" in r for r in levels) else None}
 
 
 def _side_levels(spec) -> list[int]:
@@ -418,8 +428,8 @@ def response_runs(pvt: str) -> dict[str, dict]:
                         truth[assign] = int(x > 1 - RAIL_BAND)
             out[cell] = {"senses": senses, "truth": truth, "edges": edges}
         else:
-            out[cell] = ff_arc_type(ff_behaviour(res[cell], v, names[cell]))
-            out[cell]["edges"] = _ff_edges(res[cell], ch.header(pvt).slew_derate)
+            out[cell] = ff_arc_type(ff_behaviour(res[cell], v, names[cell], ff_nodes(ch.FFS[cell])))
+            out[cell]["edges"] = _ff_edges(res[cell], ch.header(pvt).slew_derate, bool(ch.FFS[cell].qn))
     return out
 
 
@@ -439,20 +449,21 @@ def _comb_edges(meas: dict[str, float], slew_derate: float) -> dict[str, float]:
     return out
 
 
-def _ff_edges(meas: dict[str, float], slew_derate: float) -> dict[tuple[str, str], float]:
-    """{(output node, cell_rise/cell_fall): s} from the CLK rising edge preceding each output edge."""
+def _ff_edges(meas: dict[str, float], slew_derate: float, has_qn: bool = True) -> dict[tuple[str, str], float]:
+    """{(output node, cell_rise/cell_fall): s} from the CLK rising edge preceding each output edge
+    (q, and qn where the cell has Q_N)."""
     clk = [meas["t_clk_rise1"], meas["t_clk_rise2"]]
     out = {}
     d = slew_derate
     # the second fall of Q and second rise of Q_N follow RESET_B falling (the last step)
-    for node, direction, lo_hi in (("q", "fall", ("hi", "lo")), ("qn", "rise", ("lo", "hi"))):
+    for node, direction, lo_hi in (("q", "fall", ("hi", "lo")), ("qn", "rise", ("lo", "hi")))[:2 if has_qn else 1]:
         t_out = meas[f"t_{node}_{direction}2"]
         if not t_out > meas["t_rst_fall"]:
             raise CompareError(f"{node} {direction} at {t_out} s precedes RESET_B falling")
         out[(node, f"rst_cell_{direction}")] = t_out - meas["t_rst_fall"]
         out[(node, f"rst_{direction}_transition")] = \
             (meas[f"t_{node}_{direction}2_{lo_hi[1]}"] - meas[f"t_{node}_{direction}2_{lo_hi[0]}"]) / d
-    for node in ("q", "qn"):
+    for node in ("q", "qn")[:2 if has_qn else 1]:
         for direction in ("rise", "fall"):
             t_out = meas[f"t_{node}_{direction}"]
             before = [c for c in clk if c < t_out]
@@ -613,7 +624,7 @@ def check_responses(pvt: str, lib_path: Path | None = None, responses: dict | No
                                f"simulated {level}")
         else:
             s = ch.FFS[cell]
-            for op in (s.q, s.qn):
+            for op in ch.outputs(s):
                 arc = w["arcs"].get((op, s.clk))
                 if arc is None:
                     bad.append(f"{cell}: no arc {s.clk}->{op}")
@@ -625,8 +636,8 @@ def check_responses(pvt: str, lib_path: Path | None = None, responses: dict | No
             # RESET_B low drives Q low (simulated clear "!RESET_B"): RESET_B->Q is a clear arc, positive
             # unate (both fall); RESET_B->Q_N a preset arc, negative unate (Q_N rises as RESET_B falls)
             want = {s.q: ("positive_unate", "clear"), s.qn: ("negative_unate", "preset")} \
-                if r["clear"] == "!RESET_B" and r["q_n_is_not_q"] else {}
-            for op in (s.q, s.qn):
+                if r["clear"] == "!RESET_B" and r["q_n_is_not_q"] is not False else {}
+            for op in ch.outputs(s):
                 arc = w["arcs"].get((op, s.rst))
                 if arc is None:
                     bad.append(f"{cell}: no arc {s.rst}->{op}")
@@ -639,8 +650,10 @@ def check_responses(pvt: str, lib_path: Path | None = None, responses: dict | No
                 bad.append(f"{cell}: clocked_on {ff.get('clocked_on')} vs simulated {r['timing_type']}")
             if ff.get("clear") != r["clear"]:
                 bad.append(f"{cell}: clear {ff.get('clear')} written, {r['clear']} simulated")
-            if not r["q_n_is_not_q"] or w["functions"].get(s.qn) != "IQN" or w["functions"].get(s.q) != "IQ":
-                bad.append(f"{cell}: Q/Q_N functions {w['functions']} vs simulated Q_N = !Q: {r['q_n_is_not_q']}")
+            if s.qn and (not r["q_n_is_not_q"] or w["functions"].get(s.qn) != "IQN"):
+                bad.append(f"{cell}: Q_N function {w['functions'].get(s.qn)} vs simulated Q_N = !Q: {r['q_n_is_not_q']}")
+            if w["functions"].get(s.q) != "IQ" or (not s.qn and r["q_n_is_not_q"] is not None):
+                bad.append(f"{cell}: Q function {w['functions'].get(s.q)} (simulated outputs: {ff_nodes(s)})")
     return bad
 
 
@@ -699,12 +712,18 @@ def report_lines(pvt: str, verdicts: dict[str, gates.Verdict], yosys_cells: dict
     kit_caps = _kit_pin_caps(pvt)
     ours = ch.pin_caps(pvt)
     ac = pincap.ac_caps(pvt)
-    lines += ["", "| pin | rise_capacitance | fall_capacitance | AC admittance (independent) | kit (reference) |",
-              "|---|---|---|---|---|"]
+    allow = config.accuracy("independent_check_max_rel")
+    lines += ["", "| pin | rise_capacitance | fall_capacitance | AC admittance (independent) | kit (reference) | "
+              "rise - fall |", "|---|---|---|---|---|---|"]
     for key in sorted(ours):
         cr, cf = ours[key]
+        small = abs(cr - cf) <= allow * max(cr, cf)
         lines.append(f"| {'/'.join(key)} | {_ff(cr)} | {_ff(cf)} | {_ff(ac[key])} | "
-                     f"{_ff(kit_caps[key]) if key in kit_caps else 'none'} |")
+                     f"{_ff(kit_caps[key]) if key in kit_caps else 'none'} | "
+                     f"{100 * (cr - cf) / max(cr, cf):+.1f} %{' (a swap cannot be seen)' if small else ''} |")
+    lines += ["", f"The AC admittance gives one capacitance per pin, so the independent check cannot see "
+                  f"rise_capacitance and fall_capacitance swapped on any pin; where the two differ by at most its "
+                  f"allowance ({100 * allow:g} %), marked above, a swap also moves no value by more than that allowance."]
     if yosys_cells is not None:
         lines += ["", "Yosys mapping with this Liberty: " + ", ".join(f"{k} x{n}" for k, n in sorted(yosys_cells.items()))]
     return lines + [""]
@@ -750,14 +769,23 @@ def liberty_stage(command: str = "ribboncap.liberty.libcompare.liberty_stage") -
     'yosys_cells': {pvt: {...}}, 'lines': [markdown lines]}. Raises on any failure that keeps a check
     from running (including an OpenSTA or Yosys warning and a written arc that disagrees with the
     simulated response); a missed gate is in its verdict."""
-    from ribboncap.liberty import yosys_map
+    from ribboncap.liberty import constraint_check, constraints, yosys_map
     paths_, verdicts, lines, ycells = {}, {}, [], {}
+    gates_ = []
     for pvt in ch.corners():
         paths_[pvt] = ch.liberty_file(pvt)
         v = record_all(pvt, command)
         verdicts.update(v)
+        gates_ += [v[f"{g}.{pvt}"] for g in GATE_IDS]
+        if constraints.sample_arcs(pvt):
+            cv = constraint_check.record_all(pvt, command)
+            verdicts.update(cv)
+            gates_ += [cv[f"{g}.{pvt}"] for g in constraint_check.GATE_IDS if f"{g}.{pvt}" in cv]
         yosys_map.sta_read(pvt)
         ycells[pvt] = yosys_map.yosys_map(pvt)
-        lines += report_lines(pvt, v, ycells[pvt])
-    gates_ = [verdicts[f"{g}.{pvt}"] for pvt in ch.corners() for g in GATE_IDS]
+        lines += report_lines(pvt, v, ycells[pvt]) + constraint_check.report_lines(pvt)
+    bench = constraint_check.benchmark_lines()
+    if bench:
+        lines += ["#### Constraint characterisation: ngspice runs and time per timing_type (benchmark figures, "
+                  "this process; the grid, direct, sample, capture and sign runs together)", ""] + bench + [""]
     return {"liberty": paths_, "verdicts": verdicts, "gates": gates_, "yosys_cells": ycells, "lines": lines}

@@ -4,7 +4,8 @@ For each input pin, ngspice runs a small-signal AC analysis (templates/char_ac.s
 bias from char_ac_bias.sp; a combinational cell's biases in one deck, a flip-flop's one per deck) at
 [characterisation].ac_bias_points DC bias levels from 0 to the supply, with the other inputs held at
 the levels the charge-integration deck ends with (characterise.FFSpec.cap_states) and the outputs
-open; the flip-flop's outputs get a .nodeset to the cleared state (Q low, Q_N high). At each bias
+open; the flip-flop's outputs get a .nodeset to the cleared state (Q low, and Q_N high where the cell
+has it). At each bias
 C(V) = Im(Y)/omega, with Y the small-signal current into the pin per volt at ac_freq_hz. The pin's
 capacitance is the mean of C(V) over the bias range (trapezoid rule): the charge a quasi-static full
 swing would deliver divided by the swing, including the output's DC response through the gate-drain
@@ -51,7 +52,7 @@ def ac_deck(cell: str, pin: str, bias: list[float], pvt: str) -> str:
         nodeset = ""
         if cell in ch.FFS:
             s = ch.FFS[cell]
-            nodeset = f".nodeset v({nodes[s.q]})=0 v({nodes[s.qn]})={ch._f(ch._vdd(pvt))}"
+            nodeset = f".nodeset v({nodes[s.q]})=0" + (f" v({nodes[s.qn]})={ch._f(ch._vdd(pvt))}" if s.qn else "")
         blocks.append(ch.fill("char_ac_bias.sp", dict(vals, k=k, bias=ch._f(b), held_sources=hs,
                                                      instance=ch._instance(cell, nodes), nodeset=nodeset)))
     vals["blocks"] = "".join(blocks).rstrip("\n")

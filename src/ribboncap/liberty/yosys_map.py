@@ -9,8 +9,9 @@
   abc runs ABC_SCRIPT: Yosys' default script for -liberty less `scorr` and `dretime`, the two
   sequential steps, which print that same warning on the combinational network Yosys hands to ABC
   (abc is run without -dff, so the network it maps never holds a latch). The mapped netlist (write_verilog) is read back: every cell instance
-  must be a cell of the Liberty, the flip-flops sg13g2_dfrbp_1, and no internal $_DFF_ / $_ cell may
-  remain.
+  must be a cell of the Liberty, the three registers flip-flops of characterise.FFS (Yosys' dfflibmap
+  picks among the Liberty's flops: with sg13g2_dfrbpq_1 written, the one with fewer pins), and no
+  internal $_DFF_ / $_ cell may remain.
 """
 from __future__ import annotations
 
@@ -130,7 +131,7 @@ def instances(mapped_verilog: str) -> list[tuple[str, str]]:
 
 def check_mapped(mapped_verilog: str, lib_cells: frozenset[str], n_flops: int) -> dict[str, int]:
     """Counts of cell types; raises MapError for a leftover internal cell, a cell not in the
-    Liberty, or a flip-flop count that differs from n_flops."""
+    Liberty, or a count of flip-flops (characterise.FFS) that differs from n_flops."""
     inst = instances(mapped_verilog)
     if not inst:
         raise MapError("mapped netlist has no instances")
@@ -143,8 +144,9 @@ def check_mapped(mapped_verilog: str, lib_cells: frozenset[str], n_flops: int) -
     foreign = [t for t in counts if t not in lib_cells]
     if foreign:
         raise MapError(f"cells not in the Liberty: {foreign}")
-    if counts.get("sg13g2_dfrbp_1", 0) != n_flops:
-        raise MapError(f"{counts.get('sg13g2_dfrbp_1', 0)} sg13g2_dfrbp_1 mapped, {n_flops} expected")
+    flops = {t: n for t, n in counts.items() if t in ch.FFS}
+    if sum(flops.values()) != n_flops:
+        raise MapError(f"{sum(flops.values())} flip-flops mapped ({flops}), {n_flops} expected")
     return counts
 
 

@@ -10,6 +10,10 @@ the capture clock latency (clk -> ff2/CLK) of OpenSTA (project Liberty) and of n
 clock edge); each followed by its difference from Magic's line at the same analysis (Magic's run
 line: its nominal pair); the status (run / not run with the reason) and whether the method's SPEF is
 offered as a sign-off model (its path verdict met). Times in the kit Liberty's time unit.
+
+The slack comparison (slack_lines): per pair, analysis and data edge of the gate method, Liberty source
+and criterion (push-out, the compared one; capture): OpenSTA's slack, ngspice's with its resolution
+(or its bound), the error STA - ngspice in ps and relative to the ngspice whole-path time.
 """
 from __future__ import annotations
 
@@ -132,6 +136,34 @@ def check_lines(res: dict) -> list[str]:
     return out
 
 
+CRITERION_LABEL = {"pushout": "push-out (compared)", "capture": "capture"}
+
+
+def _slack_ng(c: dict) -> str:
+    if c["bound"]:
+        return f"{c['bound']} {c['bound_value']:.4f} (a bound: the bracket never changed verdict)"
+    return f"{fmt(c['ngspice_slack'])} (resolution {c['resolution_ps']:.2f} ps)"
+
+
+def slack_lines(res: dict) -> list[str]:
+    """The gate method's setup and hold slacks, OpenSTA against coupled ngspice (slack_check), one line
+    per pair, analysis and data edge, Liberty source and criterion; error = STA - ngspice (ps), relative
+    to the ngspice whole-path time. A row without a slack, or an ngspice bound, is written so, no number."""
+    sc = res.get("slack_check")
+    if sc is None:
+        return ["Slacks against coupled ngspice: not run."]
+    out = ["| method | pair | analysis | Liberty source | STA slack | ngspice slack | error ps | error relative | "
+           "criterion |", "|---|---|---|---|---|---|---|---|---|"]
+    for c in sc["comparison"]:
+        sta_cell = "no check arc" if _nan(c["sta_slack"]) else fmt(c["sta_slack"])
+        err = "not reported" if _nan(c["error_ps"]) else f"{c['error_ps']:+.1f}"
+        rel = "not reported" if _nan(c["error_rel"]) else f"{c['error_rel']:.3f}"
+        out.append(" | ".join([f"| {c['method']}", c["pair"], f"{c['analysis']} ({c['pvt']}), D {c['edge']}",
+                               c["liberty"], sta_cell, _slack_ng(c), err, rel,
+                               CRITERION_LABEL[c["criterion"]] + " |"]))
+    return out
+
+
 def lines(sta_result: dict) -> list[str]:
     """The STA section (markdown lines) from one spine_sta() result."""
     from ribboncap.timing import corner_check, sta
@@ -149,6 +181,14 @@ def lines(sta_result: dict) -> list[str]:
     out += [f"- {res['verdict'].text()} (accuracy gate: Magic's paths)"]
     out += [f"- {v.text()}" for m, v in res["verdicts"].items() if m != REFERENCE]
     out += [f"- {res['kit_verdict'].text()} (every method's paths timed with the kit's Liberty)"]
+    sc = res.get("slack_check")
+    out += ["", "Setup and hold slacks against coupled ngspice (ribboncap.timing.slack_check; times in "
+                f"{tu}, errors STA - ngspice in ps, relative to the ngspice whole-path time):", ""]
+    if sc is not None:
+        out += [f"- {n}" for n in sc["notes"]]
+        out += [f"- {sc['verdict'].text()} (figure to reach; push-out criterion)",
+                f"- ngspice runs: {sc['runs']} ({len(sc['searches'])} searches)", ""]
+    out += slack_lines(res)
     out += ["", "Hold-pair check (corner_check.corner_check): the hold pair's wire C of each net must be the least over "
                 "the geometry corners the method gives, the setup pair's that of the delay corner, within "
                 f"{corner_check.CORNER_REL:g} relative.", ""]

@@ -25,14 +25,26 @@ NOT_BUILT: dict[str, str] = {
                             "corner's spacing (0.186 um) lies below its table's span (0.21-0.84 um), which it does "
                             "not extrapolate (OutsideTableError), so its setup analysis pair is not run"),
     "sta.shift_register": "two flops of sg13g2_dfrbp_1 only; the other victim cells are not in the design",
-    "sta.slack": ("setup and hold slacks per SPEF with the kit's Liberty only (the project's Liberty has no "
-                 "setup or hold arc yet: its runs give data-path delays and capture clock latencies, no slack); "
-                 "Magic's slacks are at nominal geometry in place of delay and race; three_conductor has no "
-                 "setup slack at delay geometry"),
+    "sta.slack": ("setup and hold slacks per SPEF with the kit's Liberty, and with the project's where it has "
+                 "setup_rising / hold_rising arcs of sg13g2_dfrbp_1 at the corner (a row without them gives data-path "
+                 "delays and capture clock latencies, no slack, and says so); Magic's slacks are at nominal "
+                 "geometry in place of delay and race; three_conductor has no setup slack at delay geometry"),
     "sta.vs_ngspice": ("data-path delays and capture clock latencies of every method compared with coupled "
-                      "ngspice; slacks are not (setup and hold are not measured in ngspice yet)"),
+                      "ngspice; setup and hold slacks (both data edges) compared for Magic only, at its nominal "
+                      "pair in place of delay and race geometry, with each Liberty whose row has a slack "
+                      "(figure sta.vs_ngspice, push-out criterion; the plain capture criterion reported beside "
+                      "it); the other methods' slacks are not run in ngspice"),
     "accuracy.lib_kit_median": "plain netlists only; no extracted cell views are characterised",
-    "liberty.sg13g2_dfrbp_1": "clk-to-q, clear arcs and pin capacitances built; setup and hold arcs are not",
+    "liberty.sg13g2_dfrbp_1": ("clk-to-q, clear, pin capacitances and every constraint arc type are characterised and "
+                               "gated in CI at typ, but CI's sample (config [characterisation.samples.ci]) holds "
+                               "setup_rising only at slow and hold_rising only at fast (the whole set at every "
+                               "corner would add about 5 minutes of CI); the main job (`ribboncap run`) "
+                               "characterises every arc at every corner, and no test builds that"),
+    "liberty.sg13g2_dfrbp_2": ("characterised (delay, clear, pin capacitance and constraint arcs at every corner) "
+                               "by the main job only; CI's sample does not hold it, so no test builds it"),
+    "liberty.sg13g2_dfrbpq_1": ("CI characterises and gates its delay, clear and pin-capacitance arcs at typ only; "
+                                "its constraint arcs and the slow and fast corners are characterised by the "
+                                "main job only, which no test builds"),
     "bench.sg13g2_dfrbp_1.D.sg13g2_inv_1": "the spine drives the victim with sg13g2_buf_4 only",
     "capture.sg13g2_dfrbp_1": "the capture check is not built",
 }
@@ -45,6 +57,8 @@ EXPECTED_FIGURES: list[str] = [
     "cap.median.three_conductor",
     "xt.unseen_slew",
     "sta.paths_kit_liberty",
+    "sta.vs_ngspice",
+    "sta.vs_ngspice.kit_liberty",
     "sta.paths.single_wire",
     "sta.paths.two_wire",
     "sta.paths.area_perimeter",

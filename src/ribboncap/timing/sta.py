@@ -441,11 +441,13 @@ def spine_sta() -> dict:
     ngspice)}} (project Liberty), "kit_items": {...} (kit Liberty), "clk_to_q", "aggressor_grounded",
     "sta": {(method, kind): OpenSTA results, project Liberty}, "sta_kit": the same with the kit's,
     "spefs": {method: {corner: CornerSpef}}, "pairs": {(method, kind): Pair}, "notes", "methods",
-    "liberty_time_unit", "liberty_cap_f", "liberty_cap_unit"}. Each row: liberty, method, pair, analysis,
-    pvt, geometry (label), geometry_corner, slack (least of rise and fall; nan where the Liberty has no
-    check arc, with the reason), slack_rise, slack_fall, data_path_rise, data_path_fall, spice_rise,
-    spice_fall, clk_sta (capture clock latency), clk_edge2, clk_edge3 (ngspice's), status ("run" or "not
-    run"), reason, sign_off (the method's path verdict met). Times in the kit Liberty time unit."""
+    "liberty_time_unit", "liberty_cap_f", "liberty_cap_unit", "slack_check": slack_check.check's result (the
+    gate method's setup and hold slacks in coupled ngspice against OpenSTA's; figure sta.vs_ngspice)}.
+    Each row: liberty, method, pair, analysis, pvt, geometry (label), geometry_corner, slack (least of rise
+    and fall; nan where the Liberty has no check arc, with the reason), slack_rise, slack_fall,
+    data_path_rise, data_path_fall, spice_rise, spice_fall, clk_sta (capture clock latency), clk_edge2,
+    clk_edge3 (ngspice's), status ("run" or "not run"), reason, sign_off (the method's path verdict met).
+    Times in the kit Liberty time unit."""
     from ribboncap.timing import corner_check      # it runs through this module's functions
     methods = spef_methods()
     d, v = verilog.build()
@@ -561,12 +563,18 @@ def spine_sta() -> dict:
              f"{config.study()['sta']['spacing_multiple']}x the minimum; clock driver {d.clk_driver}.",
              "Magic gives the drawn (nominal) geometry only: its analysis pair is not run and its nominal pair "
              "stands in place of the delay and race geometry."]
+    from ribboncap.timing import slack_check
+    slack = slack_check.check(d, pairs, rows, seg, base / "slack_check", GATE_METHOD, LIBERTY_SOURCES, COMMAND)
+    notes.append(f"Slacks against coupled ngspice ({GATE_METHOD}'s pairs that ran, both analyses and data edges, "
+                 f"{slack['runs']} ngspice runs): {slack['criterion']}; {slack['verdict'].text()}"
+                 + (f"; no slack to compare in {len(slack['no_slack'])} row(s) (the Liberty has no setup or hold arc)"
+                    if slack["no_slack"] else "") + ".")
     return {"table": rows, "checks": checks, "verdicts": verdicts, "verdict": verdict, "kit_verdict": kit_verdict,
             "items": items[GATE_LIBERTY], "kit_items": items["kit"], "clk_to_q": clkq,
             "aggressor_grounded": grounded,
             "sta": {(m, k): results[(m, k, GATE_LIBERTY)] for (m, k), p in pairs.items() if p.analyses},
             "sta_kit": {(m, k): results[(m, k, "kit")] for (m, k), p in pairs.items() if p.analyses},
-            "spefs": corners, "pairs": pairs, "notes": notes, "methods": methods,
+            "spefs": corners, "pairs": pairs, "notes": notes, "methods": methods, "slack_check": slack,
             "liberty_time_unit": header.time_unit, "liberty_cap_f": header.cap_f,
             "liberty_cap_unit": f"{header.cap_unit[0]:g} " + {"pf": "pF", "ff": "fF"}.get(header.cap_unit[1],
                                                                                       header.cap_unit[1])}

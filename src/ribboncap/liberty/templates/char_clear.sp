@@ -1,10 +1,10 @@
 * ribboncap characterisation: ${cell} ${rstpin} -> ${qpin} (clear) and ${rstpin} -> ${qnpin} (preset), ${label}
 * RESET_B is low until ${t_rst0} s (Q cleared), then high; D rises, CLK rises once (Q high) and stays high;
 * then RESET_B falls with a linear ramp of full-swing time ${ramp_fall} s, giving a ${slew_lo_pct}-${slew_hi_pct} %
-* transition equal to the table index (kit header thresholds and slew derate): Q falls, Q_N rises.
+* transition equal to the table index (kit header thresholds and slew derate): Q falls, Q_N (where the cell has it) rises.
 * The RESET_B release, D and CLK edges use the full-swing time ${ramp_fast} s of the smallest index.
 * Each output edge is given ${wait} s after the ramp that starts it ends before the next event.
-* One instance X<k> per load (Q and Q_N each carry it), all driven by the same sources.
+* One instance X<k> per load (Q, and Q_N where the cell has it, each carry it), all driven by the same sources.
 ${mos_lib}
 .include ${cell_netlist}
 .temp ${temp_c}

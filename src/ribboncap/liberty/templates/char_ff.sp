@@ -1,11 +1,11 @@
-* ribboncap characterisation: ${cell} ${clkpin} -> ${qpin}/${qnpin} (rising_edge), ${label}
+* ribboncap characterisation: ${cell} ${clkpin} -> ${outpins} (rising_edge), ${label}
 * RESET_B low until ${t_rst0} s (Q cleared), D rises before the first CLK rise and falls while CLK is low
 * before the second CLK rise: the first CLK rise makes Q rise, the second makes Q fall.
 * CLK rising ramps are linear; full-swing time ${ramp_rise} s gives a ${slew_lo_pct}-${slew_hi_pct} % transition
 * equal to the table index (kit header thresholds and slew derate). The CLK fall between them, and the D and
 * RESET_B edges, use the full-swing time ${ramp_fast} s of the smallest index (no table is measured on them).
 * Each output edge is given ${wait} s after the CLK ramp ends before the next event.
-* One instance X<k> per load (Q and Q_N each carry it), all driven by the same sources.
+* One instance X<k> per load (Q, and Q_N where the cell has it, each carry it), all driven by the same sources.
 ${mos_lib}
 .include ${cell_netlist}
 .temp ${temp_c}

@@ -10,7 +10,7 @@ Vvdd vdd 0 ${vdd}
 Vvss vss 0 0
 
 * clock and data sources: linear ramps of 0-100 % time ${ramp_s} s
-Vclk ${clk} 0 PWL(${clk_pwl})
+Vclk ${clk} 0 PWL(${clk_pwl})${clk_cap_source}
 Vd ${d_in} 0 PWL(${d_pwl})
 * quiet aggressor: its driver's input held at ${agg_level} V
 Vagg ${agg_in} 0 ${agg_level}
@@ -22,12 +22,4 @@ ${ladders}
 
 .tran ${tstep} ${tstop}
 
-* data-path delay ff1/CLK -> ff2/D, rising and falling data; ff1 CLK -> Q for reference
-.meas tran path_rise TRIG v(${clk}) VAL=${clk_th} RISE=1 TD=${td_rise} TARG v(${d2}) VAL=${d_th_rise} RISE=1 TD=${td_rise}
-.meas tran path_fall TRIG v(${clk}) VAL=${clk_th} RISE=1 TD=${td_fall} TARG v(${d2}) VAL=${d_th_fall} FALL=1 TD=${td_fall}
-.meas tran clkq_rise TRIG v(${clk}) VAL=${clk_th} RISE=1 TD=${td_rise} TARG v(${q1}) VAL=${q_th_rise} RISE=1 TD=${td_rise}
-.meas tran clkq_fall TRIG v(${clk}) VAL=${clk_th} RISE=1 TD=${td_fall} TARG v(${q1}) VAL=${q_th_fall} FALL=1 TD=${td_fall}
-* capture clock latency clk -> ff2/CLK at the second and the third rising clock edge
-.meas tran clk_edge2 TRIG v(${clk}) VAL=${clk_th} RISE=1 TD=${td_rise} TARG v(${clk2}) VAL=${clk_th} RISE=1 TD=${td_rise}
-.meas tran clk_edge3 TRIG v(${clk}) VAL=${clk_th} RISE=1 TD=${td_fall} TARG v(${clk2}) VAL=${clk_th} RISE=1 TD=${td_fall}
-.end
+${path_meas}${extra_meas}.end

@@ -1,0 +1,34 @@
+* ribboncap constraint characterisation: ${cell} ${pin} ${timing_type} ${table} (related ${related}), ${label}
+* ${scenario}
+* Offset: ${offset_text}
+* Ramps are linear; a full-swing time T gives a ${slew_lo_pct}-${slew_hi_pct} % transition of T * ${slew_span} (kit
+* header thresholds and slew derate): the constrained edge ${ramp_con} s, the related edge ${ramp_rel} s; the
+* edges that only set the flop's state use ${ramp_fast} s (the smallest index).
+* Output ${outpin} carries ${load} F (the smallest load of the cell's delay grid).
+${mos_lib}
+.include ${cell_netlist}
+.temp ${temp_c}
+.option gmin=1e-15
+VDD vdd 0 ${vdd}
+VSS vss 0 0
+VRST rst 0 PWL(${pwl_rst})
+VD d 0 PWL(${pwl_d})
+VCLK clk 0 PWL(${pwl_clk})
+X0 ${instance} ${cell}
+CLQ q 0 ${load}
+${qn_load}
+.tran ${tstep} ${tstop} 0 ${tmax}
+* the related (measured) edge and the constrained edge at the input threshold, and their transitions
+.meas tran t_rel when v(${rel_node})=${v_rel} ${rel_dir}=1 td=${td_rel}
+.meas tran t_con when v(${con_node})=${v_con} ${con_dir}=1 td=${td_con}
+.meas tran slew_rel trig v(${rel_node}) val=${rel_trig} ${rel_dir}=1 td=${td_rel} targ v(${rel_node}) val=${rel_targ} ${rel_dir}=1 td=${td_rel}
+.meas tran slew_con trig v(${con_node}) val=${con_trig} ${con_dir}=1 td=${td_con} targ v(${con_node}) val=${con_targ} ${con_dir}=1 td=${td_con}
+* the output from the start of the edge it answers (${out_from}): its threshold crossing (may not exist: a flop
+* that does not take the value), its level where the edge starts (the flop must hold the opposite of the value it
+* is to take; removal: the value it keeps), its extremes and its level at the end
+.meas tran out_start find v(q) at=${t_watch}
+.meas tran t_out when v(q)=${v_out} ${out_dir}=1 td=${t_watch}
+.meas tran out_max max v(q) from=${t_watch} to=${t_end}
+.meas tran out_min min v(q) from=${t_watch} to=${t_end}
+.meas tran out_end find v(q) at=${t_end}
+.end

@@ -1,0 +1,430 @@
+"""Constraint arcs (ribboncap.liberty.constraints, constraint_check): the search, the scenarios read back
+from the deck text, the tables read back from Liberty, the judgements on planted inputs, and the names
+against the kit. The ngspice-backed gates are in tests/test_constraint_gates.py."""
+from __future__ import annotations
+
+import math
+import re
+
+import pytest
+
+from ribboncap.acceptance import gates
+from ribboncap.inputs import config, liberty_io
+from ribboncap.liberty import characterise as ch
+from ribboncap.liberty import constraint_check as cc
+from ribboncap.liberty import constraints as cs
+from ribboncap.liberty import interp, liberty_writer as lw
+from ribboncap.liberty.liberty_writer import Table
+
+PS = 1e-12
+NS = 1e-9
+FLOPS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1")
+
+
+# ----------------------------------------------------------------------------- names
+@pytest.mark.parametrize("pvt", ["typ", "slow", "fast"])
+def test_arcs_are_the_kits_for_every_flop(pvt):
+    assert cc.kit_name_check(list(FLOPS), pvt) == []
+    assert len(cs.arcs_of("sg13g2_dfrbp_1")) == 9
+
+
+def test_an_arc_the_kit_lacks_and_a_kit_arc_we_lack_are_named():
+    kt = cc.read_constraints(liberty_io.parse_file(ch.kit.liberty_path("typ")), ["sg13g2_dfrbp_1"], ch.header("typ"))
+    k = ("sg13g2_dfrbp_1", "D", "hold_rising", "CLK", "fall_constraint")
+    fewer = {a: b for a, b in kt.items() if a != k}
+    bad = cc.kit_name_check(["sg13g2_dfrbp_1"], "typ", fewer)
+    assert len(bad) == 1 and "not an arc of the kit" in bad[0] and "hold_rising" in bad[0]
+    more = dict(kt)
+    more[("sg13g2_dfrbp_1", "D", "setup_falling", "CLK", "rise_constraint")] = kt[k]
+    bad = cc.kit_name_check(["sg13g2_dfrbp_1"], "typ", more)
+    assert len(bad) == 1 and "lacks" in bad[0] and "setup_falling" in bad[0]
+
+
+def test_unknown_cell_has_no_arcs():
+    with pytest.raises(cs.ConstraintError):
+        cs.arcs_of("nokit_dff_1")
+
+
+# ----------------------------------------------------------------------------- bisection
+def _judge(boundary):
+    calls = []
+
+    def j(x):
+        calls.append(x)
+        return x >= boundary, None
+    return j, calls
+
+
+@pytest.mark.parametrize("boundary", [-0.2537, 0.0123, 0.2999])
+def test_bisect_brackets_the_boundary_in_a_fixed_count(boundary):
+    j, calls = _judge(boundary)
+    lo, hi, steps, runs, log, at_floor = cs.bisect(j, -0.3, 0.3, 0.001, 3)
+    assert lo < boundary <= hi and hi - lo <= 0.001
+    assert steps == math.ceil(math.log2(0.6 / 0.001)) and runs == steps + 2 == len(calls)
+    assert not at_floor
+
+
+def test_bisect_moves_an_end_that_does_not_bracket():
+    j, calls = _judge(0.5)           # above hi: the bracket moves up, twice as wide: [0.3, 1.5]
+    lo, hi, steps, runs, *_ = cs.bisect(j, -0.3, 0.3, 0.001, 3)
+    assert lo < 0.5 <= hi and runs == 2 + steps and steps == math.ceil(math.log2(1.2 / 0.001))
+    j, calls = _judge(3.0)           # two expansions: [0.3, 1.5], [1.5, 3.9]
+    lo, hi, steps, runs, *_ = cs.bisect(j, -0.3, 0.3, 0.001, 3)
+    assert lo < 3.0 <= hi and runs == 3 + steps and steps == math.ceil(math.log2(2.4 / 0.001))
+    j, calls = _judge(-0.7)          # below lo: lo moves down
+    lo, hi, *_ = cs.bisect(j, -0.3, 0.3, 0.001, 3)
+    assert lo < -0.7 <= hi
+
+
+@pytest.mark.parametrize("boundary", [50.0, -50.0])
+def test_bisect_raises_past_its_expansions(boundary):
+    # three expansions from [-0.3, 0.3] reach 0.3 + 1.2 + 2.4 + 4.8 = 8.7 (and as far down)
+    j, _ = _judge(boundary)
+    with pytest.raises(cs.ConstraintError):
+        cs.bisect(j, -0.3, 0.3, 0.001, 3)
+
+
+def test_bisect_floor():
+    j, calls = _judge(0.05)          # passes at the floor already
+    lo, hi, steps, runs, log, at_floor = cs.bisect(j, 0.1, 0.4, 0.001, 3, floor=0.1)
+    assert at_floor and (lo, hi) == (0.1, 0.1) and runs == 2
+    j, calls = _judge(0.2)
+    lo, hi, steps, runs, log, at_floor = cs.bisect(j, 0.1, 0.4, 0.001, 3, floor=0.1)
+    assert not at_floor and lo < 0.2 <= hi
+
+
+def test_bisect_empty_bracket():
+    j, _ = _judge(0.0)
+    with pytest.raises(cs.ConstraintError):
+        cs.bisect(j, 0.3, 0.3, 0.001, 3)
+
+
+# ----------------------------------------------------------------------------- scenarios from the deck text
+def _pwl(deck: str, name: str) -> list[tuple[float, float]]:
+    m = re.search(rf"^{name} \S+ 0 PWL\(([^)]*)\)", deck, re.MULTILINE)
+    assert m, name
+    v = [float(x) for x in m.group(1).split()]
+    return list(zip(v[::2], v[1::2]))
+
+
+def _crossings(pts, level):
+    """(time, direction) of every crossing of a level by a PWL waveform."""
+    out = []
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            out.append((t0 + (level - v0) * (t1 - t0) / (v1 - v0), "rise" if v1 > v0 else "fall"))
+    return out
+
+
+SOURCE = {"d": "VD", "clk": "VCLK", "rst": "VRST"}
+
+
+@pytest.mark.parametrize("arc", cs.arcs_of("sg13g2_dfrbp_1"), ids=lambda a: a.name)
+def test_offset_and_edges_read_from_the_deck(arc):
+    pvt, cell = "typ", "sg13g2_dfrbp_1"
+    s_con, s_rel = cs.check_point(pvt, arc)
+    x = 137 * PS
+    text, sc = cs.deck(cell, arc, pvt, s_con, s_rel, x)
+    vdd = ch._vdd(pvt)
+    h = ch.header(pvt)
+    th_r, th_f = h.input_rise * vdd, h.input_fall * vdd
+    rel = [c for c in _crossings(_pwl(text, SOURCE[sc.rel[0]]), th_r if sc.rel[1] == "rise" else th_f)
+           if c[1] == sc.rel[1] and c[0] >= sc.rel[2]][0][0]
+    con = [c for c in _crossings(_pwl(text, SOURCE[sc.con[0]]), th_r if sc.con[1] == "rise" else th_f)
+           if c[1] == sc.con[1] and c[0] >= sc.con[2]][0][0]
+    if arc.timing_type in ("setup_rising", "recovery_rising"):
+        assert rel - con == pytest.approx(x, abs=1e-15)       # the constrained edge comes x before CLK
+        assert (sc.rel[0], sc.rel[1]) == ("clk", "rise")
+    elif arc.timing_type in ("hold_rising", "removal_rising"):
+        assert con - rel == pytest.approx(x, abs=1e-15)       # x after CLK
+        assert (sc.rel[0], sc.rel[1]) == ("clk", "rise")
+    else:
+        assert con - rel == pytest.approx(x, abs=1e-15)       # pulse width between its crossings
+        first = "rise" if arc.table == "rise_constraint" else "fall"
+        assert sc.rel[1] == first and sc.rel[0] == sc.con[0]
+    node = {"D": "d", "RESET_B": "rst", "CLK": "clk"}[arc.pin]
+    assert sc.con[0] == node
+    if arc.timing_type != "min_pulse_width":
+        assert sc.con[1] == ("rise" if arc.table == "rise_constraint" else "fall")
+    # the deck measures the same offset and names the output start level
+    assert "out_start" in text and f"v({sc.rel[0]})" in text
+
+
+@pytest.mark.parametrize("tt,table,before", [("setup_rising", "rise_constraint", 0), ("setup_rising", "fall_constraint", 1),
+                                             ("hold_rising", "rise_constraint", 1), ("hold_rising", "fall_constraint", 0)])
+def test_flop_holds_the_opposite_value_before_the_edge(tt, table, before):
+    arc = cs.Arc(tt, table, "D", "CLK")
+    sc = cs.expected("sg13g2_dfrbp_1", arc, "typ")
+    assert sc.moves and 1 - sc.expect_end == before
+
+
+def test_outcome_rejects_a_wrong_start_level_and_a_wrong_offset():
+    arc = cs.arcs_of("sg13g2_dfrbp_1")[0]
+    s_con, s_rel = cs.check_point("typ", arc)
+    sc = cs.scenario("sg13g2_dfrbp_1", arc, "typ", s_con, s_rel, 100 * PS)
+    h = ch.header("typ")
+    good = {"t_rel": 2e-9, "t_con": 2e-9 - 100 * PS, "slew_rel": s_rel * h.slew_derate,
+            "slew_con": s_con * h.slew_derate, "t_out": 2.1e-9, "out_start": 0.0, "out_max": 1.2,
+            "out_min": 0.0, "out_end": 1.2}
+    o = cs.outcome_from(good, sc, 100 * PS, arc, "typ", s_con, s_rel)
+    assert o.delay == pytest.approx(0.1e-9)
+    with pytest.raises(cs.ConstraintError):
+        cs.outcome_from(dict(good, out_start=1.2), sc, 100 * PS, arc, "typ", s_con, s_rel)
+    with pytest.raises(cs.ConstraintError):
+        cs.outcome_from(dict(good, t_con=2e-9 - 90 * PS), sc, 100 * PS, arc, "typ", s_con, s_rel)
+    with pytest.raises(cs.ConstraintError):
+        cs.outcome_from(dict(good, slew_con=2 * s_con * h.slew_derate), sc, 100 * PS, arc, "typ", s_con, s_rel)
+    assert cs.outcome_from(dict(good, t_out=None), sc, 100 * PS, arc, "typ", s_con, s_rel).delay is None
+
+
+def test_pushout_criterion_both_sides():
+    arc = cs.arcs_of("sg13g2_dfrbp_1")[0]
+    sc = cs.expected("sg13g2_dfrbp_1", arc, "typ")
+    ref = 100 * PS
+    f = float(cs.settings()["pushout_fraction"])
+    mk = lambda d, end=1.2: cs.Outcome(0.0, 0.0, d, end, 1.2, 0.0)
+    assert cs.passes(mk((1 + f) * ref - 0.01 * PS), sc, 1.2, ref)
+    assert not cs.passes(mk((1 + f) * ref + 0.01 * PS), sc, 1.2, ref)
+    assert not cs.passes(mk(ref, end=0.0), sc, 1.2, ref)       # late enough but the wrong value
+    assert not cs.passes(mk(None), sc, 1.2, ref)
+    assert cs.captures(mk(5 * ref), sc, 1.2) and not cs.captures(mk(ref, end=0.0), sc, 1.2)
+
+
+def test_removal_glitch_criterion_both_sides():
+    arc = [a for a in cs.arcs_of("sg13g2_dfrbp_1") if a.timing_type == "removal_rising"][0]
+    sc = cs.expected("sg13g2_dfrbp_1", arc, "typ")
+    g = float(cs.settings()["glitch_fraction"]) * 1.2
+    assert not sc.moves and sc.expect_end == 0
+    assert cs.passes(cs.Outcome(0, 0, None, 0.0, g - 1e-4, 0.0), sc, 1.2, None)
+    assert not cs.passes(cs.Outcome(0, 0, None, 0.0, g + 1e-4, 0.0), sc, 1.2, None)
+
+
+# ----------------------------------------------------------------------------- grid points
+@pytest.mark.parametrize("arc", [cs.arcs_of("sg13g2_dfrbp_1")[0], cs.arcs_of("sg13g2_dfrbp_1")[-1]], ids=lambda a: a.name)
+def test_gate_points_first_and_last_interval_off_grid(arc, monkeypatch):
+    monkeypatch.setattr(cs, "floor_points", lambda cell, arc, pvt: ())     # no search here
+    i1, i2 = cs.grid("sg13g2_dfrbp_1", arc, "typ")
+    pts = cs.gate_points("sg13g2_dfrbp_1", arc, "typ")
+    assert any(p[0] < i1[1] and (i2 is None or p[1] < i2[1]) for p in pts)
+    assert any(p[0] > i1[-2] and (i2 is None or p[1] > i2[-2]) for p in pts)
+    for p in pts + cs.sample_points("sg13g2_dfrbp_1", arc, "typ"):
+        assert p[0] not in i1 and (i2 is None or p[1] not in i2)
+    kit_pts = [0.0186, 0.51636, 1.263, 2.5074]
+    assert all(any(math.isclose(k, v / NS, rel_tol=1e-9) for v in i1) for k in kit_pts)
+    pieces = int(cs.settings()["first_interval_pieces"])
+    n1, n2 = cs.settings()["index_subdivisions"]
+    assert len(i1) == 4 + (pieces - 1) + 2 * (n1 - 1)      # the kit index: 4 points, 3 intervals
+    assert i2 is None or len(i2) == 4 + (pieces - 1) + 2 * (n2 - 1)
+    # the first kit interval cut into `pieces` geometric steps: equal ratios
+    first = [v for v in i1 if v <= 0.51636 * NS * (1 + 1e-9)]
+    ratios = [b / a for a, b in zip(first, first[1:])]
+    assert len(first) == pieces + 1 and max(ratios) == pytest.approx(min(ratios))
+
+
+def test_floor_points_step_towards_the_corner(monkeypatch):
+    """A flop whose own need grows with the transition: need(s) = 110 ps + 0.2 s; the value is the greater of
+    it and the full-swing floor. Each floor point is where the floor equals the last value found."""
+    arc = [a for a in cs.arcs_of("sg13g2_dfrbp_1") if a.one_axis][0]
+    h = ch.header("typ")
+    per_s = cs.pulse_floor(h, arc, ch.ramp_full(1.0, "rise", h))
+    n = int(cs.settings()["floor_point_iterations"])
+
+    def fake(cell, arc_, pvt, s_con, *a):
+        return cs.Search(max(110 * PS + 0.2 * s_con, per_s * s_con), 0, 0, 0, 0)
+    monkeypatch.setattr(cs, "search", fake)
+    cs.floor_points.cache_clear()
+    pts = cs.floor_points("sg13g2_dfrbp_1", arc, "typ")
+    assert len(pts) == n >= 1
+    v = fake(0, 0, 0, cs.index_grid("typ", arc)[0][0]).value
+    for p in pts:
+        assert p == pytest.approx(v / per_s)
+        v = fake(0, 0, 0, p).value
+    corner = 110 * PS / (per_s - 0.2)
+    assert all(a < b < corner for a, b in zip(pts, pts[1:]))
+    assert corner - pts[-1] < corner - pts[0]                   # closer to the corner
+    i1, _ = cs.grid("sg13g2_dfrbp_1", arc, "typ")
+    assert set(pts) <= set(i1) and i1 == sorted(i1)
+    # a value whose floor point lies outside the index: none
+    monkeypatch.setattr(cs, "search", lambda *a: cs.Search(9e-9, 0, 0, 0, 0))
+    cs.floor_points.cache_clear()
+    assert cs.floor_points("sg13g2_dfrbp_1", arc, "typ") == ()
+    cs.floor_points.cache_clear()
+
+
+def test_search_runs_once_per_point_whatever_the_seed(monkeypatch):
+    calls = []
+    monkeypatch.setattr(cs, "_search", lambda *a: calls.append(a) or cs.Search(1.0, 0, 0, 0, 0))
+    monkeypatch.setattr(cs, "_SEARCHES", {})
+    arc = cs.arcs_of("sg13g2_dfrbp_1")[0]
+    r1 = cs.search("c", arc, "typ", 1e-11, 2e-11, "pushout", "copy", "grid", 5e-11)
+    r2 = cs.search("c", arc, "typ", 1e-11, 2e-11, "pushout", "copy", "grid", 7e-11, "extrapolated")
+    r3 = cs.search("c", arc, "typ", 1e-11, 2e-11, "capture", "copy", "grid")
+    assert r1 is r2 and len(calls) == 2 and r3 is not r1
+
+
+# ----------------------------------------------------------------------------- interpolation
+TAB2 = Table([0.0, 1.0, 3.0], [0.0, 2.0, 4.0], [[1.0, 2.0, 4.0], [3.0, 7.0, 5.0], [11.0, 13.0, 17.0]])
+
+
+@pytest.mark.parametrize("x,y", [(0.25, 0.5), (2.5, 3.5), (2.0, 1.0), (0.5, 3.0)])
+def test_constraint_table_interpolation_off_grid(x, y):
+    # the last interval of both axes, the first, and mixed; every corner of the table differs
+    def by_hand(x, y):
+        i = 0 if x <= 1.0 else 1
+        j = 0 if y <= 2.0 else 1
+        x0, x1 = TAB2.index_1[i], TAB2.index_1[i + 1]
+        y0, y1 = TAB2.index_2[j], TAB2.index_2[j + 1]
+        tx, ty = (x - x0) / (x1 - x0), (y - y0) / (y1 - y0)
+        v = TAB2.values
+        return (1 - tx) * (1 - ty) * v[i][j] + (1 - tx) * ty * v[i][j + 1] + tx * (1 - ty) * v[i + 1][j] + tx * ty * v[i + 1][j + 1]
+    assert cc.value_at(TAB2, x, y) == pytest.approx(by_hand(x, y))
+    assert cs.table_value(TAB2, x, y) == pytest.approx(by_hand(x, y))
+
+
+def test_one_axis_interpolation_and_last_interval():
+    t = Table([0.0, 1.0, 3.0], [], [[2.0, 5.0, 11.0]])
+    assert cc.value_at(t, 0.5, None) == pytest.approx(3.5)
+    assert cc.value_at(t, 2.5, None) == pytest.approx(5.0 + 0.75 * 6.0)
+    assert interp.linear([0.0, 1.0, 3.0], [2.0, 5.0, 11.0], 4.0) == pytest.approx(14.0)   # extrapolated
+    with pytest.raises(cc.ConstraintCheckError):
+        cc.value_at(t, 0.5, 0.5)
+    with pytest.raises(cc.ConstraintCheckError):
+        cc.value_at(TAB2, 0.5, None)
+    with pytest.raises(interp.InterpError):
+        interp.linear([0.0, 1.0], [1.0], 0.5)
+
+
+# ----------------------------------------------------------------------------- write and read back
+def _lib(tabs: dict) -> lw.Library:
+    h = ch.header("typ")
+    pins = [lw.Pin("D", "input", capacitance=1e-15, rise_capacitance=1e-15, fall_capacitance=1e-15,
+                   timings=ch.constraint_timings(tabs, "D")),
+            lw.Pin("CLK", "input", clock=True, capacitance=1e-15, rise_capacitance=1e-15, fall_capacitance=1e-15,
+                   timings=ch.constraint_timings(tabs, "CLK"))]
+    return lw.Library("t", h, 1.2, 25.0, [lw.Cell("c", pins)], comments=["a criterion"])
+
+
+def _tabs():
+    i = [0.0186 * NS, 0.51636 * NS, 1.263 * NS]
+    two = Table(i, i[:2], [[10 * PS, 20 * PS], [30 * PS, -40 * PS], [50 * PS, 60 * PS]])
+    two_f = Table(i, i[:2], [[11 * PS, 21 * PS], [31 * PS, -41 * PS], [51 * PS, 61 * PS]])
+    one = Table(i, [], [[100 * PS, 200 * PS, 300 * PS]])
+    return {("D", "setup_rising", "CLK", "rise_constraint"): two, ("D", "setup_rising", "CLK", "fall_constraint"): two_f,
+            ("CLK", "min_pulse_width", "CLK", "rise_constraint"): one}
+
+
+def test_constraint_tables_round_trip():
+    text = lw.text(_lib(_tabs()))
+    assert "timing_sense" not in text and "/*" in text and "a criterion" in text
+    assert "constrained_pin_transition" in text and "related_pin_transition" in text
+    lib = liberty_io.parse_text(text)
+    got = cc.read_constraints(lib, ["c"], ch.header("typ"))
+    for (pin, tt, rel, name), t in _tabs().items():
+        g = got[("c", pin, tt, rel, name)]
+        assert g.index_1 == pytest.approx(t.index_1) and g.index_2 == pytest.approx(t.index_2)
+        assert [v for r in g.values for v in r] == pytest.approx([v for r in t.values for v in r])
+    assert cc.written_sense_check(lib, ["c"]) == []
+
+
+def test_a_timing_sense_on_a_constraint_arc_is_caught():
+    text = lw.text(_lib(_tabs())).replace("timing_type : setup_rising;",
+                                          "timing_sense : positive_unate;\ntiming_type : setup_rising;", 1)
+    bad = cc.written_sense_check(liberty_io.parse_text(text), ["c"])
+    assert len(bad) == 1 and "setup_rising" in bad[0]
+    # the writer refuses to write one
+    tab = _tabs()[("D", "setup_rising", "CLK", "rise_constraint")]
+    pin = lw.Pin("D", "input", timings=[lw.Timing("CLK", "positive_unate", "setup_rising", {"rise_constraint": tab})])
+    with pytest.raises(lw.LibertyWriteError):
+        lw.text(lw.Library("t", ch.header("typ"), 1.2, 25.0, [lw.Cell("c", [pin])]))
+
+
+@pytest.mark.parametrize("garble", ["shape", "index"])
+def test_garbled_constraint_table_raises(garble):
+    text = lw.text(_lib(_tabs()))
+    if garble == "shape":
+        text = text.replace('"0.01, 0.02"', '"0.01"', 1)
+    else:
+        text = text.replace('index_1 ("0.0186, 0.51636, 1.263");', 'index_1 ("0.0186, x, 1.263");')
+    lib = liberty_io.parse_text(text)
+    with pytest.raises(cc.ConstraintCheckError):
+        cc.read_constraints(lib, ["c"], ch.header("typ"))
+
+
+# ----------------------------------------------------------------------------- judgements
+def test_kit_items_at_the_kit_points_one_and_two_axes():
+    ours = _tabs()
+    ours = {("c",) + k: v for k, v in ours.items()}
+    kit_ = {k: Table(v.index_1, v.index_2, [[x * 1.1 for x in r] for r in v.values]) for k, v in ours.items()}
+    items = cc.kit_items(ours, kit_)
+    one = items[("c", "CLK", "min_pulse_width", "CLK", "rise_constraint")]
+    assert len(one) == 3 and one["0.51636"] == pytest.approx((200 * PS, 220 * PS))
+    two = items[("c", "D", "setup_rising", "CLK", "rise_constraint")]
+    assert len(two) == 6 and two["0.51636,0.51636"] == pytest.approx((-40 * PS, -44 * PS))
+    v = gates.median_gate("m", two, 0.25)
+    assert v.value == pytest.approx(0.1 / 1.1)
+    bad = dict(kit_)
+    k = ("c", "D", "setup_rising", "CLK", "rise_constraint")
+    bad[k] = Table([0.1 * NS] + kit_[k].index_1[1:], kit_[k].index_2, kit_[k].values)
+    with pytest.raises(Exception):
+        cc.kit_items(ours, bad)
+    del bad[k]
+    with pytest.raises(cc.ConstraintCheckError):
+        cc.kit_items(ours, bad)
+
+
+def _result(name, kit_ok=True, direct_ok=True, sample_ok=True, sign_ok=True):
+    def v(ok, val):
+        return gates.Verdict(name, "k", ok, val, 1.0, f"{name}@p", {f"{name}@p": (val * PS, 0.0, val * PS)})
+    sign = cc.SignResult(100 * PS, 5 * PS, True, not sign_ok)
+    return cc.ArcResult(name, v(kit_ok, 0.1 if kit_ok else 0.4), v(direct_ok, 0.5 if direct_ok else 1.5),
+                        v(sample_ok, 0.5 if sample_ok else 1.2), sign)
+
+
+@pytest.mark.parametrize("which", ["kit_ok", "direct_ok", "sample_ok", "sign_ok"])
+def test_one_missing_arc_among_passing_ones_must_be_named(which):
+    res = {n: _result(n) for n in ("a@typ", "b@typ", "c@typ")}
+    res["b@typ"] = _result("b@typ", **{which: False})
+    assert res["b@typ"].misses and not res["a@typ"].misses
+    v = cc.named_check(res, {}, "typ")
+    assert not v.passed and v.worst_item == "b@typ" and v.value == 1
+    assert cc.named_check(res, {"b@typ": "a reason"}, "typ").passed
+    # a named arc that passes fails the check too
+    v = cc.named_check(res, {"b@typ": "a reason", "c@typ": "stale"}, "typ")
+    assert not v.passed and v.worst_item == "c@typ"
+
+
+def test_sign_result_terms():
+    assert cc.SignResult(1, 1, True, False).ok
+    assert not cc.SignResult(1, 1, False, False).ok        # inside misses
+    assert not cc.SignResult(1, 1, True, True).ok          # outside meets: the value is not tight (e.g. x2)
+    assert not cc.SignResult(1, 1, True, None).ok          # outside not run: can't pass
+    res = {"a@typ": _result("a@typ"), "b@typ": _result("b@typ", sign_ok=False)}
+    v = cc.sign_verdict(res, "typ")
+    assert not v.passed and v.worst_item == "b@typ"
+    assert cc.sign_verdict({"a@typ": _result("a@typ")}, "typ").passed
+
+
+def test_margin_both_terms():
+    rel = config.accuracy("lib_direct_worst_rel")
+    ab = config.accuracy("lib_direct_worst_abs_ps") * PS
+    assert cc.margin(10 * PS) == pytest.approx(ab)
+    assert cc.margin(-400 * PS) == pytest.approx(rel * 400 * PS)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_merge_takes_the_worst_both_orders(order):
+    a = gates.Verdict("a", "k", True, 0.3, 1.0, "a1", {"a1": (1, 1, 0)})
+    b = gates.Verdict("b", "k", False, 1.7, 1.0, "b1", {"b1": (1, 2, -1)})
+    vs = [a, b] if order == 0 else [b, a]
+    m = cc._merge(vs, "m", "k")
+    assert m.value == 1.7 and m.worst_item == "b1" and not m.passed and set(m.detail) == {"a1", "b1"}
+
+
+def test_constraint_key_and_sample_config():
+    arc = cs.arcs_of("sg13g2_dfrbp_1")[0]
+    assert ch.constraint_key("sg13g2_dfrbp_1", arc, "typ") == "sg13g2_dfrbp_1/D/setup_rising/rise_constraint@typ"
+    smp = config.study()["characterisation"]["samples"]["ci"]["constraints"]
+    types = {t for per in smp.values() for t in per["timing_types"]}
+    assert types == set(cs.TIMING_TYPES) and set(smp) == {"typ", "slow", "fast"}
+    # the STA's setup pair (slow) needs setup arcs, its hold pair (fast) hold arcs
+    assert "setup_rising" in smp["slow"]["timing_types"] and "hold_rising" in smp["fast"]["timing_types"]

@@ -165,7 +165,47 @@ test session and `ribboncap run` each start by deleting `build/figures.json`.
 - The Liberty also holds sg13g2_nand2_1 (Yosys' abc needs three cell classes) and sg13g2_tiehi
   (the STA design ties RESET_B high through it; written with its function "1" and no arc, checked
   against a simulated output level).
-- Setup and hold arcs are not characterised; they stand on the unmet list.
+- Constraint arcs: see the next section.
+
+## Constraint arcs of the D flip-flops (issue 7)
+
+- Cells: sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 (no Q_N), at typ, slow and fast: CLK->Q (and
+  CLK->Q_N) `rising_edge`, RESET_B `clear` (and `preset` on Q_N), D `setup_rising` and `hold_rising`
+  (`rise_constraint`, `fall_constraint`), RESET_B `recovery_rising` and `removal_rising`, and
+  `min_pulse_width` on CLK (high and low) and on RESET_B, as the kit's Liberty lists them; every name is
+  checked against the kit's Liberty and netlist (`constraint_check.kit_name_check`).
+- Criterion (written in each Liberty's header comment and in the report): the least offset of the
+  constrained edge from CLK (input thresholds, in the safe direction) at which the flop takes the right
+  value with its CLK->Q at most 1.10 x its value with the constrained edge settled far away; removal: Q
+  stays within 10 % of the supply from its held rail; min_pulse_width: at least the full-swing pulse. The
+  flop holds the opposite value before every measured edge (each run reads Q where the edge starts and
+  raises otherwise). The plain-capture criterion is run at the direct gate's points and reported beside it.
+- Search: bisection with a fixed count of steps to 2 ps (`ribboncap.liberty.constraints`), the final
+  value taken where CLK->Q crosses its limit between the last passing and failing runs. Each table row
+  runs as one chain whose first bracket is seeded from the row's previous points; both ends are always run.
+- Grid: the kit's CONSTRAINT_4x4 index with its first interval (0.0186 - 0.516 ns) cut into four geometric
+  steps on both axes and the related axis' later intervals halved (7 x 9); a min_pulse_width table also
+  holds the transition where the full-swing floor takes over. The history of the grid and of why each
+  step was needed is in `config/study.toml` [characterisation.constraints].
+- Gates per table and corner (`ribboncap.liberty.constraint_check`): the kit median (25 %, plain
+  netlists), direct ngspice on the kit's netlist at the first and the last interval of both axes and at a
+  fixed-seed sample of other grid-cell midpoints (max(5 %, 2 ps); the sample is
+  `liberty.direct_cell_sample`), and the sign check (the written value plus the margin meets the
+  criterion in ngspice, minus the margin does not). An arc that misses is left out of the written Liberty
+  and named in [characterisation.constraint_misses]; CI fails on an unnamed miss and on a named arc that
+  passes.
+- The characterisation reads a copy of the cells' `.subckt` blocks (`ribboncap.liberty.netlist`); the direct
+  runs read the kit's file where it lies, so a change in the copy shows (fault `length_doubled`).
+- CI's sample (config [characterisation.samples.ci]): sg13g2_dfrbp_1 with recovery, removal and the
+  three pulse widths at typ, setup at slow (the STA's setup pair) and hold at fast (its hold pair), and
+  sg13g2_dfrbpq_1's delay arcs at typ. The main job (`ribboncap run`) characterises every arc of the
+  three flops at every corner. `tests/cases/ribboncap_sample_typ_dfrbp_1.lib` is a small committed
+  sample (sg13g2_dfrbp_1 with every arc, sg13g2_inv_1 and sg13g2_buf_4 at typ, written by
+  `characterise.write_sample` from the main job's characterisation); OpenSTA and Yosys read it in CI.
+- Slack: OpenSTA times the shift register with the project's Liberty (setup slack at the setup pair,
+  hold slack at the hold pair); `ribboncap.timing.slack_check` finds the same slacks in coupled ngspice
+  by moving ff2's clock and reports them beside OpenSTA's (figure `sta.vs_ngspice`, and
+  `sta.vs_ngspice.kit_liberty` for the kit's Liberty).
 
 ## Tools and kit
 
