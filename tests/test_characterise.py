@@ -185,10 +185,13 @@ def test_decks_are_filled_and_use_the_corner(pvt):
             assert f".temp {float(p['temp_c']):g}" in deck and f"VDD vdd 0 {vdd:g}" in deck
             # one instance per load
             assert len(re.findall(r"^X\d+ ", deck, re.M)) == 2
-            # delay triggers at the header's input threshold, targets at its output threshold
+            # delay triggers at the header's input threshold, targets at its output threshold: per load, both
+            # edges of a combinational arc or of each flop output from CLK, one edge per output from RESET_B
             delays = re.findall(r"^\.meas tran (?:delay_\w+|\w*cell_\w+) trig v\(\w+\) val=(\S+) (rise|fall)=\d "
                                 r"targ v\(\w+\) val=(\S+) (rise|fall)=1$", deck, re.M)
-            assert len(delays) >= 4
+            n_out = 1 if cell in ch.COMB else len(ch.outputs(ch.FFS[cell]))
+            edges = 1 if (cell in ch.FFS and rel == ch.FFS[cell].rst) else 2
+            assert len(delays) >= 2 * n_out * edges
             for vin, ein, vout, eout in delays:
                 assert float(vin) == pytest.approx((h.input_rise if ein == "rise" else h.input_fall) * vdd)
                 assert float(vout) == pytest.approx((h.output_rise if eout == "rise" else h.output_fall) * vdd)
@@ -306,7 +309,8 @@ def test_tables_grow_with_load_and_are_positive(pvt):
     for cell, per in tabs.items():
         slews, loads = ch.grid(pvt, cell)
         # combinational: 4 tables per arc; flip-flop: 4 per output from CLK, 2 per output from RESET_B
-        assert len(per) == (4 * len(ch.arcs(cell)) if cell in ch.COMB else 2 * 4 + 2 * 2)
+        # (sg13g2_dfrbpq_1 has Q only)
+        assert len(per) == (4 * len(ch.arcs(cell)) if cell in ch.COMB else 6 * len(ch.outputs(ch.FFS[cell])))
         for key, t in per.items():
             assert t.index_1 == slews and t.index_2 == loads
             for row in t.values:
@@ -319,7 +323,10 @@ def test_corners_are_ordered_slow_typ_fast():
     temperature swapped with another's changes this order)."""
     tabs = {p: ch.tables(p) for p in ("slow", "typ", "fast")}
     n = 0
+    common = set(tabs["slow"]) & set(tabs["typ"]) & set(tabs["fast"])   # CI's sample: the cells of every corner
     for cell, per in tabs["typ"].items():
+        if cell not in common:
+            continue
         for key, t in per.items():
             if not key[2].startswith("cell_"):
                 continue
@@ -354,8 +361,13 @@ def test_qcap_sign_and_garbled():
 
 def test_unknown_cell_corner_and_template_fail(monkeypatch):
     base = dict(ch.settings())
-    monkeypatch.setattr(ch, "settings", lambda: dict(base, cells=["sg13g2_nocell_1"]))
+    monkeypatch.setattr(ch, "settings", lambda: dict(base, cells=["sg13g2_nocell_1"],
+                                                     samples={"ci": {"cells": {"typ": ["sg13g2_nocell_1"]}}}))
     with pytest.raises(kit.KitError):
+        ch.cells("typ")
+    # a sample that names a cell [characterisation].cells lacks
+    monkeypatch.setattr(ch, "settings", lambda: dict(base, samples={"ci": {"cells": {"typ": ["sg13g2_nocell_1"]}}}))
+    with pytest.raises(ch.CharError):
         ch.cells("typ")
     monkeypatch.setattr(ch, "settings", lambda: base)
     with pytest.raises(ch.CharError):

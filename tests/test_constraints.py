@@ -428,3 +428,36 @@ def test_constraint_key_and_sample_config():
     assert types == set(cs.TIMING_TYPES) and set(smp) == {"typ", "slow", "fast"}
     # the STA's setup pair (slow) needs setup arcs, its hold pair (fast) hold arcs
     assert "setup_rising" in smp["slow"]["timing_types"] and "hold_rising" in smp["fast"]["timing_types"]
+
+
+def test_seed_for_each_kind_of_point():
+    i1, i2 = [1.0, 2.0, 4.0], [10.0, 20.0, 40.0]
+    v = {(0, 0): 5.0, (0, 1): 7.0, (0, 2): 8.0, (1, 0): 6.0, (1, 1): 9.0, (2, 0): 11.0}
+    assert cs.seed_for(0, 0, i1, i2, v) == (None, "near")
+    assert cs.seed_for(0, 1, i1, i2, v) == (5.0, "near")
+    assert cs.seed_for(0, 2, i1, i2, {(0, 0): 5.0, (0, 1): 7.0}) == (pytest.approx(11.0), "extrapolated")
+    assert cs.seed_for(1, 0, i1, i2, v) == (5.0, "near")
+    assert cs.seed_for(2, 0, i1, i2, v) == (pytest.approx(8.0), "near")       # the first column's line
+    assert cs.seed_for(1, 1, i1, i2, v) == (pytest.approx(6.0 + 7.0 - 5.0), "step")
+    assert cs.seed_for(1, 2, i1, i2, v) == (pytest.approx(9.0 + 8.0 - 7.0), "step")
+    one = {(0, 0): 3.0, (1, 0): 4.0}
+    assert cs.seed_for(2, 0, i1, None, one) == (pytest.approx(6.0), "extrapolated")
+
+
+def test_search_table_visits_rows_in_order_with_the_seeds(monkeypatch):
+    arc = cs.arcs_of("sg13g2_dfrbp_1")[0]
+    i1, i2 = [1e-11, 2e-11, 4e-11], [1e-11, 3e-11]
+    monkeypatch.setattr(cs, "grid", lambda cell, arc_, pvt: (i1, i2))
+    calls = []
+
+    def fake(cell, arc_, pvt, a, b, crit, source, where, seed=None, kind="near"):
+        calls.append((a, b, seed, kind))
+        return cs.Search(a * 1e3 + b * 7e3, 0, 0, 0, 0)           # a plane: every "step" seed is exact
+    monkeypatch.setattr(cs, "search", fake)
+    t = cs.search_table("sg13g2_dfrbp_1", arc, "typ")
+    assert [(a, b) for a, b, _, _ in calls] == [(a, b) for a in i1 for b in i2]
+    assert [k for *_, k in calls] == ["near", "near", "near", "step", "near", "step"]
+    for a, b, seed, kind in calls:
+        if kind == "step":
+            assert seed == pytest.approx(a * 1e3 + b * 7e3)
+    assert t.values == [[pytest.approx(a * 1e3 + b * 7e3) for b in i2] for a in i1]

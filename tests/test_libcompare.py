@@ -361,7 +361,8 @@ def test_swapped_rise_fall_is_caught_on_every_arc(pvt):
     arcs = {k.rsplit("/", 1)[0] for k in items}
     # the clear/preset arcs carry one edge each (a table on the wrong edge is a missing table, above)
     two_edge = sorted(a for a in arcs if f"{a}/cell_rise" in items and f"{a}/cell_fall" in items)
-    assert len(two_edge) == len(arcs) - 2
+    one_edge = {a for a in arcs if "RESET_B->" in a}
+    assert one_edge and len(two_edge) == len(arcs) - len(one_edge)
     for arc in two_edge:
         for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
             sw = dict(items)

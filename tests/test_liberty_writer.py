@@ -173,5 +173,11 @@ def test_written_spine_liberty_round_trip(pvt):
                         for c, v in enumerate(row):
                             assert float(vals[r][c]) * h.time_s == pytest.approx(v, rel=1e-6)
                     n_tables += 1
-    # inv_1, buf_4: 4 tables; nand2_1: 2 arcs x 4; dfrbp_1: Q and Q_N x 4 from CLK, x 2 from RESET_B
-    assert n_tables == 4 + 4 + 8 + 12
+    # inv_1, buf_4: 4 tables; nand2_1: 2 arcs x 4; each flip-flop: each output x 4 from CLK, x 2 from RESET_B;
+    # and the corner's constraint tables of CI's sample
+    n_ff = sum(6 * len(characterise.outputs(characterise.FFS[c])) for c in characterise.cells(pvt)
+               if c in characterise.FFS)
+    from ribboncap.liberty import constraints
+    n_con = sum(len(arcs) for arcs in constraints.sample_arcs(pvt).values())
+    assert n_con > 0
+    assert n_tables == 4 + 4 + 8 + n_ff + n_con

@@ -414,7 +414,7 @@ def test_comparison_errors_figure_and_rows_without_slack(design, monkeypatch):
 def test_check_with_no_slack_anywhere_raises(design, monkeypatch):
     monkeypatch.setattr(sc, "_run_search", _fake_search)
     pairs = {("magic", "nominal"): _Pair(("setup", "hold"))}
-    rows = [r for r in _rows() if r["liberty"] == "project"]
+    rows = [dict(r, slack_rise=math.nan, slack_fall=math.nan) for r in _rows() if r["liberty"] == "project"]
     with pytest.raises(sc.SlackCheckError):
         sc.check(design, pairs, rows, N, None, "magic", ("project",), "cmd")
 

@@ -548,13 +548,13 @@ def test_sdf_written_and_read_back_gives_the_same_paths(stage):
 
 
 def test_capture_clock_of_the_checks_is_the_clock_reports(stage):
-    """With the kit's Liberty each check has a capture clock path: its ff2/CLK latency is the clock
-    report's (run_pair raises otherwise); the capture clock is later than the launch (ff1/CLK at 0)."""
-    for key, res in stage["sta_kit"].items():
-        for (an, e), rep in res["reports"].items():
-            assert math.isclose(rep.capture, res["clock"][an], abs_tol=2e-6) and rep.capture > rep.launch
-    for key, res in stage["sta"].items():
-        assert all(math.isnan(rep.capture) for rep in res["reports"].values())
+    """With either Liberty (both have setup and hold arcs) each check has a capture clock path: its ff2/CLK
+    latency is the clock report's (run_pair raises otherwise); the capture clock is later than the launch
+    (ff1/CLK at 0)."""
+    for results in (stage["sta_kit"], stage["sta"]):
+        for key, res in results.items():
+            for (an, e), rep in res["reports"].items():
+                assert math.isclose(rep.capture, res["clock"][an], abs_tol=2e-6) and rep.capture > rep.launch
 
 
 def test_held_aggressor_lets_the_victim_run_faster_than_grounded(stage):

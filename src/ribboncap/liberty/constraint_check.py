@@ -282,7 +282,7 @@ def arc_results(pvt: str, lib_path: Path | None = None) -> dict[str, ArcResult]:
             s_con, s_rel = cs.check_point(pvt, arc)
             v = value_at(tabs[k], s_con, s_rel)
             out[name] = ArcResult(
-                name, gates.median_gate(f"{name} kit", ki[k], rel),
+                name, gates.median_gate(f"{name} kit", {f"{name}@{p}": x for p, x in ki[k].items()}, rel),
                 libcompare.direct_gate(f"{name} direct", {f"{name}@{p}": x for p, x in di[k].items()}),
                 libcompare.direct_gate(f"{name} sample", {f"{name}@{p}": x for p, x in si[k].items()}),
                 sign_run(cell, arc, pvt, v),

@@ -26,12 +26,11 @@ hi must pass and lo fail (an end that does not becomes the other end of a bracke
 most bracket_expansions times; then the search raises: no default). The count is the number of halvings
 that take the bracket's width to at most resolution_ps. The value is then the crossing of the delay with
 its limit, linear between the last passing and failing runs where both report a delay (push-out), else
-the last passing x. One ngspice run per step, one folder per search. The first bracket is wide
-(+-(window_ns + both ramps)) for the first point of each table row; the row's next points, run in order
-in one chain, start from the value the previous point found +- seed_window_ps (the second point) or
-from the line through the two previous points +- extrapolated_window_ps, and the direct gate's
-searches from the written table's value there (both ends are run either way: a seed changes the run count,
-not the value). Chains run in a thread pool.
+the last passing x. One ngspice run per step, one folder per search. A table is searched point by
+point in one pool job (search_table): the first point's bracket is wide (+-(window_ns + both ramps)), the
+others start from values the table's own earlier points gave (seed_for; mostly the left neighbour plus
+the step the row above took), and the direct gate's searches from the written table's value there (both
+ends are run either way: a seed changes the run count, not the value). Tables run in a thread pool.
 ngspice can stop with "Timestep too small" near a capture boundary (tool-facts): such a run is rerun
 with the maximum step times timestep_retry_factor, at most timestep_retries times; then it raises.
 
@@ -684,9 +683,10 @@ def _search(cell: str, arc: Arc, pvt: str, s_con: float, s_rel: float | None, cr
 
     seed None: the first bracket is +-(window_ns + both full-swing ramps) (min_pulse_width: from the
     floor). seed x0 (s): the first bracket is x0 +- seed_window_ps (seed_kind "near": a value this project's
-    own runs found nearby, the previous point of the table's row or the written table at a direct point)
-    or x0 +- extrapolated_window_ps ("extrapolated": linear from the row's two previous points), not below
-    the floor. Either way both ends are run and must bracket, so the seed moves only the run count."""
+    own runs found nearby: seed_for's kinds, or the written table at a direct point for the capture
+    criterion), +- extrapolated_window_ps ("extrapolated"), +- step_window_ps ("step") or +- table_window_ps
+    ("table": the written table at a direct point, push-out criterion), not below the floor. Either way
+    both ends are run and must bracket, so the seed moves only the run count."""
     s = settings()
     h = ch.header(pvt)
     vdd = ch._vdd(pvt)
@@ -707,7 +707,8 @@ def _search(cell: str, arc: Arc, pvt: str, s_con: float, s_rel: float | None, cr
     window = float(s["window_ns"]) * 1e-9
     floor = pulse_floor(h, arc, r_con) if arc.one_axis else None
     if seed is not None:
-        half = float(s[{"near": "seed_window_ps", "extrapolated": "extrapolated_window_ps"}[seed_kind]]) * 1e-12
+        half = float(s[{"near": "seed_window_ps", "extrapolated": "extrapolated_window_ps",
+                        "step": "step_window_ps", "table": "table_window_ps"}[seed_kind]]) * 1e-12
         lo, hi = seed - half, seed + half
         if floor is not None:
             lo, hi = max(lo, floor), max(hi, floor + half)
@@ -732,65 +733,75 @@ def _search(cell: str, arc: Arc, pvt: str, s_con: float, s_rel: float | None, cr
 
 def run_searches(jobs: list[tuple], label: str) -> dict[tuple, Search]:
     """Run search(*job) for every job in a thread pool (each search is one ngspice run at a time)."""
-    return run_chains([[job] for job in jobs], label)
-
-
-def run_chains(chains: list[list[tuple]], label: str) -> dict[tuple, Search]:
-    """Each chain is a list of search jobs run in order, each seeded with the value its predecessor found
-    (the first with its own seed, or none); chains run in a thread pool, one ngspice run at a time each."""
-    def coord(job):                   # the coordinate a chain moves along: related (two axes) or constrained
-        return job[4] if job[4] is not None else job[3]
-
-    def run_chain(chain):
-        got = []
-        for k, job in enumerate(chain):
-            if len(job) == 8 and k == 1:
-                job = job + (got[0].value, "near")
-            elif len(job) == 8 and k >= 2:
-                x0, x1, x = coord(chain[k - 2]), coord(chain[k - 1]), coord(job)
-                v0, v1 = got[k - 2].value, got[k - 1].value
-                job = job + (v1 + (v1 - v0) * (x - x1) / (x1 - x0), "extrapolated")
-            got.append(search(*job))
-        return got
-
     out = {}
-    total = sum(len(c) for c in chains)
-    done = 0
     with ThreadPoolExecutor(max_workers=runlog.workers()) as pool:
-        futures = [pool.submit(run_chain, c) for c in chains]
-        for chain, fut in zip(chains, futures):
-            for job, r in zip(chain, fut.result()):
-                out[job] = r
-            done += len(chain)
-            runlog.progress(f"constraint searches ({label})", done, total)
+        futures = {job: pool.submit(search, *job) for job in jobs}
+        for i, job in enumerate(jobs, 1):
+            out[job] = futures[job].result()
+            runlog.progress(f"constraint searches ({label})", i, len(jobs))
     return out
 
 
 # ----------------------------------------------------------------------------- tables
+def seed_for(i: int, j: int, i1: list[float], i2: list[float] | None, vals: dict) -> tuple[float | None, str]:
+    """The first bracket's centre and kind for grid point (i, j) of a table, from the values this table's
+    own searches found before it (vals[(i, j)], s); a table is searched row by row, each row along the
+    related transition (one axis: along the constrained transition):
+    - the first point: no seed (the wide bracket);
+    - the second point of the first row (one axis: of the table): the first's value ("near");
+    - the first row's later points: the line through the row's two previous points ("extrapolated");
+    - the first point of a later row: the line through the first column's two previous points, or the
+      first row's first value for the second row ("near": the column changes fast);
+    - any other point: its left neighbour plus the step the row above took between the same two columns
+      ("step": v(i, j-1) + v(i-1, j) - v(i-1, j-1))."""
+    def line(x0, x1, x, v0, v1):
+        return v1 + (v1 - v0) * (x - x1) / (x1 - x0)
+    if i2 is None:
+        if i == 0:
+            return None, "near"
+        if i == 1:
+            return vals[(0, 0)], "near"
+        return line(i1[i - 2], i1[i - 1], i1[i], vals[(i - 2, 0)], vals[(i - 1, 0)]), "extrapolated"
+    if i == 0:
+        if j == 0:
+            return None, "near"
+        if j == 1:
+            return vals[(0, 0)], "near"
+        return line(i2[j - 2], i2[j - 1], i2[j], vals[(0, j - 2)], vals[(0, j - 1)]), "extrapolated"
+    if j == 0:
+        if i == 1:
+            return vals[(0, 0)], "near"
+        return line(i1[i - 2], i1[i - 1], i1[i], vals[(i - 2, 0)], vals[(i - 1, 0)]), "near"
+    return vals[(i, j - 1)] + vals[(i - 1, j)] - vals[(i - 1, j - 1)], "step"
+
+
+def search_table(cell: str, arc: Arc, pvt: str) -> Table:
+    """One table's grid searches in order (seed_for), one ngspice run at a time."""
+    i1, i2 = grid(cell, arc, pvt)
+    cols = [None] if i2 is None else list(range(len(i2)))
+    vals: dict[tuple[int, int], float] = {}
+    for i in range(len(i1)):
+        for j in cols:
+            jj = 0 if j is None else j
+            seed, kind = seed_for(i, jj, i1, i2, vals)
+            r = search(cell, arc, pvt, i1[i], None if i2 is None else i2[jj], "pushout", "copy", "grid", seed, kind)
+            vals[(i, jj)] = r.value
+    if i2 is None:
+        return Table(list(i1), [], [[vals[(i, 0)] for i in range(len(i1))]])
+    return Table(list(i1), list(i2), [[vals[(i, j)] for j in cols] for i in range(len(i1))])
+
+
 @functools.cache
 def tables(pvt: str) -> dict[str, dict[Arc, Table]]:
-    """{cell: {arc: Table}} of the sample's constraint arcs at a corner (values in s). A one-axis table
-    has index_2 [] and one row."""
-    chains, plan = [], {}
-    for cell, arcs in sample_arcs(pvt).items():
-        for arc in arcs:
-            i1, i2 = grid(cell, arc, pvt)
-            # a chain per row along the related transition (one axis: along the constrained transition)
-            rows = [[(a, None) for a in i1]] if i2 is None else [[(a, b) for b in i2] for a in i1]
-            for row in rows:
-                chain = [(cell, arc, pvt, pt[0], pt[1], "pushout", "copy", "grid") for pt in row]
-                chains.append(chain)
-                plan.setdefault((cell, arc), []).extend(chain)
-    res = run_chains(chains, f"{pvt} grid")
+    """{cell: {arc: Table}} of the sample's constraint arcs at a corner (values in s), one table per pool
+    job (search_table). A one-axis table has index_2 [] and one row."""
+    jobs = [(cell, arc) for cell, arcs in sample_arcs(pvt).items() for arc in arcs]
     out: dict[str, dict[Arc, Table]] = {}
-    for (cell, arc), js in plan.items():
-        i1, i2 = grid(cell, arc, pvt)
-        if i2 is None:
-            t = Table(list(i1), [], [[res[j].value for j in js]])
-        else:
-            vals = {(j[3], j[4]): res[j].value for j in js}
-            t = Table(list(i1), list(i2), [[vals[(a, b)] for b in i2] for a in i1])
-        out.setdefault(cell, {})[arc] = t
+    with ThreadPoolExecutor(max_workers=runlog.workers()) as pool:
+        futures = [pool.submit(search_table, cell, arc, pvt) for cell, arc in jobs]
+        for k, ((cell, arc), fut) in enumerate(zip(jobs, futures), 1):
+            out.setdefault(cell, {})[arc] = fut.result()
+            runlog.progress(f"constraint tables ({pvt} grid)", k, len(jobs))
     return out
 
 
@@ -804,7 +815,9 @@ def direct(pvt: str, which: str, crit: str = "pushout") -> dict[tuple[str, Arc, 
         for arc in arcs:
             for p in pick(cell, arc, pvt):
                 seed = table_value(tabs[cell][arc], p[0], p[1])
-                jobs.append((cell, arc, pvt, p[0], p[1], crit, "kit", f"direct_{which}", seed))
+                # push-out: the written table there (+- table_window_ps); capture: below it by up to tens of ps
+                jobs.append((cell, arc, pvt, p[0], p[1], crit, "kit", f"direct_{which}", seed,
+                             "table" if crit == "pushout" else "near"))
     res = run_searches(jobs, f"{pvt} direct {which} {crit}")
     return {(j[0], j[1], (j[3], j[4])): res[j] for j in jobs}
 

@@ -35,11 +35,11 @@ NOT_BUILT: dict[str, str] = {
                       "(figure sta.vs_ngspice, push-out criterion; the plain capture criterion reported beside "
                       "it); the other methods' slacks are not run in ngspice"),
     "accuracy.lib_kit_median": "plain netlists only; no extracted cell views are characterised",
-    "liberty.sg13g2_dfrbp_1": ("clk-to-q, clear, pin capacitances and every constraint arc type are characterised and "
-                               "gated in CI at typ, but CI's sample (config [characterisation.samples.ci]) holds "
-                               "setup_rising only at slow and hold_rising only at fast (the whole set at every "
-                               "corner would add about 5 minutes of CI); the main job (`ribboncap run`) "
-                               "characterises every arc at every corner, and no test builds that"),
+    "liberty.sg13g2_dfrbp_1": ("clk-to-q, clear and pin capacitances at every corner, setup_rising and hold_rising at "
+                               "slow and fast, recovery, removal and the pulse widths at typ are characterised and "
+                               "gated in CI (config [characterisation.samples.ci]); setup and hold at typ are not "
+                               "(each 7 x 9 table adds about 2.5 minutes on CI's 2 cores); the main job (`ribboncap "
+                               "run`) characterises every arc at every corner, which no test builds"),
     "liberty.sg13g2_dfrbp_2": ("characterised (delay, clear, pin capacitance and constraint arcs at every corner) "
                                "by the main job only; CI's sample does not hold it, so no test builds it"),
     "liberty.sg13g2_dfrbpq_1": ("CI characterises and gates its delay, clear and pin-capacitance arcs at typ only; "
