@@ -181,8 +181,13 @@ test session and `ribboncap run` each start by deleting `build/figures.json`.
   flop holds the opposite value before every measured edge (each run reads Q where the edge starts and
   raises otherwise). The plain-capture criterion is run at the direct gate's points and reported beside it.
 - Search: bisection with a fixed count of steps to 2 ps (`ribboncap.liberty.constraints`), the final
-  value taken where CLK->Q crosses its limit between the last passing and failing runs. Each table row
-  runs as one chain whose first bracket is seeded from the row's previous points; both ends are always run.
+  value taken where CLK->Q crosses its limit between the last passing and failing runs. A table is
+  searched point by point, each first bracket centred on what the table's earlier points predict (mostly
+  the left neighbour plus the step the row above took); both ends are always run, so a guess changes the
+  run count, not the value.
+- The whole study's Liberty stage (every cell and arc at every corner) is in `reports/liberty_all.md`,
+  with the command and the run that made it: every constraint table of the three flops passed every gate
+  at every corner, so [characterisation.constraint_misses] is empty.
 - Grid: the kit's CONSTRAINT_4x4 index with its first interval (0.0186 - 0.516 ns) cut into four geometric
   steps on both axes and the related axis' later intervals halved (7 x 9); a min_pulse_width table also
   holds the transition where the full-swing floor takes over. The history of the grid and of why each
@@ -197,7 +202,8 @@ test session and `ribboncap run` each start by deleting `build/figures.json`.
 - The characterisation reads a copy of the cells' `.subckt` blocks (`ribboncap.liberty.netlist`); the direct
   runs read the kit's file where it lies, so a change in the copy shows (fault `length_doubled`).
 - CI's sample (config [characterisation.samples.ci]): sg13g2_dfrbp_1 with recovery, removal and the
-  three pulse widths at typ, setup at slow (the STA's setup pair) and hold at fast (its hold pair), and
+  three pulse widths at typ, setup and hold at slow and at fast (the STA's setup and hold pairs; OpenSTA
+  reads both corners' Liberty in one run and warns when a cell's timing groups differ between them), and
   sg13g2_dfrbpq_1's delay arcs at typ. The main job (`ribboncap run`) characterises every arc of the
   three flops at every corner. `tests/cases/ribboncap_sample_typ_dfrbp_1.lib` is a small committed
   sample (sg13g2_dfrbp_1 with every arc, sg13g2_inv_1 and sg13g2_buf_4 at typ, written by

@@ -1,6 +1,6 @@
 # Liberty stage on every cell and constraint arc (sample all)
 
-Made by the main job's Liberty stage, `ribboncap.liberty.libcompare.liberty_stage()` after `characterise.use_sample("all")` (every cell of [characterisation].cells and every constraint arc of the three D flip-flops), run on 2026-12-17 by a script that called it once per PVT corner, the three corners in three processes side by side on 6 cores (`ribboncap run` runs the same stage for the three corners in one process, with the rest of the study; that whole job was not rerun for this report). The benchmark rows count each process's ngspice runs of the constraint arcs; their times are the summed wall times of the runs, with 18 runs at a time on 6 cores (three processes of 6 workers), so each run took about three times what it takes alone.
+Made by the main job's Liberty stage, `ribboncap.liberty.libcompare.liberty_stage()` after `characterise.use_sample("all")` (every cell of [characterisation].cells and every constraint arc of the three D flip-flops), run on 2026-12-17 by a script that called it once per PVT corner, the three corners in three processes side by side on 6 cores. `ribboncap run` runs the same stage for the three corners in one process, with the rest of the study; that whole job was not rerun for this report. The run used this issue's grid, floor points and criterion; its searches' first brackets were seeded row by row (from the row's previous points), before the point-by-point seeding of the code as committed, which changes run counts, not the criterion. The benchmark rows count each process's ngspice runs of the constraint arcs; their times are the summed wall times of the runs, with 18 runs at a time on 6 cores (three processes of 6 workers), so each run took about three times what it takes alone.
 
 ## PVT typ (wall time of the corner's process: 61 min)
 
