@@ -2,9 +2,9 @@
 kit median, direct ngspice at the gate's points and at sampled points, the sign check, and the list of
 named misses (ribboncap.liberty.constraint_check). Also: the sign check on planted wrong values (a wrong
 sign, a factor of 2, setup and hold swapped, rise and fall swapped), each run in ngspice; the committed
-small sample Liberty (sg13g2_dfrbp_1 with every constraint arc, inv_1 and buf_4 at typ, written by the
-main job's characterisation: characterise.write_sample) read by OpenSTA and Yosys, and its tables set
-beside the ones this run wrote at typ."""
+small sample Liberty (sg13g2_dfrbp_1 with every constraint arc, and inv_1, buf_4 and nand2_1 at typ,
+written by characterise.write_sample with the main job's recipe on those cells) read by OpenSTA and Yosys,
+and its tables set beside the ones this run wrote at typ."""
 from __future__ import annotations
 
 import pytest

@@ -365,7 +365,8 @@ def _rows():
     return rows
 
 
-def test_comparison_errors_figure_and_rows_without_slack(design, monkeypatch):
+def test_comparison_errors_figure_and_rows_without_slack(design, monkeypatch, tmp_path):
+    monkeypatch.setenv("RIBBONCAP_BUILD", str(tmp_path))      # its made-up figures go to a build of its own
     monkeypatch.setattr(sc, "_run_search", _fake_search)
     pairs = {("magic", "analysis"): _Pair(()), ("magic", "nominal"): _Pair(("setup", "hold")),
              ("two_wire", "nominal"): _Pair(("setup", "hold"))}
@@ -411,7 +412,8 @@ def test_comparison_errors_figure_and_rows_without_slack(design, monkeypatch):
     assert f"{k['error_ps']:+.1f}" in text and " 0 |" not in text
 
 
-def test_check_with_no_slack_anywhere_raises(design, monkeypatch):
+def test_check_with_no_slack_anywhere_raises(design, monkeypatch, tmp_path):
+    monkeypatch.setenv("RIBBONCAP_BUILD", str(tmp_path))
     monkeypatch.setattr(sc, "_run_search", _fake_search)
     pairs = {("magic", "nominal"): _Pair(("setup", "hold"))}
     rows = [dict(r, slack_rise=math.nan, slack_fall=math.nan) for r in _rows() if r["liberty"] == "project"]

@@ -25,9 +25,8 @@ NOT_BUILT: dict[str, str] = {
                             "corner's spacing (0.186 um) lies below its table's span (0.21-0.84 um), which it does "
                             "not extrapolate (OutsideTableError), so its setup analysis pair is not run"),
     "sta.shift_register": "two flops of sg13g2_dfrbp_1 only; the other victim cells are not in the design",
-    "sta.slack": ("setup and hold slacks per SPEF with the kit's Liberty, and with the project's where it has "
-                 "setup_rising / hold_rising arcs of sg13g2_dfrbp_1 at the corner (a row without them gives data-path "
-                 "delays and capture clock latencies, no slack, and says so); Magic's slacks are at nominal "
+    "sta.slack": ("setup and hold slacks per SPEF with the kit's Liberty and with the project's (its setup_rising "
+                 "and hold_rising arcs of sg13g2_dfrbp_1 at slow and fast); Magic's slacks are at nominal "
                  "geometry in place of delay and race; three_conductor has no setup slack at delay geometry"),
     "sta.vs_ngspice": ("data-path delays and capture clock latencies of every method compared with coupled "
                       "ngspice; setup and hold slacks (both data edges) compared for Magic only, at its nominal "

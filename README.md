@@ -206,12 +206,17 @@ test session and `ribboncap run` each start by deleting `build/figures.json`.
   reads both corners' Liberty in one run and warns when a cell's timing groups differ between them), and
   sg13g2_dfrbpq_1's delay arcs at typ. The main job (`ribboncap run`) characterises every arc of the
   three flops at every corner. `tests/cases/ribboncap_sample_typ_dfrbp_1.lib` is a small committed
-  sample (sg13g2_dfrbp_1 with every arc, sg13g2_inv_1 and sg13g2_buf_4 at typ, written by
-  `characterise.write_sample` from the main job's characterisation); OpenSTA and Yosys read it in CI.
+  sample (sg13g2_dfrbp_1 with every arc, and sg13g2_inv_1, sg13g2_buf_4 and sg13g2_nand2_1 for Yosys' abc,
+  at typ, written by `characterise.write_sample` with the main job's recipe on those cells); OpenSTA and
+  Yosys read it in CI, and its tables are set beside the ones CI writes at typ.
 - Slack: OpenSTA times the shift register with the project's Liberty (setup slack at the setup pair,
   hold slack at the hold pair); `ribboncap.timing.slack_check` finds the same slacks in coupled ngspice
   by moving ff2's clock and reports them beside OpenSTA's (figure `sta.vs_ngspice`, and
-  `sta.vs_ngspice.kit_liberty` for the kit's Liberty).
+  `sta.vs_ngspice.kit_liberty` for the kit's Liberty). A run of `sta.spine_sta()` on 2026-12-17 (Magic's
+  nominal pair, push-out criterion, errors STA - ngspice): with the project's Liberty setup +3.6 ps (rise)
+  and -24.7 ps (fall), hold +4.4 ps and +16.8 ps, worst 0.85 of the 10 % allowance (met); with the kit's
+  Liberty -22.9, -43.3, +14.1 and +29.5 ps, worst 1.50 (missed: most of it is the kit Liberty's data path,
+  26 to 66 ps longer than ngspice's).
 
 ## Tools and kit
 
