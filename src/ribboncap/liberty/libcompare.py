@@ -21,8 +21,9 @@
   fall_transition from the output edge's direction alone (not from the characterisation deck's edge
   mapping); the written tables at the same grid point are judged against them with the direct gate.
 - check_ties: each constant cell's written function against its simulated output level.
-- liberty_stage: all of the above for every corner, recorded in figures.json as <id>.<pvt>, plus the
-  OpenSTA read and Yosys mapping of every corner's Liberty.
+- liberty_stage: all of the above for every corner, recorded in figures.json as <id>.<pvt>, the
+  constraint arcs' gates of the corner's sample (ribboncap.liberty.constraint_check), and the OpenSTA
+  read and Yosys mapping of every corner's Liberty.
 
 A table the written Liberty lacks, or that the kit lacks, raises CompareError.
 """
