@@ -9,11 +9,13 @@ import re
 import pytest
 
 from ribboncap.acceptance import gates
+from ribboncap.decks import ngspice
+from ribboncap.inputs import kit
 from ribboncap.inputs import config, liberty_io
 from ribboncap.liberty import characterise as ch
 from ribboncap.liberty import constraint_check as cc
 from ribboncap.liberty import constraints as cs
-from ribboncap.liberty import interp, liberty_writer as lw
+from ribboncap.liberty import interp, libcompare, liberty_writer as lw
 from ribboncap.liberty.liberty_writer import Table
 
 PS = 1e-12
@@ -461,3 +463,180 @@ def test_search_table_visits_rows_in_order_with_the_seeds(monkeypatch):
         if kind == "step":
             assert seed == pytest.approx(a * 1e3 + b * 7e3)
     assert t.values == [[pytest.approx(a * 1e3 + b * 7e3) for b in i2] for a in i1]
+
+
+# ----------------------------------------------------------------------------- printed precision
+def _meas_output(values: dict[str, str]) -> str:
+    """ngspice's output section as it prints .meas values (name = value)."""
+    return "  Measurements for Transient Analysis\n\n" + "".join(f"{k:<20}=  {v}\n" for k, v in values.items())
+
+
+@pytest.mark.parametrize("t_rel_ns", [10.5, 20.5])
+@pytest.mark.parametrize("digits", [5, 10])
+def test_offset_check_allows_for_the_printed_digits(t_rel_ns, digits):
+    """A .meas output at 10 ns and at 20 ns through the offset check: the two crossings printed with ngspice's
+    default 5 digits after the point (0.1 ps at 10 ns) and with the 10 the runs use. The asked offset is
+    -192.73 ps (the hold offset of a fresh-clone run that stopped the main job: measured -1.928e-10 s). A
+    printed pair that rounds away from the asked offset passes; a pair off by 0.5 ps more than printing can
+    hide fails."""
+    arc = cs.Arc("hold_rising", "rise_constraint", "D", "CLK")
+    s_con, s_rel = cs.check_point("typ", arc)
+    x = -192.73 * PS
+    sc = cs.scenario("sg13g2_dfrbp_1", arc, "typ", s_con, s_rel, x)
+    h = ch.header("typ")
+    t_rel = t_rel_ns * NS
+    t_con = t_rel + x
+
+    def out(tc):
+        vals = {"t_rel": f"{t_rel:.{digits}e}", "t_con": f"{tc:.{digits}e}",
+                "slew_rel": f"{s_rel * h.slew_derate:.{digits}e}", "slew_con": f"{s_con * h.slew_derate:.{digits}e}",
+                "out_start": "1.2", "t_out": f"{t_rel + 150 * PS:.{digits}e}", "out_max": "1.2", "out_min": "0",
+                "out_end": "0"}
+        return ngspice.parse_measures(_meas_output(vals), list(vals))
+
+    m = out(t_con)
+    off = m["t_con"] - m["t_rel"]
+    step = 10.0 ** (math.floor(math.log10(t_rel)) - digits)
+    assert m["t_rel"].step == pytest.approx(step) and m["t_con"].step == pytest.approx(step)
+    assert abs(off - x) <= cs.offset_tolerance(x, m["t_con"], m["t_rel"])
+    cs.outcome_from(m, sc, x, arc, "typ", s_con, s_rel)
+    # the worst rounding of both printed times, just inside what they can hide
+    worst = dict(m)
+    worst["t_con"] = ngspice.Printed(f"{t_con + 0.499 * step:.{digits + 3}e}")
+    worst["t_con"].step = step
+    cs.outcome_from(worst, sc, x, arc, "typ", s_con, s_rel)
+    with pytest.raises(cs.ConstraintError, match="offset"):
+        cs.outcome_from(out(t_con + 0.5 * PS + step), sc, x, arc, "typ", s_con, s_rel)
+    with pytest.raises(cs.ConstraintError, match="offset"):
+        cs.outcome_from(out(t_con - 0.5 * PS - step), sc, x, arc, "typ", s_con, s_rel)
+
+
+def test_printed_step_and_slack():
+    assert ngspice.printed_step("1.01735e-08") == pytest.approx(1e-13)
+    assert ngspice.printed_step("1.0173456789e-08") == pytest.approx(1e-18)
+    assert ngspice.printed_step("-3.5") == pytest.approx(0.1)
+    assert ngspice.printed_step("12") == 1.0
+    with pytest.raises(ngspice.NgspiceError):
+        ngspice.printed_step("1.0x-08")
+    a, b = ngspice.Printed("1.01735e-08"), ngspice.Printed("2.5e-09")
+    assert ngspice.printed_slack(a, b) == pytest.approx(0.5e-13 + 0.5e-10)
+    assert ngspice.printed_slack(1.0e-8) == 0.0          # a plain float counts as exact
+
+
+def test_runs_print_enough_digits_at_20_ns(tmp_path):
+    """A deck measured at 20 ns: with the runs' environment (kit.ngspice_env) ngspice prints the time to
+    0.01 ps or finer; the run's .spiceinit says which precision its decks are run with."""
+    deck = ("* a ramp crossing its threshold at 20.0123456789 ns\n"
+            "V1 a 0 PWL(0 0 20n 0 20.0246913578n 1)\nR1 a 0 1k\n.tran 1p 21n\n"
+            ".meas tran t_cross when v(a)=0.5 rise=1\n.end\n")
+    m = ngspice.run_deck(deck, tmp_path)
+    assert m["t_cross"].step <= 0.01 * PS
+    assert m["t_cross"] == pytest.approx(20.0123456789 * NS, abs=0.01 * PS)
+    assert f"NGSPICE_MEAS_PRECISION={kit.meas_precision()}" in (tmp_path / ".spiceinit").read_text()
+
+
+# ----------------------------------------------------------------------------- root search
+@pytest.mark.parametrize("root_ps", [-12.3456, 0.0371, 207.29])
+@pytest.mark.parametrize("shape", ["linear", "convex", "concave"])
+def test_root_finds_the_crossing_to_half_the_resolution(root_ps, shape):
+    """Brent's method on made-up gaps of each curvature, from a bracket around the root: the value lies within
+    xtol of the root, in a counted number of evaluations."""
+    f = {"linear": lambda d: 1.05 * d, "convex": lambda d: math.expm1(d / 3.0),
+         "concave": lambda d: -math.expm1(-d / 3.0)}[shape]
+    calls = []
+
+    def gap(x):
+        calls.append(x)
+        return f((root_ps * PS - x) / PS) * PS           # above 0 (fails) below the root
+
+    lo, hi = (root_ps - 6.0) * PS, (root_ps + 9.0) * PS
+    v = cs.root(gap, lo, hi, gap(lo), gap(hi), 0.125 * PS, 20)
+    assert abs(v - root_ps * PS) <= 0.125 * PS
+    assert len(calls) <= 2 + 20
+
+
+def test_root_refuses_an_unbracketed_gap_and_a_spent_count():
+    g = lambda x: x - 1 * PS
+    with pytest.raises(cs.ConstraintError, match="above 0"):
+        cs.root(g, 2 * PS, 5 * PS, g(2 * PS), g(5 * PS), 0.125 * PS, 20)
+    step = lambda x: math.copysign(1.0, 0.3 * PS - x) * PS           # a jump: Brent's can only halve it
+    with pytest.raises(cs.ConstraintError, match="did not converge"):
+        cs.root(step, -100 * PS, 100 * PS, PS, -PS, 1e-6 * PS, 3)
+    assert cs.root(g, 0.0, 1 * PS, -PS, 0.0, 0.125 * PS, 20) == 1 * PS      # the passing end is the root
+
+
+def test_gap_is_the_criterion_as_a_number():
+    """gap() <= 0 exactly where passes() holds, on both sides of each limit (push-out and removal)."""
+    arc = cs.arcs_of("sg13g2_dfrbp_1")[0]
+    sc = cs.expected("sg13g2_dfrbp_1", arc, "typ")
+    ref = 100 * PS
+    f = float(cs.settings()["pushout_fraction"])
+    for d in ((1 + f) * ref - 0.01 * PS, (1 + f) * ref + 0.01 * PS):
+        o = cs.Outcome(0.0, 0.0, d, 1.2, 1.2, 0.0)
+        assert (cs.gap(o, sc, 1.2, ref) <= 0) == cs.passes(o, sc, 1.2, ref)
+    assert cs.gap(cs.Outcome(0.0, 0.0, ref, 0.0, 1.2, 0.0), sc, 1.2, ref) is None     # the wrong value: no gap
+    rem = [a for a in cs.arcs_of("sg13g2_dfrbp_1") if a.timing_type == "removal_rising"][0]
+    sr = cs.expected("sg13g2_dfrbp_1", rem, "typ")
+    band = float(cs.settings()["glitch_fraction"]) * 1.2
+    for peak in (band - 1e-4, band + 1e-4):
+        o = cs.Outcome(0, 0, None, 0.0, peak, 0.0)
+        assert (cs.gap(o, sr, 1.2, None) <= 0) == cs.passes(o, sr, 1.2, None)
+
+
+def test_one_search_from_two_brackets_agrees_within_its_resolution():
+    """sg13g2_dfrbp_1 setup_rising fall_constraint at slow (CI's sample), at the sign check's point, on the kit's
+    netlist: once from the wide first bracket, once from a bracket seeded 3 ps off that value. Both searches are
+    Brent's on CLK->Q and agree within resolution_ps."""
+    arc = cs.Arc("setup_rising", "fall_constraint", "D", "CLK")
+    s_con, s_rel = cs.check_point("slow", arc)
+    a = cs.search("sg13g2_dfrbp_1", arc, "slow", s_con, s_rel, "pushout", "kit", "two_brackets_wide")
+    b = cs.search("sg13g2_dfrbp_1", arc, "slow", s_con, s_rel, "pushout", "kit", "two_brackets_seeded",
+                  a.value + 3 * PS, "step")
+    res = float(cs.settings()["resolution_ps"]) * PS
+    assert a.how == b.how == "root" and a.resolution == b.resolution == res
+    assert abs(a.value - b.value) <= res
+    assert a.runs != b.runs or a.outcomes != b.outcomes        # two different searches
+
+
+def test_removal_search_says_its_resolution():
+    """Removal is searched by halvings (its output flips, no continuous gap): the Search says so, and its
+    bracket is at most removal_resolution_ps wide with the value at its passing end."""
+    arc = cs.Arc("removal_rising", "rise_constraint", "RESET_B", "CLK")
+    s_con, s_rel = cs.check_point("typ", arc)
+    r = cs.search("sg13g2_dfrbp_1", arc, "typ", s_con, s_rel, "pushout", "kit", "removal_resolution")
+    res = float(cs.settings()["removal_resolution_ps"]) * PS
+    assert r.how == "bisection" and r.resolution == res
+    assert r.value == r.hi and 0 < r.hi - r.lo <= res * (1 + 1e-9)
+
+
+# ----------------------------------------------------------------------------- fixed direct points
+def test_fixed_points_from_the_configuration(monkeypatch):
+    monkeypatch.setattr(cs, "floor_points", lambda cell, arc, pvt: ())     # no search here
+    hold = cs.Arc("hold_rising", "fall_constraint", "D", "CLK")
+    setup = cs.Arc("setup_rising", "rise_constraint", "D", "CLK")
+    mpw = cs.Arc("min_pulse_width", "fall_constraint", "RESET_B", "RESET_B")
+    clk = cs.Arc("min_pulse_width", "rise_constraint", "CLK", "CLK")
+    assert cs.fixed_points("sg13g2_dfrbp_1", hold, "fast") == [(0.225 * NS, 0.043 * NS)]
+    assert cs.fixed_points("sg13g2_dfrbp_1", setup, "slow") == [(0.028 * NS, 0.808 * NS)]
+    assert cs.fixed_points("sg13g2_dfrbp_1", mpw, "typ") == [(0.075 * NS, None)]
+    assert cs.fixed_points("sg13g2_dfrbp_1", clk, "typ") == []
+    base = dict(cs.settings())
+    for bad, match in (({"timing_type": "hold_rising", "pin": "D", "point_ns": [9.0, 0.043]}, "outside"),
+                       ({"timing_type": "hold_rising", "pin": "D", "point_ns": [0.225]}, "coordinates"),
+                       ({"timing_type": "hold_falling", "pin": "D", "point_ns": [0.2, 0.2]}, "unknown")):
+        monkeypatch.setattr(cs, "settings", lambda b=bad: dict(base, fixed_direct_points=[b]))
+        with pytest.raises(cs.ConstraintError, match=match):
+            cs.fixed_points("sg13g2_dfrbp_1", hold, "fast")
+
+
+@pytest.mark.parametrize("pvt", ["typ", "slow", "fast"])
+def test_fixed_points_are_judged_by_the_direct_gate(pvt):
+    """Every fixed point of CI's sample arcs at a corner is searched on the kit's netlist and set beside the
+    written table there, within the direct gate's allowance (the items record_all judges)."""
+    runs = cs.direct(pvt, "fixed")
+    expected = {(c, a, p) for c, arcs in cs.sample_arcs(pvt).items() for a in arcs for p in cs.fixed_points(c, a, pvt)}
+    assert set(runs) == expected and expected, f"no fixed point in CI's sample at {pvt}"
+    items = cc.direct_items(cc.ours(pvt), runs)
+    flat = {f"{k}@{p}": x for k, d in items.items() for p, x in d.items()}
+    v = libcompare.direct_gate(f"fixed points {pvt}", flat)
+    assert v.passed, v.text() + str(v.detail)

@@ -8,6 +8,12 @@ on a hung ngspice (config [watchdog] ngspice_s). The one exception: a deck may n
 measures (an output crossing that a run may rightly not have, e.g. a flop that does not capture): such
 a measure that ngspice reports as failed is returned as None (not reported), never as a number;
 ngspice's own "Error: measure <name> ..." line for it is then not an error of the run.
+
+Printed precision: ngspice prints `.meas` values with NGSPICE_MEAS_PRECISION digits after the point
+(default 5: six significant digits, 0.1 ps at 10 ns). Every run here has it set to config [ngspice]
+meas_precision (kit.ngspice_env; the copied .spiceinit says so for a reader who reruns a deck). Each
+value comes back as a Printed number that knows the step of its last printed digit, so a check that
+compares a measured time with an asked one can allow for what the output can resolve (printed_slack).
 """
 from __future__ import annotations
 
@@ -29,6 +35,33 @@ _MEAS_DECL = re.compile(r"^\s*\.meas(?:ure)?\s+\w+\s+(\w+)", re.IGNORECASE | re.
 _MEAS_OUT = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.MULTILINE)
 _FATAL = re.compile(r"^(Error.*|.*\bfatal\b.*|.*simulation\(s\) aborted.*|.*doAnalyses: .*|.*Timestep too small.*)$",
                     re.IGNORECASE | re.MULTILINE)
+
+
+class Printed(float):
+    """A number as ngspice printed it: its value, and `step`, the place value of its last printed digit."""
+    step: float
+
+    def __new__(cls, text: str):
+        obj = super().__new__(cls, text)
+        obj.step = printed_step(text)
+        return obj
+
+
+_NUMBER = re.compile(r"^[+-]?(\d*)(?:\.(\d*))?(?:[eE]([+-]?\d+))?$")
+
+
+def printed_step(text: str) -> float:
+    """The place value of the last digit of a printed number ("1.01735e-08" -> 1e-13)."""
+    m = _NUMBER.match(text.strip())
+    if not m or not (m.group(1) or m.group(2)):
+        raise NgspiceError(f"not a printed number: {text!r}")
+    return 10.0 ** (int(m.group(3) or 0) - len(m.group(2) or ""))
+
+
+def printed_slack(*values: float) -> float:
+    """What printing can hide in a difference or sum of these numbers: half a last-digit step of each
+    Printed one (a plain float counts as exact)."""
+    return sum(0.5 * getattr(v, "step", 0.0) for v in values)
 
 
 def meas_names(deck: str) -> list[str]:
@@ -62,8 +95,8 @@ def parse_measures(output: str, expected: list[str], optional: frozenset[str] = 
         if name not in found:
             raise NgspiceError(f".meas {name}: missing from output")
         try:
-            values[name] = float(found[name])
-        except ValueError:
+            values[name] = Printed(found[name])
+        except (ValueError, NgspiceError):
             raise NgspiceError(f".meas {name}: not a number ({found[name]})") from None
     return values
 

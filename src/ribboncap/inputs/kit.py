@@ -77,11 +77,18 @@ def check_cell(cell: str, pvt_name: str = "typ", kit_name: str | None = None) ->
 
 
 def ngspice_env() -> dict[str, str]:
-    """Environment for every ngspice run: PDK set to the configured kit, whatever the shell says."""
+    """Environment for every ngspice run: PDK set to the configured kit, whatever the shell says, and
+    NGSPICE_MEAS_PRECISION set to config [ngspice] meas_precision (digits of every printed .meas value)."""
     env = dict(os.environ)
     env["PDK"] = config.study()["kit"]["name"]
+    env["NGSPICE_MEAS_PRECISION"] = str(meas_precision())
     root()  # fails here if the kit is missing
     return env
+
+
+def meas_precision() -> int:
+    """Digits after the point of every printed .meas value (config [ngspice] meas_precision)."""
+    return int(config.study()["ngspice"]["meas_precision"])
 
 
 def write_spiceinit(run_dir: Path) -> Path:
@@ -90,7 +97,9 @@ def write_spiceinit(run_dir: Path) -> Path:
     dst = Path(run_dir) / ".spiceinit"
     shutil.copyfile(src, dst)
     with open(dst, "a") as fh:
-        fh.write("\n* ribboncap: one thread per ngspice run\nset num_threads=1\n")
+        fh.write("\n* ribboncap: one thread per ngspice run\nset num_threads=1\n"
+                 f"* ribboncap runs the decks here with NGSPICE_MEAS_PRECISION={meas_precision()} in the "
+                 f"environment (.meas values printed with {meas_precision() + 1} significant digits)\n")
     return dst
 
 

@@ -412,7 +412,9 @@ def _tstep() -> float:
 
 
 def _f(x: float) -> str:
-    return f"{x:.6g}"
+    """A number as written into a deck: 12 significant digits, so that an edge time near 20 ns is placed to
+    0.01 fs (6 digits placed it to 0.1 ps)."""
+    return f"{x:.12g}"
 
 
 def _label(slew_s: float, loads: list[float], pvt: str) -> str:

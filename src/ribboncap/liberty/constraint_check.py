@@ -6,7 +6,8 @@ error is measured too, and judged arc by arc:
 - kit median: value by value at the kit's own constraint index points (our grid holds every kit point;
   no interpolation), median |rel error| per table at accuracy.lib_kit_median_rel_plain (plain netlists).
 - direct: a fresh search (the written criterion) on the kit's netlist where it lies, at the gate's points
-  (constraints.gate_points: the first interval of both axes and the last interval of both axes), against
+  (constraints.gate_points: the first interval of both axes and the last interval of both axes) and at the
+  points where earlier grids missed (constraints.fixed_points, config fixed_direct_points), against
   the table interpolated there (interp.bilinear; one-axis tables interp.linear); worst |error| at most
   max(lib_direct_worst_rel, lib_direct_worst_abs_ps). The same at a fixed-seed sample of other grid-cell
   midpoints (constraints.sample_points) for liberty.direct_cell_sample.
@@ -269,7 +270,7 @@ def arc_results(pvt: str, lib_path: Path | None = None) -> dict[str, ArcResult]:
     tabs = ours(pvt, lib_path)
     kit_ = kit_tables(pvt)
     ki = kit_items(tabs, kit_)
-    di = direct_items(tabs, cs.direct(pvt, "gate"))
+    di = direct_items(tabs, {**cs.direct(pvt, "gate"), **cs.direct(pvt, "fixed")})
     si = direct_items(tabs, cs.direct(pvt, "sample"))
     cap = cs.direct(pvt, "gate", "capture")
     push = cs.direct(pvt, "gate")

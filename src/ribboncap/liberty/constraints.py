@@ -21,16 +21,23 @@ The written value is the least x at which the flop still does the right thing:
 Before each measured edge the flop holds the opposite of the value it is to take: each scenario sets it
 with edges of the smallest index transition, well before the measured part.
 
-Search: bisection on x with a fixed count of steps, from a bracket [lo, hi] whose ends are run first:
-hi must pass and lo fail (an end that does not becomes the other end of a bracket twice as wide, at
-most bracket_expansions times; then the search raises: no default). The count is the number of halvings
-that take the bracket's width to at most resolution_ps. The value is then the crossing of the delay with
-its limit, linear between the last passing and failing runs where both report a delay (push-out), else
-the last passing x. One ngspice run per step, one folder per search. A table is searched point by
+Search: from a bracket [lo, hi] whose ends are run first: hi must pass and lo fail (an end that does not
+becomes the other end of a bracket twice as wide, at most bracket_expansions times; then the search
+raises: no default). Then, by criterion:
+- push-out (written): halvings until the flop takes the value at both ends, then Brent's method
+  (scipy.optimize.brentq, at most root_iterations runs) on the gap, CLK->Q minus its limit, a continuous
+  function of x, to resolution_ps / 2: the boundary lies within resolution_ps / 2 of the value, and two
+  searches of one point from different brackets agree within resolution_ps (tested). Where the flop stops
+  taking the value before its delay reaches the limit, halvings to resolution_ps and the last passing x.
+- removal: the output stays in its band or flips (no continuous function to follow): halvings until the
+  bracket is at most removal_resolution_ps wide; the last passing x (the boundary lies within that below it).
+- capture (reported beside the written one): halvings to capture_resolution_ps; the last passing x.
+One ngspice run per step, one folder per search. A table is searched point by
 point in one pool job (search_table): the first point's bracket is wide (+-(window_ns + both ramps)), the
 others start from values the table's own earlier points gave (seed_for; mostly the left neighbour plus
 the step the row above took), and the direct gate's searches from the written table's value there (both
-ends are run either way: a seed changes the run count, not the value). Tables run in a thread pool.
+ends are run either way: a seed changes the run count, and the value only within the search's resolution).
+Tables run in a thread pool.
 ngspice can stop with "Timestep too small" near a capture boundary (tool-facts): such a run is rerun
 with the maximum step times timestep_retry_factor, at most timestep_retries times; then it raises.
 
@@ -85,8 +92,10 @@ def criterion_text() -> str:
             f"output delay at most {1 + float(s['pushout_fraction']):g} x its delay with the constrained edge "
             f"settled {float(s['settled_ns']):g} ns plus both ramps away; removal: the output stays within "
             f"{float(s['glitch_fraction']):g} of the supply from its held rail; min_pulse_width: at least the "
-            f"full-swing pulse. Bisection to {float(s['resolution_ps']):g} ps, then the crossing of the delay "
-            f"with its limit between the last passing and failing runs. Output load: the smallest load of the "
+            f"full-swing pulse. Search: Brent's method on CLK->Q minus its limit to within "
+            f"{float(s['resolution_ps']) / 2:g} ps of the boundary; removal: halvings to "
+            f"{float(s['removal_resolution_ps']):g} ps, the last passing offset; plain capture (reported only): "
+            f"halvings to {float(s['capture_resolution_ps']):g} ps. Output load: the smallest load of the "
             f"cell's delay grid; transient maximum step {float(s['tran_max_step_ps']):g} ps. The flop holds the "
             f"opposite value before each measured edge.")
 
@@ -235,7 +244,9 @@ def gate_points(cell: str, arc: Arc, pvt: str) -> list[tuple[float, float | None
 
 def sample_points(cell: str, arc: Arc, pvt: str) -> list[tuple[float, float | None]]:
     """A fixed-seed sample (characterise.sample_cells_from, [characterisation].sample_seed) of the other
-    grid-cell midpoints: points the fit never saw. One axis: the midpoints of the inner intervals."""
+    grid-cell midpoints of the written grid, where no table value was searched. One axis: the midpoints of the
+    inner intervals. The grid itself was refined after misses at earlier grids' sampled midpoints (config
+    history): those points are judged on every run as fixed points (fixed_points)."""
     i1, i2 = grid(cell, arc, pvt)
     m = ch.midpoint
     if i2 is None:
@@ -243,6 +254,28 @@ def sample_points(cell: str, arc: Arc, pvt: str) -> list[tuple[float, float | No
     n = int(settings()["sample_cells"])
     cells_ = ch.sample_cells_from(i1, i2, n, int(ch.settings()["sample_seed"]))
     return [(m(i1[i], i1[i + 1]), m(i2[j], i2[j + 1])) for i, j in cells_]
+
+
+def fixed_points(cell: str, arc: Arc, pvt: str) -> list[tuple[float, float | None]]:
+    """The points where an earlier grid missed the direct gate (config [characterisation.constraints]
+    fixed_direct_points), for every table of the entry's timing_type at its pin, judged by the direct gate on
+    every run whatever the grid. A point outside the grid's span, or with the wrong number of axes, raises."""
+    i1, i2 = grid(cell, arc, pvt)
+    out = []
+    for e in settings()["fixed_direct_points"]:
+        if e["timing_type"] not in TIMING_TYPES:
+            raise ConstraintError(f"fixed_direct_points: unknown timing_type {e['timing_type']}")
+        if e["timing_type"] != arc.timing_type or e["pin"] != arc.pin:
+            continue
+        pt = [float(v) * 1e-9 for v in e["point_ns"]]
+        if len(pt) != (1 if i2 is None else 2):
+            raise ConstraintError(f"fixed_direct_points {e}: {len(pt)} coordinates for a "
+                                  f"{'one' if i2 is None else 'two'}-axis table")
+        for v, ax in zip(pt, (i1, i2)):
+            if not ax[0] <= v <= ax[-1]:
+                raise ConstraintError(f"fixed_direct_points {e}: {v:.4g} s outside the grid [{ax[0]:.4g}, {ax[-1]:.4g}] s")
+        out.append((pt[0], None if i2 is None else pt[1]))
+    return out
 
 
 def check_point(pvt: str, arc: Arc) -> tuple[float, float | None]:
@@ -475,19 +508,25 @@ class Outcome:
     out_min: float
 
 
+def offset_tolerance(x: float, t_con: float, t_rel: float) -> float:
+    """How far a measured offset t_rel - t_con (or its reverse) may lie from the asked x: OFFSET_ABS_TOL_S plus
+    OFFSET_REL_TOL of x, plus what printing can hide in the two measured times (ngspice.printed_slack)."""
+    return OFFSET_ABS_TOL_S + OFFSET_REL_TOL * abs(x) + ngspice.printed_slack(t_con, t_rel)
+
+
 def outcome_from(meas: dict, sc: Scenario, x: float, arc: Arc, pvt: str, s_con: float, s_rel: float | None
                  ) -> Outcome:
     """An Outcome from one run's measures; a measured offset or transition that is not the one asked raises."""
     h = ch.header(pvt)
     for name, s_ in (("slew_con", s_con), ("slew_rel", s_rel if s_rel is not None else s_con)):
         want = s_ * h.slew_derate
-        if abs(meas[name] - want) > float(settings()["slew_check_rel"]) * want:
+        if abs(meas[name] - want) > float(settings()["slew_check_rel"]) * want + ngspice.printed_slack(meas[name]):
             raise ConstraintError(f"{arc.name}: measured {name} {meas[name]:.4g} s is not the index {want:.4g} s")
     if arc.timing_type == "min_pulse_width" or arc.timing_type in ("hold_rising", "removal_rising"):
         off = meas["t_con"] - meas["t_rel"]
     else:
         off = meas["t_rel"] - meas["t_con"]
-    if abs(off - x) > OFFSET_ABS_TOL_S + OFFSET_REL_TOL * abs(x):
+    if abs(off - x) > offset_tolerance(x, meas["t_con"], meas["t_rel"]):
         raise ConstraintError(f"{arc.name}: measured offset {off:.6g} s is not the asked {x:.6g} s")
     start = ch.rail_of(meas["out_start"], ch._vdd(pvt))
     want = sc.expect_end if not sc.moves else 1 - sc.expect_end
@@ -552,36 +591,53 @@ def limit_gap(o: Outcome, ref_delay: float | None) -> float | None:
     return o.delay - (1 + float(settings()["pushout_fraction"])) * ref_delay
 
 
+def gap(o: Outcome, sc: Scenario, vdd: float, ref_delay: float | None) -> float | None:
+    """The written criterion as a continuous function of the offset, at most 0 where passes() holds:
+    push-out: CLK->Q minus its limit (s) where the flop takes the right value, None where it does not (no
+    delay to compare); removal: the output's greatest excursion from its held rail minus glitch_fraction x
+    the supply (V)."""
+    if not sc.moves:
+        held = sc.expect_end * vdd
+        return max(abs(o.out_max - held), abs(o.out_min - held)) - float(settings()["glitch_fraction"]) * vdd
+    if not captures(o, sc, vdd):
+        return None
+    return limit_gap(o, ref_delay)
+
+
 # ----------------------------------------------------------------------------- search
 @dataclass
 class Search:
     value: float                    # s
-    lo: float                       # last failing x
-    hi: float                       # last passing x
-    steps: int
+    lo: float                       # the greatest failing x run
+    hi: float                       # the least passing x run
+    steps: int                      # runs after the bracket's ends (halvings and root-search evaluations)
     runs: int
     at_floor: bool = False          # min_pulse_width: the full-swing pulse already passes
     ref_delay: float | None = None
     outcomes: list = field(default_factory=list)
+    resolution: float | None = None     # s: the boundary lies within resolution / 2 of value
+    how: str = ""                   # "root": Brent's method on the gap; "bisection": pass/fail halvings
 
 
-def bisect(judge, lo: float, hi: float, resolution: float, expansions: int, floor: float | None = None
-           ) -> tuple[float, float, int, int, list, bool]:
+def bisect(judge, lo: float, hi: float, resolution: float, expansions: int, floor: float | None = None,
+           enough=None) -> tuple[float, float, int, int, list, bool]:
     """Bracket then bisect a pass/fail function of x that passes at large x.
 
     judge(x) -> (passed, Outcome). Returns (lo, hi, steps, runs, [(x, passed, Outcome)], at_floor).
     hi must pass, lo fail; an end that does not becomes the other end, and the new bracket is twice as wide
-    as the last, at most `expansions` times (lo never below `floor`), then ConstraintError. Where lo == floor passes, at_floor is True and
-    (floor, floor) is returned."""
+    as the last, at most `expansions` times (lo never below `floor`), then ConstraintError. Where lo == floor
+    passes, at_floor is True and (floor, floor) is returned. Then halvings until the bracket is at most
+    `resolution` wide (a count fixed by the bracket's width), or earlier once enough(lo_outcome, hi_outcome)
+    holds (the root search takes over from there)."""
     log = []
-    known: dict[float, bool] = {}
+    known: dict[float, tuple[bool, object]] = {}
 
     def j(x):                   # an end already run (an old end that became the other one) is not run again
         if x not in known:
             p, o = judge(x)
             log.append((x, p, o))
-            known[x] = p
-        return known[x]
+            known[x] = (p, o)
+        return known[x][0]
 
     if not hi > lo:
         raise ConstraintError(f"empty bracket [{lo}, {hi}]")
@@ -603,13 +659,39 @@ def bisect(judge, lo: float, hi: float, resolution: float, expansions: int, floo
             raise ConstraintError(f"every offset down to {lo:.4g} s passes after {expansions} expansions")
         lo, hi = lo - 2 * (hi - lo), lo
     steps = max(0, math.ceil(math.log2((hi - lo) / resolution)))
+    done = 0
     for _ in range(steps):
+        if enough is not None and enough(known[lo][1], known[hi][1]):
+            break
         mid = 0.5 * (lo + hi)
+        done += 1
         if j(mid):
             hi = mid
         else:
             lo = mid
-    return lo, hi, steps, len(log), log, False
+    return lo, hi, done, len(log), log, False
+
+
+def root(gap, lo: float, hi: float, g_lo: float, g_hi: float, xtol: float, iterations: int) -> float:
+    """The offset where a continuous gap(x) (positive: fails, at most 0: passes) crosses 0, between lo (gap
+    g_lo > 0) and hi (g_hi <= 0), by Brent's method (scipy.optimize.brentq) to xtol, at most `iterations`
+    evaluations; one that does not converge raises. Offsets are handled in ps."""
+    from scipy.optimize import brentq
+    if g_hi == 0.0:
+        return hi
+    if not (g_lo > 0.0 > g_hi):
+        raise ConstraintError(f"root search needs a gap above 0 at {lo} s and below at {hi} s, got {g_lo}, {g_hi}")
+    known = {lo * 1e12: g_lo, hi * 1e12: g_hi}
+
+    def f(x_ps):
+        if x_ps not in known:
+            known[x_ps] = gap(x_ps * 1e-12)
+        return known[x_ps]
+    try:
+        x, r = brentq(f, lo * 1e12, hi * 1e12, xtol=xtol * 1e12, maxiter=iterations, full_output=True, disp=True)
+    except RuntimeError as e:
+        raise ConstraintError(f"root search did not converge in {iterations} evaluations: {e}") from None
+    return x * 1e-12
 
 
 def _folder(cell: str, arc: Arc, pvt: str, point: tuple, crit: str, where: str) -> Path:
@@ -718,17 +800,56 @@ def _search(cell: str, arc: Arc, pvt: str, s_con: float, s_rel: float | None, cr
         r_rel = ch.ramp_full(s_rel, "rise", h)
         hi = window + r_con + r_rel
         lo = -hi
-    lo, hi, steps, runs, log, at_floor = bisect(judge, lo, hi, float(s["resolution_ps"]) * 1e-12,
-                                                int(s["bracket_expansions"]), floor if arc.one_axis else None)
-    value = hi
-    if not at_floor and crit == "pushout" and sc0.moves:
-        o_lo = next(o for x, p, o in reversed(log) if x == lo)
-        o_hi = next(o for x, p, o in reversed(log) if x == hi)
-        g_lo, g_hi = limit_gap(o_lo, ref_delay), limit_gap(o_hi, ref_delay)
-        if g_lo is not None and g_hi is not None and g_lo > 0 >= g_hi:
-            value = hi - g_hi * (lo - hi) / (g_lo - g_hi)
-    return Search(value, lo, hi, steps, runs + (0 if ref is None else 1), at_floor, ref_delay,
-                  [(x, p) for x, p, _ in log])
+    floor_arg = floor if arc.one_axis else None
+    expansions = int(s["bracket_expansions"])
+    if crit == "capture":
+        res = float(s["capture_resolution_ps"]) * 1e-12
+        lo, hi, steps, runs, log, at_floor = bisect(judge, lo, hi, res, expansions, floor_arg)
+        return Search(hi, lo, hi, steps, runs + (0 if ref is None else 1), at_floor, ref_delay,
+                      [(x, p) for x, p, _ in log], res, "bisection")
+    if not sc0.moves:
+        # removal: the output either stays near its rail or flips (its excursion jumps by the supply between
+        # neighbouring offsets, not a function a root search can follow): halvings to removal_resolution_ps,
+        # the last passing x
+        res = float(s["removal_resolution_ps"]) * 1e-12
+        lo, hi, steps, runs, log, at_floor = bisect(judge, lo, hi, res, expansions, floor_arg)
+        return Search(hi, lo, hi, steps, runs, at_floor, ref_delay, [(x, p) for x, p, _ in log], res, "bisection")
+    # the written push-out criterion: halvings until both ends report a gap (the flop takes the value at both),
+    # then Brent's method on the gap to half the resolution; where the gap has no value down to the resolution
+    # (the flop stops taking the value before its delay reaches the limit) the halvings' last passing x
+    res = float(s["resolution_ps"]) * 1e-12
+    g = lambda o: gap(o, sc0, vdd, ref_delay)
+    lo, hi, steps, runs, log, at_floor = bisect(
+        judge, lo, hi, res, expansions, floor_arg,
+        enough=lambda o_lo, o_hi: g(o_lo) is not None and g(o_hi) is not None)
+    searched = [(x, p, o) for x, p, o in log]
+    value, how, resolution = hi, "bisection", hi - lo
+    if not at_floor:
+        o_lo = next(o for x, p, o in log if x == lo)
+        o_hi = next(o for x, p, o in log if x == hi)
+        g_lo, g_hi = g(o_lo), g(o_hi)
+        if g_lo is not None and g_hi is not None:
+            def gap_at(x):
+                ok, o = judge(x)
+                searched.append((x, ok, o))
+                gx = g(o)
+                if gx is None:
+                    raise ConstraintError(f"{cell} {arc.name} (PVT {pvt}): the flop does not take the value at "
+                                          f"{x:.6g} s between two offsets where it does ({lo:.6g}, {hi:.6g} s)")
+                if (gx <= 0) != ok:
+                    raise ConstraintError(f"{cell} {arc.name}: gap {gx:.4g} and verdict {ok} disagree at {x:.6g} s")
+                return gx
+            value = root(gap_at, lo, hi, g_lo, g_hi, 0.5 * res, int(s["root_iterations"]))
+            how, resolution = "root", res
+        elif hi - lo > res * (1 + 1e-9):
+            raise ConstraintError(f"{cell} {arc.name} (PVT {pvt}): bracket [{lo:.6g}, {hi:.6g}] s wider than the "
+                                  f"resolution with no gap at an end")
+    fails = [x for x, p, _ in searched if not p and x <= value]
+    passes_ = [x for x, p, _ in searched if p and x >= value]
+    lo_f = max(fails) if fails else lo
+    hi_p = min(passes_) if passes_ else hi
+    return Search(value, lo_f, hi_p, len(searched) - 2, len(searched) + (0 if ref is None else 1), at_floor,
+                  ref_delay, [(x, p) for x, p, _ in searched], resolution, how)
 
 
 def run_searches(jobs: list[tuple], label: str) -> dict[tuple, Search]:
@@ -806,9 +927,9 @@ def tables(pvt: str) -> dict[str, dict[Arc, Table]]:
 
 
 def direct(pvt: str, which: str, crit: str = "pushout") -> dict[tuple[str, Arc, tuple], Search]:
-    """Searches at the direct gate's points ("gate") or the sampled points ("sample"), on the kit's
-    netlist where it lies (not the characterisation's copy)."""
-    pick = {"gate": gate_points, "sample": sample_points}[which]
+    """Searches at the direct gate's points ("gate"), the earlier grids' miss points ("fixed") or the sampled
+    points ("sample"), on the kit's netlist where it lies (not the characterisation's copy)."""
+    pick = {"gate": gate_points, "fixed": fixed_points, "sample": sample_points}[which]
     tabs = tables(pvt)
     jobs = []
     for cell, arcs in sample_arcs(pvt).items():
