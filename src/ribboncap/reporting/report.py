@@ -3,18 +3,35 @@ not run. Written by `ribboncap run` from that run's results only; the capacitanc
 histograms by ribboncap.reporting.cap_section."""
 from __future__ import annotations
 
+import subprocess
+from datetime import datetime, timezone
 from pathlib import Path
 
 from ribboncap import runlog
 from ribboncap.inputs import config, paths
 from ribboncap.reporting import cap_section, field_section, sta_section, unmet
 
-def lines(res: dict, wall_s: float, runs: str, command: str, hists: dict, hists_field: dict) -> list[str]:
+def commit_text(root: Path | None = None) -> str:
+    """The checkout the run was made from: its commit, and whether its tracked files differed from it."""
+    root = Path(root or paths.ROOT)
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True, check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                               capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        return "not a git checkout (no commit to name)"
+    state = "with uncommitted changes to tracked files" if dirty.stdout.strip() else "clean"
+    return f"commit {head.stdout.strip()} ({state})"
+
+
+def lines(res: dict, wall_s: float, runs: str, command: str, hists: dict, hists_field: dict,
+          commit: str | None = None) -> list[str]:
     from ribboncap.decks import xtmodel
     sp = config.spine()
     out = ["# ribboncap study report", "",
-           f"Made by `{command}` (the main job on its embedded default). Tool runs of that command: {runs}; "
-           f"wall time {wall_s:.0f} s on {runlog.workers()} cores (a benchmark figure, not a test).", "",
+           f"Made by `{command}` (the main job on its embedded default) from {commit or commit_text()}, "
+           f"finished {datetime.now(timezone.utc).isoformat(timespec='minutes')}. Tool runs of that command: "
+           f"{runs}; wall time {wall_s:.0f} s on {runlog.workers()} cores (a benchmark figure, not a test).", "",
            f"Crosstalk, STA and Liberty stages (the spine): three parallel {sp['layer']} lines (aggressor A, victim V, aggressor B), minimum width, "
            f"{sp['length_um']:g} um, over substrate, spacing {sp['spacing_multiples']} x minimum; victim into "
            f"{sp['victim_cell']}/{sp['victim_pin']} driven by {sp['victim_driver']}, aggressors by {sp['aggressor_driver']}.", ""]
@@ -31,7 +48,7 @@ def lines(res: dict, wall_s: float, runs: str, command: str, hists: dict, hists_
     out += [""] + sta_section.lines(res["sta"])
 
     lib = res["liberty"]
-    out += ["", "## Liberty", "", "Made by `python -c 'from ribboncap.liberty import liberty_stage; liberty_stage.run()'`.", ""]
+    out += ["", "## Liberty", "", f"Made by `{command}` (its Liberty stage, ribboncap.liberty.liberty_stage).", ""]
     out += lib["lines"] + [""] + [f"- {v.text()}" for v in lib["gates"]]
 
     out += ["", "## Methods and corners run and not run", ""]
@@ -42,7 +59,7 @@ def lines(res: dict, wall_s: float, runs: str, command: str, hists: dict, hists_
             "Yosys mapping run at each.",
             "- PVT typ: crosstalk bench and model run; slow and fast: not run for the bench.",
             "- Not run: other layers, surroundings and lengths in the bench and the STA design, the other victim cells and pins, "
-            "the inv_1 victim driver, setup and hold arcs, CharLib, cells extracted with parasitics."]
+            "the inv_1 victim driver, CharLib, cells extracted with parasitics."]
     out += ["", "## Unmet list at the time of this run", "", "```", unmet.text(), "```", ""]
     return out
 
