@@ -338,11 +338,12 @@ class _Pair:
 
 
 def _fake_search(key, scn, *args):
-    """A finished search with push-out slack 1.5 ns (setup) / 0.16 ns (hold) and the hold arrival 0.2 ns."""
+    """A finished search with push-out slack 1.5 ns (setup) / 0.16 ns (hold) and the hold arrival 0.2 ns;
+    hold fall's capture criterion gives a bound."""
     s = sc.Search(key, scn)
     launch = scn.clock_edges_ns[scn.launch] * NS
     s.reference = sc.Run(scn.reference_s * NS, "r", 0.0, 0.3e-9, 0.0, 1.0, launch + 0.2e-9, launch, True)
-    s.runs = {i: s.reference for i in range(10)}
+    s.runs = {scn.reference_s * NS: s.reference}
     v = 1.5e-9 if scn.analysis == "setup" else 0.16e-9
     bound = scn.analysis == "hold" and scn.edge == "fall"
     s.boundary = {"pushout": sc.Boundary(v, v + 6.25e-12, "", 5, 0),
@@ -351,21 +352,26 @@ def _fake_search(key, scn, *args):
     return s
 
 
-def _rows():
+def _rows(no_slack=(("kit", "hold"),)):
+    """STA rows of Magic's nominal pair; (liberty, analysis) in no_slack have no slack (nan)."""
     rows = []
     for src in ("project", "kit"):
         for an in ("setup", "hold"):
-            base = 1.46 if an == "setup" else 0.17
+            base = 1.46 if an == "setup" else 0.165
+            none = (src, an) in no_slack
             rows.append({"liberty": src, "method": "magic", "pair": "nominal", "analysis": an, "status": "run",
                          "geometry": "nominal (in place of x)",
-                         "slack_rise": math.nan if (src, an) == ("project", "hold") else base,
-                         "slack_fall": math.nan if (src, an) == ("project", "hold") else base + 0.01})
+                         "slack_rise": math.nan if none else base, "slack_fall": math.nan if none else base + 0.01})
         rows.append({"liberty": src, "method": "magic", "pair": "analysis", "analysis": "setup",
                      "status": "not run", "slack_rise": math.nan, "slack_fall": math.nan})
     return rows
 
 
-def test_comparison_errors_figure_and_rows_without_slack(design, monkeypatch, tmp_path):
+def _flat(it):
+    return (it.sta, *it.ngspice, *it.whole)
+
+
+def test_comparison_errors_gate_and_kit_rows_without_slack(design, monkeypatch, tmp_path):
     monkeypatch.setenv("RIBBONCAP_BUILD", str(tmp_path))      # its made-up figures go to a build of its own
     monkeypatch.setattr(sc, "_run_search", _fake_search)
     pairs = {("magic", "analysis"): _Pair(()), ("magic", "nominal"): _Pair(("setup", "hold")),
@@ -375,32 +381,40 @@ def test_comparison_errors_figure_and_rows_without_slack(design, monkeypatch, tm
     tu = liberty_io.kit_header("slow").time_s
     P = float(config.study()["sdc"]["clock_period_ns"]) * NS
     items = res["items"]
-    assert set(items) == ({f"kit.magic.nominal.{an}.{e}" for an in sc.ANALYSES for e in sc.EDGES}
-                          | {f"project.magic.nominal.setup.{e}" for e in sc.EDGES})
-    assert items["kit.magic.nominal.setup.rise"] == pytest.approx((1.46, 1.5e-9 / tu, (P - 1.5e-9) / tu))
-    assert items["kit.magic.nominal.hold.fall"] == pytest.approx((0.18, 0.16e-9 / tu, 0.2e-9 / tu))
+    assert set(items) == ({f"project.magic.nominal.{an}.{e}" for an in sc.ANALYSES for e in sc.EDGES}
+                          | {f"kit.magic.nominal.setup.{e}" for e in sc.EDGES})
+    assert _flat(items["kit.magic.nominal.setup.rise"]) == pytest.approx(
+        (1.46, 1.5e-9 / tu, 1.5e-9 / tu, (P - 1.5e-9) / tu, (P - 1.5e-9) / tu))
+    assert _flat(items["project.magic.nominal.hold.fall"]) == pytest.approx(
+        (0.175, 0.16e-9 / tu, 0.16e-9 / tu, 0.2e-9 / tu, 0.2e-9 / tu))
     c = {(x["liberty"], x["analysis"], x["edge"], x["criterion"]): x for x in res["comparison"]}
-    k = c[("kit", "setup", "rise", "pushout")]
+    k = c[("project", "setup", "rise", "pushout")]
     assert k["error_ps"] == pytest.approx((1.46 * tu - 1.5e-9) / PS)
     assert k["error_rel"] == pytest.approx(abs(1.46 * tu - 1.5e-9) / (P - 1.5e-9))
-    k = c[("kit", "hold", "fall", "pushout")]
-    assert k["error_rel"] == pytest.approx(abs(0.18 * tu - 0.16e-9) / 0.2e-9)
-    # no Liberty slack: no number, the reason; an ngspice bound: no number either
+    h = c[("project", "hold", "fall", "pushout")]
+    assert h["error_rel"] == pytest.approx(abs(0.175 * tu - 0.16e-9) / 0.2e-9)
+    # the kit's Liberty without a slack: noted, no number, the reason (the project's would raise)
     for key, x in c.items():
-        if key[0] == "project" and key[1] == "hold":
+        if key[0] == "kit" and key[1] == "hold":
             assert math.isnan(x["error_ps"]) and "no slack" in x["reason"]
-    b = c[("kit", "hold", "fall", "capture")]
+    # a capture bound with no run on its other side: no number
+    b = c[("project", "hold", "fall", "capture")]
     assert b["bound"] == "at least" and math.isnan(b["ngspice_slack"]) and math.isnan(b["error_ps"])
-    assert len(res["no_slack"]) == 2 and any("project Liberty nominal pair hold rise" in n for n in res["notes"])
-    # one figure per Liberty: sta.vs_ngspice the project's, sta.vs_ngspice.kit_liberty the kit's
+    assert "not bounded" in b["reason"] and math.isnan(b["interval_hi"])
+    assert len(res["no_slack"]) == 2 and any("kit Liberty nominal pair hold rise" in n for n in res["notes"])
+    # the project's verdict is the gate sta.vs_ngspice, recorded as a gate; the kit's sta.vs_ngspice.kit_liberty
+    # is returned and not recorded
+    rel = config.accuracy("path_worst_rel")
     for src, name in (("project", sc.FIGURE), ("kit", f"{sc.FIGURE}.kit_liberty")):
         its = {k: x for k, x in items.items() if k.startswith(f"{src}.")}
         v = res["verdicts"][src]
-        worst = max(its, key=lambda i: abs(its[i][0] - its[i][1]) / (0.10 * its[i][2]))
-        assert v.name == name and v.worst_item == worst and v.value == pytest.approx(
-            abs(its[worst][0] - its[worst][1]) / (config.accuracy("path_worst_rel") * its[worst][2]))
-        rec = figures.load()[name]
-        assert rec["gate"] is False and rec["value"] == v.value and rec["command"] == "cmd"
+        ratio = {i: abs(x.sta - x.ngspice[0]) / (rel * x.whole[0]) for i, x in its.items()}
+        worst = max(ratio, key=ratio.get)
+        assert v.name == name and v.worst_item == worst and v.value == pytest.approx(ratio[worst])
+    rec = figures.load()
+    assert rec[sc.FIGURE]["gate"] is True and rec[sc.FIGURE]["value"] == res["verdict"].value
+    assert rec[sc.FIGURE]["command"] == "cmd" and rec[sc.FIGURE]["passed"] is True
+    assert f"{sc.FIGURE}.kit_liberty" not in rec
     assert res["verdict"] is res["verdicts"]["project"]
     # the report lines say the same, with no number where there is none
     from ribboncap.reporting import sta_section
@@ -409,6 +423,7 @@ def test_comparison_errors_figure_and_rows_without_slack(design, monkeypatch, tm
     assert len(out) == 2 + len(res["comparison"])
     text = "\n".join(out)
     assert "no check arc" in text and "at least" in text and "not reported" in text
+    assert "no run on its other side" in text
     assert f"{k['error_ps']:+.1f}" in text and " 0 |" not in text
 
 
@@ -419,6 +434,24 @@ def test_check_with_no_slack_anywhere_raises(design, monkeypatch, tmp_path):
     rows = [dict(r, slack_rise=math.nan, slack_fall=math.nan) for r in _rows() if r["liberty"] == "project"]
     with pytest.raises(sc.SlackCheckError):
         sc.check(design, pairs, rows, N, None, "magic", ("project",), "cmd")
+
+
+@pytest.mark.parametrize("which", [("hold", "slack_fall"), ("setup", "slack_rise")])
+def test_a_missing_slack_on_the_projects_liberty_raises(design, monkeypatch, tmp_path, which):
+    """The project's Liberty has setup_rising and hold_rising arcs at the flop's D: a row of it with no
+    slack (one edge of one analysis) raises, beside a kit row with none, which is only noted."""
+    monkeypatch.setenv("RIBBONCAP_BUILD", str(tmp_path))
+    monkeypatch.setattr(sc, "_run_search", _fake_search)
+    pairs = {("magic", "nominal"): _Pair(("setup", "hold"))}
+    rows = [dict(r, **{which[1]: math.nan}) if (r["liberty"], r["analysis"], r["status"]) == ("project", which[0], "run")
+            else r for r in _rows()]
+    with pytest.raises(sc.SlackCheckError, match="no slack"):
+        sc.check(design, pairs, rows, N, None, "magic", ("project", "kit"), "cmd")
+    rows = [dict(r, **{which[1]: None}) if (r["liberty"], r["analysis"], r["status"]) == ("project", which[0], "run")
+            else r for r in _rows()]
+    with pytest.raises(sc.SlackCheckError, match="no slack"):
+        sc.check(design, pairs, rows, N, None, "magic", ("project", "kit"), "cmd")
+    assert f"{sc.FIGURE}" not in figures.load()
 
 
 @pytest.mark.parametrize("sign", [-1, 1])
@@ -433,6 +466,200 @@ def test_verdict_just_inside_and_just_past(sign):
         sc.verdict({"a": (math.nan, 1.0, 0.5)}, rel)
     with pytest.raises(gates.GateError):
         sc.verdict({"a": (1.0, 1.0, 0.0)}, rel)
+
+
+# ------------------------------------------------------------------------------ rows with an ngspice bound
+
+REL = config.accuracy("path_worst_rel")
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_verdict_of_a_bound_bracket_just_inside_and_just_past(side):
+    """A bound row is judged on the bracket its runs made: both ends within the allowance passes; the
+    far end just past it fails. The bracket on either side of OpenSTA's slack, and straddling it; the
+    bound row first and last among the items."""
+    whole, sta = 0.5, 1.0
+    allow = REL * whole
+    other = {"n": (0.2, 0.21, 0.3)}            # a number, 1/3 of its allowance
+    for f, passed in ((0.999, True), (1.001, False)):
+        one_side = tuple(sorted((sta + side * 0.2 * allow, sta + side * f * allow)))
+        straddle = tuple(sorted((sta - side * 0.5 * allow, sta + side * f * allow)))
+        for ng in (one_side, straddle):
+            it = sc.Item(sta, ng, (whole, whole))
+            for items in ({"b": it, **other}, {**other, "b": it}):
+                v = sc.verdict(items, REL)
+                assert v.passed is passed and v.worst_item == "b", (f, ng)
+                assert v.value == pytest.approx(f) and v.detail["b"][1] == pytest.approx(sta + side * f * allow)
+
+
+def test_verdict_of_a_setup_bound_takes_the_worse_end_by_ratio():
+    """Setup: the whole-path time is P - v at each end, so the worse end is the one with the greater
+    ratio, not the greater error: here the upper end (error 45 ps over 455 ps) against the lower (50 ps
+    over 550 ps); both orders of the items."""
+    P, sta = 2.0, 1.5
+    lo, hi = 1.45, 1.545
+    it = sc.Item(sta, (lo, hi), (P - lo, P - hi))
+    for items in ({"b": it, "n": (0.2, 0.2, 0.3)}, {"n": (0.2, 0.2, 0.3), "b": it}):
+        v = sc.verdict(items, REL)
+        assert v.worst_item == "b" and v.detail["b"][1] == hi
+        assert v.value == pytest.approx(0.045 / (REL * (P - hi))) and v.passed
+    past = sc.Item(sta, (lo, 1.5455), (P - lo, P - 1.5455))
+    assert not sc.verdict({"b": past, "n": (0.2, 0.2, 0.3)}, REL).passed
+
+
+@pytest.mark.parametrize("open_side", [0, 1])
+def test_verdict_of_a_bound_with_no_run_on_its_other_side_fails(open_side):
+    """A half-line holds values as far as one likes from OpenSTA's: the row fails (not a raise), and it
+    is the worst item in either order, whatever the other items."""
+    ng = [1.0, 1.0]
+    whole = [0.5, 0.5]
+    ng[open_side], whole[open_side] = None, None
+    it = sc.Item(1.0, tuple(ng), tuple(whole))
+    for items in ({"b": it, "n": (0.2, 0.29, 0.3)}, {"n": (0.2, 0.29, 0.3), "b": it}):
+        v = sc.verdict(items, REL)
+        assert not v.passed and v.worst_item == "b" and v.value == math.inf
+
+
+def test_verdict_of_a_garbled_bound_raises():
+    bad = [sc.Item(1.0, (1.02, 0.99), (0.5, 0.5)),          # upside down
+           sc.Item(1.0, (math.nan, 1.02), (0.5, 0.5)),
+           sc.Item(math.nan, (0.99, 1.02), (0.5, 0.5)),
+           sc.Item(1.0, (0.99, 1.02), (0.5, None)),          # an end without its whole-path time
+           sc.Item(1.0, (0.99, None), (0.5, 0.5)),
+           sc.Item(1.0, (0.99, 1.02), (0.5, 0.0)),
+           sc.Item(1.0, (None, None), (None, None)),         # no ngspice value at all
+           sc.Item(1.0, (0.99,), (0.5,)),
+           (1.0, 1.0)]                                       # not an item
+    for b in bad:
+        for items in ({"b": b, "n": (0.2, 0.2, 0.3)}, {"n": (0.2, 0.2, 0.3), "b": b}):
+            with pytest.raises(gates.GateError):
+                sc.verdict(items, REL)
+    with pytest.raises(gates.GateError):
+        sc.verdict({"b": sc.Item(1.0, (0.99, 1.02), (0.5, 0.5))}, 0.0)
+
+
+def test_run_bracket_reads_every_run_and_refuses_a_pass_above_a_fail():
+    scn = sc.scenario("hold", "rise")
+    s = sc.search("t", scn, _fake_runner(scn, 1.0, 1.0))
+    p, f = s.run_bracket("pushout")
+    assert p == max(s.runs) and f is None
+    assert s.run_bracket("capture") == (max(s.runs), None)
+    launch = scn.clock_edges_ns[scn.launch] * NS
+    slow = sc.Run(2.0, "x", 0.0, 10e-9, 0.0, 1.0, launch + 0.4e-9, launch, True)     # captured, CLK->Q 10 ns
+    s.runs[2.0] = slow
+    assert s.run_bracket("pushout") == (p, 2.0) and s.run_bracket("capture") == (2.0, None)
+    s.runs[3.0] = s.reference                                # push-out passes above a fail
+    with pytest.raises(sc.SearchError):
+        s.run_bracket("pushout")
+
+
+def _bound_searches(bound_key: str, mode: str):
+    """slack_check.search on synthetic runs (_fake_runner) in place of ngspice. Every search finds its
+    push-out boundary 0.37 of the way into its first bracket, but bound_key's, which gives a bound:
+    "closed": the push-out boundary past what the bracket's moves reach ("at least"), the capture
+    search's runs closing the bracket above it; "open": no run fails; "below": every push-out run
+    fails, the reference passes."""
+    st = sc.settings()
+    exp = int(st["bracket_expansions"])
+    truth = {}
+
+    def run(key, scn, *args):
+        s0 = sc.search("probe", scn, _fake_runner(scn, 1.0, 1.0))      # its s_arrive and bracket
+        lo, hi = s0.bracket
+        w = hi - lo
+        if key != bound_key:
+            push = lo + 0.37 * w
+            cap = push + 0.2 * w
+        elif mode == "closed":
+            push = hi + (exp + 0.55) * w
+            cap = push + 0.3 * w
+        elif mode == "open":
+            push = cap = 1.0
+        else:
+            push, cap = lo - (exp + 2) * w, 1.0
+        truth[key] = (push, w)
+        return sc.search(key, scn, _fake_runner(scn, push, cap))
+    return run, truth, exp
+
+
+def _check_rows(sta_slack: dict) -> list[dict]:
+    """Project rows of Magic's nominal pair with OpenSTA's slack per key (ns)."""
+    return [{"liberty": "project", "method": "magic", "pair": "nominal", "analysis": an, "status": "run",
+             "geometry": "nominal", **{f"slack_{e}": sta_slack[f"magic.nominal.{an}.{e}"] for e in sc.EDGES}}
+            for an in sc.ANALYSES]
+
+
+@pytest.mark.parametrize("bound_key", ["magic.nominal.hold.rise", "magic.nominal.hold.fall"])
+def test_a_bound_row_is_judged_on_its_runs_bracket_not_dropped(design, monkeypatch, tmp_path, bound_key):
+    """A hold search whose push-out boundary lies past the bracket's moves gives a bound; the capture
+    search's runs close it. With OpenSTA's slack in the middle of that bracket (both ends inside the
+    allowance) the gate passes; 20 ps below its lower end (the upper end then past the allowance) it
+    fails and names the row; the row is judged in both (never left out)."""
+    monkeypatch.setenv("RIBBONCAP_BUILD", str(tmp_path))
+    run, truth, exp = _bound_searches(bound_key, "closed")
+    monkeypatch.setattr(sc, "_run_search", run)
+    pairs = {("magic", "nominal"): _Pair(("setup", "hold"))}
+    tu = liberty_io.kit_header("fast").time_s
+    keys = [f"magic.nominal.{an}.{e}" for an in sc.ANALYSES for e in sc.EDGES]
+    res0 = sc.check(design, pairs, _check_rows({k: 0.0 for k in keys}), N, None, "magic", ("project",), "cmd")
+    srch = res0["searches"][bound_key]
+    assert srch.boundary["pushout"].bound == "at least" and srch.boundary["pushout"].moves == exp
+    lo, hi = srch.run_bracket()
+    push, w = truth[bound_key]
+    assert lo is not None and hi is not None and lo <= push < hi
+    assert hi - lo < 2 * REL * srch.reference.arrival         # narrow enough that its middle passes
+    for offset, passed in (("mid", True), ("below", False)):
+        sta_slack = {k: (((lo + hi) / 2 if offset == "mid" else lo - 20e-12) if k == bound_key else s.slack()) / tu
+                     for k, s in res0["searches"].items()}
+        res = sc.check(design, pairs, _check_rows(sta_slack), N, None, "magic", ("project",), "cmd")
+        v = res["verdict"]
+        it = res["items"][f"project.{bound_key}"]
+        assert it.ngspice == pytest.approx(tuple(x / tu for x in res["searches"][bound_key].run_bracket()))
+        assert v.passed is passed, v.text()
+        if not passed:
+            assert v.worst_item == f"project.{bound_key}"
+            assert v.value == pytest.approx(abs(sta_slack[bound_key] - it.ngspice[1]) / (REL * it.whole[1]))
+        c = next(x for x in res["comparison"] if x["criterion"] == "pushout"
+                 and f"magic.nominal.{x['analysis']}.{x['edge']}" == bound_key)
+        assert c["bound"] == "at least" and "the runs bracket it in" in c["reason"]
+        assert c["interval_lo"] == pytest.approx(it.ngspice[0]) and c["interval_hi"] == pytest.approx(it.ngspice[1])
+        assert math.isfinite(c["error_ps"])
+        rec = figures.load()[sc.FIGURE]
+        assert rec["gate"] is True and rec["passed"] is passed
+
+
+@pytest.mark.parametrize("mode", ["open", "below"])
+@pytest.mark.parametrize("bound_key", ["magic.nominal.hold.rise", "magic.nominal.hold.fall"])
+def test_a_bound_row_its_runs_do_not_close_tightly_fails(design, monkeypatch, tmp_path, bound_key, mode):
+    """"open": no run fails, so ngspice's slack may lie anywhere above the bound: fails (not bounded),
+    whatever OpenSTA's slack. "below": every push-out run fails; the reference run (0.5 ns before the
+    data) passes, so the bracket is closed but far wider than the allowance: fails with OpenSTA's slack
+    in its middle."""
+    monkeypatch.setenv("RIBBONCAP_BUILD", str(tmp_path))
+    run, _, _ = _bound_searches(bound_key, mode)
+    monkeypatch.setattr(sc, "_run_search", run)
+    pairs = {("magic", "nominal"): _Pair(("setup", "hold"))}
+    tu = liberty_io.kit_header("fast").time_s
+    keys = [f"magic.nominal.{an}.{e}" for an in sc.ANALYSES for e in sc.EDGES]
+    res0 = sc.check(design, pairs, _check_rows({k: 0.0 for k in keys}), N, None, "magic", ("project",), "cmd")
+    srch = res0["searches"][bound_key]
+    assert srch.boundary["pushout"].bound == ("at least" if mode == "open" else "below")
+    lo, hi = srch.run_bracket()
+    if mode == "open":
+        assert hi is None
+        mid = lo
+    else:
+        assert lo == srch.scenario.reference_s * NS and hi - lo > 4 * REL * srch.reference.arrival
+        mid = (lo + hi) / 2
+    sta_slack = {k: (mid if k == bound_key else s.slack()) / tu for k, s in res0["searches"].items()}
+    res = sc.check(design, pairs, _check_rows(sta_slack), N, None, "magic", ("project",), "cmd")
+    v = res["verdict"]
+    assert not v.passed and v.worst_item == f"project.{bound_key}"
+    assert f"project.{bound_key}" in res["items"]
+    if mode == "open":
+        assert v.value == math.inf
+    others = {k: x for k, x in res["items"].items() if k != f"project.{bound_key}"}
+    assert sc.verdict(others, REL).passed                    # the one bound row fails, the rest pass
 
 
 # ------------------------------------------------------------------------------ real ngspice

@@ -602,7 +602,6 @@ def test_every_other_method_is_judged_as_a_figure(stage):
         for r in stage["table"]:
             if r["method"] == m:
                 assert r["sign_off"] is v.passed
-    assert rec[sta.KIT_FIGURE]["gate"] is False
     assert set(stage["kit_verdict"].detail) == {k for m in stage["methods"] for k in stage["kit_items"][m]}
 
 
@@ -627,6 +626,94 @@ def test_a_method_that_misses_is_not_offered_as_a_sign_off_model(stage):
     assert table("field") and all(sta.NOT_SIGN_OFF not in ln for ln in table("field"))
 
 
+def test_slack_gate_of_the_stage_is_a_gate_in_the_flow(stage):
+    """The real stage's sta.vs_ngspice (setup and hold slacks of Magic's pairs with the project's Liberty
+    against coupled ngspice): an accuracy gate, recorded as one, among the flow's gates (so `ribboncap
+    run` fails when it misses), judged on every push-out row of the project's Liberty (a bound among them
+    too), and met."""
+    from ribboncap import flow
+    from ribboncap.reporting import unmet
+    from ribboncap.timing import slack_check
+    sc = stage["slack_check"]
+    v = sc["verdict"]
+    assert v.name == slack_check.FIGURE == "sta.vs_ngspice"
+    rec = figures.load()[v.name]
+    assert rec["gate"] is True and rec["value"] == v.value and rec["passed"] is v.passed
+    assert any(g is v for g in flow.sta_gates(stage)) and any(g is stage["verdict"] for g in flow.sta_gates(stage))
+    assert v.name not in unmet.expected_figures()
+    # a missed sta.vs_ngspice fails the flow's gate list (run_all: gates_passed is all of them passed)
+    missed = gates.Verdict(v.name, v.kind, False, 1.001, 1.0, v.worst_item)
+    assert not all(g.passed for g in flow.sta_gates(dict(stage, slack_check=dict(sc, verdict=missed))))
+    project = [c for c in sc["comparison"] if c["liberty"] == sta.GATE_LIBERTY and c["criterion"] == "pushout"]
+    assert len(project) == len(sc["searches"]) > 0               # one push-out row per search, none dropped
+    assert {f"{c['liberty']}.{c['method']}.{c['pair']}.{c['analysis']}.{c['edge']}" for c in project} == set(v.detail)
+    assert all(math.isfinite(c["sta_slack"]) for c in project)          # no row without a slack
+    judged = slack_check.verdict({k: x for k, x in sc["items"].items() if k.startswith(f"{sta.GATE_LIBERTY}.")},
+                                 config.accuracy("path_worst_rel"))
+    assert judged.value == v.value and judged.worst_item == v.worst_item
+    assert v.passed, v.text() + " " + repr(v.detail)
+
+
+def test_kit_liberty_findings_are_reported_and_not_on_the_unmet_list(stage):
+    """sta.paths_kit_liberty and sta.vs_ngspice.kit_liberty (the kit's shipped tables against its plain
+    netlists): written in the report's STA section with their ratio and worst row's error in ps, and the
+    likely cause as a likely cause; neither recorded as a figure nor on the unmet list."""
+    from ribboncap.reporting import sta_section, unmet
+    tu = liberty_io.kit_header(config.study()["analysis"]["setup"]["pvt"]).time_s
+    fs = {f["id"]: f for f in stage["findings"]}
+    assert set(fs) == {sta.KIT_FINDING, "sta.vs_ngspice.kit_liberty"}
+    for f, v in ((fs[sta.KIT_FINDING], stage["kit_verdict"]),
+                 (fs["sta.vs_ngspice.kit_liberty"], stage["slack_check"]["verdicts"]["kit"])):
+        assert f["ratio"] == v.value and f["worst_item"] == v.worst_item
+        assert f["worst_error_ps"] == pytest.approx(v.detail[v.worst_item][2] * tu / 1e-12)
+    text = "\n".join(sta_section.lines(stage))
+    for fid, f in fs.items():
+        line = next(ln for ln in text.splitlines() if ln.startswith(f"- Finding {fid}:"))
+        assert f"{f['ratio']:.2f} of the allowance" in line and f"worst row {f['worst_item']}" in line
+        assert f"{f['worst_error_ps']:+.1f} ps" in line
+    dp = fs[sta.KIT_FINDING]["data_path_ps"]
+    n = sum(1 for m in stage["methods"] for k in stage["kit_items"][m] if k.endswith((".rise", ".fall")))
+    assert len(dp["kit"]) == len(dp["project"]) == n
+    assert f"with the kit's Liberty {min(dp['kit']):+.1f} to {max(dp['kit']):+.1f} ps over {n} paths" in text
+    assert "Likely cause (not established by these runs): the kit's tables appear to come from cells " \
+           "characterised with parasitics" in text
+    rec = figures.load()
+    rows = unmet.rows()
+    for fid in fs:
+        assert fid not in rec and fid not in unmet.expected_figures()
+        assert not any(fid in r for r in rows), fid
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kit_findings_on_unequal_inputs_both_orders(order):
+    """The findings' data-path range (least and greatest STA - ngspice over the data-path items, the
+    capture clock items left out) and worst row's error, whichever order the items come in; a value not
+    finite, or no data-path item, raises."""
+    from ribboncap.reporting import sta_section
+
+    def ordered(d):
+        return dict(list(d.items())[::order])
+    kit = {"magic": ordered({"magic.nominal.setup.rise": (0.50, 0.45), "magic.nominal.setup.fall": (0.48, 0.46),
+                             "magic.nominal.setup.clk_edge2": (0.30, 0.10)}),
+           "two_wire": ordered({"two_wire.analysis.hold.rise": (0.21, 0.18)})}
+    proj = {"magic": ordered({"magic.nominal.setup.rise": (0.44, 0.45), "magic.nominal.setup.fall": (0.47, 0.46)})}
+    kit = ordered(kit)
+    flat = {k: x for its in kit.values() for k, x in its.items()}
+    v = sta.path_gate(flat, sta.KIT_FINDING)
+    fs = sta.kit_findings(v, None, 1e-9, kit, proj)
+    assert len(fs) == 1 and fs[0]["id"] == sta.KIT_FINDING and fs[0]["worst_item"] == "magic.nominal.setup.clk_edge2"
+    assert fs[0]["worst_error_ps"] == pytest.approx(200.0) and fs[0]["ratio"] == pytest.approx(20.0)
+    assert sorted(fs[0]["data_path_ps"]["kit"]) == pytest.approx([20.0, 30.0, 50.0])
+    text = "\n".join(sta_section.finding_lines({"findings": fs}))
+    assert "with the kit's Liberty +20.0 to +50.0 ps over 3 paths" in text
+    assert "(characterised from the same plain netlists) -10.0 to +10.0 ps over 2 paths" in text
+    assert "worst |error| 20.00 of the allowance (worst row magic.nominal.setup.clk_edge2, error +200.0 ps" in text
+    for bad in ({"magic": {"magic.nominal.setup.rise": (math.nan, 0.45)}}, {"magic": {"magic.nominal.setup.clk_edge2": (0.3, 0.1)}},
+                {}):
+        with pytest.raises(sta.StaError):
+            sta.data_path_differences_ps(bad, 1e-9)
+
+
 def test_corner_checks_in_the_stage(stage):
     checks = stage["checks"]
     assert set(checks) == {m for m in stage["methods"] if m != "magic"}
@@ -648,7 +735,7 @@ def test_report_section_lists_every_method_and_check(stage):
         assert f"| {m} |" in text
     assert "not run: CornerUnavailable" in text and "not run: OutsideTableError" in text
     assert "nominal (in place of delay)" in text
-    assert stage["verdict"].text() in text and stage["kit_verdict"].text() in text
+    assert stage["verdict"].text() in text and stage["slack_check"]["verdict"].text() in text
     assert out[0] == "## OpenSTA against coupled ngspice" and "Made by `" in out[2]
     runs = sta_section.run_lines(stage)
     assert len(runs) == len(stage["methods"])

@@ -21,6 +21,13 @@ def layouts(sample: str) -> dict:
     return drawn
 
 
+def sta_gates(sta_result: dict) -> list:
+    """The STA stage's accuracy gates (ribboncap.timing.sta.spine_sta's result): accuracy.paths (Magic's
+    path delays and capture clock latencies) and sta.vs_ngspice (setup and hold slacks of the project's
+    Liberty against coupled ngspice)."""
+    return [sta_result["verdict"], sta_result["slack_check"]["verdict"]]
+
+
 def run_all(sample: str = "ci", command: str | None = None) -> dict:
     """Every stage once. sample: the structures of the capacitance study ("all" for the main job's 135,
     "ci" for the sample config [capacitance.samples.ci] names); command: what the recorded figures of the
@@ -39,7 +46,7 @@ def run_all(sample: str = "ci", command: str | None = None) -> dict:
     res["xtalk"] = xtmodel.run_gates()
     res["liberty"] = liberty_stage.run()
     res["sta"] = sta.spine_sta()
-    gate_verdicts = [res["xtalk"]["xt_unseen"], res["xtalk"]["glitch"], res["sta"]["verdict"],
+    gate_verdicts = [res["xtalk"]["xt_unseen"], res["xtalk"]["glitch"], *sta_gates(res["sta"]),
                      *res["liberty"]["gates"]]
     res["gates"] = gate_verdicts
     res["gates_passed"] = all(v.passed for v in gate_verdicts)

@@ -11,6 +11,10 @@ clock edge); each followed by its difference from Magic's line at the same analy
 line: its nominal pair); the status (run / not run with the reason) and whether the method's SPEF is
 offered as a sign-off model (its path verdict met). Times in the kit Liberty's time unit.
 
+The findings on the kit's shipped Liberty (finding_lines): its paths and its slacks against coupled
+ngspice, with their size and the data-path differences measured in the same runs; reported beside the
+project's figures, not as figures of the project.
+
 The slack comparison (slack_lines): per pair, analysis and data edge of the gate method, Liberty source
 and criterion (push-out, the compared one; capture): OpenSTA's slack, ngspice's with its resolution
 (or its bound), the error STA - ngspice in ps and relative to the ngspice whole-path time.
@@ -141,7 +145,11 @@ CRITERION_LABEL = {"pushout": "push-out (compared)", "capture": "capture"}
 
 def _slack_ng(c: dict) -> str:
     if c["bound"]:
-        return f"{c['bound']} {c['bound_value']:.4f} (a bound: the bracket never changed verdict)"
+        if _nan(c["interval_lo"]) or _nan(c["interval_hi"]):
+            runs = "no run on its other side"
+        else:
+            runs = f"the runs bracket it in [{c['interval_lo']:.4f}, {c['interval_hi']:.4f})"
+        return f"{c['bound']} {c['bound_value']:.4f} (a bound: the bracket never changed verdict; {runs})"
     return f"{fmt(c['ngspice_slack'])} (resolution {c['resolution_ps']:.2f} ps)"
 
 
@@ -157,10 +165,42 @@ def slack_lines(res: dict) -> list[str]:
     for c in sc["comparison"]:
         sta_cell = "no check arc" if _nan(c["sta_slack"]) else fmt(c["sta_slack"])
         err = "not reported" if _nan(c["error_ps"]) else f"{c['error_ps']:+.1f}"
+        if c["bound"] and not _nan(c["error_ps"]):
+            err += " (at the bracket's worse end)"
         rel = "not reported" if _nan(c["error_rel"]) else f"{c['error_rel']:.3f}"
         out.append(" | ".join([f"| {c['method']}", c["pair"], f"{c['analysis']} ({c['pvt']}), D {c['edge']}",
                                c["liberty"], sta_cell, _slack_ng(c), err, rel,
                                CRITERION_LABEL[c["criterion"]] + " |"]))
+    return out
+
+
+def _ps_range(xs: list[float]) -> str:
+    return f"{min(xs):+.1f} to {max(xs):+.1f} ps over {len(xs)} paths"
+
+
+def finding_lines(res: dict) -> list[str]:
+    """The findings on the kit's shipped Liberty (sta.kit_findings): measured against coupled ngspice like
+    the project's figures, but not figures of the project (neither recorded nor on the unmet list). Each
+    with its ratio to the allowance and its worst row's error in ps; then the data-path differences they
+    come with, and the likely cause, stated as a likely cause."""
+    fs = res.get("findings")
+    if not fs:
+        return ["Findings on the kit's Liberty: not run."]
+    out = ["Findings on the kit's shipped Liberty (its tables against the kit's plain netlists in coupled ngspice; "
+           "judged like the figures above, against the same path_worst_rel allowance, but not figures of the "
+           "project: not recorded as figures and not on the unmet list):", ""]
+    for f in fs:
+        err = ("not bounded (a bound with no run on its other side)" if _nan(f["worst_error_ps"])
+               else f"{f['worst_error_ps']:+.1f} ps (STA - ngspice)")
+        out.append(f"- Finding {f['id']}: {f['what']}: worst |error| {f['ratio']:.2f} of the allowance "
+                   f"(worst row {f['worst_item']}, error {err}).")
+    dp = fs[0]["data_path_ps"]
+    out += [f"- Measured in the same runs: OpenSTA's data path ff1/CLK -> ff2/D minus ngspice's on the kit's plain "
+            f"netlists, with the kit's Liberty {_ps_range(dp['kit'])}; with the project's Liberty (characterised "
+            f"from the same plain netlists) {_ps_range(dp['project'])}.",
+            "- Likely cause (not established by these runs): the kit's tables appear to come from cells "
+            "characterised with parasitics (extracted cell views), while the ngspice runs here use the kit's "
+            "plain netlists; no extracted cell view was run to confirm it."]
     return out
 
 
@@ -180,15 +220,15 @@ def lines(sta_result: dict) -> list[str]:
                 "against path_worst_rel of the reference):", ""]
     out += [f"- {res['verdict'].text()} (accuracy gate: Magic's paths)"]
     out += [f"- {v.text()}" for m, v in res["verdicts"].items() if m != REFERENCE]
-    out += [f"- {res['kit_verdict'].text()} (every method's paths timed with the kit's Liberty)"]
     sc = res.get("slack_check")
     out += ["", "Setup and hold slacks against coupled ngspice (ribboncap.timing.slack_check; times in "
                 f"{tu}, errors STA - ngspice in ps, relative to the ngspice whole-path time):", ""]
     if sc is not None:
         out += [f"- {n}" for n in sc["notes"]]
-        out += [f"- {sc['verdict'].text()} (figure to reach; push-out criterion)",
+        out += [f"- {sc['verdict'].text()} (accuracy gate: the project's Liberty; push-out criterion)",
                 f"- ngspice runs: {sc['runs']} ({len(sc['searches'])} searches)", ""]
     out += slack_lines(res)
+    out += [""] + finding_lines(res)
     out += ["", "Hold-pair check (corner_check.corner_check): the hold pair's wire C of each net must be the least over "
                 "the geometry corners the method gives, the setup pair's that of the delay corner, within "
                 f"{corner_check.CORNER_REL:g} relative.", ""]

@@ -56,11 +56,18 @@ and capture_steps further steps bisect it. The value is the greatest shift that 
 resolution the width of the last bracket (the boundary lies in [value, value + resolution)). Searches
 run in a thread pool (at most runlog.workers() and at most 4 at once), one ngspice run folder per deck.
 
-Comparison (per Liberty source whose row has a slack): error = STA slack - ngspice slack (push-out);
-relative error = |error| / the ngspice whole-path time: for setup the least working capture time from
-the launch clock edge, P - ngspice slack; for hold the ngspice data arrival at ff2/D from the launch
-clock edge (reference run). Figure sta.vs_ngspice (gate=False): worst |error| / (path_worst_rel x
-whole-path time) at most 1, over every compared row, item names <liberty>.<method>.<pair>.<analysis>.<edge>.
+Comparison (per Liberty source; every row of the project's Liberty must have a slack, else it raises):
+error = STA slack - ngspice slack (push-out); relative error = |error| / the ngspice whole-path time:
+for setup the least working capture time from the launch clock edge, P - ngspice slack; for hold the
+ngspice data arrival at ff2/D from the launch clock edge (reference run). Accuracy gate sta.vs_ngspice
+(gate=True; limits.toml [accuracy] path_worst_rel over whole timed paths), on the project's Liberty:
+worst |error| / (path_worst_rel x whole-path time) at most 1, over every compared row, item names
+<liberty>.<method>.<pair>.<analysis>.<edge>. A row whose search gave a bound only is judged too, on the
+bracket the search's runs made (greatest shift that passed the push-out criterion, least that failed it,
+the reference and the capture runs among them): the ngspice slack lies in it, and the row passes only
+where both ends of it keep the error inside the allowance; with no run on one side the error is not
+bounded and the row fails. The kit's Liberty gets the same verdict, sta.vs_ngspice.kit_liberty,
+returned and not recorded as a figure (the STA stage reports it as a finding on the kit's tables).
 """
 from __future__ import annotations
 
@@ -72,7 +79,7 @@ from pathlib import Path
 from typing import Callable
 
 from ribboncap import runlog
-from ribboncap.acceptance import figures, gates
+from ribboncap.acceptance import figures, gates, trace
 from ribboncap.decks import ngspice
 from ribboncap.inputs import config, liberty_io
 from ribboncap.timing import pathsim
@@ -369,10 +376,27 @@ class Search:
     def whole_path(self) -> float | None:
         """The ngspice whole-path time (s): setup P - slack (push-out); hold the data arrival at ff2/D
         from the launching clock edge (reference run)."""
+        v = self.slack()
+        return None if v is None else self.whole_path_at(v)
+
+    def whole_path_at(self, slack_s: float) -> float:
+        """The ngspice whole-path time (s) were the push-out slack slack_s: setup P - slack_s; hold the
+        reference run's data arrival (it does not depend on the slack)."""
         if self.scenario.analysis == "hold":
             return self.reference.arrival
-        v = self.slack()
-        return None if v is None else self.scenario.period_ns * _NS - v
+        return self.scenario.period_ns * _NS - slack_s
+
+    def run_bracket(self, criterion: str = "pushout") -> tuple[float | None, float | None]:
+        """(greatest shift that passed, least shift that failed) over every run made, the reference and
+        the other criterion's runs among them (s); None where no run passed, or none failed. A pass above
+        a fail raises SearchError (the criterion not monotone in the shift)."""
+        need = {"pushout": 2, "capture": 1}[criterion]
+        ok = [s for s, r in self.runs.items() if self.level(r) >= need]
+        bad = [s for s, r in self.runs.items() if self.level(r) < need]
+        p, f = (max(ok) if ok else None), (min(bad) if bad else None)
+        if p is not None and f is not None and not p < f:
+            raise SearchError(f"{self.key}: {criterion} passes at {p!r} above a fail at {f!r}")
+        return p, f
 
 
 def search(key: str, scn: Scenario, run_at: Callable[[float, str], Run]) -> Search:
@@ -448,20 +472,72 @@ def _run_search(key: str, scn: Scenario, d: Design, wires, couplings, segments: 
                                                       base / key / name, title))
 
 
-def verdict(items: dict[str, tuple[float, float, float]], rel: float, name: str = FIGURE) -> gates.Verdict:
-    """items: name -> (STA slack, ngspice slack, ngspice whole-path time), one unit. Worst
-    |STA - ngspice| / (rel x whole-path time), at most 1 to pass. No item, a value not finite or a
-    whole-path time not positive raises gates.GateError."""
+@dataclass(frozen=True)
+class Item:
+    """One judged row (one unit): OpenSTA's slack, where ngspice's push-out slack lies and the ngspice
+    whole-path time there. A number: ngspice == (v, v). A bound: the bracket the search's runs made,
+    (greatest shift that passed, least that failed), None on a side where no run lies."""
+    sta: float
+    ngspice: tuple[float | None, float | None]
+    whole: tuple[float | None, float | None]
+
+    @classmethod
+    def number(cls, sta: float, ng: float, whole: float) -> "Item":
+        return cls(sta, (ng, ng), (whole, whole))
+
+
+def _item(k: str, x) -> Item:
+    if isinstance(x, Item):
+        return x
+    if isinstance(x, tuple) and len(x) == 3:
+        return Item.number(*x)
+    raise gates.GateError(f"{k}: not an item ({x!r})")
+
+
+def _ratio(k: str, it: Item, rel: float) -> tuple[float, float]:
+    """(worst |STA - ngspice| / (rel x whole path) over the ends of the item's interval, the ngspice end
+    that gives it); (inf, nan) where a side of the interval is open: a bound the runs do not close
+    cannot be proven inside the allowance. A value not finite, an interval upside down or a whole-path
+    time not positive raises gates.GateError."""
+    if not rel > 0:
+        raise gates.GateError(f"{k}: no positive allowance (rel {rel})")
+    if len(it.ngspice) != 2 or len(it.whole) != 2:
+        raise gates.GateError(f"{k}: an interval has two ends ({it.ngspice}, {it.whole})")
+    known = [x for x in (it.sta, *it.ngspice, *it.whole) if x is not None]
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in known):
+        raise gates.GateError(f"{k}: value not finite ({it})")
+    if it.sta is None or all(x is None for x in it.ngspice):
+        raise gates.GateError(f"{k}: no value ({it})")
+    for ng, whole in zip(it.ngspice, it.whole):
+        if (ng is None) != (whole is None):
+            raise gates.GateError(f"{k}: an ngspice end without its whole-path time ({it})")
+        if whole is not None and not whole > 0:
+            raise gates.GateError(f"{k}: whole-path time not positive ({whole})")
+    lo, hi = it.ngspice
+    if lo is not None and hi is not None and lo > hi:
+        raise gates.GateError(f"{k}: ngspice interval upside down ({lo}, {hi})")
+    if lo is None or hi is None:
+        return math.inf, math.nan
+    ends = [(abs(it.sta - ng) / (rel * whole), ng) for ng, whole in zip(it.ngspice, it.whole)]
+    return max(ends)
+
+
+def verdict(items: dict, rel: float, name: str = FIGURE) -> gates.Verdict:
+    """items: name -> Item, or (STA slack, ngspice slack, ngspice whole-path time) for a number; one
+    unit. Each item's ratio: |STA - ngspice| / (rel x whole-path time), for an interval the greater of
+    its two ends (with the whole-path time P - v (setup) or a constant (hold) the ratio falls, then
+    rises over the interval, so its greatest value lies at an end); an interval
+    with an open side gives inf (fails). The worst ratio at most 1 to pass. No item, a value not finite
+    or a whole-path time not positive raises gates.GateError."""
+    if name == FIGURE:
+        trace.touch(FIGURE)
     if not items:
         raise gates.GateError("no items to judge")
     ratios, detail = {}, {}
-    for k, (sta_v, ng, whole) in items.items():
-        if not all(math.isfinite(x) for x in (sta_v, ng, whole)):
-            raise gates.GateError(f"{k}: value not finite ({sta_v}, {ng}, {whole})")
-        if not whole > 0 or not rel > 0:
-            raise gates.GateError(f"{k}: no positive allowance (whole path {whole}, rel {rel})")
-        ratios[k] = abs(sta_v - ng) / (rel * whole)
-        detail[k] = (sta_v, ng, sta_v - ng)
+    for k, x in items.items():
+        it = _item(k, x)
+        ratios[k], ng = _ratio(k, it, rel)
+        detail[k] = (it.sta, ng, it.sta - ng)
     worst = max(ratios, key=ratios.get)
     return gates.Verdict(name, "worst |STA slack - ngspice slack|/(rel*ngspice whole path)", ratios[worst] <= 1.0,
                          ratios[worst], 1.0, worst, detail)
@@ -471,13 +547,17 @@ def check(d: Design, pairs: dict, rows: list[dict], segments: int, base: Path, m
           liberty_sources: tuple[str, ...], command: str) -> dict:
     """The ngspice slack searches of `method` on each pair that ran (pairs[(method, kind)]), both
     analyses and both data edges, compared with OpenSTA's slack of the same row per Liberty source;
-    records the figure sta.vs_ngspice. Returns {"searches": {key: Search}, "comparison": rows,
-    "verdict", "items", "no_slack": [(liberty, pair, analysis, edge)], "notes", "runs" (ngspice decks),
-    "seconds": {key: wall time of the search}, "criterion", "method"}. Comparison rows: liberty, method,
-    pair, analysis, edge, pvt, geometry, criterion, sta_slack, ngspice_slack (nan for a bound), bound,
-    bound_value, resolution_ps, whole_path, arrival (the reference run's data arrival at ff2/D from the
-    launch clock edge), error_ps, error_rel (nan where there is no number), runs, reason. Times in the
-    kit Liberty time unit of the row's PVT. No row with both slacks raises."""
+    liberty_sources[0] is the project's own Liberty, whose rows the accuracy gate sta.vs_ngspice judges
+    (recorded gate=True); every other source's verdict (the kit's) is returned, not recorded. Returns
+    {"searches": {key: Search}, "comparison": rows, "verdict" (the gate's), "verdicts": {source: Verdict},
+    "items": {name: Item}, "no_slack": [(liberty, pair, analysis, edge)] (sources other than the
+    first), "notes", "runs" (ngspice decks), "seconds": {key: wall time of the search}, "criterion",
+    "method"}. Comparison rows: liberty, method, pair, analysis, edge, pvt, geometry, criterion,
+    sta_slack, ngspice_slack (nan for a bound), bound, bound_value, interval_lo, interval_hi (for a
+    bound: the bracket the runs made, nan on a side no run lies), resolution_ps, whole_path, arrival
+    (the reference run's data arrival at ff2/D from the launch clock edge), error_ps, error_rel (for a
+    bound: at the interval's worse end; nan where there is no number), runs, reason. Times in the kit
+    Liberty time unit of the row's PVT. A row of the first source with no slack raises."""
     check_settings()
     an_cfg = config.study()["analysis"]
     jobs, meta = {}, {}
@@ -506,6 +586,10 @@ def check(d: Design, pairs: dict, rows: list[dict], segments: int, base: Path, m
                 raise SlackCheckError(f"{src} {key}: {len(row)} run rows in the STA table")
             row = row[0]
             sta_v = row[f"slack_{e}"]
+            missing = sta_v is None or (isinstance(sta_v, float) and math.isnan(sta_v))
+            if missing and src == liberty_sources[0]:
+                raise SlackCheckError(f"{src} Liberty {key}: no slack {e} in the STA table (the Liberty has "
+                                      f"setup and hold arcs at the flop's D: OpenSTA must report one)")
             tu = header.time_s
             whole = srch.whole_path()
             for crit in CRITERIA:
@@ -514,28 +598,48 @@ def check(d: Design, pairs: dict, rows: list[dict], segments: int, base: Path, m
                      "geometry": row["geometry"], "criterion": crit, "sta_slack": sta_v,
                      "ngspice_slack": math.nan if bd.value is None else bd.value / tu,
                      "bound": bd.bound, "bound_value": math.nan if bd.bound_x is None else bd.bound_x / tu,
+                     "interval_lo": math.nan, "interval_hi": math.nan,
                      "resolution_ps": math.nan if bd.resolution is None else bd.resolution / _PS,
                      "whole_path": math.nan if whole is None else whole / tu,
                      "arrival": srch.reference.arrival / tu,
                      "error_ps": math.nan, "error_rel": math.nan, "runs": srch.run_count, "reason": ""}
-                if isinstance(sta_v, float) and math.isnan(sta_v):
+                if missing:
                     c["reason"] = "no slack: the Liberty has no setup or hold arc at the flop's D"
                 elif bd.value is None:
-                    c["reason"] = f"ngspice gives a bound only: {bd.bound} {bd.bound_x / tu:.4f}"
+                    lo, hi = srch.run_bracket(crit)
+                    c["interval_lo"] = math.nan if lo is None else lo / tu
+                    c["interval_hi"] = math.nan if hi is None else hi / tu
+                    it = Item(sta_v, tuple(None if x is None else x / tu for x in (lo, hi)),
+                              tuple(None if x is None else srch.whole_path_at(x) / tu for x in (lo, hi)))
+                    ratio, ng = _ratio(f"{src}.{key}", it, rel)
+                    if lo is None or hi is None:
+                        c["reason"] = (f"ngspice gives a bound only: {bd.bound} {bd.bound_x / tu:.4f}, and no run "
+                                       f"lies on its other side: the error is not bounded (fails the gate)")
+                    else:
+                        err = (sta_v - ng) * tu
+                        c["error_ps"] = err / _PS
+                        c["error_rel"] = abs(err) / srch.whole_path_at(ng * tu)
+                        c["reason"] = (f"ngspice gives a bound only: {bd.bound} {bd.bound_x / tu:.4f}; the runs "
+                                       f"bracket it in [{lo / tu:.4f}, {hi / tu:.4f}), judged at its worse end "
+                                       f"({ratio:.3g} of the allowance)")
+                    if crit == "pushout":
+                        items[f"{src}.{key}"] = it
                 else:
                     err = sta_v * tu - bd.value
                     c["error_ps"] = err / _PS
-                    if whole is not None:
+                    if whole is not None:      # the push-out's whole path (a capture row beside a push-out bound: none)
                         c["error_rel"] = abs(err) / whole
                     if crit == "pushout":
-                        items[f"{src}.{key}"] = (sta_v, bd.value / tu, whole / tu)
+                        items[f"{src}.{key}"] = Item.number(sta_v, bd.value / tu, whole / tu)
                 comp.append(c)
-            if isinstance(sta_v, float) and math.isnan(sta_v):
+            if missing:
                 no_slack.append((src, kind, an, e))
     notes = [f"Slack check (ngspice, {method}'s pairs, both analyses and data edges; slack_check module): "
-             + criterion_text() + f". Figure {FIGURE}: |STA slack - ngspice slack (push-out)| against "
-             f"{rel:g} of the ngspice whole-path time (setup: period - ngspice slack; hold: ngspice data "
-             f"arrival at ff2/D from the launch clock edge)."]
+             + criterion_text() + f". Accuracy gate {FIGURE} ({liberty_sources[0]} Liberty): |STA slack - "
+             f"ngspice slack (push-out)| against {rel:g} of the ngspice whole-path time (setup: period - ngspice "
+             f"slack; hold: ngspice data arrival at ff2/D from the launch clock edge). A search that gives a "
+             f"bound only is judged on the bracket its runs made, at the bracket's worse end; with no run on "
+             f"one side it fails."]
     if no_slack:
         notes.append("Rows with no slack to compare (the Liberty has no setup or hold arc at the flop's D): "
                      + ", ".join(f"{s} Liberty {k} pair {a} {e}" for s, k, a, e in no_slack) + ".")
@@ -544,20 +648,18 @@ def check(d: Design, pairs: dict, rows: list[dict], segments: int, base: Path, m
         notes.append("ngspice searches that gave a bound only: " + ", ".join(
             f"{c['pair']} {c['analysis']} {c['edge']} ({c['criterion']}: {c['bound']} {c['bound_value']:.4f})"
             for c in bounds) + ".")
-    if not items:
-        raise SlackCheckError("slack check: no row could be compared (no Liberty slack or only ngspice bounds)")
-    # one figure per Liberty source: sta.vs_ngspice judges the project's own Liberty (the item), the kit's
-    # Liberty gets sta.vs_ngspice.<source>_liberty beside it
+    # the gate: sta.vs_ngspice judges the project's own Liberty; the kit's Liberty gets a verdict of the
+    # same kind, named sta.vs_ngspice.<source>_liberty, returned and not recorded (the STA stage reports it
+    # as a finding on the kit's tables)
     per_source = {}
     for src in liberty_sources:
         its = {k: x for k, x in items.items() if k.startswith(f"{src}.")}
         if its:
-            name = FIGURE if src == liberty_sources[0] else f"{FIGURE}.{src}_liberty"
-            per_source[src] = verdict(its, rel, name)
-            figures.record(name, per_source[src], command, gate=False)
+            per_source[src] = verdict(its, rel, FIGURE if src == liberty_sources[0] else f"{FIGURE}.{src}_liberty")
     if liberty_sources[0] not in per_source:
         raise SlackCheckError(f"slack check: no {liberty_sources[0]} Liberty row could be compared")
     v = per_source[liberty_sources[0]]
+    figures.record(FIGURE, v, command, gate=True)
     runs = sum(s.run_count for s in found.values())
     return {"searches": found, "comparison": comp, "verdict": v, "verdicts": per_source, "items": items,
             "no_slack": no_slack,

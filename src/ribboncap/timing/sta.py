@@ -41,7 +41,11 @@ and the capture clock latency clk -> ff2/CLK against ngspice's at the second and
   worst |error| at most path_worst_rel;
 - figure sta.paths.<method> (gate=False) for every other method, same limit: a method that misses it
   stands on the unmet list and its SPEF is marked "not offered as a sign-off model";
-- figure sta.paths_kit_liberty (gate=False): every method's paths timed with the kit's Liberty.
+- finding sta.paths_kit_liberty: every method's paths timed with the kit's Liberty, judged the same
+  way; not a figure of the project (the kit's shipped tables against the kit's plain netlists), so not
+  recorded in build/figures.json and not on the unmet list: returned in "findings" (kit_findings) and
+  written in the report's STA section beside the project's figures, with the slack check's
+  sta.vs_ngspice.kit_liberty and the data-path differences it comes with.
 
 Hold-pair check (corner_check): the analysis pair's OpenSTA wire C of the data victim and the clock
 wire must be, for hold, the least over the geometry corners the method gives, and for setup, that of
@@ -395,7 +399,7 @@ def run_pair(d: verilog.Design, v: Path, sdc_path: Path, pair: Pair, out: Path,
 GATE_LIBERTY = "project"     # the accuracy gate reads the project's own Liberty (specification section 9)
 LIBERTY_SOURCES = ("project", "kit")
 GATE_METHOD = "magic"        # the specification's reference extraction
-KIT_FIGURE = "sta.paths_kit_liberty"
+KIT_FINDING = "sta.paths_kit_liberty"     # a finding on the kit's Liberty (kit_findings), not a figure
 NO_SLACK = ("no slack: the Liberty has no setup or hold arc at the flop's D (not characterised yet), so "
             "OpenSTA reports ff2/D as an unconstrained endpoint; its data path is timed")
 NOT_SIGN_OFF = "not offered as a sign-off model"
@@ -428,6 +432,40 @@ def _pool_map(fn, jobs: dict) -> dict:
         return {k: f.result() for k, f in futures.items()}
 
 
+def data_path_differences_ps(items: dict[str, dict[str, tuple[float, float]]], time_s: float) -> list[float]:
+    """STA data-path delay minus ngspice's (ps) of every data-path item (ff1/CLK -> ff2/D, rise and fall;
+    not the capture clock latencies) of every method: items {method: {item: (STA, ngspice)}} in a time
+    unit of time_s seconds."""
+    out = [(sta_v - ng) * time_s / 1e-12 for its in items.values() for k, (sta_v, ng) in its.items()
+           if k.endswith(tuple(f".{e}" for e in EDGES))]
+    if not out or not all(math.isfinite(x) for x in out):
+        raise StaError(f"data-path differences: none, or a value not finite ({out})")
+    return out
+
+
+def kit_findings(kit_verdict: gates.Verdict, slack_verdict: gates.Verdict | None, time_s: float,
+                 kit_items: dict, project_items: dict) -> list[dict]:
+    """The findings on the kit's shipped Liberty (not figures of the project: not recorded, not on the
+    unmet list; the report's STA section writes them): its paths (kit_verdict, sta.paths_kit_liberty) and
+    its setup and hold slacks (slack_check's sta.vs_ngspice.kit_liberty), each against coupled ngspice on
+    the kit's plain netlists. Each: id, what, ratio (worst |error| / allowance), worst_item,
+    worst_error_ps (STA - ngspice of the worst item; nan where the item's error is not bounded), text;
+    the first also data_path_ps: {"kit": [...], "project": [...]} (data_path_differences_ps)."""
+    out = []
+    for v, what in ((kit_verdict, "every method's paths (data path ff1/CLK -> ff2/D rise and fall, capture clock "
+                                  "latency clk -> ff2/CLK) timed with the kit's Liberty, against coupled ngspice"),
+                    (slack_verdict, "the setup and hold slacks of Magic's pairs (both data edges, push-out "
+                                    "criterion) with the kit's Liberty, against coupled ngspice")):
+        if v is None:
+            continue
+        err = v.detail[v.worst_item][2]
+        out.append({"id": v.name, "what": what, "ratio": v.value, "worst_item": v.worst_item,
+                    "worst_error_ps": err * time_s / 1e-12 if math.isfinite(err) else math.nan, "text": v.text()})
+    out[0]["data_path_ps"] = {"kit": data_path_differences_ps(kit_items, time_s),
+                              "project": data_path_differences_ps(project_items, time_s)}
+    return out
+
+
 @functools.cache
 def spine_sta() -> dict:
     """The whole STA stage (module docstring) for every method of capcompare.SPEF_METHODS. One Yosys run
@@ -437,12 +475,13 @@ def spine_sta() -> dict:
     path decks in the pool.
 
     Returns {"table": rows, "checks": {method: corner_check result}, "verdicts": {method: Verdict of its
-    paths}, "verdict": the accuracy gate's Verdict, "kit_verdict", "items": {method: {item: (STA,
+    paths}, "verdict": the accuracy gate's Verdict, "kit_verdict" (sta.paths_kit_liberty, not recorded),
+    "findings": kit_findings (the kit Liberty's, for the report), "items": {method: {item: (STA,
     ngspice)}} (project Liberty), "kit_items": {...} (kit Liberty), "clk_to_q", "aggressor_grounded",
     "sta": {(method, kind): OpenSTA results, project Liberty}, "sta_kit": the same with the kit's,
     "spefs": {method: {corner: CornerSpef}}, "pairs": {(method, kind): Pair}, "notes", "methods",
     "liberty_time_unit", "liberty_cap_f", "liberty_cap_unit", "slack_check": slack_check.check's result (the
-    gate method's setup and hold slacks in coupled ngspice against OpenSTA's; figure sta.vs_ngspice)}.
+    gate method's setup and hold slacks in coupled ngspice against OpenSTA's; accuracy gate sta.vs_ngspice)}.
     Each row: liberty, method, pair, analysis, pvt, geometry (label), geometry_corner, slack (least of rise
     and fall; nan where the Liberty has no check arc, with the reason), slack_rise, slack_fall,
     data_path_rise, data_path_fall, spice_rise, spice_fall, clk_sta (capture clock latency), clk_edge2,
@@ -537,8 +576,7 @@ def spine_sta() -> dict:
             verdicts[method] = path_gate(items[GATE_LIBERTY][method], method_figure(method))
             figures.record(method_figure(method), verdicts[method], COMMAND, gate=False)
     kit_items = {k: x for m in methods for k, x in items["kit"][m].items()}
-    kit_verdict = path_gate(kit_items, KIT_FIGURE)
-    figures.record(KIT_FIGURE, kit_verdict, COMMAND, gate=False)
+    kit_verdict = path_gate(kit_items, KIT_FINDING)
     for row in rows:
         v_ = verdicts.get(row["method"])
         row["sign_off"] = bool(v_ is not None and v_.passed)
@@ -547,8 +585,9 @@ def spine_sta() -> dict:
              "The accuracy gate accuracy.paths judges Magic's paths (the specification's reference extraction) "
              "timed with the project's own Liberty of each PVT corner (characterised from the kit's plain cell "
              "netlists); every other method's paths, timed with the same Liberty, give the figure "
-             "sta.paths.<method> against the same limit; all paths timed with the kit's shipped Liberty give the "
-             "figure sta.paths_kit_liberty. A method whose paths miss the limit is not offered as a sign-off model.",
+             "sta.paths.<method> against the same limit. A method whose paths miss the limit is not offered as a "
+             "sign-off model. All paths timed with the kit's shipped Liberty are judged the same way and reported "
+             "as a finding on the kit's tables (sta.paths_kit_liberty), not as a figure of the project.",
              "Items of the path check: the data-path delay ff1/CLK -> ff2/D (rise, fall) and the capture clock "
              "latency clk -> ff2/CLK (OpenSTA's capture clock path: early delays at the setup PVT, late at the hold "
              "PVT) against ngspice's at the 2nd and 3rd rising clock edge.",
@@ -569,7 +608,10 @@ def spine_sta() -> dict:
                  f"{slack['runs']} ngspice runs): {slack['criterion']}; {slack['verdict'].text()}"
                  + (f"; no slack to compare in {len(slack['no_slack'])} row(s) (the Liberty has no setup or hold arc)"
                     if slack["no_slack"] else "") + ".")
+    findings = kit_findings(kit_verdict, slack["verdicts"].get("kit"), header.time_s, items["kit"],
+                            items[GATE_LIBERTY])
     return {"table": rows, "checks": checks, "verdicts": verdicts, "verdict": verdict, "kit_verdict": kit_verdict,
+            "findings": findings,
             "items": items[GATE_LIBERTY], "kit_items": items["kit"], "clk_to_q": clkq,
             "aggressor_grounded": grounded,
             "sta": {(m, k): results[(m, k, GATE_LIBERTY)] for (m, k), p in pairs.items() if p.analyses},
