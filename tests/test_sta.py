@@ -672,9 +672,12 @@ def test_kit_liberty_findings_are_reported_and_not_on_the_unmet_list(stage):
         assert f"{f['ratio']:.2f} of the allowance" in line and f"worst row {f['worst_item']}" in line
         assert f"{f['worst_error_ps']:+.1f} ps" in line
     dp = fs[sta.KIT_FINDING]["data_path_ps"]
-    n = sum(1 for m in stage["methods"] for k in stage["kit_items"][m] if k.endswith((".rise", ".fall")))
-    assert len(dp["kit"]) == len(dp["project"]) == n
-    assert f"with the kit's Liberty {min(dp['kit']):+.1f} to {max(dp['kit']):+.1f} ps over {n} paths" in text
+    for an in sta.ANALYSES:
+        n = sum(1 for m in stage["methods"] for k in stage["kit_items"][m] if k.endswith((f".{an}.rise", f".{an}.fall")))
+        kit, proj = dp[an]["kit"], dp[an]["project"]
+        assert len(kit) == len(proj) == n > 0
+        assert (f"{an} ({dp[an]['pvt']} PVT): with the kit's Liberty {min(kit):+.1f} to {max(kit):+.1f} ps over {n} "
+                f"paths, with the project's Liberty") in text
     assert "Likely cause (not established by these runs): the kit's tables appear to come from cells " \
            "characterised with parasitics" in text
     rec = figures.load()
@@ -686,32 +689,40 @@ def test_kit_liberty_findings_are_reported_and_not_on_the_unmet_list(stage):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_kit_findings_on_unequal_inputs_both_orders(order):
-    """The findings' data-path range (least and greatest STA - ngspice over the data-path items, the
-    capture clock items left out) and worst row's error, whichever order the items come in; a value not
-    finite, or no data-path item, raises."""
+    """The findings' data-path ranges (least and greatest STA - ngspice over the data-path items of each
+    analysis, the capture clock items left out) and worst row's error, whichever order the items come
+    in; a value not finite, or no data-path item, raises."""
     from ribboncap.reporting import sta_section
 
     def ordered(d):
         return dict(list(d.items())[::order])
     kit = {"magic": ordered({"magic.nominal.setup.rise": (0.50, 0.45), "magic.nominal.setup.fall": (0.48, 0.46),
-                             "magic.nominal.setup.clk_edge2": (0.30, 0.10)}),
-           "two_wire": ordered({"two_wire.analysis.hold.rise": (0.21, 0.18)})}
-    proj = {"magic": ordered({"magic.nominal.setup.rise": (0.44, 0.45), "magic.nominal.setup.fall": (0.47, 0.46)})}
+                             "magic.nominal.setup.clk_edge2": (0.30, 0.10), "magic.nominal.hold.rise": (0.19, 0.18)}),
+           "two_wire": ordered({"two_wire.analysis.setup.rise": (0.51, 0.48),
+                                "two_wire.analysis.hold.fall": (0.21, 0.18)})}
+    proj = {"magic": ordered({"magic.nominal.setup.rise": (0.44, 0.45), "magic.nominal.setup.fall": (0.47, 0.46),
+                              "magic.nominal.hold.rise": (0.18, 0.18), "magic.nominal.hold.fall": (0.185, 0.18)})}
     kit = ordered(kit)
     flat = {k: x for its in kit.values() for k, x in its.items()}
     v = sta.path_gate(flat, sta.KIT_FINDING)
     fs = sta.kit_findings(v, None, 1e-9, kit, proj)
     assert len(fs) == 1 and fs[0]["id"] == sta.KIT_FINDING and fs[0]["worst_item"] == "magic.nominal.setup.clk_edge2"
     assert fs[0]["worst_error_ps"] == pytest.approx(200.0) and fs[0]["ratio"] == pytest.approx(20.0)
-    assert sorted(fs[0]["data_path_ps"]["kit"]) == pytest.approx([20.0, 30.0, 50.0])
+    dp = fs[0]["data_path_ps"]
+    assert sorted(dp["setup"]["kit"]) == pytest.approx([20.0, 30.0, 50.0])
+    assert sorted(dp["hold"]["kit"]) == pytest.approx([10.0, 30.0])
     text = "\n".join(sta_section.finding_lines({"findings": fs}))
-    assert "with the kit's Liberty +20.0 to +50.0 ps over 3 paths" in text
-    assert "(characterised from the same plain netlists) -10.0 to +10.0 ps over 2 paths" in text
+    setup_pvt, hold_pvt = (config.study()["analysis"][an]["pvt"] for an in sta.ANALYSES)
+    assert (f"setup ({setup_pvt} PVT): with the kit's Liberty +20.0 to +50.0 ps over 3 paths, with the project's "
+            "Liberty (characterised from the same plain netlists) -10.0 to +10.0 ps over 2 paths") in text
+    assert (f"hold ({hold_pvt} PVT): with the kit's Liberty +10.0 to +30.0 ps over 2 paths, with the project's "
+            "Liberty (characterised from the same plain netlists) +0.0 to +5.0 ps over 2 paths") in text
     assert "worst |error| 20.00 of the allowance (worst row magic.nominal.setup.clk_edge2, error +200.0 ps" in text
-    for bad in ({"magic": {"magic.nominal.setup.rise": (math.nan, 0.45)}}, {"magic": {"magic.nominal.setup.clk_edge2": (0.3, 0.1)}},
+    for bad in ({"magic": {"magic.nominal.setup.rise": (math.nan, 0.45)}},
+                {"magic": {"magic.nominal.setup.clk_edge2": (0.3, 0.1)}}, {"magic": {"magic.nominal.hold.rise": (0.2, 0.1)}},
                 {}):
         with pytest.raises(sta.StaError):
-            sta.data_path_differences_ps(bad, 1e-9)
+            sta.data_path_differences_ps(bad, 1e-9, "setup")
 
 
 def test_corner_checks_in_the_stage(stage):

@@ -195,9 +195,10 @@ def finding_lines(res: dict) -> list[str]:
         out.append(f"- Finding {f['id']}: {f['what']}: worst |error| {f['ratio']:.2f} of the allowance "
                    f"(worst row {f['worst_item']}, error {err}).")
     dp = fs[0]["data_path_ps"]
-    out += [f"- Measured in the same runs: OpenSTA's data path ff1/CLK -> ff2/D minus ngspice's on the kit's plain "
-            f"netlists, with the kit's Liberty {_ps_range(dp['kit'])}; with the project's Liberty (characterised "
-            f"from the same plain netlists) {_ps_range(dp['project'])}.",
+    out += ["- Measured in the same runs: OpenSTA's data path ff1/CLK -> ff2/D minus ngspice's on the kit's plain "
+            "netlists, every method and pair; " + "; ".join(
+                f"{an} ({d['pvt']} PVT): with the kit's Liberty {_ps_range(d['kit'])}, with the project's Liberty "
+                f"(characterised from the same plain netlists) {_ps_range(d['project'])}" for an, d in dp.items()) + ".",
             "- Likely cause (not established by these runs): the kit's tables appear to come from cells "
             "characterised with parasitics (extracted cell views), while the ngspice runs here use the kit's "
             "plain netlists; no extracted cell view was run to confirm it."]

@@ -432,14 +432,16 @@ def _pool_map(fn, jobs: dict) -> dict:
         return {k: f.result() for k, f in futures.items()}
 
 
-def data_path_differences_ps(items: dict[str, dict[str, tuple[float, float]]], time_s: float) -> list[float]:
+def data_path_differences_ps(items: dict[str, dict[str, tuple[float, float]]], time_s: float,
+                             analysis: str) -> list[float]:
     """STA data-path delay minus ngspice's (ps) of every data-path item (ff1/CLK -> ff2/D, rise and fall;
-    not the capture clock latencies) of every method: items {method: {item: (STA, ngspice)}} in a time
-    unit of time_s seconds."""
+    not the capture clock latencies) of every method at one analysis: items {method: {"<method>.<pair>.
+    <analysis>.<edge>": (STA, ngspice)}} in a time unit of time_s seconds. None, or a value not finite,
+    raises StaError."""
     out = [(sta_v - ng) * time_s / 1e-12 for its in items.values() for k, (sta_v, ng) in its.items()
-           if k.endswith(tuple(f".{e}" for e in EDGES))]
+           if k.split(".")[2:] in ([analysis, e] for e in EDGES)]
     if not out or not all(math.isfinite(x) for x in out):
-        raise StaError(f"data-path differences: none, or a value not finite ({out})")
+        raise StaError(f"data-path differences at {analysis}: none, or a value not finite ({out})")
     return out
 
 
@@ -450,7 +452,8 @@ def kit_findings(kit_verdict: gates.Verdict, slack_verdict: gates.Verdict | None
     its setup and hold slacks (slack_check's sta.vs_ngspice.kit_liberty), each against coupled ngspice on
     the kit's plain netlists. Each: id, what, ratio (worst |error| / allowance), worst_item,
     worst_error_ps (STA - ngspice of the worst item; nan where the item's error is not bounded), text;
-    the first also data_path_ps: {"kit": [...], "project": [...]} (data_path_differences_ps)."""
+    the first also data_path_ps: {analysis: {"pvt", "kit": [...], "project": [...]}} (the data-path
+    differences of each Liberty, data_path_differences_ps)."""
     out = []
     for v, what in ((kit_verdict, "every method's paths (data path ff1/CLK -> ff2/D rise and fall, capture clock "
                                   "latency clk -> ff2/CLK) timed with the kit's Liberty, against coupled ngspice"),
@@ -461,8 +464,10 @@ def kit_findings(kit_verdict: gates.Verdict, slack_verdict: gates.Verdict | None
         err = v.detail[v.worst_item][2]
         out.append({"id": v.name, "what": what, "ratio": v.value, "worst_item": v.worst_item,
                     "worst_error_ps": err * time_s / 1e-12 if math.isfinite(err) else math.nan, "text": v.text()})
-    out[0]["data_path_ps"] = {"kit": data_path_differences_ps(kit_items, time_s),
-                              "project": data_path_differences_ps(project_items, time_s)}
+    out[0]["data_path_ps"] = {an: {"pvt": _analysis(an)["pvt"],
+                                   "kit": data_path_differences_ps(kit_items, time_s, an),
+                                   "project": data_path_differences_ps(project_items, time_s, an)}
+                              for an in ANALYSES}
     return out
 
 
