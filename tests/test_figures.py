@@ -16,14 +16,14 @@ def build(tmp_path, monkeypatch):
     return tmp_path
 
 
-@pytest.mark.parametrize("fig_id", ["accuracy.xt_unseen", "accuracy.demo", "liberty.direct_cell_sample.typ"])
+@pytest.mark.parametrize("fig_id", ["accuracy.xt_unseen", "accuracy.demo", "liberty.direct_cell_sample.typ", "sta.vs_ngspice"])
 def test_gate_id_recorded_as_figure_to_reach_raises(build, fig_id):
     with pytest.raises(figures.FigureError, match=fig_id):
         figures.record(fig_id, _verdict(fig_id), "pytest", gate=False)
     assert fig_id not in figures.load()
 
 
-@pytest.mark.parametrize("fig_id", ["accuracy.demo", "liberty.direct_cell_sample.typ"])
+@pytest.mark.parametrize("fig_id", ["accuracy.demo", "liberty.direct_cell_sample.typ", "sta.vs_ngspice"])
 def test_gate_id_recorded_as_gate_is_stored(build, fig_id):
     figures.record(fig_id, worst_gate(fig_id, {"a": (101.0, 100.0)}, 0.05, 0.0), "pytest", gate=True)
     entry = figures.load()[fig_id]
@@ -31,8 +31,8 @@ def test_gate_id_recorded_as_gate_is_stored(build, fig_id):
 
 
 def test_figure_to_reach_outside_the_gate_prefixes_is_stored(build):
-    for fid in ("xt.unseen_slew", "cap.median.demo", "sta.paths_kit_liberty"):
-        assert not fid.startswith(figures.GATE_PREFIXES)
+    for fid in ("xt.unseen_slew", "cap.median.demo", "sta.paths.two_wire", "sta.vs_ngspice_demo"):
+        assert not figures.is_gate_id(fid)
         figures.record(fid, _verdict(fid, passed=False), "pytest", gate=False)
         assert figures.load()[fid]["gate"] is False
 

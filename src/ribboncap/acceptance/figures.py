@@ -2,7 +2,7 @@
 
 record() is called by the flow for every judged figure (gates and figures to reach alike);
 the unmet list reads back those that were not met. An id that starts with one of GATE_PREFIXES names an
-accuracy gate: record() refuses it as a figure to reach (gate=False) with FigureError.
+accuracy gate, as does an id of GATE_IDS: record() refuses it as a figure to reach (gate=False) with FigureError.
 """
 from __future__ import annotations
 
@@ -17,6 +17,11 @@ _lock = threading.Lock()
 
 # Figure ids under these prefixes are accuracy gates (fail CI when missed), never figures to reach.
 GATE_PREFIXES = ("accuracy.", "liberty.direct_cell_sample.")
+GATE_IDS = ("sta.vs_ngspice",)      # accuracy gates named outside those prefixes (whole timed paths against ngspice)
+
+
+def is_gate_id(fig_id: str) -> bool:
+    return fig_id.startswith(GATE_PREFIXES) or fig_id in GATE_IDS
 
 
 class FigureError(ValueError):
@@ -42,9 +47,9 @@ def reset() -> None:
 def record(fig_id: str, verdict: Verdict, command: str, gate: bool) -> None:
     """gate=True: an accuracy gate (fails CI when missed, never on the unmet list). gate=False (a figure
     to reach) for an id under GATE_PREFIXES raises FigureError and records nothing."""
-    if not gate and fig_id.startswith(GATE_PREFIXES):
-        raise FigureError(f"{fig_id}: an accuracy gate ({'/'.join(GATE_PREFIXES)}) cannot be recorded as a "
-                          "figure to reach (gate=False)")
+    if not gate and is_gate_id(fig_id):
+        raise FigureError(f"{fig_id}: an accuracy gate ({'/'.join(GATE_PREFIXES + GATE_IDS)}) cannot be recorded "
+                          "as a figure to reach (gate=False)")
     entry = {"text": verdict.text(), "passed": bool(verdict.passed), "value": verdict.value,
              "limit": verdict.limit, "worst_item": verdict.worst_item, "command": command, "gate": gate}
     lock_path = _file().with_suffix(".lock")
