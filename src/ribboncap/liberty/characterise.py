@@ -972,11 +972,8 @@ def candidate_file(pvt: str) -> Path:
 
 def write_sample(pvt: str, cells_: list[str], dest: Path) -> Path:
     """A small sample of a corner's written Liberty (library(pvt), the named misses left out) holding only
-    the given cells, e.g. tests/cases/ribboncap_sample_typ_dfrbp_1.lib:
-    python -c 'from pathlib import Path; from ribboncap.liberty import characterise as ch;
-    ch.use_sample("all"); c = ["sg13g2_inv_1", "sg13g2_buf_4", "sg13g2_dfrbp_1"]; ch.sample_cells = lambda p: c;
-    ch.write_sample("typ", c + ["sg13g2_nand2_1"], Path("tests/cases/ribboncap_sample_typ_dfrbp_1.lib"))'
-    (the main job's recipe on those cells; sg13g2_nand2_1 is an extra cell, which Yosys' abc needs)."""
+    the given cells. The main job writes config [characterisation.committed_sample] this way from its own
+    characterisation (liberty_stage.write_committed_sample), the source of tests/cases' committed copy."""
     import dataclasses
     from ribboncap.liberty import liberty_writer
     lib = library(pvt)
