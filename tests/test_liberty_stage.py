@@ -22,9 +22,8 @@ def test_write_committed_sample_from_this_characterisation(monkeypatch, tmp_path
     s = dict(liberty_stage.committed_sample())
     cells = [c for c in s["cells"] if c in [x.name for x in ch.library(s["pvt"]).cells]]
     assert cells, "CI's typ characterisation holds none of the sample's cells"
-    fake = tmp_path / "committed.lib"
-    monkeypatch.setattr(paths, "ROOT", tmp_path)
-    monkeypatch.setattr(liberty_stage, "committed_sample", lambda: dict(s, cells=cells, file="committed.lib"))
+    fake = tmp_path / "committed.lib"          # an absolute path: paths.ROOT / it is itself
+    monkeypatch.setattr(liberty_stage, "committed_sample", lambda: dict(s, cells=cells, file=str(fake)))
     fake.write_text("library (x) { }\n")
     r = liberty_stage.write_committed_sample()
     lib = liberty_io.parse_file(r["path"])
