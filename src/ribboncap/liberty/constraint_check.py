@@ -12,9 +12,12 @@ error is measured too, and judged arc by arc:
   midpoints (constraints.sample_points) for liberty.direct_cell_sample.
 - capture: the plain-capture criterion at the gate's points, reported beside the written one.
 - sign: at the check point (the smallest transitions of both axes) the written value v is read from the
-  file; one run at x = v + a (inside) must meet the written criterion and one at x = v - a (outside) must
-  not, a = max(lib_direct_worst_rel * |v|, lib_direct_worst_abs_ps). This catches a wrong sign, swapped
-  setup and hold, a factor of 2 and a table on the wrong edge wherever the two differ by more than a.
+  file; a run at x = v + a (inside) must meet the written criterion and one at x = v - a (outside) must
+  not, a = max(lib_direct_worst_rel * |v|, lib_direct_worst_abs_ps). The runs are ribboncap.liberty.sign_check's
+  own decks (one hand-written template per kind of arc, the kit's netlist where it lies, a reference run with
+  the constrained edge settled far away), judged by its own code: nothing of the characterisation's scenario,
+  deck or criterion code is reused, so a fault there is not repeated here. This catches a wrong sign,
+  swapped setup and hold, a factor of 2 and a table on the wrong edge wherever the two differ by more than a.
 - names: each arc's pin, related pin, timing_type and table are the kit Liberty's for the cell, every kit
   constraint arc of the cell is among ours, each pin is a pin of the kit netlist's subckt, and a written
   constraint arc carries no timing_sense.
@@ -211,6 +214,7 @@ class SignResult:
     margin: float
     inside_passes: bool
     outside_passes: bool | None   # None: not run (below the narrowest full-swing pulse) -> the check fails
+    judged: object = None         # the sign_check.Judged behind it (runs, delays, limit)
 
     @property
     def ok(self) -> bool:
@@ -218,23 +222,12 @@ class SignResult:
 
 
 def sign_run(cell: str, arc: cs.Arc, pvt: str, v: float) -> SignResult:
-    """Runs at v + a and v - a on the kit's netlist, judged by the written criterion."""
-    s_con, s_rel = cs.check_point(pvt, arc)
+    """The sign check of a written value v (s) at the check point: sign_check's own runs at v + a and v - a
+    (a = margin(v)) on the kit's netlist, judged by the written criterion against its own reference run."""
+    from ribboncap.liberty import sign_check
     a = margin(v)
-    ref = cs.reference(cell, arc, pvt, s_con, s_rel, "kit")
-    sc0 = cs.expected(cell, arc, pvt)
-    vdd = ch._vdd(pvt)
-    folder = cs._folder(cell, arc, pvt, (s_con, s_rel), "sign", "sign")
-    res = {}
-    for side, x in (("inside", v + a), ("outside", v - a)):
-        if arc.one_axis and x < cs.pulse_floor(ch.header(pvt), arc, ch.ramp_full(s_con, "rise", ch.header(pvt))):
-            res[side] = None
-            continue
-        o = cs.run_one(cell, arc, pvt, s_con, s_rel, x, folder, side, None)
-        res[side] = cs.passes(o, sc0, vdd, ref.delay if ref is not None else None)
-    if res["inside"] is None:
-        raise ConstraintCheckError(f"{cell} {arc.name}: the inside run lies below the narrowest full-swing pulse")
-    return SignResult(v, a, res["inside"], res["outside"])
+    j = sign_check.check(cell, arc, pvt, v, a)
+    return SignResult(v, a, j.inside, j.outside, j)
 
 
 @dataclass

@@ -1,0 +1,39 @@
+* ribboncap sign check of a setup_rising arc: ${cell} ${pin} ${table} (related ${related}), ${label}
+* This run: ${role}, offset x = ${x} s.
+* The check runs three decks from this template, one copy of the cell per deck: the reference (the D edge
+* settled far before CLK: settled_ns plus both ramps), the inside run x = v + a (must meet the written
+* criterion) and the outside run x = v - a (must not), v the written value and a the margin.
+* Offset x = t(CLK crossing) - t(D crossing), both at the input threshold: D moves x before the CLK rise.
+* Sources:
+*   VRST: RESET_B low from the start (clears the flop: Q = 0), rising at ${t_rst} s.
+*   VD:   D at ${d_old} V from the start (the level loaded below); its measured ${con_word} edge to ${d_new} V
+*         starts at ${t_d} s.
+*   VCLK: a CLK pulse rising at ${t_load} s and falling at ${t_unload} s loads D's first level (Q = ${q_old});
+*         the measured CLK rise starts at ${t_clk} s and is to make Q take D's new level (${q_new}).
+* Ramps are linear, full swing: D's measured edge ${ramp_con} s, the measured CLK edge ${ramp_rel} s, the edges
+* that set the flop's state ${ramp_prep} s (a ${slew_lo_pct}-${slew_hi_pct} % transition of the full-swing time times
+* ${slew_span}: the kit header's thresholds and slew derate).
+* Output Q (and Q_N where the cell has it) carries ${load} F, the smallest load of the cell's delay grid.
+${mos_lib}
+.include ${cell_netlist}
+.temp ${temp_c}
+.option gmin=1e-15
+VDD vdd 0 ${vdd}
+VRST rst 0 PWL(0 0 ${t_rst} 0 ${t_rst_end} ${vdd})
+VD d 0 PWL(0 ${d_old} ${t_d} ${d_old} ${t_d_end} ${d_new})
+VCLK clk 0 PWL(0 0 ${t_load} 0 ${t_load_end} ${vdd} ${t_unload} ${vdd} ${t_unload_end} 0 ${t_clk} 0 ${t_clk_end} ${vdd})
+X0 ${instance} ${cell}
+CLQ q 0 ${load}
+${qn_load}
+.tran ${tstep} ${tstop} 0 ${tmax}
+* the measured CLK and D edges at the input threshold and their lower-to-upper transitions; Q where the CLK edge
+* starts (the flop must hold ${q_old}), Q's crossing of the output threshold after it (may not exist: a flop that
+* does not take the value) and Q at the end
+.meas tran t_clk when v(clk)=${vin_rise} rise=1 td=${t_clk}
+.meas tran t_d when v(d)=${vin_con} ${con_dir}=1 td=${t_d}
+.meas tran slew_clk trig v(clk) val=${rise_lo} rise=1 td=${t_clk} targ v(clk) val=${rise_hi} rise=1 td=${t_clk}
+.meas tran slew_d trig v(d) val=${con_trig} ${con_dir}=1 td=${t_d} targ v(d) val=${con_targ} ${con_dir}=1 td=${t_d}
+.meas tran q_start find v(q) at=${t_clk}
+.meas tran t_q when v(q)=${vout} ${out_dir}=1 td=${t_clk}
+.meas tran q_end find v(q) at=${t_end}
+.end
