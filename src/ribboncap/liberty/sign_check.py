@@ -23,16 +23,24 @@ fall_constraint at slow, outside run), and the RESET_B pulse's outside delay by 
 
 Each run sets the flop's state with its own sources (RESET_B low clears it; a CLK pulse loads D; the low CLK
 pulse's run has CLK rise while D is low), [characterisation.constraints] prep_step_ns apart with the ramp of the
-smallest transition of the check point, then applies the two measured edges, the earlier one starting
-prep_step_ns after the last state-setting edge; the run ends settle_ns after the last measured ramp. Edge times
-come from the kit Liberty header of the corner (characterise.header: input thresholds, slew thresholds and
-derate; characterise.ramp_full: the full-swing time of a linear ramp whose lower-to-upper transition is the
-index times the derate) and the offset convention of constraints' docstring: setup and recovery
-x = t(CLK) - t(constrained), hold and removal x = t(constrained) - t(CLK), min_pulse_width x = the width between
-the pulse's two crossings, all at the input threshold. Output load: the smallest load of the cell's delay grid on
-Q (and Q_N), as the characterisation's constraint decks use; transient step and maximum step as theirs
-([characterisation] tran_step_ps, [characterisation.constraints] tran_max_step_ps). Supply, temperature and
-model section: characterise._common.
+smallest transition of the check point. The measured part starts prep_step_ns after the last of them: the pulse's
+leading edge there; for the other kinds the related CLK edge crosses settled_ns plus both ramps (the reference's
+offset) later, at the same time in all three runs of an arc, so that only the constrained edge moves between
+them. (The delay depends on how long ago the state was set, at a 1 ps maximum step too: sg13g2_dfrbp_1
+hold_rising rise_constraint at slow, run at x = v + a, gave 275.15, 274.52, 274.20, 273.90 and 273.40 ps with
+prep_step_ns 0.5, 1, 2, 4 and 8 (the state-setting edges that far apart, and from the measured part); 275.70,
+275.04 and 274.80 ps for the first three at a 1 ps maximum step. A first version started the earlier measured
+edge prep_step_ns after the state was set, so the CLK edge's time followed the offset (the setup and recovery
+references' came about 2 ns after their other runs'): this arc's boundary then lay 1.18 ps above the written
+value; as now, 0.48 ps below it.) The run ends settle_ns after the last measured ramp. Edge times come from the
+kit Liberty header of the corner (characterise.header: input thresholds, slew thresholds and derate;
+characterise.ramp_full: the full-swing time of a linear ramp whose lower-to-upper transition is the index times
+the derate) and the offset convention of constraints' docstring: setup and recovery x = t(CLK) - t(constrained),
+hold and removal x = t(constrained) - t(CLK), min_pulse_width x = the width between the pulse's two crossings,
+all at the input threshold. Output load: the smallest load of the cell's delay grid on Q (and Q_N), as the
+characterisation's constraint decks use; transient step and maximum step as theirs ([characterisation]
+tran_step_ps, [characterisation.constraints] tran_max_step_ps). Supply, temperature and model section:
+characterise._common.
 
 Judgement, from the numbers ngspice printed (read from the run's log, and checked to agree with run_deck's):
 - each measured offset equals the asked one within the printed precision of the two crossings (half a unit in
@@ -209,12 +217,13 @@ def plan(cell: str, arc: cs.Arc, pvt: str, x: float, role: str) -> Plan:
         stem = k.late if k.early == "clk" else k.early
         c_con, c_rel = _cross(h, k.con_dir), _cross(h, "rise")
         before = k.late == "clk"               # setup, recovery: the constrained edge comes x before CLK
-        if before:
-            clk_cross = ready + max(c_rel * r_rel, x + c_con * r_con)
-            t_con = clk_cross - x - c_con * r_con
-        else:
-            clk_cross = ready + max(c_rel * r_rel, -x + c_con * r_con)
-            t_con = clk_cross + x - c_con * r_con
+        # the CLK edge at the same time in every run of the arc (the reference's settled offset after `ready`):
+        # only the constrained edge moves
+        clk_cross = ready + settled_offset(cell, arc, pvt) + c_rel * r_rel
+        t_con = clk_cross - x - c_con * r_con if before else clk_cross + x - c_con * r_con
+        if t_con < val[f"{prep[-1]}_end"]:
+            raise SignCheckError(f"{cell} {arc.name}: offset {x:.4g} s puts the constrained edge among the edges that "
+                                 "set the flop's state")
         t_clk = clk_cross - c_rel * r_rel
         val.update({"t_clk": t_clk, "t_clk_end": t_clk + r_rel, f"t_{stem}": t_con, f"t_{stem}_end": t_con + r_con})
         starts = {"clk": t_clk, stem: t_con}

@@ -4,6 +4,7 @@
 * wide: settled_ns plus both ramps), the inside run x = v + a (must meet the written criterion) and the outside
 * run x = v - a (must not; not run where it lies below the narrowest full-swing pulse), v the written value and
 * a the margin.
+* The pulse's leading edge lies at the same time in all three runs; only its trailing edge moves.
 * Offset x = the pulse's width between its two input-threshold crossings, t(trailing edge) - t(leading edge).
 * Sources:
 *   VRST: RESET_B low from the start (clears the flop: Q = 0), rising at ${t_rst} s.

@@ -3,6 +3,8 @@
 * The check runs three decks from this template, one copy of the cell per deck: the reference (the RESET_B
 * release settled far before CLK: settled_ns plus both ramps), the inside run x = v + a (must meet the written
 * criterion) and the outside run x = v - a (must not), v the written value and a the margin.
+* The measured CLK edge lies at the same time in all three runs (its crossing prep_step_ns, then settled_ns
+* plus both ramps, after the last edge that sets the state); only the RESET_B edge moves.
 * Offset x = t(CLK crossing) - t(RESET_B crossing), both at the input threshold: RESET_B rises x before the CLK rise.
 * Sources:
 *   VD:   D low at the start, rising at ${t_dset} s and then held high.

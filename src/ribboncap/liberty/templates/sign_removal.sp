@@ -4,6 +4,8 @@
 * release settled far after CLK: settled_ns plus both ramps; removal has no reference delay, but this run too
 * must keep Q in the glitch band: a check of the deck), the inside run x = v + a (must meet the written
 * criterion) and the outside run x = v - a (must not), v the written value and a the margin.
+* The measured CLK edge lies at the same time in all three runs (its crossing prep_step_ns, then settled_ns
+* plus both ramps, after the last edge that sets the state); only the RESET_B edge moves.
 * Offset x = t(RESET_B crossing) - t(CLK crossing), both at the input threshold: RESET_B rises x after the CLK rise.
 * Sources:
 *   VD:   D low at the start, rising at ${t_dset} s and then held high.
