@@ -367,7 +367,9 @@ def _ps(x: float) -> str:
 
 def report_lines(pvt: str) -> list[str]:
     """Markdown: per arc its kit median, direct and sample worst, sign check and the two criteria at the
-    gate's points, and the benchmark rows (ngspice runs and seconds per timing_type)."""
+    gate's points; then one line per pair of tables whose swap the sign check or the direct gate can or
+    can't see (swap_check, on the candidate Liberty's tables)."""
+    from ribboncap.liberty import swap_check
     if pvt not in RESULTS:
         return []
     allow = config.accuracy("lib_direct_worst_abs_ps") * 1e-12
@@ -389,6 +391,10 @@ def report_lines(pvt: str) -> list[str]:
             lines.append(f"- {n} at {pt} ns: push-out {_ps(p)}, capture {_ps(c)}"
                          + (" (they differ by more than the allowance: the push-out value is written, because "
                             "a capture with a late output still costs the path its delay)" if differ else ""))
+    pairs = swap_check.corner_pairs(ours(pvt), pvt)
+    lines += ["", "Swaps of two tables (each written in the other's place), judged from the tables at the sign "
+              "check's point and the direct gate's points (ribboncap.liberty.swap_check):", ""]
+    lines += [f"- {p.line()}" for p in pairs] or ["- no pair of tables is characterised at this corner"]
     return lines + [""]
 
 
