@@ -1,10 +1,13 @@
 """The constraint arcs' gates at every corner of CI's sample (config [characterisation.samples.ci.constraints]):
 kit median, direct ngspice at the gate's points and at sampled points, the sign check, and the list of
-named misses (ribboncap.liberty.constraint_check). Also: the sign check on planted wrong values (a wrong
-sign, a factor of 2, setup and hold swapped, rise and fall swapped), each run in ngspice; the committed
-small sample Liberty (sg13g2_dfrbp_1 with every constraint arc, and inv_1, buf_4 and nand2_1 at typ,
-written by characterise.write_sample with the main job's recipe on those cells) read by OpenSTA and Yosys,
-and its tables set beside the ones this run wrote at typ."""
+named misses (ribboncap.liberty.constraint_check), each present and passed; the report's line per pair of
+tables whose swap the checks can or can't see (ribboncap.liberty.swap_check). Also: the sign check on planted
+wrong values (a wrong sign, a factor of 2, setup and hold swapped, rise and fall swapped), each run in ngspice;
+the committed small sample Liberty (sg13g2_dfrbp_1 with every constraint arc, and inv_1, buf_4 and nand2_1
+at typ, written by characterise.write_sample with the main job's recipe on those cells) read by OpenSTA and
+Yosys, and its tables set beside the ones this run wrote at typ, every arc CI's sample characterises there;
+and the named-miss path (config [characterisation.constraint_misses]) in a copy of the code: a planted miss
+named, the same miss not named, and a named arc that passes."""
 from __future__ import annotations
 
 import json
@@ -44,7 +47,9 @@ def test_constraint_gates_pass(pvt):
     lines = cc.report_lines(pvt)
     pairs = swap_check.corner_pairs(cc.ours(pvt), pvt)
     assert pairs, f"no pair of constraint tables at {pvt}"
-    assert [ln for ln in lines if ": visible: " in ln or "can't be seen" in ln] == [f"- {p.line()}" for p in pairs]
+    swap_lines = [ln for ln in lines if ": visible: " in ln or "can't be seen" in ln]
+    print("\n".join(swap_lines))
+    assert swap_lines == [f"- {p.line()}" for p in pairs]
     assert any(p.visible for p in pairs), "no pair differs by more than the allowance: " + "; ".join(
         p.line() for p in pairs)
 
@@ -109,7 +114,7 @@ def test_committed_sample_agrees_with_this_run():
     want = [cc.key_of(c, a) for c, al in arcs.items() for a in al]
     lib = liberty_io.parse_file(SAMPLE_LIB)
     sample = cc.read_constraints(lib, sorted(arcs), liberty_io.read_header(lib))
-    assert len(cc.read_constraints(lib, [CELL], liberty_io.read_header(lib))) == 9, "the sample holds every arc of " + CELL
+    assert len(cc.read_constraints(lib, [CELL], liberty_io.read_header(lib))) == 9, f"every arc of {CELL}"
     run_lib = liberty_io.parse_file(ch.liberty_file("typ"))
     fresh = cc.read_constraints(run_lib, sorted(arcs), liberty_io.read_header(run_lib))
     lacking = [k for k in want if k not in sample]
