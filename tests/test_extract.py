@@ -5,6 +5,7 @@ import re
 import pytest
 
 from ribboncap.extraction import extract
+from ribboncap.extraction.magic import parser as magic_parser
 from ribboncap.extraction.magic import tech as magic_tech
 from ribboncap.inputs import config, kit
 from ribboncap.extraction import structure_caps
@@ -169,6 +170,61 @@ def test_parse_sorted_whatever_the_order():
 def test_parse_garbled_netlist_fails(text, msg):
     with pytest.raises(extract.ExtractError, match=msg):
         extract.parse_netlist(text, "sub!", NETS)
+
+
+# Magic's netlist of a lone Metal2 line over bare substrate (tests/test_extract.py::test_lone_line_over_bare_substrate
+# draws and extracts it: Metal2, 0.2 x 50 um, label V)
+LONE = """* SPICE3 file created from LONE_M2.ext - technology: ihp-sg13g2
+
+C0 V sub 3.67552f **FLOATING
+"""
+
+
+def test_parse_floating_lone_net():
+    """A lone net's capacitor to the substrate, written with ext2spice's **FLOATING marker, is read as a
+    capacitor with its value; any other trailing text still fails."""
+    p = extract.parse_netlist(LONE, "sub!", ("V",))
+    assert p["ground"]["V"] == pytest.approx(3.67552e-15, rel=1e-12)
+    assert p["coupling"] == {}
+    for bad in ("**FLOATING extra", "**FLOAT", "*FLOATING", "**floating", "FLOATING"):
+        with pytest.raises(extract.ExtractError, match="unparsed netlist line"):
+            extract.parse_netlist(LONE.replace("**FLOATING", bad), "sub!", ("V",))
+
+
+def _draw_lone_line(path, layer: str, length_um: float, width_um: float, cell: str):
+    """One line of `layer` over bare substrate, labelled V at its middle, written as GDS with the kit's
+    layer pairs (ribboncap.layouts.kit_layers) and the layout stage's database unit, no timestamps."""
+    import klayout.db as kdb
+    from ribboncap.layouts import kit_layers
+    ly = kdb.Layout()
+    ly.dbu = float(config.study()["layout"]["dbu_um"])
+    top = ly.create_cell(cell)
+    n = lambda um: round(um / ly.dbu)         # noqa: E731
+    top.shapes(ly.layer(*kit_layers.drawing_pair(layer))).insert(kdb.Box(0, 0, n(length_um), n(width_um)))
+    top.shapes(ly.layer(*kit_layers.label_pair(layer))).insert(
+        kdb.Text("V", kdb.Trans(n(length_um / 2), n(width_um / 2))))
+    opt = kdb.SaveLayoutOptions()
+    opt.format = "GDS2"
+    opt.gds2_write_timestamps = False
+    ly.write(str(path), opt)
+    return path
+
+
+def test_lone_line_over_bare_substrate(tmp_path):
+    """A lone Metal2 line (0.2 x 50 um) over bare substrate, drawn with KLayout and extracted with the
+    project's Magic runner: Magic writes its one capacitor with the **FLOATING marker, and the parser reads
+    it with the value written there, which is the kit tech's area and perimeter rule for the line
+    (areacap x area + perimeter cap x perimeter; measured: equal to Magic's six printed digits)."""
+    w, length = config.study()["layer"]["Metal2"]["min_width_um"], 50.0
+    gds = _draw_lone_line(tmp_path / "lone_metal2.gds", "Metal2", length, w, "LONE_M2")
+    run = extract.run_magic(gds, "LONE_M2", tmp_path / "run")
+    sub = extract.check_log(run["log"], gds.name)
+    lines = [ln.split() for ln in run["netlist"].splitlines() if ln.strip() and not ln.startswith("*")]
+    assert len(lines) == 1 and lines[0][1:3] == ["V", sub.rstrip("!")] and lines[0][4:] == ["**FLOATING"], lines
+    parsed = extract.parse_netlist(run["netlist"], sub, ("V",))
+    assert parsed["ground"]["V"] == magic_parser.value_f(lines[0][3])
+    rule = magic_tech.areacap("Metal2") * w * length + magic_tech.perimeter("Metal2") * 2 * (w + length)
+    assert parsed["ground"]["V"] / 1e-18 == pytest.approx(rule, rel=1e-5)
 
 
 LOG_OK = "RIBBONCAP tech: ihp-sg13g2\nRIBBONCAP sub: sub!\nexttospice finished.\nRIBBONCAP done\n"

@@ -55,7 +55,12 @@ def magic_isolated(rows: list[dict]) -> dict[str, float]:
 
 
 def test_patch_header_states_deliberate_bug():
-    assert PATCH.read_text().splitlines()[0].startswith("deliberate test bug: fault.fringe_dropped")
+    """The header's first line names the fault, and its words name this file as the test that applies it."""
+    text = PATCH.read_text()
+    assert text.splitlines()[0].startswith("deliberate test bug: fault.fringe_dropped")
+    header = text[:text.index("\n--- a/")]
+    assert "tests/test_fault_fringe.py applies it" in header
+    assert "tests/test_faults.py" not in header
 
 
 @pytest.mark.builds("fault.fringe_dropped")

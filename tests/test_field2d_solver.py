@@ -1,6 +1,5 @@
-"""The 2-D field solver (ribboncap.extraction.field2d) against closed forms: thin strip over ground
-(Hammerstad & Jensen), wide plate with its edge fringe (Palmer), coplanar strips (elliptic integrals), two
-dielectrics in series; grid convergence on the three-line benchmark, garbled inputs, symmetry and
+"""The 2-D field solver (ribboncap.extraction.field2d) against closed forms: thin and wide strips over
+ground (Hammerstad & Jensen), coplanar strips (elliptic integrals), two dielectrics in series; grid convergence on the three-line benchmark, garbled inputs, symmetry and
 reciprocity, and the graded grid itself.
 
 Error budgets quoted in the comments were measured with this solver at the default GridSpec (h_edge 0.005
@@ -54,28 +53,24 @@ def test_thin_strip_over_ground(u):
     assert c == pytest.approx(hammerstad_jensen(u, er), rel=5e-3)
 
 
-# ---------------------------------------------------------------- 2. wide plate with its edge fringe (Palmer)
+# ---------------------------------------------------------------- 2. wide strip with its edge fringe (Hammerstad & Jensen)
 
-def palmer_over_ground(W: float, h: float, er: float) -> float:
-    """Strip over ground as half of two strips 2h apart (image), Palmer's finite parallel plates, aF/um."""
-    return E0 * er * W / h * (1 + (2 * h / (math.pi * W)) * (1 + math.log(math.pi * W / h)))
-
-
-# Tolerance 1.5 %: Palmer's formula keeps the leading terms of an expansion in h/W; against Hammerstad &
-# Jensen (0.03 %) it is low by 1.16 % at W/h = 10 and 0.39 % at W/h = 20 (asserted below, so the budget is
-# checked, not assumed); the solver is within 0.02 % of Hammerstad & Jensen there (measured, box 200 h).
-# The plain parallel-plate term eps W/h is low by 23 % and 14 %: the test requires it to miss by more
-# than 10 %, so a solver that dropped the fringe would fail.
+# Tolerance 0.5 %, as for the thin strip: Hammerstad & Jensen's closed form holds to 0.03 % up to W/h = 1000.
+# Measured on the refined grid (box 200 h, er 3.9): +0.018 % at W/h = 10 and -0.008 % at W/h = 20 (the
+# refinement changing the value by 0.05 % and 0.03 %); a box of 400 h moves them by at most 0.012 %.
+# Palmer's finite-plate formula, compared here before at 1.5 %, is dropped: it keeps only the leading
+# terms in h/W (the solver lies 1.19 % and 0.39 % above it, which is Palmer's own error), so it checks
+# nothing the closed form above does not check more tightly. The plain parallel-plate term eps W/h is low
+# by 23 % and 14 % here: the test requires it to miss by more than 10 %, so a solver that dropped the
+# fringe would fail.
 @pytest.mark.parametrize("ratio", [10.0, 20.0])
-def test_wide_plate_fringe(ratio):
+def test_wide_strip_fringe(ratio):
     h, er = 1.0, 3.9
     W = ratio * h
     conv = solve_converged(strip_over_ground(W, h, er, 200 * h))
     c = conv.value("s", "g")
     assert c is not None, f"not converged: change {conv.change('s', 'g')}"
-    pal = palmer_over_ground(W, h, er)
-    assert abs(pal / hammerstad_jensen(ratio, er) - 1) < 0.012      # Palmer's own error, see above
-    assert c == pytest.approx(pal, rel=1.5e-2)
+    assert c == pytest.approx(hammerstad_jensen(ratio, er), rel=5e-3)
     plate = E0 * er * W / h
     assert abs(plate / c - 1) > 0.10
 

@@ -76,16 +76,19 @@ def test_independent_check_limit_each_side(side):
         assert f"{100 * rel:.1f} %" in v.text() and ("MISSED" in v.text()) is (not passed)
 
 
-def test_one_spacing_fails_the_family_worst_in_both_orders():
-    """The family's verdict is the worst over its spacings: one spacing beyond the limit fails it whichever
-    spacing it is (a least in place of the worst would pass)."""
-    for bad in (1, 4):
-        magic = {("Metal2", k): (100.0, 100.0 * (1.4 if k == bad else 1.05), 10.0) for k in (1, 2, 4)}
-        field = {("Metal2", k): (100.0, 100.0, 10.0) for k in (1, 2, 4)}
-        v = fieldcompare.judge_magic(_frame(magic, field), 0.25)[("Metal2", "substrate", "c12")]
-        assert not v.passed and v.worst_item == f"s{bad}x"
-        assert v.value == pytest.approx(0.4)
-        assert f"40.0 % at s{bad}x (Magic 140, field 100 aF/um" in v.text()
+def test_family_verdict_is_the_median_over_spacings_in_both_orders():
+    """The family's figure is the median |error| over its spacings, whichever spacing holds which error: a
+    worst in its place would fail the first set, a least would pass the second."""
+    import itertools
+    for errs, passed, med in (((0.05, 0.2, 0.6), True, 0.2), ((0.1, 0.3, 0.35), False, 0.3)):
+        for perm in itertools.permutations(errs):
+            magic = {("Metal2", k): (100.0, 100.0 * (1 + e), 10.0) for k, e in zip((1, 2, 4), perm)}
+            field = {("Metal2", k): (100.0, 100.0, 10.0) for k in (1, 2, 4)}
+            v = fieldcompare.judge_magic(_frame(magic, field), 0.25)[("Metal2", "substrate", "c12")]
+            assert v.passed is passed and v.value == pytest.approx(med)
+            assert f"median |Magic - field| / field {100 * med:.1f} % over s1x/s2x/s4x" in v.text()
+            for k, e in zip((1, 2, 4), perm):
+                assert f"s{k}x {100 * e:+.1f} % (Magic {100 * (1 + e):.4g}, field 100)" in v.text()
 
 
 def test_one_family_fails_the_rest_pass():
@@ -203,3 +206,167 @@ def test_corner_rows_not_given_only_for_a_case_a_method_cannot_give(monkeypatch)
     monkeypatch.setattr(capcompare, "method_result", broken)
     with pytest.raises(ValueError, match="a bug"):
         fieldcompare.corner_rows(None, {c: e, cn: en})
+
+
+# ---------------------------------------------------------------- named misses (check.field_magic_misses)
+
+FAMS = ("Metal1", "Metal2", "Metal3")
+EXPECTED = {fieldcompare.key_of(layer, "substrate", q) for layer in FAMS for q in fieldcompare.QUANTITIES}
+
+
+def _verdicts(c12_error: dict[str, float]):
+    """Three families over the substrate: ground within, c12 off by the given error per layer (all
+    spacings), c13 not reported by Magic."""
+    magic = {(layer, k): (100.0, 100.0 * (1 + c12_error[layer]), None) for layer in FAMS for k in (1, 2, 4)}
+    field = {(layer, k): (100.0, 100.0, 10.0) for layer in FAMS for k in (1, 2, 4)}
+    return fieldcompare.judge_magic(_frame(magic, field), 0.25)
+
+
+def _right_names(verdicts) -> dict:
+    return {fieldcompare.key_of(*k): f"measured {v.value}" for k, v in verdicts.items() if not v.passed}
+
+
+def test_named_check_passes_when_the_names_are_right():
+    vs = _verdicts({"Metal1": 0.9, "Metal2": 0.9, "Metal3": 0.9})
+    named = _right_names(vs)
+    assert set(named) == {f"{layer}.substrate.{q}" for layer in FAMS for q in ("c12", "c13")}
+    v = fieldcompare.named_check(vs, named, EXPECTED)
+    assert v.passed and v.value == 0.0 and v.name == "check.field_magic_misses"
+
+
+def test_named_check_fails_on_a_miss_not_named():
+    vs = _verdicts({"Metal1": 0.9, "Metal2": 0.9, "Metal3": 0.9})
+    named = _right_names(vs)
+    del named["Metal2.substrate.c12"]
+    v = fieldcompare.named_check(vs, named, EXPECTED)
+    assert not v.passed and v.value == 1.0 and v.worst_item == "Metal2.substrate.c12"
+    assert v.detail["Metal2.substrate.c12"][2].startswith("misses, not named: field.magic.Metal2.substrate.c12")
+
+
+def test_named_check_fails_on_a_named_quantity_that_passes():
+    vs = _verdicts({"Metal1": 0.9, "Metal2": 0.1, "Metal3": 0.9})
+    named = dict(_right_names(vs), **{"Metal2.substrate.c12": "Magic +90 % over the field"})
+    v = fieldcompare.named_check(vs, named, EXPECTED)
+    assert not v.passed and list(v.detail) == ["Metal2.substrate.c12"]
+    assert v.detail["Metal2.substrate.c12"][2].startswith("named as a miss, now passes")
+
+
+def test_named_check_one_of_each_in_both_orders():
+    """One family's miss not named and another's pass named, the rest right, each way round: both are
+    reported, and the verdict's first item is the same whichever order they come in."""
+    for unnamed, passing in (("Metal1", "Metal3"), ("Metal3", "Metal1")):
+        errs = {"Metal1": 0.9, "Metal2": 0.9, "Metal3": 0.9}
+        errs[passing] = 0.05
+        vs = _verdicts(errs)
+        named = _right_names(vs)
+        del named[f"{unnamed}.substrate.c12"]
+        named[f"{passing}.substrate.c12"] = "Magic +90 % over the field"
+        for order in (named, dict(reversed(list(named.items())))):
+            v = fieldcompare.named_check(vs, order, EXPECTED)
+            assert not v.passed and v.value == 2.0
+            assert v.detail[f"{unnamed}.substrate.c12"][2].startswith("misses, not named")
+            assert v.detail[f"{passing}.substrate.c12"][2].startswith("named as a miss, now passes")
+            assert v.worst_item == "Metal1.substrate.c12"
+
+
+@pytest.mark.parametrize("entry, key", [
+    ('"Metal2.substrat.c12" = "Magic +90 %"', "Metal2.substrat.c12"),        # not a family
+    ('"Metal2.substrate.c14" = "Magic +90 %"', "Metal2.substrate.c14"),      # not a quantity
+    ('Metal2.substrate.c12 = "Magic +90 %"', "Metal2"),                      # unquoted: a nested table
+    ('"Metal2.substrate.c12" = ""', "Metal2.substrate.c12"),                 # no reason
+    ('"Metal2.substrate.c12" = 0.9', "Metal2.substrate.c12"),                # a number, not a reason
+])
+def test_named_check_fails_on_a_garbled_entry(entry, key):
+    """A garbled entry of config [field.magic_misses] (read as TOML, as the configuration is) fails the
+    check; it is not dropped. The other entries are right."""
+    import tomllib
+    vs = _verdicts({"Metal1": 0.9, "Metal2": 0.9, "Metal3": 0.9})
+    named = _right_names(vs)
+    del named["Metal2.substrate.c12"]
+    body = "\n".join(f'"{k}" = "{r}"' for k, r in named.items()) + "\n" + entry + "\n"
+    read = tomllib.loads("[field.magic_misses]\n" + body)["field"]["magic_misses"]
+    v = fieldcompare.named_check(vs, read, EXPECTED)
+    assert not v.passed and key in v.detail, v.detail
+
+
+def test_named_check_fails_on_a_quantity_not_judged():
+    """A family quantity of the study that the run did not judge (no Magic or field value) fails the check:
+    the check can't speak for it."""
+    vs = _verdicts({"Metal1": 0.9, "Metal2": 0.9, "Metal3": 0.9})
+    named = _right_names(vs)
+    del vs[("Metal3", "substrate", "ground")]
+    v = fieldcompare.named_check(vs, named, EXPECTED)
+    assert not v.passed and v.detail["Metal3.substrate.ground"][2].startswith("not judged in this run")
+    with_missing_named = dict(named, **{"Metal3.substrate.ground": "a reason"})
+    assert not fieldcompare.named_check(vs, with_missing_named, EXPECTED).passed
+
+
+def test_named_miss_figure_carries_its_reason(tmp_path, monkeypatch):
+    monkeypatch.setenv("RIBBONCAP_BUILD", str(tmp_path))
+    vs = _verdicts({"Metal1": 0.9, "Metal2": 0.05, "Metal3": 0.9})
+    named = _right_names(vs)
+    named["Metal1.substrate.c12"] = "Magic +90 % over the field (median over 1x/2x/4x)"
+    fieldcompare.record_magic(vs, "test", named)
+    rows = unmet.rows()
+    row = [r for r in rows if "unmet figure  field.magic.Metal1.substrate.c12:" in r]
+    assert len(row) == 1 and "named miss (config [field.magic_misses]): Magic +90 % over the field" in row[0]
+    assert "median |Magic - field| / field 90.0 %" in row[0]
+    assert not any("field.magic.Metal2.substrate.c12:" in r for r in rows)
+    fieldcompare.record_check(fieldcompare.named_check(vs, named, EXPECTED), "test")
+    rec = figures.load()[fieldcompare.MISSES_CHECK]
+    assert rec["gate"] is True and rec["passed"] is True
+
+
+def test_configured_names_are_family_quantities():
+    """The committed config [field.magic_misses]: every key a family quantity of the study, every reason a
+    non-empty string that gives the measured error (a percentage) or says Magic reports none."""
+    named = fieldcompare.named_misses()
+    assert named, "config [field.magic_misses] names no miss"
+    assert set(named) <= fieldcompare.family_keys()
+    for k, r in named.items():
+        assert isinstance(r, str) and ("%" in r or "not reported by Magic" in r), (k, r)
+
+
+def test_ci_sample_judges_what_the_main_job_judges():
+    """CI's sample and the main job judge Magic against the field on the same inputs: the field solves at
+    nominal geometry (every family at 1x, 2x, 4x) and Magic's per-unit-length structures (every family at
+    every spacing at both per-length lengths) are the same in both, so each family quantity's median and
+    verdict are the same (the main job's extra structures and solves are line ends and geometry corners,
+    which this comparison does not use)."""
+    from ribboncap.extraction import field_caps
+    from ribboncap.inputs import config
+    from ribboncap.layouts import structures as st
+    nominal = {s: {c for c in field_caps.cases(s) if c.corner == "nominal"} for s in ("ci", "all")}
+    assert nominal["ci"] == nominal["all"]
+    assert {(c.layer, c.surrounding, c.spacing_multiple) for c in nominal["ci"]} == {
+        (f.layer, f.surrounding, k) for f in st.families() for k in config.study()["structures"]["spacing_multiples"]}
+    lengths = set(config.study()["capacitance"]["per_length_lengths_um"])
+    per_length = {s: {x for x in st.sample(s) if x.length_um in lengths} for s in ("ci", "all")}
+    assert per_length["ci"] == per_length["all"]
+
+
+def test_report_table_gives_each_figure_its_value_and_words():
+    """The report's table of Magic against the field: each family quantity's row names its figure and its
+    median, says within for a pass, beyond the tolerance or not reported for a miss, and whether the miss
+    is named."""
+    from ribboncap.reporting import field_section
+    magic = {("Metal1", k): (100.0, 190.0, None) for k in (1, 2, 4)}
+    magic.update({("Metal2", k): (100.0, 105.0, None) for k in (1, 2, 4)})
+    magic.update({("Metal3", k): (100.0, 140.0, None) for k in (1, 2, 4)})
+    field = {(layer, k): (100.0, 100.0, 10.0) for layer in FAMS for k in (1, 2, 4)}
+    mf = _frame(magic, field)
+    vs = fieldcompare.judge_magic(mf, 0.25)
+    named = {"Metal1.substrate.c12": "Magic +90 %", "Metal1.substrate.c13": "none",
+             "Metal2.substrate.c13": "none", "Metal3.substrate.c13": "none"}
+    lines = field_section.magic_table({"magic_vs_field": mf, "verdicts": vs, "named": named})
+    rows = {ln.split("|")[1].strip(): ln for ln in lines[2:]}
+    assert len(rows) == 9
+    assert rows["field.magic.Metal2.substrate.c12"].endswith("| median 5.0 %: within |")
+    assert rows["field.magic.Metal1.substrate.c12"].endswith(
+        "| median 90.0 %: beyond the tolerance; named miss, on the unmet list |")
+    assert rows["field.magic.Metal3.substrate.c12"].endswith(
+        "| median 40.0 %: beyond the tolerance; not named in config [field.magic_misses] "
+        "(check.field_magic_misses fails) |")
+    assert "not reported by Magic at [1, 2, 4]x" in rows["field.magic.Metal2.substrate.c13"]
+    assert rows["field.magic.Metal2.substrate.c13"].endswith("; named miss, on the unmet list |")
+    assert "| 190 / 100 / +90.0 % |" in rows["field.magic.Metal1.substrate.c12"]

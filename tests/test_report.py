@@ -5,6 +5,7 @@ import re
 import pytest
 
 from ribboncap import flow
+from ribboncap.methods import fieldcompare
 from ribboncap.reporting import cap_section, field_section, report
 
 
@@ -95,8 +96,21 @@ def test_report_figures_are_the_runs(written):
     res, text, _ = written
     assert res["xtalk"]["xt_unseen"].text() in text
     assert res["sta"]["verdict"].text() in text
+    field_rows = {ln.split("|")[1].strip(): ln for ln in text.splitlines() if ln.startswith("| field.magic.")}
+    assert len(field_rows) == len(res["field"]["verdicts"]) == 45
     for v in res["field"]["verdicts"].values():
-        assert ("beyond the tolerance" in text) or v.passed
+        row = field_rows[v.name]                       # the figure's own row of the table
+        if isinstance(v, fieldcompare.NotReported):
+            assert v.kind in row and "not reported by Magic" in row
+        else:
+            assert f"median {100 * v.value:.1f} %: " in row
+        listed = f"unmet figure  {v.name}: " in text   # the unmet list at the end of the report
+        if v.passed:
+            assert row.endswith("median %.1f %%: within |" % (100 * v.value)) and not listed
+        else:
+            assert ("beyond the tolerance" in row or "not reported by Magic" in row) and \
+                "named miss, on the unmet list" in row and listed
+    assert res["field"]["misses_check"].text() in text
     for v in res["liberty"]["gates"]:
         assert v.text() in text
 

@@ -250,3 +250,27 @@ def test_clock_wire_ladder_runs_from_the_clock_driver_to_ff2_clk(design, header)
 def test_spine_wires_refuses_a_bad_length(design):
     with pytest.raises(spef.SpefError):
         spef.spine_wires(design, spef.compose(_line_caps()), -1.0)
+
+
+def test_magic_spef_says_second_neighbour_coupling_is_left_out(design, header):
+    """The SPEF made from Magic's line caps (the spine's family at the STA spacing, Magic's drawn structure):
+    Magic reports no A-B coupling, so the aggressor's ground is Cg A alone, and the SPEF's header notes say
+    that Cm A-B is left out (not written as 0)."""
+    from ribboncap.inputs import config
+    from ribboncap.layouts import structures as st
+    from ribboncap.methods import capcompare
+    sp_cfg = config.spine()
+    lc = capcompare.line_caps("magic", st.Family(sp_cfg["layer"], sp_cfg["surrounding"]), "nominal",
+                              int(config.study()["sta"]["spacing_multiple"]), float(sp_cfg["length_um"]))
+    assert lc["cm_af_um"]["A-B"] is None and lc["cg_af_um"]["A"] > 0
+    v = spef.compose(lc)
+    assert v.cg_agg == lc["cg_af_um"]["A"] and "Cm A-B" in v.absent
+    wires, coups = spef.spine_wires(design, v, float(sp_cfg["length_um"]))
+    text = spef.write(design.top, wires, coups, N, header, notes=v.notes())
+    notes = [ln for ln in text.splitlines() if ln.startswith("//")]
+    assert "// aggressor ground C = Cg A" in notes
+    assert "// not given by the method, so left out (not written as 0): Cm A-B" in notes
+    sp = spef.read(text)
+    agg = sp.nets[design.agg_out]
+    assert math.isclose(sum(agg.ground.values()) * sp.units["C"],
+                        lc["cg_af_um"]["A"] * 1e-18 * float(sp_cfg["length_um"]), rel_tol=1e-6)

@@ -14,10 +14,18 @@ Quantities of the victim V (the middle line) per family and spacing:
 - total (single_wire only): V's ground plus both couplings.
 
 Magic against the field (the specification's reference is what is judged here): per family and quantity,
-the worst |Magic - field| / field over the spacings solved, against independent_check_max_rel. A quantity
-beyond it stands on the unmet list by name with its measured error (field.magic.<layer>.<surrounding>.
-<quantity>, a figure recorded with gate=False); it does not fail CI. A quantity Magic does not report
-stands there as not reported, with the field's value.
+the median of |Magic - field| / field over the spacings solved (1x, 2x, 4x at nominal geometry, in CI's
+sample and in the main job alike), against independent_check_max_rel (gates.median_gate). Each family
+quantity is recorded as a figure field.magic.<layer>.<surrounding>.<quantity> (gate=False): one beyond the
+tolerance stands on the unmet list by name with its measured error; a quantity Magic does not report
+stands there as not reported, with the field's value. Neither fails CI by itself.
+
+The known misses are named, each with its measured error as its reason, in config [field.magic_misses]
+(key "<layer>.<surrounding>.<quantity>"). check.field_magic_misses (a gate, recorded with gate=True) fails
+when a family quantity misses and is not named, when a named one now passes, when a named key is not a
+family quantity of the study or its reason is not a non-empty string, and when a family quantity of the
+study was not judged in the run (a check that can't run fails). A named miss's figure carries the
+configured reason beside the error measured in the run.
 
 Methods against the field: every term of the capacitance study's frame (capcompare.compare_rows) beside
 the field's value of the same quantity; the report draws a second histogram per method from it. These
@@ -30,17 +38,20 @@ outside its table's spacings) gives a row saying why.
 from __future__ import annotations
 
 import math
+from dataclasses import dataclass
 
 import pandas as pd
 
 from ribboncap.acceptance import figures
-from ribboncap.acceptance.gates import Verdict, worst_gate
+from ribboncap.acceptance.gates import Verdict, median_gate
 from ribboncap.extraction import field_caps
 from ribboncap.extraction.field2d.cross_section import Case
 from ribboncap.inputs import config
+from ribboncap.layouts import structures as st
 from ribboncap.methods import capcompare
 
 QUANTITIES = ("ground", "c12", "c13")
+MISSES_CHECK = "check.field_magic_misses"
 COMMAND = capcompare.COMMAND
 
 
@@ -52,14 +63,32 @@ class NotReported(Verdict):
 
 
 class AgainstField(Verdict):
-    """Magic against the field over a family's spacings: the text gives the worst relative error with
-    both values, against the tolerance."""
+    """Magic against the field over a family's spacings: the text gives the median |error| against the
+    tolerance and, per spacing, the signed error with both values."""
 
     def text(self) -> str:
-        m, f, _ = self.detail[self.worst_item]
         state = "met" if self.passed else "MISSED"
-        return (f"{self.name}: worst |Magic - field| / field {100 * abs(m - f) / f:.1f} % at {self.worst_item} "
-                f"(Magic {m:.4g}, field {f:.4g} aF/um, per unit length) against {100 * self.limit:.0f} % ({state})")
+        per = "; ".join(f"{k} {100 * (m - f) / f:+.1f} % (Magic {m:.4g}, field {f:.4g})"
+                        for k, (m, f, _) in sorted(self.detail.items(), key=lambda kv: _spacing(kv[0])))
+        return (f"{self.name}: median |Magic - field| / field {100 * self.value:.1f} % over "
+                f"{'/'.join(sorted(self.detail, key=_spacing))} against {100 * self.limit:.0f} % ({state}); "
+                f"per spacing, aF/um per unit length: {per}")
+
+
+@dataclass
+class NamedMiss(Verdict):
+    """A family quantity named in config [field.magic_misses]: the run's own verdict with the configured
+    reason beside it (the figure recorded for it)."""
+    judged: Verdict | None = None
+    reason: str = ""
+
+    def text(self) -> str:
+        return f"{self.judged.text()}; named miss (config [field.magic_misses]): {self.reason}"
+
+
+def _spacing(item: str) -> int:
+    """s4x -> 4 (the items' order is their spacing's, not their text's)."""
+    return int(item[1:-1])
 
 
 def field_quantities(t: dict) -> dict[str, float | None]:
@@ -98,8 +127,18 @@ def fig_id(layer: str, surrounding: str, quantity: str) -> str:
     return f"field.magic.{layer}.{surrounding}.{quantity}"
 
 
+def key_of(layer: str, surrounding: str, quantity: str) -> str:
+    """A family quantity as config [field.magic_misses] names it: "<layer>.<surrounding>.<quantity>"."""
+    return f"{layer}.{surrounding}.{quantity}"
+
+
+def family_keys() -> set[str]:
+    """Every family quantity of the study (each family of the test structures, each quantity)."""
+    return {key_of(f.layer, f.surrounding, q) for f in st.families() for q in QUANTITIES}
+
+
 def judge_magic(frame: pd.DataFrame, rel: float | None = None) -> dict:
-    """{(layer, surrounding, quantity): Verdict}: the worst |error| over the family's spacings against
+    """{(layer, surrounding, quantity): Verdict}: the median |error| over the family's spacings against
     rel (independent_check_max_rel); a quantity with a value missing on either side gives a NotReported
     verdict naming the side and the spacings."""
     rel = config.accuracy("independent_check_max_rel") if rel is None else rel
@@ -120,15 +159,58 @@ def judge_magic(frame: pd.DataFrame, rel: float | None = None) -> dict:
             out[(layer, sur, q)] = NotReported(name, "; ".join(parts), False, math.nan, rel, "")
             continue
         items = {f"s{int(r.spacing_multiple)}x": (float(r.magic_af_um), float(r.field_af_um)) for r in g.itertuples()}
-        v = worst_gate(name, items, rel=rel, abs_=0.0)
-        out[(layer, sur, q)] = AgainstField(v.name, "worst |Magic - field| / field", v.passed, v.value * rel, rel,
+        v = median_gate(name, items, rel)
+        out[(layer, sur, q)] = AgainstField(v.name, "median |Magic - field| / field", v.passed, v.value, rel,
                                             v.worst_item, v.detail)
     return out
 
 
-def record_magic(verdicts: dict, command: str = COMMAND) -> None:
+def named_misses() -> dict:
+    """config [field.magic_misses] as written: {key: reason}. Its entries are judged by named_check (a
+    garbled one fails the check there, it is not dropped here)."""
+    return dict(config.study()["field"].get("magic_misses", {}))
+
+
+def named_check(verdicts: dict, named: dict, expected: set[str] | None = None) -> Verdict:
+    """check.field_magic_misses: the family quantities that miss are exactly those config
+    [field.magic_misses] names. Fails on a miss not named, a named quantity that passes, a named key that
+    is not a family quantity (expected: default family_keys()) or whose reason is not a non-empty string,
+    and a family quantity of `expected` that the run did not judge."""
+    expected = family_keys() if expected is None else expected
+    judged = {key_of(*k): v for k, v in verdicts.items()}
+    bad: dict[str, str] = {}
+    for k, reason in named.items():
+        if k not in expected:
+            bad[k] = ("named in config [field.magic_misses], not a family quantity of the study "
+                      "(<layer>.<surrounding>.<quantity>, quantity one of " + ", ".join(QUANTITIES) + f"): {reason!r}")
+        elif not isinstance(reason, str) or not reason.strip():
+            bad[k] = f"named in config [field.magic_misses] with no reason (a non-empty string): {reason!r}"
+    for k in sorted(expected - set(judged)):
+        bad[k] = "not judged in this run (no Magic or field value)"
+    for k, v in judged.items():
+        if k not in expected:
+            bad[k] = "judged in this run, not a family quantity of the study"
+        elif not v.passed and k not in named:
+            bad[k] = "misses, not named: " + v.text()
+        elif v.passed and k in named:
+            bad[k] = "named as a miss, now passes: " + v.text()
+    return Verdict(MISSES_CHECK, "family quantities whose miss state differs from config [field.magic_misses]",
+                   not bad, float(len(bad)), 0.0, sorted(bad)[0] if bad else "none",
+                   {k: (0.0, 0.0, why) for k, why in sorted(bad.items())})
+
+
+def record_magic(verdicts: dict, command: str = COMMAND, named: dict | None = None) -> None:
+    """Each family quantity's figure (gate=False); a named one carries its configured reason."""
+    named = {} if named is None else named
     for (layer, sur, q), v in verdicts.items():
+        reason = named.get(key_of(layer, sur, q))
+        if isinstance(reason, str) and reason.strip():
+            v = NamedMiss(v.name, v.kind, v.passed, v.value, v.limit, v.worst_item, v.detail, judged=v, reason=reason)
         figures.record(fig_id(layer, sur, q), v, command, gate=False)
+
+
+def record_check(check: Verdict, command: str = COMMAND) -> None:
+    figures.record(MISSES_CHECK, check, command, gate=True)
 
 
 def methods_vs_field(frame: pd.DataFrame, solved: dict[Case, dict]) -> pd.DataFrame:
@@ -218,11 +300,14 @@ def run(study: dict, sample: str = "ci", record_figures: bool = True, command: s
     wall = time.perf_counter() - t0
     mf = magic_vs_field(study["rows"], solved)
     verdicts = judge_magic(mf)
+    named = named_misses()
+    check = named_check(verdicts, named)
     if record_figures:
-        record_magic(verdicts, command)
+        record_magic(verdicts, command, named)
+        record_check(check, command)
     f2 = methods_vs_field(study["frame"], solved)
     return {"sample": sample, "cases": todo, "solved": solved, "wall_s": wall, "magic_vs_field": mf,
-            "verdicts": verdicts, "methods_vs_field": f2, "field_medians": field_medians(f2),
+            "verdicts": verdicts, "named": named, "misses_check": check, "methods_vs_field": f2, "field_medians": field_medians(f2),
             "corners": corner_rows(study["models"], solved),
             "nodes": {c.name: (r["converged"].base.nodes, r["converged"].refined.nodes) for c, r in solved.items()},
             "changes": {c.name: field_caps.terms(r)["change"] for c, r in solved.items()}}

@@ -58,11 +58,25 @@ def run_lines(field: dict) -> list[str]:
     return out
 
 
+def verdict_cell(v, key: str, named: dict) -> str:
+    """The verdict column of a family quantity: its judged value and what it is (within, beyond the
+    tolerance, not reported), and for a miss whether config [field.magic_misses] names it."""
+    if isinstance(v, fieldcompare.NotReported):
+        what = v.kind
+    else:
+        what = f"median {100 * v.value:.1f} %: " + ("within" if v.passed else "beyond the tolerance")
+    if v.passed:
+        return what
+    return what + ("; named miss, on the unmet list" if key in named else
+                   "; not named in config [field.magic_misses] (check.field_magic_misses fails)")
+
+
 def magic_table(field: dict) -> list[str]:
     mf = field["magic_vs_field"]
+    named = field.get("named", {})
     ks = sorted(set(int(k) for k in mf["spacing_multiple"]))
-    head = "| family | quantity | " + " | ".join(f"{k}x Magic / field / error" for k in ks) + " | verdict |"
-    out = [head, "|" + "---|" * (3 + len(ks))]
+    head = "| figure | family | quantity | " + " | ".join(f"{k}x Magic / field / error" for k in ks) + " | verdict |"
+    out = [head, "|" + "---|" * (4 + len(ks))]
     for (layer, sur, q), g in mf.groupby(["layer", "surrounding", "quantity"], sort=True):
         by = {int(r.spacing_multiple): r for r in g.itertuples()}
         cells = []
@@ -71,8 +85,8 @@ def magic_table(field: dict) -> list[str]:
             cells.append("not solved" if r is None else
                          f"{_f(r.magic_af_um)} / {_f(r.field_af_um)} / {_pct(r.rel_error)}")
         v = field["verdicts"][(layer, sur, q)]
-        out.append(f"| {layer} {sur} | {QUANTITY_TEXT[q]} | " + " | ".join(cells) +
-                   f" | {'within' if v.passed else 'beyond the tolerance (on the unmet list)'} |")
+        out.append(f"| {v.name} | {layer} {sur} | {QUANTITY_TEXT[q]} | " + " | ".join(cells) +
+                   f" | {verdict_cell(v, fieldcompare.key_of(layer, sur, q), named)} |")
     return out
 
 
@@ -149,9 +163,13 @@ def lines(field: dict, command: str, hists: dict[str, Path]) -> list[str]:
     out += run_lines(field)
     out += ["", f"### Magic against the field solution (tolerance {rel:.0%}: the specification's "
             "independent-check limit; the specification's reference is what is judged)", "",
-            f"Per family and quantity the worst |Magic - field| / field over the spacings; {len(missed)} of "
-            f"{len(field['verdicts'])} family quantities lie beyond the tolerance or are not reported by Magic and "
-            "stand on the unmet list by name (they do not fail CI). Values in aF/um, per unit length. "
+            f"Per family and quantity the median |Magic - field| / field over the spacings (the same nominal "
+            f"solves, 1x, 2x and 4x, in CI's sample and in the main job); {len(missed)} of {len(field['verdicts'])} "
+            "family quantities lie beyond the tolerance or are not reported by Magic. Each stands on the unmet "
+            "list by name with its measured error (a figure to reach; it does not fail CI). The known misses are "
+            f"named in config [field.magic_misses] ({len(field.get('named', {}))} named, each with its measured "
+            "error as its reason); check.field_magic_misses, a gate, fails CI on a miss that is not named and on "
+            f"a named one that now passes: {field['misses_check'].text()}. Values in aF/um, per unit length. "
             f"{INFINITE}", ""]
     out += magic_table(field)
     out += ["", "Magic's error against the field solution per layer pair (over the spacings solved):", ""]

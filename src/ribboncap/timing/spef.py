@@ -22,8 +22,16 @@ by one rule (the only place it is written):
   whose neighbours are quiet lines not in the design): ground = Cg V + Cm A-V + Cm V-B.
 
 A term the method gives none for (None) adds nothing: it is left out, never written as 0, and the
-SPEF's notes name it. R per length is the corner's (Geometry.r_ohm_per_um). spine_wires() makes the
-whole-line ladders (per-unit-length value x length) for write().
+SPEF's notes name it. Magic gives none for Cm A-B (its extraction tech couples facing edges only, so it
+reports no coupling between second neighbours): the SPEF made from Magic's line caps has the aggressor's
+ground Cg A alone, and its notes say so (`aggressor ground C = Cg A` and `not given by the method, so left
+out (not written as 0): Cm A-B`). For the spine's Metal2 lines over the substrate at 1x the 2-D field
+solution puts that coupling at 13.8 aF/um, against Magic's Cg A of 40.1 aF/um (the report's independent
+check, made by `ribboncap run`). The formula methods give none for Cm A-B either; only the field
+solution's SPEF carries it.
+
+R per length is the corner's (Geometry.r_ohm_per_um). spine_wires() makes the whole-line ladders
+(per-unit-length value x length) for write().
 """
 from __future__ import annotations
 

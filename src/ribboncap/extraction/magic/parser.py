@@ -6,6 +6,10 @@ labelled net must appear; the substrate node is Magic's $SUB, written by ext2spi
 out in a different order from run to run: the parser sorts them and sums by net (to the substrate) and
 by net pair (between nets).
 
+A lone net over bare substrate (no other net) is written by Magic with a trailing `**FLOATING` marker
+(`C0 V sub 1.5f **FLOATING`): that marker, and only that one, may follow the value; the line is a
+capacitor like any other.
+
 A value Magic did not write is not reported, never 0: a net with no capacitor to the substrate has
 ground None, and a net pair with no capacitor between them has coupling None (with this kit's tech Magic
 reports no coupling between second neighbours, such as A-B with V between them).
@@ -21,6 +25,7 @@ class ExtractError(RuntimeError):
     pass
 
 
+FLOATING = "**FLOATING"      # ext2spice's marker after the value of a lone net's capacitor to the substrate
 _SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -53,6 +58,8 @@ def parse_netlist(text: str | None, sub: str, nets: tuple[str, ...]) -> dict:
         if not s or s.startswith("*") or s.lower() == ".end":
             continue
         parts = s.split()
+        if len(parts) == 5 and parts[4] == FLOATING:
+            parts = parts[:4]
         if len(parts) != 4 or not parts[0].upper().startswith("C"):
             raise ExtractError(f"unparsed netlist line: {ln!r}")
         caps.append((parts[1], parts[2], value_f(parts[3])))
