@@ -169,7 +169,8 @@ def lines(field: dict, command: str, hists: dict[str, Path]) -> list[str]:
             "list by name with its measured error (a figure to reach; it does not fail CI). The known misses are "
             f"named in config [field.magic_misses] ({len(field.get('named', {}))} named, each with its measured "
             "error as its reason); check.field_magic_misses, a gate, fails CI on a miss that is not named and on "
-            f"a named one that now passes: {field['misses_check'].text()}. Values in aF/um, per unit length. "
+            f"a named one that now passes; in this run: {field['misses_check'].text()}. Values in aF/um, per unit "
+            "length. "
             f"{INFINITE}", ""]
     out += magic_table(field)
     out += ["", "Magic's error against the field solution per layer pair (over the spacings solved):", ""]
