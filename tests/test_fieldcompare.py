@@ -76,17 +76,18 @@ def test_independent_check_limit_each_side(side):
         assert f"{100 * rel:.1f} %" in v.text() and ("MISSED" in v.text()) is (not passed)
 
 
-def test_family_verdict_is_the_median_over_spacings_in_both_orders():
-    """The family's figure is the median |error| over its spacings, whichever spacing holds which error: a
-    worst in its place would fail the first set, a least would pass the second."""
+def test_family_verdict_is_the_worst_over_spacings_in_both_orders():
+    """The family's figure is the worst |error| over its spacings, whichever spacing holds which error: a
+    median in its place would pass the first set, a least would pass both."""
     import itertools
-    for errs, passed, med in (((0.05, 0.2, 0.6), True, 0.2), ((0.1, 0.3, 0.35), False, 0.3)):
+    for errs, passed, worst in (((0.05, 0.2, 0.3), False, 0.3), ((0.1, -0.24, 0.05), True, 0.24)):
         for perm in itertools.permutations(errs):
             magic = {("Metal2", k): (100.0, 100.0 * (1 + e), 10.0) for k, e in zip((1, 2, 4), perm)}
             field = {("Metal2", k): (100.0, 100.0, 10.0) for k in (1, 2, 4)}
             v = fieldcompare.judge_magic(_frame(magic, field), 0.25)[("Metal2", "substrate", "c12")]
-            assert v.passed is passed and v.value == pytest.approx(med)
-            assert f"median |Magic - field| / field {100 * med:.1f} % over s1x/s2x/s4x" in v.text()
+            at = f"s{(1, 2, 4)[[abs(e) for e in perm].index(worst)]}x"
+            assert v.passed is passed and v.value == pytest.approx(worst) and v.worst_item == at
+            assert f"worst |Magic - field| / field {100 * worst:.1f} % at {at} over s1x/s2x/s4x" in v.text()
             for k, e in zip((1, 2, 4), perm):
                 assert f"s{k}x {100 * e:+.1f} % (Magic {100 * (1 + e):.4g}, field 100)" in v.text()
 
@@ -305,12 +306,12 @@ def test_named_miss_figure_carries_its_reason(tmp_path, monkeypatch):
     monkeypatch.setenv("RIBBONCAP_BUILD", str(tmp_path))
     vs = _verdicts({"Metal1": 0.9, "Metal2": 0.05, "Metal3": 0.9})
     named = _right_names(vs)
-    named["Metal1.substrate.c12"] = "Magic +90 % over the field (median over 1x/2x/4x)"
+    named["Metal1.substrate.c12"] = "Magic +90 % over the field (worst over 1x/2x/4x)"
     fieldcompare.record_magic(vs, "test", named)
     rows = unmet.rows()
     row = [r for r in rows if "unmet figure  field.magic.Metal1.substrate.c12:" in r]
     assert len(row) == 1 and "named miss (config [field.magic_misses]): Magic +90 % over the field" in row[0]
-    assert "median |Magic - field| / field 90.0 %" in row[0]
+    assert "worst |Magic - field| / field 90.0 %" in row[0]
     assert not any("field.magic.Metal2.substrate.c12:" in r for r in rows)
     fieldcompare.record_check(fieldcompare.named_check(vs, named, EXPECTED), "test")
     rec = figures.load()[fieldcompare.MISSES_CHECK]
@@ -330,7 +331,7 @@ def test_configured_names_are_family_quantities():
 def test_ci_sample_judges_what_the_main_job_judges():
     """CI's sample and the main job judge Magic against the field on the same inputs: the field solves at
     nominal geometry (every family at 1x, 2x, 4x) and Magic's per-unit-length structures (every family at
-    every spacing at both per-length lengths) are the same in both, so each family quantity's median and
+    every spacing at both per-length lengths) are the same in both, so each family quantity's worst error and
     verdict are the same (the main job's extra structures and solves are line ends and geometry corners,
     which this comparison does not use)."""
     from ribboncap.extraction import field_caps
@@ -347,7 +348,7 @@ def test_ci_sample_judges_what_the_main_job_judges():
 
 def test_report_table_gives_each_figure_its_value_and_words():
     """The report's table of Magic against the field: each family quantity's row names its figure and its
-    median, says within for a pass, beyond the tolerance or not reported for a miss, and whether the miss
+    worst error, says within for a pass, beyond the tolerance or not reported for a miss, and whether the miss
     is named."""
     from ribboncap.reporting import field_section
     magic = {("Metal1", k): (100.0, 190.0, None) for k in (1, 2, 4)}
@@ -361,11 +362,11 @@ def test_report_table_gives_each_figure_its_value_and_words():
     lines = field_section.magic_table({"magic_vs_field": mf, "verdicts": vs, "named": named})
     rows = {ln.split("|")[1].strip(): ln for ln in lines[2:]}
     assert len(rows) == 9
-    assert rows["field.magic.Metal2.substrate.c12"].endswith("| median 5.0 %: within |")
+    assert rows["field.magic.Metal2.substrate.c12"].endswith("| worst 5.0 % at s1x: within |")
     assert rows["field.magic.Metal1.substrate.c12"].endswith(
-        "| median 90.0 %: beyond the tolerance; named miss, on the unmet list |")
+        "| worst 90.0 % at s1x: beyond the tolerance; named miss, on the unmet list |")
     assert rows["field.magic.Metal3.substrate.c12"].endswith(
-        "| median 40.0 %: beyond the tolerance; not named in config [field.magic_misses] "
+        "| worst 40.0 % at s1x: beyond the tolerance; not named in config [field.magic_misses] "
         "(check.field_magic_misses fails) |")
     assert "not reported by Magic at [1, 2, 4]x" in rows["field.magic.Metal2.substrate.c13"]
     assert rows["field.magic.Metal2.substrate.c13"].endswith("; named miss, on the unmet list |")

@@ -103,10 +103,10 @@ def test_report_figures_are_the_runs(written):
         if isinstance(v, fieldcompare.NotReported):
             assert v.kind in row and "not reported by Magic" in row
         else:
-            assert f"median {100 * v.value:.1f} %: " in row
+            assert f"worst {100 * v.value:.1f} % at {v.worst_item}: " in row
         listed = f"unmet figure  {v.name}: " in text   # the unmet list at the end of the report
         if v.passed:
-            assert row.endswith("median %.1f %%: within |" % (100 * v.value)) and not listed
+            assert row.endswith("worst %.1f %% at %s: within |" % (100 * v.value, v.worst_item)) and not listed
         else:
             assert ("beyond the tolerance" in row or "not reported by Magic" in row) and \
                 "named miss, on the unmet list" in row and listed

@@ -46,8 +46,8 @@ def run_all(sample: str = "ci", command: str | None = None) -> dict:
     res["xtalk"] = xtmodel.run_gates()
     res["liberty"] = liberty_stage.run()
     res["sta"] = sta.spine_sta()
-    gate_verdicts = [res["xtalk"]["xt_unseen"], res["xtalk"]["glitch"], *sta_gates(res["sta"]),
-                     *res["liberty"]["gates"]]
+    gate_verdicts = [res["xtalk"]["xt_unseen"], res["xtalk"]["glitch"], res["field"]["misses_check"],
+                     *sta_gates(res["sta"]), *res["liberty"]["gates"]]
     res["gates"] = gate_verdicts
     res["gates_passed"] = all(v.passed for v in gate_verdicts)
     return res

@@ -14,8 +14,8 @@ Quantities of the victim V (the middle line) per family and spacing:
 - total (single_wire only): V's ground plus both couplings.
 
 Magic against the field (the specification's reference is what is judged here): per family and quantity,
-the median of |Magic - field| / field over the spacings solved (1x, 2x, 4x at nominal geometry, in CI's
-sample and in the main job alike), against independent_check_max_rel (gates.median_gate). Each family
+the worst |Magic - field| / field over the spacings solved (1x, 2x, 4x at nominal geometry, in CI's
+sample and in the main job alike), against independent_check_max_rel (gates.worst_gate). Each family
 quantity is recorded as a figure field.magic.<layer>.<surrounding>.<quantity> (gate=False): one beyond the
 tolerance stands on the unmet list by name with its measured error; a quantity Magic does not report
 stands there as not reported, with the field's value. Neither fails CI by itself.
@@ -43,7 +43,7 @@ from dataclasses import dataclass
 import pandas as pd
 
 from ribboncap.acceptance import figures
-from ribboncap.acceptance.gates import Verdict, median_gate
+from ribboncap.acceptance.gates import Verdict, worst_gate
 from ribboncap.extraction import field_caps
 from ribboncap.extraction.field2d.cross_section import Case
 from ribboncap.inputs import config
@@ -63,14 +63,14 @@ class NotReported(Verdict):
 
 
 class AgainstField(Verdict):
-    """Magic against the field over a family's spacings: the text gives the median |error| against the
-    tolerance and, per spacing, the signed error with both values."""
+    """Magic against the field over a family's spacings: the text gives the worst |error| and where, against
+    the tolerance, and, per spacing, the signed error with both values."""
 
     def text(self) -> str:
         state = "met" if self.passed else "MISSED"
         per = "; ".join(f"{k} {100 * (m - f) / f:+.1f} % (Magic {m:.4g}, field {f:.4g})"
                         for k, (m, f, _) in sorted(self.detail.items(), key=lambda kv: _spacing(kv[0])))
-        return (f"{self.name}: median |Magic - field| / field {100 * self.value:.1f} % over "
+        return (f"{self.name}: worst |Magic - field| / field {100 * self.value:.1f} % at {self.worst_item} over "
                 f"{'/'.join(sorted(self.detail, key=_spacing))} against {100 * self.limit:.0f} % ({state}); "
                 f"per spacing, aF/um per unit length: {per}")
 
@@ -138,7 +138,7 @@ def family_keys() -> set[str]:
 
 
 def judge_magic(frame: pd.DataFrame, rel: float | None = None) -> dict:
-    """{(layer, surrounding, quantity): Verdict}: the median |error| over the family's spacings against
+    """{(layer, surrounding, quantity): Verdict}: the worst |error| over the family's spacings against
     rel (independent_check_max_rel); a quantity with a value missing on either side gives a NotReported
     verdict naming the side and the spacings."""
     rel = config.accuracy("independent_check_max_rel") if rel is None else rel
@@ -159,8 +159,8 @@ def judge_magic(frame: pd.DataFrame, rel: float | None = None) -> dict:
             out[(layer, sur, q)] = NotReported(name, "; ".join(parts), False, math.nan, rel, "")
             continue
         items = {f"s{int(r.spacing_multiple)}x": (float(r.magic_af_um), float(r.field_af_um)) for r in g.itertuples()}
-        v = median_gate(name, items, rel)
-        out[(layer, sur, q)] = AgainstField(v.name, "median |Magic - field| / field", v.passed, v.value, rel,
+        v = worst_gate(name, items, rel=rel, abs_=0.0)
+        out[(layer, sur, q)] = AgainstField(v.name, "worst |Magic - field| / field", v.passed, v.value * rel, rel,
                                             v.worst_item, v.detail)
     return out
 

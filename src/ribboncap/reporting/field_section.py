@@ -64,7 +64,7 @@ def verdict_cell(v, key: str, named: dict) -> str:
     if isinstance(v, fieldcompare.NotReported):
         what = v.kind
     else:
-        what = f"median {100 * v.value:.1f} %: " + ("within" if v.passed else "beyond the tolerance")
+        what = f"worst {100 * v.value:.1f} % at {v.worst_item}: " + ("within" if v.passed else "beyond the tolerance")
     if v.passed:
         return what
     return what + ("; named miss, on the unmet list" if key in named else
@@ -163,7 +163,7 @@ def lines(field: dict, command: str, hists: dict[str, Path]) -> list[str]:
     out += run_lines(field)
     out += ["", f"### Magic against the field solution (tolerance {rel:.0%}: the specification's "
             "independent-check limit; the specification's reference is what is judged)", "",
-            f"Per family and quantity the median |Magic - field| / field over the spacings (the same nominal "
+            f"Per family and quantity the worst |Magic - field| / field over the spacings (the same nominal "
             f"solves, 1x, 2x and 4x, in CI's sample and in the main job); {len(missed)} of {len(field['verdicts'])} "
             "family quantities lie beyond the tolerance or are not reported by Magic. Each stands on the unmet "
             "list by name with its measured error (a figure to reach; it does not fail CI). The known misses are "

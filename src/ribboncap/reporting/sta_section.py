@@ -216,6 +216,9 @@ def lines(sta_result: dict) -> list[str]:
            "from Magic's at the same analysis and Liberty (Magic's nominal pair, which stands in place of the "
            "delay and race geometry).", ""]
     out += [f"- {n}" for n in res["notes"]]
+    out += ["- Magic reports no coupling between second neighbours (A-B), so the aggressor's ground in the SPEF "
+            "made from Magic is its Cg A alone: Cm A-B is left out, not written as 0, as that SPEF's notes say (the "
+            "field solution's A-B coupling of each family is in the field section)."]
     out += [""] + table_lines(res)
     out += ["", "Path check per method (STA with the project's Liberty against coupled ngspice, worst |error| "
                 "against path_worst_rel of the reference):", ""]
