@@ -52,12 +52,28 @@ def test_line_caps_shape_and_symmetry():
                      "structure.Metal3.substrate", "structure.Metal3.one_plane", "structure.Metal3.two_planes",
                      "structure.Metal4.substrate", "structure.Metal4.one_plane", "structure.Metal4.two_planes",
                      "structure.Metal5.substrate", "structure.Metal5.one_plane", "structure.Metal5.two_planes")
-def test_every_family_extracts_with_every_label():
-    """Every structure of the CI sample extracts, every label (lines and planes, the GatPoly plane's too)
-    names its net in Magic's netlist, and every plane couples to the victim."""
-    ci_extraction = structure_caps.extract_all(st.sample("ci"))
-    fams = {(s.layer, s.surrounding) for s in ci_extraction}
-    assert fams == {(f.layer, f.surrounding) for f in st.families()}
+def test_every_family_extracts_with_every_label(request, tmp_path):
+    """The nine structures (3 spacings x 3 lengths) of every family this test claims are drawn by KLayout
+    here (byte for byte the committed GDS, which Magic reads) and extracted by Magic through the CI
+    sample (config [capacitance.samples.ci] holds all nine of each family; structure_caps keeps each
+    structure's Magic run for the rest of the process, so a structure an earlier test extracted is
+    answered from that run). Every label (lines and planes, the GatPoly plane's too) names its net in
+    Magic's netlist, and every plane couples to the victim."""
+    claimed = {tuple(i.split(".")[1:]) for m in request.node.iter_markers("builds") for i in m.args
+               if i.startswith("structure.")}
+    assert claimed == {(f.layer, f.surrounding) for f in st.families()}
+    todo = [s for s in st.sample("ci") if (s.layer, s.surrounding) in claimed]
+    drawn = layout.redraw(tmp_path / "gds", todo)
+    committed = layout.committed_all(todo)
+    ci_extraction = structure_caps.extract_all(todo)
+    spec = config.study()["structures"]
+    for layer, sur in sorted(claimed):
+        nine = st.structures(st.Family(layer, sur))
+        assert len(nine) == len(spec["spacing_multiples"]) * len(spec["lengths_um"]) == 9
+        for s in nine:
+            assert drawn[s.name].read_bytes() == committed[s.name].read_bytes(), s.name
+            assert s in ci_extraction, f"{s.name}: not extracted"
+            assert ci_extraction[s]["magic_s"] > 0 and ci_extraction[s]["sub"], s.name     # a Magic run of this process
     for s, parsed in ci_extraction.items():
         for role, _ in s.planes:
             net = st.PLANE_NET[role]

@@ -11,12 +11,9 @@ from ribboncap.layouts import structures as st
 ALL = st.structures()
 
 
-@pytest.mark.builds("structure.Metal1.substrate", "structure.Metal1.one_plane", "structure.Metal1.two_planes",
-                     "structure.Metal2.substrate", "structure.Metal2.one_plane", "structure.Metal2.two_planes",
-                     "structure.Metal3.substrate", "structure.Metal3.one_plane", "structure.Metal3.two_planes",
-                     "structure.Metal4.substrate", "structure.Metal4.one_plane", "structure.Metal4.two_planes",
-                     "structure.Metal5.substrate", "structure.Metal5.one_plane", "structure.Metal5.two_planes")
 def test_redraw_matches_committed_bytes(tmp_path):
+    """All 135 redrawn equal the committed GDS. The structure items are claimed by the test that also
+    extracts them (tests/test_extract.py)."""
     committed = layout.committed_all()
     redrawn = layout.redraw(tmp_path)
     assert sorted(committed) == sorted(redrawn)
@@ -171,3 +168,5 @@ def test_ci_sample_covers_every_family_and_spacing():
                 assert st.make(f, k, length) in smp
     assert any(s.length_um == config.study()["capacitance"]["line_end_length_um"] for s in smp)
     assert st.sample("all") == ALL
+    # the nine of every family (3 spacings x 3 lengths): the test that claims a family's item extracts them
+    assert sorted(smp, key=lambda s: s.name) == sorted(ALL, key=lambda s: s.name)

@@ -45,8 +45,8 @@ def test_report_says_what_was_not_run(written):
     _, text, _ = written
     assert "not run" in text
     assert "grounds coupling capacitance at 1x" in text
-    assert "Structures extracted by Magic in this run: 105 of 135 (sample 'ci')" in text
-    assert "Not extracted in this run: 1x spacing at 10 um (every family)." in text
+    assert "Structures extracted by Magic in this run: 135 of 135 (sample 'ci')" in text   # config [capacitance.samples.ci]
+    assert "Not extracted in this run: none." in text
     assert "Methods compared with Magic in this run: area_perimeter, single_wire, three_conductor, two_wire; not run: none." in text
     assert "not run: delay, race" in text
     assert "Field solves in this run: 75 of 135 (sample 'ci'); geometry corners solved: delay, nominal, race." in text
@@ -65,7 +65,7 @@ def test_run_lines_follow_the_record(written):
                  geometry_corners=["nominal", "race"])
     after = cap_section.run_lines(fewer)
     assert before != after
-    assert any("105 of 135" in x for x in before) and any("84 of 135" in x for x in after)
+    assert any("135 of 135" in x for x in before) and any("108 of 135" in x for x in after)
     assert any("Metal3 one_plane" in x and "Not extracted" in x for x in after)
     assert any(x.endswith("not run: three_conductor.") for x in after)
     assert any("corners compared with Magic in this run: nominal, race; not run: delay" in x for x in after)

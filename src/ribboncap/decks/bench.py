@@ -357,6 +357,8 @@ def _key(caps: dict) -> str:
 def run_batch(spine_caps: dict, pvt: str = "typ") -> dict:
     """All cases of all spacings, the ones not yet run in this process in one pool; returns
     {spacing: results()}. Memoised in-process on the caps' values."""
+    trace.touch("bench.{victim_cell}.{victim_pin}.{victim_driver}".format(**config.spine()))
+    trace.touch(f"pvt.{pvt}")
     for caps in spine_caps.values():
         _caps_check(caps)
     with _LOCK:

@@ -27,7 +27,7 @@ from dataclasses import dataclass
 import numpy as np
 import pandas as pd
 
-from ribboncap.acceptance import gates
+from ribboncap.acceptance import gates, trace
 from ribboncap.inputs import config
 
 AF = 1e-18      # farads per aF (the extraction's unit, named in its keys *_af_um)
@@ -69,6 +69,7 @@ class Curve:
     b: float        # slope in the transformed axes
 
     def __call__(self, c):
+        trace.touch("accuracy.interpolation")
         x = np.asarray(c, dtype=float)
         u, _ = _fwd(self.form, x)
         v = self.a + self.b * u
@@ -113,6 +114,7 @@ class Model:
 def fit(df: pd.DataFrame) -> Model:
     """Fit on a table that holds the fit spacings only. Rows of any other spacing raise ModelError:
     the model never sees the spacings it is judged on."""
+    trace.touch("accuracy.xt_unseen")
     fit_set = tuple(config.spine()["fit_spacing_multiples"])
     present = set(int(s) for s in df["spacing_multiple"].unique())
     if present - set(fit_set):
@@ -165,6 +167,8 @@ def judge(model: Model, df: pd.DataFrame) -> tuple[gates.Verdict, gates.Verdict,
     Delay ("accuracy.xt_unseen", the specification's victim delay) and glitch ("accuracy.glitch") are the
     accuracy gates. Transition is judged with the same limit and recorded as a figure to reach
     ("xt.unseen_slew"): the specification's item names victim delay only."""
+    trace.touch("accuracy.xt_unseen")
+    trace.touch("accuracy.glitch")
     pred = model.predict(judge_rows(df))
     delay, slew, glitch = items(pred)
     rel, abs_ = config.accuracy("xt_delay_worst_rel"), config.accuracy("xt_delay_worst_abs_ps") * PS

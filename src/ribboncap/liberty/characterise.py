@@ -829,6 +829,7 @@ def parse_qcap(meas: dict[str, float], vdd: float) -> tuple[float, float]:
     return c_rise, c_fall
 
 
+@trace.cached("pvt.{pvt}", lambda pvt, *_, **__: [f"liberty.{c}" for c in cells(pvt)])
 @functools.cache
 def pin_caps(pvt: str) -> dict[tuple[str, str], tuple[float, float]]:
     """{(cell, pin): (rise_capacitance F, fall_capacitance F)} by charge integration."""
@@ -840,6 +841,8 @@ def pin_caps(pvt: str) -> dict[tuple[str, str], tuple[float, float]]:
 
 
 # ----------------------------------------------------------------------------- tables and Library
+@trace.cached("pvt.{pvt}", lambda pvt, *_, **__: [f"liberty.{c}" for c in cells(pvt)],
+              lambda pvt: ["ci.sample"] if sample_name() == "ci" else [])
 @functools.cache
 def tables(pvt: str) -> dict[str, dict[tuple[str, str, str], Table]]:
     """{cell: {(output pin, related pin, table name): Table}} over the cell's grid at the corner."""
@@ -940,6 +943,7 @@ def comments(pvt: str) -> tuple[str, ...]:
             + (", ".join(named) if named else "none") + ".")
 
 
+@trace.cached("pvt.{pvt}", lambda pvt, *_, **__: [f"liberty.{c}" for c in cells(pvt)])
 @functools.cache
 def library(pvt: str, omit_named: bool = True) -> Library:
     """Characterise every configured cell at a corner (grid decks, pin-capacitance decks and the
@@ -947,6 +951,7 @@ def library(pvt: str, omit_named: bool = True) -> Library:
     return build_library(pvt, tables(pvt), pin_caps(pvt), constraint_tables(pvt, omit_named), comments(pvt))
 
 
+@trace.cached("pvt.{pvt}", lambda pvt, *_, **__: [f"liberty.{c}" for c in cells(pvt)])
 @functools.cache
 def liberty_file(pvt: str) -> Path:
     """Characterise and write build/liberty/ribboncap_spine_<pvt>.lib (the named misses left out);
@@ -957,6 +962,7 @@ def liberty_file(pvt: str) -> Path:
     return liberty_writer.write(library(pvt), paths.build_dir() / "liberty" / f"{lib_name(pvt)}.lib")
 
 
+@trace.cached("pvt.{pvt}", lambda pvt, *_, **__: [f"liberty.{c}" for c in cells(pvt)])
 @functools.cache
 def candidate_file(pvt: str) -> Path:
     """Every arc measured, the named misses included: build/liberty/candidates/<lib>.lib. The gates judge

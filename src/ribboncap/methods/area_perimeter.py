@@ -115,6 +115,8 @@ def cm(cs: float, s0: float, s: float) -> float:
     """Coupling to one neighbour at s per unit length, aF/um: cs / (s + s0)."""
     if not (s > 0 and s + s0 > 0):
         raise ValueError(f"s = {s}, s + s0 = {s + s0}: must be positive")
+    from ribboncap.acceptance import trace      # here: the planted-fault patches keep their line numbers
+    trace.touch("method.area_perimeter")
     return cs / (s + s0)
 
 

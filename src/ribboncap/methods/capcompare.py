@@ -33,7 +33,7 @@ from dataclasses import dataclass
 import pandas as pd
 
 from ribboncap import runlog
-from ribboncap.acceptance import figures
+from ribboncap.acceptance import figures, trace
 from ribboncap.acceptance.gates import median_gate
 from ribboncap.extraction import structure_caps
 from ribboncap.inputs import config, geometry, itf
@@ -149,6 +149,7 @@ def item_fig_id(method: str, item: str) -> str:
 def judge(frame: pd.DataFrame, rel: float | None = None) -> dict:
     """{method: Verdict} of the median |error| over each method's judged terms; a method with no judged
     term has no verdict (its figure is not measured)."""
+    trace.touch("accuracy.cap_histograms")
     rel = config.accuracy("cap_median_rel") if rel is None else rel
     out = {}
     for method, g in frame[frame["judged"]].groupby("method"):

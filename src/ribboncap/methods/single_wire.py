@@ -17,6 +17,8 @@ computed and flagged by in_range().
 """
 from __future__ import annotations
 
+from ribboncap.acceptance import trace
+
 EPS0_F_M = 8.85e-12                         # as printed in the lecture
 F_PER_M_TO_AF_PER_UM = 1e12
 # (1.13, 1.44, 0.11, 1.46, 0.42) in the order they are printed in eq. (5-2)
@@ -28,6 +30,7 @@ def c_total_af_um(w_um: float, t_um: float, e_um: float, eps_r: float) -> float:
     """Total capacitance per unit length of a single wire over a plane, aF/um (eq. 5-2)."""
     if min(w_um, t_um, e_um, eps_r) <= 0:
         raise ValueError(f"non-positive input: w={w_um} t={t_um} e={e_um} eps_r={eps_r}")
+    trace.touch("method.single_wire")
     a, b, p, c, q = COEFFICIENTS
     we, te = w_um / e_um, t_um / e_um
     return EPS0_F_M * eps_r * (a * we + b * we ** p + c * te ** q) * F_PER_M_TO_AF_PER_UM

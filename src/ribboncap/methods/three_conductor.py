@@ -33,6 +33,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from ribboncap.acceptance import trace
 from ribboncap.methods.area_perimeter import JudgedSpacingError, RowError, check_row
 from ribboncap.methods.wire import MethodCaps, WireCase
 
@@ -118,6 +119,7 @@ def c22(table: FamilyTable, s: float | None) -> float:
 def decompose(table: FamilyTable, s_left: float | None, s_right: float | None) -> dict:
     """C21, C23, C22 and C2 = C21 + C23 + C22 of a victim with neighbours at s_left and s_right
     (None: absent), aF/um; terms: role -> C to that reference."""
+    trace.touch("method.three_conductor")
     terms = {role: share(table, role, s_left) + share(table, role, s_right) for role in sorted(table.present)}
     c21 = terms[table.below_role]
     c23 = terms.get("above", 0.0)

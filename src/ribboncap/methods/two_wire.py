@@ -22,6 +22,8 @@ from __future__ import annotations
 
 import math
 
+from ribboncap.acceptance import trace
+
 EPS0_F_M = 8.85e-12                         # as printed in the lecture
 F_PER_M_TO_AF_PER_UM = 1e12
 # In the order printed in eq. (5-3): 1.10, 0.79, 0.1, 0.46, 0.17, 0.87
@@ -39,6 +41,7 @@ def _check(*vals):
 def c_ground_af_um(w_um: float, t_um: float, d_um: float, e_um: float, eps_r: float) -> float:
     """One conductor's capacitance to ground per unit length, aF/um (eq. 5-3)."""
     _check(w_um, t_um, d_um, e_um, eps_r)
+    trace.touch("method.two_wire")
     a, b, p, c, q, k = GROUND_COEFFICIENTS
     we, te, de = w_um / e_um, t_um / e_um, d_um / e_um
     return EPS0_F_M * eps_r * (a * we + b * we ** p + c * te ** q * (1 - k * math.exp(-de))) * F_PER_M_TO_AF_PER_UM
@@ -47,6 +50,7 @@ def c_ground_af_um(w_um: float, t_um: float, d_um: float, e_um: float, eps_r: fl
 def c12_af_um(w_um: float, t_um: float, d_um: float, e_um: float, eps_r_lowk: float) -> float:
     """Coupling capacitance between the two conductors per unit length, aF/um (eq. 5-4)."""
     _check(w_um, t_um, d_um, e_um, eps_r_lowk)
+    trace.touch("method.two_wire")
     a, p, b, q, c, k, g, r = COUPLING_COEFFICIENTS
     de = d_um / e_um
     return EPS0_F_M * eps_r_lowk * (t_um / d_um + a * de ** p * (de + b) ** q

@@ -2,8 +2,9 @@
 
 An ID counts as built only when build/built.json, written at the end of the last test session, lists
 it: a test claims an ID with `@pytest.mark.builds("id")`, and the session counts the claim only when
-the test passed and touched that ID's code or data (ribboncap.reporting.anchors). Without that file
-every ID is listed as not built. Accuracy gates are never on this list: they fail CI when missed.
+the test passed and touched that ID's anchors (ribboncap.reporting.anchors). Without that file every ID
+is listed as not built. An ID that NOT_BUILT gives a reason for is listed whatever the file says: a test
+session in which a passed test claims it fails (ribboncap.reporting.anchors.judge). Accuracy gates are never on this list: they fail CI when missed.
 Figures to reach (gate=False in build/figures.json, which the test session and `ribboncap run` each
 start afresh) stand here with their measured value until met.
 """
@@ -13,7 +14,8 @@ from ribboncap.acceptance import figures
 from ribboncap.inputs import config
 from ribboncap.reporting import anchors
 
-# Why an item is not built yet, where the reason is more than "a later issue".
+# Why an item is not built yet, where the reason is more than "a later issue". A test that claims one of
+# these fails the test session (tests/conftest.py passes this to ribboncap.reporting.anchors.judge).
 NOT_BUILT: dict[str, str] = {
     "analysis.typical": "the typical pair (typ PVT, nominal geometry) is configured and compared with the "
                         "specification, but no stage resolves it yet: the bench runs typ with Magic's drawn "
@@ -84,7 +86,7 @@ def rows() -> list[str]:
     built = session["built"] if session is not None else {}
     for item in config.items():
         iid = item["id"]
-        if not built.get(iid):
+        if not built.get(iid) or iid in NOT_BUILT:
             out.append(f"not built  {iid}: {NOT_BUILT.get(iid, item['text'])}")
     measured = figures.load()
     for fid in expected_figures():
