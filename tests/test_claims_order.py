@@ -6,17 +6,19 @@ except those NOT_RUN names below, once in the order of the files and once in the
 ids passed explicitly; it checks that pytest ran them in the order given, that every one passed in both,
 and that both sessions wrote the same built set (build/built.json "built") and the same false claims.
 
-Run (112 tests when this was written, about 100 s a session on one core): the claiming tests of
-test_area_perimeter, test_bench, test_capcompare, test_characterise (the deck test at every corner and
-the pin-capacitance test at typ), test_ci, test_config_vs_spec, test_constraint_gates (the committed
-sample read by OpenSTA and Yosys), test_extract, test_fault_corners, test_fault_fringe, test_faults,
-test_field_section, test_geometry, test_interp, test_libcompare (the synthetic direct-gate tests),
-test_liberty_io, test_liberty_writer, test_methods, test_pincap (typ), test_spef, test_sta (those that
-do not need the STA stage's project Liberty), test_three_conductor and test_xtmodel. Among them, tests
-that share memoised stages: the three of test_capcompare share their module fixture (one capacitance
-study) and, with test_extract and test_bench, the process's Magic runs; test_characterise's
-pin-capacitance test at typ and test_pincap's at typ share characterise.pin_caps("typ"), memoised and
-touched at its cache boundary (trace.cached): in the reverse order test_pincap computes it.
+Run (112 tests when this was written; the two sessions took 266 s together on one core): the claiming
+tests of test_area_perimeter, test_bench, test_capcompare, test_characterise (the deck test at every
+corner and the pin-capacitance test at typ), test_ci, test_config_vs_spec, test_constraint_gates (the
+committed sample read by OpenSTA and Yosys), test_extract, test_fault_corners, test_fault_fringe,
+test_faults, test_field_section, test_geometry, test_interp, test_libcompare (the synthetic direct-gate
+tests), test_liberty_io, test_liberty_writer, test_methods, test_pincap (typ), test_spef, test_sta (those
+that do not need the STA stage's project Liberty), test_three_conductor and test_xtmodel. Among them,
+tests that share memoised stages: the three of test_capcompare share their module fixture (one
+capacitance study) and, with test_extract and test_bench, the process's Magic runs; test_bench's bench
+runs and test_xtmodel's gates on Magic's caps share bench.run_batch's in-process memo (in the reverse
+order test_xtmodel fills it); test_characterise's pin-capacitance test at typ and test_pincap's at typ
+share characterise.pin_caps("typ"), memoised and touched at its cache boundary (trace.cached): in the
+reverse order test_pincap computes it.
 
 Not run (NOT_RUN, each with its reason): the claiming tests that need a long ngspice characterisation
 (the grid tables, the constraint searches, the characterised Liberty of a corner and what reads it), the
