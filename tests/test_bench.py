@@ -92,7 +92,7 @@ def _pwl(deck: str, source: str) -> list[tuple[float, float]]:
     return list(zip(nums[0::2], nums[1::2]))
 
 
-@pytest.mark.builds("bench.sg13g2_dfrbp_1.D.sg13g2_buf_4", "accuracy.header")
+@pytest.mark.builds("bench.sg13g2_dfrbp_1.D.sg13g2_buf_4")
 def test_deck_takes_config_header_and_kit():
     caps = synthetic_caps()
     h = liberty_io.kit_header("typ")

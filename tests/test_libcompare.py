@@ -18,8 +18,10 @@ PVTS = ch.corners()
 
 # ----------------------------------------------------------------------------- gates on the real data
 @pytest.mark.parametrize("pvt", PVTS)
-@pytest.mark.builds("liberty.sg13g2_inv_1", "liberty.sg13g2_buf_4")
+@pytest.mark.builds("liberty.sg13g2_inv_1", "liberty.sg13g2_buf_4", "accuracy.header")
 def test_kit_median_gate_passes(pvt):
+    """The written Liberty's header matched with the kit's (libcompare.kit_items raises otherwise, see
+    test_written_header_that_differs_from_the_kit_raises), then its tables against the kit's."""
     v = lc.kit_verdict(pvt)
     figures.record(f"accuracy.lib_kit_median.{pvt}", v, CMD, gate=True)
     assert v.passed, v.text()
@@ -30,6 +32,23 @@ def test_kit_median_gate_passes(pvt):
     for key, its in items.items():
         s, c = ch.kit_grid(pvt, key[0])
         assert len(its) == len(s) * len(c), key
+
+
+@pytest.mark.parametrize("garble", [('time_unit : "1ns";', 'time_unit : "1ps";'),
+                                    ("input_threshold_pct_rise : 50;", "input_threshold_pct_rise : 40;"),
+                                    ("slew_upper_threshold_pct_fall : 80;", "slew_upper_threshold_pct_fall : 90;"),
+                                    ("slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;")])
+def test_written_header_that_differs_from_the_kit_raises(garble, tmp_path):
+    """The header match kit_items makes before comparing any table: the typ Liberty as written passes it; a copy
+    with one unit, threshold or derate changed raises, naming the header."""
+    path = ch.liberty_file("typ")
+    text = path.read_text()
+    assert garble[0] in text, garble[0]
+    lc.kit_items("typ", path)
+    bad = tmp_path / "garbled.lib"
+    bad.write_text(text.replace(garble[0], garble[1], 1))
+    with pytest.raises(lc.CompareError, match="header"):
+        lc.kit_items("typ", bad)
 
 
 @pytest.mark.parametrize("pvt", [pytest.param(p, marks=pytest.mark.builds(f"pvt.{p}")) for p in PVTS])

@@ -26,7 +26,6 @@ def test_quote_is_idempotent():
 
 
 @pytest.mark.parametrize("pvt,vdd", [("typ", 1.2), ("slow", 1.08), ("fast", 1.32)])
-@pytest.mark.builds("accuracy.header")
 def test_kit_header(pvt, vdd):
     h = liberty_io.kit_header(pvt)
     assert (h.input_rise, h.input_fall, h.output_rise, h.output_fall) == (0.5, 0.5, 0.5, 0.5)
@@ -49,7 +48,6 @@ HEADER = """library (t) {
 }"""
 
 
-@pytest.mark.builds("accuracy.header")
 def test_header_values_follow_the_file():
     """Unequal thresholds and other units: each read from its own entry, rise and fall not swapped."""
     h = liberty_io.read_header(liberty_io.parse_text(HEADER))

@@ -95,7 +95,6 @@ def test_round_trip_every_value():
                             assert float(vals[r][c]) * h.time_s == pytest.approx(v, rel=1e-6), (name, r, c)
 
 
-@pytest.mark.builds("accuracy.header")
 def test_units_follow_the_header():
     """A header in other units (ps, fF) scales every number written."""
     lib, h = synthetic_library()

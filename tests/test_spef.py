@@ -48,7 +48,6 @@ def test_ladder_weights_sum_to_one_and_pi_ends():
         spef.ladder_weights(0)
 
 
-@pytest.mark.builds("spef.two_wire")
 def test_round_trip_totals(design, header):
     wires, coups = _wires(design)
     text = spef.write(design.top, wires, coups, N, header)
@@ -65,7 +64,6 @@ def test_round_trip_totals(design, header):
     assert len(v.res) == N and len(v.ground) == N + 1 and len(v.coupling) == N + 1
 
 
-@pytest.mark.builds("spef.two_wire")
 def test_each_coupling_cap_in_both_nets(design, header):
     wires, coups = _wires(design)
     sp = spef.read(spef.write(design.top, wires, coups, N, header))

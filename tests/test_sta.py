@@ -199,7 +199,6 @@ def test_opensta_warning_raises(tmp_path):
         tools.run_sta("help no_such_command_here\nexit\n", tmp_path, "warn")
 
 
-@pytest.mark.builds("format.spef_read")
 def test_opensta_reading_an_empty_spef_raises(tmp_path):
     d, v = verilog.build()
     (tmp_path / "empty.spef").write_text("")

@@ -30,12 +30,14 @@ NOT_BUILT: dict[str, str] = {
     "sta.slack": ("setup and hold slacks per SPEF with the kit's Liberty and with the project's (its setup_rising "
                  "and hold_rising arcs of sg13g2_dfrbp_1 at slow and fast); Magic's slacks are at nominal "
                  "geometry in place of delay and race; three_conductor has no setup slack at delay geometry"),
-    "sta.vs_ngspice": ("data-path delays and capture clock latencies of every method compared with coupled "
-                      "ngspice; setup and hold slacks (both data edges) compared for Magic only, at its nominal "
-                      "pair in place of delay and race geometry, with each Liberty whose row has a slack "
-                      "(figure sta.vs_ngspice, push-out criterion; the plain capture criterion reported beside "
-                      "it); the other methods' slacks are not run in ngspice"),
-    "accuracy.lib_kit_median": "plain netlists only; no extracted cell views are characterised",
+    "sta.vs_ngspice": ("path delays and capture clock latencies of every method compared with coupled ngspice "
+                       "(accuracy.paths for Magic, figures sta.paths.<method>); setup and hold slacks compared for "
+                       "Magic's SPEF only, at its nominal pair in place of delay and race geometry, with the project's "
+                       "Liberty (the accuracy gate sta.vs_ngspice; the kit's Liberty is reported as a finding); the "
+                       "other methods' slacks are not run in ngspice"),
+    "accuracy.lib_kit_median": ("the plain-netlist half (25 %) is a gate of CI and of the main job; the extracted "
+                                "half (10 %, accuracy.lib_kit_median_rel_extracted) does not exist: no cell views "
+                                "extracted with parasitics are characterised"),
     "liberty.sg13g2_dfrbp_1": ("clk-to-q, clear and pin capacitances at every corner, setup_rising and hold_rising at "
                                "slow and fast, recovery, removal and the pulse widths at typ are characterised and "
                                "gated in CI (config [characterisation.samples.ci]); setup and hold at typ are not "
