@@ -29,11 +29,16 @@ Run the tests (this is what `.ci/run` calls, followed by the unmet list):
 makes `.venv` with the pinned packages of `requirements.txt`, and fails naming any missing tool
 (ngspice, magic, sta, yosys, klayout) or kit. `ribboncap unmet` prints every item of
 `items.toml` not yet built and every figure not yet met. An item counts as built only when the last
-test session's `build/built.json` lists it: a test claims an item with
-`@pytest.mark.builds("item.id")`, and the session counts the claim only if the test passed and ran
-that item's code or touched its data (`src/ribboncap/reporting/anchors.py`); a claim whose code and
-data the test did not touch fails the session. The figures are those of the current run only: the
-test session and `ribboncap run` each start by deleting `build/figures.json`.
+test session's `build/built.json` lists it: a test claims an item with `@pytest.mark.builds("item.id")`,
+and the session counts the claim only if the test passed and touched that item's anchors
+(`src/ribboncap/reporting/anchors.py`): a token that the function judging the item touches (on every call
+of a memoised one too, `trace.cached`), or that function itself; what a module- or session-scoped
+fixture's setup touched counts for every test that uses it. A claim whose anchors the test did not touch,
+or of an item that `ribboncap.reporting.unmet.NOT_BUILT` gives a not-built reason for, fails the session;
+`tests/test_claims_order.py` runs the cheap claiming tests in two orders and compares the built sets (the
+tests it leaves out, those that need the long characterisation or the whole flow, are named there). The
+figures are those of the current run only: the test session and `ribboncap run` each start by deleting
+`build/figures.json`.
 
 ## Where things are
 
@@ -80,10 +85,11 @@ test session and `ribboncap run` each start by deleting `build/figures.json`.
   (and, for the two fitted methods, at the judged spacing); the others are reported, never in the
   median. The median (10 %) is a figure to reach: a method that misses it, and every judged term
   beyond 10 %, stand on the unmet list by structure.
-- CI extracts the sample config [capacitance.samples.ci] names: every family at every spacing at 50
-  and 200 um, and the 10 um structures at 2x (105 of 135); the main job extracts all 135.
+- CI extracts the sample config [capacitance.samples.ci] names: every family at every spacing at 10, 50
+  and 200 um, all 135, as the main job does; each structure.<layer>.<surrounding> item is claimed by the
+  test that draws and extracts all nine structures of its family.
 
-## Choices of the capacitance study (issue 5) a reader should know
+## Choices of the capacitance study a reader should know
 
 - single_wire and two_wire are one-plane formulas. Between two planes (and for Metal1 under a plane,
   over the substrate) they are evaluated once per grounded reference and summed; the coupling term
@@ -92,15 +98,15 @@ test session and `ribboncap run` each start by deleting `build/figures.json`.
   pair; the kit's tech declares no h. Over the substrate the fit recovers the tech's area and perimeter
   coefficients to 1e-5 and its sidewall coefficient to 1e-5, with the sidewall offset truncated to
   Magic's 5 nm unit (for example -0.033 um read as -0.030 um). Under a plane the fitted area and fringe
-  terms lie 4 to 10 % below the tech's overlap and side-overlap values, because Magic keeps part of the
-  outer lines' C to the substrate, which the method does not model (`reports/study.md`, made by
-  `ribboncap run`).
+  terms lie below the tech's overlap and side-overlap values, because Magic keeps part of the outer lines'
+  C to the substrate, which the method does not model (the coefficients side by side are in
+  `reports/study.md`, made by `ribboncap run`).
 - three_conductor interpolates its table's ground shares linearly in s and its coupling linearly in
   1/s; it does not extrapolate beyond the table's spacings.
 - Per-unit-length values come from two lengths; the bench and the SPEF, which model a 200 um line, use
   the whole line's C over its length (line ends included).
 
-## The independent check: a 2-D field solver (issue 6)
+## The independent check: a 2-D field solver
 
 - `ribboncap.extraction.field2d` solves the cross-section of a structure: `cross_section.py` builds it
   (the lines at the geometry corner's width, spacing and thickness, the planes as drawn, the substrate
@@ -112,9 +118,11 @@ test session and `ribboncap run` each start by deleting `build/figures.json`.
   rectangular grid with horizontal dielectric slabs: a finite-volume operator on a tensor grid is a
   few dozen lines over a kept library, the slabs' interfaces fall on grid lines, and the charge on each
   conductor comes out exactly by the discrete Gauss law. No finite-element package was asked for.
-- The solver is tested against closed forms (`tests/test_field2d_solver.py`): a thin strip over ground
-  (Hammerstad and Jensen), a wide plate with its edge fringe (Palmer), coplanar strips (the elliptic-
-  integral solution) and two dielectrics in series, each with its tolerance stated beside it.
+- The solver is tested against closed forms (`tests/test_field2d_solver.py`, `tests/test_field_caps.py`): a
+  strip over ground, thin and wide (Hammerstad and Jensen, within 0.5 %), coplanar strips (the elliptic-
+  integral solution), two dielectrics in series, and two thick lines on the kit's stack whose coupling grows
+  by eps dt / s when both grow by dt (the fringe cancels in the difference), each with its tolerance and its
+  measured distance stated beside it. No test pins the solver to its own earlier outputs.
 - Grid convergence: every value is reported from one more refinement (each grid interval bisected)
   only when it moved by at most 1 % between the two grids; otherwise it is not reported.
 - Stack: the ITF on every layer, like the formula methods. The ITF and SG13G2 Process Specification
@@ -124,16 +132,20 @@ test session and `ribboncap run` each start by deleting `build/figures.json`.
 - 2-D means infinite length: field values are per unit length with no line-end term; the line-end
   term comes from Magic's 10 um structures only.
 - `ribboncap.methods.fieldcompare` sets Magic and every method beside the field solution. Magic stays
-  the specification's reference; where Magic and the field differ by more than the specification's
-  independent-check tolerance (25 %), the family's quantity stands on the unmet list by name with its
-  error (`field.magic.<layer>.<surrounding>.<quantity>`), a figure that does not fail CI. Magic reports
-  no coupling between second neighbours: that quantity stands there as not reported.
+  the specification's reference. Per family and quantity the worst |Magic - field| / field over 1x, 2x
+  and 4x at nominal geometry is judged against the independent-check limit (25 %); a quantity beyond it
+  stands on the unmet list by name with its error (`field.magic.<layer>.<surrounding>.<quantity>`), a
+  figure that does not fail CI. Magic reports no coupling between second neighbours: that quantity stands
+  there as not reported. The known misses are named with their measured error in config
+  [field.magic_misses]; the gate check.field_magic_misses fails CI (and the main job) on a miss that is not
+  named and on a named one that now passes. CI's sample and the main job judge the same nominal solves and
+  Magic structures (tested), so they give the same verdicts.
 - Geometry corners: the field solver draws the delay and race cross-sections of every layer; the
   methods evaluate them; Magic gives the drawn layout only. CI solves every family at every spacing at
   nominal geometry and every family at 1x at delay and race (config [field.samples.ci], 75 of 135);
   the main job solves all 135.
 
-## SPEF per method and the clock wire (issue 6)
+## SPEF per method and the clock wire
 
 - The shift register has a clock wire to the capturing flop: clk -> sg13g2_buf_4 -> a 200 um Metal2
   line drawn like the data victim -> ff2/CLK; the SDC propagates the clock, so the buffer and the wire
@@ -142,7 +154,8 @@ test session and `ribboncap run` each start by deleting `build/figures.json`.
   nets; SPEFs are written for magic (nominal), single_wire, two_wire, area_perimeter, three_conductor and
   field (nominal, delay and race), and OpenSTA reads each with no warning. three_conductor gives no
   delay-geometry SPEF at 1x: the corner's 0.186 um spacing lies below its table, which it does not
-  extrapolate.
+  extrapolate. Magic reports no A-B coupling (second neighbours): the SPEF made from Magic leaves it out of
+  the aggressor's ground and says so in its header and notes.
 - Path checks: the accuracy gate accuracy.paths judges Magic's SPEF (the reference extraction); each
   other method's paths are the figure `sta.paths.<method>` against the same 10 % limit, on the unmet list
   when missed, and its SPEF is then not offered as a sign-off model.
@@ -150,24 +163,24 @@ test session and `ribboncap run` each start by deleting `build/figures.json`.
   the method's C at every geometry corner it gives: the hold pair must hold the least. The planted
   fault corners_swapped is caught by it, and by the race C computed from limits.toml's process values.
 
-## What the spine builds, and where it departs from its issue (issue 2)
+## What the spine builds, and where it departs from its first plan
 
 - Layout (KLayout), extraction (Magic), the single-wire and two-wire formulas against Magic, a
   crosstalk bench and delay model (ngspice), SPEF, SDC and OpenSTA runs against a coupled ngspice
   path, and the project's own Liberty with its comparisons. `reports/study.md` gives every figure
   with the command that made it.
-- Liberty: the issue asked for a 3x3 grid at typ. Two 3x3 grids missed the direct-ngspice gate
+- Liberty: the first plan was a 3x3 grid at typ. Two 3x3 grids missed the direct-ngspice gate
   (worst |error| at most max(5 %, 2 ps) at off-grid points), and so did the kit's own 7x7 index
-  (2.33x its allowance: delays are concave in the input transition and output transitions in the
-  load over the kit's first intervals). The tables are written on the kit's index with each interval
-  of both axes cut in two (13 x 13), at all three PVT corners (typ, slow, fast); the history is in
-  `config/study.toml` [characterisation].
+  (delays are concave in the input transition and output transitions in the load over the kit's first
+  intervals). The tables are written on the kit's index with each interval of both axes cut in two
+  (13 x 13), at all three PVT corners (typ, slow, fast); the history, with the measured misses and the
+  runs that made them, is in `config/study.toml` [characterisation].
 - The Liberty also holds sg13g2_nand2_1 (Yosys' abc needs three cell classes) and sg13g2_tiehi
   (the STA design ties RESET_B high through it; written with its function "1" and no arc, checked
   against a simulated output level).
 - Constraint arcs: see the next section.
 
-## Constraint arcs of the D flip-flops (issue 7)
+## Constraint arcs of the D flip-flops
 
 - Cells: sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 (no Q_N), at typ, slow and fast: CLK->Q (and
   CLK->Q_N) `rising_edge`, RESET_B `clear` (and `preset` on Q_N), D `setup_rising` and `hold_rising`
@@ -180,25 +193,45 @@ test session and `ribboncap run` each start by deleting `build/figures.json`.
   stays within 10 % of the supply from its held rail; min_pulse_width: at least the full-swing pulse. The
   flop holds the opposite value before every measured edge (each run reads Q where the edge starts and
   raises otherwise). The plain-capture criterion is run at the direct gate's points and reported beside it.
-- Search: bisection with a fixed count of steps to 2 ps (`ribboncap.liberty.constraints`), the final
-  value taken where CLK->Q crosses its limit between the last passing and failing runs. A table is
-  searched point by point, each first bracket centred on what the table's earlier points predict (mostly
-  the left neighbour plus the step the row above took); both ends are always run, so a guess changes the
-  run count, not the value.
-- The whole study's Liberty stage (every cell and arc at every corner) is in `reports/liberty_all.md`,
-  with the command and the run that made it: every constraint table of the three flops passed every gate
-  at every corner, so [characterisation.constraint_misses] is empty.
+- Search (`ribboncap.liberty.constraints`): a bracket whose two ends are run first, then halvings until the
+  flop takes the value at both ends, then Brent's method (scipy.optimize.brentq) on CLK->Q minus its limit,
+  a continuous function of the offset, to 0.125 ps: the boundary lies within 0.125 ps of the written value,
+  and one search run from two different brackets agrees within 0.25 ps (`tests/test_constraints.py`).
+  Removal is searched by halvings to 1 ps (the output either stays in its band or flips: no continuous
+  function to follow) and the plain-capture criterion, reported only, by halvings to 2 ps; each search
+  says its resolution. A table is searched point by point, each first bracket centred on what the table's
+  earlier points predict (mostly the left neighbour plus the step the row above took); both ends are
+  always run, so a guess changes the run count and the value only within the search's resolution.
+- Printed precision: every ngspice run has NGSPICE_MEAS_PRECISION=10 in its environment (config
+  [ngspice]), so `.meas` values come with 11 significant digits (ngspice's default, 6, resolves 0.1 ps at
+  10 ns); every check that compares a measured time with an asked one allows for the printed digits of the
+  numbers it compares (`ngspice.Printed`, `printed_slack`), and deck numbers are written with 12 digits.
+  A run's folder holds its deck and a `.spiceinit` that names the precision, so `NGSPICE_MEAS_PRECISION=10
+  ngspice -b <deck>` reruns it by hand.
 - Grid: the kit's CONSTRAINT_4x4 index with its first interval (0.0186 - 0.516 ns) cut into four geometric
   steps on both axes and the related axis' later intervals halved (7 x 9); a min_pulse_width table also
   holds the transition where the full-swing floor takes over. The history of the grid and of why each
   step was needed is in `config/study.toml` [characterisation.constraints].
 - Gates per table and corner (`ribboncap.liberty.constraint_check`): the kit median (25 %, plain
-  netlists), direct ngspice on the kit's netlist at the first and the last interval of both axes and at a
-  fixed-seed sample of other grid-cell midpoints (max(5 %, 2 ps); the sample is
-  `liberty.direct_cell_sample`), and the sign check (the written value plus the margin meets the
-  criterion in ngspice, minus the margin does not). An arc that misses is left out of the written Liberty
-  and named in [characterisation.constraint_misses]; CI fails on an unnamed miss and on a named arc that
-  passes.
+  netlists), direct ngspice on the kit's netlist at the first and the last interval of both axes, at the
+  points where earlier grids missed (config `fixed_direct_points`: hold 0.225/0.043 ns, setup 0.028/0.808
+  ns, RESET_B min_pulse_width 0.075 ns, judged on every run whatever the grid) and at a fixed-seed sample of
+  other grid-cell midpoints of the written grid (max(5 %, 2 ps); the sample is `liberty.direct_cell_sample`;
+  the grid was refined after misses at earlier grids' sampled midpoints, so the sample is not a set the
+  grid's design never saw), and the sign check: the written value plus the margin meets the criterion in
+  ngspice, minus the margin does not. The sign check's decks (`ribboncap.liberty.sign_check`, templates
+  `sign_*.sp`, one copy of the cell per deck, the CLK edge at one time in all three runs of an arc) are
+  written and judged apart from the characterisation's scenarios, so a fault there is not repeated in the
+  check (fault `scenario_shift`); a planted value 1.2 margins off on either side fails it and one 0.8
+  margins off passes, for each constraint type of CI's sample (`tests/test_sign_check.py`). An arc that
+  misses is left out of the written Liberty and named in [characterisation.constraint_misses]; CI fails
+  on an unnamed miss and on a named arc that passes (both paths, and a named arc left out of the written
+  Liberty and listed with its error, are tested in a copy of the code: `tests/test_constraint_gates.py`).
+- Swaps of two constraint tables (rise and fall of setup and of hold, setup and hold, recovery and removal,
+  CLK high and low pulse) are planted by writer patches in `tests/faults/` and caught by the direct gate or
+  the sign check wherever the two tables differ by more than the allowance; the Liberty stage's report gives
+  one line per pair, saying whether a swap of the two can be seen there and by how much they differ
+  (`ribboncap.liberty.swap_check`).
 - The characterisation reads a copy of the cells' `.subckt` blocks (`ribboncap.liberty.netlist`); the direct
   runs read the kit's file where it lies, so a change in the copy shows (fault `length_doubled`).
 - CI's sample (config [characterisation.samples.ci]): sg13g2_dfrbp_1 with recovery, removal and the
@@ -207,21 +240,25 @@ test session and `ribboncap run` each start by deleting `build/figures.json`.
   sg13g2_dfrbpq_1's delay arcs at typ. The main job (`ribboncap run`) characterises every arc of the
   three flops at every corner. `tests/cases/ribboncap_sample_typ_dfrbp_1.lib` is a small committed
   sample (sg13g2_dfrbp_1 with every arc, and sg13g2_inv_1, sg13g2_buf_4 and sg13g2_nand2_1 for Yosys' abc,
-  at typ, written by `characterise.write_sample` with the main job's recipe on those cells); OpenSTA and
-  Yosys read it in CI, and its tables are set beside the ones CI writes at typ.
+  at typ; config [characterisation.committed_sample]), which the main job writes from its own
+  characterisation into `build/liberty/samples/` and sets beside the committed copy; OpenSTA and Yosys read
+  it in CI, and its tables are set beside the ones CI writes at typ (every arc of CI's typ sample must be in
+  both).
 - Slack: OpenSTA times the shift register with the project's Liberty (setup slack at the setup pair,
-  hold slack at the hold pair); `ribboncap.timing.slack_check` finds the same slacks in coupled ngspice
-  by moving ff2's clock and reports them beside OpenSTA's (figure `sta.vs_ngspice`, and
-  `sta.vs_ngspice.kit_liberty` for the kit's Liberty). A run of `sta.spine_sta()` on 2026-12-17 (Magic's
-  nominal pair, push-out criterion, errors STA - ngspice): with the project's Liberty setup +3.6 ps (rise)
-  and -24.7 ps (fall), hold +4.4 ps and +16.8 ps, worst 0.85 of the 10 % allowance (met); with the kit's
-  Liberty -22.9, -43.3, +14.1 and +29.5 ps, worst 1.50 (missed: most of it is the kit Liberty's data path,
-  26 to 66 ps longer than ngspice's).
+  hold slack at the hold pair); `ribboncap.timing.slack_check` finds the same slacks in coupled ngspice by
+  moving ff2's clock. With the project's Liberty they form the accuracy gate `sta.vs_ngspice` (worst
+  |STA - ngspice| at most 10 % of the ngspice whole-path time), one of the gates of CI and of `ribboncap
+  run`. A search that gives only a bound is judged on the bracket its runs made, and fails when no run lies
+  on its other side; a missing slack on the project's Liberty raises. The kit's shipped Liberty is timed the
+  same way and reported in the STA section as findings beside the project's figures, not on the unmet list
+  (its paths and its slacks against the same ngspice runs, with the data-path differences; a likely cause,
+  not established by these runs, is that its tables come from cells characterised with parasitics). The
+  values of the last main job are in `reports/study.md`.
 
 ## Tools and kit
 
 ngspice 45 (each deck beside a copy of the kit's `.spiceinit` with `set num_threads=1`, and
-`PDK=ihp-sg13g2` for every run; `$PDK` of the shell is never read), Magic 8.3 with the kit's
+`PDK=ihp-sg13g2` and `NGSPICE_MEAS_PRECISION=10` for every run; `$PDK` of the shell is never read), Magic 8.3 with the kit's
 magicrc, KLayout 0.30 through the `klayout` Python package, OpenSTA (`sta`) and Yosys.
 Python packages are those the specification names (numpy, scipy, pandas, matplotlib, pytest,
 liberty-parser, spicelib, klayout), pinned in `requirements.txt`.
