@@ -77,3 +77,13 @@ def test_watchdog_fails_a_hung_ngspice(tmp_path, monkeypatch):
             ".meas tran vmax max v(a)\n.end\n")
     with pytest.raises(ngspice.NgspiceError, match=r"watchdog: ngspice hung for more than 1 s .*run failed"):
         ngspice.run_deck(deck, tmp_path)
+
+
+def test_printed_number_pickles_and_copies_as_its_text():
+    """A printed measure goes through a pool's pickling, copy and a planted-fault copy's pickle as itself."""
+    import copy
+    import pickle
+    v = ngspice.Printed("1.0173456789e-08")
+    for back in (pickle.loads(pickle.dumps(v)), copy.deepcopy(v), copy.copy(v)):
+        assert type(back) is ngspice.Printed and back == v and back.step == v.step and back.text == v.text
+    assert ngspice.printed_slack(pickle.loads(pickle.dumps({"t": v}))["t"]) == 0.5 * v.step

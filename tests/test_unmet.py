@@ -357,6 +357,33 @@ def test_cached_touches_on_a_hit():
     assert trace.functions(since=m) == {f"{__name__}:_memoised.<locals>.stage"}
 
 
+def _inner_judge(x):
+    from ribboncap.liberty import interp            # a ribboncap function, which the profile records
+    trace.touch("demo.inner.judged")
+    return 2 * interp.linear([0.0, 1.0], [0.0, 1.0], float(x))
+
+
+def test_cached_replays_what_its_first_call_touched_on_the_way():
+    """A later test whose call is a hit records what the first call ran and touched inside the memoised
+    function (the judging function it called, the token that one touched), not only the boundary's own."""
+    @trace.cached("demo.outer")
+    @functools.cache
+    def outer(x):
+        return _inner_judge(x) + 1
+
+    assert outer(4) == 9
+    trace.start()                             # a new test: nothing recorded
+    m = trace.mark()
+    assert outer(4) == 9 and outer.cache_info().hits == 1
+    assert {"demo.outer", "demo.inner.judged"} <= trace.touched(since=m)
+    assert "ribboncap.liberty.interp:linear" in trace.functions(since=m)
+    outer.cache_clear()                       # forgets the kept record with the cache
+    trace.start()
+    trace.touch("demo.unrelated")
+    m = trace.mark()
+    assert outer(5) == 11 and "demo.inner.judged" in trace.touched(since=m)
+
+
 def test_cached_keeps_cache_clear_and_touches_nothing_on_a_raise():
     calls = []
 

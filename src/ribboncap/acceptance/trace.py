@@ -8,7 +8,8 @@ the ribboncap functions that ran.
   "ribboncap." as "module:qualname" (e.g. "ribboncap.liberty.interp:bilinear"). Calls into C are not
   seen, and neither are calls a functools.cache answers without entering the function.
 - cached(*tokens) closes that gap for a memoised function: put it above @functools.cache, and every call,
-  hit or miss, touches its tokens and records the function as called.
+  hit or miss, touches its tokens, records the function as called, and records again what its first call
+  with the same arguments touched and called on its way.
 - start() forgets everything recorded; touched(), functions() and modules() return what was recorded
   since start(), or since a mark() when given one (a mark is a number that grows with each call).
 
@@ -94,7 +95,11 @@ def cached(*tokens: Token):
     whose call is a cache hit touches what the first caller touched at that boundary. A token is a string,
     formatted with the call's arguments by parameter name ("pvt.{pvt}"), or a callable that takes the
     call's arguments and returns tokens. The tokens are touched after the call returns (a call that
-    raises touches none of them). cache_clear and cache_info stay reachable."""
+    raises touches none of them). The first call with given arguments also keeps what it touched and
+    called on its way (the tokens and functions recorded between its start and its end, in any thread: a
+    pool's work included, and anything another thread recorded meanwhile with it); a later call with the
+    same arguments records those again. cache_clear and cache_info stay reachable; cache_clear forgets
+    the kept records too."""
     def wrap(fn):
         if not (hasattr(fn, "cache_info") and hasattr(fn, "__wrapped__")):
             raise TypeError(f"trace.cached wraps a functools.cache'd function; {fn!r} is not one")
@@ -102,10 +107,16 @@ def cached(*tokens: Token):
         key = (inner.__module__, inner.__qualname__)
         sig = inspect.signature(inner)
         formatted = any(isinstance(t, str) and "{" in t for t in tokens)
+        kept: dict = {}                       # call arguments -> (tokens, functions) its first call recorded
 
         @functools.wraps(inner)
         def call(*args, **kwargs):
+            args_key = (args, tuple(sorted(kwargs.items())))
+            first = args_key not in kept
+            m = mark() if first else None
             out = fn(*args, **kwargs)
+            if first:
+                kept[args_key] = (touched(m), functions(m))
             fields = {}
             if formatted:
                 bound = sig.bind(*args, **kwargs)
@@ -114,12 +125,20 @@ def cached(*tokens: Token):
             names = []
             for t in tokens:
                 names += [t.format(**fields)] if isinstance(t, str) else list(t(*args, **kwargs))
+            toks, funcs = kept[args_key]
             with _lock:
-                for t in names:
+                for t in list(names) + list(toks):
                     _tokens[t] = _mark[0]
+                for f in funcs:
+                    mod, name = f.split(":", 1)
+                    _calls[(mod, name)] = _mark[0]
                 _calls[key] = _mark[0]
             return out
-        call.cache_clear = fn.cache_clear
+
+        def cache_clear():
+            kept.clear()
+            fn.cache_clear()
+        call.cache_clear = cache_clear
         call.cache_info = fn.cache_info
         return call
     return wrap

@@ -481,6 +481,7 @@ def independent_decks(caps: dict, pvt: str = "typ") -> dict[str, str]:
             for c in all_cases()}
 
 
+@trace.cached()
 @functools.cache
 def _independent_cached(caps_json: str, pvt: str) -> str:
     caps = json.loads(caps_json)

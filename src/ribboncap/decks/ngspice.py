@@ -38,13 +38,19 @@ _FATAL = re.compile(r"^(Error.*|.*\bfatal\b.*|.*simulation\(s\) aborted.*|.*doAn
 
 
 class Printed(float):
-    """A number as ngspice printed it: its value, and `step`, the place value of its last printed digit."""
+    """A number as ngspice printed it: its value, `text` as printed, and `step`, the place value of its last
+    printed digit. It pickles and copies as its text (a pool or a planted-fault copy gets the same number)."""
+    text: str
     step: float
 
     def __new__(cls, text: str):
         obj = super().__new__(cls, text)
-        obj.step = printed_step(text)
+        obj.text = str(text).strip()
+        obj.step = printed_step(obj.text)
         return obj
+
+    def __reduce__(self):
+        return (Printed, (self.text,))
 
 
 _NUMBER = re.compile(r"^[+-]?(\d*)(?:\.(\d*))?(?:[eE]([+-]?\d+))?$")

@@ -60,6 +60,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ribboncap import runlog
+from ribboncap.acceptance import trace
 from ribboncap.decks import ngspice
 from ribboncap.inputs import config, kit, liberty_io, paths
 from ribboncap.liberty import characterise as ch
@@ -912,6 +913,7 @@ def search_table(cell: str, arc: Arc, pvt: str) -> Table:
     return Table(list(i1), list(i2), [[vals[(i, j)] for j in cols] for i in range(len(i1))])
 
 
+@trace.cached()
 @functools.cache
 def tables(pvt: str) -> dict[str, dict[Arc, Table]]:
     """{cell: {arc: Table}} of the sample's constraint arcs at a corner (values in s), one table per pool

@@ -34,7 +34,7 @@ import math
 from pathlib import Path
 
 from ribboncap.liberty import characterise as ch
-from ribboncap.acceptance import figures, gates
+from ribboncap.acceptance import figures, gates, trace
 from ribboncap.decks import ngspice
 from ribboncap.inputs import config, kit, liberty_io, paths
 from ribboncap.liberty import interp
@@ -197,6 +197,7 @@ def check_gate_points(pts: list[tuple[float, float]], slews: list[float], loads:
 POINT_SETS = {"gate": ch.direct_points, "sample": ch.sample_points}
 
 
+@trace.cached()
 @functools.cache
 def direct_runs(pvt: str, which: str = "gate") -> dict[str, dict[tuple[float, float], dict]]:
     """{cell: {(slew s, load F): {(pin, related, table): s}}} from ngspice at the off-grid points of a
@@ -394,6 +395,7 @@ def _side_levels(spec) -> list[int]:
     return [0, 1] if len(spec.inpins) > 1 else [spec.side_level]
 
 
+@trace.cached()
 @functools.cache
 def response_runs(pvt: str) -> dict[str, dict]:
     """Simulated responses. Combinational cells: {'senses': {input: sense with the other inputs at
@@ -562,6 +564,7 @@ def tie_deck(cell: str, pvt: str) -> str:
     return ch.fill("char_tie.sp", vals)
 
 
+@trace.cached()
 @functools.cache
 def tie_levels(pvt: str) -> dict[str, float]:
     """{constant cell: simulated output level in V}."""
@@ -761,6 +764,7 @@ def _kit_pin_caps(pvt: str) -> dict[tuple[str, str], float]:
     return out
 
 
+@trace.cached()
 @functools.cache
 def liberty_stage(command: str = "ribboncap.liberty.libcompare.liberty_stage") -> dict:
     """The whole Liberty stage at every PVT corner of config [pvt]: characterise, write, compare and

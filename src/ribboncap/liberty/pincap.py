@@ -22,7 +22,7 @@ import math
 import numpy as np
 
 from ribboncap.liberty import characterise as ch
-from ribboncap.acceptance import gates
+from ribboncap.acceptance import gates, trace
 from ribboncap.decks import ngspice
 from ribboncap.inputs import config, paths
 
@@ -79,6 +79,7 @@ def mean_over_bias(vs: list[float], cs: list[float]) -> float:
     return float(np.trapezoid(cs, vs)) / span
 
 
+@trace.cached()
 @functools.cache
 def ac_caps(pvt: str) -> dict[tuple[str, str], float]:
     """{(cell, pin): C in F} from the AC admittance averaged over the bias range."""

@@ -218,6 +218,7 @@ def run_study(sample: str = "ci", record_figures: bool = True, command: str = CO
 SPEF_METHODS = ("magic",) + METHODS + ("field",)
 
 
+@trace.cached()
 @functools.cache
 def family_models(layer: str, surrounding: str) -> Models:
     """The fitted methods' models of one family, fitted on its own Magic rows at the fit spacings (the

@@ -471,6 +471,7 @@ def kit_findings(kit_verdict: gates.Verdict, slack_verdict: gates.Verdict | None
     return out
 
 
+@trace.cached()
 @functools.cache
 def spine_sta() -> dict:
     """The whole STA stage (module docstring) for every method of capcompare.SPEF_METHODS. One Yosys run

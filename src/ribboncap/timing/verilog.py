@@ -22,6 +22,7 @@ import functools
 from dataclasses import dataclass
 from pathlib import Path
 
+from ribboncap.acceptance import trace
 from ribboncap.decks import tools
 from ribboncap.inputs import config, kit, paths
 
@@ -161,6 +162,7 @@ def yosys_check(verilog_path: Path, liberty: Path, top: str, run_dir: Path) -> s
     return tools.run_yosys(script, run_dir, "read_design")
 
 
+@trace.cached()
 @functools.cache
 def build() -> tuple[Design, Path]:
     """Write the design's Verilog under build/sta/ and have Yosys read it (one Yosys run, under 1 s)."""

@@ -207,7 +207,7 @@ figures are those of the current run only: the test session and `ribboncap run` 
   10 ns); every check that compares a measured time with an asked one allows for the printed digits of the
   numbers it compares (`ngspice.Printed`, `printed_slack`), and deck numbers are written with 12 digits.
   A run's folder holds its deck and a `.spiceinit` that names the precision, so `NGSPICE_MEAS_PRECISION=10
-  ngspice -b <deck>` reruns it by hand.
+  ngspice -b <deck>` reruns it outside the project.
 - Grid: the kit's CONSTRAINT_4x4 index with its first interval (0.0186 - 0.516 ns) cut into four geometric
   steps on both axes and the related axis' later intervals halved (7 x 9); a min_pulse_width table also
   holds the transition where the full-swing floor takes over. The history of the grid and of why each
