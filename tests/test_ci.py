@@ -11,7 +11,7 @@ README = paths.ROOT / "README.md"
 
 def test_ci_runs_the_readme_test_command():
     ci, readme = CI.read_text(), README.read_text()
-    cmd = ".venv/bin/python -m pytest -q -p no:cacheprovider tests"
+    cmd = ".venv/bin/python -m pytest -q -p no:cacheprovider --durations=40 tests"
     assert f"bash scripts/install && {cmd}" in readme
     assert "bash scripts/install" in ci and cmd in ci
     assert "ribboncap unmet" in ci

@@ -552,7 +552,7 @@ def test_ribboncap_run_starts_from_no_figures(tmp_path, monkeypatch):
 
 def test_ci_starts_from_an_empty_build_folder():
     ci = (paths.ROOT / ".ci" / "run").read_text()
-    cmd = ".venv/bin/python -m pytest -q -p no:cacheprovider tests"
+    cmd = ".venv/bin/python -m pytest -q -p no:cacheprovider --durations=40 tests"
     assert "\nrm -rf build\n" in ci and ci.index("\nrm -rf build\n") < ci.index(cmd)
 
 

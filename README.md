@@ -23,7 +23,7 @@ progress (runs done of runs planned) on standard error:
 
 Run the tests (this is what `.ci/run` calls, followed by the unmet list):
 
-    bash scripts/install && .venv/bin/python -m pytest -q -p no:cacheprovider tests
+    bash scripts/install && .venv/bin/python -m pytest -q -p no:cacheprovider --durations=40 tests
 
 `scripts/install` installs the Debian packages it needs (patch; python3.11 with venv if absent),
 makes `.venv` with the pinned packages of `requirements.txt`, and fails naming any missing tool
