@@ -222,8 +222,8 @@ def _named_data(plant: bool) -> bytes:
             sign[(c, a.name)] = _sign(c, a, pvt, cc.value_at(tabs[cc.key_of(c, a)], s_con, s_rel))
     _NAMED_DATA[plant] = pickle.dumps({
         "tables": ch.tables(pvt), "pin_caps": ch.pin_caps(pvt), "ctables": ctabs, "sign": sign,
-        "direct": {(w, k): cs.direct(pvt, w, k) for w, k in (("gate", "pushout"), ("sample", "pushout"),
-                                                              ("gate", "capture"))}})
+        "direct": {(w, k): cs.direct(pvt, w, k) for w, k in (("gate", "pushout"), ("fixed", "pushout"),
+                                                              ("sample", "pushout"), ("gate", "capture"))}})
     return _NAMED_DATA[plant]
 
 

@@ -14,11 +14,13 @@ def run_results():
     return flow.run_all("ci", "pytest tests/test_report.py")
 
 
-@pytest.fixture
-def written(run_results, tmp_path):
-    """The report written from the run, by each test that reads it (the writing is what it checks)."""
-    path = report.write(run_results, wall_s=1.0, runs="test", command="pytest tests/test_report.py", out_dir=tmp_path)
-    return run_results, path.read_text(), tmp_path
+@pytest.fixture(scope="module")
+def written(run_results, tmp_path_factory):
+    """The report written once from the run (with its histograms) for the tests that read it; a test that
+    changes what it reads writes its own."""
+    out = tmp_path_factory.mktemp("report")
+    path = report.write(run_results, wall_s=1.0, runs="test", command="pytest tests/test_report.py", out_dir=out)
+    return run_results, path.read_text(), out
 
 
 SECTIONS = ["## Capacitance study", "## Independent check: the 2-D field solution", "## Crosstalk bench and model", "## OpenSTA against coupled ngspice", "## Liberty",

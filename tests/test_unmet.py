@@ -358,8 +358,9 @@ def test_cached_touches_on_a_hit():
 
 
 def _inner_judge(x):
+    from ribboncap.inputs import geometry           # product code: it touches corner.delay
     from ribboncap.liberty import interp            # a ribboncap function, which the profile records
-    trace.touch("demo.inner.judged")
+    geometry.corner("Metal2", "delay")
     return 2 * interp.linear([0.0, 1.0], [0.0, 1.0], float(x))
 
 
@@ -375,13 +376,12 @@ def test_cached_replays_what_its_first_call_touched_on_the_way():
     trace.start()                             # a new test: nothing recorded
     m = trace.mark()
     assert outer(4) == 9 and outer.cache_info().hits == 1
-    assert {"demo.outer", "demo.inner.judged"} <= trace.touched(since=m)
+    assert {"demo.outer", "corner.delay"} <= trace.touched(since=m)
     assert "ribboncap.liberty.interp:linear" in trace.functions(since=m)
     outer.cache_clear()                       # forgets the kept record with the cache
     trace.start()
-    trace.touch("demo.unrelated")
     m = trace.mark()
-    assert outer(5) == 11 and "demo.inner.judged" in trace.touched(since=m)
+    assert outer(5) == 11 and "corner.delay" in trace.touched(since=m)
 
 
 def test_cached_keeps_cache_clear_and_touches_nothing_on_a_raise():

@@ -2,6 +2,7 @@
 X${k} ${instance} ${cell}
 CLQ${k} q${k} 0 ${load}
 * Q falls after RESET_B falls
+.save v(q${k})
 .meas tran q_cell_fall_${k} trig v(rst) val=${vin_fall} fall=1 targ v(q${k}) val=${vout_fall} fall=1
 .meas tran q_fall_transition_${k} trig v(q${k}) val=${out_slew_hi_f} fall=1 targ v(q${k}) val=${out_slew_lo_f} fall=1
 * settling after the CLK rise and after RESET_B falls, and levels before RESET_B falls and at the end

@@ -2,6 +2,7 @@
 X${k} ${instance} ${cell}
 CL${k} out${k} 0 ${load}
 * delay and output transition after the input rising edge (output edge: ${edge_a})
+.save v(out${k})
 .meas tran delay_a_${k} trig v(in) val=${vin_rise} rise=1 targ v(out${k}) val=${vout_a} ${edge_a}=1
 .meas tran tran_a_${k} trig v(out${k}) val=${tr_a_trig} ${edge_a}=1 targ v(out${k}) val=${tr_a_targ} ${edge_a}=1
 * delay and output transition after the input falling edge (output edge: ${edge_b})

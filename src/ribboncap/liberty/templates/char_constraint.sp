@@ -17,6 +17,8 @@ VCLK clk 0 PWL(${pwl_clk})
 X0 ${instance} ${cell}
 CLQ q 0 ${load}
 ${qn_load}
+* only the nodes the .meas lines read are kept
+.save v(clk) v(d) v(rst) v(q)
 .tran ${tstep} ${tstop} 0 ${tmax}
 * the related (measured) edge and the constrained edge at the input threshold, and their transitions
 .meas tran t_rel when v(${rel_node})=${v_rel} ${rel_dir}=1 td=${td_rel}

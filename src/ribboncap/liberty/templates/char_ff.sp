@@ -15,6 +15,8 @@ VSS vss 0 0
 VRST rst 0 PWL(0 0 ${t_rst0} 0 ${t_rst1} ${vdd})
 VD d 0 PWL(0 0 ${t_d0} 0 ${t_d1} ${vdd} ${t_d2} ${vdd} ${t_d3} 0)
 VCLK clk 0 PWL(0 0 ${t_c1r0} 0 ${t_c1r1} ${vdd} ${t_c1f0} ${vdd} ${t_c1f1} 0 ${t_c2r0} 0 ${t_c2r1} ${vdd})
+* only the nodes the .meas lines read are kept (each load block adds its outputs)
+.save v(clk)
 .tran ${tstep} ${tstop}
 * measured CLK transition on the rising edges (must equal the index times the slew derate)
 .meas tran slew_clk_rise trig v(clk) val=${in_slew_lo_r} rise=1 targ v(clk) val=${in_slew_hi_r} rise=1

@@ -2,6 +2,7 @@
 X${k} ${instance} ${cell}
 CLQ${k} q${k} 0 ${load}
 * Q rises after the first CLK rise, falls after the second
+.save v(q${k})
 .meas tran q_cell_rise_${k} trig v(clk) val=${vin_rise} rise=1 targ v(q${k}) val=${vout_rise} rise=1
 .meas tran q_rise_transition_${k} trig v(q${k}) val=${out_slew_lo_r} rise=1 targ v(q${k}) val=${out_slew_hi_r} rise=1
 .meas tran q_cell_fall_${k} trig v(clk) val=${vin_rise} rise=2 targ v(q${k}) val=${vout_fall} fall=1

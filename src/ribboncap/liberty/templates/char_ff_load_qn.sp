@@ -1,5 +1,6 @@
 * Q_N of load ${k}: ${load} F; Q_N falls after the first CLK rise, rises after the second
 CLQN${k} qn${k} 0 ${load}
+.save v(qn${k})
 .meas tran qn_cell_fall_${k} trig v(clk) val=${vin_rise} rise=1 targ v(qn${k}) val=${vout_fall} fall=1
 .meas tran qn_fall_transition_${k} trig v(qn${k}) val=${out_slew_hi_f} fall=1 targ v(qn${k}) val=${out_slew_lo_f} fall=1
 .meas tran qn_cell_rise_${k} trig v(clk) val=${vin_rise} rise=2 targ v(qn${k}) val=${vout_rise} rise=1

@@ -9,6 +9,8 @@ VIN in 0 PWL(0 0 ${t_r0} 0 ${t_r1} ${vdd} ${t_f0} ${vdd} ${t_f1} 0)
 ${side_sources}
 X1 ${instance} ${cell}
 CL out 0 ${load}
+* only the nodes the .meas lines read are kept
+.save v(in) v(out)
 .tran ${tstep} ${tstop}
 .meas tran in_0 find v(in) at=${t_a}
 .meas tran out_0 find v(out) at=${t_a}

@@ -11,6 +11,8 @@ VD d 0 PWL(${d_pwl})
 VCLK clk 0 PWL(${clk_pwl})
 X1 ${instance} ${cell}
 CLQ q 0 ${load}
+* only the nodes the .meas lines read are kept
+.save v(clk) v(q) v(rst)
 .tran ${tstep} ${tstop}
 ${reads}
 * crossing times of the first two CLK rising edges and of the first edges of Q, by direction only

@@ -1,6 +1,7 @@
 * Q_N (where the cell has it): its load, the first edges by direction only, their slew threshold
 * crossings, and its second rise after RESET_B falls
 CLQN qn 0 ${load}
+.save v(qn)
 .meas tran t_qn_rise when v(qn)=${vout_rise} rise=1
 .meas tran t_qn_fall when v(qn)=${vout_fall} fall=1
 .meas tran t_qn_rise_lo when v(qn)=${out_slew_lo_r} rise=1

@@ -26,6 +26,8 @@ VCLK clk 0 PWL(0 0 ${t_lead} 0 ${t_lead_end} ${vdd} ${t_trail} ${vdd} ${t_trail_
 X0 ${instance} ${cell}
 CLQ q 0 ${load}
 ${qn_load}
+* only the nodes the .meas lines read are kept
+.save v(clk) v(q)
 .tran ${tstep} ${tstop} 0 ${tmax}
 * the pulse's leading and trailing edges at the input threshold and their lower-to-upper transitions; Q where
 * the leading edge starts (the flop must hold 0), Q's crossing of the output threshold after it (may not exist:

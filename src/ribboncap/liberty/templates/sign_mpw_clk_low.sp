@@ -27,6 +27,8 @@ VD d 0 PWL(0 0 ${t_dset} 0 ${t_dset_end} ${vdd})
 X0 ${instance} ${cell}
 CLQ q 0 ${load}
 ${qn_load}
+* only the nodes the .meas lines read are kept
+.save v(clk) v(q)
 .tran ${tstep} ${tstop} 0 ${tmax}
 * the pulse's leading and trailing edges at the input threshold and their lower-to-upper transitions; Q where
 * the trailing edge starts (the flop must still hold 0), Q's crossing of the output threshold after it (may not

@@ -26,6 +26,8 @@ VCLK clk 0 PWL(0 0 ${t_clk} 0 ${t_clk_end} ${vdd})
 X0 ${instance} ${cell}
 CLQ q 0 ${load}
 ${qn_load}
+* only the nodes the .meas lines read are kept
+.save v(clk) v(q) v(rst)
 .tran ${tstep} ${tstop} 0 ${tmax}
 * the measured CLK and RESET_B edges at the input threshold and their lower-to-upper transitions; Q where the CLK
 * edge starts (the flop must hold 0), Q's crossing of the output threshold after it (may not exist: a flop that

@@ -27,6 +27,8 @@ VCLK clk 0 PWL(0 0 ${t_load} 0 ${t_load_end} ${vdd} ${t_unload} ${vdd} ${t_unloa
 X0 ${instance} ${cell}
 CLQ q 0 ${load}
 ${qn_load}
+* only the nodes the .meas lines read are kept
+.save v(clk) v(d) v(q)
 .tran ${tstep} ${tstop} 0 ${tmax}
 * the measured CLK and D edges at the input threshold and their lower-to-upper transitions; Q where the CLK edge
 * starts (the flop must hold ${q_old}), Q's crossing of the output threshold after it (may not exist: a flop that
