@@ -142,3 +142,16 @@ def test_slack_deltas_per_method_and_corner(written):
     assert ("three_conductor", "setup") not in seen
     assert "not run: " in "\n".join(sta_section.table_lines(res["sta"]))
     assert "outside the table span" in text
+
+
+def test_report_names_the_commit_it_was_made_from(tmp_path):
+    """The header's commit: this checkout's HEAD (40 hex digits) and whether tracked files differ from it; a
+    folder that is not a git checkout is said to be one, with no commit named."""
+    import subprocess
+    from ribboncap.inputs import paths
+    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=paths.ROOT, capture_output=True, text=True,
+                          check=True).stdout.strip()
+    text = report.commit_text()
+    assert re.fullmatch(r"commit [0-9a-f]{40} \((clean|with uncommitted changes to tracked files)\)", text), text
+    assert head in text
+    assert report.commit_text(tmp_path) == "not a git checkout (no commit to name)"
