@@ -589,18 +589,24 @@ def _check_rows(sta_slack: dict) -> list[dict]:
             for an in sc.ANALYSES]
 
 
+def _bound_setup(monkeypatch, tmp_path, bound_key, mode):
+    """The searches of _bound_searches in place of ngspice's, in a build folder of the test's own: (truth, moves,
+    pairs, the fast corner's time unit, every row key)."""
+    monkeypatch.setenv("RIBBONCAP_BUILD", str(tmp_path))
+    run, truth, exp = _bound_searches(bound_key, mode)
+    monkeypatch.setattr(sc, "_run_search", run)
+    pairs = {("magic", "nominal"): _Pair(("setup", "hold"))}
+    return (truth, exp, pairs, liberty_io.kit_header("fast").time_s,
+            [f"magic.nominal.{an}.{e}" for an in sc.ANALYSES for e in sc.EDGES])
+
+
 @pytest.mark.parametrize("bound_key", ["magic.nominal.hold.rise", "magic.nominal.hold.fall"])
 def test_a_bound_row_is_judged_on_its_runs_bracket_not_dropped(design, monkeypatch, tmp_path, bound_key):
     """A hold search whose push-out boundary lies past the bracket's moves gives a bound; the capture
     search's runs close it. With OpenSTA's slack in the middle of that bracket (both ends inside the
     allowance) the gate passes; 20 ps below its lower end (the upper end then past the allowance) it
     fails and names the row; the row is judged in both (never left out)."""
-    monkeypatch.setenv("RIBBONCAP_BUILD", str(tmp_path))
-    run, truth, exp = _bound_searches(bound_key, "closed")
-    monkeypatch.setattr(sc, "_run_search", run)
-    pairs = {("magic", "nominal"): _Pair(("setup", "hold"))}
-    tu = liberty_io.kit_header("fast").time_s
-    keys = [f"magic.nominal.{an}.{e}" for an in sc.ANALYSES for e in sc.EDGES]
+    truth, exp, pairs, tu, keys = _bound_setup(monkeypatch, tmp_path, bound_key, "closed")
     res0 = sc.check(design, pairs, _check_rows({k: 0.0 for k in keys}), N, None, "magic", ("project",), "cmd")
     srch = res0["searches"][bound_key]
     assert srch.boundary["pushout"].bound == "at least" and srch.boundary["pushout"].moves == exp
@@ -635,12 +641,7 @@ def test_a_bound_row_its_runs_do_not_close_tightly_fails(design, monkeypatch, tm
     whatever OpenSTA's slack. "below": every push-out run fails; the reference run (0.5 ns before the
     data) passes, so the bracket is closed but far wider than the allowance: fails with OpenSTA's slack
     in its middle."""
-    monkeypatch.setenv("RIBBONCAP_BUILD", str(tmp_path))
-    run, _, _ = _bound_searches(bound_key, mode)
-    monkeypatch.setattr(sc, "_run_search", run)
-    pairs = {("magic", "nominal"): _Pair(("setup", "hold"))}
-    tu = liberty_io.kit_header("fast").time_s
-    keys = [f"magic.nominal.{an}.{e}" for an in sc.ANALYSES for e in sc.EDGES]
+    _, _, pairs, tu, keys = _bound_setup(monkeypatch, tmp_path, bound_key, mode)
     res0 = sc.check(design, pairs, _check_rows({k: 0.0 for k in keys}), N, None, "magic", ("project",), "cmd")
     srch = res0["searches"][bound_key]
     assert srch.boundary["pushout"].bound == ("at least" if mode == "open" else "below")
