@@ -6,7 +6,8 @@ except those NOT_RUN names below, once in the order of the files and once in the
 ids passed explicitly; it checks that pytest ran them in the order given, that every one passed in both,
 and that both sessions wrote the same built set (build/built.json "built") and the same false claims.
 
-Run (112 tests when this was written; the two sessions took 266 s together on one core): the claiming
+The two sessions run side by side, each on half of the test's cores. Run (104 tests when this was
+written; one session took 70 s on 2 cores): the claiming
 tests of test_area_perimeter, test_bench, test_capcompare, test_characterise (the deck test at every
 corner and the pin-capacitance test at typ), test_ci, test_config_vs_spec, test_constraint_gates (the
 committed sample read by OpenSTA and Yosys), test_extract, test_fault_corners, test_fault_fringe,
@@ -84,12 +85,36 @@ def claiming_tests(tmp_path) -> list[str]:
     return json.loads(out.read_text())
 
 
-def _session(build, nodeids: list[str]) -> tuple[subprocess.CompletedProcess, dict, list[dict]]:
-    proc = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", *nodeids],
-                          cwd=paths.ROOT, env=_env(build), capture_output=True, text=True, timeout=WATCHDOG_S)
-    built = json.loads((build / "built.json").read_text())
-    touched = json.loads((build / "touched.json").read_text())["tests"]
-    return proc, built, touched
+def _cpu_halves() -> list[set[int]]:
+    """The cores this process may use, split in two (one session on each half); one set when there is one core."""
+    cpus = sorted(os.sched_getaffinity(0))
+    if len(cpus) < 2:
+        return [set(cpus), set(cpus)]
+    return [set(cpus[: len(cpus) // 2]), set(cpus[len(cpus) // 2:])]
+
+
+def _sessions(runs: dict[str, tuple[object, list[str]]]) -> dict[str, tuple[str, dict, list[dict]]]:
+    """Each named (build folder, node ids) run as a pytest session of its own, the sessions side by side, each
+    on its half of this process's cores (its pools size themselves to it); {name: (output, built, touched)}.
+    A session that outlives the watchdog on a hung run is killed and fails the test."""
+    procs = {}
+    for (name, (build, nodeids)), cpus in zip(runs.items(), _cpu_halves()):
+        procs[name] = subprocess.Popen([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", *nodeids],
+                                       cwd=paths.ROOT, env=_env(build), stdout=subprocess.PIPE,
+                                       stderr=subprocess.STDOUT, text=True,
+                                       preexec_fn=lambda c=cpus: os.sched_setaffinity(0, c))
+    out = {}
+    for name, proc in procs.items():
+        try:
+            text, _ = proc.communicate(timeout=WATCHDOG_S)
+        except subprocess.TimeoutExpired:
+            for p in procs.values():
+                p.kill()
+            raise AssertionError(f"{name}: the session outlived the watchdog ({WATCHDOG_S} s)") from None
+        build = runs[name][0]
+        out[name] = (text, json.loads((build / "built.json").read_text()),
+                     json.loads((build / "touched.json").read_text())["tests"])
+    return out
 
 
 def test_not_run_names_claiming_tests(tmp_path):
@@ -102,13 +127,14 @@ def test_not_run_names_claiming_tests(tmp_path):
 
 def test_built_set_is_the_same_in_both_orders(tmp_path):
     ordered = [n for n in claiming_tests(tmp_path) if not _not_run(n)]
+    runs = {"file_order": (tmp_path / "file_order", ordered), "reversed": (tmp_path / "reversed", ordered[::-1])}
     sessions = {}
-    for name, ids in (("file_order", ordered), ("reversed", ordered[::-1])):
-        proc, built, touched = _session(tmp_path / name, ids)
+    for name, (text, built, touched) in _sessions(runs).items():
+        ids = runs[name][1]
         ran = [t["nodeid"] for t in touched]
         assert ran == ids, f"{name}: pytest did not keep the given order"
         failed = [t["nodeid"] for t in touched if not t["passed"]]
-        assert not failed, f"{name}: {failed}\n{proc.stdout[-3000:]}"
+        assert not failed, f"{name}: {failed}\n{text[-3000:]}"
         sessions[name] = built
     a, b = sessions["file_order"], sessions["reversed"]
     assert a["built"], a
