@@ -432,8 +432,23 @@ def reference(cell: str, arc: cs.Arc, pvt: str) -> Outcome:
         return _REFS[key]
 
 
+_CHECKS: dict[tuple, Judged] = {}
+_CHECK_LOCKS: dict[tuple, threading.Lock] = {}
+
+
 def check(cell: str, arc: cs.Arc, pvt: str, v: float, a: float) -> Judged:
-    """The sign check of a written value v with margin a (s): the reference, inside and outside runs."""
+    """The sign check of a written value v with margin a (s): the reference, inside and outside runs; once per
+    process for the same arguments (the same decks give the same numbers; a check that raises is not kept)."""
+    key = (cell, arc, pvt, v, a, str(paths.build_dir()))
+    with _REF_LOCK:
+        lock = _CHECK_LOCKS.setdefault(key, threading.Lock())
+    with lock:
+        if key not in _CHECKS:
+            _CHECKS[key] = _check(cell, arc, pvt, v, a)
+        return _CHECKS[key]
+
+
+def _check(cell: str, arc: cs.Arc, pvt: str, v: float, a: float) -> Judged:
     k = kind_of(cell, arc)
     where = check_folder(cell, arc, pvt, v)
     ref = reference(cell, arc, pvt)
