@@ -40,6 +40,33 @@ tests it leaves out, those that need the long characterisation or the whole flow
 figures are those of the current run only: the test session and `ribboncap run` each start by deleting
 `build/figures.json`.
 
+## The main job's runs behind `reports/`
+
+The first command above was run twice, each time on a fresh clone of main at commit 6e5c7df, on 8
+cores with nothing else running on the machine, one run after the other on 2026-12-18:
+
+| run | exit | wall time of `ribboncap run` | ngspice runs (summed s) | Magic / field solves / OpenSTA / Yosys runs |
+|---|---|---|---|---|
+| A | 0 | 4522 s (4624 s with `scripts/install`) | 30 518 (27 618 s) | 135 / 135 / 47 / 4 |
+| B | 0 | 4526 s (4626 s with `scripts/install`) | 30 518 (27 919 s) | 135 / 135 / 47 / 4 |
+
+- Every gate of the flow passed in both runs (accuracy gates, the constraint tables' named-miss check,
+  check.field_magic_misses, sta.vs_ngspice); the figures they did not meet stand in the report's unmet
+  list.
+- The written Liberty of the two runs, `build/liberty/ribboncap_spine_typ.lib`, `_slow.lib` and
+  `_fast.lib`, is byte-identical (`cmp`), and so is the committed sample each run wrote into
+  `build/liberty/samples/` (identical to `tests/cases/ribboncap_sample_typ_dfrbp_1.lib`).
+- The two runs' `reports/study.md` differ only in times, summed run times and the clone's path; their
+  histograms are byte-identical.
+- `reports/study.md` and the histograms beside it are run A's, copied from its clone. Its header says
+  the checkout had "uncommitted changes to tracked files": the header is read after the run has written
+  its own outputs, and `git status` in that clone showed only those changed (`reports/study.md` and one
+  histogram, `reports/cap_errors_area_perimeter.png`).
+- The run times are benchmark figures of this machine, not limits: the summed ngspice time per run
+  (0.9 s) was about twice that of an earlier `ribboncap run` of the same 30 518 runs (2026-12-17, commit
+  511f167, 6 workers beside a CI run: 14 374 s summed, 2746 s wall), and one deck of run A rerun alone
+  three times took 0.69 to 1.17 s.
+
 ## Where things are
 
 - `config/study.toml`: the study configuration (kit paths, PVT corners, corner-RC pairs, geometry

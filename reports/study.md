@@ -1,6 +1,6 @@
 # ribboncap study report
 
-Made by `ribboncap run` (the main job on its embedded default). Tool runs of that command: klayout: 135 runs, 0.1 s summed, magic: 135 runs, 17.4 s summed, ngspice: 1643 runs, 603.5 s summed, sta: 47 runs, 2.8 s summed, yosys: 4 runs, 0.2 s summed; wall time 137 s on 8 cores (a benchmark figure, not a test).
+Made by `ribboncap run` (the main job on its embedded default) from commit 6e5c7df5d183b9919956de4b0ecc10f62165ecfd (with uncommitted changes to tracked files), finished 2026-12-18T08:27+00:00. Tool runs of that command: klayout: 135 runs, 0.4 s summed, magic: 135 runs, 78.1 s summed, ngspice: 30518 runs, 27617.9 s summed, sta: 47 runs, 11.4 s summed, yosys: 4 runs, 1.3 s summed; wall time 4522 s on 8 cores (a benchmark figure, not a test).
 
 Crosstalk, STA and Liberty stages (the spine): three parallel Metal2 lines (aggressor A, victim V, aggressor B), minimum width, 200 um, over substrate, spacing [1, 2, 4] x minimum; victim into sg13g2_dfrbp_1/D driven by sg13g2_buf_4, aggressors by sg13g2_inv_1.
 
@@ -13,7 +13,7 @@ Made by `ribboncap run`: KLayout draws each structure (the committed GDS in test
 - Methods compared with Magic in this run: area_perimeter, single_wire, three_conductor, two_wire; not run: none.
 - Geometry corners compared with Magic in this run: nominal; not run: delay, race (Magic extracts the drawn geometry only; the methods' corner values stand beside the field solution's in the independent check).
 
-Benchmark figure (not a test): 135 Magic runs, 17.8 s summed, 2.3 s wall time on 8 workers.
+Benchmark figure (not a test): 135 Magic runs, 78.3 s summed, 10.1 s wall time on 8 workers.
 
 ### Magic per unit length (aF/um, (C(200 um) - C(50 um)) / 150 um)
 
@@ -265,62 +265,62 @@ Made by `ribboncap run`. A two-dimensional electrostatic solver of each structur
 
 - 2-D means infinite length: the field values are per unit length with no line-end term; the line-end term comes from Magic's 10 um structures only.
 - Grid: 0.005 um cells at every conductor corner inside the domain, growing by 1.15, domain +-200 um wide and 200 um high, zero-flux outer walls. Each value is reported from one more refinement (every grid interval bisected) when it moved by at most 1%, else not reported; the largest change in this run: 0.23 % (V-B of Metal1.two_planes.s4x.delay).
-- Benchmark figure (not a test): 135 cross-sections, 34780 to 110254 unknowns at the base grid and 139119 to 441955 refined; 26.7 s wall.
+- Benchmark figure (not a test): 135 cross-sections, 34780 to 110254 unknowns at the base grid and 139119 to 441955 refined; 104.7 s wall.
 
 - Field solves in this run: 135 of 135 (sample 'all'); geometry corners solved: delay, nominal, race.
 - Magic at the delay and race geometry: not run (Magic extracts the drawn layout only; the corner widths are off the 5 nm drawing grid and the metal thickness is the tech's).
 
 ### Magic against the field solution (tolerance 25%: the specification's independent-check limit; the specification's reference is what is judged)
 
-Per family and quantity the worst |Magic - field| / field over the spacings; 35 of 45 family quantities lie beyond the tolerance or are not reported by Magic and stand on the unmet list by name (they do not fail CI). Values in aF/um, per unit length. The field solution is 2-D: infinitely long lines, per unit length with no line-end term (Magic's per-unit-length values cancel the line ends too; the line-end term is Magic's 10 um structures' only).
+Per family and quantity the worst |Magic - field| / field over the spacings (the same nominal solves, 1x, 2x and 4x, in CI's sample and in the main job); 35 of 45 family quantities lie beyond the tolerance or are not reported by Magic. Each stands on the unmet list by name with its measured error (a figure to reach; it does not fail CI). The known misses are named in config [field.magic_misses] (35 named, each with its measured error as its reason); check.field_magic_misses, a gate, fails CI on a miss that is not named and on a named one that now passes; in this run: check.field_magic_misses: family quantities whose miss state differs from config [field.magic_misses] 0 against 0 (met; worst item none). Values in aF/um, per unit length. The field solution is 2-D: infinitely long lines, per unit length with no line-end term (Magic's per-unit-length values cancel the line ends too; the line-end term is Magic's 10 um structures' only).
 
-| family | quantity | 1x Magic / field / error | 2x Magic / field / error | 4x Magic / field / error | verdict |
-|---|---|---|---|---|---|
-| Metal1 one_plane | Cm A-V (first neighbours) | 221 / 114.2 / +93.6 % | 92.69 / 59.72 / +55.2 % | 42.89 / 26.97 / +59.0 % | beyond the tolerance (on the unmet list) |
-| Metal1 one_plane | Cm A-B (second neighbours) | not reported / 5.15 / - | not reported / 2.877 / - | not reported / 1.051 / - | beyond the tolerance (on the unmet list) |
-| Metal1 one_plane | V to ground | 32.07 / 40.04 / -19.9 % | 46.64 / 55.03 / -15.2 % | 70.33 / 79.07 / -11.1 % | within |
-| Metal1 substrate | Cm A-V (first neighbours) | 221 / 120.7 / +83.1 % | 92.69 / 68.46 / +35.4 % | 42.89 / 38.3 / +12.0 % | beyond the tolerance (on the unmet list) |
-| Metal1 substrate | Cm A-B (second neighbours) | not reported / 11.77 / - | not reported / 8.905 / - | not reported / 6.037 / - | beyond the tolerance (on the unmet list) |
-| Metal1 substrate | V to ground | 11.92 / 22.1 / -46.1 % | 18.05 / 28.62 / -36.9 % | 29.14 / 39.16 / -25.6 % | beyond the tolerance (on the unmet list) |
-| Metal1 two_planes | Cm A-V (first neighbours) | 221 / 110.8 / +99.5 % | 92.69 / 55.28 / +67.7 % | 42.89 / 21.8 / +96.8 % | beyond the tolerance (on the unmet list) |
-| Metal1 two_planes | Cm A-B (second neighbours) | not reported / 2.856 / - | not reported / 1.152 / - | not reported / 0.2222 / - | beyond the tolerance (on the unmet list) |
-| Metal1 two_planes | V to ground | 50.08 / 49.74 / +0.7 % | 73.57 / 69.54 / +5.8 % | 107.1 / 100 / +7.0 % | within |
-| Metal2 one_plane | Cm A-V (first neighbours) | 227.7 / 115.8 / +96.7 % | 105.1 / 61.9 / +69.7 % | 50.59 / 30.6 / +65.4 % | beyond the tolerance (on the unmet list) |
-| Metal2 one_plane | Cm A-B (second neighbours) | not reported / 7.673 / - | not reported / 5.852 / - | not reported / 4.179 / - | beyond the tolerance (on the unmet list) |
-| Metal2 one_plane | V to ground | 30.8 / 38.97 / -21.0 % | 45.87 / 52.37 / -12.4 % | 66.81 / 72.36 / -7.7 % | within |
-| Metal2 substrate | Cm A-V (first neighbours) | 227.7 / 123.1 / +85.0 % | 105.1 / 71.16 / +47.7 % | 50.59 / 41.59 / +21.6 % | beyond the tolerance (on the unmet list) |
-| Metal2 substrate | Cm A-B (second neighbours) | not reported / 13.79 / - | not reported / 10.84 / - | not reported / 7.666 / - | beyond the tolerance (on the unmet list) |
-| Metal2 substrate | V to ground | 7.012 / 18.17 / -61.4 % | 10.35 / 22.89 / -54.8 % | 16.77 / 30.31 / -44.7 % | beyond the tolerance (on the unmet list) |
-| Metal2 two_planes | Cm A-V (first neighbours) | 227.7 / 109.3 / +108.4 % | 105.1 / 53.21 / +97.5 % | 50.59 / 19.73 / +156.4 % | beyond the tolerance (on the unmet list) |
-| Metal2 two_planes | Cm A-B (second neighbours) | not reported / 2.017 / - | not reported / 0.7306 / - | not reported / 0.1189 / - | beyond the tolerance (on the unmet list) |
-| Metal2 two_planes | V to ground | 57.18 / 57.44 / -0.5 % | 83.47 / 79.9 / +4.5 % | 120 / 113 / +6.3 % | within |
-| Metal3 one_plane | Cm A-V (first neighbours) | 221.6 / 116.4 / +90.4 % | 99.16 / 62.63 / +58.3 % | 47.1 / 31.31 / +50.4 % | beyond the tolerance (on the unmet list) |
-| Metal3 one_plane | Cm A-B (second neighbours) | not reported / 7.93 / - | not reported / 6.014 / - | not reported / 4.278 / - | beyond the tolerance (on the unmet list) |
-| Metal3 one_plane | V to ground | 30.8 / 36.94 / -16.6 % | 45.87 / 49.56 / -7.5 % | 66.81 / 68.7 / -2.8 % | within |
-| Metal3 substrate | Cm A-V (first neighbours) | 221.6 / 124.2 / +78.5 % | 99.16 / 72.59 / +36.6 % | 47.1 / 43.59 / +8.1 % | beyond the tolerance (on the unmet list) |
-| Metal3 substrate | Cm A-B (second neighbours) | not reported / 15.6 / - | not reported / 12.64 / - | not reported / 9.356 / - | beyond the tolerance (on the unmet list) |
-| Metal3 substrate | V to ground | 4.408 / 15.43 / -71.4 % | 6.407 / 19.12 / -66.5 % | 10.34 / 24.68 / -58.1 % | beyond the tolerance (on the unmet list) |
-| Metal3 two_planes | Cm A-V (first neighbours) | 221.6 / 109.8 / +101.8 % | 99.16 / 53.87 / +84.1 % | 47.1 / 20.34 / +131.6 % | beyond the tolerance (on the unmet list) |
-| Metal3 two_planes | Cm A-B (second neighbours) | not reported / 2.19 / - | not reported / 0.8166 / - | not reported / 0.1389 / - | beyond the tolerance (on the unmet list) |
-| Metal3 two_planes | V to ground | 58.27 / 55.53 / +4.9 % | 85.5 / 77.23 / +10.7 % | 123.4 / 109.6 / +12.6 % | within |
-| Metal4 one_plane | Cm A-V (first neighbours) | 235.8 / 116.4 / +102.6 % | 117.9 / 62.63 / +88.3 % | 58.96 / 31.32 / +88.2 % | beyond the tolerance (on the unmet list) |
-| Metal4 one_plane | Cm A-B (second neighbours) | not reported / 7.938 / - | not reported / 6.024 / - | not reported / 4.289 / - | beyond the tolerance (on the unmet list) |
-| Metal4 one_plane | V to ground | 30.8 / 36.93 / -16.6 % | 45.87 / 49.54 / -7.4 % | 66.81 / 68.67 / -2.7 % | within |
-| Metal4 substrate | Cm A-V (first neighbours) | 235.8 / 124.8 / +89.0 % | 117.9 / 73.4 / +60.7 % | 58.96 / 44.69 / +31.9 % | beyond the tolerance (on the unmet list) |
-| Metal4 substrate | Cm A-B (second neighbours) | not reported / 16.76 / - | not reported / 13.82 / - | not reported / 10.55 / - | beyond the tolerance (on the unmet list) |
-| Metal4 substrate | V to ground | 3.181 / 13.89 / -77.1 % | 4.568 / 17.05 / -73.2 % | 7.315 / 21.67 / -66.2 % | beyond the tolerance (on the unmet list) |
-| Metal4 two_planes | Cm A-V (first neighbours) | 235.8 / 109.8 / +114.7 % | 117.9 / 53.87 / +118.9 % | 58.96 / 20.34 / +189.9 % | beyond the tolerance (on the unmet list) |
-| Metal4 two_planes | Cm A-B (second neighbours) | not reported / 2.19 / - | not reported / 0.8166 / - | not reported / 0.1389 / - | beyond the tolerance (on the unmet list) |
-| Metal4 two_planes | V to ground | 58.95 / 55.53 / +6.1 % | 86.77 / 77.23 / +12.3 % | 125.4 / 109.6 / +14.5 % | within |
-| Metal5 one_plane | Cm A-V (first neighbours) | 231 / 116.4 / +98.5 % | 120.7 / 62.64 / +92.8 % | 61.78 / 31.33 / +97.2 % | beyond the tolerance (on the unmet list) |
-| Metal5 one_plane | Cm A-B (second neighbours) | not reported / 7.948 / - | not reported / 6.035 / - | not reported / 4.303 / - | beyond the tolerance (on the unmet list) |
-| Metal5 one_plane | V to ground | 30.79 / 36.92 / -16.6 % | 45.85 / 49.52 / -7.4 % | 66.79 / 68.64 / -2.7 % | within |
-| Metal5 substrate | Cm A-V (first neighbours) | 231 / 125.2 / +84.4 % | 120.7 / 73.94 / +63.3 % | 61.78 / 45.43 / +36.0 % | beyond the tolerance (on the unmet list) |
-| Metal5 substrate | Cm A-B (second neighbours) | not reported / 17.59 / - | not reported / 14.68 / - | not reported / 11.43 / - | beyond the tolerance (on the unmet list) |
-| Metal5 substrate | V to ground | 2.477 / 12.84 / -80.7 % | 3.525 / 15.66 / -77.5 % | 5.609 / 19.71 / -71.5 % | beyond the tolerance (on the unmet list) |
-| Metal5 two_planes | Cm A-V (first neighbours) | 231 / 112.6 / +105.2 % | 120.7 / 57.26 / +110.9 % | 61.78 / 23.84 / +159.1 % | beyond the tolerance (on the unmet list) |
-| Metal5 two_planes | Cm A-B (second neighbours) | not reported / 3.474 / - | not reported / 1.623 / - | not reported / 0.4123 / - | beyond the tolerance (on the unmet list) |
-| Metal5 two_planes | V to ground | 47.56 / 47.16 / +0.8 % | 70.35 / 65.12 / +8.0 % | 104.2 / 93.29 / +11.6 % | within |
+| figure | family | quantity | 1x Magic / field / error | 2x Magic / field / error | 4x Magic / field / error | verdict |
+|---|---|---|---|---|---|---|
+| field.magic.Metal1.one_plane.c12 | Metal1 one_plane | Cm A-V (first neighbours) | 221 / 114.2 / +93.6 % | 92.69 / 59.72 / +55.2 % | 42.89 / 26.97 / +59.0 % | worst 93.6 % at s1x: beyond the tolerance; named miss, on the unmet list |
+| field.magic.Metal1.one_plane.c13 | Metal1 one_plane | Cm A-B (second neighbours) | not reported / 5.15 / - | not reported / 2.877 / - | not reported / 1.051 / - | not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 5.15, 2x 2.877, 4x 1.051); named miss, on the unmet list |
+| field.magic.Metal1.one_plane.ground | Metal1 one_plane | V to ground | 32.07 / 40.04 / -19.9 % | 46.64 / 55.03 / -15.2 % | 70.33 / 79.07 / -11.1 % | worst 19.9 % at s1x: within |
+| field.magic.Metal1.substrate.c12 | Metal1 substrate | Cm A-V (first neighbours) | 221 / 120.7 / +83.1 % | 92.69 / 68.46 / +35.4 % | 42.89 / 38.3 / +12.0 % | worst 83.1 % at s1x: beyond the tolerance; named miss, on the unmet list |
+| field.magic.Metal1.substrate.c13 | Metal1 substrate | Cm A-B (second neighbours) | not reported / 11.77 / - | not reported / 8.905 / - | not reported / 6.037 / - | not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 11.77, 2x 8.905, 4x 6.037); named miss, on the unmet list |
+| field.magic.Metal1.substrate.ground | Metal1 substrate | V to ground | 11.92 / 22.1 / -46.1 % | 18.05 / 28.62 / -36.9 % | 29.14 / 39.16 / -25.6 % | worst 46.1 % at s1x: beyond the tolerance; named miss, on the unmet list |
+| field.magic.Metal1.two_planes.c12 | Metal1 two_planes | Cm A-V (first neighbours) | 221 / 110.8 / +99.5 % | 92.69 / 55.28 / +67.7 % | 42.89 / 21.8 / +96.8 % | worst 99.5 % at s1x: beyond the tolerance; named miss, on the unmet list |
+| field.magic.Metal1.two_planes.c13 | Metal1 two_planes | Cm A-B (second neighbours) | not reported / 2.856 / - | not reported / 1.152 / - | not reported / 0.2222 / - | not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 2.856, 2x 1.152, 4x 0.2222); named miss, on the unmet list |
+| field.magic.Metal1.two_planes.ground | Metal1 two_planes | V to ground | 50.08 / 49.74 / +0.7 % | 73.57 / 69.54 / +5.8 % | 107.1 / 100 / +7.0 % | worst 7.0 % at s4x: within |
+| field.magic.Metal2.one_plane.c12 | Metal2 one_plane | Cm A-V (first neighbours) | 227.7 / 115.8 / +96.7 % | 105.1 / 61.9 / +69.7 % | 50.59 / 30.6 / +65.4 % | worst 96.7 % at s1x: beyond the tolerance; named miss, on the unmet list |
+| field.magic.Metal2.one_plane.c13 | Metal2 one_plane | Cm A-B (second neighbours) | not reported / 7.673 / - | not reported / 5.852 / - | not reported / 4.179 / - | not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 7.673, 2x 5.852, 4x 4.179); named miss, on the unmet list |
+| field.magic.Metal2.one_plane.ground | Metal2 one_plane | V to ground | 30.8 / 38.97 / -21.0 % | 45.87 / 52.37 / -12.4 % | 66.81 / 72.36 / -7.7 % | worst 21.0 % at s1x: within |
+| field.magic.Metal2.substrate.c12 | Metal2 substrate | Cm A-V (first neighbours) | 227.7 / 123.1 / +85.0 % | 105.1 / 71.16 / +47.7 % | 50.59 / 41.59 / +21.6 % | worst 85.0 % at s1x: beyond the tolerance; named miss, on the unmet list |
+| field.magic.Metal2.substrate.c13 | Metal2 substrate | Cm A-B (second neighbours) | not reported / 13.79 / - | not reported / 10.84 / - | not reported / 7.666 / - | not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 13.79, 2x 10.84, 4x 7.666); named miss, on the unmet list |
+| field.magic.Metal2.substrate.ground | Metal2 substrate | V to ground | 7.012 / 18.17 / -61.4 % | 10.35 / 22.89 / -54.8 % | 16.77 / 30.31 / -44.7 % | worst 61.4 % at s1x: beyond the tolerance; named miss, on the unmet list |
+| field.magic.Metal2.two_planes.c12 | Metal2 two_planes | Cm A-V (first neighbours) | 227.7 / 109.3 / +108.4 % | 105.1 / 53.21 / +97.5 % | 50.59 / 19.73 / +156.4 % | worst 156.4 % at s4x: beyond the tolerance; named miss, on the unmet list |
+| field.magic.Metal2.two_planes.c13 | Metal2 two_planes | Cm A-B (second neighbours) | not reported / 2.017 / - | not reported / 0.7306 / - | not reported / 0.1189 / - | not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 2.017, 2x 0.7306, 4x 0.1189); named miss, on the unmet list |
+| field.magic.Metal2.two_planes.ground | Metal2 two_planes | V to ground | 57.18 / 57.44 / -0.5 % | 83.47 / 79.9 / +4.5 % | 120 / 113 / +6.3 % | worst 6.3 % at s4x: within |
+| field.magic.Metal3.one_plane.c12 | Metal3 one_plane | Cm A-V (first neighbours) | 221.6 / 116.4 / +90.4 % | 99.16 / 62.63 / +58.3 % | 47.1 / 31.31 / +50.4 % | worst 90.4 % at s1x: beyond the tolerance; named miss, on the unmet list |
+| field.magic.Metal3.one_plane.c13 | Metal3 one_plane | Cm A-B (second neighbours) | not reported / 7.93 / - | not reported / 6.014 / - | not reported / 4.278 / - | not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 7.93, 2x 6.014, 4x 4.278); named miss, on the unmet list |
+| field.magic.Metal3.one_plane.ground | Metal3 one_plane | V to ground | 30.8 / 36.94 / -16.6 % | 45.87 / 49.56 / -7.5 % | 66.81 / 68.7 / -2.8 % | worst 16.6 % at s1x: within |
+| field.magic.Metal3.substrate.c12 | Metal3 substrate | Cm A-V (first neighbours) | 221.6 / 124.2 / +78.5 % | 99.16 / 72.59 / +36.6 % | 47.1 / 43.59 / +8.1 % | worst 78.5 % at s1x: beyond the tolerance; named miss, on the unmet list |
+| field.magic.Metal3.substrate.c13 | Metal3 substrate | Cm A-B (second neighbours) | not reported / 15.6 / - | not reported / 12.64 / - | not reported / 9.356 / - | not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 15.6, 2x 12.64, 4x 9.356); named miss, on the unmet list |
+| field.magic.Metal3.substrate.ground | Metal3 substrate | V to ground | 4.408 / 15.43 / -71.4 % | 6.407 / 19.12 / -66.5 % | 10.34 / 24.68 / -58.1 % | worst 71.4 % at s1x: beyond the tolerance; named miss, on the unmet list |
+| field.magic.Metal3.two_planes.c12 | Metal3 two_planes | Cm A-V (first neighbours) | 221.6 / 109.8 / +101.8 % | 99.16 / 53.87 / +84.1 % | 47.1 / 20.34 / +131.6 % | worst 131.6 % at s4x: beyond the tolerance; named miss, on the unmet list |
+| field.magic.Metal3.two_planes.c13 | Metal3 two_planes | Cm A-B (second neighbours) | not reported / 2.19 / - | not reported / 0.8166 / - | not reported / 0.1389 / - | not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 2.19, 2x 0.8166, 4x 0.1389); named miss, on the unmet list |
+| field.magic.Metal3.two_planes.ground | Metal3 two_planes | V to ground | 58.27 / 55.53 / +4.9 % | 85.5 / 77.23 / +10.7 % | 123.4 / 109.6 / +12.6 % | worst 12.6 % at s4x: within |
+| field.magic.Metal4.one_plane.c12 | Metal4 one_plane | Cm A-V (first neighbours) | 235.8 / 116.4 / +102.6 % | 117.9 / 62.63 / +88.3 % | 58.96 / 31.32 / +88.2 % | worst 102.6 % at s1x: beyond the tolerance; named miss, on the unmet list |
+| field.magic.Metal4.one_plane.c13 | Metal4 one_plane | Cm A-B (second neighbours) | not reported / 7.938 / - | not reported / 6.024 / - | not reported / 4.289 / - | not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 7.938, 2x 6.024, 4x 4.289); named miss, on the unmet list |
+| field.magic.Metal4.one_plane.ground | Metal4 one_plane | V to ground | 30.8 / 36.93 / -16.6 % | 45.87 / 49.54 / -7.4 % | 66.81 / 68.67 / -2.7 % | worst 16.6 % at s1x: within |
+| field.magic.Metal4.substrate.c12 | Metal4 substrate | Cm A-V (first neighbours) | 235.8 / 124.8 / +89.0 % | 117.9 / 73.4 / +60.7 % | 58.96 / 44.69 / +31.9 % | worst 89.0 % at s1x: beyond the tolerance; named miss, on the unmet list |
+| field.magic.Metal4.substrate.c13 | Metal4 substrate | Cm A-B (second neighbours) | not reported / 16.76 / - | not reported / 13.82 / - | not reported / 10.55 / - | not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 16.76, 2x 13.82, 4x 10.55); named miss, on the unmet list |
+| field.magic.Metal4.substrate.ground | Metal4 substrate | V to ground | 3.181 / 13.89 / -77.1 % | 4.568 / 17.05 / -73.2 % | 7.315 / 21.67 / -66.2 % | worst 77.1 % at s1x: beyond the tolerance; named miss, on the unmet list |
+| field.magic.Metal4.two_planes.c12 | Metal4 two_planes | Cm A-V (first neighbours) | 235.8 / 109.8 / +114.7 % | 117.9 / 53.87 / +118.9 % | 58.96 / 20.34 / +189.9 % | worst 189.9 % at s4x: beyond the tolerance; named miss, on the unmet list |
+| field.magic.Metal4.two_planes.c13 | Metal4 two_planes | Cm A-B (second neighbours) | not reported / 2.19 / - | not reported / 0.8166 / - | not reported / 0.1389 / - | not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 2.19, 2x 0.8166, 4x 0.1389); named miss, on the unmet list |
+| field.magic.Metal4.two_planes.ground | Metal4 two_planes | V to ground | 58.95 / 55.53 / +6.1 % | 86.77 / 77.23 / +12.3 % | 125.4 / 109.6 / +14.5 % | worst 14.5 % at s4x: within |
+| field.magic.Metal5.one_plane.c12 | Metal5 one_plane | Cm A-V (first neighbours) | 231 / 116.4 / +98.5 % | 120.7 / 62.64 / +92.8 % | 61.78 / 31.33 / +97.2 % | worst 98.5 % at s1x: beyond the tolerance; named miss, on the unmet list |
+| field.magic.Metal5.one_plane.c13 | Metal5 one_plane | Cm A-B (second neighbours) | not reported / 7.948 / - | not reported / 6.035 / - | not reported / 4.303 / - | not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 7.948, 2x 6.035, 4x 4.303); named miss, on the unmet list |
+| field.magic.Metal5.one_plane.ground | Metal5 one_plane | V to ground | 30.79 / 36.92 / -16.6 % | 45.85 / 49.52 / -7.4 % | 66.79 / 68.64 / -2.7 % | worst 16.6 % at s1x: within |
+| field.magic.Metal5.substrate.c12 | Metal5 substrate | Cm A-V (first neighbours) | 231 / 125.2 / +84.4 % | 120.7 / 73.94 / +63.3 % | 61.78 / 45.43 / +36.0 % | worst 84.4 % at s1x: beyond the tolerance; named miss, on the unmet list |
+| field.magic.Metal5.substrate.c13 | Metal5 substrate | Cm A-B (second neighbours) | not reported / 17.59 / - | not reported / 14.68 / - | not reported / 11.43 / - | not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 17.59, 2x 14.68, 4x 11.43); named miss, on the unmet list |
+| field.magic.Metal5.substrate.ground | Metal5 substrate | V to ground | 2.477 / 12.84 / -80.7 % | 3.525 / 15.66 / -77.5 % | 5.609 / 19.71 / -71.5 % | worst 80.7 % at s1x: beyond the tolerance; named miss, on the unmet list |
+| field.magic.Metal5.two_planes.c12 | Metal5 two_planes | Cm A-V (first neighbours) | 231 / 112.6 / +105.2 % | 120.7 / 57.26 / +110.9 % | 61.78 / 23.84 / +159.1 % | worst 159.1 % at s4x: beyond the tolerance; named miss, on the unmet list |
+| field.magic.Metal5.two_planes.c13 | Metal5 two_planes | Cm A-B (second neighbours) | not reported / 3.474 / - | not reported / 1.623 / - | not reported / 0.4123 / - | not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 3.474, 2x 1.623, 4x 0.4123); named miss, on the unmet list |
+| field.magic.Metal5.two_planes.ground | Metal5 two_planes | V to ground | 47.56 / 47.16 / +0.8 % | 70.35 / 65.12 / +8.0 % | 104.2 / 93.29 / +11.6 % | worst 11.6 % at s4x: within |
 
 Magic's error against the field solution per layer pair (over the spacings solved):
 
@@ -583,49 +583,82 @@ Fitted curves:
 Made by `python -c 'from ribboncap.timing import sta; sta.spine_sta()'`. Slacks, path delays and capture clock latencies per capacitance method. Times in 1ns (the kit Liberty's time unit). Each value of a method is followed by its difference from Magic's at the same analysis and Liberty (Magic's nominal pair, which stands in place of the delay and race geometry).
 
 - OpenSTA grounds coupling capacitance at 1x in these runs (no crosstalk analysis): its wire capacitance of each net is the SPEF's ground plus coupling capacitance.
-- The accuracy gate accuracy.paths judges Magic's paths (the specification's reference extraction) timed with the project's own Liberty of each PVT corner (characterised from the kit's plain cell netlists); every other method's paths, timed with the same Liberty, give the figure sta.paths.<method> against the same limit; all paths timed with the kit's shipped Liberty give the figure sta.paths_kit_liberty. A method whose paths miss the limit is not offered as a sign-off model.
+- The accuracy gate accuracy.paths judges Magic's paths (the specification's reference extraction) timed with the project's own Liberty of each PVT corner (characterised from the kit's plain cell netlists); every other method's paths, timed with the same Liberty, give the figure sta.paths.<method> against the same limit. A method whose paths miss the limit is not offered as a sign-off model. All paths timed with the kit's shipped Liberty are judged the same way and reported as a finding on the kit's tables (sta.paths_kit_liberty), not as a figure of the project.
 - Items of the path check: the data-path delay ff1/CLK -> ff2/D (rise, fall) and the capture clock latency clk -> ff2/CLK (OpenSTA's capture clock path: early delays at the setup PVT, late at the hold PVT) against ngspice's at the 2nd and 3rd rising clock edge.
 - The ngspice path runs use the kit's plain (unextracted) cell netlist with the SPEF's R, Cg and Cm, the clock driver and the clock wire, and a quiet aggressor held by its driver (input low); for Magic a diagnostic run grounds the aggressor's driver end instead.
 - SPEF composition (spef.compose): data victim ground = Cg V + Cm V-B (line B quiet, not in the design), victim-aggressor coupling = Cm A-V, aggressor ground = Cg A + Cm A-B, clock wire ground = Cg V + Cm A-V + Cm V-B (its neighbours quiet, not in the design); a term the method gives none for is left out (each SPEF's notes name it).
 - Spine: Metal2, substrate, 200 um, spacing 1x the minimum; clock driver sg13g2_buf_4.
 - Magic gives the drawn (nominal) geometry only: its analysis pair is not run and its nominal pair stands in place of the delay and race geometry.
+- Slacks against coupled ngspice (magic's pairs that ran, both analyses and data edges, 40 ngspice runs): push-out: ff2 takes the right value with CLK->Q at most 1.1 x the reference run's (the Liberty's criterion); capture: ff2's Q ends at the right value, whatever its delay; sta.vs_ngspice: worst |STA slack - ngspice slack|/(rel*ngspice whole path) 0.8542 against 1 (met; worst item project.magic.nominal.hold.fall).
+- Magic reports no coupling between second neighbours (A-B), so the aggressor's ground in the SPEF made from Magic is its Cg A alone: Cm A-B is left out, not written as 0, as that SPEF's notes say (the field solution's A-B coupling of each family is in the field section).
 
 | method | pair | analysis | PVT | geometry | slack, kit Liberty | slack, project Liberty | STA path rise | STA path fall | ngspice path rise | ngspice path fall | STA clk latency | ngspice clk latency (2nd / 3rd edge) | status | sign-off model |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | magic | analysis | setup | slow | delay | not run | not run | not run | not run | not run | not run | not run | not run | not run: CornerUnavailable: Magic gives only ('nominal',) (drawn geometry), not 'delay' | yes; paths met (0.599 of the allowance; worst magic.nominal.setup.fall) |
 | magic | analysis | hold | fast | race | not run | not run | not run | not run | not run | not run | not run | not run | not run: CornerUnavailable: Magic gives only ('nominal',) (drawn geometry), not 'race' | yes; paths met (0.599 of the allowance; worst magic.nominal.setup.fall) |
-| magic | nominal | setup | slow | nominal (in place of delay) | 1.4621 | no check arc | 0.5227 | 0.4659 | 0.5050 | 0.4396 | 0.2226 | 0.2212 / 0.2212 | run | yes; paths met (0.599 of the allowance; worst magic.nominal.setup.fall) |
-| magic | nominal | hold | fast | nominal (in place of race) | 0.1265 | no check arc | 0.2302 | 0.2070 | 0.2227 | 0.1968 | 0.1065 | 0.1060 / 0.1060 | run | yes; paths met (0.599 of the allowance; worst magic.nominal.setup.fall) |
-| single_wire | analysis | setup | slow | delay | 1.4855 (+0.0234) | no check arc | 0.4305 (-0.0922) | 0.3856 (-0.0804) | 0.4424 (-0.0626) | 0.3898 (-0.0498) | 0.1305 (-0.0921) | 0.1310 (-0.0903) / 0.1310 (-0.0902) | run | yes; paths met (0.274 of the allowance; worst single_wire.nominal.hold.rise) |
-| single_wire | analysis | hold | fast | race | 0.1314 (+0.0049) | no check arc | 0.1903 (-0.0399) | 0.1729 (-0.0341) | 0.1955 (-0.0272) | 0.1752 (-0.0215) | 0.0668 (-0.0397) | 0.0671 (-0.0390) / 0.0671 (-0.0390) | run | yes; paths met (0.274 of the allowance; worst single_wire.nominal.hold.rise) |
-| single_wire | nominal | setup | slow | nominal | 1.4854 (+0.0233) | no check arc | 0.4307 (-0.0920) | 0.3857 (-0.0802) | 0.4426 (-0.0624) | 0.3900 (-0.0496) | 0.1306 (-0.0919) | 0.1312 (-0.0900) / 0.1312 (-0.0900) | run | yes; paths met (0.274 of the allowance; worst single_wire.nominal.hold.rise) |
-| single_wire | nominal | hold | fast | nominal | 0.1313 (+0.0048) | no check arc | 0.1908 (-0.0394) | 0.1733 (-0.0337) | 0.1962 (-0.0265) | 0.1758 (-0.0210) | 0.0672 (-0.0393) | 0.0677 (-0.0384) / 0.0677 (-0.0384) | run | yes; paths met (0.274 of the allowance; worst single_wire.nominal.hold.rise) |
-| two_wire | analysis | setup | slow | delay | 1.4720 (+0.0099) | no check arc | 0.4823 (-0.0404) | 0.4308 (-0.0352) | 0.4807 (-0.0243) | 0.4207 (-0.0189) | 0.1823 (-0.0403) | 0.1830 (-0.0382) / 0.1830 (-0.0382) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
-| two_wire | analysis | hold | fast | race | 0.1293 (+0.0028) | no check arc | 0.2083 (-0.0219) | 0.1883 (-0.0187) | 0.2093 (-0.0134) | 0.1863 (-0.0105) | 0.0846 (-0.0218) | 0.0856 (-0.0205) / 0.0856 (-0.0205) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
-| two_wire | nominal | setup | slow | nominal | 1.4719 (+0.0099) | no check arc | 0.4821 (-0.0406) | 0.4306 (-0.0354) | 0.4805 (-0.0246) | 0.4205 (-0.0191) | 0.1820 (-0.0405) | 0.1828 (-0.0384) / 0.1828 (-0.0384) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
-| two_wire | nominal | hold | fast | nominal | 0.1287 (+0.0022) | no check arc | 0.2128 (-0.0174) | 0.1921 (-0.0148) | 0.2125 (-0.0102) | 0.1887 (-0.0080) | 0.0891 (-0.0173) | 0.0899 (-0.0162) / 0.0899 (-0.0162) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
-| area_perimeter | analysis | setup | slow | delay | 1.4575 (-0.0045) | no check arc | 0.5385 (+0.0158) | 0.4794 (+0.0135) | 0.5132 (+0.0082) | 0.4437 (+0.0041) | 0.2383 (+0.0157) | 0.2369 (+0.0157) / 0.2369 (+0.0157) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
-| area_perimeter | analysis | hold | fast | race | 0.1280 (+0.0014) | no check arc | 0.2199 (-0.0103) | 0.1982 (-0.0088) | 0.2155 (-0.0072) | 0.1905 (-0.0062) | 0.0962 (-0.0103) | 0.0966 (-0.0094) / 0.0966 (-0.0094) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
-| area_perimeter | nominal | setup | slow | nominal | 1.4621 (+0.0000) | no check arc | 0.5227 (-0.0000) | 0.4659 (-0.0000) | 0.5028 (-0.0022) | 0.4358 (-0.0038) | 0.2226 (-0.0000) | 0.2212 (-0.0000) / 0.2212 (-0.0000) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
-| area_perimeter | nominal | hold | fast | nominal | 0.1265 (+0.0000) | no check arc | 0.2302 (-0.0000) | 0.2070 (-0.0000) | 0.2216 (-0.0011) | 0.1952 (-0.0016) | 0.1065 (-0.0000) | 0.1060 (-0.0000) / 0.1060 (-0.0000) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
+| magic | nominal | setup | slow | nominal (in place of delay) | 1.4621 | 1.4886 | 0.5227 | 0.4659 | 0.5050 | 0.4396 | 0.2226 | 0.2212 / 0.2212 | run | yes; paths met (0.599 of the allowance; worst magic.nominal.setup.fall) |
+| magic | nominal | hold | fast | nominal (in place of race) | 0.1265 | 0.1138 | 0.2302 | 0.2070 | 0.2227 | 0.1968 | 0.1065 | 0.1060 / 0.1060 | run | yes; paths met (0.599 of the allowance; worst magic.nominal.setup.fall) |
+| single_wire | analysis | setup | slow | delay | 1.4855 (+0.0234) | 1.4968 (+0.0082) | 0.4305 (-0.0922) | 0.3856 (-0.0804) | 0.4424 (-0.0626) | 0.3898 (-0.0498) | 0.1305 (-0.0921) | 0.1310 (-0.0903) / 0.1310 (-0.0902) | run | yes; paths met (0.274 of the allowance; worst single_wire.nominal.hold.rise) |
+| single_wire | analysis | hold | fast | race | 0.1314 (+0.0049) | 0.1171 (+0.0033) | 0.1903 (-0.0399) | 0.1729 (-0.0341) | 0.1955 (-0.0272) | 0.1752 (-0.0215) | 0.0668 (-0.0397) | 0.0671 (-0.0390) / 0.0671 (-0.0390) | run | yes; paths met (0.274 of the allowance; worst single_wire.nominal.hold.rise) |
+| single_wire | nominal | setup | slow | nominal | 1.4854 (+0.0233) | 1.4968 (+0.0082) | 0.4307 (-0.0920) | 0.3857 (-0.0802) | 0.4426 (-0.0624) | 0.3900 (-0.0496) | 0.1306 (-0.0919) | 0.1312 (-0.0900) / 0.1312 (-0.0900) | run | yes; paths met (0.274 of the allowance; worst single_wire.nominal.hold.rise) |
+| single_wire | nominal | hold | fast | nominal | 0.1313 (+0.0048) | 0.1171 (+0.0033) | 0.1908 (-0.0394) | 0.1733 (-0.0337) | 0.1962 (-0.0265) | 0.1758 (-0.0210) | 0.0672 (-0.0393) | 0.0677 (-0.0384) / 0.0677 (-0.0384) | run | yes; paths met (0.274 of the allowance; worst single_wire.nominal.hold.rise) |
+| two_wire | analysis | setup | slow | delay | 1.4720 (+0.0099) | 1.4964 (+0.0078) | 0.4823 (-0.0404) | 0.4308 (-0.0352) | 0.4807 (-0.0243) | 0.4207 (-0.0189) | 0.1823 (-0.0403) | 0.1830 (-0.0382) / 0.1830 (-0.0382) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
+| two_wire | analysis | hold | fast | race | 0.1293 (+0.0028) | 0.1149 (+0.0011) | 0.2083 (-0.0219) | 0.1883 (-0.0187) | 0.2093 (-0.0134) | 0.1863 (-0.0105) | 0.0846 (-0.0218) | 0.0856 (-0.0205) / 0.0856 (-0.0205) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
+| two_wire | nominal | setup | slow | nominal | 1.4719 (+0.0099) | 1.4964 (+0.0078) | 0.4821 (-0.0406) | 0.4306 (-0.0354) | 0.4805 (-0.0246) | 0.4205 (-0.0191) | 0.1820 (-0.0405) | 0.1828 (-0.0384) / 0.1828 (-0.0384) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
+| two_wire | nominal | hold | fast | nominal | 0.1287 (+0.0022) | 0.1147 (+0.0010) | 0.2128 (-0.0174) | 0.1921 (-0.0148) | 0.2125 (-0.0102) | 0.1887 (-0.0080) | 0.0891 (-0.0173) | 0.0899 (-0.0162) / 0.0899 (-0.0162) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
+| area_perimeter | analysis | setup | slow | delay | 1.4575 (-0.0045) | 1.4852 (-0.0034) | 0.5385 (+0.0158) | 0.4794 (+0.0135) | 0.5132 (+0.0082) | 0.4437 (+0.0041) | 0.2383 (+0.0157) | 0.2369 (+0.0157) / 0.2369 (+0.0157) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
+| area_perimeter | analysis | hold | fast | race | 0.1280 (+0.0014) | 0.1146 (+0.0009) | 0.2199 (-0.0103) | 0.1982 (-0.0088) | 0.2155 (-0.0072) | 0.1905 (-0.0062) | 0.0962 (-0.0103) | 0.0966 (-0.0094) / 0.0966 (-0.0094) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
+| area_perimeter | nominal | setup | slow | nominal | 1.4621 (+0.0000) | 1.4886 (+0.0000) | 0.5227 (-0.0000) | 0.4659 (-0.0000) | 0.5028 (-0.0022) | 0.4358 (-0.0038) | 0.2226 (-0.0000) | 0.2212 (-0.0000) / 0.2212 (-0.0000) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
+| area_perimeter | nominal | hold | fast | nominal | 0.1265 (+0.0000) | 0.1138 (+0.0000) | 0.2302 (-0.0000) | 0.2070 (-0.0000) | 0.2216 (-0.0011) | 0.1952 (-0.0016) | 0.1065 (-0.0000) | 0.1060 (-0.0000) / 0.1060 (-0.0000) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
 | three_conductor | analysis | setup | slow | delay | not run | not run | not run | not run | not run | not run | not run | not run | not run: OutsideTableError: s = 0.186 um outside the table span [0.21, 0.84] um | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
-| three_conductor | analysis | hold | fast | race | 0.1278 (+0.0013) | no check arc | 0.2209 (-0.0093) | 0.1990 (-0.0080) | 0.2162 (-0.0065) | 0.1911 (-0.0057) | 0.0972 (-0.0093) | 0.0975 (-0.0085) / 0.0975 (-0.0085) | run | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
-| three_conductor | nominal | setup | slow | nominal (in place of delay) | 1.4621 (+0.0000) | no check arc | 0.5227 (-0.0000) | 0.4659 (-0.0000) | 0.5028 (-0.0022) | 0.4358 (-0.0038) | 0.2226 (-0.0000) | 0.2212 (-0.0000) / 0.2212 (-0.0000) | run | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
-| three_conductor | nominal | hold | fast | nominal | 0.1265 (+0.0000) | no check arc | 0.2302 (-0.0000) | 0.2070 (-0.0000) | 0.2216 (-0.0011) | 0.1952 (-0.0016) | 0.1065 (-0.0000) | 0.1060 (-0.0000) / 0.1060 (-0.0000) | run | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
-| field | analysis | setup | slow | delay | 1.4737 (+0.0116) | no check arc | 0.4759 (-0.0468) | 0.4252 (-0.0408) | 0.4763 (-0.0287) | 0.4178 (-0.0218) | 0.1759 (-0.0467) | 0.1769 (-0.0443) / 0.1769 (-0.0443) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
-| field | analysis | hold | fast | race | 0.1296 (+0.0031) | no check arc | 0.2057 (-0.0245) | 0.1861 (-0.0209) | 0.2076 (-0.0151) | 0.1851 (-0.0116) | 0.0821 (-0.0244) | 0.0831 (-0.0229) / 0.0831 (-0.0229) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
-| field | nominal | setup | slow | nominal | 1.4737 (+0.0116) | no check arc | 0.4758 (-0.0469) | 0.4251 (-0.0409) | 0.4763 (-0.0288) | 0.4178 (-0.0218) | 0.1758 (-0.0468) | 0.1768 (-0.0444) / 0.1768 (-0.0444) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
-| field | nominal | hold | fast | nominal | 0.1290 (+0.0025) | no check arc | 0.2101 (-0.0200) | 0.1898 (-0.0171) | 0.2107 (-0.0119) | 0.1876 (-0.0091) | 0.0865 (-0.0200) | 0.0873 (-0.0187) / 0.0873 (-0.0187) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
+| three_conductor | analysis | hold | fast | race | 0.1278 (+0.0013) | 0.1146 (+0.0008) | 0.2209 (-0.0093) | 0.1990 (-0.0080) | 0.2162 (-0.0065) | 0.1911 (-0.0057) | 0.0972 (-0.0093) | 0.0975 (-0.0085) / 0.0975 (-0.0085) | run | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
+| three_conductor | nominal | setup | slow | nominal (in place of delay) | 1.4621 (+0.0000) | 1.4886 (+0.0000) | 0.5227 (-0.0000) | 0.4659 (-0.0000) | 0.5028 (-0.0022) | 0.4358 (-0.0038) | 0.2226 (-0.0000) | 0.2212 (-0.0000) / 0.2212 (-0.0000) | run | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
+| three_conductor | nominal | hold | fast | nominal | 0.1265 (+0.0000) | 0.1138 (+0.0000) | 0.2302 (-0.0000) | 0.2070 (-0.0000) | 0.2216 (-0.0011) | 0.1952 (-0.0016) | 0.1065 (-0.0000) | 0.1060 (-0.0000) / 0.1060 (-0.0000) | run | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
+| field | analysis | setup | slow | delay | 1.4737 (+0.0116) | 1.4976 (+0.0090) | 0.4759 (-0.0468) | 0.4252 (-0.0408) | 0.4763 (-0.0287) | 0.4178 (-0.0218) | 0.1759 (-0.0467) | 0.1769 (-0.0443) / 0.1769 (-0.0443) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
+| field | analysis | hold | fast | race | 0.1296 (+0.0031) | 0.1153 (+0.0015) | 0.2057 (-0.0245) | 0.1861 (-0.0209) | 0.2076 (-0.0151) | 0.1851 (-0.0116) | 0.0821 (-0.0244) | 0.0831 (-0.0229) / 0.0831 (-0.0229) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
+| field | nominal | setup | slow | nominal | 1.4737 (+0.0116) | 1.4976 (+0.0090) | 0.4758 (-0.0469) | 0.4251 (-0.0409) | 0.4763 (-0.0288) | 0.4178 (-0.0218) | 0.1758 (-0.0468) | 0.1768 (-0.0444) / 0.1768 (-0.0444) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
+| field | nominal | hold | fast | nominal | 0.1290 (+0.0025) | 0.1148 (+0.0010) | 0.2101 (-0.0200) | 0.1898 (-0.0171) | 0.2107 (-0.0119) | 0.1876 (-0.0091) | 0.0865 (-0.0200) | 0.0873 (-0.0187) / 0.0873 (-0.0187) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
 
 Path check per method (STA with the project's Liberty against coupled ngspice, worst |error| against path_worst_rel of the reference):
 
-- accuracy.paths: worst |error|/max(rel*ref, abs) 0.5993 against 1 (met; worst item magic.nominal.setup.fall) (accuracy gate: Magic's paths)
+- accuracy.paths: worst |error|/max(rel*ref, abs) 0.5994 against 1 (met; worst item magic.nominal.setup.fall) (accuracy gate: Magic's paths)
 - sta.paths.single_wire: worst |error|/max(rel*ref, abs) 0.2737 against 1 (met; worst item single_wire.nominal.hold.rise)
 - sta.paths.two_wire: worst |error|/max(rel*ref, abs) 0.2393 against 1 (met; worst item two_wire.nominal.setup.fall)
 - sta.paths.area_perimeter: worst |error|/max(rel*ref, abs) 0.8054 against 1 (met; worst item area_perimeter.analysis.setup.fall)
-- sta.paths.three_conductor: worst |error|/max(rel*ref, abs) 0.6906 against 1 (met; worst item three_conductor.nominal.setup.fall)
-- sta.paths.field: worst |error|/max(rel*ref, abs) 0.1762 against 1 (met; worst item field.analysis.setup.fall)
-- sta.paths_kit_liberty: worst |error|/max(rel*ref, abs) 1.712 against 1 (MISSED; worst item area_perimeter.analysis.setup.fall) (every method's paths timed with the kit's Liberty)
+- sta.paths.three_conductor: worst |error|/max(rel*ref, abs) 0.6907 against 1 (met; worst item three_conductor.nominal.setup.fall)
+- sta.paths.field: worst |error|/max(rel*ref, abs) 0.1763 against 1 (met; worst item field.analysis.setup.fall)
+
+Setup and hold slacks against coupled ngspice (ribboncap.timing.slack_check; times in 1ns, errors STA - ngspice in ps, relative to the ngspice whole-path time):
+
+- Slack check (ngspice, magic's pairs, both analyses and data edges; slack_check module): push-out: ff2 takes the right value with CLK->Q at most 1.1 x the reference run's (the Liberty's criterion); capture: ff2's Q ends at the right value, whatever its delay. Accuracy gate sta.vs_ngspice (project Liberty): |STA slack - ngspice slack (push-out)| against 0.1 of the ngspice whole-path time (setup: period - ngspice slack; hold: ngspice data arrival at ff2/D from the launch clock edge). A search that gives a bound only is judged on the bracket its runs made, at the bracket's worse end; with no run on one side it fails.
+- sta.vs_ngspice: worst |STA slack - ngspice slack|/(rel*ngspice whole path) 0.8542 against 1 (met; worst item project.magic.nominal.hold.fall) (accuracy gate: the project's Liberty; push-out criterion)
+- ngspice runs: 40 (4 searches)
+
+| method | pair | analysis | Liberty source | STA slack | ngspice slack | error ps | error relative | criterion |
+|---|---|---|---|---|---|---|---|---|
+| magic | nominal | setup (slow), D rise | project | 1.4886 | 1.4849 (resolution 6.25 ps) | +3.6 | 0.007 | push-out (compared) |
+| magic | nominal | setup (slow), D rise | project | 1.4886 | 1.5162 (resolution 25.00 ps) | -27.6 | 0.054 | capture |
+| magic | nominal | setup (slow), D fall | project | 1.5757 | 1.6004 (resolution 6.25 ps) | -24.7 | 0.062 | push-out (compared) |
+| magic | nominal | setup (slow), D fall | project | 1.5757 | 1.6316 (resolution 12.50 ps) | -55.9 | 0.140 | capture |
+| magic | nominal | hold (fast), D rise | project | 0.1648 | 0.1604 (resolution 6.25 ps) | +4.4 | 0.020 | push-out (compared) |
+| magic | nominal | hold (fast), D rise | project | 0.1648 | 0.1666 (resolution 12.50 ps) | -1.8 | 0.008 | capture |
+| magic | nominal | hold (fast), D fall | project | 0.1138 | 0.0970 (resolution 6.25 ps) | +16.8 | 0.085 | push-out (compared) |
+| magic | nominal | hold (fast), D fall | project | 0.1138 | 0.1157 (resolution 6.25 ps) | -1.9 | 0.010 | capture |
+| magic | nominal | setup (slow), D rise | kit | 1.4621 | 1.4849 (resolution 6.25 ps) | -22.9 | 0.044 | push-out (compared) |
+| magic | nominal | setup (slow), D rise | kit | 1.4621 | 1.5162 (resolution 25.00 ps) | -54.1 | 0.105 | capture |
+| magic | nominal | setup (slow), D fall | kit | 1.5570 | 1.6004 (resolution 6.25 ps) | -43.3 | 0.108 | push-out (compared) |
+| magic | nominal | setup (slow), D fall | kit | 1.5570 | 1.6316 (resolution 12.50 ps) | -74.6 | 0.187 | capture |
+| magic | nominal | hold (fast), D rise | kit | 0.1745 | 0.1604 (resolution 6.25 ps) | +14.1 | 0.064 | push-out (compared) |
+| magic | nominal | hold (fast), D rise | kit | 0.1745 | 0.1666 (resolution 12.50 ps) | +7.9 | 0.035 | capture |
+| magic | nominal | hold (fast), D fall | kit | 0.1265 | 0.0970 (resolution 6.25 ps) | +29.5 | 0.150 | push-out (compared) |
+| magic | nominal | hold (fast), D fall | kit | 0.1265 | 0.1157 (resolution 6.25 ps) | +10.8 | 0.055 | capture |
+
+Findings on the kit's shipped Liberty (its tables against the kit's plain netlists in coupled ngspice; judged like the figures above, against the same path_worst_rel allowance, but not figures of the project: not recorded as figures and not on the unmet list):
+
+- Finding sta.paths_kit_liberty: every method's paths (data path ff1/CLK -> ff2/D rise and fall, capture clock latency clk -> ff2/CLK) timed with the kit's Liberty, against coupled ngspice: worst |error| 1.71 of the allowance (worst row area_perimeter.analysis.setup.fall, error +76.0 ps (STA - ngspice)).
+- Finding sta.vs_ngspice.kit_liberty: the setup and hold slacks of Magic's pairs (both data edges, push-out criterion) with the kit's Liberty, against coupled ngspice: worst |error| 1.50 of the allowance (worst row kit.magic.nominal.hold.fall, error +29.5 ps (STA - ngspice)).
+- Measured in the same runs: OpenSTA's data path ff1/CLK -> ff2/D minus ngspice's on the kit's plain netlists, every method and pair; setup (slow PVT): with the kit's Liberty +25.2 to +76.0 ps over 20 paths, with the project's Liberty (characterised from the same plain netlists) -11.9 to +35.7 ps over 20 paths; hold (fast PVT): with the kit's Liberty +8.2 to +27.4 ps over 22 paths, with the project's Liberty (characterised from the same plain netlists) -5.4 to +11.8 ps over 22 paths.
+- Likely cause (not established by these runs): the kit's tables appear to come from cells characterised with parasitics (extracted cell views), while the ngspice runs here use the kit's plain netlists; no extracted cell view was run to confirm it.
 
 Hold-pair check (corner_check.corner_check): the hold pair's wire C of each net must be the least over the geometry corners the method gives, the setup pair's that of the delay corner, within 0.0001 relative.
 
@@ -654,17 +687,17 @@ Hold-pair check (corner_check.corner_check): the hold pair's wire C of each net 
 
 ## Liberty
 
-Made by `python -c 'from ribboncap.liberty import liberty_stage; liberty_stage.run()'`.
+Made by `ribboncap run` (its Liberty stage, ribboncap.liberty.liberty_stage).
 
 ### PVT typ
 
-Liberty `ribboncap_spine_typ.lib` on the index of the kit's own delay tables of each cell (template TIMING_DELAY_7x7ds1), each interval of both axes cut into 2 geometric steps (sg13g2_inv_1: 13 x 13, loads up to 0.3 pF; sg13g2_buf_4: 13 x 13, loads up to 1.2 pF; sg13g2_dfrbp_1: 13 x 13, loads up to 0.3 pF; sg13g2_nand2_1: 13 x 13, loads up to 0.3 pF).
+Liberty `ribboncap_spine_typ.lib` on the index of the kit's own delay tables of each cell (template TIMING_DELAY_7x7ds1), each interval of both axes cut into 2 geometric steps (sg13g2_inv_1: 13 x 13, loads up to 0.3 pF; sg13g2_buf_4: 13 x 13, loads up to 1.2 pF; sg13g2_dfrbp_1: 13 x 13, loads up to 0.3 pF; sg13g2_dfrbp_2: 13 x 13, loads up to 0.6 pF; sg13g2_dfrbpq_1: 13 x 13, loads up to 0.3 pF; sg13g2_nand2_1: 13 x 13, loads up to 0.3 pF).
 
 - accuracy.lib_kit_median.typ: largest per-table median |rel error| against the kit 0.06803 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
-- accuracy.lib_direct_worst.typ: worst |error|/max(rel*ref, abs) 0.6325 against 1 (met; worst item sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994)
-- liberty.direct_cell_sample.typ: worst |error|/max(rel*ref, abs) 0.629 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
-- check.pincap_independent.typ: worst |error|/max(rel*ref, abs) 0.09855 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B/fall_capacitance)
-- check.lib_edges.typ: worst |error|/max(rel*ref, abs) 0.0917 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B->Q/fall_transition)
+- accuracy.lib_direct_worst.typ: worst |error|/max(rel*ref, abs) 0.6323 against 1 (met; worst item sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994)
+- liberty.direct_cell_sample.typ: worst |error|/max(rel*ref, abs) 0.6291 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
+- check.pincap_independent.typ: worst |error|/max(rel*ref, abs) 0.3605 against 1 (met; worst item sg13g2_dfrbp_2/RESET_B/fall_capacitance)
+- check.lib_edges.typ: worst |error|/max(rel*ref, abs) 0.1174 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B->Q/fall_transition)
 
 | table | median |rel error| against the kit |
 |---|---|
@@ -684,6 +717,24 @@ Liberty `ribboncap_spine_typ.lib` on the index of the kit's own delay tables of 
 | sg13g2_dfrbp_1/Q_N/CLK/rise_transition | 1.1 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q_N/RESET_B/cell_rise | 3.5 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q_N/RESET_B/rise_transition | 1.0 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/CLK/cell_fall | 5.0 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/CLK/cell_rise | 4.4 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/CLK/fall_transition | 2.4 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/CLK/rise_transition | 1.8 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/RESET_B/cell_fall | 5.2 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/RESET_B/fall_transition | 2.4 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/CLK/cell_fall | 4.2 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/CLK/cell_rise | 3.9 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/CLK/fall_transition | 3.5 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/CLK/rise_transition | 1.8 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/RESET_B/cell_rise | 4.1 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/RESET_B/rise_transition | 1.7 % (limit 25 %) |
+| sg13g2_dfrbpq_1/Q/CLK/cell_fall | 3.3 % (limit 25 %) |
+| sg13g2_dfrbpq_1/Q/CLK/cell_rise | 2.2 % (limit 25 %) |
+| sg13g2_dfrbpq_1/Q/CLK/fall_transition | 1.0 % (limit 25 %) |
+| sg13g2_dfrbpq_1/Q/CLK/rise_transition | 0.7 % (limit 25 %) |
+| sg13g2_dfrbpq_1/Q/RESET_B/cell_fall | 3.6 % (limit 25 %) |
+| sg13g2_dfrbpq_1/Q/RESET_B/fall_transition | 1.0 % (limit 25 %) |
 | sg13g2_inv_1/Y/A/cell_fall | 4.6 % (limit 25 %) |
 | sg13g2_inv_1/Y/A/cell_rise | 3.2 % (limit 25 %) |
 | sg13g2_inv_1/Y/A/fall_transition | 6.3 % (limit 25 %) |
@@ -702,32 +753,156 @@ Direct gate worst item: sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994: L
 - sg13g2_buf_4 at 2.11236,1.05613: 0.03 (sg13g2_buf_4/A->X/cell_fall@2.11236,1.05613)
 - sg13g2_dfrbp_1 at 0.0280788,0.0021994: 0.30 (sg13g2_dfrbp_1/CLK->Q_N/fall_transition@0.0280788,0.0021994)
 - sg13g2_dfrbp_1 at 2.11236,0.264034: 0.04 (sg13g2_dfrbp_1/RESET_B->Q/cell_fall@2.11236,0.264034)
+- sg13g2_dfrbp_2 at 0.0280788,0.00261554: 0.24 (sg13g2_dfrbp_2/CLK->Q_N/fall_transition@0.0280788,0.00261554)
+- sg13g2_dfrbp_2 at 2.11236,0.528067: 0.04 (sg13g2_dfrbp_2/RESET_B->Q/cell_fall@2.11236,0.528067)
+- sg13g2_dfrbpq_1 at 0.0280788,0.0021994: 0.22 (sg13g2_dfrbpq_1/CLK->Q/rise_transition@0.0280788,0.0021994)
+- sg13g2_dfrbpq_1 at 2.11236,0.264034: 0.04 (sg13g2_dfrbpq_1/RESET_B->Q/cell_fall@2.11236,0.264034)
 - sg13g2_inv_1 at 0.0280788,0.0021994: 0.63 (sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994)
 - sg13g2_inv_1 at 2.11236,0.264034: 0.13 (sg13g2_inv_1/A->Y/fall_transition@2.11236,0.264034)
 - sg13g2_nand2_1 at 0.0280788,0.0021994: 0.49 (sg13g2_nand2_1/A->Y/rise_transition@0.0280788,0.0021994)
 - sg13g2_nand2_1 at 2.11236,0.264034: 0.11 (sg13g2_nand2_1/A->Y/rise_transition@2.11236,0.264034)
 
-| pin | rise_capacitance | fall_capacitance | AC admittance (independent) | kit (reference) |
-|---|---|---|---|---|
-| sg13g2_buf_4/A | 4.521 fF | 4.529 fF | 4.547 fF | 3.702 fF |
-| sg13g2_dfrbp_1/CLK | 3.748 fF | 3.749 fF | 3.742 fF | 2.796 fF |
-| sg13g2_dfrbp_1/D | 1.719 fF | 1.720 fF | 1.707 fF | 1.550 fF |
-| sg13g2_dfrbp_1/RESET_B | 3.936 fF | 3.802 fF | 3.898 fF | 5.133 fF |
-| sg13g2_inv_1/A | 3.743 fF | 3.747 fF | 3.742 fF | 2.867 fF |
-| sg13g2_nand2_1/A | 3.748 fF | 3.751 fF | 3.754 fF | 2.886 fF |
-| sg13g2_nand2_1/B | 3.696 fF | 3.625 fF | 3.700 fF | 2.978 fF |
+| pin | rise_capacitance | fall_capacitance | AC admittance (independent) | kit (reference) | rise - fall |
+|---|---|---|---|---|---|
+| sg13g2_buf_4/A | 4.521 fF | 4.529 fF | 4.547 fF | 3.702 fF | -0.2 % (a swap cannot be seen) |
+| sg13g2_dfrbp_1/CLK | 3.748 fF | 3.749 fF | 3.742 fF | 2.796 fF | -0.0 % (a swap cannot be seen) |
+| sg13g2_dfrbp_1/D | 1.719 fF | 1.720 fF | 1.707 fF | 1.550 fF | -0.0 % (a swap cannot be seen) |
+| sg13g2_dfrbp_1/RESET_B | 3.936 fF | 3.802 fF | 3.898 fF | 5.133 fF | +3.4 % (a swap cannot be seen) |
+| sg13g2_dfrbp_2/CLK | 3.748 fF | 3.749 fF | 3.742 fF | 2.806 fF | -0.0 % (a swap cannot be seen) |
+| sg13g2_dfrbp_2/D | 1.719 fF | 1.720 fF | 1.707 fF | 1.553 fF | -0.0 % (a swap cannot be seen) |
+| sg13g2_dfrbp_2/RESET_B | 3.936 fF | 3.802 fF | 4.179 fF | 5.184 fF | +3.4 % (a swap cannot be seen) |
+| sg13g2_dfrbpq_1/CLK | 3.748 fF | 3.749 fF | 3.742 fF | 2.770 fF | -0.0 % (a swap cannot be seen) |
+| sg13g2_dfrbpq_1/D | 1.719 fF | 1.720 fF | 1.707 fF | 1.420 fF | -0.0 % (a swap cannot be seen) |
+| sg13g2_dfrbpq_1/RESET_B | 3.936 fF | 3.802 fF | 4.155 fF | 5.087 fF | +3.4 % (a swap cannot be seen) |
+| sg13g2_inv_1/A | 3.743 fF | 3.747 fF | 3.742 fF | 2.867 fF | -0.1 % (a swap cannot be seen) |
+| sg13g2_nand2_1/A | 3.748 fF | 3.751 fF | 3.754 fF | 2.886 fF | -0.1 % (a swap cannot be seen) |
+| sg13g2_nand2_1/B | 3.696 fF | 3.625 fF | 3.700 fF | 2.978 fF | +1.9 % (a swap cannot be seen) |
 
-Yosys mapping with this Liberty: sg13g2_dfrbp_1 x3, sg13g2_inv_1 x2, sg13g2_nand2_1 x4
+The AC admittance gives one capacitance per pin, so the independent check cannot see rise_capacitance and fall_capacitance swapped on any pin; where the two differ by at most its allowance (25 %), marked above, a swap also moves no value by more than that allowance.
+
+Yosys mapping with this Liberty: sg13g2_dfrbpq_1 x3, sg13g2_inv_1 x3, sg13g2_nand2_1 x4
+
+#### Constraint arcs at PVT typ
+
+Constraint criterion (push-out, written): the least offset of the constrained edge from the related edge (input thresholds, in the safe direction) at which the flop takes the right value with its output delay at most 1.1 x its delay with the constrained edge settled 2 ns plus both ramps away; removal: the output stays within 0.1 of the supply from its held rail; min_pulse_width: at least the full-swing pulse. Search: Brent's method on CLK->Q minus its limit to within 0.125 ps of the boundary; removal: halvings to 1 ps, the last passing offset; plain capture (reported only): halvings to 2 ps. Output load: the smallest load of the cell's delay grid; transient maximum step 10 ps. The flop holds the opposite value before each measured edge.
+
+| arc | kit median | direct worst (of allowance) | sample worst | sign check (v +- a, ps) | written? |
+|---|---|---|---|---|---|
+| sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@typ | 1.0 % | 0.02 | 0.18 | 133.8 +- 6.7: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@typ | 1.0 % | 0.06 | 0.20 | 109.2 +- 5.5: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/hold_rising/fall_constraint@typ | 10.6 % | 0.78 | 0.65 | -20.9 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/hold_rising/rise_constraint@typ | 3.5 % | 0.48 | 0.47 | -42.5 +- 2.1: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/setup_rising/fall_constraint@typ | 1.4 % | 0.53 | 0.51 | 119.2 +- 6.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/setup_rising/rise_constraint@typ | 4.7 % | 0.34 | 0.38 | 120.0 +- 6.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@typ | 1.0 % | 0.69 | 0.48 | 96.4 +- 4.8: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@typ | 4.9 % | 0.23 | 0.34 | 128.1 +- 6.4: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@typ | 2.9 % | 0.24 | 0.31 | -100.4 +- 5.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@typ | 1.0 % | 0.03 | 0.19 | 130.3 +- 6.5: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@typ | 1.0 % | 0.02 | 0.13 | 142.9 +- 7.1: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/hold_rising/fall_constraint@typ | 9.8 % | 0.76 | 0.57 | -23.3 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/hold_rising/rise_constraint@typ | 4.3 % | 0.48 | 0.41 | -42.2 +- 2.1: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/setup_rising/fall_constraint@typ | 1.5 % | 0.53 | 0.52 | 119.3 +- 6.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/setup_rising/rise_constraint@typ | 4.7 % | 0.34 | 0.32 | 116.5 +- 5.8: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@typ | 1.0 % | 0.20 | 0.39 | 107.5 +- 5.4: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@typ | 4.9 % | 0.23 | 0.24 | 124.6 +- 6.2: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@typ | 3.0 % | 0.28 | 0.21 | -101.8 +- 5.1: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@typ | 1.0 % | 0.11 | 0.21 | 136.9 +- 6.8: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@typ | 1.0 % | 0.15 | 0.34 | 81.6 +- 4.1: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ | 11.1 % | 0.79 | 0.70 | -20.0 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@typ | 3.6 % | 0.46 | 0.52 | -46.8 +- 2.3: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@typ | 1.5 % | 0.53 | 0.48 | 117.4 +- 5.9: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@typ | 5.1 % | 0.32 | 0.31 | 123.2 +- 6.2: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@typ | 1.0 % | 0.64 | 0.61 | 82.5 +- 4.1: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@typ | 5.3 % | 0.23 | 0.28 | 131.3 +- 6.6: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@typ | 2.5 % | 0.29 | 0.31 | -98.3 +- 4.9: inside meets, outside misses | yes |
+
+Written (push-out) and plain-capture criterion at the direct gate's points (ps):
+
+- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 133.3, capture 108.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@typ at 0.0281801 ns: push-out 110.2, capture 110.5
+- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out -21.2, capture -52.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out -171.1, capture -189.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -43.5, capture -70.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -219.4, capture -237.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out 118.8, capture 98.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out 268.1, capture 243.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 119.3, capture 92.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 273.3, capture 265.5
+- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 98.3, capture 91.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 127.4, capture 100.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 317.0, capture 308.8
+- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -100.4, capture -100.4
+- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -307.2, capture -306.6
+- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 129.9, capture 109.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@typ at 0.0281801 ns: push-out 143.6, capture 128.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out -23.3, capture -50.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out -170.5, capture -185.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -43.2, capture -68.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -217.5, capture -237.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out 118.9, capture 100.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out 269.0, capture 246.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 115.8, capture 94.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 274.4, capture 268.1
+- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 108.9, capture 100.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 123.9, capture 102.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 317.9, capture 311.1
+- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -101.5, capture -101.5
+- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -309.8, capture -308.5
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 135.7, capture 106.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@typ at 0.0281801 ns: push-out 83.9, capture 84.5
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out -20.9, capture -56.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out -164.0, capture -196.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -47.3, capture -71.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -223.4, capture -240.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out 117.3, capture 95.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out 265.4, capture 241.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 121.7, capture 91.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 274.5, capture 262.2
+- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 85.6, capture 80.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 129.9, capture 99.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 318.8, capture 305.8
+- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -98.3, capture -98.3
+- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -304.3, capture -303.1
+
+Swaps of two tables (each written in the other's place), judged from the tables at the sign check's point and the direct gate's points (ribboncap.liberty.swap_check):
+
+- sg13g2_dfrbp_1 setup_rising rise_constraint / fall_constraint: a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 7.62 ps, nowhere more than the allowance there (at least 5.94 ps), at the sign check's point and the direct gate's 2 points
+- sg13g2_dfrbp_1 hold_rising rise_constraint / fall_constraint: visible: differs by 22.52 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising / hold_rising rise_constraint: visible: differs by 162.58 ps against an allowance of 2.13 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising / hold_rising fall_constraint: visible: differs by 140.14 ps against an allowance of 2.00 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 recovery_rising / removal_rising rise_constraint: visible: differs by 228.52 ps against an allowance of 5.02 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 24.61 ps against an allowance of 5.46 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising rise_constraint / fall_constraint: a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 7.78 ps, nowhere more than the allowance there (at least 5.80 ps), at the sign check's point and the direct gate's 2 points
+- sg13g2_dfrbp_2 hold_rising rise_constraint / fall_constraint: visible: differs by 19.91 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising / hold_rising rise_constraint: visible: differs by 158.71 ps against an allowance of 2.11 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising / hold_rising fall_constraint: visible: differs by 142.55 ps against an allowance of 2.00 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 recovery_rising / removal_rising rise_constraint: visible: differs by 226.38 ps against an allowance of 5.09 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 13.63 ps against an allowance of 6.51 ps at the direct gate's point 0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising rise_constraint / fall_constraint: a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 11.60 ps, nowhere more than the allowance there (at least 5.85 ps), at the sign check's point and the direct gate's 2 points
+- sg13g2_dfrbpq_1 hold_rising rise_constraint / fall_constraint: visible: differs by 27.74 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising rise_constraint: visible: differs by 170.04 ps against an allowance of 2.34 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising fall_constraint: visible: differs by 137.44 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 recovery_rising / removal_rising rise_constraint: visible: differs by 229.55 ps against an allowance of 4.91 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 55.27 ps against an allowance of 4.08 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 
 ### PVT slow
 
-Liberty `ribboncap_spine_slow.lib` on the index of the kit's own delay tables of each cell (template TIMING_DELAY_7x7ds1), each interval of both axes cut into 2 geometric steps (sg13g2_inv_1: 13 x 13, loads up to 0.3 pF; sg13g2_buf_4: 13 x 13, loads up to 1.2 pF; sg13g2_dfrbp_1: 13 x 13, loads up to 0.3 pF; sg13g2_nand2_1: 13 x 13, loads up to 0.3 pF).
+Liberty `ribboncap_spine_slow.lib` on the index of the kit's own delay tables of each cell (template TIMING_DELAY_7x7ds1), each interval of both axes cut into 2 geometric steps (sg13g2_inv_1: 13 x 13, loads up to 0.3 pF; sg13g2_buf_4: 13 x 13, loads up to 1.2 pF; sg13g2_dfrbp_1: 13 x 13, loads up to 0.3 pF; sg13g2_dfrbp_2: 13 x 13, loads up to 0.6 pF; sg13g2_dfrbpq_1: 13 x 13, loads up to 0.3 pF; sg13g2_nand2_1: 13 x 13, loads up to 0.3 pF).
 
 - accuracy.lib_kit_median.slow: largest per-table median |rel error| against the kit 0.06316 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
-- accuracy.lib_direct_worst.slow: worst |error|/max(rel*ref, abs) 0.3506 against 1 (met; worst item sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994)
+- accuracy.lib_direct_worst.slow: worst |error|/max(rel*ref, abs) 0.3505 against 1 (met; worst item sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994)
 - liberty.direct_cell_sample.slow: worst |error|/max(rel*ref, abs) 0.6321 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
-- check.pincap_independent.slow: worst |error|/max(rel*ref, abs) 0.3816 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B/fall_capacitance)
-- check.lib_edges.slow: worst |error|/max(rel*ref, abs) 0.1009 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B->Q/fall_transition)
+- check.pincap_independent.slow: worst |error|/max(rel*ref, abs) 0.3897 against 1 (met; worst item sg13g2_dfrbp_2/RESET_B/fall_capacitance)
+- check.lib_edges.slow: worst |error|/max(rel*ref, abs) 0.08993 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B->Q_N/cell_rise)
 
 | table | median |rel error| against the kit |
 |---|---|
@@ -747,6 +922,24 @@ Liberty `ribboncap_spine_slow.lib` on the index of the kit's own delay tables of
 | sg13g2_dfrbp_1/Q_N/CLK/rise_transition | 0.8 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q_N/RESET_B/cell_rise | 3.3 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q_N/RESET_B/rise_transition | 0.8 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/CLK/cell_fall | 5.3 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/CLK/cell_rise | 4.8 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/CLK/fall_transition | 1.8 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/CLK/rise_transition | 1.5 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/RESET_B/cell_fall | 5.0 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/RESET_B/fall_transition | 1.9 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/CLK/cell_fall | 4.1 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/CLK/cell_rise | 4.3 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/CLK/fall_transition | 2.7 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/CLK/rise_transition | 1.6 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/RESET_B/cell_rise | 3.9 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/RESET_B/rise_transition | 1.4 % (limit 25 %) |
+| sg13g2_dfrbpq_1/Q/CLK/cell_fall | 3.7 % (limit 25 %) |
+| sg13g2_dfrbpq_1/Q/CLK/cell_rise | 2.5 % (limit 25 %) |
+| sg13g2_dfrbpq_1/Q/CLK/fall_transition | 0.9 % (limit 25 %) |
+| sg13g2_dfrbpq_1/Q/CLK/rise_transition | 0.5 % (limit 25 %) |
+| sg13g2_dfrbpq_1/Q/RESET_B/cell_fall | 3.5 % (limit 25 %) |
+| sg13g2_dfrbpq_1/Q/RESET_B/fall_transition | 0.7 % (limit 25 %) |
 | sg13g2_inv_1/Y/A/cell_fall | 4.8 % (limit 25 %) |
 | sg13g2_inv_1/Y/A/cell_rise | 3.1 % (limit 25 %) |
 | sg13g2_inv_1/Y/A/fall_transition | 5.1 % (limit 25 %) |
@@ -765,32 +958,156 @@ Direct gate worst item: sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994: L
 - sg13g2_buf_4 at 2.11236,1.05613: 0.03 (sg13g2_buf_4/A->X/cell_fall@2.11236,1.05613)
 - sg13g2_dfrbp_1 at 0.0280788,0.0021994: 0.32 (sg13g2_dfrbp_1/CLK->Q_N/fall_transition@0.0280788,0.0021994)
 - sg13g2_dfrbp_1 at 2.11236,0.264034: 0.04 (sg13g2_dfrbp_1/RESET_B->Q/cell_fall@2.11236,0.264034)
+- sg13g2_dfrbp_2 at 0.0280788,0.00261554: 0.27 (sg13g2_dfrbp_2/CLK->Q_N/fall_transition@0.0280788,0.00261554)
+- sg13g2_dfrbp_2 at 2.11236,0.528067: 0.03 (sg13g2_dfrbp_2/RESET_B->Q/cell_fall@2.11236,0.528067)
+- sg13g2_dfrbpq_1 at 0.0280788,0.0021994: 0.16 (sg13g2_dfrbpq_1/CLK->Q/rise_transition@0.0280788,0.0021994)
+- sg13g2_dfrbpq_1 at 2.11236,0.264034: 0.04 (sg13g2_dfrbpq_1/RESET_B->Q/cell_fall@2.11236,0.264034)
 - sg13g2_inv_1 at 0.0280788,0.0021994: 0.35 (sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994)
 - sg13g2_inv_1 at 2.11236,0.264034: 0.12 (sg13g2_inv_1/A->Y/fall_transition@2.11236,0.264034)
 - sg13g2_nand2_1 at 0.0280788,0.0021994: 0.16 (sg13g2_nand2_1/A->Y/rise_transition@0.0280788,0.0021994)
 - sg13g2_nand2_1 at 2.11236,0.264034: 0.11 (sg13g2_nand2_1/A->Y/rise_transition@2.11236,0.264034)
 
-| pin | rise_capacitance | fall_capacitance | AC admittance (independent) | kit (reference) |
-|---|---|---|---|---|
-| sg13g2_buf_4/A | 4.277 fF | 4.278 fF | 4.366 fF | 3.464 fF |
-| sg13g2_dfrbp_1/CLK | 3.556 fF | 3.557 fF | 3.530 fF | 2.614 fF |
-| sg13g2_dfrbp_1/D | 1.631 fF | 1.631 fF | 1.603 fF | 1.463 fF |
-| sg13g2_dfrbp_1/RESET_B | 3.693 fF | 3.562 fF | 3.938 fF | 4.779 fF |
-| sg13g2_inv_1/A | 3.554 fF | 3.557 fF | 3.530 fF | 2.703 fF |
-| sg13g2_nand2_1/A | 3.555 fF | 3.559 fF | 3.570 fF | 2.722 fF |
-| sg13g2_nand2_1/B | 3.496 fF | 3.430 fF | 3.533 fF | 2.787 fF |
+| pin | rise_capacitance | fall_capacitance | AC admittance (independent) | kit (reference) | rise - fall |
+|---|---|---|---|---|---|
+| sg13g2_buf_4/A | 4.277 fF | 4.278 fF | 4.366 fF | 3.464 fF | -0.0 % (a swap cannot be seen) |
+| sg13g2_dfrbp_1/CLK | 3.556 fF | 3.557 fF | 3.530 fF | 2.614 fF | -0.0 % (a swap cannot be seen) |
+| sg13g2_dfrbp_1/D | 1.631 fF | 1.631 fF | 1.603 fF | 1.463 fF | -0.0 % (a swap cannot be seen) |
+| sg13g2_dfrbp_1/RESET_B | 3.693 fF | 3.562 fF | 3.938 fF | 4.779 fF | +3.5 % (a swap cannot be seen) |
+| sg13g2_dfrbp_2/CLK | 3.556 fF | 3.557 fF | 3.530 fF | 2.622 fF | -0.0 % (a swap cannot be seen) |
+| sg13g2_dfrbp_2/D | 1.631 fF | 1.631 fF | 1.603 fF | 1.467 fF | -0.0 % (a swap cannot be seen) |
+| sg13g2_dfrbp_2/RESET_B | 3.693 fF | 3.562 fF | 3.947 fF | 4.830 fF | +3.5 % (a swap cannot be seen) |
+| sg13g2_dfrbpq_1/CLK | 3.556 fF | 3.557 fF | 3.530 fF | 2.587 fF | -0.0 % (a swap cannot be seen) |
+| sg13g2_dfrbpq_1/D | 1.631 fF | 1.631 fF | 1.603 fF | 1.345 fF | -0.0 % (a swap cannot be seen) |
+| sg13g2_dfrbpq_1/RESET_B | 3.693 fF | 3.562 fF | 3.923 fF | 4.741 fF | +3.5 % (a swap cannot be seen) |
+| sg13g2_inv_1/A | 3.555 fF | 3.557 fF | 3.530 fF | 2.703 fF | -0.1 % (a swap cannot be seen) |
+| sg13g2_nand2_1/A | 3.555 fF | 3.559 fF | 3.570 fF | 2.722 fF | -0.1 % (a swap cannot be seen) |
+| sg13g2_nand2_1/B | 3.496 fF | 3.430 fF | 3.533 fF | 2.787 fF | +1.9 % (a swap cannot be seen) |
 
-Yosys mapping with this Liberty: sg13g2_dfrbp_1 x3, sg13g2_inv_1 x2, sg13g2_nand2_1 x4
+The AC admittance gives one capacitance per pin, so the independent check cannot see rise_capacitance and fall_capacitance swapped on any pin; where the two differ by at most its allowance (25 %), marked above, a swap also moves no value by more than that allowance.
+
+Yosys mapping with this Liberty: sg13g2_dfrbpq_1 x3, sg13g2_inv_1 x3, sg13g2_nand2_1 x4
+
+#### Constraint arcs at PVT slow
+
+Constraint criterion (push-out, written): the least offset of the constrained edge from the related edge (input thresholds, in the safe direction) at which the flop takes the right value with its output delay at most 1.1 x its delay with the constrained edge settled 2 ns plus both ramps away; removal: the output stays within 0.1 of the supply from its held rail; min_pulse_width: at least the full-swing pulse. Search: Brent's method on CLK->Q minus its limit to within 0.125 ps of the boundary; removal: halvings to 1 ps, the last passing offset; plain capture (reported only): halvings to 2 ps. Output load: the smallest load of the cell's delay grid; transient maximum step 10 ps. The flop holds the opposite value before each measured edge.
+
+| arc | kit median | direct worst (of allowance) | sample worst | sign check (v +- a, ps) | written? |
+|---|---|---|---|---|---|
+| sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@slow | 1.0 % | 0.01 | 0.10 | 221.7 +- 11.1: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@slow | 1.0 % | 0.03 | 0.23 | 172.5 +- 8.6: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/hold_rising/fall_constraint@slow | 13.6 % | 0.86 | 0.54 | -28.9 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/hold_rising/rise_constraint@slow | 10.1 % | 0.47 | 0.26 | -64.9 +- 3.2: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/setup_rising/fall_constraint@slow | 4.0 % | 0.54 | 0.80 | 195.1 +- 9.8: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/setup_rising/rise_constraint@slow | 4.3 % | 0.32 | 0.27 | 207.3 +- 10.4: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@slow | 1.0 % | 0.26 | 0.51 | 153.8 +- 7.7: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@slow | 4.1 % | 0.24 | 0.20 | 219.9 +- 11.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@slow | 3.5 % | 0.28 | 0.23 | -170.4 +- 8.5: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@slow | 1.0 % | 0.01 | 0.11 | 216.1 +- 10.8: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@slow | 1.0 % | 0.01 | 0.14 | 224.6 +- 11.2: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/hold_rising/fall_constraint@slow | 10.6 % | 0.86 | 0.53 | -32.1 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/hold_rising/rise_constraint@slow | 13.2 % | 0.48 | 0.27 | -64.1 +- 3.2: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/setup_rising/fall_constraint@slow | 3.7 % | 0.54 | 0.82 | 195.2 +- 9.8: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/setup_rising/rise_constraint@slow | 3.6 % | 0.33 | 0.28 | 201.5 +- 10.1: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@slow | 1.0 % | 0.25 | 0.42 | 171.2 +- 8.6: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@slow | 3.6 % | 0.24 | 0.20 | 214.2 +- 10.7: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@slow | 3.3 % | 0.28 | 0.23 | -172.5 +- 8.6: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@slow | 1.0 % | 0.03 | 0.10 | 226.2 +- 11.3: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@slow | 1.0 % | 0.07 | 0.23 | 128.5 +- 6.4: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@slow | 14.2 % | 0.86 | 0.57 | -27.6 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@slow | 10.4 % | 0.46 | 0.30 | -72.1 +- 3.6: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@slow | 3.9 % | 0.54 | 0.76 | 192.8 +- 9.6: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@slow | 5.0 % | 0.33 | 0.25 | 212.0 +- 10.6: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@slow | 1.0 % | 0.10 | 0.55 | 131.2 +- 6.6: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@slow | 5.1 % | 0.25 | 0.21 | 224.6 +- 11.2: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@slow | 2.8 % | 0.28 | 0.23 | -166.9 +- 8.3: inside meets, outside misses | yes |
+
+Written (push-out) and plain-capture criterion at the direct gate's points (ps):
+
+- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 220.9, capture 175.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@slow at 0.0281801 ns: push-out 172.7, capture 173.0
+- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out -29.2, capture -82.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out -211.5, capture -255.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -65.8, capture -119.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -321.0, capture -358.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out 195.0, capture 157.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out 369.8, capture 331.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 206.1, capture 157.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 427.1, capture 404.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 155.2, capture 141.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 219.1, capture 170.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 469.6, capture 446.7
+- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -170.2, capture -170.2
+- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -446.5, capture -446.5
+- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 215.6, capture 176.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@slow at 0.0281801 ns: push-out 224.8, capture 199.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out -32.3, capture -77.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out -211.4, capture -249.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -65.2, capture -116.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -318.3, capture -357.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out 195.0, capture 159.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out 370.8, capture 334.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 200.6, capture 159.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 428.0, capture 406.9
+- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 172.2, capture 156.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 213.6, capture 172.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 470.3, capture 450.5
+- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -172.2, capture -172.2
+- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -449.4, capture -449.4
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 225.1, capture 172.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@slow at 0.0281801 ns: push-out 129.9, capture 130.4
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out -28.2, capture -90.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out -206.0, capture -264.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -73.1, capture -121.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -328.2, capture -362.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out 192.7, capture 152.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out 366.5, capture 328.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 210.4, capture 154.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 429.4, capture 398.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 133.4, capture 123.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 223.4, capture 167.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 471.5, capture 442.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -166.6, capture -166.6
+- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -441.4, capture -441.4
+
+Swaps of two tables (each written in the other's place), judged from the tables at the sign check's point and the direct gate's points (ribboncap.liberty.swap_check):
+
+- sg13g2_dfrbp_1 setup_rising rise_constraint / fall_constraint: visible: differs by 60.38 ps against an allowance of 17.99 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 hold_rising rise_constraint / fall_constraint: visible: differs by 36.94 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising / hold_rising rise_constraint: visible: differs by 272.20 ps against an allowance of 3.24 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising / hold_rising fall_constraint: visible: differs by 224.10 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 recovery_rising / removal_rising rise_constraint: visible: differs by 390.31 ps against an allowance of 8.52 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 49.27 ps against an allowance of 8.62 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising rise_constraint / fall_constraint: visible: differs by 60.17 ps against an allowance of 18.04 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: no; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 hold_rising rise_constraint / fall_constraint: visible: differs by 32.85 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising / hold_rising rise_constraint: visible: differs by 265.64 ps against an allowance of 3.21 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising / hold_rising fall_constraint: visible: differs by 227.43 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 recovery_rising / removal_rising rise_constraint: visible: differs by 386.68 ps against an allowance of 8.63 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 9.36 ps, nowhere more than the allowance there (at least 10.78 ps), at the sign check's point and the direct gate's 2 points
+- sg13g2_dfrbpq_1 setup_rising rise_constraint / fall_constraint: visible: differs by 65.81 ps against an allowance of 17.83 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 hold_rising rise_constraint / fall_constraint: visible: differs by 45.42 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising rise_constraint: visible: differs by 284.14 ps against an allowance of 3.61 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising fall_constraint: visible: differs by 220.61 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 recovery_rising / removal_rising rise_constraint: visible: differs by 391.43 ps against an allowance of 8.34 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 97.78 ps against an allowance of 6.42 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 
 ### PVT fast
 
-Liberty `ribboncap_spine_fast.lib` on the index of the kit's own delay tables of each cell (template TIMING_DELAY_7x7ds1), each interval of both axes cut into 2 geometric steps (sg13g2_inv_1: 13 x 13, loads up to 0.3 pF; sg13g2_buf_4: 13 x 13, loads up to 1.2 pF; sg13g2_dfrbp_1: 13 x 13, loads up to 0.3 pF; sg13g2_nand2_1: 13 x 13, loads up to 0.3 pF).
+Liberty `ribboncap_spine_fast.lib` on the index of the kit's own delay tables of each cell (template TIMING_DELAY_7x7ds1), each interval of both axes cut into 2 geometric steps (sg13g2_inv_1: 13 x 13, loads up to 0.3 pF; sg13g2_buf_4: 13 x 13, loads up to 1.2 pF; sg13g2_dfrbp_1: 13 x 13, loads up to 0.3 pF; sg13g2_dfrbp_2: 13 x 13, loads up to 0.6 pF; sg13g2_dfrbpq_1: 13 x 13, loads up to 0.3 pF; sg13g2_nand2_1: 13 x 13, loads up to 0.3 pF).
 
 - accuracy.lib_kit_median.fast: largest per-table median |rel error| against the kit 0.0664 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
-- accuracy.lib_direct_worst.fast: worst |error|/max(rel*ref, abs) 0.4373 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.0280788,0.0021994)
-- liberty.direct_cell_sample.fast: worst |error|/max(rel*ref, abs) 0.6278 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
-- check.pincap_independent.fast: worst |error|/max(rel*ref, abs) 0.3227 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B/fall_capacitance)
-- check.lib_edges.fast: worst |error|/max(rel*ref, abs) 0.08964 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B->Q/fall_transition)
+- accuracy.lib_direct_worst.fast: worst |error|/max(rel*ref, abs) 0.4365 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.0280788,0.0021994)
+- liberty.direct_cell_sample.fast: worst |error|/max(rel*ref, abs) 0.6272 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
+- check.pincap_independent.fast: worst |error|/max(rel*ref, abs) 0.3261 against 1 (met; worst item sg13g2_dfrbpq_1/RESET_B/fall_capacitance)
+- check.lib_edges.fast: worst |error|/max(rel*ref, abs) 0.08615 against 1 (met; worst item sg13g2_dfrbpq_1/RESET_B->Q/fall_transition)
 
 | table | median |rel error| against the kit |
 |---|---|
@@ -810,6 +1127,24 @@ Liberty `ribboncap_spine_fast.lib` on the index of the kit's own delay tables of
 | sg13g2_dfrbp_1/Q_N/CLK/rise_transition | 1.5 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q_N/RESET_B/cell_rise | 3.0 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q_N/RESET_B/rise_transition | 1.4 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/CLK/cell_fall | 5.1 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/CLK/cell_rise | 4.6 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/CLK/fall_transition | 3.0 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/CLK/rise_transition | 2.4 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/RESET_B/cell_fall | 4.7 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/RESET_B/fall_transition | 3.0 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/CLK/cell_fall | 4.1 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/CLK/cell_rise | 4.0 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/CLK/fall_transition | 4.1 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/CLK/rise_transition | 2.3 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/RESET_B/cell_rise | 3.6 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/RESET_B/rise_transition | 2.2 % (limit 25 %) |
+| sg13g2_dfrbpq_1/Q/CLK/cell_fall | 3.2 % (limit 25 %) |
+| sg13g2_dfrbpq_1/Q/CLK/cell_rise | 2.2 % (limit 25 %) |
+| sg13g2_dfrbpq_1/Q/CLK/fall_transition | 1.4 % (limit 25 %) |
+| sg13g2_dfrbpq_1/Q/CLK/rise_transition | 0.9 % (limit 25 %) |
+| sg13g2_dfrbpq_1/Q/RESET_B/cell_fall | 3.3 % (limit 25 %) |
+| sg13g2_dfrbpq_1/Q/RESET_B/fall_transition | 1.4 % (limit 25 %) |
 | sg13g2_inv_1/Y/A/cell_fall | 4.0 % (limit 25 %) |
 | sg13g2_inv_1/Y/A/cell_rise | 3.2 % (limit 25 %) |
 | sg13g2_inv_1/Y/A/fall_transition | 4.4 % (limit 25 %) |
@@ -828,39 +1163,190 @@ Direct gate worst item: sg13g2_inv_1/A->Y/cell_rise@0.0280788,0.0021994: Liberty
 - sg13g2_buf_4 at 2.11236,1.05613: 0.03 (sg13g2_buf_4/A->X/cell_fall@2.11236,1.05613)
 - sg13g2_dfrbp_1 at 0.0280788,0.0021994: 0.18 (sg13g2_dfrbp_1/CLK->Q_N/fall_transition@0.0280788,0.0021994)
 - sg13g2_dfrbp_1 at 2.11236,0.264034: 0.03 (sg13g2_dfrbp_1/RESET_B->Q/cell_fall@2.11236,0.264034)
+- sg13g2_dfrbp_2 at 0.0280788,0.00261554: 0.23 (sg13g2_dfrbp_2/CLK->Q/rise_transition@0.0280788,0.00261554)
+- sg13g2_dfrbp_2 at 2.11236,0.528067: 0.03 (sg13g2_dfrbp_2/RESET_B->Q/cell_fall@2.11236,0.528067)
+- sg13g2_dfrbpq_1 at 0.0280788,0.0021994: 0.07 (sg13g2_dfrbpq_1/CLK->Q/cell_fall@0.0280788,0.0021994)
+- sg13g2_dfrbpq_1 at 2.11236,0.264034: 0.03 (sg13g2_dfrbpq_1/RESET_B->Q/cell_fall@2.11236,0.264034)
 - sg13g2_inv_1 at 0.0280788,0.0021994: 0.44 (sg13g2_inv_1/A->Y/cell_rise@0.0280788,0.0021994)
 - sg13g2_inv_1 at 2.11236,0.264034: 0.13 (sg13g2_inv_1/A->Y/cell_rise@2.11236,0.264034)
 - sg13g2_nand2_1 at 0.0280788,0.0021994: 0.39 (sg13g2_nand2_1/A->Y/cell_rise@0.0280788,0.0021994)
 - sg13g2_nand2_1 at 2.11236,0.264034: 0.14 (sg13g2_nand2_1/A->Y/cell_rise@2.11236,0.264034)
 
-| pin | rise_capacitance | fall_capacitance | AC admittance (independent) | kit (reference) |
-|---|---|---|---|---|
-| sg13g2_buf_4/A | 4.780 fF | 4.775 fF | 4.749 fF | 3.994 fF |
-| sg13g2_dfrbp_1/CLK | 3.954 fF | 3.954 fF | 3.980 fF | 3.020 fF |
-| sg13g2_dfrbp_1/D | 1.817 fF | 1.818 fF | 1.821 fF | 1.652 fF |
-| sg13g2_dfrbp_1/RESET_B | 4.204 fF | 4.076 fF | 4.434 fF | 5.519 fF |
-| sg13g2_inv_1/A | 3.946 fF | 3.950 fF | 3.980 fF | 3.058 fF |
-| sg13g2_nand2_1/A | 3.952 fF | 3.958 fF | 3.917 fF | 3.073 fF |
-| sg13g2_nand2_1/B | 3.904 fF | 3.838 fF | 3.854 fF | 3.196 fF |
+| pin | rise_capacitance | fall_capacitance | AC admittance (independent) | kit (reference) | rise - fall |
+|---|---|---|---|---|---|
+| sg13g2_buf_4/A | 4.780 fF | 4.775 fF | 4.749 fF | 3.994 fF | +0.1 % (a swap cannot be seen) |
+| sg13g2_dfrbp_1/CLK | 3.954 fF | 3.954 fF | 3.980 fF | 3.020 fF | -0.0 % (a swap cannot be seen) |
+| sg13g2_dfrbp_1/D | 1.817 fF | 1.818 fF | 1.821 fF | 1.652 fF | -0.0 % (a swap cannot be seen) |
+| sg13g2_dfrbp_1/RESET_B | 4.204 fF | 4.076 fF | 4.434 fF | 5.519 fF | +3.0 % (a swap cannot be seen) |
+| sg13g2_dfrbp_2/CLK | 3.954 fF | 3.954 fF | 3.980 fF | 3.029 fF | -0.0 % (a swap cannot be seen) |
+| sg13g2_dfrbp_2/D | 1.817 fF | 1.818 fF | 1.821 fF | 1.655 fF | -0.0 % (a swap cannot be seen) |
+| sg13g2_dfrbp_2/RESET_B | 4.204 fF | 4.076 fF | 4.432 fF | 5.570 fF | +3.0 % (a swap cannot be seen) |
+| sg13g2_dfrbpq_1/CLK | 3.954 fF | 3.954 fF | 3.980 fF | 2.993 fF | -0.0 % (a swap cannot be seen) |
+| sg13g2_dfrbpq_1/D | 1.817 fF | 1.818 fF | 1.821 fF | 1.510 fF | -0.0 % (a swap cannot be seen) |
+| sg13g2_dfrbpq_1/RESET_B | 4.204 fF | 4.076 fF | 4.438 fF | 5.457 fF | +3.0 % (a swap cannot be seen) |
+| sg13g2_inv_1/A | 3.946 fF | 3.950 fF | 3.980 fF | 3.058 fF | -0.1 % (a swap cannot be seen) |
+| sg13g2_nand2_1/A | 3.952 fF | 3.958 fF | 3.917 fF | 3.073 fF | -0.1 % (a swap cannot be seen) |
+| sg13g2_nand2_1/B | 3.904 fF | 3.838 fF | 3.854 fF | 3.196 fF | +1.7 % (a swap cannot be seen) |
 
-Yosys mapping with this Liberty: sg13g2_dfrbp_1 x3, sg13g2_inv_1 x2, sg13g2_nand2_1 x4
+The AC admittance gives one capacitance per pin, so the independent check cannot see rise_capacitance and fall_capacitance swapped on any pin; where the two differ by at most its allowance (25 %), marked above, a swap also moves no value by more than that allowance.
+
+Yosys mapping with this Liberty: sg13g2_dfrbpq_1 x3, sg13g2_inv_1 x3, sg13g2_nand2_1 x4
+
+#### Constraint arcs at PVT fast
+
+Constraint criterion (push-out, written): the least offset of the constrained edge from the related edge (input thresholds, in the safe direction) at which the flop takes the right value with its output delay at most 1.1 x its delay with the constrained edge settled 2 ns plus both ramps away; removal: the output stays within 0.1 of the supply from its held rail; min_pulse_width: at least the full-swing pulse. Search: Brent's method on CLK->Q minus its limit to within 0.125 ps of the boundary; removal: halvings to 1 ps, the last passing offset; plain capture (reported only): halvings to 2 ps. Output load: the smallest load of the cell's delay grid; transient maximum step 10 ps. The flop holds the opposite value before each measured edge.
+
+| arc | kit median | direct worst (of allowance) | sample worst | sign check (v +- a, ps) | written? |
+|---|---|---|---|---|---|
+| sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@fast | 1.0 % | 0.22 | 0.07 | 88.1 +- 4.4: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@fast | 1.0 % | 0.17 | 0.12 | 72.9 +- 3.6: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/hold_rising/fall_constraint@fast | 4.8 % | 0.79 | 0.57 | -12.7 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/hold_rising/rise_constraint@fast | 3.4 % | 0.48 | 0.75 | -31.3 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/setup_rising/fall_constraint@fast | 5.1 % | 0.58 | 0.20 | 71.1 +- 3.6: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/setup_rising/rise_constraint@fast | 5.9 % | 0.39 | 0.27 | 79.3 +- 4.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@fast | 1.0 % | 0.29 | 0.29 | 64.9 +- 3.2: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@fast | 8.0 % | 0.24 | 0.14 | 84.8 +- 4.2: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@fast | 6.5 % | 0.26 | 0.20 | -66.5 +- 3.3: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@fast | 1.0 % | 0.22 | 0.08 | 86.0 +- 4.3: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@fast | 1.0 % | 0.08 | 0.10 | 93.4 +- 4.7: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/hold_rising/fall_constraint@fast | 3.8 % | 0.78 | 0.55 | -14.2 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/hold_rising/rise_constraint@fast | 2.9 % | 0.51 | 0.57 | -30.5 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/setup_rising/fall_constraint@fast | 5.3 % | 0.54 | 0.26 | 71.4 +- 3.6: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/setup_rising/rise_constraint@fast | 5.1 % | 0.39 | 0.25 | 77.1 +- 3.9: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@fast | 1.0 % | 0.17 | 0.23 | 73.1 +- 3.7: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@fast | 7.4 % | 0.24 | 0.14 | 82.6 +- 4.1: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@fast | 6.4 % | 0.26 | 0.20 | -67.2 +- 3.4: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@fast | 1.0 % | 0.10 | 0.09 | 89.3 +- 4.5: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@fast | 1.0 % | 0.11 | 0.28 | 55.6 +- 2.8: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast | 7.8 % | 0.87 | 0.77 | -12.8 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@fast | 3.0 % | 0.48 | 0.79 | -33.9 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@fast | 4.7 % | 0.53 | 0.44 | 70.0 +- 3.5: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@fast | 6.3 % | 0.37 | 0.20 | 80.6 +- 4.0: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@fast | 1.0 % | 0.19 | 0.32 | 54.9 +- 2.7: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@fast | 8.2 % | 0.23 | 0.21 | 86.1 +- 4.3: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@fast | 5.2 % | 0.27 | 0.20 | -65.0 +- 3.3: inside meets, outside misses | yes |
+
+Written (push-out) and plain-capture criterion at the direct gate's points (ps):
+
+- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@fast at 0.0281801 ns: push-out 87.5, capture 72.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@fast at 0.0281801 ns: push-out 74.1, capture 74.8
+- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out -14.2, capture -31.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out -122.3, capture -130.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -33.0, capture -46.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -153.8, capture -162.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out 70.2, capture 59.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out 181.9, capture 167.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 78.4, capture 62.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 183.3, capture 181.4
+- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@fast at 0.0269077 ns: push-out 67.0, capture 62.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 83.6, capture 67.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 239.9, capture 237.1
+- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -66.8, capture -66.8
+- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -236.1, capture -236.1
+- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@fast at 0.0281801 ns: push-out 85.5, capture 74.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@fast at 0.0281801 ns: push-out 94.4, capture 85.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out -15.1, capture -30.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out -121.9, capture -128.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -32.2, capture -46.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -152.9, capture -163.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out 70.3, capture 60.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out 182.3, capture 168.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 76.4, capture 63.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 184.0, capture 182.0
+- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@fast at 0.0281801 ns: push-out 75.4, capture 69.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 81.6, capture 68.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 240.4, capture 239.1
+- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -67.5, capture -67.5
+- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -237.1, capture -237.1
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@fast at 0.0281801 ns: push-out 89.0, capture 72.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@fast at 0.0249022 ns: push-out 57.6, capture 58.3
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out -14.5, capture -34.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out -115.0, capture -133.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -35.4, capture -48.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -156.1, capture -164.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out 69.2, capture 57.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out 179.7, capture 165.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 80.0, capture 61.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 184.1, capture 179.2
+- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@fast at 0.0247455 ns: push-out 57.5, capture 55.6
+- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
+- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 85.2, capture 66.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 241.6, capture 235.7
+- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -65.5, capture -65.5
+- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -234.3, capture -234.3
+
+Swaps of two tables (each written in the other's place), judged from the tables at the sign check's point and the direct gate's points (ribboncap.liberty.swap_check):
+
+- sg13g2_dfrbp_1 setup_rising rise_constraint / fall_constraint: visible: differs by 8.56 ps against an allowance of 3.54 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 hold_rising rise_constraint / fall_constraint: visible: differs by 18.90 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising / hold_rising rise_constraint: visible: differs by 112.09 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising / hold_rising fall_constraint: visible: differs by 294.12 ps against an allowance of 5.88 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 recovery_rising / removal_rising rise_constraint: visible: differs by 151.24 ps against an allowance of 3.32 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 15.25 ps against an allowance of 3.64 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising rise_constraint / fall_constraint: visible: differs by 6.19 ps against an allowance of 3.55 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 hold_rising rise_constraint / fall_constraint: visible: differs by 17.02 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising / hold_rising rise_constraint: visible: differs by 109.26 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising / hold_rising fall_constraint: visible: differs by 294.52 ps against an allowance of 5.86 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 recovery_rising / removal_rising rise_constraint: visible: differs by 149.74 ps against an allowance of 3.36 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 8.32 ps against an allowance of 4.32 ps at the direct gate's point 0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising rise_constraint / fall_constraint: visible: differs by 10.96 ps against an allowance of 3.48 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 hold_rising rise_constraint / fall_constraint: visible: differs by 21.63 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising rise_constraint: visible: differs by 116.00 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising fall_constraint: visible: differs by 284.87 ps against an allowance of 5.50 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 recovery_rising / removal_rising rise_constraint: visible: differs by 151.16 ps against an allowance of 3.25 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 33.72 ps against an allowance of 2.78 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+
+#### Constraint characterisation: ngspice runs and time per timing_type (benchmark figures, this process; the grid, direct, sample, capture and sign runs together)
+
+| timing_type | ngspice runs | ngspice time (s, summed) |
+|---|---|---|
+| setup_rising | 7785 | 6562 |
+| hold_rising | 7764 | 6980 |
+| recovery_rising | 3845 | 3114 |
+| removal_rising | 3761 | 2980 |
+| min_pulse_width | 2839 | 2234 |
+
+Committed sample (tests/cases/ribboncap_sample_typ_dfrbp_1.lib: sg13g2_inv_1, sg13g2_buf_4, sg13g2_dfrbp_1, sg13g2_nand2_1 at typ, characterise.write_sample from this run's characterisation): written to liberty/samples/ribboncap_sample_typ_dfrbp_1.lib under the build folder; identical to the committed copy.
 
 
 - accuracy.lib_kit_median.typ: largest per-table median |rel error| against the kit 0.06803 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
-- accuracy.lib_direct_worst.typ: worst |error|/max(rel*ref, abs) 0.6325 against 1 (met; worst item sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994)
-- liberty.direct_cell_sample.typ: worst |error|/max(rel*ref, abs) 0.629 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
-- check.pincap_independent.typ: worst |error|/max(rel*ref, abs) 0.09855 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B/fall_capacitance)
-- check.lib_edges.typ: worst |error|/max(rel*ref, abs) 0.0917 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B->Q/fall_transition)
+- accuracy.lib_direct_worst.typ: worst |error|/max(rel*ref, abs) 0.6323 against 1 (met; worst item sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994)
+- liberty.direct_cell_sample.typ: worst |error|/max(rel*ref, abs) 0.6291 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
+- check.pincap_independent.typ: worst |error|/max(rel*ref, abs) 0.3605 against 1 (met; worst item sg13g2_dfrbp_2/RESET_B/fall_capacitance)
+- check.lib_edges.typ: worst |error|/max(rel*ref, abs) 0.1174 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B->Q/fall_transition)
+- accuracy.lib_kit_median.constraints.typ: largest per-table median |rel error| against the kit 0.1111 against 0.25 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ@0.51636,1.263)
+- accuracy.lib_direct_worst.constraints.typ: worst |error|/max(rel*ref, abs) 0.7894 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ@1.77956,2.11236)
+- liberty.direct_cell_sample.constraints.typ: worst |error|/max(rel*ref, abs) 0.6984 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ@1.77956,0.148478)
+- check.constraint_sign.typ: arcs whose value +- margin does not bracket the criterion 0 against 0 (met; worst item none)
+- check.constraint_misses.typ: arcs whose miss state differs from the configuration 0 against 0 (met; worst item none)
 - accuracy.lib_kit_median.slow: largest per-table median |rel error| against the kit 0.06316 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
-- accuracy.lib_direct_worst.slow: worst |error|/max(rel*ref, abs) 0.3506 against 1 (met; worst item sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994)
+- accuracy.lib_direct_worst.slow: worst |error|/max(rel*ref, abs) 0.3505 against 1 (met; worst item sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994)
 - liberty.direct_cell_sample.slow: worst |error|/max(rel*ref, abs) 0.6321 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
-- check.pincap_independent.slow: worst |error|/max(rel*ref, abs) 0.3816 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B/fall_capacitance)
-- check.lib_edges.slow: worst |error|/max(rel*ref, abs) 0.1009 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B->Q/fall_transition)
+- check.pincap_independent.slow: worst |error|/max(rel*ref, abs) 0.3897 against 1 (met; worst item sg13g2_dfrbp_2/RESET_B/fall_capacitance)
+- check.lib_edges.slow: worst |error|/max(rel*ref, abs) 0.08993 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B->Q_N/cell_rise)
+- accuracy.lib_kit_median.constraints.slow: largest per-table median |rel error| against the kit 0.1424 against 0.25 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@slow@1.263,2.5074)
+- accuracy.lib_direct_worst.constraints.slow: worst |error|/max(rel*ref, abs) 0.8613 against 1 (met; worst item sg13g2_dfrbp_1/D/hold_rising/fall_constraint@slow@1.77956,2.11236)
+- liberty.direct_cell_sample.constraints.slow: worst |error|/max(rel*ref, abs) 0.8231 against 1 (met; worst item sg13g2_dfrbp_2/D/setup_rising/fall_constraint@slow@0.0281801,1.00993)
+- check.constraint_sign.slow: arcs whose value +- margin does not bracket the criterion 0 against 0 (met; worst item none)
+- check.constraint_misses.slow: arcs whose miss state differs from the configuration 0 against 0 (met; worst item none)
 - accuracy.lib_kit_median.fast: largest per-table median |rel error| against the kit 0.0664 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
-- accuracy.lib_direct_worst.fast: worst |error|/max(rel*ref, abs) 0.4373 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.0280788,0.0021994)
-- liberty.direct_cell_sample.fast: worst |error|/max(rel*ref, abs) 0.6278 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
-- check.pincap_independent.fast: worst |error|/max(rel*ref, abs) 0.3227 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B/fall_capacitance)
-- check.lib_edges.fast: worst |error|/max(rel*ref, abs) 0.08964 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B->Q/fall_transition)
+- accuracy.lib_direct_worst.fast: worst |error|/max(rel*ref, abs) 0.4365 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.0280788,0.0021994)
+- liberty.direct_cell_sample.fast: worst |error|/max(rel*ref, abs) 0.6272 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
+- check.pincap_independent.fast: worst |error|/max(rel*ref, abs) 0.3261 against 1 (met; worst item sg13g2_dfrbpq_1/RESET_B/fall_capacitance)
+- check.lib_edges.fast: worst |error|/max(rel*ref, abs) 0.08615 against 1 (met; worst item sg13g2_dfrbpq_1/RESET_B->Q/fall_transition)
+- accuracy.lib_kit_median.constraints.fast: largest per-table median |rel error| against the kit 0.08199 against 0.25 (met; worst item sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@fast@0.0186,1.263)
+- accuracy.lib_direct_worst.constraints.fast: worst |error|/max(rel*ref, abs) 0.8698 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast@1.77956,2.11236)
+- liberty.direct_cell_sample.constraints.fast: worst |error|/max(rel*ref, abs) 0.7892 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@fast@1.77956,0.148478)
+- check.constraint_sign.fast: arcs whose value +- margin does not bracket the criterion 0 against 0 (met; worst item none)
+- check.constraint_misses.fast: arcs whose miss state differs from the configuration 0 against 0 (met; worst item none)
 
 ## Methods and corners run and not run
 
@@ -878,13 +1364,42 @@ Yosys mapping with this Liberty: sg13g2_dfrbp_1 x3, sg13g2_inv_1 x2, sg13g2_nand
 - SPEF method field: written at nominal, delay, race. OpenSTA (project and kit Liberty) and coupled ngspice run: analysis pair hold, analysis pair setup, nominal pair hold, nominal pair setup.
 - PVT typ, slow and fast: Liberty characterisation, kit and direct comparisons, OpenSTA read and Yosys mapping run at each.
 - PVT typ: crosstalk bench and model run; slow and fast: not run for the bench.
-- Not run: other layers, surroundings and lengths in the bench and the STA design, the other victim cells and pins, the inv_1 victim driver, setup and hold arcs, CharLib, cells extracted with parasitics.
+- Not run: other layers, surroundings and lengths in the bench and the STA design, the other victim cells and pins, the inv_1 victim driver, CharLib, cells extracted with parasitics.
 
 ## Unmet list at the time of this run
 
 ```
-ribboncap unmet list: 158 row(s)
+ribboncap unmet list: 209 row(s)
+  not built  every ID: no test-session record found (/work/mj5/build/built.json); run the tests
+  not built  method.area_perimeter: Area plus perimeter, coefficients fitted per layer pair from the project's Magic extractions
+  not built  method.single_wire: Single-wire formula 1.13/1.44/1.46, coefficients as printed
+  not built  method.two_wire: Two-wire ground (1.10/0.79/0.46) and coupling C12 formulas, coefficients as printed
+  not built  method.three_conductor: C2 = C21 + C23 + C22 with a missing-neighbour look-up table
+  not built  method.hand_eval: Formula modules match hand evaluation at unit w/e, t/e, d/e
+  not built  corner.delay: Geometry corner 'delay' from the process specification, chosen by max/min tested on unequal inputs in both orders
+  not built  corner.race: Geometry corner 'race' from the process specification, chosen by max/min tested on unequal inputs in both orders
+  not built  analysis.setup: Corner-RC pair for setup as in limits.toml
+  not built  analysis.hold: Corner-RC pair for hold as in limits.toml
   not built  analysis.typical: the typical pair (typ PVT, nominal geometry) is configured and compared with the specification, but no stage resolves it yet: the bench runs typ with Magic's drawn geometry directly
+  not built  pvt.typ: PVT corner typ: ngspice decks and Liberty
+  not built  pvt.slow: PVT corner slow: ngspice decks and Liberty
+  not built  pvt.fast: PVT corner fast: ngspice decks and Liberty
+  not built  structure.Metal1.substrate: Metal1 parallel lines, substrate: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
+  not built  structure.Metal1.one_plane: Metal1 parallel lines, one_plane: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
+  not built  structure.Metal1.two_planes: Metal1 parallel lines, two_planes: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
+  not built  structure.Metal2.substrate: Metal2 parallel lines, substrate: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
+  not built  structure.Metal2.one_plane: Metal2 parallel lines, one_plane: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
+  not built  structure.Metal2.two_planes: Metal2 parallel lines, two_planes: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
+  not built  structure.Metal3.substrate: Metal3 parallel lines, substrate: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
+  not built  structure.Metal3.one_plane: Metal3 parallel lines, one_plane: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
+  not built  structure.Metal3.two_planes: Metal3 parallel lines, two_planes: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
+  not built  structure.Metal4.substrate: Metal4 parallel lines, substrate: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
+  not built  structure.Metal4.one_plane: Metal4 parallel lines, one_plane: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
+  not built  structure.Metal4.two_planes: Metal4 parallel lines, two_planes: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
+  not built  structure.Metal5.substrate: Metal5 parallel lines, substrate: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
+  not built  structure.Metal5.one_plane: Metal5 parallel lines, one_plane: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
+  not built  structure.Metal5.two_planes: Metal5 parallel lines, two_planes: 3 spacings x 3 lengths, GDS drawn by KLayout script, extracted by Magic
+  not built  bench.sg13g2_dfrbp_1.D.sg13g2_buf_4: Victim net into sg13g2_dfrbp_1/D driven by sg13g2_buf_4: quiet, same-edge, opposite-edge aggressor; delay and slew push-out; glitch peak
   not built  bench.sg13g2_dfrbp_1.D.sg13g2_inv_1: the spine drives the victim with sg13g2_buf_4 only
   not built  bench.sg13g2_dfrbp_1.CLK.sg13g2_buf_4: Victim net into sg13g2_dfrbp_1/CLK driven by sg13g2_buf_4: quiet, same-edge, opposite-edge aggressor; delay and slew push-out; glitch peak
   not built  bench.sg13g2_dfrbp_1.CLK.sg13g2_inv_1: Victim net into sg13g2_dfrbp_1/CLK driven by sg13g2_inv_1: quiet, same-edge, opposite-edge aggressor; delay and slew push-out; glitch peak
@@ -919,13 +1434,15 @@ ribboncap unmet list: 158 row(s)
   not built  bench.sg13g2_slgcp_1.CLK.sg13g2_buf_4: Victim net into sg13g2_slgcp_1/CLK driven by sg13g2_buf_4: quiet, same-edge, opposite-edge aggressor; delay and slew push-out; glitch peak
   not built  bench.sg13g2_slgcp_1.CLK.sg13g2_inv_1: Victim net into sg13g2_slgcp_1/CLK driven by sg13g2_inv_1: quiet, same-edge, opposite-edge aggressor; delay and slew push-out; glitch peak
   not built  capture.sg13g2_slgcp_1: Capture check: does a glitch at GATE/CLK of sg13g2_slgcp_1 flip the stored state
-  not built  liberty.sg13g2_dfrbp_1: clk-to-q, clear arcs and pin capacitances built; setup and hold arcs are not
-  not built  liberty.sg13g2_dfrbp_2: Project's own Liberty for sg13g2_dfrbp_2 (clk-to-q or D-to-Q, setup, hold, pin capacitance) at each PVT corner
-  not built  liberty.sg13g2_dfrbpq_1: Project's own Liberty for sg13g2_dfrbpq_1 (clk-to-q or D-to-Q, setup, hold, pin capacitance) at each PVT corner
+  not built  liberty.sg13g2_dfrbp_1: clk-to-q, clear and pin capacitances at every corner, setup_rising and hold_rising at slow and fast, recovery, removal and the pulse widths at typ are characterised and gated in CI (config [characterisation.samples.ci]); setup and hold at typ are not (each 7 x 9 table adds about 2.5 minutes on CI's 2 cores); the main job (`ribboncap run`) characterises every arc at every corner, which no test builds
+  not built  liberty.sg13g2_dfrbp_2: characterised (delay, clear, pin capacitance and constraint arcs at every corner) by the main job only; CI's sample does not hold it, so no test builds it
+  not built  liberty.sg13g2_dfrbpq_1: CI characterises and gates its delay, clear and pin-capacitance arcs at typ only; its constraint arcs and the slow and fast corners are characterised by the main job only, which no test builds
   not built  liberty.sg13g2_sdfbbp_1: Project's own Liberty for sg13g2_sdfbbp_1 (clk-to-q or D-to-Q, setup, hold, pin capacitance) at each PVT corner
   not built  liberty.sg13g2_dlhq_1: Project's own Liberty for sg13g2_dlhq_1 (clk-to-q or D-to-Q, setup, hold, pin capacitance) at each PVT corner
   not built  liberty.sg13g2_dllrq_1: Project's own Liberty for sg13g2_dllrq_1 (clk-to-q or D-to-Q, setup, hold, pin capacitance) at each PVT corner
   not built  liberty.sg13g2_slgcp_1: Project's own Liberty for sg13g2_slgcp_1 (clk-to-q or D-to-Q, setup, hold, pin capacitance) at each PVT corner
+  not built  liberty.sg13g2_buf_4: Project's own Liberty for sg13g2_buf_4 (delay, transition, pin capacitance) at each PVT corner
+  not built  liberty.sg13g2_inv_1: Project's own Liberty for sg13g2_inv_1 (delay, transition, pin capacitance) at each PVT corner
   not built  charlib.sg13g2_dfrbp_1: CharLib characterises sg13g2_dfrbp_1; deltas against the kit's Liberty and the project's runs
   not built  charlib.sg13g2_dfrbp_2: CharLib characterises sg13g2_dfrbp_2; deltas against the kit's Liberty and the project's runs
   not built  charlib.sg13g2_dfrbpq_1: CharLib characterises sg13g2_dfrbpq_1; deltas against the kit's Liberty and the project's runs
@@ -935,20 +1452,41 @@ ribboncap unmet list: 158 row(s)
   not built  charlib.sg13g2_slgcp_1: CharLib characterises sg13g2_slgcp_1; deltas against the kit's Liberty and the project's runs
   not built  sta.shift_register: two flops of sg13g2_dfrbp_1 only; the other victim cells are not in the design
   not built  spef.magic: written at nominal drawn geometry only: Magic extracts the drawn layout, so it can't give the delay or race geometry (corner widths are off the 5 nm grid; thickness is the tech's); its nominal SPEF stands in place of both in the STA table
+  not built  spef.area_perimeter: SPEF written from area_perimeter for the shift register, at both geometry corners
+  not built  spef.single_wire: SPEF written from single_wire for the shift register, at both geometry corners
+  not built  spef.two_wire: SPEF written from two_wire for the shift register, at both geometry corners
   not built  spef.three_conductor: written at nominal and race geometry; not at delay geometry: at 1x spacing the delay corner's spacing (0.186 um) lies below its table's span (0.21-0.84 um), which it does not extrapolate (OutsideTableError), so its setup analysis pair is not run
-  not built  sta.slack: setup and hold slacks per SPEF with the kit's Liberty only (the project's Liberty has no setup or hold arc yet: its runs give data-path delays and capture clock latencies, no slack); Magic's slacks are at nominal geometry in place of delay and race; three_conductor has no setup slack at delay geometry
-  not built  sta.vs_ngspice: data-path delays and capture clock latencies of every method compared with coupled ngspice; slacks are not (setup and hold are not measured in ngspice yet)
+  not built  sta.slack: setup and hold slacks per SPEF with the kit's Liberty and with the project's (its setup_rising and hold_rising arcs of sg13g2_dfrbp_1 at slow and fast); Magic's slacks are at nominal geometry in place of delay and race; three_conductor has no setup slack at delay geometry
+  not built  sta.vs_ngspice: path delays and capture clock latencies of every method compared with coupled ngspice (accuracy.paths for Magic, figures sta.paths.<method>); setup and hold slacks compared for Magic's SPEF only, at its nominal pair in place of delay and race geometry, with the project's Liberty (the accuracy gate sta.vs_ngspice; the kit's Liberty is reported as a finding); the other methods' slacks are not run in ngspice
+  not built  format.liberty_read: OpenSTA reads every Liberty written with no error or warning; Yosys maps a small design with it
+  not built  format.spef_read: OpenSTA reads every SPEF written with no error or warning
+  not built  format.sdf_read: OpenSTA reads every SDF written with no error or warning
   not built  format.playback: A model that neither tool reads is played back in ngspice against the transistor netlist
-  not built  accuracy.lib_kit_median: plain netlists only; no extracted cell views are characterised
+  not built  accuracy.header: Thresholds and units read from the kit Liberty header and matched
+  not built  accuracy.cap_histograms: Per-method capacitance error histogram against Magic; median within limit inside each formula's range; misses by structure
+  not built  accuracy.xt_unseen: Victim delay vs direct ngspice on unseen spacings: worst within max(5 %, 2 ps)
+  not built  accuracy.glitch: Glitch peak within 25 mV of direct ngspice
+  not built  accuracy.lib_kit_median: the plain-netlist half (25 %) is a gate of CI and of the main job; the extracted half (10 %, accuracy.lib_kit_median_rel_extracted) does not exist: no cell views extracted with parasitics are characterised
+  not built  accuracy.lib_direct_worst: Liberty vs direct transistor runs: worst within max(5 %, 2 ps) on unseen points
+  not built  accuracy.paths: Whole timed paths within 10 % of coupled ngspice
+  not built  accuracy.interpolation: Every interpolation tested off the grid in both axes and in the last interval
+  not built  fault.cm_to_ground: Cm tied to ground instead of the aggressor: opposite-edge push-out collapses (a patch on a copy, caught by the value it moves)
+  not built  fault.fringe_dropped: Fringe term dropped: narrow-line C off by more than 2x (a patch on a copy, caught by the value it moves)
+  not built  fault.corners_swapped: Race and delay geometry corners swapped: hold slack moves (sign flips) (a patch on a copy, caught by the value it moves)
   not built  fault.aggressor_inverted: Aggressor edge inverted (a patch on a copy, caught by the value it moves)
   not built  fault.rise_fall_swapped: Rise and fall swapped on an arc where they differ by more than the tolerance (a patch on a copy, caught by the value it moves)
   not built  fault.unit_x1000: A unit off by 1000 (a patch on a copy, caught by the value it moves)
   not built  fault.timing_sense: A wrong timing sense (a patch on a copy, caught by the value it moves)
   not built  fault.length_doubled: One transistor's length doubled (a patch on a copy, caught by the value it moves)
+  not built  report.histograms: Per-method histograms
+  not built  report.slack_deltas: Slack deltas per method and corner
   not built  report.charlib_deltas: CharLib deltas
   not built  report.fill_paper: The fill paper's figures reported beside the project's
+  not built  report.run_and_not_run: The report says which corners and methods were run and which were not
   not built  option.fill_effective_permittivity: Metal fill as an effective-permittivity layer vs explicitly drawn fill
   not built  option.oxide_silicon_cs_rs: Oxide-over-silicon series C_S, R_S model checked against its low- and high-frequency limits
+  not built  ci.sample: CI runs ngspice on a fixed sample of cells and nets and writes the models afresh
+  not built  ci.time: CI ends within 60 minutes
   unmet figure  cap.error.single_wire.Metal1.two_planes.s1x.total: cap.error.single_wire.Metal1.two_planes.s1x.total: median |rel error| 0.5623 against 0.1 (MISSED; worst item Metal1.two_planes.s1x.total) [made by: ribboncap run]
   unmet figure  cap.error.single_wire.Metal1.two_planes.s2x.total: cap.error.single_wire.Metal1.two_planes.s2x.total: median |rel error| 0.1682 against 0.1 (MISSED; worst item Metal1.two_planes.s2x.total) [made by: ribboncap run]
   unmet figure  cap.error.single_wire.Metal1.two_planes.s4x.total: cap.error.single_wire.Metal1.two_planes.s4x.total: median |rel error| 0.117 against 0.1 (MISSED; worst item Metal1.two_planes.s4x.total) [made by: ribboncap run]
@@ -1005,41 +1543,40 @@ ribboncap unmet list: 158 row(s)
   unmet figure  cap.error.two_wire.Metal5.one_plane.s4x.ground: cap.error.two_wire.Metal5.one_plane.s4x.ground: median |rel error| 0.1893 against 0.1 (MISSED; worst item Metal5.one_plane.s4x.ground) [made by: ribboncap run]
   unmet figure  cap.median.single_wire: cap.median.single_wire (median over 24 judged terms): median |rel error| 0.4723 against 0.1 (MISSED; worst item Metal4.one_plane.s1x.total) [made by: ribboncap run]
   unmet figure  cap.median.two_wire: cap.median.two_wire (median over 32 judged terms): median |rel error| 0.2662 against 0.1 (MISSED; worst item Metal5.one_plane.s4x.c12) [made by: ribboncap run]
-  unmet figure  field.magic.Metal1.one_plane.c12: field.magic.Metal1.one_plane.c12: worst |Magic - field| / field 93.6 % at s1x (Magic 221, field 114.2 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal1.one_plane.c13: field.magic.Metal1.one_plane.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 5.15, 2x 2.877, 4x 1.051) (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal1.substrate.c12: field.magic.Metal1.substrate.c12: worst |Magic - field| / field 83.1 % at s1x (Magic 221, field 120.7 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal1.substrate.c13: field.magic.Metal1.substrate.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 11.77, 2x 8.905, 4x 6.037) (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal1.substrate.ground: field.magic.Metal1.substrate.ground: worst |Magic - field| / field 46.1 % at s1x (Magic 11.92, field 22.1 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal1.two_planes.c12: field.magic.Metal1.two_planes.c12: worst |Magic - field| / field 99.5 % at s1x (Magic 221, field 110.8 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal1.two_planes.c13: field.magic.Metal1.two_planes.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 2.856, 2x 1.152, 4x 0.2222) (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal2.one_plane.c12: field.magic.Metal2.one_plane.c12: worst |Magic - field| / field 96.7 % at s1x (Magic 227.7, field 115.8 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal2.one_plane.c13: field.magic.Metal2.one_plane.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 7.673, 2x 5.852, 4x 4.179) (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal2.substrate.c12: field.magic.Metal2.substrate.c12: worst |Magic - field| / field 85.0 % at s1x (Magic 227.7, field 123.1 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal2.substrate.c13: field.magic.Metal2.substrate.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 13.79, 2x 10.84, 4x 7.666) (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal2.substrate.ground: field.magic.Metal2.substrate.ground: worst |Magic - field| / field 61.4 % at s1x (Magic 7.012, field 18.17 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal2.two_planes.c12: field.magic.Metal2.two_planes.c12: worst |Magic - field| / field 156.4 % at s4x (Magic 50.59, field 19.73 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal2.two_planes.c13: field.magic.Metal2.two_planes.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 2.017, 2x 0.7306, 4x 0.1189) (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal3.one_plane.c12: field.magic.Metal3.one_plane.c12: worst |Magic - field| / field 90.4 % at s1x (Magic 221.6, field 116.4 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal3.one_plane.c13: field.magic.Metal3.one_plane.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 7.93, 2x 6.014, 4x 4.278) (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal3.substrate.c12: field.magic.Metal3.substrate.c12: worst |Magic - field| / field 78.5 % at s1x (Magic 221.6, field 124.2 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal3.substrate.c13: field.magic.Metal3.substrate.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 15.6, 2x 12.64, 4x 9.356) (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal3.substrate.ground: field.magic.Metal3.substrate.ground: worst |Magic - field| / field 71.4 % at s1x (Magic 4.408, field 15.43 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal3.two_planes.c12: field.magic.Metal3.two_planes.c12: worst |Magic - field| / field 131.6 % at s4x (Magic 47.1, field 20.34 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal3.two_planes.c13: field.magic.Metal3.two_planes.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 2.19, 2x 0.8166, 4x 0.1389) (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal4.one_plane.c12: field.magic.Metal4.one_plane.c12: worst |Magic - field| / field 102.6 % at s1x (Magic 235.8, field 116.4 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal4.one_plane.c13: field.magic.Metal4.one_plane.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 7.938, 2x 6.024, 4x 4.289) (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal4.substrate.c12: field.magic.Metal4.substrate.c12: worst |Magic - field| / field 89.0 % at s1x (Magic 235.8, field 124.8 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal4.substrate.c13: field.magic.Metal4.substrate.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 16.76, 2x 13.82, 4x 10.55) (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal4.substrate.ground: field.magic.Metal4.substrate.ground: worst |Magic - field| / field 77.1 % at s1x (Magic 3.181, field 13.89 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal4.two_planes.c12: field.magic.Metal4.two_planes.c12: worst |Magic - field| / field 189.9 % at s4x (Magic 58.96, field 20.34 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal4.two_planes.c13: field.magic.Metal4.two_planes.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 2.19, 2x 0.8166, 4x 0.1389) (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal5.one_plane.c12: field.magic.Metal5.one_plane.c12: worst |Magic - field| / field 98.5 % at s1x (Magic 231, field 116.4 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal5.one_plane.c13: field.magic.Metal5.one_plane.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 7.948, 2x 6.035, 4x 4.303) (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal5.substrate.c12: field.magic.Metal5.substrate.c12: worst |Magic - field| / field 84.4 % at s1x (Magic 231, field 125.2 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal5.substrate.c13: field.magic.Metal5.substrate.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 17.59, 2x 14.68, 4x 11.43) (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal5.substrate.ground: field.magic.Metal5.substrate.ground: worst |Magic - field| / field 80.7 % at s1x (Magic 2.477, field 12.84 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal5.two_planes.c12: field.magic.Metal5.two_planes.c12: worst |Magic - field| / field 159.1 % at s4x (Magic 61.78, field 23.84 aF/um, per unit length) against 25 % (MISSED) [made by: ribboncap run]
-  unmet figure  field.magic.Metal5.two_planes.c13: field.magic.Metal5.two_planes.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 3.474, 2x 1.623, 4x 0.4123) (MISSED) [made by: ribboncap run]
-  unmet figure  sta.paths_kit_liberty: sta.paths_kit_liberty: worst |error|/max(rel*ref, abs) 1.712 against 1 (MISSED; worst item area_perimeter.analysis.setup.fall) [made by: python -c 'from ribboncap.timing import sta; sta.spine_sta()']
+  unmet figure  field.magic.Metal1.one_plane.c12: field.magic.Metal1.one_plane.c12: worst |Magic - field| / field 93.6 % at s1x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x +93.6 % (Magic 221, field 114.2); s2x +55.2 % (Magic 92.69, field 59.72); s4x +59.0 % (Magic 42.89, field 26.97); named miss (config [field.magic_misses]): Magic +93.6 % over the field at 1x (worst over 1x/2x/4x; +93.6/+55.2/+59.0 %), run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal1.one_plane.c13: field.magic.Metal1.one_plane.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 5.15, 2x 2.877, 4x 1.051) (MISSED); named miss (config [field.magic_misses]): not reported by Magic (its extraction tech couples facing edges only); field 5.15, 2.877, 1.051 aF/um at 1x/2x/4x, run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal1.substrate.c12: field.magic.Metal1.substrate.c12: worst |Magic - field| / field 83.1 % at s1x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x +83.1 % (Magic 221, field 120.7); s2x +35.4 % (Magic 92.69, field 68.46); s4x +12.0 % (Magic 42.89, field 38.3); named miss (config [field.magic_misses]): Magic +83.1 % over the field at 1x (worst over 1x/2x/4x; +83.1/+35.4/+12.0 %), run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal1.substrate.c13: field.magic.Metal1.substrate.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 11.77, 2x 8.905, 4x 6.037) (MISSED); named miss (config [field.magic_misses]): not reported by Magic (its extraction tech couples facing edges only); field 11.77, 8.905, 6.037 aF/um at 1x/2x/4x, run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal1.substrate.ground: field.magic.Metal1.substrate.ground: worst |Magic - field| / field 46.1 % at s1x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x -46.1 % (Magic 11.92, field 22.1); s2x -36.9 % (Magic 18.05, field 28.62); s4x -25.6 % (Magic 29.14, field 39.16); named miss (config [field.magic_misses]): Magic -46.1 % under the field at 1x (worst over 1x/2x/4x; -46.1/-36.9/-25.6 %), run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal1.two_planes.c12: field.magic.Metal1.two_planes.c12: worst |Magic - field| / field 99.5 % at s1x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x +99.5 % (Magic 221, field 110.8); s2x +67.7 % (Magic 92.69, field 55.28); s4x +96.8 % (Magic 42.89, field 21.8); named miss (config [field.magic_misses]): Magic +99.5 % over the field at 1x (worst over 1x/2x/4x; +99.5/+67.7/+96.8 %), run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal1.two_planes.c13: field.magic.Metal1.two_planes.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 2.856, 2x 1.152, 4x 0.2222) (MISSED); named miss (config [field.magic_misses]): not reported by Magic (its extraction tech couples facing edges only); field 2.856, 1.152, 0.2222 aF/um at 1x/2x/4x, run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal2.one_plane.c12: field.magic.Metal2.one_plane.c12: worst |Magic - field| / field 96.7 % at s1x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x +96.7 % (Magic 227.7, field 115.8); s2x +69.7 % (Magic 105.1, field 61.9); s4x +65.4 % (Magic 50.59, field 30.6); named miss (config [field.magic_misses]): Magic +96.7 % over the field at 1x (worst over 1x/2x/4x; +96.7/+69.7/+65.4 %), run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal2.one_plane.c13: field.magic.Metal2.one_plane.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 7.673, 2x 5.852, 4x 4.179) (MISSED); named miss (config [field.magic_misses]): not reported by Magic (its extraction tech couples facing edges only); field 7.673, 5.852, 4.179 aF/um at 1x/2x/4x, run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal2.substrate.c12: field.magic.Metal2.substrate.c12: worst |Magic - field| / field 85.0 % at s1x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x +85.0 % (Magic 227.7, field 123.1); s2x +47.7 % (Magic 105.1, field 71.16); s4x +21.6 % (Magic 50.59, field 41.59); named miss (config [field.magic_misses]): Magic +85.0 % over the field at 1x (worst over 1x/2x/4x; +85.0/+47.7/+21.6 %), run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal2.substrate.c13: field.magic.Metal2.substrate.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 13.79, 2x 10.84, 4x 7.666) (MISSED); named miss (config [field.magic_misses]): not reported by Magic (its extraction tech couples facing edges only); field 13.79, 10.84, 7.666 aF/um at 1x/2x/4x, run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal2.substrate.ground: field.magic.Metal2.substrate.ground: worst |Magic - field| / field 61.4 % at s1x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x -61.4 % (Magic 7.012, field 18.17); s2x -54.8 % (Magic 10.35, field 22.89); s4x -44.7 % (Magic 16.77, field 30.31); named miss (config [field.magic_misses]): Magic -61.4 % under the field at 1x (worst over 1x/2x/4x; -61.4/-54.8/-44.7 %), run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal2.two_planes.c12: field.magic.Metal2.two_planes.c12: worst |Magic - field| / field 156.4 % at s4x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x +108.4 % (Magic 227.7, field 109.3); s2x +97.5 % (Magic 105.1, field 53.21); s4x +156.4 % (Magic 50.59, field 19.73); named miss (config [field.magic_misses]): Magic +156.4 % over the field at 4x (worst over 1x/2x/4x; +108.4/+97.5/+156.4 %), run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal2.two_planes.c13: field.magic.Metal2.two_planes.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 2.017, 2x 0.7306, 4x 0.1189) (MISSED); named miss (config [field.magic_misses]): not reported by Magic (its extraction tech couples facing edges only); field 2.017, 0.7306, 0.1189 aF/um at 1x/2x/4x, run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal3.one_plane.c12: field.magic.Metal3.one_plane.c12: worst |Magic - field| / field 90.4 % at s1x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x +90.4 % (Magic 221.6, field 116.4); s2x +58.3 % (Magic 99.16, field 62.63); s4x +50.4 % (Magic 47.1, field 31.31); named miss (config [field.magic_misses]): Magic +90.4 % over the field at 1x (worst over 1x/2x/4x; +90.4/+58.3/+50.4 %), run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal3.one_plane.c13: field.magic.Metal3.one_plane.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 7.93, 2x 6.014, 4x 4.278) (MISSED); named miss (config [field.magic_misses]): not reported by Magic (its extraction tech couples facing edges only); field 7.93, 6.014, 4.278 aF/um at 1x/2x/4x, run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal3.substrate.c12: field.magic.Metal3.substrate.c12: worst |Magic - field| / field 78.5 % at s1x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x +78.5 % (Magic 221.6, field 124.2); s2x +36.6 % (Magic 99.16, field 72.59); s4x +8.1 % (Magic 47.1, field 43.59); named miss (config [field.magic_misses]): Magic +78.5 % over the field at 1x (worst over 1x/2x/4x; +78.5/+36.6/+8.1 %), run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal3.substrate.c13: field.magic.Metal3.substrate.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 15.6, 2x 12.64, 4x 9.356) (MISSED); named miss (config [field.magic_misses]): not reported by Magic (its extraction tech couples facing edges only); field 15.6, 12.64, 9.356 aF/um at 1x/2x/4x, run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal3.substrate.ground: field.magic.Metal3.substrate.ground: worst |Magic - field| / field 71.4 % at s1x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x -71.4 % (Magic 4.408, field 15.43); s2x -66.5 % (Magic 6.407, field 19.12); s4x -58.1 % (Magic 10.34, field 24.68); named miss (config [field.magic_misses]): Magic -71.4 % under the field at 1x (worst over 1x/2x/4x; -71.4/-66.5/-58.1 %), run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal3.two_planes.c12: field.magic.Metal3.two_planes.c12: worst |Magic - field| / field 131.6 % at s4x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x +101.8 % (Magic 221.6, field 109.8); s2x +84.1 % (Magic 99.16, field 53.87); s4x +131.6 % (Magic 47.1, field 20.34); named miss (config [field.magic_misses]): Magic +131.6 % over the field at 4x (worst over 1x/2x/4x; +101.8/+84.1/+131.6 %), run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal3.two_planes.c13: field.magic.Metal3.two_planes.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 2.19, 2x 0.8166, 4x 0.1389) (MISSED); named miss (config [field.magic_misses]): not reported by Magic (its extraction tech couples facing edges only); field 2.19, 0.8166, 0.1389 aF/um at 1x/2x/4x, run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal4.one_plane.c12: field.magic.Metal4.one_plane.c12: worst |Magic - field| / field 102.6 % at s1x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x +102.6 % (Magic 235.8, field 116.4); s2x +88.3 % (Magic 117.9, field 62.63); s4x +88.2 % (Magic 58.96, field 31.32); named miss (config [field.magic_misses]): Magic +102.6 % over the field at 1x (worst over 1x/2x/4x; +102.6/+88.3/+88.2 %), run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal4.one_plane.c13: field.magic.Metal4.one_plane.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 7.938, 2x 6.024, 4x 4.289) (MISSED); named miss (config [field.magic_misses]): not reported by Magic (its extraction tech couples facing edges only); field 7.938, 6.024, 4.289 aF/um at 1x/2x/4x, run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal4.substrate.c12: field.magic.Metal4.substrate.c12: worst |Magic - field| / field 89.0 % at s1x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x +89.0 % (Magic 235.8, field 124.8); s2x +60.7 % (Magic 117.9, field 73.4); s4x +31.9 % (Magic 58.96, field 44.69); named miss (config [field.magic_misses]): Magic +89.0 % over the field at 1x (worst over 1x/2x/4x; +89.0/+60.7/+31.9 %), run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal4.substrate.c13: field.magic.Metal4.substrate.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 16.76, 2x 13.82, 4x 10.55) (MISSED); named miss (config [field.magic_misses]): not reported by Magic (its extraction tech couples facing edges only); field 16.76, 13.82, 10.55 aF/um at 1x/2x/4x, run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal4.substrate.ground: field.magic.Metal4.substrate.ground: worst |Magic - field| / field 77.1 % at s1x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x -77.1 % (Magic 3.181, field 13.89); s2x -73.2 % (Magic 4.568, field 17.05); s4x -66.2 % (Magic 7.315, field 21.67); named miss (config [field.magic_misses]): Magic -77.1 % under the field at 1x (worst over 1x/2x/4x; -77.1/-73.2/-66.2 %), run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal4.two_planes.c12: field.magic.Metal4.two_planes.c12: worst |Magic - field| / field 189.9 % at s4x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x +114.7 % (Magic 235.8, field 109.8); s2x +118.9 % (Magic 117.9, field 53.87); s4x +189.9 % (Magic 58.96, field 20.34); named miss (config [field.magic_misses]): Magic +189.9 % over the field at 4x (worst over 1x/2x/4x; +114.7/+118.9/+189.9 %), run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal4.two_planes.c13: field.magic.Metal4.two_planes.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 2.19, 2x 0.8166, 4x 0.1389) (MISSED); named miss (config [field.magic_misses]): not reported by Magic (its extraction tech couples facing edges only); field 2.19, 0.8166, 0.1389 aF/um at 1x/2x/4x, run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal5.one_plane.c12: field.magic.Metal5.one_plane.c12: worst |Magic - field| / field 98.5 % at s1x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x +98.5 % (Magic 231, field 116.4); s2x +92.8 % (Magic 120.7, field 62.64); s4x +97.2 % (Magic 61.78, field 31.33); named miss (config [field.magic_misses]): Magic +98.5 % over the field at 1x (worst over 1x/2x/4x; +98.5/+92.8/+97.2 %), run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal5.one_plane.c13: field.magic.Metal5.one_plane.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 7.948, 2x 6.035, 4x 4.303) (MISSED); named miss (config [field.magic_misses]): not reported by Magic (its extraction tech couples facing edges only); field 7.948, 6.035, 4.303 aF/um at 1x/2x/4x, run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal5.substrate.c12: field.magic.Metal5.substrate.c12: worst |Magic - field| / field 84.4 % at s1x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x +84.4 % (Magic 231, field 125.2); s2x +63.3 % (Magic 120.7, field 73.94); s4x +36.0 % (Magic 61.78, field 45.43); named miss (config [field.magic_misses]): Magic +84.4 % over the field at 1x (worst over 1x/2x/4x; +84.4/+63.3/+36.0 %), run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal5.substrate.c13: field.magic.Metal5.substrate.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 17.59, 2x 14.68, 4x 11.43) (MISSED); named miss (config [field.magic_misses]): not reported by Magic (its extraction tech couples facing edges only); field 17.59, 14.68, 11.43 aF/um at 1x/2x/4x, run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal5.substrate.ground: field.magic.Metal5.substrate.ground: worst |Magic - field| / field 80.7 % at s1x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x -80.7 % (Magic 2.477, field 12.84); s2x -77.5 % (Magic 3.525, field 15.66); s4x -71.5 % (Magic 5.609, field 19.71); named miss (config [field.magic_misses]): Magic -80.7 % under the field at 1x (worst over 1x/2x/4x; -80.7/-77.5/-71.5 %), run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal5.two_planes.c12: field.magic.Metal5.two_planes.c12: worst |Magic - field| / field 159.1 % at s4x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x +105.2 % (Magic 231, field 112.6); s2x +110.9 % (Magic 120.7, field 57.26); s4x +159.1 % (Magic 61.78, field 23.84); named miss (config [field.magic_misses]): Magic +159.1 % over the field at 4x (worst over 1x/2x/4x; +105.2/+110.9/+159.1 %), run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  field.magic.Metal5.two_planes.c13: field.magic.Metal5.two_planes.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 3.474, 2x 1.623, 4x 0.4123) (MISSED); named miss (config [field.magic_misses]): not reported by Magic (its extraction tech couples facing edges only); field 3.474, 1.623, 0.4123 aF/um at 1x/2x/4x, run of 2026-12-18 [made by: ribboncap run]
   unmet figure  xt.unseen_slew: xt.unseen_slew: worst |error|/max(rel*ref, abs) 1.023 against 1 (MISSED; worst item 2x fall opposite_edge slew) [made by: python -c 'from ribboncap.decks import xtmodel; xtmodel.run_gates()']
 ```
