@@ -25,6 +25,13 @@ Run the tests (this is what `.ci/run` calls, followed by the unmet list):
 
     bash scripts/install && .venv/bin/python -m pytest -q -p no:cacheprovider --durations=40 tests
 
+`.ci/run` fails when its wall time passes the specification's 60 minutes (`ribboncap check-time`).
+Measured: the project's CI passed in 1215 s at commit 6e5c7df; a clean clone of 578b440 (the same code,
+README and reports changed) run with `env -u HOME CI=true taskset -c 0,1 bash .ci/run` on a machine of
+the same kind on 2026-12-18 passed all 1194 tests but took 5059 s and failed that check: ngspice ran
+there at about half the speed of the day before (one constraint deck 0.88 to 1.24 s against 0.68 s).
+Most of CI's time is ngspice runs of the constraint and delay tables (`--durations=40` lists them).
+
 `scripts/install` installs the Debian packages it needs (patch; python3.11 with venv if absent),
 makes `.venv` with the pinned packages of `requirements.txt`, and fails naming any missing tool
 (ngspice, magic, sta, yosys, klayout) or kit. `ribboncap unmet` prints every item of
