@@ -25,6 +25,7 @@ from pathlib import Path
 from ribboncap import runlog
 from ribboncap.runlog import run_watched
 from ribboncap.inputs import config, kit
+from ribboncap.decks import session
 
 
 class NgspiceError(RuntimeError):
@@ -107,47 +108,94 @@ def parse_measures(output: str, expected: list[str], optional: frozenset[str] = 
     return values
 
 
-def _invoke(deck: str, run_dir: Path, name: str, extra_args: list[str],
-            optional: frozenset[str] = frozenset()) -> str:
-    """Write the deck beside a copy of the kit's .spiceinit, run ngspice -b, keep its output in
-    <name>.log; a non-zero exit, an error line or a run that outlives the watchdog on a hung ngspice
-    (config [watchdog] ngspice_s; the run is killed) raises."""
+def write_deck(deck: str, run_dir: Path, name: str) -> Path:
+    """Write a deck as <name>.sp in its run folder beside a copy of the kit's .spiceinit (a reader reruns it
+    there with `ngspice -b <name>.sp`)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     kit.write_spiceinit(run_dir)
     sp = run_dir / f"{name}.sp"
     sp.write_text(deck)
+    return sp
+
+
+def run_batch(sp: Path, extra_args: list[str] = ()) -> tuple[int, str]:
+    """`ngspice -b` of a written deck in its folder: (exit code, stdout and stderr). A run that outlives the
+    watchdog on a hung ngspice (config [watchdog] ngspice_s; the run is killed) raises."""
     exe = kit.tool("ngspice")
     watchdog = float(config.study()["watchdog"]["ngspice_s"])
     with runlog.timed("ngspice"):
         try:
-            proc = run_watched([exe, "-b", *extra_args, sp.name], watchdog, cwd=run_dir, env=kit.ngspice_env())
+            proc = run_watched([exe, "-b", *extra_args, sp.name], watchdog, cwd=sp.parent, env=kit.ngspice_env())
         except subprocess.TimeoutExpired as exc:
             raise NgspiceError(f"watchdog: ngspice hung for more than {watchdog:g} s on {sp}: run failed") from exc
-    out = proc.stdout + "\n" + proc.stderr
-    (run_dir / f"{name}.log").write_text(out)
-    if proc.returncode != 0:
-        raise NgspiceError(f"{sp}: ngspice exit {proc.returncode}: {_tail(out)}")
+    return proc.returncode, proc.stdout + "\n" + proc.stderr
+
+
+def check_output(sp: Path, returncode: int, out: str, optional: frozenset[str] = frozenset()) -> None:
+    """A non-zero exit or an error line in a run's output raises (an optional measure's own failure line
+    excepted)."""
+    if returncode != 0:
+        raise NgspiceError(f"{sp}: ngspice exit {returncode}: {_tail(out)}")
     fatal = [m for m in _FATAL.findall(out) if "warning" not in m.lower()
              and not (_MEAS_FAILED.match(m) and _MEAS_FAILED.match(m).group(1).lower() in optional)]
     if fatal:
         raise NgspiceError(f"{sp}: {fatal[0].strip()}")
+
+
+def _invoke(deck: str, run_dir: Path, name: str, extra_args: list[str],
+            optional: frozenset[str] = frozenset()) -> str:
+    """Write the deck and run it in batch mode (ngspice -b), keep its output in <name>.log; see check_output."""
+    sp = write_deck(deck, run_dir, name)
+    code, out = run_batch(sp, extra_args)
+    (sp.parent / f"{name}.log").write_text(out)
+    check_output(sp, code, out, optional)
+    return out
+
+
+def _run_in_session(deck: str, parts: session.DeckParts, run_dir: Path, name: str,
+                    optional: frozenset[str]) -> str:
+    """Write the deck and run it in this thread's ngspice session (decks.session); keep the session's output
+    for it in <name>.log. Any failure stops the session (the next run starts a new one) and raises."""
+    sp = write_deck(deck, run_dir, name)
+    s = session.current()
+    with runlog.timed("ngspice"):
+        try:
+            out = s.run(sp, parts)
+        except session.SessionError as exc:
+            (sp.parent / f"{name}.log").write_text(str(exc))
+            raise NgspiceError(f"{exc} on {sp}: run failed") from None
+    (sp.parent / f"{name}.log").write_text(out)
+    try:
+        check_output(sp, 0, out, optional)
+    except NgspiceError:
+        s.stop()
+        raise
     return out
 
 
 def run_deck(deck: str, run_dir: Path, name: str = "deck", optional: frozenset[str] = frozenset()
              ) -> dict[str, float | None]:
-    """Run a deck and return every `.meas` value by name (an optional one that failed: None)."""
+    """Run a deck and return every `.meas` value by name (an optional one that failed: None). A deck with one
+    analysis line runs in this thread's ngspice session (decks.session); any other in batch mode."""
     optional = frozenset(n.lower() for n in optional)
     unknown = optional - set(meas_names(deck))
     if unknown:
         raise NgspiceError(f"optional measures not in the deck: {sorted(unknown)}")
-    out = _invoke(deck, run_dir, name, [], optional)
-    return parse_measures(out, meas_names(deck), optional)
+    parts = session.split_deck(deck)
+    if parts is None:
+        out = _invoke(deck, run_dir, name, [], optional)
+        return parse_measures(out, meas_names(deck), optional)
+    out = _run_in_session(deck, parts, run_dir, name, optional)
+    try:
+        return parse_measures(out, meas_names(deck), optional)
+    except NgspiceError:
+        session.current().stop()
+        raise
 
 
 def run_raw(deck: str, run_dir: Path, name: str = "deck") -> Path:
-    """Run a deck writing its waveforms to <name>.raw (ngspice -r); a missing or empty raw raises."""
+    """Run a deck in batch mode writing its waveforms to <name>.raw (ngspice -r); a missing or empty raw raises."""
     raw = Path(run_dir) / f"{name}.raw"
     raw.unlink(missing_ok=True)
     _invoke(deck, run_dir, name, ["-r", raw.name])

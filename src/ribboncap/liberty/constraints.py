@@ -72,6 +72,7 @@ CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
 MPW_VARIABLES = ("constrained_pin_transition",)
 OFFSET_ABS_TOL_S = 0.05e-12     # the achieved offset must equal the asked one to this (s) ...
 OFFSET_REL_TOL = 1e-4           # ... plus this fraction of it
+END_MARK_S = 0.5e-12            # half the ramp of the deck's end marker VEND, which crosses 0.5 V at t_end
 
 _lock = threading.Lock()
 RUNS: Counter = Counter()       # ngspice runs per timing_type
@@ -299,6 +300,7 @@ class Scenario:
     t_watch: float                    # output watched from here
     t_end: float
     text: str
+    t_prep: float                     # the flop's state is set before this; every measured edge starts after it
 
 
 class _Wave:
@@ -429,7 +431,7 @@ def scenario(cell: str, arc: Arc, pvt: str, s_con: float, s_rel: float | None, x
         t_last = max(t_rel0 + t_rel_ramp, t_con0 + t_con_ramp)
     t_end = t_last + settle
     return Scenario({"rst": rst.pts, "d": d.pts, "clk": clk.pts}, rel, con, out_dir, expect_end, moves,
-                    from_node, t_watch, t_end, text)
+                    from_node, t_watch, t_end, text, t_prep)
 
 
 def pulse_floor(h: liberty_io.Header, arc: Arc, ramp: float) -> float:
@@ -471,6 +473,7 @@ def deck(cell: str, arc: Arc, pvt: str, s_con: float, s_rel: float | None, x: fl
     vals = dict(ch._common(cell, pvt, netlist))
     rel_trig, rel_targ = trig_targ(sc.rel[1])
     con_trig, con_targ = trig_targ(sc.con[1])
+    watched = sc.rel if sc.from_node == "rel" else sc.con
     pwl = lambda pts: " ".join(f"{f(a)} {f(b)}" for a, b in pts)
     vals.update({
         "pin": arc.pin, "timing_type": arc.timing_type, "table": arc.table, "related": arc.related,
@@ -486,14 +489,17 @@ def deck(cell: str, arc: Arc, pvt: str, s_con: float, s_rel: float | None, x: fl
         "pwl_rst": pwl(sc.pwl["rst"]), "pwl_d": pwl(sc.pwl["d"]), "pwl_clk": pwl(sc.pwl["clk"]),
         "tstop": f(sc.t_end + 2 * tstep),
         "tmax": f(tmax if tmax is not None else float(settings()["tran_max_step_ps"]) * 1e-12),
-        "rel_node": sc.rel[0], "rel_dir": sc.rel[1], "td_rel": f(sc.rel[2] - tstep),
+        "rel_node": sc.rel[0], "rel_dir": sc.rel[1],
         "v_rel": th["vin_rise"] if sc.rel[1] == "rise" else th["vin_fall"],
-        "con_node": sc.con[0], "con_dir": sc.con[1], "td_con": f(sc.con[2] - tstep),
+        "con_node": sc.con[0], "con_dir": sc.con[1],
         "v_con": th["vin_rise"] if sc.con[1] == "rise" else th["vin_fall"],
         "rel_trig": rel_trig, "rel_targ": rel_targ, "con_trig": con_trig, "con_targ": con_targ,
+        "t_prep": f(sc.t_prep), "td_prep": f(sc.t_prep - tstep),
+        "watch_node": watched[0], "watch_dir": watched[1], "watch_trig": trig_targ(watched[1])[0],
         "out_from": "the constrained edge" if sc.from_node == "con" else "the related edge",
         "v_out": th["vout_rise"] if sc.out_dir == "rise" else th["vout_fall"], "out_dir": sc.out_dir,
-        "t_watch": f(sc.t_watch), "t_end": f(sc.t_end),
+        "settle": f(float(settings()["settle_ns"]) * 1e-9),
+        "pwl_end": pwl([(0.0, 0.0), (sc.t_end - END_MARK_S, 0.0), (sc.t_end + END_MARK_S, 1.0)]),
     })
     return ch.fill("char_constraint.sp", vals), sc
 

@@ -1,0 +1,238 @@
+"""ngspice sessions: one long-lived `ngspice -p` per worker thread, which loads a circuit once and takes many
+runs of it.
+
+A run is still a whole deck: ngspice.run_deck writes it to its run folder beside a copy of the kit's .spiceinit,
+so a reader can run it by hand with `ngspice -b`. The session splits the deck into
+
+- its circuit: every line but comments, the title, the analysis line and the PWL of each independent source
+  (a PWL source counts by its name and nodes). The .meas lines belong to the circuit: ngspice runs them after
+  every analysis, as in batch mode, and prints them with the same digits;
+- its run: the analysis line (`.tran ...`) and the PWL of each independent source.
+
+When the circuit is the one loaded, a run `alter`s each source whose PWL differs and gives the analysis line as
+a command; otherwise the session `source`s the deck first. Either way the run ends with an `echo` of a sentinel,
+and the output up to it is the run's log.
+
+Failures stay failures (ngspice.check_output): an error line, a timestep too small, a failed measure that is
+not optional, a missing measure, or a run that outlives the watchdog fails that run alone. The session is
+then stopped (its process group killed) and the next run starts a new one. The watchdog is per run (config
+[watchdog] ngspice_s): a hung tool, never a time budget for work.
+
+Pipe mode rather than libngspice: see the README section "ngspice sessions" for the measurement behind it.
+"""
+from __future__ import annotations
+
+import atexit
+import itertools
+import os
+import re
+import select
+import signal
+import subprocess
+import threading
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from ribboncap.inputs import config, kit, paths
+
+
+class SessionError(RuntimeError):
+    """A run the session could not complete (the process died or hung); ngspice.run_deck turns it into an
+    NgspiceError."""
+
+
+_ANALYSIS = re.compile(r"^\.(tran|ac|dc|op|noise)\b", re.IGNORECASE)
+_PWL_SOURCE = re.compile(r"^([vi]\w*)\s+(\S+)\s+(\S+)\s+pwl\s*\((.*)\)\s*$", re.IGNORECASE)
+
+
+@dataclass(frozen=True)
+class DeckParts:
+    """A deck split into the circuit a session loads once and what each run sets: the analysis line (without
+    its dot) and the PWL numbers of each independent source by name."""
+    circuit: tuple[str, ...]
+    analysis: str
+    pwl: tuple[tuple[str, str], ...]
+
+
+def _logical_lines(deck: str) -> list[str]:
+    """The deck's lines with `+` continuations joined, comments and the title (first line) dropped."""
+    out: list[str] = []
+    for i, raw in enumerate(deck.splitlines()):
+        line = raw.strip()
+        if i == 0 or not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def split_deck(deck: str) -> DeckParts | None:
+    """The circuit and the run of a deck; None for a deck a session does not take (not exactly one analysis
+    line, or a .control block): such a deck runs in batch mode."""
+    circuit, analyses, pwl = [], [], []
+    for line in _logical_lines(deck):
+        low = line.lower()
+        if low.startswith(".control") or low.startswith(".endc"):
+            return None
+        if _ANALYSIS.match(line):
+            analyses.append(line[1:])
+            continue
+        m = _PWL_SOURCE.match(line)
+        if m:
+            name = m.group(1).lower()
+            circuit.append(f"{name} {m.group(2)} {m.group(3)} pwl(...)")
+            pwl.append((name, " ".join(m.group(4).replace(",", " ").split())))
+            continue
+        circuit.append(line)
+    if len(analyses) != 1:
+        return None
+    return DeckParts(tuple(circuit), analyses[0], tuple(pwl))
+
+
+_ids = itertools.count()
+_open: set["Session"] = set()
+_open_lock = threading.Lock()
+
+
+class Session:
+    """One `ngspice -p` process in a worker folder of its own (with the kit's .spiceinit copied in)."""
+
+    def __init__(self, folder: Path):
+        self.folder = Path(folder)
+        self.proc: subprocess.Popen | None = None
+        self.loaded: DeckParts | None = None
+        self.loads = 0          # circuits sourced
+        self.circuits = 0       # circuits ngspice holds (0 or 1)
+        self.runs = 0           # runs done in this session (successful or not)
+        self._buf = b""
+        self._n = 0
+
+    # --------------------------------------------------------------------------- process
+    def start(self) -> None:
+        self.folder.mkdir(parents=True, exist_ok=True)
+        kit.write_spiceinit(self.folder)
+        exe = kit.tool("ngspice")
+        self.proc = subprocess.Popen([exe, "-p"], cwd=self.folder, env=kit.ngspice_env(),
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                     start_new_session=True)
+        self.loaded = None
+        self.circuits = 0
+        self._buf = b""
+        with _open_lock:
+            _open.add(self)
+        self._exchange([], watchdog())   # the start-up output (the .spiceinit's OSDI loads) up to a sentinel
+
+    def stop(self) -> None:
+        """Kill the process group (ngspice and anything it started); the next run starts a new session."""
+        proc, self.proc, self.loaded = self.proc, None, None
+        with _open_lock:
+            _open.discard(self)
+        if proc is None:
+            return
+        try:
+            os.killpg(proc.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+        proc.wait()
+        for f in (proc.stdin, proc.stdout):
+            try:
+                f.close()
+            except OSError:
+                pass
+
+    @property
+    def pid(self) -> int | None:
+        return None if self.proc is None else self.proc.pid
+
+    # --------------------------------------------------------------------------- one exchange
+    def _exchange(self, commands: list[str], limit_s: float) -> str:
+        """Send commands, then an echo of a sentinel; return everything ngspice printed up to the sentinel.
+        A process that exits, or prints no sentinel within limit_s, raises SessionError (the caller stops the
+        session)."""
+        assert self.proc is not None and self.proc.stdin is not None and self.proc.stdout is not None
+        self._n += 1
+        token = f"@@ribboncap-run-{os.getpid()}-{id(self)}-{self._n}@@"
+        text = "".join(c + "\n" for c in commands) + f"echo {token}\n"
+        try:
+            self.proc.stdin.write(text.encode())
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError) as exc:
+            raise SessionError(f"ngspice session ended: {exc}") from None
+        fd = self.proc.stdout.fileno()
+        deadline = time.monotonic() + limit_s
+        want = token.encode()
+        while True:
+            lines = self._buf.split(b"\n")
+            for i, line in enumerate(lines[:-1]):
+                if line.strip() == want:
+                    out = b"\n".join(lines[:i])
+                    self._buf = b"\n".join(lines[i + 1:])
+                    return out.decode(errors="replace")
+            left = deadline - time.monotonic()
+            if left <= 0:
+                raise SessionError(f"watchdog: ngspice hung for more than {limit_s:g} s")
+            ready, _, _ = select.select([fd], [], [], left)
+            if not ready:
+                continue
+            chunk = os.read(fd, 65536)
+            if not chunk:
+                raise SessionError(f"ngspice session ended (exit {self.proc.wait()}): "
+                                   f"{self._buf.decode(errors='replace')[-400:]}")
+            self._buf += chunk
+
+    # --------------------------------------------------------------------------- one run
+    def run(self, deck_path: Path, parts: DeckParts) -> str:
+        """Run the deck written at deck_path (split as parts) and return its output; SessionError on a hang
+        or a dead process (the session is stopped)."""
+        try:
+            if self.proc is None:
+                self.start()
+            commands = ["destroy all"]
+            if self.loaded is None or self.loaded.circuit != parts.circuit:
+                if self.circuits:
+                    commands.append("remcirc")      # ngspice keeps every circuit sourced until it is removed
+                commands.append(f"source {Path(deck_path).resolve()}")
+                self.loads += 1
+                self.circuits = 1
+            else:
+                before = dict(self.loaded.pwl)
+                commands += [f"alter @{name}[pwl] = [ {values} ]" for name, values in parts.pwl
+                             if before.get(name) != values]
+            commands.append(parts.analysis)
+            self.runs += 1
+            self.loaded = None                  # not known to hold this circuit until the run comes back
+            out = self._exchange(commands, watchdog())
+            self.loaded = parts
+            return out
+        except SessionError:
+            self.stop()
+            raise
+
+
+def watchdog() -> float:
+    return float(config.study()["watchdog"]["ngspice_s"])
+
+
+_local = threading.local()
+
+
+def current() -> Session:
+    """This thread's session (a worker folder build/ngspice/session-<n> of its own)."""
+    s = getattr(_local, "session", None)
+    if s is None:
+        s = Session(paths.build_dir() / "ngspice" / f"session-{os.getpid()}-{next(_ids)}")
+        _local.session = s
+    return s
+
+
+def stop_all() -> None:
+    with _open_lock:
+        sessions = list(_open)
+    for s in sessions:
+        s.stop()
+
+
+atexit.register(stop_all)
