@@ -154,30 +154,31 @@ def _invoke(deck: str, run_dir: Path, name: str, extra_args: list[str],
 
 
 def _run_in_session(deck: str, parts: session.DeckParts, run_dir: Path, name: str,
-                    optional: frozenset[str]) -> str:
-    """Write the deck and run it in this thread's ngspice session (decks.session); keep the session's output
-    for it in <name>.log. Any failure stops the session (the next run starts a new one) and raises."""
+                    optional: frozenset[str]) -> dict[str, float | None]:
+    """Write the deck and run it in a leased ngspice session (decks.session); keep the session's output for it
+    in <name>.log; return its measures. Any failure stops the session (its next run starts a new one) and
+    raises."""
     sp = write_deck(deck, run_dir, name)
-    s = session.current()
-    with runlog.timed("ngspice"):
+    with session.lease(parts) as s:
+        with runlog.timed("ngspice"):
+            try:
+                out = s.run(sp, parts)
+            except session.SessionError as exc:
+                (sp.parent / f"{name}.log").write_text(str(exc))
+                raise NgspiceError(f"{exc} on {sp}: run failed") from None
+        (sp.parent / f"{name}.log").write_text(out)
         try:
-            out = s.run(sp, parts)
-        except session.SessionError as exc:
-            (sp.parent / f"{name}.log").write_text(str(exc))
-            raise NgspiceError(f"{exc} on {sp}: run failed") from None
-    (sp.parent / f"{name}.log").write_text(out)
-    try:
-        check_output(sp, 0, out, optional)
-    except NgspiceError:
-        s.stop()
-        raise
-    return out
+            check_output(sp, 0, out, optional)
+            return parse_measures(out, meas_names(deck), optional)
+        except NgspiceError:
+            s.stop()
+            raise
 
 
 def run_deck(deck: str, run_dir: Path, name: str = "deck", optional: frozenset[str] = frozenset()
              ) -> dict[str, float | None]:
     """Run a deck and return every `.meas` value by name (an optional one that failed: None). A deck with one
-    analysis line runs in this thread's ngspice session (decks.session); any other in batch mode."""
+    analysis line runs in a leased ngspice session (decks.session); any other in batch mode."""
     optional = frozenset(n.lower() for n in optional)
     unknown = optional - set(meas_names(deck))
     if unknown:
@@ -186,12 +187,7 @@ def run_deck(deck: str, run_dir: Path, name: str = "deck", optional: frozenset[s
     if parts is None:
         out = _invoke(deck, run_dir, name, [], optional)
         return parse_measures(out, meas_names(deck), optional)
-    out = _run_in_session(deck, parts, run_dir, name, optional)
-    try:
-        return parse_measures(out, meas_names(deck), optional)
-    except NgspiceError:
-        session.current().stop()
-        raise
+    return _run_in_session(deck, parts, run_dir, name, optional)
 
 
 def run_raw(deck: str, run_dir: Path, name: str = "deck") -> Path:

@@ -9,7 +9,9 @@ so a reader can run it by hand with `ngspice -b`. The session splits the deck in
   every analysis, as in batch mode, and prints them with the same digits;
 - its run: the analysis line (`.tran ...`) and the PWL of each independent source.
 
-When the circuit is the one loaded, a run `alter`s each source whose PWL differs and gives the analysis line as
+Sessions are leased per run (lease): a run goes to an idle session that holds its circuit where there is one,
+so the runs of one constraint search, done one after another by one worker, keep their circuit loaded. When the
+circuit is the one loaded, a run `alter`s each source whose PWL differs and gives the analysis line as
 a command; otherwise the session `source`s the deck first. Either way the run ends with an `echo` of a sentinel,
 and the output up to it is the run's log.
 
@@ -31,6 +33,7 @@ import signal
 import subprocess
 import threading
 import time
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -216,16 +219,41 @@ def watchdog() -> float:
     return float(config.study()["watchdog"]["ngspice_s"])
 
 
+_idle: list[Session] = []
 _local = threading.local()
 
 
-def current() -> Session:
-    """This thread's session (a worker folder build/ngspice/session-<n> of its own)."""
-    s = getattr(_local, "session", None)
-    if s is None:
-        s = Session(paths.build_dir() / "ngspice" / f"session-{os.getpid()}-{next(_ids)}")
-        _local.session = s
-    return s
+def choose(idle: list[Session], parts: DeckParts | None) -> Session | None:
+    """The idle session a run goes to: one that holds the run's circuit, else the one last given back, else
+    None (a new one is started)."""
+    holding = [s for s in idle if parts is not None and s.loaded is not None and s.loaded.circuit == parts.circuit]
+    if holding:
+        return holding[-1]
+    return idle[-1] if idle else None
+
+
+@contextmanager
+def lease(parts: DeckParts | None = None):
+    """A session for one run: an idle one that holds this circuit, else any idle one, else a new one in a
+    worker folder build/ngspice/session-<pid>-<n> of its own. Sessions outlive the pools that lease them: their
+    number is the greatest count of runs at once, and a run of a circuit some idle session holds goes to it."""
+    with _open_lock:
+        pick = choose(_idle, parts)
+        if pick is not None:
+            _idle.remove(pick)
+    if pick is None:
+        pick = Session(paths.build_dir() / "ngspice" / f"session-{os.getpid()}-{next(_ids)}")
+    _local.last = pick
+    try:
+        yield pick
+    finally:
+        with _open_lock:
+            _idle.append(pick)
+
+
+def last() -> Session | None:
+    """The session this thread's last run went to."""
+    return getattr(_local, "last", None)
 
 
 def stop_all() -> None:
