@@ -105,6 +105,7 @@ class Session:
 
     def __init__(self, folder: Path):
         self.folder = Path(folder)
+        self.owner = os.getpid()  # a forked child (a process pool's worker) never uses its parent's sessions
         self.proc: subprocess.Popen | None = None
         self.loaded: DeckParts | None = None
         self.loads = 0          # circuits sourced
@@ -238,7 +239,7 @@ def lease(parts: DeckParts | None = None):
     worker folder build/ngspice/session-<pid>-<n> of its own. Sessions outlive the pools that lease them: their
     number is the greatest count of runs at once, and a run of a circuit some idle session holds goes to it."""
     with _open_lock:
-        pick = choose(_idle, parts)
+        pick = choose([s for s in _idle if s.owner == os.getpid()], parts)
         if pick is not None:
             _idle.remove(pick)
     if pick is None:
@@ -258,7 +259,7 @@ def last() -> Session | None:
 
 def stop_all() -> None:
     with _open_lock:
-        sessions = list(_open)
+        sessions = [s for s in _open if s.owner == os.getpid()]
     for s in sessions:
         s.stop()
 
