@@ -289,6 +289,60 @@ cores with nothing else running on the machine, one run after the other on 2026-
   not established by these runs, is that its tables come from cells characterised with parasitics). The
   values of the last main job are in `reports/study.md`.
 
+## ngspice sessions
+
+Every deck with one analysis line runs in an ngspice session (`src/ribboncap/decks/session.py`): one
+`ngspice -p` process per run going on at once, started in a folder of its own (`build/ngspice/session-*`,
+with the kit's `.spiceinit` copied in: its OSDI models are loaded there, `tests/test_session.py` shows it),
+leased for each run. A run goes to an idle session that holds its circuit; there the session `alter`s the
+PWL of each independent source that differs and gives the deck's analysis line as a command. Otherwise it
+`remcirc`s the circuit it holds and `source`s the deck. The `.meas` lines belong to the circuit: ngspice runs
+them after each analysis and prints them with the digits of batch mode. Each run's whole deck is still written
+to its run folder beside the `.spiceinit`, and `ngspice -b deck.sp` there gives the same printed values:
+`tests/test_session.py::test_session_agrees_with_batch_on_every_deck_kind` runs one deck of each kind (delay
+and transition, constraint (two runs, the second altered), pin capacitance, clear, crosstalk bench, path) in
+sessions and compares every printed value with `ngspice -b` of the written deck, as text. A run that fails in
+any way (an error line, a timestep too small, a failed or missing measure, the watchdog on a hung process)
+fails alone, and its session is killed; the next run starts a new one (planted decks in the same test file).
+Waveform runs (`ngspice -r`, the crosstalk bench's independent check) and decks with a `.control` block or
+more than one analysis still run as `ngspice -b`.
+
+So that a constraint search keeps its circuit loaded, the constraint deck's `.meas` lines are the same for
+every run of an arc at a corner: each looks from `t_prep` (after the edges that set the flop's state, before
+the measured ones) instead of from the run's own edge times, the output's starting level is read where the
+watched edge crosses its first transition threshold, and the end of the run is marked by a source `VEND`
+crossing 0.5 V at the old `t_end`. The stimulus and the stop time of each run are unchanged, so the times
+the tables are built from (`t_rel`, `t_con`, `t_out`, the transitions) are the same crossings.
+
+Pipe mode, not the shared library: measured on 2026-12-18 on two cores of this machine, one run at a time,
+on three runs of one constraint deck altered in turn (12 runs each way, two sessions): the median CPU time
+per run after the first was 0.89 to 0.90 s in `ngspice -p` and 0.91 to 0.92 s through `libngspice.so`
+(ctypes), against 1.24 to 1.28 s for `ngspice -b` per run; loading the circuit took 0.31 to 0.40 s either
+way; all three printed the same `t_rel` and `t_out` digits. The speed is the same, so the choice went to what
+the runner needs: a hung pipe-mode run is ended by killing its process group, while a foreground run in the
+library could not be stopped from inside the process (`bg_halt` from another thread did nothing); and one
+library instance serves one process, where the runner keeps one session per concurrent run in one process.
+
+Benchmark, the same constraint tables before and after: `benchmarks/constraint_table.py` searches the
+tables of `sg13g2_dfrbp_1` `setup_rising` (rise_constraint and fall_constraint, 9 x 9 points each) at typ on
+the main job's grid, as the main job does, and prints their values and the run count. Run on 2026-12-18 with
+`farm-bench -n 2 --warmup 0 --pin 0,1 --vs '<the same at 41734a8: ngspice -b per run>' -- <at 88728be:
+sessions>` (each command `env RIBBONCAP_BUILD=<its own folder> PYTHONPATH=<checkout>/src python
+benchmarks/constraint_table.py`), A and B in turn on two cores: 762 ngspice runs each; whole-process CPU
+time, median of 2, A 392.5 s, B 466.9 s, ratio A/B 0.841 (0.836 to 0.846); wall 211.6 s against 244.0 s
+(0.867). A run of each by hand the same day printed both tables identically, value for value, to the
+printed 7 digits (762 runs each; ngspice's summed run time 483.8 s against 574.0 s). The goal of the issue,
+half of the ngspice time, is not reached: see "What a constraint run spends its time on" below.
+
+What a constraint run spends its time on (measured in a session with ngspice's `rusage all`, four runs of
+one search of that table at its largest transitions): loading the circuit, once per session, 0.39 s
+(netlist loading 0.22 s, subcircuit and parameter expansion 0.11 s, parsing 0.06 s); each run then about
+0.62 s of analysis, of which 0.56 s transient and 93 % of that the devices' evaluation ("matrix load"),
+over about 810 time points a run: the decks' maximum step of 10 ps over 7.7 ns of simulated time sets
+them. A batch run of the same deck printed 0.55 to 0.78 s of analysis and 0.83 to 1.10 s in all. What the
+session removes is the load; what is left is the transient, which only a coarser step or a shorter
+simulated time would cut, and either changes the tables.
+
 ## Tools and kit
 
 ngspice 45 (each deck beside a copy of the kit's `.spiceinit` with `set num_threads=1`, and
