@@ -324,7 +324,7 @@ library could not be stopped from inside the process (`bg_halt` from another thr
 library instance serves one process, where the runner keeps one session per concurrent run in one process.
 
 Benchmark, the same constraint tables before and after: `benchmarks/constraint_table.py` searches the
-tables of `sg13g2_dfrbp_1` `setup_rising` (rise_constraint and fall_constraint, 9 x 9 points each) at typ on
+tables of `sg13g2_dfrbp_1` `setup_rising` (rise_constraint and fall_constraint, 7 x 9 points each) at typ on
 the main job's grid, as the main job does, and prints their values and the run count. Run on 2026-12-18 with
 `farm-bench -n 2 --warmup 0 --pin 0,1 --vs '<the same at 41734a8: ngspice -b per run>' -- <at 88728be:
 sessions>` (each command `env RIBBONCAP_BUILD=<its own folder> PYTHONPATH=<checkout>/src python
