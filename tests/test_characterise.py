@@ -7,6 +7,7 @@ import re
 import pytest
 
 from ribboncap.liberty import characterise as ch
+from ribboncap.liberty import deck_text, delay_tables, recipes
 from ribboncap.decks import ngspice
 from ribboncap.inputs import config, kit, liberty_io, paths
 
@@ -260,7 +261,7 @@ def test_unsettled_output_raises(which):
 def test_settle_time_rule(monkeypatch):
     """Linear in the load between the two probe loads, times SETTLE_FACTOR; unequal probes in both orders."""
     for probes in (((1e-15, 1e-9), (3e-13, 4e-9)), ((1e-15, 4e-9), (3e-13, 1e-9))):
-        monkeypatch.setattr(ch, "settle_probe", lambda cell, pvt, rel, p=probes: p)
+        monkeypatch.setattr(delay_tables, "settle_probe", lambda cell, pvt, rel, p=probes: p)
         (c0, s0), (c1, s1) = probes
         assert ch.settle_time("sg13g2_inv_1", "typ", "A", c0) == pytest.approx(ch.SETTLE_FACTOR * s0)
         assert ch.settle_time("sg13g2_inv_1", "typ", "A", c1) == pytest.approx(ch.SETTLE_FACTOR * s1)
@@ -361,15 +362,15 @@ def test_qcap_sign_and_garbled():
 
 def test_unknown_cell_corner_and_template_fail(monkeypatch):
     base = dict(ch.settings())
-    monkeypatch.setattr(ch, "settings", lambda: dict(base, cells=["sg13g2_nocell_1"],
+    monkeypatch.setattr(recipes, "settings", lambda: dict(base, cells=["sg13g2_nocell_1"],
                                                      samples={"ci": {"cells": {"typ": ["sg13g2_nocell_1"]}}}))
     with pytest.raises(kit.KitError):
         ch.cells("typ")
     # a sample that names a cell [characterisation].cells lacks
-    monkeypatch.setattr(ch, "settings", lambda: dict(base, samples={"ci": {"cells": {"typ": ["sg13g2_nocell_1"]}}}))
+    monkeypatch.setattr(recipes, "settings", lambda: dict(base, samples={"ci": {"cells": {"typ": ["sg13g2_nocell_1"]}}}))
     with pytest.raises(ch.CharError):
         ch.cells("typ")
-    monkeypatch.setattr(ch, "settings", lambda: base)
+    monkeypatch.setattr(recipes, "settings", lambda: base)
     with pytest.raises(ch.CharError):
         ch.liberty_file("nocorner")
     lib = liberty_io.parse_file(kit.liberty_path("typ"))
@@ -384,9 +385,40 @@ def test_unknown_cell_corner_and_template_fail(monkeypatch):
 
 
 def test_missing_template_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(ch, "TEMPLATES", tmp_path)
+    monkeypatch.setattr(deck_text, "TEMPLATES", tmp_path)
     with pytest.raises(ch.CharError):
         ch.deck("sg13g2_inv_1", "typ", 1e-10, [1e-14], settle_s=1e-9)
+
+
+@pytest.mark.parametrize("pvt", PVTS)
+def test_corner_resolved_once_from_the_config_and_kit(pvt):
+    """A config [pvt] name resolves to one Corner per process: the MOS section and its .lib line, supply,
+    temperature and the kit Liberty header of that corner; a Corner resolves to itself."""
+    from ribboncap.liberty import corner
+    c = corner.resolve(pvt)
+    assert corner.resolve(pvt) is c and corner.resolve(c) is c
+    p = config.pvt(pvt)
+    assert (c.name, c.mos_section, c.vdd, c.temp_c) == (pvt, p["mos"], float(p["vdd_v"]), float(p["temp_c"]))
+    assert c.mos_lib == kit.mos_lib_line(pvt) and c.header == liberty_io.kit_header(pvt)
+    assert ch.header(pvt) is c.header and ch._vdd(pvt) == c.vdd and c.slew_derate == c.header.slew_derate
+
+
+def test_optional_blocks_kept_or_dropped():
+    """A template's optional block (`*[if NAME]` ... `*[end NAME]`) is kept or dropped as asked, its marker lines
+    dropped either way; a block nobody asks about, a nested or an unclosed one raises."""
+    text = "a ${x}\n*[if qn]\nq ${x}\n*[end qn]\nb\n"
+    assert deck_text.select_blocks(text, {"qn": True}) == "a ${x}\nq ${x}\nb\n"
+    assert deck_text.select_blocks(text, {"qn": False}) == "a ${x}\nb\n"
+    for bad, blocks in ((text, {}), ("*[if a]\n*[if b]\n*[end b]\n*[end a]\n", {"a": 1, "b": 1}),
+                        ("*[if a]\nx\n", {"a": True}), ("*[end a]\n", {"a": True})):
+        with pytest.raises(ch.CharError):
+            deck_text.select_blocks(bad, blocks)
+    # the flop's load block: Q_N's lines only where the cell has Q_N
+    slews, loads = ch.grid("typ", "sg13g2_dfrbp_1")
+    for cell, has_qn in (("sg13g2_dfrbp_1", True), ("sg13g2_dfrbpq_1", False)):
+        for rel in ("CLK", "RESET_B"):
+            d = ch.deck(cell, "typ", slews[0], [loads[0]], rel, settle_s=1e-9)
+            assert ("CLQN0 qn0 0" in d) is has_qn and "*[" not in d
 
 
 def test_grouped_loads_equal_separate_decks():

@@ -21,10 +21,12 @@ from ribboncap.inputs import liberty_io, paths
 from ribboncap.liberty import characterise as ch
 from ribboncap.liberty import constraint_check as cc
 from ribboncap.liberty import constraints as cs
-from ribboncap.liberty import libcompare, liberty_writer, swap_check, yosys_map
+from ribboncap.liberty import constraint_report, libcompare, liberty_writer, swap_check, yosys_map
 from ribboncap.liberty.liberty_writer import Table
 
 CELL = "sg13g2_dfrbp_1"
+# record_all's verdicts and per-arc results of each corner test_constraint_gates_pass judged in this session
+_RECORDED: dict[str, cc.Recorded] = {}
 SAMPLE_LIB = paths.ROOT / "tests" / "cases" / "ribboncap_sample_typ_dfrbp_1.lib"
 
 
@@ -36,7 +38,9 @@ def test_constraint_gates_pass(pvt):
     one pair at the corner differs by more than the allowance."""
     arcs = cs.sample_arcs(pvt)
     assert arcs, f"CI's sample names no constraint arc at {pvt}"
-    v = cc.record_all(pvt, "pytest tests/test_constraint_gates.py")
+    rec = cc.record_all(pvt, "pytest tests/test_constraint_gates.py")
+    _RECORDED[pvt] = rec
+    v = rec.verdicts
     named = ch.named_misses()
     written = [n for n in (ch.constraint_key(c, a, pvt) for c, al in arcs.items() for a in al) if n not in named]
     ids = [f"{g}.{pvt}" for g in cc.GATE_IDS] if written else [f"check.constraint_misses.{pvt}"]
@@ -44,7 +48,7 @@ def test_constraint_gates_pass(pvt):
     for fid in ids:
         assert fid in v, f"{fid}: not judged at {pvt} ({len(written)} arcs written)"
         assert v[fid].passed, v[fid].text() + " " + str(v[fid].detail)
-    lines = cc.report_lines(pvt)
+    lines = constraint_report.report_lines(pvt, rec.results)
     pairs = swap_check.corner_pairs(cc.ours(pvt), pvt)
     assert pairs, f"no pair of constraint tables at {pvt}"
     swap_lines = [ln for ln in lines if ": visible: " in ln or "can't be seen" in ln]
@@ -152,6 +156,7 @@ cfg.write_text(text.replace(head, head + {named!r}))
 from ribboncap.decks import ngspice
 from ribboncap.inputs import liberty_io
 from ribboncap.liberty import characterise as ch, constraint_check as cc, constraints as cs
+from ribboncap.liberty import constraint_tables, pin_capacitance, table_walk
 from ribboncap.reporting import unmet
 
 
@@ -161,10 +166,10 @@ def no_run(*a, **k):
 
 ngspice.run_deck = no_run
 data = pickle.loads(open({path!r}, "rb").read())
-ch.tables = lambda pvt: data["tables"]
-ch.pin_caps = lambda pvt: data["pin_caps"]
-cs.tables = lambda pvt: data["ctables"]
-cs.direct = lambda pvt, which, crit="pushout": data["direct"][(which, crit)]
+table_walk.tables = lambda pvt: data["tables"]
+pin_capacitance.pin_caps = lambda pvt: data["pin_caps"]
+constraint_tables.tables = lambda pvt: data["ctables"]
+constraint_tables.direct = lambda pvt, which, crit="pushout": data["direct"][(which, crit)]
 
 
 def sign_run(cell, arc, pvt, v):
@@ -175,7 +180,7 @@ def sign_run(cell, arc, pvt, v):
 
 
 cc.sign_run = sign_run
-v = cc.record_all({pvt!r}, "tests/test_constraint_gates.py named-miss copy")
+v = cc.record_all({pvt!r}, "tests/test_constraint_gates.py named-miss copy").verdicts
 lib = liberty_io.parse_file(ch.liberty_file({pvt!r}))
 written = cc.read_constraints(lib, sorted(cs.sample_arcs({pvt!r})), liberty_io.read_header(lib))
 print(json.dumps({{"verdicts": {{k: [x.passed, {{i: str(d[-1]) for i, d in x.detail.items()}}] for k, x in v.items()}},
@@ -189,8 +194,10 @@ def _writer_ctabs(ctabs: dict) -> dict:
 
 
 def _sign(cell: str, arc: cs.Arc, pvt: str, v: float) -> cc.SignResult:
-    """record_all's own sign run when it judged this arc on the same value in this session, else a fresh one."""
-    r = cc.RESULTS.get(pvt, {}).get(ch.constraint_key(cell, arc, pvt))
+    """record_all's own sign run when test_constraint_gates_pass judged this arc on the same value in this
+    session (its returned results), else a fresh one."""
+    rec = _RECORDED.get(pvt)
+    r = rec.results.get(ch.constraint_key(cell, arc, pvt)) if rec is not None else None
     if r is not None and r.sign.value == v:
         return r.sign
     return cc.sign_run(cell, arc, pvt, v)

@@ -15,6 +15,8 @@ from ribboncap.inputs import config, liberty_io
 from ribboncap.liberty import characterise as ch
 from ribboncap.liberty import constraint_check as cc
 from ribboncap.liberty import constraints as cs
+from ribboncap.liberty import constraint_search as srch
+from ribboncap.liberty import constraint_tables as ctab
 from ribboncap.liberty import interp, libcompare, liberty_writer as lw
 from ribboncap.liberty.liberty_writer import Table
 
@@ -204,7 +206,7 @@ def test_removal_glitch_criterion_both_sides():
 # ----------------------------------------------------------------------------- grid points
 @pytest.mark.parametrize("arc", [cs.arcs_of("sg13g2_dfrbp_1")[0], cs.arcs_of("sg13g2_dfrbp_1")[-1]], ids=lambda a: a.name)
 def test_gate_points_first_and_last_interval_off_grid(arc, monkeypatch):
-    monkeypatch.setattr(cs, "floor_points", lambda cell, arc, pvt: ())     # no search here
+    monkeypatch.setattr(ctab, "floor_points", lambda cell, arc, pvt: ())     # no search here
     i1, i2 = cs.grid("sg13g2_dfrbp_1", arc, "typ")
     pts = cs.gate_points("sg13g2_dfrbp_1", arc, "typ")
     assert any(p[0] < i1[1] and (i2 is None or p[1] < i2[1]) for p in pts)
@@ -233,7 +235,7 @@ def test_floor_points_step_towards_the_corner(monkeypatch):
 
     def fake(cell, arc_, pvt, s_con, *a):
         return cs.Search(max(110 * PS + 0.2 * s_con, per_s * s_con), 0, 0, 0, 0)
-    monkeypatch.setattr(cs, "search", fake)
+    monkeypatch.setattr(srch, "search", fake)
     cs.floor_points.cache_clear()
     pts = cs.floor_points("sg13g2_dfrbp_1", arc, "typ")
     assert len(pts) == n >= 1
@@ -247,7 +249,7 @@ def test_floor_points_step_towards_the_corner(monkeypatch):
     i1, _ = cs.grid("sg13g2_dfrbp_1", arc, "typ")
     assert set(pts) <= set(i1) and i1 == sorted(i1)
     # a value whose floor point lies outside the index: none
-    monkeypatch.setattr(cs, "search", lambda *a: cs.Search(9e-9, 0, 0, 0, 0))
+    monkeypatch.setattr(srch, "search", lambda *a: cs.Search(9e-9, 0, 0, 0, 0))
     cs.floor_points.cache_clear()
     assert cs.floor_points("sg13g2_dfrbp_1", arc, "typ") == ()
     cs.floor_points.cache_clear()
@@ -255,8 +257,8 @@ def test_floor_points_step_towards_the_corner(monkeypatch):
 
 def test_search_runs_once_per_point_whatever_the_seed(monkeypatch):
     calls = []
-    monkeypatch.setattr(cs, "_search", lambda *a: calls.append(a) or cs.Search(1.0, 0, 0, 0, 0))
-    monkeypatch.setattr(cs, "_SEARCHES", {})
+    monkeypatch.setattr(srch, "_search", lambda *a: calls.append(a) or cs.Search(1.0, 0, 0, 0, 0))
+    monkeypatch.setattr(srch, "_SEARCHES", {})
     arc = cs.arcs_of("sg13g2_dfrbp_1")[0]
     r1 = cs.search("c", arc, "typ", 1e-11, 2e-11, "pushout", "copy", "grid", 5e-11)
     r2 = cs.search("c", arc, "typ", 1e-11, 2e-11, "pushout", "copy", "grid", 7e-11, "extrapolated")
@@ -449,13 +451,13 @@ def test_seed_for_each_kind_of_point():
 def test_search_table_visits_rows_in_order_with_the_seeds(monkeypatch):
     arc = cs.arcs_of("sg13g2_dfrbp_1")[0]
     i1, i2 = [1e-11, 2e-11, 4e-11], [1e-11, 3e-11]
-    monkeypatch.setattr(cs, "grid", lambda cell, arc_, pvt: (i1, i2))
+    monkeypatch.setattr(ctab, "grid", lambda cell, arc_, pvt: (i1, i2))
     calls = []
 
     def fake(cell, arc_, pvt, a, b, crit, source, where, seed=None, kind="near"):
         calls.append((a, b, seed, kind))
         return cs.Search(a * 1e3 + b * 7e3, 0, 0, 0, 0)           # a plane: every "step" seed is exact
-    monkeypatch.setattr(cs, "search", fake)
+    monkeypatch.setattr(srch, "search", fake)
     t = cs.search_table("sg13g2_dfrbp_1", arc, "typ")
     assert [(a, b) for a, b, _, _ in calls] == [(a, b) for a in i1 for b in i2]
     assert [k for *_, k in calls] == ["near", "near", "near", "step", "near", "step"]
@@ -611,7 +613,7 @@ def test_removal_search_says_its_resolution():
 
 # ----------------------------------------------------------------------------- fixed direct points
 def test_fixed_points_from_the_configuration(monkeypatch):
-    monkeypatch.setattr(cs, "floor_points", lambda cell, arc, pvt: ())     # no search here
+    monkeypatch.setattr(ctab, "floor_points", lambda cell, arc, pvt: ())     # no search here
     hold = cs.Arc("hold_rising", "fall_constraint", "D", "CLK")
     setup = cs.Arc("setup_rising", "rise_constraint", "D", "CLK")
     mpw = cs.Arc("min_pulse_width", "fall_constraint", "RESET_B", "RESET_B")
@@ -624,7 +626,7 @@ def test_fixed_points_from_the_configuration(monkeypatch):
     for bad, match in (({"timing_type": "hold_rising", "pin": "D", "point_ns": [9.0, 0.043]}, "outside"),
                        ({"timing_type": "hold_rising", "pin": "D", "point_ns": [0.225]}, "coordinates"),
                        ({"timing_type": "hold_falling", "pin": "D", "point_ns": [0.2, 0.2]}, "unknown")):
-        monkeypatch.setattr(cs, "settings", lambda b=bad: dict(base, fixed_direct_points=[b]))
+        monkeypatch.setattr(ctab, "settings", lambda b=bad: dict(base, fixed_direct_points=[b]))
         with pytest.raises(cs.ConstraintError, match=match):
             cs.fixed_points("sg13g2_dfrbp_1", hold, "fast")
 

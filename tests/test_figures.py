@@ -63,17 +63,19 @@ def test_record_all_records_the_cell_sample_as_a_gate(build, monkeypatch):
 @pytest.mark.parametrize("sample_passed", [True, False])
 def test_liberty_stage_gate_list_holds_the_cell_sample(build, monkeypatch, tmp_path, sample_passed):
     lc = _synthetic_liberty(monkeypatch, sample_passed)
-    from ribboncap.liberty import characterise as ch
+    from ribboncap.liberty import liberty_build, liberty_stage, recipes
     from ribboncap.liberty import yosys_map
-    monkeypatch.setattr(ch, "corners", lambda: ["typ", "slow"])
-    monkeypatch.setattr(ch, "liberty_file", lambda pvt: tmp_path / f"{pvt}.lib")
+    monkeypatch.setattr(recipes, "corners", lambda: ["typ", "slow"])
+    monkeypatch.setattr(liberty_build, "liberty_file", lambda pvt: tmp_path / f"{pvt}.lib")
     monkeypatch.setattr(yosys_map, "sta_read", lambda pvt: None)
     monkeypatch.setattr(yosys_map, "yosys_map", lambda pvt: {})
     monkeypatch.setattr(lc, "report_lines", lambda pvt, v, y: [])
     from ribboncap.liberty import constraint_check as cc
-    monkeypatch.setattr(cc, "record_all", lambda pvt, command: {f"{g}.{pvt}": _verdict(f"{g}.{pvt}") for g in cc.GATE_IDS})
-    monkeypatch.setattr(cc, "report_lines", lambda pvt: [])
-    stage = getattr(lc.liberty_stage, "__wrapped__", lc.liberty_stage)   # past an in-process memo, if any
+    from ribboncap.liberty import constraint_report
+    monkeypatch.setattr(cc, "record_all", lambda pvt, command: cc.Recorded(
+        pvt, {f"{g}.{pvt}": _verdict(f"{g}.{pvt}") for g in cc.GATE_IDS}, {}))
+    monkeypatch.setattr(constraint_report, "report_lines", lambda pvt, results: [])
+    stage = getattr(liberty_stage.stage, "__wrapped__", liberty_stage.stage)   # past an in-process memo, if any
     res = stage("pytest")
     names = [v.name for v in res["gates"]]
     assert "liberty.direct_cell_sample.typ" in names and "liberty.direct_cell_sample.slow" in names

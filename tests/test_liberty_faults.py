@@ -117,11 +117,8 @@ def test_swap_runs_cover_every_pair_of_the_sample():
 
 
 def _sign(cell: str, arc: cs.Arc, pvt: str, v: float) -> cc.SignResult:
-    """The sign check of a value: record_all's own run when it judged this arc on the same value in this
-    session (the same call), else a fresh sign_run."""
-    r = cc.RESULTS.get(pvt, {}).get(ch.constraint_key(cell, arc, pvt))
-    if r is not None and r.sign.value == v:
-        return r.sign
+    """The sign check of a value: cc.sign_run, whose sign_check.check runs once per process for the same
+    arguments (a value record_all judged in this session is not run again)."""
     return cc.sign_run(cell, arc, pvt, v)
 
 

@@ -14,7 +14,7 @@ from ribboncap.decks import bench, ngspice, session
 from ribboncap.inputs import config, kit, liberty_io
 from ribboncap.liberty import characterise as ch
 from ribboncap.liberty import constraints as cs
-from ribboncap.liberty import pincap
+from ribboncap.liberty import pincap, responses
 from ribboncap.timing import pathsim, verilog
 
 FF = "sg13g2_dfrbp_1"
@@ -34,6 +34,7 @@ def _decks() -> dict[str, list[str]]:
         "constraint": _constraint_decks(),
         "pin_capacitance": [pincap.ac_deck(FF, "D", [0.0, 0.6], "typ")],
         "clear": [ch.deck(FF, "typ", slews[1], loads[:2], related="RESET_B", settle_s=1e-9)],
+        "simulated_response": [responses.sense_ff_deck(FF, "typ")[0]],
         "crosstalk_bench": [bench.deck(synthetic_caps(), "rise_opposite_edge")],
         "path": [pathsim.deck(design, *spinewires.wires(design), 10, "typ", liberty_io.kit_header("typ"), "t")],
     }
@@ -69,6 +70,17 @@ def test_session_agrees_with_batch_on_every_deck_kind(tmp_path):
             assert got == _batch_values(folder / "deck.sp", text, optional), kind
             compared += sum(v is not None for v in got.values())
     assert compared > 0
+
+
+def test_a_meas_of_a_node_not_saved_reads_it_as_batch_mode_does(tmp_path):
+    """Batch mode adds the vectors .meas lines read to a deck's .save set; the session does the same."""
+    deck = _inverter(meas=".save v(y)\n.meas tran t_in when v(a)=0.6 rise=1\n.meas tran vmin min v(a)")
+    assert session.meas_saves(session.split_deck(deck).circuit) == ["save v(y) v(a)"]
+    assert session.meas_saves((".save v(x)", ".meas ac g find vdb(o,n) at=1e6", ".meas tran q max i(vdd)")) == \
+        ["save v(o) v(n) i(vdd)"]
+    got = _texts(ngspice.run_deck(deck, tmp_path))
+    assert got == _batch_values(tmp_path / "deck.sp", deck, frozenset()) and got["t_in"] is not None
+    assert session.meas_saves(session.split_deck(_inverter()).circuit) == []
 
 
 def test_constraint_runs_of_one_arc_share_one_circuit():

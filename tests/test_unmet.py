@@ -91,7 +91,7 @@ def test_fake_claim_is_a_false_claim():
 
 def test_claim_by_token_both_ways():
     assert anchors.judge([_rec(["pvt.typ"], tokens=["pvt.typ"])], IDS).built == {"pvt.typ": ["tests/test_x.py::test_x"]}
-    j = anchors.judge([_rec(["pvt.typ"], tokens=["pvt.slow"], functions=["ribboncap.liberty.characterise:_common"])], IDS)
+    j = anchors.judge([_rec(["pvt.typ"], tokens=["pvt.slow"], functions=["ribboncap.liberty.deck_text:_common"])], IDS)
     assert not j.built and j.false_claims
 
 

@@ -49,6 +49,26 @@ _ANALYSIS = re.compile(r"^\.(tran|ac|dc|op|noise)\b", re.IGNORECASE)
 _PWL_SOURCE = re.compile(r"^([vi]\w*)\s+(\S+)\s+(\S+)\s+pwl\s*\((.*)\)\s*$", re.IGNORECASE)
 
 
+_MEAS_VECTOR = re.compile(r"\b(v|vdb|vm|vp|vr|vi|i)\(\s*([^()]+?)\s*\)", re.IGNORECASE)
+
+
+def meas_saves(circuit: tuple[str, ...]) -> list[str]:
+    """`save` commands for the vectors the .meas lines read, where the circuit has .save lines: in batch mode
+    ngspice adds them to the saved set itself, in a session it does not (a .meas of an unsaved node fails
+    there with "no such vector"). Without .save lines every vector is kept and nothing is added."""
+    if not any(line.lower().startswith(".save") for line in circuit):
+        return []
+    out: list[str] = []
+    for line in circuit:
+        if not line.lower().startswith(".meas"):
+            continue
+        for kind, arg in _MEAS_VECTOR.findall(line):
+            names = [a.strip() for a in arg.split(",")]
+            vecs = [f"i({names[0]})"] if kind.lower() == "i" else [f"v({n})" for n in names]
+            out += [v for v in vecs if v not in out]
+    return [f"save {' '.join(out)}"] if out else []
+
+
 @dataclass(frozen=True)
 class DeckParts:
     """A deck split into the circuit a session loads once and what each run sets: the analysis line (without
@@ -199,6 +219,7 @@ class Session:
                 if self.circuits:
                     commands.append("remcirc")      # ngspice keeps every circuit sourced until it is removed
                 commands.append(f"source {Path(deck_path).resolve()}")
+                commands += meas_saves(parts.circuit)
                 self.loads += 1
                 self.circuits = 1
             else:

@@ -1,7 +1,7 @@
-"""Gates and checks of the constraint arcs (constraints.py) of one PVT corner.
+"""Gates and checks of the constraint arcs (constraints) of one PVT corner.
 
 Every constraint table is read back with liberty-parser from the candidate Liberty
-(characterise.candidate_file: every arc measured, the named misses included), so that a named miss's
+(liberty_build.candidate_file: every arc measured, the named misses included), so that a named miss's
 error is measured too, and judged arc by arc:
 - kit median: value by value at the kit's own constraint index points (our grid holds every kit point;
   no interpolation), median |rel error| per table at accuracy.lib_kit_median_rel_plain (plain netlists).
@@ -23,11 +23,14 @@ error is measured too, and judged arc by arc:
   constraint arc of the cell is among ours, each pin is a pin of the kit netlist's subckt, and a written
   constraint arc carries no timing_sense.
 
-An arc that misses any of the four judgements is a miss. The written Liberty (characterise.liberty_file)
+An arc that misses any of the four judgements is a miss. The written Liberty (liberty_build.liberty_file)
 leaves out the arcs config [characterisation.constraint_misses] names. check.constraint_misses fails
 when an arc that is not named misses, and when a named arc passes. The accuracy gates are judged over the
 arcs that are written; each named arc is recorded as an unmet figure liberty.constraint_miss.<arc> with
 its measured errors.
+
+record_all returns the corner's verdicts and its per-arc results together (Recorded); the report's lines
+(constraint_report.report_lines) are made from the results it is given.
 """
 from __future__ import annotations
 
@@ -38,9 +41,10 @@ from pathlib import Path
 
 from ribboncap.acceptance import figures, gates
 from ribboncap.inputs import config, kit, liberty_io
-from ribboncap.liberty import characterise as ch
-from ribboncap.liberty import constraints as cs
-from ribboncap.liberty import interp, libcompare
+from ribboncap.liberty import constraint_arcs as ca
+from ribboncap.liberty import constraint_tables as ctab
+from ribboncap.liberty import corner as corner_
+from ribboncap.liberty import interp, libcompare, liberty_build, recipes, sign_check
 from ribboncap.liberty.liberty_writer import Table
 
 Key = tuple[str, str, str, str, str]      # (cell, pin, timing_type, related_pin, table)
@@ -54,7 +58,7 @@ def _unq(s) -> str:
     return str(s).strip('"')
 
 
-def key_of(cell: str, arc: cs.Arc) -> Key:
+def key_of(cell: str, arc: ca.Arc) -> Key:
     return (cell, arc.pin, arc.timing_type, arc.related, arc.table)
 
 
@@ -70,7 +74,7 @@ def read_constraints(lib, cells: list[str], h: liberty_io.Header) -> dict[Key, T
             pin = _unq(pg.args[0])
             for tg in pg.get_groups("timing"):
                 tt = _unq(tg["timing_type"])
-                if tt not in cs.TIMING_TYPES:
+                if tt not in ca.TIMING_TYPES:
                     continue
                 for name in ("rise_constraint", "fall_constraint"):
                     g = tg.get_groups(name)
@@ -114,12 +118,12 @@ def _point_text(p: tuple[float, float | None]) -> str:
 @functools.cache
 def ours(pvt: str, lib_path: Path | None = None) -> dict[Key, Table]:
     """The candidate Liberty's constraint tables of the sample's arcs; a missing one raises."""
-    path = lib_path or ch.candidate_file(pvt)
+    path = lib_path or liberty_build.candidate_file(pvt)
     lib = liberty_io.parse_file(path)
     h = liberty_io.read_header(lib)
-    if h != ch.header(pvt):
+    if h != corner_.resolve(pvt).header:
         raise ConstraintCheckError(f"{path}: header differs from the kit header of {pvt}")
-    arcs = cs.sample_arcs(pvt)
+    arcs = ca.sample_arcs(pvt)
     tabs = read_constraints(lib, sorted(arcs), h)
     missing = [key_of(c, a) for c, al in arcs.items() for a in al if key_of(c, a) not in tabs]
     if missing:
@@ -130,7 +134,7 @@ def ours(pvt: str, lib_path: Path | None = None) -> dict[Key, Table]:
 @functools.cache
 def kit_tables(pvt: str) -> dict[Key, Table]:
     lib = liberty_io.parse_file(kit.liberty_path(pvt))
-    return read_constraints(lib, sorted(cs.sample_arcs(pvt)), ch.header(pvt))
+    return read_constraints(lib, sorted(ca.sample_arcs(pvt)), corner_.resolve(pvt).header)
 
 
 def kit_name_check(cells: list[str], pvt: str, kit_tabs: dict[Key, Table] | None = None) -> list[str]:
@@ -138,9 +142,9 @@ def kit_name_check(cells: list[str], pvt: str, kit_tabs: dict[Key, Table] | None
     returns the discrepancies."""
     bad = []
     kt = kit_tabs if kit_tabs is not None else read_constraints(
-        liberty_io.parse_file(kit.liberty_path(pvt)), cells, ch.header(pvt))
+        liberty_io.parse_file(kit.liberty_path(pvt)), cells, corner_.resolve(pvt).header)
     for cell in cells:
-        arcs = cs.arcs_of(cell)
+        arcs = ca.arcs_of(cell)
         ours_keys = {key_of(cell, a) for a in arcs}
         kit_keys = {k for k in kt if k[0] == cell}
         for k in sorted(ours_keys - kit_keys):
@@ -161,16 +165,16 @@ def written_sense_check(lib, cells: list[str]) -> list[str]:
     for cell in cells:
         for pg in lib.get_groups("cell", cell)[0].get_groups("pin"):
             for tg in pg.get_groups("timing"):
-                if _unq(tg["timing_type"]) in cs.TIMING_TYPES and tg["timing_sense"] is not None:
+                if _unq(tg["timing_type"]) in ca.TIMING_TYPES and tg["timing_sense"] is not None:
                     bad.append(f"{cell}/{_unq(pg.args[0])}: {_unq(tg['timing_type'])} arc carries a timing_sense")
     return bad
 
 
 def check_names(pvt: str, lib_path: Path | None = None) -> list[str]:
     """Name check (module docstring); returns the discrepancies."""
-    cells = sorted(cs.sample_arcs(pvt))
+    cells = sorted(ca.sample_arcs(pvt))
     return kit_name_check(cells, pvt) + written_sense_check(
-        liberty_io.parse_file(lib_path or ch.candidate_file(pvt)), cells)
+        liberty_io.parse_file(lib_path or liberty_build.candidate_file(pvt)), cells)
 
 
 # ----------------------------------------------------------------------------- judgements
@@ -222,10 +226,9 @@ class SignResult:
         return self.inside_passes and self.outside_passes is False
 
 
-def sign_run(cell: str, arc: cs.Arc, pvt: str, v: float) -> SignResult:
+def sign_run(cell: str, arc: ca.Arc, pvt: str, v: float) -> SignResult:
     """The sign check of a written value v (s) at the check point: sign_check's own runs at v + a and v - a
     (a = margin(v)) on the kit's netlist, judged by the written criterion against its own reference run."""
-    from ribboncap.liberty import sign_check
     a = margin(v)
     j = sign_check.check(cell, arc, pvt, v, a)
     return SignResult(v, a, j.inside, j.outside, j)
@@ -233,7 +236,7 @@ def sign_run(cell: str, arc: cs.Arc, pvt: str, v: float) -> SignResult:
 
 @dataclass
 class ArcResult:
-    key: str                                   # characterise.constraint_key
+    key: str                                   # recipes.constraint_key
     kit: gates.Verdict
     direct: gates.Verdict
     sample: gates.Verdict
@@ -263,17 +266,17 @@ def arc_results(pvt: str, lib_path: Path | None = None) -> dict[str, ArcResult]:
     tabs = ours(pvt, lib_path)
     kit_ = kit_tables(pvt)
     ki = kit_items(tabs, kit_)
-    di = direct_items(tabs, {**cs.direct(pvt, "gate"), **cs.direct(pvt, "fixed")})
-    si = direct_items(tabs, cs.direct(pvt, "sample"))
-    cap = cs.direct(pvt, "gate", "capture")
-    push = cs.direct(pvt, "gate")
+    di = direct_items(tabs, {**ctab.direct(pvt, "gate"), **ctab.direct(pvt, "fixed")})
+    si = direct_items(tabs, ctab.direct(pvt, "sample"))
+    cap = ctab.direct(pvt, "gate", "capture")
+    push = ctab.direct(pvt, "gate")
     out = {}
     rel = config.accuracy("lib_kit_median_rel_plain")
-    for cell, arcs in cs.sample_arcs(pvt).items():
+    for cell, arcs in ca.sample_arcs(pvt).items():
         for arc in arcs:
             k = key_of(cell, arc)
-            name = ch.constraint_key(cell, arc, pvt)
-            s_con, s_rel = cs.check_point(pvt, arc)
+            name = recipes.constraint_key(cell, arc, pvt)
+            s_con, s_rel = ca.check_point(pvt, arc)
             v = value_at(tabs[k], s_con, s_rel)
             out[name] = ArcResult(
                 name, gates.median_gate(f"{name} kit", {f"{name}@{p}": x for p, x in ki[k].items()}, rel),
@@ -314,15 +317,23 @@ def _merge(verdicts: list[gates.Verdict], name: str, kind: str) -> gates.Verdict
     return gates.Verdict(name, kind, all(v.passed for v in verdicts), w.value, w.limit, w.worst_item, detail)
 
 
+@dataclass
+class Recorded:
+    """What record_all judged at a corner: the verdicts it recorded and every arc's results."""
+    pvt: str
+    verdicts: dict[str, gates.Verdict]        # figure id -> Verdict
+    results: dict[str, ArcResult]             # arc key (recipes.constraint_key) -> its judgements
+
+
 def record_all(pvt: str, command: str = "ribboncap.liberty.constraint_check.record_all",
-               lib_path: Path | None = None) -> dict[str, gates.Verdict]:
-    """Judge and record a corner's constraint arcs (module docstring); {figure id: Verdict}. Raises
-    when a check can't run (a name discrepancy included)."""
+               lib_path: Path | None = None) -> Recorded:
+    """Judge and record a corner's constraint arcs (module docstring); the verdicts ({figure id: Verdict})
+    and the per-arc results. Raises when a check can't run (a name discrepancy included)."""
     bad = check_names(pvt, lib_path)
     if bad:
         raise ConstraintCheckError(f"constraint arc names at {pvt}: " + "; ".join(bad))
     results = arc_results(pvt, lib_path)
-    named = ch.named_misses()
+    named = recipes.named_misses()
     written = [r for n, r in results.items() if n not in named]
     out: dict[str, tuple[gates.Verdict, bool]] = {}
     if written:
@@ -344,57 +355,8 @@ def record_all(pvt: str, command: str = "ribboncap.liberty.constraint_check.reco
             out[f"liberty.constraint_miss.{n}"] = (v, False)
     for fid, (v, gate) in out.items():
         figures.record(fid, v, command, gate=gate)
-    RESULTS[pvt] = results
-    return {fid: v for fid, (v, _) in out.items()}
+    return Recorded(pvt, {fid: v for fid, (v, _) in out.items()}, results)
 
-
-RESULTS: dict[str, dict[str, ArcResult]] = {}     # the last record_all's results per corner (for the report)
 
 GATE_IDS = ("accuracy.lib_kit_median.constraints", "accuracy.lib_direct_worst.constraints",
             "liberty.direct_cell_sample.constraints", "check.constraint_sign", "check.constraint_misses")
-
-
-# ----------------------------------------------------------------------------- report
-def _ps(x: float) -> str:
-    return f"{x * 1e12:.1f}"
-
-
-def report_lines(pvt: str) -> list[str]:
-    """Markdown: per arc its kit median, direct and sample worst, sign check and the two criteria at the
-    gate's points; then one line per pair of tables whose swap the sign check or the direct gate can or
-    can't see (swap_check, on the candidate Liberty's tables)."""
-    from ribboncap.liberty import swap_check
-    if pvt not in RESULTS:
-        return []
-    allow = config.accuracy("lib_direct_worst_abs_ps") * 1e-12
-    rel = config.accuracy("lib_direct_worst_rel")
-    lines = [f"#### Constraint arcs at PVT {pvt}", "", cs.criterion_text(), "",
-             "| arc | kit median | direct worst (of allowance) | sample worst | sign check (v +- a, ps) | written? |",
-             "|---|---|---|---|---|---|"]
-    named = ch.named_misses()
-    for n, r in sorted(RESULTS[pvt].items()):
-        lines.append(f"| {n} | {100 * r.kit.value:.1f} % | {r.direct.value:.2f} | {r.sample.value:.2f} | "
-                     f"{_ps(r.sign.value)} +- {_ps(r.sign.margin)}: inside "
-                     f"{'meets' if r.sign.inside_passes else 'misses'}, outside "
-                     f"{ {True: 'meets', False: 'misses', None: 'not run'}[r.sign.outside_passes]} | "
-                     f"{'no: ' + named[n] if n in named else 'yes'} |")
-    lines += ["", "Written (push-out) and plain-capture criterion at the direct gate's points (ps):", ""]
-    for n, r in sorted(RESULTS[pvt].items()):
-        for pt, (p, c) in r.capture.items():
-            differ = abs(p - c) > max(rel * abs(p), allow)
-            lines.append(f"- {n} at {pt} ns: push-out {_ps(p)}, capture {_ps(c)}"
-                         + (" (they differ by more than the allowance: the push-out value is written, because "
-                            "a capture with a late output still costs the path its delay)" if differ else ""))
-    pairs = swap_check.corner_pairs(ours(pvt), pvt)
-    lines += ["", "Swaps of two tables (each written in the other's place), judged from the tables at the sign "
-              "check's point and the direct gate's points (ribboncap.liberty.swap_check):", ""]
-    lines += [f"- {p.line()}" for p in pairs] or ["- no pair of tables is characterised at this corner"]
-    return lines + [""]
-
-
-def benchmark_lines() -> list[str]:
-    rows = cs.benchmark_rows()
-    if not rows:
-        return []
-    return (["| timing_type | ngspice runs | ngspice time (s, summed) |", "|---|---|---|"]
-            + [f"| {t} | {n} | {s:.0f} |" for t, n, s in rows])

@@ -1,12 +1,19 @@
-"""The Liberty stage as the main job calls it (flow.run_all): libcompare.liberty_stage(), which
-characterises, writes and checks the project's Liberty at every PVT corner of config [pvt]; then, when the
-main job's sample ("all") is active, the committed sample's recipe (config [characterisation.committed_sample])
-written from the same characterisation into the build folder and set beside tests/cases' committed copy."""
+"""The Liberty stage as the main job calls it (flow.run_all: run()): stage(), which characterises, writes and
+checks the project's Liberty at every PVT corner of config [pvt]; then, when the main job's sample ("all") is
+active, the committed sample's recipe (config [characterisation.committed_sample]) written from the same
+characterisation into the build folder and set beside tests/cases' committed copy.
+
+stage() returns every corner's verdicts and the constraint arcs' per-arc results (constraint_check.Recorded)
+with the report's lines made from them; nothing is kept in a module global for the report to read."""
 from __future__ import annotations
 
+import functools
 from pathlib import Path
 
+from ribboncap.acceptance import trace
 from ribboncap.inputs import config, paths
+from ribboncap.liberty import constraint_arcs, constraint_check, constraint_report, libcompare, liberty_build
+from ribboncap.liberty import recipes, yosys_map
 
 
 def committed_sample() -> dict:
@@ -14,22 +21,55 @@ def committed_sample() -> dict:
 
 
 def write_committed_sample() -> dict:
-    """The committed sample's cells at its corner, written by characterise.write_sample from this process's
+    """The committed sample's cells at its corner, written by liberty_build.write_sample from this process's
     characterisation to build/liberty/samples/<name>; {"path", "committed", "identical"} (identical: byte for byte
     the file tests/cases holds)."""
-    from ribboncap.liberty import characterise as ch
     s = committed_sample()
     committed = paths.ROOT / s["file"]
-    out = ch.write_sample(s["pvt"], list(s["cells"]), paths.build_dir() / "liberty" / "samples" / Path(s["file"]).name)
+    out = liberty_build.write_sample(s["pvt"], list(s["cells"]),
+                                     paths.build_dir() / "liberty" / "samples" / Path(s["file"]).name)
     same = committed.is_file() and committed.read_bytes() == out.read_bytes()
     return {"path": out, "committed": committed, "identical": same}
 
 
+@trace.cached()
+@functools.cache
+def stage(command: str = "ribboncap.liberty.liberty_stage.stage") -> dict:
+    """The whole Liberty stage at every PVT corner of config [pvt]: characterise, write, compare and
+    record, OpenSTA read and Yosys map of each corner's Liberty.
+
+    Returns {'liberty': {pvt: path}, 'verdicts': {id.pvt: Verdict}, 'gates': [gate Verdicts],
+    'yosys_cells': {pvt: {...}}, 'constraint_results': {pvt: {arc key: constraint_check.ArcResult}} (the
+    corners whose sample has constraint arcs), 'lines': [markdown lines]}. Raises on any failure that keeps a
+    check from running (including an OpenSTA or Yosys warning and a written arc that disagrees with the
+    simulated response); a missed gate is in its verdict."""
+    paths_, verdicts, lines, ycells, cresults = {}, {}, [], {}, {}
+    gates_ = []
+    for pvt in recipes.corners():
+        paths_[pvt] = liberty_build.liberty_file(pvt)
+        v = libcompare.record_all(pvt, command)
+        verdicts.update(v)
+        gates_ += [v[f"{g}.{pvt}"] for g in libcompare.GATE_IDS]
+        if constraint_arcs.sample_arcs(pvt):
+            rec = constraint_check.record_all(pvt, command)
+            cv = rec.verdicts
+            cresults[pvt] = rec.results
+            verdicts.update(cv)
+            gates_ += [cv[f"{g}.{pvt}"] for g in constraint_check.GATE_IDS if f"{g}.{pvt}" in cv]
+        yosys_map.sta_read(pvt)
+        ycells[pvt] = yosys_map.yosys_map(pvt)
+        lines += libcompare.report_lines(pvt, v, ycells[pvt]) + constraint_report.report_lines(pvt, cresults.get(pvt))
+    bench = constraint_report.benchmark_lines()
+    if bench:
+        lines += ["#### Constraint characterisation: ngspice runs and time per timing_type (benchmark figures, "
+                  "this process; the grid, direct, sample, capture and sign runs together)", ""] + bench + [""]
+    return {"liberty": paths_, "verdicts": verdicts, "gates": gates_, "yosys_cells": ycells,
+            "constraint_results": cresults, "lines": lines}
+
+
 def run(command: str = "ribboncap run") -> dict:
-    from ribboncap.liberty import characterise as ch
-    from ribboncap.liberty import libcompare
-    res = libcompare.liberty_stage(command)
-    if ch.sample_name() == "all":
+    res = stage(command)
+    if recipes.sample_name() == "all":
         smp = write_committed_sample()
         res["committed_sample"] = smp
         res["lines"] += [f"Committed sample ({smp['committed'].relative_to(paths.ROOT)}: "

@@ -1,7 +1,7 @@
 """The netlist copy the characterisation reads.
 
 copy_for(pvt) writes build/char/netlist/<pvt>/cells.spice: the `.subckt` ... `.ends` blocks of every cell
-the corner's sample characterises (characterise.cells and tie_cells), copied line by line from the kit's
+the corner's sample characterises (recipes.cells and tie_cells), copied line by line from the kit's
 cell netlist (config [kit] cell_netlist), with a comment naming that file. The table, pin-capacitance and
 constraint decks include this copy (it holds a handful of cells where the kit's file holds all of them);
 the direct, sample, response and AC decks include the kit's file where it lies. So a change in the copy
@@ -16,6 +16,7 @@ import re
 from pathlib import Path
 
 from ribboncap.inputs import kit, paths
+from ribboncap.liberty import recipes
 
 
 class NetlistError(RuntimeError):
@@ -49,8 +50,7 @@ def copy_text(source: Path, cells: list[str]) -> str:
 @functools.cache
 def copy_for(pvt: str) -> Path:
     """Write (once per process) and return the corner's netlist copy."""
-    from ribboncap.liberty import characterise as ch
-    cells = list(dict.fromkeys(ch.cells(pvt) + ch.tie_cells(pvt)))
+    cells = list(dict.fromkeys(recipes.cells(pvt) + recipes.tie_cells(pvt)))
     dest = paths.build_dir() / "char" / "netlist" / pvt / "cells.spice"
     dest.parent.mkdir(parents=True, exist_ok=True)
     dest.write_text(copy_text(kit.kit_file("cell_netlist"), cells))

@@ -33,14 +33,14 @@ prep_step_ns 0.5, 1, 2, 4 and 8 (the state-setting edges that far apart, and fro
 edge prep_step_ns after the state was set, so the CLK edge's time followed the offset (the setup and recovery
 references' came about 2 ns after their other runs'): this arc's boundary then lay 1.18 ps above the written
 value; as now, 0.48 ps below it.) The run ends settle_ns after the last measured ramp. Edge times come from the
-kit Liberty header of the corner (characterise.header: input thresholds, slew thresholds and derate;
-characterise.ramp_full: the full-swing time of a linear ramp whose lower-to-upper transition is the index times
+kit Liberty header of the corner (corner.Corner's header: input thresholds, slew thresholds and derate;
+deck_text.ramp_full: the full-swing time of a linear ramp whose lower-to-upper transition is the index times
 the derate) and the offset convention of constraints' docstring: setup and recovery x = t(CLK) - t(constrained),
 hold and removal x = t(constrained) - t(CLK), min_pulse_width x = the width between the pulse's two crossings,
 all at the input threshold. Output load: the smallest load of the cell's delay grid on Q (and Q_N), as the
 characterisation's constraint decks use; transient step and maximum step as theirs ([characterisation]
 tran_step_ps, [characterisation.constraints] tran_max_step_ps). Supply, temperature and model section:
-characterise._common.
+deck_text._common.
 
 Judgement, from the numbers ngspice printed (read from the run's log, and checked to agree with run_deck's):
 - each measured offset equals the asked one within the printed precision of the two crossings (half a unit in
@@ -68,8 +68,11 @@ from pathlib import Path
 
 from ribboncap.decks import ngspice
 from ribboncap.inputs import config, liberty_io, paths
-from ribboncap.liberty import characterise as ch
-from ribboncap.liberty import constraints as cs
+from ribboncap.liberty import constraint_arcs as ca
+from ribboncap.liberty import corner as corner_
+from ribboncap.liberty import deck_text as dt
+from ribboncap.liberty import delay_grid as dg
+from ribboncap.liberty import recipes
 
 ROLES = {"ref": "the reference", "in": "the inside run, x = v + a", "out": "the outside run, x = v - a"}
 _DIGITS = 12                  # significant digits of the deck's own edge times and levels
@@ -122,8 +125,8 @@ class Kind:
         return frozenset() if self.q_new is None else frozenset({"t_q"})
 
 
-def kind_of(cell: str, arc: cs.Arc) -> Kind:
-    spec = ch.FFS.get(cell)
+def kind_of(cell: str, arc: ca.Arc) -> Kind:
+    spec = recipes.FFS.get(cell)
     if spec is None:
         raise SignCheckError(f"{cell}: not a flip-flop of the characterisation")
     tt = arc.timing_type
@@ -147,28 +150,28 @@ def kind_of(cell: str, arc: cs.Arc) -> Kind:
     raise SignCheckError(f"{cell} {arc.name}: no sign check deck")
 
 
-def _ramps(arc: cs.Arc, pvt: str, k: Kind) -> tuple[float, float, float]:
+def _ramps(arc: ca.Arc, pvt: str, k: Kind) -> tuple[float, float, float]:
     """(constrained ramp, related ramp, state-setting ramp) full-swing times (s) at the check point; a pulse's
     two edges both take the constrained one."""
-    h = ch.header(pvt)
-    s_con, s_rel = cs.check_point(pvt, arc)
-    r_con = ch.ramp_full(s_con, k.con_dir, h)
+    h = corner_.resolve(pvt).header
+    s_con, s_rel = ca.check_point(pvt, arc)
+    r_con = dt.ramp_full(s_con, k.con_dir, h)
     if s_rel is None:
-        r_rel = ch.ramp_full(s_con, "fall" if k.con_dir == "rise" else "rise", h)
+        r_rel = dt.ramp_full(s_con, "fall" if k.con_dir == "rise" else "rise", h)
         s_prep = s_con
     else:
-        r_rel = ch.ramp_full(s_rel, "rise", h)
+        r_rel = dt.ramp_full(s_rel, "rise", h)
         s_prep = min(s_con, s_rel)
-    return r_con, r_rel, max(ch.ramp_full(s_prep, "rise", h), ch.ramp_full(s_prep, "fall", h))
+    return r_con, r_rel, max(dt.ramp_full(s_prep, "rise", h), dt.ramp_full(s_prep, "fall", h))
 
 
-def settled_offset(cell: str, arc: cs.Arc, pvt: str) -> float:
+def settled_offset(cell: str, arc: ca.Arc, pvt: str) -> float:
     """The reference's offset: settled_ns plus both full-swing ramps (a pulse: its two edges)."""
     r_con, r_rel, _ = _ramps(arc, pvt, kind_of(cell, arc))
     return float(settings()["settled_ns"]) * 1e-9 + r_con + r_rel
 
 
-def pulse_floor(h: liberty_io.Header, arc: cs.Arc, ramp: float) -> float:
+def pulse_floor(h: liberty_io.Header, arc: ca.Arc, ramp: float) -> float:
     """The narrowest full-swing pulse between its input-threshold crossings: its trailing ramp starts where the
     leading one ends: ramp * (1 - c(lead) + c(trail))."""
     lead = "rise" if arc.table == "rise_constraint" else "fall"
@@ -186,11 +189,11 @@ class Plan:
     values: dict[str, str] = field(default_factory=dict)
 
 
-def plan(cell: str, arc: cs.Arc, pvt: str, x: float, role: str) -> Plan:
+def plan(cell: str, arc: ca.Arc, pvt: str, x: float, role: str) -> Plan:
     """The edges of one run at the check point, offset x (module docstring)."""
     k = kind_of(cell, arc)
     s = settings()
-    h = ch.header(pvt)
+    h = corner_.resolve(pvt).header
     step = float(s["prep_step_ns"]) * 1e-9
     r_con, r_rel, rp = _ramps(arc, pvt, k)
     if rp >= step or r_con >= step:
@@ -200,7 +203,7 @@ def plan(cell: str, arc: cs.Arc, pvt: str, x: float, role: str) -> Plan:
     for key in prep:
         val[f"{key}_end"] = val[key] + rp
     ready = (len(prep) + 1) * step           # every measured edge starts at or after this
-    s_con, s_rel = cs.check_point(pvt, arc)
+    s_con, s_rel = ca.check_point(pvt, arc)
     if arc.timing_type == "min_pulse_width":
         lead, trail = k.con_dir, ("fall" if k.con_dir == "rise" else "rise")
         floor = pulse_floor(h, arc, r_con)
@@ -233,27 +236,27 @@ def plan(cell: str, arc: cs.Arc, pvt: str, x: float, role: str) -> Plan:
     return Plan(k, x, starts, slews, _values(cell, arc, pvt, k, x, role, val, r_con, r_rel, rp))
 
 
-def _values(cell: str, arc: cs.Arc, pvt: str, k: Kind, x: float, role: str, val: dict[str, float],
+def _values(cell: str, arc: ca.Arc, pvt: str, k: Kind, x: float, role: str, val: dict[str, float],
             r_con: float, r_rel: float, rp: float) -> dict[str, str]:
-    """The template's fill: the corner's model section, supply and temperature (characterise._common, the
+    """The template's fill: the corner's model section, supply and temperature (deck_text._common, the
     kit's netlist where it lies), thresholds, load, instance and the edge times."""
-    spec = ch.FFS[cell]
-    h = ch.header(pvt)
-    vdd = ch._vdd(pvt)
-    tstep = float(ch.settings()["tran_step_ps"]) * 1e-12
-    load = ch.grid(pvt, cell)[1][0]
-    s_con, s_rel = cs.check_point(pvt, arc)
+    spec = recipes.FFS[cell]
+    h = corner_.resolve(pvt).header
+    vdd = corner_.resolve(pvt).vdd
+    tstep = float(recipes.settings()["tran_step_ps"]) * 1e-12
+    load = dg.grid(pvt, cell)[1][0]
+    s_con, s_rel = ca.check_point(pvt, arc)
     nodes = {spec.q: "q", spec.clk: "clk", spec.d: "d", spec.rst: "rst", "VDD": "vdd", "VSS": "0"}
     if spec.qn:
         nodes[spec.qn] = "qn"
-    out = dict(ch._common(cell, pvt, None))
+    out = dict(dt._common(cell, pvt, None))
     rise_lo, rise_hi = h.slew_lower_rise * vdd, h.slew_upper_rise * vdd
     fall_lo, fall_hi = h.slew_lower_fall * vdd, h.slew_upper_fall * vdd
     out.update({
         "pin": arc.pin, "table": arc.table, "related": arc.related, "role": ROLES[role], "x": _n(x),
         "label": f"PVT {pvt}, constrained transition {_n(s_con)} s"
                  + ("" if s_rel is None else f", related transition {_n(s_rel)} s"),
-        "instance": ch._instance(cell, nodes),
+        "instance": dt._instance(cell, nodes),
         "qn_load": f"CLQN qn 0 {_n(load)}" if spec.qn else "* (the cell has no Q_N)",
         "slew_span": f"{(h.slew_upper_rise - h.slew_lower_rise) / h.slew_derate:g}",
         "ramp_con": _n(r_con), "ramp_rel": _n(r_rel), "ramp_prep": _n(rp), "load": _n(load), "vdd": _n(vdd),
@@ -277,7 +280,7 @@ def _values(cell: str, arc: cs.Arc, pvt: str, k: Kind, x: float, role: str, val:
 
 
 def deck(p: Plan) -> str:
-    return ch.fill(p.kind.template, p.values)
+    return dt.fill(p.kind.template, p.values)
 
 
 # ----------------------------------------------------------------------------- reading
@@ -396,15 +399,15 @@ def verdict(ref: Outcome, inside: Outcome, outside: Outcome | None, k: Kind) -> 
 
 
 # ----------------------------------------------------------------------------- running
-def check_folder(cell: str, arc: cs.Arc, pvt: str, v: float) -> Path:
+def check_folder(cell: str, arc: ca.Arc, pvt: str, v: float) -> Path:
     return paths.build_dir() / "char" / pvt / "sign" / f"{cell}_{arc.name.replace('/', '_')}_{v * 1e12:.6g}ps"
 
 
-def reference_folder(cell: str, arc: cs.Arc, pvt: str) -> Path:
+def reference_folder(cell: str, arc: ca.Arc, pvt: str) -> Path:
     return paths.build_dir() / "char" / pvt / "sign" / f"{cell}_{arc.name.replace('/', '_')}_reference"
 
 
-def run(cell: str, arc: cs.Arc, pvt: str, x: float, role: str, where: Path) -> Outcome:
+def run(cell: str, arc: ca.Arc, pvt: str, x: float, role: str, where: Path) -> Outcome:
     """One deck run through decks.ngspice.run_deck in `where` (deck <role>.sp, log <role>.log), judged alone from
     the numbers its log prints, which must agree with run_deck's."""
     p = plan(cell, arc, pvt, x, role)
@@ -416,14 +419,14 @@ def run(cell: str, arc: cs.Arc, pvt: str, x: float, role: str, where: Path) -> O
             meas[n] is not None and text[n] is not None and _number(n, text[n])[0] == meas[n])
         if not same:
             raise SignCheckError(f"measure {n}: the log says {text[n]!r}, run_deck {meas[n]!r}")
-    return outcome(p, text, ch._vdd(pvt))
+    return outcome(p, text, corner_.resolve(pvt).vdd)
 
 
 _REFS: dict[tuple, Outcome] = {}
 _REF_LOCK = threading.Lock()
 
 
-def reference(cell: str, arc: cs.Arc, pvt: str) -> Outcome:
+def reference(cell: str, arc: ca.Arc, pvt: str) -> Outcome:
     """The reference run of an arc at a corner (constrained edge settled far away), once per process."""
     key = (cell, arc, pvt, str(paths.build_dir()))
     with _REF_LOCK:
@@ -436,7 +439,7 @@ _CHECKS: dict[tuple, Judged] = {}
 _CHECK_LOCKS: dict[tuple, threading.Lock] = {}
 
 
-def check(cell: str, arc: cs.Arc, pvt: str, v: float, a: float) -> Judged:
+def check(cell: str, arc: ca.Arc, pvt: str, v: float, a: float) -> Judged:
     """The sign check of a written value v with margin a (s): the reference, inside and outside runs; once per
     process for the same arguments (the same decks give the same numbers; a check that raises is not kept)."""
     key = (cell, arc, pvt, v, a, str(paths.build_dir()))
@@ -448,13 +451,13 @@ def check(cell: str, arc: cs.Arc, pvt: str, v: float, a: float) -> Judged:
         return _CHECKS[key]
 
 
-def _check(cell: str, arc: cs.Arc, pvt: str, v: float, a: float) -> Judged:
+def _check(cell: str, arc: ca.Arc, pvt: str, v: float, a: float) -> Judged:
     k = kind_of(cell, arc)
     where = check_folder(cell, arc, pvt, v)
     ref = reference(cell, arc, pvt)
     inside = run(cell, arc, pvt, v + a, "in", where)
     outside = None
     if arc.timing_type != "min_pulse_width" or \
-            v - a >= pulse_floor(ch.header(pvt), arc, _ramps(arc, pvt, k)[0]):
+            v - a >= pulse_floor(corner_.resolve(pvt).header, arc, _ramps(arc, pvt, k)[0]):
         outside = run(cell, arc, pvt, v - a, "out", where)
     return verdict(ref, inside, outside, k)

@@ -21,12 +21,13 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ribboncap.liberty import characterise as ch
+from ribboncap.liberty import constraint_arcs as ca
 from ribboncap.liberty import constraint_check as cc
-from ribboncap.liberty import constraints as cs
+from ribboncap.liberty import constraint_tables as ctab
+from ribboncap.liberty import recipes
 from ribboncap.liberty.liberty_writer import Table
 
-# (kind, label, table A, table B); a table is (timing_type, table name, pin role of characterise.FFSpec)
+# (kind, label, table A, table B); a table is (timing_type, table name, pin role of recipes.FFSpec)
 PAIRS = (
     ("rise_fall", "setup_rising rise_constraint / fall_constraint",
      ("setup_rising", "rise_constraint", "d"), ("setup_rising", "fall_constraint", "d")),
@@ -136,10 +137,10 @@ def compare(kind: str, cell: str, label: str, keys: tuple[cc.Key, cc.Key], first
     return PairCheck(kind, cell, label, keys, tuple(pts))
 
 
-def arc_of(cell: str, member: tuple[str, str, str]) -> cs.Arc:
+def arc_of(cell: str, member: tuple[str, str, str]) -> ca.Arc:
     tt, table, role = member
-    pin = getattr(ch.FFS[cell], role)
-    found = [a for a in cs.arcs_of(cell) if (a.timing_type, a.table, a.pin) == (tt, table, pin)]
+    pin = getattr(recipes.FFS[cell], role)
+    found = [a for a in ca.arcs_of(cell) if (a.timing_type, a.table, a.pin) == (tt, table, pin)]
     if len(found) != 1:
         raise SwapCheckError(f"{cell}: {len(found)} arcs {tt} {table} on {pin} (one expected)")
     return found[0]
@@ -150,7 +151,7 @@ def corner_pairs(tabs: dict[cc.Key, Table], pvt: str, kinds: tuple[str, ...] = K
     constraint_check.ours(pvt)), judged at the corner's sign check point and gate points."""
     out = []
     for cell in sorted({k[0] for k in tabs}):
-        if cell not in ch.FFS:
+        if cell not in recipes.FFS:
             raise SwapCheckError(f"{cell}: constraint tables of a cell that is not a flip-flop")
         for kind, label, ma, mb in PAIRS:
             if kind not in kinds:
@@ -159,9 +160,9 @@ def corner_pairs(tabs: dict[cc.Key, Table], pvt: str, kinds: tuple[str, ...] = K
             ka, kb = cc.key_of(cell, a), cc.key_of(cell, b)
             if ka not in tabs or kb not in tabs:
                 continue
-            sp = cs.check_point(pvt, a)
-            if cs.check_point(pvt, b) != sp:
+            sp = ca.check_point(pvt, a)
+            if ca.check_point(pvt, b) != sp:
                 raise SwapCheckError(f"{cell} {label}: the two tables' sign check points differ")
             out.append(compare(kind, cell, label, (ka, kb), tabs[ka], tabs[kb], sp,
-                               cs.gate_points(cell, a, pvt), cs.gate_points(cell, b, pvt)))
+                               ctab.gate_points(cell, a, pvt), ctab.gate_points(cell, b, pvt)))
     return out

@@ -9,7 +9,7 @@
   abc runs ABC_SCRIPT: Yosys' default script for -liberty less `scorr` and `dretime`, the two
   sequential steps, which print that same warning on the combinational network Yosys hands to ABC
   (abc is run without -dff, so the network it maps never holds a latch). The mapped netlist (write_verilog) is read back: every cell instance
-  must be a cell of the Liberty, the three registers flip-flops of characterise.FFS (Yosys' dfflibmap
+  must be a cell of the Liberty, the three registers flip-flops of recipes.FFS (Yosys' dfflibmap
   picks among the Liberty's flops: with sg13g2_dfrbpq_1 written, the one with fewer pins), and no
   internal $_DFF_ / $_ cell may remain.
 """
@@ -19,9 +19,11 @@ import functools
 import re
 from pathlib import Path
 
-from ribboncap.liberty import characterise as ch
 from ribboncap.decks import tools
 from ribboncap.inputs import config, paths
+from ribboncap.liberty import corner as corner_
+from ribboncap.liberty import delay_grid as dg
+from ribboncap.liberty import liberty_build, recipes
 
 
 class MapError(RuntimeError):
@@ -91,13 +93,13 @@ def _sta_values(pvt: str) -> dict[str, str]:
     """SDC values of the read check, from config [sdc] (ns keys) and the smallest grid load, in the
     Liberty's units (the kit header's)."""
     sdc = config.study()["sdc"]
-    h = ch.header(pvt)
+    h = corner_.resolve(pvt).header
     ns = 1e-9          # the [sdc] keys are in ns by their names
     return {"period": f"{sdc['clock_period_ns'] * ns / h.time_s:g}",
             "in_delay": f"{sdc['input_delay_ns'] * ns / h.time_s:g}",
             "out_delay": f"{sdc['output_delay_ns'] * ns / h.time_s:g}",
             "in_tran": f"{sdc['input_transition_ns'] * ns / h.time_s:g}",
-            "load": f"{min(ch.grid(pvt, c)[1][0] for c in ch.cells(pvt)) / h.cap_f:g}"}
+            "load": f"{min(dg.grid(pvt, c)[1][0] for c in recipes.cells(pvt)) / h.cap_f:g}"}
 
 
 @functools.cache
@@ -109,7 +111,7 @@ def _lib_cells(lib_path: Path) -> frozenset[str]:
 
 def sta_read(pvt: str, lib_path: Path | None = None, run_dir: Path | None = None) -> str:
     """OpenSTA reads a corner's Liberty and times a small netlist of its cells; returns OpenSTA's output."""
-    lib_path = Path(lib_path or ch.liberty_file(pvt)).resolve()
+    lib_path = Path(lib_path or liberty_build.liberty_file(pvt)).resolve()
     run_dir = Path(run_dir or paths.build_dir() / "liberty" / f"sta_read_{pvt}")
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "ribboncap_libcheck.v").write_text(STA_NETLIST)
@@ -131,7 +133,7 @@ def instances(mapped_verilog: str) -> list[tuple[str, str]]:
 
 def check_mapped(mapped_verilog: str, lib_cells: frozenset[str], n_flops: int) -> dict[str, int]:
     """Counts of cell types; raises MapError for a leftover internal cell, a cell not in the
-    Liberty, or a count of flip-flops (characterise.FFS) that differs from n_flops."""
+    Liberty, or a count of flip-flops (recipes.FFS) that differs from n_flops."""
     inst = instances(mapped_verilog)
     if not inst:
         raise MapError("mapped netlist has no instances")
@@ -144,7 +146,7 @@ def check_mapped(mapped_verilog: str, lib_cells: frozenset[str], n_flops: int) -
     foreign = [t for t in counts if t not in lib_cells]
     if foreign:
         raise MapError(f"cells not in the Liberty: {foreign}")
-    flops = {t: n for t, n in counts.items() if t in ch.FFS}
+    flops = {t: n for t, n in counts.items() if t in recipes.FFS}
     if sum(flops.values()) != n_flops:
         raise MapError(f"{sum(flops.values())} flip-flops mapped ({flops}), {n_flops} expected")
     return counts
@@ -152,7 +154,7 @@ def check_mapped(mapped_verilog: str, lib_cells: frozenset[str], n_flops: int) -
 
 def yosys_map(pvt: str, lib_path: Path | None = None, run_dir: Path | None = None) -> dict[str, int]:
     """Map the small register design with a corner's Liberty; returns the cell counts of the mapped netlist."""
-    lib_path = Path(lib_path or ch.liberty_file(pvt)).resolve()
+    lib_path = Path(lib_path or liberty_build.liberty_file(pvt)).resolve()
     run_dir = Path(run_dir or paths.build_dir() / "liberty" / f"yosys_map_{pvt}")
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "ribboncap_regs.v").write_text(YOSYS_DESIGN)

@@ -52,10 +52,10 @@ ANCHORS: list[tuple[str, list[str | tuple[str, ...]]]] = [
     ("corner.{name}", ["corner.{name}"]),
     # timing/sta.py _analysis(), where an analysis pair (PVT and geometry corner) is resolved
     ("analysis.{name}", ["analysis.{name}"]),
-    # liberty/characterise.py _common() (every characterisation deck) and decks/bench.py deck(), where a
+    # liberty/deck_text.py _common() (every characterisation deck) and decks/bench.py deck(), where a
     # PVT corner is resolved for a deck; bench.run_batch() on every call (its in-process memo of the bench
-    # runs lies inside it); characterise's memoised tables, pin_caps, library, liberty_file and
-    # candidate_file through trace.cached
+    # runs lies inside it); the characterisation's memoised table_walk.tables, pin_capacitance.pin_caps and
+    # liberty_build.library, liberty_file and candidate_file through trace.cached
     ("pvt.{name}", ["pvt.{name}"]),
     # the family's token (touched by layouts/layout.py draw(), extraction/structure_caps.py extract_one()
     # and rows(), and by extraction/field_caps.py's field solves) together with Magic's extraction of a
@@ -67,9 +67,9 @@ ANCHORS: list[tuple[str, list[str | tuple[str, ...]]]] = [
     ("bench.{cell}.{pin}.{driver}", ["bench.{cell}.{pin}.{driver}"]),
     # the capture check of a victim cell: touched nowhere yet (no capture check is built)
     ("capture.{cell}", ["capture.{cell}"]),
-    # liberty/liberty_writer.py where a cell is written, liberty/characterise.py _common() where a cell's
-    # deck is filled, and characterise's memoised tables, pin_caps, library, liberty_file and
-    # candidate_file (trace.cached: every cell of the corner's sample)
+    # liberty/liberty_writer.py where a cell is written, liberty/deck_text.py _common() where a cell's
+    # deck is filled, and the characterisation's memoised table_walk.tables, pin_capacitance.pin_caps and
+    # liberty_build.library, liberty_file and candidate_file (trace.cached: every cell of the corner's sample)
     ("liberty.{cell}", ["liberty.{cell}"]),
     # the CharLib run of a cell: touched nowhere yet (no CharLib run is built)
     ("charlib.{cell}", ["charlib.{cell}"]),
@@ -130,7 +130,7 @@ ANCHORS: list[tuple[str, list[str | tuple[str, ...]]]] = [
     # the other report items (charlib_deltas, fill_paper): touched nowhere yet
     ("report.{name}", ["report.{name}"]),
     ("option.{name}", ["option.{name}"]),
-    # liberty/characterise.py tables(): the characterisation of CI's fixed sample of cells (trace.cached,
+    # liberty/table_walk.py tables(): the characterisation of CI's fixed sample of cells (trace.cached,
     # while the sample is "ci")
     ("ci.sample", ["ci.sample"]),
     # cli.py check-time, the wall-time check .ci/run makes

@@ -1,0 +1,158 @@
+"""Constraint arcs of the D flip-flops (recipes.FFS): which arcs (Arc, arcs_of: setup_rising and hold_rising on
+D, recovery_rising and removal_rising on RESET_B, min_pulse_width on CLK and RESET_B, as the kit's Liberty lists
+them for these cells), which of them the active sample characterises at a corner (sample_arcs), the kit's
+constraint index of a corner (kit_index, index_grid: each interval cut into index_subdivisions geometric steps
+but the first, cut into first_interval_pieces) and the sign check's point (check_point), the criterion's text
+(criterion_text) and the runs' counts per timing_type (RUNS, SECONDS, benchmark_rows). The criterion and the
+search are described in constraints' docstring.
+"""
+from __future__ import annotations
+
+import functools
+import threading
+from collections import Counter
+from dataclasses import dataclass
+
+from ribboncap.inputs import config, kit, liberty_io
+from ribboncap.liberty import corner as corner_
+from ribboncap.liberty import delay_grid as dg
+from ribboncap.liberty import recipes
+
+TIMING_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
+CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+MPW_VARIABLES = ("constrained_pin_transition",)
+
+
+_lock = threading.Lock()
+RUNS: Counter = Counter()       # ngspice runs per timing_type
+SECONDS: Counter = Counter()    # their summed wall time (s)
+
+
+class ConstraintError(RuntimeError):
+    pass
+
+
+def settings() -> dict:
+    return config.study()["characterisation"]["constraints"]
+
+
+def criterion_text() -> str:
+    s = settings()
+    return (f"Constraint criterion (push-out, written): the least offset of the constrained edge from the related "
+            f"edge (input thresholds, in the safe direction) at which the flop takes the right value with its "
+            f"output delay at most {1 + float(s['pushout_fraction']):g} x its delay with the constrained edge "
+            f"settled {float(s['settled_ns']):g} ns plus both ramps away; removal: the output stays within "
+            f"{float(s['glitch_fraction']):g} of the supply from its held rail; min_pulse_width: at least the "
+            f"full-swing pulse. Search: Brent's method on CLK->Q minus its limit to within "
+            f"{float(s['resolution_ps']) / 2:g} ps of the boundary; removal: halvings to "
+            f"{float(s['removal_resolution_ps']):g} ps, the last passing offset; plain capture (reported only): "
+            f"halvings to {float(s['capture_resolution_ps']):g} ps. Output load: the smallest load of the "
+            f"cell's delay grid; transient maximum step {float(s['tran_max_step_ps']):g} ps. The flop holds the "
+            f"opposite value before each measured edge.")
+
+
+# ----------------------------------------------------------------------------- arcs
+@dataclass(frozen=True)
+class Arc:
+    timing_type: str       # Liberty timing_type
+    table: str             # rise_constraint / fall_constraint
+    pin: str               # constrained pin (the pin group the arc is written in)
+    related: str           # related pin
+
+    @property
+    def name(self) -> str:
+        return f"{self.pin}/{self.timing_type}/{self.table}"
+
+    @property
+    def one_axis(self) -> bool:
+        return self.timing_type == "min_pulse_width"
+
+
+def arcs_of(cell: str) -> list[Arc]:
+    """Every constraint arc of a flip-flop, as the kit's Liberty lists them for the dfrbp cells."""
+    if cell not in recipes.FFS:
+        raise ConstraintError(f"no constraint recipe for {cell}")
+    s = recipes.FFS[cell]
+    return [Arc("setup_rising", "rise_constraint", s.d, s.clk), Arc("setup_rising", "fall_constraint", s.d, s.clk),
+            Arc("hold_rising", "rise_constraint", s.d, s.clk), Arc("hold_rising", "fall_constraint", s.d, s.clk),
+            Arc("recovery_rising", "rise_constraint", s.rst, s.clk),
+            Arc("removal_rising", "rise_constraint", s.rst, s.clk),
+            Arc("min_pulse_width", "rise_constraint", s.clk, s.clk),
+            Arc("min_pulse_width", "fall_constraint", s.clk, s.clk),
+            Arc("min_pulse_width", "fall_constraint", s.rst, s.rst)]
+
+
+def sample_arcs(pvt: str) -> dict[str, list[Arc]]:
+    """{cell: arcs} the active sample (recipes.sample_name) characterises at a corner."""
+    if recipes.sample_name() == "all":
+        return {c: arcs_of(c) for c in recipes.cells(pvt) if c in recipes.FFS}
+    smp = config.study()["characterisation"]["samples"][recipes.sample_name()]["constraints"]
+    if pvt not in smp:
+        return {}
+    per = smp[pvt]
+    bad = [t for t in per["timing_types"] if t not in TIMING_TYPES]
+    if bad:
+        raise ConstraintError(f"unknown timing_type in the sample: {bad}")
+    out = {}
+    for c in per["cells"]:
+        if c not in recipes.cells(pvt):
+            raise ConstraintError(f"{c}: constraint sample cell is not characterised at {pvt}")
+        out[c] = [a for a in arcs_of(c) if a.timing_type in per["timing_types"]]
+    return out
+
+
+# ----------------------------------------------------------------------------- grid
+def index_from(lib, template: str, variables: tuple[str, ...], h: liberty_io.Header) -> list[list[float]]:
+    """The index (s) of a constraint lu_table_template of a parsed Liberty, one list per variable."""
+    found = lib.get_groups("lu_table_template", template)
+    if len(found) != 1:
+        raise ConstraintError(f"lu_table_template {template}: {len(found)} groups (one expected)")
+    g = found[0]
+    got = tuple(str(g[f"variable_{k + 1}"]) for k in range(len(variables)))
+    if got != variables or g[f"variable_{len(variables) + 1}"] is not None:
+        raise ConstraintError(f"lu_table_template {template}: variables {got}, expected {variables}")
+    out = []
+    for k in range(len(variables)):
+        try:
+            vals = [float(v) * h.time_s for v in g.get_array(f"index_{k + 1}")[0]]
+        except (TypeError, ValueError, IndexError, AttributeError) as e:
+            raise ConstraintError(f"lu_table_template {template}: index_{k + 1} not read ({e})") from None
+        out.append(dg.check_index(f"{template} index_{k + 1}", vals))
+    return out
+
+
+@functools.cache
+def kit_index(pvt: str, one_axis: bool) -> tuple[tuple[float, ...], ...]:
+    lib = liberty_io.parse_file(kit.liberty_path(pvt))
+    s = settings()
+    name, var = (s["mpw_template"], MPW_VARIABLES) if one_axis else (s["template"], CONSTRAINT_VARIABLES)
+    return tuple(tuple(x) for x in index_from(lib, name, var, corner_.resolve(pvt).header))
+
+
+def index_grid(pvt: str, arc: Arc) -> tuple[list[float], list[float] | None]:
+    """(constrained transitions s, related transitions s or None for one axis): the kit's constraint
+    index with its first interval cut into first_interval_pieces geometric steps and every other interval
+    into index_subdivisions[axis] (history in config)."""
+    s = settings()
+    n1, n2 = (int(v) for v in s["index_subdivisions"])
+    first = int(s["first_interval_pieces"])
+    idx = kit_index(pvt, arc.one_axis)
+
+    def axis(vals, n):
+        vals = list(vals)
+        return dg.refine(vals[:2], first)[:-1] + dg.refine(vals[1:], n)
+    return (axis(idx[0], n1), None) if arc.one_axis else (axis(idx[0], n1), axis(idx[1], n2))
+
+
+
+def check_point(pvt: str, arc: Arc) -> tuple[float, float | None]:
+    """The grid point of the sign check: the smallest transitions of both axes."""
+    i1, i2 = index_grid(pvt, arc)
+    return (i1[0], None if i2 is None else i2[0])
+
+
+
+def benchmark_rows() -> list[tuple[str, int, float]]:
+    """(timing_type, ngspice runs, summed ngspice wall time s) of this process so far."""
+    with _lock:
+        return [(t, RUNS[t], SECONDS[t]) for t in TIMING_TYPES if RUNS[t]]

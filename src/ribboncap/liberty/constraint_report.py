@@ -1,0 +1,54 @@
+"""The report's lines of the constraint arcs: one corner's judgements (report_lines, from the results
+constraint_check.record_all returned) and the runs and time per timing_type (benchmark_lines).
+"""
+from __future__ import annotations
+
+from ribboncap.inputs import config
+from ribboncap.liberty import constraint_arcs as ca
+from ribboncap.liberty import constraint_check as cc
+from ribboncap.liberty import recipes, swap_check
+
+
+def _ps(x: float) -> str:
+    return f"{x * 1e12:.1f}"
+
+
+def report_lines(pvt: str, results: dict[str, cc.ArcResult] | None) -> list[str]:
+    """Markdown of a corner's constraint arcs from record_all's results (constraint_check.Recorded.results;
+    None: no arc judged at the corner, no line): per arc its kit median, direct and sample worst, sign check
+    and the two criteria at the gate's points; then one line per pair of tables whose swap the sign check or
+    the direct gate can or can't see (swap_check, on the candidate Liberty's tables)."""
+    if results is None:
+        return []
+    allow = config.accuracy("lib_direct_worst_abs_ps") * 1e-12
+    rel = config.accuracy("lib_direct_worst_rel")
+    lines = [f"#### Constraint arcs at PVT {pvt}", "", ca.criterion_text(), "",
+             "| arc | kit median | direct worst (of allowance) | sample worst | sign check (v +- a, ps) | written? |",
+             "|---|---|---|---|---|---|"]
+    named = recipes.named_misses()
+    for n, r in sorted(results.items()):
+        lines.append(f"| {n} | {100 * r.kit.value:.1f} % | {r.direct.value:.2f} | {r.sample.value:.2f} | "
+                     f"{_ps(r.sign.value)} +- {_ps(r.sign.margin)}: inside "
+                     f"{'meets' if r.sign.inside_passes else 'misses'}, outside "
+                     f"{ {True: 'meets', False: 'misses', None: 'not run'}[r.sign.outside_passes]} | "
+                     f"{'no: ' + named[n] if n in named else 'yes'} |")
+    lines += ["", "Written (push-out) and plain-capture criterion at the direct gate's points (ps):", ""]
+    for n, r in sorted(results.items()):
+        for pt, (p, c) in r.capture.items():
+            differ = abs(p - c) > max(rel * abs(p), allow)
+            lines.append(f"- {n} at {pt} ns: push-out {_ps(p)}, capture {_ps(c)}"
+                         + (" (they differ by more than the allowance: the push-out value is written, because "
+                            "a capture with a late output still costs the path its delay)" if differ else ""))
+    pairs = swap_check.corner_pairs(cc.ours(pvt), pvt)
+    lines += ["", "Swaps of two tables (each written in the other's place), judged from the tables at the sign "
+              "check's point and the direct gate's points (ribboncap.liberty.swap_check):", ""]
+    lines += [f"- {p.line()}" for p in pairs] or ["- no pair of tables is characterised at this corner"]
+    return lines + [""]
+
+
+def benchmark_lines() -> list[str]:
+    rows = ca.benchmark_rows()
+    if not rows:
+        return []
+    return (["| timing_type | ngspice runs | ngspice time (s, summed) |", "|---|---|---|"]
+            + [f"| {t} | {n} | {s:.0f} |" for t, n, s in rows])

@@ -1,0 +1,196 @@
+"""The walk over a constraint table: its grid (index_grid and, for a one-axis table, floor_points), the points
+the direct gates judge (gate_points, sample_points, fixed_points), the order and seeds of a table's searches
+(seed_for, search_table), a corner's tables in a pool (tables) and the direct searches (direct). The searches
+are constraint_search's; the grid is described in constraints' docstring.
+"""
+from __future__ import annotations
+
+import functools
+from concurrent.futures import ThreadPoolExecutor
+
+from ribboncap import runlog
+from ribboncap.acceptance import trace
+from ribboncap.liberty import constraint_search as srch
+from ribboncap.liberty import corner as corner_
+from ribboncap.liberty import deck_text as dt
+from ribboncap.liberty import delay_grid as dg
+from ribboncap.liberty import interp, recipes
+from ribboncap.liberty.constraint_arcs import (TIMING_TYPES, Arc, ConstraintError, index_grid, sample_arcs,
+                                               settings)
+from ribboncap.liberty.constraint_decks import pulse_floor
+from ribboncap.liberty.constraint_search import Search, run_searches
+from ribboncap.liberty.liberty_writer import Table
+
+@functools.cache
+def floor_points(cell: str, arc: Arc, pvt: str) -> tuple[float, ...]:
+    """One-axis (min_pulse_width) tables: transitions near the corner where the narrowest full-swing pulse
+    (pulse_floor, linear in the transition) overtakes the pulse the flop needs. From the value v at the
+    index's first point: s1 = the transition whose floor equals v; then, floor_point_iterations times, the
+    transition whose floor equals the value found at the last one (the flop's own need grows with the
+    transition, so each step moves towards the corner). Each point lies strictly inside an index interval,
+    else the iteration stops there. A min_pulse_width is the greater of the two, so the table has a corner
+    there, which grid points must hold for linear interpolation to follow it. The searches are those
+    tables() reuses (search caches by point)."""
+    s = settings()
+    if not arc.one_axis or int(s["floor_point_iterations"]) < 1:
+        return ()
+    i1 = index_grid(pvt, arc)[0]
+    h = corner_.resolve(pvt).header
+    per_s = pulse_floor(h, arc, dt.ramp_full(1.0, "rise", h))      # floor per second of transition
+    v = srch.search(cell, arc, pvt, i1[0], None, "pushout", "copy", "grid").value
+    out: list[float] = []
+    for _ in range(int(s["floor_point_iterations"])):
+        s_k = v / per_s
+        if not any(a < s_k < b for a, b in zip(i1, i1[1:])) or \
+                min(abs(s_k - x) for x in i1 + out) < 1e-3 * s_k:
+            break
+        out.append(s_k)
+        v = srch.search(cell, arc, pvt, s_k, None, "pushout", "copy", "grid", v).value
+    return tuple(out)
+
+
+def grid(cell: str, arc: Arc, pvt: str) -> tuple[list[float], list[float] | None]:
+    """The table's grid: index_grid, and for a one-axis table its floor_points."""
+    i1, i2 = index_grid(pvt, arc)
+    return sorted(i1 + list(floor_points(cell, arc, pvt))), i2
+
+
+def grid_points(cell: str, arc: Arc, pvt: str) -> list[tuple[float, float | None]]:
+    i1, i2 = grid(cell, arc, pvt)
+    return [(a, None) for a in i1] if i2 is None else [(a, b) for a in i1 for b in i2]
+
+
+def gate_points(cell: str, arc: Arc, pvt: str) -> list[tuple[float, float | None]]:
+    """The direct gate's points: geometric midpoints of the first interval and of the last interval of
+    both axes (one axis: of its first and last interval)."""
+    i1, i2 = grid(cell, arc, pvt)
+    m = dg.midpoint
+    if i2 is None:
+        return [(m(i1[0], i1[1]), None), (m(i1[-2], i1[-1]), None)]
+    return [(m(i1[0], i1[1]), m(i2[0], i2[1])), (m(i1[-2], i1[-1]), m(i2[-2], i2[-1]))]
+
+
+def sample_points(cell: str, arc: Arc, pvt: str) -> list[tuple[float, float | None]]:
+    """A fixed-seed sample (delay_grid.sample_cells_from, [characterisation].sample_seed) of the other
+    grid-cell midpoints of the written grid, where no table value was searched. One axis: the midpoints of the
+    inner intervals. The grid itself was refined after misses at earlier grids' sampled midpoints (config
+    history): those points are judged on every run as fixed points (fixed_points)."""
+    i1, i2 = grid(cell, arc, pvt)
+    m = dg.midpoint
+    if i2 is None:
+        return [(m(a, b), None) for a, b in list(zip(i1, i1[1:]))[1:-1]]
+    n = int(settings()["sample_cells"])
+    cells_ = dg.sample_cells_from(i1, i2, n, int(recipes.settings()["sample_seed"]))
+    return [(m(i1[i], i1[i + 1]), m(i2[j], i2[j + 1])) for i, j in cells_]
+
+
+def fixed_points(cell: str, arc: Arc, pvt: str) -> list[tuple[float, float | None]]:
+    """The points where an earlier grid missed the direct gate (config [characterisation.constraints]
+    fixed_direct_points), for every table of the entry's timing_type at its pin, judged by the direct gate on
+    every run whatever the grid. A point outside the grid's span, or with the wrong number of axes, raises."""
+    i1, i2 = grid(cell, arc, pvt)
+    out = []
+    for e in settings()["fixed_direct_points"]:
+        if e["timing_type"] not in TIMING_TYPES:
+            raise ConstraintError(f"fixed_direct_points: unknown timing_type {e['timing_type']}")
+        if e["timing_type"] != arc.timing_type or e["pin"] != arc.pin:
+            continue
+        pt = [float(v) * 1e-9 for v in e["point_ns"]]
+        if len(pt) != (1 if i2 is None else 2):
+            raise ConstraintError(f"fixed_direct_points {e}: {len(pt)} coordinates for a "
+                                  f"{'one' if i2 is None else 'two'}-axis table")
+        for v, ax in zip(pt, (i1, i2)):
+            if not ax[0] <= v <= ax[-1]:
+                raise ConstraintError(f"fixed_direct_points {e}: {v:.4g} s outside the grid [{ax[0]:.4g}, {ax[-1]:.4g}] s")
+        out.append((pt[0], None if i2 is None else pt[1]))
+    return out
+
+
+
+# ----------------------------------------------------------------------------- tables
+def seed_for(i: int, j: int, i1: list[float], i2: list[float] | None, vals: dict) -> tuple[float | None, str]:
+    """The first bracket's centre and kind for grid point (i, j) of a table, from the values this table's
+    own searches found before it (vals[(i, j)], s); a table is searched row by row, each row along the
+    related transition (one axis: along the constrained transition):
+    - the first point: no seed (the wide bracket);
+    - the second point of the first row (one axis: of the table): the first's value ("near");
+    - the first row's later points: the line through the row's two previous points ("extrapolated");
+    - the first point of a later row: the line through the first column's two previous points, or the
+      first row's first value for the second row ("near": the column changes fast);
+    - any other point: its left neighbour plus the step the row above took between the same two columns
+      ("step": v(i, j-1) + v(i-1, j) - v(i-1, j-1))."""
+    def line(x0, x1, x, v0, v1):
+        return v1 + (v1 - v0) * (x - x1) / (x1 - x0)
+    if i2 is None:
+        if i == 0:
+            return None, "near"
+        if i == 1:
+            return vals[(0, 0)], "near"
+        return line(i1[i - 2], i1[i - 1], i1[i], vals[(i - 2, 0)], vals[(i - 1, 0)]), "extrapolated"
+    if i == 0:
+        if j == 0:
+            return None, "near"
+        if j == 1:
+            return vals[(0, 0)], "near"
+        return line(i2[j - 2], i2[j - 1], i2[j], vals[(0, j - 2)], vals[(0, j - 1)]), "extrapolated"
+    if j == 0:
+        if i == 1:
+            return vals[(0, 0)], "near"
+        return line(i1[i - 2], i1[i - 1], i1[i], vals[(i - 2, 0)], vals[(i - 1, 0)]), "near"
+    return vals[(i, j - 1)] + vals[(i - 1, j)] - vals[(i - 1, j - 1)], "step"
+
+
+def search_table(cell: str, arc: Arc, pvt: str) -> Table:
+    """One table's grid searches in order (seed_for), one ngspice run at a time."""
+    i1, i2 = grid(cell, arc, pvt)
+    cols = [None] if i2 is None else list(range(len(i2)))
+    vals: dict[tuple[int, int], float] = {}
+    for i in range(len(i1)):
+        for j in cols:
+            jj = 0 if j is None else j
+            seed, kind = seed_for(i, jj, i1, i2, vals)
+            r = srch.search(cell, arc, pvt, i1[i], None if i2 is None else i2[jj], "pushout", "copy", "grid", seed, kind)
+            vals[(i, jj)] = r.value
+    if i2 is None:
+        return Table(list(i1), [], [[vals[(i, 0)] for i in range(len(i1))]])
+    return Table(list(i1), list(i2), [[vals[(i, j)] for j in cols] for i in range(len(i1))])
+
+
+@trace.cached()
+@functools.cache
+def tables(pvt: str) -> dict[str, dict[Arc, Table]]:
+    """{cell: {arc: Table}} of the sample's constraint arcs at a corner (values in s), one table per pool
+    job (search_table). A one-axis table has index_2 [] and one row."""
+    jobs = [(cell, arc) for cell, arcs in sample_arcs(pvt).items() for arc in arcs]
+    out: dict[str, dict[Arc, Table]] = {}
+    with ThreadPoolExecutor(max_workers=runlog.workers()) as pool:
+        futures = [pool.submit(search_table, cell, arc, pvt) for cell, arc in jobs]
+        for k, ((cell, arc), fut) in enumerate(zip(jobs, futures), 1):
+            out.setdefault(cell, {})[arc] = fut.result()
+            runlog.progress(f"constraint tables ({pvt} grid)", k, len(jobs))
+    return out
+
+
+def direct(pvt: str, which: str, crit: str = "pushout") -> dict[tuple[str, Arc, tuple], Search]:
+    """Searches at the direct gate's points ("gate"), the earlier grids' miss points ("fixed") or the sampled
+    points ("sample"), on the kit's netlist where it lies (not the characterisation's copy)."""
+    pick = {"gate": gate_points, "fixed": fixed_points, "sample": sample_points}[which]
+    tabs = tables(pvt)
+    jobs = []
+    for cell, arcs in sample_arcs(pvt).items():
+        for arc in arcs:
+            for p in pick(cell, arc, pvt):
+                seed = table_value(tabs[cell][arc], p[0], p[1])
+                # push-out: the written table there (+- table_window_ps); capture: below it by up to tens of ps
+                jobs.append((cell, arc, pvt, p[0], p[1], crit, "kit", f"direct_{which}", seed,
+                             "table" if crit == "pushout" else "near"))
+    res = run_searches(jobs, f"{pvt} direct {which} {crit}")
+    return {(j[0], j[1], (j[3], j[4])): res[j] for j in jobs}
+
+
+def table_value(t: Table, s_con: float, s_rel: float | None) -> float:
+    """A Table interpolated at a point (s): interp.bilinear, one axis interp.linear."""
+    if not t.index_2:
+        return interp.linear(t.index_1, t.values[0], s_con)
+    return interp.bilinear(t.index_1, t.index_2, t.values, s_con, s_rel)
+

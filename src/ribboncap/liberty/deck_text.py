@@ -1,0 +1,191 @@
+"""Text shared by the characterisation's deck builders: the templates (templates/*.sp, string.Template with
+optional blocks), the values every deck shares (_common: model section, netlist, temperature, supply, step,
+slew thresholds; _thresholds: threshold levels in V), numbers as a deck writes them (_f), linear input
+ramps (ramp_full), instance lines (_instance), the flip-flop's per-load blocks (_ff_loads), and the
+settled-level and input-transition checks of a deck's measures (rail_of, _check_level, _check_slew).
+
+Every function that needs corner values takes a corner.Corner (or a config [pvt] name, resolved once at
+its top).
+
+Optional blocks: a template line `*[if NAME]` opens a block and `*[end NAME]` closes it; fill() keeps the
+block's lines where blocks[NAME] is true and drops them where it is false, and drops both marker lines
+either way, before the template's ${...} fields are filled.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+from string import Template
+
+from ribboncap.acceptance import trace
+from ribboncap.inputs import kit, liberty_io
+from ribboncap.liberty import corner as corner_
+from ribboncap.liberty.corner import Corner
+from ribboncap.liberty.recipes import CharError, CombSpec, FFSpec, settings
+
+TEMPLATES = Path(__file__).parent / "templates"
+# Settling time of the pin-capacitance and response decks after an edge (s); those decks read their
+# levels and fail when a level is off its rail.
+SETTLE_S = 2.5e-9
+# Band (fraction of the supply) around a rail that counts as settled.
+SETTLE_BAND = 0.02
+
+
+def ramp_full(slew_s: float, edge: str, h: liberty_io.Header) -> float:
+    """Full-swing time of a linear ramp whose lower-to-upper transition is slew_s * slew_derate."""
+    lo, hi = (h.slew_lower_rise, h.slew_upper_rise) if edge == "rise" else (h.slew_lower_fall, h.slew_upper_fall)
+    return slew_s * h.slew_derate / (hi - lo)
+
+
+def _instance(cell: str, nodes: dict[str, str]) -> str:
+    pins = kit.subckt_pins(cell)
+    missing = [p for p in pins if p not in nodes]
+    if missing:
+        raise CharError(f"{cell}: no node for pins {missing}")
+    return " ".join(nodes[p] for p in pins)
+
+
+def _common(cell: str, pvt: str | Corner, netlist: Path | None = None) -> dict:
+    """Values every deck template shares. netlist: the cell netlist the deck includes; the kit's file
+    where it lies unless given (the characterisation passes its copy, netlist.copy_for)."""
+    c = corner_.resolve(pvt)
+    trace.touch(f"pvt.{c.name}")
+    trace.touch(f"liberty.{cell}")
+    h = c.header
+    nl = netlist if netlist is not None else kit.kit_file("cell_netlist")
+    return {"cell": cell, "mos_lib": c.mos_lib, "cell_netlist": str(nl),
+            "temp_c": f"{c.temp_c:g}", "vdd": f"{c.vdd:g}",
+            "tstep": f"{float(settings()['tran_step_ps']) * 1e-12:g}",
+            "slew_lo_pct": f"{h.slew_lower_rise * 100:g}", "slew_hi_pct": f"{h.slew_upper_rise * 100:g}"}
+
+
+def _thresholds(pvt: str | Corner) -> dict:
+    c = corner_.resolve(pvt)
+    h, v = c.header, c.vdd
+    return {"in_slew_lo_r": f"{h.slew_lower_rise * v:.6g}", "in_slew_hi_r": f"{h.slew_upper_rise * v:.6g}",
+            "in_slew_lo_f": f"{h.slew_lower_fall * v:.6g}", "in_slew_hi_f": f"{h.slew_upper_fall * v:.6g}",
+            "out_slew_lo_r": f"{h.slew_lower_rise * v:.6g}", "out_slew_hi_r": f"{h.slew_upper_rise * v:.6g}",
+            "out_slew_lo_f": f"{h.slew_lower_fall * v:.6g}", "out_slew_hi_f": f"{h.slew_upper_fall * v:.6g}",
+            "vin_rise": f"{h.input_rise * v:.6g}", "vin_fall": f"{h.input_fall * v:.6g}",
+            "vout_rise": f"{h.output_rise * v:.6g}", "vout_fall": f"{h.output_fall * v:.6g}",
+            "settle_hi": f"{(1 - SETTLE_BAND) * v:.6g}", "settle_lo": f"{SETTLE_BAND * v:.6g}"}
+
+
+def template_text(name: str) -> str:
+    path = TEMPLATES / name
+    if not path.is_file():
+        raise CharError(f"template missing: {path}")
+    return path.read_text()
+
+
+def select_blocks(text: str, blocks: dict[str, bool], name: str = "template") -> str:
+    """The text with each optional block (`*[if NAME]` ... `*[end NAME]`) kept where blocks[NAME] is true and
+    dropped where it is false; the marker lines are dropped. A block the dict does not name, an unclosed or
+    nested block raises CharError."""
+    out: list[str] = []
+    open_: str | None = None
+    for line in text.splitlines(keepends=True):
+        s = line.strip()
+        if s.startswith("*[if ") and s.endswith("]"):
+            key = s[len("*[if "):-1].strip()
+            if open_ is not None:
+                raise CharError(f"{name}: block {key} opened inside block {open_}")
+            if key not in blocks:
+                raise CharError(f"{name}: optional block {key} is neither kept nor dropped")
+            open_ = key
+            continue
+        if s.startswith("*[end ") and s.endswith("]"):
+            key = s[len("*[end "):-1].strip()
+            if key != open_:
+                raise CharError(f"{name}: block end {key} does not close {open_}")
+            open_ = None
+            continue
+        if open_ is None or blocks[open_]:
+            out.append(line)
+    if open_ is not None:
+        raise CharError(f"{name}: block {open_} is not closed")
+    return "".join(out)
+
+
+def template(name: str, blocks: dict[str, bool] | None = None) -> Template:
+    return Template(select_blocks(template_text(name), blocks or {}, name))
+
+
+def fill(name: str, values: dict, blocks: dict[str, bool] | None = None) -> str:
+    """A template filled with values, its optional blocks kept or dropped by blocks."""
+    return template(name, blocks).substitute(values)
+
+
+def _tstep() -> float:
+    return float(settings()["tran_step_ps"]) * 1e-12
+
+
+def _f(x: float) -> str:
+    """A number as written into a deck: 12 significant digits, so that an edge time near 20 ns is placed to
+    0.01 fs (6 digits placed it to 0.1 ps)."""
+    return f"{x:.12g}"
+
+
+def _label(slew_s: float, loads: list[float], c: Corner) -> str:
+    return f"PVT {c.name}, transition {_f(slew_s)} s, loads {', '.join(_f(x) for x in loads)} F"
+
+
+def comb_nodes(spec: CombSpec, inpin: str, pvt: str | Corner, side_level: int | None = None, out: str = "out"
+               ) -> tuple[dict[str, str], str]:
+    """Node map of a combinational deck (arc input -> in, output -> out, other inputs -> h_<pin>)
+    and the source lines holding the other inputs."""
+    if inpin not in spec.inpins:
+        raise CharError(f"{spec.cell}: {inpin} is not an input")
+    c = corner_.resolve(pvt)
+    lvl = spec.side_level if side_level is None else side_level
+    nodes = {inpin: "in", spec.outpin: out, "VDD": "vdd", "VSS": "vss"}
+    lines = []
+    for p in spec.inpins:
+        if p != inpin:
+            nodes[p] = f"h_{p.lower()}"
+            lines.append(f"VH_{p} h_{p.lower()} 0 DC {_f(lvl * c.vdd)}")
+    return nodes, "\n".join(lines)
+
+
+def _wait(slew_s: float, edge: str, h: liberty_io.Header, settle_s: float) -> float:
+    """Time after a measured ramp ends before the next event: the settle time. The settle time counts
+    from the input's threshold crossing, which lies inside the ramp, so the output also has the rest of
+    the ramp; each deck's level measures check that it settled."""
+    return settle_s
+
+
+def _ff_instance(spec: FFSpec, k: int) -> str:
+    nodes = {spec.q: f"q{k}", spec.clk: "clk", spec.d: "d", spec.rst: "rst", "VDD": "vdd", "VSS": "vss"}
+    if spec.qn:
+        nodes[spec.qn] = f"qn{k}"
+    return _instance(spec.cell, nodes)
+
+
+def _ff_loads(spec: FFSpec, template_name: str, vals: dict, loads: list[float]) -> str:
+    """The per-load blocks of a flop deck from template_name: Q's lines, then Q_N's (its optional block qn)
+    where the cell has Q_N."""
+    blocks = []
+    for k, c in enumerate(loads):
+        v = dict(vals, k=k, load=_f(c), instance=_ff_instance(spec, k))
+        blocks.append(fill(template_name, v, {"qn": bool(spec.qn)}))
+    return "".join(blocks).rstrip("\n")
+
+
+def _check_slew(cell: str, measured: float, slew_s: float, what: str, h: liberty_io.Header) -> None:
+    want = slew_s * h.slew_derate
+    if abs(measured - want) > 1e-3 * want:
+        raise CharError(f"{cell}: measured {what} {measured:.4g} s is not the index {want:.4g} s")
+
+
+def rail_of(level_v: float, vdd: float) -> int | None:
+    """1 or 0 where a level lies within SETTLE_BAND of the supply or of ground, else None."""
+    if abs(level_v - vdd) <= SETTLE_BAND * vdd:
+        return 1
+    if abs(level_v) <= SETTLE_BAND * vdd:
+        return 0
+    return None
+
+
+def _check_level(cell: str, what: str, level_v: float, high: bool, vdd: float) -> None:
+    if rail_of(level_v, vdd) != int(high):
+        raise CharError(f"{cell}: {what} is {level_v:.4g} V, not within {SETTLE_BAND:g} of the supply of "
+                        f"{'the supply' if high else 'ground'}: the output did not settle before the next event")

@@ -1,0 +1,70 @@
+"""The walk over a delay grid: which decks a set of (input transition, load) points takes (_groups), the
+pool that runs them (run_points: ngspice.run_many) and the tables of a corner (tables: every cell's grid
+points, delay_grid.grid, on the characterisation's netlist copy). The decks are delay_tables'.
+"""
+from __future__ import annotations
+
+import functools
+from pathlib import Path
+
+from ribboncap.acceptance import trace
+from ribboncap.decks import ngspice
+from ribboncap.inputs import paths
+from ribboncap.liberty import corner as corner_
+from ribboncap.liberty import delay_tables
+from ribboncap.liberty import netlist as netlist_copy
+from ribboncap.liberty.corner import Corner
+from ribboncap.liberty.delay_grid import grid
+from ribboncap.liberty.liberty_writer import Table
+from ribboncap.liberty.recipes import COMB, CharError, cells, deck_arcs, sample_name
+
+
+def _groups(cell: str, points: list[tuple[float, float]]) -> list[tuple[float, list[float]]]:
+    """Decks of a point set: combinational cells one deck per input transition with all its loads,
+    flip-flops one deck per point (their run time grows with the instance count; separate decks
+    run in parallel)."""
+    if cell in COMB:
+        by: dict[float, list[float]] = {}
+        for s, c in points:
+            by.setdefault(s, []).append(c)
+        return [(s, cs) for s, cs in by.items()]
+    return [(s, [c]) for s, c in points]
+
+
+def run_points(cell: str, pvt: str | Corner, points: list[tuple[float, float]], folder: str,
+               netlist: Path | None = None) -> dict[tuple[float, float], dict]:
+    """Run every arc at every (input transition s, load F) point under build/char/<pvt>/<folder>/.
+    netlist: the cell netlist the decks include (default the kit's file where it lies).
+
+    Returns {point: {(output pin, related pin, table name): s}}."""
+    if len(set(points)) != len(points):
+        raise CharError(f"{cell}: repeated points")
+    c = corner_.resolve(pvt)
+    groups = _groups(cell, points)
+    decks = {f"{cell}_{key}_{g:02d}": delay_tables.deck(cell, c, s, cs, related=key, netlist=netlist)
+             for key in deck_arcs(cell) for g, (s, cs) in enumerate(groups)}
+    res = ngspice.run_many(decks, paths.build_dir() / "char" / c.name / folder)
+    out: dict = {pt: {} for pt in points}
+    for key, rels in deck_arcs(cell).items():
+        for g, (s, cs) in enumerate(groups):
+            for k, load in enumerate(cs):
+                for rel in rels:
+                    for (op, name), v in delay_tables.parse(cell, c, res[f"{cell}_{key}_{g:02d}"], s, rel, k).items():
+                        out[(s, load)][(op, rel, name)] = v
+    return out
+
+
+@trace.cached("pvt.{pvt}", lambda pvt, *_, **__: [f"liberty.{c}" for c in cells(pvt)],
+              lambda pvt: ["ci.sample"] if sample_name() == "ci" else [])
+@functools.cache
+def tables(pvt: str) -> dict[str, dict[tuple[str, str, str], Table]]:
+    """{cell: {(output pin, related pin, table name): Table}} over the cell's grid at the corner."""
+    out = {}
+    for cell in cells(pvt):
+        slews, loads = grid(pvt, cell)
+        points = [(s, c) for s in slews for c in loads]
+        res = run_points(cell, pvt, points, "grid", netlist_copy.copy_for(pvt))
+        keys = sorted(next(iter(res.values())))
+        out[cell] = {k: Table(list(slews), list(loads), [[res[(s, c)][k] for c in loads] for s in slews])
+                     for k in keys}
+    return out

@@ -296,11 +296,13 @@ Every deck with one analysis line runs in an ngspice session (`src/ribboncap/dec
 with the kit's `.spiceinit` copied in: its OSDI models are loaded there, `tests/test_session.py` shows it),
 leased for each run. A run goes to an idle session that holds its circuit; there the session `alter`s the
 PWL of each independent source that differs and gives the deck's analysis line as a command. Otherwise it
-`remcirc`s the circuit it holds and `source`s the deck. The `.meas` lines belong to the circuit: ngspice runs
+`remcirc`s the circuit it holds, `source`s the deck and, where the deck has `.save` lines, adds the vectors its
+`.meas` lines read to the saved set (batch mode does that by itself; a session does not). The `.meas` lines belong to the circuit: ngspice runs
 them after each analysis and prints them with the digits of batch mode. Each run's whole deck is still written
 to its run folder beside the `.spiceinit`, and `ngspice -b deck.sp` there gives the same printed values:
 `tests/test_session.py::test_session_agrees_with_batch_on_every_deck_kind` runs one deck of each kind (delay
-and transition, constraint (two runs, the second altered), pin capacitance, clear, crosstalk bench, path) in
+and transition, constraint (two runs, the second altered), pin capacitance, clear, simulated response, crosstalk bench,
+path) in
 sessions and compares every printed value with `ngspice -b` of the written deck, as text. A run that fails in
 any way (an error line, a timestep too small, a failed or missing measure, the watchdog on a hung process)
 fails alone, and its session is killed; the next run starts a new one (planted decks in the same test file).
