@@ -85,7 +85,10 @@ cores with nothing else running on the machine, one run after the other on 2026-
   ITF, geometry corners, the kit Liberty's header) -> `layouts/` (KLayout drawing of the test
   structures) -> `extraction/` (Magic, and the 2-D field solver `field2d/`) -> `methods/` (capacitance
   methods and their comparison with Magic and with the field solution) -> `decks/` (ngspice and tool runners, RC ladders, the crosstalk bench and its model) ->
-  `liberty/` (characterisation, the Liberty writer and its comparisons) -> `timing/` (Verilog, SPEF,
+  `liberty/` (characterisation, one module per measurement procedure: `delay_tables`, `clear_preset`,
+  `pin_capacitance`, `constraint_decks` / `constraint_search` / `constraint_tables`, `responses`, `tie_cells`;
+  each takes a `corner.Corner` resolved once from its name; `table_walk` runs the points, `liberty_build` and
+  the Liberty writer make the library; then its comparisons and gates) -> `timing/` (Verilog, SPEF,
   SDC, OpenSTA runs and the reading of their reports, the hold-pair check, the coupled ngspice path) -> `reporting/` (report, unmet list). `acceptance/` holds the
   verdict functions and the figure record every stage uses; `cli.py`, `flow.py` and `runlog.py` are the
   job control. Deck and Tcl templates lie in the `templates/` folder of the stage that fills them.
