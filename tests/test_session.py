@@ -185,10 +185,15 @@ def test_a_run_goes_to_the_idle_session_that_holds_its_circuit():
     assert session.choose([], x) is None
 
 
-def test_a_new_circuit_replaces_the_loaded_one(tmp_path):
-    """ngspice keeps every sourced circuit until it is removed: a session holds one at a time."""
+def test_a_new_circuit_gets_a_new_process(tmp_path):
+    """Runs of one circuit stay in one ngspice process; a new circuit starts a new one (a process that sources
+    circuit after circuit grows slower)."""
     ngspice.run_deck(_inverter(), tmp_path / "a")
-    ngspice.run_deck(_inverter(option=".option gmin=1.2e-15"), tmp_path / "b")
     s = session.last()
-    out = s._exchange(["setcirc"], session.watchdog())
+    pid = s.pid
+    ngspice.run_deck(_inverter().replace("1.05n 0)", "1.07n 0)"), tmp_path / "b")
+    assert session.last() is s and s.pid == pid
+    ngspice.run_deck(_inverter(option=".option gmin=1.2e-15"), tmp_path / "c")
+    assert session.last().pid not in (None, pid)
+    out = session.last()._exchange(["setcirc"], session.watchdog())
     assert out.count("inverter, typ") == 1, out

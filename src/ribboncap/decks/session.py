@@ -212,12 +212,13 @@ class Session:
         """Run the deck written at deck_path (split as parts) and return its output; SessionError on a hang
         or a dead process (the session is stopped)."""
         try:
+            new_circuit = self.loaded is None or self.loaded.circuit != parts.circuit
+            if new_circuit and self.circuits:
+                self.stop()         # a process per circuit: see the module docstring
             if self.proc is None:
                 self.start()
             commands = ["destroy all"]
-            if self.loaded is None or self.loaded.circuit != parts.circuit:
-                if self.circuits:
-                    commands.append("remcirc")      # ngspice keeps every circuit sourced until it is removed
+            if new_circuit:
                 commands.append(f"source {Path(deck_path).resolve()}")
                 commands += meas_saves(parts.circuit)
                 self.loads += 1

@@ -298,8 +298,9 @@ Every deck with one analysis line runs in an ngspice session (`src/ribboncap/dec
 `ngspice -p` process per run going on at once, started in a folder of its own (`build/ngspice/session-*`,
 with the kit's `.spiceinit` copied in: its OSDI models are loaded there, `tests/test_session.py` shows it),
 leased for each run. A run goes to an idle session that holds its circuit; there the session `alter`s the
-PWL of each independent source that differs and gives the deck's analysis line as a command. Otherwise it
-`remcirc`s the circuit it holds, `source`s the deck and, where the deck has `.save` lines, adds the vectors its
+PWL of each independent source that differs and gives the deck's analysis line as a command. Otherwise a new
+`ngspice -p` is started for it (a process that sources circuit after circuit was measured to grow slower with
+each; a start costs about 0.015 s) and `source`s the deck and, where the deck has `.save` lines, adds the vectors its
 `.meas` lines read to the saved set (batch mode does that by itself; a session does not). The `.meas` lines belong to the circuit: ngspice runs
 them after each analysis and prints them with the digits of batch mode. Each run's whole deck is still written
 to its run folder beside the `.spiceinit`, and `ngspice -b deck.sp` there gives the same printed values:
