@@ -336,7 +336,7 @@ the main job's grid, as the main job does, and prints their values and the run c
 sessions>` (each command `env RIBBONCAP_BUILD=<its own folder> PYTHONPATH=<checkout>/src python
 benchmarks/constraint_table.py`), A and B in turn on two cores: 762 ngspice runs each; whole-process CPU
 time, median of 2, A 392.5 s, B 466.9 s, ratio A/B 0.841 (0.836 to 0.846); wall 211.6 s against 244.0 s
-(0.867). A run of each by hand the same day printed both tables identically, value for value, to the
+(0.867). A separate run of each the same day (the benchmark command, its output kept) printed both tables identically, value for value, to the
 printed 7 digits (762 runs each; ngspice's summed run time 483.8 s against 574.0 s). The goal of the issue,
 half of the ngspice time, is not reached: see "What a constraint run spends its time on" below.
 
