@@ -2,7 +2,7 @@
 runs of it.
 
 A run is still a whole deck: ngspice.run_deck writes it to its run folder beside a copy of the kit's .spiceinit,
-so a reader can run it by hand with `ngspice -b`. The session splits the deck into
+so a reader reruns it there with `ngspice -b`. The session splits the deck into
 
 - its circuit: every line but comments, the title, the analysis line and the PWL of each independent source
   (a PWL source counts by its name and nodes). The .meas lines belong to the circuit: ngspice runs them after
@@ -172,9 +172,9 @@ class Session:
         return None if self.proc is None else self.proc.pid
 
     # --------------------------------------------------------------------------- one exchange
-    def _exchange(self, commands: list[str], limit_s: float) -> str:
+    def _exchange(self, commands: list[str], watchdog_s: float) -> str:
         """Send commands, then an echo of a sentinel; return everything ngspice printed up to the sentinel.
-        A process that exits, or prints no sentinel within limit_s, raises SessionError (the caller stops the
+        A process that exits, or prints no sentinel within watchdog_s, raises SessionError (the caller stops the
         session)."""
         assert self.proc is not None and self.proc.stdin is not None and self.proc.stdout is not None
         self._n += 1
@@ -186,7 +186,7 @@ class Session:
         except (BrokenPipeError, OSError) as exc:
             raise SessionError(f"ngspice session ended: {exc}") from None
         fd = self.proc.stdout.fileno()
-        deadline = time.monotonic() + limit_s
+        deadline = time.monotonic() + watchdog_s
         want = token.encode()
         while True:
             lines = self._buf.split(b"\n")
@@ -197,7 +197,7 @@ class Session:
                     return out.decode(errors="replace")
             left = deadline - time.monotonic()
             if left <= 0:
-                raise SessionError(f"watchdog: ngspice hung for more than {limit_s:g} s")
+                raise SessionError(f"watchdog: ngspice hung for more than {watchdog_s:g} s")
             ready, _, _ = select.select([fd], [], [], left)
             if not ready:
                 continue
