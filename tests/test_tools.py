@@ -2,7 +2,7 @@
 import pytest
 
 from ribboncap.decks import tools
-from ribboncap.inputs import kit
+from ribboncap.inputs import kit, paths
 
 
 def test_sta_reads_kit_liberty_quietly(tmp_path):
@@ -74,3 +74,54 @@ def test_yosys_tmpdir_is_short_and_removed(tmp_path, monkeypatch):
     used = seen.read_text().strip()
     assert used.startswith(tempfile.gettempdir() + "/ys")
     assert not __import__("os").path.exists(used)
+
+
+# A tool that prints a byte that is not UTF-8 (as Yosys does when it quotes a garbled Liberty): its output is read
+# with replacement, on success and on failure, and a failure still raises the project's tool error.
+_NOT_UTF8 = "printf 'Unexpected token: \\241\\n'"
+
+
+def _fake_tool(tmp_path, monkeypatch, name, body):
+    fake = tmp_path / f"fake_{name}"
+    fake.write_text(f"#!/bin/sh\n{body}\n")
+    fake.chmod(0o755)
+    real = kit.tool
+    monkeypatch.setattr(kit, "tool", lambda n: str(fake) if n == name else real(n))
+
+
+def test_run_watched_reads_a_byte_that_is_not_utf8(tmp_path):
+    from ribboncap.runlog import run_watched
+    ok = run_watched(["sh", "-c", _NOT_UTF8], 60, cwd=tmp_path)
+    assert ok.returncode == 0 and "Unexpected token: \ufffd" in ok.stdout
+    bad = run_watched(["sh", "-c", _NOT_UTF8 + " >&2; exit 3"], 60, cwd=tmp_path)
+    assert bad.returncode == 3 and "Unexpected token: \ufffd" in bad.stderr
+
+
+def test_sta_runner_with_a_byte_that_is_not_utf8(tmp_path, monkeypatch):
+    _fake_tool(tmp_path, monkeypatch, "sta", _NOT_UTF8 + "; echo done_ok")
+    out = tools.run_sta("exit\n", tmp_path / "ok")
+    assert "Unexpected token: \ufffd" in out and "done_ok" in out
+    _fake_tool(tmp_path, monkeypatch, "sta", "printf 'Error: Unexpected token: \\241\\n'; exit 1")
+    with pytest.raises(tools.ToolError, match="Unexpected token: \ufffd"):
+        tools.run_sta("exit\n", tmp_path / "bad")
+
+
+def test_yosys_runner_with_a_byte_that_is_not_utf8_in_its_log(tmp_path, monkeypatch):
+    # Yosys writes its log with -l <file>; the runner reads that file too
+    log_bytes = "shift; shift; printf 'ERROR: Unexpected token: \\241\\n' > \"$1\"; exit 1"
+    _fake_tool(tmp_path, monkeypatch, "yosys", log_bytes)
+    with pytest.raises(tools.ToolError, match="Unexpected token: \ufffd"):
+        tools.run_yosys("help\n", tmp_path / "bad")
+    _fake_tool(tmp_path, monkeypatch, "yosys", "shift; shift; printf 'quoted \\241 byte\\n' > \"$1\"")
+    tools.run_yosys("help\n", tmp_path / "ok")
+    assert "quoted \ufffd byte" in (tmp_path / "ok" / "yosys.log").read_text()
+
+
+def test_magic_runner_with_a_byte_that_is_not_utf8(tmp_path, monkeypatch):
+    from ribboncap.extraction.magic import parser, runner
+    gds = next(paths.CASES.glob("*.gds"))
+    _fake_tool(tmp_path, monkeypatch, "magic", _NOT_UTF8 + "; printf '* \\241\\n' > extracted.spice")
+    got = runner.run_magic(gds, gds.stem, tmp_path / "run")
+    assert "Unexpected token: \ufffd" in got["log"] and "\ufffd" in got["netlist"]
+    with pytest.raises(parser.ExtractError):       # the log lacks the script's lines: the project's error
+        runner.check_log(got["log"], gds.name)

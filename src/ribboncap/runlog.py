@@ -47,11 +47,16 @@ def progress(stage: str, done: int, planned: int) -> None:
 
 def run_watched(cmd: list[str], watchdog_s: float, cwd: Path | None = None,
                 env: dict | None = None) -> subprocess.CompletedProcess:
-    """Run cmd (stdin closed, stdout and stderr kept as text) in a session of its own, with a watchdog on
-    a hung tool: when it expires the whole process group (the tool and anything it started) is killed
-    and subprocess.TimeoutExpired is raised for the caller to turn into its own error."""
+    """Run cmd (stdin closed) in a session of its own, with a watchdog on a hung tool: when it expires the
+    whole process group (the tool and anything it started) is killed and subprocess.TimeoutExpired is raised
+    for the caller to turn into its own error.
+
+    A tool's output is bytes until it is read here: stdout and stderr are decoded as UTF-8 with replacement
+    (a byte that is not UTF-8, such as one a tool quotes from a garbled input file, becomes U+FFFD), so the
+    caller always gets text to judge and a tool's error still reaches the caller's own error."""
     with subprocess.Popen(cmd, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                          stderr=subprocess.PIPE, text=True, start_new_session=True) as proc:
+                          stderr=subprocess.PIPE, encoding="utf-8", errors="replace",
+                          start_new_session=True) as proc:
         try:
             out, err = proc.communicate(timeout=watchdog_s)
         except subprocess.TimeoutExpired:

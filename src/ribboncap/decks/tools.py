@@ -43,7 +43,7 @@ def _run(tool: str, args: list[str], script_text: str, run_dir: Path, script_nam
             raise ToolError(f"watchdog: {tool} hung for more than {watchdog:g} s on {script}: run failed") from exc
     out = proc.stdout + "\n" + proc.stderr
     if extra_log and (run_dir / extra_log).is_file():
-        out += "\n" + (run_dir / extra_log).read_text()
+        out += "\n" + (run_dir / extra_log).read_text(errors="replace")
     (run_dir / f"{script.stem}.log").write_text(out)
     if proc.returncode != 0:
         raise ToolError(f"{script}: {tool} exit {proc.returncode}: {out.strip()[-400:]}")

@@ -296,7 +296,7 @@ def read_reports(run_dir: Path, d: verilog.Design, constrained: bool = True,
             j, p = run_dir / f"{an}_{e}.json", run_dir / f"{an}_{e}.txt"
             if not j.is_file() or not p.is_file():
                 raise StaError(f"report missing: {j if not j.is_file() else p}")
-            out[(an, e)] = parse_report(j.read_text(), p.read_text(), f"{d.ff2}/{d.flop_d}",
+            out[(an, e)] = parse_report(j.read_text(errors="replace"), p.read_text(errors="replace"), f"{d.ff2}/{d.flop_d}",
                                         f"{d.ff1}/{d.flop_clk}", e, h.time_s, f"{d.ff1}/{d.flop_q}",
                                         PATH_TYPE[an], pvt, constrained, f"{d.ff2}/{d.flop_clk}")
     return out
@@ -310,7 +310,7 @@ def read_clock_reports(run_dir: Path, d: verilog.Design, analyses=ANALYSES) -> d
         j, p = run_dir / f"{an}_clk.json", run_dir / f"{an}_clk.txt"
         if not j.is_file() or not p.is_file():
             raise StaError(f"report missing: {j if not j.is_file() else p}")
-        out[an] = parse_clock_report(j.read_text(), p.read_text(), f"{d.ff2}/{d.flop_clk}", d.clock_port,
+        out[an] = parse_clock_report(j.read_text(errors="replace"), p.read_text(errors="replace"), f"{d.ff2}/{d.flop_clk}", d.clock_port,
                                      liberty_io.kit_header(pvt).time_s, CLOCK_PATH_TYPE[an], pvt)
     return out
 
@@ -331,7 +331,7 @@ def check_net_caps(run_dir: Path, d: verilog.Design, pair: Pair) -> dict:
             if net not in sp.nets:
                 raise StaError(f"{an}: net {net} not in the SPEF {pair.spef[an]}")
             spef_c = sp.nets[net].total * sp.units["C"]
-            for sta_c in (x * h.cap_f for x in parse_wire_cap(f.read_text())):
+            for sta_c in (x * h.cap_f for x in parse_wire_cap(f.read_text(errors="replace"))):
                 if not math.isclose(sta_c, spef_c, rel_tol=1e-4, abs_tol=2e-21):
                     raise StaError(f"{an} {net}: OpenSTA wire C {sta_c:.6g} F, SPEF {spef_c:.6g} F")
             got[(an, net)] = (sta_c, spef_c)
@@ -339,7 +339,7 @@ def check_net_caps(run_dir: Path, d: verilog.Design, pair: Pair) -> dict:
             f = run_dir / f"net_{an}_{net}.txt"
             if not f.is_file():
                 raise StaError(f"report missing: {f}")
-            if parse_wire_cap(f.read_text()) != (0.0, 0.0):
+            if parse_wire_cap(f.read_text(errors="replace")) != (0.0, 0.0):
                 raise StaError(f"{an} {net}: OpenSTA gives wire capacitance to a net the SPEF leaves bare")
     return got
 
@@ -351,7 +351,7 @@ def check_redirected(run_dir: Path) -> None:
     """Reports redirected with `>` may carry OpenSTA's messages: a Warning or Error line in any of
     them raises ToolError, as in the log (tools.run_sta)."""
     for f in sorted(run_dir.glob("*.txt")) + sorted(run_dir.glob("*.json")):
-        m = _BAD.search(f.read_text())
+        m = _BAD.search(f.read_text(errors="replace"))
         if m:
             raise tools.ToolError(f"{f}: OpenSTA said: {m.group(0).strip()}")
 
@@ -383,7 +383,7 @@ def run_pair(d: verilog.Design, v: Path, sdc_path: Path, pair: Pair, out: Path,
     sdf_dir.mkdir(exist_ok=True)
     for an in ans:
         f = out / f"{d.top}_{_analysis(an)['pvt']}.sdf"
-        if not f.is_file() or "(DELAYFILE" not in f.read_text():
+        if not f.is_file() or "(DELAYFILE" not in f.read_text(errors="replace"):
             raise StaError(f"SDF not written: {f}")
     log2 = tools.run_sta(script(d, v, sdc_path, pair, out, sdf=True, libs=libs), sdf_dir, "sta_sdf")
     if "RIBBONCAP sta done" not in log2:

@@ -51,7 +51,7 @@ def run_magic(gds: Path, cell: str, run_dir: Path) -> dict:
             raise ExtractError(f"watchdog: magic hung for more than {watchdog:g} s on {gds.name}: run failed") from exc
     log = proc.stdout + proc.stderr
     (run_dir / "magic.log").write_text(log)
-    return {"netlist": netlist.read_text() if netlist.is_file() else None, "log": log,
+    return {"netlist": netlist.read_text(errors="replace") if netlist.is_file() else None, "log": log,
             "returncode": proc.returncode, "run_dir": run_dir}
 
 
