@@ -45,9 +45,7 @@ def check_tools() -> int:
 def check_time(since_epoch: float, now_epoch: float | None = None) -> int:
     """The specification's CI duration (item ci.time, [ci] max_minutes): judged once the run has ended, it
     stops no work. 1 (and a line saying so) when more than that passed since since_epoch."""
-    from ribboncap.acceptance import trace
     from ribboncap.inputs import config
-    trace.touch("ci.time")
     ci_max_wall = 60.0 * float(config.study()["ci"]["max_minutes"])
     wall = (time.time() if now_epoch is None else now_epoch) - since_epoch
     print(f"ci: wall time {wall:.0f} s (the specification allows {ci_max_wall:.0f} s)")
@@ -55,6 +53,16 @@ def check_time(since_epoch: float, now_epoch: float | None = None) -> int:
         print(f"ci: over {ci_max_wall / 60:g} minutes")
         return 1
     return 0
+
+
+def check_time_command(since_epoch: float) -> int:
+    """`ribboncap check-time`: check_time, and its verdict written to build/ci_time.json, the record by which the
+    unmet list counts ci.time (no unit test claims it: only CI's own run measures its wall time)."""
+    from ribboncap.reporting import ci_record
+    now = time.time()
+    rc = check_time(since_epoch, now)
+    ci_record.write(now - since_epoch, rc == 0)
+    return rc
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -70,7 +78,7 @@ def main(argv: list[str] | None = None) -> int:
     if args.cmd == "check-tools":
         return check_tools()
     if args.cmd == "check-time":
-        return check_time(args.since)
+        return check_time_command(args.since)
     if args.cmd == "unmet":
         from ribboncap.reporting import unmet
         print(unmet.text())

@@ -18,3 +18,15 @@ def build_dir() -> Path:
     d = Path(os.environ.get("RIBBONCAP_BUILD", ROOT / "build"))
     d.mkdir(parents=True, exist_ok=True)
     return d
+
+
+def shown(path: Path) -> str:
+    """A path as reports and printed lists give it: relative to the checkout where it lies inside it, else
+    relative to the build folder as "$RIBBONCAP_BUILD/..." (no path of the machine in a written report)."""
+    path = Path(path).resolve()
+    for base, prefix in ((ROOT.resolve(), ""), (build_dir().resolve(), "$RIBBONCAP_BUILD/")):
+        try:
+            return prefix + str(path.relative_to(base))
+        except ValueError:
+            continue
+    return path.name

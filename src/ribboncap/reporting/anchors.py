@@ -133,8 +133,8 @@ ANCHORS: list[tuple[str, list[str | tuple[str, ...]]]] = [
     # liberty/table_walk.py tables(): the characterisation of CI's fixed sample of cells (trace.cached,
     # while the sample is "ci")
     ("ci.sample", ["ci.sample"]),
-    # cli.py check-time, the wall-time check .ci/run makes
-    ("ci.time", ["ci.time"]),
+    # ci.time has no anchor, so a test's claim of it is false: CI's own record of its wall time counts it
+    # (ribboncap.reporting.ci_record, written by `ribboncap check-time`)
 ]
 
 
@@ -253,7 +253,9 @@ def _now() -> str:
 def start_session() -> str:
     """A test session starts: the figures and the built record of earlier runs are deleted.
     Returns the session's start time."""
+    from ribboncap.reporting import ci_record
     figures.reset()
+    ci_record.remove()
     built_file().unlink(missing_ok=True)
     touched_file().unlink(missing_ok=True)
     return _now()

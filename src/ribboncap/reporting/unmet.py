@@ -4,15 +4,19 @@ An ID counts as built only when build/built.json, written at the end of the last
 it: a test claims an ID with `@pytest.mark.builds("id")`, and the session counts the claim only when
 the test passed and touched that ID's anchors (ribboncap.reporting.anchors). Without that file every ID
 is listed as not built. An ID that NOT_BUILT gives a reason for is listed whatever the file says: a test
-session in which a passed test claims it fails (ribboncap.reporting.anchors.judge). Accuracy gates are never on this list: they fail CI when missed.
+session in which a passed test claims it fails (ribboncap.reporting.anchors.judge). ci.time is counted by CI's own
+record of its wall time (build/ci_time.json, written by `ribboncap check-time`), never by a test. Accuracy gates are never on this list: they fail CI when missed.
 Figures to reach (gate=False in build/figures.json, which the test session and `ribboncap run` each
 start afresh) stand here with their measured value until met.
 """
 from __future__ import annotations
 
 from ribboncap.acceptance import figures
-from ribboncap.inputs import config
-from ribboncap.reporting import anchors
+from ribboncap.inputs import config, paths
+from ribboncap.reporting import anchors, ci_record
+
+# Counted by CI's own record of its wall time (ribboncap.reporting.ci_record), never by a test's claim.
+CI_TIME = "ci.time"
 
 # Why an item is not built yet, where the reason is more than "a later issue". A test that claims one of
 # these fails the test session (tests/conftest.py passes this to ribboncap.reporting.anchors.judge).
@@ -80,11 +84,16 @@ def rows() -> list[str]:
     out = []
     session = anchors.load_built()
     if session is None:
-        out.append(f"not built  every ID: no test-session record found ({anchors.built_file()}); "
+        out.append(f"not built  every ID: no test-session record found ({paths.shown(anchors.built_file())}); "
                    f"run the tests")
     built = session["built"] if session is not None else {}
     for item in config.items():
         iid = item["id"]
+        if iid == CI_TIME:
+            met, why = ci_record.verdict()
+            if not met:
+                out.append(f"not built  {iid}: {why}")
+            continue
         if not built.get(iid) or iid in NOT_BUILT:
             out.append(f"not built  {iid}: {NOT_BUILT.get(iid, item['text'])}")
     measured = figures.load()
