@@ -170,6 +170,10 @@ def pytest_terminal_summary(terminalreporter):
     from ribboncap import runlog
     terminalreporter.write_line(f"ribboncap tool runs in this test session: {runlog.summary()}; "
                                 f"wall time {time.perf_counter() - _T0:.0f} s")
+    from ribboncap.liberty import constraint_report
+    counts = constraint_report.run_counts_text()
+    if counts:
+        terminalreporter.write_line(counts)
     if "judgement" in _JUDGED:
         j = _JUDGED["judgement"]
         terminalreporter.write_line(f"items.toml IDs built by this session's tests: {len(j.built)} "

@@ -454,17 +454,26 @@ def test_search_table_visits_rows_in_order_with_the_seeds(monkeypatch):
     monkeypatch.setattr(ctab, "grid", lambda cell, arc_, pvt: (i1, i2))
     calls = []
 
-    def fake(cell, arc_, pvt, a, b, crit, source, where, seed=None, kind="near"):
-        calls.append((a, b, seed, kind))
-        return cs.Search(a * 1e3 + b * 7e3, 0, 0, 0, 0)           # a plane: every "step" seed is exact
+    slopes = {}
+
+    def fake(cell, arc_, pvt, a, b, crit, source, where, seed=None, kind="near", slope=None):
+        calls.append((a, b, seed, kind, slope))
+        slopes[(a, b)] = -(1.0 + len(calls))       # each search ends with a slope of its own
+        return cs.Search(a * 1e3 + b * 7e3, 0, 0, 0, 0, slope=slopes[(a, b)])    # a plane: every "step" seed is exact
     monkeypatch.setattr(srch, "search", fake)
     t = cs.search_table("sg13g2_dfrbp_1", arc, "typ")
-    assert [(a, b) for a, b, _, _ in calls] == [(a, b) for a in i1 for b in i2]
-    assert [k for *_, k in calls] == ["near", "near", "near", "step", "near", "step"]
-    for a, b, seed, kind in calls:
+    assert [(a, b) for a, b, *_ in calls] == [(a, b) for a in i1 for b in i2]
+    assert [c[3] for c in calls] == ["near", "near", "near", "step", "near", "step"]
+    for a, b, seed, kind, _ in calls:
         if kind == "step":
             assert seed == pytest.approx(a * 1e3 + b * 7e3)
     assert t.values == [[pytest.approx(a * 1e3 + b * 7e3) for b in i2] for a in i1]
+    # the slope hint: the left neighbour's search's, else the one above's; none for the first point
+    hint = {(c[0], c[1]): c[4] for c in calls}
+    assert hint[(i1[0], i2[0])] is None
+    assert hint[(i1[0], i2[1])] == slopes[(i1[0], i2[0])]
+    assert hint[(i1[1], i2[0])] == slopes[(i1[0], i2[0])]
+    assert hint[(i1[1], i2[1])] == slopes[(i1[1], i2[0])]
 
 
 # ----------------------------------------------------------------------------- printed precision
@@ -587,16 +596,18 @@ def test_gap_is_the_criterion_as_a_number():
 
 def test_one_search_from_two_brackets_agrees_within_its_resolution():
     """sg13g2_dfrbp_1 setup_rising fall_constraint at slow (CI's sample), at the sign check's point, on the kit's
-    netlist: once from the wide first bracket, once from a bracket seeded 3 ps off that value. Both searches are
-    Brent's on CLK->Q and agree within resolution_ps."""
+    netlist: once from the wide first bracket (Brent's method), once seeded 3 ps off that value (the seeded search,
+    constraint_search.certify). They agree within resolution_ps, and the seeded one ends on a failing and a passing
+    run at most resolution_ps / 2 apart."""
     arc = cs.Arc("setup_rising", "fall_constraint", "D", "CLK")
     s_con, s_rel = cs.check_point("slow", arc)
     a = cs.search("sg13g2_dfrbp_1", arc, "slow", s_con, s_rel, "pushout", "kit", "two_brackets_wide")
     b = cs.search("sg13g2_dfrbp_1", arc, "slow", s_con, s_rel, "pushout", "kit", "two_brackets_seeded",
                   a.value + 3 * PS, "step")
     res = float(cs.settings()["resolution_ps"]) * PS
-    assert a.how == b.how == "root" and a.resolution == b.resolution == res
+    assert (a.how, b.how) == ("root", "secant") and a.resolution == b.resolution == res
     assert abs(a.value - b.value) <= res
+    assert b.lo < b.value <= b.hi and b.hi - b.lo <= 0.5 * res * (1 + 1e-9)
     assert a.runs != b.runs or a.outcomes != b.outcomes        # two different searches
 
 
@@ -642,3 +653,84 @@ def test_fixed_points_are_judged_by_the_direct_gate(pvt):
     flat = {f"{k}@{p}": x for k, d in items.items() for p, x in d.items()}
     v = libcompare.direct_gate(f"fixed points {pvt}", flat)
     assert v.passed, v.text() + str(v.detail)
+
+
+# ----------------------------------------------------------------------------- the seeded searches
+def _made_up_gap(root_ps: float, shape: str):
+    f = {"linear": lambda d: 1.05 * d, "convex": lambda d: math.expm1(d / 3.0),
+         "concave": lambda d: -math.expm1(-d / 3.0)}[shape]
+    calls = []
+
+    def judge(x):
+        calls.append(x)
+        g = f((root_ps * PS - x) / PS) * PS          # above 0 (fails) below the root
+        return g <= 0, g
+    return judge, calls
+
+
+@pytest.mark.parametrize("seed_off_ps", [-7.3, -0.04, 0.0, 0.06, 11.9])
+@pytest.mark.parametrize("shape", ["linear", "convex", "concave"])
+@pytest.mark.parametrize("slope", [None, -0.7])
+def test_certify_ends_on_a_bracket_of_half_the_resolution(seed_off_ps, shape, slope):
+    """The seeded search on made-up gaps of each curvature, from seeds on both sides of the root, with and without
+    a slope hint: it ends with a failing and a passing run at most resolution / 2 apart around the root, the value
+    between them, in fewer runs than its limit."""
+    root_ps = 41.37
+    judge, calls = _made_up_gap(root_ps, shape)
+    res = 0.25 * PS
+    v, lo, hi, log, slope_out = srch.certify(judge, (root_ps + seed_off_ps) * PS, lambda o: o, res, 4 * PS, slope, 25)
+    assert lo < root_ps * PS <= hi and hi - lo <= 0.5 * res * (1 + 1e-9)
+    assert lo <= v <= hi and abs(v - root_ps * PS) <= 0.5 * res
+    assert [x for x, *_ in log] == sorted(set(calls)) and len(calls) <= 25
+    assert not next(p for x, p, *_ in log if x == lo) and next(p for x, p, *_ in log if x == hi)
+    assert slope_out is not None and slope_out < 0
+
+
+def test_certify_where_the_flop_stops_taking_the_value_first():
+    """Below 30 ps the flop does not take the value (no gap), above it its delay is already within the limit: the
+    boundary is where it starts to take it, and the value is the passing end of a bracket of resolution / 2."""
+    def judge(x):
+        if x < 30 * PS:
+            return False, None
+        return True, -0.2 * PS
+    v, lo, hi, log, slope_out = srch.certify(judge, 36 * PS, lambda o: o, 0.25 * PS, 4 * PS, -1.0, 25)
+    assert lo < 30 * PS <= hi and hi - lo <= 0.125 * PS * (1 + 1e-9) and v == hi and slope_out is None
+
+
+def test_certify_refuses_a_spent_count_and_a_disagreeing_gap():
+    judge, _ = _made_up_gap(10.0, "linear")
+    with pytest.raises(cs.ConstraintError, match="no bracket"):
+        srch.certify(judge, 300 * PS, lambda o: o, 0.25 * PS, 4 * PS, None, 3)
+    liar = lambda x: (True, 1.0 * PS)                        # passes with a gap above 0
+    with pytest.raises(cs.ConstraintError, match="disagree"):
+        srch.certify(liar, 0.0, lambda o: o, 0.25 * PS, 4 * PS, None, 20)
+
+
+@pytest.mark.parametrize("seed_off_ps", [-6.2, -0.3, 0.0, 0.4, 9.1])
+def test_step_out_brackets_a_jump_from_either_side(seed_off_ps):
+    """The seeded pass/fail search (removal): from a seed on either side of a jump, steps until the verdict flips,
+    then halvings to the resolution; the bracket holds the jump."""
+    edge = 12.34 * PS
+    calls = []
+
+    def judge(x):
+        calls.append(x)
+        return x >= edge, None
+    lo, hi, runs, log = srch.step_out(judge, edge + seed_off_ps * PS, 1.0 * PS, 5)
+    assert lo < edge <= hi and hi - lo <= 1.0 * PS * (1 + 1e-9) and runs == len(calls) == len(set(calls))
+    with pytest.raises(cs.ConstraintError, match="does not flip"):
+        srch.step_out(lambda x: (True, None), 0.0, 1.0 * PS, 2)
+
+
+def test_seeded_removal_search_says_its_resolution():
+    """A seeded removal search steps out from the seed (constraint_search.step_out): the Search says so, with a
+    bracket at most removal_resolution_ps wide and the value at its passing end, within that of the unseeded one."""
+    arc = cs.Arc("removal_rising", "rise_constraint", "RESET_B", "CLK")
+    s_con, s_rel = cs.check_point("typ", arc)
+    a = cs.search("sg13g2_dfrbp_1", arc, "typ", s_con, s_rel, "pushout", "kit", "removal_resolution")
+    b = cs.search("sg13g2_dfrbp_1", arc, "typ", s_con, s_rel, "pushout", "kit", "removal_seeded", a.value + 2.6 * PS,
+                  "step")
+    res = float(cs.settings()["removal_resolution_ps"]) * PS
+    assert b.how == "steps" and b.resolution == res
+    assert b.value == b.hi and 0 < b.hi - b.lo <= res * (1 + 1e-9)
+    assert abs(a.value - b.value) <= res

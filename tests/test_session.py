@@ -1,12 +1,17 @@
 """ngspice sessions (decks.session): values from a long-lived `ngspice -p` agree with `ngspice -b` of each run's
-written deck, on one deck of every kind; every failure fails its run alone and restarts the session; the kit's
-.spiceinit is the one read."""
+written deck, on a deck of every deck template (KINDS names the templates each kind's decks are filled from, and a
+test fails on a template no kind renders) and on every run of one whole constraint search; every failure fails its
+run alone and restarts the session; the kit's .spiceinit is the one read."""
 import copy
+import shutil
 import threading
+from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
 import pytest
 
+import ribboncap
 import spinewires
 from test_bench import synthetic_caps
 
@@ -14,30 +19,90 @@ from ribboncap.decks import bench, ngspice, session
 from ribboncap.inputs import config, kit, liberty_io
 from ribboncap.liberty import characterise as ch
 from ribboncap.liberty import constraints as cs
-from ribboncap.liberty import pincap, responses
+from ribboncap.liberty import pin_capacitance, pincap, responses, tie_cells
+from ribboncap.liberty import sign_check as sc
 from ribboncap.timing import pathsim, verilog
 
 FF = "sg13g2_dfrbp_1"
+SETUP_RISE = cs.Arc("setup_rising", "rise_constraint", "D", "CLK")
 
 
 def _constraint_decks() -> list[str]:
-    arc = next(a for a in cs.arcs_of(FF) if a.timing_type == "setup_rising" and a.table == "rise_constraint")
-    i1, i2 = cs.index_grid("typ", arc)
-    return [cs.deck(FF, arc, "typ", i1[1], i2[1], x)[0] for x in (40e-12, 140e-12)]
+    i1, i2 = cs.index_grid("typ", SETUP_RISE)
+    return [cs.deck(FF, SETUP_RISE, "typ", i1[1], i2[1], x)[0] for x in (40e-12, 140e-12)]
 
 
-def _decks() -> dict[str, list[str]]:
-    slews, loads = ch.grid("typ", FF)
+def _delay_deck(cell: str, related: str | None = None) -> str:
+    slews, loads = ch.grid("typ", cell)
+    return ch.deck(cell, "typ", slews[1], loads[:2], related=related, settle_s=1e-9)
+
+
+def _path_deck() -> str:
     design = verilog.design()
-    return {
-        "delay_and_transition": [ch.deck(FF, "typ", slews[1], loads[:2], related="CLK", settle_s=1e-9)],
-        "constraint": _constraint_decks(),
-        "pin_capacitance": [pincap.ac_deck(FF, "D", [0.0, 0.6], "typ")],
-        "clear": [ch.deck(FF, "typ", slews[1], loads[:2], related="RESET_B", settle_s=1e-9)],
-        "simulated_response": [responses.sense_ff_deck(FF, "typ")[0]],
-        "crosstalk_bench": [bench.deck(synthetic_caps(), "rise_opposite_edge")],
-        "path": [pathsim.deck(design, *spinewires.wires(design), 10, "typ", liberty_io.kit_header("typ"), "t")],
-    }
+    return pathsim.deck(design, *spinewires.wires(design), 10, "typ", liberty_io.kit_header("typ"), "t")
+
+
+# The sign check's deck of each of its seven kinds (sign_check.kind_of gives the template of an arc), run as
+# sign_check.run runs it: the arc's reference offset, with the kind's optional measures.
+SIGN_ARCS = {
+    "sign_setup.sp": SETUP_RISE,
+    "sign_hold.sp": cs.Arc("hold_rising", "rise_constraint", "D", "CLK"),
+    "sign_recovery.sp": cs.Arc("recovery_rising", "rise_constraint", "RESET_B", "CLK"),
+    "sign_removal.sp": cs.Arc("removal_rising", "rise_constraint", "RESET_B", "CLK"),
+    "sign_mpw_clk_high.sp": cs.Arc("min_pulse_width", "rise_constraint", "CLK", "CLK"),
+    "sign_mpw_clk_low.sp": cs.Arc("min_pulse_width", "fall_constraint", "CLK", "CLK"),
+    "sign_mpw_reset_low.sp": cs.Arc("min_pulse_width", "fall_constraint", "RESET_B", "RESET_B"),
+}
+
+
+def _sign_decks(template: str) -> tuple[list[str], frozenset[str]]:
+    arc = SIGN_ARCS[template]
+    assert arc in cs.arcs_of(FF), arc
+    k = sc.kind_of(FF, arc)
+    assert k.template == template, f"{arc.name}: sign_check renders {k.template}, not {template}"
+    return [sc.deck(sc.plan(FF, arc, "typ", sc.settled_offset(FF, arc, "typ"), "ref"))], k.optional
+
+
+@dataclass(frozen=True)
+class Kind:
+    """A kind of deck: the template files (by name) its decks are filled from, and its builder: (the decks, in
+    the order they run, and the optional measures their runs are given)."""
+    templates: tuple[str, ...]
+    build: Callable[[], tuple[list[str], frozenset[str]]]
+
+
+def _plain(*builders: Callable[[], str]) -> Callable[[], tuple[list[str], frozenset[str]]]:
+    return lambda: ([b() for b in builders], frozenset())
+
+
+KINDS: dict[str, Kind] = {
+    "delay_and_transition": Kind(("char_ff.sp", "char_ff_load.sp"), _plain(lambda: _delay_deck(FF, "CLK"))),
+    "comb_delay": Kind(("char_comb.sp", "char_comb_load.sp"),
+                       _plain(lambda: _delay_deck("sg13g2_inv_1"), lambda: _delay_deck("sg13g2_nand2_1"))),
+    "clear": Kind(("char_clear.sp", "char_clear_load.sp"), _plain(lambda: _delay_deck(FF, "RESET_B"))),
+    # two runs of one arc at one point, the second altered (the constraint runs' optional measure: t_out)
+    "constraint": Kind(("char_constraint.sp",), lambda: (_constraint_decks(), frozenset({"t_out"}))),
+    "pin_capacitance": Kind(("char_ac.sp", "char_ac_bias.sp"),
+                            _plain(lambda: pincap.ac_deck(FF, "D", [0.0, 0.6], "typ"))),
+    "pin_charge": Kind(("char_qcap.sp",), _plain(lambda: pin_capacitance.qcap_deck(FF, "D", "typ"))),
+    "tie": Kind(("char_tie.sp",), _plain(lambda: tie_cells.tie_deck("sg13g2_tiehi", "typ"))),
+    "simulated_response": Kind(("char_sense_ff.sp",), _plain(lambda: responses.sense_ff_deck(FF, "typ")[0])),
+    # nand2_1 with B at its side level: the deck with the crossing measures
+    "comb_response": Kind(("char_sense_comb.sp",), _plain(lambda: responses.sense_comb_deck(
+        "sg13g2_nand2_1", "A", ch.COMB["sg13g2_nand2_1"].side_level, "typ"))),
+    "crosstalk_bench": Kind(("xtalk_bench.sp",), _plain(lambda: bench.deck(synthetic_caps(), "rise_opposite_edge"))),
+    "path": Kind(("path_spine.sp",), _plain(_path_deck)),
+    **{t.removesuffix(".sp"): Kind((t,), lambda t=t: _sign_decks(t)) for t in SIGN_ARCS},
+}
+
+# Deck templates whose decks a session does not take (a .control block or more than one analysis: split_deck
+# gives None), each with its reason; their decks run as `ngspice -b`. None today: every template's deck has
+# exactly one analysis line and no .control block.
+BATCH_ONLY: dict[str, str] = {}
+
+# The stages' template folders, and the files in them that are not ngspice decks.
+TEMPLATE_FOLDERS = [Path(ribboncap.__file__).parent / stage / "templates" for stage in ("liberty", "decks", "timing")]
+NOT_DECKS = {"sta_run.tcl": "the OpenSTA script of a timing run", "sta_sdf.tcl": "the OpenSTA script that writes SDF"}
 
 
 def _texts(values: dict) -> dict[str, str | None]:
@@ -50,26 +115,89 @@ def _batch_values(sp: Path, deck: str, optional: frozenset[str]) -> dict[str, st
     return _texts(ngspice.parse_measures(out, ngspice.meas_names(deck), optional))
 
 
-def test_session_agrees_with_batch_on_every_deck_kind(tmp_path):
-    """Each kind's decks run in one session in turn (the session sources a new circuit for each kind, and alters
-    the sources for the constraint deck's second run); each run's values, as printed, equal those of `ngspice -b`
-    of the deck it wrote."""
-    decks = _decks()
-    compared = 0
-    for kind, texts in decks.items():
-        for i, text in enumerate(texts):
-            assert session.split_deck(text) is not None, f"{kind}: a session does not take this deck"
-            folder = tmp_path / f"{kind}_{i}"
-            optional = frozenset({"t_out"}) if kind == "constraint" else frozenset()
-            got = _texts(ngspice.run_deck(text, folder, optional=optional))
-            if kind == "constraint" and i == 0:
-                first, loads = session.last(), session.last().loads
-            if kind == "constraint" and i == 1:
-                assert session.last() is first and first.loads == loads, \
-                    "the second run of the same circuit was sourced again, not altered"
-            assert got == _batch_values(folder / "deck.sp", text, optional), kind
-            compared += sum(v is not None for v in got.values())
+def test_every_deck_template_is_rendered_by_a_kind():
+    """The file names in the template folders of liberty/, decks/ and timing/ equal the templates KINDS names
+    plus the files named as not decks (NOT_DECKS): a new template with no deck in
+    test_session_agrees_with_batch_on_every_deck_kind fails here. BATCH_ONLY names templates only."""
+    names = [p.name for folder in TEMPLATE_FOLDERS for p in folder.iterdir() if p.is_file()]
+    assert len(names) == len(set(names)), "two template folders hold a file of the same name"
+    covered = [t for k in KINDS.values() for t in k.templates]
+    assert len(covered) == len(set(covered)), "a template is named by two kinds"
+    assert set(names) - set(NOT_DECKS) == set(covered)
+    assert set(NOT_DECKS) <= set(names) and not set(NOT_DECKS) & set(covered)
+    assert set(BATCH_ONLY) <= set(covered)
+
+
+@pytest.mark.parametrize("kind", list(KINDS))
+def test_session_agrees_with_batch_on_every_deck_kind(tmp_path, kind):
+    """Each kind's decks run one after another in a session (a new circuit is sourced; a run of the circuit the
+    session holds, as the constraint kind's second run, alters its sources and is not sourced again); each run's
+    values, as printed, equal those of `ngspice -b` of the deck it wrote. A deck a session does not take is one
+    of a template BATCH_ONLY names, and no other."""
+    decks, optional = KINDS[kind].build()
+    batch_only = any(t in BATCH_ONLY for t in KINDS[kind].templates)
+    compared, altered, previous = 0, 0, None
+    for i, text in enumerate(decks):
+        parts = session.split_deck(text)
+        assert (parts is None) == batch_only, f"{kind}: a session does not take deck {i}" if parts is None else \
+            f"{kind}: BATCH_ONLY names its template, but a session takes deck {i}"
+        folder = tmp_path / f"{kind}_{i}"
+        got = _texts(ngspice.run_deck(text, folder, optional=optional))
+        if parts is not None:
+            s = session.last()
+            if previous is not None and previous[0] == parts.circuit:
+                assert s is previous[1] and s.loads == previous[2], \
+                    f"{kind}: run {i} of the circuit the session held was sourced again, not altered"
+                altered += 1
+            previous = (parts.circuit, s, s.loads)
+        assert got == _batch_values(folder / "deck.sp", text, optional), f"{kind}: deck {i}"
+        compared += sum(v is not None for v in got.values())
     assert compared > 0
+    assert altered == (1 if kind == "constraint" else 0)
+
+
+def test_every_run_of_one_constraint_search_agrees_with_batch(tmp_path, monkeypatch):
+    """One whole search (sg13g2_dfrbp_1 setup_rising rise_constraint at typ, one point, seeded 50 ps: several
+    runs), in a folder of its own: every run the search made, its reference run too, printed in its session the
+    values `ngspice -b` of the deck it wrote prints (as text, t_out optional, as constraint_decks.run_one runs
+    them); the search's runs were one session's, and after its first run none sourced the circuit again."""
+    runs: list[tuple[Path, session.Session, int, int, int | None]] = []
+    run = session.Session.run
+
+    def recorded(self, deck_path, parts):
+        before = self.loads
+        out = run(self, deck_path, parts)
+        runs.append((Path(deck_path), self, before, self.loads, self.pid))
+        return out
+
+    monkeypatch.setattr(session.Session, "run", recorded)
+    i1, i2 = cs.index_grid("typ", SETUP_RISE)
+    where = "session_vs_batch"
+    folder = cs._folder(FF, SETUP_RISE, "typ", (i1[1], i2[1]), "pushout", where)
+    shutil.rmtree(folder, ignore_errors=True)      # the build folder of an earlier test session
+    found = cs.search(FF, SETUP_RISE, "typ", i1[1], i2[1], "pushout", "copy", where, 50e-12, "near")
+
+    steps = [r for r in runs if r[0].parent == folder]
+    assert sorted(p.name for p in folder.glob("*.sp")) == sorted(r[0].name for r in steps)
+    assert len(steps) == len(found.outcomes) and len(steps) >= 3, (len(steps), found.outcomes)
+    first = steps[0]
+    for path, s, before, after, pid in steps[1:]:
+        assert s is first[1] and pid == first[4], f"{path.name}: run in another session than {first[0].name}"
+        assert before == after == first[3], f"{path.name}: the circuit was sourced again, not altered"
+
+    # the reference run: in this search (folder "ref"), or, where another search of this process ran it, the
+    # run that did (its folder's ref.sp and ref.log)
+    refs = [r[0] for r in runs if r[0].parent != folder]
+    assert all(p.stem.startswith("ref") for p in refs), refs
+    if not refs:
+        refs = [cs._folder(FF, SETUP_RISE, "typ", (i1[0], i2[1]), "ref", "copy") / "ref.sp"]
+    optional = frozenset({"t_out"})
+    for sp in refs + [r[0] for r in steps]:
+        deck = sp.read_text()
+        log = sp.with_suffix(".log").read_text()
+        got = _texts(ngspice.parse_measures(log, ngspice.meas_names(deck), optional))
+        assert got == _batch_values(sp, deck, optional), sp.name
+        assert sum(v is not None for v in got.values()) > 0
 
 
 def test_a_meas_of_a_node_not_saved_reads_it_as_batch_mode_does(tmp_path):

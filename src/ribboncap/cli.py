@@ -8,6 +8,10 @@
   ribboncap check-tools  fails naming any missing tool or kit
   ribboncap check-time --since EPOCH
                          fails when more than [ci] max_minutes have passed since EPOCH (CI's time limit)
+  ribboncap compare-baseline BASELINE_DIR [--new DIR] [--rerun-moved] [--out FILE]
+                         sets the main job's Liberty files (build/liberty) beside a baseline set entry by entry
+                         (ribboncap.reporting.baseline_compare); --rerun-moved reruns every moved value at a
+                         quarter of the maximum step
 """
 from __future__ import annotations
 
@@ -74,11 +78,31 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_parser("check-tools", help="check that the tools and the kit are there")
     ct = sub.add_parser("check-time", help="fail past CI's time limit ([ci] max_minutes)")
     ct.add_argument("--since", type=float, required=True, help="start time, seconds since the epoch")
+    cb = sub.add_parser("compare-baseline", help="the main job's Liberty beside a baseline set, entry by entry")
+    cb.add_argument("baseline", help="folder of the baseline's ribboncap_spine_<pvt>.lib files")
+    cb.add_argument("--new", default=None, help="folder of the new files (default: build/liberty)")
+    cb.add_argument("--rerun-moved", action="store_true", help="rerun every moved value at a quarter of the step")
+    cb.add_argument("--out", default=None, help="also write the lines to this file")
     args = ap.parse_args(argv)
     if args.cmd == "check-tools":
         return check_tools()
     if args.cmd == "check-time":
         return check_time_command(args.since)
+    if args.cmd == "compare-baseline":
+        from pathlib import Path
+        from ribboncap import runlog
+        from ribboncap.inputs import paths
+        from ribboncap.liberty import characterise
+        from ribboncap.reporting import baseline_compare
+        characterise.use_sample("all")
+        runlog.show_progress = True
+        new = Path(args.new) if args.new else paths.build_dir() / "liberty"
+        text = "\n".join(baseline_compare.run(Path(args.baseline), new, args.rerun_moved))
+        print(text)
+        if args.out:
+            Path(args.out).write_text(text + "\n")
+        print(f"ribboncap compare-baseline: {runlog.summary()}")
+        return 0
     if args.cmd == "unmet":
         from ribboncap.reporting import unmet
         print(unmet.text())
@@ -98,6 +122,8 @@ def main(argv: list[str] | None = None) -> int:
         path = report.write(results, wall_s=wall, runs=runlog.summary(), command=command)
         print(f"ribboncap run: report written to {path}")
         print(f"ribboncap run: {runlog.summary()}; wall time {wall:.0f} s")
+        from ribboncap.liberty import constraint_report
+        print(constraint_report.run_counts_text())
         from ribboncap.reporting import unmet
         print(unmet.text())
         return 0 if results.get("gates_passed", False) else 1

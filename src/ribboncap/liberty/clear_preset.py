@@ -10,13 +10,14 @@ from pathlib import Path
 
 from ribboncap.liberty import corner as corner_
 from ribboncap.liberty.corner import Corner
-from ribboncap.liberty.deck_text import _check_slew, _common, _f, _ff_loads, _label, _thresholds, _tstep, _wait, fill, ramp_full
+from ribboncap.liberty.deck_text import (_check_slew, _common, _f, _ff_loads, _label, _thresholds, _tstep, _wait, fill,
+                                         ramp_full, tran_max_step)
 from ribboncap.liberty.delay_grid import grid
 from ribboncap.liberty.recipes import FFSpec
 
 
 def clear_deck(spec: FFSpec, pvt: str | Corner, slew_s: float, loads: list[float], settle_s: float,
-               netlist: Path | None = None) -> str:
+               netlist: Path | None = None, tmax_factor: float = 1.0) -> str:
     """RESET_B->Q (clear) and RESET_B->Q_N (preset) on a RESET_B fall of the index's transition."""
     c = corner_.resolve(pvt)
     h = c.header
@@ -33,6 +34,7 @@ def clear_deck(spec: FFSpec, pvt: str | Corner, slew_s: float, loads: list[float
     tstop = t_rf1 + wait
     vals = dict(_common(spec.cell, c, netlist), **_thresholds(c))
     vals.update({
+        "tmax": _f(tran_max_step(tmax_factor)),
         "rstpin": spec.rst, "qpin": spec.q, "qnpin": spec.qn or "(none)", "ramp_fall": _f(tf), "ramp_fast": _f(fast),
         "wait": _f(wait), "label": _label(slew_s, loads, c),
         "t_rst0": _f(t_rst0), "t_rst1": _f(t_rst1), "t_d0": _f(t_d0), "t_d1": _f(t_d1),

@@ -3,7 +3,7 @@ D, recovery_rising and removal_rising on RESET_B, min_pulse_width on CLK and RES
 them for these cells), which of them the active sample characterises at a corner (sample_arcs), the kit's
 constraint index of a corner (kit_index, index_grid: each interval cut into index_subdivisions geometric steps
 but the first, cut into first_interval_pieces) and the sign check's point (check_point), the criterion's text
-(criterion_text) and the runs' counts per timing_type (RUNS, SECONDS, benchmark_rows). The criterion and the
+(criterion_text) and the runs' counts per timing_type and category (RUNS, SECONDS, POINTS, benchmark_rows). The criterion and the
 search are described in constraints' docstring.
 """
 from __future__ import annotations
@@ -24,8 +24,29 @@ MPW_VARIABLES = ("constrained_pin_transition",)
 
 
 _lock = threading.Lock()
-RUNS: Counter = Counter()       # ngspice runs per timing_type
+# What the constraint characterisation ran, per (timing_type, category): CATEGORIES are the table's grid searches,
+# the reference runs (the constrained edge settled far away, one per related transition), the direct gates'
+# searches (gate, fixed and sampled points, both criteria, the step-convergence reruns) and the sign check's runs.
+CATEGORIES = ("grid search", "reference", "direct", "sign check")
+RUNS: Counter = Counter()       # ngspice runs
 SECONDS: Counter = Counter()    # their summed wall time (s)
+POINTS: Counter = Counter()     # points searched (grid and direct: one search each; reference: one per run; sign
+                                # check: one check point of an arc)
+
+
+def count_point(timing_type: str, category: str) -> None:
+    if category not in CATEGORIES:
+        raise ConstraintError(f"unknown run category {category}")
+    with _lock:
+        POINTS[(timing_type, category)] += 1
+
+
+def count_run(timing_type: str, category: str, seconds: float) -> None:
+    if category not in CATEGORIES:
+        raise ConstraintError(f"unknown run category {category}")
+    with _lock:
+        RUNS[(timing_type, category)] += 1
+        SECONDS[(timing_type, category)] += seconds
 
 
 class ConstraintError(RuntimeError):
@@ -43,12 +64,13 @@ def criterion_text() -> str:
             f"output delay at most {1 + float(s['pushout_fraction']):g} x its delay with the constrained edge "
             f"settled {float(s['settled_ns']):g} ns plus both ramps away; removal: the output stays within "
             f"{float(s['glitch_fraction']):g} of the supply from its held rail; min_pulse_width: at least the "
-            f"full-swing pulse. Search: Brent's method on CLK->Q minus its limit to within "
-            f"{float(s['resolution_ps']) / 2:g} ps of the boundary; removal: halvings to "
+            f"full-swing pulse. Search: a bracket of a failing and a passing offset at most "
+            f"{float(s['resolution_ps']) / 2:g} ps wide, the value where CLK->Q minus its limit crosses 0 in it; removal: halvings to "
             f"{float(s['removal_resolution_ps']):g} ps, the last passing offset; plain capture (reported only): "
             f"halvings to {float(s['capture_resolution_ps']):g} ps. Output load: the smallest load of the "
-            f"cell's delay grid; transient maximum step {float(s['tran_max_step_ps']):g} ps. The flop holds the "
-            f"opposite value before each measured edge.")
+            f"cell's delay grid; transient maximum step {float(s['tran_max_step_ps']):g} ps with .option "
+            f"{s['tran_options']}. The flop holds the opposite value before each measured edge, whose ramps start "
+            f"{float(s['prep_step_ns']):g} ns after the last edge that set it.")
 
 
 # ----------------------------------------------------------------------------- arcs
@@ -152,7 +174,9 @@ def check_point(pvt: str, arc: Arc) -> tuple[float, float | None]:
 
 
 
-def benchmark_rows() -> list[tuple[str, int, float]]:
-    """(timing_type, ngspice runs, summed ngspice wall time s) of this process so far."""
+def benchmark_rows() -> list[tuple[str, str, int, int, float]]:
+    """(timing_type, category, points, ngspice runs, summed ngspice wall time s) of this process so far, for
+    every pair with a run."""
     with _lock:
-        return [(t, RUNS[t], SECONDS[t]) for t in TIMING_TYPES if RUNS[t]]
+        return [(t, c, POINTS[(t, c)], RUNS[(t, c)], SECONDS[(t, c)]) for t in TIMING_TYPES for c in CATEGORIES
+                if RUNS[(t, c)]]

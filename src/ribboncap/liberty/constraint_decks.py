@@ -17,7 +17,7 @@ from ribboncap.liberty import corner as corner_
 from ribboncap.liberty import deck_text as dt
 from ribboncap.liberty import delay_grid as dg
 from ribboncap.liberty import recipes
-from ribboncap.liberty.constraint_arcs import RUNS, SECONDS, Arc, ConstraintError, _lock, kit_index, settings
+from ribboncap.liberty.constraint_arcs import Arc, ConstraintError, count_run, kit_index, settings
 
 OFFSET_ABS_TOL_S = 0.05e-12     # the achieved offset must equal the asked one to this (s) ...
 OFFSET_REL_TOL = 1e-4           # ... plus this fraction of it
@@ -154,8 +154,10 @@ def scenario(cell: str, arc: Arc, pvt: str | corner_.Corner, s_con: float, s_rel
         t_last = t2 + t_con_ramp
     else:
         t_rel_ramp = dt.ramp_full(s_rel, "rise", h)
-        lead = max(x, 0.0) if kind == "before" else max(-x, 0.0)
-        t_rel_cross = t_prep + lead + t_con_ramp + t_rel_ramp
+        # the earlier of the two measured ramps starts at t_prep: the related crossing lies its own ramp's
+        # crossing fraction after t_prep, or later where the constrained edge comes first
+        con_first = x if kind == "before" else -x       # how far the constrained crossing leads the related one
+        t_rel_cross = t_prep + max(_cross(h, "rise") * t_rel_ramp, con_first + _cross(h, con_dir) * t_con_ramp)
         t_con_cross = t_rel_cross - x if kind == "before" else t_rel_cross + x
         t_rel0 = t_rel_cross - _cross(h, "rise") * t_rel_ramp
         t_con0 = t_con_cross - _cross(h, con_dir) * t_con_ramp
@@ -229,6 +231,7 @@ def deck(cell: str, arc: Arc, pvt: str | corner_.Corner, s_con: float, s_rel: fl
         "pwl_rst": pwl(sc.pwl["rst"]), "pwl_d": pwl(sc.pwl["d"]), "pwl_clk": pwl(sc.pwl["clk"]),
         "tstop": f(sc.t_end + 2 * tstep),
         "tmax": f(tmax if tmax is not None else float(settings()["tran_max_step_ps"]) * 1e-12),
+        "tran_options": str(settings()["tran_options"]),
         "rel_node": sc.rel[0], "rel_dir": sc.rel[1],
         "v_rel": th["vin_rise"] if sc.rel[1] == "rise" else th["vin_fall"],
         "con_node": sc.con[0], "con_dir": sc.con[1],
@@ -287,10 +290,12 @@ def outcome_from(meas: dict, sc: Scenario, x: float, arc: Arc, pvt: str | corner
 
 
 def run_one(cell: str, arc: Arc, pvt: str, s_con: float, s_rel: float | None, x: float, folder: Path,
-            name: str, netlist: Path | None) -> Outcome:
-    """One ngspice run; "Timestep too small" reruns with a smaller maximum step, a counted number of times."""
+            name: str, netlist: Path | None, category: str = "grid search", tmax_factor: float = 1.0) -> Outcome:
+    """One ngspice run at tmax_factor times the maximum step ([characterisation.constraints] tran_max_step_ps;
+    the step-convergence gate reruns at a half); "Timestep too small" reruns with a smaller maximum step, a counted
+    number of times. Counted under its category (constraint_arcs.CATEGORIES)."""
     s = settings()
-    tmax = float(s["tran_max_step_ps"]) * 1e-12
+    tmax = float(s["tran_max_step_ps"]) * 1e-12 * tmax_factor
     for attempt in range(int(s["timestep_retries"]) + 1):
         text, sc = deck(cell, arc, pvt, s_con, s_rel, x, netlist, tmax)
         t0 = time.perf_counter()
@@ -303,9 +308,7 @@ def run_one(cell: str, arc: Arc, pvt: str, s_con: float, s_rel: float | None, x:
             tmax *= float(s["timestep_retry_factor"])
             continue
         finally:
-            with _lock:
-                RUNS[arc.timing_type] += 1
-                SECONDS[arc.timing_type] += time.perf_counter() - t0
+            count_run(arc.timing_type, category, time.perf_counter() - t0)
         return outcome_from(meas, sc, x, arc, pvt, s_con, s_rel)
     raise ConstraintError("unreachable")
 

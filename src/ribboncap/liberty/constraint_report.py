@@ -47,8 +47,19 @@ def report_lines(pvt: str, results: dict[str, cc.ArcResult] | None) -> list[str]
 
 
 def benchmark_lines() -> list[str]:
+    """Markdown rows of the constraint runs of this process per timing_type and category (constraint_arcs.CATEGORIES):
+    points, ngspice runs, runs per point and summed ngspice time."""
     rows = ca.benchmark_rows()
     if not rows:
         return []
-    return (["| timing_type | ngspice runs | ngspice time (s, summed) |", "|---|---|---|"]
-            + [f"| {t} | {n} | {s:.0f} |" for t, n, s in rows])
+    return (["| timing_type | category | points | ngspice runs | runs per point | ngspice time (s, summed) |",
+             "|---|---|---|---|---|---|"]
+            + [f"| {t} | {c} | {p} | {n} | {n / p:.2f} | {s:.0f} |" if p else f"| {t} | {c} | 0 | {n} | - | {s:.0f} |"
+               for t, c, p, n, s in rows])
+
+
+def run_counts_text() -> str:
+    """One line per timing_type and category: points, runs and runs per point (printed at the end of a test
+    session and of the main job)."""
+    return "\n".join(f"constraint runs: {t} {c}: {p} points, {n} ngspice runs, "
+                     + (f"{n / p:.2f} runs per point" if p else "no point") for t, c, p, n, _ in ca.benchmark_rows())

@@ -140,17 +140,29 @@ def seed_for(i: int, j: int, i1: list[float], i2: list[float] | None, vals: dict
     return vals[(i, j - 1)] + vals[(i - 1, j)] - vals[(i - 1, j - 1)], "step"
 
 
+def slope_hint(i: int, j: int, found: dict[tuple[int, int], Search]) -> float | None:
+    """The gap's slope where a neighbouring point's search ended (its left neighbour's, else the one above's), for
+    the seeded search's first Newton step (constraint_search.certify); None where neither has one."""
+    for k in ((i, j - 1), (i - 1, j)):
+        if k in found and found[k].slope is not None:
+            return found[k].slope
+    return None
+
+
 def search_table(cell: str, arc: Arc, pvt: str) -> Table:
     """One table's grid searches in order (seed_for), one ngspice run at a time."""
     i1, i2 = grid(cell, arc, pvt)
     cols = [None] if i2 is None else list(range(len(i2)))
     vals: dict[tuple[int, int], float] = {}
+    found: dict[tuple[int, int], Search] = {}
     for i in range(len(i1)):
         for j in cols:
             jj = 0 if j is None else j
             seed, kind = seed_for(i, jj, i1, i2, vals)
-            r = srch.search(cell, arc, pvt, i1[i], None if i2 is None else i2[jj], "pushout", "copy", "grid", seed, kind)
+            r = srch.search(cell, arc, pvt, i1[i], None if i2 is None else i2[jj], "pushout", "copy", "grid", seed, kind,
+                            slope_hint(i, jj, found))
             vals[(i, jj)] = r.value
+            found[(i, jj)] = r
     if i2 is None:
         return Table(list(i1), [], [[vals[(i, 0)] for i in range(len(i1))]])
     return Table(list(i1), list(i2), [[vals[(i, j)] for j in cols] for i in range(len(i1))])
@@ -169,6 +181,20 @@ def tables(pvt: str) -> dict[str, dict[Arc, Table]]:
             out.setdefault(cell, {})[arc] = fut.result()
             runlog.progress(f"constraint tables ({pvt} grid)", k, len(jobs))
     return out
+
+
+def prefetch(pvts: list[str]) -> None:
+    """The tables of the sample's arcs at every corner asked, searched in one pool (the two-axis tables first, as
+    they take longest): the workers stay busy across corners, where tables(pvt) corner by corner would leave some
+    idle at each corner's last tables. Each search is kept (constraint_search.search), so tables(pvt) then walks
+    each table again without a run."""
+    jobs = [(cell, arc, pvt) for pvt in pvts for cell, arcs in sample_arcs(pvt).items() for arc in arcs]
+    jobs.sort(key=lambda j: j[1].one_axis)
+    with ThreadPoolExecutor(max_workers=runlog.workers()) as pool:
+        futures = [pool.submit(search_table, *j) for j in jobs]
+        for k, fut in enumerate(futures, 1):
+            fut.result()
+            runlog.progress(f"constraint tables ({', '.join(pvts)} grid)", k, len(jobs))
 
 
 def direct(pvt: str, which: str, crit: str = "pushout") -> dict[tuple[str, Arc, tuple], Search]:

@@ -4,6 +4,11 @@ slew thresholds; _thresholds: threshold levels in V), numbers as a deck writes t
 ramps (ramp_full), instance lines (_instance), the flip-flop's per-load blocks (_ff_loads), and the
 settled-level and input-transition checks of a deck's measures (rail_of, _check_level, _check_slew).
 
+Transient numerics: every characterisation deck's `.option` line carries the tolerances of its kind (tran_options:
+[characterisation] tran_options for the delay, clear and transition decks; the constraint and sign decks take
+[characterisation.constraints] tran_options) and its `.tran` line the kind's maximum step, each chosen by a
+convergence test (the history is in config/study.toml).
+
 Every function that needs corner values takes a corner.Corner (or a config [pvt] name, resolved once at
 its top).
 
@@ -55,6 +60,7 @@ def _common(cell: str, pvt: str | Corner, netlist: Path | None = None) -> dict:
     return {"cell": cell, "mos_lib": c.mos_lib, "cell_netlist": str(nl),
             "temp_c": f"{c.temp_c:g}", "vdd": f"{c.vdd:g}",
             "tstep": f"{float(settings()['tran_step_ps']) * 1e-12:g}",
+            "tmax": _f(tran_max_step()), "tran_options": tran_options(),
             "slew_lo_pct": f"{h.slew_lower_rise * 100:g}", "slew_hi_pct": f"{h.slew_upper_rise * 100:g}"}
 
 
@@ -117,6 +123,18 @@ def fill(name: str, values: dict, blocks: dict[str, bool] | None = None) -> str:
 
 def _tstep() -> float:
     return float(settings()["tran_step_ps"]) * 1e-12
+
+
+def tran_max_step(factor: float = 1.0) -> float:
+    """The delay, clear and transition decks' transient maximum step (s): config [characterisation]
+    tran_max_step_ps times factor (the step-convergence gate reruns at a half, the baseline comparison at a
+    quarter)."""
+    return float(settings()["tran_max_step_ps"]) * 1e-12 * factor
+
+
+def tran_options() -> str:
+    """The `.option` values of those decks besides gmin (config [characterisation] tran_options)."""
+    return str(settings()["tran_options"])
 
 
 def _f(x: float) -> str:

@@ -38,7 +38,8 @@ from ribboncap.liberty import clear_preset
 from ribboncap.liberty import corner as corner_
 from ribboncap.liberty.corner import Corner
 from ribboncap.liberty.deck_text import (_check_level, _check_slew, _common, _f, _ff_loads, _instance,
-                                         _label, _thresholds, _tstep, _wait, comb_nodes, fill, ramp_full)
+                                         _label, _thresholds, _tstep, _wait, comb_nodes, fill, ramp_full,
+                                         tran_max_step)
 from ribboncap.liberty.delay_grid import grid
 from ribboncap.liberty.liberty_writer import greatest
 from ribboncap.liberty.recipes import COMB, FFS, CharError, CombSpec, FFSpec, arcs, deck_key, outputs
@@ -49,7 +50,7 @@ SETTLE_FACTOR = 1.25
 
 
 def comb_deck(spec: CombSpec, pvt: str | Corner, slew_s: float, loads: list[float], settle_s: float,
-              inpin: str | None = None, netlist: Path | None = None) -> str:
+              inpin: str | None = None, netlist: Path | None = None, tmax_factor: float = 1.0) -> str:
     c = corner_.resolve(pvt)
     h = c.header
     v = c.vdd
@@ -76,6 +77,7 @@ def comb_deck(spec: CombSpec, pvt: str | Corner, slew_s: float, loads: list[floa
     _, side = comb_nodes(spec, inpin, c)
     vals = dict(_common(spec.cell, c, netlist), **th)
     vals.update({
+        "tmax": _f(tran_max_step(tmax_factor)),
         "inpin": inpin, "outpin": spec.outpin, "timing_sense": spec.timing_sense, "side_sources": side,
         "label": _label(slew_s, loads, c), "wait": _f(_wait(slew_s, "rise", h, settle_s)),
         "ramp_rise": _f(tr), "ramp_fall": _f(tf),
@@ -96,7 +98,7 @@ def comb_deck(spec: CombSpec, pvt: str | Corner, slew_s: float, loads: list[floa
 
 
 def ff_deck(spec: FFSpec, pvt: str | Corner, slew_s: float, loads: list[float], settle_s: float,
-            netlist: Path | None = None) -> str:
+            netlist: Path | None = None, tmax_factor: float = 1.0) -> str:
     """CLK->Q/Q_N on two CLK rises of the index's transition."""
     c = corner_.resolve(pvt)
     h = c.header
@@ -117,6 +119,7 @@ def ff_deck(spec: FFSpec, pvt: str | Corner, slew_s: float, loads: list[float], 
     tstop = t_c2r1 + wait
     vals = dict(_common(spec.cell, c, netlist), **_thresholds(c))
     vals.update({
+        "tmax": _f(tran_max_step(tmax_factor)),
         "clkpin": spec.clk, "outpins": "/".join(outputs(spec)), "label": _label(slew_s, loads, c),
         "ramp_rise": _f(tr), "ramp_fast": _f(fast), "wait": _f(wait),
         "t_rst0": _f(t_rst0), "t_rst1": _f(t_rst1), "t_d0": _f(t_d0), "t_d1": _f(t_d1),
@@ -129,9 +132,10 @@ def ff_deck(spec: FFSpec, pvt: str | Corner, slew_s: float, loads: list[float], 
 
 
 def deck(cell: str, pvt: str | Corner, slew_s: float, loads: list[float], related: str | None = None,
-         settle_s: float | None = None, netlist: Path | None = None) -> str:
+         settle_s: float | None = None, netlist: Path | None = None, tmax_factor: float = 1.0) -> str:
     """The deck of one arc at one input transition with one instance per load. settle_s defaults to
-    settle_time(cell, pvt, related, largest load) (the probe runs once per cell, corner and arc)."""
+    settle_time(cell, pvt, related, largest load) (the probe runs once per cell, corner and arc). tmax_factor
+    scales the transient's maximum step (deck_text.tran_max_step): 0.5 for the step-convergence gate's reruns."""
     if cell not in COMB and cell not in FFS:
         raise CharError(f"no characterisation recipe for {cell}")
     c = corner_.resolve(pvt)
@@ -139,10 +143,10 @@ def deck(cell: str, pvt: str | Corner, slew_s: float, loads: list[float], relate
     if settle_s is None:
         settle_s = settle_time(cell, c.name, related, greatest(loads))
     if cell in COMB:
-        return comb_deck(COMB[cell], c, slew_s, loads, settle_s, related, netlist)
+        return comb_deck(COMB[cell], c, slew_s, loads, settle_s, related, netlist, tmax_factor)
     if related == FFS[cell].rst:
-        return clear_preset.clear_deck(FFS[cell], c, slew_s, loads, settle_s, netlist)
-    return ff_deck(FFS[cell], c, slew_s, loads, settle_s, netlist)
+        return clear_preset.clear_deck(FFS[cell], c, slew_s, loads, settle_s, netlist, tmax_factor)
+    return ff_deck(FFS[cell], c, slew_s, loads, settle_s, netlist, tmax_factor)
 
 
 def _levels(cell: str, related: str) -> list[tuple[str, bool]]:

@@ -12,8 +12,9 @@ from pathlib import Path
 
 from ribboncap.acceptance import trace
 from ribboncap.inputs import config, paths
-from ribboncap.liberty import constraint_arcs, constraint_check, constraint_report, libcompare, liberty_build
-from ribboncap.liberty import recipes, yosys_map
+from ribboncap.liberty import (constraint_arcs, constraint_check, constraint_report, constraint_tables, libcompare,
+                               liberty_build)
+from ribboncap.liberty import recipes, step_convergence, yosys_map
 
 
 def committed_sample() -> dict:
@@ -45,6 +46,7 @@ def stage(command: str = "ribboncap.liberty.liberty_stage.stage") -> dict:
     simulated response); a missed gate is in its verdict."""
     paths_, verdicts, lines, ycells, cresults = {}, {}, [], {}, {}
     gates_ = []
+    constraint_tables.prefetch(recipes.corners())    # every corner's constraint tables in one pool
     for pvt in recipes.corners():
         paths_[pvt] = liberty_build.liberty_file(pvt)
         v = libcompare.record_all(pvt, command)
@@ -56,13 +58,19 @@ def stage(command: str = "ribboncap.liberty.liberty_stage.stage") -> dict:
             cresults[pvt] = rec.results
             verdicts.update(cv)
             gates_ += [cv[f"{g}.{pvt}"] for g in constraint_check.GATE_IDS if f"{g}.{pvt}" in cv]
+        sv = step_convergence.record_all(pvt, command)
+        verdicts.update(sv)
+        gates_ += list(sv.values())
         yosys_map.sta_read(pvt)
         ycells[pvt] = yosys_map.yosys_map(pvt)
         lines += libcompare.report_lines(pvt, v, ycells[pvt]) + constraint_report.report_lines(pvt, cresults.get(pvt))
+        lines += [f"Step convergence at PVT {pvt} (the direct gate's searches and decks rerun at half the maximum "
+                  f"step; an accuracy gate):", ""] + [f"- {x.text()}" for x in sv.values()] + [""]
     bench = constraint_report.benchmark_lines()
     if bench:
-        lines += ["#### Constraint characterisation: ngspice runs and time per timing_type (benchmark figures, "
-                  "this process; the grid, direct, sample, capture and sign runs together)", ""] + bench + [""]
+        lines += ["#### Constraint characterisation: points, ngspice runs and time per timing_type and category "
+                  "(benchmark figures, this process: the tables' grid searches, their reference runs, the direct "
+                  "gates' searches with the step-convergence reruns, and the sign check)", ""] + bench + [""]
     return {"liberty": paths_, "verdicts": verdicts, "gates": gates_, "yosys_cells": ycells,
             "constraint_results": cresults, "lines": lines}
 

@@ -13,6 +13,7 @@ from __future__ import annotations
 
 import functools
 import re
+import threading
 from pathlib import Path
 
 from ribboncap.inputs import kit, paths
@@ -47,9 +48,18 @@ def copy_text(source: Path, cells: list[str]) -> str:
     return "\n".join(head + [ln for c in cells for ln in blocks[c]]) + "\n"
 
 
-@functools.cache
+_LOCK = threading.Lock()
+
+
 def copy_for(pvt: str) -> Path:
-    """Write (once per process) and return the corner's netlist copy."""
+    """Write (once per process) and return the corner's netlist copy. Threads that ask at once wait for the one
+    that writes it (a deck never includes a copy being written)."""
+    with _LOCK:
+        return _copy_for(pvt)
+
+
+@functools.cache
+def _copy_for(pvt: str) -> Path:
     cells = list(dict.fromkeys(recipes.cells(pvt) + recipes.tie_cells(pvt)))
     dest = paths.build_dir() / "char" / "netlist" / pvt / "cells.spice"
     dest.parent.mkdir(parents=True, exist_ok=True)

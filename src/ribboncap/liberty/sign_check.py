@@ -38,8 +38,8 @@ deck_text.ramp_full: the full-swing time of a linear ramp whose lower-to-upper t
 the derate) and the offset convention of constraints' docstring: setup and recovery x = t(CLK) - t(constrained),
 hold and removal x = t(constrained) - t(CLK), min_pulse_width x = the width between the pulse's two crossings,
 all at the input threshold. Output load: the smallest load of the cell's delay grid on Q (and Q_N), as the
-characterisation's constraint decks use; transient step and maximum step as theirs ([characterisation]
-tran_step_ps, [characterisation.constraints] tran_max_step_ps). Supply, temperature and model section:
+characterisation's constraint decks use; transient step, maximum step and tolerances as theirs ([characterisation]
+tran_step_ps, [characterisation.constraints] tran_max_step_ps and tran_options). Supply, temperature and model section:
 deck_text._common.
 
 Judgement, from the numbers ngspice printed (read from the run's log, and checked to agree with run_deck's):
@@ -62,6 +62,7 @@ from __future__ import annotations
 import math
 import re
 import threading
+import time
 from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
@@ -265,6 +266,7 @@ def _values(cell: str, arc: ca.Arc, pvt: str, k: Kind, x: float, role: str, val:
         "vout_rise": _n(h.output_rise * vdd), "vout_fall": _n(h.output_fall * vdd),
         "tstep": _n(tstep), "tstop": _n(val["t_end"] + 2 * tstep),
         "tmax": _n(float(settings()["tran_max_step_ps"]) * 1e-12),
+        "tran_options": str(settings()["tran_options"]),
     })
     if k.template in ("sign_setup.sp", "sign_hold.sp"):
         rise = k.con_dir == "rise"
@@ -412,7 +414,11 @@ def run(cell: str, arc: ca.Arc, pvt: str, x: float, role: str, where: Path) -> O
     the numbers its log prints, which must agree with run_deck's."""
     p = plan(cell, arc, pvt, x, role)
     k = p.kind
-    meas = ngspice.run_deck(deck(p), where, role, optional=k.optional)
+    t0 = time.perf_counter()
+    try:
+        meas = ngspice.run_deck(deck(p), where, role, optional=k.optional)
+    finally:
+        ca.count_run(arc.timing_type, "sign check", time.perf_counter() - t0)
     text = printed((Path(where) / f"{role}.log").read_text(), k.names, k.optional)
     for n in k.names:
         same = (meas[n] is None and text[n] is None) or (
@@ -452,6 +458,7 @@ def check(cell: str, arc: ca.Arc, pvt: str, v: float, a: float) -> Judged:
 
 
 def _check(cell: str, arc: ca.Arc, pvt: str, v: float, a: float) -> Judged:
+    ca.count_point(arc.timing_type, "sign check")
     k = kind_of(cell, arc)
     where = check_folder(cell, arc, pvt, v)
     ref = reference(cell, arc, pvt)

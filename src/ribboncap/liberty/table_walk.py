@@ -32,16 +32,18 @@ def _groups(cell: str, points: list[tuple[float, float]]) -> list[tuple[float, l
 
 
 def run_points(cell: str, pvt: str | Corner, points: list[tuple[float, float]], folder: str,
-               netlist: Path | None = None) -> dict[tuple[float, float], dict]:
+               netlist: Path | None = None, tmax_factor: float = 1.0) -> dict[tuple[float, float], dict]:
     """Run every arc at every (input transition s, load F) point under build/char/<pvt>/<folder>/.
-    netlist: the cell netlist the decks include (default the kit's file where it lies).
+    netlist: the cell netlist the decks include (default the kit's file where it lies); tmax_factor: the decks'
+    maximum step as a fraction of the configured one (deck_text.tran_max_step).
 
     Returns {point: {(output pin, related pin, table name): s}}."""
     if len(set(points)) != len(points):
         raise CharError(f"{cell}: repeated points")
     c = corner_.resolve(pvt)
     groups = _groups(cell, points)
-    decks = {f"{cell}_{key}_{g:02d}": delay_tables.deck(cell, c, s, cs, related=key, netlist=netlist)
+    decks = {f"{cell}_{key}_{g:02d}": delay_tables.deck(cell, c, s, cs, related=key, netlist=netlist,
+                                                        tmax_factor=tmax_factor)
              for key in deck_arcs(cell) for g, (s, cs) in enumerate(groups)}
     res = ngspice.run_many(decks, paths.build_dir() / "char" / c.name / folder)
     out: dict = {pt: {} for pt in points}

@@ -8,7 +8,8 @@
 ${mos_lib}
 .include ${cell_netlist}
 .temp ${temp_c}
-.option gmin=1e-15
+* transient tolerances and maximum step chosen by convergence tests (config, with their history)
+.option gmin=1e-15 ${tran_options}
 VDD vdd 0 ${vdd}
 VSS vss 0 0
 VRST rst 0 PWL(0 0 ${t_rst0} 0 ${t_rst1} ${vdd} ${t_rf0} ${vdd} ${t_rf1} 0)
@@ -16,7 +17,7 @@ VD d 0 PWL(0 0 ${t_d0} 0 ${t_d1} ${vdd})
 VCLK clk 0 PWL(0 0 ${t_c0} 0 ${t_c1} ${vdd})
 * only the nodes the .meas lines read are kept (each load block adds its outputs)
 .save v(rst) v(clk)
-.tran ${tstep} ${tstop}
+.tran ${tstep} ${tstop} 0 ${tmax}
 * measured RESET_B fall transition (must equal the index times the slew derate)
 .meas tran slew_rst_fall trig v(rst) val=${in_slew_hi_f} fall=1 targ v(rst) val=${in_slew_lo_f} fall=1
 ${loads}

@@ -6,14 +6,15 @@
 ${mos_lib}
 .include ${cell_netlist}
 .temp ${temp_c}
-.option gmin=1e-15
+* transient tolerances and maximum step chosen by convergence tests (config, with their history)
+.option gmin=1e-15 ${tran_options}
 VDD vdd 0 ${vdd}
 VSS vss 0 0
 VIN in 0 PWL(0 0 ${t_r0} 0 ${t_r1} ${vdd} ${t_f0} ${vdd} ${t_f1} 0)
 ${side_sources}
 * only the nodes the .meas lines read are kept (each load block adds its outputs)
 .save v(in)
-.tran ${tstep} ${tstop}
+.tran ${tstep} ${tstop} 0 ${tmax}
 * measured input transition (must equal the index times the slew derate)
 .meas tran slew_in_rise trig v(in) val=${in_slew_lo_r} rise=1 targ v(in) val=${in_slew_hi_r} rise=1
 .meas tran slew_in_fall trig v(in) val=${in_slew_hi_f} fall=1 targ v(in) val=${in_slew_lo_f} fall=1

@@ -8,7 +8,8 @@
 ${mos_lib}
 .include ${cell_netlist}
 .temp ${temp_c}
-.option gmin=1e-15
+* transient tolerances and maximum step chosen by convergence tests (config, with their history)
+.option gmin=1e-15 ${tran_options}
 VDD vdd 0 ${vdd}
 VSS vss 0 0
 VRST rst 0 PWL(${pwl_rst})

@@ -9,7 +9,8 @@
 ${mos_lib}
 .include ${cell_netlist}
 .temp ${temp_c}
-.option gmin=1e-15
+* transient tolerances and maximum step chosen by convergence tests (config, with their history)
+.option gmin=1e-15 ${tran_options}
 VDD vdd 0 ${vdd}
 VSS vss 0 0
 VRST rst 0 PWL(0 0 ${t_rst0} 0 ${t_rst1} ${vdd})
@@ -17,7 +18,7 @@ VD d 0 PWL(0 0 ${t_d0} 0 ${t_d1} ${vdd} ${t_d2} ${vdd} ${t_d3} 0)
 VCLK clk 0 PWL(0 0 ${t_c1r0} 0 ${t_c1r1} ${vdd} ${t_c1f0} ${vdd} ${t_c1f1} 0 ${t_c2r0} 0 ${t_c2r1} ${vdd})
 * only the nodes the .meas lines read are kept (each load block adds its outputs)
 .save v(clk)
-.tran ${tstep} ${tstop}
+.tran ${tstep} ${tstop} 0 ${tmax}
 * measured CLK transition on the rising edges (must equal the index times the slew derate)
 .meas tran slew_clk_rise trig v(clk) val=${in_slew_lo_r} rise=1 targ v(clk) val=${in_slew_hi_r} rise=1
 .meas tran slew_clk_rise2 trig v(clk) val=${in_slew_lo_r} rise=2 targ v(clk) val=${in_slew_hi_r} rise=2

@@ -19,7 +19,8 @@
 ${mos_lib}
 .include ${cell_netlist}
 .temp ${temp_c}
-.option gmin=1e-15
+* transient tolerances and maximum step chosen by convergence tests (config, with their history)
+.option gmin=1e-15 ${tran_options}
 VDD vdd 0 ${vdd}
 VRST rst 0 PWL(0 0 ${t_rst} 0 ${t_rst_end} ${vdd})
 VCLK clk 0 PWL(0 0 ${t_clkset} 0 ${t_clkset_end} ${vdd} ${t_lead} ${vdd} ${t_lead_end} 0 ${t_trail} 0 ${t_trail_end} ${vdd})

@@ -1,0 +1,93 @@
+"""The Liberty set beside a baseline entry by entry (ribboncap.reporting.baseline_compare), on the committed sample
+(tests/cases) and copies of it with one value planted just inside or just past its allowance, on each side, for a
+constraint value (its search's resolution) and a delay value (0.1 % above 100 ps, 0.1 ps below), a table left out,
+and a garbled file."""
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from ribboncap.inputs import paths
+from ribboncap.reporting import baseline_compare as bc
+
+SAMPLE = paths.ROOT / "tests" / "cases" / "ribboncap_sample_typ_dfrbp_1.lib"
+
+
+def _plant(tmp_path, group: str, row: int, col: int, delta_ns: float, name: str = "x.lib", source=SAMPLE):
+    """A copy of source (the sample) with the value at (row, col) of the first `group` table moved by delta_ns;
+    returns the copy and the original value (ns)."""
+    text = source.read_text()
+    start = text.index(f"{group} (")
+    vstart = text.index("values (", start)
+    rows = re.compile(r'"([^"]*)"').finditer(text, vstart)
+    for _ in range(row + 1):
+        m = next(rows)
+    nums = m.group(1).split(", ")
+    old = float(nums[col])
+    nums[col] = f"{old + delta_ns:.10g}"
+    new = text[:m.start(1)] + ", ".join(nums) + text[m.end(1):]
+    out = tmp_path / name
+    out.write_text(new)
+    return out, old
+
+
+def test_a_set_beside_itself_moves_nothing():
+    c = bc.compare(SAMPLE, SAMPLE, "typ")
+    assert c.compared > 1000 and not c.moved and not c.only_base and not c.only_new and c.caps
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("ratio,moves", [(0.96, False), (1.04, True)])
+def test_constraint_value_just_inside_and_past_its_resolution(tmp_path, sign, ratio, moves):
+    f, _ = _plant(tmp_path, "rise_constraint", 2, 3, sign * ratio * 0.25e-3)       # resolution 0.25 ps, in ns
+    c = bc.compare(SAMPLE, f, "typ")
+    assert len(c.moved) == int(moves)
+    if moves:
+        m = c.moved[0]
+        assert m.entry.table == "rise_constraint" and (m.entry.i, m.entry.j) == (2, 3)
+        assert m.move == pytest.approx(sign * ratio * 0.25e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("row,col", [(12, 12), (0, 0)])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("ratio,moves", [(0.96, False), (1.04, True)])
+def test_delay_value_each_term_of_its_allowance(tmp_path, row, col, sign, ratio, moves):
+    """The last cell_rise value of the first table (0.84 ns: 0.1 % is 0.84 ps) and its first (0.019 ns: 0.1 ps)."""
+    _, old = _plant(tmp_path, "cell_rise", row, col, 0.0)
+    allow = max(1e-3 * abs(old), 0.1e-3)
+    assert (allow > 0.1e-3) == (row == 12)
+    f, _ = _plant(tmp_path, "cell_rise", row, col, sign * ratio * allow, "y.lib")
+    assert len(bc.compare(SAMPLE, f, "typ").moved) == int(moves), (old, allow)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_largest_move_is_named_in_both_orders(tmp_path, order):
+    a, _ = _plant(tmp_path, "rise_constraint", 1, 1, 0.5e-3, "a.lib")
+    b, _ = _plant(tmp_path, "fall_constraint", 4, 5, -2.0e-3, "b.lib", source=a)      # the larger move
+    base, new = (SAMPLE, b) if order == 0 else (b, SAMPLE)
+    c = bc.compare(base, new, "typ")
+    assert len(c.moved) == 2
+    big = c.moved[0]                       # sorted by move over allowance, largest first
+    assert big.entry.table == "fall_constraint" and (big.entry.i, big.entry.j) == (4, 5)
+    assert abs(big.move) == pytest.approx(2.0e-12, rel=1e-3)
+    assert "largest move " + ("-2.000" if order == 0 else "2.000") + " ps" in "\n".join(bc.lines(c, None))
+
+
+def test_a_table_left_out_is_named(tmp_path):
+    text = SAMPLE.read_text()
+    start = text.index("cell_rise (")
+    end = text.index("}", start)
+    f = tmp_path / "less.lib"
+    f.write_text(text[:start] + text[end + 1:])
+    c = bc.compare(SAMPLE, f, "typ")
+    assert len(c.only_base) == 169 and not c.only_new
+    assert "values in the baseline only: 169" in "\n".join(bc.lines(c, None))
+
+
+def test_a_garbled_file_raises(tmp_path):
+    f = tmp_path / "trunc.lib"
+    f.write_text(SAMPLE.read_text()[:5000])
+    from liberty.parser import LibertyParserError
+    with pytest.raises(LibertyParserError):
+        bc.compare(SAMPLE, f, "typ")

@@ -230,15 +230,31 @@ cores with nothing else running on the machine, one run after the other on 2026-
   stays within 10 % of the supply from its held rail; min_pulse_width: at least the full-swing pulse. The
   flop holds the opposite value before every measured edge (each run reads Q where the edge starts and
   raises otherwise). The plain-capture criterion is run at the direct gate's points and reported beside it.
-- Search (`ribboncap.liberty.constraints`): a bracket whose two ends are run first, then halvings until the
-  flop takes the value at both ends, then Brent's method (scipy.optimize.brentq) on CLK->Q minus its limit,
-  a continuous function of the offset, to 0.125 ps: the boundary lies within 0.125 ps of the written value,
-  and one search run from two different brackets agrees within 0.25 ps (`tests/test_constraints.py`).
-  Removal is searched by halvings to 1 ps (the output either stays in its band or flips: no continuous
-  function to follow) and the plain-capture criterion, reported only, by halvings to 2 ps; each search
-  says its resolution. A table is searched point by point, each first bracket centred on what the table's
-  earlier points predict (mostly the left neighbour plus the step the row above took); both ends are
-  always run, so a guess changes the run count and the value only within the search's resolution.
+- Search (`ribboncap.liberty.constraint_search`). A table's first point and every search without a seed: a
+  bracket whose two ends are run first, then halvings until the flop takes the value at both ends, then
+  Brent's method (scipy.optimize.brentq) on CLK->Q minus its limit, a continuous function of the offset, to
+  0.125 ps. Every other point of a table is seeded from the values its earlier points found (mostly the left
+  neighbour plus the step the row above took) and searched by `certify`: a Newton step from the seed's run
+  with the gap's slope where the neighbouring search ended, then inverse-quadratic or secant steps, until a
+  failing and a passing run lie at most 0.125 ps apart; the value is where the gap crosses 0 between them.
+  Either way the boundary lies within 0.125 ps of the written value, and one point searched from two
+  different starts agrees within 0.25 ps (`tests/test_constraints.py`). Removal is searched by halvings to 1
+  ps (the output either stays in its band or flips: no continuous function to follow; seeded: steps out from
+  the seed until the verdict flips, then halvings) and the plain-capture criterion, reported only, by
+  halvings to 2 ps; each search says its resolution. A seed changes the run count, never the bracket a
+  value must end on.
+- The measured edges start at `t_prep`, the end of the edges that set the flop's state: the earlier of the
+  two measured ramps starts there (`constraint_decks.scenario`; before, the related crossing lay a full ramp
+  of each edge after it, so a run at 2.5 ns transitions idled for about 5 ns), and the run ends `settle_ns`
+  after the last measured ramp. The state-setting edges are `prep_step_ns` (0.5 ns) apart, as before.
+  The flop's CLK->Q depends a little on how long ago its state was set (the sign check's docstring gives the
+  measured values: 275.15 ps with the state set 0.5 ns before, 273.40 ps with 8 ns); where a table's gap is
+  flat in the offset, that moves its boundary by more than the resolution. The earlier timeline gave a slow
+  ramp's run several ns more of that age than a fast one's; the new one gives every run of a table the same.
+- Runs per point: `ribboncap run` and the test session print, per timing_type, the points, ngspice runs and
+  runs per point of the tables' grid searches, their reference runs (one per related transition), the direct
+  gates' searches (with the step-convergence reruns) and the sign check (`constraint_report.run_counts_text`);
+  the report's Liberty section has the same table.
 - Printed precision: every ngspice run has NGSPICE_MEAS_PRECISION=10 in its environment (config
   [ngspice]), so `.meas` values come with 11 significant digits (ngspice's default, 6, resolves 0.1 ps at
   10 ns); every check that compares a measured time with an asked one allows for the printed digits of the
@@ -292,6 +308,34 @@ cores with nothing else running on the machine, one run after the other on 2026-
   not established by these runs, is that its tables come from cells characterised with parasitics). The
   values of the last main job are in `reports/study.md`.
 
+## Transient numerics and the step-convergence gate
+
+- Every characterisation deck's `.option` line carries its kind's tolerances and its `.tran` line its kind's
+  maximum step, both from `config/study.toml`, both chosen by a convergence test whose runs the configuration's
+  history names (`benchmarks/step_convergence.py`): the delay, clear and transition decks `reltol=1e-4
+  chgtol=1e-18 trtol=1` at 20 ps ([characterisation]); the constraint and sign decks `chgtol=1e-18 trtol=1` at
+  20 ps ([characterisation.constraints]). ngspice's default chgtol (1e-14 C) lies above every node charge of
+  these cells, so with it the truncation-error control never shortened a step and the maximum step alone set
+  the accuracy: halving the earlier 10 ps constraint step moved values by up to 0.92 ps and halving the delay
+  decks' implicit 5 ps moved small-load transitions by up to 6.4 times the delay allowance.
+- The step-convergence gate (`ribboncap.liberty.step_convergence`, an accuracy gate of CI and of `ribboncap
+  run`, never on the unmet list): at every corner, every constraint search of the direct gate (the gate's points
+  and the fixed points, on the kit's netlist) is run again at half the maximum step, its reference run too, and
+  must land within its search's resolution (0.25 ps; removal 1 ps) of the full-step value; every delay, clear
+  and transition deck of the delay direct gate's points is run again at half the step and every value must
+  agree within max(0.1 %, 0.1 ps). Recorded as `accuracy.step_convergence.constraints.<pvt>` and
+  `accuracy.step_convergence.delay.<pvt>`; a missing or garbled rerun raises (`tests/test_step_convergence.py`,
+  with cases just inside and just past each limit on each side).
+- Planted fault `tran_max_step_50ps` (the constraint decks' maximum step set to 50 ps in a copy of the code):
+  the judgement runs in the copy at CI's fast corner and its outcome is the figure `fault.tran_max_step_50ps`.
+  With the tolerances above a 50 ps step was measured to move no value past the resolution when halved (the
+  configuration's history), so the gate does not see it and the figure stands on the unmet list with its
+  measured ratio.
+- `ribboncap compare-baseline <folder>` sets the main job's three Liberty files beside a baseline set entry by
+  entry (constraint values within their resolution, delay and transition values within max(0.1 %, 0.1 ps), pin
+  capacitances reported); `--rerun-moved` reruns every moved value at a quarter of the maximum step on the
+  characterisation's netlist copy and sets it beside the new value (`ribboncap.reporting.baseline_compare`).
+
 ## ngspice sessions
 
 Every deck with one analysis line runs in an ngspice session (`src/ribboncap/decks/session.py`): one
@@ -304,10 +348,14 @@ each; a start costs about 0.015 s) and `source`s the deck and, where the deck ha
 `.meas` lines read to the saved set (batch mode does that by itself; a session does not). The `.meas` lines belong to the circuit: ngspice runs
 them after each analysis and prints them with the digits of batch mode. Each run's whole deck is still written
 to its run folder beside the `.spiceinit`, and `ngspice -b deck.sp` there gives the same printed values:
-`tests/test_session.py::test_session_agrees_with_batch_on_every_deck_kind` runs one deck of each kind (delay
-and transition, constraint (two runs, the second altered), pin capacitance, clear, simulated response, crosstalk bench,
-path) in
-sessions and compares every printed value with `ngspice -b` of the written deck, as text. A run that fails in
+`tests/test_session.py::test_session_agrees_with_batch_on_every_deck_kind` runs a deck filled from every deck
+template of the project (`liberty/templates/`, `decks/templates/`, `timing/templates/`: the delay, clear and
+combinational decks, the constraint deck (two runs, the second altered), the charge-integration and AC pin
+capacitance decks, the tie cell's, both simulated-response decks, the seven sign-check decks, the crosstalk bench and
+the path deck; a template no test deck fills fails `::test_every_deck_template_is_rendered_by_a_kind`) in sessions
+and compares every printed value with `ngspice -b` of the written deck, as text;
+`::test_every_run_of_one_constraint_search_agrees_with_batch` does the same for every run of one whole constraint
+search, each after its `alter`, and its reference run. A run that fails in
 any way (an error line, a timestep too small, a failed or missing measure, the watchdog on a hung process)
 fails alone, and its session is killed; the next run starts a new one (planted decks in the same test file).
 Waveform runs (`ngspice -r`, the crosstalk bench's independent check) and decks with a `.control` block or
@@ -317,8 +365,7 @@ So that a constraint search keeps its circuit loaded, the constraint deck's `.me
 every run of an arc at a corner: each looks from `t_prep` (after the edges that set the flop's state, before
 the measured ones) instead of from the run's own edge times, the output's starting level is read where the
 watched edge crosses its first transition threshold, and the end of the run is marked by a source `VEND`
-crossing 0.5 V at the old `t_end`. The stimulus and the stop time of each run are unchanged, so the times
-the tables are built from (`t_rel`, `t_con`, `t_out`, the transitions) are the same crossings.
+crossing 0.5 V at the run's `t_end`, `settle_ns` after its last measured ramp.
 
 Pipe mode, not the shared library: measured on 2026-12-18 on two cores of this machine, one run at a time,
 on three runs of one constraint deck altered in turn (12 runs each way, two sessions): the median CPU time
