@@ -435,17 +435,22 @@ def test_constraint_key_and_sample_config():
 
 
 def test_seed_for_each_kind_of_point():
+    """Each kind of seed on a made-up table over geometric indexes (lines in the logarithm of the transition: on an
+    index that doubles, the next point of a line through v0, v1 is 2 v1 - v0)."""
     i1, i2 = [1.0, 2.0, 4.0], [10.0, 20.0, 40.0]
     v = {(0, 0): 5.0, (0, 1): 7.0, (0, 2): 8.0, (1, 0): 6.0, (1, 1): 9.0, (2, 0): 11.0}
     assert cs.seed_for(0, 0, i1, i2, v) == (None, "near")
     assert cs.seed_for(0, 1, i1, i2, v) == (5.0, "near")
-    assert cs.seed_for(0, 2, i1, i2, {(0, 0): 5.0, (0, 1): 7.0}) == (pytest.approx(11.0), "extrapolated")
+    assert cs.seed_for(0, 2, i1, i2, {(0, 0): 5.0, (0, 1): 7.0}) == (pytest.approx(9.0), "extrapolated")
     assert cs.seed_for(1, 0, i1, i2, v) == (5.0, "near")
-    assert cs.seed_for(2, 0, i1, i2, v) == (pytest.approx(8.0), "near")       # the first column's line
+    assert cs.seed_for(2, 0, i1, i2, v) == (pytest.approx(7.0), "near")       # the first column's line: 2 x 6 - 5
     assert cs.seed_for(1, 1, i1, i2, v) == (pytest.approx(6.0 + 7.0 - 5.0), "step")
-    assert cs.seed_for(1, 2, i1, i2, v) == (pytest.approx(9.0 + 8.0 - 7.0), "step")
+    # row 1 minus row 0 was 1 at column 0 and 2 at column 1: 3 at column 2, on top of the row above's 8
+    assert cs.seed_for(1, 2, i1, i2, v) == (pytest.approx(8.0 + 3.0), "step")
+    i2u = [10.0, 20.0, 80.0]           # a ratio of 4 after a ratio of 2: the line goes twice as far
+    assert cs.seed_for(1, 2, i1, i2u, v) == (pytest.approx(8.0 + 2.0 + 2 * 1.0), "step")
     one = {(0, 0): 3.0, (1, 0): 4.0}
-    assert cs.seed_for(2, 0, i1, None, one) == (pytest.approx(6.0), "extrapolated")
+    assert cs.seed_for(2, 0, i1, None, one) == (pytest.approx(6.0), "extrapolated")    # one axis: in the transition
 
 
 def test_search_table_visits_rows_in_order_with_the_seeds(monkeypatch):
@@ -734,3 +739,14 @@ def test_seeded_removal_search_says_its_resolution():
     assert b.how == "steps" and b.resolution == res
     assert b.value == b.hi and 0 < b.hi - b.lo <= res * (1 + 1e-9)
     assert abs(a.value - b.value) <= res
+
+
+def test_certify_with_a_floor():
+    """min_pulse_width: a seed below the floor starts at the floor; where the floor passes, the value is the floor in
+    one run; where it fails, no run lies below it and the bracket closes above it."""
+    judge, calls = _made_up_gap(31.0, "convex")
+    v, lo, hi, log, _ = srch.certify(judge, 25 * PS, lambda o: o, 0.25 * PS, 4 * PS, None, 25, floor=40 * PS)
+    assert (v, lo, hi) == (40 * PS, 40 * PS, 40 * PS) and calls == [40 * PS]
+    judge, calls = _made_up_gap(41.37, "convex")
+    v, lo, hi, log, _ = srch.certify(judge, 25 * PS, lambda o: o, 0.25 * PS, 4 * PS, -1.0, 25, floor=40 * PS)
+    assert min(calls) >= 40 * PS and lo < 41.37 * PS <= hi and hi - lo <= 0.125 * PS * (1 + 1e-9)

@@ -113,7 +113,7 @@ def root(gap, lo: float, hi: float, g_lo: float, g_hi: float, xtol: float, itera
 
 
 def certify(judge, x0: float, gap_of, resolution: float, first_step: float, slope: float | None,
-            max_runs: int) -> tuple[float, float, float, list, float | None]:
+            max_runs: int, floor: float | None = None) -> tuple[float, float, float, list, float | None]:
     """A seeded root search of a pass/fail judgement that passes at large x, with a continuous gap (positive:
     fails, at most 0: passes) where the flop takes the value (gap_of(outcome) is None where it does not).
 
@@ -123,13 +123,18 @@ def certify(judge, x0: float, gap_of, resolution: float, first_step: float, slop
     failing and a passing run lie at most resolution / 2 apart: the boundary lies between them, and the value,
     where the gap crosses 0 on the line through them (the passing end where the failing one has no gap), lies
     within resolution / 2 of it. So that the last two runs close the bracket, a step whose target lies within
-    0.8 x resolution / 2 of a run is placed 0.9 x resolution / 2 from that run, across the target; any other
-    step lands 0.1 x resolution / 2 past its target. A failing run above a passing one, a gap whose sign and
-    verdict disagree, or more than max_runs runs raise ConstraintError.
+    0.8 x resolution / 2 of a run is placed 0.9 x resolution / 2 from that run, across the target; any other step
+    lands on its target. A failing run above a passing one, a gap whose sign and verdict disagree, or more than
+    max_runs runs raise ConstraintError.
+
+    floor: no offset below it is run (min_pulse_width: the full-swing pulse); a seed below it starts there, and
+    where the floor passes, the value is the floor (returned as (floor, floor, floor, ...)).
 
     judge(x) -> (passed, Outcome). Returns (value, greatest failing x, least passing x, [(x, passed, Outcome,
     gap)], the gap's slope between those two runs, or None where the failing one has no gap)."""
     h = 0.5 * resolution
+    if floor is not None:
+        x0 = max(x0, floor)
     runs: dict[float, tuple[bool, object, float | None]] = {}
 
     def run(x: float) -> None:
@@ -158,6 +163,8 @@ def certify(judge, x0: float, gap_of, resolution: float, first_step: float, slop
         passes_ = [x for x, (ok, _, _) in runs.items() if ok]
         a = max(fails) if fails else None
         b = min(passes_) if passes_ else None
+        if floor is not None and b is not None and b <= floor:
+            return floor, floor, floor, [(x, ok, o, g) for x, (ok, o, g) in sorted(runs.items())], None
         if a is not None and b is not None:
             if a > b:
                 raise ConstraintError(f"a failing offset {a:.6g} s lies above a passing one {b:.6g} s")
@@ -188,15 +195,14 @@ def certify(judge, x0: float, gap_of, resolution: float, first_step: float, slop
                 r = b - first_step * 2 ** max(0, len(passes_) - 1)
         p_ = min(runs, key=lambda x: abs(x - r))
         toward = 1.0 if (r > p_ or (r == p_ and not runs[p_][0])) else -1.0
-        if abs(r - p_) < 0.8 * h:
-            x = p_ + toward * 0.9 * h
-        else:
-            x = r + toward * 0.1 * h
+        x = p_ + toward * 0.9 * h if abs(r - p_) < 0.8 * h else r
         if (a is not None and x <= a) or (b is not None and x >= b) or x in runs:
             if a is None or b is None:
                 x = (b - first_step) if a is None else (a + first_step)
             else:
                 x = 0.5 * (a + b)
+        if floor is not None and x < floor:
+            x = floor if floor not in runs else 0.5 * (floor + b)
         run(x)
     ga, gb = runs[a][2], runs[b][2]
     value, slope_out = b, None
@@ -368,7 +374,7 @@ def _search(cell: str, arc: Arc, pvt: str, s_con: float, s_rel: float | None, cr
     floor_arg = floor if arc.one_axis else None
     expansions = int(s["bracket_expansions"])
     runs0 = 0 if ref is None else 1
-    if seed is not None and not arc.one_axis and crit == "pushout":
+    if seed is not None and crit == "pushout":
         # the first step where the seed's run gives no Newton step: the seed kind's window
         first_step = float(s[{"near": "seed_window_ps", "extrapolated": "extrapolated_window_ps",
                               "step": "step_window_ps", "table": "table_window_ps"}[seed_kind]]) * 1e-12
@@ -379,9 +385,11 @@ def _search(cell: str, arc: Arc, pvt: str, s_con: float, s_rel: float | None, cr
             return Search(hi, lo, hi, runs - 1, runs, False, ref_delay, [(x, p) for x, p, _ in log], res, "steps")
         res = float(s["resolution_ps"]) * 1e-12
         g = lambda o: gap(o, sc0, vdd, ref_delay)
-        value, lo, hi, log, slope_out = certify(judge, seed, g, res, first_step, slope,
-                                                int(s["root_iterations"]) + expansions)
-        return Search(value, lo, hi, len(log) - 1, len(log) + runs0, False, ref_delay,
+        x0 = floor if floor is not None and seed - first_step <= floor else seed     # near the floor: the floor first
+        value, lo, hi, log, slope_out = certify(judge, x0, g, res, first_step, slope,
+                                                int(s["root_iterations"]) + expansions, floor)
+        at_floor = floor is not None and lo == hi == floor
+        return Search(value, lo, hi, len(log) - 1, len(log) + runs0, at_floor, ref_delay,
                       [(x, p) for x, p, _, _ in log], res, "secant", slope_out)
     if crit == "capture":
         res = float(s["capture_resolution_ps"]) * 1e-12

@@ -109,16 +109,24 @@ def fixed_points(cell: str, arc: Arc, pvt: str) -> list[tuple[float, float | Non
 
 # ----------------------------------------------------------------------------- tables
 def seed_for(i: int, j: int, i1: list[float], i2: list[float] | None, vals: dict) -> tuple[float | None, str]:
-    """The first bracket's centre and kind for grid point (i, j) of a table, from the values this table's
-    own searches found before it (vals[(i, j)], s); a table is searched row by row, each row along the
-    related transition (one axis: along the constrained transition):
+    """The first run's offset and kind for grid point (i, j) of a table, from the values this table's own searches
+    found before it (vals[(i, j)], s); a table is searched row by row, each row along the related transition (one
+    axis: along the constrained transition). The grid is geometric, so the two-axis lines run in the logarithm of
+    the transition (which predicted the main job's tables at 242fee8 better than lines in the transition itself:
+    the first row's median error 4.7 ps against 7.6 ps, the other points' 0.32 ps against 0.50 ps for the step the
+    row above took):
     - the first point: no seed (the wide bracket);
     - the second point of the first row (one axis: of the table): the first's value ("near");
     - the first row's later points: the line through the row's two previous points ("extrapolated");
+      one axis: the line in the transition itself (a min_pulse_width grows linearly with it at the floor);
     - the first point of a later row: the line through the first column's two previous points, or the
       first row's first value for the second row ("near": the column changes fast);
-    - any other point: its left neighbour plus the step the row above took between the same two columns
-      ("step": v(i, j-1) + v(i-1, j) - v(i-1, j-1))."""
+    - the second point of a later row: its left neighbour plus the step the row above took between the same two
+      columns ("step": v(i, j-1) + v(i-1, j) - v(i-1, j-1));
+    - any other point: the row above's value plus the difference between this row and the row above, extended
+      along the row by the line through that difference at the two previous columns ("step")."""
+    import math
+
     def line(x0, x1, x, v0, v1):
         return v1 + (v1 - v0) * (x - x1) / (x1 - x0)
     if i2 is None:
@@ -127,17 +135,22 @@ def seed_for(i: int, j: int, i1: list[float], i2: list[float] | None, vals: dict
         if i == 1:
             return vals[(0, 0)], "near"
         return line(i1[i - 2], i1[i - 1], i1[i], vals[(i - 2, 0)], vals[(i - 1, 0)]), "extrapolated"
+    ln1, ln2 = [math.log(x) for x in i1], [math.log(x) for x in i2]
     if i == 0:
         if j == 0:
             return None, "near"
         if j == 1:
             return vals[(0, 0)], "near"
-        return line(i2[j - 2], i2[j - 1], i2[j], vals[(0, j - 2)], vals[(0, j - 1)]), "extrapolated"
+        return line(ln2[j - 2], ln2[j - 1], ln2[j], vals[(0, j - 2)], vals[(0, j - 1)]), "extrapolated"
     if j == 0:
         if i == 1:
             return vals[(0, 0)], "near"
-        return line(i1[i - 2], i1[i - 1], i1[i], vals[(i - 2, 0)], vals[(i - 1, 0)]), "near"
-    return vals[(i, j - 1)] + vals[(i - 1, j)] - vals[(i - 1, j - 1)], "step"
+        return line(ln1[i - 2], ln1[i - 1], ln1[i], vals[(i - 2, 0)], vals[(i - 1, 0)]), "near"
+    if j == 1:
+        return vals[(i, j - 1)] + vals[(i - 1, j)] - vals[(i - 1, j - 1)], "step"
+    d1 = vals[(i, j - 1)] - vals[(i - 1, j - 1)]
+    d2 = vals[(i, j - 2)] - vals[(i - 1, j - 2)]
+    return vals[(i - 1, j)] + line(ln2[j - 2], ln2[j - 1], ln2[j], d2, d1), "step"
 
 
 def slope_hint(i: int, j: int, found: dict[tuple[int, int], Search]) -> float | None:
