@@ -5,7 +5,7 @@ to set their decks side by side:
     RIBBONCAP_BUILD=<a folder of its own> PYTHONPATH=<checkout>/src python benchmarks/deck_timepoints.py
 
 Decks: every constraint arc of sg13g2_dfrbp_1 at the grid points (i, j) with i of 0, 3, 6 and j of 0, 4, 8 (one axis:
-0, 3, 6) of its index_grid, each at the offset the main job's Liberty at commit 242fee8 holds there (the baseline the
+0, 3, 6) of its index_grid, each at the offset (a pulse: at least the full-swing one) the main job's Liberty at commit 242fee8 holds there (the baseline the
 issue names, ../shared/baseline; both checkouts run the same offsets); the delay (CLK), clear (RESET_B) and
 combinational (sg13g2_inv_1) decks at the delay grid's points (0, 0), (6, 6), (12, 12); the charge-integration pin
 capacitance deck of every input of sg13g2_dfrbp_1. Each deck is written with `acct` added to its `.option` line (ngspice
@@ -47,6 +47,9 @@ def main() -> int:
                 x = t.values[0][i] if i2 is None else t.values[i][j]
                 if arc.timing_type == "removal_rising":
                     x += 5e-12            # on the passing side of the boundary, as the search's last runs are
+                if i2 is None:            # a pulse no narrower than the full-swing one (the written value is rounded)
+                    h = corner_.resolve(pvt).header
+                    x = max(x, cs.pulse_floor(h, arc, ch.ramp_full(i1[i], "rise", h)) * (1 + 1e-9))
                 decks["constraint"].append(cs.deck(ff, arc, pvt, i1[i], None if i2 is None else i2[j], x)[0])
     for cell, rel, kind in ((ff, "CLK", "delay (CLK)"), (ff, "RESET_B", "clear (RESET_B)"), ("sg13g2_inv_1", None, "combinational")):
         slews, loads = ch.grid(pvt, cell)

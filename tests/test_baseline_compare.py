@@ -91,3 +91,21 @@ def test_a_garbled_file_raises(tmp_path):
     from liberty.parser import LibertyParserError
     with pytest.raises(LibertyParserError):
         bc.compare(SAMPLE, f, "typ")
+
+
+def test_quarter_step_reruns_agree_with_cis_own_values():
+    """quarter_step on two values of CI's own typ Liberty, as if they had moved: a recovery_rising value (its grid
+    search rerun at a quarter of the maximum step) and a CLK->Q cell_rise value (its deck rerun so); each rerun
+    agrees with the written value within the comparison's allowance, and a value planted 3 allowances off does not."""
+    from ribboncap.liberty import characterise as ch
+    vals, _, _ = bc.entries(ch.liberty_file("typ"))
+    con = next(e for e in vals if e.timing_type == "recovery_rising" and (e.i, e.j) == (2, 3))
+    dly = next(e for e in vals if e.cell == "sg13g2_dfrbp_1" and e.table == "cell_rise" and e.related == "CLK"
+               and e.pin == "Q" and (e.i, e.j) == (3, 4))
+    moved = [bc.Moved(e, vals[e] + 1e-12, vals[e], bc.allowance(e, vals[e])) for e in (con, dly)]
+    got = bc.quarter_step(moved, "typ")
+    for m in moved:
+        assert abs(got[m.entry] - m.new) <= m.allowance, (m.entry.text(), got[m.entry], m.new, m.allowance)
+        assert abs(got[m.entry] - (m.new + 3 * m.allowance)) > m.allowance
+    lines = "\n".join(bc.lines(bc.Comparison("typ", 2, moved, [], [], {}), got))
+    assert lines.count("2 values moved") == 0 and "1 of 1 agree" in lines

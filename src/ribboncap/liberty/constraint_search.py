@@ -1,7 +1,8 @@
-"""The search of one constraint value at one point (search: once per point, whatever the seed; _search: the
-bracket, then halvings and Brent's method on the push-out gap, or halvings alone for removal and the capture
-criterion), its reference run (reference: the constrained edge settled far away), and a pool of searches
-(run_searches). The search is described in constraints' docstring.
+"""The search of one constraint value at one point (search: once per point, whatever the seed; _search: unseeded,
+the bracket, then halvings and Brent's method on the push-out gap, or halvings alone for removal and the capture
+criterion; seeded, certify on the push-out gap or step_out for removal), its reference run (reference: the
+constrained edge settled far away), and a pool of searches (run_searches). The search is described in constraints'
+docstring.
 """
 from __future__ import annotations
 

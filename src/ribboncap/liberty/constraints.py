@@ -19,25 +19,27 @@ The written value is the least x at which the flop still does the right thing:
 - capture (reported beside it at the direct gate's points): the least x at which the output ends at the
   right value (for removal: ends low), whatever its delay.
 Before each measured edge the flop holds the opposite of the value it is to take: each scenario sets it
-with edges of the smallest index transition, well before the measured part.
+with edges of the smallest index transition, prep_step_ns apart; the earlier measured ramp starts prep_step_ns after
+the last of them (t_prep), and the run ends settle_ns after the last measured ramp.
 
-Search: from a bracket [lo, hi] whose ends are run first: hi must pass and lo fail (an end that does not
-becomes the other end of a bracket twice as wide, at most bracket_expansions times; then the search
-raises: no default). Then, by criterion:
+Search. Unseeded (a table's first point): a bracket [lo, hi] whose ends are run first: hi must pass and lo fail
+(an end that does not becomes the other end of a bracket twice as wide, at most bracket_expansions times; then the
+search raises: no default). Then, by criterion:
 - push-out (written): halvings until the flop takes the value at both ends, then Brent's method
   (scipy.optimize.brentq, at most root_iterations runs) on the gap, CLK->Q minus its limit, a continuous
-  function of x, to resolution_ps / 2: the boundary lies within resolution_ps / 2 of the value, and two
-  searches of one point from different brackets agree within resolution_ps (tested). Where the flop stops
-  taking the value before its delay reaches the limit, halvings to resolution_ps and the last passing x.
+  function of x, to resolution_ps / 2. Where the flop stops taking the value before its delay reaches the
+  limit, halvings to resolution_ps and the last passing x.
 - removal: the output stays in its band or flips (no continuous function to follow): halvings until the
   bracket is at most removal_resolution_ps wide; the last passing x (the boundary lies within that below it).
 - capture (reported beside the written one): halvings to capture_resolution_ps; the last passing x.
-One ngspice run per step, one folder per search. A table is searched point by
-point in one pool job (search_table): the first point's bracket is wide (+-(window_ns + both ramps)), the
-others start from values the table's own earlier points gave (seed_for; mostly the left neighbour plus
-the step the row above took), and the direct gate's searches from the written table's value there (both
-ends are run either way: a seed changes the run count, and the value only within the search's resolution).
-Tables run in a thread pool.
+Seeded (every other point of a table, from the values its earlier points found: seed_for; the direct gate's
+searches, from the written table there): push-out by constraint_search.certify (a Newton step from the seed's run
+with the gap's slope where a neighbouring search ended, then inverse-quadratic or secant steps, until a failing and
+a passing run lie at most resolution_ps / 2 apart; min_pulse_width never below the full-swing pulse), removal by
+constraint_search.step_out (steps out from the seed until the verdict flips, then halvings). Either way the boundary
+lies within resolution_ps / 2 of the push-out value, and two searches of one point from different starts agree
+within resolution_ps (tested). A seed changes the run count, never the bracket a value must end on. One ngspice run
+per step, one folder per search; a table's searches run in one pool job (search_table), tables in a thread pool.
 ngspice can stop with "Timestep too small" near a capture boundary (tool-facts): such a run is rerun
 with the maximum step times timestep_retry_factor, at most timestep_retries times; then it raises.
 
@@ -46,7 +48,8 @@ constrained_pin_transition, index_2 related_pin_transition; `mpw_template`: inde
 cut into index_subdivisions geometric steps (one count per axis; delay_grid.refine) but the first,
 cut into first_interval_pieces, and a min_pulse_width table's floor_points added. Only the index is read from the kit.
 
-Counts: runs and ngspice seconds per timing_type (RUNS, SECONDS) for the report's benchmark figures.
+Counts: points, runs and ngspice seconds per timing_type and category (grid search, reference, direct, sign check:
+constraint_arcs.POINTS, RUNS, SECONDS) for the report's benchmark figures and the printed runs per point.
 
 The code lies in constraint_arcs (the arcs, the kit's index, the criterion's text, the run counts),
 constraint_decks (scenario, deck, one run, the criteria), constraint_search (one value's search) and

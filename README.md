@@ -316,8 +316,11 @@ cores with nothing else running on the machine, one run after the other on 2026-
   chgtol=1e-18 trtol=1` at 20 ps ([characterisation]); the constraint and sign decks `chgtol=1e-18 trtol=1` at
   20 ps ([characterisation.constraints]). ngspice's default chgtol (1e-14 C) lies above every node charge of
   these cells, so with it the truncation-error control never shortened a step and the maximum step alone set
-  the accuracy: halving the earlier 10 ps constraint step moved values by up to 0.92 ps and halving the delay
-  decks' implicit 5 ps moved small-load transitions by up to 6.4 times the delay allowance.
+  the accuracy: halving the earlier 10 ps constraint step moved values by up to 3.89 times the search's resolution
+  (0.97 ps) and halving the delay decks' implicit 5 ps moved small-load transitions by up to 6.43 times the delay
+  allowance. With the tolerances above, halving moved constraint values by at most 0.77 resolutions and delay
+  values by at most 0.61 allowances (`python benchmarks/step_convergence.py compare` of that script's runs of
+  2026-12-18, which the configuration's history lists).
 - The step-convergence gate (`ribboncap.liberty.step_convergence`, an accuracy gate of CI and of `ribboncap
   run`, never on the unmet list): at every corner, every constraint search of the direct gate (the gate's points
   and the fixed points, on the kit's netlist) is run again at half the maximum step, its reference run too, and
