@@ -114,14 +114,19 @@ def main(argv: list[str] | None = None) -> int:
             return 1
         from ribboncap import flow, runlog
         from ribboncap.reporting import report
+        from ribboncap.reporting import report as report_
+        started_from = report_.commit_text()      # read before the run writes its outputs into the checkout
         t0 = time.perf_counter()
         runlog.show_progress = True
         command = "ribboncap run" + ("" if args.sample == "all" else f" --sample {args.sample}")
         results = flow.run_all(args.sample, command)
         wall = time.perf_counter() - t0
-        path = report.write(results, wall_s=wall, runs=runlog.summary(), command=command)
+        path = report.write(results, wall_s=wall, runs=f"{runlog.summary()}; workers busy with tool runs "
+                            f"{100 * runlog.busy(wall):.0f} % of {runlog.workers()}", command=command,
+                            commit=started_from)
         print(f"ribboncap run: report written to {path}")
-        print(f"ribboncap run: {runlog.summary()}; wall time {wall:.0f} s")
+        print(f"ribboncap run: {runlog.summary()}; wall time {wall:.0f} s; workers busy with tool runs "
+              f"{100 * runlog.busy(wall):.0f} % ({runlog.workers()} workers)")
         from ribboncap.liberty import constraint_report
         print(constraint_report.run_counts_text())
         from ribboncap.reporting import unmet

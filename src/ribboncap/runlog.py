@@ -31,6 +31,14 @@ def summary() -> str:
         return ", ".join(f"{t}: {counts[t]} runs, {seconds[t]:.1f} s summed" for t in sorted(counts)) or "no tool runs"
 
 
+def busy(wall_s: float) -> float:
+    """The tool runs' summed wall time over wall_s x workers(): how busy the workers were with tool runs (time a
+    worker spent in Python between runs, or a stage that runs no tool, counts as idle)."""
+    with _lock:
+        total = sum(seconds.values())
+    return total / (wall_s * workers()) if wall_s > 0 else 0.0
+
+
 def workers() -> int:
     """One tool run per core this process may use (its CPU affinity, as taskset sets it)."""
     return max(1, len(os.sched_getaffinity(0)))

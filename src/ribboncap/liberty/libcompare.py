@@ -126,15 +126,15 @@ POINT_SETS = {"gate": dg.direct_points, "sample": dg.sample_points}
 def direct_runs(pvt: str, which: str = "gate") -> dict[str, dict[tuple[float, float], dict]]:
     """{cell: {(slew s, load F): {(pin, related, table): s}}} from ngspice at the off-grid points of a
     point set ("gate": the gate's two points; "sample": the sampled grid-cell midpoints)."""
-    out = {}
+    points = {}
     for cell in recipes.cells(pvt):
         pts = POINT_SETS[which](pvt, cell)
         slews, loads = dg.grid(pvt, cell)
         check_points(pts, slews, loads)
         if which == "gate":
             check_gate_points(pts, slews, loads)
-        out[cell] = table_walk.run_points(cell, pvt, pts, f"direct_{which}")
-    return out
+        points[cell] = pts
+    return table_walk.run_cells(pvt, points, f"direct_{which}")
 
 
 def direct_items_from(tabs: dict, runs: dict, time_s: float, cap_f: float) -> dict[str, tuple[float, float]]:

@@ -98,8 +98,8 @@ def delay_reruns(pvt: str) -> tuple[dict, dict]:
     """(full-step runs, half-step runs), each {cell: {(slew, load): {(pin, related, table): s}}}, at the delay direct
     gate's points of the sample's cells at a corner."""
     full = libcompare.direct_runs(pvt, "gate")
-    half = {cell: table_walk.run_points(cell, pvt, dg.direct_points(pvt, cell), "direct_gate_step0.5",
-                                        tmax_factor=HALF) for cell in full}
+    half = table_walk.run_cells(pvt, {cell: dg.direct_points(pvt, cell) for cell in full}, "direct_gate_step0.5",
+                                tmax_factor=HALF)
     return full, half
 
 

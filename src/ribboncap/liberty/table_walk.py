@@ -1,5 +1,5 @@
 """The walk over a delay grid: which decks a set of (input transition, load) points takes (_groups), the
-pool that runs them (run_points: ngspice.run_many) and the tables of a corner (tables: every cell's grid
+pool that runs them (run_cells: every cell's decks in one ngspice.run_many; run_points: one cell) and the tables of a corner (tables: every cell's grid
 points, delay_grid.grid, on the characterisation's netlist copy). The decks are delay_tables'.
 """
 from __future__ import annotations
@@ -31,29 +31,42 @@ def _groups(cell: str, points: list[tuple[float, float]]) -> list[tuple[float, l
     return [(s, [c]) for s, c in points]
 
 
+def run_cells(pvt: str | Corner, points: dict[str, list[tuple[float, float]]], folder: str,
+              netlist: Path | None = None, tmax_factor: float = 1.0) -> dict[str, dict[tuple[float, float], dict]]:
+    """Run every arc of every cell at its (input transition s, load F) points under build/char/<pvt>/<folder>/, all
+    cells' decks in one pool (ngspice.run_many). netlist: the cell netlist the decks include (default the kit's file
+    where it lies); tmax_factor: the decks' maximum step as a fraction of the configured one
+    (deck_text.tran_max_step).
+
+    Returns {cell: {point: {(output pin, related pin, table name): s}}}."""
+    c = corner_.resolve(pvt)
+    groups = {}
+    decks = {}
+    for cell, pts in points.items():
+        if len(set(pts)) != len(pts):
+            raise CharError(f"{cell}: repeated points")
+        groups[cell] = _groups(cell, pts)
+        for key in deck_arcs(cell):
+            for g, (s, cs) in enumerate(groups[cell]):
+                decks[f"{cell}_{key}_{g:02d}"] = delay_tables.deck(cell, c, s, cs, related=key, netlist=netlist,
+                                                                   tmax_factor=tmax_factor)
+    res = ngspice.run_many(decks, paths.build_dir() / "char" / c.name / folder)
+    out: dict = {}
+    for cell, pts in points.items():
+        out[cell] = {pt: {} for pt in pts}
+        for key, rels in deck_arcs(cell).items():
+            for g, (s, cs) in enumerate(groups[cell]):
+                for k, load in enumerate(cs):
+                    for rel in rels:
+                        for (op, name), v in delay_tables.parse(cell, c, res[f"{cell}_{key}_{g:02d}"], s, rel, k).items():
+                            out[cell][(s, load)][(op, rel, name)] = v
+    return out
+
+
 def run_points(cell: str, pvt: str | Corner, points: list[tuple[float, float]], folder: str,
                netlist: Path | None = None, tmax_factor: float = 1.0) -> dict[tuple[float, float], dict]:
-    """Run every arc at every (input transition s, load F) point under build/char/<pvt>/<folder>/.
-    netlist: the cell netlist the decks include (default the kit's file where it lies); tmax_factor: the decks'
-    maximum step as a fraction of the configured one (deck_text.tran_max_step).
-
-    Returns {point: {(output pin, related pin, table name): s}}."""
-    if len(set(points)) != len(points):
-        raise CharError(f"{cell}: repeated points")
-    c = corner_.resolve(pvt)
-    groups = _groups(cell, points)
-    decks = {f"{cell}_{key}_{g:02d}": delay_tables.deck(cell, c, s, cs, related=key, netlist=netlist,
-                                                        tmax_factor=tmax_factor)
-             for key in deck_arcs(cell) for g, (s, cs) in enumerate(groups)}
-    res = ngspice.run_many(decks, paths.build_dir() / "char" / c.name / folder)
-    out: dict = {pt: {} for pt in points}
-    for key, rels in deck_arcs(cell).items():
-        for g, (s, cs) in enumerate(groups):
-            for k, load in enumerate(cs):
-                for rel in rels:
-                    for (op, name), v in delay_tables.parse(cell, c, res[f"{cell}_{key}_{g:02d}"], s, rel, k).items():
-                        out[(s, load)][(op, rel, name)] = v
-    return out
+    """run_cells for one cell: {point: {(output pin, related pin, table name): s}}."""
+    return run_cells(pvt, {cell: points}, folder, netlist, tmax_factor)[cell]
 
 
 @trace.cached("pvt.{pvt}", lambda pvt, *_, **__: [f"liberty.{c}" for c in cells(pvt)],
@@ -61,11 +74,12 @@ def run_points(cell: str, pvt: str | Corner, points: list[tuple[float, float]], 
 @functools.cache
 def tables(pvt: str) -> dict[str, dict[tuple[str, str, str], Table]]:
     """{cell: {(output pin, related pin, table name): Table}} over the cell's grid at the corner."""
+    grids = {cell: grid(pvt, cell) for cell in cells(pvt)}
+    runs = run_cells(pvt, {cell: [(s, c) for s in sl for c in lo] for cell, (sl, lo) in grids.items()}, "grid",
+                     netlist_copy.copy_for(pvt))
     out = {}
-    for cell in cells(pvt):
-        slews, loads = grid(pvt, cell)
-        points = [(s, c) for s in slews for c in loads]
-        res = run_points(cell, pvt, points, "grid", netlist_copy.copy_for(pvt))
+    for cell, (slews, loads) in grids.items():
+        res = runs[cell]
         keys = sorted(next(iter(res.values())))
         out[cell] = {k: Table(list(slews), list(loads), [[res[(s, c)][k] for c in loads] for s in slews])
                      for k in keys}

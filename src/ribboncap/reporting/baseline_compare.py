@@ -146,13 +146,12 @@ def quarter_step(moved: list[Moved], pvt: str) -> dict[Entry, float]:
     res = srch.run_searches(list(jobs.values()), f"{pvt} quarter-step reruns") if jobs else {}
     for e, j in jobs.items():
         out[e] = res[j].value
-    nl = netlist_copy.copy_for(pvt)
-    for cell, pts in delay_pts.items():
-        got = table_walk.run_points(cell, pvt, sorted(pts), "baseline_quarter_step", nl, tmax_factor=QUARTER)
-        for m in moved:
-            e = m.entry
-            if e.cell == cell and e.table in DELAY_TABLES:
-                out[e] = got[e.index][(e.pin, e.related, e.table)]
+    got = table_walk.run_cells(pvt, {cell: sorted(pts) for cell, pts in delay_pts.items()}, "baseline_quarter_step",
+                               netlist_copy.copy_for(pvt), tmax_factor=QUARTER) if delay_pts else {}
+    for m in moved:
+        e = m.entry
+        if e.table in DELAY_TABLES:
+            out[e] = got[e.cell][e.index][(e.pin, e.related, e.table)]
     return out
 
 

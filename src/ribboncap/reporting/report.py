@@ -64,11 +64,14 @@ def lines(res: dict, wall_s: float, runs: str, command: str, hists: dict, hists_
     return out
 
 
-def write(res: dict, wall_s: float, runs: str, command: str, out_dir: Path | None = None) -> Path:
+def write(res: dict, wall_s: float, runs: str, command: str, out_dir: Path | None = None,
+          commit: str | None = None) -> Path:
+    """reports/study.md (and the histograms beside it) from a run's results; commit: the checkout's state read when
+    the run started (commit_text), before the run wrote its own outputs into the checkout."""
     out_dir = Path(out_dir or paths.REPORTS)
     out_dir.mkdir(parents=True, exist_ok=True)
     hists = cap_section.write_histograms(res["capstudy"], out_dir)
     hists_field = field_section.write_histograms(res["field"], out_dir)
     path = out_dir / "study.md"
-    path.write_text("\n".join(lines(res, wall_s, runs, command, hists, hists_field)))
+    path.write_text("\n".join(lines(res, wall_s, runs, command, hists, hists_field, commit)))
     return path

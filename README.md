@@ -379,25 +379,36 @@ the runner needs: a hung pipe-mode run is ended by killing its process group, wh
 library could not be stopped from inside the process (`bg_halt` from another thread did nothing); and one
 library instance serves one process, where the runner keeps one session per concurrent run in one process.
 
-Benchmark, the same constraint tables before and after: `benchmarks/constraint_table.py` searches the
-tables of `sg13g2_dfrbp_1` `setup_rising` (rise_constraint and fall_constraint, 7 x 9 points each) at typ on
-the main job's grid, as the main job does, and prints their values and the run count. Run on 2026-12-18 with
-`farm-bench -n 2 --warmup 0 --pin 0,1 --vs '<the same at 41734a8: ngspice -b per run>' -- <at 88728be:
-sessions>` (each command `env RIBBONCAP_BUILD=<its own folder> PYTHONPATH=<checkout>/src python
-benchmarks/constraint_table.py`), A and B in turn on two cores: 762 ngspice runs each; whole-process CPU
-time, median of 2, A 392.5 s, B 466.9 s, ratio A/B 0.841 (0.836 to 0.846); wall 211.6 s against 244.0 s
-(0.867). A separate run of each the same day (the benchmark command, its output kept) printed both tables identically, value for value, to the
-printed 7 digits (762 runs each; ngspice's summed run time 483.8 s against 574.0 s). The goal of the issue,
-half of the ngspice time, is not reached: see "What a constraint run spends its time on" below.
+Benchmarks (figures of this machine, not tests). `benchmarks/constraint_table.py` searches the tables of
+`sg13g2_dfrbp_1` `setup_rising` (rise_constraint and fall_constraint, 7 x 9 points each) at typ on the main job's
+grid, as the main job does, and prints their values and its ngspice runs. Run on 2026-12-18 under `/usr/bin/time -v`,
+each checkout on two cores of its own beside the other (`env RIBBONCAP_BUILD=<its own folder>
+PYTHONPATH=<checkout>/src taskset -c <two cores> python benchmarks/constraint_table.py`): at 242fee8, 762 ngspice
+runs, 480.4 s of ngspice time summed, 486.0 s of CPU, 267 s wall; at the commit of this section's change, 486 runs,
+356.5 s summed, 360.5 s of CPU, 239 s wall (CPU ratio 0.74). The goal of half the ngspice time is not reached:
+the runs fell to 0.64 of the earlier count (the seeded searches), but a run costs more (1.17 times): its simulated
+time is shorter, its transient is held to converged tolerances.
 
-What a constraint run spends its time on (measured in a session with ngspice's `rusage all`, four runs of
-one search of that table at its largest transitions): loading the circuit, once per session, 0.39 s
-(netlist loading 0.22 s, subcircuit and parameter expansion 0.11 s, parsing 0.06 s); each run then about
-0.62 s of analysis, of which 0.56 s transient and 93 % of that the devices' evaluation ("matrix load"),
-over about 810 time points a run: the decks' maximum step of 10 ps over 7.7 ns of simulated time sets
-them. A batch run of the same deck printed 0.55 to 0.78 s of analysis and 0.83 to 1.10 s in all. What the
-session removes is the load; what is left is the transient, which only a coarser step or a shorter
-simulated time would cut, and either changes the tables.
+`benchmarks/deck_timepoints.py` builds a fixed set of decks of each kind with the checkout's own builders (the
+constraint decks at the offsets the main job's Liberty at 242fee8 holds) and runs each once as `ngspice -b` with
+`acct`: per run, simulated time, accepted time points and transient analysis time. Run on 2026-12-18, one core
+each (`env RIBBONCAP_BUILD=<folder> PYTHONPATH=<checkout>/src taskset -c <core> python
+benchmarks/deck_timepoints.py`), 242fee8 / this change:
+
+| deck kind | runs | simulated time per run (ns) | accepted time points per run | transient analysis time per run (s) |
+|---|---|---|---|---|
+| constraint | 63 | 7.27 / 5.60 | 775 / 630 | 0.639 / 0.621 |
+| delay (CLK) | 3 | 8.50 / 8.50 | 1744 / 1622 | 1.666 / 1.998 |
+| clear (RESET_B) | 3 | 5.99 / 5.99 | 1229 / 1122 | 1.203 / 1.390 |
+| combinational | 3 | 6.17 / 6.17 | 1254 / 459 | 0.093 / 0.040 |
+| pin capacitance (charge) | 3 | 6.33 / 6.33 | 1292 / 1292 | 1.090 / 0.997 |
+
+The constraint runs idled: their measured edges now start right after the state is set (23 % less simulated
+time). The delay, clear and combinational decks keep their timelines: each waits after an edge the settle time
+its probe measured (times 1.25), and their fixed gaps (0.2 and 0.5 ns between the state-setting edges) hold the
+flop's setup time at the slow corner; their cost moved with the tolerances. The charge-integration decks keep
+their 2.5 ns settle after each edge, over which the pin's charge is integrated, and their numerics (a handful
+per corner).
 
 ## Tools and kit
 
