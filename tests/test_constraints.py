@@ -750,3 +750,20 @@ def test_certify_with_a_floor():
     judge, calls = _made_up_gap(41.37, "convex")
     v, lo, hi, log, _ = srch.certify(judge, 25 * PS, lambda o: o, 0.25 * PS, 4 * PS, -1.0, 25, floor=40 * PS)
     assert min(calls) >= 40 * PS and lo < 41.37 * PS <= hi and hi - lo <= 0.125 * PS * (1 + 1e-9)
+
+
+def test_nearest_slope_takes_the_nearest_grid_search_in_the_logarithm(monkeypatch):
+    """A direct search's slope hint comes from the grid point nearest it in the logarithm of each transition (0.3
+    lies nearer 0.5 than 0.1 in the logarithm, though nearer 0.1 in the transition); none where no search is kept."""
+    arc = cs.arcs_of("sg13g2_dfrbp_1")[0]
+    i1, i2 = [0.1 * NS, 0.5 * NS], [0.1 * NS, 0.5 * NS]
+    monkeypatch.setattr(ctab, "grid", lambda cell, arc_, pvt: (i1, i2))
+    kept = {}
+    for a in i1:
+        for b in i2:
+            kept[("c", arc, "typ", a, b, "pushout", "copy", "grid", 1.0)] = cs.Search(0, 0, 0, 0, 0, slope=-(a + 3 * b) / NS)
+    monkeypatch.setattr(srch, "_SEARCHES", kept)
+    assert ctab.nearest_slope("c", arc, "typ", (0.3 * NS, 0.12 * NS)) == -(0.5 + 0.3)
+    assert ctab.nearest_slope("c", arc, "typ", (0.2 * NS, 0.4 * NS)) == -(0.1 + 1.5)
+    monkeypatch.setattr(srch, "_SEARCHES", {})
+    assert ctab.nearest_slope("c", arc, "typ", (0.3 * NS, 0.12 * NS)) is None

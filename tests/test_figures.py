@@ -75,12 +75,18 @@ def test_liberty_stage_gate_list_holds_the_cell_sample(build, monkeypatch, tmp_p
     monkeypatch.setattr(cc, "record_all", lambda pvt, command: cc.Recorded(
         pvt, {f"{g}.{pvt}": _verdict(f"{g}.{pvt}") for g in cc.GATE_IDS}, {}))
     monkeypatch.setattr(constraint_report, "report_lines", lambda pvt, results: [])
+    from ribboncap.liberty import constraint_tables, step_convergence as stc
+    monkeypatch.setattr(constraint_tables, "prefetch", lambda pvts: None)
+    monkeypatch.setattr(stc, "record_all", lambda pvt, command: {f"{g}.{pvt}": _verdict(f"{g}.{pvt}")
+                                                                 for g in stc.GATE_IDS})
     stage = getattr(liberty_stage.stage, "__wrapped__", liberty_stage.stage)   # past an in-process memo, if any
     res = stage("pytest")
     names = [v.name for v in res["gates"]]
     assert "liberty.direct_cell_sample.typ" in names and "liberty.direct_cell_sample.slow" in names
     # the constraint arcs' gates of each corner whose sample has constraint arcs (CI's: every corner)
     assert "accuracy.lib_direct_worst.constraints.slow" in names
-    assert len(names) == 2 * (len(lc.GATE_IDS) + len(cc.GATE_IDS))
+    # and the step-convergence gates of each corner
+    assert "accuracy.step_convergence.delay.typ" in names and "accuracy.step_convergence.constraints.slow" in names
+    assert len(names) == 2 * (len(lc.GATE_IDS) + len(cc.GATE_IDS) + len(stc.GATE_IDS))
     # a missed sample fails the stage's gates, as the flow judges them (flow.run_all: all passed)
     assert all(v.passed for v in res["gates"]) is sample_passed

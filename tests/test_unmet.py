@@ -164,8 +164,13 @@ def test_an_alternative_of_several_anchors_needs_them_all():
 
 
 def test_every_id_has_an_anchor():
+    """Every ID but ci.time, which CI's own record of its wall time counts (no test may claim it)."""
+    from ribboncap.reporting import unmet
     for iid in IDS:
         a = anchors.anchors_of(iid)
+        if iid == unmet.CI_TIME:
+            assert a is None, "ci.time must have no anchor: no test may claim it"
+            continue
         assert a and all(a), iid
 
 

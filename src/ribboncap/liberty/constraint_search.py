@@ -328,6 +328,13 @@ def search(cell: str, arc: Arc, pvt: str, s_con: float, s_rel: float | None, cri
         return _SEARCHES[key]
 
 
+def found(cell: str, arc: Arc, pvt: str, s_con: float, s_rel: float | None, crit: str = "pushout",
+          source: str = "copy", where: str = "grid", tmax_factor: float = 1.0) -> Search | None:
+    """The Search this process already made at that point, or None (nothing is run)."""
+    with _lock:
+        return _SEARCHES.get((cell, arc, pvt, s_con, s_rel, crit, source, where, tmax_factor))
+
+
 def _search(cell: str, arc: Arc, pvt: str, s_con: float, s_rel: float | None, crit: str,
             source: str, where: str, tmax_factor: float, seed: float | None, seed_kind: str,
             slope: float | None = None) -> Search:

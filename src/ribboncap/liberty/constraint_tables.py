@@ -220,11 +220,22 @@ def direct(pvt: str, which: str, crit: str = "pushout") -> dict[tuple[str, Arc, 
         for arc in arcs:
             for p in pick(cell, arc, pvt):
                 seed = table_value(tabs[cell][arc], p[0], p[1])
-                # push-out: the written table there (+- table_window_ps); capture: below it by up to tens of ps
+                # push-out: the written table there, with the slope of the nearest grid point's search (certify);
+                # capture: below it by up to tens of ps (+- seed_window_ps)
                 jobs.append((cell, arc, pvt, p[0], p[1], crit, "kit", f"direct_{which}", seed,
-                             "table" if crit == "pushout" else "near"))
+                             "table" if crit == "pushout" else "near", nearest_slope(cell, arc, pvt, p)))
     res = run_searches(jobs, f"{pvt} direct {which} {crit}")
     return {(j[0], j[1], (j[3], j[4])): res[j] for j in jobs}
+
+
+def nearest_slope(cell: str, arc: Arc, pvt: str, p: tuple[float, float | None]) -> float | None:
+    """The gap's slope where the grid search at the grid point nearest p (in the logarithm of each transition)
+    ended (constraint_search.Search.slope), a direct search's Newton hint; None where that search has none."""
+    import math
+    i1, i2 = grid(cell, arc, pvt)
+    near = lambda axis, v: min(axis, key=lambda x: abs(math.log(x) - math.log(v)))
+    r = srch.found(cell, arc, pvt, near(i1, p[0]), None if i2 is None else near(i2, p[1]), "pushout", "copy", "grid")
+    return None if r is None else r.slope
 
 
 def table_value(t: Table, s_con: float, s_rel: float | None) -> float:
