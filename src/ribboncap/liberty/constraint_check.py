@@ -36,9 +36,11 @@ from __future__ import annotations
 
 import functools
 import statistics
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ribboncap import runlog
 from ribboncap.acceptance import figures, gates
 from ribboncap.inputs import config, kit, liberty_io
 from ribboncap.liberty import constraint_arcs as ca
@@ -272,17 +274,20 @@ def arc_results(pvt: str, lib_path: Path | None = None) -> dict[str, ArcResult]:
     push = ctab.direct(pvt, "gate")
     out = {}
     rel = config.accuracy("lib_kit_median_rel_plain")
+    pairs = [(cell, arc) for cell, arcs in ca.sample_arcs(pvt).items() for arc in arcs]
+    written = {(cell, arc): value_at(tabs[key_of(cell, arc)], *ca.check_point(pvt, arc)) for cell, arc in pairs}
+    with ThreadPoolExecutor(max_workers=runlog.workers()) as pool:      # the arcs' sign checks side by side
+        signs = dict(zip(pairs, pool.map(lambda ca_: sign_run(ca_[0], ca_[1], pvt, written[ca_]), pairs)))
     for cell, arcs in ca.sample_arcs(pvt).items():
         for arc in arcs:
             k = key_of(cell, arc)
             name = recipes.constraint_key(cell, arc, pvt)
-            s_con, s_rel = ca.check_point(pvt, arc)
-            v = value_at(tabs[k], s_con, s_rel)
+            v = written[(cell, arc)]
             out[name] = ArcResult(
                 name, gates.median_gate(f"{name} kit", {f"{name}@{p}": x for p, x in ki[k].items()}, rel),
                 libcompare.direct_gate(f"{name} direct", {f"{name}@{p}": x for p, x in di[k].items()}),
                 libcompare.direct_gate(f"{name} sample", {f"{name}@{p}": x for p, x in si[k].items()}),
-                sign_run(cell, arc, pvt, v),
+                signs[(cell, arc)],
                 {_point_text(pt): (push[(c, a, pt)].value, cap[(c, a, pt)].value)
                  for (c, a, pt) in push if c == cell and a == arc})
     return out

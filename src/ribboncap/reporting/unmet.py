@@ -49,9 +49,9 @@ NOT_BUILT: dict[str, str] = {
                                "run`) characterises every arc at every corner, which no test builds"),
     "liberty.sg13g2_dfrbp_2": ("characterised (delay, clear, pin capacitance and constraint arcs at every corner) "
                                "by the main job only; CI's sample does not hold it, so no test builds it"),
-    "liberty.sg13g2_dfrbpq_1": ("CI characterises and gates its delay, clear and pin-capacitance arcs at typ only; "
-                                "its constraint arcs and the slow and fast corners are characterised by the "
-                                "main job only, which no test builds"),
+    "liberty.sg13g2_dfrbpq_1": ("characterised (delay, clear, pin capacitance and constraint arcs at every corner) "
+                                "by the main job only; CI's sample does not hold it (left out so that CI ends within "
+                                "the specification's time on 2 cores), so no test builds it"),
     "bench.sg13g2_dfrbp_1.D.sg13g2_inv_1": "the spine drives the victim with sg13g2_buf_4 only",
     "capture.sg13g2_dfrbp_1": "the capture check is not built",
 }

@@ -289,9 +289,13 @@ cores with nothing else running on the machine, one run after the other on 2026-
   runs read the kit's file where it lies, so a change in the copy shows (fault `length_doubled`).
 - CI's sample (config [characterisation.samples.ci]): sg13g2_dfrbp_1 with recovery, removal and the
   three pulse widths at typ, setup and hold at slow and at fast (the STA's setup and hold pairs; OpenSTA
-  reads both corners' Liberty in one run and warns when a cell's timing groups differ between them), and
-  sg13g2_dfrbpq_1's delay arcs at typ. The main job (`ribboncap run`) characterises every arc of the
-  three flops at every corner. `tests/cases/ribboncap_sample_typ_dfrbp_1.lib` is a small committed
+  reads both corners' Liberty in one run and warns when a cell's timing groups differ between them), with
+  sg13g2_inv_1, sg13g2_buf_4 and sg13g2_nand2_1 at every corner. It no longer holds sg13g2_dfrbpq_1 (the
+  flip-flop without Q_N, which it held at typ until this change): CI took 4639 s on 2 cores with it, past the
+  specification's 60 minutes, and its typ tables were about 300 s of that. Its decks are still rendered and
+  checked by the tests (`tests/test_characterise.py`); it is characterised and gated by the main job only
+  (`liberty.sg13g2_dfrbpq_1` stands on the unmet list). The main job (`ribboncap run`) characterises every arc
+  of the three flops at every corner. `tests/cases/ribboncap_sample_typ_dfrbp_1.lib` is a small committed
   sample (sg13g2_dfrbp_1 with every arc, and sg13g2_inv_1, sg13g2_buf_4 and sg13g2_nand2_1 for Yosys' abc,
   at typ; config [characterisation.committed_sample]), which the main job writes from its own
   characterisation into `build/liberty/samples/` and sets beside the committed copy; OpenSTA and Yosys read
