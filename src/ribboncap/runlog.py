@@ -47,10 +47,15 @@ def workers() -> int:
 show_progress = False      # the main job sets this: each pool then prints runs done of runs planned
 
 
+_T0 = time.perf_counter()
+
+
 def progress(stage: str, done: int, planned: int) -> None:
+    """A progress line on standard error (the main job sets show_progress), with the process's elapsed time."""
     if show_progress:
         import sys
-        print(f"ribboncap: {stage}: {done} of {planned} runs done", file=sys.stderr, flush=True)
+        print(f"ribboncap: [{time.perf_counter() - _T0:6.0f} s] {stage}: {done} of {planned} runs done", file=sys.stderr,
+              flush=True)
 
 
 def run_watched(cmd: list[str], watchdog_s: float, cwd: Path | None = None,

@@ -25,12 +25,11 @@ Run the tests (this is what `.ci/run` calls, followed by the unmet list):
 
     bash scripts/install && .venv/bin/python -m pytest -q -p no:cacheprovider --durations=40 tests
 
-`.ci/run` fails when its wall time passes the specification's 60 minutes (`ribboncap check-time`).
-Measured: the project's CI passed in 1215 s at commit 6e5c7df; a clean clone of 578b440 (the same code,
-README and reports changed) run with `env -u HOME CI=true taskset -c 0,1 bash .ci/run` on a machine of
-the same kind on 2026-12-18 passed all 1194 tests but took 5059 s and failed that check: ngspice ran
-there at about half the speed of the day before (one constraint deck 0.88 to 1.24 s against 0.68 s).
-Most of CI's time is ngspice runs of the constraint and delay tables (`--durations=40` lists them).
+`.ci/run` fails when its wall time passes the specification's 60 minutes (`ribboncap check-time`, which
+then writes `build/ci_time.json`; the unmet list, printed last, counts the item `ci.time` by that record only:
+no test may claim it). Measured: CI_TIME_MEASURED
+Most of CI's time is ngspice runs of the constraint and delay tables (`--durations=40` lists them; the test
+session prints its constraint runs per point at its end).
 
 `scripts/install` installs the Debian packages it needs (patch; python3.11 with venv if absent),
 makes `.venv` with the pinned packages of `requirements.txt`, and fails naming any missing tool
@@ -41,7 +40,8 @@ and the session counts the claim only if the test passed and touched that item's
 (`src/ribboncap/reporting/anchors.py`): a token that the function judging the item touches (on every call
 of a memoised one too, `trace.cached`), or that function itself; what a module- or session-scoped
 fixture's setup touched counts for every test that uses it. A claim whose anchors the test did not touch,
-or of an item that `ribboncap.reporting.unmet.NOT_BUILT` gives a not-built reason for, fails the session;
+or of an item that `ribboncap.reporting.unmet.NOT_BUILT` gives a not-built reason for, or of `ci.time`, fails
+the session;
 `tests/test_claims_order.py` runs the cheap claiming tests in two orders and compares the built sets (the
 tests it leaves out, those that need the long characterisation or the whole flow, are named there). The
 figures are those of the current run only: the test session and `ribboncap run` each start by deleting
