@@ -8,6 +8,7 @@ with the report's lines made from them; nothing is kept in a module global for t
 from __future__ import annotations
 
 import functools
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ribboncap.acceptance import trace
@@ -33,6 +34,31 @@ def write_committed_sample() -> dict:
     return {"path": out, "committed": committed, "identical": same}
 
 
+def _corner(pvt: str, command: str) -> dict:
+    """One corner of the stage: its Liberty written, every comparison and gate recorded, OpenSTA's read and Yosys'
+    map of it, and its report lines (stage runs the corners side by side, each its own pools)."""
+    path = liberty_build.liberty_file(pvt)
+    v = libcompare.record_all(pvt, command)
+    verdicts = dict(v)
+    gates_ = [v[f"{g}.{pvt}"] for g in libcompare.GATE_IDS]
+    results = None
+    if constraint_arcs.sample_arcs(pvt):
+        rec = constraint_check.record_all(pvt, command)
+        results = rec.results
+        verdicts.update(rec.verdicts)
+        gates_ += [rec.verdicts[f"{g}.{pvt}"] for g in constraint_check.GATE_IDS if f"{g}.{pvt}" in rec.verdicts]
+    sv = step_convergence.record_all(pvt, command)
+    verdicts.update(sv)
+    gates_ += list(sv.values())
+    yosys_map.sta_read(pvt)
+    ycells = yosys_map.yosys_map(pvt)
+    lines = libcompare.report_lines(pvt, v, ycells) + constraint_report.report_lines(pvt, results)
+    lines += [f"Step convergence at PVT {pvt} (the direct gate's searches and decks rerun at half the maximum "
+              f"step; an accuracy gate):", ""] + [f"- {x.text()}" for x in sv.values()] + [""]
+    return {"path": path, "verdicts": verdicts, "gates": gates_, "constraint_results": results,
+            "yosys_cells": ycells, "lines": lines}
+
+
 @trace.cached()
 @functools.cache
 def stage(command: str = "ribboncap.liberty.liberty_stage.stage") -> dict:
@@ -44,28 +70,18 @@ def stage(command: str = "ribboncap.liberty.liberty_stage.stage") -> dict:
     corners whose sample has constraint arcs), 'lines': [markdown lines]}. Raises on any failure that keeps a
     check from running (including an OpenSTA or Yosys warning and a written arc that disagrees with the
     simulated response); a missed gate is in its verdict."""
-    paths_, verdicts, lines, ycells, cresults = {}, {}, [], {}, {}
-    gates_ = []
     constraint_tables.prefetch(recipes.corners())    # every corner's constraint tables in one pool
-    for pvt in recipes.corners():
-        paths_[pvt] = liberty_build.liberty_file(pvt)
-        v = libcompare.record_all(pvt, command)
-        verdicts.update(v)
-        gates_ += [v[f"{g}.{pvt}"] for g in libcompare.GATE_IDS]
-        if constraint_arcs.sample_arcs(pvt):
-            rec = constraint_check.record_all(pvt, command)
-            cv = rec.verdicts
-            cresults[pvt] = rec.results
-            verdicts.update(cv)
-            gates_ += [cv[f"{g}.{pvt}"] for g in constraint_check.GATE_IDS if f"{g}.{pvt}" in cv]
-        sv = step_convergence.record_all(pvt, command)
-        verdicts.update(sv)
-        gates_ += list(sv.values())
-        yosys_map.sta_read(pvt)
-        ycells[pvt] = yosys_map.yosys_map(pvt)
-        lines += libcompare.report_lines(pvt, v, ycells[pvt]) + constraint_report.report_lines(pvt, cresults.get(pvt))
-        lines += [f"Step convergence at PVT {pvt} (the direct gate's searches and decks rerun at half the maximum "
-                  f"step; an accuracy gate):", ""] + [f"- {x.text()}" for x in sv.values()] + [""]
+    with ThreadPoolExecutor(max_workers=len(recipes.corners())) as pool:     # the corners side by side
+        done = list(pool.map(lambda pvt: _corner(pvt, command), recipes.corners()))
+    paths_, verdicts, lines, ycells, cresults, gates_ = {}, {}, [], {}, {}, []
+    for pvt, c in zip(recipes.corners(), done):
+        paths_[pvt] = c["path"]
+        verdicts.update(c["verdicts"])
+        gates_ += c["gates"]
+        ycells[pvt] = c["yosys_cells"]
+        if c["constraint_results"] is not None:
+            cresults[pvt] = c["constraint_results"]
+        lines += c["lines"]
     bench = constraint_report.benchmark_lines()
     if bench:
         lines += ["#### Constraint characterisation: points, ngspice runs and time per timing_type and category "
