@@ -109,3 +109,17 @@ def test_quarter_step_reruns_agree_with_cis_own_values():
         assert abs(got[m.entry] - (m.new + 3 * m.allowance)) > m.allowance
     lines = "\n".join(bc.lines(bc.Comparison("typ", 2, moved, [], [], {}), got))
     assert lines.count("2 values moved") == 0 and "1 of 1 agree" in lines
+
+
+def test_an_index_point_that_moved_is_matched_by_place_and_named(tmp_path):
+    """A min_pulse_width floor point is found by a search, so its index moves with it: its values are set beside
+    each other by their place in the table, and the moved index is named."""
+    text = SAMPLE.read_text()
+    start = text.index("min_pulse_width")
+    i = text.index("index_1 (\"", start) + len("index_1 (\"")
+    first = text[i:text.index(",", i)]
+    f = tmp_path / "moved_index.lib"
+    f.write_text(text[:i] + f"{float(first) * 1.01:.7g}" + text[i + len(first):])
+    c = bc.compare(SAMPLE, f, "typ")
+    assert not c.only_base and not c.only_new and len(c.index_moved) >= 1
+    assert "index point moved" in "\n".join(bc.lines(c, None))

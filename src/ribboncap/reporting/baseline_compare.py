@@ -11,7 +11,7 @@ Indexes must be the same in both sets; a table or a cell one set lacks is named,
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ribboncap.inputs import liberty_io
@@ -36,6 +36,8 @@ def _unq(s) -> str:
 
 @dataclass(frozen=True)
 class Entry:
+    """A table value's place: its table and its position in it (index as read, not part of its identity: a
+    min_pulse_width table's floor points are themselves found by a search, so their index moves with it)."""
     cell: str
     pin: str
     related: str
@@ -43,7 +45,7 @@ class Entry:
     table: str
     i: int
     j: int | None
-    index: tuple[float, float | None]       # s (transition), s or F (the second axis) as read
+    index: tuple[float, float | None] = field(compare=False)   # s (transition), s or F (the second axis) as read
 
     def text(self) -> str:
         pt = ",".join(f"{v:.6g}" for v in self.index if v is not None)
@@ -112,16 +114,21 @@ class Comparison:
     only_base: list[Entry]
     only_new: list[Entry]
     caps: dict[tuple[str, str], tuple[float, float]]     # (cell, pin) -> (baseline F, new F)
+    index_moved: list[tuple[Entry, Entry]] = field(default_factory=list)    # (baseline, new) where the index differs
 
 
 def compare(base_path: Path, new_path: Path, pvt: str) -> Comparison:
     b, bc, _ = entries(base_path)
     n, nc, _ = entries(new_path)
+    bkeys = {e: e for e in b}
     common = [e for e in n if e in b]
     moved = [Moved(e, b[e], n[e], allowance(e, b[e])) for e in common if abs(n[e] - b[e]) > allowance(e, b[e])]
+    index_moved = [(bkeys[e], e) for e in common if any(
+        (x is None) != (y is None) or (x is not None and abs(x - y) > 1e-6 * abs(y))
+        for x, y in zip(bkeys[e].index, e.index))]
     return Comparison(pvt, len(common), sorted(moved, key=lambda m: -abs(m.move) / m.allowance),
                       sorted((e for e in b if e not in n), key=Entry.text), sorted((e for e in n if e not in b), key=Entry.text),
-                      {k: (bc[k], nc[k]) for k in sorted(nc) if k in bc})
+                      {k: (bc[k], nc[k]) for k in sorted(nc) if k in bc}, index_moved)
 
 
 def _arc_of(cell: str, e: Entry) -> ca.Arc:
@@ -175,6 +182,12 @@ def lines(c: Comparison, reruns: dict[Entry, float] | None) -> list[str]:
                        f"of it ({worst.entry.text()}: new {ps(worst.new)}, quarter step {ps(reruns[worst.entry])} ps).")
             out += [f"    - does not agree: {m.entry.text()}: new {ps(m.new)}, quarter step {ps(reruns[m.entry])} ps"
                     for m in bad[:20]]
+    if c.index_moved:
+        worst = max(c.index_moved, key=lambda be: max(abs(x - y) / abs(y) for x, y in zip(be[0].index, be[1].index)
+                                                        if x is not None))
+        out.append(f"- values whose index point moved (min_pulse_width floor points, found by a search): "
+                   f"{len(c.index_moved)}; the most {worst[1].text()} from "
+                   f"{','.join(f'{v:.6g}' for v in worst[0].index if v is not None)}.")
     for what, es in (("in the baseline only", c.only_base), ("in the new set only", c.only_new)):
         out.append(f"- values {what}: {len(es)}" + (f" (first: {es[0].text()})" if es else ""))
     if c.caps:
