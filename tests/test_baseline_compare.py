@@ -115,7 +115,7 @@ def test_an_index_point_that_moved_is_matched_by_place_and_named(tmp_path):
     """A min_pulse_width floor point is found by a search, so its index moves with it: its values are set beside
     each other by their place in the table, and the moved index is named."""
     text = SAMPLE.read_text()
-    start = text.index("min_pulse_width")
+    start = text.index("timing_type : min_pulse_width")
     i = text.index("index_1 (\"", start) + len("index_1 (\"")
     first = text[i:text.index(",", i)]
     f = tmp_path / "moved_index.lib"
