@@ -56,12 +56,12 @@ def test_ci_time_is_counted_by_cis_own_record_just_inside_and_past(build_here, c
 def test_ci_time_record_garbled_is_not_met(build_here, garble):
     import json
     from ribboncap.reporting import ci_record
-    limit_s = 60.0 * config.limits()["ci"]["max_minutes"]
-    good = {"wall_s": 100.0, "limit_s": limit_s, "passed": True}
-    text = {"empty": "", "not_json": "{wall_s: 1", "no_wall": json.dumps({"limit_s": limit_s, "passed": True}),
+    allowed_s = 60.0 * config.limits()["ci"]["max_minutes"]
+    good = {"wall_s": 100.0, "allowed_s": allowed_s, "passed": True}
+    text = {"empty": "", "not_json": "{wall_s: 1", "no_wall": json.dumps({"allowed_s": allowed_s, "passed": True}),
             "nan": json.dumps(dict(good, wall_s=float("nan"))),
-            "wrong_limit": json.dumps(dict(good, limit_s=limit_s * 2)),
-            "contradicts": json.dumps(dict(good, wall_s=limit_s + 1))}[garble]
+            "wrong_limit": json.dumps(dict(good, allowed_s=allowed_s * 2)),
+            "contradicts": json.dumps(dict(good, wall_s=allowed_s + 1))}[garble]
     ci_record.record_file().write_text(text)
     assert _ci_rows(), f"{garble}: a garbled record counted ci.time"
     ci_record.record_file().write_text(json.dumps(good))

@@ -13,8 +13,8 @@ def absolute_paths(text: str) -> list[str]:
     return ABSOLUTE.findall(text)
 
 
-@pytest.mark.parametrize("line", ["found (/work/mj5/build/built.json); run", "`/tmp/bench-a/x`", "at /opt/pdk/ihp-sg13g2/",
-                                  "/root/.cache/x", 'path="/home/u/a.lib"'])
+@pytest.mark.parametrize("line", ["found (/data/clone5/build/built.json); run", "`/scratch/bench-a/x`",
+                                  "at /srv/kits/nokit/", "/var/cache/x", 'path="/users/u/a.lib"'])
 def test_scan_finds_a_planted_machine_path(line):
     assert absolute_paths("text before\n" + line + "\ntext after")
 

@@ -20,8 +20,8 @@ def record_file():
 
 
 def write(wall_s: float, passed: bool) -> None:
-    limit_s = 60.0 * float(config.study()["ci"]["max_minutes"])
-    record_file().write_text(json.dumps({"wall_s": round(wall_s, 1), "limit_s": limit_s, "passed": bool(passed)}))
+    allowed_s = 60.0 * float(config.study()["ci"]["max_minutes"])
+    record_file().write_text(json.dumps({"wall_s": round(wall_s, 1), "allowed_s": allowed_s, "passed": bool(passed)}))
 
 
 def remove() -> None:
@@ -36,14 +36,14 @@ def verdict() -> tuple[bool, str]:
         return False, "no CI wall-time record (build/ci_time.json is written by `ribboncap check-time` in .ci/run)"
     try:
         doc = json.loads(f.read_text())
-        wall, limit, passed = float(doc["wall_s"]), float(doc["limit_s"]), doc["passed"]
+        wall, allowed, passed = float(doc["wall_s"]), float(doc["allowed_s"]), doc["passed"]
     except (ValueError, KeyError, TypeError) as e:
         return False, f"CI wall-time record unreadable ({type(e).__name__}: {e})"
     want = 60.0 * float(config.study()["ci"]["max_minutes"])
-    if not (math.isfinite(wall) and wall >= 0) or limit != want or not isinstance(passed, bool):
+    if not (math.isfinite(wall) and wall >= 0) or allowed != want or not isinstance(passed, bool):
         return False, f"CI wall-time record garbled ({doc})"
-    if (wall <= limit) != passed:
+    if (wall <= allowed) != passed:
         return False, f"CI wall-time record contradicts itself ({doc})"
     if not passed:
-        return False, f"CI took {wall:.0f} s, over the specification's {limit:.0f} s"
-    return True, f"CI took {wall:.0f} s of the specification's {limit:.0f} s"
+        return False, f"CI took {wall:.0f} s, over the specification's {allowed:.0f} s"
+    return True, f"CI took {wall:.0f} s of the specification's {allowed:.0f} s"
