@@ -7,9 +7,10 @@ tran_max_step_ps were chosen; its history names the runs).
     python benchmarks/step_convergence.py compare A.json B.json
 
 constraint: the searches of CI's sample at the direct gate's gate and fixed points (the kit's netlist, seeded at the
-baseline Liberty's value there, ../shared/baseline); delay: the decks of CI's delay sample at the delay direct gate's
-points. OPTIONS replaces the deck kind's configured tran_options and TMAX_PS its tran_max_step_ps, in this process
-only (the configuration read is patched in memory; no file changes). compare prints, item by item, the two values and
+baseline Liberty's value there, ../shared/baseline); delay: the decks of CI's delay sample at the midpoints of the
+grid's four corner cells (delay_grid.corner_points, the step-convergence gate's points; before the gate took the two
+across, the script took the direct gate's two). OPTIONS replaces the deck kind's configured tran_options and TMAX_PS
+its tran_max_step_ps, in this process only (the configuration read is patched in memory; no file changes). compare prints, item by item, the two values and
 their difference against the gate's allowance (the search's resolution; max(0.1 %, 0.1 ps)), and the worst.
 """
 import json
@@ -66,7 +67,7 @@ def run(kind: str, tmax_ps: float, options: str, out: str) -> int:
                       "allowance": step_convergence.resolution_of(j[1]), "runs": res[j].runs} for j in jobs]
         else:
             for cell in recipes.cells(pvt):
-                got = table_walk.run_points(cell, pvt, delay_grid.direct_points(pvt, cell), "bench")
+                got = table_walk.run_points(cell, pvt, delay_grid.corner_points(pvt, cell), "bench")
                 for pt, meas in got.items():
                     for (pin, rel, name), v in meas.items():
                         s = step_convergence.settings()

@@ -87,8 +87,12 @@ def test_resolution_of_each_criterion():
 def test_step_convergence_gates_pass_on_cis_sample(pvt):
     """Every table of CI's sample at the corner: the constraint searches at the gate's and the fixed points, and the
     delay decks at the gate's points, rerun at half the maximum step, agree within the gate's allowance."""
+    from ribboncap.acceptance import figures
     v = stc.record_all(pvt, "pytest tests/test_step_convergence.py")
     assert f"accuracy.step_convergence.delay.{pvt}" in v
+    across = figures.load()[f"step_convergence.delay_across.{pvt}"]     # recorded as a figure to reach
+    assert across["gate"] is False and across["value"] >= 0
+    print(across["text"])
     assert (f"accuracy.step_convergence.constraints.{pvt}" in v) == bool(ca.sample_arcs(pvt))
     for fid, x in v.items():
         print(x.text())

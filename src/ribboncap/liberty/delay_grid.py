@@ -131,6 +131,21 @@ def direct_points(pvt: str, cell: str) -> list[tuple[float, float]]:
     return [mids[c] for c in gate_cells(slews, loads)]
 
 
+def corner_cells(slews: list[float], loads: list[float]) -> list[tuple[int, int]]:
+    """The grid's four corner cells: the gate's two (first and last interval of both axes) and the two across:
+    the first transition interval with the last load interval, and the last transition interval with the first load
+    interval (where a slow input drives a small load, or a fast input a large one)."""
+    i, j = len(slews) - 2, len(loads) - 2
+    return [(0, 0), (i, j), (0, j), (i, 0)]
+
+
+def corner_points(pvt: str, cell: str) -> list[tuple[float, float]]:
+    """The midpoints of the grid's four corner cells (corner_cells): the step-convergence gate's points."""
+    slews, loads = grid(pvt, cell)
+    mids = cell_midpoints(slews, loads)
+    return [mids[c] for c in corner_cells(slews, loads)]
+
+
 def sample_cells_from(slews: list[float], loads: list[float], n: int, seed: int) -> list[tuple[int, int]]:
     """A fixed-seed random sample (numpy default_rng) of n grid cells other than the gate's two."""
     gate = set(gate_cells(slews, loads))

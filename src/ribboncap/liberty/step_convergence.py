@@ -9,10 +9,15 @@ converged where the direct gate judges the written tables.
 - Delay, clear and transition tables: every deck of the delay direct gate's points (libcompare.direct_runs "gate")
   is run again at half the maximum step ([characterisation] tran_max_step_ps); every measured table value must
   agree within max(delay_rel x value, delay_abs_ps) ([characterisation.step_convergence]).
+- The same judgement at the midpoints of the grid's two other corner cells (delay_grid.corner_points: a slow input
+  into the smallest load, a fast one into the largest), each run at the step and at half of it from the same decks,
+  is a figure to reach, step_convergence.delay_across.<pvt> (on the unmet list while missed): there halving moved
+  values by more than the allowance (config history).
 
 A rerun that is missing, or a value that is not finite, raises GateError: a check that can't run fails. The half-step
 searches are seeded with the full-step value and slope; each ends on its own bracket, so the seed moves only its run
-count. The verdicts are recorded as accuracy.step_convergence.constraints.<pvt> and accuracy.step_convergence.delay.<pvt>.
+count. The verdicts are recorded as accuracy.step_convergence.constraints.<pvt> and accuracy.step_convergence.delay.<pvt>
+(gates), and step_convergence.delay_across.<pvt> (a figure to reach).
 """
 from __future__ import annotations
 
@@ -94,12 +99,22 @@ def constraint_verdict(pvt: str) -> gates.Verdict:
 
 # ----------------------------------------------------------------------------- delay, clear and transition tables
 @functools.cache
-def delay_reruns(pvt: str) -> tuple[dict, dict]:
-    """(full-step runs, half-step runs), each {cell: {(slew, load): {(pin, related, table): s}}}, at the delay direct
-    gate's points of the sample's cells at a corner."""
-    full = libcompare.direct_runs(pvt, "gate")
-    half = table_walk.run_cells(pvt, {cell: dg.direct_points(pvt, cell) for cell in full}, "direct_gate_step0.5",
-                                tmax_factor=HALF)
+def delay_reruns(pvt: str, which: str = "gate") -> tuple[dict, dict]:
+    """(full-step runs, half-step runs), each {cell: {(slew, load): {(pin, related, table): s}}}, of the sample's cells
+    at a corner: "gate", at the delay direct gate's two points (its full-step runs are libcompare.direct_runs
+    "gate"); "across", at the midpoints of the grid's two other corner cells (delay_grid.corner_points). Both sets of
+    a kind are run from the same decks (a combinational cell's points of one transition share a deck, whose waits
+    follow its largest load), so that only the step differs."""
+    if which == "gate":
+        full = libcompare.direct_runs(pvt, "gate")
+        points = {cell: dg.direct_points(pvt, cell) for cell in full}
+    elif which == "across":
+        points = {cell: [p for p in dg.corner_points(pvt, cell) if p not in dg.direct_points(pvt, cell)]
+                  for cell in recipes.cells(pvt)}
+        full = table_walk.run_cells(pvt, points, "step_across")
+    else:
+        raise ValueError(f"unknown point set {which}")
+    half = table_walk.run_cells(pvt, points, f"step_{which}_step0.5", tmax_factor=HALF)
     return full, half
 
 
@@ -120,8 +135,9 @@ def delay_gate(name: str, items: dict[str, tuple[float | None, float | None]]) -
     return step_gate(name, {k: (h, f, abs_ if f is None else max(rel * abs(f), abs_)) for k, (h, f) in items.items()})
 
 
-def delay_verdict(pvt: str) -> gates.Verdict:
-    return delay_gate(f"accuracy.step_convergence.delay.{pvt}", delay_items(*delay_reruns(pvt)))
+def delay_verdict(pvt: str, which: str = "gate") -> gates.Verdict:
+    name = f"accuracy.step_convergence.delay.{pvt}" if which == "gate" else f"step_convergence.delay_across.{pvt}"
+    return delay_gate(name, delay_items(*delay_reruns(pvt, which)))
 
 
 # The gates of each corner (<id>.<pvt>) that liberty_stage returns for the flow's gate list (constraints: where the
@@ -137,4 +153,6 @@ def record_all(pvt: str, command: str = "ribboncap.liberty.step_convergence.reco
         out[f"accuracy.step_convergence.constraints.{pvt}"] = constraint_verdict(pvt)
     for fid, v in out.items():
         figures.record(fid, v, command, gate=True)
+    across = delay_verdict(pvt, "across")            # a figure to reach, not a gate
+    figures.record(across.name, across, command, gate=False)
     return out

@@ -6,7 +6,9 @@ step-convergence gate's allowance, [characterisation.step_convergence]); a const
 than its search's resolution (step_convergence.resolution_of); a pin capacitance is reported, not judged. For every
 moved value, quarter_step() reruns its point at a quarter of the maximum step on the characterisation's netlist copy
 (a constraint value: its grid search, seeded with the new value; a delay or transition value: its deck) and sets the
-rerun beside the new value under the same allowance: where they agree, the new value is the converged one.
+rerun beside the new value under the same allowance: where they agree, the new value is the converged one. A
+combinational cell's value is rerun with its whole row of loads, as the grid ran it (its deck's waits follow its
+largest load, and a deck of fewer loads moved values by up to 0.5 % at the same step).
 Indexes must be the same in both sets; a table or a cell one set lacks is named, never skipped.
 """
 from __future__ import annotations
@@ -19,7 +21,7 @@ from ribboncap.liberty import constraint_arcs as ca
 from ribboncap.liberty import constraint_search as srch
 from ribboncap.liberty import corner as corner_
 from ribboncap.liberty import netlist as netlist_copy
-from ribboncap.liberty import recipes, step_convergence, table_walk
+from ribboncap.liberty import delay_grid, recipes, step_convergence, table_walk
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
@@ -143,13 +145,20 @@ def quarter_step(moved: list[Moved], pvt: str) -> dict[Entry, float]:
     out: dict[Entry, float] = {}
     jobs = {}
     delay_pts: dict[str, set] = {}
+    rows: dict[Entry, tuple[float, float]] = {}       # a delay value's grid point
     for m in moved:
         e = m.entry
         if e.table in CONSTRAINT_TABLES:
             arc = _arc_of(e.cell, e)
             jobs[e] = (e.cell, arc, pvt, e.index[0], e.index[1], "pushout", "copy", "grid", m.new, "step", None, QUARTER)
         else:
-            delay_pts.setdefault(e.cell, set()).add(e.index)
+            # the grid point the value was written at (the file's index is printed to 7 digits); a combinational
+            # cell's deck holds every load of its transition and its waits follow the largest, so the rerun takes
+            # the grid's whole row, and only the step differs from the deck that wrote the value
+            slews, loads = delay_grid.grid(pvt, e.cell)
+            pt = (min(slews, key=lambda x: abs(x - e.index[0])), min(loads, key=lambda x: abs(x - e.index[1])))
+            rows[e] = pt
+            delay_pts.setdefault(e.cell, set()).update([(pt[0], c) for c in loads] if e.cell in recipes.COMB else [pt])
     res = srch.run_searches(list(jobs.values()), f"{pvt} quarter-step reruns") if jobs else {}
     for e, j in jobs.items():
         out[e] = res[j].value
@@ -158,7 +167,7 @@ def quarter_step(moved: list[Moved], pvt: str) -> dict[Entry, float]:
     for m in moved:
         e = m.entry
         if e.table in DELAY_TABLES:
-            out[e] = got[e.cell][e.index][(e.pin, e.related, e.table)]
+            out[e] = got[e.cell][rows[e]][(e.pin, e.related, e.table)]
     return out
 
 

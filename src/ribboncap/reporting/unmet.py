@@ -72,12 +72,15 @@ EXPECTED_FIGURES: list[str] = [
 
 
 def expected_figures() -> list[str]:
-    """EXPECTED_FIGURES and the independent check's figure of every family and quantity (Magic against
-    the 2-D field solution, ribboncap.methods.fieldcompare)."""
+    """EXPECTED_FIGURES, the independent check's figure of every family and quantity (Magic against
+    the 2-D field solution, ribboncap.methods.fieldcompare) and the delay step convergence across the grid's other
+    two corners at every corner (ribboncap.liberty.step_convergence)."""
     from ribboncap.layouts import structures as st
+    from ribboncap.liberty import recipes
     from ribboncap.methods import fieldcompare
     return EXPECTED_FIGURES + [fieldcompare.fig_id(f.layer, f.surrounding, q)
-                               for f in st.families() for q in fieldcompare.QUANTITIES]
+                               for f in st.families() for q in fieldcompare.QUANTITIES] + \
+        [f"step_convergence.delay_across.{pvt}" for pvt in recipes.corners()]
 
 
 def rows() -> list[str]:

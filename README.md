@@ -332,7 +332,11 @@ cores with nothing else running on the machine, one run after the other on 2026-
   and transition deck of the delay direct gate's points is run again at half the step and every value must
   agree within max(0.1 %, 0.1 ps). Recorded as `accuracy.step_convergence.constraints.<pvt>` and
   `accuracy.step_convergence.delay.<pvt>`; a missing or garbled rerun raises (`tests/test_step_convergence.py`,
-  with cases just inside and just past each limit on each side).
+  with cases just inside and just past each limit on each side). The delay tables' other two corner cells (a slow
+  input into the smallest load, a fast one into the largest) are judged the same way as a figure to reach,
+  `step_convergence.delay_across.<pvt>`: there halving 20 ps moved values by up to 2.36 times the allowance, and
+  no smaller step of these tolerances halved within it at all four corners (the configuration's history), so it
+  stands on the unmet list while missed.
 - Planted fault `tran_max_step_50ps` (the constraint decks' maximum step set to 50 ps in a copy of the code):
   the judgement runs in the copy at CI's fast corner and its outcome is the figure `fault.tran_max_step_50ps`.
   With the tolerances above a 50 ps step was measured to move no value past the resolution when halved (the
@@ -385,7 +389,7 @@ library instance serves one process, where the runner keeps one session per conc
 
 Benchmarks (figures of this machine, not tests). `benchmarks/constraint_table.py` searches the tables of
 `sg13g2_dfrbp_1` `setup_rising` (rise_constraint and fall_constraint, 7 x 9 points each) at typ on the main job's
-grid, as the main job does, and prints their values and its ngspice runs. Run on 2026-12-18 under `/usr/bin/time -v`,
+grid, as the main job does, and prints their values and its ngspice runs. Run on 2026-12-18 under GNU `time -v`,
 each checkout on two cores of its own beside the other (`env RIBBONCAP_BUILD=<its own folder>
 PYTHONPATH=<checkout>/src taskset -c <two cores> python benchmarks/constraint_table.py`): at 242fee8, 762 ngspice
 runs, 480.4 s of ngspice time summed, 486.0 s of CPU, 267 s wall; at the commit of this section's change, 486 runs,
