@@ -103,3 +103,11 @@ def test_watchdog_fails_a_hung_fault_copy(monkeypatch):
     monkeypatch.setattr(config, "study", lambda: data)
     with pytest.raises(faultcopy.FaultCopyError, match="watchdog"):
         faultcopy.run_patched(None, "import time\ntime.sleep(60)\nprint('{}')")
+
+
+@pytest.mark.parametrize("patch", sorted((faultcopy.paths.ROOT / "tests" / "faults").glob("*.patch")), ids=lambda p: p.stem)
+def test_every_planted_fault_applies_to_the_code_as_it_is(tmp_path, patch):
+    """Each patch applies to a fresh copy of today's src/ and config/ with no fuzz or offset (a patch made against
+    older code fails here, not in its own long test)."""
+    proj = faultcopy.make_copy(tmp_path)
+    assert "patching file" in faultcopy.apply_patch(proj, patch)
