@@ -7,19 +7,16 @@ checkouts' outputs can be compared value by value as well as timed:
 
 Each call starts from an empty build folder of its own (RIBBONCAP_BUILD; it is emptied first).
 """
-import os
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
+
+import bench_build
 
 
 def main() -> int:
-    build = Path(os.environ.get("RIBBONCAP_BUILD", ""))
-    if not build.is_absolute():
-        print("set RIBBONCAP_BUILD to an absolute folder of the benchmark's own", file=sys.stderr)
+    build = bench_build.fresh_build_folder()
+    if build is None:
         return 2
-    shutil.rmtree(build, ignore_errors=True)
     from ribboncap import runlog
     from ribboncap.liberty import characterise as ch
     from ribboncap.liberty import constraints as cs

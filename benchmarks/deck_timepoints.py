@@ -12,20 +12,17 @@ capacitance deck of every input of sg13g2_dfrbp_1. Each deck is written with `ac
 then prints its counts; nothing else changes) and run once as `ngspice -b`: the printed "Accepted timepoints" and
 "Transient analysis time" are kept, and the simulated time is the deck's .tran stop time.
 """
-import os
 import re
-import shutil
 import statistics
 import sys
-from pathlib import Path
+
+import bench_build
 
 
 def main() -> int:
-    build = Path(os.environ.get("RIBBONCAP_BUILD", ""))
-    if not build.is_absolute():
-        print("set RIBBONCAP_BUILD to an absolute folder of the benchmark's own", file=sys.stderr)
+    build = bench_build.fresh_build_folder()
+    if build is None:
         return 2
-    shutil.rmtree(build, ignore_errors=True)
     from ribboncap.decks import ngspice
     from ribboncap.inputs import liberty_io, paths
     from ribboncap.liberty import characterise as ch

@@ -14,11 +14,11 @@ its tran_max_step_ps, in this process only (the configuration read is patched in
 their difference against the gate's allowance (the search's resolution; max(0.1 %, 0.1 ps)), and the worst.
 """
 import json
-import os
-import shutil
 import sys
 import time
 from pathlib import Path
+
+import bench_build
 
 
 def _patched(kind: str, tmax_ps: float, options: str) -> None:
@@ -31,11 +31,9 @@ def _patched(kind: str, tmax_ps: float, options: str) -> None:
 
 
 def run(kind: str, tmax_ps: float, options: str, out: str) -> int:
-    build = Path(os.environ.get("RIBBONCAP_BUILD", ""))
-    if not build.is_absolute():
-        print("set RIBBONCAP_BUILD to an absolute folder of the benchmark's own", file=sys.stderr)
+    build = bench_build.fresh_build_folder()
+    if build is None:
         return 2
-    shutil.rmtree(build, ignore_errors=True)
     _patched(kind, tmax_ps, options)
     from ribboncap import runlog
     from ribboncap.inputs import liberty_io, paths
