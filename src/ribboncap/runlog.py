@@ -1,5 +1,6 @@
 """Job control: counts of tool runs (ngspice, magic, sta, yosys, klayout) and their wall time for the
-benchmark figure, the pool size, progress lines, and the watchdog every tool run goes through."""
+benchmark figure, the pool size and the slots that hold the tool runs at once to it, progress lines, and the
+watchdog every tool run goes through."""
 from __future__ import annotations
 
 import os
@@ -15,15 +16,46 @@ counts: Counter = Counter()
 seconds: Counter = Counter()
 
 
+_slots: threading.BoundedSemaphore | None = None
+_held = threading.local()
+
+
+@contextmanager
+def slot():
+    """One of workers() slots for a tool run, waited for: pools side by side (the Liberty stage runs its corners
+    each with its own pools) then never run more tools at once than the process has cores. A thread that holds a
+    slot takes no second one (a nested slot() passes through)."""
+    global _slots
+    depth = getattr(_held, "depth", 0)
+    if depth:
+        _held.depth = depth + 1
+        try:
+            yield
+        finally:
+            _held.depth = depth
+        return
+    with _lock:
+        if _slots is None:
+            _slots = threading.BoundedSemaphore(workers())
+    with _slots:
+        _held.depth = 1
+        try:
+            yield
+        finally:
+            _held.depth = 0
+
+
 @contextmanager
 def timed(tool: str):
-    t0 = time.perf_counter()
-    try:
-        yield
-    finally:
-        with _lock:
-            counts[tool] += 1
-            seconds[tool] += time.perf_counter() - t0
+    """One tool run in a slot (slot()), counted, with its wall time from the slot's taking to the run's end."""
+    with slot():
+        t0 = time.perf_counter()
+        try:
+            yield
+        finally:
+            with _lock:
+                counts[tool] += 1
+                seconds[tool] += time.perf_counter() - t0
 
 
 def summary() -> str:
