@@ -49,30 +49,37 @@ figures are those of the current run only: the test session and `ribboncap run` 
 
 ## The main job's runs behind `reports/`
 
-The first command above was run twice, each time on a fresh clone of main at commit 6e5c7df, on 8
-cores with nothing else running on the machine, one run after the other on 2026-12-18:
+The first command above was run on 2026-12-19 on a fresh clone of main at commit 2bcb417 (run A), and then on a
+fresh clone at 242fee8 (run B, the commit the issue on run lengths started from), each on 8 cores with nothing
+else running on the machine, one after the other. The figures are those each run's `reports/study.md` header
+gives (tool runs and summed run times as `runlog` counted them):
 
-| run | exit | wall time of `ribboncap run` | ngspice runs (summed s) | Magic / field solves / OpenSTA / Yosys runs |
-|---|---|---|---|---|
-| A | 0 | 4522 s (4624 s with `scripts/install`) | 30 518 (27 618 s) | 135 / 135 / 47 / 4 |
-| B | 0 | 4526 s (4626 s with `scripts/install`) | 30 518 (27 919 s) | 135 / 135 / 47 / 4 |
+| run | commit | exit | wall time of `ribboncap run` | ngspice runs (summed s, per run) | Magic / field solves / OpenSTA / Yosys runs | tool time summed / (8 x wall) |
+|---|---|---|---|---|---|---|
+| A | 2bcb417 | 0 | 941 s (980 s with `scripts/install`) | 22 817 (6 740 s, 0.30 s) | 135 / 135 / 47 / 4 | 90 % (the header's "workers busy") |
+| B | 242fee8 | 0 | 1185 s | 30 518 (7 272 s, 0.24 s) | 135 / 135 / 47 / 4 | 77 % (computed from the header's sums; 242fee8 does not print it) |
 
-- Every gate of the flow passed in both runs (accuracy gates, the constraint tables' named-miss check,
-  check.field_magic_misses, sta.vs_ngspice); the figures they did not meet stand in the report's unmet
-  list.
-- The written Liberty of the two runs, `build/liberty/ribboncap_spine_typ.lib`, `_slow.lib` and
-  `_fast.lib`, is byte-identical (`cmp`), and so is the committed sample each run wrote into
-  `build/liberty/samples/` (identical to `tests/cases/ribboncap_sample_typ_dfrbp_1.lib`).
-- The two runs' `reports/study.md` differ only in times, summed run times and the clone's path; their
-  histograms are byte-identical.
-- `reports/study.md` and the histograms beside it are run A's, copied from its clone. Its header says
-  the checkout had "uncommitted changes to tracked files": the header is read after the run has written
-  its own outputs, and `git status` in that clone showed only those changed (`reports/study.md` and one
-  histogram, `reports/cap_errors_area_perimeter.png`).
-- The run times are benchmark figures of this machine, not limits: the summed ngspice time per run
-  (0.9 s) was about twice that of an earlier `ribboncap run` of the same 30 518 runs (2026-12-17, commit
-  511f167, 6 workers beside a CI run: 14 374 s summed, 2746 s wall), and one deck of run A rerun alone
-  three times took 0.69 to 1.17 s.
+- `reports/study.md` and the histograms beside it are run A's, copied from its clone (its header says the
+  checkout was clean; `git status` in that clone showed only `reports/study.md` and one histogram,
+  `reports/cap_errors_area_perimeter.png`, changed by the run). Every gate of the flow passed; the figures it did
+  not meet stand in the report's unmet list.
+- Run A's stages, by the elapsed time of its progress lines: the field solves 8 to 49 s; the constraint tables of
+  all three corners 90 to 439 s; the delay tables 450 to 700 s; pin capacitances, simulated responses and the tie
+  cells 699 to 727 s; the direct gates, fixed points, cell sample and capture searches 727 to 885 s; the gates'
+  half-step reruns 874 to 914 s; the delay tables' step figure at the grid's other corners 907 to 917 s; the
+  coupled path runs 919 to 922 s.
+- Runs per constraint point in run A (the table that `ribboncap run` prints): grid searches setup 3.69, hold 3.84,
+  recovery 3.58, removal 3.96, min_pulse_width 4.23; the direct gates' searches 3.96 / 4.03 / 4.36 / 4.33 / 2.68 in
+  the same order; the sign check 3.00.
+- The goals of the issue on run lengths, against these runs: the main job within 30 minutes on 8 cores is met
+  (941 s). At most half of the summed ngspice time of 242fee8 is met against the figure the issue measured
+  (21 751 s, on 6 cores beside a CI run, 0.71 s a run), but not against run B, 242fee8 on the same machine alone
+  the same day: run A has 25 % fewer ngspice runs and 7 % less summed ngspice time, because a run costs 1.25 times
+  as much (its transient is held to the converged tolerances of "Transient numerics" below, and the
+  step-convergence gate's reruns at half the step are in the sum). Workers at least 90 % busy is met narrowly
+  (90.1 %: 6 779.9 s of tool time in 8 x 941 s).
+- The run times are benchmark figures of this machine, not limits: beside other jobs a run costs two to three
+  times as much (0.71 s a run in the issue's figure, 0.88 s a run in CI on 2 cores).
 
 ## Where things are
 
@@ -350,7 +357,10 @@ cores with nothing else running on the machine, one run after the other on 2026-
 ## ngspice sessions
 
 Every deck with one analysis line runs in an ngspice session (`src/ribboncap/decks/session.py`): one
-`ngspice -p` process per run going on at once, started in a folder of its own (`build/ngspice/session-*`,
+`ngspice -p` process per run going on at once (at most one per core: every tool run takes one of
+`runlog.slot()`'s slots, one per core of the process's CPU affinity, so the pools that the Liberty stage runs side
+by side, one set per corner, never run more tools at once than cores; a session is leased inside a slot,
+`tests/test_runlog_slots.py`), started in a folder of its own (`build/ngspice/session-*`,
 with the kit's `.spiceinit` copied in: its OSDI models are loaded there, `tests/test_session.py` shows it),
 leased for each run. A run goes to an idle session that holds its circuit; there the session `alter`s the
 PWL of each independent source that differs and gives the deck's analysis line as a command. Otherwise a new

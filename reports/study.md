@@ -1,6 +1,6 @@
 # ribboncap study report
 
-Made by `ribboncap run` (the main job on its embedded default) from commit 6e5c7df5d183b9919956de4b0ecc10f62165ecfd (with uncommitted changes to tracked files), finished 2026-12-18T08:27+00:00. Tool runs of that command: klayout: 135 runs, 0.4 s summed, magic: 135 runs, 78.1 s summed, ngspice: 30518 runs, 27617.9 s summed, sta: 47 runs, 11.4 s summed, yosys: 4 runs, 1.3 s summed; wall time 4522 s on 8 cores (a benchmark figure, not a test).
+Made by `ribboncap run` (the main job on its embedded default) from commit 2bcb417ffeeb1bebc651f1c485248094391de981 (clean), finished 2026-12-19T05:50+00:00. Tool runs of that command: klayout: 135 runs, 0.1 s summed, magic: 135 runs, 35.3 s summed, ngspice: 22817 runs, 6740.1 s summed, sta: 47 runs, 3.9 s summed, yosys: 4 runs, 0.5 s summed; workers busy with tool runs 90 % of 8; wall time 941 s on 8 cores (a benchmark figure, not a test).
 
 Crosstalk, STA and Liberty stages (the spine): three parallel Metal2 lines (aggressor A, victim V, aggressor B), minimum width, 200 um, over substrate, spacing [1, 2, 4] x minimum; victim into sg13g2_dfrbp_1/D driven by sg13g2_buf_4, aggressors by sg13g2_inv_1.
 
@@ -13,7 +13,7 @@ Made by `ribboncap run`: KLayout draws each structure (the committed GDS in test
 - Methods compared with Magic in this run: area_perimeter, single_wire, three_conductor, two_wire; not run: none.
 - Geometry corners compared with Magic in this run: nominal; not run: delay, race (Magic extracts the drawn geometry only; the methods' corner values stand beside the field solution's in the independent check).
 
-Benchmark figure (not a test): 135 Magic runs, 78.3 s summed, 10.1 s wall time on 8 workers.
+Benchmark figure (not a test): 135 Magic runs, 35.6 s summed, 4.5 s wall time on 8 workers.
 
 ### Magic per unit length (aF/um, (C(200 um) - C(50 um)) / 150 um)
 
@@ -265,7 +265,7 @@ Made by `ribboncap run`. A two-dimensional electrostatic solver of each structur
 
 - 2-D means infinite length: the field values are per unit length with no line-end term; the line-end term comes from Magic's 10 um structures only.
 - Grid: 0.005 um cells at every conductor corner inside the domain, growing by 1.15, domain +-200 um wide and 200 um high, zero-flux outer walls. Each value is reported from one more refinement (every grid interval bisected) when it moved by at most 1%, else not reported; the largest change in this run: 0.23 % (V-B of Metal1.two_planes.s4x.delay).
-- Benchmark figure (not a test): 135 cross-sections, 34780 to 110254 unknowns at the base grid and 139119 to 441955 refined; 104.7 s wall.
+- Benchmark figure (not a test): 135 cross-sections, 34780 to 110254 unknowns at the base grid and 139119 to 441955 refined; 42.7 s wall.
 
 - Field solves in this run: 135 of 135 (sample 'all'); geometry corners solved: delay, nominal, race.
 - Magic at the delay and race geometry: not run (Magic extracts the drawn layout only; the corner widths are off the 5 nm drawing grid and the metal thickness is the tech's).
@@ -589,61 +589,61 @@ Made by `python -c 'from ribboncap.timing import sta; sta.spine_sta()'`. Slacks,
 - SPEF composition (spef.compose): data victim ground = Cg V + Cm V-B (line B quiet, not in the design), victim-aggressor coupling = Cm A-V, aggressor ground = Cg A + Cm A-B, clock wire ground = Cg V + Cm A-V + Cm V-B (its neighbours quiet, not in the design); a term the method gives none for is left out (each SPEF's notes name it).
 - Spine: Metal2, substrate, 200 um, spacing 1x the minimum; clock driver sg13g2_buf_4.
 - Magic gives the drawn (nominal) geometry only: its analysis pair is not run and its nominal pair stands in place of the delay and race geometry.
-- Slacks against coupled ngspice (magic's pairs that ran, both analyses and data edges, 40 ngspice runs): push-out: ff2 takes the right value with CLK->Q at most 1.1 x the reference run's (the Liberty's criterion); capture: ff2's Q ends at the right value, whatever its delay; sta.vs_ngspice: worst |STA slack - ngspice slack|/(rel*ngspice whole path) 0.8542 against 1 (met; worst item project.magic.nominal.hold.fall).
+- Slacks against coupled ngspice (magic's pairs that ran, both analyses and data edges, 40 ngspice runs): push-out: ff2 takes the right value with CLK->Q at most 1.1 x the reference run's (the Liberty's criterion); capture: ff2's Q ends at the right value, whatever its delay; sta.vs_ngspice: worst |STA slack - ngspice slack|/(rel*ngspice whole path) 0.8365 against 1 (met; worst item project.magic.nominal.hold.fall).
 - Magic reports no coupling between second neighbours (A-B), so the aggressor's ground in the SPEF made from Magic is its Cg A alone: Cm A-B is left out, not written as 0, as that SPEF's notes say (the field solution's A-B coupling of each family is in the field section).
 
 | method | pair | analysis | PVT | geometry | slack, kit Liberty | slack, project Liberty | STA path rise | STA path fall | ngspice path rise | ngspice path fall | STA clk latency | ngspice clk latency (2nd / 3rd edge) | status | sign-off model |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | magic | analysis | setup | slow | delay | not run | not run | not run | not run | not run | not run | not run | not run | not run: CornerUnavailable: Magic gives only ('nominal',) (drawn geometry), not 'delay' | yes; paths met (0.599 of the allowance; worst magic.nominal.setup.fall) |
 | magic | analysis | hold | fast | race | not run | not run | not run | not run | not run | not run | not run | not run | not run: CornerUnavailable: Magic gives only ('nominal',) (drawn geometry), not 'race' | yes; paths met (0.599 of the allowance; worst magic.nominal.setup.fall) |
-| magic | nominal | setup | slow | nominal (in place of delay) | 1.4621 | 1.4886 | 0.5227 | 0.4659 | 0.5050 | 0.4396 | 0.2226 | 0.2212 / 0.2212 | run | yes; paths met (0.599 of the allowance; worst magic.nominal.setup.fall) |
-| magic | nominal | hold | fast | nominal (in place of race) | 0.1265 | 0.1138 | 0.2302 | 0.2070 | 0.2227 | 0.1968 | 0.1065 | 0.1060 / 0.1060 | run | yes; paths met (0.599 of the allowance; worst magic.nominal.setup.fall) |
-| single_wire | analysis | setup | slow | delay | 1.4855 (+0.0234) | 1.4968 (+0.0082) | 0.4305 (-0.0922) | 0.3856 (-0.0804) | 0.4424 (-0.0626) | 0.3898 (-0.0498) | 0.1305 (-0.0921) | 0.1310 (-0.0903) / 0.1310 (-0.0902) | run | yes; paths met (0.274 of the allowance; worst single_wire.nominal.hold.rise) |
-| single_wire | analysis | hold | fast | race | 0.1314 (+0.0049) | 0.1171 (+0.0033) | 0.1903 (-0.0399) | 0.1729 (-0.0341) | 0.1955 (-0.0272) | 0.1752 (-0.0215) | 0.0668 (-0.0397) | 0.0671 (-0.0390) / 0.0671 (-0.0390) | run | yes; paths met (0.274 of the allowance; worst single_wire.nominal.hold.rise) |
-| single_wire | nominal | setup | slow | nominal | 1.4854 (+0.0233) | 1.4968 (+0.0082) | 0.4307 (-0.0920) | 0.3857 (-0.0802) | 0.4426 (-0.0624) | 0.3900 (-0.0496) | 0.1306 (-0.0919) | 0.1312 (-0.0900) / 0.1312 (-0.0900) | run | yes; paths met (0.274 of the allowance; worst single_wire.nominal.hold.rise) |
-| single_wire | nominal | hold | fast | nominal | 0.1313 (+0.0048) | 0.1171 (+0.0033) | 0.1908 (-0.0394) | 0.1733 (-0.0337) | 0.1962 (-0.0265) | 0.1758 (-0.0210) | 0.0672 (-0.0393) | 0.0677 (-0.0384) / 0.0677 (-0.0384) | run | yes; paths met (0.274 of the allowance; worst single_wire.nominal.hold.rise) |
-| two_wire | analysis | setup | slow | delay | 1.4720 (+0.0099) | 1.4964 (+0.0078) | 0.4823 (-0.0404) | 0.4308 (-0.0352) | 0.4807 (-0.0243) | 0.4207 (-0.0189) | 0.1823 (-0.0403) | 0.1830 (-0.0382) / 0.1830 (-0.0382) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
-| two_wire | analysis | hold | fast | race | 0.1293 (+0.0028) | 0.1149 (+0.0011) | 0.2083 (-0.0219) | 0.1883 (-0.0187) | 0.2093 (-0.0134) | 0.1863 (-0.0105) | 0.0846 (-0.0218) | 0.0856 (-0.0205) / 0.0856 (-0.0205) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
-| two_wire | nominal | setup | slow | nominal | 1.4719 (+0.0099) | 1.4964 (+0.0078) | 0.4821 (-0.0406) | 0.4306 (-0.0354) | 0.4805 (-0.0246) | 0.4205 (-0.0191) | 0.1820 (-0.0405) | 0.1828 (-0.0384) / 0.1828 (-0.0384) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
-| two_wire | nominal | hold | fast | nominal | 0.1287 (+0.0022) | 0.1147 (+0.0010) | 0.2128 (-0.0174) | 0.1921 (-0.0148) | 0.2125 (-0.0102) | 0.1887 (-0.0080) | 0.0891 (-0.0173) | 0.0899 (-0.0162) / 0.0899 (-0.0162) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
-| area_perimeter | analysis | setup | slow | delay | 1.4575 (-0.0045) | 1.4852 (-0.0034) | 0.5385 (+0.0158) | 0.4794 (+0.0135) | 0.5132 (+0.0082) | 0.4437 (+0.0041) | 0.2383 (+0.0157) | 0.2369 (+0.0157) / 0.2369 (+0.0157) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
-| area_perimeter | analysis | hold | fast | race | 0.1280 (+0.0014) | 0.1146 (+0.0009) | 0.2199 (-0.0103) | 0.1982 (-0.0088) | 0.2155 (-0.0072) | 0.1905 (-0.0062) | 0.0962 (-0.0103) | 0.0966 (-0.0094) / 0.0966 (-0.0094) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
-| area_perimeter | nominal | setup | slow | nominal | 1.4621 (+0.0000) | 1.4886 (+0.0000) | 0.5227 (-0.0000) | 0.4659 (-0.0000) | 0.5028 (-0.0022) | 0.4358 (-0.0038) | 0.2226 (-0.0000) | 0.2212 (-0.0000) / 0.2212 (-0.0000) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
-| area_perimeter | nominal | hold | fast | nominal | 0.1265 (+0.0000) | 0.1138 (+0.0000) | 0.2302 (-0.0000) | 0.2070 (-0.0000) | 0.2216 (-0.0011) | 0.1952 (-0.0016) | 0.1065 (-0.0000) | 0.1060 (-0.0000) / 0.1060 (-0.0000) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
+| magic | nominal | setup | slow | nominal (in place of delay) | 1.4621 | 1.4885 | 0.5227 | 0.4659 | 0.5050 | 0.4396 | 0.2226 | 0.2212 / 0.2212 | run | yes; paths met (0.599 of the allowance; worst magic.nominal.setup.fall) |
+| magic | nominal | hold | fast | nominal (in place of race) | 0.1265 | 0.1134 | 0.2299 | 0.2067 | 0.2227 | 0.1968 | 0.1064 | 0.1060 / 0.1060 | run | yes; paths met (0.599 of the allowance; worst magic.nominal.setup.fall) |
+| single_wire | analysis | setup | slow | delay | 1.4855 (+0.0234) | 1.4967 (+0.0081) | 0.4305 (-0.0922) | 0.3856 (-0.0804) | 0.4424 (-0.0626) | 0.3898 (-0.0498) | 0.1305 (-0.0921) | 0.1310 (-0.0903) / 0.1310 (-0.0902) | run | yes; paths met (0.291 of the allowance; worst single_wire.nominal.hold.rise) |
+| single_wire | analysis | hold | fast | race | 0.1314 (+0.0049) | 0.1176 (+0.0042) | 0.1900 (-0.0399) | 0.1726 (-0.0341) | 0.1955 (-0.0272) | 0.1752 (-0.0215) | 0.0667 (-0.0398) | 0.0671 (-0.0390) / 0.0671 (-0.0390) | run | yes; paths met (0.291 of the allowance; worst single_wire.nominal.hold.rise) |
+| single_wire | nominal | setup | slow | nominal | 1.4854 (+0.0233) | 1.4967 (+0.0081) | 0.4307 (-0.0920) | 0.3857 (-0.0802) | 0.4426 (-0.0624) | 0.3900 (-0.0496) | 0.1307 (-0.0919) | 0.1312 (-0.0900) / 0.1312 (-0.0900) | run | yes; paths met (0.291 of the allowance; worst single_wire.nominal.hold.rise) |
+| single_wire | nominal | hold | fast | nominal | 0.1313 (+0.0048) | 0.1176 (+0.0042) | 0.1905 (-0.0394) | 0.1730 (-0.0337) | 0.1962 (-0.0265) | 0.1758 (-0.0210) | 0.0671 (-0.0393) | 0.0677 (-0.0384) / 0.0677 (-0.0384) | run | yes; paths met (0.291 of the allowance; worst single_wire.nominal.hold.rise) |
+| two_wire | analysis | setup | slow | delay | 1.4720 (+0.0099) | 1.4964 (+0.0078) | 0.4823 (-0.0404) | 0.4307 (-0.0352) | 0.4807 (-0.0243) | 0.4207 (-0.0189) | 0.1823 (-0.0403) | 0.1830 (-0.0382) / 0.1830 (-0.0382) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
+| two_wire | analysis | hold | fast | race | 0.1293 (+0.0028) | 0.1152 (+0.0018) | 0.2079 (-0.0220) | 0.1879 (-0.0187) | 0.2093 (-0.0134) | 0.1863 (-0.0105) | 0.0846 (-0.0219) | 0.0856 (-0.0205) / 0.0856 (-0.0205) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
+| two_wire | nominal | setup | slow | nominal | 1.4719 (+0.0099) | 1.4964 (+0.0079) | 0.4821 (-0.0406) | 0.4306 (-0.0354) | 0.4805 (-0.0246) | 0.4205 (-0.0191) | 0.1821 (-0.0405) | 0.1828 (-0.0384) / 0.1828 (-0.0384) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
+| two_wire | nominal | hold | fast | nominal | 0.1287 (+0.0022) | 0.1149 (+0.0015) | 0.2125 (-0.0174) | 0.1918 (-0.0149) | 0.2125 (-0.0102) | 0.1887 (-0.0080) | 0.0891 (-0.0174) | 0.0899 (-0.0162) / 0.0899 (-0.0162) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
+| area_perimeter | analysis | setup | slow | delay | 1.4575 (-0.0045) | 1.4851 (-0.0034) | 0.5385 (+0.0158) | 0.4794 (+0.0135) | 0.5132 (+0.0082) | 0.4437 (+0.0041) | 0.2383 (+0.0157) | 0.2369 (+0.0157) / 0.2369 (+0.0157) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
+| area_perimeter | analysis | hold | fast | race | 0.1280 (+0.0014) | 0.1145 (+0.0011) | 0.2196 (-0.0103) | 0.1979 (-0.0088) | 0.2155 (-0.0072) | 0.1905 (-0.0062) | 0.0962 (-0.0103) | 0.0966 (-0.0094) / 0.0966 (-0.0094) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
+| area_perimeter | nominal | setup | slow | nominal | 1.4621 (+0.0000) | 1.4885 (+0.0000) | 0.5227 (-0.0000) | 0.4659 (-0.0000) | 0.5028 (-0.0022) | 0.4358 (-0.0038) | 0.2226 (-0.0000) | 0.2212 (-0.0000) / 0.2212 (-0.0000) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
+| area_perimeter | nominal | hold | fast | nominal | 0.1265 (+0.0000) | 0.1134 (+0.0000) | 0.2299 (-0.0000) | 0.2067 (-0.0000) | 0.2216 (-0.0011) | 0.1952 (-0.0016) | 0.1064 (-0.0000) | 0.1060 (-0.0000) / 0.1060 (-0.0000) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
 | three_conductor | analysis | setup | slow | delay | not run | not run | not run | not run | not run | not run | not run | not run | not run: OutsideTableError: s = 0.186 um outside the table span [0.21, 0.84] um | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
-| three_conductor | analysis | hold | fast | race | 0.1278 (+0.0013) | 0.1146 (+0.0008) | 0.2209 (-0.0093) | 0.1990 (-0.0080) | 0.2162 (-0.0065) | 0.1911 (-0.0057) | 0.0972 (-0.0093) | 0.0975 (-0.0085) / 0.0975 (-0.0085) | run | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
-| three_conductor | nominal | setup | slow | nominal (in place of delay) | 1.4621 (+0.0000) | 1.4886 (+0.0000) | 0.5227 (-0.0000) | 0.4659 (-0.0000) | 0.5028 (-0.0022) | 0.4358 (-0.0038) | 0.2226 (-0.0000) | 0.2212 (-0.0000) / 0.2212 (-0.0000) | run | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
-| three_conductor | nominal | hold | fast | nominal | 0.1265 (+0.0000) | 0.1138 (+0.0000) | 0.2302 (-0.0000) | 0.2070 (-0.0000) | 0.2216 (-0.0011) | 0.1952 (-0.0016) | 0.1065 (-0.0000) | 0.1060 (-0.0000) / 0.1060 (-0.0000) | run | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
-| field | analysis | setup | slow | delay | 1.4737 (+0.0116) | 1.4976 (+0.0090) | 0.4759 (-0.0468) | 0.4252 (-0.0408) | 0.4763 (-0.0287) | 0.4178 (-0.0218) | 0.1759 (-0.0467) | 0.1769 (-0.0443) / 0.1769 (-0.0443) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
-| field | analysis | hold | fast | race | 0.1296 (+0.0031) | 0.1153 (+0.0015) | 0.2057 (-0.0245) | 0.1861 (-0.0209) | 0.2076 (-0.0151) | 0.1851 (-0.0116) | 0.0821 (-0.0244) | 0.0831 (-0.0229) / 0.0831 (-0.0229) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
-| field | nominal | setup | slow | nominal | 1.4737 (+0.0116) | 1.4976 (+0.0090) | 0.4758 (-0.0469) | 0.4251 (-0.0409) | 0.4763 (-0.0288) | 0.4178 (-0.0218) | 0.1758 (-0.0468) | 0.1768 (-0.0444) / 0.1768 (-0.0444) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
-| field | nominal | hold | fast | nominal | 0.1290 (+0.0025) | 0.1148 (+0.0010) | 0.2101 (-0.0200) | 0.1898 (-0.0171) | 0.2107 (-0.0119) | 0.1876 (-0.0091) | 0.0865 (-0.0200) | 0.0873 (-0.0187) / 0.0873 (-0.0187) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
+| three_conductor | analysis | hold | fast | race | 0.1278 (+0.0013) | 0.1144 (+0.0010) | 0.2206 (-0.0093) | 0.1987 (-0.0080) | 0.2162 (-0.0065) | 0.1911 (-0.0057) | 0.0971 (-0.0093) | 0.0975 (-0.0085) / 0.0975 (-0.0085) | run | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
+| three_conductor | nominal | setup | slow | nominal (in place of delay) | 1.4621 (+0.0000) | 1.4885 (+0.0000) | 0.5227 (-0.0000) | 0.4659 (-0.0000) | 0.5028 (-0.0022) | 0.4358 (-0.0038) | 0.2226 (-0.0000) | 0.2212 (-0.0000) / 0.2212 (-0.0000) | run | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
+| three_conductor | nominal | hold | fast | nominal | 0.1265 (+0.0000) | 0.1134 (+0.0000) | 0.2299 (-0.0000) | 0.2067 (-0.0000) | 0.2216 (-0.0011) | 0.1952 (-0.0016) | 0.1064 (-0.0000) | 0.1060 (-0.0000) / 0.1060 (-0.0000) | run | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
+| field | analysis | setup | slow | delay | 1.4737 (+0.0116) | 1.4977 (+0.0091) | 0.4759 (-0.0468) | 0.4252 (-0.0408) | 0.4763 (-0.0287) | 0.4178 (-0.0218) | 0.1759 (-0.0467) | 0.1769 (-0.0443) / 0.1769 (-0.0443) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
+| field | analysis | hold | fast | race | 0.1296 (+0.0031) | 0.1155 (+0.0021) | 0.2054 (-0.0245) | 0.1857 (-0.0209) | 0.2076 (-0.0151) | 0.1851 (-0.0116) | 0.0820 (-0.0244) | 0.0831 (-0.0229) / 0.0831 (-0.0229) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
+| field | nominal | setup | slow | nominal | 1.4737 (+0.0116) | 1.4977 (+0.0091) | 0.4758 (-0.0469) | 0.4251 (-0.0409) | 0.4763 (-0.0288) | 0.4178 (-0.0218) | 0.1758 (-0.0468) | 0.1768 (-0.0444) / 0.1768 (-0.0444) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
+| field | nominal | hold | fast | nominal | 0.1290 (+0.0025) | 0.1150 (+0.0016) | 0.2098 (-0.0201) | 0.1895 (-0.0172) | 0.2107 (-0.0119) | 0.1876 (-0.0091) | 0.0864 (-0.0200) | 0.0873 (-0.0187) / 0.0873 (-0.0187) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
 
 Path check per method (STA with the project's Liberty against coupled ngspice, worst |error| against path_worst_rel of the reference):
 
-- accuracy.paths: worst |error|/max(rel*ref, abs) 0.5994 against 1 (met; worst item magic.nominal.setup.fall) (accuracy gate: Magic's paths)
-- sta.paths.single_wire: worst |error|/max(rel*ref, abs) 0.2737 against 1 (met; worst item single_wire.nominal.hold.rise)
-- sta.paths.two_wire: worst |error|/max(rel*ref, abs) 0.2393 against 1 (met; worst item two_wire.nominal.setup.fall)
+- accuracy.paths: worst |error|/max(rel*ref, abs) 0.5993 against 1 (met; worst item magic.nominal.setup.fall) (accuracy gate: Magic's paths)
+- sta.paths.single_wire: worst |error|/max(rel*ref, abs) 0.2911 against 1 (met; worst item single_wire.nominal.hold.rise)
+- sta.paths.two_wire: worst |error|/max(rel*ref, abs) 0.2391 against 1 (met; worst item two_wire.nominal.setup.fall)
 - sta.paths.area_perimeter: worst |error|/max(rel*ref, abs) 0.8054 against 1 (met; worst item area_perimeter.analysis.setup.fall)
-- sta.paths.three_conductor: worst |error|/max(rel*ref, abs) 0.6907 against 1 (met; worst item three_conductor.nominal.setup.fall)
-- sta.paths.field: worst |error|/max(rel*ref, abs) 0.1763 against 1 (met; worst item field.analysis.setup.fall)
+- sta.paths.three_conductor: worst |error|/max(rel*ref, abs) 0.6906 against 1 (met; worst item three_conductor.nominal.setup.fall)
+- sta.paths.field: worst |error|/max(rel*ref, abs) 0.176 against 1 (met; worst item field.analysis.setup.fall)
 
 Setup and hold slacks against coupled ngspice (ribboncap.timing.slack_check; times in 1ns, errors STA - ngspice in ps, relative to the ngspice whole-path time):
 
 - Slack check (ngspice, magic's pairs, both analyses and data edges; slack_check module): push-out: ff2 takes the right value with CLK->Q at most 1.1 x the reference run's (the Liberty's criterion); capture: ff2's Q ends at the right value, whatever its delay. Accuracy gate sta.vs_ngspice (project Liberty): |STA slack - ngspice slack (push-out)| against 0.1 of the ngspice whole-path time (setup: period - ngspice slack; hold: ngspice data arrival at ff2/D from the launch clock edge). A search that gives a bound only is judged on the bracket its runs made, at the bracket's worse end; with no run on one side it fails.
-- sta.vs_ngspice: worst |STA slack - ngspice slack|/(rel*ngspice whole path) 0.8542 against 1 (met; worst item project.magic.nominal.hold.fall) (accuracy gate: the project's Liberty; push-out criterion)
+- sta.vs_ngspice: worst |STA slack - ngspice slack|/(rel*ngspice whole path) 0.8365 against 1 (met; worst item project.magic.nominal.hold.fall) (accuracy gate: the project's Liberty; push-out criterion)
 - ngspice runs: 40 (4 searches)
 
 | method | pair | analysis | Liberty source | STA slack | ngspice slack | error ps | error relative | criterion |
 |---|---|---|---|---|---|---|---|---|
-| magic | nominal | setup (slow), D rise | project | 1.4886 | 1.4849 (resolution 6.25 ps) | +3.6 | 0.007 | push-out (compared) |
-| magic | nominal | setup (slow), D rise | project | 1.4886 | 1.5162 (resolution 25.00 ps) | -27.6 | 0.054 | capture |
+| magic | nominal | setup (slow), D rise | project | 1.4885 | 1.4849 (resolution 6.25 ps) | +3.6 | 0.007 | push-out (compared) |
+| magic | nominal | setup (slow), D rise | project | 1.4885 | 1.5162 (resolution 25.00 ps) | -27.7 | 0.054 | capture |
 | magic | nominal | setup (slow), D fall | project | 1.5757 | 1.6004 (resolution 6.25 ps) | -24.7 | 0.062 | push-out (compared) |
 | magic | nominal | setup (slow), D fall | project | 1.5757 | 1.6316 (resolution 12.50 ps) | -55.9 | 0.140 | capture |
-| magic | nominal | hold (fast), D rise | project | 0.1648 | 0.1604 (resolution 6.25 ps) | +4.4 | 0.020 | push-out (compared) |
-| magic | nominal | hold (fast), D rise | project | 0.1648 | 0.1666 (resolution 12.50 ps) | -1.8 | 0.008 | capture |
-| magic | nominal | hold (fast), D fall | project | 0.1138 | 0.0970 (resolution 6.25 ps) | +16.8 | 0.085 | push-out (compared) |
-| magic | nominal | hold (fast), D fall | project | 0.1138 | 0.1157 (resolution 6.25 ps) | -1.9 | 0.010 | capture |
+| magic | nominal | hold (fast), D rise | project | 0.1637 | 0.1604 (resolution 6.25 ps) | +3.3 | 0.015 | push-out (compared) |
+| magic | nominal | hold (fast), D rise | project | 0.1637 | 0.1666 (resolution 12.50 ps) | -2.9 | 0.013 | capture |
+| magic | nominal | hold (fast), D fall | project | 0.1134 | 0.0970 (resolution 6.25 ps) | +16.5 | 0.084 | push-out (compared) |
+| magic | nominal | hold (fast), D fall | project | 0.1134 | 0.1157 (resolution 6.25 ps) | -2.3 | 0.012 | capture |
 | magic | nominal | setup (slow), D rise | kit | 1.4621 | 1.4849 (resolution 6.25 ps) | -22.9 | 0.044 | push-out (compared) |
 | magic | nominal | setup (slow), D rise | kit | 1.4621 | 1.5162 (resolution 25.00 ps) | -54.1 | 0.105 | capture |
 | magic | nominal | setup (slow), D fall | kit | 1.5570 | 1.6004 (resolution 6.25 ps) | -43.3 | 0.108 | push-out (compared) |
@@ -657,7 +657,7 @@ Findings on the kit's shipped Liberty (its tables against the kit's plain netlis
 
 - Finding sta.paths_kit_liberty: every method's paths (data path ff1/CLK -> ff2/D rise and fall, capture clock latency clk -> ff2/CLK) timed with the kit's Liberty, against coupled ngspice: worst |error| 1.71 of the allowance (worst row area_perimeter.analysis.setup.fall, error +76.0 ps (STA - ngspice)).
 - Finding sta.vs_ngspice.kit_liberty: the setup and hold slacks of Magic's pairs (both data edges, push-out criterion) with the kit's Liberty, against coupled ngspice: worst |error| 1.50 of the allowance (worst row kit.magic.nominal.hold.fall, error +29.5 ps (STA - ngspice)).
-- Measured in the same runs: OpenSTA's data path ff1/CLK -> ff2/D minus ngspice's on the kit's plain netlists, every method and pair; setup (slow PVT): with the kit's Liberty +25.2 to +76.0 ps over 20 paths, with the project's Liberty (characterised from the same plain netlists) -11.9 to +35.7 ps over 20 paths; hold (fast PVT): with the kit's Liberty +8.2 to +27.4 ps over 22 paths, with the project's Liberty (characterised from the same plain netlists) -5.4 to +11.8 ps over 22 paths.
+- Measured in the same runs: OpenSTA's data path ff1/CLK -> ff2/D minus ngspice's on the kit's plain netlists, every method and pair; setup (slow PVT): with the kit's Liberty +25.2 to +76.0 ps over 20 paths, with the project's Liberty (characterised from the same plain netlists) -11.9 to +35.7 ps over 20 paths; hold (fast PVT): with the kit's Liberty +8.2 to +27.4 ps over 22 paths, with the project's Liberty (characterised from the same plain netlists) -5.7 to +11.5 ps over 22 paths.
 - Likely cause (not established by these runs): the kit's tables appear to come from cells characterised with parasitics (extracted cell views), while the ngspice runs here use the kit's plain netlists; no extracted cell view was run to confirm it.
 
 Hold-pair check (corner_check.corner_check): the hold pair's wire C of each net must be the least over the geometry corners the method gives, the setup pair's that of the delay corner, within 0.0001 relative.
@@ -693,11 +693,11 @@ Made by `ribboncap run` (its Liberty stage, ribboncap.liberty.liberty_stage).
 
 Liberty `ribboncap_spine_typ.lib` on the index of the kit's own delay tables of each cell (template TIMING_DELAY_7x7ds1), each interval of both axes cut into 2 geometric steps (sg13g2_inv_1: 13 x 13, loads up to 0.3 pF; sg13g2_buf_4: 13 x 13, loads up to 1.2 pF; sg13g2_dfrbp_1: 13 x 13, loads up to 0.3 pF; sg13g2_dfrbp_2: 13 x 13, loads up to 0.6 pF; sg13g2_dfrbpq_1: 13 x 13, loads up to 0.3 pF; sg13g2_nand2_1: 13 x 13, loads up to 0.3 pF).
 
-- accuracy.lib_kit_median.typ: largest per-table median |rel error| against the kit 0.06803 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
-- accuracy.lib_direct_worst.typ: worst |error|/max(rel*ref, abs) 0.6323 against 1 (met; worst item sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994)
-- liberty.direct_cell_sample.typ: worst |error|/max(rel*ref, abs) 0.6291 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
+- accuracy.lib_kit_median.typ: largest per-table median |rel error| against the kit 0.06811 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
+- accuracy.lib_direct_worst.typ: worst |error|/max(rel*ref, abs) 0.4503 against 1 (met; worst item sg13g2_nand2_1/A->Y/rise_transition@0.0280788,0.0021994)
+- liberty.direct_cell_sample.typ: worst |error|/max(rel*ref, abs) 0.5992 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
 - check.pincap_independent.typ: worst |error|/max(rel*ref, abs) 0.3605 against 1 (met; worst item sg13g2_dfrbp_2/RESET_B/fall_capacitance)
-- check.lib_edges.typ: worst |error|/max(rel*ref, abs) 0.1174 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B->Q/fall_transition)
+- check.lib_edges.typ: worst |error|/max(rel*ref, abs) 0.2763 against 1 (met; worst item sg13g2_dfrbp_1/CLK->Q/fall_transition)
 
 | table | median |rel error| against the kit |
 |---|---|
@@ -705,61 +705,61 @@ Liberty `ribboncap_spine_typ.lib` on the index of the kit's own delay tables of 
 | sg13g2_buf_4/X/A/cell_rise | 5.5 % (limit 25 %) |
 | sg13g2_buf_4/X/A/fall_transition | 3.3 % (limit 25 %) |
 | sg13g2_buf_4/X/A/rise_transition | 2.2 % (limit 25 %) |
-| sg13g2_dfrbp_1/Q/CLK/cell_fall | 3.3 % (limit 25 %) |
+| sg13g2_dfrbp_1/Q/CLK/cell_fall | 3.4 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q/CLK/cell_rise | 2.5 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q/CLK/fall_transition | 1.1 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q/CLK/rise_transition | 0.8 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q/RESET_B/cell_fall | 3.6 % (limit 25 %) |
-| sg13g2_dfrbp_1/Q/RESET_B/fall_transition | 1.1 % (limit 25 %) |
+| sg13g2_dfrbp_1/Q/RESET_B/fall_transition | 1.0 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q_N/CLK/cell_fall | 3.1 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q_N/CLK/cell_rise | 3.1 % (limit 25 %) |
-| sg13g2_dfrbp_1/Q_N/CLK/fall_transition | 2.2 % (limit 25 %) |
+| sg13g2_dfrbp_1/Q_N/CLK/fall_transition | 2.1 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q_N/CLK/rise_transition | 1.1 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q_N/RESET_B/cell_rise | 3.5 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q_N/RESET_B/rise_transition | 1.0 % (limit 25 %) |
 | sg13g2_dfrbp_2/Q/CLK/cell_fall | 5.0 % (limit 25 %) |
 | sg13g2_dfrbp_2/Q/CLK/cell_rise | 4.4 % (limit 25 %) |
-| sg13g2_dfrbp_2/Q/CLK/fall_transition | 2.4 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/CLK/fall_transition | 2.3 % (limit 25 %) |
 | sg13g2_dfrbp_2/Q/CLK/rise_transition | 1.8 % (limit 25 %) |
 | sg13g2_dfrbp_2/Q/RESET_B/cell_fall | 5.2 % (limit 25 %) |
-| sg13g2_dfrbp_2/Q/RESET_B/fall_transition | 2.4 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/RESET_B/fall_transition | 2.2 % (limit 25 %) |
 | sg13g2_dfrbp_2/Q_N/CLK/cell_fall | 4.2 % (limit 25 %) |
 | sg13g2_dfrbp_2/Q_N/CLK/cell_rise | 3.9 % (limit 25 %) |
-| sg13g2_dfrbp_2/Q_N/CLK/fall_transition | 3.5 % (limit 25 %) |
-| sg13g2_dfrbp_2/Q_N/CLK/rise_transition | 1.8 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/CLK/fall_transition | 3.4 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/CLK/rise_transition | 1.7 % (limit 25 %) |
 | sg13g2_dfrbp_2/Q_N/RESET_B/cell_rise | 4.1 % (limit 25 %) |
-| sg13g2_dfrbp_2/Q_N/RESET_B/rise_transition | 1.7 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/RESET_B/rise_transition | 1.6 % (limit 25 %) |
 | sg13g2_dfrbpq_1/Q/CLK/cell_fall | 3.3 % (limit 25 %) |
 | sg13g2_dfrbpq_1/Q/CLK/cell_rise | 2.2 % (limit 25 %) |
 | sg13g2_dfrbpq_1/Q/CLK/fall_transition | 1.0 % (limit 25 %) |
 | sg13g2_dfrbpq_1/Q/CLK/rise_transition | 0.7 % (limit 25 %) |
 | sg13g2_dfrbpq_1/Q/RESET_B/cell_fall | 3.6 % (limit 25 %) |
-| sg13g2_dfrbpq_1/Q/RESET_B/fall_transition | 1.0 % (limit 25 %) |
+| sg13g2_dfrbpq_1/Q/RESET_B/fall_transition | 0.9 % (limit 25 %) |
 | sg13g2_inv_1/Y/A/cell_fall | 4.6 % (limit 25 %) |
 | sg13g2_inv_1/Y/A/cell_rise | 3.2 % (limit 25 %) |
 | sg13g2_inv_1/Y/A/fall_transition | 6.3 % (limit 25 %) |
 | sg13g2_inv_1/Y/A/rise_transition | 4.1 % (limit 25 %) |
 | sg13g2_nand2_1/Y/A/cell_fall | 4.3 % (limit 25 %) |
 | sg13g2_nand2_1/Y/A/cell_rise | 4.4 % (limit 25 %) |
-| sg13g2_nand2_1/Y/A/fall_transition | 3.9 % (limit 25 %) |
+| sg13g2_nand2_1/Y/A/fall_transition | 3.7 % (limit 25 %) |
 | sg13g2_nand2_1/Y/A/rise_transition | 3.8 % (limit 25 %) |
 | sg13g2_nand2_1/Y/B/cell_fall | 3.3 % (limit 25 %) |
 | sg13g2_nand2_1/Y/B/cell_rise | 4.4 % (limit 25 %) |
 | sg13g2_nand2_1/Y/B/fall_transition | 3.8 % (limit 25 %) |
-| sg13g2_nand2_1/Y/B/rise_transition | 4.5 % (limit 25 %) |
+| sg13g2_nand2_1/Y/B/rise_transition | 3.8 % (limit 25 %) |
 
-Direct gate worst item: sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994: Liberty 17.9 ps, ngspice 16.6 ps, error 1.3 ps (0.63 of its allowance). Worst per gate point (error over allowance; the first point lies in the first interval of both axes, the second in the last):
+Direct gate worst item: sg13g2_nand2_1/A->Y/rise_transition@0.0280788,0.0021994: Liberty 20.2 ps, ngspice 19.3 ps, error 0.9 ps (0.45 of its allowance). Worst per gate point (error over allowance; the first point lies in the first interval of both axes, the second in the last):
 - sg13g2_buf_4 at 0.0280788,0.00311042: 0.13 (sg13g2_buf_4/A->X/cell_rise@0.0280788,0.00311042)
 - sg13g2_buf_4 at 2.11236,1.05613: 0.03 (sg13g2_buf_4/A->X/cell_fall@2.11236,1.05613)
-- sg13g2_dfrbp_1 at 0.0280788,0.0021994: 0.30 (sg13g2_dfrbp_1/CLK->Q_N/fall_transition@0.0280788,0.0021994)
+- sg13g2_dfrbp_1 at 0.0280788,0.0021994: 0.29 (sg13g2_dfrbp_1/CLK->Q_N/fall_transition@0.0280788,0.0021994)
 - sg13g2_dfrbp_1 at 2.11236,0.264034: 0.04 (sg13g2_dfrbp_1/RESET_B->Q/cell_fall@2.11236,0.264034)
 - sg13g2_dfrbp_2 at 0.0280788,0.00261554: 0.24 (sg13g2_dfrbp_2/CLK->Q_N/fall_transition@0.0280788,0.00261554)
 - sg13g2_dfrbp_2 at 2.11236,0.528067: 0.04 (sg13g2_dfrbp_2/RESET_B->Q/cell_fall@2.11236,0.528067)
-- sg13g2_dfrbpq_1 at 0.0280788,0.0021994: 0.22 (sg13g2_dfrbpq_1/CLK->Q/rise_transition@0.0280788,0.0021994)
+- sg13g2_dfrbpq_1 at 0.0280788,0.0021994: 0.10 (sg13g2_dfrbpq_1/CLK->Q/rise_transition@0.0280788,0.0021994)
 - sg13g2_dfrbpq_1 at 2.11236,0.264034: 0.04 (sg13g2_dfrbpq_1/RESET_B->Q/cell_fall@2.11236,0.264034)
-- sg13g2_inv_1 at 0.0280788,0.0021994: 0.63 (sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994)
+- sg13g2_inv_1 at 0.0280788,0.0021994: 0.44 (sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994)
 - sg13g2_inv_1 at 2.11236,0.264034: 0.13 (sg13g2_inv_1/A->Y/fall_transition@2.11236,0.264034)
-- sg13g2_nand2_1 at 0.0280788,0.0021994: 0.49 (sg13g2_nand2_1/A->Y/rise_transition@0.0280788,0.0021994)
+- sg13g2_nand2_1 at 0.0280788,0.0021994: 0.45 (sg13g2_nand2_1/A->Y/rise_transition@0.0280788,0.0021994)
 - sg13g2_nand2_1 at 2.11236,0.264034: 0.11 (sg13g2_nand2_1/A->Y/rise_transition@2.11236,0.264034)
 
 | pin | rise_capacitance | fall_capacitance | AC admittance (independent) | kit (reference) | rise - fall |
@@ -784,138 +784,143 @@ Yosys mapping with this Liberty: sg13g2_dfrbpq_1 x3, sg13g2_inv_1 x3, sg13g2_nan
 
 #### Constraint arcs at PVT typ
 
-Constraint criterion (push-out, written): the least offset of the constrained edge from the related edge (input thresholds, in the safe direction) at which the flop takes the right value with its output delay at most 1.1 x its delay with the constrained edge settled 2 ns plus both ramps away; removal: the output stays within 0.1 of the supply from its held rail; min_pulse_width: at least the full-swing pulse. Search: Brent's method on CLK->Q minus its limit to within 0.125 ps of the boundary; removal: halvings to 1 ps, the last passing offset; plain capture (reported only): halvings to 2 ps. Output load: the smallest load of the cell's delay grid; transient maximum step 10 ps. The flop holds the opposite value before each measured edge.
+Constraint criterion (push-out, written): the least offset of the constrained edge from the related edge (input thresholds, in the safe direction) at which the flop takes the right value with its output delay at most 1.1 x its delay with the constrained edge settled 2 ns plus both ramps away; removal: the output stays within 0.1 of the supply from its held rail; min_pulse_width: at least the full-swing pulse. Search: a bracket of a failing and a passing offset at most 0.125 ps wide, the value where CLK->Q minus its limit crosses 0 in it; removal: halvings to 1 ps, the last passing offset; plain capture (reported only): halvings to 2 ps. Output load: the smallest load of the cell's delay grid; transient maximum step 20 ps with .option chgtol=1e-18 trtol=1. The flop holds the opposite value before each measured edge, whose ramps start 0.5 ns after the last edge that set it.
 
 | arc | kit median | direct worst (of allowance) | sample worst | sign check (v +- a, ps) | written? |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@typ | 1.0 % | 0.02 | 0.18 | 133.8 +- 6.7: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@typ | 1.0 % | 0.06 | 0.20 | 109.2 +- 5.5: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/hold_rising/fall_constraint@typ | 10.6 % | 0.78 | 0.65 | -20.9 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/hold_rising/rise_constraint@typ | 3.5 % | 0.48 | 0.47 | -42.5 +- 2.1: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/setup_rising/fall_constraint@typ | 1.4 % | 0.53 | 0.51 | 119.2 +- 6.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/setup_rising/rise_constraint@typ | 4.7 % | 0.34 | 0.38 | 120.0 +- 6.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@typ | 1.0 % | 0.69 | 0.48 | 96.4 +- 4.8: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@typ | 4.9 % | 0.23 | 0.34 | 128.1 +- 6.4: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@typ | 2.9 % | 0.24 | 0.31 | -100.4 +- 5.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@typ | 1.0 % | 0.03 | 0.19 | 130.3 +- 6.5: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@typ | 1.0 % | 0.02 | 0.13 | 142.9 +- 7.1: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/hold_rising/fall_constraint@typ | 9.8 % | 0.76 | 0.57 | -23.3 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/hold_rising/rise_constraint@typ | 4.3 % | 0.48 | 0.41 | -42.2 +- 2.1: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/setup_rising/fall_constraint@typ | 1.5 % | 0.53 | 0.52 | 119.3 +- 6.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/setup_rising/rise_constraint@typ | 4.7 % | 0.34 | 0.32 | 116.5 +- 5.8: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@typ | 1.0 % | 0.20 | 0.39 | 107.5 +- 5.4: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@typ | 4.9 % | 0.23 | 0.24 | 124.6 +- 6.2: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@typ | 3.0 % | 0.28 | 0.21 | -101.8 +- 5.1: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@typ | 1.0 % | 0.11 | 0.21 | 136.9 +- 6.8: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@typ | 1.0 % | 0.15 | 0.34 | 81.6 +- 4.1: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ | 11.1 % | 0.79 | 0.70 | -20.0 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@typ | 3.6 % | 0.46 | 0.52 | -46.8 +- 2.3: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@typ | 1.5 % | 0.53 | 0.48 | 117.4 +- 5.9: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@typ | 5.1 % | 0.32 | 0.31 | 123.2 +- 6.2: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@typ | 1.0 % | 0.64 | 0.61 | 82.5 +- 4.1: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@typ | 5.3 % | 0.23 | 0.28 | 131.3 +- 6.6: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@typ | 2.5 % | 0.29 | 0.31 | -98.3 +- 4.9: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@typ | 1.0 % | 0.03 | 0.22 | 134.0 +- 6.7: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@typ | 1.0 % | 0.07 | 0.20 | 108.9 +- 5.4: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/hold_rising/fall_constraint@typ | 10.5 % | 0.76 | 0.57 | -20.9 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/hold_rising/rise_constraint@typ | 4.0 % | 0.46 | 0.44 | -42.3 +- 2.1: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/setup_rising/fall_constraint@typ | 1.4 % | 0.53 | 0.50 | 119.3 +- 6.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/setup_rising/rise_constraint@typ | 4.8 % | 0.34 | 0.38 | 120.2 +- 6.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@typ | 1.0 % | 0.70 | 0.48 | 96.7 +- 4.8: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@typ | 4.9 % | 0.23 | 0.31 | 128.3 +- 6.4: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@typ | 2.8 % | 0.26 | 0.19 | -100.4 +- 5.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@typ | 1.0 % | 0.04 | 0.21 | 130.4 +- 6.5: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@typ | 1.0 % | 0.04 | 0.13 | 142.6 +- 7.1: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/hold_rising/fall_constraint@typ | 9.7 % | 0.76 | 0.51 | -22.9 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/hold_rising/rise_constraint@typ | 4.7 % | 0.47 | 0.40 | -41.9 +- 2.1: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/setup_rising/fall_constraint@typ | 1.5 % | 0.53 | 0.51 | 119.4 +- 6.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/setup_rising/rise_constraint@typ | 4.8 % | 0.35 | 0.37 | 116.6 +- 5.8: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@typ | 1.0 % | 0.18 | 0.39 | 107.6 +- 5.4: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@typ | 4.9 % | 0.23 | 0.30 | 124.6 +- 6.2: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@typ | 2.9 % | 0.26 | 0.19 | -101.1 +- 5.1: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@typ | 1.0 % | 0.03 | 0.23 | 137.0 +- 6.9: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@typ | 1.0 % | 0.19 | 0.35 | 81.6 +- 4.1: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ | 11.6 % | 0.77 | 0.63 | -20.0 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@typ | 3.4 % | 0.46 | 0.57 | -46.1 +- 2.3: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@typ | 1.5 % | 0.53 | 0.49 | 117.8 +- 5.9: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@typ | 5.2 % | 0.34 | 0.36 | 123.4 +- 6.2: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@typ | 1.0 % | 0.65 | 0.61 | 83.0 +- 4.1: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@typ | 5.3 % | 0.23 | 0.31 | 131.5 +- 6.6: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@typ | 2.2 % | 0.26 | 0.19 | -98.3 +- 4.9: inside meets, outside misses | yes |
 
 Written (push-out) and plain-capture criterion at the direct gate's points (ps):
 
 - sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 133.3, capture 108.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
 - sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@typ at 0.0281801 ns: push-out 110.2, capture 110.5
+- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@typ at 0.0281801 ns: push-out 109.7, capture 110.1
 - sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out -21.2, capture -52.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out -171.1, capture -189.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -43.5, capture -70.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -219.4, capture -237.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out 118.8, capture 98.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out 268.1, capture 243.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 119.3, capture 92.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 273.3, capture 265.5
-- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 98.3, capture 91.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out -21.3, capture -51.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out -169.8, capture -188.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -43.4, capture -70.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -218.5, capture -238.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out 119.0, capture 98.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out 268.3, capture 244.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 119.2, capture 92.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 273.5, capture 265.6
+- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 98.8, capture 91.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
 - sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 127.4, capture 100.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 317.0, capture 308.8
-- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -100.4, capture -100.4
-- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -307.2, capture -306.6
+- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 127.3, capture 100.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 317.2, capture 308.9
+- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -100.2, capture -100.2
+- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -307.3, capture -306.4
 - sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 129.9, capture 109.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
 - sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@typ at 0.0281801 ns: push-out 143.6, capture 128.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@typ at 0.0281801 ns: push-out 143.1, capture 127.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
 - sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out -23.3, capture -50.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out -170.5, capture -185.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -43.2, capture -68.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -217.5, capture -237.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out 118.9, capture 100.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out 269.0, capture 246.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 115.8, capture 94.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 274.4, capture 268.1
-- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 108.9, capture 100.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out -23.3, capture -48.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out -169.3, capture -184.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -42.9, capture -68.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -216.7, capture -236.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out 119.1, capture 100.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out 269.1, capture 246.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 115.7, capture 94.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 274.6, capture 268.2
+- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 109.3, capture 100.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
 - sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 123.9, capture 102.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 317.9, capture 311.1
-- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -101.5, capture -101.5
-- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -309.8, capture -308.5
-- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 135.7, capture 106.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 123.8, capture 102.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 318.0, capture 311.2
+- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -101.1, capture -101.1
+- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -309.3, capture -308.4
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 136.3, capture 106.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
 - sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@typ at 0.0281801 ns: push-out 83.9, capture 84.5
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@typ at 0.0281801 ns: push-out 83.7, capture 84.5
 - sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out -20.9, capture -56.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out -164.0, capture -196.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -47.3, capture -71.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -223.4, capture -240.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out 117.3, capture 95.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out 265.4, capture 241.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 121.7, capture 91.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 274.5, capture 262.2
-- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 85.6, capture 80.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out -20.6, capture -56.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out -162.9, capture -194.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -47.2, capture -72.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -222.7, capture -239.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out 117.4, capture 95.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out 265.7, capture 241.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 122.3, capture 91.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 274.7, capture 262.3
+- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 86.3, capture 81.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
 - sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 129.9, capture 99.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 318.8, capture 305.8
-- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -98.3, capture -98.3
-- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -304.3, capture -303.1
+- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 130.4, capture 99.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 318.9, capture 305.8
+- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -98.0, capture -98.0
+- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -304.2, capture -303.3
 
 Swaps of two tables (each written in the other's place), judged from the tables at the sign check's point and the direct gate's points (ribboncap.liberty.swap_check):
 
-- sg13g2_dfrbp_1 setup_rising rise_constraint / fall_constraint: a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 7.62 ps, nowhere more than the allowance there (at least 5.94 ps), at the sign check's point and the direct gate's 2 points
-- sg13g2_dfrbp_1 hold_rising rise_constraint / fall_constraint: visible: differs by 22.52 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 setup_rising / hold_rising rise_constraint: visible: differs by 162.58 ps against an allowance of 2.13 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 setup_rising / hold_rising fall_constraint: visible: differs by 140.14 ps against an allowance of 2.00 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 recovery_rising / removal_rising rise_constraint: visible: differs by 228.52 ps against an allowance of 5.02 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 24.61 ps against an allowance of 5.46 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising rise_constraint / fall_constraint: a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 7.78 ps, nowhere more than the allowance there (at least 5.80 ps), at the sign check's point and the direct gate's 2 points
-- sg13g2_dfrbp_2 hold_rising rise_constraint / fall_constraint: visible: differs by 19.91 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising / hold_rising rise_constraint: visible: differs by 158.71 ps against an allowance of 2.11 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising / hold_rising fall_constraint: visible: differs by 142.55 ps against an allowance of 2.00 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 recovery_rising / removal_rising rise_constraint: visible: differs by 226.38 ps against an allowance of 5.09 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 13.63 ps against an allowance of 6.51 ps at the direct gate's point 0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising rise_constraint / fall_constraint: a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 11.60 ps, nowhere more than the allowance there (at least 5.85 ps), at the sign check's point and the direct gate's 2 points
-- sg13g2_dfrbpq_1 hold_rising rise_constraint / fall_constraint: visible: differs by 27.74 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising / hold_rising rise_constraint: visible: differs by 170.04 ps against an allowance of 2.34 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising / hold_rising fall_constraint: visible: differs by 137.44 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 recovery_rising / removal_rising rise_constraint: visible: differs by 229.55 ps against an allowance of 4.91 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 55.27 ps against an allowance of 4.08 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising rise_constraint / fall_constraint: a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 7.58 ps, nowhere more than the allowance there (at least 5.95 ps), at the sign check's point and the direct gate's 2 points
+- sg13g2_dfrbp_1 hold_rising rise_constraint / fall_constraint: visible: differs by 22.02 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising / hold_rising rise_constraint: visible: differs by 162.46 ps against an allowance of 2.11 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising / hold_rising fall_constraint: visible: differs by 140.44 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 recovery_rising / removal_rising rise_constraint: visible: differs by 228.66 ps against an allowance of 5.02 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 25.05 ps against an allowance of 5.45 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising rise_constraint / fall_constraint: a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 7.82 ps, nowhere more than the allowance there (at least 5.80 ps), at the sign check's point and the direct gate's 2 points
+- sg13g2_dfrbp_2 hold_rising rise_constraint / fall_constraint: visible: differs by 19.59 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising / hold_rising rise_constraint: visible: differs by 158.48 ps against an allowance of 2.09 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising / hold_rising fall_constraint: visible: differs by 142.50 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 recovery_rising / removal_rising rise_constraint: visible: differs by 225.74 ps against an allowance of 5.06 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 13.29 ps against an allowance of 6.51 ps at the direct gate's point 0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising rise_constraint / fall_constraint: a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 11.40 ps, nowhere more than the allowance there (at least 5.87 ps), at the sign check's point and the direct gate's 2 points
+- sg13g2_dfrbpq_1 hold_rising rise_constraint / fall_constraint: visible: differs by 26.65 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising rise_constraint: visible: differs by 169.47 ps against an allowance of 2.30 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising fall_constraint: visible: differs by 138.12 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 recovery_rising / removal_rising rise_constraint: visible: differs by 229.75 ps against an allowance of 4.91 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 55.44 ps against an allowance of 4.08 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+
+Step convergence at PVT typ (the direct gate's searches and decks rerun at half the maximum step; an accuracy gate):
+
+- accuracy.step_convergence.delay.typ: worst |half-step - full-step| / allowance 0.274 against 1 (met; worst item sg13g2_nand2_1/B->Y/rise_transition@0.0280788ns,0.0021994fF)
+- accuracy.step_convergence.constraints.typ: worst |half-step - full-step| / allowance 0.4314 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ@gate:1.77956,2.11236)
 
 ### PVT slow
 
 Liberty `ribboncap_spine_slow.lib` on the index of the kit's own delay tables of each cell (template TIMING_DELAY_7x7ds1), each interval of both axes cut into 2 geometric steps (sg13g2_inv_1: 13 x 13, loads up to 0.3 pF; sg13g2_buf_4: 13 x 13, loads up to 1.2 pF; sg13g2_dfrbp_1: 13 x 13, loads up to 0.3 pF; sg13g2_dfrbp_2: 13 x 13, loads up to 0.6 pF; sg13g2_dfrbpq_1: 13 x 13, loads up to 0.3 pF; sg13g2_nand2_1: 13 x 13, loads up to 0.3 pF).
 
-- accuracy.lib_kit_median.slow: largest per-table median |rel error| against the kit 0.06316 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
-- accuracy.lib_direct_worst.slow: worst |error|/max(rel*ref, abs) 0.3505 against 1 (met; worst item sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994)
-- liberty.direct_cell_sample.slow: worst |error|/max(rel*ref, abs) 0.6321 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
+- accuracy.lib_kit_median.slow: largest per-table median |rel error| against the kit 0.0632 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
+- accuracy.lib_direct_worst.slow: worst |error|/max(rel*ref, abs) 0.3188 against 1 (met; worst item sg13g2_inv_1/A->Y/fall_transition@0.0280788,0.0021994)
+- liberty.direct_cell_sample.slow: worst |error|/max(rel*ref, abs) 0.6272 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
 - check.pincap_independent.slow: worst |error|/max(rel*ref, abs) 0.3897 against 1 (met; worst item sg13g2_dfrbp_2/RESET_B/fall_capacitance)
-- check.lib_edges.slow: worst |error|/max(rel*ref, abs) 0.08993 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B->Q_N/cell_rise)
+- check.lib_edges.slow: worst |error|/max(rel*ref, abs) 0.1432 against 1 (met; worst item sg13g2_dfrbpq_1/CLK->Q/fall_transition)
 
 | table | median |rel error| against the kit |
 |---|---|
 | sg13g2_buf_4/X/A/cell_fall | 6.3 % (limit 25 %) |
 | sg13g2_buf_4/X/A/cell_rise | 5.8 % (limit 25 %) |
 | sg13g2_buf_4/X/A/fall_transition | 2.4 % (limit 25 %) |
-| sg13g2_buf_4/X/A/rise_transition | 1.8 % (limit 25 %) |
+| sg13g2_buf_4/X/A/rise_transition | 1.7 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q/CLK/cell_fall | 3.7 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q/CLK/cell_rise | 2.7 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q/CLK/fall_transition | 0.7 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q/CLK/rise_transition | 0.6 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q/RESET_B/cell_fall | 3.5 % (limit 25 %) |
-| sg13g2_dfrbp_1/Q/RESET_B/fall_transition | 0.8 % (limit 25 %) |
+| sg13g2_dfrbp_1/Q/RESET_B/fall_transition | 0.7 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q_N/CLK/cell_fall | 3.0 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q_N/CLK/cell_rise | 3.4 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q_N/CLK/fall_transition | 1.6 % (limit 25 %) |
@@ -924,10 +929,10 @@ Liberty `ribboncap_spine_slow.lib` on the index of the kit's own delay tables of
 | sg13g2_dfrbp_1/Q_N/RESET_B/rise_transition | 0.8 % (limit 25 %) |
 | sg13g2_dfrbp_2/Q/CLK/cell_fall | 5.3 % (limit 25 %) |
 | sg13g2_dfrbp_2/Q/CLK/cell_rise | 4.8 % (limit 25 %) |
-| sg13g2_dfrbp_2/Q/CLK/fall_transition | 1.8 % (limit 25 %) |
-| sg13g2_dfrbp_2/Q/CLK/rise_transition | 1.5 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/CLK/fall_transition | 1.7 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/CLK/rise_transition | 1.4 % (limit 25 %) |
 | sg13g2_dfrbp_2/Q/RESET_B/cell_fall | 5.0 % (limit 25 %) |
-| sg13g2_dfrbp_2/Q/RESET_B/fall_transition | 1.9 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/RESET_B/fall_transition | 1.8 % (limit 25 %) |
 | sg13g2_dfrbp_2/Q_N/CLK/cell_fall | 4.1 % (limit 25 %) |
 | sg13g2_dfrbp_2/Q_N/CLK/cell_rise | 4.3 % (limit 25 %) |
 | sg13g2_dfrbp_2/Q_N/CLK/fall_transition | 2.7 % (limit 25 %) |
@@ -942,27 +947,27 @@ Liberty `ribboncap_spine_slow.lib` on the index of the kit's own delay tables of
 | sg13g2_dfrbpq_1/Q/RESET_B/fall_transition | 0.7 % (limit 25 %) |
 | sg13g2_inv_1/Y/A/cell_fall | 4.8 % (limit 25 %) |
 | sg13g2_inv_1/Y/A/cell_rise | 3.1 % (limit 25 %) |
-| sg13g2_inv_1/Y/A/fall_transition | 5.1 % (limit 25 %) |
+| sg13g2_inv_1/Y/A/fall_transition | 5.3 % (limit 25 %) |
 | sg13g2_inv_1/Y/A/rise_transition | 2.6 % (limit 25 %) |
-| sg13g2_nand2_1/Y/A/cell_fall | 3.6 % (limit 25 %) |
+| sg13g2_nand2_1/Y/A/cell_fall | 3.5 % (limit 25 %) |
 | sg13g2_nand2_1/Y/A/cell_rise | 3.6 % (limit 25 %) |
 | sg13g2_nand2_1/Y/A/fall_transition | 2.3 % (limit 25 %) |
-| sg13g2_nand2_1/Y/A/rise_transition | 2.3 % (limit 25 %) |
+| sg13g2_nand2_1/Y/A/rise_transition | 2.4 % (limit 25 %) |
 | sg13g2_nand2_1/Y/B/cell_fall | 2.9 % (limit 25 %) |
 | sg13g2_nand2_1/Y/B/cell_rise | 3.5 % (limit 25 %) |
-| sg13g2_nand2_1/Y/B/fall_transition | 1.8 % (limit 25 %) |
+| sg13g2_nand2_1/Y/B/fall_transition | 1.9 % (limit 25 %) |
 | sg13g2_nand2_1/Y/B/rise_transition | 2.4 % (limit 25 %) |
 
-Direct gate worst item: sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994: Liberty 25.1 ps, ngspice 24.4 ps, error 0.7 ps (0.35 of its allowance). Worst per gate point (error over allowance; the first point lies in the first interval of both axes, the second in the last):
+Direct gate worst item: sg13g2_inv_1/A->Y/fall_transition@0.0280788,0.0021994: Liberty 19.8 ps, ngspice 19.2 ps, error 0.6 ps (0.32 of its allowance). Worst per gate point (error over allowance; the first point lies in the first interval of both axes, the second in the last):
 - sg13g2_buf_4 at 0.0280788,0.00311042: 0.15 (sg13g2_buf_4/A->X/cell_rise@0.0280788,0.00311042)
 - sg13g2_buf_4 at 2.11236,1.05613: 0.03 (sg13g2_buf_4/A->X/cell_fall@2.11236,1.05613)
-- sg13g2_dfrbp_1 at 0.0280788,0.0021994: 0.32 (sg13g2_dfrbp_1/CLK->Q_N/fall_transition@0.0280788,0.0021994)
+- sg13g2_dfrbp_1 at 0.0280788,0.0021994: 0.31 (sg13g2_dfrbp_1/CLK->Q_N/fall_transition@0.0280788,0.0021994)
 - sg13g2_dfrbp_1 at 2.11236,0.264034: 0.04 (sg13g2_dfrbp_1/RESET_B->Q/cell_fall@2.11236,0.264034)
-- sg13g2_dfrbp_2 at 0.0280788,0.00261554: 0.27 (sg13g2_dfrbp_2/CLK->Q_N/fall_transition@0.0280788,0.00261554)
+- sg13g2_dfrbp_2 at 0.0280788,0.00261554: 0.28 (sg13g2_dfrbp_2/CLK->Q_N/fall_transition@0.0280788,0.00261554)
 - sg13g2_dfrbp_2 at 2.11236,0.528067: 0.03 (sg13g2_dfrbp_2/RESET_B->Q/cell_fall@2.11236,0.528067)
-- sg13g2_dfrbpq_1 at 0.0280788,0.0021994: 0.16 (sg13g2_dfrbpq_1/CLK->Q/rise_transition@0.0280788,0.0021994)
+- sg13g2_dfrbpq_1 at 0.0280788,0.0021994: 0.17 (sg13g2_dfrbpq_1/CLK->Q/rise_transition@0.0280788,0.0021994)
 - sg13g2_dfrbpq_1 at 2.11236,0.264034: 0.04 (sg13g2_dfrbpq_1/RESET_B->Q/cell_fall@2.11236,0.264034)
-- sg13g2_inv_1 at 0.0280788,0.0021994: 0.35 (sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994)
+- sg13g2_inv_1 at 0.0280788,0.0021994: 0.32 (sg13g2_inv_1/A->Y/fall_transition@0.0280788,0.0021994)
 - sg13g2_inv_1 at 2.11236,0.264034: 0.12 (sg13g2_inv_1/A->Y/fall_transition@2.11236,0.264034)
 - sg13g2_nand2_1 at 0.0280788,0.0021994: 0.16 (sg13g2_nand2_1/A->Y/rise_transition@0.0280788,0.0021994)
 - sg13g2_nand2_1 at 2.11236,0.264034: 0.11 (sg13g2_nand2_1/A->Y/rise_transition@2.11236,0.264034)
@@ -989,133 +994,138 @@ Yosys mapping with this Liberty: sg13g2_dfrbpq_1 x3, sg13g2_inv_1 x3, sg13g2_nan
 
 #### Constraint arcs at PVT slow
 
-Constraint criterion (push-out, written): the least offset of the constrained edge from the related edge (input thresholds, in the safe direction) at which the flop takes the right value with its output delay at most 1.1 x its delay with the constrained edge settled 2 ns plus both ramps away; removal: the output stays within 0.1 of the supply from its held rail; min_pulse_width: at least the full-swing pulse. Search: Brent's method on CLK->Q minus its limit to within 0.125 ps of the boundary; removal: halvings to 1 ps, the last passing offset; plain capture (reported only): halvings to 2 ps. Output load: the smallest load of the cell's delay grid; transient maximum step 10 ps. The flop holds the opposite value before each measured edge.
+Constraint criterion (push-out, written): the least offset of the constrained edge from the related edge (input thresholds, in the safe direction) at which the flop takes the right value with its output delay at most 1.1 x its delay with the constrained edge settled 2 ns plus both ramps away; removal: the output stays within 0.1 of the supply from its held rail; min_pulse_width: at least the full-swing pulse. Search: a bracket of a failing and a passing offset at most 0.125 ps wide, the value where CLK->Q minus its limit crosses 0 in it; removal: halvings to 1 ps, the last passing offset; plain capture (reported only): halvings to 2 ps. Output load: the smallest load of the cell's delay grid; transient maximum step 20 ps with .option chgtol=1e-18 trtol=1. The flop holds the opposite value before each measured edge, whose ramps start 0.5 ns after the last edge that set it.
 
 | arc | kit median | direct worst (of allowance) | sample worst | sign check (v +- a, ps) | written? |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@slow | 1.0 % | 0.01 | 0.10 | 221.7 +- 11.1: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@slow | 1.0 % | 0.03 | 0.23 | 172.5 +- 8.6: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/hold_rising/fall_constraint@slow | 13.6 % | 0.86 | 0.54 | -28.9 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/hold_rising/rise_constraint@slow | 10.1 % | 0.47 | 0.26 | -64.9 +- 3.2: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/setup_rising/fall_constraint@slow | 4.0 % | 0.54 | 0.80 | 195.1 +- 9.8: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/setup_rising/rise_constraint@slow | 4.3 % | 0.32 | 0.27 | 207.3 +- 10.4: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@slow | 1.0 % | 0.26 | 0.51 | 153.8 +- 7.7: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@slow | 4.1 % | 0.24 | 0.20 | 219.9 +- 11.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@slow | 3.5 % | 0.28 | 0.23 | -170.4 +- 8.5: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@slow | 1.0 % | 0.01 | 0.11 | 216.1 +- 10.8: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@slow | 1.0 % | 0.01 | 0.14 | 224.6 +- 11.2: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/hold_rising/fall_constraint@slow | 10.6 % | 0.86 | 0.53 | -32.1 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/hold_rising/rise_constraint@slow | 13.2 % | 0.48 | 0.27 | -64.1 +- 3.2: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/setup_rising/fall_constraint@slow | 3.7 % | 0.54 | 0.82 | 195.2 +- 9.8: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/setup_rising/rise_constraint@slow | 3.6 % | 0.33 | 0.28 | 201.5 +- 10.1: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@slow | 1.0 % | 0.25 | 0.42 | 171.2 +- 8.6: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@slow | 3.6 % | 0.24 | 0.20 | 214.2 +- 10.7: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@slow | 3.3 % | 0.28 | 0.23 | -172.5 +- 8.6: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@slow | 1.0 % | 0.03 | 0.10 | 226.2 +- 11.3: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@slow | 1.0 % | 0.07 | 0.23 | 128.5 +- 6.4: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@slow | 14.2 % | 0.86 | 0.57 | -27.6 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@slow | 10.4 % | 0.46 | 0.30 | -72.1 +- 3.6: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@slow | 3.9 % | 0.54 | 0.76 | 192.8 +- 9.6: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@slow | 5.0 % | 0.33 | 0.25 | 212.0 +- 10.6: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@slow | 1.0 % | 0.10 | 0.55 | 131.2 +- 6.6: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@slow | 5.1 % | 0.25 | 0.21 | 224.6 +- 11.2: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@slow | 2.8 % | 0.28 | 0.23 | -166.9 +- 8.3: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@slow | 1.0 % | 0.01 | 0.10 | 221.8 +- 11.1: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@slow | 1.0 % | 0.03 | 0.24 | 172.2 +- 8.6: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/hold_rising/fall_constraint@slow | 13.4 % | 0.86 | 0.54 | -28.7 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/hold_rising/rise_constraint@slow | 9.9 % | 0.47 | 0.28 | -64.4 +- 3.2: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/setup_rising/fall_constraint@slow | 4.1 % | 0.54 | 0.84 | 195.1 +- 9.8: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/setup_rising/rise_constraint@slow | 4.3 % | 0.32 | 0.28 | 207.3 +- 10.4: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@slow | 1.0 % | 0.25 | 0.51 | 154.0 +- 7.7: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@slow | 4.3 % | 0.24 | 0.19 | 219.9 +- 11.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@slow | 3.3 % | 0.27 | 0.35 | -170.4 +- 8.5: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@slow | 1.0 % | 0.01 | 0.12 | 216.2 +- 10.8: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@slow | 1.0 % | 0.02 | 0.14 | 224.4 +- 11.2: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/hold_rising/fall_constraint@slow | 10.5 % | 0.85 | 0.53 | -31.8 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/hold_rising/rise_constraint@slow | 13.1 % | 0.47 | 0.27 | -63.8 +- 3.2: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/setup_rising/fall_constraint@slow | 3.7 % | 0.54 | 0.84 | 195.1 +- 9.8: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/setup_rising/rise_constraint@slow | 3.6 % | 0.33 | 0.28 | 201.6 +- 10.1: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@slow | 1.0 % | 0.24 | 0.42 | 171.4 +- 8.6: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@slow | 3.6 % | 0.24 | 0.19 | 214.2 +- 10.7: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@slow | 3.2 % | 0.27 | 0.34 | -171.8 +- 8.6: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@slow | 1.0 % | 0.01 | 0.10 | 226.2 +- 11.3: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@slow | 1.0 % | 0.08 | 0.21 | 128.5 +- 6.4: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@slow | 13.8 % | 0.85 | 0.56 | -27.6 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@slow | 10.1 % | 0.46 | 0.32 | -71.7 +- 3.6: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@slow | 4.0 % | 0.54 | 0.80 | 192.9 +- 9.6: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@slow | 4.5 % | 0.33 | 0.29 | 212.0 +- 10.6: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@slow | 1.0 % | 0.10 | 0.56 | 131.4 +- 6.6: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@slow | 5.0 % | 0.25 | 0.20 | 224.5 +- 11.2: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@slow | 2.8 % | 0.27 | 0.37 | -166.9 +- 8.3: inside meets, outside misses | yes |
 
 Written (push-out) and plain-capture criterion at the direct gate's points (ps):
 
-- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 220.9, capture 175.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 221.0, capture 174.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
 - sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@slow at 0.0281801 ns: push-out 172.7, capture 173.0
+- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@slow at 0.0281801 ns: push-out 172.5, capture 172.7
 - sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out -29.2, capture -82.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out -211.5, capture -255.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -65.8, capture -119.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -321.0, capture -358.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out 195.0, capture 157.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out 369.8, capture 331.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 206.1, capture 157.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 427.1, capture 404.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 155.2, capture 141.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out -29.1, capture -82.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out -209.8, capture -254.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -65.6, capture -118.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -319.6, capture -359.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out 195.0, capture 155.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out 369.9, capture 331.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 206.0, capture 157.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 427.2, capture 404.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 155.3, capture 141.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
 - sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
 - sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 219.1, capture 170.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 469.6, capture 446.7
-- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -170.2, capture -170.2
-- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -446.5, capture -446.5
-- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 215.6, capture 176.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 469.2, capture 446.4
+- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -170.0, capture -170.0
+- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -445.5, capture -445.8
+- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 215.5, capture 176.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
 - sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@slow at 0.0281801 ns: push-out 224.8, capture 199.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@slow at 0.0281801 ns: push-out 224.5, capture 199.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
 - sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out -32.3, capture -77.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out -211.4, capture -249.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -65.2, capture -116.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -318.3, capture -357.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out -32.1, capture -77.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out -209.7, capture -247.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -64.9, capture -116.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -316.7, capture -356.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
 - sg13g2_dfrbp_2/D/setup_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out 195.0, capture 159.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out 370.8, capture 334.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 200.6, capture 159.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 428.0, capture 406.9
-- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 172.2, capture 156.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out 370.9, capture 334.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 200.4, capture 160.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 428.0, capture 407.0
+- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 172.3, capture 157.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
 - sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 213.6, capture 172.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 470.3, capture 450.5
-- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -172.2, capture -172.2
-- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -449.4, capture -449.4
-- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 225.1, capture 172.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 213.5, capture 172.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 469.9, capture 450.2
+- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -171.8, capture -171.8
+- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -449.1, capture -449.4
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 225.4, capture 170.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
 - sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@slow at 0.0281801 ns: push-out 129.9, capture 130.4
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@slow at 0.0281801 ns: push-out 129.8, capture 130.3
 - sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out -28.2, capture -90.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out -206.0, capture -264.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -73.1, capture -121.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -328.2, capture -362.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out 192.7, capture 152.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out 366.5, capture 328.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 210.4, capture 154.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 429.4, capture 398.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 133.4, capture 123.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out -28.0, capture -89.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out -204.2, capture -262.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -72.8, capture -121.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -326.8, capture -363.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out 192.7, capture 152.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out 366.7, capture 328.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 210.6, capture 154.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 429.6, capture 399.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 133.6, capture 123.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
 - sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 223.4, capture 167.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 471.5, capture 442.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 223.7, capture 167.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 471.2, capture 441.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
 - sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -166.6, capture -166.6
-- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -441.4, capture -441.4
+- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -440.6, capture -440.9
 
 Swaps of two tables (each written in the other's place), judged from the tables at the sign check's point and the direct gate's points (ribboncap.liberty.swap_check):
 
-- sg13g2_dfrbp_1 setup_rising rise_constraint / fall_constraint: visible: differs by 60.38 ps against an allowance of 17.99 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 hold_rising rise_constraint / fall_constraint: visible: differs by 36.94 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 setup_rising / hold_rising rise_constraint: visible: differs by 272.20 ps against an allowance of 3.24 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 setup_rising / hold_rising fall_constraint: visible: differs by 224.10 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 recovery_rising / removal_rising rise_constraint: visible: differs by 390.31 ps against an allowance of 8.52 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 49.27 ps against an allowance of 8.62 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising rise_constraint / fall_constraint: visible: differs by 60.17 ps against an allowance of 18.04 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: no; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 hold_rising rise_constraint / fall_constraint: visible: differs by 32.85 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising / hold_rising rise_constraint: visible: differs by 265.64 ps against an allowance of 3.21 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising / hold_rising fall_constraint: visible: differs by 227.43 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 recovery_rising / removal_rising rise_constraint: visible: differs by 386.68 ps against an allowance of 8.63 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 9.36 ps, nowhere more than the allowance there (at least 10.78 ps), at the sign check's point and the direct gate's 2 points
-- sg13g2_dfrbpq_1 setup_rising rise_constraint / fall_constraint: visible: differs by 65.81 ps against an allowance of 17.83 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 hold_rising rise_constraint / fall_constraint: visible: differs by 45.42 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising / hold_rising rise_constraint: visible: differs by 284.14 ps against an allowance of 3.61 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising / hold_rising fall_constraint: visible: differs by 220.61 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 recovery_rising / removal_rising rise_constraint: visible: differs by 391.43 ps against an allowance of 8.34 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 97.78 ps against an allowance of 6.42 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising rise_constraint / fall_constraint: visible: differs by 60.35 ps against an allowance of 18.00 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 hold_rising rise_constraint / fall_constraint: visible: differs by 36.34 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising / hold_rising rise_constraint: visible: differs by 271.68 ps against an allowance of 3.22 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising / hold_rising fall_constraint: visible: differs by 224.21 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 recovery_rising / removal_rising rise_constraint: visible: differs by 390.27 ps against an allowance of 8.52 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 49.60 ps against an allowance of 8.61 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising rise_constraint / fall_constraint: visible: differs by 60.16 ps against an allowance of 18.04 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: no; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 hold_rising rise_constraint / fall_constraint: visible: differs by 32.72 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising / hold_rising rise_constraint: visible: differs by 265.38 ps against an allowance of 3.19 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising / hold_rising fall_constraint: visible: differs by 227.21 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 recovery_rising / removal_rising rise_constraint: visible: differs by 385.98 ps against an allowance of 8.59 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 9.05 ps, nowhere more than the allowance there (at least 10.78 ps), at the sign check's point and the direct gate's 2 points
+- sg13g2_dfrbpq_1 setup_rising rise_constraint / fall_constraint: visible: differs by 65.77 ps against an allowance of 17.84 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 hold_rising rise_constraint / fall_constraint: visible: differs by 44.72 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising rise_constraint: visible: differs by 283.66 ps against an allowance of 3.58 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising fall_constraint: visible: differs by 220.87 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 recovery_rising / removal_rising rise_constraint: visible: differs by 391.37 ps against an allowance of 8.34 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 97.77 ps against an allowance of 6.42 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+
+Step convergence at PVT slow (the direct gate's searches and decks rerun at half the maximum step; an accuracy gate):
+
+- accuracy.step_convergence.delay.slow: worst |half-step - full-step| / allowance 0.6044 against 1 (met; worst item sg13g2_nand2_1/A->Y/rise_transition@0.0280788ns,0.0021994fF)
+- accuracy.step_convergence.constraints.slow: worst |half-step - full-step| / allowance 0.7624 against 1 (met; worst item sg13g2_dfrbp_1/D/hold_rising/rise_constraint@slow@gate:1.77956,2.11236)
 
 ### PVT fast
 
 Liberty `ribboncap_spine_fast.lib` on the index of the kit's own delay tables of each cell (template TIMING_DELAY_7x7ds1), each interval of both axes cut into 2 geometric steps (sg13g2_inv_1: 13 x 13, loads up to 0.3 pF; sg13g2_buf_4: 13 x 13, loads up to 1.2 pF; sg13g2_dfrbp_1: 13 x 13, loads up to 0.3 pF; sg13g2_dfrbp_2: 13 x 13, loads up to 0.6 pF; sg13g2_dfrbpq_1: 13 x 13, loads up to 0.3 pF; sg13g2_nand2_1: 13 x 13, loads up to 0.3 pF).
 
-- accuracy.lib_kit_median.fast: largest per-table median |rel error| against the kit 0.0664 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
-- accuracy.lib_direct_worst.fast: worst |error|/max(rel*ref, abs) 0.4365 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.0280788,0.0021994)
-- liberty.direct_cell_sample.fast: worst |error|/max(rel*ref, abs) 0.6272 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
+- accuracy.lib_kit_median.fast: largest per-table median |rel error| against the kit 0.06659 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
+- accuracy.lib_direct_worst.fast: worst |error|/max(rel*ref, abs) 0.4281 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.0280788,0.0021994)
+- liberty.direct_cell_sample.fast: worst |error|/max(rel*ref, abs) 0.607 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
 - check.pincap_independent.fast: worst |error|/max(rel*ref, abs) 0.3261 against 1 (met; worst item sg13g2_dfrbpq_1/RESET_B/fall_capacitance)
-- check.lib_edges.fast: worst |error|/max(rel*ref, abs) 0.08615 against 1 (met; worst item sg13g2_dfrbpq_1/RESET_B->Q/fall_transition)
+- check.lib_edges.fast: worst |error|/max(rel*ref, abs) 0.4769 against 1 (met; worst item sg13g2_dfrbpq_1/CLK->Q/fall_transition)
 
 | table | median |rel error| against the kit |
 |---|---|
-| sg13g2_buf_4/X/A/cell_fall | 6.6 % (limit 25 %) |
+| sg13g2_buf_4/X/A/cell_fall | 6.7 % (limit 25 %) |
 | sg13g2_buf_4/X/A/cell_rise | 4.4 % (limit 25 %) |
 | sg13g2_buf_4/X/A/fall_transition | 3.8 % (limit 25 %) |
 | sg13g2_buf_4/X/A/rise_transition | 2.7 % (limit 25 %) |
-| sg13g2_dfrbp_1/Q/CLK/cell_fall | 3.3 % (limit 25 %) |
+| sg13g2_dfrbp_1/Q/CLK/cell_fall | 3.4 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q/CLK/cell_rise | 2.5 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q/CLK/fall_transition | 1.4 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q/CLK/rise_transition | 1.0 % (limit 25 %) |
@@ -1123,51 +1133,51 @@ Liberty `ribboncap_spine_fast.lib` on the index of the kit's own delay tables of
 | sg13g2_dfrbp_1/Q/RESET_B/fall_transition | 1.4 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q_N/CLK/cell_fall | 3.1 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q_N/CLK/cell_rise | 3.1 % (limit 25 %) |
-| sg13g2_dfrbp_1/Q_N/CLK/fall_transition | 2.7 % (limit 25 %) |
-| sg13g2_dfrbp_1/Q_N/CLK/rise_transition | 1.5 % (limit 25 %) |
+| sg13g2_dfrbp_1/Q_N/CLK/fall_transition | 2.6 % (limit 25 %) |
+| sg13g2_dfrbp_1/Q_N/CLK/rise_transition | 1.4 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q_N/RESET_B/cell_rise | 3.0 % (limit 25 %) |
 | sg13g2_dfrbp_1/Q_N/RESET_B/rise_transition | 1.4 % (limit 25 %) |
 | sg13g2_dfrbp_2/Q/CLK/cell_fall | 5.1 % (limit 25 %) |
 | sg13g2_dfrbp_2/Q/CLK/cell_rise | 4.6 % (limit 25 %) |
-| sg13g2_dfrbp_2/Q/CLK/fall_transition | 3.0 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/CLK/fall_transition | 2.9 % (limit 25 %) |
 | sg13g2_dfrbp_2/Q/CLK/rise_transition | 2.4 % (limit 25 %) |
 | sg13g2_dfrbp_2/Q/RESET_B/cell_fall | 4.7 % (limit 25 %) |
-| sg13g2_dfrbp_2/Q/RESET_B/fall_transition | 3.0 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q/RESET_B/fall_transition | 2.8 % (limit 25 %) |
 | sg13g2_dfrbp_2/Q_N/CLK/cell_fall | 4.1 % (limit 25 %) |
 | sg13g2_dfrbp_2/Q_N/CLK/cell_rise | 4.0 % (limit 25 %) |
-| sg13g2_dfrbp_2/Q_N/CLK/fall_transition | 4.1 % (limit 25 %) |
-| sg13g2_dfrbp_2/Q_N/CLK/rise_transition | 2.3 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/CLK/fall_transition | 4.0 % (limit 25 %) |
+| sg13g2_dfrbp_2/Q_N/CLK/rise_transition | 2.2 % (limit 25 %) |
 | sg13g2_dfrbp_2/Q_N/RESET_B/cell_rise | 3.6 % (limit 25 %) |
 | sg13g2_dfrbp_2/Q_N/RESET_B/rise_transition | 2.2 % (limit 25 %) |
 | sg13g2_dfrbpq_1/Q/CLK/cell_fall | 3.2 % (limit 25 %) |
 | sg13g2_dfrbpq_1/Q/CLK/cell_rise | 2.2 % (limit 25 %) |
 | sg13g2_dfrbpq_1/Q/CLK/fall_transition | 1.4 % (limit 25 %) |
-| sg13g2_dfrbpq_1/Q/CLK/rise_transition | 0.9 % (limit 25 %) |
+| sg13g2_dfrbpq_1/Q/CLK/rise_transition | 0.8 % (limit 25 %) |
 | sg13g2_dfrbpq_1/Q/RESET_B/cell_fall | 3.3 % (limit 25 %) |
-| sg13g2_dfrbpq_1/Q/RESET_B/fall_transition | 1.4 % (limit 25 %) |
+| sg13g2_dfrbpq_1/Q/RESET_B/fall_transition | 1.3 % (limit 25 %) |
 | sg13g2_inv_1/Y/A/cell_fall | 4.0 % (limit 25 %) |
-| sg13g2_inv_1/Y/A/cell_rise | 3.2 % (limit 25 %) |
-| sg13g2_inv_1/Y/A/fall_transition | 4.4 % (limit 25 %) |
+| sg13g2_inv_1/Y/A/cell_rise | 3.1 % (limit 25 %) |
+| sg13g2_inv_1/Y/A/fall_transition | 4.7 % (limit 25 %) |
 | sg13g2_inv_1/Y/A/rise_transition | 4.6 % (limit 25 %) |
-| sg13g2_nand2_1/Y/A/cell_fall | 4.1 % (limit 25 %) |
+| sg13g2_nand2_1/Y/A/cell_fall | 4.0 % (limit 25 %) |
 | sg13g2_nand2_1/Y/A/cell_rise | 3.8 % (limit 25 %) |
 | sg13g2_nand2_1/Y/A/fall_transition | 3.9 % (limit 25 %) |
-| sg13g2_nand2_1/Y/A/rise_transition | 4.4 % (limit 25 %) |
+| sg13g2_nand2_1/Y/A/rise_transition | 4.7 % (limit 25 %) |
 | sg13g2_nand2_1/Y/B/cell_fall | 3.4 % (limit 25 %) |
 | sg13g2_nand2_1/Y/B/cell_rise | 3.7 % (limit 25 %) |
-| sg13g2_nand2_1/Y/B/fall_transition | 3.4 % (limit 25 %) |
-| sg13g2_nand2_1/Y/B/rise_transition | 4.1 % (limit 25 %) |
+| sg13g2_nand2_1/Y/B/fall_transition | 3.3 % (limit 25 %) |
+| sg13g2_nand2_1/Y/B/rise_transition | 4.8 % (limit 25 %) |
 
-Direct gate worst item: sg13g2_inv_1/A->Y/cell_rise@0.0280788,0.0021994: Liberty 19.4 ps, ngspice 20.3 ps, error -0.9 ps (0.44 of its allowance). Worst per gate point (error over allowance; the first point lies in the first interval of both axes, the second in the last):
-- sg13g2_buf_4 at 0.0280788,0.00311042: 0.16 (sg13g2_buf_4/A->X/cell_fall@0.0280788,0.00311042)
-- sg13g2_buf_4 at 2.11236,1.05613: 0.03 (sg13g2_buf_4/A->X/cell_fall@2.11236,1.05613)
-- sg13g2_dfrbp_1 at 0.0280788,0.0021994: 0.18 (sg13g2_dfrbp_1/CLK->Q_N/fall_transition@0.0280788,0.0021994)
+Direct gate worst item: sg13g2_inv_1/A->Y/cell_rise@0.0280788,0.0021994: Liberty 19.5 ps, ngspice 20.3 ps, error -0.9 ps (0.43 of its allowance). Worst per gate point (error over allowance; the first point lies in the first interval of both axes, the second in the last):
+- sg13g2_buf_4 at 0.0280788,0.00311042: 0.13 (sg13g2_buf_4/A->X/cell_fall@0.0280788,0.00311042)
+- sg13g2_buf_4 at 2.11236,1.05613: 0.04 (sg13g2_buf_4/A->X/cell_fall@2.11236,1.05613)
+- sg13g2_dfrbp_1 at 0.0280788,0.0021994: 0.19 (sg13g2_dfrbp_1/CLK->Q_N/fall_transition@0.0280788,0.0021994)
 - sg13g2_dfrbp_1 at 2.11236,0.264034: 0.03 (sg13g2_dfrbp_1/RESET_B->Q/cell_fall@2.11236,0.264034)
-- sg13g2_dfrbp_2 at 0.0280788,0.00261554: 0.23 (sg13g2_dfrbp_2/CLK->Q/rise_transition@0.0280788,0.00261554)
+- sg13g2_dfrbp_2 at 0.0280788,0.00261554: 0.15 (sg13g2_dfrbp_2/CLK->Q_N/fall_transition@0.0280788,0.00261554)
 - sg13g2_dfrbp_2 at 2.11236,0.528067: 0.03 (sg13g2_dfrbp_2/RESET_B->Q/cell_fall@2.11236,0.528067)
-- sg13g2_dfrbpq_1 at 0.0280788,0.0021994: 0.07 (sg13g2_dfrbpq_1/CLK->Q/cell_fall@0.0280788,0.0021994)
+- sg13g2_dfrbpq_1 at 0.0280788,0.0021994: 0.06 (sg13g2_dfrbpq_1/CLK->Q/cell_rise@0.0280788,0.0021994)
 - sg13g2_dfrbpq_1 at 2.11236,0.264034: 0.03 (sg13g2_dfrbpq_1/RESET_B->Q/cell_fall@2.11236,0.264034)
-- sg13g2_inv_1 at 0.0280788,0.0021994: 0.44 (sg13g2_inv_1/A->Y/cell_rise@0.0280788,0.0021994)
+- sg13g2_inv_1 at 0.0280788,0.0021994: 0.43 (sg13g2_inv_1/A->Y/cell_rise@0.0280788,0.0021994)
 - sg13g2_inv_1 at 2.11236,0.264034: 0.13 (sg13g2_inv_1/A->Y/cell_rise@2.11236,0.264034)
 - sg13g2_nand2_1 at 0.0280788,0.0021994: 0.39 (sg13g2_nand2_1/A->Y/cell_rise@0.0280788,0.0021994)
 - sg13g2_nand2_1 at 2.11236,0.264034: 0.14 (sg13g2_nand2_1/A->Y/cell_rise@2.11236,0.264034)
@@ -1194,159 +1204,184 @@ Yosys mapping with this Liberty: sg13g2_dfrbpq_1 x3, sg13g2_inv_1 x3, sg13g2_nan
 
 #### Constraint arcs at PVT fast
 
-Constraint criterion (push-out, written): the least offset of the constrained edge from the related edge (input thresholds, in the safe direction) at which the flop takes the right value with its output delay at most 1.1 x its delay with the constrained edge settled 2 ns plus both ramps away; removal: the output stays within 0.1 of the supply from its held rail; min_pulse_width: at least the full-swing pulse. Search: Brent's method on CLK->Q minus its limit to within 0.125 ps of the boundary; removal: halvings to 1 ps, the last passing offset; plain capture (reported only): halvings to 2 ps. Output load: the smallest load of the cell's delay grid; transient maximum step 10 ps. The flop holds the opposite value before each measured edge.
+Constraint criterion (push-out, written): the least offset of the constrained edge from the related edge (input thresholds, in the safe direction) at which the flop takes the right value with its output delay at most 1.1 x its delay with the constrained edge settled 2 ns plus both ramps away; removal: the output stays within 0.1 of the supply from its held rail; min_pulse_width: at least the full-swing pulse. Search: a bracket of a failing and a passing offset at most 0.125 ps wide, the value where CLK->Q minus its limit crosses 0 in it; removal: halvings to 1 ps, the last passing offset; plain capture (reported only): halvings to 2 ps. Output load: the smallest load of the cell's delay grid; transient maximum step 20 ps with .option chgtol=1e-18 trtol=1. The flop holds the opposite value before each measured edge, whose ramps start 0.5 ns after the last edge that set it.
 
 | arc | kit median | direct worst (of allowance) | sample worst | sign check (v +- a, ps) | written? |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@fast | 1.0 % | 0.22 | 0.07 | 88.1 +- 4.4: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@fast | 1.0 % | 0.17 | 0.12 | 72.9 +- 3.6: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/hold_rising/fall_constraint@fast | 4.8 % | 0.79 | 0.57 | -12.7 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/hold_rising/rise_constraint@fast | 3.4 % | 0.48 | 0.75 | -31.3 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/setup_rising/fall_constraint@fast | 5.1 % | 0.58 | 0.20 | 71.1 +- 3.6: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/setup_rising/rise_constraint@fast | 5.9 % | 0.39 | 0.27 | 79.3 +- 4.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@fast | 1.0 % | 0.29 | 0.29 | 64.9 +- 3.2: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@fast | 8.0 % | 0.24 | 0.14 | 84.8 +- 4.2: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@fast | 6.5 % | 0.26 | 0.20 | -66.5 +- 3.3: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@fast | 1.0 % | 0.22 | 0.08 | 86.0 +- 4.3: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@fast | 1.0 % | 0.08 | 0.10 | 93.4 +- 4.7: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/hold_rising/fall_constraint@fast | 3.8 % | 0.78 | 0.55 | -14.2 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/hold_rising/rise_constraint@fast | 2.9 % | 0.51 | 0.57 | -30.5 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/setup_rising/fall_constraint@fast | 5.3 % | 0.54 | 0.26 | 71.4 +- 3.6: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/setup_rising/rise_constraint@fast | 5.1 % | 0.39 | 0.25 | 77.1 +- 3.9: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@fast | 1.0 % | 0.17 | 0.23 | 73.1 +- 3.7: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@fast | 7.4 % | 0.24 | 0.14 | 82.6 +- 4.1: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@fast | 6.4 % | 0.26 | 0.20 | -67.2 +- 3.4: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@fast | 1.0 % | 0.10 | 0.09 | 89.3 +- 4.5: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@fast | 1.0 % | 0.11 | 0.28 | 55.6 +- 2.8: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast | 7.8 % | 0.87 | 0.77 | -12.8 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@fast | 3.0 % | 0.48 | 0.79 | -33.9 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@fast | 4.7 % | 0.53 | 0.44 | 70.0 +- 3.5: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@fast | 6.3 % | 0.37 | 0.20 | 80.6 +- 4.0: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@fast | 1.0 % | 0.19 | 0.32 | 54.9 +- 2.7: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@fast | 8.2 % | 0.23 | 0.21 | 86.1 +- 4.3: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@fast | 5.2 % | 0.27 | 0.20 | -65.0 +- 3.3: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@fast | 1.0 % | 0.11 | 0.03 | 87.9 +- 4.4: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@fast | 1.0 % | 0.17 | 0.12 | 72.4 +- 3.6: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/hold_rising/fall_constraint@fast | 4.8 % | 0.77 | 0.55 | -13.6 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/hold_rising/rise_constraint@fast | 3.9 % | 0.51 | 0.57 | -31.1 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/setup_rising/fall_constraint@fast | 5.2 % | 0.55 | 0.37 | 71.4 +- 3.6: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/setup_rising/rise_constraint@fast | 6.0 % | 0.39 | 0.31 | 79.3 +- 4.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@fast | 1.0 % | 0.20 | 0.28 | 65.1 +- 3.3: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@fast | 8.0 % | 0.24 | 0.28 | 84.7 +- 4.2: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@fast | 7.0 % | 0.25 | 0.19 | -66.5 +- 3.3: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@fast | 1.0 % | 0.12 | 0.04 | 85.7 +- 4.3: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@fast | 1.0 % | 0.08 | 0.10 | 92.9 +- 4.6: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/hold_rising/fall_constraint@fast | 4.1 % | 0.77 | 0.51 | -14.8 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/hold_rising/rise_constraint@fast | 3.3 % | 0.51 | 0.53 | -31.0 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/setup_rising/fall_constraint@fast | 5.2 % | 0.55 | 0.38 | 71.4 +- 3.6: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/setup_rising/rise_constraint@fast | 5.2 % | 0.39 | 0.29 | 77.1 +- 3.9: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@fast | 1.0 % | 0.17 | 0.24 | 73.3 +- 3.7: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@fast | 7.4 % | 0.24 | 0.26 | 82.5 +- 4.1: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@fast | 6.2 % | 0.25 | 0.19 | -67.2 +- 3.4: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@fast | 1.0 % | 0.10 | 0.03 | 89.4 +- 4.5: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@fast | 1.0 % | 0.16 | 0.28 | 55.6 +- 2.8: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast | 8.2 % | 0.81 | 0.55 | -13.6 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@fast | 3.3 % | 0.50 | 0.59 | -33.3 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@fast | 4.8 % | 0.55 | 0.36 | 70.4 +- 3.5: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@fast | 6.4 % | 0.37 | 0.30 | 80.9 +- 4.0: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@fast | 1.0 % | 0.15 | 0.26 | 55.4 +- 2.8: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@fast | 8.1 % | 0.23 | 0.27 | 86.3 +- 4.3: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@fast | 5.3 % | 0.26 | 0.50 | -65.0 +- 3.3: inside meets, outside misses | yes |
 
 Written (push-out) and plain-capture criterion at the direct gate's points (ps):
 
-- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@fast at 0.0281801 ns: push-out 87.5, capture 72.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@fast at 0.0281801 ns: push-out 87.6, capture 72.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
 - sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@fast at 0.0281801 ns: push-out 74.1, capture 74.8
+- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@fast at 0.0281801 ns: push-out 73.8, capture 74.5
 - sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out -14.2, capture -31.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out -122.3, capture -130.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -33.0, capture -46.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -153.8, capture -162.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out 70.2, capture 59.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out 181.9, capture 167.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 78.4, capture 62.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 183.3, capture 181.4
-- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@fast at 0.0269077 ns: push-out 67.0, capture 62.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out -14.2, capture -31.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out -121.4, capture -129.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -32.4, capture -46.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -153.6, capture -163.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out 70.9, capture 60.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out 181.8, capture 167.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 78.6, capture 61.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 183.4, capture 181.4
+- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@fast at 0.0269448 ns: push-out 67.6, capture 64.5
 - sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 83.6, capture 67.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 239.9, capture 237.1
-- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -66.8, capture -66.8
-- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -236.1, capture -236.1
-- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@fast at 0.0281801 ns: push-out 85.5, capture 74.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 83.6, capture 66.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 240.0, capture 237.1
+- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -66.5, capture -66.5
+- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -235.9, capture -236.0
+- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@fast at 0.0281801 ns: push-out 85.6, capture 73.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
 - sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@fast at 0.0281801 ns: push-out 94.4, capture 85.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@fast at 0.0281801 ns: push-out 94.0, capture 85.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
 - sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out -15.1, capture -30.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out -121.9, capture -128.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -32.2, capture -46.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -152.9, capture -163.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out 70.3, capture 60.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out 182.3, capture 168.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 76.4, capture 63.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 184.0, capture 182.0
-- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@fast at 0.0281801 ns: push-out 75.4, capture 69.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out -15.3, capture -29.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out -121.0, capture -127.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -32.2, capture -46.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -152.6, capture -162.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out 70.9, capture 60.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out 182.4, capture 168.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 76.5, capture 62.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 184.1, capture 182.1
+- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@fast at 0.0281801 ns: push-out 75.6, capture 70.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
 - sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 81.6, capture 68.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 240.4, capture 239.1
-- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -67.5, capture -67.5
-- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -237.1, capture -237.1
-- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@fast at 0.0281801 ns: push-out 89.0, capture 72.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 81.6, capture 67.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 240.5, capture 239.2
+- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -67.2, capture -67.2
+- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -237.2, capture -237.3
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@fast at 0.0281801 ns: push-out 88.9, capture 72.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
 - sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@fast at 0.0249022 ns: push-out 57.6, capture 58.3
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@fast at 0.0249022 ns: push-out 57.4, capture 58.3
 - sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out -14.5, capture -34.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out -115.0, capture -133.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -35.4, capture -48.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -156.1, capture -164.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out 69.2, capture 57.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out 179.7, capture 165.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 80.0, capture 61.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 184.1, capture 179.2
-- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@fast at 0.0247455 ns: push-out 57.5, capture 55.6
+- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out -14.2, capture -34.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out -114.4, capture -133.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -34.6, capture -49.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -155.9, capture -164.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out 69.9, capture 57.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out 180.2, capture 165.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 80.1, capture 61.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 184.2, capture 179.2
+- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@fast at 0.0248757 ns: push-out 58.2, capture 56.0
 - sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 85.2, capture 66.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 241.6, capture 235.7
-- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -65.5, capture -65.5
-- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -234.3, capture -234.3
+- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 85.1, capture 66.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 241.5, capture 235.6
+- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -65.0, capture -65.0
+- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -234.1, capture -234.2
 
 Swaps of two tables (each written in the other's place), judged from the tables at the sign check's point and the direct gate's points (ribboncap.liberty.swap_check):
 
-- sg13g2_dfrbp_1 setup_rising rise_constraint / fall_constraint: visible: differs by 8.56 ps against an allowance of 3.54 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 hold_rising rise_constraint / fall_constraint: visible: differs by 18.90 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 setup_rising / hold_rising rise_constraint: visible: differs by 112.09 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 setup_rising / hold_rising fall_constraint: visible: differs by 294.12 ps against an allowance of 5.88 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 recovery_rising / removal_rising rise_constraint: visible: differs by 151.24 ps against an allowance of 3.32 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 15.25 ps against an allowance of 3.64 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising rise_constraint / fall_constraint: visible: differs by 6.19 ps against an allowance of 3.55 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising rise_constraint / fall_constraint: visible: differs by 8.01 ps against an allowance of 3.55 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 hold_rising rise_constraint / fall_constraint: visible: differs by 18.33 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising / hold_rising rise_constraint: visible: differs by 111.66 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising / hold_rising fall_constraint: visible: differs by 293.55 ps against an allowance of 5.83 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 recovery_rising / removal_rising rise_constraint: visible: differs by 151.14 ps against an allowance of 3.32 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 15.52 ps against an allowance of 3.62 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising rise_constraint / fall_constraint: visible: differs by 5.97 ps against an allowance of 3.55 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 - sg13g2_dfrbp_2 hold_rising rise_constraint / fall_constraint: visible: differs by 17.02 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising / hold_rising rise_constraint: visible: differs by 109.26 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising / hold_rising fall_constraint: visible: differs by 294.52 ps against an allowance of 5.86 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 recovery_rising / removal_rising rise_constraint: visible: differs by 149.74 ps against an allowance of 3.36 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 8.32 ps against an allowance of 4.32 ps at the direct gate's point 0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising rise_constraint / fall_constraint: visible: differs by 10.96 ps against an allowance of 3.48 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 hold_rising rise_constraint / fall_constraint: visible: differs by 21.63 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising / hold_rising rise_constraint: visible: differs by 116.00 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising / hold_rising fall_constraint: visible: differs by 284.87 ps against an allowance of 5.50 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 recovery_rising / removal_rising rise_constraint: visible: differs by 151.16 ps against an allowance of 3.25 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 33.72 ps against an allowance of 2.78 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising / hold_rising rise_constraint: visible: differs by 109.43 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising / hold_rising fall_constraint: visible: differs by 293.73 ps against an allowance of 5.81 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 recovery_rising / removal_rising rise_constraint: visible: differs by 149.65 ps against an allowance of 3.36 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 8.26 ps against an allowance of 4.31 ps at the direct gate's point 0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising rise_constraint / fall_constraint: visible: differs by 10.47 ps against an allowance of 3.50 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 hold_rising rise_constraint / fall_constraint: visible: differs by 20.60 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising rise_constraint: visible: differs by 115.41 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising fall_constraint: visible: differs by 285.02 ps against an allowance of 5.49 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 recovery_rising / removal_rising rise_constraint: visible: differs by 151.32 ps against an allowance of 3.25 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 33.78 ps against an allowance of 2.78 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 
-#### Constraint characterisation: ngspice runs and time per timing_type (benchmark figures, this process; the grid, direct, sample, capture and sign runs together)
+Step convergence at PVT fast (the direct gate's searches and decks rerun at half the maximum step; an accuracy gate):
 
-| timing_type | ngspice runs | ngspice time (s, summed) |
-|---|---|---|
-| setup_rising | 7785 | 6562 |
-| hold_rising | 7764 | 6980 |
-| recovery_rising | 3845 | 3114 |
-| removal_rising | 3761 | 2980 |
-| min_pulse_width | 2839 | 2234 |
+- accuracy.step_convergence.delay.fast: worst |half-step - full-step| / allowance 0.4026 against 1 (met; worst item sg13g2_dfrbp_2/CLK->Q_N/fall_transition@0.0280788ns,0.00261554fF)
+- accuracy.step_convergence.constraints.fast: worst |half-step - full-step| / allowance 0.3617 against 1 (met; worst item sg13g2_dfrbp_2/D/hold_rising/rise_constraint@fast@gate:1.77956,2.11236)
 
-Committed sample (tests/cases/ribboncap_sample_typ_dfrbp_1.lib: sg13g2_inv_1, sg13g2_buf_4, sg13g2_dfrbp_1, sg13g2_nand2_1 at typ, characterise.write_sample from this run's characterisation): written to liberty/samples/ribboncap_sample_typ_dfrbp_1.lib under the build folder; identical to the committed copy.
+#### Constraint characterisation: points, ngspice runs and time per timing_type and category (benchmark figures, this process: the tables' grid searches, their reference runs, the direct gates' searches with the step-convergence reruns, and the sign check)
+
+| timing_type | category | points | ngspice runs | runs per point | ngspice time (s, summed) |
+|---|---|---|---|---|---|
+| setup_rising | grid search | 1134 | 4189 | 3.69 | 913 |
+| setup_rising | reference | 306 | 306 | 1.00 | 187 |
+| setup_rising | direct | 180 | 713 | 3.96 | 664 |
+| setup_rising | sign check | 18 | 54 | 3.00 | 22 |
+| hold_rising | grid search | 1134 | 4359 | 3.84 | 1086 |
+| hold_rising | reference | 306 | 306 | 1.00 | 194 |
+| hold_rising | direct | 180 | 726 | 4.03 | 704 |
+| hold_rising | sign check | 18 | 54 | 3.00 | 26 |
+| recovery_rising | grid search | 567 | 2032 | 3.58 | 318 |
+| recovery_rising | reference | 135 | 135 | 1.00 | 66 |
+| recovery_rising | direct | 72 | 314 | 4.36 | 269 |
+| recovery_rising | sign check | 9 | 27 | 3.00 | 9 |
+| removal_rising | grid search | 567 | 2246 | 3.96 | 334 |
+| removal_rising | direct | 72 | 312 | 4.33 | 275 |
+| removal_rising | sign check | 9 | 27 | 3.00 | 9 |
+| min_pulse_width | grid search | 243 | 1027 | 4.23 | 219 |
+| min_pulse_width | reference | 531 | 531 | 1.00 | 354 |
+| min_pulse_width | direct | 342 | 917 | 2.68 | 798 |
+| min_pulse_width | sign check | 27 | 81 | 3.00 | 34 |
+
+Committed sample (tests/cases/ribboncap_sample_typ_dfrbp_1.lib: sg13g2_inv_1, sg13g2_buf_4, sg13g2_dfrbp_1, sg13g2_nand2_1 at typ, characterise.write_sample from this run's characterisation): written to liberty/samples/ribboncap_sample_typ_dfrbp_1.lib under the build folder; differs from the committed copy (the committed copy is from another run).
 
 
-- accuracy.lib_kit_median.typ: largest per-table median |rel error| against the kit 0.06803 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
-- accuracy.lib_direct_worst.typ: worst |error|/max(rel*ref, abs) 0.6323 against 1 (met; worst item sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994)
-- liberty.direct_cell_sample.typ: worst |error|/max(rel*ref, abs) 0.6291 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
+- accuracy.lib_kit_median.typ: largest per-table median |rel error| against the kit 0.06811 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
+- accuracy.lib_direct_worst.typ: worst |error|/max(rel*ref, abs) 0.4503 against 1 (met; worst item sg13g2_nand2_1/A->Y/rise_transition@0.0280788,0.0021994)
+- liberty.direct_cell_sample.typ: worst |error|/max(rel*ref, abs) 0.5992 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
 - check.pincap_independent.typ: worst |error|/max(rel*ref, abs) 0.3605 against 1 (met; worst item sg13g2_dfrbp_2/RESET_B/fall_capacitance)
-- check.lib_edges.typ: worst |error|/max(rel*ref, abs) 0.1174 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B->Q/fall_transition)
-- accuracy.lib_kit_median.constraints.typ: largest per-table median |rel error| against the kit 0.1111 against 0.25 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ@0.51636,1.263)
-- accuracy.lib_direct_worst.constraints.typ: worst |error|/max(rel*ref, abs) 0.7894 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ@1.77956,2.11236)
-- liberty.direct_cell_sample.constraints.typ: worst |error|/max(rel*ref, abs) 0.6984 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ@1.77956,0.148478)
+- check.lib_edges.typ: worst |error|/max(rel*ref, abs) 0.2763 against 1 (met; worst item sg13g2_dfrbp_1/CLK->Q/fall_transition)
+- accuracy.lib_kit_median.constraints.typ: largest per-table median |rel error| against the kit 0.1156 against 0.25 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ@0.51636,1.263)
+- accuracy.lib_direct_worst.constraints.typ: worst |error|/max(rel*ref, abs) 0.7655 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ@1.77956,2.11236)
+- liberty.direct_cell_sample.constraints.typ: worst |error|/max(rel*ref, abs) 0.6318 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ@1.77956,0.148478)
 - check.constraint_sign.typ: arcs whose value +- margin does not bracket the criterion 0 against 0 (met; worst item none)
 - check.constraint_misses.typ: arcs whose miss state differs from the configuration 0 against 0 (met; worst item none)
-- accuracy.lib_kit_median.slow: largest per-table median |rel error| against the kit 0.06316 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
-- accuracy.lib_direct_worst.slow: worst |error|/max(rel*ref, abs) 0.3505 against 1 (met; worst item sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994)
-- liberty.direct_cell_sample.slow: worst |error|/max(rel*ref, abs) 0.6321 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
+- accuracy.step_convergence.delay.typ: worst |half-step - full-step| / allowance 0.274 against 1 (met; worst item sg13g2_nand2_1/B->Y/rise_transition@0.0280788ns,0.0021994fF)
+- accuracy.step_convergence.constraints.typ: worst |half-step - full-step| / allowance 0.4314 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ@gate:1.77956,2.11236)
+- accuracy.lib_kit_median.slow: largest per-table median |rel error| against the kit 0.0632 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
+- accuracy.lib_direct_worst.slow: worst |error|/max(rel*ref, abs) 0.3188 against 1 (met; worst item sg13g2_inv_1/A->Y/fall_transition@0.0280788,0.0021994)
+- liberty.direct_cell_sample.slow: worst |error|/max(rel*ref, abs) 0.6272 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
 - check.pincap_independent.slow: worst |error|/max(rel*ref, abs) 0.3897 against 1 (met; worst item sg13g2_dfrbp_2/RESET_B/fall_capacitance)
-- check.lib_edges.slow: worst |error|/max(rel*ref, abs) 0.08993 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B->Q_N/cell_rise)
-- accuracy.lib_kit_median.constraints.slow: largest per-table median |rel error| against the kit 0.1424 against 0.25 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@slow@1.263,2.5074)
-- accuracy.lib_direct_worst.constraints.slow: worst |error|/max(rel*ref, abs) 0.8613 against 1 (met; worst item sg13g2_dfrbp_1/D/hold_rising/fall_constraint@slow@1.77956,2.11236)
-- liberty.direct_cell_sample.constraints.slow: worst |error|/max(rel*ref, abs) 0.8231 against 1 (met; worst item sg13g2_dfrbp_2/D/setup_rising/fall_constraint@slow@0.0281801,1.00993)
+- check.lib_edges.slow: worst |error|/max(rel*ref, abs) 0.1432 against 1 (met; worst item sg13g2_dfrbpq_1/CLK->Q/fall_transition)
+- accuracy.lib_kit_median.constraints.slow: largest per-table median |rel error| against the kit 0.138 against 0.25 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@slow@0.51636,1.263)
+- accuracy.lib_direct_worst.constraints.slow: worst |error|/max(rel*ref, abs) 0.8573 against 1 (met; worst item sg13g2_dfrbp_1/D/hold_rising/fall_constraint@slow@1.77956,2.11236)
+- liberty.direct_cell_sample.constraints.slow: worst |error|/max(rel*ref, abs) 0.845 against 1 (met; worst item sg13g2_dfrbp_2/D/setup_rising/fall_constraint@slow@0.0281801,1.00993)
 - check.constraint_sign.slow: arcs whose value +- margin does not bracket the criterion 0 against 0 (met; worst item none)
 - check.constraint_misses.slow: arcs whose miss state differs from the configuration 0 against 0 (met; worst item none)
-- accuracy.lib_kit_median.fast: largest per-table median |rel error| against the kit 0.0664 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
-- accuracy.lib_direct_worst.fast: worst |error|/max(rel*ref, abs) 0.4365 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.0280788,0.0021994)
-- liberty.direct_cell_sample.fast: worst |error|/max(rel*ref, abs) 0.6272 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
+- accuracy.step_convergence.delay.slow: worst |half-step - full-step| / allowance 0.6044 against 1 (met; worst item sg13g2_nand2_1/A->Y/rise_transition@0.0280788ns,0.0021994fF)
+- accuracy.step_convergence.constraints.slow: worst |half-step - full-step| / allowance 0.7624 against 1 (met; worst item sg13g2_dfrbp_1/D/hold_rising/rise_constraint@slow@gate:1.77956,2.11236)
+- accuracy.lib_kit_median.fast: largest per-table median |rel error| against the kit 0.06659 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
+- accuracy.lib_direct_worst.fast: worst |error|/max(rel*ref, abs) 0.4281 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.0280788,0.0021994)
+- liberty.direct_cell_sample.fast: worst |error|/max(rel*ref, abs) 0.607 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
 - check.pincap_independent.fast: worst |error|/max(rel*ref, abs) 0.3261 against 1 (met; worst item sg13g2_dfrbpq_1/RESET_B/fall_capacitance)
-- check.lib_edges.fast: worst |error|/max(rel*ref, abs) 0.08615 against 1 (met; worst item sg13g2_dfrbpq_1/RESET_B->Q/fall_transition)
-- accuracy.lib_kit_median.constraints.fast: largest per-table median |rel error| against the kit 0.08199 against 0.25 (met; worst item sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@fast@0.0186,1.263)
-- accuracy.lib_direct_worst.constraints.fast: worst |error|/max(rel*ref, abs) 0.8698 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast@1.77956,2.11236)
-- liberty.direct_cell_sample.constraints.fast: worst |error|/max(rel*ref, abs) 0.7892 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@fast@1.77956,0.148478)
+- check.lib_edges.fast: worst |error|/max(rel*ref, abs) 0.4769 against 1 (met; worst item sg13g2_dfrbpq_1/CLK->Q/fall_transition)
+- accuracy.lib_kit_median.constraints.fast: largest per-table median |rel error| against the kit 0.08245 against 0.25 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast@0.0186,0.0186)
+- accuracy.lib_direct_worst.constraints.fast: worst |error|/max(rel*ref, abs) 0.8125 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast@1.77956,2.11236)
+- liberty.direct_cell_sample.constraints.fast: worst |error|/max(rel*ref, abs) 0.5874 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@fast@1.77956,0.148478)
 - check.constraint_sign.fast: arcs whose value +- margin does not bracket the criterion 0 against 0 (met; worst item none)
 - check.constraint_misses.fast: arcs whose miss state differs from the configuration 0 against 0 (met; worst item none)
+- accuracy.step_convergence.delay.fast: worst |half-step - full-step| / allowance 0.4026 against 1 (met; worst item sg13g2_dfrbp_2/CLK->Q_N/fall_transition@0.0280788ns,0.00261554fF)
+- accuracy.step_convergence.constraints.fast: worst |half-step - full-step| / allowance 0.3617 against 1 (met; worst item sg13g2_dfrbp_2/D/hold_rising/rise_constraint@fast@gate:1.77956,2.11236)
 
 ## Methods and corners run and not run
 
@@ -1369,8 +1404,8 @@ Committed sample (tests/cases/ribboncap_sample_typ_dfrbp_1.lib: sg13g2_inv_1, sg
 ## Unmet list at the time of this run
 
 ```
-ribboncap unmet list: 209 row(s)
-  not built  every ID: no test-session record found (/work/mj5/build/built.json); run the tests
+ribboncap unmet list: 212 row(s)
+  not built  every ID: no test-session record found (build/built.json); run the tests
   not built  method.area_perimeter: Area plus perimeter, coefficients fitted per layer pair from the project's Magic extractions
   not built  method.single_wire: Single-wire formula 1.13/1.44/1.46, coefficients as printed
   not built  method.two_wire: Two-wire ground (1.10/0.79/0.46) and coupling C12 formulas, coefficients as printed
@@ -1436,7 +1471,7 @@ ribboncap unmet list: 209 row(s)
   not built  capture.sg13g2_slgcp_1: Capture check: does a glitch at GATE/CLK of sg13g2_slgcp_1 flip the stored state
   not built  liberty.sg13g2_dfrbp_1: clk-to-q, clear and pin capacitances at every corner, setup_rising and hold_rising at slow and fast, recovery, removal and the pulse widths at typ are characterised and gated in CI (config [characterisation.samples.ci]); setup and hold at typ are not (each 7 x 9 table adds about 2.5 minutes on CI's 2 cores); the main job (`ribboncap run`) characterises every arc at every corner, which no test builds
   not built  liberty.sg13g2_dfrbp_2: characterised (delay, clear, pin capacitance and constraint arcs at every corner) by the main job only; CI's sample does not hold it, so no test builds it
-  not built  liberty.sg13g2_dfrbpq_1: CI characterises and gates its delay, clear and pin-capacitance arcs at typ only; its constraint arcs and the slow and fast corners are characterised by the main job only, which no test builds
+  not built  liberty.sg13g2_dfrbpq_1: characterised (delay, clear, pin capacitance and constraint arcs at every corner) by the main job only; CI's sample does not hold it (left out so that CI ends within the specification's time on 2 cores), so no test builds it
   not built  liberty.sg13g2_sdfbbp_1: Project's own Liberty for sg13g2_sdfbbp_1 (clk-to-q or D-to-Q, setup, hold, pin capacitance) at each PVT corner
   not built  liberty.sg13g2_dlhq_1: Project's own Liberty for sg13g2_dlhq_1 (clk-to-q or D-to-Q, setup, hold, pin capacitance) at each PVT corner
   not built  liberty.sg13g2_dllrq_1: Project's own Liberty for sg13g2_dllrq_1 (clk-to-q or D-to-Q, setup, hold, pin capacitance) at each PVT corner
@@ -1486,7 +1521,7 @@ ribboncap unmet list: 209 row(s)
   not built  option.fill_effective_permittivity: Metal fill as an effective-permittivity layer vs explicitly drawn fill
   not built  option.oxide_silicon_cs_rs: Oxide-over-silicon series C_S, R_S model checked against its low- and high-frequency limits
   not built  ci.sample: CI runs ngspice on a fixed sample of cells and nets and writes the models afresh
-  not built  ci.time: CI ends within 60 minutes
+  not built  ci.time: no CI wall-time record (build/ci_time.json is written by `ribboncap check-time` in .ci/run)
   unmet figure  cap.error.single_wire.Metal1.two_planes.s1x.total: cap.error.single_wire.Metal1.two_planes.s1x.total: median |rel error| 0.5623 against 0.1 (MISSED; worst item Metal1.two_planes.s1x.total) [made by: ribboncap run]
   unmet figure  cap.error.single_wire.Metal1.two_planes.s2x.total: cap.error.single_wire.Metal1.two_planes.s2x.total: median |rel error| 0.1682 against 0.1 (MISSED; worst item Metal1.two_planes.s2x.total) [made by: ribboncap run]
   unmet figure  cap.error.single_wire.Metal1.two_planes.s4x.total: cap.error.single_wire.Metal1.two_planes.s4x.total: median |rel error| 0.117 against 0.1 (MISSED; worst item Metal1.two_planes.s4x.total) [made by: ribboncap run]
@@ -1578,5 +1613,8 @@ ribboncap unmet list: 209 row(s)
   unmet figure  field.magic.Metal5.substrate.ground: field.magic.Metal5.substrate.ground: worst |Magic - field| / field 80.7 % at s1x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x -80.7 % (Magic 2.477, field 12.84); s2x -77.5 % (Magic 3.525, field 15.66); s4x -71.5 % (Magic 5.609, field 19.71); named miss (config [field.magic_misses]): Magic -80.7 % under the field at 1x (worst over 1x/2x/4x; -80.7/-77.5/-71.5 %), run of 2026-12-18 [made by: ribboncap run]
   unmet figure  field.magic.Metal5.two_planes.c12: field.magic.Metal5.two_planes.c12: worst |Magic - field| / field 159.1 % at s4x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x +105.2 % (Magic 231, field 112.6); s2x +110.9 % (Magic 120.7, field 57.26); s4x +159.1 % (Magic 61.78, field 23.84); named miss (config [field.magic_misses]): Magic +159.1 % over the field at 4x (worst over 1x/2x/4x; +105.2/+110.9/+159.1 %), run of 2026-12-18 [made by: ribboncap run]
   unmet figure  field.magic.Metal5.two_planes.c13: field.magic.Metal5.two_planes.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 3.474, 2x 1.623, 4x 0.4123) (MISSED); named miss (config [field.magic_misses]): not reported by Magic (its extraction tech couples facing edges only); field 3.474, 1.623, 0.4123 aF/um at 1x/2x/4x, run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  step_convergence.delay_across.fast: step_convergence.delay_across.fast: worst |half-step - full-step| / allowance 2.542 against 1 (MISSED; worst item sg13g2_inv_1/A->Y/fall_transition@2.11236ns,0.0021994fF) [made by: ribboncap run]
+  unmet figure  step_convergence.delay_across.slow: step_convergence.delay_across.slow: worst |half-step - full-step| / allowance 1.352 against 1 (MISSED; worst item sg13g2_inv_1/A->Y/rise_transition@2.11236ns,0.0021994fF) [made by: ribboncap run]
+  unmet figure  step_convergence.delay_across.typ: step_convergence.delay_across.typ: worst |half-step - full-step| / allowance 2.274 against 1 (MISSED; worst item sg13g2_inv_1/A->Y/rise_transition@2.11236ns,0.0021994fF) [made by: ribboncap run]
   unmet figure  xt.unseen_slew: xt.unseen_slew: worst |error|/max(rel*ref, abs) 1.023 against 1 (MISSED; worst item 2x fall opposite_edge slew) [made by: python -c 'from ribboncap.decks import xtmodel; xtmodel.run_gates()']
 ```
