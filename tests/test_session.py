@@ -15,6 +15,7 @@ import ribboncap
 import spinewires
 from test_bench import synthetic_caps
 
+from ribboncap import runlog
 from ribboncap.decks import bench, ngspice, session
 from ribboncap.inputs import config, kit, liberty_io
 from ribboncap.liberty import characterise as ch
@@ -311,6 +312,46 @@ def test_a_run_goes_to_the_idle_session_that_holds_its_circuit():
         assert session.choose(idle, x) is sx and session.choose(idle, y) is sy
     assert session.choose([sy, blank], x) is blank and session.choose([blank, sy], x) is sy
     assert session.choose([], x) is None
+
+
+def test_while_a_session_may_start_an_idle_one_keeps_its_circuit():
+    """With room for another session (may_start), a run of a circuit no idle session holds goes to one that holds
+    none, else to a new one; it takes no idle session's circuit from it. Without room: the one last given back."""
+    x, y, z = (session.split_deck(_inverter(option=o)) for o in ("", ".option gmin=1.2e-15", ".option gmin=1.3e-15"))
+    sx, sy, blank = (session.Session(Path(f"/nonexistent/{n}")) for n in "xyb")
+    sx.loaded, sy.loaded = x, y
+    for idle in ([sx, sy], [sy, sx]):
+        assert session.choose(idle, z, may_start=True) is None
+        assert session.choose(idle, z) is idle[-1]
+        assert session.choose(idle, x, may_start=True) is sx and session.choose(idle, y, may_start=True) is sy
+    for idle in ([sx, blank, sy], [blank, sy, sx], [sy, sx, blank]):
+        assert session.choose(idle, z, may_start=True) is blank
+    assert session.choose([], z, may_start=True) is None
+
+
+def _circuits_sourced(tmp_path, monkeypatch, per_slot: int) -> tuple[int, int]:
+    """Three circuits run in turn, x y z x y z, one after the other in one slot; the circuits sourced and the
+    sessions made, in a process whose sessions start from none."""
+    monkeypatch.setattr(session, "_idle", [])
+    monkeypatch.setattr(session, "_made", {})
+    monkeypatch.setattr(session, "SESSIONS_PER_SLOT", per_slot)
+    monkeypatch.setattr(runlog, "workers", lambda: 1)
+    decks = [_inverter(option=o) for o in ("", ".option gmin=1.2e-15", ".option gmin=1.3e-15")]
+    try:
+        first = [ngspice.run_deck(d, tmp_path / f"a{k}") for k, d in enumerate(decks)]
+        again = [ngspice.run_deck(d, tmp_path / f"b{k}") for k, d in enumerate(decks)]
+        assert [_texts(v) for v in again] == [_texts(v) for v in first]
+        return sum(s.loads for s in session._idle), len(session._idle)
+    finally:
+        for s in session._idle:
+            s.stop()
+
+
+def test_sessions_beyond_the_slots_keep_their_circuits(tmp_path, monkeypatch):
+    """Workers that take runs in turn in fewer slots (the corners side by side) each keep their circuit loaded:
+    with room for three sessions, x y z x y z sources three circuits; with room for one, six."""
+    assert _circuits_sourced(tmp_path / "room", monkeypatch, 3) == (3, 3)
+    assert _circuits_sourced(tmp_path / "none", monkeypatch, 1) == (6, 1)
 
 
 def test_a_new_circuit_gets_a_new_process(tmp_path):

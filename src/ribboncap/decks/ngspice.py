@@ -159,7 +159,7 @@ def _run_in_session(deck: str, parts: session.DeckParts, run_dir: Path, name: st
     in <name>.log; return its measures. Any failure stops the session (its next run starts a new one) and
     raises."""
     sp = write_deck(deck, run_dir, name)
-    with runlog.slot(), session.lease(parts) as s:      # a slot first: no more sessions than slots
+    with runlog.slot(), session.lease(parts) as s:      # a slot first: no more runs at once than slots
         with runlog.timed("ngspice"):
             try:
                 out = s.run(sp, parts)

@@ -37,6 +37,7 @@ from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
+from ribboncap import runlog
 from ribboncap.inputs import config, kit, paths
 
 
@@ -246,26 +247,45 @@ _idle: list[Session] = []
 _local = threading.local()
 
 
-def choose(idle: list[Session], parts: DeckParts | None) -> Session | None:
-    """The idle session a run goes to: one that holds the run's circuit, else the one last given back, else
-    None (a new one is started)."""
+def choose(idle: list[Session], parts: DeckParts | None, may_start: bool = False) -> Session | None:
+    """The idle session a run goes to: one that holds the run's circuit; else one that holds none; else, while
+    the process may start another session (may_start), None: a new one is started, and every idle session keeps
+    the circuit it holds for the worker that runs it next; else the one last given back (it sources the run's
+    circuit). None with no idle session at all."""
     holding = [s for s in idle if parts is not None and s.loaded is not None and s.loaded.circuit == parts.circuit]
     if holding:
         return holding[-1]
+    if may_start:
+        blank = [s for s in idle if s.loaded is None]
+        return blank[-1] if blank else None
     return idle[-1] if idle else None
+
+
+# How many sessions a process keeps, per slot (runlog.workers()): the Liberty stage runs its three corners side by
+# side, each with its own pools of workers() threads, so up to three times as many workers as slots take runs in
+# turn, each of its own circuit. With one session per slot nearly every such run sourced its circuit again
+# (benchmarks/session_reuse.py, six searches of twelve runs in two slots: 40 and 42 circuits sourced in 72 runs, against
+# 6 with a session per search). An idle session is a sleeping ngspice process (about 17 MB resident, seen by ps).
+SESSIONS_PER_SLOT = 4
+_made: dict[int, int] = {}      # sessions made by each process (pid: count); a session, once made, is kept
 
 
 @contextmanager
 def lease(parts: DeckParts | None = None):
-    """A session for one run: an idle one that holds this circuit, else any idle one, else a new one in a
-    worker folder build/ngspice/session-<pid>-<n> of its own. Sessions outlive the pools that lease them: their
-    number is the greatest count of runs at once, and a run of a circuit some idle session holds goes to it."""
+    """A session for one run (choose): an idle one that holds this circuit, else a new one in a worker folder
+    build/ngspice/session-<pid>-<n> of its own while the process has fewer than SESSIONS_PER_SLOT x
+    runlog.workers() sessions, else the idle one last given back. Sessions outlive the pools that lease them;
+    the runs at once are bounded by the slots (runlog.slot), not by the sessions."""
+    pid = os.getpid()
     with _open_lock:
-        pick = choose([s for s in _idle if s.owner == os.getpid()], parts)
+        may_start = _made.get(pid, 0) < SESSIONS_PER_SLOT * runlog.workers()
+        pick = choose([s for s in _idle if s.owner == pid], parts, may_start)
         if pick is not None:
             _idle.remove(pick)
+        else:
+            _made[pid] = _made.get(pid, 0) + 1
     if pick is None:
-        pick = Session(paths.build_dir() / "ngspice" / f"session-{os.getpid()}-{next(_ids)}")
+        pick = Session(paths.build_dir() / "ngspice" / f"session-{pid}-{next(_ids)}")
     _local.last = pick
     try:
         yield pick

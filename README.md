@@ -356,11 +356,8 @@ gives (tool runs and summed run times as `runlog` counted them):
 
 ## ngspice sessions
 
-Every deck with one analysis line runs in an ngspice session (`src/ribboncap/decks/session.py`): one
-`ngspice -p` process per run going on at once (at most one per core: every tool run takes one of
-`runlog.slot()`'s slots, one per core of the process's CPU affinity, so the pools that the Liberty stage runs side
-by side, one set per corner, never run more tools at once than cores; a session is leased inside a slot,
-`tests/test_runlog_slots.py`), started in a folder of its own (`build/ngspice/session-*`,
+Every deck with one analysis line runs in an ngspice session (`src/ribboncap/decks/session.py`): a long-lived
+`ngspice -p` process, started in a folder of its own (`build/ngspice/session-*`,
 with the kit's `.spiceinit` copied in: its OSDI models are loaded there, `tests/test_session.py` shows it),
 leased for each run. A run goes to an idle session that holds its circuit; there the session `alter`s the
 PWL of each independent source that differs and gives the deck's analysis line as a command. Otherwise a new
@@ -381,6 +378,18 @@ any way (an error line, a timestep too small, a failed or missing measure, the w
 fails alone, and its session is killed; the next run starts a new one (planted decks in the same test file).
 Waveform runs (`ngspice -r`, the crosstalk bench's independent check) and decks with a `.control` block or
 more than one analysis still run as `ngspice -b`.
+
+Runs at once and sessions kept are counted apart. Every tool run takes one of `runlog.slot()`'s slots, one per core
+of the process's CPU affinity, so the pools that the Liberty stage runs side by side, one set per corner, never run
+more tools at once than cores (`tests/test_runlog_slots.py`); a session is leased inside a slot. A process keeps up
+to four sessions per slot (`session.SESSIONS_PER_SLOT`): a run of a circuit that no idle session holds starts a new
+session while there is room, so the other idle sessions keep their circuits for the workers that run them next
+(`tests/test_session.py::test_sessions_beyond_the_slots_keep_their_circuits`). `benchmarks/session_reuse.py` (six
+constraint searches of twelve runs each, two per corner, in six threads; `env RIBBONCAP_BUILD=<folder>
+PYTHONPATH=<checkout>/src taskset -c 2,3 python benchmarks/session_reuse.py`, run twice on each checkout on
+2026-12-19 while a CI run held two other cores): with one session per slot (commit 6dfe6fa) 42 and 40 circuits were
+sourced in the 72 runs, 36.0 and 36.4 s wall, 69.9 and 71.0 s of ngspice summed; with four per slot 6 circuits, 32.0
+and 28.8 s wall, 63.5 and 57.4 s summed.
 
 So that a constraint search keeps its circuit loaded, the constraint deck's `.meas` lines are the same for
 every run of an arc at a corner: each looks from `t_prep` (after the edges that set the flop's state, before
