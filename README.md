@@ -27,7 +27,27 @@ Run the tests (this is what `.ci/run` calls, followed by the unmet list):
 
 `.ci/run` fails when its wall time passes the specification's 60 minutes (`ribboncap check-time`, which
 then writes `build/ci_time.json`; the unmet list, printed last, counts the item `ci.time` by that record only:
-no test may claim it). Measured: CI_TIME_MEASURED
+no test may claim it). Measured on 2026-12-19 on this kind of machine (8 cores), `.ci/run` on a clean clone
+of main with an empty HOME (`env -u HOME CI=true taskset -c <cores> bash .ci/run`):
+
+| commit | cores | beside it | exit | tests | wall time of `.ci/run` | ngspice runs (summed s) |
+|---|---|---|---|---|---|---|
+| 7671f00 | 4 (`taskset -c 0-3`) | `ribboncap run` on the other four | 0 | 1367 passed | 2764 s | 5 333 (5 941 s) |
+| 7671f00 | 2 (`taskset -c 0,1`) | nothing | 1 | 1367 passed | 3924 s | 5 333 (5 502 s) |
+| 6dfe6fa | 2 (`taskset -c 0,1`) | nothing | 1 | 1365 passed | 3995 s | 5 321 (5 649 s) |
+
+On 4 cores CI passes, within the specification's 60 minutes and past the 30-minute goal (it shared the
+machine with a main job). On 2 cores every test passes and `ribboncap check-time` fails the run: it is past the specification's 60
+minutes, and the goal of 30 minutes on 2 cores is missed by more than a factor of two; on a machine of 2 cores
+CI does not pass. Where the 2-core time went (7671f00, by test file, from `--durations=40`): the constraint gates
+950 s (the grid searches of setup_rising and hold_rising at slow and at fast, 7 x 9 points and two tables each,
+with their direct, sample, sign-check and half-step runs; recovery, removal and the pulse widths at typ), the delay
+tables 821 s (`test_characterise`: 13 x 13 points of CLK->Q and RESET_B->Q of sg13g2_dfrbp_1 at slow and at fast,
+1.80 and 1.16 s of transient analysis a deck in `benchmarks/deck_timepoints.py`, run on one core on 2026-12-19), `test_baseline_compare` 637 s (the first test that needs CI's typ
+Liberty: its whole characterisation), the report's setup 316 s (the rest of the flow: crosstalk benches, STA, the
+coupled ngspice path), the claims in two orders 235 s, the field sample 188 s (Magic and the field solves of CI's
+structure sample). The ngspice runs summed 5 502 s in 3 863 s of tests: with two at a time, about 2 750 s of the
+wall time is ngspice, and the rest is Magic, the field solves, the claims-order sessions and Python.
 Most of CI's time is ngspice runs of the constraint and delay tables (`--durations=40` lists them; the test
 session prints its constraint runs per point at its end).
 
@@ -78,6 +98,9 @@ gives (tool runs and summed run times as `runlog` counted them):
   as much (its transient is held to the converged tolerances of "Transient numerics" below, and the
   step-convergence gate's reruns at half the step are in the sum). Workers at least 90 % busy is met narrowly
   (90.1 %: 6 779.9 s of tool time in 8 x 941 s).
+- Run A was made before commit 7671f00, which lets a process keep more ngspice sessions than slots ("ngspice
+  sessions" below): that changes how often a circuit is sourced, not a printed value (a session and `ngspice -b`
+  print the same values, `tests/test_session.py`).
 - The run times are benchmark figures of this machine, not limits: beside other jobs a run costs two to three
   times as much (0.71 s a run in the issue's figure, 0.88 s a run in CI on 2 cores).
 
