@@ -98,6 +98,18 @@ gives (tool runs and summed run times as `runlog` counted them):
   as much (its transient is held to the converged tolerances of "Transient numerics" below, and the
   step-convergence gate's reruns at half the step are in the sum). Workers at least 90 % busy is met narrowly
   (90.1 %: 6 779.9 s of tool time in 8 x 941 s).
+- The written Liberty against the baseline of 242fee8 (`ribboncap compare-baseline ../shared/baseline/liberty-242fee8`):
+  `reports/liberty_vs_baseline.md`, from a main job at 7671f00 on a fresh clone (the same counts and largest moves as
+  run A's Liberty gave). Of 8 989 table values per corner, constraint values moved past 0.25 ps: 522 (typ), 539
+  (slow), 603 (fast), the largest 6.17, 4.54 and 8.47 ps (hold_rising rise_constraint at the 2.51 ns data
+  transition); delay and transition values past max(0.1 %, 0.1 ps): 771, 612, 879, the largest 0.89, 0.71 and 1.02
+  ps (rise_transition of sg13g2_inv_1 and sg13g2_nand2_1 at 1.78 to 2.51 ns input transition, 1 fF). Item 4 of the
+  issue asks that each moved value be shown converged by a rerun at a quarter of the step: `--rerun-moved` was run
+  on an earlier main job of this work, with the same counts of moved values (its Liberty is not kept and its commit
+  was not recorded): 516 of 522, 519 of 539 and 602 of 603 moved constraint values agreed with the quarter-step
+  rerun within 0.25 ps; the worst were 1.84, 2.67 and 1.07 resolutions off, at large data transitions. Those that
+  do not agree are not shown to be converged; for the moved delay and transition values no quarter-step figure is
+  given here. It was not rerun for the files of this section.
 - Run A was made before commit 7671f00, which lets a process keep more ngspice sessions than slots ("ngspice
   sessions" below): that changes how often a circuit is sourced, not a printed value (a session and `ngspice -b`
   print the same values, `tests/test_session.py`).
