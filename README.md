@@ -110,6 +110,12 @@ gives (tool runs and summed run times as `runlog` counted them):
   rerun within 0.25 ps; the worst were 1.84, 2.67 and 1.07 resolutions off, at large data transitions. Those that
   do not agree are not shown to be converged; for the moved delay and transition values no quarter-step figure is
   given here. It was not rerun for the files of this section.
+- Run C: the first command on a fresh clone of main at 7671f00 (the last change to the stages' job control), started
+  on 4 cores (`taskset -c 4-7`) beside a CI run; after the CI run ended its processes' CPU affinity was widened to
+  all 8 cores (its slots stayed 4), so its times are no benchmark figure (6483 s wall, 24 527 s of ngspice summed,
+  its header's "47 % of 8"). Exit 0, 22 817 ngspice runs as in run A; its `reports/study.md` differs from run A's
+  only in times (Magic and field-solve wall times and the seconds column of the runs-per-point table: `diff` of the
+  two files past their headers), and of the histograms only `cap_errors_area_perimeter.png` differs in its bytes.
 - Run A was made before commit 7671f00, which lets a process keep more ngspice sessions than slots ("ngspice
   sessions" below): that changes how often a circuit is sourced, not a printed value (a session and `ngspice -b`
   print the same values, `tests/test_session.py`).
