@@ -81,8 +81,9 @@ def test_a_table_left_out_is_named(tmp_path):
     f = tmp_path / "less.lib"
     f.write_text(text[:start] + text[end + 1:])
     c = bc.compare(SAMPLE, f, "typ")
-    assert len(c.only_base) == 169 and not c.only_new
-    assert "values in the baseline only: 169" in "\n".join(bc.lines(c, None))
+    n = len(re.findall(r"-?[0-9][0-9.]*(?:e-?[0-9]+)?", text[text.index("values", start):end]))
+    assert n > 100 and len(c.only_base) == n and not c.only_new
+    assert f"values in the baseline only: {n}" in "\n".join(bc.lines(c, None))
 
 
 def test_a_garbled_file_raises(tmp_path):

@@ -44,18 +44,24 @@ def _kit_index(pvt: str, cell: str) -> tuple[list[float], list[float]]:
 
 @pytest.mark.parametrize("pvt", PVTS)
 def test_grid_is_the_kit_index_refined(pvt):
-    n = int(ch.settings()["index_subdivisions"])
+    """Every kit point is a point of ours; each kit interval is cut into the fewest geometric steps, at least
+    index_subdivisions, of ratio at most max_step_ratio on its axis."""
+    n_min, ratios = ch.grid_rule()
     for cell in ch.cells(pvt):
         ks, kl = ch.kit_grid(pvt, cell)
         k1, k2 = _kit_index(pvt, cell)
         assert ks == pytest.approx(k1, rel=1e-12) and kl == pytest.approx(k2, rel=1e-12), cell
         assert len(ks) == 7 and len(kl) == 7
-        for ours, kits in zip(ch.grid(pvt, cell), (ks, kl)):
-            assert len(ours) == n * (len(kits) - 1) + 1
-            assert ours[::n] == pytest.approx(kits, rel=1e-12)      # every kit point is a point of ours
-            for a in range(len(kits) - 1):                          # geometric steps inside each kit interval
-                ratios = [ours[a * n + k + 1] / ours[a * n + k] for k in range(n)]
-                assert ratios == pytest.approx([(kits[a + 1] / kits[a]) ** (1 / n)] * n, rel=1e-12)
+        for ours, kits, r in zip(ch.grid(pvt, cell), (ks, kl), ratios):
+            at = [min(range(len(ours)), key=lambda i: abs(ours[i] - k)) for k in kits]
+            assert [ours[i] for i in at] == pytest.approx(kits, rel=1e-12)   # every kit point is a point of ours
+            for a in range(len(kits) - 1):                                    # geometric steps inside each interval
+                n = at[a + 1] - at[a]
+                step = (kits[a + 1] / kits[a]) ** (1 / n)
+                assert n >= n_min and step <= r * (1 + 1e-12)
+                assert n == n_min or (kits[a + 1] / kits[a]) ** (1 / (n - 1)) > r   # the fewest such steps
+                got = [ours[at[a] + k + 1] / ours[at[a] + k] for k in range(n)]
+                assert got == pytest.approx([step] * n, rel=1e-12)
     # the kit's buf_4 tables give their own load index (larger than the template's)
     assert ch.grid(pvt, "sg13g2_buf_4")[1][-1] > ch.grid(pvt, "sg13g2_inv_1")[1][-1]
 
@@ -69,6 +75,18 @@ def test_refine_by_hand():
         ch.refine([1.0, 4.0], 0)
     with pytest.raises(ch.CharError):
         ch.refine([4.0, 1.0], 2)
+
+
+def test_refine_to_ratio_cuts_each_interval_into_the_fewest_steps():
+    """An interval of ratio 8 with steps of at most 2: three; of at most 1.9: four; an interval already at most the
+    ratio keeps the least count; an interval of exactly r ** k is cut into k (not k + 1)."""
+    assert ch.pieces(1.0, 8.0, 1, 2.0) == 3 and ch.pieces(1.0, 8.0, 1, 1.9) == 4
+    assert ch.pieces(1.0, 1.5, 2, 1.7) == 2 and ch.pieces(1.0, 1.7 ** 3, 1, 1.7) == 3
+    assert ch.refine_to_ratio([1.0, 8.0, 10.0], 1, 2.0) == pytest.approx([1.0, 2.0, 4.0, 8.0, 10.0])
+    assert ch.refine_to_ratio([1.0, 8.0, 10.0], 2, 2.0) == pytest.approx([1.0, 2.0, 4.0, 8.0, math.sqrt(80.0), 10.0])
+    for bad in ((1.0, 8.0, 0, 2.0), (1.0, 8.0, 1, 1.0)):
+        with pytest.raises(ch.CharError):
+            ch.pieces(*bad)
 
 
 def _lib_with_template(body: str):
@@ -158,18 +176,12 @@ def test_direct_points_of_the_corner(pvt, cell):
     assert slews[-2] < last[0] < slews[-1] and loads[-2] < last[1] < loads[-1]
 
 
-def test_sample_cells_fixed_seed_and_not_the_gate():
+def test_midpoint_cells_are_every_cell_but_the_gate():
     s, c = [1.0, 2.0, 4.0, 8.0, 16.0], [1.0, 3.0, 9.0, 27.0]
-    a = ch.sample_cells_from(s, c, 4, 7)
-    assert a == ch.sample_cells_from(s, c, 4, 7)
-    assert len(set(a)) == 4 and not set(a) & set(ch.gate_cells(s, c))
-    assert all(0 <= i < len(s) - 1 and 0 <= j < len(c) - 1 for i, j in a)
-    # every other cell, when all are asked for
-    assert len(ch.sample_cells_from(s, c, 10, 7)) == 10
-    with pytest.raises(ch.CharError):
-        ch.sample_cells_from(s, c, 11, 7)
-    with pytest.raises(ch.CharError):
-        ch.sample_cells_from(s, c, 0, 7)
+    cells_ = ch.midpoint_cells(s, c)
+    assert len(cells_) == 4 * 3 - 2 and len(set(cells_)) == len(cells_)
+    assert not set(cells_) & set(ch.gate_cells(s, c))
+    assert set(cells_) | set(ch.gate_cells(s, c)) == set(ch.cell_midpoints(s, c))
 
 
 @pytest.mark.parametrize("pvt", [pytest.param(p, marks=pytest.mark.builds(f"pvt.{p}")) for p in PVTS])

@@ -1,5 +1,5 @@
 """The constraint arcs' gates at every corner of CI's sample (config [characterisation.samples.ci.constraints]):
-kit median, direct ngspice at the gate's points and at sampled points, the sign check, and the list of
+kit median, direct ngspice at the gate's points and at every other grid-cell midpoint, the sign check, and the list of
 named misses (ribboncap.liberty.constraint_check), each present and passed; the report's line per pair of
 tables whose swap the checks can or can't see (ribboncap.liberty.swap_check). Also: the sign check on planted
 wrong values (a wrong sign, a factor of 2, setup and hold swapped, rise and fall swapped), each run in ngspice;
@@ -230,7 +230,7 @@ def _named_data(plant: bool) -> bytes:
     _NAMED_DATA[plant] = pickle.dumps({
         "tables": ch.tables(pvt), "pin_caps": ch.pin_caps(pvt), "ctables": ctabs, "sign": sign,
         "direct": {(w, k): cs.direct(pvt, w, k) for w, k in (("gate", "pushout"), ("fixed", "pushout"),
-                                                              ("sample", "pushout"), ("gate", "capture"))}})
+                                                              ("midpoints", "pushout"), ("gate", "capture"))}})
     return _NAMED_DATA[plant]
 
 

@@ -211,18 +211,22 @@ def test_gate_points_first_and_last_interval_off_grid(arc, monkeypatch):
     pts = cs.gate_points("sg13g2_dfrbp_1", arc, "typ")
     assert any(p[0] < i1[1] and (i2 is None or p[1] < i2[1]) for p in pts)
     assert any(p[0] > i1[-2] and (i2 is None or p[1] > i2[-2]) for p in pts)
-    for p in pts + cs.sample_points("sg13g2_dfrbp_1", arc, "typ"):
+    for p in pts + cs.midpoint_points("sg13g2_dfrbp_1", arc, "typ"):
         assert p[0] not in i1 and (i2 is None or p[1] not in i2)
     kit_pts = [0.0186, 0.51636, 1.263, 2.5074]
     assert all(any(math.isclose(k, v / NS, rel_tol=1e-9) for v in i1) for k in kit_pts)
-    pieces = int(cs.settings()["first_interval_pieces"])
-    n1, n2 = cs.settings()["index_subdivisions"]
-    assert len(i1) == 4 + (pieces - 1) + 2 * (n1 - 1)      # the kit index: 4 points, 3 intervals
-    assert i2 is None or len(i2) == 4 + (pieces - 1) + 2 * (n2 - 1)
-    # the first kit interval cut into `pieces` geometric steps: equal ratios
-    first = [v for v in i1 if v <= 0.51636 * NS * (1 + 1e-9)]
-    ratios = [b / a for a, b in zip(first, first[1:])]
-    assert len(first) == pieces + 1 and max(ratios) == pytest.approx(min(ratios))
+    # each kit interval cut into the fewest geometric steps, at least n, of ratio at most r (equal ratios inside it)
+    (n1, n2), (r1, r2) = cs.grid_rule()
+    for axis, n, r in ((i1, n1, r1), (i2, n2, r2)):
+        if axis is None:
+            continue
+        for a, b in zip(kit_pts, kit_pts[1:]):
+            inside = [v for v in axis if a * NS * (1 - 1e-9) <= v <= b * NS * (1 + 1e-9)]
+            ratios = [y / x for x, y in zip(inside, inside[1:])]
+            k = len(ratios)
+            assert k >= n and max(ratios) <= r * (1 + 1e-9) and max(ratios) == pytest.approx(min(ratios))
+            assert k == n or (b / a) ** (1 / (k - 1)) > r
+    assert len(i1) == 13 and (i2 is None or len(i2) == 9)
 
 
 def test_floor_points_step_towards_the_corner(monkeypatch):

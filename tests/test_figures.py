@@ -1,5 +1,5 @@
-"""figures.record(): an accuracy gate is never recorded as a figure to reach, and the Liberty's sampled
-direct check (liberty.direct_cell_sample) is recorded and returned as a gate."""
+"""figures.record(): an accuracy gate is never recorded as a figure to reach, and the Liberty's direct check at
+every grid-cell midpoint (accuracy.lib_direct_midpoints) is recorded and returned as a gate."""
 import pytest
 
 from ribboncap.acceptance import figures
@@ -16,14 +16,14 @@ def build(tmp_path, monkeypatch):
     return tmp_path
 
 
-@pytest.mark.parametrize("fig_id", ["accuracy.xt_unseen", "accuracy.demo", "liberty.direct_cell_sample.typ", "sta.vs_ngspice"])
+@pytest.mark.parametrize("fig_id", ["accuracy.xt_unseen", "accuracy.demo", "accuracy.lib_direct_midpoints.typ", "sta.vs_ngspice"])
 def test_gate_id_recorded_as_figure_to_reach_raises(build, fig_id):
     with pytest.raises(figures.FigureError, match=fig_id):
         figures.record(fig_id, _verdict(fig_id), "pytest", gate=False)
     assert fig_id not in figures.load()
 
 
-@pytest.mark.parametrize("fig_id", ["accuracy.demo", "liberty.direct_cell_sample.typ", "sta.vs_ngspice"])
+@pytest.mark.parametrize("fig_id", ["accuracy.demo", "accuracy.lib_direct_midpoints.typ", "sta.vs_ngspice"])
 def test_gate_id_recorded_as_gate_is_stored(build, fig_id):
     figures.record(fig_id, worst_gate(fig_id, {"a": (101.0, 100.0)}, 0.05, 0.0), "pytest", gate=True)
     entry = figures.load()[fig_id]
@@ -43,25 +43,25 @@ def _synthetic_liberty(monkeypatch, sample_passed: bool):
     from ribboncap.liberty import pincap
     monkeypatch.setattr(lc, "kit_verdict", lambda pvt: _verdict(f"accuracy.lib_kit_median.{pvt}"))
     monkeypatch.setattr(lc, "direct_verdict", lambda pvt: _verdict(f"accuracy.lib_direct_worst.{pvt}"))
-    monkeypatch.setattr(lc, "sample_verdict",
-                        lambda pvt: _verdict(f"liberty.direct_cell_sample.{pvt}", sample_passed))
+    monkeypatch.setattr(lc, "midpoint_verdict",
+                        lambda pvt: _verdict(f"accuracy.lib_direct_midpoints.{pvt}", sample_passed))
     monkeypatch.setattr(pincap, "compare", lambda pvt: _verdict(f"check.pincap_independent.{pvt}"))
     monkeypatch.setattr(lc, "edge_verdict", lambda pvt: _verdict(f"check.lib_edges.{pvt}"))
     monkeypatch.setattr(lc, "check_responses", lambda pvt: [])
     return lc
 
 
-def test_record_all_records_the_cell_sample_as_a_gate(build, monkeypatch):
+def test_record_all_records_the_midpoint_gate_as_a_gate(build, monkeypatch):
     lc = _synthetic_liberty(monkeypatch, sample_passed=False)
     out = lc.record_all("typ", "pytest")
     recorded = figures.load()
     assert set(recorded) == set(out) and len(out) == 5
     assert all(recorded[fid]["gate"] for fid in out)
-    assert recorded["liberty.direct_cell_sample.typ"]["passed"] is False
+    assert recorded["accuracy.lib_direct_midpoints.typ"]["passed"] is False
 
 
 @pytest.mark.parametrize("sample_passed", [True, False])
-def test_liberty_stage_gate_list_holds_the_cell_sample(build, monkeypatch, tmp_path, sample_passed):
+def test_liberty_stage_gate_list_holds_the_midpoint_gate(build, monkeypatch, tmp_path, sample_passed):
     lc = _synthetic_liberty(monkeypatch, sample_passed)
     from ribboncap.liberty import liberty_build, liberty_stage, recipes
     from ribboncap.liberty import yosys_map
@@ -82,11 +82,11 @@ def test_liberty_stage_gate_list_holds_the_cell_sample(build, monkeypatch, tmp_p
     stage = getattr(liberty_stage.stage, "__wrapped__", liberty_stage.stage)   # past an in-process memo, if any
     res = stage("pytest")
     names = [v.name for v in res["gates"]]
-    assert "liberty.direct_cell_sample.typ" in names and "liberty.direct_cell_sample.slow" in names
+    assert "accuracy.lib_direct_midpoints.typ" in names and "accuracy.lib_direct_midpoints.slow" in names
     # the constraint arcs' gates of each corner whose sample has constraint arcs (CI's: every corner)
     assert "accuracy.lib_direct_worst.constraints.slow" in names
     # and the step-convergence gates of each corner
     assert "accuracy.step_convergence.delay.typ" in names and "accuracy.step_convergence.constraints.slow" in names
     assert len(names) == 2 * (len(lc.GATE_IDS) + len(cc.GATE_IDS) + len(stc.GATE_IDS))
-    # a missed sample fails the stage's gates, as the flow judges them (flow.run_all: all passed)
+    # a missed midpoint gate fails the stage's gates, as the flow judges them (flow.run_all: all passed)
     assert all(v.passed for v in res["gates"]) is sample_passed

@@ -1,6 +1,6 @@
 """The Liberty's comparisons at every PVT corner: with the kit's tables at the kit's own grid points
-(median gate), with direct ngspice at the gate's off-grid points (worst gate) and at a sample of grid
-cells (a gate too), with the response decks (edges, senses, types, functions, ff group)."""
+(median gate), with direct ngspice at the gate's off-grid points (worst gate) and at every other grid-cell
+midpoint (a gate too), with the response decks (edges, senses, types, functions, ff group)."""
 import re
 
 import pytest
@@ -67,15 +67,20 @@ def test_direct_gate_passes(pvt):
 
 
 @pytest.mark.parametrize("pvt", PVTS)
-def test_direct_cell_sample_gate_passes(pvt):
-    # points the fit never saw: an accuracy gate, recorded as one
-    v = lc.sample_verdict(pvt)
-    figures.record(f"liberty.direct_cell_sample.{pvt}", v, CMD, gate=True)
-    n = int(ch.settings()["sample_cells"])
-    assert len(v.detail) == n * len(lc.expected_tables(pvt))
-    assert v.value > 0
+def test_direct_midpoint_gate_passes(pvt):
+    """Every other grid-cell midpoint of every table, where no table value was characterised: an accuracy gate,
+    recorded as one."""
+    v = lc.midpoint_verdict(pvt)
+    figures.record(f"accuracy.lib_direct_midpoints.{pvt}", v, CMD, gate=True)
+    n_items = 0
     for cell in ch.cells(pvt):
-        assert not set(ch.sample_points(pvt, cell)) & set(ch.direct_points(pvt, cell))
+        slews, loads = ch.grid(pvt, cell)
+        pts = ch.midpoint_points(pvt, cell)
+        assert len(pts) == (len(slews) - 1) * (len(loads) - 1) - 2
+        assert not set(pts) & set(ch.direct_points(pvt, cell))
+        n_items += len(pts) * sum(1 for k in lc.expected_tables(pvt) if k[0] == cell)
+    assert len(v.detail) == n_items
+    assert v.value > 0
     assert v.passed, v.text()
 
 

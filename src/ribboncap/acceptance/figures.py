@@ -16,7 +16,7 @@ from ribboncap.acceptance.gates import Verdict
 _lock = threading.Lock()
 
 # Figure ids under these prefixes are accuracy gates (fail CI when missed), never figures to reach.
-GATE_PREFIXES = ("accuracy.", "liberty.direct_cell_sample.")
+GATE_PREFIXES = ("accuracy.",)
 GATE_IDS = ("sta.vs_ngspice",)      # accuracy gates named outside those prefixes (whole timed paths against ngspice)
 
 

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[3]
 CONFIG = ROOT / "config" / "study.toml"
 SPEC_DIR = ROOT.parent / "shared" / "spec"
 REFERENCES_DIR = ROOT.parent / "shared" / "references"
+SHARED_CASES = ROOT.parent / "shared" / "cases"     # the checker's cases with their references (read, never written)
 CASES = ROOT / "tests" / "cases"
 FIXTURES = ROOT / "tests" / "fixtures"
 REPORTS = ROOT / "reports"

@@ -30,7 +30,7 @@ from ribboncap.liberty.deck_text import (SETTLE_BAND, SETTLE_S, TEMPLATES, _chec
                                          comb_nodes, fill, rail_of, ramp_full, template)
 from ribboncap.liberty.delay_grid import (GRID_VARIABLES, TABLE_NAMES, cell_midpoints, check_index, direct_points,
                                           gate_cells, grid, grid_from, kit_cell_index, kit_grid, midpoint, refine,
-                                          sample_cells_from, sample_points)
+                                          grid_rule, midpoint_cells, midpoint_points, pieces, refine_to_ratio)
 from ribboncap.liberty.delay_tables import (PROBE_WAIT_S, SETTLE_FACTOR, _levels, _settles, comb_deck, deck, ff_deck,
                                             parse, settle_probe, settle_time)
 from ribboncap.liberty.liberty_build import (build_library, candidate_file, comments, constraint_timings,

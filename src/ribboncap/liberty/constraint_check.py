@@ -9,8 +9,8 @@ error is measured too, and judged arc by arc:
   (constraints.gate_points: the first interval of both axes and the last interval of both axes) and at the
   points where earlier grids missed (constraints.fixed_points, config fixed_direct_points), against
   the table interpolated there (interp.bilinear; one-axis tables interp.linear); worst |error| at most
-  max(lib_direct_worst_rel, lib_direct_worst_abs_ps). The same at a fixed-seed sample of other grid-cell
-  midpoints (constraints.sample_points) for liberty.direct_cell_sample.
+  max(lib_direct_worst_rel, lib_direct_worst_abs_ps). The same at every other grid-cell midpoint
+  (constraints.midpoint_points) for accuracy.lib_direct_midpoints.constraints.
 - capture: the plain-capture criterion at the gate's points, reported beside the written one.
 - sign: at the check point (the smallest transitions of both axes) the written value v is read from the
   file; a run at x = v + a (inside) must meet the written criterion and one at x = v - a (outside) must
@@ -241,7 +241,7 @@ class ArcResult:
     key: str                                   # recipes.constraint_key
     kit: gates.Verdict
     direct: gates.Verdict
-    sample: gates.Verdict
+    midpoints: gates.Verdict
     sign: SignResult
     capture: dict = field(default_factory=dict)    # point -> (push-out s, capture s)
 
@@ -250,7 +250,7 @@ class ArcResult:
         out = []
         if not self.kit.passed:
             out.append(f"kit median {100 * self.kit.value:.1f} % (limit {100 * self.kit.limit:.0f} %)")
-        for what, v in (("direct", self.direct), ("sample", self.sample)):
+        for what, v in (("direct", self.direct), ("midpoints", self.midpoints)):
             if not v.passed:
                 m, r, e = v.detail[v.worst_item]
                 out.append(f"{what} worst {v.value:.2f} of its allowance at {v.worst_item} (Liberty "
@@ -263,13 +263,13 @@ class ArcResult:
 
 
 def arc_results(pvt: str, lib_path: Path | None = None) -> dict[str, ArcResult]:
-    """Every judgement of every arc of the sample at a corner (runs the direct, sample, capture and sign
+    """Every judgement of every arc of the sample at a corner (runs the direct, midpoint, capture and sign
     searches in the pool)."""
     tabs = ours(pvt, lib_path)
     kit_ = kit_tables(pvt)
     ki = kit_items(tabs, kit_)
     di = direct_items(tabs, {**ctab.direct(pvt, "gate"), **ctab.direct(pvt, "fixed")})
-    si = direct_items(tabs, ctab.direct(pvt, "sample"))
+    si = direct_items(tabs, ctab.direct(pvt, "midpoints"))
     cap = ctab.direct(pvt, "gate", "capture")
     push = ctab.direct(pvt, "gate")
     out = {}
@@ -286,7 +286,7 @@ def arc_results(pvt: str, lib_path: Path | None = None) -> dict[str, ArcResult]:
             out[name] = ArcResult(
                 name, gates.median_gate(f"{name} kit", {f"{name}@{p}": x for p, x in ki[k].items()}, rel),
                 libcompare.direct_gate(f"{name} direct", {f"{name}@{p}": x for p, x in di[k].items()}),
-                libcompare.direct_gate(f"{name} sample", {f"{name}@{p}": x for p, x in si[k].items()}),
+                libcompare.direct_gate(f"{name} midpoints", {f"{name}@{p}": x for p, x in si[k].items()}),
                 signs[(cell, arc)],
                 {_point_text(pt): (push[(c, a, pt)].value, cap[(c, a, pt)].value)
                  for (c, a, pt) in push if c == cell and a == arc})
@@ -348,8 +348,8 @@ def record_all(pvt: str, command: str = "ribboncap.liberty.constraint_check.reco
         out[f"accuracy.lib_direct_worst.constraints.{pvt}"] = (
             _merge([r.direct for r in written], f"accuracy.lib_direct_worst.constraints.{pvt}",
                    "worst |error|/max(rel*ref, abs)"), True)
-        out[f"liberty.direct_cell_sample.constraints.{pvt}"] = (
-            _merge([r.sample for r in written], f"liberty.direct_cell_sample.constraints.{pvt}",
+        out[f"accuracy.lib_direct_midpoints.constraints.{pvt}"] = (
+            _merge([r.midpoints for r in written], f"accuracy.lib_direct_midpoints.constraints.{pvt}",
                    "worst |error|/max(rel*ref, abs)"), True)
         out[f"check.constraint_sign.{pvt}"] = (sign_verdict({r.key: r for r in written}, pvt), True)
     out[f"check.constraint_misses.{pvt}"] = (named_check(results, named, pvt), True)
@@ -364,4 +364,4 @@ def record_all(pvt: str, command: str = "ribboncap.liberty.constraint_check.reco
 
 
 GATE_IDS = ("accuracy.lib_kit_median.constraints", "accuracy.lib_direct_worst.constraints",
-            "liberty.direct_cell_sample.constraints", "check.constraint_sign", "check.constraint_misses")
+            "accuracy.lib_direct_midpoints.constraints", "check.constraint_sign", "check.constraint_misses")

@@ -23,11 +23,11 @@ def report_lines(pvt: str, results: dict[str, cc.ArcResult] | None) -> list[str]
     allow = config.accuracy("lib_direct_worst_abs_ps") * 1e-12
     rel = config.accuracy("lib_direct_worst_rel")
     lines = [f"#### Constraint arcs at PVT {pvt}", "", ca.criterion_text(), "",
-             "| arc | kit median | direct worst (of allowance) | sample worst | sign check (v +- a, ps) | written? |",
+             "| arc | kit median | direct worst (of allowance) | midpoints worst | sign check (v +- a, ps) | written? |",
              "|---|---|---|---|---|---|"]
     named = recipes.named_misses()
     for n, r in sorted(results.items()):
-        lines.append(f"| {n} | {100 * r.kit.value:.1f} % | {r.direct.value:.2f} | {r.sample.value:.2f} | "
+        lines.append(f"| {n} | {100 * r.kit.value:.1f} % | {r.direct.value:.2f} | {r.midpoints.value:.2f} | "
                      f"{_ps(r.sign.value)} +- {_ps(r.sign.margin)}: inside "
                      f"{'meets' if r.sign.inside_passes else 'misses'}, outside "
                      f"{ {True: 'meets', False: 'misses', None: 'not run'}[r.sign.outside_passes]} | "

@@ -1,5 +1,5 @@
 """The walk over a constraint table: its grid (index_grid and, for a one-axis table, floor_points), the points
-the direct gates judge (gate_points, sample_points, fixed_points), the order and seeds of a table's searches
+the direct gates judge (gate_points, midpoint_points, fixed_points), the order and seeds of a table's searches
 (seed_for, search_table), a corner's tables in a pool (tables) and the direct searches (direct). The searches
 are constraint_search's; the grid is described in constraints' docstring.
 """
@@ -70,18 +70,16 @@ def gate_points(cell: str, arc: Arc, pvt: str) -> list[tuple[float, float | None
     return [(m(i1[0], i1[1]), m(i2[0], i2[1])), (m(i1[-2], i1[-1]), m(i2[-2], i2[-1]))]
 
 
-def sample_points(cell: str, arc: Arc, pvt: str) -> list[tuple[float, float | None]]:
-    """A fixed-seed sample (delay_grid.sample_cells_from, [characterisation].sample_seed) of the other
-    grid-cell midpoints of the written grid, where no table value was searched. One axis: the midpoints of the
-    inner intervals. The grid itself was refined after misses at earlier grids' sampled midpoints (config
-    history): those points are judged on every run as fixed points (fixed_points)."""
+def midpoint_points(cell: str, arc: Arc, pvt: str) -> list[tuple[float, float | None]]:
+    """The geometric midpoint of every other grid cell of the written grid (all but the gate's two: delay_grid.
+    midpoint_cells), where no table value was searched. One axis: the midpoints of the inner intervals. The grid
+    itself was refined after misses at earlier grids' midpoints (config history): those points are judged on
+    every run as fixed points (fixed_points)."""
     i1, i2 = grid(cell, arc, pvt)
     m = dg.midpoint
     if i2 is None:
         return [(m(a, b), None) for a, b in list(zip(i1, i1[1:]))[1:-1]]
-    n = int(settings()["sample_cells"])
-    cells_ = dg.sample_cells_from(i1, i2, n, int(recipes.settings()["sample_seed"]))
-    return [(m(i1[i], i1[i + 1]), m(i2[j], i2[j + 1])) for i, j in cells_]
+    return [(m(i1[i], i1[i + 1]), m(i2[j], i2[j + 1])) for i, j in dg.midpoint_cells(i1, i2)]
 
 
 def fixed_points(cell: str, arc: Arc, pvt: str) -> list[tuple[float, float | None]]:
@@ -212,8 +210,8 @@ def prefetch(pvts: list[str]) -> None:
 
 def direct(pvt: str, which: str, crit: str = "pushout") -> dict[tuple[str, Arc, tuple], Search]:
     """Searches at the direct gate's points ("gate"), the earlier grids' miss points ("fixed") or the sampled
-    points ("sample"), on the kit's netlist where it lies (not the characterisation's copy)."""
-    pick = {"gate": gate_points, "fixed": fixed_points, "sample": sample_points}[which]
+    points ("midpoints": every other grid-cell midpoint), on the kit's netlist where it lies (not the characterisation's copy)."""
+    pick = {"gate": gate_points, "fixed": fixed_points, "midpoints": midpoint_points}[which]
     tabs = tables(pvt)
     jobs = []
     for cell, arcs in sample_arcs(pvt).items():

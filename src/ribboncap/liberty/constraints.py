@@ -45,8 +45,8 @@ with the maximum step times timestep_retry_factor, at most timestep_retries time
 
 Grid: the kit Liberty's constraint index of the corner (lu_table_template `template`: index_1
 constrained_pin_transition, index_2 related_pin_transition; `mpw_template`: index_1 only), each interval
-cut into index_subdivisions geometric steps (one count per axis; delay_grid.refine) but the first,
-cut into first_interval_pieces, and a min_pulse_width table's floor_points added. Only the index is read from the kit.
+cut into the fewest geometric steps, at least index_subdivisions, of ratio at most max_step_ratio (one of each
+per axis; delay_grid.refine_to_ratio), and a min_pulse_width table's floor_points added. Only the index is read from the kit.
 
 Counts: points, runs and ngspice seconds per timing_type and category (grid search, reference, direct, sign check:
 constraint_arcs.POINTS, RUNS, SECONDS) for the report's benchmark figures and the printed runs per point.
@@ -58,7 +58,7 @@ their names for the package's callers (constraints.<name> as before the split).
 """
 from __future__ import annotations
 
-from ribboncap.liberty.constraint_arcs import (Arc, CONSTRAINT_VARIABLES, ConstraintError, MPW_VARIABLES,
+from ribboncap.liberty.constraint_arcs import (Arc, CONSTRAINT_VARIABLES, ConstraintError, MPW_VARIABLES, grid_rule,
                                                RUNS, SECONDS, TIMING_TYPES, arcs_of, benchmark_rows,
                                                check_point, criterion_text, index_from, index_grid,
                                                kit_index, sample_arcs, settings)  # noqa: F401
@@ -69,5 +69,5 @@ from ribboncap.liberty.constraint_decks import (END_MARK_S, OFFSET_ABS_TOL_S, OF
 from ribboncap.liberty.constraint_search import (Search, _folder, _netlist, _reference, _search, bisect,
                                                  reference, root, run_searches, search)  # noqa: F401
 from ribboncap.liberty.constraint_tables import (direct, fixed_points, floor_points, gate_points, grid,
-                                                 grid_points, sample_points, search_table, seed_for,
+                                                 grid_points, midpoint_points, search_table, seed_for,
                                                  table_value, tables)  # noqa: F401

@@ -6,16 +6,18 @@ liberty-parser at run time (kit_grid(pvt, cell)); only the index is read, no tab
 delay tables of a cell name the lu_table_template [characterisation].grid_template (index_1 input
 transition, index_2 load); a table that gives its own index_1 or index_2 overrides the template's (the
 kit's sg13g2_buf_4 tables give an index_2 four times the template's). All of a cell's kit delay tables
-must share one index and name that template. grid(pvt, cell) cuts each interval of both axes into
-[characterisation].index_subdivisions geometric steps, so that every kit point is also a point of
-ours (the kit comparison is made at the kit's points).
+must share one index and name that template. grid(pvt, cell) cuts each interval [a, b] of both axes into
+the fewest geometric steps, at least [characterisation].index_subdivisions, whose ratio is at most
+[characterisation].max_step_ratio (one per axis), so that every kit point is also a point of ours (the kit
+comparison is made at the kit's points) and no interval of ours spans more than that ratio.
+
+Off-grid points: the direct gate's two (the first and the last interval of both axes, direct_points) and every
+other grid-cell midpoint (midpoint_points), where no table value was characterised.
 """
 from __future__ import annotations
 
 import functools
 import math
-
-import numpy as np
 
 from ribboncap.inputs import kit, liberty_io
 from ribboncap.liberty import corner as corner_
@@ -91,21 +93,48 @@ def refine(vals: list[float], n: int) -> list[float]:
     """The index with each interval [a, b] cut into n geometric steps: a * (b / a) ** (k / n)."""
     if n < 1:
         raise CharError(f"refinement {n} < 1")
+    return refine_to_ratio(vals, n, math.inf)
+
+
+def pieces(a: float, b: float, n_min: int, max_ratio: float) -> int:
+    """The fewest geometric steps, at least n_min, that cut [a, b] into steps of ratio at most max_ratio."""
+    if n_min < 1 or not max_ratio > 1:
+        raise CharError(f"pieces: at least {n_min} steps of ratio at most {max_ratio}")
+    if math.isinf(max_ratio):
+        return n_min
+    # the 1e-9 keeps an interval of exactly max_ratio ** k at k steps despite rounding
+    return max(n_min, math.ceil(math.log(b / a) / math.log(max_ratio) - 1e-9))
+
+
+def refine_to_ratio(vals: list[float], n_min: int, max_ratio: float) -> list[float]:
+    """The index with each interval [a, b] cut into pieces(a, b, n_min, max_ratio) geometric steps
+    a * (b / a) ** (k / n): the index's own points stay points, no step is wider than max_ratio."""
     check_index("index to refine", vals)
     out = []
     for a, b in zip(vals, vals[1:]):
+        n = pieces(a, b, n_min, max_ratio)
         out += [a * (b / a) ** (k / n) for k in range(n)]
     return out + [vals[-1]]
+
+
+def grid_rule() -> tuple[int, tuple[float, float]]:
+    """(least steps per kit interval, (largest step ratio of index_1, of index_2)) from config [characterisation]."""
+    s = settings()
+    r = [float(v) for v in s["max_step_ratio"]]
+    if len(r) != 2:
+        raise CharError(f"[characterisation] max_step_ratio: {r} (one per axis expected)")
+    return int(s["index_subdivisions"]), (r[0], r[1])
 
 
 @functools.cache
 def grid(pvt: str, cell: str) -> tuple[list[float], list[float]]:
     """(input transitions in s, loads in F) of the project's tables: the kit's index of this cell and
-    corner, each interval of both axes cut into [characterisation].index_subdivisions geometric steps
-    (the kit's own points stay grid points)."""
+    corner, each interval of both axes cut into the fewest geometric steps, at least
+    [characterisation].index_subdivisions, of ratio at most max_step_ratio (the kit's own points stay grid
+    points)."""
     slews, loads = kit_grid(pvt, cell)
-    n = int(settings()["index_subdivisions"])
-    return refine(slews, n), refine(loads, n)
+    n, (r1, r2) = grid_rule()
+    return refine_to_ratio(slews, n, r1), refine_to_ratio(loads, n, r2)
 
 
 def midpoint(a: float, b: float) -> float:
@@ -146,18 +175,16 @@ def corner_points(pvt: str, cell: str) -> list[tuple[float, float]]:
     return [mids[c] for c in corner_cells(slews, loads)]
 
 
-def sample_cells_from(slews: list[float], loads: list[float], n: int, seed: int) -> list[tuple[int, int]]:
-    """A fixed-seed random sample (numpy default_rng) of n grid cells other than the gate's two."""
+def midpoint_cells(slews: list[float], loads: list[float]) -> list[tuple[int, int]]:
+    """Every grid cell other than the direct gate's two (gate_cells)."""
     gate = set(gate_cells(slews, loads))
-    cands = [c for c in sorted(cell_midpoints(slews, loads)) if c not in gate]
-    if not 0 < n <= len(cands):
-        raise CharError(f"sample of {n} cells out of {len(cands)}")
-    pick = np.random.default_rng(seed).choice(len(cands), size=n, replace=False)
-    return sorted(cands[int(k)] for k in pick)
+    return [c for c in sorted(cell_midpoints(slews, loads)) if c not in gate]
 
 
-def sample_points(pvt: str, cell: str) -> list[tuple[float, float]]:
+def midpoint_points(pvt: str, cell: str) -> list[tuple[float, float]]:
+    """The geometric midpoint of every grid cell other than the direct gate's two: the midpoint gate's points,
+    where no table value was characterised."""
     slews, loads = grid(pvt, cell)
     mids = cell_midpoints(slews, loads)
-    cells_ = sample_cells_from(slews, loads, int(settings()["sample_cells"]), int(settings()["sample_seed"]))
-    return [mids[c] for c in cells_]
+    return [mids[c] for c in midpoint_cells(slews, loads)]
+

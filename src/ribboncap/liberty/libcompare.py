@@ -11,8 +11,10 @@
   direct_points: the geometric midpoints of the first interval of both axes and of the last interval
   of both axes, computed from the index), against the written Liberty interpolated there
   (interp.bilinear); gates.worst_gate at max(lib_direct_worst_rel, lib_direct_worst_abs_ps).
-  sample_verdict: the same judgement at a fixed-seed random sample of the other grid-cell midpoints
-  (delay_grid.sample_points): points the fit never saw, an accuracy gate (fails CI when missed).
+  midpoint_verdict: the same judgement at the geometric midpoint of every other grid cell of every table
+  (delay_grid.midpoint_points), where no table value was characterised: an accuracy gate (fails CI when
+  missed), accuracy.lib_direct_midpoints.<pvt>. Between its points a table is not judged: a point off the
+  midpoints (an interval's arithmetic middle, say) can miss where every midpoint passes.
 - edge_verdict: the response decks' edge values (responses.edge_items) against the written tables at the
   same grid point, judged with the direct gate.
 - record_all: the above and the independent pin-capacitance check (pincap.compare) of one corner,
@@ -118,14 +120,14 @@ def check_gate_points(pts: list[tuple[float, float]], slews: list[float], loads:
         raise CompareError("no direct point in the last interval of both axes")
 
 
-POINT_SETS = {"gate": dg.direct_points, "sample": dg.sample_points}
+POINT_SETS = {"gate": dg.direct_points, "midpoints": dg.midpoint_points}
 
 
 @trace.cached()
 @functools.cache
 def direct_runs(pvt: str, which: str = "gate") -> dict[str, dict[tuple[float, float], dict]]:
     """{cell: {(slew s, load F): {(pin, related, table): s}}} from ngspice at the off-grid points of a
-    point set ("gate": the gate's two points; "sample": the sampled grid-cell midpoints)."""
+    point set ("gate": the gate's two points; "midpoints": every other grid-cell midpoint)."""
     points = {}
     for cell in recipes.cells(pvt):
         pts = POINT_SETS[which](pvt, cell)
@@ -165,9 +167,10 @@ def direct_gate(name: str, items: dict[str, tuple[float, float]]) -> gates.Verdi
                             config.accuracy("lib_direct_worst_abs_ps") * 1e-12)
 
 
-def sample_verdict(pvt: str, lib_path: Path | None = None) -> gates.Verdict:
-    """The same judgement at the sampled grid-cell midpoints (an accuracy gate: points the fit never saw)."""
-    return direct_verdict(pvt, lib_path, "sample", f"liberty.direct_cell_sample.{pvt}")
+def midpoint_verdict(pvt: str, lib_path: Path | None = None) -> gates.Verdict:
+    """The same judgement at every other grid-cell midpoint of every table (an accuracy gate: points where no
+    table value was characterised)."""
+    return direct_verdict(pvt, lib_path, "midpoints", f"accuracy.lib_direct_midpoints.{pvt}")
 
 
 def edge_verdict(pvt: str, lib_path: Path | None = None, responses: dict | None = None) -> gates.Verdict:
@@ -180,7 +183,7 @@ def record_all(pvt: str, command: str = "ribboncap.liberty.libcompare.record_all
     that disagrees with the simulated responses raises CompareError."""
     out = {f"accuracy.lib_kit_median.{pvt}": (kit_verdict(pvt), True),
            f"accuracy.lib_direct_worst.{pvt}": (direct_verdict(pvt), True),
-           f"liberty.direct_cell_sample.{pvt}": (sample_verdict(pvt), True),
+           f"accuracy.lib_direct_midpoints.{pvt}": (midpoint_verdict(pvt), True),
            f"check.pincap_independent.{pvt}": (pincap.compare(pvt), True),
            f"check.lib_edges.{pvt}": (edge_verdict(pvt), True)}
     for fid, (v, gate) in out.items():
@@ -192,7 +195,7 @@ def record_all(pvt: str, command: str = "ribboncap.liberty.libcompare.record_all
 
 
 # The gates of each corner (<id>.<pvt>) that liberty_stage returns for the flow's gate list.
-GATE_IDS = ("accuracy.lib_kit_median", "accuracy.lib_direct_worst", "liberty.direct_cell_sample",
+GATE_IDS = ("accuracy.lib_kit_median", "accuracy.lib_direct_worst", "accuracy.lib_direct_midpoints",
             "check.pincap_independent", "check.lib_edges")
 
 
@@ -209,7 +212,8 @@ def report_lines(pvt: str, verdicts: dict[str, gates.Verdict], yosys_cells: dict
     (ours, the independent AC value, the kit's for reference) and the Yosys cells."""
     lines = [f"### PVT {pvt}", "", f"Liberty `{liberty_build.liberty_file(pvt).name}` on the index of the kit's own delay "
              f"tables of each cell (template {recipes.settings()['grid_template']}), each interval of both axes cut "
-             f"into {recipes.settings()['index_subdivisions']} geometric steps ("
+             f"into the fewest geometric steps, at least {dg.grid_rule()[0]}, of ratio at most {dg.grid_rule()[1][0]:g} "
+             f"(input transition) and {dg.grid_rule()[1][1]:g} (load) ("
              + "; ".join(f"{c}: {len(dg.grid(pvt, c)[0])} x {len(dg.grid(pvt, c)[1])}, loads up to "
                          f"{dg.grid(pvt, c)[1][-1] * 1e12:g} pF" for c in recipes.cells(pvt)) + ").", ""]
     for fid, v in verdicts.items():

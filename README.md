@@ -257,9 +257,27 @@ gives (tool runs and summed run times as `runlog` counted them):
 - Liberty: the first plan was a 3x3 grid at typ. Two 3x3 grids missed the direct-ngspice gate
   (worst |error| at most max(5 %, 2 ps) at off-grid points), and so did the kit's own 7x7 index
   (delays are concave in the input transition and output transitions in the load over the kit's first
-  intervals). The tables are written on the kit's index with each interval of both axes cut in two
-  (13 x 13), at all three PVT corners (typ, slow, fast); the history, with the measured misses and the
-  runs that made them, is in `config/study.toml` [characterisation].
+  intervals), and so did the kit's index with each interval cut in two (13 x 13) at the midpoints of its
+  first load interval (cut in two, a ratio of 4.8; the gate's two points and a sample of four midpoints had not
+  judged them). The tables are written on the kit's index with each interval of both axes cut into the fewest
+  geometric steps, at least two, no wider than a ratio of 1.7 (config `max_step_ratio`: 15 x 17 for most cells,
+  15 x 19 and 15 x 20 for sg13g2_dfrbp_2 and sg13g2_buf_4), at all three PVT corners (typ, slow, fast); the
+  history, with the measured misses and the runs that made them (`benchmarks/midpoint_scan.py`), is in
+  `config/study.toml` [characterisation].
+- The delay gates per corner (`ribboncap.liberty.libcompare`): the kit median at the kit's points; direct ngspice on
+  the kit's netlist at the geometric midpoints of the first and of the last interval of both axes
+  (`accuracy.lib_direct_worst`) and at the geometric midpoint of every other grid cell of every table
+  (`accuracy.lib_direct_midpoints`), each value within max(5 %, 2 ps) of the table interpolated there; both are
+  accuracy gates. No table value is characterised at these points, but they are not points the grid's design never
+  saw: the ratio 1.7 was chosen after a scan of the combinational cells at this grid's own midpoints at all three
+  corners (worst 0.29 of the allowance). What they do not judge: a point between a cell's midpoint and its corners is not run; the error
+  of linear interpolation is largest near an interval's middle, so a point off the midpoints can miss by a little
+  more than its cell's midpoint (the arithmetic middle of a 1.7 interval lies 3.5 % of the interval from the
+  geometric one).
+- The checker's case `c-delay-between-points` (`../shared/cases/`, references from independent runs at off-grid
+  points of sg13g2_inv_1, sg13g2_buf_4 and of sg13g2_dfrbp_1's fast setup table) is run by
+  `tests/test_case_between_points.py` on the Liberty CI writes at each corner (`ribboncap.liberty.known_points`):
+  every row within max(5 %, 2 ps), or CI fails.
 - The Liberty also holds sg13g2_nand2_1 (Yosys' abc needs three cell classes) and sg13g2_tiehi
   (the STA design ties RESET_B high through it; written with its function "1" and no arc, checked
   against a simulated output level).
@@ -309,17 +327,21 @@ gives (tool runs and summed run times as `runlog` counted them):
   numbers it compares (`ngspice.Printed`, `printed_slack`), and deck numbers are written with 12 digits.
   A run's folder holds its deck and a `.spiceinit` that names the precision, so `NGSPICE_MEAS_PRECISION=10
   ngspice -b <deck>` reruns it outside the project.
-- Grid: the kit's CONSTRAINT_4x4 index with its first interval (0.0186 - 0.516 ns) cut into four geometric
-  steps on both axes and the related axis' later intervals halved (7 x 9); a min_pulse_width table also
-  holds the transition where the full-swing floor takes over. The history of the grid and of why each
+- Grid: the kit's CONSTRAINT_4x4 index with each interval cut into the fewest geometric steps, at least three
+  of ratio at most 1.75 on the constrained axis (6 + 3 + 3 steps: 13 points) and at least two of ratio at most 2.3
+  on the related axis (4 + 2 + 2: 9 points), 13 x 9; a min_pulse_width table (the constrained axis' 13 points) also
+  holds the transition where the full-swing floor takes over. The 7 x 9 grid before it missed at midpoints of the
+  constrained axis' wide intervals by up to 3.83 times the allowance (slow hold_rising fall_constraint at D 0.808 ns,
+  CLK 2.11 ns), where the gate's sample had not looked. The history of the grid and of why each
   step was needed is in `config/study.toml` [characterisation.constraints].
 - Gates per table and corner (`ribboncap.liberty.constraint_check`): the kit median (25 %, plain
   netlists), direct ngspice on the kit's netlist at the first and the last interval of both axes, at the
   points where earlier grids missed (config `fixed_direct_points`: hold 0.225/0.043 ns, setup 0.028/0.808
-  ns, RESET_B min_pulse_width 0.075 ns, judged on every run whatever the grid) and at a fixed-seed sample of
-  other grid-cell midpoints of the written grid (max(5 %, 2 ps); the sample is `liberty.direct_cell_sample`;
-  the grid was refined after misses at earlier grids' sampled midpoints, so the sample is not a set the
-  grid's design never saw), and the sign check: the written value plus the margin meets the criterion in
+  ns, RESET_B min_pulse_width 0.075 ns, judged on every run whatever the grid) and at the geometric midpoint of
+  every other grid cell of the written grid (max(5 %, 2 ps); `accuracy.lib_direct_midpoints.constraints`, an
+  accuracy gate; the grid was refined after misses at earlier grids' midpoints, so these points are not a set the
+  grid's design never saw: the step ratios were chosen from scans of the same kind of points on the earlier grid),
+  and the sign check: the written value plus the margin meets the criterion in
   ngspice, minus the margin does not. The sign check's decks (`ribboncap.liberty.sign_check`, templates
   `sign_*.sp`, one copy of the cell per deck, the CLK edge at one time in all three runs of an arc) are
   written and judged apart from the characterisation's scenarios, so a fault there is not repeated in the
