@@ -215,18 +215,17 @@ def test_gate_points_first_and_last_interval_off_grid(arc, monkeypatch):
         assert p[0] not in i1 and (i2 is None or p[1] not in i2)
     kit_pts = [0.0186, 0.51636, 1.263, 2.5074]
     assert all(any(math.isclose(k, v / NS, rel_tol=1e-9) for v in i1) for k in kit_pts)
-    # each kit interval cut into the fewest geometric steps, at least n, of ratio at most r (equal ratios inside it)
-    (n1, n2), (r1, r2) = cs.grid_rule()
-    for axis, n, r in ((i1, n1, r1), (i2, n2, r2)):
+    # each kit interval cut into the configured count of geometric steps (equal ratios inside it)
+    p1, p2 = cs.grid_rule()
+    for axis, pieces in ((i1, p1), (i2, p2)):
         if axis is None:
             continue
-        for a, b in zip(kit_pts, kit_pts[1:]):
+        assert len(pieces) == len(kit_pts) - 1 and len(axis) == sum(pieces) + 1
+        for (a, b), n in zip(zip(kit_pts, kit_pts[1:]), pieces):
             inside = [v for v in axis if a * NS * (1 - 1e-9) <= v <= b * NS * (1 + 1e-9)]
             ratios = [y / x for x, y in zip(inside, inside[1:])]
-            k = len(ratios)
-            assert k >= n and max(ratios) <= r * (1 + 1e-9) and max(ratios) == pytest.approx(min(ratios))
-            assert k == n or (b / a) ** (1 / (k - 1)) > r
-    assert len(i1) == 13 and (i2 is None or len(i2) == 9)
+            assert len(ratios) == n and max(ratios) == pytest.approx(min(ratios))
+            assert max(ratios) == pytest.approx((b / a) ** (1 / n))
 
 
 def test_floor_points_step_towards_the_corner(monkeypatch):

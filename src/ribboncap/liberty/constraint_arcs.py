@@ -1,8 +1,8 @@
 """Constraint arcs of the D flip-flops (recipes.FFS): which arcs (Arc, arcs_of: setup_rising and hold_rising on
 D, recovery_rising and removal_rising on RESET_B, min_pulse_width on CLK and RESET_B, as the kit's Liberty lists
 them for these cells), which of them the active sample characterises at a corner (sample_arcs), the kit's
-constraint index of a corner (kit_index, index_grid: each interval cut into the fewest geometric steps, at least
-index_subdivisions, of ratio at most max_step_ratio, one pair per axis) and the sign check's point (check_point), the criterion's text
+constraint index of a corner (kit_index, index_grid: each kit interval cut into the geometric steps
+interval_pieces gives, per axis) and the sign check's point (check_point), the criterion's text
 (criterion_text) and the runs' counts per timing_type and category (RUNS, SECONDS, POINTS, benchmark_rows). The criterion and the
 search are described in constraints' docstring.
 """
@@ -151,25 +151,33 @@ def kit_index(pvt: str, one_axis: bool) -> tuple[tuple[float, ...], ...]:
     return tuple(tuple(x) for x in index_from(lib, name, var, corner_.resolve(pvt).header))
 
 
-def grid_rule() -> tuple[tuple[int, int], tuple[float, float]]:
-    """((least steps per kit interval of index_1, of index_2), (largest step ratio of index_1, of index_2)) from
-    config [characterisation.constraints]; a one-axis table takes index_1's."""
-    s = settings()
-    n = [int(v) for v in s["index_subdivisions"]]
-    r = [float(v) for v in s["max_step_ratio"]]
-    if len(n) != 2 or len(r) != 2:
-        raise ConstraintError(f"index_subdivisions {n} and max_step_ratio {r}: one per axis expected")
-    return (n[0], n[1]), (r[0], r[1])
+def grid_rule() -> tuple[tuple[int, ...], tuple[int, ...]]:
+    """The geometric steps each kit interval is cut into, per axis ((index_1's), (index_2's)), from config
+    [characterisation.constraints] interval_pieces; a one-axis table takes index_1's."""
+    p = settings()["interval_pieces"]
+    if len(p) != 2 or any(not row or any(int(n) < 1 for n in row) for row in p):
+        raise ConstraintError(f"interval_pieces {p}: one list of counts of at least 1 per axis expected")
+    return tuple(int(n) for n in p[0]), tuple(int(n) for n in p[1])
+
+
+def refine_pieces(vals: list[float], pieces: tuple[int, ...]) -> list[float]:
+    """The index with its k-th interval cut into pieces[k] geometric steps (the index's own points stay points)."""
+    if len(pieces) != len(vals) - 1:
+        raise ConstraintError(f"{len(pieces)} piece counts for an index of {len(vals) - 1} intervals")
+    out: list[float] = []
+    for k, n in enumerate(pieces):
+        out += dg.refine(vals[k:k + 2], n)[:-1]
+    return out + [vals[-1]]
 
 
 def index_grid(pvt: str, arc: Arc) -> tuple[list[float], list[float] | None]:
     """(constrained transitions s, related transitions s or None for one axis): the kit's constraint
-    index with each interval cut into the fewest geometric steps, at least index_subdivisions[axis], of ratio
-    at most max_step_ratio[axis] (delay_grid.refine_to_ratio; history in config)."""
-    (n1, n2), (r1, r2) = grid_rule()
+    index with each interval cut into the geometric steps interval_pieces gives for its axis (history in
+    config)."""
+    p1, p2 = grid_rule()
     idx = kit_index(pvt, arc.one_axis)
-    i1 = dg.refine_to_ratio(list(idx[0]), n1, r1)
-    return (i1, None) if arc.one_axis else (i1, dg.refine_to_ratio(list(idx[1]), n2, r2))
+    i1 = refine_pieces(list(idx[0]), p1)
+    return (i1, None) if arc.one_axis else (i1, refine_pieces(list(idx[1]), p2))
 
 
 def check_point(pvt: str, arc: Arc) -> tuple[float, float | None]:

@@ -45,8 +45,8 @@ with the maximum step times timestep_retry_factor, at most timestep_retries time
 
 Grid: the kit Liberty's constraint index of the corner (lu_table_template `template`: index_1
 constrained_pin_transition, index_2 related_pin_transition; `mpw_template`: index_1 only), each interval
-cut into the fewest geometric steps, at least index_subdivisions, of ratio at most max_step_ratio (one of each
-per axis; delay_grid.refine_to_ratio), and a min_pulse_width table's floor_points added. Only the index is read from the kit.
+cut into the geometric steps config interval_pieces gives for it (per axis; constraint_arcs.refine_pieces), and a
+min_pulse_width table's floor_points added. Only the index is read from the kit.
 
 Counts: points, runs and ngspice seconds per timing_type and category (grid search, reference, direct, sign check:
 constraint_arcs.POINTS, RUNS, SECONDS) for the report's benchmark figures and the printed runs per point.

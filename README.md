@@ -327,12 +327,14 @@ gives (tool runs and summed run times as `runlog` counted them):
   numbers it compares (`ngspice.Printed`, `printed_slack`), and deck numbers are written with 12 digits.
   A run's folder holds its deck and a `.spiceinit` that names the precision, so `NGSPICE_MEAS_PRECISION=10
   ngspice -b <deck>` reruns it outside the project.
-- Grid: the kit's CONSTRAINT_4x4 index with each interval cut into the fewest geometric steps, at least three
-  of ratio at most 1.75 on the constrained axis (6 + 3 + 3 steps: 13 points) and at least two of ratio at most 2.3
-  on the related axis (4 + 2 + 2: 9 points), 13 x 9; a min_pulse_width table (the constrained axis' 13 points) also
-  holds the transition where the full-swing floor takes over. The 7 x 9 grid before it missed at midpoints of the
-  constrained axis' wide intervals by up to 3.83 times the allowance (slow hold_rising fall_constraint at D 0.808 ns,
-  CLK 2.11 ns), where the gate's sample had not looked. The history of the grid and of why each
+- Grid: the kit's CONSTRAINT_4x4 index with its three intervals cut into 6, 3 and 2 geometric steps on the
+  constrained axis and 7, 2 and 2 on the related axis (config `interval_pieces`: 12 x 12); a min_pulse_width table
+  (the constrained axis' 12 points) also holds the transition where the full-swing floor takes over. The 7 x 9 grid
+  before it missed at midpoints of the constrained axis' wide intervals by up to 3.83 times the allowance (slow
+  hold_rising fall_constraint at D 0.808 ns, CLK 2.11 ns), where the gate's sample had not looked; a 13 x 9 grid
+  then missed at midpoints of the related axis' interval [0.225, 0.516] ns by up to 1.65 times. The counts were set
+  from those midpoint scans (`benchmarks/midpoint_scan.py constraint`), so the midpoints the gate judges are not
+  points the grid's design never saw. The history of the grid and of why each
   step was needed is in `config/study.toml` [characterisation.constraints].
 - Gates per table and corner (`ribboncap.liberty.constraint_check`): the kit median (25 %, plain
   netlists), direct ngspice on the kit's netlist at the first and the last interval of both axes, at the
