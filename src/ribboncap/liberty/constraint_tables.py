@@ -161,19 +161,26 @@ def slope_hint(i: int, j: int, found: dict[tuple[int, int], Search]) -> float | 
 
 
 def search_table(cell: str, arc: Arc, pvt: str) -> Table:
-    """One table's grid searches in order (seed_for), one ngspice run at a time."""
+    """One table's grid searches, each seeded as seed_for and slope_hint say from points above it and to its left.
+    Point (i, j) needs only points (i', j') with i' <= i and j' <= j, so the table is walked by anti-diagonals
+    (i + j = 0, 1, ...): the points of one anti-diagonal run side by side, each after every point its seed reads,
+    with the same seeds as a walk row by row would give. One ngspice run at a time per search."""
     i1, i2 = grid(cell, arc, pvt)
     cols = [None] if i2 is None else list(range(len(i2)))
     vals: dict[tuple[int, int], float] = {}
     found: dict[tuple[int, int], Search] = {}
-    for i in range(len(i1)):
-        for j in cols:
-            jj = 0 if j is None else j
-            seed, kind = seed_for(i, jj, i1, i2, vals)
-            r = srch.search(cell, arc, pvt, i1[i], None if i2 is None else i2[jj], "pushout", "copy", "grid", seed, kind,
-                            slope_hint(i, jj, found))
-            vals[(i, jj)] = r.value
-            found[(i, jj)] = r
+
+    def one(i: int, jj: int) -> Search:
+        seed, kind = seed_for(i, jj, i1, i2, vals)
+        return srch.search(cell, arc, pvt, i1[i], None if i2 is None else i2[jj], "pushout", "copy", "grid", seed, kind,
+                           slope_hint(i, jj, found))
+    width = len(cols)
+    with ThreadPoolExecutor(max_workers=max(1, min(width, len(i1), runlog.workers()))) as pool:
+        for t in range(len(i1) + width - 1):
+            diag = [(i, t - i) for i in range(len(i1)) if 0 <= t - i < width]
+            for (i, jj), r in zip(diag, pool.map(lambda p: one(*p), diag)):
+                vals[(i, jj)] = r.value
+                found[(i, jj)] = r
     if i2 is None:
         return Table(list(i1), [], [[vals[(i, 0)] for i in range(len(i1))]])
     return Table(list(i1), list(i2), [[vals[(i, j)] for j in cols] for i in range(len(i1))])

@@ -303,6 +303,8 @@ gives (tool runs and summed run times as `runlog` counted them):
   neighbour plus the step the row above took) and searched by `certify`: a Newton step from the seed's run
   with the gap's slope where the neighbouring search ended, then inverse-quadratic or secant steps, until a
   failing and a passing run lie at most 0.125 ps apart; the value is where the gap crosses 0 between them.
+  A point's seed reads only points above it and to its left, so a table is walked by anti-diagonals, the points of
+  one anti-diagonal side by side (`constraint_tables.search_table`; the seeds are those of a walk row by row).
   Either way the boundary lies within 0.125 ps of the written value, and one point searched from two
   different starts agrees within 0.25 ps (`tests/test_constraints.py`). Removal is searched by halvings to 1
   ps (the output either stays in its band or flips: no continuous function to follow; seeded: steps out from
