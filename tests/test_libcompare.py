@@ -84,6 +84,30 @@ def test_direct_midpoint_gate_passes(pvt):
     assert v.passed, v.text()
 
 
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_midpoint_gate_catches_one_grid_value_moved(sign):
+    """The typ Liberty's sg13g2_inv_1 cell_rise with one interior grid value moved by 6 allowances (up, then down):
+    the midpoint gate on the same runs fails, its worst item at one of the four grid cells around that value, and
+    the rest of the midpoints pass as written."""
+    pvt, key = "typ", ("sg13g2_inv_1", "Y", "A", "cell_rise")
+    lib, tabs = lc._ours(ch.liberty_file(pvt), pvt)
+    h = liberty_io.read_header(lib)
+    runs = lc.direct_runs(pvt, "midpoints")
+    assert lc.direct_gate("as written", lc.direct_items_from(tabs, runs, h.time_s, h.cap_f)).passed
+    i1, i2, vals = tabs[key]
+    a, b = len(i1) // 2, len(i2) // 2
+    moved = [list(r) for r in vals]
+    moved[a][b] += sign * 6 * max(0.05 * vals[a][b], 2e-12 / h.time_s)
+    v = lc.direct_gate("moved", lc.direct_items_from({**tabs, key: (i1, i2, moved)}, runs, h.time_s, h.cap_f))
+    assert not v.passed, v.text()
+    cell_, point = v.worst_item.split("@")
+    assert cell_ == "sg13g2_inv_1/A->Y/cell_rise"
+    x, y = (float(t) for t in point.split(","))
+    assert i1[a - 1] < x < i1[a + 1] and i2[b - 1] < y < i2[b + 1], (v.worst_item, i1[a], i2[b])
+    others = {k: m for k, m in v.detail.items() if not k.startswith("sg13g2_inv_1/A->Y/cell_rise@")}
+    assert others and lc.direct_gate("others", {k: m[:2] for k, m in others.items()}).passed
+
+
 @pytest.mark.parametrize("pvt", PVTS)
 @pytest.mark.builds("liberty.sg13g2_inv_1", "liberty.sg13g2_buf_4")
 def test_edges_and_responses_agree(pvt):

@@ -6,6 +6,7 @@ are constraint_search's; the grid is described in constraints' docstring.
 from __future__ import annotations
 
 import functools
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 from ribboncap import runlog
@@ -160,6 +161,20 @@ def slope_hint(i: int, j: int, found: dict[tuple[int, int], Search]) -> float | 
     return None
 
 
+_GRID_SEARCHES: list[threading.BoundedSemaphore] = []
+_GRID_LOCK = threading.Lock()
+
+
+def _grid_searches() -> threading.BoundedSemaphore:
+    """At most runlog.workers() grid searches in flight in the process, whatever the tables side by side: each holds
+    its own circuit, and more circuits in flight than the ngspice sessions kept (decks.session) would make the
+    sessions source a circuit on nearly every run."""
+    with _GRID_LOCK:
+        if not _GRID_SEARCHES:
+            _GRID_SEARCHES.append(threading.BoundedSemaphore(runlog.workers()))
+        return _GRID_SEARCHES[0]
+
+
 def search_table(cell: str, arc: Arc, pvt: str) -> Table:
     """One table's grid searches, each seeded as seed_for and slope_hint say from points above it and to its left.
     Point (i, j) needs only points (i', j') with i' <= i and j' <= j, so the table is walked by anti-diagonals
@@ -172,8 +187,9 @@ def search_table(cell: str, arc: Arc, pvt: str) -> Table:
 
     def one(i: int, jj: int) -> Search:
         seed, kind = seed_for(i, jj, i1, i2, vals)
-        return srch.search(cell, arc, pvt, i1[i], None if i2 is None else i2[jj], "pushout", "copy", "grid", seed, kind,
-                           slope_hint(i, jj, found))
+        with _grid_searches():
+            return srch.search(cell, arc, pvt, i1[i], None if i2 is None else i2[jj], "pushout", "copy", "grid", seed,
+                               kind, slope_hint(i, jj, found))
     width = len(cols)
     with ThreadPoolExecutor(max_workers=max(1, min(width, len(i1), runlog.workers()))) as pool:
         for t in range(len(i1) + width - 1):
