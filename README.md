@@ -304,7 +304,10 @@ gives (tool runs and summed run times as `runlog` counted them):
   with the gap's slope where the neighbouring search ended, then inverse-quadratic or secant steps, until a
   failing and a passing run lie at most 0.125 ps apart; the value is where the gap crosses 0 between them.
   A point's seed reads only points above it and to its left, so a table is walked by anti-diagonals, the points of
-  one anti-diagonal side by side (`constraint_tables.search_table`; the seeds are those of a walk row by row).
+  one anti-diagonal side by side (`constraint_tables.search_table`; the seeds are those of a walk row by row: a
+  12 x 12 recovery_rising table walked both ways gave the same values), at most one grid search per slot in flight
+  in the process (more circuits in flight than the sessions kept made the sessions source a circuit on nearly every
+  run: a main job started so ran at about 1.3 s of a core per ngspice run, against 0.3 s).
   Either way the boundary lies within 0.125 ps of the written value, and one point searched from two
   different starts agrees within 0.25 ps (`tests/test_constraints.py`). Removal is searched by halvings to 1
   ps (the output either stays in its band or flips: no continuous function to follow; seeded: steps out from
