@@ -333,11 +333,12 @@ gives (tool runs and summed run times as `runlog` counted them):
   A run's folder holds its deck and a `.spiceinit` that names the precision, so `NGSPICE_MEAS_PRECISION=10
   ngspice -b <deck>` reruns it outside the project.
 - Grid: the kit's CONSTRAINT_4x4 index with its three intervals cut into 6, 3 and 2 geometric steps on the
-  constrained axis and 7, 2 and 2 on the related axis (config `interval_pieces`: 12 x 12); a min_pulse_width table
+  constrained axis and 7, 3 and 2 on the related axis (config `interval_pieces`: 12 x 13); a min_pulse_width table
   (the constrained axis' 12 points) also holds the transition where the full-swing floor takes over. The 7 x 9 grid
   before it missed at midpoints of the constrained axis' wide intervals by up to 3.83 times the allowance (slow
   hold_rising fall_constraint at D 0.808 ns, CLK 2.11 ns), where the gate's sample had not looked; a 13 x 9 grid
-  then missed at midpoints of the related axis' interval [0.225, 0.516] ns by up to 1.65 times. The counts were set
+  then missed at midpoints of the related axis' interval [0.225, 0.516] ns by up to 1.65 times, and a 12 x 12 grid
+  (the related axis 7, 2, 2) in CI at slow at [0.516, 1.263] ns by 1.11 times. The counts were set
   from those midpoint scans (`benchmarks/midpoint_scan.py constraint`), so the midpoints the gate judges are not
   points the grid's design never saw. The history of the grid and of why each
   step was needed is in `config/study.toml` [characterisation.constraints].
