@@ -32,10 +32,17 @@ of main with an empty HOME (`env -u HOME CI=true taskset -c <cores> bash .ci/run
 
 | commit | cores | beside it | exit | tests | wall time of `.ci/run` | ngspice runs (summed s) |
 |---|---|---|---|---|---|---|
+| 5764a72 (2026-12-20) | 8 | nothing | 1 | 1377 passed, 5 failed | 1861 s | 13 070 (9 075 s) |
 | 7671f00 | 4 (`taskset -c 0-3`) | `ribboncap run` on the other four | 0 | 1367 passed | 2764 s | 5 333 (5 941 s) |
 | 7671f00 | 2 (`taskset -c 0,1`) | nothing | 1 | 1367 passed | 3924 s | 5 333 (5 502 s) |
 | 6dfe6fa | 2 (`taskset -c 0,1`) | nothing | 1 | 1365 passed | 3995 s | 5 321 (5 649 s) |
 
+The 5764a72 row is a run of this session's grids (12 x 12 constraint tables, 15 x 17 delay tables, every grid-cell
+midpoint judged): its five failures are one miss of the constraint midpoint gate at slow (sg13g2_dfrbp_1 setup_rising
+fall_constraint, 1.11 of the allowance at the related axis' interval [0.516, 1.263] ns), which the next commit's grid
+(12 x 13) answers; it ran 2.4 times the ngspice runs of 7671f00 in less wall time than 7671f00 on 4 cores, because a
+constraint table's points now run by anti-diagonals (one table's searches had run one after another). It was not
+run on 2 or 4 cores: on 2 cores CI is expected to stay past the specification's 60 minutes (not measured).
 On 4 cores CI passes, within the specification's 60 minutes and past the 30-minute goal (it shared the
 machine with a main job). On 2 cores every test passes and `ribboncap check-time` fails the run: it is past the specification's 60
 minutes, and the goal of 30 minutes on 2 cores is missed by more than a factor of two; on a machine of 2 cores
