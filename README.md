@@ -39,8 +39,10 @@ of main with an empty HOME (`env -u HOME CI=true taskset -c <cores> bash .ci/run
 
 The 5764a72 row is a run of this session's grids (12 x 12 constraint tables, 15 x 17 delay tables, every grid-cell
 midpoint judged): its five failures are one miss of the constraint midpoint gate at slow (sg13g2_dfrbp_1 setup_rising
-fall_constraint, 1.11 of the allowance at the related axis' interval [0.516, 1.263] ns), which the next commit's grid
-(12 x 13) answers; it ran 2.4 times the ngspice runs of 7671f00 in less wall time than 7671f00 on 4 cores, because a
+fall_constraint, 1.11 of the allowance at the related axis' interval [0.516, 1.263] ns); the next commit cuts that
+interval into three (12 x 13). CI was not run to its end at that commit in this session (a run beside the main job
+was stopped for time); the main job at that commit judges the same arcs with the same code (its gates are in
+`reports/study.md`). The 5764a72 run ran 2.4 times the ngspice runs of 7671f00 in less wall time than 7671f00 on 4 cores, because a
 constraint table's points now run by anti-diagonals (one table's searches had run one after another). It was not
 run on 2 or 4 cores: on 2 cores CI is expected to stay past the specification's 60 minutes (not measured).
 On 4 cores CI passes, within the specification's 60 minutes and past the 30-minute goal (it shared the
@@ -75,6 +77,18 @@ figures are those of the current run only: the test session and `ribboncap run` 
 `build/figures.json`.
 
 ## The main job's runs behind `reports/`
+
+Run D, 2026-12-20: the first command on a fresh clone at 48d5420 (this session's grids: 15 x 17 delay tables and
+12 x 13 constraint tables, every grid-cell midpoint judged), on 8 cores; for most of its constraint tables a
+one-off characterisation of the committed sample's recipe ran beside it. Its delay gates at every corner, with all
+six cells: accuracy.lib_direct_midpoints worst 0.293 (typ), 0.281 (slow), 0.284 (fast) of the allowance
+(sg13g2_inv_1 fall_transition and sg13g2_nand2_1 cell_rise), accuracy.lib_direct_worst 0.125 / 0.124 / 0.136, the
+kit medians 6.8 / 6.3 / 6.7 %. Run D had not reached its end when this session stopped: at 4878 s its constraint
+midpoint searches (2439 a corner) were a fifth done, so its constraint gates, the STA stage and its report are not
+known; the one-off characterisation beside it and the earlier stops of this session (a 13 x 9 grid, a walk that
+sourced a circuit on nearly every run) made it long. The main job at 48d5420 has therefore not been shown to end.
+The report and histograms below are still run A's (2bcb417, the grids before this session's); the figures above are
+read from run D's `build/figures.json`.
 
 The first command above was run on 2026-12-19 on a fresh clone of main at commit 2bcb417 (run A), and then on a
 fresh clone at 242fee8 (run B, the commit the issue on run lengths started from), each on 8 cores with nothing
