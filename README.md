@@ -83,12 +83,15 @@ Run D, 2026-12-20: the first command on a fresh clone at 48d5420 (this session's
 one-off characterisation of the committed sample's recipe ran beside it. Its delay gates at every corner, with all
 six cells: accuracy.lib_direct_midpoints worst 0.293 (typ), 0.281 (slow), 0.284 (fast) of the allowance
 (sg13g2_inv_1 fall_transition and sg13g2_nand2_1 cell_rise), accuracy.lib_direct_worst 0.125 / 0.124 / 0.136, the
-kit medians 6.8 / 6.3 / 6.7 %. Run D had not reached its end when this session stopped: at 4878 s its constraint
-midpoint searches (2439 a corner) were a fifth done, so its constraint gates, the STA stage and its report are not
-known; the one-off characterisation beside it and the earlier stops of this session (a 13 x 9 grid, a walk that
-sourced a circuit on nearly every run) made it long. The main job at 48d5420 has therefore not been shown to end.
-The report and histograms below are still run A's (2bcb417, the grids before this session's); the figures above are
-read from run D's `build/figures.json`.
+kit medians 6.8 / 6.3 / 6.7 %. Its constraint gates at every corner, all three flops, every arc
+(12 x 13): accuracy.lib_direct_midpoints.constraints worst 0.736 (typ, sg13g2_dfrbpq_1 hold_rising fall_constraint),
+0.860 (slow, sg13g2_dfrbp_1 hold_rising fall_constraint), 0.557 (fast), all at D 0.391, CLK 0.599 ns; the direct gate
+0.704 / 0.456 / 0.316; the sign check and the named-miss check passed; no arc missed. At 6450 s it was in its last
+stage (the coupled ngspice path) and it ended with exit 0 in 6559 s (with `scripts/install`). The committed sample
+it wrote is byte for byte the committed copy.
+`reports/study.md` is now run D's (copied from its clone; `git status` there showed only that file changed); the
+paragraphs below describe runs A to C of 2026-12-19 (the grids before this session's), whose figures that report no
+longer holds.
 
 The first command above was run on 2026-12-19 on a fresh clone of main at commit 2bcb417 (run A), and then on a
 fresh clone at 242fee8 (run B, the commit the issue on run lengths started from), each on 8 cores with nothing

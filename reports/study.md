@@ -1,6 +1,6 @@
 # ribboncap study report
 
-Made by `ribboncap run` (the main job on its embedded default) from commit 2bcb417ffeeb1bebc651f1c485248094391de981 (clean), finished 2026-12-19T05:50+00:00. Tool runs of that command: klayout: 135 runs, 0.1 s summed, magic: 135 runs, 35.3 s summed, ngspice: 22817 runs, 6740.1 s summed, sta: 47 runs, 3.9 s summed, yosys: 4 runs, 0.5 s summed; workers busy with tool runs 90 % of 8; wall time 941 s on 8 cores (a benchmark figure, not a test).
+Made by `ribboncap run` (the main job on its embedded default) from commit 48d542031ba23698d3a0bbf31817958e3691a324 (clean), finished 2026-12-20T06:22+00:00. Tool runs of that command: klayout: 135 runs, 0.2 s summed, magic: 135 runs, 46.6 s summed, ngspice: 63014 runs, 50520.6 s summed, sta: 47 runs, 7.6 s summed, yosys: 4 runs, 0.6 s summed; workers busy with tool runs 97 % of 8; wall time 6493 s on 8 cores (a benchmark figure, not a test).
 
 Crosstalk, STA and Liberty stages (the spine): three parallel Metal2 lines (aggressor A, victim V, aggressor B), minimum width, 200 um, over substrate, spacing [1, 2, 4] x minimum; victim into sg13g2_dfrbp_1/D driven by sg13g2_buf_4, aggressors by sg13g2_inv_1.
 
@@ -13,7 +13,7 @@ Made by `ribboncap run`: KLayout draws each structure (the committed GDS in test
 - Methods compared with Magic in this run: area_perimeter, single_wire, three_conductor, two_wire; not run: none.
 - Geometry corners compared with Magic in this run: nominal; not run: delay, race (Magic extracts the drawn geometry only; the methods' corner values stand beside the field solution's in the independent check).
 
-Benchmark figure (not a test): 135 Magic runs, 35.6 s summed, 4.5 s wall time on 8 workers.
+Benchmark figure (not a test): 135 Magic runs, 46.8 s summed, 6.0 s wall time on 8 workers.
 
 ### Magic per unit length (aF/um, (C(200 um) - C(50 um)) / 150 um)
 
@@ -264,8 +264,8 @@ Lecture 8, Local and Global Interconnects, "Modeling Interconnects – layout ca
 Made by `ribboncap run`. A two-dimensional electrostatic solver of each structure's cross-section (ribboncap.extraction.field2d: finite volumes on a graded tensor grid, scipy.sparse, one sparse LU per cross-section): the three lines, the planes as drawn, the substrate as ground at the top of the ITF's trench slab, the kit ITF's dielectric slabs on every layer (the process specification's thicknesses differ below Metal2: ILD1 0.54 um against the ITF's 0.50 um, ILD0's nitride 50 nm against 40 nm; the solver uses the ITF, as the specification names it as the interconnect stack).
 
 - 2-D means infinite length: the field values are per unit length with no line-end term; the line-end term comes from Magic's 10 um structures only.
-- Grid: 0.005 um cells at every conductor corner inside the domain, growing by 1.15, domain +-200 um wide and 200 um high, zero-flux outer walls. Each value is reported from one more refinement (every grid interval bisected) when it moved by at most 1%, else not reported; the largest change in this run: 0.23 % (V-B of Metal1.two_planes.s4x.delay).
-- Benchmark figure (not a test): 135 cross-sections, 34780 to 110254 unknowns at the base grid and 139119 to 441955 refined; 42.7 s wall.
+- Grid: 0.005 um cells at every conductor corner inside the domain, growing by 1.15, domain +-200 um wide and 200 um high, zero-flux outer walls. Each value is reported from one more refinement (every grid interval bisected) when it moved by at most 1%, else not reported; the largest change in this run: 0.23 % (A-V of Metal1.two_planes.s4x.delay).
+- Benchmark figure (not a test): 135 cross-sections, 34780 to 110254 unknowns at the base grid and 139119 to 441955 refined; 64.8 s wall.
 
 - Field solves in this run: 135 of 135 (sample 'all'); geometry corners solved: delay, nominal, race.
 - Magic at the delay and race geometry: not run (Magic extracts the drawn layout only; the corner widths are off the 5 nm drawing grid and the metal thickness is the tech's).
@@ -589,60 +589,60 @@ Made by `python -c 'from ribboncap.timing import sta; sta.spine_sta()'`. Slacks,
 - SPEF composition (spef.compose): data victim ground = Cg V + Cm V-B (line B quiet, not in the design), victim-aggressor coupling = Cm A-V, aggressor ground = Cg A + Cm A-B, clock wire ground = Cg V + Cm A-V + Cm V-B (its neighbours quiet, not in the design); a term the method gives none for is left out (each SPEF's notes name it).
 - Spine: Metal2, substrate, 200 um, spacing 1x the minimum; clock driver sg13g2_buf_4.
 - Magic gives the drawn (nominal) geometry only: its analysis pair is not run and its nominal pair stands in place of the delay and race geometry.
-- Slacks against coupled ngspice (magic's pairs that ran, both analyses and data edges, 40 ngspice runs): push-out: ff2 takes the right value with CLK->Q at most 1.1 x the reference run's (the Liberty's criterion); capture: ff2's Q ends at the right value, whatever its delay; sta.vs_ngspice: worst |STA slack - ngspice slack|/(rel*ngspice whole path) 0.8365 against 1 (met; worst item project.magic.nominal.hold.fall).
+- Slacks against coupled ngspice (magic's pairs that ran, both analyses and data edges, 40 ngspice runs): push-out: ff2 takes the right value with CLK->Q at most 1.1 x the reference run's (the Liberty's criterion); capture: ff2's Q ends at the right value, whatever its delay; sta.vs_ngspice: worst |STA slack - ngspice slack|/(rel*ngspice whole path) 0.8336 against 1 (met; worst item project.magic.nominal.hold.fall).
 - Magic reports no coupling between second neighbours (A-B), so the aggressor's ground in the SPEF made from Magic is its Cg A alone: Cm A-B is left out, not written as 0, as that SPEF's notes say (the field solution's A-B coupling of each family is in the field section).
 
 | method | pair | analysis | PVT | geometry | slack, kit Liberty | slack, project Liberty | STA path rise | STA path fall | ngspice path rise | ngspice path fall | STA clk latency | ngspice clk latency (2nd / 3rd edge) | status | sign-off model |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| magic | analysis | setup | slow | delay | not run | not run | not run | not run | not run | not run | not run | not run | not run: CornerUnavailable: Magic gives only ('nominal',) (drawn geometry), not 'delay' | yes; paths met (0.599 of the allowance; worst magic.nominal.setup.fall) |
-| magic | analysis | hold | fast | race | not run | not run | not run | not run | not run | not run | not run | not run | not run: CornerUnavailable: Magic gives only ('nominal',) (drawn geometry), not 'race' | yes; paths met (0.599 of the allowance; worst magic.nominal.setup.fall) |
-| magic | nominal | setup | slow | nominal (in place of delay) | 1.4621 | 1.4885 | 0.5227 | 0.4659 | 0.5050 | 0.4396 | 0.2226 | 0.2212 / 0.2212 | run | yes; paths met (0.599 of the allowance; worst magic.nominal.setup.fall) |
-| magic | nominal | hold | fast | nominal (in place of race) | 0.1265 | 0.1134 | 0.2299 | 0.2067 | 0.2227 | 0.1968 | 0.1064 | 0.1060 / 0.1060 | run | yes; paths met (0.599 of the allowance; worst magic.nominal.setup.fall) |
-| single_wire | analysis | setup | slow | delay | 1.4855 (+0.0234) | 1.4967 (+0.0081) | 0.4305 (-0.0922) | 0.3856 (-0.0804) | 0.4424 (-0.0626) | 0.3898 (-0.0498) | 0.1305 (-0.0921) | 0.1310 (-0.0903) / 0.1310 (-0.0902) | run | yes; paths met (0.291 of the allowance; worst single_wire.nominal.hold.rise) |
-| single_wire | analysis | hold | fast | race | 0.1314 (+0.0049) | 0.1176 (+0.0042) | 0.1900 (-0.0399) | 0.1726 (-0.0341) | 0.1955 (-0.0272) | 0.1752 (-0.0215) | 0.0667 (-0.0398) | 0.0671 (-0.0390) / 0.0671 (-0.0390) | run | yes; paths met (0.291 of the allowance; worst single_wire.nominal.hold.rise) |
-| single_wire | nominal | setup | slow | nominal | 1.4854 (+0.0233) | 1.4967 (+0.0081) | 0.4307 (-0.0920) | 0.3857 (-0.0802) | 0.4426 (-0.0624) | 0.3900 (-0.0496) | 0.1307 (-0.0919) | 0.1312 (-0.0900) / 0.1312 (-0.0900) | run | yes; paths met (0.291 of the allowance; worst single_wire.nominal.hold.rise) |
-| single_wire | nominal | hold | fast | nominal | 0.1313 (+0.0048) | 0.1176 (+0.0042) | 0.1905 (-0.0394) | 0.1730 (-0.0337) | 0.1962 (-0.0265) | 0.1758 (-0.0210) | 0.0671 (-0.0393) | 0.0677 (-0.0384) / 0.0677 (-0.0384) | run | yes; paths met (0.291 of the allowance; worst single_wire.nominal.hold.rise) |
-| two_wire | analysis | setup | slow | delay | 1.4720 (+0.0099) | 1.4964 (+0.0078) | 0.4823 (-0.0404) | 0.4307 (-0.0352) | 0.4807 (-0.0243) | 0.4207 (-0.0189) | 0.1823 (-0.0403) | 0.1830 (-0.0382) / 0.1830 (-0.0382) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
-| two_wire | analysis | hold | fast | race | 0.1293 (+0.0028) | 0.1152 (+0.0018) | 0.2079 (-0.0220) | 0.1879 (-0.0187) | 0.2093 (-0.0134) | 0.1863 (-0.0105) | 0.0846 (-0.0219) | 0.0856 (-0.0205) / 0.0856 (-0.0205) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
-| two_wire | nominal | setup | slow | nominal | 1.4719 (+0.0099) | 1.4964 (+0.0079) | 0.4821 (-0.0406) | 0.4306 (-0.0354) | 0.4805 (-0.0246) | 0.4205 (-0.0191) | 0.1821 (-0.0405) | 0.1828 (-0.0384) / 0.1828 (-0.0384) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
-| two_wire | nominal | hold | fast | nominal | 0.1287 (+0.0022) | 0.1149 (+0.0015) | 0.2125 (-0.0174) | 0.1918 (-0.0149) | 0.2125 (-0.0102) | 0.1887 (-0.0080) | 0.0891 (-0.0174) | 0.0899 (-0.0162) / 0.0899 (-0.0162) | run | yes; paths met (0.239 of the allowance; worst two_wire.nominal.setup.fall) |
-| area_perimeter | analysis | setup | slow | delay | 1.4575 (-0.0045) | 1.4851 (-0.0034) | 0.5385 (+0.0158) | 0.4794 (+0.0135) | 0.5132 (+0.0082) | 0.4437 (+0.0041) | 0.2383 (+0.0157) | 0.2369 (+0.0157) / 0.2369 (+0.0157) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
-| area_perimeter | analysis | hold | fast | race | 0.1280 (+0.0014) | 0.1145 (+0.0011) | 0.2196 (-0.0103) | 0.1979 (-0.0088) | 0.2155 (-0.0072) | 0.1905 (-0.0062) | 0.0962 (-0.0103) | 0.0966 (-0.0094) / 0.0966 (-0.0094) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
-| area_perimeter | nominal | setup | slow | nominal | 1.4621 (+0.0000) | 1.4885 (+0.0000) | 0.5227 (-0.0000) | 0.4659 (-0.0000) | 0.5028 (-0.0022) | 0.4358 (-0.0038) | 0.2226 (-0.0000) | 0.2212 (-0.0000) / 0.2212 (-0.0000) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
-| area_perimeter | nominal | hold | fast | nominal | 0.1265 (+0.0000) | 0.1134 (+0.0000) | 0.2299 (-0.0000) | 0.2067 (-0.0000) | 0.2216 (-0.0011) | 0.1952 (-0.0016) | 0.1064 (-0.0000) | 0.1060 (-0.0000) / 0.1060 (-0.0000) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
-| three_conductor | analysis | setup | slow | delay | not run | not run | not run | not run | not run | not run | not run | not run | not run: OutsideTableError: s = 0.186 um outside the table span [0.21, 0.84] um | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
-| three_conductor | analysis | hold | fast | race | 0.1278 (+0.0013) | 0.1144 (+0.0010) | 0.2206 (-0.0093) | 0.1987 (-0.0080) | 0.2162 (-0.0065) | 0.1911 (-0.0057) | 0.0971 (-0.0093) | 0.0975 (-0.0085) / 0.0975 (-0.0085) | run | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
-| three_conductor | nominal | setup | slow | nominal (in place of delay) | 1.4621 (+0.0000) | 1.4885 (+0.0000) | 0.5227 (-0.0000) | 0.4659 (-0.0000) | 0.5028 (-0.0022) | 0.4358 (-0.0038) | 0.2226 (-0.0000) | 0.2212 (-0.0000) / 0.2212 (-0.0000) | run | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
-| three_conductor | nominal | hold | fast | nominal | 0.1265 (+0.0000) | 0.1134 (+0.0000) | 0.2299 (-0.0000) | 0.2067 (-0.0000) | 0.2216 (-0.0011) | 0.1952 (-0.0016) | 0.1064 (-0.0000) | 0.1060 (-0.0000) / 0.1060 (-0.0000) | run | yes; paths met (0.691 of the allowance; worst three_conductor.nominal.setup.fall) |
-| field | analysis | setup | slow | delay | 1.4737 (+0.0116) | 1.4977 (+0.0091) | 0.4759 (-0.0468) | 0.4252 (-0.0408) | 0.4763 (-0.0287) | 0.4178 (-0.0218) | 0.1759 (-0.0467) | 0.1769 (-0.0443) / 0.1769 (-0.0443) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
-| field | analysis | hold | fast | race | 0.1296 (+0.0031) | 0.1155 (+0.0021) | 0.2054 (-0.0245) | 0.1857 (-0.0209) | 0.2076 (-0.0151) | 0.1851 (-0.0116) | 0.0820 (-0.0244) | 0.0831 (-0.0229) / 0.0831 (-0.0229) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
-| field | nominal | setup | slow | nominal | 1.4737 (+0.0116) | 1.4977 (+0.0091) | 0.4758 (-0.0469) | 0.4251 (-0.0409) | 0.4763 (-0.0288) | 0.4178 (-0.0218) | 0.1758 (-0.0468) | 0.1768 (-0.0444) / 0.1768 (-0.0444) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
-| field | nominal | hold | fast | nominal | 0.1290 (+0.0025) | 0.1150 (+0.0016) | 0.2098 (-0.0201) | 0.1895 (-0.0172) | 0.2107 (-0.0119) | 0.1876 (-0.0091) | 0.0864 (-0.0200) | 0.0873 (-0.0187) / 0.0873 (-0.0187) | run | yes; paths met (0.176 of the allowance; worst field.analysis.setup.fall) |
+| magic | analysis | setup | slow | delay | not run | not run | not run | not run | not run | not run | not run | not run | not run: CornerUnavailable: Magic gives only ('nominal',) (drawn geometry), not 'delay' | yes; paths met (0.601 of the allowance; worst magic.nominal.setup.fall) |
+| magic | analysis | hold | fast | race | not run | not run | not run | not run | not run | not run | not run | not run | not run: CornerUnavailable: Magic gives only ('nominal',) (drawn geometry), not 'race' | yes; paths met (0.601 of the allowance; worst magic.nominal.setup.fall) |
+| magic | nominal | setup | slow | nominal (in place of delay) | 1.4621 | 1.4904 | 0.5226 | 0.4660 | 0.5050 | 0.4396 | 0.2226 | 0.2212 / 0.2212 | run | yes; paths met (0.601 of the allowance; worst magic.nominal.setup.fall) |
+| magic | nominal | hold | fast | nominal (in place of race) | 0.1265 | 0.1134 | 0.2302 | 0.2071 | 0.2227 | 0.1968 | 0.1066 | 0.1060 / 0.1060 | run | yes; paths met (0.601 of the allowance; worst magic.nominal.setup.fall) |
+| single_wire | analysis | setup | slow | delay | 1.4855 (+0.0234) | 1.4973 (+0.0069) | 0.4319 (-0.0908) | 0.3871 (-0.0789) | 0.4424 (-0.0626) | 0.3898 (-0.0498) | 0.1323 (-0.0903) | 0.1310 (-0.0903) / 0.1310 (-0.0902) | run | yes; paths met (0.238 of the allowance; worst single_wire.nominal.hold.rise) |
+| single_wire | analysis | hold | fast | race | 0.1314 (+0.0049) | 0.1176 (+0.0043) | 0.1909 (-0.0394) | 0.1734 (-0.0337) | 0.1955 (-0.0272) | 0.1752 (-0.0215) | 0.0676 (-0.0390) | 0.0671 (-0.0390) / 0.0671 (-0.0390) | run | yes; paths met (0.238 of the allowance; worst single_wire.nominal.hold.rise) |
+| single_wire | nominal | setup | slow | nominal | 1.4854 (+0.0233) | 1.4973 (+0.0069) | 0.4321 (-0.0906) | 0.3873 (-0.0787) | 0.4426 (-0.0624) | 0.3900 (-0.0496) | 0.1325 (-0.0901) | 0.1312 (-0.0900) / 0.1312 (-0.0900) | run | yes; paths met (0.238 of the allowance; worst single_wire.nominal.hold.rise) |
+| single_wire | nominal | hold | fast | nominal | 0.1313 (+0.0048) | 0.1176 (+0.0042) | 0.1915 (-0.0387) | 0.1740 (-0.0332) | 0.1962 (-0.0265) | 0.1758 (-0.0210) | 0.0682 (-0.0384) | 0.0677 (-0.0384) / 0.0677 (-0.0384) | run | yes; paths met (0.238 of the allowance; worst single_wire.nominal.hold.rise) |
+| two_wire | analysis | setup | slow | delay | 1.4720 (+0.0099) | 1.4972 (+0.0068) | 0.4843 (-0.0383) | 0.4332 (-0.0328) | 0.4807 (-0.0243) | 0.4207 (-0.0189) | 0.1843 (-0.0383) | 0.1830 (-0.0382) / 0.1830 (-0.0382) | run | yes; paths met (0.297 of the allowance; worst two_wire.nominal.setup.fall) |
+| two_wire | analysis | hold | fast | race | 0.1293 (+0.0028) | 0.1155 (+0.0022) | 0.2096 (-0.0206) | 0.1896 (-0.0175) | 0.2093 (-0.0134) | 0.1863 (-0.0105) | 0.0861 (-0.0205) | 0.0856 (-0.0205) / 0.0856 (-0.0205) | run | yes; paths met (0.297 of the allowance; worst two_wire.nominal.setup.fall) |
+| two_wire | nominal | setup | slow | nominal | 1.4719 (+0.0099) | 1.4972 (+0.0068) | 0.4841 (-0.0385) | 0.4330 (-0.0330) | 0.4805 (-0.0246) | 0.4205 (-0.0191) | 0.1841 (-0.0385) | 0.1828 (-0.0384) / 0.1828 (-0.0384) | run | yes; paths met (0.297 of the allowance; worst two_wire.nominal.setup.fall) |
+| two_wire | nominal | hold | fast | nominal | 0.1287 (+0.0022) | 0.1149 (+0.0015) | 0.2141 (-0.0162) | 0.1934 (-0.0137) | 0.2125 (-0.0102) | 0.1887 (-0.0080) | 0.0904 (-0.0162) | 0.0899 (-0.0162) / 0.0899 (-0.0162) | run | yes; paths met (0.297 of the allowance; worst two_wire.nominal.setup.fall) |
+| area_perimeter | analysis | setup | slow | delay | 1.4575 (-0.0045) | 1.4869 (-0.0035) | 0.5383 (+0.0157) | 0.4794 (+0.0134) | 0.5132 (+0.0082) | 0.4437 (+0.0041) | 0.2383 (+0.0157) | 0.2369 (+0.0157) / 0.2369 (+0.0157) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
+| area_perimeter | analysis | hold | fast | race | 0.1280 (+0.0014) | 0.1143 (+0.0009) | 0.2207 (-0.0095) | 0.1991 (-0.0080) | 0.2155 (-0.0072) | 0.1905 (-0.0062) | 0.0971 (-0.0095) | 0.0966 (-0.0094) / 0.0966 (-0.0094) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
+| area_perimeter | nominal | setup | slow | nominal | 1.4621 (+0.0000) | 1.4904 (+0.0000) | 0.5226 (-0.0000) | 0.4660 (-0.0000) | 0.5028 (-0.0022) | 0.4358 (-0.0038) | 0.2226 (-0.0000) | 0.2212 (-0.0000) / 0.2212 (-0.0000) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
+| area_perimeter | nominal | hold | fast | nominal | 0.1265 (+0.0000) | 0.1134 (+0.0000) | 0.2302 (-0.0000) | 0.2071 (-0.0000) | 0.2216 (-0.0011) | 0.1952 (-0.0016) | 0.1066 (-0.0000) | 0.1060 (-0.0000) / 0.1060 (-0.0000) | run | yes; paths met (0.805 of the allowance; worst area_perimeter.analysis.setup.fall) |
+| three_conductor | analysis | setup | slow | delay | not run | not run | not run | not run | not run | not run | not run | not run | not run: OutsideTableError: s = 0.186 um outside the table span [0.21, 0.84] um | yes; paths met (0.693 of the allowance; worst three_conductor.nominal.setup.fall) |
+| three_conductor | analysis | hold | fast | race | 0.1278 (+0.0013) | 0.1142 (+0.0008) | 0.2217 (-0.0086) | 0.1999 (-0.0072) | 0.2162 (-0.0065) | 0.1911 (-0.0057) | 0.0980 (-0.0086) | 0.0975 (-0.0085) / 0.0975 (-0.0085) | run | yes; paths met (0.693 of the allowance; worst three_conductor.nominal.setup.fall) |
+| three_conductor | nominal | setup | slow | nominal (in place of delay) | 1.4621 (+0.0000) | 1.4904 (+0.0000) | 0.5226 (-0.0000) | 0.4660 (-0.0000) | 0.5028 (-0.0022) | 0.4358 (-0.0038) | 0.2226 (-0.0000) | 0.2212 (-0.0000) / 0.2212 (-0.0000) | run | yes; paths met (0.693 of the allowance; worst three_conductor.nominal.setup.fall) |
+| three_conductor | nominal | hold | fast | nominal | 0.1265 (+0.0000) | 0.1134 (+0.0000) | 0.2302 (-0.0000) | 0.2071 (-0.0000) | 0.2216 (-0.0011) | 0.1952 (-0.0016) | 0.1066 (-0.0000) | 0.1060 (-0.0000) / 0.1060 (-0.0000) | run | yes; paths met (0.693 of the allowance; worst three_conductor.nominal.setup.fall) |
+| field | analysis | setup | slow | delay | 1.4737 (+0.0116) | 1.4975 (+0.0071) | 0.4782 (-0.0445) | 0.4278 (-0.0382) | 0.4763 (-0.0287) | 0.4178 (-0.0218) | 0.1782 (-0.0444) | 0.1769 (-0.0443) / 0.1769 (-0.0443) | run | yes; paths met (0.24 of the allowance; worst field.analysis.setup.fall) |
+| field | analysis | hold | fast | race | 0.1296 (+0.0031) | 0.1158 (+0.0025) | 0.2071 (-0.0231) | 0.1875 (-0.0196) | 0.2076 (-0.0151) | 0.1851 (-0.0116) | 0.0836 (-0.0230) | 0.0831 (-0.0229) / 0.0831 (-0.0229) | run | yes; paths met (0.24 of the allowance; worst field.analysis.setup.fall) |
+| field | nominal | setup | slow | nominal | 1.4737 (+0.0116) | 1.4975 (+0.0071) | 0.4781 (-0.0446) | 0.4277 (-0.0383) | 0.4763 (-0.0288) | 0.4178 (-0.0218) | 0.1781 (-0.0445) | 0.1768 (-0.0444) / 0.1768 (-0.0444) | run | yes; paths met (0.24 of the allowance; worst field.analysis.setup.fall) |
+| field | nominal | hold | fast | nominal | 0.1290 (+0.0025) | 0.1153 (+0.0020) | 0.2114 (-0.0188) | 0.1911 (-0.0160) | 0.2107 (-0.0119) | 0.1876 (-0.0091) | 0.0879 (-0.0187) | 0.0873 (-0.0187) / 0.0873 (-0.0187) | run | yes; paths met (0.24 of the allowance; worst field.analysis.setup.fall) |
 
 Path check per method (STA with the project's Liberty against coupled ngspice, worst |error| against path_worst_rel of the reference):
 
-- accuracy.paths: worst |error|/max(rel*ref, abs) 0.5993 against 1 (met; worst item magic.nominal.setup.fall) (accuracy gate: Magic's paths)
-- sta.paths.single_wire: worst |error|/max(rel*ref, abs) 0.2911 against 1 (met; worst item single_wire.nominal.hold.rise)
-- sta.paths.two_wire: worst |error|/max(rel*ref, abs) 0.2391 against 1 (met; worst item two_wire.nominal.setup.fall)
-- sta.paths.area_perimeter: worst |error|/max(rel*ref, abs) 0.8054 against 1 (met; worst item area_perimeter.analysis.setup.fall)
-- sta.paths.three_conductor: worst |error|/max(rel*ref, abs) 0.6906 against 1 (met; worst item three_conductor.nominal.setup.fall)
-- sta.paths.field: worst |error|/max(rel*ref, abs) 0.176 against 1 (met; worst item field.analysis.setup.fall)
+- accuracy.paths: worst |error|/max(rel*ref, abs) 0.6012 against 1 (met; worst item magic.nominal.setup.fall) (accuracy gate: Magic's paths)
+- sta.paths.single_wire: worst |error|/max(rel*ref, abs) 0.2384 against 1 (met; worst item single_wire.nominal.hold.rise)
+- sta.paths.two_wire: worst |error|/max(rel*ref, abs) 0.2968 against 1 (met; worst item two_wire.nominal.setup.fall)
+- sta.paths.area_perimeter: worst |error|/max(rel*ref, abs) 0.8048 against 1 (met; worst item area_perimeter.analysis.setup.fall)
+- sta.paths.three_conductor: worst |error|/max(rel*ref, abs) 0.6926 against 1 (met; worst item three_conductor.nominal.setup.fall)
+- sta.paths.field: worst |error|/max(rel*ref, abs) 0.2395 against 1 (met; worst item field.analysis.setup.fall)
 
 Setup and hold slacks against coupled ngspice (ribboncap.timing.slack_check; times in 1ns, errors STA - ngspice in ps, relative to the ngspice whole-path time):
 
 - Slack check (ngspice, magic's pairs, both analyses and data edges; slack_check module): push-out: ff2 takes the right value with CLK->Q at most 1.1 x the reference run's (the Liberty's criterion); capture: ff2's Q ends at the right value, whatever its delay. Accuracy gate sta.vs_ngspice (project Liberty): |STA slack - ngspice slack (push-out)| against 0.1 of the ngspice whole-path time (setup: period - ngspice slack; hold: ngspice data arrival at ff2/D from the launch clock edge). A search that gives a bound only is judged on the bracket its runs made, at the bracket's worse end; with no run on one side it fails.
-- sta.vs_ngspice: worst |STA slack - ngspice slack|/(rel*ngspice whole path) 0.8365 against 1 (met; worst item project.magic.nominal.hold.fall) (accuracy gate: the project's Liberty; push-out criterion)
+- sta.vs_ngspice: worst |STA slack - ngspice slack|/(rel*ngspice whole path) 0.8336 against 1 (met; worst item project.magic.nominal.hold.fall) (accuracy gate: the project's Liberty; push-out criterion)
 - ngspice runs: 40 (4 searches)
 
 | method | pair | analysis | Liberty source | STA slack | ngspice slack | error ps | error relative | criterion |
 |---|---|---|---|---|---|---|---|---|
-| magic | nominal | setup (slow), D rise | project | 1.4885 | 1.4849 (resolution 6.25 ps) | +3.6 | 0.007 | push-out (compared) |
-| magic | nominal | setup (slow), D rise | project | 1.4885 | 1.5162 (resolution 25.00 ps) | -27.7 | 0.054 | capture |
-| magic | nominal | setup (slow), D fall | project | 1.5757 | 1.6004 (resolution 6.25 ps) | -24.7 | 0.062 | push-out (compared) |
-| magic | nominal | setup (slow), D fall | project | 1.5757 | 1.6316 (resolution 12.50 ps) | -55.9 | 0.140 | capture |
-| magic | nominal | hold (fast), D rise | project | 0.1637 | 0.1604 (resolution 6.25 ps) | +3.3 | 0.015 | push-out (compared) |
-| magic | nominal | hold (fast), D rise | project | 0.1637 | 0.1666 (resolution 12.50 ps) | -2.9 | 0.013 | capture |
-| magic | nominal | hold (fast), D fall | project | 0.1134 | 0.0970 (resolution 6.25 ps) | +16.5 | 0.084 | push-out (compared) |
+| magic | nominal | setup (slow), D rise | project | 1.4904 | 1.4849 (resolution 6.25 ps) | +5.4 | 0.011 | push-out (compared) |
+| magic | nominal | setup (slow), D rise | project | 1.4904 | 1.5162 (resolution 25.00 ps) | -25.8 | 0.050 | capture |
+| magic | nominal | setup (slow), D fall | project | 1.5771 | 1.6004 (resolution 6.25 ps) | -23.3 | 0.058 | push-out (compared) |
+| magic | nominal | setup (slow), D fall | project | 1.5771 | 1.6316 (resolution 12.50 ps) | -54.5 | 0.136 | capture |
+| magic | nominal | hold (fast), D rise | project | 0.1638 | 0.1604 (resolution 6.25 ps) | +3.4 | 0.015 | push-out (compared) |
+| magic | nominal | hold (fast), D rise | project | 0.1638 | 0.1666 (resolution 12.50 ps) | -2.8 | 0.013 | capture |
+| magic | nominal | hold (fast), D fall | project | 0.1134 | 0.0970 (resolution 6.25 ps) | +16.4 | 0.083 | push-out (compared) |
 | magic | nominal | hold (fast), D fall | project | 0.1134 | 0.1157 (resolution 6.25 ps) | -2.3 | 0.012 | capture |
 | magic | nominal | setup (slow), D rise | kit | 1.4621 | 1.4849 (resolution 6.25 ps) | -22.9 | 0.044 | push-out (compared) |
 | magic | nominal | setup (slow), D rise | kit | 1.4621 | 1.5162 (resolution 25.00 ps) | -54.1 | 0.105 | capture |
@@ -657,7 +657,7 @@ Findings on the kit's shipped Liberty (its tables against the kit's plain netlis
 
 - Finding sta.paths_kit_liberty: every method's paths (data path ff1/CLK -> ff2/D rise and fall, capture clock latency clk -> ff2/CLK) timed with the kit's Liberty, against coupled ngspice: worst |error| 1.71 of the allowance (worst row area_perimeter.analysis.setup.fall, error +76.0 ps (STA - ngspice)).
 - Finding sta.vs_ngspice.kit_liberty: the setup and hold slacks of Magic's pairs (both data edges, push-out criterion) with the kit's Liberty, against coupled ngspice: worst |error| 1.50 of the allowance (worst row kit.magic.nominal.hold.fall, error +29.5 ps (STA - ngspice)).
-- Measured in the same runs: OpenSTA's data path ff1/CLK -> ff2/D minus ngspice's on the kit's plain netlists, every method and pair; setup (slow PVT): with the kit's Liberty +25.2 to +76.0 ps over 20 paths, with the project's Liberty (characterised from the same plain netlists) -11.9 to +35.7 ps over 20 paths; hold (fast PVT): with the kit's Liberty +8.2 to +27.4 ps over 22 paths, with the project's Liberty (characterised from the same plain netlists) -5.7 to +11.5 ps over 22 paths.
+- Measured in the same runs: OpenSTA's data path ff1/CLK -> ff2/D minus ngspice's on the kit's plain netlists, every method and pair; setup (slow PVT): with the kit's Liberty +25.2 to +76.0 ps over 20 paths, with the project's Liberty (characterised from the same plain netlists) -10.5 to +35.7 ps over 20 paths; hold (fast PVT): with the kit's Liberty +8.2 to +27.4 ps over 22 paths, with the project's Liberty (characterised from the same plain netlists) -4.7 to +11.9 ps over 22 paths.
 - Likely cause (not established by these runs): the kit's tables appear to come from cells characterised with parasitics (extracted cell views), while the ngspice runs here use the kit's plain netlists; no extracted cell view was run to confirm it.
 
 Hold-pair check (corner_check.corner_check): the hold pair's wire C of each net must be the least over the geometry corners the method gives, the setup pair's that of the delay corner, within 0.0001 relative.
@@ -691,11 +691,11 @@ Made by `ribboncap run` (its Liberty stage, ribboncap.liberty.liberty_stage).
 
 ### PVT typ
 
-Liberty `ribboncap_spine_typ.lib` on the index of the kit's own delay tables of each cell (template TIMING_DELAY_7x7ds1), each interval of both axes cut into 2 geometric steps (sg13g2_inv_1: 13 x 13, loads up to 0.3 pF; sg13g2_buf_4: 13 x 13, loads up to 1.2 pF; sg13g2_dfrbp_1: 13 x 13, loads up to 0.3 pF; sg13g2_dfrbp_2: 13 x 13, loads up to 0.6 pF; sg13g2_dfrbpq_1: 13 x 13, loads up to 0.3 pF; sg13g2_nand2_1: 13 x 13, loads up to 0.3 pF).
+Liberty `ribboncap_spine_typ.lib` on the index of the kit's own delay tables of each cell (template TIMING_DELAY_7x7ds1), each interval of both axes cut into the fewest geometric steps, at least 2, of ratio at most 1.7 (input transition) and 1.7 (load) (sg13g2_inv_1: 15 x 17, loads up to 0.3 pF; sg13g2_buf_4: 15 x 20, loads up to 1.2 pF; sg13g2_dfrbp_1: 15 x 17, loads up to 0.3 pF; sg13g2_dfrbp_2: 15 x 19, loads up to 0.6 pF; sg13g2_dfrbpq_1: 15 x 17, loads up to 0.3 pF; sg13g2_nand2_1: 15 x 17, loads up to 0.3 pF).
 
-- accuracy.lib_kit_median.typ: largest per-table median |rel error| against the kit 0.06811 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
-- accuracy.lib_direct_worst.typ: worst |error|/max(rel*ref, abs) 0.4503 against 1 (met; worst item sg13g2_nand2_1/A->Y/rise_transition@0.0280788,0.0021994)
-- liberty.direct_cell_sample.typ: worst |error|/max(rel*ref, abs) 0.5992 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
+- accuracy.lib_kit_median.typ: largest per-table median |rel error| against the kit 0.06812 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
+- accuracy.lib_direct_worst.typ: worst |error|/max(rel*ref, abs) 0.1255 against 1 (met; worst item sg13g2_inv_1/A->Y/fall_transition@2.11236,0.264034)
+- accuracy.lib_direct_midpoints.typ: worst |error|/max(rel*ref, abs) 0.2928 against 1 (met; worst item sg13g2_inv_1/A->Y/fall_transition@0.078622,0.0106393)
 - check.pincap_independent.typ: worst |error|/max(rel*ref, abs) 0.3605 against 1 (met; worst item sg13g2_dfrbp_2/RESET_B/fall_capacitance)
 - check.lib_edges.typ: worst |error|/max(rel*ref, abs) 0.2763 against 1 (met; worst item sg13g2_dfrbp_1/CLK->Q/fall_transition)
 
@@ -748,18 +748,18 @@ Liberty `ribboncap_spine_typ.lib` on the index of the kit's own delay tables of 
 | sg13g2_nand2_1/Y/B/fall_transition | 3.8 % (limit 25 %) |
 | sg13g2_nand2_1/Y/B/rise_transition | 3.8 % (limit 25 %) |
 
-Direct gate worst item: sg13g2_nand2_1/A->Y/rise_transition@0.0280788,0.0021994: Liberty 20.2 ps, ngspice 19.3 ps, error 0.9 ps (0.45 of its allowance). Worst per gate point (error over allowance; the first point lies in the first interval of both axes, the second in the last):
-- sg13g2_buf_4 at 0.0280788,0.00311042: 0.13 (sg13g2_buf_4/A->X/cell_rise@0.0280788,0.00311042)
+Direct gate worst item: sg13g2_inv_1/A->Y/fall_transition@2.11236,0.264034: Liberty 1015.0 ps, ngspice 1008.7 ps, error 6.3 ps (0.13 of its allowance). Worst per gate point (error over allowance; the first point lies in the first interval of both axes, the second in the last):
+- sg13g2_buf_4 at 0.0228531,0.00128681: 0.02 (sg13g2_buf_4/A->X/cell_fall@0.0228531,0.00128681)
 - sg13g2_buf_4 at 2.11236,1.05613: 0.03 (sg13g2_buf_4/A->X/cell_fall@2.11236,1.05613)
-- sg13g2_dfrbp_1 at 0.0280788,0.0021994: 0.29 (sg13g2_dfrbp_1/CLK->Q_N/fall_transition@0.0280788,0.0021994)
+- sg13g2_dfrbp_1 at 0.0228531,0.00130047: 0.02 (sg13g2_dfrbp_1/CLK->Q_N/fall_transition@0.0228531,0.00130047)
 - sg13g2_dfrbp_1 at 2.11236,0.264034: 0.04 (sg13g2_dfrbp_1/RESET_B->Q/cell_fall@2.11236,0.264034)
-- sg13g2_dfrbp_2 at 0.0280788,0.00261554: 0.24 (sg13g2_dfrbp_2/CLK->Q_N/fall_transition@0.0280788,0.00261554)
+- sg13g2_dfrbp_2 at 0.0228531,0.00127172: 0.01 (sg13g2_dfrbp_2/CLK->Q_N/rise_transition@0.0228531,0.00127172)
 - sg13g2_dfrbp_2 at 2.11236,0.528067: 0.04 (sg13g2_dfrbp_2/RESET_B->Q/cell_fall@2.11236,0.528067)
-- sg13g2_dfrbpq_1 at 0.0280788,0.0021994: 0.10 (sg13g2_dfrbpq_1/CLK->Q/rise_transition@0.0280788,0.0021994)
+- sg13g2_dfrbpq_1 at 0.0228531,0.00130047: 0.01 (sg13g2_dfrbpq_1/CLK->Q/rise_transition@0.0228531,0.00130047)
 - sg13g2_dfrbpq_1 at 2.11236,0.264034: 0.04 (sg13g2_dfrbpq_1/RESET_B->Q/cell_fall@2.11236,0.264034)
-- sg13g2_inv_1 at 0.0280788,0.0021994: 0.44 (sg13g2_inv_1/A->Y/rise_transition@0.0280788,0.0021994)
+- sg13g2_inv_1 at 0.0228531,0.00130047: 0.07 (sg13g2_inv_1/A->Y/fall_transition@0.0228531,0.00130047)
 - sg13g2_inv_1 at 2.11236,0.264034: 0.13 (sg13g2_inv_1/A->Y/fall_transition@2.11236,0.264034)
-- sg13g2_nand2_1 at 0.0280788,0.0021994: 0.45 (sg13g2_nand2_1/A->Y/rise_transition@0.0280788,0.0021994)
+- sg13g2_nand2_1 at 0.0228531,0.00130047: 0.12 (sg13g2_nand2_1/A->Y/rise_transition@0.0228531,0.00130047)
 - sg13g2_nand2_1 at 2.11236,0.264034: 0.11 (sg13g2_nand2_1/A->Y/rise_transition@2.11236,0.264034)
 
 | pin | rise_capacitance | fall_capacitance | AC admittance (independent) | kit (reference) | rise - fall |
@@ -786,126 +786,126 @@ Yosys mapping with this Liberty: sg13g2_dfrbpq_1 x3, sg13g2_inv_1 x3, sg13g2_nan
 
 Constraint criterion (push-out, written): the least offset of the constrained edge from the related edge (input thresholds, in the safe direction) at which the flop takes the right value with its output delay at most 1.1 x its delay with the constrained edge settled 2 ns plus both ramps away; removal: the output stays within 0.1 of the supply from its held rail; min_pulse_width: at least the full-swing pulse. Search: a bracket of a failing and a passing offset at most 0.125 ps wide, the value where CLK->Q minus its limit crosses 0 in it; removal: halvings to 1 ps, the last passing offset; plain capture (reported only): halvings to 2 ps. Output load: the smallest load of the cell's delay grid; transient maximum step 20 ps with .option chgtol=1e-18 trtol=1. The flop holds the opposite value before each measured edge, whose ramps start 0.5 ns after the last edge that set it.
 
-| arc | kit median | direct worst (of allowance) | sample worst | sign check (v +- a, ps) | written? |
+| arc | kit median | direct worst (of allowance) | midpoints worst | sign check (v +- a, ps) | written? |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@typ | 1.0 % | 0.03 | 0.22 | 134.0 +- 6.7: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@typ | 1.0 % | 0.07 | 0.20 | 108.9 +- 5.4: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/hold_rising/fall_constraint@typ | 10.5 % | 0.76 | 0.57 | -20.9 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/hold_rising/rise_constraint@typ | 4.0 % | 0.46 | 0.44 | -42.3 +- 2.1: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/setup_rising/fall_constraint@typ | 1.4 % | 0.53 | 0.50 | 119.3 +- 6.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/setup_rising/rise_constraint@typ | 4.8 % | 0.34 | 0.38 | 120.2 +- 6.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@typ | 1.0 % | 0.01 | 0.10 | 134.0 +- 6.7: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@typ | 1.0 % | 0.02 | 0.20 | 108.9 +- 5.4: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/hold_rising/fall_constraint@typ | 10.5 % | 0.32 | 0.73 | -20.9 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/hold_rising/rise_constraint@typ | 4.0 % | 0.26 | 0.54 | -42.3 +- 2.1: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/setup_rising/fall_constraint@typ | 1.4 % | 0.31 | 0.60 | 119.3 +- 6.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/setup_rising/rise_constraint@typ | 4.8 % | 0.14 | 0.35 | 120.2 +- 6.0: inside meets, outside misses | yes |
 | sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@typ | 1.0 % | 0.70 | 0.48 | 96.7 +- 4.8: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@typ | 4.9 % | 0.23 | 0.31 | 128.3 +- 6.4: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@typ | 2.8 % | 0.26 | 0.19 | -100.4 +- 5.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@typ | 1.0 % | 0.04 | 0.21 | 130.4 +- 6.5: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@typ | 1.0 % | 0.04 | 0.13 | 142.6 +- 7.1: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/hold_rising/fall_constraint@typ | 9.7 % | 0.76 | 0.51 | -22.9 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/hold_rising/rise_constraint@typ | 4.7 % | 0.47 | 0.40 | -41.9 +- 2.1: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/setup_rising/fall_constraint@typ | 1.5 % | 0.53 | 0.51 | 119.4 +- 6.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/setup_rising/rise_constraint@typ | 4.8 % | 0.35 | 0.37 | 116.6 +- 5.8: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@typ | 4.9 % | 0.02 | 0.31 | 128.3 +- 6.4: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@typ | 2.8 % | 0.06 | 0.50 | -100.4 +- 5.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@typ | 1.0 % | 0.01 | 0.09 | 130.4 +- 6.5: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@typ | 1.0 % | 0.01 | 0.13 | 142.6 +- 7.1: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/hold_rising/fall_constraint@typ | 9.7 % | 0.31 | 0.70 | -22.9 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/hold_rising/rise_constraint@typ | 4.7 % | 0.26 | 0.55 | -41.9 +- 2.1: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/setup_rising/fall_constraint@typ | 1.5 % | 0.31 | 0.60 | 119.4 +- 6.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/setup_rising/rise_constraint@typ | 4.8 % | 0.14 | 0.33 | 116.6 +- 5.8: inside meets, outside misses | yes |
 | sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@typ | 1.0 % | 0.18 | 0.39 | 107.6 +- 5.4: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@typ | 4.9 % | 0.23 | 0.30 | 124.6 +- 6.2: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@typ | 2.9 % | 0.26 | 0.19 | -101.1 +- 5.1: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@typ | 1.0 % | 0.03 | 0.23 | 137.0 +- 6.9: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@typ | 1.0 % | 0.19 | 0.35 | 81.6 +- 4.1: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ | 11.6 % | 0.77 | 0.63 | -20.0 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@typ | 3.4 % | 0.46 | 0.57 | -46.1 +- 2.3: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@typ | 1.5 % | 0.53 | 0.49 | 117.8 +- 5.9: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@typ | 5.2 % | 0.34 | 0.36 | 123.4 +- 6.2: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@typ | 4.9 % | 0.02 | 0.30 | 124.6 +- 6.2: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@typ | 2.9 % | 0.06 | 0.50 | -101.1 +- 5.1: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@typ | 1.0 % | 0.00 | 0.11 | 137.0 +- 6.9: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@typ | 1.0 % | 0.08 | 0.23 | 81.6 +- 4.1: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ | 11.6 % | 0.33 | 0.74 | -20.0 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@typ | 3.4 % | 0.23 | 0.51 | -46.1 +- 2.3: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@typ | 1.4 % | 0.30 | 0.60 | 117.8 +- 5.9: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@typ | 5.2 % | 0.14 | 0.35 | 123.4 +- 6.2: inside meets, outside misses | yes |
 | sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@typ | 1.0 % | 0.65 | 0.61 | 83.0 +- 4.1: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@typ | 5.3 % | 0.23 | 0.31 | 131.5 +- 6.6: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@typ | 2.2 % | 0.26 | 0.19 | -98.3 +- 4.9: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@typ | 5.3 % | 0.02 | 0.33 | 131.5 +- 6.6: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@typ | 2.3 % | 0.06 | 0.50 | -98.3 +- 4.9: inside meets, outside misses | yes |
 
 Written (push-out) and plain-capture criterion at the direct gate's points (ps):
 
-- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 133.3, capture 108.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@typ at 0.0281801 ns: push-out 109.7, capture 110.1
-- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out -21.3, capture -51.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out -169.8, capture -188.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -43.4, capture -70.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -218.5, capture -238.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out 119.0, capture 98.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out 268.3, capture 244.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 119.2, capture 92.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 273.5, capture 265.6
-- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 98.8, capture 91.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 127.3, capture 100.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 317.2, capture 308.9
-- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -100.2, capture -100.2
-- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -307.3, capture -306.4
-- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 129.9, capture 109.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@typ at 0.0281801 ns: push-out 143.1, capture 127.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out -23.3, capture -48.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out -169.3, capture -184.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -42.9, capture -68.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -216.7, capture -236.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out 119.1, capture 100.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out 269.1, capture 246.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 115.7, capture 94.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 274.6, capture 268.2
-- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 109.3, capture 100.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 123.8, capture 102.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 318.0, capture 311.2
-- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -101.1, capture -101.1
-- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -309.3, capture -308.4
-- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 136.3, capture 106.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@typ at 0.0281801 ns: push-out 83.7, capture 84.5
-- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out -20.6, capture -56.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out -162.9, capture -194.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -47.2, capture -72.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -222.7, capture -239.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@typ at 0.0281801,0.0281801 ns: push-out 117.4, capture 95.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@typ at 1.77956,2.11236 ns: push-out 265.7, capture 241.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 122.3, capture 91.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 274.7, capture 262.3
-- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@typ at 0.0281801 ns: push-out 86.3, capture 81.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@typ at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out 130.4, capture 99.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out 318.9, capture 305.8
-- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@typ at 0.0281801,0.0281801 ns: push-out -98.0, capture -98.0
-- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@typ at 1.77956,2.11236 ns: push-out -304.2, capture -303.3
+- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@typ at 0.0245358 ns: push-out 133.5, capture 107.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@typ at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@typ at 0.0245358 ns: push-out 109.4, capture 109.5
+- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@typ at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@typ at 0.0245358,0.0235839 ns: push-out -21.5, capture -52.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@typ at 2.11236,2.11236 ns: push-out -208.8, capture -229.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@typ at 0.0245358,0.0235839 ns: push-out -43.2, capture -69.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@typ at 2.11236,2.11236 ns: push-out -244.3, capture -265.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@typ at 0.0245358,0.0235839 ns: push-out 119.5, capture 99.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@typ at 2.11236,2.11236 ns: push-out 313.6, capture 289.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@typ at 0.0245358,0.0235839 ns: push-out 120.0, capture 93.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@typ at 2.11236,2.11236 ns: push-out 303.5, capture 293.6
+- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@typ at 0.0245358 ns: push-out 97.9, capture 90.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@typ at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@typ at 0.0245358,0.0235839 ns: push-out 128.1, capture 101.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@typ at 2.11236,2.11236 ns: push-out 358.9, capture 349.2
+- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@typ at 0.0245358,0.0235839 ns: push-out -100.3, capture -100.3
+- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@typ at 2.11236,2.11236 ns: push-out -347.9, capture -346.9
+- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@typ at 0.0245358 ns: push-out 130.1, capture 109.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@typ at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@typ at 0.0245358 ns: push-out 142.9, capture 127.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@typ at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@typ at 0.0245358,0.0235839 ns: push-out -23.5, capture -50.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@typ at 2.11236,2.11236 ns: push-out -208.0, capture -223.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@typ at 0.0245358,0.0235839 ns: push-out -42.8, capture -67.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@typ at 2.11236,2.11236 ns: push-out -242.4, capture -263.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@typ at 0.0245358,0.0235839 ns: push-out 119.6, capture 100.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@typ at 2.11236,2.11236 ns: push-out 314.4, capture 289.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@typ at 0.0245358,0.0235839 ns: push-out 116.5, capture 94.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@typ at 2.11236,2.11236 ns: push-out 304.7, capture 296.3
+- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@typ at 0.0245358 ns: push-out 108.6, capture 99.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@typ at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@typ at 0.0245358,0.0235839 ns: push-out 124.6, capture 102.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@typ at 2.11236,2.11236 ns: push-out 359.7, capture 351.5
+- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@typ at 0.0245358,0.0235839 ns: push-out -101.5, capture -101.5
+- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@typ at 2.11236,2.11236 ns: push-out -350.4, capture -349.4
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@typ at 0.0245358 ns: push-out 136.6, capture 106.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@typ at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@typ at 0.0245358 ns: push-out 82.7, capture 83.0
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@typ at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ at 0.0245358,0.0235839 ns: push-out -20.7, capture -56.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ at 2.11236,2.11236 ns: push-out -201.8, capture -236.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@typ at 0.0245358,0.0235839 ns: push-out -47.0, capture -72.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@typ at 2.11236,2.11236 ns: push-out -248.8, capture -268.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@typ at 0.0245358,0.0235839 ns: push-out 118.0, capture 96.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@typ at 2.11236,2.11236 ns: push-out 310.9, capture 286.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@typ at 0.0245358,0.0235839 ns: push-out 123.2, capture 92.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@typ at 2.11236,2.11236 ns: push-out 305.1, capture 290.6
+- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@typ at 0.0245358 ns: push-out 84.9, capture 79.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@typ at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@typ at 0.0245358,0.0235839 ns: push-out 131.3, capture 100.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@typ at 2.11236,2.11236 ns: push-out 361.0, capture 345.0
+- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@typ at 0.0245358,0.0235839 ns: push-out -98.2, capture -98.2
+- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@typ at 2.11236,2.11236 ns: push-out -344.7, capture -343.7
 
 Swaps of two tables (each written in the other's place), judged from the tables at the sign check's point and the direct gate's points (ribboncap.liberty.swap_check):
 
-- sg13g2_dfrbp_1 setup_rising rise_constraint / fall_constraint: a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 7.58 ps, nowhere more than the allowance there (at least 5.95 ps), at the sign check's point and the direct gate's 2 points
-- sg13g2_dfrbp_1 hold_rising rise_constraint / fall_constraint: visible: differs by 22.02 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising rise_constraint / fall_constraint: a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 9.41 ps, nowhere more than the allowance there (at least 5.97 ps), at the sign check's point and the direct gate's 2 points
+- sg13g2_dfrbp_1 hold_rising rise_constraint / fall_constraint: visible: differs by 21.65 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 - sg13g2_dfrbp_1 setup_rising / hold_rising rise_constraint: visible: differs by 162.46 ps against an allowance of 2.11 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 setup_rising / hold_rising fall_constraint: visible: differs by 140.44 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising / hold_rising fall_constraint: visible: differs by 141.10 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 - sg13g2_dfrbp_1 recovery_rising / removal_rising rise_constraint: visible: differs by 228.66 ps against an allowance of 5.02 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 - sg13g2_dfrbp_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 25.05 ps against an allowance of 5.45 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising rise_constraint / fall_constraint: a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 7.82 ps, nowhere more than the allowance there (at least 5.80 ps), at the sign check's point and the direct gate's 2 points
-- sg13g2_dfrbp_2 hold_rising rise_constraint / fall_constraint: visible: differs by 19.59 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising rise_constraint / fall_constraint: a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 9.22 ps, nowhere more than the allowance there (at least 5.83 ps), at the sign check's point and the direct gate's 2 points
+- sg13g2_dfrbp_2 hold_rising rise_constraint / fall_constraint: visible: differs by 19.23 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 - sg13g2_dfrbp_2 setup_rising / hold_rising rise_constraint: visible: differs by 158.48 ps against an allowance of 2.09 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising / hold_rising fall_constraint: visible: differs by 142.50 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising / hold_rising fall_constraint: visible: differs by 143.17 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 - sg13g2_dfrbp_2 recovery_rising / removal_rising rise_constraint: visible: differs by 225.74 ps against an allowance of 5.06 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 13.29 ps against an allowance of 6.51 ps at the direct gate's point 0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising rise_constraint / fall_constraint: a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 11.40 ps, nowhere more than the allowance there (at least 5.87 ps), at the sign check's point and the direct gate's 2 points
-- sg13g2_dfrbpq_1 hold_rising rise_constraint / fall_constraint: visible: differs by 26.65 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 12.83 ps against an allowance of 6.51 ps at the direct gate's point 0.0245358 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising rise_constraint / fall_constraint: a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 5.64 ps, nowhere more than the allowance there (at least 5.89 ps), at the sign check's point and the direct gate's 2 points
+- sg13g2_dfrbpq_1 hold_rising rise_constraint / fall_constraint: visible: differs by 26.27 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 - sg13g2_dfrbpq_1 setup_rising / hold_rising rise_constraint: visible: differs by 169.47 ps against an allowance of 2.30 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising / hold_rising fall_constraint: visible: differs by 138.12 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising fall_constraint: visible: differs by 138.75 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 - sg13g2_dfrbpq_1 recovery_rising / removal_rising rise_constraint: visible: differs by 229.75 ps against an allowance of 4.91 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 - sg13g2_dfrbpq_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 55.44 ps against an allowance of 4.08 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 
 Step convergence at PVT typ (the direct gate's searches and decks rerun at half the maximum step; an accuracy gate):
 
-- accuracy.step_convergence.delay.typ: worst |half-step - full-step| / allowance 0.274 against 1 (met; worst item sg13g2_nand2_1/B->Y/rise_transition@0.0280788ns,0.0021994fF)
-- accuracy.step_convergence.constraints.typ: worst |half-step - full-step| / allowance 0.4314 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ@gate:1.77956,2.11236)
+- accuracy.step_convergence.delay.typ: worst |half-step - full-step| / allowance 0.4989 against 1 (met; worst item sg13g2_inv_1/A->Y/rise_transition@0.0228531ns,0.00130047fF)
+- accuracy.step_convergence.constraints.typ: worst |half-step - full-step| / allowance 0.4664 against 1 (met; worst item sg13g2_dfrbp_1/D/setup_rising/rise_constraint@typ@gate:2.11236,2.11236)
 
 ### PVT slow
 
-Liberty `ribboncap_spine_slow.lib` on the index of the kit's own delay tables of each cell (template TIMING_DELAY_7x7ds1), each interval of both axes cut into 2 geometric steps (sg13g2_inv_1: 13 x 13, loads up to 0.3 pF; sg13g2_buf_4: 13 x 13, loads up to 1.2 pF; sg13g2_dfrbp_1: 13 x 13, loads up to 0.3 pF; sg13g2_dfrbp_2: 13 x 13, loads up to 0.6 pF; sg13g2_dfrbpq_1: 13 x 13, loads up to 0.3 pF; sg13g2_nand2_1: 13 x 13, loads up to 0.3 pF).
+Liberty `ribboncap_spine_slow.lib` on the index of the kit's own delay tables of each cell (template TIMING_DELAY_7x7ds1), each interval of both axes cut into the fewest geometric steps, at least 2, of ratio at most 1.7 (input transition) and 1.7 (load) (sg13g2_inv_1: 15 x 17, loads up to 0.3 pF; sg13g2_buf_4: 15 x 20, loads up to 1.2 pF; sg13g2_dfrbp_1: 15 x 17, loads up to 0.3 pF; sg13g2_dfrbp_2: 15 x 19, loads up to 0.6 pF; sg13g2_dfrbpq_1: 15 x 17, loads up to 0.3 pF; sg13g2_nand2_1: 15 x 17, loads up to 0.3 pF).
 
-- accuracy.lib_kit_median.slow: largest per-table median |rel error| against the kit 0.0632 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
-- accuracy.lib_direct_worst.slow: worst |error|/max(rel*ref, abs) 0.3188 against 1 (met; worst item sg13g2_inv_1/A->Y/fall_transition@0.0280788,0.0021994)
-- liberty.direct_cell_sample.slow: worst |error|/max(rel*ref, abs) 0.6272 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
+- accuracy.lib_kit_median.slow: largest per-table median |rel error| against the kit 0.06321 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
+- accuracy.lib_direct_worst.slow: worst |error|/max(rel*ref, abs) 0.1239 against 1 (met; worst item sg13g2_inv_1/A->Y/fall_transition@2.11236,0.264034)
+- accuracy.lib_direct_midpoints.slow: worst |error|/max(rel*ref, abs) 0.2809 against 1 (met; worst item sg13g2_inv_1/A->Y/fall_transition@0.078622,0.00629085)
 - check.pincap_independent.slow: worst |error|/max(rel*ref, abs) 0.3897 against 1 (met; worst item sg13g2_dfrbp_2/RESET_B/fall_capacitance)
 - check.lib_edges.slow: worst |error|/max(rel*ref, abs) 0.1432 against 1 (met; worst item sg13g2_dfrbpq_1/CLK->Q/fall_transition)
 
@@ -952,24 +952,24 @@ Liberty `ribboncap_spine_slow.lib` on the index of the kit's own delay tables of
 | sg13g2_nand2_1/Y/A/cell_fall | 3.5 % (limit 25 %) |
 | sg13g2_nand2_1/Y/A/cell_rise | 3.6 % (limit 25 %) |
 | sg13g2_nand2_1/Y/A/fall_transition | 2.3 % (limit 25 %) |
-| sg13g2_nand2_1/Y/A/rise_transition | 2.4 % (limit 25 %) |
+| sg13g2_nand2_1/Y/A/rise_transition | 2.3 % (limit 25 %) |
 | sg13g2_nand2_1/Y/B/cell_fall | 2.9 % (limit 25 %) |
 | sg13g2_nand2_1/Y/B/cell_rise | 3.5 % (limit 25 %) |
 | sg13g2_nand2_1/Y/B/fall_transition | 1.9 % (limit 25 %) |
-| sg13g2_nand2_1/Y/B/rise_transition | 2.4 % (limit 25 %) |
+| sg13g2_nand2_1/Y/B/rise_transition | 2.5 % (limit 25 %) |
 
-Direct gate worst item: sg13g2_inv_1/A->Y/fall_transition@0.0280788,0.0021994: Liberty 19.8 ps, ngspice 19.2 ps, error 0.6 ps (0.32 of its allowance). Worst per gate point (error over allowance; the first point lies in the first interval of both axes, the second in the last):
-- sg13g2_buf_4 at 0.0280788,0.00311042: 0.15 (sg13g2_buf_4/A->X/cell_rise@0.0280788,0.00311042)
+Direct gate worst item: sg13g2_inv_1/A->Y/fall_transition@2.11236,0.264034: Liberty 1403.5 ps, ngspice 1394.8 ps, error 8.6 ps (0.12 of its allowance). Worst per gate point (error over allowance; the first point lies in the first interval of both axes, the second in the last):
+- sg13g2_buf_4 at 0.0228531,0.00128681: 0.05 (sg13g2_buf_4/A->X/cell_fall@0.0228531,0.00128681)
 - sg13g2_buf_4 at 2.11236,1.05613: 0.03 (sg13g2_buf_4/A->X/cell_fall@2.11236,1.05613)
-- sg13g2_dfrbp_1 at 0.0280788,0.0021994: 0.31 (sg13g2_dfrbp_1/CLK->Q_N/fall_transition@0.0280788,0.0021994)
+- sg13g2_dfrbp_1 at 0.0228531,0.00130047: 0.03 (sg13g2_dfrbp_1/CLK->Q/rise_transition@0.0228531,0.00130047)
 - sg13g2_dfrbp_1 at 2.11236,0.264034: 0.04 (sg13g2_dfrbp_1/RESET_B->Q/cell_fall@2.11236,0.264034)
-- sg13g2_dfrbp_2 at 0.0280788,0.00261554: 0.28 (sg13g2_dfrbp_2/CLK->Q_N/fall_transition@0.0280788,0.00261554)
+- sg13g2_dfrbp_2 at 0.0228531,0.00127172: 0.01 (sg13g2_dfrbp_2/CLK->Q_N/fall_transition@0.0228531,0.00127172)
 - sg13g2_dfrbp_2 at 2.11236,0.528067: 0.03 (sg13g2_dfrbp_2/RESET_B->Q/cell_fall@2.11236,0.528067)
-- sg13g2_dfrbpq_1 at 0.0280788,0.0021994: 0.17 (sg13g2_dfrbpq_1/CLK->Q/rise_transition@0.0280788,0.0021994)
+- sg13g2_dfrbpq_1 at 0.0228531,0.00130047: 0.01 (sg13g2_dfrbpq_1/CLK->Q/rise_transition@0.0228531,0.00130047)
 - sg13g2_dfrbpq_1 at 2.11236,0.264034: 0.04 (sg13g2_dfrbpq_1/RESET_B->Q/cell_fall@2.11236,0.264034)
-- sg13g2_inv_1 at 0.0280788,0.0021994: 0.32 (sg13g2_inv_1/A->Y/fall_transition@0.0280788,0.0021994)
+- sg13g2_inv_1 at 0.0228531,0.00130047: 0.02 (sg13g2_inv_1/A->Y/cell_rise@0.0228531,0.00130047)
 - sg13g2_inv_1 at 2.11236,0.264034: 0.12 (sg13g2_inv_1/A->Y/fall_transition@2.11236,0.264034)
-- sg13g2_nand2_1 at 0.0280788,0.0021994: 0.16 (sg13g2_nand2_1/A->Y/rise_transition@0.0280788,0.0021994)
+- sg13g2_nand2_1 at 0.0228531,0.00130047: 0.03 (sg13g2_nand2_1/A->Y/fall_transition@0.0228531,0.00130047)
 - sg13g2_nand2_1 at 2.11236,0.264034: 0.11 (sg13g2_nand2_1/A->Y/rise_transition@2.11236,0.264034)
 
 | pin | rise_capacitance | fall_capacitance | AC admittance (independent) | kit (reference) | rise - fall |
@@ -996,126 +996,126 @@ Yosys mapping with this Liberty: sg13g2_dfrbpq_1 x3, sg13g2_inv_1 x3, sg13g2_nan
 
 Constraint criterion (push-out, written): the least offset of the constrained edge from the related edge (input thresholds, in the safe direction) at which the flop takes the right value with its output delay at most 1.1 x its delay with the constrained edge settled 2 ns plus both ramps away; removal: the output stays within 0.1 of the supply from its held rail; min_pulse_width: at least the full-swing pulse. Search: a bracket of a failing and a passing offset at most 0.125 ps wide, the value where CLK->Q minus its limit crosses 0 in it; removal: halvings to 1 ps, the last passing offset; plain capture (reported only): halvings to 2 ps. Output load: the smallest load of the cell's delay grid; transient maximum step 20 ps with .option chgtol=1e-18 trtol=1. The flop holds the opposite value before each measured edge, whose ramps start 0.5 ns after the last edge that set it.
 
-| arc | kit median | direct worst (of allowance) | sample worst | sign check (v +- a, ps) | written? |
+| arc | kit median | direct worst (of allowance) | midpoints worst | sign check (v +- a, ps) | written? |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@slow | 1.0 % | 0.01 | 0.10 | 221.8 +- 11.1: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@slow | 1.0 % | 0.03 | 0.24 | 172.2 +- 8.6: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/hold_rising/fall_constraint@slow | 13.4 % | 0.86 | 0.54 | -28.7 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/hold_rising/rise_constraint@slow | 9.9 % | 0.47 | 0.28 | -64.4 +- 3.2: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/setup_rising/fall_constraint@slow | 4.1 % | 0.54 | 0.84 | 195.1 +- 9.8: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/setup_rising/rise_constraint@slow | 4.3 % | 0.32 | 0.28 | 207.3 +- 10.4: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@slow | 1.0 % | 0.25 | 0.51 | 154.0 +- 7.7: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@slow | 4.3 % | 0.24 | 0.19 | 219.9 +- 11.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@slow | 3.3 % | 0.27 | 0.35 | -170.4 +- 8.5: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@slow | 1.0 % | 0.01 | 0.12 | 216.2 +- 10.8: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@slow | 1.0 % | 0.02 | 0.14 | 224.4 +- 11.2: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/hold_rising/fall_constraint@slow | 10.5 % | 0.85 | 0.53 | -31.8 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/hold_rising/rise_constraint@slow | 13.1 % | 0.47 | 0.27 | -63.8 +- 3.2: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/setup_rising/fall_constraint@slow | 3.7 % | 0.54 | 0.84 | 195.1 +- 9.8: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/setup_rising/rise_constraint@slow | 3.6 % | 0.33 | 0.28 | 201.6 +- 10.1: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@slow | 1.0 % | 0.24 | 0.42 | 171.4 +- 8.6: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@slow | 3.6 % | 0.24 | 0.19 | 214.2 +- 10.7: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@slow | 3.2 % | 0.27 | 0.34 | -171.8 +- 8.6: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@slow | 1.0 % | 0.01 | 0.10 | 226.2 +- 11.3: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@slow | 1.0 % | 0.08 | 0.21 | 128.5 +- 6.4: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@slow | 13.8 % | 0.85 | 0.56 | -27.6 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@slow | 10.1 % | 0.46 | 0.32 | -71.7 +- 3.6: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@slow | 4.0 % | 0.54 | 0.80 | 192.9 +- 9.6: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@slow | 4.5 % | 0.33 | 0.29 | 212.0 +- 10.6: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@slow | 1.0 % | 0.10 | 0.56 | 131.4 +- 6.6: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@slow | 5.0 % | 0.25 | 0.20 | 224.5 +- 11.2: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@slow | 2.8 % | 0.27 | 0.37 | -166.9 +- 8.3: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@slow | 1.0 % | 0.00 | 0.08 | 221.8 +- 11.1: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@slow | 1.0 % | 0.01 | 0.26 | 172.2 +- 8.6: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/hold_rising/fall_constraint@slow | 13.4 % | 0.28 | 0.86 | -28.7 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/hold_rising/rise_constraint@slow | 9.9 % | 0.24 | 0.47 | -64.4 +- 3.2: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/setup_rising/fall_constraint@slow | 4.1 % | 0.44 | 0.61 | 195.1 +- 9.8: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/setup_rising/rise_constraint@slow | 4.3 % | 0.09 | 0.49 | 207.3 +- 10.4: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@slow | 1.0 % | 0.15 | 0.55 | 154.0 +- 7.7: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@slow | 4.3 % | 0.02 | 0.47 | 219.9 +- 11.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@slow | 3.3 % | 0.04 | 0.50 | -170.4 +- 8.5: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@slow | 1.0 % | 0.00 | 0.08 | 216.2 +- 10.8: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@slow | 1.0 % | 0.00 | 0.15 | 224.4 +- 11.2: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/hold_rising/fall_constraint@slow | 10.5 % | 0.24 | 0.85 | -31.8 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/hold_rising/rise_constraint@slow | 13.1 % | 0.24 | 0.48 | -63.8 +- 3.2: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/setup_rising/fall_constraint@slow | 3.7 % | 0.44 | 0.60 | 195.1 +- 9.8: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/setup_rising/rise_constraint@slow | 3.6 % | 0.09 | 0.47 | 201.6 +- 10.1: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@slow | 1.0 % | 0.14 | 0.45 | 171.4 +- 8.6: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@slow | 3.6 % | 0.02 | 0.45 | 214.2 +- 10.7: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@slow | 3.3 % | 0.04 | 0.50 | -171.8 +- 8.6: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@slow | 1.0 % | 0.00 | 0.10 | 226.2 +- 11.3: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@slow | 1.0 % | 0.02 | 0.09 | 128.5 +- 6.4: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@slow | 13.8 % | 0.28 | 0.84 | -27.6 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@slow | 10.1 % | 0.22 | 0.42 | -71.7 +- 3.6: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@slow | 4.0 % | 0.46 | 0.65 | 192.9 +- 9.6: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@slow | 4.5 % | 0.09 | 0.49 | 212.0 +- 10.6: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@slow | 1.0 % | 0.03 | 0.61 | 131.4 +- 6.6: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@slow | 5.0 % | 0.03 | 0.45 | 224.5 +- 11.2: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@slow | 2.9 % | 0.04 | 0.50 | -166.9 +- 8.3: inside meets, outside misses | yes |
 
 Written (push-out) and plain-capture criterion at the direct gate's points (ps):
 
-- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 221.0, capture 174.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@slow at 0.0281801 ns: push-out 172.5, capture 172.7
-- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out -29.1, capture -82.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out -209.8, capture -254.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -65.6, capture -118.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -319.6, capture -359.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out 195.0, capture 155.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out 369.9, capture 331.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 206.0, capture 157.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 427.2, capture 404.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 155.3, capture 141.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 219.1, capture 170.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 469.2, capture 446.4
-- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -170.0, capture -170.0
-- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -445.5, capture -445.8
-- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 215.5, capture 176.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@slow at 0.0281801 ns: push-out 224.5, capture 199.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out -32.1, capture -77.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out -209.7, capture -247.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -64.9, capture -116.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -316.7, capture -356.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out 195.0, capture 159.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out 370.9, capture 334.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 200.4, capture 160.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 428.0, capture 407.0
-- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 172.3, capture 157.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 213.5, capture 172.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 469.9, capture 450.2
-- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -171.8, capture -171.8
-- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -449.1, capture -449.4
-- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 225.4, capture 170.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@slow at 0.0281801 ns: push-out 129.8, capture 130.3
-- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out -28.0, capture -89.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out -204.2, capture -262.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -72.8, capture -121.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -326.8, capture -363.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@slow at 0.0281801,0.0281801 ns: push-out 192.7, capture 152.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@slow at 1.77956,2.11236 ns: push-out 366.7, capture 328.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 210.6, capture 154.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 429.6, capture 399.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@slow at 0.0281801 ns: push-out 133.6, capture 123.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@slow at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out 223.7, capture 167.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out 471.2, capture 441.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@slow at 0.0281801,0.0281801 ns: push-out -166.6, capture -166.6
-- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@slow at 1.77956,2.11236 ns: push-out -440.6, capture -440.9
+- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@slow at 0.0245358 ns: push-out 221.3, capture 174.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@slow at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@slow at 0.0245358 ns: push-out 172.3, capture 172.4
+- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@slow at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@slow at 0.0245358,0.0235839 ns: push-out -29.3, capture -82.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@slow at 2.11236,2.11236 ns: push-out -263.9, capture -311.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@slow at 0.0245358,0.0235839 ns: push-out -65.4, capture -118.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@slow at 2.11236,2.11236 ns: push-out -359.9, capture -401.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@slow at 0.0245358,0.0235839 ns: push-out 195.4, capture 156.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@slow at 2.11236,2.11236 ns: push-out 435.7, capture 396.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@slow at 0.0245358,0.0235839 ns: push-out 207.0, capture 158.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@slow at 2.11236,2.11236 ns: push-out 475.3, capture 449.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@slow at 0.0245358 ns: push-out 154.7, capture 140.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@slow at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@slow at 0.0245358,0.0235839 ns: push-out 219.9, capture 171.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@slow at 2.11236,2.11236 ns: push-out 527.2, capture 503.2
+- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@slow at 0.0245358,0.0235839 ns: push-out -170.1, capture -170.1
+- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@slow at 2.11236,2.11236 ns: push-out -501.4, capture -501.9
+- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@slow at 0.0245358 ns: push-out 215.8, capture 176.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@slow at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@slow at 0.0245358 ns: push-out 224.5, capture 199.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@slow at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@slow at 0.0245358,0.0235839 ns: push-out -32.3, capture -77.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@slow at 2.11236,2.11236 ns: push-out -263.6, capture -305.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@slow at 0.0245358,0.0235839 ns: push-out -64.7, capture -116.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@slow at 2.11236,2.11236 ns: push-out -356.9, capture -398.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@slow at 0.0245358,0.0235839 ns: push-out 195.5, capture 159.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@slow at 2.11236,2.11236 ns: push-out 436.8, capture 399.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@slow at 0.0245358,0.0235839 ns: push-out 201.3, capture 160.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@slow at 2.11236,2.11236 ns: push-out 476.0, capture 453.3
+- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@slow at 0.0245358 ns: push-out 171.9, capture 156.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@slow at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@slow at 0.0245358,0.0235839 ns: push-out 214.2, capture 173.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@slow at 2.11236,2.11236 ns: push-out 527.8, capture 506.9
+- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@slow at 0.0245358,0.0235839 ns: push-out -172.2, capture -172.2
+- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@slow at 2.11236,2.11236 ns: push-out -504.7, capture -505.3
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@slow at 0.0245358 ns: push-out 225.6, capture 171.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@slow at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@slow at 0.0245358 ns: push-out 129.2, capture 129.4
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@slow at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@slow at 0.0245358,0.0235839 ns: push-out -28.2, capture -89.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@slow at 2.11236,2.11236 ns: push-out -258.0, capture -321.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@slow at 0.0245358,0.0235839 ns: push-out -72.6, capture -122.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@slow at 2.11236,2.11236 ns: push-out -367.5, capture -406.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@slow at 0.0245358,0.0235839 ns: push-out 193.2, capture 152.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@slow at 2.11236,2.11236 ns: push-out 432.3, capture 391.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@slow at 0.0245358,0.0235839 ns: push-out 211.5, capture 155.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@slow at 2.11236,2.11236 ns: push-out 477.9, capture 444.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@slow at 0.0245358 ns: push-out 132.6, capture 121.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@slow at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@slow at 0.0245358,0.0235839 ns: push-out 224.5, capture 168.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@slow at 2.11236,2.11236 ns: push-out 529.4, capture 497.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@slow at 0.0245358,0.0235839 ns: push-out -167.2, capture -167.2
+- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@slow at 2.11236,2.11236 ns: push-out -496.1, capture -495.1
 
 Swaps of two tables (each written in the other's place), judged from the tables at the sign check's point and the direct gate's points (ribboncap.liberty.swap_check):
 
-- sg13g2_dfrbp_1 setup_rising rise_constraint / fall_constraint: visible: differs by 60.35 ps against an allowance of 18.00 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 hold_rising rise_constraint / fall_constraint: visible: differs by 36.34 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising rise_constraint / fall_constraint: visible: differs by 40.29 ps against an allowance of 21.71 ps at the direct gate's point 2.11236,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 hold_rising rise_constraint / fall_constraint: visible: differs by 35.97 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 - sg13g2_dfrbp_1 setup_rising / hold_rising rise_constraint: visible: differs by 271.68 ps against an allowance of 3.22 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 setup_rising / hold_rising fall_constraint: visible: differs by 224.21 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 recovery_rising / removal_rising rise_constraint: visible: differs by 390.27 ps against an allowance of 8.52 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising / hold_rising fall_constraint: visible: differs by 224.82 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 recovery_rising / removal_rising rise_constraint: visible: differs by 389.97 ps against an allowance of 8.50 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 - sg13g2_dfrbp_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 49.60 ps against an allowance of 8.61 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising rise_constraint / fall_constraint: visible: differs by 60.16 ps against an allowance of 18.04 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: no; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 hold_rising rise_constraint / fall_constraint: visible: differs by 32.72 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising rise_constraint / fall_constraint: visible: differs by 39.99 ps against an allowance of 21.76 ps at the direct gate's point 2.11236,2.11236 ns (seen at the sign check's point: no; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 hold_rising rise_constraint / fall_constraint: visible: differs by 32.36 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 - sg13g2_dfrbp_2 setup_rising / hold_rising rise_constraint: visible: differs by 265.38 ps against an allowance of 3.19 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising / hold_rising fall_constraint: visible: differs by 227.21 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising / hold_rising fall_constraint: visible: differs by 227.85 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 - sg13g2_dfrbp_2 recovery_rising / removal_rising rise_constraint: visible: differs by 385.98 ps against an allowance of 8.59 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 9.05 ps, nowhere more than the allowance there (at least 10.78 ps), at the sign check's point and the direct gate's 2 points
-- sg13g2_dfrbpq_1 setup_rising rise_constraint / fall_constraint: visible: differs by 65.77 ps against an allowance of 17.84 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 hold_rising rise_constraint / fall_constraint: visible: differs by 44.72 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 8.69 ps, nowhere more than the allowance there (at least 10.79 ps), at the sign check's point and the direct gate's 2 points
+- sg13g2_dfrbpq_1 setup_rising rise_constraint / fall_constraint: visible: differs by 46.28 ps against an allowance of 21.54 ps at the direct gate's point 2.11236,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 hold_rising rise_constraint / fall_constraint: visible: differs by 44.39 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 - sg13g2_dfrbpq_1 setup_rising / hold_rising rise_constraint: visible: differs by 283.66 ps against an allowance of 3.58 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising / hold_rising fall_constraint: visible: differs by 220.87 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising fall_constraint: visible: differs by 221.45 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 - sg13g2_dfrbpq_1 recovery_rising / removal_rising rise_constraint: visible: differs by 391.37 ps against an allowance of 8.34 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 - sg13g2_dfrbpq_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 97.77 ps against an allowance of 6.42 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 
 Step convergence at PVT slow (the direct gate's searches and decks rerun at half the maximum step; an accuracy gate):
 
-- accuracy.step_convergence.delay.slow: worst |half-step - full-step| / allowance 0.6044 against 1 (met; worst item sg13g2_nand2_1/A->Y/rise_transition@0.0280788ns,0.0021994fF)
-- accuracy.step_convergence.constraints.slow: worst |half-step - full-step| / allowance 0.7624 against 1 (met; worst item sg13g2_dfrbp_1/D/hold_rising/rise_constraint@slow@gate:1.77956,2.11236)
+- accuracy.step_convergence.delay.slow: worst |half-step - full-step| / allowance 0.6081 against 1 (met; worst item sg13g2_nand2_1/A->Y/rise_transition@0.0228531ns,0.00130047fF)
+- accuracy.step_convergence.constraints.slow: worst |half-step - full-step| / allowance 0.7157 against 1 (met; worst item sg13g2_dfrbp_2/D/hold_rising/fall_constraint@slow@gate:2.11236,2.11236)
 
 ### PVT fast
 
-Liberty `ribboncap_spine_fast.lib` on the index of the kit's own delay tables of each cell (template TIMING_DELAY_7x7ds1), each interval of both axes cut into 2 geometric steps (sg13g2_inv_1: 13 x 13, loads up to 0.3 pF; sg13g2_buf_4: 13 x 13, loads up to 1.2 pF; sg13g2_dfrbp_1: 13 x 13, loads up to 0.3 pF; sg13g2_dfrbp_2: 13 x 13, loads up to 0.6 pF; sg13g2_dfrbpq_1: 13 x 13, loads up to 0.3 pF; sg13g2_nand2_1: 13 x 13, loads up to 0.3 pF).
+Liberty `ribboncap_spine_fast.lib` on the index of the kit's own delay tables of each cell (template TIMING_DELAY_7x7ds1), each interval of both axes cut into the fewest geometric steps, at least 2, of ratio at most 1.7 (input transition) and 1.7 (load) (sg13g2_inv_1: 15 x 17, loads up to 0.3 pF; sg13g2_buf_4: 15 x 20, loads up to 1.2 pF; sg13g2_dfrbp_1: 15 x 17, loads up to 0.3 pF; sg13g2_dfrbp_2: 15 x 19, loads up to 0.6 pF; sg13g2_dfrbpq_1: 15 x 17, loads up to 0.3 pF; sg13g2_nand2_1: 15 x 17, loads up to 0.3 pF).
 
-- accuracy.lib_kit_median.fast: largest per-table median |rel error| against the kit 0.06659 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
-- accuracy.lib_direct_worst.fast: worst |error|/max(rel*ref, abs) 0.4281 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.0280788,0.0021994)
-- liberty.direct_cell_sample.fast: worst |error|/max(rel*ref, abs) 0.607 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
+- accuracy.lib_kit_median.fast: largest per-table median |rel error| against the kit 0.0666 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
+- accuracy.lib_direct_worst.fast: worst |error|/max(rel*ref, abs) 0.1357 against 1 (met; worst item sg13g2_nand2_1/A->Y/cell_rise@2.11236,0.264034)
+- accuracy.lib_direct_midpoints.fast: worst |error|/max(rel*ref, abs) 0.2837 against 1 (met; worst item sg13g2_nand2_1/A->Y/cell_rise@2.11236,0.0179935)
 - check.pincap_independent.fast: worst |error|/max(rel*ref, abs) 0.3261 against 1 (met; worst item sg13g2_dfrbpq_1/RESET_B/fall_capacitance)
 - check.lib_edges.fast: worst |error|/max(rel*ref, abs) 0.4769 against 1 (met; worst item sg13g2_dfrbpq_1/CLK->Q/fall_transition)
 
@@ -1157,7 +1157,7 @@ Liberty `ribboncap_spine_fast.lib` on the index of the kit's own delay tables of
 | sg13g2_dfrbpq_1/Q/RESET_B/fall_transition | 1.3 % (limit 25 %) |
 | sg13g2_inv_1/Y/A/cell_fall | 4.0 % (limit 25 %) |
 | sg13g2_inv_1/Y/A/cell_rise | 3.1 % (limit 25 %) |
-| sg13g2_inv_1/Y/A/fall_transition | 4.7 % (limit 25 %) |
+| sg13g2_inv_1/Y/A/fall_transition | 4.9 % (limit 25 %) |
 | sg13g2_inv_1/Y/A/rise_transition | 4.6 % (limit 25 %) |
 | sg13g2_nand2_1/Y/A/cell_fall | 4.0 % (limit 25 %) |
 | sg13g2_nand2_1/Y/A/cell_rise | 3.8 % (limit 25 %) |
@@ -1168,18 +1168,18 @@ Liberty `ribboncap_spine_fast.lib` on the index of the kit's own delay tables of
 | sg13g2_nand2_1/Y/B/fall_transition | 3.3 % (limit 25 %) |
 | sg13g2_nand2_1/Y/B/rise_transition | 4.8 % (limit 25 %) |
 
-Direct gate worst item: sg13g2_inv_1/A->Y/cell_rise@0.0280788,0.0021994: Liberty 19.5 ps, ngspice 20.3 ps, error -0.9 ps (0.43 of its allowance). Worst per gate point (error over allowance; the first point lies in the first interval of both axes, the second in the last):
-- sg13g2_buf_4 at 0.0280788,0.00311042: 0.13 (sg13g2_buf_4/A->X/cell_fall@0.0280788,0.00311042)
+Direct gate worst item: sg13g2_nand2_1/A->Y/cell_rise@2.11236,0.264034: Liberty 1246.6 ps, ngspice 1255.1 ps, error -8.5 ps (0.14 of its allowance). Worst per gate point (error over allowance; the first point lies in the first interval of both axes, the second in the last):
+- sg13g2_buf_4 at 0.0228531,0.00128681: 0.01 (sg13g2_buf_4/A->X/cell_fall@0.0228531,0.00128681)
 - sg13g2_buf_4 at 2.11236,1.05613: 0.04 (sg13g2_buf_4/A->X/cell_fall@2.11236,1.05613)
-- sg13g2_dfrbp_1 at 0.0280788,0.0021994: 0.19 (sg13g2_dfrbp_1/CLK->Q_N/fall_transition@0.0280788,0.0021994)
+- sg13g2_dfrbp_1 at 0.0228531,0.00130047: 0.01 (sg13g2_dfrbp_1/CLK->Q_N/fall_transition@0.0228531,0.00130047)
 - sg13g2_dfrbp_1 at 2.11236,0.264034: 0.03 (sg13g2_dfrbp_1/RESET_B->Q/cell_fall@2.11236,0.264034)
-- sg13g2_dfrbp_2 at 0.0280788,0.00261554: 0.15 (sg13g2_dfrbp_2/CLK->Q_N/fall_transition@0.0280788,0.00261554)
+- sg13g2_dfrbp_2 at 0.0228531,0.00127172: 0.01 (sg13g2_dfrbp_2/CLK->Q_N/fall_transition@0.0228531,0.00127172)
 - sg13g2_dfrbp_2 at 2.11236,0.528067: 0.03 (sg13g2_dfrbp_2/RESET_B->Q/cell_fall@2.11236,0.528067)
-- sg13g2_dfrbpq_1 at 0.0280788,0.0021994: 0.06 (sg13g2_dfrbpq_1/CLK->Q/cell_rise@0.0280788,0.0021994)
+- sg13g2_dfrbpq_1 at 0.0228531,0.00130047: 0.01 (sg13g2_dfrbpq_1/CLK->Q/rise_transition@0.0228531,0.00130047)
 - sg13g2_dfrbpq_1 at 2.11236,0.264034: 0.03 (sg13g2_dfrbpq_1/RESET_B->Q/cell_fall@2.11236,0.264034)
-- sg13g2_inv_1 at 0.0280788,0.0021994: 0.43 (sg13g2_inv_1/A->Y/cell_rise@0.0280788,0.0021994)
+- sg13g2_inv_1 at 0.0228531,0.00130047: 0.07 (sg13g2_inv_1/A->Y/cell_rise@0.0228531,0.00130047)
 - sg13g2_inv_1 at 2.11236,0.264034: 0.13 (sg13g2_inv_1/A->Y/cell_rise@2.11236,0.264034)
-- sg13g2_nand2_1 at 0.0280788,0.0021994: 0.39 (sg13g2_nand2_1/A->Y/cell_rise@0.0280788,0.0021994)
+- sg13g2_nand2_1 at 0.0228531,0.00130047: 0.10 (sg13g2_nand2_1/A->Y/cell_rise@0.0228531,0.00130047)
 - sg13g2_nand2_1 at 2.11236,0.264034: 0.14 (sg13g2_nand2_1/A->Y/cell_rise@2.11236,0.264034)
 
 | pin | rise_capacitance | fall_capacitance | AC admittance (independent) | kit (reference) | rise - fall |
@@ -1206,182 +1206,182 @@ Yosys mapping with this Liberty: sg13g2_dfrbpq_1 x3, sg13g2_inv_1 x3, sg13g2_nan
 
 Constraint criterion (push-out, written): the least offset of the constrained edge from the related edge (input thresholds, in the safe direction) at which the flop takes the right value with its output delay at most 1.1 x its delay with the constrained edge settled 2 ns plus both ramps away; removal: the output stays within 0.1 of the supply from its held rail; min_pulse_width: at least the full-swing pulse. Search: a bracket of a failing and a passing offset at most 0.125 ps wide, the value where CLK->Q minus its limit crosses 0 in it; removal: halvings to 1 ps, the last passing offset; plain capture (reported only): halvings to 2 ps. Output load: the smallest load of the cell's delay grid; transient maximum step 20 ps with .option chgtol=1e-18 trtol=1. The flop holds the opposite value before each measured edge, whose ramps start 0.5 ns after the last edge that set it.
 
-| arc | kit median | direct worst (of allowance) | sample worst | sign check (v +- a, ps) | written? |
+| arc | kit median | direct worst (of allowance) | midpoints worst | sign check (v +- a, ps) | written? |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@fast | 1.0 % | 0.11 | 0.03 | 87.9 +- 4.4: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@fast | 1.0 % | 0.17 | 0.12 | 72.4 +- 3.6: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/hold_rising/fall_constraint@fast | 4.8 % | 0.77 | 0.55 | -13.6 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/hold_rising/rise_constraint@fast | 3.9 % | 0.51 | 0.57 | -31.1 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/setup_rising/fall_constraint@fast | 5.2 % | 0.55 | 0.37 | 71.4 +- 3.6: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/D/setup_rising/rise_constraint@fast | 6.0 % | 0.39 | 0.31 | 79.3 +- 4.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@fast | 1.0 % | 0.20 | 0.28 | 65.1 +- 3.3: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@fast | 8.0 % | 0.24 | 0.28 | 84.7 +- 4.2: inside meets, outside misses | yes |
-| sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@fast | 7.0 % | 0.25 | 0.19 | -66.5 +- 3.3: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@fast | 1.0 % | 0.12 | 0.04 | 85.7 +- 4.3: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@fast | 1.0 % | 0.08 | 0.10 | 92.9 +- 4.6: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/hold_rising/fall_constraint@fast | 4.1 % | 0.77 | 0.51 | -14.8 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/hold_rising/rise_constraint@fast | 3.3 % | 0.51 | 0.53 | -31.0 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/setup_rising/fall_constraint@fast | 5.2 % | 0.55 | 0.38 | 71.4 +- 3.6: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/D/setup_rising/rise_constraint@fast | 5.2 % | 0.39 | 0.29 | 77.1 +- 3.9: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@fast | 1.0 % | 0.17 | 0.24 | 73.3 +- 3.7: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@fast | 7.4 % | 0.24 | 0.26 | 82.5 +- 4.1: inside meets, outside misses | yes |
-| sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@fast | 6.2 % | 0.25 | 0.19 | -67.2 +- 3.4: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@fast | 1.0 % | 0.10 | 0.03 | 89.4 +- 4.5: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@fast | 1.0 % | 0.16 | 0.28 | 55.6 +- 2.8: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast | 8.2 % | 0.81 | 0.55 | -13.6 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@fast | 3.3 % | 0.50 | 0.59 | -33.3 +- 2.0: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@fast | 4.8 % | 0.55 | 0.36 | 70.4 +- 3.5: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@fast | 6.4 % | 0.37 | 0.30 | 80.9 +- 4.0: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@fast | 1.0 % | 0.15 | 0.26 | 55.4 +- 2.8: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@fast | 8.1 % | 0.23 | 0.27 | 86.3 +- 4.3: inside meets, outside misses | yes |
-| sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@fast | 5.3 % | 0.26 | 0.50 | -65.0 +- 3.3: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@fast | 1.0 % | 0.03 | 0.12 | 87.9 +- 4.4: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@fast | 1.0 % | 0.07 | 0.14 | 72.4 +- 3.6: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/hold_rising/fall_constraint@fast | 4.8 % | 0.31 | 0.55 | -13.6 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/hold_rising/rise_constraint@fast | 3.9 % | 0.21 | 0.44 | -31.1 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/setup_rising/fall_constraint@fast | 5.2 % | 0.21 | 0.46 | 71.4 +- 3.6: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/D/setup_rising/rise_constraint@fast | 6.0 % | 0.13 | 0.27 | 79.3 +- 4.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@fast | 1.0 % | 0.09 | 0.33 | 65.1 +- 3.3: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@fast | 8.0 % | 0.02 | 0.20 | 84.7 +- 4.2: inside meets, outside misses | yes |
+| sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@fast | 6.7 % | 0.07 | 0.50 | -66.5 +- 3.3: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@fast | 1.0 % | 0.03 | 0.11 | 85.7 +- 4.3: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@fast | 1.0 % | 0.03 | 0.10 | 92.9 +- 4.6: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/hold_rising/fall_constraint@fast | 4.1 % | 0.31 | 0.56 | -14.8 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/hold_rising/rise_constraint@fast | 3.3 % | 0.22 | 0.43 | -31.0 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/setup_rising/fall_constraint@fast | 5.2 % | 0.21 | 0.46 | 71.4 +- 3.6: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/D/setup_rising/rise_constraint@fast | 5.2 % | 0.11 | 0.26 | 77.1 +- 3.9: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@fast | 1.0 % | 0.06 | 0.27 | 73.3 +- 3.7: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@fast | 7.4 % | 0.03 | 0.20 | 82.5 +- 4.1: inside meets, outside misses | yes |
+| sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@fast | 6.2 % | 0.07 | 0.50 | -67.2 +- 3.4: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@fast | 1.0 % | 0.02 | 0.13 | 89.4 +- 4.5: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@fast | 1.0 % | 0.12 | 0.26 | 55.6 +- 2.8: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast | 8.2 % | 0.32 | 0.56 | -13.6 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@fast | 3.3 % | 0.21 | 0.44 | -33.3 +- 2.0: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@fast | 4.8 % | 0.19 | 0.47 | 70.4 +- 3.5: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@fast | 6.4 % | 0.11 | 0.24 | 80.9 +- 4.0: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@fast | 1.0 % | 0.13 | 0.42 | 55.4 +- 2.8: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@fast | 8.1 % | 0.02 | 0.21 | 86.3 +- 4.3: inside meets, outside misses | yes |
+| sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@fast | 5.6 % | 0.07 | 0.50 | -65.0 +- 3.3: inside meets, outside misses | yes |
 
 Written (push-out) and plain-capture criterion at the direct gate's points (ps):
 
-- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@fast at 0.0281801 ns: push-out 87.6, capture 72.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@fast at 0.0281801 ns: push-out 73.8, capture 74.5
-- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out -14.2, capture -31.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out -121.4, capture -129.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -32.4, capture -46.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -153.6, capture -163.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out 70.9, capture 60.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out 181.8, capture 167.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 78.6, capture 61.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 183.4, capture 181.4
-- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@fast at 0.0269448 ns: push-out 67.6, capture 64.5
-- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 83.6, capture 66.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 240.0, capture 237.1
-- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -66.5, capture -66.5
-- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -235.9, capture -236.0
-- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@fast at 0.0281801 ns: push-out 85.6, capture 73.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@fast at 0.0281801 ns: push-out 94.0, capture 85.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out -15.3, capture -29.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out -121.0, capture -127.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -32.2, capture -46.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -152.6, capture -162.8 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out 70.9, capture 60.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out 182.4, capture 168.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 76.5, capture 62.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 184.1, capture 182.1
-- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@fast at 0.0281801 ns: push-out 75.6, capture 70.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 81.6, capture 67.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 240.5, capture 239.2
-- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -67.2, capture -67.2
-- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -237.2, capture -237.3
-- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@fast at 0.0281801 ns: push-out 88.9, capture 72.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@fast at 0.0249022 ns: push-out 57.4, capture 58.3
-- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out -14.2, capture -34.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out -114.4, capture -133.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -34.6, capture -49.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -155.9, capture -164.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@fast at 0.0281801,0.0281801 ns: push-out 69.9, capture 57.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@fast at 1.77956,2.11236 ns: push-out 180.2, capture 165.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 80.1, capture 61.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 184.2, capture 179.2
-- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@fast at 0.0248757 ns: push-out 58.2, capture 56.0
-- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@fast at 1.77956 ns: push-out 2965.9, capture 2965.9
-- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out 85.1, capture 66.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
-- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out 241.5, capture 235.6
-- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@fast at 0.0281801,0.0281801 ns: push-out -65.0, capture -65.0
-- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@fast at 1.77956,2.11236 ns: push-out -234.1, capture -234.2
+- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@fast at 0.0245358 ns: push-out 87.6, capture 72.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/CLK/min_pulse_width/fall_constraint@fast at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@fast at 0.0245358 ns: push-out 73.1, capture 73.4
+- sg13g2_dfrbp_1/CLK/min_pulse_width/rise_constraint@fast at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@fast at 0.0245358,0.0235839 ns: push-out -14.3, capture -31.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/fall_constraint@fast at 2.11236,2.11236 ns: push-out -148.8, capture -157.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@fast at 0.0245358,0.0235839 ns: push-out -32.0, capture -46.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/hold_rising/rise_constraint@fast at 2.11236,2.11236 ns: push-out -171.3, capture -181.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@fast at 0.0245358,0.0235839 ns: push-out 71.5, capture 60.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/fall_constraint@fast at 2.11236,2.11236 ns: push-out 212.8, capture 197.9 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@fast at 0.0245358,0.0235839 ns: push-out 79.2, capture 62.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/D/setup_rising/rise_constraint@fast at 2.11236,2.11236 ns: push-out 203.5, capture 201.5
+- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@fast at 0.0245358 ns: push-out 66.8, capture 62.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@fast at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@fast at 0.0245358,0.0235839 ns: push-out 84.4, capture 67.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_1/RESET_B/recovery_rising/rise_constraint@fast at 2.11236,2.11236 ns: push-out 274.8, capture 271.3
+- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@fast at 0.0245358,0.0235839 ns: push-out -66.4, capture -66.4
+- sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@fast at 2.11236,2.11236 ns: push-out -270.6, capture -269.6
+- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@fast at 0.0245358 ns: push-out 85.6, capture 73.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/CLK/min_pulse_width/fall_constraint@fast at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@fast at 0.0245358 ns: push-out 93.5, capture 84.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/CLK/min_pulse_width/rise_constraint@fast at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@fast at 0.0245358,0.0235839 ns: push-out -15.4, capture -31.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/fall_constraint@fast at 2.11236,2.11236 ns: push-out -148.2, capture -153.4
+- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@fast at 0.0245358,0.0235839 ns: push-out -31.9, capture -46.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/hold_rising/rise_constraint@fast at 2.11236,2.11236 ns: push-out -170.2, capture -180.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@fast at 0.0245358,0.0235839 ns: push-out 71.5, capture 60.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/fall_constraint@fast at 2.11236,2.11236 ns: push-out 213.4, capture 198.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@fast at 0.0245358,0.0235839 ns: push-out 77.1, capture 63.1 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/D/setup_rising/rise_constraint@fast at 2.11236,2.11236 ns: push-out 204.2, capture 202.2
+- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@fast at 0.0245358 ns: push-out 74.6, capture 70.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/RESET_B/min_pulse_width/fall_constraint@fast at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@fast at 0.0245358,0.0235839 ns: push-out 82.3, capture 68.3 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbp_2/RESET_B/recovery_rising/rise_constraint@fast at 2.11236,2.11236 ns: push-out 275.4, capture 273.4
+- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@fast at 0.0245358,0.0235839 ns: push-out -67.1, capture -67.1
+- sg13g2_dfrbp_2/RESET_B/removal_rising/rise_constraint@fast at 2.11236,2.11236 ns: push-out -271.9, capture -270.9
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@fast at 0.0245358 ns: push-out 89.0, capture 70.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/fall_constraint@fast at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@fast at 0.0245358 ns: push-out 57.4, capture 57.9
+- sg13g2_dfrbpq_1/CLK/min_pulse_width/rise_constraint@fast at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast at 0.0245358,0.0235839 ns: push-out -14.3, capture -34.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast at 2.11236,2.11236 ns: push-out -142.4, capture -161.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@fast at 0.0245358,0.0235839 ns: push-out -34.3, capture -48.4 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@fast at 2.11236,2.11236 ns: push-out -173.6, capture -183.7 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@fast at 0.0245358,0.0235839 ns: push-out 70.5, capture 58.0 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@fast at 2.11236,2.11236 ns: push-out 211.0, capture 196.2 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@fast at 0.0245358,0.0235839 ns: push-out 80.7, capture 60.5 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/D/setup_rising/rise_constraint@fast at 2.11236,2.11236 ns: push-out 204.5, capture 199.5
+- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@fast at 0.0245358 ns: push-out 58.1, capture 55.5
+- sg13g2_dfrbpq_1/RESET_B/min_pulse_width/fall_constraint@fast at 2.11236 ns: push-out 3520.6, capture 3520.6
+- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@fast at 0.0245358,0.0235839 ns: push-out 85.9, capture 65.6 (they differ by more than the allowance: the push-out value is written, because a capture with a late output still costs the path its delay)
+- sg13g2_dfrbpq_1/RESET_B/recovery_rising/rise_constraint@fast at 2.11236,2.11236 ns: push-out 276.8, capture 270.3
+- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@fast at 0.0245358,0.0235839 ns: push-out -65.0, capture -65.0
+- sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@fast at 2.11236,2.11236 ns: push-out -268.4, capture -267.4
 
 Swaps of two tables (each written in the other's place), judged from the tables at the sign check's point and the direct gate's points (ribboncap.liberty.swap_check):
 
-- sg13g2_dfrbp_1 setup_rising rise_constraint / fall_constraint: visible: differs by 8.01 ps against an allowance of 3.55 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 hold_rising rise_constraint / fall_constraint: visible: differs by 18.33 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 setup_rising / hold_rising rise_constraint: visible: differs by 111.66 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 setup_rising / hold_rising fall_constraint: visible: differs by 293.55 ps against an allowance of 5.83 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising rise_constraint / fall_constraint: visible: differs by 7.86 ps against an allowance of 3.57 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 hold_rising rise_constraint / fall_constraint: visible: differs by 17.79 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising / hold_rising rise_constraint: visible: differs by 111.39 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising / hold_rising fall_constraint: visible: differs by 359.70 ps against an allowance of 7.39 ps at the direct gate's point 2.11236,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 - sg13g2_dfrbp_1 recovery_rising / removal_rising rise_constraint: visible: differs by 151.14 ps against an allowance of 3.32 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 - sg13g2_dfrbp_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 15.52 ps against an allowance of 3.62 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising rise_constraint / fall_constraint: visible: differs by 5.97 ps against an allowance of 3.55 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 hold_rising rise_constraint / fall_constraint: visible: differs by 17.02 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising / hold_rising rise_constraint: visible: differs by 109.43 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising / hold_rising fall_constraint: visible: differs by 293.73 ps against an allowance of 5.81 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising rise_constraint / fall_constraint: visible: differs by 5.70 ps against an allowance of 3.57 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 hold_rising rise_constraint / fall_constraint: visible: differs by 16.51 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising / hold_rising rise_constraint: visible: differs by 109.12 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 setup_rising / hold_rising fall_constraint: visible: differs by 359.68 ps against an allowance of 7.36 ps at the direct gate's point 2.11236,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 - sg13g2_dfrbp_2 recovery_rising / removal_rising rise_constraint: visible: differs by 149.65 ps against an allowance of 3.36 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 8.26 ps against an allowance of 4.31 ps at the direct gate's point 0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising rise_constraint / fall_constraint: visible: differs by 10.47 ps against an allowance of 3.50 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 hold_rising rise_constraint / fall_constraint: visible: differs by 20.60 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising / hold_rising rise_constraint: visible: differs by 115.41 ps against an allowance of 2.00 ps at the direct gate's point 0.0281801,0.0281801 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising / hold_rising fall_constraint: visible: differs by 285.02 ps against an allowance of 5.49 ps at the direct gate's point 1.77956,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_2 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 7.91 ps against an allowance of 4.29 ps at the direct gate's point 0.0245358 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising rise_constraint / fall_constraint: visible: differs by 10.44 ps against an allowance of 3.52 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 hold_rising rise_constraint / fall_constraint: visible: differs by 20.05 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising rise_constraint: visible: differs by 115.17 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising fall_constraint: visible: differs by 351.51 ps against an allowance of 7.06 ps at the direct gate's point 2.11236,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 - sg13g2_dfrbpq_1 recovery_rising / removal_rising rise_constraint: visible: differs by 151.32 ps against an allowance of 3.25 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 - sg13g2_dfrbpq_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 33.78 ps against an allowance of 2.78 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
 
 Step convergence at PVT fast (the direct gate's searches and decks rerun at half the maximum step; an accuracy gate):
 
-- accuracy.step_convergence.delay.fast: worst |half-step - full-step| / allowance 0.4026 against 1 (met; worst item sg13g2_dfrbp_2/CLK->Q_N/fall_transition@0.0280788ns,0.00261554fF)
-- accuracy.step_convergence.constraints.fast: worst |half-step - full-step| / allowance 0.3617 against 1 (met; worst item sg13g2_dfrbp_2/D/hold_rising/rise_constraint@fast@gate:1.77956,2.11236)
+- accuracy.step_convergence.delay.fast: worst |half-step - full-step| / allowance 0.2948 against 1 (met; worst item sg13g2_inv_1/A->Y/fall_transition@0.0228531ns,0.00130047fF)
+- accuracy.step_convergence.constraints.fast: worst |half-step - full-step| / allowance 1 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@fast@gate:2.11236,2.11236)
 
 #### Constraint characterisation: points, ngspice runs and time per timing_type and category (benchmark figures, this process: the tables' grid searches, their reference runs, the direct gates' searches with the step-convergence reruns, and the sign check)
 
 | timing_type | category | points | ngspice runs | runs per point | ngspice time (s, summed) |
 |---|---|---|---|---|---|
-| setup_rising | grid search | 1134 | 4189 | 3.69 | 913 |
-| setup_rising | reference | 306 | 306 | 1.00 | 187 |
-| setup_rising | direct | 180 | 713 | 3.96 | 664 |
-| setup_rising | sign check | 18 | 54 | 3.00 | 22 |
-| hold_rising | grid search | 1134 | 4359 | 3.84 | 1086 |
-| hold_rising | reference | 306 | 306 | 1.00 | 194 |
-| hold_rising | direct | 180 | 726 | 4.03 | 704 |
-| hold_rising | sign check | 18 | 54 | 3.00 | 26 |
-| recovery_rising | grid search | 567 | 2032 | 3.58 | 318 |
-| recovery_rising | reference | 135 | 135 | 1.00 | 66 |
-| recovery_rising | direct | 72 | 314 | 4.36 | 269 |
-| recovery_rising | sign check | 9 | 27 | 3.00 | 9 |
-| removal_rising | grid search | 567 | 2246 | 3.96 | 334 |
-| removal_rising | direct | 72 | 312 | 4.33 | 275 |
-| removal_rising | sign check | 9 | 27 | 3.00 | 9 |
-| min_pulse_width | grid search | 243 | 1027 | 4.23 | 219 |
-| min_pulse_width | reference | 531 | 531 | 1.00 | 354 |
-| min_pulse_width | direct | 342 | 917 | 2.68 | 798 |
-| min_pulse_width | sign check | 27 | 81 | 3.00 | 34 |
+| setup_rising | grid search | 2808 | 7962 | 2.84 | 6133 |
+| setup_rising | reference | 522 | 522 | 1.00 | 762 |
+| setup_rising | direct | 2484 | 7736 | 3.11 | 15087 |
+| setup_rising | sign check | 18 | 54 | 3.00 | 61 |
+| hold_rising | grid search | 2808 | 8641 | 3.08 | 8034 |
+| hold_rising | reference | 522 | 522 | 1.00 | 889 |
+| hold_rising | direct | 2484 | 8164 | 3.29 | 16993 |
+| hold_rising | sign check | 18 | 54 | 3.00 | 66 |
+| recovery_rising | grid search | 1404 | 3876 | 2.76 | 2277 |
+| recovery_rising | reference | 243 | 243 | 1.00 | 309 |
+| recovery_rising | direct | 1224 | 3760 | 3.07 | 5440 |
+| recovery_rising | sign check | 9 | 27 | 3.00 | 23 |
+| removal_rising | grid search | 1404 | 4422 | 3.15 | 2512 |
+| removal_rising | direct | 1224 | 3376 | 2.76 | 5086 |
+| removal_rising | sign check | 9 | 27 | 3.00 | 26 |
+| min_pulse_width | grid search | 378 | 1234 | 3.26 | 806 |
+| min_pulse_width | reference | 801 | 801 | 1.00 | 1173 |
+| min_pulse_width | direct | 477 | 1087 | 2.28 | 1977 |
+| min_pulse_width | sign check | 27 | 81 | 3.00 | 89 |
 
 Committed sample (tests/cases/ribboncap_sample_typ_dfrbp_1.lib: sg13g2_inv_1, sg13g2_buf_4, sg13g2_dfrbp_1, sg13g2_nand2_1 at typ, characterise.write_sample from this run's characterisation): written to liberty/samples/ribboncap_sample_typ_dfrbp_1.lib under the build folder; differs from the committed copy (the committed copy is from another run).
 
 
-- accuracy.lib_kit_median.typ: largest per-table median |rel error| against the kit 0.06811 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
-- accuracy.lib_direct_worst.typ: worst |error|/max(rel*ref, abs) 0.4503 against 1 (met; worst item sg13g2_nand2_1/A->Y/rise_transition@0.0280788,0.0021994)
-- liberty.direct_cell_sample.typ: worst |error|/max(rel*ref, abs) 0.5992 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
+- accuracy.lib_kit_median.typ: largest per-table median |rel error| against the kit 0.06812 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
+- accuracy.lib_direct_worst.typ: worst |error|/max(rel*ref, abs) 0.1255 against 1 (met; worst item sg13g2_inv_1/A->Y/fall_transition@2.11236,0.264034)
+- accuracy.lib_direct_midpoints.typ: worst |error|/max(rel*ref, abs) 0.2928 against 1 (met; worst item sg13g2_inv_1/A->Y/fall_transition@0.078622,0.0106393)
 - check.pincap_independent.typ: worst |error|/max(rel*ref, abs) 0.3605 against 1 (met; worst item sg13g2_dfrbp_2/RESET_B/fall_capacitance)
 - check.lib_edges.typ: worst |error|/max(rel*ref, abs) 0.2763 against 1 (met; worst item sg13g2_dfrbp_1/CLK->Q/fall_transition)
 - accuracy.lib_kit_median.constraints.typ: largest per-table median |rel error| against the kit 0.1156 against 0.25 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ@0.51636,1.263)
-- accuracy.lib_direct_worst.constraints.typ: worst |error|/max(rel*ref, abs) 0.7655 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ@1.77956,2.11236)
-- liberty.direct_cell_sample.constraints.typ: worst |error|/max(rel*ref, abs) 0.6318 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ@1.77956,0.148478)
+- accuracy.lib_direct_worst.constraints.typ: worst |error|/max(rel*ref, abs) 0.7038 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall_constraint@typ@0.075)
+- accuracy.lib_direct_midpoints.constraints.typ: worst |error|/max(rel*ref, abs) 0.7357 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ@0.391441,0.599369)
 - check.constraint_sign.typ: arcs whose value +- margin does not bracket the criterion 0 against 0 (met; worst item none)
 - check.constraint_misses.typ: arcs whose miss state differs from the configuration 0 against 0 (met; worst item none)
-- accuracy.step_convergence.delay.typ: worst |half-step - full-step| / allowance 0.274 against 1 (met; worst item sg13g2_nand2_1/B->Y/rise_transition@0.0280788ns,0.0021994fF)
-- accuracy.step_convergence.constraints.typ: worst |half-step - full-step| / allowance 0.4314 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@typ@gate:1.77956,2.11236)
-- accuracy.lib_kit_median.slow: largest per-table median |rel error| against the kit 0.0632 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
-- accuracy.lib_direct_worst.slow: worst |error|/max(rel*ref, abs) 0.3188 against 1 (met; worst item sg13g2_inv_1/A->Y/fall_transition@0.0280788,0.0021994)
-- liberty.direct_cell_sample.slow: worst |error|/max(rel*ref, abs) 0.6272 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
+- accuracy.step_convergence.delay.typ: worst |half-step - full-step| / allowance 0.4989 against 1 (met; worst item sg13g2_inv_1/A->Y/rise_transition@0.0228531ns,0.00130047fF)
+- accuracy.step_convergence.constraints.typ: worst |half-step - full-step| / allowance 0.4664 against 1 (met; worst item sg13g2_dfrbp_1/D/setup_rising/rise_constraint@typ@gate:2.11236,2.11236)
+- accuracy.lib_kit_median.slow: largest per-table median |rel error| against the kit 0.06321 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
+- accuracy.lib_direct_worst.slow: worst |error|/max(rel*ref, abs) 0.1239 against 1 (met; worst item sg13g2_inv_1/A->Y/fall_transition@2.11236,0.264034)
+- accuracy.lib_direct_midpoints.slow: worst |error|/max(rel*ref, abs) 0.2809 against 1 (met; worst item sg13g2_inv_1/A->Y/fall_transition@0.078622,0.00629085)
 - check.pincap_independent.slow: worst |error|/max(rel*ref, abs) 0.3897 against 1 (met; worst item sg13g2_dfrbp_2/RESET_B/fall_capacitance)
 - check.lib_edges.slow: worst |error|/max(rel*ref, abs) 0.1432 against 1 (met; worst item sg13g2_dfrbpq_1/CLK->Q/fall_transition)
 - accuracy.lib_kit_median.constraints.slow: largest per-table median |rel error| against the kit 0.138 against 0.25 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@slow@0.51636,1.263)
-- accuracy.lib_direct_worst.constraints.slow: worst |error|/max(rel*ref, abs) 0.8573 against 1 (met; worst item sg13g2_dfrbp_1/D/hold_rising/fall_constraint@slow@1.77956,2.11236)
-- liberty.direct_cell_sample.constraints.slow: worst |error|/max(rel*ref, abs) 0.845 against 1 (met; worst item sg13g2_dfrbp_2/D/setup_rising/fall_constraint@slow@0.0281801,1.00993)
+- accuracy.lib_direct_worst.constraints.slow: worst |error|/max(rel*ref, abs) 0.4559 against 1 (met; worst item sg13g2_dfrbpq_1/D/setup_rising/fall_constraint@slow@0.028,0.808)
+- accuracy.lib_direct_midpoints.constraints.slow: worst |error|/max(rel*ref, abs) 0.8603 against 1 (met; worst item sg13g2_dfrbp_1/D/hold_rising/fall_constraint@slow@0.391441,0.599369)
 - check.constraint_sign.slow: arcs whose value +- margin does not bracket the criterion 0 against 0 (met; worst item none)
 - check.constraint_misses.slow: arcs whose miss state differs from the configuration 0 against 0 (met; worst item none)
-- accuracy.step_convergence.delay.slow: worst |half-step - full-step| / allowance 0.6044 against 1 (met; worst item sg13g2_nand2_1/A->Y/rise_transition@0.0280788ns,0.0021994fF)
-- accuracy.step_convergence.constraints.slow: worst |half-step - full-step| / allowance 0.7624 against 1 (met; worst item sg13g2_dfrbp_1/D/hold_rising/rise_constraint@slow@gate:1.77956,2.11236)
-- accuracy.lib_kit_median.fast: largest per-table median |rel error| against the kit 0.06659 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
-- accuracy.lib_direct_worst.fast: worst |error|/max(rel*ref, abs) 0.4281 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.0280788,0.0021994)
-- liberty.direct_cell_sample.fast: worst |error|/max(rel*ref, abs) 0.607 against 1 (met; worst item sg13g2_inv_1/A->Y/cell_rise@0.280821,0.0021994)
+- accuracy.step_convergence.delay.slow: worst |half-step - full-step| / allowance 0.6081 against 1 (met; worst item sg13g2_nand2_1/A->Y/rise_transition@0.0228531ns,0.00130047fF)
+- accuracy.step_convergence.constraints.slow: worst |half-step - full-step| / allowance 0.7157 against 1 (met; worst item sg13g2_dfrbp_2/D/hold_rising/fall_constraint@slow@gate:2.11236,2.11236)
+- accuracy.lib_kit_median.fast: largest per-table median |rel error| against the kit 0.0666 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
+- accuracy.lib_direct_worst.fast: worst |error|/max(rel*ref, abs) 0.1357 against 1 (met; worst item sg13g2_nand2_1/A->Y/cell_rise@2.11236,0.264034)
+- accuracy.lib_direct_midpoints.fast: worst |error|/max(rel*ref, abs) 0.2837 against 1 (met; worst item sg13g2_nand2_1/A->Y/cell_rise@2.11236,0.0179935)
 - check.pincap_independent.fast: worst |error|/max(rel*ref, abs) 0.3261 against 1 (met; worst item sg13g2_dfrbpq_1/RESET_B/fall_capacitance)
 - check.lib_edges.fast: worst |error|/max(rel*ref, abs) 0.4769 against 1 (met; worst item sg13g2_dfrbpq_1/CLK->Q/fall_transition)
-- accuracy.lib_kit_median.constraints.fast: largest per-table median |rel error| against the kit 0.08245 against 0.25 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast@0.0186,0.0186)
-- accuracy.lib_direct_worst.constraints.fast: worst |error|/max(rel*ref, abs) 0.8125 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast@1.77956,2.11236)
-- liberty.direct_cell_sample.constraints.fast: worst |error|/max(rel*ref, abs) 0.5874 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/rise_constraint@fast@1.77956,0.148478)
+- accuracy.lib_kit_median.constraints.fast: largest per-table median |rel error| against the kit 0.08235 against 0.25 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast@0.0186,0.0186)
+- accuracy.lib_direct_worst.constraints.fast: worst |error|/max(rel*ref, abs) 0.316 against 1 (met; worst item sg13g2_dfrbpq_1/D/hold_rising/fall_constraint@fast@0.225,0.043)
+- accuracy.lib_direct_midpoints.constraints.fast: worst |error|/max(rel*ref, abs) 0.5571 against 1 (met; worst item sg13g2_dfrbp_2/D/hold_rising/fall_constraint@fast@0.391441,0.599369)
 - check.constraint_sign.fast: arcs whose value +- margin does not bracket the criterion 0 against 0 (met; worst item none)
 - check.constraint_misses.fast: arcs whose miss state differs from the configuration 0 against 0 (met; worst item none)
-- accuracy.step_convergence.delay.fast: worst |half-step - full-step| / allowance 0.4026 against 1 (met; worst item sg13g2_dfrbp_2/CLK->Q_N/fall_transition@0.0280788ns,0.00261554fF)
-- accuracy.step_convergence.constraints.fast: worst |half-step - full-step| / allowance 0.3617 against 1 (met; worst item sg13g2_dfrbp_2/D/hold_rising/rise_constraint@fast@gate:1.77956,2.11236)
+- accuracy.step_convergence.delay.fast: worst |half-step - full-step| / allowance 0.2948 against 1 (met; worst item sg13g2_inv_1/A->Y/fall_transition@0.0228531ns,0.00130047fF)
+- accuracy.step_convergence.constraints.fast: worst |half-step - full-step| / allowance 1 against 1 (met; worst item sg13g2_dfrbp_1/RESET_B/removal_rising/rise_constraint@fast@gate:2.11236,2.11236)
 
 ## Methods and corners run and not run
 
@@ -1613,8 +1613,8 @@ ribboncap unmet list: 212 row(s)
   unmet figure  field.magic.Metal5.substrate.ground: field.magic.Metal5.substrate.ground: worst |Magic - field| / field 80.7 % at s1x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x -80.7 % (Magic 2.477, field 12.84); s2x -77.5 % (Magic 3.525, field 15.66); s4x -71.5 % (Magic 5.609, field 19.71); named miss (config [field.magic_misses]): Magic -80.7 % under the field at 1x (worst over 1x/2x/4x; -80.7/-77.5/-71.5 %), run of 2026-12-18 [made by: ribboncap run]
   unmet figure  field.magic.Metal5.two_planes.c12: field.magic.Metal5.two_planes.c12: worst |Magic - field| / field 159.1 % at s4x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x +105.2 % (Magic 231, field 112.6); s2x +110.9 % (Magic 120.7, field 57.26); s4x +159.1 % (Magic 61.78, field 23.84); named miss (config [field.magic_misses]): Magic +159.1 % over the field at 4x (worst over 1x/2x/4x; +105.2/+110.9/+159.1 %), run of 2026-12-18 [made by: ribboncap run]
   unmet figure  field.magic.Metal5.two_planes.c13: field.magic.Metal5.two_planes.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 3.474, 2x 1.623, 4x 0.4123) (MISSED); named miss (config [field.magic_misses]): not reported by Magic (its extraction tech couples facing edges only); field 3.474, 1.623, 0.4123 aF/um at 1x/2x/4x, run of 2026-12-18 [made by: ribboncap run]
-  unmet figure  step_convergence.delay_across.fast: step_convergence.delay_across.fast: worst |half-step - full-step| / allowance 2.542 against 1 (MISSED; worst item sg13g2_inv_1/A->Y/fall_transition@2.11236ns,0.0021994fF) [made by: ribboncap run]
-  unmet figure  step_convergence.delay_across.slow: step_convergence.delay_across.slow: worst |half-step - full-step| / allowance 1.352 against 1 (MISSED; worst item sg13g2_inv_1/A->Y/rise_transition@2.11236ns,0.0021994fF) [made by: ribboncap run]
-  unmet figure  step_convergence.delay_across.typ: step_convergence.delay_across.typ: worst |half-step - full-step| / allowance 2.274 against 1 (MISSED; worst item sg13g2_inv_1/A->Y/rise_transition@2.11236ns,0.0021994fF) [made by: ribboncap run]
+  unmet figure  step_convergence.delay_across.fast: step_convergence.delay_across.fast: worst |half-step - full-step| / allowance 3.502 against 1 (MISSED; worst item sg13g2_inv_1/A->Y/fall_transition@2.11236ns,0.00130047fF) [made by: ribboncap run]
+  unmet figure  step_convergence.delay_across.slow: step_convergence.delay_across.slow: worst |half-step - full-step| / allowance 1.612 against 1 (MISSED; worst item sg13g2_inv_1/A->Y/fall_transition@2.11236ns,0.00130047fF) [made by: ribboncap run]
+  unmet figure  step_convergence.delay_across.typ: step_convergence.delay_across.typ: worst |half-step - full-step| / allowance 2.518 against 1 (MISSED; worst item sg13g2_inv_1/A->Y/fall_transition@2.11236ns,0.00130047fF) [made by: ribboncap run]
   unmet figure  xt.unseen_slew: xt.unseen_slew: worst |error|/max(rel*ref, abs) 1.023 against 1 (MISSED; worst item 2x fall opposite_edge slew) [made by: python -c 'from ribboncap.decks import xtmodel; xtmodel.run_gates()']
 ```
