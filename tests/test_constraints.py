@@ -770,3 +770,16 @@ def test_nearest_slope_takes_the_nearest_grid_search_in_the_logarithm(monkeypatc
     assert ctab.nearest_slope("c", arc, "typ", (0.2 * NS, 0.4 * NS)) == -(0.1 + 1.5)
     monkeypatch.setattr(srch, "_SEARCHES", {})
     assert ctab.nearest_slope("c", arc, "typ", (0.3 * NS, 0.12 * NS)) is None
+
+
+def test_refine_pieces_cuts_each_interval_and_rejects_a_wrong_count(monkeypatch):
+    """Each kit interval into its own count of geometric steps; a count list of the wrong length, or a count below 1
+    in the configuration, raises."""
+    from ribboncap.liberty import constraint_arcs as ca
+    assert ca.refine_pieces([1.0, 8.0, 16.0], (3, 1)) == pytest.approx([1.0, 2.0, 4.0, 8.0, 16.0])
+    with pytest.raises(ca.ConstraintError):
+        ca.refine_pieces([1.0, 8.0, 16.0], (3,))
+    base = dict(ca.settings())
+    monkeypatch.setattr(ca, "settings", lambda: dict(base, interval_pieces=[[6, 0, 2], [7, 3, 2]]))
+    with pytest.raises(ca.ConstraintError):
+        ca.grid_rule()
