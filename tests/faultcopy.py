@@ -85,3 +85,20 @@ def run_patched(patch: Path | None, snippet: str) -> dict:
             return json.loads(lines[-1])
         except json.JSONDecodeError as exc:
             raise FaultCopyError(f"snippet's last line is not JSON: {lines[-1][:200]}") from exc
+
+
+WRITE_SNIPPET = """
+import json, pickle
+from ribboncap.liberty import liberty_writer as lw
+lib = pickle.loads(open({path!r}, "rb").read())
+print(json.dumps({{"text": lw.text(lib)}}))
+"""
+
+
+def write_library(patch: Path | None, library, tmp: Path) -> str:
+    """The Liberty text the copy's writer (liberty_writer.text), with the patch applied (None: unpatched), writes
+    of a Library object as the caller characterised it (pickled into tmp): the copy only writes it."""
+    import pickle
+    path = Path(tmp) / f"library_{os.getpid()}_{id(library)}.pickle"
+    path.write_bytes(pickle.dumps(library))
+    return run_patched(patch, WRITE_SNIPPET.format(path=str(path)))["text"]

@@ -1,7 +1,8 @@
 """The constraint arcs' gates at every corner of CI's sample (config [characterisation.samples.ci.constraints]):
 kit median, direct ngspice at the gate's points and at every other grid-cell midpoint, the sign check, and the list of
 named misses (ribboncap.liberty.constraint_check), each present and passed; the report's line per pair of
-tables whose swap the checks can or can't see (ribboncap.liberty.swap_check). Also: the sign check on planted
+tables: whether a swap of the two is caught, moves no value past the allowance, or is not caught (ribboncap.liberty.
+swap_check; an unseen pair is recorded as an unmet figure). Also: the sign check on planted
 wrong values (a wrong sign, a factor of 2, setup and hold swapped, rise and fall swapped), each run in ngspice;
 the committed small sample Liberty (sg13g2_dfrbp_1 with every constraint arc, and inv_1, buf_4 and nand2_1
 at typ, written by characterise.write_sample with the main job's recipe on those cells) read by OpenSTA and
@@ -34,8 +35,8 @@ SAMPLE_LIB = paths.ROOT / "tests" / "cases" / "ribboncap_sample_typ_dfrbp_1.lib"
 @pytest.mark.builds("accuracy.lib_direct_worst")
 def test_constraint_gates_pass(pvt):
     """Every gate of the corner is judged and passes whenever an arc is written (check.constraint_misses
-    always); the report names every pair of tables whose swap the checks can or can't see, and at least
-    one pair at the corner differs by more than the allowance."""
+    always); the report gives every pair of tables its swap line, and at least one pair's swap at the corner is
+    caught."""
     arcs = cs.sample_arcs(pvt)
     assert arcs, f"CI's sample names no constraint arc at {pvt}"
     rec = cc.record_all(pvt, "pytest tests/test_constraint_gates.py")
@@ -48,14 +49,14 @@ def test_constraint_gates_pass(pvt):
     for fid in ids:
         assert fid in v, f"{fid}: not judged at {pvt} ({len(written)} arcs written)"
         assert v[fid].passed, v[fid].text() + " " + str(v[fid].detail)
-    lines = constraint_report.report_lines(pvt, rec.results)
-    pairs = swap_check.corner_pairs(cc.ours(pvt), pvt)
+    pairs = swap_check.record(pvt, "pytest tests/test_constraint_gates.py")
+    lines = constraint_report.report_lines(pvt, rec.results, pairs)
     assert pairs, f"no pair of constraint tables at {pvt}"
-    swap_lines = [ln for ln in lines if ": visible: " in ln or "can't be seen" in ln]
+    swap_lines = [ln for ln in lines if any(s in ln for s in (": a swap is caught: ", ": a swap moves no value past ",
+                                                                 ": NOT caught: "))]
     print("\n".join(swap_lines))
     assert swap_lines == [f"- {p.line()}" for p in pairs]
-    assert any(p.visible for p in pairs), "no pair differs by more than the allowance: " + "; ".join(
-        p.line() for p in pairs)
+    assert any(p.state == "caught" for p in pairs), "no pair's swap is caught: " + "; ".join(p.line() for p in pairs)
 
 
 def _arc(tt: str, table: str) -> cs.Arc:

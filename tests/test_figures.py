@@ -74,7 +74,9 @@ def test_liberty_stage_gate_list_holds_the_midpoint_gate(build, monkeypatch, tmp
     from ribboncap.liberty import constraint_report
     monkeypatch.setattr(cc, "record_all", lambda pvt, command: cc.Recorded(
         pvt, {f"{g}.{pvt}": _verdict(f"{g}.{pvt}") for g in cc.GATE_IDS}, {}))
-    monkeypatch.setattr(constraint_report, "report_lines", lambda pvt, results: [])
+    monkeypatch.setattr(constraint_report, "report_lines", lambda pvt, results, pairs: [])
+    from ribboncap.liberty import swap_check
+    monkeypatch.setattr(swap_check, "record", lambda pvt, command: [])
     from ribboncap.liberty import constraint_tables, step_convergence as stc
     monkeypatch.setattr(constraint_tables, "prefetch", lambda pvts: None)
     monkeypatch.setattr(stc, "record_all", lambda pvt, command: {f"{g}.{pvt}": _verdict(f"{g}.{pvt}")

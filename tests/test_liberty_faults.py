@@ -7,12 +7,13 @@ passes the same check.
   tables written as hold_rising's and the reverse), fault.recovery_removal_swapped and
   fault.mpw_high_low_swapped (the CLK min_pulse_width high and low pulses), each at every corner where CI's
   sample characterises both tables of its pairs. Each pair the patch swaps is read back from the patched
-  copy's Liberty; where its two tables differ by more than the allowance at the direct gate's points, the
-  direct gate (the searches at those points on the kit's netlist) fails on the pair read back and passes on
-  the unpatched copy's; else where they differ by more at the sign check's point, the sign check (ngspice
-  on the kit's netlist) fails on the slot the swap moves past its margin and passes on the unpatched value;
-  else the pair is named as one whose swap can't be seen, with its measured difference (the report's line).
-  At each corner at least one pair of each patch is caught.
+  copy's Liberty. The direct gates (the searches on the kit's netlist at the gate's points, the fixed points and
+  every other grid-cell midpoint) pass on the unpatched copy's tables and fail on the pair read back exactly where
+  swap_check says they catch it; a pair they do not catch but the sign check's point does is run through the sign
+  check (ngspice on the kit's netlist), which fails on the slot the swap moves past its margin and passes on the
+  unpatched value; a pair caught by neither is printed with its line (a swap moving no value past the allowance,
+  or one that no check sees, which swap_check.record puts on the unmet list). At each corner at least one pair of
+  each patch is caught.
 - fault.unit_x1000: the writer writes setup_rising's rise_constraint 1000 times too large. Caught by the
   direct gate (the searches at the gate's points on the kit's netlist) on the table read back.
 - fault.timing_sense: the writer writes the clear arcs negative_unate. Caught by the simulated response
@@ -23,13 +24,11 @@ passes the same check.
   the kit's netlist.
 
 The writer faults take a corner's Library as this session characterised it (pickled): the copy only writes
-it. CI's sample writes setup_rising and hold_rising at slow and fast, recovery_rising, removal_rising and
-min_pulse_width at typ, so the faults on those arcs are judged there; length_doubled at slow. The swap
-classification itself is tested on made-up tables, each in both orders.
+it. CI's sample writes setup_rising and hold_rising at slow and fast, setup_rising, recovery_rising,
+removal_rising and min_pulse_width at typ, so the faults on those arcs are judged there; length_doubled at slow.
+The swap classification itself is tested on made-up tables and searches, each in both orders.
 """
 from __future__ import annotations
-
-import pickle
 
 import pytest
 
@@ -45,13 +44,6 @@ from ribboncap.liberty.liberty_writer import Table
 FAULTS = paths.ROOT / "tests" / "faults"
 CELL = "sg13g2_dfrbp_1"
 PVT = "typ"
-
-WRITE_SNIPPET = """
-import json, pickle
-from ribboncap.liberty import liberty_writer as lw
-lib = pickle.loads(open({path!r}, "rb").read())
-print(json.dumps({{"text": lw.text(lib)}}))
-"""
 
 SEARCH_SNIPPET = """
 import json
@@ -75,12 +67,10 @@ def test_patch_header_states_deliberate_bug(name):
 def written(name: str, pvt: str, tmp_path) -> tuple[str, str]:
     """(unpatched text, patched text) of a corner's Library (as this session characterised it) written by
     the copy without and with the patch."""
-    path = tmp_path / f"{pvt}.pickle"
-    path.write_bytes(pickle.dumps(ch.library(pvt)))
-    snippet = WRITE_SNIPPET.format(path=str(path))
+    lib = ch.library(pvt)
     if pvt not in _UNPATCHED:               # the same Library each time: the unpatched copy writes it once
-        _UNPATCHED[pvt] = faultcopy.run_patched(None, snippet)["text"]
-    return _UNPATCHED[pvt], faultcopy.run_patched(FAULTS / f"{name}.patch", snippet)["text"]
+        _UNPATCHED[pvt] = faultcopy.write_library(None, lib, tmp_path)
+    return _UNPATCHED[pvt], faultcopy.write_library(FAULTS / f"{name}.patch", lib, tmp_path)
 
 
 _UNPATCHED: dict[str, str] = {}
@@ -96,7 +86,8 @@ def _read(text: str, pvt: str | None = None):
 # patch -> the swap_check kind of the pairs it swaps; the corners: where CI's sample characterises both tables
 SWAPS = {"rise_fall_swapped": "rise_fall", "setup_hold_swapped": "setup_hold",
          "recovery_removal_swapped": "recovery_removal", "mpw_high_low_swapped": "mpw_high_low"}
-SWAP_RUNS = [("rise_fall_swapped", "slow"), ("rise_fall_swapped", "fast"), ("setup_hold_swapped", "slow"),
+SWAP_RUNS = [("rise_fall_swapped", "typ"), ("rise_fall_swapped", "slow"), ("rise_fall_swapped", "fast"),
+             ("setup_hold_swapped", "slow"),
              ("setup_hold_swapped", "fast"), ("recovery_removal_swapped", "typ"), ("mpw_high_low_swapped", "typ")]
 
 
@@ -137,11 +128,14 @@ def _arc_of_key(k: tuple) -> cs.Arc:
 
 
 def judge_swap(name: str, pvt: str, good_text: str, bad_text: str) -> tuple[list, list[str]]:
-    """Every pair the patch swaps at the corner: (pairs caught, lines of the pairs whose swap can't be seen).
-    Asserts that the patch moved exactly the pairs' tables, and that each visible pair is caught by the check
-    where it is visible while the unpatched copy's tables pass it."""
+    """Every pair the patch swaps at the corner: (pairs caught, lines of the pairs not caught). Asserts that the
+    patch moved exactly the pairs' tables; that the direct gates (the gate's points, the fixed points and every
+    other grid-cell midpoint: swap_check.direct_runs) fail on a pair read back exactly where swap_check says
+    they catch it and pass on the unpatched copy's tables; and, for a pair caught at the sign check's point
+    only, that the sign check (ngspice) fails on the slot the swap moves past its margin."""
     good, bad = _read(good_text, pvt), _read(bad_text, pvt)
-    pairs = swap_check.corner_pairs(good, pvt, (SWAPS[name],))
+    runs = swap_check.direct_runs(pvt)
+    pairs = swap_check.corner_pairs(good, pvt, runs, (SWAPS[name],))
     assert pairs, f"no pair of {SWAPS[name]} at {pvt}"
     moved = {k for p in pairs for k in p.keys}
     assert set(bad) == set(good)
@@ -149,14 +143,13 @@ def judge_swap(name: str, pvt: str, good_text: str, bad_text: str) -> tuple[list
         ka, kb = p.keys
         assert bad[ka] == good[kb] and bad[kb] == good[ka], f"{p.label}: not swapped as the patch says"
     assert all(bad[k] == good[k] for k in good if k not in moved), "the patch moved a table of no pair"
-    runs = cs.direct(pvt, "gate")
-    caught, unseen = [], []
+    caught, not_caught = [], []
     for p in pairs:
+        assert _direct_verdict("unpatched", good, runs, p.keys).passed
+        v = _direct_verdict(f"fault.{name}", bad, runs, p.keys)
+        assert v.passed is not p.visible_at("direct"), (p.line(), v.text())
         if p.visible_at("direct"):
-            assert _direct_verdict("unpatched", good, runs, p.keys).passed
-            v = _direct_verdict(f"fault.{name}", bad, runs, p.keys)
-            assert not v.passed, (p.line(), v.text())
-            caught.append((p, "direct gate", v.text()))
+            caught.append((p, "direct gates", v.text()))
         elif p.visible_at("sign"):
             sp = next(x for x in p.points if x.check == "sign")
             # slot A (first) is written B: judged within margin(B); slot B within margin(A)
@@ -170,23 +163,22 @@ def judge_swap(name: str, pvt: str, good_text: str, bad_text: str) -> tuple[list
             assert not r.ok, (p.line(), r)
             caught.append((p, "sign check", f"{arc.name} at {b * 1e12:.1f} ps"))
         else:
-            line = p.line()
-            assert "can't be seen" in line and f"at most {max(x.diff for x in p.points) * 1e12:.2f} ps" in line
-            unseen.append(line)
-    assert len(caught) + len(unseen) == len(pairs)
-    return caught, unseen
+            assert p.state in ("within", "unseen") and p.line().startswith(f"{p.cell} {p.label}: ")
+            not_caught.append(p.line())
+    assert len(caught) + len(not_caught) == len(pairs)
+    return caught, not_caught
 
 
 def _swap_test(name: str, pvt: str, tmp_path) -> None:
-    caught, unseen = judge_swap(name, pvt, *written(name, pvt, tmp_path))
+    caught, not_caught = judge_swap(name, pvt, *written(name, pvt, tmp_path))
     print(f"fault.{name} at {pvt}: caught " + "; ".join(f"{p.cell} {p.label} by the {how} ({t})"
                                                         for p, how, t in caught))
-    for line in unseen:
+    for line in not_caught:
         print(f"fault.{name} at {pvt}: {line}")
-    assert caught, f"fault.{name} at {pvt}: no pair it swaps differs by more than the allowance: " + "; ".join(unseen)
+    assert caught, f"fault.{name} at {pvt}: no pair it swaps is caught: " + "; ".join(not_caught)
 
 
-@pytest.mark.parametrize("pvt", ["slow", "fast"])
+@pytest.mark.parametrize("pvt", ["typ", "slow", "fast"])
 @pytest.mark.builds("fault.rise_fall_swapped")
 def test_rise_fall_swapped_caught(pvt, tmp_path):
     _swap_test("rise_fall_swapped", pvt, tmp_path)
@@ -248,10 +240,15 @@ def _tab(v0: float, v1: float) -> Table:
     return Table(list(IDX), list(IDX), [[v0, v0], [v1, v1]])
 
 
-def _both(first: Table, second: Table, sign: tuple, gate_first: list, gate_second: list):
+def _own(t: Table, pts: list) -> dict:
+    """Direct values equal to the table's own at the points (a table that meets its gate exactly)."""
+    return {p: cc.value_at(t, *p) for p in pts}
+
+
+def _both(first: Table, second: Table, sign: tuple, direct_first: dict, direct_second: dict):
     """The pair compared in both orders."""
-    return (swap_check.compare("k", "cell", "A / B", (KA, KB), first, second, sign, gate_first, gate_second),
-            swap_check.compare("k", "cell", "B / A", (KB, KA), second, first, sign, gate_second, gate_first))
+    return (swap_check.compare("k", "cell", "A / B", (KA, KB), first, second, sign, direct_first, direct_second),
+            swap_check.compare("k", "cell", "B / A", (KB, KA), second, first, sign, direct_second, direct_first))
 
 
 def _at(pc, check: str, point: tuple):
@@ -262,44 +259,82 @@ def test_pair_judged_by_the_smaller_margin_where_both_slots_are_judged():
     big, small = 100 * PS, 95.1 * PS
     d = big - small
     assert cc.margin(small) < d <= cc.margin(big), "the made-up values must lie between the two margins"
-    for pc in _both(_tab(big, big), _tab(small, small), P0, [P1], [P1]):
-        assert pc.visible_at("sign") and pc.visible_at("direct")
+    a, b = _tab(big, big), _tab(small, small)
+    for pc in _both(a, b, P0, _own(a, [P1]), _own(b, [P1])):
+        assert pc.visible_at("sign") and pc.visible_at("direct") and pc.state == "caught"
         for p in pc.points:
-            assert p.allowance == pytest.approx(cc.margin(small)) and p.diff == pytest.approx(d)
-        assert ": visible: differs by 4.90 ps against an allowance of" in pc.line()
+            assert p.most().allowance == pytest.approx(cc.margin(small)) and p.diff == pytest.approx(d)
+            assert p.most().ratio == pytest.approx(d / cc.margin(small))
+        assert ": a swap is caught: at the sign check's point 0.01,0.01 ns " in pc.line()
 
 
-def test_gate_point_of_one_table_judged_by_its_own_margin():
-    """A point only one slot is judged at (a one-axis table's own gate point): that slot's margin."""
+def test_direct_point_of_one_table_judged_by_its_own_search():
+    """A point only one slot is judged at: that slot, written the other table's value, against its own search."""
     big, small = 100 * PS, 95.1 * PS
     a, b = _tab(big, big), _tab(big, small)          # equal at P0 (the sign point), apart at P1
     assert cc.margin(small) < big - small <= cc.margin(big)
-    for pc in _both(a, b, P0, [P1], []):             # P1 judges A's slot only: margin(A) = margin(big)
+    for pc in _both(a, b, P0, _own(a, [P1]), {}):    # P1 judges A's slot (search 100 ps): margin(big)
         assert not _at(pc, "direct", P1).visible and not pc.visible
-        assert _at(pc, "direct", P1).allowance == pytest.approx(cc.margin(big))
-        assert "can't be seen" in pc.line()
-    for pc in _both(a, b, P0, [], [P1]):             # P1 judges B's slot only: margin(B) = margin(small)
+        assert _at(pc, "direct", P1).most().allowance == pytest.approx(cc.margin(big))
+        assert pc.state == "unseen"                  # they differ past min(margin) at P1: nothing sees it
+    for pc in _both(a, b, P0, {}, _own(b, [P1])):    # P1 judges B's slot (search 95.1 ps): margin(small)
         assert _at(pc, "direct", P1).visible and pc.visible_at("direct") and not pc.visible_at("sign")
-        assert _at(pc, "direct", P1).allowance == pytest.approx(cc.margin(small))
+        assert _at(pc, "direct", P1).most().allowance == pytest.approx(cc.margin(small))
 
 
-def test_unseen_pair_gives_its_greatest_difference():
+@pytest.mark.parametrize("search_ps,caught", [(100.0, False), (101.5, True), (98.5, False)])
+def test_direct_point_judged_against_the_search_not_the_table(search_ps, caught):
+    """Tables 100 and 96 ps apart by 4 ps (within both margins): the swap writes 96 ps in A's slot. With A's search
+    at 101.5 ps (A's table within its allowance of it) the written 96 ps lies 5.5 ps off, past margin(101.5 ps) =
+    5.08 ps: caught; at 100 or 98.5 ps it is not."""
+    a, b = _tab(100 * PS, 100 * PS), _tab(96 * PS, 96 * PS)
+    r = search_ps * PS
+    assert abs(100 * PS - r) <= cc.margin(r)
+    for pc in _both(a, b, P0, {P1: r}, {}):
+        assert _at(pc, "direct", P1).visible is caught
+        assert pc.state == ("caught" if caught else "within")
+
+
+def _tab3(v: list[float]) -> Table:
+    """A table on index_1 10, 100, 1000 ps (values v there, flat along index_2 10, 100 ps)."""
+    return Table([10 * PS, 100 * PS, 1000 * PS], list(IDX), [[x, x] for x in v])
+
+
+def test_pair_past_the_allowance_where_no_check_looks_is_unseen():
+    """The two tables differ by 30 ps at index_1 1000 ps only; the checks look at 10 and 100 ps: not caught, and
+    the spread counts the two grid points at 1000 ps and the midpoint of the last interval."""
+    a, b = _tab3([50 * PS, 50 * PS, 50 * PS]), _tab3([50 * PS, 50 * PS, 80 * PS])
+    for pc in _both(a, b, P0, _own(a, [P1]), _own(b, [P1])):
+        assert not pc.visible and pc.state == "unseen"
+        assert pc.spread.points == 3 * 2 + 2 * 1 and pc.spread.past == 3
+        assert pc.spread.worst_diff == pytest.approx(30 * PS)
+        assert pc.spread.worst_ratio == pytest.approx(30 * PS / cc.margin(50 * PS))
+        assert pc.spread.worst_point[0] == pytest.approx(1000 * PS)
+        assert ": NOT caught: the two tables differ by more than the allowance at 3 of the 8 " in pc.line()
+        assert pc.figure_id("typ").startswith("liberty.swap_unseen.cell/D/setup_rising.")
+
+
+def test_pair_within_the_allowance_everywhere():
     a, b = _tab(10 * PS, 10 * PS), _tab(9 * PS, 8.5 * PS)     # 1 ps at P0, 1.5 ps at P1; margins 2 ps
-    assert cc.margin(8.5 * PS) >= 1.5 * PS
-    for pc in _both(a, b, P0, [P0, P1], [P0, P1]):
-        assert not pc.visible
-        assert pc.line().endswith("they differ by at most 1.50 ps, nowhere more than the allowance there (at "
-                                  f"least {cc.margin(8.5 * PS) * 1e12:.2f} ps), at the sign check's point and the "
-                                  "direct gate's 2 points")
+    for pc in _both(a, b, P0, _own(a, [P0, P1]), _own(b, [P0, P1])):
+        assert not pc.visible and pc.state == "within" and pc.spread.past == 0
+        assert pc.spread.worst_diff == pytest.approx(1.5 * PS)
+        assert pc.line().startswith("cell ") and "a swap moves no value past the allowance: the two tables differ by " \
+            "at most 1.50 ps, 0.75 x the smaller allowance, over all 5 grid points and grid-cell midpoints" in pc.line()
 
 
 def test_visible_pair_gives_the_point_most_past_its_allowance():
     a, b = _tab(100 * PS, 100 * PS), _tab(80 * PS, 94 * PS)   # 20 ps at P0 (4 ps allowed), 6 ps at P1
-    for pc in _both(a, b, P1, [P0, P1], [P0, P1]):
+    for pc in _both(a, b, P1, _own(a, [P0, P1]), _own(b, [P0, P1])):
         m = pc.most()
         assert m.point == P0 and m.check == "direct" and m.diff == pytest.approx(20 * PS)
-        assert m.allowance == pytest.approx(cc.margin(80 * PS))
+        assert m.most().allowance == pytest.approx(cc.margin(80 * PS))
         assert pc.visible_at("sign") and pc.visible_at("direct")
+
+
+class _Found:
+    def __init__(self, value: float):
+        self.value = value
 
 
 def test_corner_pairs_only_where_both_tables_are_given():
@@ -309,11 +344,34 @@ def test_corner_pairs_only_where_both_tables_are_given():
 
     def flat(v):
         return Table(list(i1), list(i2), [[v] * len(i2) for _ in i1])
-    tabs = {cc.key_of(CELL, arcs[("setup_rising", "rise_constraint", "D")]): flat(100 * PS),
-            cc.key_of(CELL, arcs[("setup_rising", "fall_constraint", "D")]): flat(100 * PS),
-            cc.key_of(CELL, arcs[("hold_rising", "rise_constraint", "D")]): flat(-40 * PS)}
-    pairs = swap_check.corner_pairs(tabs, pvt)
+    given = {("setup_rising", "rise_constraint", "D"): 100 * PS, ("setup_rising", "fall_constraint", "D"): 100 * PS,
+             ("hold_rising", "rise_constraint", "D"): -40 * PS}
+    tabs = {cc.key_of(CELL, arcs[m]): flat(v) for m, v in given.items()}
+    mid = (i1[1], i2[1])
+    runs = {(CELL, arcs[m], mid): _Found(v) for m, v in given.items()}
+    pairs = swap_check.corner_pairs(tabs, pvt, runs)
     assert [p.label for p in pairs] == ["setup_rising rise_constraint / fall_constraint",
                                         "setup_rising / hold_rising rise_constraint"]
-    assert not pairs[0].visible and "they differ by at most 0.00 ps" in pairs[0].line()
-    assert pairs[1].visible and "visible: differs by 140.00 ps against an allowance of 2.00 ps" in pairs[1].line()
+    assert pairs[0].state == "within" and "differ by at most 0.00 ps" in pairs[0].line()
+    assert pairs[1].state == "caught" and "setup_rising rise_constraint would hold -40.00 ps against 100.00 ps, " \
+        "70.00 x its allowance of 2.00 ps" in pairs[1].line()
+    del runs[(CELL, arcs[("hold_rising", "rise_constraint", "D")], mid)]
+    with pytest.raises(swap_check.SwapCheckError, match="no direct search"):
+        swap_check.corner_pairs(tabs, pvt, runs)
+
+
+def test_unseen_pair_recorded_as_an_unmet_figure(monkeypatch):
+    """swap_check.record records each unseen pair (and only those) as a figure to reach, not a gate."""
+    a, b = _tab3([50 * PS, 50 * PS, 50 * PS]), _tab3([50 * PS, 50 * PS, 80 * PS])
+    unseen = swap_check.compare("k", "cell", "A / B", (KA, KB), a, b, P0, _own(a, [P1]), _own(b, [P1]))
+    caught = swap_check.compare("k", "cell", "A / B", (KA, KB), a, b, P0, {(1000 * PS, 10 * PS): 50 * PS}, {})
+    assert (unseen.state, caught.state) == ("unseen", "caught")
+    got = {}
+    monkeypatch.setattr(swap_check, "corner_pairs", lambda tabs, pvt, runs: [unseen, caught])
+    monkeypatch.setattr(swap_check.cc, "ours", lambda pvt: {})
+    monkeypatch.setattr(swap_check, "direct_runs", lambda pvt: {})
+    monkeypatch.setattr(swap_check.figures, "record", lambda fid, v, command, gate: got.update({fid: (v, gate)}))
+    assert swap_check.record("typ", "pytest") == [unseen, caught]
+    assert list(got) == [unseen.figure_id("typ")]
+    v, gate = got[unseen.figure_id("typ")]
+    assert gate is False and v.passed is False and v.value == pytest.approx(unseen.spread.worst_ratio)

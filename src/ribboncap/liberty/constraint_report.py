@@ -13,11 +13,11 @@ def _ps(x: float) -> str:
     return f"{x * 1e12:.1f}"
 
 
-def report_lines(pvt: str, results: dict[str, cc.ArcResult] | None) -> list[str]:
+def report_lines(pvt: str, results: dict[str, cc.ArcResult] | None, pairs: list[swap_check.PairCheck]) -> list[str]:
     """Markdown of a corner's constraint arcs from record_all's results (constraint_check.Recorded.results;
-    None: no arc judged at the corner, no line): per arc its kit median, direct and sample worst, sign check
-    and the two criteria at the gate's points; then one line per pair of tables whose swap the sign check or
-    the direct gate can or can't see (swap_check, on the candidate Liberty's tables)."""
+    None: no arc judged at the corner, no line): per arc its kit median, direct and midpoints worst, sign check
+    and the two criteria at the gate's points; then one line per pair of tables (swap_check.record's pairs): whether
+    a swap of the two is caught, moves no value past the allowance, or is not caught (an unmet figure)."""
     if results is None:
         return []
     allow = config.accuracy("lib_direct_worst_abs_ps") * 1e-12
@@ -39,9 +39,10 @@ def report_lines(pvt: str, results: dict[str, cc.ArcResult] | None) -> list[str]
             lines.append(f"- {n} at {pt} ns: push-out {_ps(p)}, capture {_ps(c)}"
                          + (" (they differ by more than the allowance: the push-out value is written, because "
                             "a capture with a late output still costs the path its delay)" if differ else ""))
-    pairs = swap_check.corner_pairs(cc.ours(pvt), pvt)
-    lines += ["", "Swaps of two tables (each written in the other's place), judged from the tables at the sign "
-              "check's point and the direct gate's points (ribboncap.liberty.swap_check):", ""]
+    lines += ["", "Swaps of two tables (each written in the other's place): the swapped values at the sign check's "
+              "point (from the tables) and at the direct gates' points (against their ngspice searches: the gate's "
+              "two, the fixed points and every other grid-cell midpoint), and the two tables side by side at every "
+              "grid point and grid-cell midpoint of both (ribboncap.liberty.swap_check):", ""]
     lines += [f"- {p.line()}" for p in pairs] or ["- no pair of tables is characterised at this corner"]
     return lines + [""]
 

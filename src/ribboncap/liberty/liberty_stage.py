@@ -15,7 +15,7 @@ from ribboncap.acceptance import trace
 from ribboncap.inputs import config, paths
 from ribboncap.liberty import (constraint_arcs, constraint_check, constraint_report, constraint_tables, libcompare,
                                liberty_build)
-from ribboncap.liberty import recipes, step_convergence, yosys_map
+from ribboncap.liberty import recipes, step_convergence, swap_check, yosys_map
 
 
 def committed_sample() -> dict:
@@ -41,10 +41,11 @@ def _corner(pvt: str, command: str) -> dict:
     v = libcompare.record_all(pvt, command)
     verdicts = dict(v)
     gates_ = [v[f"{g}.{pvt}"] for g in libcompare.GATE_IDS]
-    results = None
+    results, pairs = None, []
     if constraint_arcs.sample_arcs(pvt):
         rec = constraint_check.record_all(pvt, command)
         results = rec.results
+        pairs = swap_check.record(pvt, command)
         verdicts.update(rec.verdicts)
         gates_ += [rec.verdicts[f"{g}.{pvt}"] for g in constraint_check.GATE_IDS if f"{g}.{pvt}" in rec.verdicts]
     sv = step_convergence.record_all(pvt, command)
@@ -52,7 +53,7 @@ def _corner(pvt: str, command: str) -> dict:
     gates_ += list(sv.values())
     yosys_map.sta_read(pvt)
     ycells = yosys_map.yosys_map(pvt)
-    lines = libcompare.report_lines(pvt, v, ycells) + constraint_report.report_lines(pvt, results)
+    lines = libcompare.report_lines(pvt, v, ycells) + constraint_report.report_lines(pvt, results, pairs)
     lines += [f"Step convergence at PVT {pvt} (the direct gate's searches and decks rerun at half the maximum "
               f"step; an accuracy gate):", ""] + [f"- {x.text()}" for x in sv.values()] + [""]
     return {"path": path, "verdicts": verdicts, "gates": gates_, "constraint_results": results,

@@ -43,10 +43,10 @@ NOT_BUILT: dict[str, str] = {
                                 "half (10 %, accuracy.lib_kit_median_rel_extracted) does not exist: no cell views "
                                 "extracted with parasitics are characterised"),
     "liberty.sg13g2_dfrbp_1": ("clk-to-q, clear and pin capacitances at every corner, setup_rising and hold_rising at "
-                               "slow and fast, recovery, removal and the pulse widths at typ are characterised and "
-                               "gated in CI (config [characterisation.samples.ci]); setup and hold at typ are not "
-                               "(each 7 x 9 table adds about 2.5 minutes on CI's 2 cores); the main job (`ribboncap "
-                               "run`) characterises every arc at every corner, which no test builds"),
+                               "slow and fast, setup_rising, recovery, removal and the pulse widths at typ are "
+                               "characterised and gated in CI (config [characterisation.samples.ci]); hold_rising at "
+                               "typ is not; the main job (`ribboncap run`) characterises every arc at every corner, "
+                               "which no test builds"),
     "liberty.sg13g2_dfrbp_2": ("characterised (delay, clear, pin capacitance and constraint arcs at every corner) "
                                "by the main job only; CI's sample does not hold it, so no test builds it"),
     "liberty.sg13g2_dfrbpq_1": ("characterised (delay, clear, pin capacitance and constraint arcs at every corner) "

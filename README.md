@@ -383,14 +383,28 @@ gives (tool runs and summed run times as `runlog` counted them):
   on an unnamed miss and on a named arc that passes (both paths, and a named arc left out of the written
   Liberty and listed with its error, are tested in a copy of the code: `tests/test_constraint_gates.py`).
 - Swaps of two constraint tables (rise and fall of setup and of hold, setup and hold, recovery and removal,
-  CLK high and low pulse) are planted by writer patches in `tests/faults/` and caught by the direct gate or
-  the sign check wherever the two tables differ by more than the allowance; the Liberty stage's report gives
-  one line per pair, saying whether a swap of the two can be seen there and by how much they differ
-  (`ribboncap.liberty.swap_check`).
+  CLK high and low pulse), `ribboncap.liberty.swap_check`: for each pair of a corner the swapped values are
+  judged where the checks look, at the sign check's point (from the tables) and at every point of the direct
+  gates (the gate's two, the fixed points and every other grid-cell midpoint) against that point's ngspice
+  search, as the gate judges them; and the two tables are set side by side at every grid point and grid-cell
+  midpoint of both. A pair is "caught" where a check would fail on the swapped value, "within" where the two
+  tables differ nowhere by more than the allowance, and else "NOT caught": such a pair is recorded as an unmet
+  figure `liberty.swap_unseen.<cell>/<pin>/<table A>~<table B>@<pvt>` with its largest difference. The report
+  gives one line per pair with the state, the point, and how many of the points of both tables differ past the
+  allowance. The swaps are planted by writer patches in `tests/faults/` at every corner where CI's sample holds
+  both tables of a pair (`tests/test_liberty_faults.py`): the direct gates fail on the swapped tables exactly where
+  swap_check says they catch them and pass on the unswapped ones; a pair caught at the sign check's point only
+  is run through the sign check. At each corner at least one pair of each patch must be caught. Before this
+  (issue 27), swap_check looked at the sign check's point and the gate's two points only and called a pair
+  whose tables lay within the allowance there "can't be seen": at typ, sg13g2_dfrbp_1's setup_rising rise and
+  fall tables differ by up to 35 times the allowance elsewhere. The checker's case `c-swap-unseen` (that pair at
+  typ, D 0.0427 ns, CLK 0.8076 ns) is run by CI on the typ Liberty it writes (`tests/test_case_swap_unseen.py`):
+  the written tables lie within max(5 %, 2 ps) of its two references, and the same Library written by the
+  rise/fall swap patch misses at both rows.
 - The characterisation reads a copy of the cells' `.subckt` blocks (`ribboncap.liberty.netlist`); the direct
   runs read the kit's file where it lies, so a change in the copy shows (fault `length_doubled`).
-- CI's sample (config [characterisation.samples.ci]): sg13g2_dfrbp_1 with recovery, removal and the
-  three pulse widths at typ, setup and hold at slow and at fast (the STA's setup and hold pairs; OpenSTA
+- CI's sample (config [characterisation.samples.ci]): sg13g2_dfrbp_1 with setup, recovery, removal and the
+  three pulse widths at typ (setup at typ for the case `c-swap-unseen`), setup and hold at slow and at fast (the STA's setup and hold pairs; OpenSTA
   reads both corners' Liberty in one run and warns when a cell's timing groups differ between them), with
   sg13g2_inv_1, sg13g2_buf_4 and sg13g2_nand2_1 at every corner. It no longer holds sg13g2_dfrbpq_1 (the
   flip-flop without Q_N, which it held at typ until this change): CI took 4639 s on 2 cores with it, past the
