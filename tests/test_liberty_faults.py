@@ -375,3 +375,21 @@ def test_unseen_pair_recorded_as_an_unmet_figure(monkeypatch):
     assert list(got) == [unseen.figure_id("typ")]
     v, gate = got[unseen.figure_id("typ")]
     assert gate is False and v.passed is False and v.value == pytest.approx(unseen.spread.worst_ratio)
+
+
+@pytest.mark.parametrize("factor", [1.02, 0.98, -1.02, -0.98])
+def test_swapped_value_just_past_or_inside_the_allowance(factor):
+    """The swap writes B in A's slot; with A's search r = 100 ps and B = r + factor x margin(r) (above and below
+    it), the direct point catches it just past the allowance and not just inside; the sign check's point (equal
+    tables there) sees nothing. The spread of the same tables: past min(margin(A), margin(B)) where B lies below
+    A by 0.98 allowances too (its own margin is the smaller), else as the direct point."""
+    r = 100 * PS
+    vb = r + factor * cc.margin(r)
+    a, b = Table(list(IDX), list(IDX), [[r, r], [r, r]]), Table(list(IDX), list(IDX), [[r, r], [r, vb]])
+    for pc in _both(a, b, P0, {(IDX[1], IDX[1]): r}, {}):
+        p = _at(pc, "direct", (IDX[1], IDX[1]))
+        assert p.most().ratio == pytest.approx(abs(factor))
+        assert p.visible is (abs(factor) > 1) and not pc.visible_at("sign")
+        past = abs(vb - r) > min(cc.margin(r), cc.margin(vb))
+        assert (pc.spread.past > 0) is past
+        assert pc.state == ("caught" if abs(factor) > 1 else "unseen" if past else "within")
