@@ -78,6 +78,15 @@ figures are those of the current run only: the test session and `ribboncap run` 
 
 ## The main job's runs behind `reports/`
 
+Run E, 2026-12-20: the first command on a fresh clone at e0f8b41 (swap_check judging every direct gate point against
+its ngspice search), on 8 cores; for its first 80 minutes a CI run shared the machine, so its 8802 s of wall time
+(63 014 ngspice runs, 67 290 s summed) is no benchmark figure. Its report (`reports/study.md`, copied from its clone;
+`git status` there showed only that file changed) has no gate missed, and every printed gate value is run D's
+(the same grids and code on the same values); its exit status was not captured. Its swap lines: all 54 pairs (six
+kinds, three flops, three corners) are caught, most at the direct gates' midpoints (the setup_rising rise/fall pair of
+sg13g2_dfrbp_1 at typ, the case c-swap-unseen's arc, at 100 of 133 direct points, 59.2 x the allowance at most); no
+`liberty.swap_unseen` row stands on its unmet list. The committed sample it wrote is byte for byte the committed copy.
+
 Run D, 2026-12-20: the first command on a fresh clone at 48d5420 (this session's grids: 15 x 17 delay tables and
 12 x 13 constraint tables, every grid-cell midpoint judged), on 8 cores; for most of its constraint tables a
 one-off characterisation of the committed sample's recipe ran beside it. Its delay gates at every corner, with all
@@ -89,8 +98,7 @@ kit medians 6.8 / 6.3 / 6.7 %. Its constraint gates at every corner, all three f
 0.704 / 0.456 / 0.316; the sign check and the named-miss check passed; no arc missed. At 6450 s it was in its last
 stage (the coupled ngspice path) and it ended with exit 0 in 6559 s (with `scripts/install`). The committed sample
 it wrote is byte for byte the committed copy.
-`reports/study.md` is now run D's (copied from its clone; `git status` there showed only that file changed); the
-paragraphs below describe runs A to C of 2026-12-19 (the grids before this session's), whose figures that report no
+`reports/study.md` was run D's until run E's replaced it; the paragraphs below describe runs A to C of 2026-12-19 (the grids before this session's), whose figures that report no
 longer holds.
 
 The first command above was run on 2026-12-19 on a fresh clone of main at commit 2bcb417 (run A), and then on a
@@ -396,8 +404,9 @@ gives (tool runs and summed run times as `runlog` counted them):
   swap_check says they catch them and pass on the unswapped ones; a pair caught at the sign check's point only
   is run through the sign check. At each corner at least one pair of each patch must be caught. Before this
   (issue 27), swap_check looked at the sign check's point and the gate's two points only and called a pair
-  whose tables lay within the allowance there "can't be seen": at typ, sg13g2_dfrbp_1's setup_rising rise and
-  fall tables differ by up to 35 times the allowance elsewhere. The checker's case `c-swap-unseen` (that pair at
+  whose tables lay within the allowance there "can't be seen", while (as the checker measured on the main job's
+  Liberty at a99c7aa) sg13g2_dfrbp_1's setup_rising rise and fall tables at typ differ by up to 35 times the
+  allowance elsewhere. The checker's case `c-swap-unseen` (that pair at
   typ, D 0.0427 ns, CLK 0.8076 ns) is run by CI on the typ Liberty it writes (`tests/test_case_swap_unseen.py`):
   the written tables lie within max(5 %, 2 ps) of its two references, and the same Library written by the
   rise/fall swap patch misses at both rows.

@@ -1,6 +1,6 @@
 # ribboncap study report
 
-Made by `ribboncap run` (the main job on its embedded default) from commit 48d542031ba23698d3a0bbf31817958e3691a324 (clean), finished 2026-12-20T06:22+00:00. Tool runs of that command: klayout: 135 runs, 0.2 s summed, magic: 135 runs, 46.6 s summed, ngspice: 63014 runs, 50520.6 s summed, sta: 47 runs, 7.6 s summed, yosys: 4 runs, 0.6 s summed; workers busy with tool runs 97 % of 8; wall time 6493 s on 8 cores (a benchmark figure, not a test).
+Made by `ribboncap run` (the main job on its embedded default) from commit e0f8b41c47ffc47b904e70418e315dd28b1251a4 (clean), finished 2026-12-20T15:33+00:00. Tool runs of that command: klayout: 135 runs, 0.3 s summed, magic: 135 runs, 84.4 s summed, ngspice: 63014 runs, 67290.4 s summed, sta: 47 runs, 11.0 s summed, yosys: 4 runs, 0.9 s summed; workers busy with tool runs 96 % of 8; wall time 8802 s on 8 cores (a benchmark figure, not a test).
 
 Crosstalk, STA and Liberty stages (the spine): three parallel Metal2 lines (aggressor A, victim V, aggressor B), minimum width, 200 um, over substrate, spacing [1, 2, 4] x minimum; victim into sg13g2_dfrbp_1/D driven by sg13g2_buf_4, aggressors by sg13g2_inv_1.
 
@@ -13,7 +13,7 @@ Made by `ribboncap run`: KLayout draws each structure (the committed GDS in test
 - Methods compared with Magic in this run: area_perimeter, single_wire, three_conductor, two_wire; not run: none.
 - Geometry corners compared with Magic in this run: nominal; not run: delay, race (Magic extracts the drawn geometry only; the methods' corner values stand beside the field solution's in the independent check).
 
-Benchmark figure (not a test): 135 Magic runs, 46.8 s summed, 6.0 s wall time on 8 workers.
+Benchmark figure (not a test): 135 Magic runs, 84.8 s summed, 10.8 s wall time on 8 workers.
 
 ### Magic per unit length (aF/um, (C(200 um) - C(50 um)) / 150 um)
 
@@ -265,7 +265,7 @@ Made by `ribboncap run`. A two-dimensional electrostatic solver of each structur
 
 - 2-D means infinite length: the field values are per unit length with no line-end term; the line-end term comes from Magic's 10 um structures only.
 - Grid: 0.005 um cells at every conductor corner inside the domain, growing by 1.15, domain +-200 um wide and 200 um high, zero-flux outer walls. Each value is reported from one more refinement (every grid interval bisected) when it moved by at most 1%, else not reported; the largest change in this run: 0.23 % (A-V of Metal1.two_planes.s4x.delay).
-- Benchmark figure (not a test): 135 cross-sections, 34780 to 110254 unknowns at the base grid and 139119 to 441955 refined; 64.8 s wall.
+- Benchmark figure (not a test): 135 cross-sections, 34780 to 110254 unknowns at the base grid and 139119 to 441955 refined; 230.6 s wall.
 
 - Field solves in this run: 135 of 135 (sample 'all'); geometry corners solved: delay, nominal, race.
 - Magic at the delay and race geometry: not run (Magic extracts the drawn layout only; the corner widths are off the 5 nm drawing grid and the metal thickness is the tech's).
@@ -873,26 +873,26 @@ Written (push-out) and plain-capture criterion at the direct gate's points (ps):
 - sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@typ at 0.0245358,0.0235839 ns: push-out -98.2, capture -98.2
 - sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@typ at 2.11236,2.11236 ns: push-out -344.7, capture -343.7
 
-Swaps of two tables (each written in the other's place), judged from the tables at the sign check's point and the direct gate's points (ribboncap.liberty.swap_check):
+Swaps of two tables (each written in the other's place): the swapped values at the sign check's point (from the tables) and at the direct gates' points (against their ngspice searches: the gate's two, the fixed points and every other grid-cell midpoint), and the two tables side by side at every grid point and grid-cell midpoint of both (ribboncap.liberty.swap_check):
 
-- sg13g2_dfrbp_1 setup_rising rise_constraint / fall_constraint: a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 9.41 ps, nowhere more than the allowance there (at least 5.97 ps), at the sign check's point and the direct gate's 2 points
-- sg13g2_dfrbp_1 hold_rising rise_constraint / fall_constraint: visible: differs by 21.65 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 setup_rising / hold_rising rise_constraint: visible: differs by 162.46 ps against an allowance of 2.11 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 setup_rising / hold_rising fall_constraint: visible: differs by 141.10 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 recovery_rising / removal_rising rise_constraint: visible: differs by 228.66 ps against an allowance of 5.02 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 25.05 ps against an allowance of 5.45 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising rise_constraint / fall_constraint: a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 9.22 ps, nowhere more than the allowance there (at least 5.83 ps), at the sign check's point and the direct gate's 2 points
-- sg13g2_dfrbp_2 hold_rising rise_constraint / fall_constraint: visible: differs by 19.23 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising / hold_rising rise_constraint: visible: differs by 158.48 ps against an allowance of 2.09 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising / hold_rising fall_constraint: visible: differs by 143.17 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 recovery_rising / removal_rising rise_constraint: visible: differs by 225.74 ps against an allowance of 5.06 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 12.83 ps against an allowance of 6.51 ps at the direct gate's point 0.0245358 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising rise_constraint / fall_constraint: a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 5.64 ps, nowhere more than the allowance there (at least 5.89 ps), at the sign check's point and the direct gate's 2 points
-- sg13g2_dfrbpq_1 hold_rising rise_constraint / fall_constraint: visible: differs by 26.27 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising / hold_rising rise_constraint: visible: differs by 169.47 ps against an allowance of 2.30 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising / hold_rising fall_constraint: visible: differs by 138.75 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 recovery_rising / removal_rising rise_constraint: visible: differs by 229.75 ps against an allowance of 4.91 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 55.44 ps against an allowance of 4.08 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising rise_constraint / fall_constraint: a swap is caught: at the direct gates' point 0.0245358,2.11236 ns setup_rising rise_constraint would hold -141.76 ps against -23.33 ps, 59.21 x its allowance of 2.00 ps (caught at the sign check's point: no; at 100 of the direct gates' 133 points); the two tables differ by more than the allowance at 211 of the 288 grid points and grid-cell midpoints of both (most: 130.60 ps, 65.30 x the smaller allowance, at 0.0186,2.5074 ns)
+- sg13g2_dfrbp_1 hold_rising rise_constraint / fall_constraint: a swap is caught: at the direct gates' point 0.0742927,2.11236 ns hold_rising rise_constraint would hold 168.69 ps against 35.52 ps, 66.59 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 119 of the direct gates' 133 points); the two tables differ by more than the allowance at 255 of the 288 grid points and grid-cell midpoints of both (most: 142.59 ps, 71.29 x the smaller allowance, at 0.0980015,2.5074 ns)
+- sg13g2_dfrbp_1 setup_rising / hold_rising rise_constraint: a swap is caught: at the sign check's point 0.0186,0.0186 ns setup_rising rise_constraint would hold -42.26 ps against 120.20 ps, 76.89 x its allowance of 2.11 ps (caught at the sign check's point: yes; at 132 of the direct gates' 134 points); the two tables differ by more than the allowance at 286 of the 288 grid points and grid-cell midpoints of both (most: 154.23 ps, 77.11 x the smaller allowance, at 0.0186,0.0299033 ns)
+- sg13g2_dfrbp_1 setup_rising / hold_rising fall_constraint: a swap is caught: at the direct gates' point 0.0742927,0.0379159 ns hold_rising fall_constraint would hold 134.15 ps against -37.62 ps, 85.89 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 134 of the direct gates' 134 points); the two tables differ by more than the allowance at 288 of the 288 grid points and grid-cell midpoints of both (most: 172.49 ps, 86.25 x the smaller allowance, at 0.0563196,0.0186 ns)
+- sg13g2_dfrbp_1 recovery_rising / removal_rising rise_constraint: a swap is caught: at the direct gates' point 0.0245358,0.407239 ns removal_rising rise_constraint would hold 65.68 ps against -50.38 ps, 46.07 x its allowance of 2.52 ps (caught at the sign check's point: yes; at 131 of the direct gates' 132 points); the two tables differ by more than the allowance at 287 of the 288 grid points and grid-cell midpoints of both (most: 95.18 ps, 47.12 x the smaller allowance, at 0.0186,0.51636 ns)
+- sg13g2_dfrbp_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): a swap is caught: at the sign check's point 0.0186 ns min_pulse_width fall_constraint would hold 108.90 ps against 133.95 ps, 4.60 x its allowance of 5.45 ps (caught at the sign check's point: yes; at 5 of the direct gates' 16 points); the two tables differ by more than the allowance at 10 of the 32 grid points and grid-cell midpoints of both (most: 25.05 ps, 4.60 x the smaller allowance, at 0.0186 ns)
+- sg13g2_dfrbp_2 setup_rising rise_constraint / fall_constraint: a swap is caught: at the direct gates' point 0.0245358,2.11236 ns setup_rising rise_constraint would hold -141.46 ps against -22.46 ps, 59.50 x its allowance of 2.00 ps (caught at the sign check's point: no; at 101 of the direct gates' 133 points); the two tables differ by more than the allowance at 219 of the 288 grid points and grid-cell midpoints of both (most: 131.18 ps, 65.59 x the smaller allowance, at 0.0186,2.5074 ns)
+- sg13g2_dfrbp_2 hold_rising rise_constraint / fall_constraint: a swap is caught: at the direct gates' point 0.0742927,2.11236 ns hold_rising rise_constraint would hold 168.32 ps against 36.69 ps, 65.82 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 123 of the direct gates' 133 points); the two tables differ by more than the allowance at 264 of the 288 grid points and grid-cell midpoints of both (most: 140.97 ps, 70.49 x the smaller allowance, at 0.0980015,2.5074 ns)
+- sg13g2_dfrbp_2 setup_rising / hold_rising rise_constraint: a swap is caught: at the sign check's point 0.0186,0.0186 ns setup_rising rise_constraint would hold -41.89 ps against 116.59 ps, 75.66 x its allowance of 2.09 ps (caught at the sign check's point: yes; at 133 of the direct gates' 134 points); the two tables differ by more than the allowance at 284 of the 288 grid points and grid-cell midpoints of both (most: 158.48 ps, 75.66 x the smaller allowance, at 0.0186,0.0186 ns)
+- sg13g2_dfrbp_2 setup_rising / hold_rising fall_constraint: a swap is caught: at the direct gates' point 0.0742927,0.0379159 ns hold_rising fall_constraint would hold 134.25 ps against -39.59 ps, 86.92 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 134 of the direct gates' 134 points); the two tables differ by more than the allowance at 287 of the 288 grid points and grid-cell midpoints of both (most: 174.60 ps, 87.30 x the smaller allowance, at 0.0563196,0.0186 ns)
+- sg13g2_dfrbp_2 recovery_rising / removal_rising rise_constraint: a swap is caught: at the direct gates' point 0.0245358,0.599369 ns removal_rising rise_constraint would hold 51.12 ps against -39.56 ps, 45.34 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 132 of the direct gates' 132 points); the two tables differ by more than the allowance at 288 of the 288 grid points and grid-cell midpoints of both (most: 96.33 ps, 45.75 x the smaller allowance, at 0.0186,0.51636 ns)
+- sg13g2_dfrbp_2 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): a swap is caught: at the direct gates' point 0.0663869 ns min_pulse_width fall_constraint would hold 149.42 ps against 132.38 ps, 2.57 x its allowance of 6.62 ps (caught at the sign check's point: yes; at 5 of the direct gates' 16 points); the two tables differ by more than the allowance at 11 of the 32 grid points and grid-cell midpoints of both (most: 16.34 ps, 2.50 x the smaller allowance, at 0.0563196 ns)
+- sg13g2_dfrbpq_1 setup_rising rise_constraint / fall_constraint: a swap is caught: at the direct gates' point 0.0245358,2.11236 ns setup_rising rise_constraint would hold -143.14 ps against -23.47 ps, 59.84 x its allowance of 2.00 ps (caught at the sign check's point: no; at 96 of the direct gates' 133 points); the two tables differ by more than the allowance at 205 of the 288 grid points and grid-cell midpoints of both (most: 131.66 ps, 65.83 x the smaller allowance, at 0.0186,2.5074 ns)
+- sg13g2_dfrbpq_1 hold_rising rise_constraint / fall_constraint: a swap is caught: at the direct gates' point 0.0742927,2.11236 ns hold_rising rise_constraint would hold 172.44 ps against 32.91 ps, 69.76 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 116 of the direct gates' 133 points); the two tables differ by more than the allowance at 246 of the 288 grid points and grid-cell midpoints of both (most: 149.66 ps, 74.83 x the smaller allowance, at 0.0980015,2.5074 ns)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising rise_constraint: a swap is caught: at the sign check's point 0.0186,0.0186 ns setup_rising rise_constraint would hold -46.06 ps against 123.41 ps, 73.59 x its allowance of 2.30 ps (caught at the sign check's point: yes; at 132 of the direct gates' 134 points); the two tables differ by more than the allowance at 285 of the 288 grid points and grid-cell midpoints of both (most: 161.18 ps, 74.56 x the smaller allowance, at 0.0186,0.0299033 ns)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising fall_constraint: a swap is caught: at the direct gates' point 0.0742927,0.0235839 ns hold_rising fall_constraint would hold 139.21 ps against -42.21 ps, 85.96 x its allowance of 2.11 ps (caught at the sign check's point: yes; at 133 of the direct gates' 134 points); the two tables differ by more than the allowance at 287 of the 288 grid points and grid-cell midpoints of both (most: 181.28 ps, 86.16 x the smaller allowance, at 0.0742927,0.0235839 ns)
+- sg13g2_dfrbpq_1 recovery_rising / removal_rising rise_constraint: a swap is caught: at the direct gates' point 0.0426946,0.599369 ns removal_rising rise_constraint would hold 58.64 ps against -42.43 ps, 47.64 x its allowance of 2.12 ps (caught at the sign check's point: yes; at 131 of the direct gates' 132 points); the two tables differ by more than the allowance at 287 of the 288 grid points and grid-cell midpoints of both (most: 103.72 ps, 47.93 x the smaller allowance, at 0.0323658,0.51636 ns)
+- sg13g2_dfrbpq_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): a swap is caught: at the sign check's point 0.0186 ns min_pulse_width fall_constraint would hold 81.59 ps against 137.03 ps, 13.59 x its allowance of 4.08 ps (caught at the sign check's point: yes; at 7 of the direct gates' 17 points); the two tables differ by more than the allowance at 12 of the 33 grid points and grid-cell midpoints of both (most: 55.44 ps, 13.59 x the smaller allowance, at 0.0186 ns)
 
 Step convergence at PVT typ (the direct gate's searches and decks rerun at half the maximum step; an accuracy gate):
 
@@ -1083,26 +1083,26 @@ Written (push-out) and plain-capture criterion at the direct gate's points (ps):
 - sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@slow at 0.0245358,0.0235839 ns: push-out -167.2, capture -167.2
 - sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@slow at 2.11236,2.11236 ns: push-out -496.1, capture -495.1
 
-Swaps of two tables (each written in the other's place), judged from the tables at the sign check's point and the direct gate's points (ribboncap.liberty.swap_check):
+Swaps of two tables (each written in the other's place): the swapped values at the sign check's point (from the tables) and at the direct gates' points (against their ngspice searches: the gate's two, the fixed points and every other grid-cell midpoint), and the two tables side by side at every grid point and grid-cell midpoint of both (ribboncap.liberty.swap_check):
 
-- sg13g2_dfrbp_1 setup_rising rise_constraint / fall_constraint: visible: differs by 40.29 ps against an allowance of 21.71 ps at the direct gate's point 2.11236,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 hold_rising rise_constraint / fall_constraint: visible: differs by 35.97 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 setup_rising / hold_rising rise_constraint: visible: differs by 271.68 ps against an allowance of 3.22 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 setup_rising / hold_rising fall_constraint: visible: differs by 224.82 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 recovery_rising / removal_rising rise_constraint: visible: differs by 389.97 ps against an allowance of 8.50 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 49.60 ps against an allowance of 8.61 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising rise_constraint / fall_constraint: visible: differs by 39.99 ps against an allowance of 21.76 ps at the direct gate's point 2.11236,2.11236 ns (seen at the sign check's point: no; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 hold_rising rise_constraint / fall_constraint: visible: differs by 32.36 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising / hold_rising rise_constraint: visible: differs by 265.38 ps against an allowance of 3.19 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising / hold_rising fall_constraint: visible: differs by 227.85 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 recovery_rising / removal_rising rise_constraint: visible: differs by 385.98 ps against an allowance of 8.59 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): a swap of these two can't be seen by the sign check or the direct gate: they differ by at most 8.69 ps, nowhere more than the allowance there (at least 10.79 ps), at the sign check's point and the direct gate's 2 points
-- sg13g2_dfrbpq_1 setup_rising rise_constraint / fall_constraint: visible: differs by 46.28 ps against an allowance of 21.54 ps at the direct gate's point 2.11236,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 hold_rising rise_constraint / fall_constraint: visible: differs by 44.39 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising / hold_rising rise_constraint: visible: differs by 283.66 ps against an allowance of 3.58 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising / hold_rising fall_constraint: visible: differs by 221.45 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 recovery_rising / removal_rising rise_constraint: visible: differs by 391.37 ps against an allowance of 8.34 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 97.77 ps against an allowance of 6.42 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising rise_constraint / fall_constraint: a swap is caught: at the direct gates' point 0.0245358,2.11236 ns setup_rising rise_constraint would hold -172.93 ps against 5.31 ps, 89.12 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 85 of the direct gates' 133 points); the two tables differ by more than the allowance at 181 of the 288 grid points and grid-cell midpoints of both (most: 196.34 ps, 98.17 x the smaller allowance, at 0.0186,2.5074 ns)
+- sg13g2_dfrbp_1 hold_rising rise_constraint / fall_constraint: a swap is caught: at the direct gates' point 0.129276,2.11236 ns hold_rising rise_constraint would hold 215.06 ps against 22.29 ps, 96.38 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 118 of the direct gates' 133 points); the two tables differ by more than the allowance at 255 of the 288 grid points and grid-cell midpoints of both (most: 205.69 ps, 102.85 x the smaller allowance, at 0.170532,2.5074 ns)
+- sg13g2_dfrbp_1 setup_rising / hold_rising rise_constraint: a swap is caught: at the direct gates' point 0.0245358,0.157557 ns hold_rising rise_constraint would hold 157.12 ps against -37.75 ps, 97.43 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 134 of the direct gates' 134 points); the two tables differ by more than the allowance at 288 of the 288 grid points and grid-cell midpoints of both (most: 202.91 ps, 101.02 x the smaller allowance, at 0.0186,0.124261 ns)
+- sg13g2_dfrbp_1 setup_rising / hold_rising fall_constraint: a swap is caught: at the direct gates' point 0.0426946,0.0235839 ns hold_rising fall_constraint would hold 203.53 ps against -37.50 ps, 120.51 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 134 of the direct gates' 134 points); the two tables differ by more than the allowance at 286 of the 288 grid points and grid-cell midpoints of both (most: 241.06 ps, 120.53 x the smaller allowance, at 0.0426946,0.0235839 ns)
+- sg13g2_dfrbp_1 recovery_rising / removal_rising rise_constraint: a swap is caught: at the direct gates' point 0.0245358,1.08808 ns removal_rising rise_constraint would hold 74.37 ps against -51.13 ps, 49.09 x its allowance of 2.56 ps (caught at the sign check's point: yes; at 132 of the direct gates' 132 points); the two tables differ by more than the allowance at 287 of the 288 grid points and grid-cell midpoints of both (most: 110.81 ps, 49.69 x the smaller allowance, at 0.0323658,1.263 ns)
+- sg13g2_dfrbp_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): a swap is caught: at the sign check's point 0.0186 ns min_pulse_width fall_constraint would hold 172.17 ps against 221.77 ps, 5.76 x its allowance of 8.61 ps (caught at the sign check's point: yes; at 6 of the direct gates' 16 points); the two tables differ by more than the allowance at 12 of the 32 grid points and grid-cell midpoints of both (most: 49.60 ps, 5.76 x the smaller allowance, at 0.0186 ns)
+- sg13g2_dfrbp_2 setup_rising rise_constraint / fall_constraint: a swap is caught: at the direct gates' point 0.0245358,2.11236 ns setup_rising rise_constraint would hold -172.52 ps against 6.21 ps, 89.36 x its allowance of 2.00 ps (caught at the sign check's point: no; at 83 of the direct gates' 133 points); the two tables differ by more than the allowance at 182 of the 288 grid points and grid-cell midpoints of both (most: 197.02 ps, 98.51 x the smaller allowance, at 0.0186,2.5074 ns)
+- sg13g2_dfrbp_2 hold_rising rise_constraint / fall_constraint: a swap is caught: at the direct gates' point 0.129276,2.11236 ns hold_rising rise_constraint would hold 214.76 ps against 24.29 ps, 95.23 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 124 of the direct gates' 133 points); the two tables differ by more than the allowance at 266 of the 288 grid points and grid-cell midpoints of both (most: 203.39 ps, 101.69 x the smaller allowance, at 0.170532,2.5074 ns)
+- sg13g2_dfrbp_2 setup_rising / hold_rising rise_constraint: a swap is caught: at the direct gates' point 0.0426946,0.157557 ns hold_rising rise_constraint would hold 160.64 ps against -42.59 ps, 95.44 x its allowance of 2.13 ps (caught at the sign check's point: yes; at 134 of the direct gates' 134 points); the two tables differ by more than the allowance at 288 of the 288 grid points and grid-cell midpoints of both (most: 197.26 ps, 98.63 x the smaller allowance, at 0.0186,0.124261 ns)
+- sg13g2_dfrbp_2 setup_rising / hold_rising fall_constraint: a swap is caught: at the direct gates' point 0.0426946,0.0235839 ns hold_rising fall_constraint would hold 203.56 ps against -40.47 ps, 120.59 x its allowance of 2.02 ps (caught at the sign check's point: yes; at 134 of the direct gates' 134 points); the two tables differ by more than the allowance at 284 of the 288 grid points and grid-cell midpoints of both (most: 244.09 ps, 120.46 x the smaller allowance, at 0.0426946,0.0235839 ns)
+- sg13g2_dfrbp_2 recovery_rising / removal_rising rise_constraint: a swap is caught: at the direct gates' point 0.0426946,1.4992 ns removal_rising rise_constraint would hold 57.68 ps against -39.33 ps, 48.50 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 132 of the direct gates' 132 points); the two tables differ by more than the allowance at 287 of the 288 grid points and grid-cell midpoints of both (most: 101.39 ps, 49.44 x the smaller allowance, at 0.0186,1.263 ns)
+- sg13g2_dfrbp_2 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): a swap is caught: at the direct gates' point 0.11276 ns min_pulse_width fall_constraint would hold 237.29 ps against 219.60 ps, 1.61 x its allowance of 10.98 ps (caught at the sign check's point: no; at 4 of the direct gates' 16 points); the two tables differ by more than the allowance at 9 of the 32 grid points and grid-cell midpoints of both (most: 17.33 ps, 1.54 x the smaller allowance, at 0.12974 ns)
+- sg13g2_dfrbpq_1 setup_rising rise_constraint / fall_constraint: a swap is caught: at the direct gates' point 0.0245358,2.11236 ns setup_rising rise_constraint would hold -175.05 ps against 5.78 ps, 90.42 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 86 of the direct gates' 133 points); the two tables differ by more than the allowance at 185 of the 288 grid points and grid-cell midpoints of both (most: 198.76 ps, 99.38 x the smaller allowance, at 0.0186,2.5074 ns)
+- sg13g2_dfrbpq_1 hold_rising rise_constraint / fall_constraint: a swap is caught: at the direct gates' point 0.0742927,2.11236 ns hold_rising rise_constraint would hold 241.90 ps against 38.60 ps, 101.65 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 122 of the direct gates' 133 points); the two tables differ by more than the allowance at 259 of the 288 grid points and grid-cell midpoints of both (most: 214.33 ps, 107.17 x the smaller allowance, at 0.170532,2.5074 ns)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising rise_constraint: a swap is caught: at the direct gates' point 0.0245358,0.157557 ns hold_rising rise_constraint would hold 159.45 ps against -45.98 ps, 89.35 x its allowance of 2.30 ps (caught at the sign check's point: yes; at 134 of the direct gates' 134 points); the two tables differ by more than the allowance at 287 of the 288 grid points and grid-cell midpoints of both (most: 185.81 ps, 92.91 x the smaller allowance, at 0.0186,0.199775 ns)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising fall_constraint: a swap is caught: at the direct gates' point 0.0426946,0.0235839 ns hold_rising fall_constraint would hold 201.29 ps against -36.36 ps, 118.82 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 134 of the direct gates' 134 points); the two tables differ by more than the allowance at 287 of the 288 grid points and grid-cell midpoints of both (most: 244.58 ps, 121.93 x the smaller allowance, at 0.0563196,0.0299033 ns)
+- sg13g2_dfrbpq_1 recovery_rising / removal_rising rise_constraint: a swap is caught: at the direct gates' point 0.0245358,1.08808 ns removal_rising rise_constraint would hold 74.88 ps against -47.74 ps, 51.37 x its allowance of 2.39 ps (caught at the sign check's point: yes; at 132 of the direct gates' 132 points); the two tables differ by more than the allowance at 288 of the 288 grid points and grid-cell midpoints of both (most: 107.96 ps, 52.43 x the smaller allowance, at 0.0323658,1.263 ns)
+- sg13g2_dfrbpq_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): a swap is caught: at the sign check's point 0.0186 ns min_pulse_width fall_constraint would hold 128.46 ps against 226.23 ps, 15.22 x its allowance of 6.42 ps (caught at the sign check's point: yes; at 8 of the direct gates' 17 points); the two tables differ by more than the allowance at 14 of the 33 grid points and grid-cell midpoints of both (most: 97.77 ps, 15.22 x the smaller allowance, at 0.0186 ns)
 
 Step convergence at PVT slow (the direct gate's searches and decks rerun at half the maximum step; an accuracy gate):
 
@@ -1293,26 +1293,26 @@ Written (push-out) and plain-capture criterion at the direct gate's points (ps):
 - sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@fast at 0.0245358,0.0235839 ns: push-out -65.0, capture -65.0
 - sg13g2_dfrbpq_1/RESET_B/removal_rising/rise_constraint@fast at 2.11236,2.11236 ns: push-out -268.4, capture -267.4
 
-Swaps of two tables (each written in the other's place), judged from the tables at the sign check's point and the direct gate's points (ribboncap.liberty.swap_check):
+Swaps of two tables (each written in the other's place): the swapped values at the sign check's point (from the tables) and at the direct gates' points (against their ngspice searches: the gate's two, the fixed points and every other grid-cell midpoint), and the two tables side by side at every grid point and grid-cell midpoint of both (ribboncap.liberty.swap_check):
 
-- sg13g2_dfrbp_1 setup_rising rise_constraint / fall_constraint: visible: differs by 7.86 ps against an allowance of 3.57 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 hold_rising rise_constraint / fall_constraint: visible: differs by 17.79 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 setup_rising / hold_rising rise_constraint: visible: differs by 111.39 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 setup_rising / hold_rising fall_constraint: visible: differs by 359.70 ps against an allowance of 7.39 ps at the direct gate's point 2.11236,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 recovery_rising / removal_rising rise_constraint: visible: differs by 151.14 ps against an allowance of 3.32 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 15.52 ps against an allowance of 3.62 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising rise_constraint / fall_constraint: visible: differs by 5.70 ps against an allowance of 3.57 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 hold_rising rise_constraint / fall_constraint: visible: differs by 16.51 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising / hold_rising rise_constraint: visible: differs by 109.12 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 setup_rising / hold_rising fall_constraint: visible: differs by 359.68 ps against an allowance of 7.36 ps at the direct gate's point 2.11236,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 recovery_rising / removal_rising rise_constraint: visible: differs by 149.65 ps against an allowance of 3.36 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbp_2 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 7.91 ps against an allowance of 4.29 ps at the direct gate's point 0.0245358 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising rise_constraint / fall_constraint: visible: differs by 10.44 ps against an allowance of 3.52 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 hold_rising rise_constraint / fall_constraint: visible: differs by 20.05 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising / hold_rising rise_constraint: visible: differs by 115.17 ps against an allowance of 2.00 ps at the direct gate's point 0.0245358,0.0235839 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 setup_rising / hold_rising fall_constraint: visible: differs by 351.51 ps against an allowance of 7.06 ps at the direct gate's point 2.11236,2.11236 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 recovery_rising / removal_rising rise_constraint: visible: differs by 151.32 ps against an allowance of 3.25 ps at the sign check's point 0.0186,0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
-- sg13g2_dfrbpq_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): visible: differs by 33.78 ps against an allowance of 2.78 ps at the sign check's point 0.0186 ns (seen at the sign check's point: yes; at the direct gate's points: yes)
+- sg13g2_dfrbp_1 setup_rising rise_constraint / fall_constraint: a swap is caught: at the direct gates' point 0.0245358,2.11236 ns setup_rising rise_constraint would hold -112.76 ps against -25.39 ps, 43.68 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 97 of the direct gates' 133 points); the two tables differ by more than the allowance at 216 of the 288 grid points and grid-cell midpoints of both (most: 95.91 ps, 47.95 x the smaller allowance, at 0.0186,2.5074 ns)
+- sg13g2_dfrbp_1 hold_rising rise_constraint / fall_constraint: a swap is caught: at the direct gates' point 0.0426946,2.11236 ns hold_rising rise_constraint would hold 133.93 ps against 34.96 ps, 49.49 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 119 of the direct gates' 133 points); the two tables differ by more than the allowance at 257 of the 288 grid points and grid-cell midpoints of both (most: 106.11 ps, 53.06 x the smaller allowance, at 0.0563196,2.5074 ns)
+- sg13g2_dfrbp_1 setup_rising / hold_rising rise_constraint: a swap is caught: at the direct gates' point 0.0426946,0.0235839 ns hold_rising rise_constraint would hold 85.72 ps against -38.39 ps, 62.05 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 133 of the direct gates' 134 points); the two tables differ by more than the allowance at 285 of the 288 grid points and grid-cell midpoints of both (most: 571.71 ps, 63.61 x the smaller allowance, at 2.5074,0.0186 ns)
+- sg13g2_dfrbp_1 setup_rising / hold_rising fall_constraint: a swap is caught: at the direct gates' point 0.129276,0.0609575 ns hold_rising fall_constraint would hold 96.43 ps against -39.88 ps, 68.15 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 133 of the direct gates' 134 points); the two tables differ by more than the allowance at 286 of the 288 grid points and grid-cell midpoints of both (most: 137.26 ps, 68.63 x the smaller allowance, at 0.0980015,0.0299033 ns)
+- sg13g2_dfrbp_1 recovery_rising / removal_rising rise_constraint: a swap is caught: at the sign check's point 0.0186,0.0186 ns recovery_rising rise_constraint would hold -66.46 ps against 84.68 ps, 45.48 x its allowance of 3.32 ps (caught at the sign check's point: yes; at 131 of the direct gates' 132 points); the two tables differ by more than the allowance at 286 of the 288 grid points and grid-cell midpoints of both (most: 142.46 ps, 45.62 x the smaller allowance, at 0.0186,0.0299033 ns)
+- sg13g2_dfrbp_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): a swap is caught: at the sign check's point 0.0186 ns min_pulse_width fall_constraint would hold 72.38 ps against 87.90 ps, 4.29 x its allowance of 3.62 ps (caught at the sign check's point: yes; at 5 of the direct gates' 16 points); the two tables differ by more than the allowance at 8 of the 32 grid points and grid-cell midpoints of both (most: 15.52 ps, 4.29 x the smaller allowance, at 0.0186 ns)
+- sg13g2_dfrbp_2 setup_rising rise_constraint / fall_constraint: a swap is caught: at the direct gates' point 0.0245358,2.11236 ns setup_rising rise_constraint would hold -112.67 ps against -24.91 ps, 43.88 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 100 of the direct gates' 133 points); the two tables differ by more than the allowance at 219 of the 288 grid points and grid-cell midpoints of both (most: 96.30 ps, 48.15 x the smaller allowance, at 0.0186,2.5074 ns)
+- sg13g2_dfrbp_2 hold_rising rise_constraint / fall_constraint: a swap is caught: at the direct gates' point 0.0426946,2.11236 ns hold_rising rise_constraint would hold 133.23 ps against 35.67 ps, 48.78 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 120 of the direct gates' 133 points); the two tables differ by more than the allowance at 257 of the 288 grid points and grid-cell midpoints of both (most: 104.64 ps, 52.32 x the smaller allowance, at 0.0563196,2.5074 ns)
+- sg13g2_dfrbp_2 setup_rising / hold_rising rise_constraint: a swap is caught: at the direct gates' point 2.11236,0.0235839 ns hold_rising rise_constraint would hold 357.13 ps against -173.06 ps, 61.27 x its allowance of 8.65 ps (caught at the sign check's point: yes; at 133 of the direct gates' 134 points); the two tables differ by more than the allowance at 285 of the 288 grid points and grid-cell midpoints of both (most: 566.20 ps, 62.99 x the smaller allowance, at 2.5074,0.0186 ns)
+- sg13g2_dfrbp_2 setup_rising / hold_rising fall_constraint: a swap is caught: at the direct gates' point 0.129276,0.0609575 ns hold_rising fall_constraint would hold 96.51 ps against -41.13 ps, 66.93 x its allowance of 2.06 ps (caught at the sign check's point: yes; at 133 of the direct gates' 134 points); the two tables differ by more than the allowance at 286 of the 288 grid points and grid-cell midpoints of both (most: 135.79 ps, 67.89 x the smaller allowance, at 0.296742,0.321179 ns)
+- sg13g2_dfrbp_2 recovery_rising / removal_rising rise_constraint: a swap is caught: at the sign check's point 0.0186,0.0186 ns recovery_rising rise_constraint would hold -67.17 ps against 82.48 ps, 44.56 x its allowance of 3.36 ps (caught at the sign check's point: yes; at 131 of the direct gates' 132 points); the two tables differ by more than the allowance at 286 of the 288 grid points and grid-cell midpoints of both (most: 141.14 ps, 44.69 x the smaller allowance, at 0.0186,0.0299033 ns)
+- sg13g2_dfrbp_2 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): a swap is caught: at the direct gates' point 0.0522391 ns min_pulse_width fall_constraint would hold 99.01 ps against 88.62 ps, 2.35 x its allowance of 4.43 ps (caught at the sign check's point: yes; at 6 of the direct gates' 17 points); the two tables differ by more than the allowance at 12 of the 33 grid points and grid-cell midpoints of both (most: 10.43 ps, 2.36 x the smaller allowance, at 0.0514445 ns)
+- sg13g2_dfrbpq_1 setup_rising rise_constraint / fall_constraint: a swap is caught: at the direct gates' point 0.0245358,2.11236 ns setup_rising rise_constraint would hold -113.53 ps against -25.60 ps, 43.97 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 101 of the direct gates' 133 points); the two tables differ by more than the allowance at 215 of the 288 grid points and grid-cell midpoints of both (most: 96.37 ps, 48.19 x the smaller allowance, at 0.0186,2.5074 ns)
+- sg13g2_dfrbpq_1 hold_rising rise_constraint / fall_constraint: a swap is caught: at the direct gates' point 0.0245358,2.11236 ns hold_rising rise_constraint would hold 145.34 ps against 39.54 ps, 52.90 x its allowance of 2.00 ps (caught at the sign check's point: yes; at 119 of the direct gates' 133 points); the two tables differ by more than the allowance at 253 of the 288 grid points and grid-cell midpoints of both (most: 112.94 ps, 56.47 x the smaller allowance, at 0.0563196,2.5074 ns)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising rise_constraint: a swap is caught: at the direct gates' point 0.0426946,0.0235839 ns hold_rising rise_constraint would hold 87.24 ps against -40.68 ps, 62.89 x its allowance of 2.03 ps (caught at the sign check's point: yes; at 132 of the direct gates' 134 points); the two tables differ by more than the allowance at 285 of the 288 grid points and grid-cell midpoints of both (most: 127.97 ps, 62.84 x the smaller allowance, at 0.0426946,0.0235839 ns)
+- sg13g2_dfrbpq_1 setup_rising / hold_rising fall_constraint: a swap is caught: at the direct gates' point 0.129276,0.0609575 ns hold_rising fall_constraint would hold 95.40 ps against -40.14 ps, 67.53 x its allowance of 2.01 ps (caught at the sign check's point: yes; at 133 of the direct gates' 134 points); the two tables differ by more than the allowance at 287 of the 288 grid points and grid-cell midpoints of both (most: 136.22 ps, 68.11 x the smaller allowance, at 0.0980015,0.0299033 ns)
+- sg13g2_dfrbpq_1 recovery_rising / removal_rising rise_constraint: a swap is caught: at the sign check's point 0.0186,0.0186 ns recovery_rising rise_constraint would hold -65.05 ps against 86.27 ps, 46.53 x its allowance of 3.25 ps (caught at the sign check's point: yes; at 131 of the direct gates' 132 points); the two tables differ by more than the allowance at 287 of the 288 grid points and grid-cell midpoints of both (most: 142.46 ps, 46.67 x the smaller allowance, at 0.0186,0.0299033 ns)
+- sg13g2_dfrbpq_1 CLK min_pulse_width high pulse (rise_constraint) / low pulse (fall_constraint): a swap is caught: at the sign check's point 0.0186 ns min_pulse_width fall_constraint would hold 55.57 ps against 89.35 ps, 12.16 x its allowance of 2.78 ps (caught at the sign check's point: yes; at 5 of the direct gates' 16 points); the two tables differ by more than the allowance at 9 of the 32 grid points and grid-cell midpoints of both (most: 33.78 ps, 12.16 x the smaller allowance, at 0.0186 ns)
 
 Step convergence at PVT fast (the direct gate's searches and decks rerun at half the maximum step; an accuracy gate):
 
@@ -1323,27 +1323,27 @@ Step convergence at PVT fast (the direct gate's searches and decks rerun at half
 
 | timing_type | category | points | ngspice runs | runs per point | ngspice time (s, summed) |
 |---|---|---|---|---|---|
-| setup_rising | grid search | 2808 | 7962 | 2.84 | 6133 |
-| setup_rising | reference | 522 | 522 | 1.00 | 762 |
-| setup_rising | direct | 2484 | 7736 | 3.11 | 15087 |
-| setup_rising | sign check | 18 | 54 | 3.00 | 61 |
-| hold_rising | grid search | 2808 | 8641 | 3.08 | 8034 |
-| hold_rising | reference | 522 | 522 | 1.00 | 889 |
-| hold_rising | direct | 2484 | 8164 | 3.29 | 16993 |
-| hold_rising | sign check | 18 | 54 | 3.00 | 66 |
-| recovery_rising | grid search | 1404 | 3876 | 2.76 | 2277 |
-| recovery_rising | reference | 243 | 243 | 1.00 | 309 |
-| recovery_rising | direct | 1224 | 3760 | 3.07 | 5440 |
-| recovery_rising | sign check | 9 | 27 | 3.00 | 23 |
-| removal_rising | grid search | 1404 | 4422 | 3.15 | 2512 |
-| removal_rising | direct | 1224 | 3376 | 2.76 | 5086 |
-| removal_rising | sign check | 9 | 27 | 3.00 | 26 |
-| min_pulse_width | grid search | 378 | 1234 | 3.26 | 806 |
-| min_pulse_width | reference | 801 | 801 | 1.00 | 1173 |
-| min_pulse_width | direct | 477 | 1087 | 2.28 | 1977 |
-| min_pulse_width | sign check | 27 | 81 | 3.00 | 89 |
+| setup_rising | grid search | 2808 | 7962 | 2.84 | 8487 |
+| setup_rising | reference | 522 | 522 | 1.00 | 1117 |
+| setup_rising | direct | 2484 | 7736 | 3.11 | 19192 |
+| setup_rising | sign check | 18 | 54 | 3.00 | 100 |
+| hold_rising | grid search | 2808 | 8641 | 3.08 | 10454 |
+| hold_rising | reference | 522 | 522 | 1.00 | 1298 |
+| hold_rising | direct | 2484 | 8164 | 3.29 | 23751 |
+| hold_rising | sign check | 18 | 54 | 3.00 | 110 |
+| recovery_rising | grid search | 1404 | 3876 | 2.76 | 2932 |
+| recovery_rising | reference | 243 | 243 | 1.00 | 436 |
+| recovery_rising | direct | 1224 | 3760 | 3.07 | 7896 |
+| recovery_rising | sign check | 9 | 27 | 3.00 | 41 |
+| removal_rising | grid search | 1404 | 4422 | 3.15 | 3255 |
+| removal_rising | direct | 1224 | 3376 | 2.76 | 6828 |
+| removal_rising | sign check | 9 | 27 | 3.00 | 36 |
+| min_pulse_width | grid search | 378 | 1234 | 3.26 | 1178 |
+| min_pulse_width | reference | 801 | 801 | 1.00 | 1648 |
+| min_pulse_width | direct | 477 | 1087 | 2.28 | 2718 |
+| min_pulse_width | sign check | 27 | 81 | 3.00 | 140 |
 
-Committed sample (tests/cases/ribboncap_sample_typ_dfrbp_1.lib: sg13g2_inv_1, sg13g2_buf_4, sg13g2_dfrbp_1, sg13g2_nand2_1 at typ, characterise.write_sample from this run's characterisation): written to liberty/samples/ribboncap_sample_typ_dfrbp_1.lib under the build folder; differs from the committed copy (the committed copy is from another run).
+Committed sample (tests/cases/ribboncap_sample_typ_dfrbp_1.lib: sg13g2_inv_1, sg13g2_buf_4, sg13g2_dfrbp_1, sg13g2_nand2_1 at typ, characterise.write_sample from this run's characterisation): written to liberty/samples/ribboncap_sample_typ_dfrbp_1.lib under the build folder; identical to the committed copy.
 
 
 - accuracy.lib_kit_median.typ: largest per-table median |rel error| against the kit 0.06812 against 0.25 (met; worst item sg13g2_buf_4/X/A/cell_fall)
@@ -1469,7 +1469,7 @@ ribboncap unmet list: 212 row(s)
   not built  bench.sg13g2_slgcp_1.CLK.sg13g2_buf_4: Victim net into sg13g2_slgcp_1/CLK driven by sg13g2_buf_4: quiet, same-edge, opposite-edge aggressor; delay and slew push-out; glitch peak
   not built  bench.sg13g2_slgcp_1.CLK.sg13g2_inv_1: Victim net into sg13g2_slgcp_1/CLK driven by sg13g2_inv_1: quiet, same-edge, opposite-edge aggressor; delay and slew push-out; glitch peak
   not built  capture.sg13g2_slgcp_1: Capture check: does a glitch at GATE/CLK of sg13g2_slgcp_1 flip the stored state
-  not built  liberty.sg13g2_dfrbp_1: clk-to-q, clear and pin capacitances at every corner, setup_rising and hold_rising at slow and fast, recovery, removal and the pulse widths at typ are characterised and gated in CI (config [characterisation.samples.ci]); setup and hold at typ are not (each 7 x 9 table adds about 2.5 minutes on CI's 2 cores); the main job (`ribboncap run`) characterises every arc at every corner, which no test builds
+  not built  liberty.sg13g2_dfrbp_1: clk-to-q, clear and pin capacitances at every corner, setup_rising and hold_rising at slow and fast, setup_rising, recovery, removal and the pulse widths at typ are characterised and gated in CI (config [characterisation.samples.ci]); hold_rising at typ is not; the main job (`ribboncap run`) characterises every arc at every corner, which no test builds
   not built  liberty.sg13g2_dfrbp_2: characterised (delay, clear, pin capacitance and constraint arcs at every corner) by the main job only; CI's sample does not hold it, so no test builds it
   not built  liberty.sg13g2_dfrbpq_1: characterised (delay, clear, pin capacitance and constraint arcs at every corner) by the main job only; CI's sample does not hold it (left out so that CI ends within the specification's time on 2 cores), so no test builds it
   not built  liberty.sg13g2_sdfbbp_1: Project's own Liberty for sg13g2_sdfbbp_1 (clk-to-q or D-to-Q, setup, hold, pin capacitance) at each PVT corner
