@@ -114,7 +114,8 @@ def _sign(cell: str, arc: cs.Arc, pvt: str, v: float) -> cc.SignResult:
 
 
 def _direct_verdict(name: str, tabs: dict, runs: dict, keys: tuple) -> gates.Verdict:
-    """The direct gate on the given tables at their own gate points (constraints.direct's searches)."""
+    """The direct gate on the given tables at every point of runs (swap_check.direct_runs: the gate's points, the
+    fixed points and every other grid-cell midpoint) of the tables given by keys."""
     mine = {r: s for r, s in runs.items() if cc.key_of(r[0], r[1]) in keys}
     items = {}
     for k, per in cc.direct_items({k: tabs[k] for k in keys}, mine).items():
