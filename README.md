@@ -32,12 +32,19 @@ of main with an empty HOME (`env -u HOME CI=true taskset -c <cores> bash .ci/run
 
 | commit | cores | beside it | exit | tests | wall time of `.ci/run` | ngspice runs (summed s) |
 |---|---|---|---|---|---|---|
+| d8a5fc9 (2026-12-20) | 8 | nothing | 0 | 1396 passed | 2888 s | 15 451 (14 766 s) |
+| e0f8b41 (2026-12-20) | 8 | `ribboncap run` (run E) | 1 | 1390 passed, 2 failed | 4818 s | - |
 | 5764a72 (2026-12-20) | 8 | nothing | 1 | 1377 passed, 5 failed | 1861 s | 13 070 (9 075 s) |
 | 7671f00 | 4 (`taskset -c 0-3`) | `ribboncap run` on the other four | 0 | 1367 passed | 2764 s | 5 333 (5 941 s) |
 | 7671f00 | 2 (`taskset -c 0,1`) | nothing | 1 | 1367 passed | 3924 s | 5 333 (5 502 s) |
 | 6dfe6fa | 2 (`taskset -c 0,1`) | nothing | 1 | 1365 passed | 3995 s | 5 321 (5 649 s) |
 
-The 5764a72 row is a run of this session's grids (12 x 12 constraint tables, 15 x 17 delay tables, every grid-cell
+The d8a5fc9 row has setup_rising at typ in CI's sample (for the case c-swap-unseen) and the 12 x 13 constraint grid
+of 48d5420: 2 381 more ngspice runs than 5764a72 and 1 027 s more wall time (the landing record of 866761f gives
+2087 s; the cores it ran on are not recorded here). The swap check's judgements reuse the direct gates' searches and
+run no ngspice. On 8 cores it is within the specification's 60 minutes and past the 30-minute goal. The e0f8b41 row shared the machine with the main job: its two failures were a planted-fault
+patch whose hunk sat one line off after a config comment line was added (fixed in edc4efa).
+The 5764a72 row is a run of the previous grids (12 x 12 constraint tables, 15 x 17 delay tables, every grid-cell
 midpoint judged): its five failures are one miss of the constraint midpoint gate at slow (sg13g2_dfrbp_1 setup_rising
 fall_constraint, 1.11 of the allowance at the related axis' interval [0.516, 1.263] ns); the next commit cuts that
 interval into three (12 x 13). CI was not run to its end at that commit in this session (a run beside the main job
