@@ -410,7 +410,7 @@ gives (tool runs and summed run times as `runlog` counted them):
   both tables of a pair (`tests/test_liberty_faults.py`): the direct gates fail on the swapped tables exactly where
   swap_check says they catch them and pass on the unswapped ones; a pair caught at the sign check's point only
   is run through the sign check. At each corner at least one pair of each patch must be caught. Before this
-  (issue 27), swap_check looked at the sign check's point and the gate's two points only and called a pair
+  change, swap_check looked at the sign check's point and the gate's two points only and called a pair
   whose tables lay within the allowance there "can't be seen", while (as the checker measured on the main job's
   Liberty at a99c7aa) sg13g2_dfrbp_1's setup_rising rise and fall tables at typ differ by up to 35 times the
   allowance elsewhere. The checker's case `c-swap-unseen` (that pair at
