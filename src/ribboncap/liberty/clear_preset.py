@@ -1,8 +1,9 @@
 """The clear and preset response of the D flip-flops (recipes.FFS): one deck per RESET_B transition from
 templates/char_clear.sp, one instance per load (char_clear_load.sp, its optional block qn where the cell has
-Q_N): the RESET_B->Q clear arc (cell_fall, fall_transition) and the RESET_B->Q_N preset arc (cell_rise,
-rise_transition), RESET_B falling while Q is high. delay_tables.deck() and parse() hand a RESET_B arc here;
-the settle time and the settled-level checks are delay_tables'.
+Q_N; Q and Q_N each carry the load, the tables' condition, deck_text.OTHER_OUTPUT): the RESET_B->Q clear arc
+(cell_fall, fall_transition) and the RESET_B->Q_N preset arc (cell_rise, rise_transition), RESET_B falling
+while Q is high. delay_tables.deck() and parse() hand a RESET_B arc here; the settle time and the settled-level
+checks are delay_tables'.
 """
 from __future__ import annotations
 
@@ -11,14 +12,15 @@ from pathlib import Path
 from ribboncap.liberty import corner as corner_
 from ribboncap.liberty.corner import Corner
 from ribboncap.liberty.deck_text import (_check_slew, _common, _f, _ff_loads, _label, _thresholds, _tstep, _wait, fill,
-                                         ramp_full, tran_max_step)
+                                         instances_text, ramp_full, tran_max_step)
 from ribboncap.liberty.delay_grid import grid
 from ribboncap.liberty.recipes import FFSpec
 
 
 def clear_deck(spec: FFSpec, pvt: str | Corner, slew_s: float, loads: list[float], settle_s: float,
-               netlist: Path | None = None, tmax_factor: float = 1.0) -> str:
-    """RESET_B->Q (clear) and RESET_B->Q_N (preset) on a RESET_B fall of the index's transition."""
+               netlist: Path | None = None, tmax_factor: float = 1.0, other: str = "same") -> str:
+    """RESET_B->Q (clear) and RESET_B->Q_N (preset) on a RESET_B fall of the index's transition; other: the load
+    on the output not measured (deck_text.OTHER_OUTPUT; "same", the tables' condition)."""
     c = corner_.resolve(pvt)
     h = c.header
     tf = ramp_full(slew_s, "fall", h)
@@ -41,7 +43,8 @@ def clear_deck(spec: FFSpec, pvt: str | Corner, slew_s: float, loads: list[float
         "t_c0": _f(t_c0), "t_c1": _f(t_c1), "t_rf0": _f(t_rf0), "t_rf1": _f(t_rf1), "tstop": _f(tstop),
         "t_end": _f(tstop - _tstep()),
     })
-    vals["loads"] = _ff_loads(spec, "char_clear_load.sp", vals, loads)
+    vals["instances_text"] = instances_text(spec, other)
+    vals["loads"] = _ff_loads(spec, "char_clear_load.sp", vals, loads, other)
     return fill("char_clear.sp", vals)
 
 

@@ -1,8 +1,8 @@
 """Text shared by the characterisation's deck builders: the templates (templates/*.sp, string.Template with
 optional blocks), the values every deck shares (_common: model section, netlist, temperature, supply, step,
 slew thresholds; _thresholds: threshold levels in V), numbers as a deck writes them (_f), linear input
-ramps (ramp_full), instance lines (_instance), the flip-flop's per-load blocks (_ff_loads), and the
-settled-level and input-transition checks of a deck's measures (rail_of, _check_level, _check_slew).
+ramps (ramp_full), instance lines (_instance), the flip-flop's per-load blocks (_ff_loads: Q and Q_N carrying the same load, or
+each output measured with the other open: OTHER_OUTPUT), and the settled-level and input-transition checks of a deck's measures (rail_of, _check_level, _check_slew).
 
 Transient numerics: every characterisation deck's `.option` line carries the tolerances of its kind (tran_options:
 [characterisation] tran_options for the delay, clear and transition decks; the constraint and sign decks take
@@ -171,20 +171,57 @@ def _wait(slew_s: float, edge: str, h: liberty_io.Header, settle_s: float) -> fl
     return settle_s
 
 
-def _ff_instance(spec: FFSpec, k: int) -> str:
-    nodes = {spec.q: f"q{k}", spec.clk: "clk", spec.d: "d", spec.rst: "rst", "VDD": "vdd", "VSS": "vss"}
+# The load on a flip-flop's other output while one output is measured. "same" (the tables' condition, stated in every
+# Liberty's header comment, OTHER_OUTPUT_TEXT): one instance per load, Q and Q_N each carrying it. "open": Q's
+# instance leaves Q_N open and Q_N's instance leaves Q open, as a design that uses one output has it (the spine's
+# shift register leaves Q_N open); other_output runs it for the report and the unmet list, the Liberty does not hold it.
+OTHER_OUTPUT = ("same", "open")
+OTHER_OUTPUT_TEXT = (
+    "Output load of a cell with two outputs (Q and Q_N): in every delay, transition, clear and preset table both "
+    "outputs carry the table's load (Q_N loaded like Q, and Q like Q_N); in the constraint tables Q and Q_N each carry "
+    "the smallest load of the cell's delay grid. The tables do not hold for another load on the other output: with it "
+    "open (as a design that uses one output has it) the values differ; the project's report gives the difference per "
+    "cell and corner, and where it passes max(5 %, 2 ps) the unmet list names it (liberty.other_output_open).")
+
+
+def _ff_instance(spec: FFSpec, k: int, measured: str = "q", other: str = "same") -> str:
+    """Instance nodes of load k's instance that measures output `measured` ("q": Q on q<k>; "qn": Q_N on qn<k>).
+    other "open": the cell's other output goes to a node of its own (q<k>_open or qn<k>_open) that no other element
+    touches; "same": to the other output's loaded node of load k (q<k> or qn<k>)."""
+    if other not in OTHER_OUTPUT:
+        raise CharError(f"other output {other!r} is not one of {OTHER_OUTPUT}")
+    if measured not in ("q", "qn") or (measured == "qn" and not spec.qn):
+        raise CharError(f"{spec.cell}: no output {measured!r} to measure")
+    def node(out: str) -> str:
+        return f"{out}{k}" if out == measured or other == "same" else f"{out}{k}_open"
+    nodes = {spec.q: node("q"), spec.clk: "clk", spec.d: "d", spec.rst: "rst", "VDD": "vdd", "VSS": "vss"}
     if spec.qn:
-        nodes[spec.qn] = f"qn{k}"
+        nodes[spec.qn] = node("qn")
     return _instance(spec.cell, nodes)
 
 
-def _ff_loads(spec: FFSpec, template_name: str, vals: dict, loads: list[float]) -> str:
-    """The per-load blocks of a flop deck from template_name: Q's lines, then Q_N's (its optional block qn)
-    where the cell has Q_N."""
+def instances_text(spec: FFSpec, other: str = "same") -> str:
+    """The deck's comment on its instances and the other output's load."""
+    if not spec.qn:
+        return "One instance X<k> per load on Q (the cell has no Q_N), all driven by the same sources."
+    if other == "open":
+        return ("Per load k, instance X<k> carries it on Q with Q_N open, and XN<k> on Q_N with Q open (the other "
+                "output open: not the tables' condition), all driven by the same sources.")
+    return ("Per load k, one instance X<k> carries it on Q and on Q_N (the tables' condition), all driven by the "
+            "same sources.")
+
+
+def _ff_loads(spec: FFSpec, template_name: str, vals: dict, loads: list[float], other: str = "same") -> str:
+    """The per-load blocks of a flop deck from template_name: load k's instance X<k> measuring Q, then (its
+    optional blocks qn_own and qn, where the cell has Q_N) the instance XN<k> measuring Q_N, each with the other
+    output as `other` asks (_ff_instance; "same" keeps X<k> alone, both its outputs loaded)."""
     blocks = []
     for k, c in enumerate(loads):
-        v = dict(vals, k=k, load=_f(c), instance=_ff_instance(spec, k))
-        blocks.append(fill(template_name, v, {"qn": bool(spec.qn)}))
+        v = dict(vals, k=k, load=_f(c), instance=_ff_instance(spec, k, "q", other),
+                 qn_instance=_ff_instance(spec, k, "qn", other) if spec.qn else "",
+                 other_word=("the cell has no Q_N" if not spec.qn else "its Q_N open" if other == "open"
+                             else f"its Q_N carrying {_f(c)} F as well"))
+        blocks.append(fill(template_name, v, {"qn": bool(spec.qn), "qn_own": bool(spec.qn) and other == "open"}))
     return "".join(blocks).rstrip("\n")
 
 

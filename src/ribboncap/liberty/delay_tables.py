@@ -7,9 +7,11 @@
   the non-controlling level; cell_rise, cell_fall, rise_transition and fall_transition come from the
   two output edges.
 - The D flip-flops (recipes.FFS): one deck per CLK transition from templates/char_ff.sp, one instance per
-  load (char_ff_load.sp, its optional block qn where the cell has Q_N, Q and Q_N carrying the same load):
-  CLK->Q (and CLK->Q_N) rising_edge arcs. The RESET_B decks are clear_preset's; deck() and parse() hand
-  a RESET_B arc to it.
+  load (char_ff_load.sp, its optional block qn where the cell has Q_N, Q and Q_N carrying the same load: the
+  tables' condition, deck_text.OTHER_OUTPUT, which the Liberty's header states): CLK->Q (and CLK->Q_N)
+  rising_edge arcs. other="open" builds the same deck with each output measured on an instance of its own
+  whose other output is open (other_output's runs). The RESET_B decks are clear_preset's; deck() and parse()
+  hand a RESET_B arc to it.
 
 An input ramp is linear with full-swing time = index * slew_derate / (upper - lower threshold), so its
 measured lower-to-upper transition equals index * slew_derate; every deck measures it and a mismatch
@@ -38,8 +40,8 @@ from ribboncap.liberty import clear_preset
 from ribboncap.liberty import corner as corner_
 from ribboncap.liberty.corner import Corner
 from ribboncap.liberty.deck_text import (_check_level, _check_slew, _common, _f, _ff_loads, _instance,
-                                         _label, _thresholds, _tstep, _wait, comb_nodes, fill, ramp_full,
-                                         tran_max_step)
+                                         _label, _thresholds, _tstep, _wait, comb_nodes, fill, instances_text,
+                                         ramp_full, tran_max_step)
 from ribboncap.liberty.delay_grid import grid
 from ribboncap.liberty.liberty_writer import greatest
 from ribboncap.liberty.recipes import COMB, FFS, CharError, CombSpec, FFSpec, arcs, deck_key, outputs
@@ -98,8 +100,9 @@ def comb_deck(spec: CombSpec, pvt: str | Corner, slew_s: float, loads: list[floa
 
 
 def ff_deck(spec: FFSpec, pvt: str | Corner, slew_s: float, loads: list[float], settle_s: float,
-            netlist: Path | None = None, tmax_factor: float = 1.0) -> str:
-    """CLK->Q/Q_N on two CLK rises of the index's transition."""
+            netlist: Path | None = None, tmax_factor: float = 1.0, other: str = "same") -> str:
+    """CLK->Q/Q_N on two CLK rises of the index's transition; other: the load on the output not measured
+    (deck_text.OTHER_OUTPUT; "same", the tables' condition)."""
     c = corner_.resolve(pvt)
     h = c.header
     tr = ramp_full(slew_s, "rise", h)
@@ -127,12 +130,14 @@ def ff_deck(spec: FFSpec, pvt: str | Corner, slew_s: float, loads: list[float], 
         "t_c1f0": _f(t_c1f0), "t_c1f1": _f(t_c1f1), "t_c2r0": _f(t_c2r0), "t_c2r1": _f(t_c2r1),
         "tstop": _f(tstop), "t_end": _f(tstop - _tstep()),
     })
-    vals["loads"] = _ff_loads(spec, "char_ff_load.sp", vals, loads)
+    vals["instances_text"] = instances_text(spec, other)
+    vals["loads"] = _ff_loads(spec, "char_ff_load.sp", vals, loads, other)
     return fill("char_ff.sp", vals)
 
 
 def deck(cell: str, pvt: str | Corner, slew_s: float, loads: list[float], related: str | None = None,
-         settle_s: float | None = None, netlist: Path | None = None, tmax_factor: float = 1.0) -> str:
+         settle_s: float | None = None, netlist: Path | None = None, tmax_factor: float = 1.0,
+         other: str = "same") -> str:
     """The deck of one arc at one input transition with one instance per load. settle_s defaults to
     settle_time(cell, pvt, related, largest load) (the probe runs once per cell, corner and arc). tmax_factor
     scales the transient's maximum step (deck_text.tran_max_step): 0.5 for the step-convergence gate's reruns."""
@@ -145,8 +150,8 @@ def deck(cell: str, pvt: str | Corner, slew_s: float, loads: list[float], relate
     if cell in COMB:
         return comb_deck(COMB[cell], c, slew_s, loads, settle_s, related, netlist, tmax_factor)
     if related == FFS[cell].rst:
-        return clear_preset.clear_deck(FFS[cell], c, slew_s, loads, settle_s, netlist, tmax_factor)
-    return ff_deck(FFS[cell], c, slew_s, loads, settle_s, netlist, tmax_factor)
+        return clear_preset.clear_deck(FFS[cell], c, slew_s, loads, settle_s, netlist, tmax_factor, other)
+    return ff_deck(FFS[cell], c, slew_s, loads, settle_s, netlist, tmax_factor, other)
 
 
 def _levels(cell: str, related: str) -> list[tuple[str, bool]]:

@@ -5,7 +5,8 @@ as an STA tool does (interp.bilinear; one-axis tables interp.linear), judged wit
 
 Two kinds of file (columns by header name, any order; values in the units the header names):
 - delay points: corner, cell, related_pin, pin, table (cell_rise, cell_fall, rise_transition, fall_transition),
-  index_1_ns (input transition), index_2_pF (load), reference_ps;
+  index_1_ns (input transition), index_2_pF (load), reference_ps; a file may add columns of the condition a row was
+  measured in (read_delay_points' where= keeps the rows of one condition);
 - constraint points: corner, cell, constrained_pin, related_pin, timing_type, table (rise_constraint,
   fall_constraint), index_1_ns (constrained pin's transition), index_2_ns (related pin's; empty for a one-axis
   table), reference_ps.
@@ -65,9 +66,16 @@ def _num(row: dict, col: str, path: Path, n: int) -> float:
     return v
 
 
-def read_delay_points(path: Path) -> list[Point]:
+def read_delay_points(path: Path, where: dict[str, str] | None = None) -> list[Point]:
+    """The delay points of a file; where: {column: value}, only the rows whose columns hold those values (a column
+    the file lacks raises, and so does a filter no row meets)."""
+    where = dict(where or {})
     out = []
-    for n, r in enumerate(_rows(path, DELAY_COLUMNS), 2):
+    rows = _rows(path, DELAY_COLUMNS + tuple(c for c in where if c not in DELAY_COLUMNS))
+    kept = [(n, r) for n, r in enumerate(rows, 2) if all(r[c] == v for c, v in where.items())]
+    if not kept:
+        raise KnownPointError(f"{Path(path).name}: no row with {where}")
+    for n, r in kept:
         if r["table"] not in libread.TABLES:
             raise KnownPointError(f"{Path(path).name} row {n}: table {r['table']!r} is not a delay table")
         s, c = _num(r, "index_1_ns", path, n) * 1e-9, _num(r, "index_2_pF", path, n) * 1e-12

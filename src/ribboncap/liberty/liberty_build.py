@@ -18,7 +18,7 @@ from pathlib import Path
 from ribboncap.acceptance import trace
 from ribboncap.inputs import paths
 from ribboncap.liberty import constraint_arcs, constraint_tables, corner as corner_, liberty_writer
-from ribboncap.liberty import pin_capacitance, table_walk
+from ribboncap.liberty import deck_text, pin_capacitance, table_walk
 from ribboncap.liberty.delay_grid import grid
 from ribboncap.liberty.liberty_writer import Cell, Library, Pin, Table, Timing, greatest
 from ribboncap.liberty.recipes import (COMB, FF_FUNCTIONS, FFS, TIES, CharError, cells, constraint_key, corners,
@@ -93,7 +93,7 @@ def constraint_tables_of(pvt: str, omit_named: bool) -> dict:
 def comments(pvt: str) -> tuple[str, ...]:
     named = [k for k in named_misses() if k.endswith(f"@{pvt}")]
     return (f"ribboncap: characterised with the project's own ngspice runs at PVT {pvt} (sample "
-            f"{sample_name()}).", constraint_arcs.criterion_text(),
+            f"{sample_name()}).", deck_text.OTHER_OUTPUT_TEXT, constraint_arcs.criterion_text(),
             "Constraint arcs left out (they miss a gate; the unmet list gives their error): "
             + (", ".join(named) if named else "none") + ".")
 

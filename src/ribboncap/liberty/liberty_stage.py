@@ -15,7 +15,7 @@ from ribboncap.acceptance import trace
 from ribboncap.inputs import config, paths
 from ribboncap.liberty import (constraint_arcs, constraint_check, constraint_report, constraint_tables, libcompare,
                                liberty_build)
-from ribboncap.liberty import recipes, step_convergence, swap_check, yosys_map
+from ribboncap.liberty import other_output, recipes, step_convergence, swap_check, yosys_map
 
 
 def committed_sample() -> dict:
@@ -48,12 +48,15 @@ def _corner(pvt: str, command: str) -> dict:
         pairs = swap_check.record(pvt, command)
         verdicts.update(rec.verdicts)
         gates_ += [rec.verdicts[f"{g}.{pvt}"] for g in constraint_check.GATE_IDS if f"{g}.{pvt}" in rec.verdicts]
+    oo = other_output.record(pvt, command)
+    verdicts.update({x.name: x for x in oo.values()})
     sv = step_convergence.record_all(pvt, command)
     verdicts.update(sv)
     gates_ += list(sv.values())
     yosys_map.sta_read(pvt)
     ycells = yosys_map.yosys_map(pvt)
-    lines = libcompare.report_lines(pvt, v, ycells) + constraint_report.report_lines(pvt, results, pairs)
+    lines = libcompare.report_lines(pvt, v, ycells) + other_output.report_lines(pvt, oo)
+    lines += constraint_report.report_lines(pvt, results, pairs)
     lines += [f"Step convergence at PVT {pvt} (the direct gate's searches and decks rerun at half the maximum "
               f"step; an accuracy gate):", ""] + [f"- {x.text()}" for x in sv.values()] + [""]
     return {"path": path, "verdicts": verdicts, "gates": gates_, "constraint_results": results,

@@ -5,8 +5,10 @@ points, delay_grid.grid, on the characterisation's netlist copy). The decks are 
 from __future__ import annotations
 
 import functools
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from ribboncap import runlog
 from ribboncap.acceptance import trace
 from ribboncap.decks import ngspice
 from ribboncap.inputs import paths
@@ -31,15 +33,26 @@ def _groups(cell: str, points: list[tuple[float, float]]) -> list[tuple[float, l
     return [(s, [c]) for s, c in points]
 
 
+def settle_probes(pvt: str, cell_names: list[str]) -> None:
+    """Every (cell, arc) settle probe of the cells (delay_tables.settle_probe, cached) side by side, before the decks
+    that need them are built (each probe is two runs one after the other; built one by one they ran serially)."""
+    todo = [(cell, key) for cell in cell_names for key in deck_arcs(cell)]
+    with ThreadPoolExecutor(max_workers=max(1, min(len(todo), runlog.workers()))) as pool:
+        list(pool.map(lambda ck: delay_tables.settle_probe(ck[0], pvt, ck[1]), todo))
+
+
 def run_cells(pvt: str | Corner, points: dict[str, list[tuple[float, float]]], folder: str,
-              netlist: Path | None = None, tmax_factor: float = 1.0) -> dict[str, dict[tuple[float, float], dict]]:
+              netlist: Path | None = None, tmax_factor: float = 1.0, other: str = "same"
+              ) -> dict[str, dict[tuple[float, float], dict]]:
     """Run every arc of every cell at its (input transition s, load F) points under build/char/<pvt>/<folder>/, all
     cells' decks in one pool (ngspice.run_many). netlist: the cell netlist the decks include (default the kit's file
     where it lies); tmax_factor: the decks' maximum step as a fraction of the configured one
-    (deck_text.tran_max_step).
+    (deck_text.tran_max_step); other: a flip-flop's other output while one is measured (deck_text.OTHER_OUTPUT;
+    "same", the tables' condition).
 
     Returns {cell: {point: {(output pin, related pin, table name): s}}}."""
     c = corner_.resolve(pvt)
+    settle_probes(c.name, list(points))
     groups = {}
     decks = {}
     for cell, pts in points.items():
@@ -49,7 +62,7 @@ def run_cells(pvt: str | Corner, points: dict[str, list[tuple[float, float]]], f
         for key in deck_arcs(cell):
             for g, (s, cs) in enumerate(groups[cell]):
                 decks[f"{cell}_{key}_{g:02d}"] = delay_tables.deck(cell, c, s, cs, related=key, netlist=netlist,
-                                                                   tmax_factor=tmax_factor)
+                                                                   tmax_factor=tmax_factor, other=other)
     res = ngspice.run_many(decks, paths.build_dir() / "char" / c.name / folder)
     out: dict = {}
     for cell, pts in points.items():

@@ -4,7 +4,7 @@
 * transition equal to the table index (kit header thresholds and slew derate): Q falls, Q_N (where the cell has it) rises.
 * The RESET_B release, D and CLK edges use the full-swing time ${ramp_fast} s of the smallest index.
 * Each output edge is given ${wait} s after the ramp that starts it ends before the next event.
-* One instance X<k> per load (Q, and Q_N where the cell has it, each carry it), all driven by the same sources.
+* ${instances_text}
 ${mos_lib}
 .include ${cell_netlist}
 .temp ${temp_c}

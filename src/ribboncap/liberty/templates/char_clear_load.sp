@@ -1,4 +1,4 @@
-* load ${k}: ${load} F on Q (and on Q_N where the cell has it: the next block)
+* load ${k}: ${load} F on Q of X${k}, ${other_word}
 X${k} ${instance} ${cell}
 CLQ${k} q${k} 0 ${load}
 * Q falls after RESET_B falls
@@ -10,6 +10,10 @@ CLQ${k} q${k} 0 ${load}
 .meas tran q_settle_fall_${k} trig v(rst) val=${vin_fall} fall=1 targ v(q${k}) val=${settle_lo} fall=1
 .meas tran q_level_1_${k} find v(q${k}) at=${t_rf0}
 .meas tran q_level_2_${k} find v(q${k}) at=${t_end}
+*[if qn_own]
+* XN${k} measures Q_N: ${load} F on its Q_N, its Q open
+XN${k} ${qn_instance} ${cell}
+*[end qn_own]
 *[if qn]
 * Q_N of load ${k}: ${load} F; Q_N rises after RESET_B falls
 CLQN${k} qn${k} 0 ${load}

@@ -5,7 +5,7 @@
 * equal to the table index (kit header thresholds and slew derate). The CLK fall between them, and the D and
 * RESET_B edges, use the full-swing time ${ramp_fast} s of the smallest index (no table is measured on them).
 * Each output edge is given ${wait} s after the CLK ramp ends before the next event.
-* One instance X<k> per load (Q, and Q_N where the cell has it, each carry it), all driven by the same sources.
+* ${instances_text}
 ${mos_lib}
 .include ${cell_netlist}
 .temp ${temp_c}

@@ -317,6 +317,29 @@ gives (tool runs and summed run times as `runlog` counted them):
   points of sg13g2_inv_1, sg13g2_buf_4 and of sg13g2_dfrbp_1's fast setup table) is run by
   `tests/test_case_between_points.py` on the Liberty CI writes at each corner (`ribboncap.liberty.known_points`):
   every row within max(5 %, 2 ps), or CI fails.
+- Output load of the flip-flops with two outputs (sg13g2_dfrbp_1, sg13g2_dfrbp_2): in every delay, transition,
+  clear and preset table both outputs carry the table's load (Q_N loaded like Q, and Q like Q_N: one instance per
+  load in each deck); in the constraint tables Q and Q_N each carry the smallest load of the cell's delay grid.
+  Every Liberty's header comment says it. What the Liberty does not model: another load on the other output. On
+  the kit's sg13g2_dfrbp cells Q_N is driven from the slave latch's node that also drives Q's inverter, so the load
+  on Q_N moves Q. With Q_N open, as the spine's own shift register leaves it (`.Q_N()`) and as a design that uses
+  one output has it, the checker's case `c-qn-condition` measured sg13g2_dfrbp_2 CLK->Q cell_rise at 0.0186 ns,
+  46.8 fF at typ 292.77 ps against 274.43 ps with Q_N loaded like Q (1.25 x the allowance of the open run). The Liberty
+  stage measures this for every two-output cell at every corner (`ribboncap.liberty.other_output`: each output on
+  an instance of its own whose other output is open, at every load of the smallest transition and at the smallest
+  and largest load of the largest, against the written tables): the report's "Other output open at PVT ..." lines
+  give the worst difference, and a cell whose tables miss max(5 %, 2 ps) there stands on the unmet list as
+  `liberty.other_output_open.<cell>@<pvt>` with its measured error. A design that leaves Q_N open on such a cell
+  gets tables that are off by that much. Tables for the other output open were not made: each output then needs
+  an instance of its own in every deck. Measured on this machine on 2026-12-20: one CLK deck of sg13g2_dfrbp_2 at
+  typ took 4.1 to 4.8 s so against 2.6 s with one instance (`ngspice -b`, the machine busy with a test run), and
+  sg13g2_dfrbp_1's typ grid (510 decks) 243 s on 8 cores, where CI's whole typ grid (570 decks) had taken 119 s;
+  with sg13g2_dfrbp_2 added for the case, CI's estimated time passed the specification's 60 minutes on 8 cores.
+  Until this change no file said which load Q_N carried.
+  `tests/test_case_qn_condition.py` runs the case on the Liberty CI writes at typ and slow (CI's sample holds
+  sg13g2_dfrbp_2 there): the rows of the stated condition ("same as Q") within max(5 %, 2 ps), or CI fails; the
+  "open" rows against the figure's own runs; the planted fault `tests/faults/q_n_open.patch` (the decks leave the
+  other output open) misses the stated rows.
 - The Liberty also holds sg13g2_nand2_1 (Yosys' abc needs three cell classes) and sg13g2_tiehi
   (the STA design ties RESET_B high through it; written with its function "1" and no arc, checked
   against a simulated output level).
@@ -422,7 +445,8 @@ gives (tool runs and summed run times as `runlog` counted them):
 - CI's sample (config [characterisation.samples.ci]): sg13g2_dfrbp_1 with setup, recovery, removal and the
   three pulse widths at typ (setup at typ for the case `c-swap-unseen`), setup and hold at slow and at fast (the STA's setup and hold pairs; OpenSTA
   reads both corners' Liberty in one run and warns when a cell's timing groups differ between them), with
-  sg13g2_inv_1, sg13g2_buf_4 and sg13g2_nand2_1 at every corner. It no longer holds sg13g2_dfrbpq_1 (the
+  sg13g2_inv_1, sg13g2_buf_4 and sg13g2_nand2_1 at every corner, and sg13g2_dfrbp_2 (its delay, clear and
+  pin-capacitance tables, no constraint arc) at typ and slow for the case `c-qn-condition`. It no longer holds sg13g2_dfrbpq_1 (the
   flip-flop without Q_N, which it held at typ until this change): CI took 4639 s on 2 cores with it, past the
   specification's 60 minutes, and its typ tables were about 300 s of that. Its decks are still rendered and
   checked by the tests (`tests/test_characterise.py`); it is characterised and gated by the main job only
