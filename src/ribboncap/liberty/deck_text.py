@@ -179,9 +179,10 @@ OTHER_OUTPUT = ("same", "open")
 OTHER_OUTPUT_TEXT = (
     "Output load of a cell with two outputs (Q and Q_N): in every delay, transition, clear and preset table both "
     "outputs carry the table's load (Q_N loaded like Q, and Q like Q_N); in the constraint tables Q and Q_N each carry "
-    "the smallest load of the cell's delay grid. The tables do not hold for another load on the other output: with it "
-    "open (as a design that uses one output has it) the values differ; the project's report gives the difference per "
-    "cell and corner, and where it passes max(5 %, 2 ps) the unmet list names it (liberty.other_output_open).")
+    "the smallest load of the cell's delay grid; the input pin capacitances are measured with both outputs open. "
+    "The tables do not hold for another load on the other output: with it open (as a design that uses one output "
+    "has it) the values differ; the project's report gives the difference per cell and corner, and where it passes "
+    "max(5 %, 2 ps) the unmet list names it (liberty.other_output_open).")
 
 
 def _ff_instance(spec: FFSpec, k: int, measured: str = "q", other: str = "same") -> str:

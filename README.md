@@ -319,8 +319,8 @@ gives (tool runs and summed run times as `runlog` counted them):
   every row within max(5 %, 2 ps), or CI fails.
 - Output load of the flip-flops with two outputs (sg13g2_dfrbp_1, sg13g2_dfrbp_2): in every delay, transition,
   clear and preset table both outputs carry the table's load (Q_N loaded like Q, and Q like Q_N: one instance per
-  load in each deck); in the constraint tables Q and Q_N each carry the smallest load of the cell's delay grid.
-  Every Liberty's header comment says it. What the Liberty does not model: another load on the other output. On
+  load in each deck); in the constraint tables Q and Q_N each carry the smallest load of the cell's delay grid;
+  the input pin capacitances are measured with both outputs open. Every Liberty's header comment says it. What the Liberty does not model: another load on the other output. On
   the kit's sg13g2_dfrbp cells Q_N is driven from the slave latch's node that also drives Q's inverter, so the load
   on Q_N moves Q. With Q_N open, as the spine's own shift register leaves it (`.Q_N()`) and as a design that uses
   one output has it, the checker's case `c-qn-condition` measured sg13g2_dfrbp_2 CLK->Q cell_rise at 0.0186 ns,
