@@ -1,15 +1,17 @@
 """The checker's case c-qn-condition (../shared/cases/): references from independent transistor-level runs of
 sg13g2_dfrbp_2 CLK->Q at typ and slow, at grid points of its tables, each measured twice: with Q_N carrying the same
-load as Q and with Q_N open (the case's README says how they were made). CI's sample characterises sg13g2_dfrbp_2 at
-typ and slow (config [characterisation.samples.ci.cells]) for this case.
+load as Q and with Q_N open (the case's README says how they were made). CI's own sample does not hold sg13g2_dfrbp_2:
+a copy of the code (tests/faultcopy.py, unpatched) with the sample ci_case active (config
+[characterisation.samples.ci_case]) characterises it and writes its Liberty at typ and slow (liberty_build.liberty_file,
+the product's own path), and computes its other_output figure there. Its gates are the main job's, not CI's.
 
-- The Liberty CI writes at each corner states the load on the other output (its header comment holds
-  deck_text.OTHER_OUTPUT_TEXT: Q and Q_N carrying the same load), and the README says it.
+- That Liberty states the load on the other output (its header comment holds deck_text.OTHER_OUTPUT_TEXT: Q and Q_N
+  carrying the same load), and the README says it.
 - The case's rows of the condition the header states ("same as Q") lie within max(5 %, 2 ps) of the Liberty's
   tables (known_points, the direct gate's judgement); the rows of the other condition are printed beside them.
 - The figure for the other output open (other_output: runs with each output on an instance whose other output is
   open) agrees with the case's "open" rows at the same points within the same allowance, and the figure misses where
-  the case's open rows miss the tables (sg13g2_dfrbp_2 at typ and slow), so it stands on the unmet list.
+  the case's open rows miss the tables (sg13g2_dfrbp_2 at typ and slow): the main job's unmet list names it.
 - The planted fault fault.q_n_open (tests/faults/q_n_open.patch: every flop deck leaves the other output open) run
   in a copy of the code at the case's points misses the "same as Q" rows, by the value it moves; the unpatched copy
   meets them.
@@ -17,7 +19,9 @@ typ and slow (config [characterisation.samples.ci.cells]) for this case.
   on an instance whose other output's node is on the instance line and nowhere else.
 A missing or garbled case file raises (known_points; tests/test_case_between_points.py garbles its files).
 """
+import functools
 import re
+from pathlib import Path
 
 import pytest
 
@@ -58,6 +62,34 @@ def stated_condition(lib_text: str) -> str:
     raise AssertionError("the Liberty's header comment states no load on the other output")
 
 
+CASE_SNIPPET = """
+import json
+from ribboncap.liberty import liberty_build, other_output, recipes
+recipes.use_sample("ci_case")
+pvt = {pvt!r}
+text = liberty_build.liberty_file(pvt).read_text()
+its = other_output.difference(pvt)[{cell!r}]
+print(json.dumps({{"liberty": text, "open": {{k: list(v) for k, v in its.items()}}}}))
+"""
+
+
+@functools.cache
+def case_run(pvt: str) -> dict:
+    """The copy's Liberty text at the corner and its other_output items of CELL (one copy per corner, each within the
+    fault-copy watchdog)."""
+    got = faultcopy.run_patched(None, CASE_SNIPPET.format(pvt=pvt, cell=CELL))
+    got["open"] = {k: tuple(v) for k, v in got["open"].items()}
+    return got
+
+
+@functools.cache
+def case_liberty(pvt: str) -> Path:
+    path = paths.build_dir() / "liberty" / "case_qn_condition" / f"ribboncap_spine_{pvt}_{CELL}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(case_run(pvt)["liberty"])
+    return path
+
+
 def _points(pvt: str, condition: str):
     pts = kp.read_delay_points(CASE / "points.csv", where={COLUMN: CASE_WORDS[condition], "corner": pvt})
     assert {p.key[0] for p in pts} == {CELL}, {p.key[0] for p in pts}
@@ -77,16 +109,16 @@ def test_case_rows_of_both_conditions_at_both_corners():
 
 @pytest.mark.parametrize("pvt", PVTS)
 def test_liberty_states_the_load_on_the_other_output(pvt):
-    text = ch.liberty_file(pvt).read_text()
-    assert stated_condition(text) == "same"
-    assert CELL in ch.cells(pvt), f"CI's sample lacks {CELL} at {pvt}"
+    text = case_liberty(pvt).read_text()
+    assert stated_condition(text) == "same" == stated_condition(ch.liberty_file(pvt).read_text())
+    assert f"cell ({CELL})" in text, f"the case's Liberty lacks {CELL} at {pvt}"
     readme = " ".join((paths.ROOT / "README.md").read_text().split())
     assert "both outputs carry the table's load" in readme
 
 
 @pytest.mark.parametrize("pvt", PVTS)
 def test_written_liberty_meets_the_rows_of_its_condition(pvt):
-    lib = ch.liberty_file(pvt)
+    lib = case_liberty(pvt)
     cond = stated_condition(lib.read_text())
     v = kp.verdict(f"case.qn_condition.{pvt}", kp.delay_items(lib, _points(pvt, cond)))
     other = kp.verdict(f"case.qn_condition.{pvt}.other", kp.delay_items(lib, _points(pvt, "open")))
@@ -96,12 +128,12 @@ def test_written_liberty_meets_the_rows_of_its_condition(pvt):
 
 
 @pytest.mark.parametrize("pvt", PVTS)
-def test_open_figure_agrees_with_the_case_and_is_listed(pvt):
+def test_open_figure_agrees_with_the_case_and_misses(pvt):
     """The figure's runs with the other output open, at the case's points (all at the smallest transition, so in
     other_output.points), against the case's "open" rows; its written values are the Liberty's at those points; the
-    figure misses (the case's open rows miss the tables), so it is recorded as a figure to reach."""
-    its = other_output.difference(pvt)[CELL]
-    lib_items = kp.delay_items(ch.liberty_file(pvt), _points(pvt, "open"))
+    figure misses (the case's open rows miss the tables), as other_output.record then lists it (gate=False)."""
+    its = case_run(pvt)["open"]
+    lib_items = kp.delay_items(case_liberty(pvt), _points(pvt, "open"))
     items = {}
     for p in _points(pvt, "open"):
         cell, pin, rel, table = p.key

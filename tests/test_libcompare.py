@@ -118,13 +118,14 @@ def test_edges_and_responses_agree(pvt):
 
 
 def test_swapped_corner_is_caught():
-    """The slow Liberty's tables against the fast kit tables (a corner swapped) miss the kit gate."""
-    _, ours = lc._ours(ch.liberty_file("slow"), "slow")
-    v = lc.kit_verdict_from(lc.kit_items_from(ours, lc._kit_tables(ch.cells("fast"), "fast")))
-    assert not v.passed, v.text()
-    _, ours = lc._ours(ch.liberty_file("fast"), "fast")
-    v = lc.kit_verdict_from(lc.kit_items_from(ours, lc._kit_tables(ch.cells("slow"), "slow")))
-    assert not v.passed, v.text()
+    """The slow Liberty's tables against the fast kit tables (a corner swapped) miss the kit gate, and the reverse,
+    over the cells CI's sample holds at both corners (sg13g2_dfrbp_2 is in it at slow and not at fast)."""
+    both = sorted(set(ch.cells("slow")) & set(ch.cells("fast")))
+    for ours_pvt, kit_pvt in (("slow", "fast"), ("fast", "slow")):
+        _, ours = lc._ours(ch.liberty_file(ours_pvt), ours_pvt)
+        ours = {k: v for k, v in ours.items() if k[0] in both}
+        v = lc.kit_verdict_from(lc.kit_items_from(ours, lc._kit_tables(both, kit_pvt)))
+        assert not v.passed, v.text()
 
 
 def test_kit_items_value_by_value_and_index_checked():

@@ -47,9 +47,10 @@ NOT_BUILT: dict[str, str] = {
                                "characterised and gated in CI (config [characterisation.samples.ci]); hold_rising at "
                                "typ is not; the main job (`ribboncap run`) characterises every arc at every corner, "
                                "which no test builds"),
-    "liberty.sg13g2_dfrbp_2": ("clk-to-q, clear and pin capacitances at typ and slow are characterised and gated in "
-                               "CI (config [characterisation.samples.ci], for the case c-qn-condition); its constraint "
-                               "arcs and the fast corner by the main job only, which no test builds"),
+    "liberty.sg13g2_dfrbp_2": ("characterised and gated (delay, clear, pin capacitance and constraint arcs at every "
+                               "corner) by the main job only; CI writes its delay, clear and pin-capacitance tables at "
+                               "typ and slow for the case c-qn-condition (config [characterisation.samples.ci_case]) "
+                               "without gating them, so no test builds it"),
     "liberty.sg13g2_dfrbpq_1": ("characterised (delay, clear, pin capacitance and constraint arcs at every corner) "
                                 "by the main job only; CI's sample does not hold it (left out so that CI ends within "
                                 "the specification's time on 2 cores), so no test builds it"),

@@ -32,6 +32,7 @@ of main with an empty HOME (`env -u HOME CI=true taskset -c <cores> bash .ci/run
 
 | commit | cores | beside it | exit | tests | wall time of `.ci/run` | ngspice runs (summed s) |
 |---|---|---|---|---|---|---|
+| c55060b (2026-12-20) | 8 | `ribboncap run` for its last 26 minutes | 1 | 1408 passed, 1 failed | 4129 s | - |
 | d8a5fc9 (2026-12-20) | 8 | nothing | 0 | 1396 passed | 2888 s | 15 451 (14 766 s) |
 | e0f8b41 (2026-12-20) | 8 | `ribboncap run` (run E) | 1 | 1390 passed, 2 failed | 4818 s | - |
 | 5764a72 (2026-12-20) | 8 | nothing | 1 | 1377 passed, 5 failed | 1861 s | 13 070 (9 075 s) |
@@ -39,6 +40,11 @@ of main with an empty HOME (`env -u HOME CI=true taskset -c <cores> bash .ci/run
 | 7671f00 | 2 (`taskset -c 0,1`) | nothing | 1 | 1367 passed | 3924 s | 5 333 (5 502 s) |
 | 6dfe6fa | 2 (`taskset -c 0,1`) | nothing | 1 | 1365 passed | 3995 s | 5 321 (5 649 s) |
 
+The c55060b row held sg13g2_dfrbp_2 in CI's own sample at typ and slow (gated there) for the case `c-qn-condition`:
+its first 44 minutes ran alone and reached the midpoint gates about 9 minutes later than the run before had (its
+typ and slow grids took 265 s and 253 s against 119 s and 131 s); so the cell is now written for the case by a copy
+of the code and not gated in CI (config [characterisation.samples.ci_case]). Its failure was
+`test_swapped_corner_is_caught`, which compared cells the two corners did not both hold (fixed since).
 The d8a5fc9 row has setup_rising at typ in CI's sample (for the case c-swap-unseen) and the 12 x 13 constraint grid
 of 48d5420: 2 381 more ngspice runs than 5764a72 and 1 027 s more wall time (the landing record of 866761f gives
 2087 s; the cores it ran on are not recorded here). The swap check's judgements reuse the direct gates' searches and
@@ -336,10 +342,12 @@ gives (tool runs and summed run times as `runlog` counted them):
   sg13g2_dfrbp_1's typ grid (510 decks) 243 s on 8 cores, where CI's whole typ grid (570 decks) had taken 119 s;
   with sg13g2_dfrbp_2 added for the case, CI's estimated time passed the specification's 60 minutes on 8 cores.
   Until this change no file said which load Q_N carried.
-  `tests/test_case_qn_condition.py` runs the case on the Liberty CI writes at typ and slow (CI's sample holds
-  sg13g2_dfrbp_2 there): the rows of the stated condition ("same as Q") within max(5 %, 2 ps), or CI fails; the
-  "open" rows against the figure's own runs; the planted fault `tests/faults/q_n_open.patch` (the decks leave the
-  other output open) misses the stated rows.
+  `tests/test_case_qn_condition.py` runs the case on the Liberty CI writes for sg13g2_dfrbp_2 at typ and slow (a
+  copy of the code with the sample `ci_case` active characterises the cell and writes it by the product's own path;
+  CI does not gate that cell: its direct, midpoint, kit and step-convergence gates are the main job's): the rows of
+  the stated condition ("same as Q") within max(5 %, 2 ps), or CI fails; the "open" rows against the figure's own
+  runs; the planted fault `tests/faults/q_n_open.patch` (the decks leave the other output open) misses the stated
+  rows.
 - The Liberty also holds sg13g2_nand2_1 (Yosys' abc needs three cell classes) and sg13g2_tiehi
   (the STA design ties RESET_B high through it; written with its function "1" and no arc, checked
   against a simulated output level).
@@ -445,8 +453,8 @@ gives (tool runs and summed run times as `runlog` counted them):
 - CI's sample (config [characterisation.samples.ci]): sg13g2_dfrbp_1 with setup, recovery, removal and the
   three pulse widths at typ (setup at typ for the case `c-swap-unseen`), setup and hold at slow and at fast (the STA's setup and hold pairs; OpenSTA
   reads both corners' Liberty in one run and warns when a cell's timing groups differ between them), with
-  sg13g2_inv_1, sg13g2_buf_4 and sg13g2_nand2_1 at every corner, and sg13g2_dfrbp_2 (its delay, clear and
-  pin-capacitance tables, no constraint arc) at typ and slow for the case `c-qn-condition`. It no longer holds sg13g2_dfrbpq_1 (the
+  sg13g2_inv_1, sg13g2_buf_4 and sg13g2_nand2_1 at every corner. sg13g2_dfrbp_2 is written at typ and slow for the
+  case `c-qn-condition` by a copy of the code (config [characterisation.samples.ci_case]) and not gated in CI. It no longer holds sg13g2_dfrbpq_1 (the
   flip-flop without Q_N, which it held at typ until this change): CI took 4639 s on 2 cores with it, past the
   specification's 60 minutes, and its typ tables were about 300 s of that. Its decks are still rendered and
   checked by the tests (`tests/test_characterise.py`); it is characterised and gated by the main job only
