@@ -326,9 +326,9 @@ gives (tool runs and summed run times as `runlog` counted them):
 - Output load of the flip-flops with two outputs (sg13g2_dfrbp_1, sg13g2_dfrbp_2): in every delay, transition,
   clear and preset table both outputs carry the table's load (Q_N loaded like Q, and Q like Q_N: one instance per
   load in each deck); in the constraint tables Q and Q_N each carry the smallest load of the cell's delay grid;
-  the input pin capacitances are measured with both outputs open. Every Liberty's header comment says it. What the Liberty does not model: another load on the other output. On
-  the kit's sg13g2_dfrbp cells Q_N is driven from the slave latch's node that also drives Q's inverter, so the load
-  on Q_N moves Q. With Q_N open, as the spine's own shift register leaves it (`.Q_N()`) and as a design that uses
+  the input pin capacitances are measured with both outputs open. Every Liberty's header comment says it. What
+  the Liberty does not model: another load on the other output. On the kit's sg13g2_dfrbp cells Q_N is driven
+  from the slave latch's node that also drives Q's inverter, so the load on Q_N moves Q. With Q_N open, as the spine's own shift register leaves it (`.Q_N()`) and as a design that uses
   one output has it, the checker's case `c-qn-condition` measured sg13g2_dfrbp_2 CLK->Q cell_rise at 0.0186 ns,
   46.8 fF at typ 292.77 ps against 274.43 ps with Q_N loaded like Q (1.25 x the allowance of the open run). The Liberty
   stage measures this for every two-output cell at every corner (`ribboncap.liberty.other_output`: each output on
@@ -338,7 +338,7 @@ gives (tool runs and summed run times as `runlog` counted them):
   `liberty.other_output_open.<cell>@<pvt>` with its measured error. A design that leaves Q_N open on such a cell
   gets tables that are off by that much. Tables for the other output open were not made: each output then needs
   an instance of its own in every deck. Measured on this machine on 2026-12-20: one CLK deck of sg13g2_dfrbp_2 at
-  typ took 4.1 to 4.8 s so against 2.6 s with one instance (`ngspice -b`, the machine busy with a test run), and
+  typ took 4.1 to 4.8 s with two instances against 2.6 s with one (`ngspice -b`, the machine busy with a test run), and
   sg13g2_dfrbp_1's typ grid (510 decks) 243 s on 8 cores, where CI's whole typ grid (570 decks) had taken 119 s;
   with sg13g2_dfrbp_2 added for the case, CI's estimated time passed the specification's 60 minutes on 8 cores.
   Until this change no file said which load Q_N carried.
