@@ -91,6 +91,21 @@ figures are those of the current run only: the test session and `ribboncap run` 
 
 ## The main job's runs behind `reports/`
 
+Run F, 2026-12-20: the first command on a fresh clone at 045650b (the flop tables' output load stated in every
+Liberty's header; other_output's figure with the other output open), on 8 cores; for its first 23 minutes a CI run
+shared the machine, for about 50 minutes more this work's test runs, and for its last 12 minutes a CI run (the one at
+9529d78), so its 9516 s of wall time (63 254 ngspice runs, 71 888 s summed) is no benchmark figure; exit 0. Its report
+(`reports/study.md`, copied from its clone; `git status` there showed only that file changed) has no accuracy gate
+missed. The other output open (other_output; each figure against the written tables at every load of the smallest
+transition and at the largest transition's smallest and largest load): sg13g2_dfrbp_1 within it at every corner (worst
+0.821 typ, 0.792 slow, 0.790 fast, all CLK->Q cell_rise at 0.0186 ns, 13.84 fF, the open run the slower by 5.7 to 13.6
+ps); sg13g2_dfrbp_2 misses at every corner (1.252 typ and 1.216 fast, CLK->Q cell_rise at 0.0186 ns, 46.8 fF: written
+274.50 ps at typ, open 292.83 ps; 1.592 slow, rise_transition at 0.0186 ns, 6.841 fF: written 48.62 ps, open 45.03 ps;
+9, 9 and 6 of 252 values past the allowance) and stands on its unmet list as
+`liberty.other_output_open.sg13g2_dfrbp_2@<pvt>`. The committed sample it wrote is byte for byte the committed copy
+(its header comment's new line was put into the committed copy before the run, by a script of this work, from
+deck_text.OTHER_OUTPUT_TEXT).
+
 Run E, 2026-12-20: the first command on a fresh clone at e0f8b41 (swap_check judging every direct gate point against
 its ngspice search), on 8 cores; for its first 80 minutes a CI run shared the machine, so its 8802 s of wall time
 (63 014 ngspice runs, 67 290 s summed) is no benchmark figure. Its report (`reports/study.md`, copied from its clone;
@@ -111,7 +126,7 @@ kit medians 6.8 / 6.3 / 6.7 %. Its constraint gates at every corner, all three f
 0.704 / 0.456 / 0.316; the sign check and the named-miss check passed; no arc missed. At 6450 s it was in its last
 stage (the coupled ngspice path) and it ended with exit 0 in 6559 s (with `scripts/install`). The committed sample
 it wrote is byte for byte the committed copy.
-`reports/study.md` was run D's until run E's replaced it; the paragraphs below describe runs A to C of 2026-12-19 (the grids before this session's), whose figures that report no
+`reports/study.md` was run D's until run E's replaced it, and run E's until run F's; the paragraphs below describe runs A to C of 2026-12-19 (the grids before this session's), whose figures that report no
 longer holds.
 
 The first command above was run on 2026-12-19 on a fresh clone of main at commit 2bcb417 (run A), and then on a
@@ -335,8 +350,9 @@ gives (tool runs and summed run times as `runlog` counted them):
   an instance of its own whose other output is open, at every load of the smallest transition and at the smallest
   and largest load of the largest, against the written tables): the report's "Other output open at PVT ..." lines
   give the worst difference, and a cell whose tables miss max(5 %, 2 ps) there stands on the unmet list as
-  `liberty.other_output_open.<cell>@<pvt>` with its measured error. A design that leaves Q_N open on such a cell
-  gets tables that are off by that much. Tables for the other output open were not made: each output then needs
+  `liberty.other_output_open.<cell>@<pvt>` with its measured error. In the main job's run F (below) sg13g2_dfrbp_1,
+  the spine's flop, stays within it (worst 0.82 of the allowance) and sg13g2_dfrbp_2 misses at every corner (1.25
+  typ, 1.59 slow, 1.22 fast). A design that leaves Q_N open on such a cell gets tables that are off by that much. Tables for the other output open were not made: each output then needs
   an instance of its own in every deck. Measured on this machine on 2026-12-20: one CLK deck of sg13g2_dfrbp_2 at
   typ took 4.1 to 4.8 s with two instances against 2.6 s with one (`ngspice -b`, the machine busy with a test run), and
   sg13g2_dfrbp_1's typ grid (510 decks) 243 s on 8 cores, where CI's whole typ grid (570 decks) had taken 119 s;

@@ -1,6 +1,6 @@
 # ribboncap study report
 
-Made by `ribboncap run` (the main job on its embedded default) from commit e0f8b41c47ffc47b904e70418e315dd28b1251a4 (clean), finished 2026-12-20T15:33+00:00. Tool runs of that command: klayout: 135 runs, 0.3 s summed, magic: 135 runs, 84.4 s summed, ngspice: 63014 runs, 67290.4 s summed, sta: 47 runs, 11.0 s summed, yosys: 4 runs, 0.9 s summed; workers busy with tool runs 96 % of 8; wall time 8802 s on 8 cores (a benchmark figure, not a test).
+Made by `ribboncap run` (the main job on its embedded default) from commit 045650b8d8d15ce3212138d1ce9d4fd64e552582 (clean), finished 2026-12-20T22:06+00:00. Tool runs of that command: klayout: 135 runs, 0.5 s summed, magic: 135 runs, 151.1 s summed, ngspice: 63254 runs, 71887.9 s summed, sta: 47 runs, 24.2 s summed, yosys: 4 runs, 1.8 s summed; workers busy with tool runs 95 % of 8; wall time 9516 s on 8 cores (a benchmark figure, not a test).
 
 Crosstalk, STA and Liberty stages (the spine): three parallel Metal2 lines (aggressor A, victim V, aggressor B), minimum width, 200 um, over substrate, spacing [1, 2, 4] x minimum; victim into sg13g2_dfrbp_1/D driven by sg13g2_buf_4, aggressors by sg13g2_inv_1.
 
@@ -13,7 +13,7 @@ Made by `ribboncap run`: KLayout draws each structure (the committed GDS in test
 - Methods compared with Magic in this run: area_perimeter, single_wire, three_conductor, two_wire; not run: none.
 - Geometry corners compared with Magic in this run: nominal; not run: delay, race (Magic extracts the drawn geometry only; the methods' corner values stand beside the field solution's in the independent check).
 
-Benchmark figure (not a test): 135 Magic runs, 84.8 s summed, 10.8 s wall time on 8 workers.
+Benchmark figure (not a test): 135 Magic runs, 151.3 s summed, 19.4 s wall time on 8 workers.
 
 ### Magic per unit length (aF/um, (C(200 um) - C(50 um)) / 150 um)
 
@@ -265,7 +265,7 @@ Made by `ribboncap run`. A two-dimensional electrostatic solver of each structur
 
 - 2-D means infinite length: the field values are per unit length with no line-end term; the line-end term comes from Magic's 10 um structures only.
 - Grid: 0.005 um cells at every conductor corner inside the domain, growing by 1.15, domain +-200 um wide and 200 um high, zero-flux outer walls. Each value is reported from one more refinement (every grid interval bisected) when it moved by at most 1%, else not reported; the largest change in this run: 0.23 % (A-V of Metal1.two_planes.s4x.delay).
-- Benchmark figure (not a test): 135 cross-sections, 34780 to 110254 unknowns at the base grid and 139119 to 441955 refined; 230.6 s wall.
+- Benchmark figure (not a test): 135 cross-sections, 34780 to 110254 unknowns at the base grid and 139119 to 441955 refined; 385.5 s wall.
 
 - Field solves in this run: 135 of 135 (sample 'all'); geometry corners solved: delay, nominal, race.
 - Magic at the delay and race geometry: not run (Magic extracts the drawn layout only; the corner widths are off the 5 nm drawing grid and the metal thickness is the tech's).
@@ -782,6 +782,11 @@ The AC admittance gives one capacitance per pin, so the independent check cannot
 
 Yosys mapping with this Liberty: sg13g2_dfrbpq_1 x3, sg13g2_inv_1 x3, sg13g2_nand2_1 x4
 
+Other output open at PVT typ (not the tables' condition: the tables hold with Q and Q_N carrying the same load; here each output is measured with the other open, at every load of the smallest transition and the smallest and largest load of the largest; a figure, listed where it misses, not a gate):
+
+- sg13g2_dfrbp_1: worst 0.821 x max(5 %, 2 ps) (sg13g2_dfrbp_1/CLK->Q/cell_rise@0.0186ns,13.84fF: written 211.16 ps, other output open 220.20 ps); 0 of 228 values past it.
+- sg13g2_dfrbp_2: worst 1.25 x max(5 %, 2 ps) (sg13g2_dfrbp_2/CLK->Q/cell_rise@0.0186ns,46.8fF: written 274.50 ps, other output open 292.83 ps); 9 of 252 values past it (on the unmet list).
+
 #### Constraint arcs at PVT typ
 
 Constraint criterion (push-out, written): the least offset of the constrained edge from the related edge (input thresholds, in the safe direction) at which the flop takes the right value with its output delay at most 1.1 x its delay with the constrained edge settled 2 ns plus both ramps away; removal: the output stays within 0.1 of the supply from its held rail; min_pulse_width: at least the full-swing pulse. Search: a bracket of a failing and a passing offset at most 0.125 ps wide, the value where CLK->Q minus its limit crosses 0 in it; removal: halvings to 1 ps, the last passing offset; plain capture (reported only): halvings to 2 ps. Output load: the smallest load of the cell's delay grid; transient maximum step 20 ps with .option chgtol=1e-18 trtol=1. The flop holds the opposite value before each measured edge, whose ramps start 0.5 ns after the last edge that set it.
@@ -991,6 +996,11 @@ Direct gate worst item: sg13g2_inv_1/A->Y/fall_transition@2.11236,0.264034: Libe
 The AC admittance gives one capacitance per pin, so the independent check cannot see rise_capacitance and fall_capacitance swapped on any pin; where the two differ by at most its allowance (25 %), marked above, a swap also moves no value by more than that allowance.
 
 Yosys mapping with this Liberty: sg13g2_dfrbpq_1 x3, sg13g2_inv_1 x3, sg13g2_nand2_1 x4
+
+Other output open at PVT slow (not the tables' condition: the tables hold with Q and Q_N carrying the same load; here each output is measured with the other open, at every load of the smallest transition and the smallest and largest load of the largest; a figure, listed where it misses, not a gate):
+
+- sg13g2_dfrbp_1: worst 0.792 x max(5 %, 2 ps) (sg13g2_dfrbp_1/CLK->Q/cell_rise@0.0186ns,13.84fF: written 329.39 ps, other output open 342.97 ps); 0 of 228 values past it.
+- sg13g2_dfrbp_2: worst 1.59 x max(5 %, 2 ps) (sg13g2_dfrbp_2/CLK->Q/rise_transition@0.0186ns,6.841fF: written 48.62 ps, other output open 45.03 ps); 9 of 252 values past it (on the unmet list).
 
 #### Constraint arcs at PVT slow
 
@@ -1202,6 +1212,11 @@ The AC admittance gives one capacitance per pin, so the independent check cannot
 
 Yosys mapping with this Liberty: sg13g2_dfrbpq_1 x3, sg13g2_inv_1 x3, sg13g2_nand2_1 x4
 
+Other output open at PVT fast (not the tables' condition: the tables hold with Q and Q_N carrying the same load; here each output is measured with the other open, at every load of the smallest transition and the smallest and largest load of the largest; a figure, listed where it misses, not a gate):
+
+- sg13g2_dfrbp_1: worst 0.79 x max(5 %, 2 ps) (sg13g2_dfrbp_1/CLK->Q/cell_rise@0.0186ns,13.84fF: written 139.58 ps, other output open 145.32 ps); 0 of 228 values past it.
+- sg13g2_dfrbp_2: worst 1.22 x max(5 %, 2 ps) (sg13g2_dfrbp_2/CLK->Q/cell_rise@0.0186ns,46.8fF: written 181.25 ps, other output open 192.98 ps); 6 of 252 values past it (on the unmet list).
+
 #### Constraint arcs at PVT fast
 
 Constraint criterion (push-out, written): the least offset of the constrained edge from the related edge (input thresholds, in the safe direction) at which the flop takes the right value with its output delay at most 1.1 x its delay with the constrained edge settled 2 ns plus both ramps away; removal: the output stays within 0.1 of the supply from its held rail; min_pulse_width: at least the full-swing pulse. Search: a bracket of a failing and a passing offset at most 0.125 ps wide, the value where CLK->Q minus its limit crosses 0 in it; removal: halvings to 1 ps, the last passing offset; plain capture (reported only): halvings to 2 ps. Output load: the smallest load of the cell's delay grid; transient maximum step 20 ps with .option chgtol=1e-18 trtol=1. The flop holds the opposite value before each measured edge, whose ramps start 0.5 ns after the last edge that set it.
@@ -1323,25 +1338,25 @@ Step convergence at PVT fast (the direct gate's searches and decks rerun at half
 
 | timing_type | category | points | ngspice runs | runs per point | ngspice time (s, summed) |
 |---|---|---|---|---|---|
-| setup_rising | grid search | 2808 | 7962 | 2.84 | 8487 |
-| setup_rising | reference | 522 | 522 | 1.00 | 1117 |
-| setup_rising | direct | 2484 | 7736 | 3.11 | 19192 |
-| setup_rising | sign check | 18 | 54 | 3.00 | 100 |
-| hold_rising | grid search | 2808 | 8641 | 3.08 | 10454 |
-| hold_rising | reference | 522 | 522 | 1.00 | 1298 |
-| hold_rising | direct | 2484 | 8164 | 3.29 | 23751 |
-| hold_rising | sign check | 18 | 54 | 3.00 | 110 |
-| recovery_rising | grid search | 1404 | 3876 | 2.76 | 2932 |
-| recovery_rising | reference | 243 | 243 | 1.00 | 436 |
-| recovery_rising | direct | 1224 | 3760 | 3.07 | 7896 |
-| recovery_rising | sign check | 9 | 27 | 3.00 | 41 |
-| removal_rising | grid search | 1404 | 4422 | 3.15 | 3255 |
-| removal_rising | direct | 1224 | 3376 | 2.76 | 6828 |
-| removal_rising | sign check | 9 | 27 | 3.00 | 36 |
-| min_pulse_width | grid search | 378 | 1234 | 3.26 | 1178 |
-| min_pulse_width | reference | 801 | 801 | 1.00 | 1648 |
-| min_pulse_width | direct | 477 | 1087 | 2.28 | 2718 |
-| min_pulse_width | sign check | 27 | 81 | 3.00 | 140 |
+| setup_rising | grid search | 2808 | 7962 | 2.84 | 10155 |
+| setup_rising | reference | 522 | 522 | 1.00 | 1281 |
+| setup_rising | direct | 2484 | 7736 | 3.11 | 19290 |
+| setup_rising | sign check | 18 | 54 | 3.00 | 117 |
+| hold_rising | grid search | 2808 | 8641 | 3.08 | 12560 |
+| hold_rising | reference | 522 | 522 | 1.00 | 1403 |
+| hold_rising | direct | 2484 | 8164 | 3.29 | 22246 |
+| hold_rising | sign check | 18 | 54 | 3.00 | 137 |
+| recovery_rising | grid search | 1404 | 3876 | 2.76 | 3624 |
+| recovery_rising | reference | 243 | 243 | 1.00 | 479 |
+| recovery_rising | direct | 1224 | 3760 | 3.07 | 7370 |
+| recovery_rising | sign check | 9 | 27 | 3.00 | 55 |
+| removal_rising | grid search | 1404 | 4422 | 3.15 | 3935 |
+| removal_rising | direct | 1224 | 3376 | 2.76 | 6159 |
+| removal_rising | sign check | 9 | 27 | 3.00 | 52 |
+| min_pulse_width | grid search | 378 | 1234 | 3.26 | 952 |
+| min_pulse_width | reference | 801 | 801 | 1.00 | 1621 |
+| min_pulse_width | direct | 477 | 1087 | 2.28 | 2745 |
+| min_pulse_width | sign check | 27 | 81 | 3.00 | 176 |
 
 Committed sample (tests/cases/ribboncap_sample_typ_dfrbp_1.lib: sg13g2_inv_1, sg13g2_buf_4, sg13g2_dfrbp_1, sg13g2_nand2_1 at typ, characterise.write_sample from this run's characterisation): written to liberty/samples/ribboncap_sample_typ_dfrbp_1.lib under the build folder; identical to the committed copy.
 
@@ -1404,7 +1419,7 @@ Committed sample (tests/cases/ribboncap_sample_typ_dfrbp_1.lib: sg13g2_inv_1, sg
 ## Unmet list at the time of this run
 
 ```
-ribboncap unmet list: 212 row(s)
+ribboncap unmet list: 215 row(s)
   not built  every ID: no test-session record found (build/built.json); run the tests
   not built  method.area_perimeter: Area plus perimeter, coefficients fitted per layer pair from the project's Magic extractions
   not built  method.single_wire: Single-wire formula 1.13/1.44/1.46, coefficients as printed
@@ -1470,7 +1485,7 @@ ribboncap unmet list: 212 row(s)
   not built  bench.sg13g2_slgcp_1.CLK.sg13g2_inv_1: Victim net into sg13g2_slgcp_1/CLK driven by sg13g2_inv_1: quiet, same-edge, opposite-edge aggressor; delay and slew push-out; glitch peak
   not built  capture.sg13g2_slgcp_1: Capture check: does a glitch at GATE/CLK of sg13g2_slgcp_1 flip the stored state
   not built  liberty.sg13g2_dfrbp_1: clk-to-q, clear and pin capacitances at every corner, setup_rising and hold_rising at slow and fast, setup_rising, recovery, removal and the pulse widths at typ are characterised and gated in CI (config [characterisation.samples.ci]); hold_rising at typ is not; the main job (`ribboncap run`) characterises every arc at every corner, which no test builds
-  not built  liberty.sg13g2_dfrbp_2: characterised (delay, clear, pin capacitance and constraint arcs at every corner) by the main job only; CI's sample does not hold it, so no test builds it
+  not built  liberty.sg13g2_dfrbp_2: clk-to-q, clear and pin capacitances at typ and slow are characterised and gated in CI (config [characterisation.samples.ci], for the case c-qn-condition); its constraint arcs and the fast corner by the main job only, which no test builds
   not built  liberty.sg13g2_dfrbpq_1: characterised (delay, clear, pin capacitance and constraint arcs at every corner) by the main job only; CI's sample does not hold it (left out so that CI ends within the specification's time on 2 cores), so no test builds it
   not built  liberty.sg13g2_sdfbbp_1: Project's own Liberty for sg13g2_sdfbbp_1 (clk-to-q or D-to-Q, setup, hold, pin capacitance) at each PVT corner
   not built  liberty.sg13g2_dlhq_1: Project's own Liberty for sg13g2_dlhq_1 (clk-to-q or D-to-Q, setup, hold, pin capacitance) at each PVT corner
@@ -1613,6 +1628,9 @@ ribboncap unmet list: 212 row(s)
   unmet figure  field.magic.Metal5.substrate.ground: field.magic.Metal5.substrate.ground: worst |Magic - field| / field 80.7 % at s1x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x -80.7 % (Magic 2.477, field 12.84); s2x -77.5 % (Magic 3.525, field 15.66); s4x -71.5 % (Magic 5.609, field 19.71); named miss (config [field.magic_misses]): Magic -80.7 % under the field at 1x (worst over 1x/2x/4x; -80.7/-77.5/-71.5 %), run of 2026-12-18 [made by: ribboncap run]
   unmet figure  field.magic.Metal5.two_planes.c12: field.magic.Metal5.two_planes.c12: worst |Magic - field| / field 159.1 % at s4x over s1x/s2x/s4x against 25 % (MISSED); per spacing, aF/um per unit length: s1x +105.2 % (Magic 231, field 112.6); s2x +110.9 % (Magic 120.7, field 57.26); s4x +159.1 % (Magic 61.78, field 23.84); named miss (config [field.magic_misses]): Magic +159.1 % over the field at 4x (worst over 1x/2x/4x; +105.2/+110.9/+159.1 %), run of 2026-12-18 [made by: ribboncap run]
   unmet figure  field.magic.Metal5.two_planes.c13: field.magic.Metal5.two_planes.c13: not reported by Magic at [1, 2, 4]x (field solution, aF/um: 1x 3.474, 2x 1.623, 4x 0.4123) (MISSED); named miss (config [field.magic_misses]): not reported by Magic (its extraction tech couples facing edges only); field 3.474, 1.623, 0.4123 aF/um at 1x/2x/4x, run of 2026-12-18 [made by: ribboncap run]
+  unmet figure  liberty.other_output_open.sg13g2_dfrbp_2@fast: liberty.other_output_open.sg13g2_dfrbp_2@fast: worst |error|/max(rel*ref, abs) 1.216 against 1 (MISSED; worst item sg13g2_dfrbp_2/CLK->Q/cell_rise@0.0186ns,46.8fF) [made by: ribboncap run]
+  unmet figure  liberty.other_output_open.sg13g2_dfrbp_2@slow: liberty.other_output_open.sg13g2_dfrbp_2@slow: worst |error|/max(rel*ref, abs) 1.592 against 1 (MISSED; worst item sg13g2_dfrbp_2/CLK->Q/rise_transition@0.0186ns,6.841fF) [made by: ribboncap run]
+  unmet figure  liberty.other_output_open.sg13g2_dfrbp_2@typ: liberty.other_output_open.sg13g2_dfrbp_2@typ: worst |error|/max(rel*ref, abs) 1.252 against 1 (MISSED; worst item sg13g2_dfrbp_2/CLK->Q/cell_rise@0.0186ns,46.8fF) [made by: ribboncap run]
   unmet figure  step_convergence.delay_across.fast: step_convergence.delay_across.fast: worst |half-step - full-step| / allowance 3.502 against 1 (MISSED; worst item sg13g2_inv_1/A->Y/fall_transition@2.11236ns,0.00130047fF) [made by: ribboncap run]
   unmet figure  step_convergence.delay_across.slow: step_convergence.delay_across.slow: worst |half-step - full-step| / allowance 1.612 against 1 (MISSED; worst item sg13g2_inv_1/A->Y/fall_transition@2.11236ns,0.00130047fF) [made by: ribboncap run]
   unmet figure  step_convergence.delay_across.typ: step_convergence.delay_across.typ: worst |half-step - full-step| / allowance 2.518 against 1 (MISSED; worst item sg13g2_inv_1/A->Y/fall_transition@2.11236ns,0.00130047fF) [made by: ribboncap run]
