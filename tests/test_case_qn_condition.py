@@ -13,8 +13,9 @@ the product's own path), and computes its other_output figure there. Its gates a
   open) agrees with the case's "open" rows at the same points within the same allowance, and the figure misses where
   the case's open rows miss the tables (sg13g2_dfrbp_2 at typ and slow): the main job's unmet list names it.
 - The planted fault fault.q_n_open (tests/faults/q_n_open.patch: every flop deck leaves the other output open) run
-  in a copy of the code at the case's points misses the "same as Q" rows, by the value it moves; the unpatched copy
-  meets them.
+  in a copy of the code at the case's points misses the "same as Q" rows, by the value it moves: its worst row moves
+  past its allowance from the unpatched value, the case Liberty's own at that grid point (written from the same
+  decks unpatched, and shown within the rows by test_written_liberty_meets_the_rows_of_its_condition).
 - The decks: by default each instance carries the load on both outputs; with other="open" each output is measured
   on an instance whose other output's node is on the instance line and nowhere else.
 A missing or garbled case file raises (known_points; tests/test_case_between_points.py garbles its files).
@@ -173,9 +174,11 @@ def _copy_items(patch, pvt_points: dict) -> dict:
 
 
 def test_planted_fault_q_n_open_misses_the_case():
+    """The patched copy's runs at the case's grid points against the "same as Q" rows; the unpatched values are the
+    case Liberty's at those grid points (no interpolation: the unpatched copy's own grid decks), not run again."""
     pts = {pvt: _points(pvt, "same") for pvt in PVTS}
     bad = _copy_items(PATCH, pts)
-    good = _copy_items(None, pts)
+    good = {pvt: kp.delay_items(case_liberty(pvt), pts[pvt]) for pvt in PVTS}
     for pvt in PVTS:
         vg, vb = kp.verdict("unpatched", good[pvt]), kp.verdict("fault.q_n_open", bad[pvt])
         print(vg.text(), "|", vb.text())
