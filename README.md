@@ -27,11 +27,13 @@ Run the tests (this is what `.ci/run` calls, followed by the unmet list):
 
 `.ci/run` fails when its wall time passes the specification's 60 minutes (`ribboncap check-time`, which
 then writes `build/ci_time.json`; the unmet list, printed last, counts the item `ci.time` by that record only:
-no test may claim it). Measured on 2026-12-19 on this kind of machine (8 cores), `.ci/run` on a clean clone
+no test may claim it). Measured from 2026-12-19 to 2026-12-21 on this kind of machine (8 cores), `.ci/run` on a clean clone
 of main with an empty HOME (`env -u HOME CI=true taskset -c <cores> bash .ci/run`):
 
 | commit | cores | beside it | exit | tests | wall time of `.ci/run` | ngspice runs (summed s) |
 |---|---|---|---|---|---|---|
+| 5be4d4a (2026-12-21) | 8 | nothing | 0 | 1409 passed | 3075 s | 15 565 (14 250 s) |
+| 9529d78 (2026-12-20) | 8 | `ribboncap run` for its first 12 minutes | 1 (time) | 1409 passed | 3973 s | 15 565 (18 379 s) |
 | c55060b (2026-12-20) | 8 | `ribboncap run` for its last 26 minutes | 1 | 1408 passed, 1 failed | 4129 s | - |
 | d8a5fc9 (2026-12-20) | 8 | nothing | 0 | 1396 passed | 2888 s | 15 451 (14 766 s) |
 | e0f8b41 (2026-12-20) | 8 | `ribboncap run` (run E) | 1 | 1390 passed, 2 failed | 4818 s | - |
@@ -40,6 +42,12 @@ of main with an empty HOME (`env -u HOME CI=true taskset -c <cores> bash .ci/run
 | 7671f00 | 2 (`taskset -c 0,1`) | nothing | 1 | 1367 passed | 3924 s | 5 333 (5 502 s) |
 | 6dfe6fa | 2 (`taskset -c 0,1`) | nothing | 1 | 1365 passed | 3995 s | 5 321 (5 649 s) |
 
+The ngspice column counts the test process's own runs; the runs of the code copies (tests/faultcopy.py) are not
+in it. The 9529d78 row failed on its wall time alone (`ribboncap check-time`); its first 12 minutes shared the
+machine with the main job. 5be4d4a runs the same tests but for one: the planted fault q_n_open's test takes
+its unpatched values from the case Liberty instead of a second copy of the code (59 s in the 9529d78 run).
+The landing record of 3d517e4 (its parent: the same tests but for that one) gives 3262 s; the cores it ran on are not
+recorded here.
 The c55060b row held sg13g2_dfrbp_2 in CI's own sample at typ and slow (gated there) for the case `c-qn-condition`:
 its first 44 minutes ran alone and reached the midpoint gates about 9 minutes later than the run before had (its
 typ and slow grids took 265 s and 253 s against 119 s and 131 s); so the cell is now written for the case by a copy
