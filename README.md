@@ -99,6 +99,13 @@ figures are those of the current run only: the test session and `ribboncap run` 
 
 ## The main job's runs behind `reports/`
 
+Run G, 2026-12-21: the first command on a fresh clone at 5be4d4a (the stages as at run F; later commits changed tests,
+config's CI samples, unmet.py's reason text and docs), on 8 cores with nothing else running but 9 s of README tests:
+exit 0, 7273 s of wall time (63 254 ngspice runs, 56 267 s summed; workers busy with tool runs 97 %). Its report
+(`reports/study.md`, copied from its clone; `git status` there showed only that file changed) differs from run F's
+in run times and in the not-built reason of liberty.sg13g2_dfrbp_2 (unmet.py's text since 1556000) only: every
+gate, figure and unmet row value is run F's. The committed sample it wrote is byte for byte the committed copy.
+
 Run F, 2026-12-20: the first command on a fresh clone at 045650b (the flop tables' output load stated in every
 Liberty's header; other_output's figure with the other output open), on 8 cores; for its first 23 minutes a CI run
 shared the machine, for about 50 minutes more this work's test runs, and for its last 12 minutes a CI run (the one at
@@ -134,7 +141,7 @@ kit medians 6.8 / 6.3 / 6.7 %. Its constraint gates at every corner, all three f
 0.704 / 0.456 / 0.316; the sign check and the named-miss check passed; no arc missed. At 6450 s it was in its last
 stage (the coupled ngspice path) and it ended with exit 0 in 6559 s (with `scripts/install`). The committed sample
 it wrote is byte for byte the committed copy.
-`reports/study.md` was run D's until run E's replaced it, and run E's until run F's; the paragraphs below describe runs A to C of 2026-12-19 (the grids before this session's), whose figures that report no
+`reports/study.md` was run D's until run E's replaced it, and run E's until run F's, and run F's until run G's; the paragraphs below describe runs A to C of 2026-12-19 (the grids before this session's), whose figures that report no
 longer holds.
 
 The first command above was run on 2026-12-19 on a fresh clone of main at commit 2bcb417 (run A), and then on a

@@ -1,6 +1,6 @@
 # ribboncap study report
 
-Made by `ribboncap run` (the main job on its embedded default) from commit 045650b8d8d15ce3212138d1ce9d4fd64e552582 (clean), finished 2026-12-20T22:06+00:00. Tool runs of that command: klayout: 135 runs, 0.5 s summed, magic: 135 runs, 151.1 s summed, ngspice: 63254 runs, 71887.9 s summed, sta: 47 runs, 24.2 s summed, yosys: 4 runs, 1.8 s summed; workers busy with tool runs 95 % of 8; wall time 9516 s on 8 cores (a benchmark figure, not a test).
+Made by `ribboncap run` (the main job on its embedded default) from commit 5be4d4a5c2b2f79e44b564c41a0152717696ddae (clean), finished 2026-12-21T03:50+00:00. Tool runs of that command: klayout: 135 runs, 0.3 s summed, magic: 135 runs, 74.4 s summed, ngspice: 63254 runs, 56267.2 s summed, sta: 47 runs, 11.3 s summed, yosys: 4 runs, 1.3 s summed; workers busy with tool runs 97 % of 8; wall time 7273 s on 8 cores (a benchmark figure, not a test).
 
 Crosstalk, STA and Liberty stages (the spine): three parallel Metal2 lines (aggressor A, victim V, aggressor B), minimum width, 200 um, over substrate, spacing [1, 2, 4] x minimum; victim into sg13g2_dfrbp_1/D driven by sg13g2_buf_4, aggressors by sg13g2_inv_1.
 
@@ -13,7 +13,7 @@ Made by `ribboncap run`: KLayout draws each structure (the committed GDS in test
 - Methods compared with Magic in this run: area_perimeter, single_wire, three_conductor, two_wire; not run: none.
 - Geometry corners compared with Magic in this run: nominal; not run: delay, race (Magic extracts the drawn geometry only; the methods' corner values stand beside the field solution's in the independent check).
 
-Benchmark figure (not a test): 135 Magic runs, 151.3 s summed, 19.4 s wall time on 8 workers.
+Benchmark figure (not a test): 135 Magic runs, 74.7 s summed, 9.6 s wall time on 8 workers.
 
 ### Magic per unit length (aF/um, (C(200 um) - C(50 um)) / 150 um)
 
@@ -265,7 +265,7 @@ Made by `ribboncap run`. A two-dimensional electrostatic solver of each structur
 
 - 2-D means infinite length: the field values are per unit length with no line-end term; the line-end term comes from Magic's 10 um structures only.
 - Grid: 0.005 um cells at every conductor corner inside the domain, growing by 1.15, domain +-200 um wide and 200 um high, zero-flux outer walls. Each value is reported from one more refinement (every grid interval bisected) when it moved by at most 1%, else not reported; the largest change in this run: 0.23 % (A-V of Metal1.two_planes.s4x.delay).
-- Benchmark figure (not a test): 135 cross-sections, 34780 to 110254 unknowns at the base grid and 139119 to 441955 refined; 385.5 s wall.
+- Benchmark figure (not a test): 135 cross-sections, 34780 to 110254 unknowns at the base grid and 139119 to 441955 refined; 127.2 s wall.
 
 - Field solves in this run: 135 of 135 (sample 'all'); geometry corners solved: delay, nominal, race.
 - Magic at the delay and race geometry: not run (Magic extracts the drawn layout only; the corner widths are off the 5 nm drawing grid and the metal thickness is the tech's).
@@ -1338,25 +1338,25 @@ Step convergence at PVT fast (the direct gate's searches and decks rerun at half
 
 | timing_type | category | points | ngspice runs | runs per point | ngspice time (s, summed) |
 |---|---|---|---|---|---|
-| setup_rising | grid search | 2808 | 7962 | 2.84 | 10155 |
-| setup_rising | reference | 522 | 522 | 1.00 | 1281 |
-| setup_rising | direct | 2484 | 7736 | 3.11 | 19290 |
-| setup_rising | sign check | 18 | 54 | 3.00 | 117 |
-| hold_rising | grid search | 2808 | 8641 | 3.08 | 12560 |
-| hold_rising | reference | 522 | 522 | 1.00 | 1403 |
-| hold_rising | direct | 2484 | 8164 | 3.29 | 22246 |
-| hold_rising | sign check | 18 | 54 | 3.00 | 137 |
-| recovery_rising | grid search | 1404 | 3876 | 2.76 | 3624 |
-| recovery_rising | reference | 243 | 243 | 1.00 | 479 |
-| recovery_rising | direct | 1224 | 3760 | 3.07 | 7370 |
-| recovery_rising | sign check | 9 | 27 | 3.00 | 55 |
-| removal_rising | grid search | 1404 | 4422 | 3.15 | 3935 |
-| removal_rising | direct | 1224 | 3376 | 2.76 | 6159 |
-| removal_rising | sign check | 9 | 27 | 3.00 | 52 |
-| min_pulse_width | grid search | 378 | 1234 | 3.26 | 952 |
-| min_pulse_width | reference | 801 | 801 | 1.00 | 1621 |
-| min_pulse_width | direct | 477 | 1087 | 2.28 | 2745 |
-| min_pulse_width | sign check | 27 | 81 | 3.00 | 176 |
+| setup_rising | grid search | 2808 | 7962 | 2.84 | 5847 |
+| setup_rising | reference | 522 | 522 | 1.00 | 918 |
+| setup_rising | direct | 2484 | 7736 | 3.11 | 17370 |
+| setup_rising | sign check | 18 | 54 | 3.00 | 102 |
+| hold_rising | grid search | 2808 | 8641 | 3.08 | 7226 |
+| hold_rising | reference | 522 | 522 | 1.00 | 1036 |
+| hold_rising | direct | 2484 | 8164 | 3.29 | 21497 |
+| hold_rising | sign check | 18 | 54 | 3.00 | 95 |
+| recovery_rising | grid search | 1404 | 3876 | 2.76 | 2078 |
+| recovery_rising | reference | 243 | 243 | 1.00 | 385 |
+| recovery_rising | direct | 1224 | 3760 | 3.07 | 7863 |
+| recovery_rising | sign check | 9 | 27 | 3.00 | 45 |
+| removal_rising | grid search | 1404 | 4422 | 3.15 | 2266 |
+| removal_rising | direct | 1224 | 3376 | 2.76 | 6851 |
+| removal_rising | sign check | 9 | 27 | 3.00 | 42 |
+| min_pulse_width | grid search | 378 | 1234 | 3.26 | 817 |
+| min_pulse_width | reference | 801 | 801 | 1.00 | 1463 |
+| min_pulse_width | direct | 477 | 1087 | 2.28 | 2534 |
+| min_pulse_width | sign check | 27 | 81 | 3.00 | 136 |
 
 Committed sample (tests/cases/ribboncap_sample_typ_dfrbp_1.lib: sg13g2_inv_1, sg13g2_buf_4, sg13g2_dfrbp_1, sg13g2_nand2_1 at typ, characterise.write_sample from this run's characterisation): written to liberty/samples/ribboncap_sample_typ_dfrbp_1.lib under the build folder; identical to the committed copy.
 
@@ -1485,7 +1485,7 @@ ribboncap unmet list: 215 row(s)
   not built  bench.sg13g2_slgcp_1.CLK.sg13g2_inv_1: Victim net into sg13g2_slgcp_1/CLK driven by sg13g2_inv_1: quiet, same-edge, opposite-edge aggressor; delay and slew push-out; glitch peak
   not built  capture.sg13g2_slgcp_1: Capture check: does a glitch at GATE/CLK of sg13g2_slgcp_1 flip the stored state
   not built  liberty.sg13g2_dfrbp_1: clk-to-q, clear and pin capacitances at every corner, setup_rising and hold_rising at slow and fast, setup_rising, recovery, removal and the pulse widths at typ are characterised and gated in CI (config [characterisation.samples.ci]); hold_rising at typ is not; the main job (`ribboncap run`) characterises every arc at every corner, which no test builds
-  not built  liberty.sg13g2_dfrbp_2: clk-to-q, clear and pin capacitances at typ and slow are characterised and gated in CI (config [characterisation.samples.ci], for the case c-qn-condition); its constraint arcs and the fast corner by the main job only, which no test builds
+  not built  liberty.sg13g2_dfrbp_2: characterised and gated (delay, clear, pin capacitance and constraint arcs at every corner) by the main job only; CI writes its delay, clear and pin-capacitance tables at typ and slow for the case c-qn-condition (config [characterisation.samples.ci_case]) without gating them, so no test builds it
   not built  liberty.sg13g2_dfrbpq_1: characterised (delay, clear, pin capacitance and constraint arcs at every corner) by the main job only; CI's sample does not hold it (left out so that CI ends within the specification's time on 2 cores), so no test builds it
   not built  liberty.sg13g2_sdfbbp_1: Project's own Liberty for sg13g2_sdfbbp_1 (clk-to-q or D-to-Q, setup, hold, pin capacitance) at each PVT corner
   not built  liberty.sg13g2_dlhq_1: Project's own Liberty for sg13g2_dlhq_1 (clk-to-q or D-to-Q, setup, hold, pin capacitance) at each PVT corner
